@@ -1,0 +1,29 @@
+# 16 Gb/s die-to-die lane
+
+LEAVES := ser_mux2 ser_mux4 div2 sst_slice rx_term clk_rx sa_sampler des_demux2
+PYTHON ?= python3
+CORNER ?= tt
+
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+.PHONY: all netlists channels lane test signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh xschem/xschemrc
+	xschem/netlist.sh $*
+
+channels:
+	$(PYTHON) channel/generate.py --out channel
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/lane.toml
+
+signoff: netlists
+	signoff run signoff/lane.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Measurements and simulation helpers of the 16 Gb/s die-to-die lane."""

@@ -1,0 +1,42 @@
+# Cell ports
+
+Every subcircuit ends its port list with `vdd vss`. Buses are spelled out bit by bit with the index appended (`txd0` to `txd15`, `zpu0` to `zpu6`). Leaf cells are xschem schematics in `xschem/`, netlisted by `xschem/netlist.sh CELL` to `build/netlist/CELL.spice`, where the `.sym` file sets the port order. A leaf holds devices only (nfet, pfet, resistors, capacitors) and never another leaf. Parents are hand-written SPICE in `spice/` and include nothing. Decks include the leaf netlists and then the parents that they need.
+
+Every device is an ASAP7 LVT FinFET named `N...` with `l=20n` and an integer `nfin`. Every internal net of a leaf carries `{0.15f*cscale*wire_scale}` to `vss`. A net between cells in a parent carries `{0.2f*LENGTH*cscale*wire_scale}` with its length in micrometres stated beside it. Every resistor is scaled by `rscale`, and every explicit capacitor (pads, decoupling) by `cscale`. The header that signoff writes defines `vdd`, `rscale`, `cscale`, `wire_scale` and `rref_scale` as parameters.
+
+## Leaf cells
+
+| cell | ports | parameters |
+|---|---|---|
+| div2 | `ck ckb i ib q qb vdd vss` | |
+| ser_mux2 | `d0 d1 ck ckb y vdd vss` | |
+| ser_mux4 | `d0 d1 d2 d3 ck0 ck1 ck2 ck3 y yb vdd vss` | |
+| sst_slice | `d dm sel en cpu cpd out vdd vss` | `n` units in parallel |
+| rx_term | `inp inn en ct vdd vss` | |
+| clk_rx | `inp inn ck ckb ckd ckdb vdd vss` | |
+| sa_sampler | `inp inn clk t0 t1 t2 t3 t4 t5 q qb vdd vss` | |
+| des_demux2 | `d ck ckb q0 q1 vdd vss` | |
+
+- div2 divides the complementary clock `ck`, `ckb` by two. `i`, `ib` are the slave outputs and `q`, `qb` the master outputs, a quarter of the output period away from them.
+- ser_mux2 takes `d0` and `d1` once per period of `ck` and sends them one after the other on `y` at twice the rate.
+- ser_mux4 retimes `dk` on a phase of its own and passes it to `y` while `ck(k)` and `ck(k+1)` are both high. `y` and `yb` are the pre-driver outputs that drive the SST driver's slices.
+- sst_slice drives `out` through its series resistor from `d`, or from `dm` when `sel` is high. The pull-up is enabled by `en` and `cpu`, the pull-down by `en` and `cpd`. With both disabled the output is high impedance. `n` scales every device and divides every resistor.
+- rx_term connects `inp` and `inn` to the centre tap `ct` through 50 ohm legs when `en` is high. `ct` is decoupled on-die and held near vdd/2 by a weak divider.
+- clk_rx receives the forwarded clock from the pads. `ck` clocks sampler 0, `ckb` clocks sampler 1 and `ckd`, `ckdb` feed the deserialiser's divider.
+- sa_sampler decides the sign of `v(inp) - v(inn)` on the rising edge of `clk` and holds it on `q`, `qb` through its SR latch. `t5` is the trim sign and `t4` to `t0` its magnitude, `t4` the most significant bit.
+- des_demux2 splits the stream `d` into two streams at half its rate.
+
+## Parents
+
+| cell | ports |
+|---|---|
+| ser16 | `txd0..txd15 ck0 ck1 ck2 ck3 clk_word y yb ym ymb vdd vss` |
+| sst_driver | `d db dm dmb zpu0..zpu6 zpd0..zpd6 deemph0..deemph3 en txp txn vdd vss` |
+| deser16 | `s0 s0b s1 s1b ckd ckdb rxd0..rxd15 rclk_word vdd vss` |
+| lane_tx | `txd0..txd15 ck0 ck1 ck2 ck3 clk_word zpu0..zpu6 zpd0..zpd6 deemph0..deemph3 drv_en drv_en_clk txp txn tckp tckn vdd vddc vss` |
+| lane_rx | `rxp rxn rckp rckn term_en trim0_0..trim0_5 trim1_0..trim1_5 rxd0..rxd15 rclk_word vdd vddc vss` |
+
+- ser16 sends `txd0` first. `y`, `yb` carry the stream and `ym`, `ymb` the same stream one UI later, for de-emphasis.
+- sst_driver holds 15 de-emphasis units (groups of 1, 2, 4 and 8) that are enabled whenever `en` is high, and 127 coded units (groups of 1 to 64) enabled by `zpu` and `zpd`. `deemph(k)` moves the group of 2^k de-emphasis units to `dm`, `dmb`.
+- deser16 takes sampler 0's decisions (even bits) on `s0`, `s0b` and sampler 1's (odd bits) on `s1`, `s1b`, divides `ckd` by eight to `rclk_word` and launches `rxd` on the falling edge of `rclk_word`.
+- lane_tx and lane_rx carry the 150 fF pads (times `cscale`) at their pad nodes. `vddc` supplies the clock lane's replica ser_mux4, its replica sst_driver and its termination, and `vdd` everything else.
