@@ -1,0 +1,116 @@
+"""Average supply power and energy per bit from simulated voltages and currents."""
+
+import math
+
+import numpy as np
+
+
+def _as_arrays(t, v, i, what):
+    arrays = []
+    for name, values in (("t", t), ("v", v), ("i", i)):
+        if values is None:
+            raise ValueError(f"{what}: {name} missing")
+        array = np.asarray(values, dtype=float)
+        if array.ndim != 1:
+            raise ValueError(f"{what}: {name} is not 1-D (shape {array.shape})")
+        if array.size < 2:
+            raise ValueError(f"{what}: {name} has {array.size} points, at least 2 are needed")
+        if not np.all(np.isfinite(array)):
+            raise ValueError(f"{what}: {name} has values that are not finite")
+        arrays.append(array)
+    t, v, i = arrays
+    if not t.size == v.size == i.size:
+        raise ValueError(f"{what}: lengths differ (t {t.size}, v {v.size}, i {i.size})")
+    if np.any(np.diff(t) < 0):
+        raise ValueError(f"{what}: time goes backwards")
+    if t[-1] <= t[0]:
+        raise ValueError(f"{what}: time does not advance")
+    return t, v, i
+
+
+def _as_number(value, what):
+    if value is None or isinstance(value, (bool, np.bool_)):
+        raise ValueError(f"{what}: expected a number, got {value!r}")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{what}: expected a number, got {value!r}") from None
+    if not math.isfinite(number):
+        raise ValueError(f"{what}: {number} is not finite")
+    return number
+
+
+# numpy 2 renamed trapz
+_trapezoid = getattr(np, "trapezoid", None) or np.trapz
+
+
+def _mean(t, power):
+    return float(_trapezoid(power, t) / (t[-1] - t[0]))
+
+
+def average_power(t, v, i):
+    """Time average of v * i over the run, in W, by the trapezoidal rule."""
+    t, v, i = _as_arrays(t, v, i, "average_power")
+    return _mean(t, v * i)
+
+
+def _window(t, power, t_start, t_stop):
+    """T and POWER cut to [T_START, T_STOP], the ends interpolated."""
+    inner = (t > t_start) & (t < t_stop)
+    ends = np.interp([t_start, t_stop], t, power)
+    return (np.concatenate([[t_start], t[inner], [t_stop]]),
+            np.concatenate([[ends[0]], power[inner], [ends[1]]]))
+
+
+def energy_per_bit_pj(t, sources, bit_rate, t_start, t_stop):
+    """Weighted sum of the SOURCES' average delivered power over [T_START, T_STOP], per bit.
+
+    SOURCES holds (name, weight, v, i) with v * i the power delivered. Returns a dict of
+    total_pj and, under each name, its weighted power in mW.
+    """
+    bit_rate = _as_number(bit_rate, "bit_rate")
+    if bit_rate <= 0:
+        raise ValueError(f"bit_rate: {bit_rate} must be positive")
+    t_start = _as_number(t_start, "t_start")
+    t_stop = _as_number(t_stop, "t_stop")
+    if t_stop <= t_start:
+        raise ValueError(f"energy window: t_stop {t_stop} is not after t_start {t_start}")
+    if sources is None or len(sources) == 0:
+        raise ValueError("sources: none given")
+
+    # average power of each source
+    powers = {}
+    weights = {}
+    for entry in sources:
+        if len(entry) != 4:
+            raise ValueError(f"sources: expected (name, weight, v, i), got {len(entry)} items")
+        name, weight, v, i = entry
+        if not isinstance(name, str) or not name:
+            raise ValueError(f"sources: name {name!r} is not a nonempty string")
+        if name in powers or name == "total_pj":
+            raise ValueError(f"sources: name {name} is taken")
+        weight = _as_number(weight, f"{name}: weight")
+        if weight < 0:
+            raise ValueError(f"{name}: weight {weight} is negative")
+        times, v, i = _as_arrays(t, v, i, name)
+        if t_start < times[0] or t_stop > times[-1]:
+            raise ValueError(
+                f"{name}: window {t_start:.4g} to {t_stop:.4g} s is outside the run "
+                f"({times[0]:.4g} to {times[-1]:.4g} s)")
+        powers[name] = _mean(*_window(times, v * i, t_start, t_stop))
+        weights[name] = weight
+
+    # A supply that absorbs power on average is almost always a current taken
+    # with the wrong sign, so refuse it instead of letting it cancel another source.
+    scale = max(abs(power) for power in powers.values())
+    tolerance = max(1e-6, 1e-3 * scale)
+    for name, power in powers.items():
+        if power < -tolerance:
+            raise ValueError(
+                f"{name}: delivers {power * 1e3:.4g} mW on average, negative, "
+                f"so its current sign is probably wrong")
+
+    total_w = sum(weights[name] * powers[name] for name in powers)
+    result = {"total_pj": total_w / bit_rate * 1e12}
+    result.update({name: weights[name] * powers[name] * 1e3 for name in powers})
+    return result
