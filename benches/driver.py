@@ -1,0 +1,351 @@
+#!/usr/bin/env python3
+"""SST driver and termination bench, one corner a run."""
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from measure import ngspice  # noqa: E402
+import driver_measure as dm  # noqa: E402
+
+# Nominal driver codes (pull-up, pull-down) that give 50 ohm, used by the lane
+# until calibration runs. The bench prints the code it finds beside them.
+NOMINAL_CODES = {"tt": (57, 57), "ss": (75, 72), "ff": (44, 45)}
+
+DEEMPH_UNITS = 15
+BIT_PS = 62.5
+STEP = 0.01
+TERM_STEP = 0.1
+OFF_STEP = 0.05
+WINDOW_PS = 600
+EDGE_PS = 20
+
+
+def code_lines(prefix, code):
+    return [f"v{prefix}{k} {prefix}{k} 0 dc {'{vdd}' if code >> k & 1 else 0}" for k in range(7)]
+
+
+def preamble(title, env):
+    return [
+        title,
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {ROOT / 'spice' / 'sst_driver.sp'}",
+        "",
+    ]
+
+
+DRIVER_PORTS = ("d db dm dmb " + " ".join(f"zpu{k}" for k in range(7)) + " "
+                + " ".join(f"zpd{k}" for k in range(7)) + " "
+                + " ".join(f"deemph{k}" for k in range(4)))
+
+
+def pwl_windows(levels, edge_ps=EDGE_PS):
+    """PWL text that holds levels[k] through window k and moves in edge_ps at its start."""
+    points = [f"0 {levels[0]}"]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            t = index * WINDOW_PS
+            points.append(f"{t}p {levels[index - 1]}")
+            points.append(f"{t + edge_ps}p {levels[index]}")
+    return " ".join(points)
+
+
+def static_plan(vdd):
+    """One dict a window: the bench's stimulus levels, held for WINDOW_PS each."""
+    base = {"d": 1, "dm": 0, "deemph": (0, 0, 0, 0), "en": 1,
+            "track": 1, "fp": -STEP, "fn": -STEP, "tp": TERM_STEP, "tn": -TERM_STEP, "op": 0.0}
+    plan = []
+
+    def add(tag, **changes):
+        window = dict(base, **changes)
+        window["tag"] = tag
+        plan.append(window)
+
+    # levels and impedance into the termination, d high
+    add("settle")
+    add("imp_a", fp=-STEP, fn=-STEP, tp=-TERM_STEP, tn=TERM_STEP)
+    add("imp_b", fp=STEP, fn=STEP, tp=TERM_STEP, tn=-TERM_STEP)
+
+    # flatness over the output range
+    for level, frac in (("q1", 0.25), ("q3", 0.75)):
+        for tag, sign in (("a", -1), ("b", 1)):
+            add(f"{level}_{tag}", track=0, fp=frac * vdd + sign * STEP, fn=frac * vdd + sign * STEP)
+
+    # d low, then de-emphasis, all groups and then each alone
+    add("low", d=0, dm=1)
+    for name, bits in [("all", (1, 1, 1, 1))] + [(f"g{k}", tuple(int(j == k) for j in range(4))) for k in range(4)]:
+        add(f"de_{name}_hi", d=1, dm=0, deemph=bits)
+        add(f"de_{name}_lo", d=0, dm=1, deemph=bits)
+
+    # high impedance, then the off capacitance by the charge of a small step
+    add("off_gnd", en=0, track=0, fp=0.0, fn=0.0)
+    add("off_sup", en=0, track=0, fp=vdd, fn=vdd)
+    add("off_a", en=0, track=0, fp=vdd / 2 - OFF_STEP, fn=vdd / 2, op=-OFF_STEP)
+    add("off_b", en=0, track=0, fp=vdd / 2 + OFF_STEP, fn=vdd / 2, op=OFF_STEP)
+    return plan
+
+
+def static_deck(env, codes, plan):
+    vdd = env["vdd"]
+    series = lambda key, scale=1.0: pwl_windows([scale * w[key] for w in plan])
+    lines = preamble("* driver bench, static figures", env)
+    lines += [
+        "vsup vdd 0 {vdd}",
+        "vss vss 0 0",
+        f"vd d 0 pwl({series('d', vdd)})",
+        f"vdb db 0 pwl({pwl_windows([vdd * (1 - w['d']) for w in plan])})",
+        f"vdm dm 0 pwl({series('dm', vdd)})",
+        f"vdmb dmb 0 pwl({pwl_windows([vdd * (1 - w['dm']) for w in plan])})",
+        f"ven en 0 pwl({series('en', vdd)})",
+    ]
+    lines += code_lines("zpu", codes[0]) + code_lines("zpd", codes[1])
+    for k in range(4):
+        lines.append(f"vdeemph{k} deemph{k} 0 pwl({pwl_windows([vdd * w['deemph'][k] for w in plan])})")
+    lines += [
+        "",
+        "* terminated driver",
+        f"Xterm_drv {DRIVER_PORTS} en txp_t txn_t vdd vss sst_driver",
+        "Xterm_load txp_t txn_t vdd ct_t vdd vss rx_term",
+        "",
+        "* a copy with forced outputs, each on its own input sources so that the",
+        "* input charge of the terminated driver is measured alone",
+        f"Xforced {DRIVER_PORTS.replace('d db dm dmb', 'fd fdb fdm fdmb')} en txp_f txn_f vdd vss sst_driver",
+        "Efd fd 0 d 0 1",
+        "Efdb fdb 0 db 0 1",
+        "Efdm fdm 0 dm 0 1",
+        "Efdmb fdmb 0 dmb 0 1",
+        f"vtrack track 0 pwl({series('track')})",
+        f"vfpo fpo 0 pwl({series('fp')})",
+        f"vfno fno 0 pwl({series('fn')})",
+        "Bfp fp_src 0 v = v(track) * v(txp_t) + v(fpo)",
+        "Bfn fn_src 0 v = v(track) * v(txn_t) + v(fno)",
+        "vfp fp_src txp_f 0",
+        "vfn fn_src txn_f 0",
+        "",
+        "* termination alone, on and off",
+        "Xterm_on inp_t inn_t vdd ct_on vdd vss rx_term",
+        f"vtp inp_t 0 pwl({pwl_windows([vdd / 2 + w['tp'] for w in plan])})",
+        f"vtn inn_t 0 pwl({pwl_windows([vdd / 2 + w['tn'] for w in plan])})",
+        "Xterm_off inp_o inn_o vss ct_off vdd vss rx_term",
+        f"vop inp_o 0 pwl({pwl_windows([vdd / 2 + w['op'] for w in plan])})",
+        "von inn_o 0 {vdd/2}",
+        "",
+        ".options klu",
+        ".control",
+        f"tran 5p {len(plan) * WINDOW_PS}p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {env['folder']}/static.txt " + " ".join(STATIC_VECTORS),
+        f"echo {ngspice.DONE}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+STATIC_VECTORS = ["v(txp_t)", "v(txn_t)", "v(ct_t)", "v(txp_f)", "v(txn_f)", "i(vfp)", "i(vfn)",
+                  "v(inp_t)", "v(inn_t)", "i(vtp)", "v(ct_on)", "i(vop)",
+                  "i(vd)", "i(vdb)", "i(vdm)", "i(vdmb)"]
+
+
+def pre_driver(name, node, pwl):
+    """Bench stand-in for the pre-driver: a real-edged source and two inverters."""
+    return [
+        f"v{name} src_{name} 0 pwl({pwl})",
+        f"N{name}1p mid_{name} src_{name} vpre vpre pmos_lvt l=20n nfin=4",
+        f"N{name}1n mid_{name} src_{name} 0 0 nmos_lvt l=20n nfin=4",
+        f"N{name}2p {node} mid_{name} vpre vpre pmos_lvt l=20n nfin=20",
+        f"N{name}2n {node} mid_{name} 0 0 nmos_lvt l=20n nfin=16",
+    ]
+
+
+def pwl_bits(bits, vdd, edge_ps, start_ps=100):
+    """PWL levels of a bit pattern, one bit every BIT_PS from start_ps."""
+    level = bits[0]
+    points = [f"0 {vdd * level}"]
+    for index, bit in enumerate(bits[1:], start=1):
+        if bit != level:
+            t = start_ps + index * BIT_PS
+            points.append(f"{t}p {vdd * level}")
+            points.append(f"{t + edge_ps}p {vdd * bit}")
+            level = bit
+    return " ".join(points)
+
+
+def power_deck(env, codes):
+    vdd = env["vdd"]
+    bits = [1, 0] * 24
+    previous_inverted = [1 - bits[0]] + [1 - b for b in bits[:-1]]
+    lines = preamble("* driver bench, supply power at 16 Gb/s", env)
+    lines += [
+        "vsup vdd 0 {vdd}",
+        "vsupt vddt 0 {vdd}",
+        "vpre vpre 0 {vdd}",
+        "vss vss 0 0",
+        "ven en 0 dc {vdd}",
+    ]
+    lines += code_lines("zpu", codes[0]) + code_lines("zpd", codes[1])
+    lines += [f"vdeemph{k} deemph{k} 0 dc 0" for k in range(4)]
+    lines += pre_driver("d", "d", pwl_bits(bits, vdd, 15))
+    lines += pre_driver("db", "db", pwl_bits([1 - b for b in bits], vdd, 15))
+    lines += pre_driver("dm", "dm", pwl_bits(previous_inverted, vdd, 15))
+    lines += pre_driver("dmb", "dmb", pwl_bits([1 - b for b in previous_inverted], vdd, 15))
+    lines += [
+        f"Xdrv {DRIVER_PORTS} en txp txn vdd vss sst_driver",
+        "Xload txp txn vddt ct vddt vss rx_term",
+        "",
+        ".options klu",
+        ".control",
+        f"tran 0.5p {100 + len(bits) * BIT_PS}p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {env['folder']}/power.txt i(vsup) v(txp) v(txn) v(d)",
+        f"echo {ngspice.DONE}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def environment():
+    keys = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [k for k in keys if not os.environ.get(k)]
+    if missing:
+        raise SystemExit(f"driver bench: {', '.join(missing)} not set")
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    # the netlist file lacks a final newline, so it is copied with one
+    netlist = folder / "cells.spice"
+    netlist.write_text(Path(os.environ["SIGNOFF_NETLIST"]).read_text() + "\n")
+    return {
+        "header": str(Path(os.environ["SIGNOFF_HEADER"]).resolve()),
+        "netlist": str(netlist),
+        "folder": folder,
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+    }
+
+
+def static_figures(env, plan, codes):
+    vdd = env["vdd"]
+    wave = ngspice.read_wrdata(env["folder"] / "static.txt", ["time"] + STATIC_VECTORS)
+    time = wave["time"]
+    index = {w["tag"]: k for k, w in enumerate(plan)}
+
+    def at(tag, vector, tolerance=2e-4):
+        k = index[tag]
+        return dm.settled(time, wave[vector], k * WINDOW_PS * 1e-12, (k + 1) * WINDOW_PS * 1e-12, tolerance)
+
+    def current(tag, vector):
+        return at(tag, vector, 1e-6)
+
+    def out_current(tag, source):
+        # the forcing sources are in series with the outputs, positive into the driver
+        return -current(tag, f"i({source})")
+
+    figures = {"code_pu": codes[0], "code_pd": codes[1]}
+
+    # levels, swing and impedance into the termination
+    high = {v: at("imp_a", f"v({v})") for v in ("txp_t", "txn_t")}
+    low = {v: at("low", f"v({v})") for v in ("txp_t", "txn_t")}
+    figures["zpu_ohm"] = dm.output_impedance(at("imp_a", "v(txp_f)"), out_current("imp_a", "vfp"),
+                                             at("imp_b", "v(txp_f)"), out_current("imp_b", "vfp"))
+    figures["zpd_ohm"] = dm.output_impedance(at("imp_a", "v(txn_f)"), out_current("imp_a", "vfn"),
+                                             at("imp_b", "v(txn_f)"), out_current("imp_b", "vfn"))
+    for level in ("q1", "q3"):
+        figures[f"zpu_{level}_ohm"] = dm.output_impedance(
+            at(f"{level}_a", "v(txp_f)"), out_current(f"{level}_a", "vfp"),
+            at(f"{level}_b", "v(txp_f)"), out_current(f"{level}_b", "vfp"))
+        figures[f"zpd_{level}_ohm"] = dm.output_impedance(
+            at(f"{level}_a", "v(txn_f)"), out_current(f"{level}_a", "vfn"),
+            at(f"{level}_b", "v(txn_f)"), out_current(f"{level}_b", "vfn"))
+    figures["vhigh_mv"] = 1e3 * high["txp_t"]
+    figures["vlow_mv"] = 1e3 * high["txn_t"]
+    figures["ct_mv"] = 1e3 * at("imp_a", "v(ct_t)")
+    plain = dm.swing_ppd(high["txp_t"] - high["txn_t"], low["txp_t"] - low["txn_t"])
+    figures["swing_mvppd"] = 1e3 * plain
+
+    # de-emphasis
+    def swing(name):
+        return dm.swing_ppd(at(f"de_{name}_hi", "v(txp_t)") - at(f"de_{name}_hi", "v(txn_t)"),
+                            at(f"de_{name}_lo", "v(txp_t)") - at(f"de_{name}_lo", "v(txn_t)"))
+
+    per_unit = dm.deemphasis_per_unit(plain, swing("all"), DEEMPH_UNITS)
+    figures["deemph_mv"] = 1e3 * per_unit
+    figures["deemph_group_error_pct"] = 100 * dm.worst_group_error(
+        per_unit, {2 ** k: plain - swing(f"g{k}") for k in range(4)})
+
+    # Every enabled unit carries the same current at a forced level, so the impedance
+    # scales with 1 / (15 + code) and one measured code predicts all the others.
+    units = DEEMPH_UNITS + np.array(codes)
+    for leg, z in (("pu", figures["zpu_ohm"]), ("pd", figures["zpd_ohm"])):
+        unit_ohm = z * units[0 if leg == "pu" else 1]
+        candidates = list(range(128))
+        figures[f"fit_code_{leg}"] = dm.nearest_code(
+            candidates, [unit_ohm / (DEEMPH_UNITS + c) for c in candidates], 50.0)
+        figures[f"z{leg}_code_max_ohm"] = unit_ohm / DEEMPH_UNITS
+        figures[f"z{leg}_code_min_ohm"] = unit_ohm / (DEEMPH_UNITS + 127)
+
+    # termination
+    figures["term_ohm"] = dm.differential_resistance(
+        at("imp_a", "v(inp_t)") - at("imp_a", "v(inn_t)"), -current("imp_a", "i(vtp)"),
+        at("imp_b", "v(inp_t)") - at("imp_b", "v(inn_t)"), -current("imp_b", "i(vtp)"))
+    figures["term_ct_mv"] = 1e3 * at("settle", "v(ct_on)")
+    k = index["off_b"]
+    start, stop = k * WINDOW_PS * 1e-12, (k + 1) * WINDOW_PS * 1e-12
+    figures["term_off_ff"] = 1e15 * dm.charge_capacitance(time, -wave["i(vop)"], start, stop, 2 * OFF_STEP)
+    figures["drv_off_ff"] = 1e15 * dm.charge_capacitance(time, wave["i(vfp)"], start, stop, 2 * OFF_STEP)
+    figures["drv_off_leak_ua"] = 1e6 * max(abs(current(tag, f"i({source})"))
+                                           for tag in ("off_gnd", "off_sup") for source in ("vfp", "vfn"))
+
+    # input charge, worst edge of each input
+    for name in ("d", "db", "dm", "dmb"):
+        key = "d" if name in ("d", "db") else "dm"
+        values = []
+        for k in range(1, len(plan)):
+            if plan[k][key] != plan[k - 1][key]:
+                start, stop = k * WINDOW_PS * 1e-12, (k + 1) * WINDOW_PS * 1e-12
+                values.append(abs(dm.charge_capacitance(time, wave[f"i(v{name})"], start, stop, vdd)))
+        if not values:
+            raise dm.MeasureError(f"{name} never moves in the static plan")
+        figures[f"cin_{name}_ff"] = 1e15 * max(values)
+    return figures
+
+
+def power_figures(env):
+    vdd = env["vdd"]
+    wave = ngspice.read_wrdata(env["folder"] / "power.txt", ["time", "i(vsup)"])
+    # 8 bit pairs once the pattern has settled
+    start = (100 + 16 * BIT_PS) * 1e-12
+    stop = start + 16 * BIT_PS * 1e-12
+    return {"drv_mw": 1e3 * dm.average_power(wave["time"], -wave["i(vsup)"], vdd, start, stop)}
+
+
+def main():
+    env = environment()
+    codes = NOMINAL_CODES[env["corner"]]
+    plan = static_plan(env["vdd"])
+    decks = {"static": static_deck(env, codes, plan), "power": power_deck(env, codes)}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {name: pool.submit(ngspice.run, deck, env["folder"], name) for name, deck in decks.items()}
+        for run in runs.values():
+            run.result()
+    figures = static_figures(env, plan, codes)
+    figures.update(power_figures(env))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, dm.MeasureError) as error:
+        print(f"driver bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,166 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import driver  # noqa: E402
+import driver_measure as dm  # noqa: E402
+
+
+# impedance
+
+def test_output_impedance_of_a_50_ohm_source():
+    # 0.7 V behind 50 ohm, held at 0.515 and 0.535 V
+    current = lambda v: (0.7 - v) / 50
+    assert dm.output_impedance(0.515, current(0.515), 0.535, current(0.535)) == pytest.approx(50)
+    assert dm.output_impedance(0.535, current(0.535), 0.515, current(0.515)) == pytest.approx(50)
+
+
+def test_output_impedance_tells_25_from_50_ohm():
+    current = lambda v: (0.7 - v) / 25
+    assert dm.output_impedance(0.5, current(0.5), 0.52, current(0.52)) == pytest.approx(25)
+
+
+def test_output_impedance_of_a_pull_down():
+    # sinking: the outward current is negative and grows in magnitude with the voltage
+    current = lambda v: -v / 50
+    assert dm.output_impedance(0.165, current(0.165), 0.185, current(0.185)) == pytest.approx(50)
+
+
+def test_output_impedance_rejects_a_swapped_current_sign():
+    current = lambda v: (v - 0.7) / 50
+    with pytest.raises(dm.MeasureError):
+        dm.output_impedance(0.5, current(0.5), 0.52, current(0.52))
+
+
+def test_output_impedance_needs_two_points():
+    with pytest.raises(dm.MeasureError):
+        dm.output_impedance(0.5, 1e-3, 0.5, 1e-3)
+
+
+def test_differential_resistance_both_orders():
+    assert dm.differential_resistance(-0.2, -2e-3, 0.2, 2e-3) == pytest.approx(100)
+    assert dm.differential_resistance(0.2, 2e-3, -0.2, -2e-3) == pytest.approx(100)
+    assert dm.differential_resistance(-0.2, -4e-3, 0.2, 4e-3) == pytest.approx(50)
+    with pytest.raises(dm.MeasureError):
+        dm.differential_resistance(-0.2, 2e-3, 0.2, -2e-3)
+
+
+# code choice
+
+def test_nearest_code_in_both_orders():
+    codes = [55, 56, 57, 58]
+    ohms = [51.6, 50.9, 50.1, 49.3]
+    assert dm.nearest_code(codes, ohms, 50.0) == 57
+    assert dm.nearest_code(codes[::-1], ohms[::-1], 50.0) == 57
+    assert dm.nearest_code([1, 2], [49.0, 50.2], 50.0) == 2
+    assert dm.nearest_code([2, 1], [50.2, 49.0], 50.0) == 2
+
+
+def test_nearest_code_tie_takes_the_lower_code():
+    assert dm.nearest_code([8, 7], [49.5, 50.5], 50.0) == 7
+
+
+@pytest.mark.parametrize("codes, ohms", [([], []), ([1, 2], [50.0]), ([1, 2], [50.0, float("nan")]),
+                                         ([1, 2], [50.0, -3.0])])
+def test_nearest_code_rejects_bad_sweeps(codes, ohms):
+    with pytest.raises(dm.MeasureError):
+        dm.nearest_code(codes, ohms, 50.0)
+
+
+# waveforms
+
+def ramp_current(capacitance, swing, start, edge, step=0.1e-12, stop=400e-12):
+    time = np.arange(0, stop, step)
+    current = np.where((time >= start) & (time < start + edge), capacitance * swing / edge, 0.0)
+    return time, current
+
+
+def test_charge_capacitance_of_a_20_ff_load():
+    time, current = ramp_current(20e-15, 0.7, 100e-12, 20e-12)
+    value = dm.charge_capacitance(time, current, 50e-12, 300e-12, 0.7)
+    assert value == pytest.approx(20e-15, rel=0.01)
+
+
+def test_charge_capacitance_needs_the_window():
+    time, current = ramp_current(20e-15, 0.7, 100e-12, 20e-12)
+    with pytest.raises(dm.MeasureError):
+        dm.charge_capacitance(time, current, 50e-12, 500e-12, 0.7)
+    with pytest.raises(dm.MeasureError):
+        dm.charge_capacitance(time, current, 300e-12, 50e-12, 0.7)
+
+
+def test_average_power_of_dc_and_switching():
+    time = np.arange(0, 1e-9, 0.5e-12)
+    period = 125e-12
+    # 3.5 mA of termination current plus 0.1 pC on each rising input edge
+    current = np.full_like(time, 3.5e-3)
+    for edge in np.arange(0, 1e-9, period):
+        current += np.where((time >= edge) & (time < edge + 10e-12), 0.1e-12 / 10e-12, 0.0)
+    power = dm.average_power(time, current, 0.7, 250e-12, 750e-12)
+    assert power == pytest.approx(0.7 * (3.5e-3 + 0.1e-12 / period), rel=0.01)
+
+
+def test_settled_value_and_a_moving_one():
+    time = np.linspace(0, 600e-12, 601)
+    value = 0.35 + 0.05 * np.exp(-time / 20e-12)
+    assert dm.settled(time, value, 0, 600e-12, 2e-4) == pytest.approx(0.35, abs=1e-5)
+    slow = 0.35 + 0.05 * np.exp(-time / 300e-12)
+    with pytest.raises(dm.MeasureError):
+        dm.settled(time, slow, 0, 600e-12, 2e-4)
+
+
+# swing and de-emphasis
+
+def test_swing_and_its_sign():
+    assert dm.swing_ppd(0.351, -0.351) == pytest.approx(0.702)
+    with pytest.raises(dm.MeasureError):
+        dm.swing_ppd(-0.351, 0.351)
+
+
+def test_deemphasis_per_unit():
+    assert dm.deemphasis_per_unit(0.702, 0.702 - 15 * 0.0195, 15) == pytest.approx(0.0195)
+    with pytest.raises(dm.MeasureError):
+        dm.deemphasis_per_unit(0.702, 0.710, 15)
+    with pytest.raises(dm.MeasureError):
+        dm.deemphasis_per_unit(0.702, 0.6, 0)
+
+
+def test_worst_group_error_in_both_orders():
+    per_unit = 0.02
+    groups = {1: 0.021, 2: 0.040, 4: 0.080, 8: 0.152}
+    # group of 1 is 5 % high, group of 8 is 5 % low, so the worst is 5 %
+    assert dm.worst_group_error(per_unit, groups) == pytest.approx(0.05)
+    groups = {8: 0.152, 4: 0.080, 2: 0.040, 1: 0.0206}
+    assert dm.worst_group_error(per_unit, groups) == pytest.approx(0.05)
+    with pytest.raises(dm.MeasureError):
+        dm.worst_group_error(per_unit, {})
+
+
+# stimulus
+
+def test_pwl_bits_moves_only_on_changes():
+    text = driver.pwl_bits([1, 1, 0, 1], 0.7, 15, start_ps=100)
+    assert text == "0 0.7 225.0p 0.7 240.0p 0.0 287.5p 0.0 302.5p 0.7"
+
+
+def test_pwl_windows_holds_each_level():
+    text = driver.pwl_windows([0, 0, 0.7])
+    window = driver.WINDOW_PS
+    assert text == f"0 0 {2 * window}p 0 {2 * window + driver.EDGE_PS}p 0.7"
+
+
+def test_static_plan_has_unique_windows():
+    plan = driver.static_plan(0.7)
+    tags = [window["tag"] for window in plan]
+    assert len(tags) == len(set(tags))
+    assert {"imp_a", "imp_b", "low", "off_gnd", "off_sup", "off_b"} <= set(tags)
+
+
+def test_bench_refuses_to_run_without_its_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(SystemExit):
+        driver.environment()
