@@ -1,0 +1,271 @@
+#!/usr/bin/env python3
+"""Clock-path delay of clk_rx behind the clock lane's channel, sampler lag included."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.clock import MeasureError, crossings, duty_cycle, flip_time, path_delays  # noqa: E402
+from measure.ngspice import DONE, SimulationError, read_wrdata, run  # noqa: E402
+
+PERIOD = 125e-12
+UI = PERIOD / 2
+EDGE = 15e-12
+SETTLE = 3e-9
+CYCLES = 12
+
+# sampler lag sweep
+STEP_AMPLITUDE = 0.075
+STEP_RAMP = 20e-12
+STEP_HOLD = 55e-12
+LAG_SETTLE = 2e-9
+COARSE = np.arange(4e-12, 50e-12, 4e-12)
+FINE_SPAN = 2.5e-12
+FINE_STEP = 0.5e-12
+
+# wire loads as placed in lane_rx, um
+WIRES = {"rckp": 20, "rckn": 20, "ck": 20, "ckb": 20, "ckd": 30, "ckdb": 30}
+
+
+def wire_caps(nets):
+    return "\n".join(f"Cw_{net} {net} 0 {{0.2f*{WIRES[net]}*cscale*wire_scale}}" for net in nets)
+
+
+def clock_source(name, plus, minus, periods, vdd):
+    """Differential 8 GHz clock from 50 ohm on each side, PLUS minus MINUS rising at k * PERIOD + EDGE / 2."""
+    rise = f"{EDGE:.4g}"
+    width = f"{PERIOD / 2 - EDGE:.6g}"
+    return (f"V{name}p {name}_sp 0 pulse({vdd:.6g} 0 {PERIOD / 2:.6g} {rise} {rise} {width} {PERIOD:.6g} {periods})\n"
+            f"V{name}n {name}_sn 0 pulse(0 {vdd:.6g} {PERIOD / 2:.6g} {rise} {rise} {width} {PERIOD:.6g} {periods})\n"
+            f"R{name}p {name}_sp {plus} 50\n"
+            f"R{name}n {name}_sn {minus} 50\n")
+
+
+def receiver(inputs):
+    """clk_rx behind its termination, loaded by both samplers and the divider."""
+    plus, minus = inputs
+    return f"""
+Vvddc vddc 0 {{vdd}}
+Vrx vddrx 0 {{vdd}}
+Cpadp {plus} 0 {{150f*cscale}}
+Cpadn {minus} 0 {{150f*cscale}}
+Xterm {plus} {minus} vddc ct vddc 0 rx_term
+Xrx {plus} {minus} ck ckb ckd ckdb vddrx 0 clk_rx
+Xs0 d0p d0n ck 0 0 0 0 0 0 q0 qb0 vdd 0 sa_sampler
+Xs1 d1p d1n ckb 0 0 0 0 0 0 q1 qb1 vdd 0 sa_sampler
+Xdiv ckd ckdb di dib dq dqb vdd 0 div2
+Cdiv1 di 0 2f
+Cdiv2 dib 0 2f
+Cdiv3 dq 0 2f
+Cdiv4 dqb 0 2f
+{wire_caps(["ck", "ckb", "ckd", "ckdb"])}
+"""
+
+
+def deck_head(header, netlist, vdd):
+    return (f"clk_rx bench\n{header}\n{netlist}\n"
+            "Vdd vdd 0 {vdd}\n")
+
+
+def control(stop, names, data_file):
+    # Start from zero (uic): at DC the receiver's outputs sit at mid-supply, and
+    # with the samplers and the divider clocked at that level the operating
+    # point does not converge at ff.
+    return f"""
+.options method=gear
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 0.25p {stop:.6g} 0 0.5p uic
+wrdata {data_file} {' '.join(names)}
+echo {DONE}
+.endc
+.end
+"""
+
+
+def pulse_source(name, pulses, vdd):
+    """Differential PWL through 50 ohm, low except for each (rise, fall) pair of ramp midpoints in PULSES.
+
+    Pulses closer than two ramps are merged.
+    """
+    mid = vdd / 2
+    low, high = -STEP_AMPLITUDE / 2, STEP_AMPLITUDE / 2
+    merged = []
+    for rise, fall in sorted(pulses):
+        if merged and rise - merged[-1][1] < 2 * STEP_RAMP:
+            merged[-1] = (merged[-1][0], max(fall, merged[-1][1]))
+        else:
+            merged.append((rise, fall))
+    points = [(0.0, low)]
+    for rise, fall in merged:
+        points += [(rise - STEP_RAMP / 2, low), (rise + STEP_RAMP / 2, high),
+                   (fall - STEP_RAMP / 2, high), (fall + STEP_RAMP / 2, low)]
+    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise MeasureError("sampler input pulses overlap")
+    plus = " ".join(f"{t:.6g} {mid + v / 2:.6g}" for t, v in points)
+    minus = " ".join(f"{t:.6g} {mid - v / 2:.6g}" for t, v in points)
+    return (f"V{name}p {name}p_s 0 pwl({plus})\nV{name}n {name}n_s 0 pwl({minus})\n"
+            f"R{name}p {name}p_s {name}p 50\nR{name}n {name}n_s {name}n 50\n")
+
+
+def lag_run(header, netlist, vdd, folder, label, offsets):
+    """Sweep a rising data step against each sampler's clock edge.
+
+    OFFSETS holds, for each sampler, the step times after the source edge.
+    Every step is tried twice, once after a cycle that leaves the sampler's
+    latch low and once after one that leaves it high. A step so close to
+    the flip that the sampler cannot decide in time leaves the old level,
+    so the two sweeps bracket the flip and their mean is taken. Returns,
+    for each sampler, the flip from its clock edge, the flip from the
+    source edge and the width of the bracket.
+    """
+    count = max(len(o) for o in offsets)
+    first = int(round(LAG_SETTLE / PERIOD))
+    slots = 4 * count
+    stop = (first + slots + 1) * PERIOD
+    source_edges = (first + np.arange(slots)) * PERIOD + EDGE / 2
+    deck = deck_head(header, netlist, vdd)
+    deck += clock_source("ckin", "rckp", "rckn", first + slots + 8, vdd)
+    deck += receiver(("rckp", "rckn"))
+    steps = []
+    for which, shift in enumerate((0.0, PERIOD / 2)):
+        edges = source_edges + shift
+        pulses, measured = [], []
+        for k, offset in enumerate(offsets[which]):
+            # slots: held low, step, held high, step
+            low_slot, step_a, high_slot, step_b = edges[4 * k: 4 * k + 4]
+            pulses.append((step_a + offset, step_a + offset + STEP_HOLD))
+            pulses.append((high_slot - 25e-12, high_slot + 70e-12))
+            pulses.append((step_b + offset, step_b + offset + STEP_HOLD))
+            measured.append((step_a + offset, step_b + offset))
+        deck += pulse_source(f"d{which}", pulses, vdd)
+        steps.append(np.array(measured))
+    deck += wire_caps(["rckp", "rckn"]) + "\n"
+    names = ["v(ck)", "v(ckb)", "v(q0)", "v(qb0)", "v(q1)", "v(qb1)"]
+    deck += control(stop, names, f"{label}.txt")
+    run(deck, folder, label)
+    data = read_wrdata(folder / f"{label}.txt", names)
+    time = data["time"]
+    found = []
+    for which, (clock, q, qb) in enumerate((("v(ck)", "v(q0)", "v(qb0)"), ("v(ckb)", "v(q1)", "v(qb1)"))):
+        edges = crossings(time, data[clock], vdd / 2, "rise")
+        flips = []
+        for preset in (0, 1):
+            from_edge, decisions = [], []
+            for step in steps[which][:, preset]:
+                # the clock edge that this step was placed against
+                near = edges[np.argmin(np.abs(edges - (step - 30e-12)))]
+                read = near + 0.8 * PERIOD
+                if read > time[-1]:
+                    raise MeasureError("a decision falls after the end of the run")
+                from_edge.append(step - near)
+                decisions.append(np.interp(read, time, data[q] - data[qb]) > 0)
+            flips.append((flip_time(from_edge, decisions), flip_time(offsets[which], decisions)))
+        found.append((0.5 * (flips[0][0] + flips[1][0]), 0.5 * (flips[0][1] + flips[1][1]),
+                      flips[1][0] - flips[0][0]))
+    return found
+
+
+def sampler_lag(header, netlist, vdd, folder):
+    """Lag from each sampler's clock edge to its effective sampling instant, coarse sweep then fine."""
+    coarse = lag_run(header, netlist, vdd, folder, "lag_coarse", [COARSE, COARSE])
+    fine_span = np.arange(-FINE_SPAN, FINE_SPAN + FINE_STEP / 2, FINE_STEP)
+    fine = lag_run(header, netlist, vdd, folder, "lag_fine",
+                   [fine_span + coarse[0][1], fine_span + coarse[1][1]])
+    return [fine[0][0], fine[1][0]], max(fine[0][2], fine[1][2])
+
+
+def delay_run(header, netlist, vdd, folder, mode, lags):
+    """Pad crossing to the sampling instant of each sampler, through the clock lane's channel."""
+    cycles = int(round(SETTLE / PERIOD)) + CYCLES + 8
+    stop = SETTLE + (CYCLES + 2) * PERIOD
+    deck = deck_head(header, netlist, vdd)
+    deck += f".include {ROOT}/channel/channel_{mode}.sp\n"
+    deck += clock_source("tx", "tckp", "tckn", cycles, vdd)
+    deck += "Cpadtp tckp 0 {150f*cscale}\nCpadtn tckn 0 {150f*cscale}\n"
+    deck += (f"Xch tckp tckn rckp rckn a1p_in a1n_in a1p_out a1n_out a2p_in a2n_in a2p_out a2n_out channel_{mode}\n")
+    # quiet aggressors, each end held at mid-supply through 50 ohm
+    deck += "Vmid mid 0 {vdd/2}\n"
+    for k, node in enumerate(("a1p_in", "a1n_in", "a1p_out", "a1n_out", "a2p_in", "a2n_in", "a2p_out", "a2n_out")):
+        deck += f"Ragg{k} {node} mid 50\n"
+    deck += receiver(("rckp", "rckn"))
+    deck += wire_caps(["rckp", "rckn"]) + "\n"
+    # samplers see a small fixed input so that they decide every cycle
+    deck += f"Vd0p d0p 0 {vdd / 2 + 0.02}\nVd0n d0n 0 {vdd / 2 - 0.02}\nVd1p d1p 0 {vdd / 2 + 0.02}\nVd1n d1n 0 {vdd / 2 - 0.02}\n"
+    names = ["v(rckp)", "v(rckn)", "v(ck)", "v(ckb)", "i(vrx)"]
+    deck += control(stop, names, f"delay_{mode}.txt")
+    run(deck, folder, f"delay_{mode}")
+    data = read_wrdata(folder / f"delay_{mode}.txt", names)
+    time = data["time"]
+    keep = time >= SETTLE
+    time_kept = time[keep]
+    pad = data["v(rckp)"][keep] - data["v(rckn)"][keep]
+    ck = data["v(ck)"][keep]
+    ckb = data["v(ckb)"][keep]
+    pad_rises = crossings(time_kept, pad, 0.0, "rise")
+    pad_falls = crossings(time_kept, pad, 0.0, "fall")
+    path0 = path_delays(pad_rises, crossings(time_kept, ck, vdd / 2, "rise"), PERIOD * 0.9)
+    path1 = path_delays(pad_falls, crossings(time_kept, ckb, vdd / 2, "rise"), PERIOD * 0.9)
+    if path0.size < CYCLES - 2 or path1.size < CYCLES - 2:
+        raise MeasureError(f"{mode}: only {path0.size} and {path1.size} clock edges were paired")
+    delay0 = float(np.mean(path0)) + lags[0]
+    delay1 = float(np.mean(path1)) + lags[1]
+    swing = float(np.max(pad) - np.min(pad))
+    supply = -float(np.trapezoid(data["i(vrx)"][keep], time_kept) / (time_kept[-1] - time_kept[0])) * vdd
+    return {
+        "delay": 0.5 * (delay0 + delay1),
+        "skew": delay1 - delay0,
+        "duty": duty_cycle(time_kept, ck, vdd / 2),
+        "swing": swing,
+        "power": supply,
+        "jitter": float(max(np.ptp(path0), np.ptp(path1))),
+    }
+
+
+def main():
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text() + "\n"
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+
+    try:
+        lags, bracket = sampler_lag(header, netlist, vdd, folder)
+        long = delay_run(header, netlist, vdd, folder, "long", lags)
+        short = delay_run(header, netlist, vdd, folder, "short", lags)
+    except (SimulationError, MeasureError) as error:
+        print(f"clk_rx bench failed at {corner}: {error}", file=sys.stderr)
+        return 1
+
+    figures = {
+        "lag0_ps": lags[0] * 1e12,
+        "lag1_ps": lags[1] * 1e12,
+        "lag_bracket_ps": bracket * 1e12,
+        "delay_long_ps": long["delay"] * 1e12,
+        "delay_short_ps": short["delay"] * 1e12,
+        "delay_ui": long["delay"] / UI,
+        "delay_short_ui": short["delay"] / UI,
+        "mode_shift_ps": (short["delay"] - long["delay"]) * 1e12,
+        "skew_long_ps": long["skew"] * 1e12,
+        "skew_short_ps": short["skew"] * 1e12,
+        "duty_pct": long["duty"] * 100,
+        "duty_short_pct": short["duty"] * 100,
+        "edge_spread_ps": max(long["jitter"], short["jitter"]) * 1e12,
+        "swing_long_mvppd": long["swing"] * 1e3,
+        "swing_short_mvppd": short["swing"] * 1e3,
+        "power_uw": long["power"] * 1e6,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+"""deser16 with known even and odd streams: bit errors, bit mapping and word launch timing."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.clock import MeasureError, crossings  # noqa: E402
+from measure.deser import WIDTH, best_mapping, launch_margins, sample_bits  # noqa: E402
+from measure.ngspice import DONE, SimulationError, read_wrdata, run  # noqa: E402
+
+PERIOD = 125e-12
+WORD = 8 * PERIOD
+EDGE = 15e-12
+DATA_EDGE = 12e-12
+SOURCE_OHMS = 2000
+WORDS = 14
+FIRST_WORD_TIME = 3e-9
+SEED = 16
+
+# Sampler clock-to-output moves with the input amplitude, so each decision
+# is launched at either end of its range, picked at random.
+LAUNCHES = (20e-12, 60e-12)
+
+# word bus and word clock to the logic, 50 um each as in lane_rx, plus a flip-flop input
+LOAD = "{0.2f*50*cscale*wire_scale + 0.5f}"
+
+
+def pwl(times, levels, vdd):
+    """PWL text for a logic stream that takes LEVELS[k] at TIMES[k] with a DATA_EDGE ramp."""
+    points = [(0.0, levels[0] * vdd)]
+    for t, previous, level in zip(times[1:], levels[:-1], levels[1:]):
+        if level != previous:
+            points += [(t - DATA_EDGE / 2, previous * vdd), (t + DATA_EDGE / 2, level * vdd)]
+    return " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
+
+
+def deck(header, netlist, vdd, bits, launches, stop):
+    even, odd = bits[0::2], bits[1::2]
+    slots = np.arange(even.size)
+    # slot m of ckd starts at its rising edge, m * PERIOD + EDGE / 2
+    even_times = slots * PERIOD + EDGE / 2 + launches[0::2]
+    odd_times = slots * PERIOD + EDGE / 2 + PERIOD / 2 + launches[1::2]
+    rxd = " ".join(f"rxd{k}" for k in range(WIDTH))
+    loads = "\n".join(f"Cl{k} rxd{k} 0 {LOAD}" for k in range(WIDTH))
+    half = PERIOD / 2
+    return f"""deser16 bench
+{header}
+{netlist}
+.include {ROOT}/spice/deser16.sp
+Vdd vdd 0 {{vdd}}
+Vdes vdes 0 {{vdd}}
+Vckp ckp 0 pulse({vdd:.6g} 0 {half:.6g} {EDGE:.4g} {EDGE:.4g} {half - EDGE:.6g} {PERIOD:.6g})
+Vckn ckn 0 pulse(0 {vdd:.6g} {half:.6g} {EDGE:.4g} {EDGE:.4g} {half - EDGE:.6g} {PERIOD:.6g})
+Rckp ckp ckd 100
+Rckn ckn ckdb 100
+Cwckd ckd 0 {{0.2f*30*cscale*wire_scale}}
+Cwckdb ckdb 0 {{0.2f*30*cscale*wire_scale}}
+Vs0 s0_s 0 pwl({pwl(even_times, even, vdd)})
+Vs0b s0b_s 0 pwl({pwl(even_times, 1 - even, vdd)})
+Vs1 s1_s 0 pwl({pwl(odd_times, odd, vdd)})
+Vs1b s1b_s 0 pwl({pwl(odd_times, 1 - odd, vdd)})
+Rs0 s0_s s0 {SOURCE_OHMS}
+Rs0b s0b_s s0b {SOURCE_OHMS}
+Rs1 s1_s s1 {SOURCE_OHMS}
+Rs1b s1b_s s1b {SOURCE_OHMS}
+Cws0 s0 0 {{0.2f*10*cscale*wire_scale}}
+Cws0b s0b 0 {{0.2f*10*cscale*wire_scale}}
+Cws1 s1 0 {{0.2f*10*cscale*wire_scale}}
+Cws1b s1b 0 {{0.2f*10*cscale*wire_scale}}
+Xdes s0 s0b s1 s1b ckd ckdb {rxd} rclk_word vdes 0 deser16
+{loads}
+Clrclk rclk_word 0 {{0.2f*50*cscale*wire_scale + 2f}}
+.options method=gear
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 0.5p {stop:.6g} 0 2p
+wrdata deser.txt v(rclk_word) {' '.join(f'v(rxd{k})' for k in range(WIDTH))} i(vdes)
+echo {DONE}
+.endc
+.end
+"""
+
+
+def check(header, netlist, vdd, folder):
+    rng = np.random.default_rng(SEED)
+    stop = FIRST_WORD_TIME + (WORDS + 1) * WORD
+    count = int(np.ceil(stop / PERIOD)) * 2 + 4
+    bits = rng.integers(0, 2, count)
+    launches = rng.choice(LAUNCHES, count)
+    run(deck(header, netlist, vdd, bits, launches, stop), folder, "deser16")
+    names = ["v(rclk_word)"] + [f"v(rxd{k})" for k in range(WIDTH)]
+    data = read_wrdata(folder / "deser.txt", names)
+    time = data["time"]
+    clock = data["v(rclk_word)"]
+    rises = crossings(time, clock, vdd / 2, "rise")
+    falls = crossings(time, clock, vdd / 2, "fall")
+    captures = rises[(rises > FIRST_WORD_TIME) & (rises < time[-1] - 10e-12)]
+    if captures.size < WORDS - 1:
+        raise MeasureError(f"rclk_word rose only {captures.size} times after the start-up")
+    periods = np.diff(captures)
+    if np.max(np.abs(periods - WORD)) > 5e-12:
+        raise MeasureError(f"rclk_word period is not {WORD * 1e9:g} ns")
+    words = np.column_stack([sample_bits(time, data[f"v(rxd{k})"], captures, vdd / 2) for k in range(WIDTH)])
+    errors, _, order = best_mapping(bits, words)
+    window = (time > FIRST_WORD_TIME - WORD / 2)
+    transitions = np.concatenate([
+        np.concatenate([crossings(time[window], data[f"v(rxd{k})"][window], vdd / 2, "rise"),
+                        crossings(time[window], data[f"v(rxd{k})"][window], vdd / 2, "fall")])
+        for k in range(WIDTH)])
+    launch, setup = launch_margins(falls, rises, transitions)
+    kept = time[window]
+    power = -float(np.trapezoid(data["i(vdes)"][window], kept) / (kept[-1] - kept[0])) * vdd
+    return {"errors": errors, "bits": words.size, "order": order,
+            "launch": launch, "setup": setup, "power": power}
+
+
+def main():
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text() + "\n"
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+
+    try:
+        result = check(header, netlist, vdd, folder)
+    except (SimulationError, MeasureError) as failure:
+        print(f"deser16 bench failed at {corner}: {failure}", file=sys.stderr)
+        return 1
+
+    print(f"deser_errors = {result['errors']}")
+    print(f"deser_bits = {result['bits']}")
+    print(f"launch_ps = {result['launch'] * 1e12:.4g}")
+    print(f"setup_ps = {result['setup'] * 1e12:.4g}")
+    print(f"power_uw = {result['power'] * 1e6:.4g}")
+    for k, position in enumerate(result["order"]):
+        print(f"rxd{k}_bit = {position}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
