@@ -1,0 +1,80 @@
+* ser16: 16:1 serialiser with the de-emphasis mux
+
+.subckt ser16 txd0 txd1 txd2 txd3 txd4 txd5 txd6 txd7 txd8 txd9 txd10 txd11 txd12 txd13 txd14 txd15
++ ck0 ck1 ck2 ck3 clk_word y yb ym ymb vdd vss
+
+* clock dividers
+* xdiv4 runs on ck1 and ck3 rather than ck0 and ck2. That places the 4 Gb/s
+* streams midway between the edges that retime them in both ser_mux4, which
+* capture each stream one phase apart.
+xdiv4 ck1 ck3 c2i c2ib c2q c2qb vdd vss div2
+xdiv2 c2i c2ib c1i clk_word c1q c1qb vdd vss div2
+
+* 16:8 at 1 GHz, captured on the rising edge of c1q
+xa0 txd0 txd8 c1q c1qb sa0 vdd vss ser_mux2
+xa1 txd1 txd9 c1q c1qb sa1 vdd vss ser_mux2
+xa2 txd2 txd10 c1q c1qb sa2 vdd vss ser_mux2
+xa3 txd3 txd11 c1q c1qb sa3 vdd vss ser_mux2
+xb0 txd4 txd12 c1q c1qb sb0 vdd vss ser_mux2
+xb1 txd5 txd13 c1q c1qb sb1 vdd vss ser_mux2
+xb2 txd6 txd14 c1q c1qb sb2 vdd vss ser_mux2
+xb3 txd7 txd15 c1q c1qb sb3 vdd vss ser_mux2
+
+* 8:4 at 2 GHz, streams 2 and 3 a quarter period after streams 0 and 1
+xs0 sa0 sb0 c2i c2ib s0 vdd vss ser_mux2
+xs1 sa1 sb1 c2i c2ib s1 vdd vss ser_mux2
+xs2 sa2 sb2 c2q c2qb s2 vdd vss ser_mux2
+xs3 sa3 sb3 c2q c2qb s3 vdd vss ser_mux2
+
+* 4:1 main mux and the de-emphasis mux one phase later
+xmain s0 s1 s2 s3 ck0 ck1 ck2 ck3 y yb vdd vss ser_mux4
+xdm s0 s1 s2 s3 ck1 ck2 ck3 ck0 ym ymb vdd vss ser_mux4
+
+* wire loads, length in um
+cwtxd0 txd0 vss {0.2f*10*cscale*wire_scale}
+cwtxd1 txd1 vss {0.2f*10*cscale*wire_scale}
+cwtxd2 txd2 vss {0.2f*10*cscale*wire_scale}
+cwtxd3 txd3 vss {0.2f*10*cscale*wire_scale}
+cwtxd4 txd4 vss {0.2f*10*cscale*wire_scale}
+cwtxd5 txd5 vss {0.2f*10*cscale*wire_scale}
+cwtxd6 txd6 vss {0.2f*10*cscale*wire_scale}
+cwtxd7 txd7 vss {0.2f*10*cscale*wire_scale}
+cwtxd8 txd8 vss {0.2f*10*cscale*wire_scale}
+cwtxd9 txd9 vss {0.2f*10*cscale*wire_scale}
+cwtxd10 txd10 vss {0.2f*10*cscale*wire_scale}
+cwtxd11 txd11 vss {0.2f*10*cscale*wire_scale}
+cwtxd12 txd12 vss {0.2f*10*cscale*wire_scale}
+cwtxd13 txd13 vss {0.2f*10*cscale*wire_scale}
+cwtxd14 txd14 vss {0.2f*10*cscale*wire_scale}
+cwtxd15 txd15 vss {0.2f*10*cscale*wire_scale}
+* 4 GHz phases to both ser_mux4, ck1 and ck3 also to xdiv4: 20 um
+cwck0 ck0 vss {0.2f*20*cscale*wire_scale}
+cwck1 ck1 vss {0.2f*20*cscale*wire_scale}
+cwck2 ck2 vss {0.2f*20*cscale*wire_scale}
+cwck3 ck3 vss {0.2f*20*cscale*wire_scale}
+* 2 GHz: c2i and c2ib to xs0, xs1 and xdiv2 (20 um), c2q and c2qb to xs2, xs3 (15 um)
+cwc2i c2i vss {0.2f*20*cscale*wire_scale}
+cwc2ib c2ib vss {0.2f*20*cscale*wire_scale}
+cwc2q c2q vss {0.2f*15*cscale*wire_scale}
+cwc2qb c2qb vss {0.2f*15*cscale*wire_scale}
+* 1 GHz to the eight 16:8 cells: 40 um, c1i is a stub of 2 um
+cwc1q c1q vss {0.2f*40*cscale*wire_scale}
+cwc1qb c1qb vss {0.2f*40*cscale*wire_scale}
+cwc1i c1i vss {0.2f*2*cscale*wire_scale}
+* clk_word inside ser16: 5 um to the port
+cwclkw clk_word vss {0.2f*5*cscale*wire_scale}
+* 16:8 outputs to 8:4 inputs: 10 um
+cwsa0 sa0 vss {0.2f*10*cscale*wire_scale}
+cwsa1 sa1 vss {0.2f*10*cscale*wire_scale}
+cwsa2 sa2 vss {0.2f*10*cscale*wire_scale}
+cwsa3 sa3 vss {0.2f*10*cscale*wire_scale}
+cwsb0 sb0 vss {0.2f*10*cscale*wire_scale}
+cwsb1 sb1 vss {0.2f*10*cscale*wire_scale}
+cwsb2 sb2 vss {0.2f*10*cscale*wire_scale}
+cwsb3 sb3 vss {0.2f*10*cscale*wire_scale}
+* 8:4 outputs to both ser_mux4: 15 um
+cws0 s0 vss {0.2f*15*cscale*wire_scale}
+cws1 s1 vss {0.2f*15*cscale*wire_scale}
+cws2 s2 vss {0.2f*15*cscale*wire_scale}
+cws3 s3 vss {0.2f*15*cscale*wire_scale}
+.ends ser16
