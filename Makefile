@@ -18,6 +18,10 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh xschem/xschem
 channels:
 	$(PYTHON) channel/generate.py --out channel
 
+lane: netlists
+	signoff sim signoff/lane.toml lane --corner $(CORNER)
+	cp build/signoff/lane.sim.lane/spec/lane/$(CORNER)/eye.png plots/eye_$(CORNER).png
+
 test: netlists
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/lane.toml

@@ -1,0 +1,654 @@
+#!/usr/bin/env python3
+"""Whole lane on transistors: PRBS7 over the long channel at one corner."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import energy, eye, ngspice, prbs  # noqa: E402
+
+UI = 62.5e-12
+WORD = 16 * UI
+BIT_RATE = 16e9
+BITS = 400
+LEAD_IN = 1e-9
+EDGE = 12e-12
+R_SOURCE = 50.0
+TXD_EDGE = 15e-12
+R_TXD = 500.0
+R_STATIC = 1e3
+
+# All four phases start low. ck0 first rises through half swing here, and
+# the others follow at one UI steps.
+T_CK0 = 106e-12
+
+# The logic launches txd this long after clk_word rises at the ser16 pin
+# (clock insertion and clock-to-q).
+TXD_LAUNCH = 60e-12
+
+# Received words before this time are dropped while the dividers and the
+# clock lane settle.
+T_SETTLE = 4e-9
+
+# bounds on the delay from a word leaving the logic to its return on rxd
+MIN_PIPELINE = 3e-9
+MAX_PIPELINE = 5e-9
+
+# 7-bit codes (the 15 de-emphasis units come on top), from the driver bench
+DRIVER_CODES = {"tt": (57, 57), "ss": (75, 72), "ff": (44, 45)}
+
+# units of the 15 on the inverted previous bit: the group of 4
+DEEMPH = 0b0100
+
+LEAVES = ["ser_mux2", "ser_mux4", "div2", "sst_slice", "rx_term", "clk_rx",
+          "sa_sampler", "des_demux2"]
+PARENTS = ["ser16", "sst_driver", "deser16"]
+LANE_FILES = ["lane_tx", "lane_rx", "lane"]
+STANDINS = ["ser16", "ser_mux4", "sst_driver", "rx_term", "clk_rx", "sa_sampler",
+            "deser16"]
+
+# Serial position p of a received word is rxd bit DESER_ORDER[p], up to the
+# rotation that the bit slip finds.
+DESER_ORDER = {
+    "transistor": list(range(16)),
+    "standin": list(range(16)),
+}
+
+# divider start states (slave sx, master mx and their complements), the
+# transmit ones as the ser16 bench sets them with all phases low at t = 0
+TX_DIVIDERS = {
+    "xlane.xtx.xser.xdiv4": {"sx": 0, "sxb": 1, "mx": 1, "mxb": 0},
+    "xlane.xtx.xser.xdiv2": {"sx": 0, "sxb": 1, "mx": 0, "mxb": 1},
+}
+RX_DIVIDERS = {
+    "xlane.xrx.xdes.xdiv4": {"sx": 0, "sxb": 1, "mx": 0, "mxb": 1},
+    "xlane.xrx.xdes.xdiv2": {"sx": 0, "sxb": 1, "mx": 0, "mxb": 1},
+    "xlane.xrx.xdes.xdiv1": {"sx": 0, "sxb": 1, "mx": 0, "mxb": 1},
+}
+
+SAVES = ["v(rxp)", "v(rxn)", "v(rckp)", "v(rckn)", "v(txp)", "v(txn)", "v(rclk_word)",
+         "v(clk_word)", "i(vdd)", "i(vddc)"]
+SAVES += [f"v(rxd{k})" for k in range(16)]
+SAVES += [f"v(ck{k})" for k in range(4)] + [f"v(cks{k})" for k in range(4)]
+SAVES += [f"v(txd{k})" for k in range(16)] + [f"v(txs{k})" for k in range(16)]
+SAVES += ["v(xlane.xrx.ck)", "v(xlane.xrx.ckb)", "v(xlane.xrx.s0)", "v(xlane.xrx.s1)",
+          "v(xlane.xtx.d)", "v(xlane.xtx.cd)"]
+
+# aggressor patterns: order and feedback taps of each LFSR
+AGGRESSORS = {"a1": (9, 5), "a2": (11, 9), "a3": (10, 7), "a4": (15, 14)}
+
+XSPICE_MODELS = {"sw", "csw", "adc_bridge", "dac_bridge", "d_dff", "d_jkff", "d_inverter",
+                 "d_and", "d_or", "d_nand", "d_nor", "d_xor", "d_buffer", "d_latch",
+                 "d_srff", "d_tff", "d_source", "d_osc", "d_cosim", "filesource",
+                 "gain", "summer", "mult", "divide", "limit", "pwl", "int", "d_dt",
+                 "s_xfer", "slew", "hyst", "d_state", "d_process"}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# stimulus
+
+def lfsr(order, tap, count, seed=1):
+    """COUNT bits of the maximal LFSR x^ORDER + x^TAP + 1 from a nonzero SEED."""
+    if not 0 < tap < order:
+        raise ValueError(f"lfsr: tap {tap} must lie between 0 and {order}")
+    state = seed & ((1 << order) - 1)
+    if state == 0:
+        raise ValueError("lfsr: the seed must be nonzero")
+    bits = np.empty(count, dtype=np.uint8)
+    for n in range(count):
+        bit = ((state >> (order - 1)) ^ (state >> (tap - 1))) & 1
+        state = ((state << 1) | bit) & ((1 << order) - 1)
+        bits[n] = bit
+    return bits
+
+
+def nrz_points(levels, t_first, period, edge=EDGE):
+    """Corner points of LEVELS (0 or 1), level k from T_FIRST + k * PERIOD, as (time, level)."""
+    levels = np.asarray(levels)
+    points = [(0.0, int(levels[0]))]
+    for k in range(1, levels.size):
+        if levels[k] != levels[k - 1]:
+            t_switch = t_first + k * period
+            points.append((t_switch - edge / 2, int(levels[k - 1])))
+            points.append((t_switch + edge / 2, int(levels[k])))
+    return points
+
+
+def pwl(points):
+    """PWL text of (time, level) points, a level of 1 standing for vdd."""
+    return "PWL(" + " ".join(f"{t:.5e} {{{level}*vdd}}" for t, level in points) + ")"
+
+
+def phase_source(k):
+    """Pulse source of 4 GHz phase K, low until its first rise at T_CK0 + K UI."""
+    period = 4 * UI
+    delay = T_CK0 - EDGE / 2 + k * UI
+    return (f"Vck{k} cks{k} 0 PULSE(0 {{vdd}} {delay:.5e} {EDGE:.3e} {EDGE:.3e} "
+            f"{period / 2 - EDGE:.5e} {period:.5e})")
+
+
+# netlist inventory
+
+def spice_lines(path):
+    """Logical lines of a SPICE file, continuations joined and comments dropped."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        line = re.split(r"\s[;$]", line)[0].strip()
+        if line.startswith("+"):
+            if not lines:
+                raise BenchError(f"{path}: continuation before any line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def included_files(path):
+    """PATH and every file it includes, followed recursively."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path}: missing")
+    files = [path]
+    for line in spice_lines(path):
+        if line.lower().startswith((".include", ".inc ", ".lib ")):
+            target = line.split(None, 1)[1].strip().strip('"').strip("'")
+            target = Path(target) if Path(target).is_absolute() else path.parent / target
+            files += included_files(target)
+    return files
+
+
+def read_subckts(paths):
+    """Map each subckt name to its element lines and the models that it defines."""
+    subckts = {}
+    for path in paths:
+        current = None
+        for line in spice_lines(path):
+            words = line.split()
+            key = words[0].lower()
+            if key == ".subckt":
+                current = words[1].lower()
+                if current in subckts:
+                    raise BenchError(f"{path}: subckt {current} defined twice")
+                subckts[current] = {"file": str(path), "elements": [], "models": []}
+            elif key == ".ends":
+                current = None
+            elif current is not None:
+                if key == ".model":
+                    subckts[current]["models"].append(words[2].split("(")[0].lower())
+                elif not key.startswith("."):
+                    subckts[current]["elements"].append(words)
+    return subckts
+
+
+def instance_target(words):
+    """Subckt name of an X line: the last word that is not a parameter."""
+    names = [w for w in words[1:] if "=" not in w]
+    return names[-1].lower()
+
+
+def inventory(subckts, top="lane"):
+    """Device counts of every subckt under TOP, and the behavioural elements found."""
+    if top not in subckts:
+        raise BenchError(f"no subckt {top} in the netlist")
+    seen, order, stack = set(), [], [top]
+    while stack:
+        name = stack.pop()
+        if name in seen:
+            continue
+        if name not in subckts:
+            raise BenchError(f"subckt {name} is instantiated but never defined")
+        seen.add(name)
+        order.append(name)
+        for words in subckts[name]["elements"]:
+            if words[0][0].lower() == "x":
+                stack.append(instance_target(words))
+
+    table, faults = {}, []
+    for name in order:
+        counts = {"nmos": 0, "pmos": 0, "r": 0, "c": 0, "x": 0, "other": 0}
+        foreign = []
+        for words in subckts[name]["elements"]:
+            kind = words[0][0].lower()
+            if kind == "n":
+                model = next((w for w in words[5:] if "=" not in w), "").lower()
+                if model.startswith("nmos"):
+                    counts["nmos"] += 1
+                elif model.startswith("pmos"):
+                    counts["pmos"] += 1
+                else:
+                    foreign.append(f"{words[0]} (model {model or 'none'})")
+            elif kind in ("r", "c", "x"):
+                counts[kind] += 1
+            else:
+                counts["other"] += 1
+                foreign.append(words[0])
+        models = [m for m in subckts[name]["models"] if m in XSPICE_MODELS]
+        if foreign or models:
+            shown = ", ".join(foreign[:6]) + (f" and {len(foreign) - 6} more" if len(foreign) > 6 else "")
+            faults.append(f"{name}: {len(foreign)} elements that are not transistors, R, C or X"
+                          + (f" ({shown})" if foreign else "")
+                          + (f", models {', '.join(sorted(set(models)))}" if models else ""))
+        table[name] = counts
+
+    def flat(name):
+        counts = table[name]
+        total = counts["nmos"] + counts["pmos"]
+        for words in subckts[name]["elements"]:
+            if words[0][0].lower() == "x":
+                total += flat(instance_target(words))
+        return total
+
+    for name in order:
+        table[name]["devices_flat"] = flat(name)
+    return table, faults
+
+
+def inventory_report(table, subckts):
+    lines = [f"{'subckt':<12} {'nmos':>5} {'pmos':>5} {'R':>5} {'C':>5} {'X':>4} "
+             f"{'other':>5} {'flat':>7}  file"]
+    for name, counts in table.items():
+        lines.append(f"{name:<12} {counts['nmos']:>5} {counts['pmos']:>5} {counts['r']:>5} "
+                     f"{counts['c']:>5} {counts['x']:>4} {counts['other']:>5} "
+                     f"{counts['devices_flat']:>7}  {subckts[name]['file']}")
+    return "\n".join(lines)
+
+
+# received words
+
+def rising_edges(t, v, threshold):
+    """Times at which V crosses THRESHOLD going up, interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 2 or t.size != v.size:
+        raise ValueError("rising_edges: waveform missing or of unequal length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("rising_edges: values that are not finite")
+    above = v >= threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (threshold - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def sample_words(t, clock, data, vdd, t_from=0.0):
+    """Words on DATA (one waveform a bit, bit 0 first) at the rising edges of CLOCK.
+
+    Every sample must sit in the outer quarters of the supply, or the word is
+    garbled and ValueError is raised. Returns the edge times and the words.
+    """
+    if not data:
+        raise ValueError("sample_words: no data bits")
+    t = np.asarray(t, dtype=float)
+    edges = rising_edges(t, clock, vdd / 2)
+    edges = edges[edges >= t_from]
+    if edges.size == 0:
+        raise ValueError("sample_words: no rising clock edge in the window")
+    words = np.zeros(edges.size, dtype=np.int64)
+    for bit, wave in enumerate(data):
+        wave = np.asarray(wave, dtype=float)
+        if wave.size != t.size or not np.all(np.isfinite(wave)):
+            raise ValueError(f"sample_words: bit {bit} missing, truncated or not finite")
+        level = np.interp(edges, t, wave) / vdd
+        unsure = (level > 0.25) & (level < 0.75)
+        if unsure.any():
+            at = edges[np.argmax(unsure)]
+            raise ValueError(f"sample_words: bit {bit} at {level[np.argmax(unsure)]:.2f} vdd "
+                             f"at {at * 1e9:.3f} ns")
+        words |= (level >= 0.5).astype(np.int64) << bit
+    return edges, words
+
+
+def words_to_bits(words, order, slip=0):
+    """Serial bit stream of WORDS, serial position p of a word from rxd bit ORDER[p].
+
+    SLIP moves the word boundary SLIP bits later along the stream, which
+    rotates ORDER, as the logic's bit slip does.
+    """
+    order = np.roll(np.asarray(order), -slip)
+    return prbs.unpack_words(np.asarray(words), width=16, order=order)
+
+
+def align(sent, words, order, t_first, log):
+    """Bit slip and alignment with the fewest errors, then the errors over every received bit.
+
+    Words that the receiver delivered before the first sent bit could reach it
+    (the serialiser's start-up output) are dropped.
+    """
+    best = None
+    for slip in range(16):
+        received = words_to_bits(words, order, slip)
+        first_sent = int(math.ceil((t_first - MIN_PIPELINE) / UI))
+        max_latency = min(110, received.size - 16)
+        found = prbs.compare(sent[first_sent:], received, max_latency=max_latency, min_bits=16)
+        start = first_sent - found["latency"]
+        dropped = max(0, -(start // 16))
+        if dropped >= words.size:
+            continue
+        received, start = received[16 * dropped:], start + 16 * dropped
+        result = prbs.compare(sent[start:], received, max_latency=0, min_bits=16)
+        if best is None or result["errors"] < best[0]["errors"]:
+            best = (result, slip, start, dropped)
+    if best is None:
+        raise BenchError("no bit slip aligns the received words with the sent bits")
+    result, slip, start, dropped = best
+    log.append(f"bit slip {slip}, {dropped} words before the stream dropped, "
+               f"first received bit is sent bit {start}")
+    return dict(result, dropped=dropped)
+
+
+# deck
+
+def static_inputs(corner):
+    pu, pd = DRIVER_CODES[corner]
+    levels = {"drv_en": 1, "drv_en_clk": 1, "term_en": 1}
+    for k in range(7):
+        levels[f"zpu{k}"] = (pu >> k) & 1
+        levels[f"zpd{k}"] = (pd >> k) & 1
+    for k in range(4):
+        levels[f"deemph{k}"] = (DEEMPH >> k) & 1
+    for k in range(6):
+        levels[f"trim0_{k}"] = 0
+        levels[f"trim1_{k}"] = 0
+    return levels
+
+
+def lane_ports():
+    ports = [f"txd{k}" for k in range(16)] + ["ck0", "ck1", "ck2", "ck3", "clk_word"]
+    ports += [f"zpu{k}" for k in range(7)] + [f"zpd{k}" for k in range(7)]
+    ports += [f"deemph{k}" for k in range(4)] + ["drv_en", "drv_en_clk"]
+    ports += ["txp", "txn", "tckp", "tckn", "rxp", "rxn", "rckp", "rckn", "term_en"]
+    ports += [f"trim0_{k}" for k in range(6)] + [f"trim1_{k}" for k in range(6)]
+    ports += [f"rxd{k}" for k in range(16)] + ["rclk_word", "vdd", "vddc", "0"]
+    return ports
+
+
+def ic_line(parents):
+    """Start state of every divider in the real parents that the deck holds."""
+    states = {}
+    if any(Path(p) == ROOT / "spice" / "ser16.sp" for p in parents):
+        states.update(TX_DIVIDERS)
+    if any(Path(p) == ROOT / "spice" / "deser16.sp" for p in parents):
+        states.update(RX_DIVIDERS)
+    if not states:
+        return ""
+    return ".ic " + " ".join(f"v({instance}.{net})={{{level}*vdd}}"
+                             for instance, nets in states.items() for net, level in nets.items())
+
+
+def common_lines(header, cells, parents):
+    out = [f".include {header}", f".include {cells}"]
+    out += [f".include {path}" for path in parents]
+    out += ["", "* supplies", "Vdd vdd 0 {vdd}", "Vddc vddc 0 {vdd}", "Vhi hi 0 {vdd}", ""]
+    out += [f"* phases, {EDGE * 1e12:.0f} ps edges behind {R_SOURCE:.0f} ohm"]
+    for k in range(4):
+        out.append(phase_source(k))
+        out.append(f"Rck{k} cks{k} ck{k} {R_SOURCE:g}")
+    return out + [""]
+
+
+def word_clock_deck(header, cells, parents, tstop):
+    """ser16 alone with txd low, to find where clk_word rises."""
+    ser16 = [p for p in parents if Path(p).name == "ser16.sp"]
+    out = ["* lane: clk_word timing"] + common_lines(header, cells, ser16)
+    txd = " ".join(f"txd{k}" for k in range(16))
+    out += ["Xser " + txd + " ck0 ck1 ck2 ck3 clk_word y yb ym ymb vdd 0 ser16"]
+    out += [f"Rtxd{k} txd{k} 0 {R_TXD:g}" for k in range(16)]
+    out += [f"Cl_{net} {net} 0 20f" for net in ("y", "yb", "ym", "ymb")]
+    out += ["Cl_clk_word clk_word 0 {5f + 0.2f*50*cscale*wire_scale}", ""]
+    ic = ic_line(ser16).replace("xlane.xtx.xser.", "xser.")
+    out += [ic, ".options klu", f".tran 1p {tstop:.6e} 0 2p uic", ".control", "set wr_singlescale", "set wr_vecnames",
+            "run", "wrdata word_clock.dat v(clk_word)", "echo LANE_RUN_COMPLETE", ".endc", ".end", ""]
+    return "\n".join(out)
+
+
+def write_deck(header, cells, parents, corner, tstop, sent, launches, extra_saves=(),
+               aggressors=True):
+    out = ["* lane: PRBS7 over the long channel, long mode"] + common_lines(header, cells, parents)
+    out += [f".include {ROOT / 'channel' / 'channel_long.sp'}", ""]
+
+    out += ["* lane", "Xlane " + " ".join(lane_ports()) + " lane", ""]
+
+    out += [f"* word bus, {TXD_EDGE * 1e12:.0f} ps edges behind {R_TXD:.0f} ohm, "
+            f"launched {TXD_LAUNCH * 1e12:.0f} ps after clk_word rises"]
+    words = sent.reshape(-1, 16)
+    for bit in range(16):
+        points = [(0.0, int(words[0, bit]))]
+        for m in range(1, min(words.shape[0], launches.size)):
+            if words[m, bit] != words[m - 1, bit]:
+                t_switch = launches[m]
+                points.append((t_switch - TXD_EDGE / 2, int(words[m - 1, bit])))
+                points.append((t_switch + TXD_EDGE / 2, int(words[m, bit])))
+        out.append(f"Vtxd{bit} txs{bit} 0 {pwl(points)}")
+        out.append(f"Rtxd{bit} txs{bit} txd{bit} {R_TXD:g}")
+    out.append("")
+
+    out += ["* static inputs"]
+    for name, level in static_inputs(corner).items():
+        out.append(f"Rs_{name} {'hi' if level else '0'} {name} {R_STATIC:g}")
+    out.append("")
+
+    out += ["* logic loads", "Cl_clk_word clk_word 0 5f", "Cl_rclk_word rclk_word 0 5f"]
+    out += [f"Cl_rxd{k} rxd{k} 0 1f" for k in range(16)]
+    out.append("")
+
+    out += ["* channels, data and forwarded clock",
+            "Xchd txp txn rxp rxn a1p_tx a1n_tx a1p_rx a1n_rx a2p_tx a2n_tx a2p_rx a2n_rx "
+            "channel_long",
+            "Xchc tckp tckn rckp rckn a3p_tx a3n_tx a3p_rx a3n_rx a4p_tx a4n_tx a4p_rx a4n_rx "
+            "channel_long", ""]
+
+    # Aggressor edges sit near the victim's bit boundaries at the pads, one
+    # ser_mux4 window after a phase edge plus an estimated 25 ps.
+    out += ["* aggressors: own PRBS each, 50 ohm sources, 100 ohm and pads at the far end",
+            "Vagg_cm agg_cm 0 {vdd/2}"]
+    count = int(math.ceil(tstop / UI)) + 2
+    first = T_CK0 + UI + 25e-12
+    for name, (order, tap) in AGGRESSORS.items():
+        bits = lfsr(order, tap, count) if aggressors else np.zeros(count, dtype=np.uint8)
+        out.append(f"V{name}p {name}p_s 0 {pwl(nrz_points(bits, first, UI))}")
+        out.append(f"V{name}n {name}n_s 0 {pwl(nrz_points(1 - bits, first, UI))}")
+        for side in "pn":
+            out.append(f"R{name}{side} {name}{side}_s {name}{side}_tx {R_SOURCE:g}")
+            out.append(f"Cpad_{name}{side}_tx {name}{side}_tx 0 {{150f*cscale}}")
+            out.append(f"Cpad_{name}{side}_rx {name}{side}_rx 0 {{150f*cscale}}")
+            out.append(f"Rterm_{name}{side} {name}{side}_rx {name}_ct {{50*rscale}}")
+        out.append(f"Cct_{name} {name}_ct 0 {{300f*cscale}}")
+        out.append(f"Rcm_{name} {name}_ct agg_cm 10k")
+    out.append("")
+
+    # The operating point of the whole lane does not converge once the receive
+    # blocks are transistors, so the run starts from zero (uic) with the
+    # supplies on and the dividers in their start states.
+    ic = ic_line(parents)
+    if ic:
+        out += ["* divider start states", ic, ""]
+
+    saves = list(SAVES) + list(extra_saves)
+    out += [".save " + " ".join(saves), "",
+            ".options klu", f".tran 1p {tstop:.6e} 0 2p uic", "",
+            ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
+            "rusage time", "wrdata lane.dat " + " ".join(saves),
+            "echo LANE_RUN_COMPLETE", ".endc", ".end", ""]
+    return "\n".join(out)
+
+
+# main
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+    missing = [n for n in names if not os.environ.get(n)]
+    if missing:
+        raise BenchError("missing environment: " + ", ".join(missing))
+    env = {n: os.environ[n] for n in names}
+    if env["SIGNOFF_CORNER"] not in DRIVER_CODES:
+        raise BenchError(f"no driver codes for corner {env['SIGNOFF_CORNER']}")
+    return env
+
+
+def assemble(env, standins, folder):
+    """Cells file and parent list, with stand-ins only where asked for."""
+    if not standins:
+        parents = [ROOT / "spice" / f"{name}.sp" for name in PARENTS + LANE_FILES]
+        return Path(env["SIGNOFF_NETLIST"]), parents
+    cells = []
+    for leaf in LEAVES:
+        if leaf in standins:
+            cells.append(ROOT / "spice" / "behavioural" / f"{leaf}.sp")
+        elif (ROOT / "build" / "netlist" / f"{leaf}.spice").exists():
+            cells.append(ROOT / "build" / "netlist" / f"{leaf}.spice")
+    path = folder / "cells_standin.spice"
+    path.write_text("".join(f".include {c}\n" for c in cells))
+    parents = [ROOT / "spice" / ("behavioural" if name in standins else "") / f"{name}.sp"
+               for name in PARENTS]
+    parents += [ROOT / "spice" / f"{name}.sp" for name in LANE_FILES]
+    return path, parents
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bits", type=int, default=BITS, help="bits after the lead-in")
+    parser.add_argument("--standin", default="",
+                        help="comma-separated blocks to replace by behavioural stand-ins "
+                             "(bring-up only; the run then fails its transistor check)")
+    parser.add_argument("--reuse", action="store_true",
+                        help="measure the last run in SIGNOFF_DIR again without simulating")
+    args = parser.parse_args(argv)
+
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = env["SIGNOFF_CORNER"]
+    vdd = float(env["SIGNOFF_VDD"])
+    standins = [s for s in args.standin.split(",") if s]
+    unknown = [s for s in standins if s not in STANDINS]
+    if unknown:
+        raise BenchError(f"no stand-in for {', '.join(unknown)}")
+    if standins and "SIGNOFF_PROCESS" in os.environ:
+        raise BenchError("behavioural stand-ins are for bring-up and are refused under signoff")
+    log = []
+    try:
+        return measure_lane(args, env, folder, corner, vdd, standins, log)
+    finally:
+        (folder / "lane_bench.log").write_text("\n".join(log) + "\n")
+
+
+def measure_lane(args, env, folder, corner, vdd, standins, log):
+    # netlist and inventory
+    cells, parents = assemble(env, standins, folder)
+    files = included_files(cells) + parents
+    subckts = read_subckts(files)
+    table, faults = inventory(subckts)
+    log += ["Subckts under lane, with their own elements and the devices below them:",
+            inventory_report(table, subckts), ""]
+    if faults:
+        log += ["Elements that are not transistors:"] + [f"  {f}" for f in faults] + [""]
+
+    # clk_word edges, then the word bus launched from them
+    tstop = LEAD_IN + args.bits * UI
+    if args.reuse:
+        clock_log = (folder / "word_clock.log").read_text()
+        ngspice.check_log(clock_log, folder / "word_clock.log")
+    else:
+        ngspice.run(word_clock_deck(env["SIGNOFF_HEADER"], cells, parents, 1.4e-9), folder,
+                    "word_clock")
+    clock = ngspice.read_wrdata(folder / "word_clock.dat", ["v(clk_word)"])
+    word_edges = rising_edges(clock["time"], clock["v(clk_word)"], vdd / 2)
+    word_edges = word_edges[word_edges > T_CK0]
+    if word_edges.size < 1:
+        raise BenchError("clk_word does not rise in the word clock run")
+    word_edges = word_edges[0] + WORD * np.arange(int(tstop / WORD) + 2)
+    launches = word_edges + TXD_LAUNCH
+    log.append(f"clk_word first rises at {word_edges[0] * 1e12:.1f} ps, "
+               f"txd word m launched at {launches[0] * 1e12:.1f} ps + m ns")
+    sent = prbs.prbs7(16 * launches.size)
+    deck = write_deck(env["SIGNOFF_HEADER"], cells, parents, corner, tstop, sent, launches)
+
+    # simulation
+    if args.reuse:
+        run_log = (folder / "lane.log").read_text()
+        ngspice.check_log(run_log, folder / "lane.log")
+    else:
+        run_log = ngspice.run(deck, folder, "lane", timeout_s=7200)
+    match = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", run_log)
+    if not match:
+        raise BenchError("no CPU time in the ngspice log")
+    cpu_s = float(match.group(1))
+    data = ngspice.read_wrdata(folder / "lane.dat", SAVES)
+    t = data["time"]
+
+    # the word clock must not have moved in the whole lane
+    seen = rising_edges(t, data["v(clk_word)"], vdd / 2)
+    for edge in word_edges[word_edges < t[-1] - WORD]:
+        if np.min(np.abs(seen - edge)) > 5e-12:
+            raise BenchError(f"clk_word edge at {edge * 1e12:.1f} ps moved in the lane run")
+
+    # received words and bit errors
+    order = DESER_ORDER["standin" if "deser16" in standins else "transistor"]
+    edges, words = sample_words(t, data["v(rclk_word)"],
+                                [data[f"v(rxd{k})"] for k in range(16)], vdd, T_SETTLE)
+    log.append(f"rxd words from {edges[0] * 1e9:.3f} ns to {edges[-1] * 1e9:.3f} ns: {words.size}")
+    result = align(sent, words, order, edges[0], log)
+
+    # eye at the sampler input, over the compared window
+    vdiff = data["v(rxp)"] - data["v(rxn)"]
+    skip_ui = T_SETTLE / UI
+    eye_result = eye.eye(t, vdiff, sent, UI, skip_ui=skip_ui, max_latency_ui=int(MAX_PIPELINE / UI))
+    centre = (eye_result["latency_ui"] + eye_result["phase_ui"]) * UI
+    eye.plot_eye(t, vdiff, UI, folder / "eye.png", t0=centre, skip_ui=skip_ui,
+                 title=f"lane sampler input, long channel, {corner}")
+
+    # energy over whole words of the compared window
+    t_start, t_stop = edges[result["dropped"]] - WORD, edges[-1]
+    sources = [("vdd", 1.0, np.full_like(t, vdd), -data["i(vdd)"]),
+               ("vddc", 1.0 / 8, np.full_like(t, vdd), -data["i(vddc)"])]
+    for k in range(4):
+        pin = data[f"v(ck{k})"]
+        sources.append((f"ck{k}", 1.0, pin, (data[f"v(cks{k})"] - pin) / R_SOURCE))
+    for k in range(16):
+        pin = data[f"v(txd{k})"]
+        sources.append((f"txd{k}", 1.0, pin, (data[f"v(txs{k})"] - pin) / R_TXD))
+    power = energy.energy_per_bit_pj(t, sources, BIT_RATE, t_start, t_stop)
+
+    figures = {
+        "errors": result["errors"],
+        "bits": result["bits"],
+        "eye_height_mv": eye_result["height_v"] * 1e3,
+        "eye_width_ui": eye_result["width_ui"],
+        "energy_pj": power["total_pj"],
+        "cpu_s_per_bit": cpu_s / (tstop / UI),
+    }
+    log.append(f"eye phase {eye_result['phase_ui']:.3f} UI, latency {eye_result['latency_ui']} UI")
+    log.append(f"energy window {t_start * 1e9:.3f} to {t_stop * 1e9:.3f} ns: "
+               + ", ".join(f"{k} {v:.4g}" for k, v in power.items() if k != "total_pj"))
+    log.append(f"ngspice CPU {cpu_s:.1f} s for {tstop / UI:.0f} UI simulated")
+    log += [f"{name} = {value:.6g}" for name, value in figures.items()]
+    if standins:
+        log.append("stand-ins used: " + ", ".join(standins))
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if faults:
+        print("lane: behavioural elements inside the IP, see lane_bench.log", file=sys.stderr)
+        return 3
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ngspice.SimulationError, ValueError, OSError) as exc:
+        print(f"lane: {exc}", file=sys.stderr)
+        sys.exit(2)

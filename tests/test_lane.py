@@ -1,0 +1,175 @@
+"""Tests of the lane bench's own parsing and measurement code."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import lane  # noqa: E402
+
+VDD = 0.7
+PERIOD = 1e-9
+
+
+def word_bus(words, edge=20e-12, step=1e-12):
+    """rclk_word and rxd waveforms, each word launched on a falling edge of the clock.
+
+    The clock rises at 0.25 ns + m ns and falls at 0.75 ns + m ns. Word m is
+    launched at the falling edge 0.5 ns before the rising edge that reads it.
+    """
+    t = np.arange(int(round(len(words) * PERIOD / step))) * step
+    phase = (t % PERIOD) / PERIOD
+    clock = VDD * np.clip(np.minimum((phase - 0.25), (0.75 - phase)) * PERIOD / edge, 0, 1)
+    since = t - 0.75 * PERIOD
+    index = np.clip(np.floor(since / PERIOD).astype(int) + 1, 0, len(words) - 1)
+    ramp = np.where(index > 0, np.clip((since - (index - 1) * PERIOD) / edge, 0, 1), 1.0)
+    bits = []
+    for bit in range(16):
+        now = np.array([(words[m] >> bit) & 1 for m in index], dtype=float)
+        before = np.array([(words[max(m - 1, 0)] >> bit) & 1 for m in index], dtype=float)
+        bits.append(VDD * (before + (now - before) * ramp))
+    return t, clock, bits
+
+
+def test_sample_words_reads_each_word_at_the_rising_edge():
+    words = [0x1234, 0xFFFF, 0x0000, 0xA5A5, 0x8001]
+    t, clock, bits = word_bus(words)
+    edges, read = lane.sample_words(t, clock, bits, VDD)
+    assert list(read) == words
+    assert np.allclose(edges, 0.26e-9 + PERIOD * np.arange(len(words)), atol=2e-12)
+
+
+def test_sample_words_uses_the_rising_edge_not_the_falling_one():
+    words = [0x1234, 0xFFFF, 0x0000, 0xA5A5, 0x8001]
+    t, clock, bits = word_bus(words)
+    # the bus carries each word's complement around the falling edges only
+    late = ((t % PERIOD) > 0.6 * PERIOD) & ((t % PERIOD) < 0.9 * PERIOD)
+    bits = [np.where(late, VDD - wave, wave) for wave in bits]
+    edges, read = lane.sample_words(t, clock, bits, VDD)
+    assert list(read) == words
+    edges, read = lane.sample_words(t, VDD - clock, bits, VDD)
+    assert list(read) != words
+
+
+def test_sample_words_skips_edges_before_t_from():
+    words = [0x0001, 0x0002, 0x0004]
+    t, clock, bits = word_bus(words)
+    edges, read = lane.sample_words(t, clock, bits, VDD, t_from=1e-9)
+    assert list(read) == [0x0002, 0x0004]
+
+
+def test_sample_words_fails_on_a_level_between_the_rails():
+    words = [0x0003, 0x0003, 0x0003]
+    t, clock, bits = word_bus(words)
+    bits[1] = np.full_like(t, 0.5 * VDD)
+    with pytest.raises(ValueError, match="bit 1"):
+        lane.sample_words(t, clock, bits, VDD)
+
+
+def test_sample_words_fails_on_missing_or_short_input():
+    t, clock, bits = word_bus([1, 2])
+    with pytest.raises(ValueError):
+        lane.sample_words(t, clock, [], VDD)
+    with pytest.raises(ValueError):
+        lane.sample_words(t, clock, [b[:-5] for b in bits], VDD)
+    bits[3] = bits[3].copy()
+    bits[3][10] = np.nan
+    with pytest.raises(ValueError):
+        lane.sample_words(t, clock, bits, VDD)
+    with pytest.raises(ValueError):
+        lane.sample_words(t, np.zeros_like(t), bits, VDD)
+
+
+def test_words_to_bits_follows_the_order():
+    # serial position p carries rxd bit 15 - p
+    order = list(range(15, -1, -1))
+    stream = lane.words_to_bits([0x0001, 0x8000], order)
+    assert stream[15] == 1 and stream.sum() == 2 and stream[16] == 1
+
+
+def test_words_to_bits_slip_moves_the_boundary():
+    bits = np.arange(48) % 3 == 0
+    words = [int(sum(int(b) << k for k, b in enumerate(bits[16 * m:16 * m + 16]))) for m in range(3)]
+    plain = lane.words_to_bits(words, list(range(16)))
+    assert np.array_equal(plain, bits.astype(np.uint8))
+    # a word boundary two bits later takes rxd2 first and ends with rxd1
+    slipped = lane.words_to_bits(words, list(range(16)), slip=2)
+    assert list(slipped[:16]) == [int(bits[k]) for k in list(range(2, 16)) + [0, 1]]
+
+
+def test_words_to_bits_rejects_garbled_words():
+    with pytest.raises(ValueError):
+        lane.words_to_bits([0x10000], list(range(16)))
+    with pytest.raises(ValueError):
+        lane.words_to_bits([1, 2], list(range(15)) + [3])
+
+
+def test_align_finds_slip_and_counts_errors():
+    sent = lane.prbs.prbs7(16 * 40)
+    start, slip = 70, 2
+    received = sent[start:start + 16 * 30].copy()
+    received[[20, 200]] ^= 1
+    # word m holds serial bits 16 m to 16 m + 15 with the boundary SLIP bits early
+    words = []
+    for m in range(29):
+        chunk = received[16 * m:16 * m + 16]
+        word = sum(int(b) << ((k + slip) % 16) for k, b in enumerate(chunk))
+        words.append(word)
+    log = []
+    result = lane.align(sent, np.array(words), list(range(16)), (start + 100) * lane.UI, log)
+    assert result["errors"] == 2
+    assert result["bits"] == 16 * 29
+    assert "slip 2" in log[0] and "sent bit 70" in log[0] and "0 words" in log[0]
+
+
+def test_lfsr_has_its_full_period_and_differs_from_prbs7():
+    bits = lane.lfsr(9, 5, 2 * 511)
+    assert np.array_equal(bits[:511], bits[511:])
+    assert not all(np.array_equal(bits[:50], bits[k:k + 50]) for k in range(1, 511))
+    assert not np.array_equal(bits[:127], lane.prbs.prbs7(127))
+    with pytest.raises(ValueError):
+        lane.lfsr(9, 9, 10)
+
+
+SPICE = """* test cells
+.subckt inv a y vdd vss
+N1 y a vss vss nmos_lvt l=20n nfin=2
+N2 y a vdd vdd pmos_lvt l=20n
++ nfin=2
+C1 y vss 1f
+.ends inv
+.subckt top a y vdd vss
+X1 a m vdd vss inv
+X2 m y vdd vss inv
+R1 y vss 1k
+.ends top
+"""
+
+
+def test_inventory_counts_devices(tmp_path):
+    path = tmp_path / "cells.sp"
+    path.write_text(SPICE)
+    table, faults = lane.inventory(lane.read_subckts([path]), top="top")
+    assert faults == []
+    assert table["inv"]["nmos"] == 1 and table["inv"]["pmos"] == 1 and table["inv"]["c"] == 1
+    assert table["top"]["devices_flat"] == 4 and table["top"]["r"] == 1
+
+
+def test_inventory_flags_behavioural_elements(tmp_path):
+    path = tmp_path / "cells.sp"
+    path.write_text(SPICE.replace("C1 y vss 1f", "B1 y vss V = v(a)").replace(
+        ".ends inv", ".model sw1 sw vt=0.3\n.ends inv"))
+    table, faults = lane.inventory(lane.read_subckts([path]), top="top")
+    assert len(faults) == 1 and "B1" in faults[0] and "sw" in faults[0]
+
+
+def test_inventory_fails_on_a_missing_subckt(tmp_path):
+    path = tmp_path / "cells.sp"
+    path.write_text(SPICE.replace("X2 m y vdd vss inv", "X2 m y vdd vss buf"))
+    with pytest.raises(lane.BenchError, match="buf"):
+        lane.inventory(lane.read_subckts([path]), top="top")
+    with pytest.raises(lane.BenchError):
+        lane.included_files(tmp_path / "absent.sp")

@@ -1,0 +1,56 @@
+# Design notes
+
+Each design failure met on the way is kept here with its cause and its fix, together with the places where the design departs from the architecture. Figures name the bench and corner that made them.
+
+## Departures from the architecture
+
+- The driver holds 15 de-emphasis units (groups of 1, 2, 4 and 8) that are enabled whenever `en` is high, beside the 127 coded units, so de-emphasis never depends on the calibration code (R13). The totals of enabled units at 50 ohm are 72 at tt, 87 to 90 at ss and 59 to 60 at ff (bench `driver`), against the plan's 72, 95 and 50. The series resistor is about 70 % of a unit, so the spread over corners is smaller than the plan assumed.
+- Internal nets of sst_slice carry `{0.15f*n*cscale*wire_scale}`, so the wiring load grows with the group size instead of staying at 0.15 fF.
+- The package traces are 12 mm (short) and 40 mm (long). Their loss is lumped on every second segment to save CPU time, which moves the loss by 0.06 dB and keeps the pulse error at 0.1 % (bench `channel`, tt).
+- rclk_word is the qb output of deser16's last div2, which also clocks the last demux stage, so rxd launches just after its falling edge (R15). ckd and ckdb come from one inverter in clk_rx and ck, ckb from two, so ckd leads ck by about one inverter delay.
+
+## Open points
+
+- rx_term spans 83.5 ohm (ff) to 116.8 ohm (ss) against the plan's 100 ohm +-15 % (bench `driver`). The ideal resistors' own 15 % spread uses the whole tolerance, and the switch moves the same way as the resistors. No locked row holds this figure.
+- The clock path shifts by 3.2 ps at tt and 3.6 ps at ss between long and short mode (bench `clk_rx`), against the budget's 2.5 ps line. A larger input stage brought it only to about 2 ps.
+- The clock path drifts by -0.11 UI at ff (bench `clk_rx`, development run), against the plan's -0.05 UI. At ss it drifts by +0.14 UI against +0.17.
+- The data driver takes 3.95 mW at tt toggling 1010 into the termination (bench `driver`), against the plan's 2.45 mW line. About 2.47 mW is the DC current into the termination and 1.5 mW the switching of the enabled units.
+
+## Failures and fixes
+
+### Channels
+- The generator's first output was a thousand times too small, because per-millimetre values were scaled by 1e-3 a second time. The factor was removed before the first simulation.
+- With 1.6 ohm/mm at 8 GHz the traces lost 1.94 dB and 6.45 dB, below both rows. The conductor loss was raised to 1.84 ohm/mm, which gives 2.18 dB and 7.28 dB.
+- The first ladder (40 one-millimetre segments, 3555 elements a long trace) took 252 s for two long channels over 25 ns. Thirty segments with the loss lumped on every second one (1481 elements) took 87 s with KLU.
+- `pulse_response_from_s21` accepted a frequency grid with a missing bin. A test caught it, and consecutive bins are now required.
+
+### Driver and termination
+- With these OSDI models an operating point needs gmin stepping (about 1340 iterations), and `let` values are lost after each new `op`. The driver bench takes its static figures from one transient that steps through 600 ps settling windows instead.
+- The centre tap settles with a time constant of about 40 ps after each data edge, because the switch's capacitance adds to the decoupling. 250 ps windows did not settle to 0.2 mV, so the windows are 600 ps.
+- The first cut took 5.1 mW at tt, 1.48 mW of it switching inside disabled units. Per-unit enables on both select branches and a hold-low device on the internal data node brought it to 3.95 mW.
+- The falling pad lagged the rising one by about 6 ps inside the driver, which put a 0.55 V common-mode spike on the pads. A one-fin NAND stack now slows the pull-up turn-on, leaving 2 ps of skew and a 0.48 V spike.
+
+### Receive clock path and deserialiser
+- The first clk_rx (a 4-fin input stage and one 4-fin buffer) took 30 ps from the pads to ck, 0.72 UI with the assumed 15 ps sampler lag, because of the ck wire and the sampler's clock load. The input stage went to 16 fins and the buffer to 12.
+- The sampler's lag sweep first found no flip, because near the flip the sampler does not decide within the half period and its latch keeps the previous level. Each step is now tried after a cycle that leaves the latch low and after one that leaves it high, and the mean is taken.
+- The real sampler lag is about 7 ps at tt, not the assumed 15 ps, which put the clock path at 0.40 UI. A two-inverter buffer (3 fins, then 10) and a 12-fin first stage bring it to 0.48 UI.
+- At ff the operating point of clk_rx with the samplers and div2 on its outputs does not converge, because the outputs sit at mid-supply at DC. The benches start from initial conditions (`uic`) with a 2 ns settling time.
+
+### Lane
+- The first lane runs wired ser16's `ym`, `ymb` straight to the driver's `dm`, `dmb`. ser16 sends the previous bit true on `ym`, so the four de-emphasis units added to the post-cursor instead of cancelling it. lane_tx now crosses the pair, `ym` to `dmb` and `ymb` to `dm`.
+
+### Serialiser
+- 6 ns of ser16 took 6.5 minutes with a 1 ps step. A 2 ps step moved the output crossings of a div2 and ser_mux4 deck by 0.08 ps, so the bench runs at 2 ps and 8 words.
+- The first run gave negative window margins. A 73 mV kickback from the window NAND3 gates landed on the slave latch node that fed the complement tree. An inverter for the complement now isolates it (5 to 6 mV left), and the margin counts only moves through half swing.
+- div2's output buffers of 1 and 4 fins did not reach full swing at 10 GHz at ss into 10 fF. At 2 and 8 fins the divider toggles to 16 GHz at ss.
+- The 4 Gb/s streams from a NAND-NAND ser_mux2 had 40 to 53 ps edges, which left 21 ps of setup slack into the retiming flip-flop at tt. An AOI22 output leaves one gate between the clock and the stream.
+- The retiming flip-flop needed 35 ps of setup at ss with about 8 ps to spare. A 2-fin master latch (24 ps of setup) with the AOI22 gives 24.6 ps of margin.
+- The pre-driver's 14 and 16-fin output stage gave 42 ps edges at ss. At 20 and 24 fins they are 27 ps.
+
+### Sampler
+- A NAND SR latch was too slow (over 50 ps at tt) because qb moved only after q. A set/clear latch now moves both outputs together.
+- An ideal-capacitor trim on the lower internal nodes gave about 140 mV per fF, which would need a 0.013 fF LSB, far below the 0.15 fF that every net carries. The trim is now a bank of NMOS varactors on the upper internal nodes.
+- NAND control of the varactors held the off control net with one or two PMOS devices depending on the sign bit. That gave a 2.5 mV jump between -0 and +0, a non-monotonic DAC and a weak MSB. A NOR with a sized inverter driver fixed it.
+- Capacitive trim compresses at high codes. Smaller cross-coupled pairs gave the range back, and a 16-fin tail with 3-fin latch drivers restored the speed.
+- At ss the threshold depends on the previous decision: it moves by 43.7 mV between "after high" and "after low" at trim code 31 and by about 4.5 mV at code 0 (bench `sampler`, hysteresis run by hand on the committed netlist). A 4-fin reset on the upper nodes, an equaliser between them and buffering the SR latch did not remove it. It stays open and must be fixed before the mismatch run and the offset calibration rely on the trim.
+- The margins are thin: trim range 40.55 mV at ss against 40, trim step 2.93 mV at ff against 3, and the latched time 49.9 ps at ss against the own target of 50 ps (bench `sampler`).
