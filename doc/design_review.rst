@@ -16,7 +16,7 @@ The plan was read against the specification before any circuit was drawn, and la
      - One enable for both drivers: during offset calibration the clock pads settle at the centre tap, ck stops and the samplers make no decision, so the sequence hangs in both modes.
      - serious
      - Separate ``drv_en`` and ``drv_en_clk``. The clock driver stays on from the end of impedance calibration.
-     - Bench ``r1`` (transistors: ck toggles and the sampler inputs settle at the centre tap with ``drv_en`` low). The model assertion and the logic-bench case are not built yet.
+     - Bench ``r1`` on transistors at every corner: with ``drv_en`` low, ck and ckb must keep toggling and the sampler inputs settle at the centre tap. At ss ckb rises only every second period, so row ``r1_ckb_edges`` is pending. The model assertion and the logic-bench case are not built yet.
    * - R2
      - The unmatched clock path drifts 0.17 UI at ss, and a 1.5 UI chain lands on the data crossing. The clock swing also moved with the mode.
      - serious

@@ -17,16 +17,18 @@ Every figure below comes from the schematic (transistor-level ngspice on the ASA
 
 | figure | value | limit | run |
 |---|---|---|---|
-| PRBS7 errors | LANE_ERRORS | 0 | LANE_RUN |
-| bits compared (of 400 simulated) | LANE_BITS | at least 254 | LANE_RUN |
-| eye height at the sampler input | LANE_HEIGHT mVppd | at least 120 at ss | LANE_RUN |
-| eye width at the sampler input | LANE_WIDTH UI | at least 0.55 at ss | LANE_RUN |
-| energy, data lane plus 1/8 of the clock lane | LANE_ENERGY pJ/bit | at most 0.8 | LANE_RUN |
-| CPU time | LANE_CPU s/bit | plan: about 1 | LANE_RUN |
+| PRBS7 errors | 0 | 0 | `lane`, tt, CI |
+| bits compared (of 400 simulated) | 336 | at least 254 | `lane`, tt, CI |
+| eye height at the sampler input | 216 mVppd | at least 120 at ss | `lane`, tt, CI |
+| eye width at the sampler input | 0.69 UI | at least 0.55 at ss | `lane`, tt, CI |
+| energy, data lane plus 1/8 of the clock lane | 0.30 pJ/bit | at most 0.8 | `lane`, tt, CI |
+| CPU time | 8.6 s/bit | plan: about 1 | `lane`, tt, CI |
 
-The lane runs with the design's nominal driver codes and zero sampler trims, because the calibration logic is not built yet. The nominal codes (pull-up, pull-down) are (57, 57) at tt, (75, 72) at ss and (44, 45) at ff, from bench `driver`. De-emphasis puts the group of 4 units on the inverted previous bit. The figures at ss and ff are in signoff/pending with the rows that they do not meet yet.
+The lane runs with the design's nominal driver codes and zero sampler trims, because the calibration logic is not built yet. The nominal codes (pull-up, pull-down) are (57, 57) at tt, (75, 72) at ss and (44, 45) at ff, from bench `driver`. De-emphasis puts the group of 4 units on the inverted previous bit. At ff the same run gives 0 errors in 336 bits, a 214 mVppd by 0.75 UI eye and 0.33 pJ/bit. At ss it gives 41 errors and a closed eye (-62.9 mVppd), so the rows `prbs_corners`, `eye_height` and `eye_width` stay in signoff/pending. The serialiser's 4:1 mux distorts the duty cycle of a 1010 pattern (half-periods of 56.5, 72.5, 48.5 and 73 ps at tt, 54, 77, 38 and 81 ps at ss), and makes sampler 1's clock miss every second edge in bench `r1` at ss. It is the likely cause of the closed eye at ss as well, but the data path's own waveforms at ss have not been examined yet. It is the first thing to fix.
 
-![eye at the sampler input, tt](plots/eye_tt.png)
+The transistor lane costs about 8.6 CPU seconds a bit (4514 devices) against the plan's budget of about 1, so a 416-UI run takes about an hour, and the CI run, which simulates the lane at all three corners side by side, takes about 65 minutes on 8 cores instead of the 30 that we aim at.
+
+![eye at the sampler input, tt](plots/eye_tt.png) ![eye at the sampler input, ss](plots/eye_ss.png)
 
 ### Channels
 
@@ -47,8 +49,8 @@ The lane runs with the design's nominal driver codes and zero sampler trims, bec
 | trim range, positive / negative | 46.9 mV | 40.5 mV | 64.3 mV | at least 40 | `sampler` |
 | largest trim step | 2.00 mV | 1.66 mV | 2.93 mV | at most 3 | `sampler` |
 | sampling instant after the clock edge | 6.8 ps | 8.7 ps | 4.7 ps | | `sampler` |
-| clock path, pads to sampling instant, long mode | 30.1 ps (0.482 UI) | 39.6 ps (0.633 UI) | 23.9 ps (0.382 UI) | 0.45 to 0.55 UI at tt | `clk_rx` |
-| clock path, short mode | 26.9 ps | 36.0 ps | 21.2 ps | | `clk_rx` |
+| clock path, pads to sampling instant, long mode | 30.1 ps (0.482 UI) | 38.8 ps (0.621 UI) | 23.5 ps (0.376 UI) | 0.45 to 0.55 UI at tt | `clk_rx` |
+| clock path, short mode | 26.9 ps | 35.2 ps | 20.8 ps | | `clk_rx` |
 | ser_mux4 inputs' least distance from their window (R3) | 1.198 UI | 1.251 UI | 1.158 UI | own target 1.0 | `ser16` |
 | ser16 errors, main and de-emphasis streams | 0 of 128 | 0 of 128 | 0 of 128 | 0 | `ser16` |
 | deser16 errors | 0 of 240 | 0 of 240 | 0 of 240 | 0 | `deser16` |
@@ -56,7 +58,7 @@ The lane runs with the design's nominal driver codes and zero sampler trims, bec
 | termination, differential | 99.5 ohm | 116.8 ohm | 83.5 ohm | plan: 100 +-15 % | `driver` |
 | de-emphasis per unit | 19.3 mVppd | 16.0 mVppd | 22.5 mVppd | | `driver` |
 
-The sampler and ser16 figures at tt, ss and ff and the clk_rx and deser16 figures at tt come from `signoff sim`. The clk_rx and deser16 figures at ss and ff come from development runs of the same benches, and the driver figures from `signoff sim` at each corner. The clk_rx figures were made with an earlier sa_sampler netlist (one fin more in its cross-coupled pair) at ss and ff.
+Every figure in this table comes from `signoff sim` or from the CI run of `signoff run` on the committed netlists. Every figure that the benches print, at every corner they ran, is in `doc/bench_figures.md`.
 
 ## Using it
 

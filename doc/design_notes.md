@@ -54,3 +54,12 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - Capacitive trim compresses at high codes. Smaller cross-coupled pairs gave the range back, and a 16-fin tail with 3-fin latch drivers restored the speed.
 - At ss the threshold depends on the previous decision: it moves by 43.7 mV between "after high" and "after low" at trim code 31 and by about 4.5 mV at code 0 (bench `sampler`, hysteresis run by hand on the committed netlist). A 4-fin reset on the upper nodes, an equaliser between them and buffering the SR latch did not remove it. It stays open and must be fixed before the mismatch run and the offset calibration rely on the trim.
 - The margins are thin: trim range 40.55 mV at ss against 40, trim step 2.93 mV at ff against 3, and the latched time 49.9 ps at ss against the own target of 50 ps (bench `sampler`).
+- The bench's stand-in serialiser first took bits 14 and 15 from the next word, and its two hold stages shared charge. Each bit is now held just before its own window, with a buffer between the stages.
+- The stand-in sampler shared charge between master and slave and decided one cycle late. A buffer between them fixed it.
+- The word alignment first shifted the received stream the wrong way, and then counted words from before the first sent bit as 9 errors in a short run. It now drops words that arrive before the sent stream could reach the receiver.
+- The operating point of the whole lane does not converge once the receive blocks are transistors (gmin stepping, source stepping and the transient operating point all fail), while it converges with stand-ins for them. The cause in rx_term, clk_rx or deser16 is not isolated yet. The lane and R1 benches start from zero with the supplies on (`uic`) and set the dividers' start states with `.ic`.
+- The R1 check first measured from 2.5 ns, which still held the tail of the data driver turning off (4.2 mV differential at tt). It now measures from 3 ns to 5 ns.
+- At ss the replica ser_mux4 in the clock lane is slew-limited (about 55 ps from 0.04 V to 0.62 V), and one half-period in four of the forwarded clock nearly vanishes at the receiver pads (+180, -220, +200 and -10 mV in turn), so sampler 1's clock rises only every second period (bench `r1`, ss). The data lane uses the same cell, so the lane at ss is affected too. The replica's output `cd` already shows the distortion at tt: its half-periods in the 1010 pattern are 56.5, 72.5, 48.5 and 73 ps at tt and 54, 77, 38 and 81 ps at ss, against 62.5 ps each (read from the R1 runs at 3.0 to 3.5 ns). The cause inside ser_mux4 is not located yet, and the row `r1_ckb_edges` is pending.
+- A lane run costs about 9 CPU seconds a bit against the plan's 1 (bench `lane`, tt, 4514 devices). A 1.5 ns slice of the R1 deck takes about 920 time points and 3270 Newton iterations at about 60 ms each, so the device evaluations dominate. Looser tolerances (reltol 3e-3, vntol 1e-5, trtol 10) saved only about 10 %, and a 10 ps step limit no time at all, because the step is set by the switching edges. The two SST drivers hold half of the devices (22 slices of 51 devices each), so a leaner slice is the next step.
+- In the CI run the lane gives 0 errors in 336 bits at tt (216 mVppd, 0.69 UI) and at ff (214 mVppd, 0.75 UI), and 41 errors with a closed eye (-62.9 mVppd) at ss. The duty-cycle distortion of ser_mux4 above is the likely cause at ss, but the data path's waveforms at ss have not been examined yet.
+- The planned fault of a shrunk sampler tail was tried on a copy with the tail at 3 fins: the sampler bench stopped in its trim search at ss (a threshold at the edge of its bracket) before it printed `resolve_ps`. A crash is no catch, so the fault stays listed until the bench prints its timing figures ahead of the trim search.

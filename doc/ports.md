@@ -36,7 +36,14 @@ Every device is an ASAP7 LVT FinFET named `N...` with `l=20n` and an integer `nf
 | lane_tx | `txd0..txd15 ck0 ck1 ck2 ck3 clk_word zpu0..zpu6 zpd0..zpd6 deemph0..deemph3 drv_en drv_en_clk txp txn tckp tckn vdd vddc vss` |
 | lane_rx | `rxp rxn rckp rckn term_en trim0_0..trim0_5 trim1_0..trim1_5 rxd0..rxd15 rclk_word vdd vddc vss` |
 
-- ser16 sends `txd0` first. `y`, `yb` carry the stream and `ym`, `ymb` the same stream one UI later, for de-emphasis.
+- ser16 sends `txd0` first. `y`, `yb` carry the stream and `ym`, `ymb` the same stream one UI later and not inverted, so lane_tx crosses them (`ym` to the driver's `dmb`, `ymb` to `dm`) to put the inverted previous bit on the de-emphasis units. ser16 captures a word 749 ps after `clk_word` rises at tt, and the lane bench launches each word 60 ps after that edge.
 - sst_driver holds 15 de-emphasis units (groups of 1, 2, 4 and 8) that are enabled whenever `en` is high, and 127 coded units (groups of 1 to 64) enabled by `zpu` and `zpd`. `deemph(k)` moves the group of 2^k de-emphasis units to `dm`, `dmb`.
-- deser16 takes sampler 0's decisions (even bits) on `s0`, `s0b` and sampler 1's (odd bits) on `s1`, `s1b`, divides `ckd` by eight to `rclk_word` and launches `rxd` on the falling edge of `rclk_word`.
+- deser16 takes sampler 0's decisions (even bits) on `s0`, `s0b` and sampler 1's (odd bits) on `s1`, `s1b`, divides `ckd` by eight to `rclk_word` and launches `rxd` on the falling edge of `rclk_word`. `rxd(k)` carries serial bit k of the word, the oldest in `rxd0`, up to the rotation that the bit slip removes. `s0b` and `s1b` are not used inside.
 - lane_tx and lane_rx carry the 150 fF pads (times `cscale`) at their pad nodes. `vddc` supplies the clock lane's replica ser_mux4, its replica sst_driver and its termination, and `vdd` everything else.
+
+The lane joins both dies with the pads exposed, so that a bench places a channel between them:
+
+```
+lane txd0..txd15 ck0 ck1 ck2 ck3 clk_word zpu0..zpu6 zpd0..zpd6 deemph0..deemph3 drv_en drv_en_clk
++    txp txn tckp tckn rxp rxn rckp rckn term_en trim0_0..trim0_5 trim1_0..trim1_5 rxd0..rxd15 rclk_word vdd vddc vss
+```
