@@ -519,7 +519,7 @@ def assemble(env, standins, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--bits", type=int, default=BITS, help="bits after the lead-in")
+    parser.add_argument("--bits", type=int, default=BITS, help="bits simulated after the first nanosecond")
     parser.add_argument("--standin", default="",
                         help="comma-separated blocks to replace by behavioural stand-ins "
                              "(bring-up only; the run then fails its transistor check)")

@@ -4,21 +4,11 @@ import math
 
 import numpy as np
 
+from measure.signal import checked_arrays
+
 
 def _as_arrays(t, v, i, what):
-    arrays = []
-    for name, values in (("t", t), ("v", v), ("i", i)):
-        if values is None:
-            raise ValueError(f"{what}: {name} missing")
-        array = np.asarray(values, dtype=float)
-        if array.ndim != 1:
-            raise ValueError(f"{what}: {name} is not 1-D (shape {array.shape})")
-        if array.size < 2:
-            raise ValueError(f"{what}: {name} has {array.size} points, at least 2 are needed")
-        if not np.all(np.isfinite(array)):
-            raise ValueError(f"{what}: {name} has values that are not finite")
-        arrays.append(array)
-    t, v, i = arrays
+    t, v, i = checked_arrays(what, (("t", t), ("v", v), ("i", i)))
     if not t.size == v.size == i.size:
         raise ValueError(f"{what}: lengths differ (t {t.size}, v {v.size}, i {i.size})")
     if np.any(np.diff(t) < 0):

@@ -5,23 +5,12 @@ import math
 import numpy as np
 
 from measure.prbs import as_bits
+from measure.signal import checked_arrays
 
 
 def as_waveform(t, v, what="waveform"):
     """Return T and V as float arrays of equal length, T non-decreasing, or raise ValueError."""
-    arrays = []
-    for name, values in (("t", t), ("v", v)):
-        if values is None:
-            raise ValueError(f"{what}: {name} missing")
-        array = np.asarray(values, dtype=float)
-        if array.ndim != 1:
-            raise ValueError(f"{what}: {name} is not 1-D (shape {array.shape})")
-        if array.size < 2:
-            raise ValueError(f"{what}: {name} has {array.size} points, at least 2 are needed")
-        if not np.all(np.isfinite(array)):
-            raise ValueError(f"{what}: {name} has values that are not finite")
-        arrays.append(array)
-    t, v = arrays
+    t, v = checked_arrays(what, (("t", t), ("v", v)))
     if t.size != v.size:
         raise ValueError(f"{what}: {t.size} time points for {v.size} values")
     if np.any(np.diff(t) < 0):
