@@ -6,9 +6,9 @@
 // does, so it is reset by ck_en and leaves reset through its own synchronisers; everything
 // between the halves crosses as levels or through a four-phase handshake.
 module lane_ctrl #(
-    parameter int          ZCAL_TIMEOUT = 4096,
+    parameter int          ZCAL_TIMEOUT = 6144,
     parameter int          CLOCK_WAIT   = 16,
-    parameter int          OCAL_TIMEOUT = 2048,
+    parameter int          OCAL_TIMEOUT = 1536,
     parameter int          TRAIN_TIMEOUT = 2048,
     parameter int          OCAL_SETTLE  = 12,
     parameter int          OCAL_LIMIT   = 28,

@@ -1,10 +1,11 @@
 // Sampler offset search for one trim DAC.
 //
-// A start pulse runs a successive approximation over the signed trim range -31..+31,
-// each step taking the majority of VOTES decisions at zero input. The search is then
-// checked at the final code and its neighbour: the decision must change between them,
-// and the code nearer to an even split is kept. A result at an end of the range, beyond
-// LIMIT or without that change raises fail and leaves the trim at zero.
+// A start pulse runs a successive approximation over the signed trim range -31..+31, each
+// step taking the majority of VOTES decisions at zero input. The two codes around the crossing
+// are then measured again and the one nearer to an even split is kept. The codes one further
+// out on each side must show the decision changing, by at least half of the votes; a result
+// without that change, at an end of the range or beyond LIMIT raises fail and leaves the trim
+// at zero.
 module ocal_search #(
     parameter int WIDTH  = 1,
     parameter int VOTES  = 64,
@@ -25,23 +26,36 @@ module ocal_search #(
     localparam int COUNT_BITS  = $clog2(VOTES + WIDTH + 1);
     localparam int SETTLE_BITS = $clog2(SETTLE + 2);
 
+    // steps 0 to 5 try one bit each, then the codes around the crossing are measured
+    localparam logic [3:0] BELOW = 4'd6;
+    localparam logic [3:0] LOW   = 4'd7;
+    localparam logic [3:0] HIGH  = 4'd8;
+    localparam logic [3:0] ABOVE = 4'd9;
+
     typedef enum logic [2:0] {IDLE, APPLY, SETTLING, COUNTING, FINISHED} state_t;
 
     state_t                 state;
-    logic [2:0]             step;
+    logic [3:0]             step;
     logic [5:0]             approx;
     logic signed [6:0]      trial;
     logic signed [6:0]      low_code;
     logic [COUNT_BITS-1:0]  total;
     logic [COUNT_BITS-1:0]  ones;
+    logic [COUNT_BITS-1:0]  ones_below;
     logic [COUNT_BITS-1:0]  ones_low;
+    logic [COUNT_BITS-1:0]  ones_high;
     logic [SETTLE_BITS-1:0] settle_count;
 
-    // signed trim to sign-magnitude
     function automatic logic [5:0] sign_magnitude(input logic signed [6:0] value);
-        logic [6:0] magnitude;
-        magnitude = value[6] ? 7'(-value) : 7'(value);
+        logic signed [6:0] magnitude;
+        magnitude = value[6] ? -value : value;
         return {value[6], magnitude[4:0]};
+    endfunction
+
+    function automatic logic signed [6:0] clamp(input logic signed [6:0] value);
+        if (value > 7'sd31)  return 7'sd31;
+        if (value < -7'sd31) return -7'sd31;
+        return value;
     endfunction
 
     function automatic logic [COUNT_BITS-1:0] popcount(input logic [WIDTH-1:0] bits);
@@ -58,27 +72,29 @@ module ocal_search #(
         return twice[COUNT_BITS+1] ? (COUNT_BITS+1)'(-twice) : (COUNT_BITS+1)'(twice);
     endfunction
 
-    // steps 0 to 5 try one bit each, 6 and 7 measure the final pair
     always_comb begin
-        if (step < 3'd6)
-            trial = $signed({1'b0, approx | (6'd32 >> step)}) - 7'sd32;
-        else if (step == 3'd6)
-            trial = low_code;
-        else
-            trial = low_code + 7'sd1;
+        case (step)
+            BELOW:   trial = clamp(low_code - 7'sd1);
+            LOW:     trial = low_code;
+            HIGH:    trial = clamp(low_code + 7'sd1);
+            ABOVE:   trial = clamp(low_code + 7'sd2);
+            default: trial = $signed({1'b0, approx | (6'd32 >> step)}) - 7'sd32;
+        endcase
     end
 
-    wire majority_high = (ones << 1) > total;
+    wire majority_high = {ones, 1'b0} > {1'b0, total};
 
     logic [5:0]        last;
     logic signed [6:0] best;
+    logic              changes;
 
     always_comb begin
         last = majority_high ? approx : (approx | 6'd1);
-        if (distance_from_half(ones, total) < distance_from_half(ones_low, total))
+        if (distance_from_half(ones_high, total) < distance_from_half(ones_low, total))
             best = low_code + 7'sd1;
         else
             best = low_code;
+        changes = {1'b0, ones} >= {1'b0, ones_below} + (COUNT_BITS+1)'(VOTES / 2);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -89,7 +105,9 @@ module ocal_search #(
             low_code     <= '0;
             total        <= '0;
             ones         <= '0;
+            ones_below   <= '0;
             ones_low     <= '0;
+            ones_high    <= '0;
             settle_count <= '0;
             trim         <= '0;
             busy         <= 1'b0;
@@ -102,7 +120,7 @@ module ocal_search #(
             settle_count <= '0;
             total        <= '0;
             ones         <= '0;
-            trim         <= sign_magnitude(7'sd0);
+            trim         <= '0;
             busy         <= 1'b1;
             done         <= 1'b0;
             fail         <= 1'b0;
@@ -131,31 +149,32 @@ module ocal_search #(
                         settle_count <= '0;
                         step         <= step + 1'b1;
 
-                        if (step < 3'd6) begin
-                            if (!majority_high) approx <= approx | (6'd32 >> step);
+                        case (step)
+                            BELOW: ones_below <= ones;
+                            LOW:   ones_low   <= ones;
+                            HIGH:  ones_high  <= ones;
 
-                            // approximation finished: 0 or 63 means no crossing inside the range
-                            if (step == 3'd5) begin
-                                low_code <= $signed({1'b0, last}) - 7'sd32;
-                                if (last == 6'd0 || last == 6'd63) begin
-                                    state <= FINISHED;
-                                    fail  <= 1'b1;
+                            ABOVE: begin
+                                state <= FINISHED;
+                                if (!changes || best > 7'(LIMIT) || best < -7'(LIMIT))
+                                    fail <= 1'b1;
+                                else
+                                    trim <= sign_magnitude(best);
+                            end
+
+                            default: begin
+                                if (!majority_high) approx <= approx | (6'd32 >> step);
+
+                                // 0 or 63 after the last bit: no crossing inside the range
+                                if (step == 4'd5) begin
+                                    low_code <= $signed({1'b0, last}) - 7'sd32;
+                                    if (last == 6'd0 || last == 6'd63) begin
+                                        state <= FINISHED;
+                                        fail  <= 1'b1;
+                                    end
                                 end
                             end
-                        end else if (step == 3'd6) begin
-                            ones_low <= ones;
-                            if (majority_high) begin
-                                state <= FINISHED;
-                                fail  <= 1'b1;
-                            end
-                        end else begin
-                            state <= FINISHED;
-                            if (!majority_high || best > 7'sd31 || best < -7'sd31 ||
-                                best > 7'(LIMIT) || best < -7'(LIMIT))
-                                fail <= 1'b1;
-                            else
-                                trim <= sign_magnitude(best);
-                        end
+                        endcase
                     end else if (decision_valid) begin
                         total <= total + COUNT_BITS'(WIDTH);
                         ones  <= ones + popcount(decision);
@@ -165,7 +184,7 @@ module ocal_search #(
                 FINISHED: begin
                     busy <= 1'b0;
                     done <= 1'b1;
-                    if (fail) trim <= sign_magnitude(7'sd0);
+                    if (fail) trim <= '0;
                 end
 
                 default: state <= IDLE;

@@ -2,13 +2,14 @@
 //
 // After reset (or a start pulse) the pull-up replica is searched against Rref and then the
 // pull-down replica against the calibrated pull-up. Each search is a successive approximation
-// in half units, run once with the comparator straight and once swapped, and checked at its
-// result and the next half unit. The two results are summed and rounded to a whole code only
-// when the code is sent, so the pull-up replica keeps its half-unit mean during the pull-down
+// in half units on the majority of STROBES comparisons a step, run once with the comparator
+// straight and once swapped. The two results are summed and rounded to a whole code only when
+// the code is sent, and the pull-up replica keeps their half-unit mean during the pull-down
 // search. A phase that fails loads its default code and raises its fail bit.
 module zcal_engine #(
     parameter int SETTLE     = 16,
-    parameter int STROBE     = 4,
+    parameter int STROBE     = 2,
+    parameter int STROBES    = 8,
     parameter int CODE_MIN   = 24,
     parameter int CODE_MAX   = 120,
     parameter int DEFAULT_PU = 57,
@@ -36,12 +37,20 @@ module zcal_engine #(
     output logic       fail_pd
 );
 
-    localparam int TIMER_BITS = $clog2(SETTLE + STROBE + 2);
+    localparam int TIMER_BITS = $clog2(SETTLE + 2 * STROBE + 2);
+    localparam int COUNT_BITS = $clog2(STROBES + 1);
 
-    typedef enum logic [2:0] {IDLE, SETTLING, STROBING, DECIDE, FINISH_RUN, FINISHED} state_t;
+    // steps 0 to 7 try one bit each; 8 and 9 measure one half unit below and two above the result
+    localparam logic [3:0] BELOW = 4'd8;
+    localparam logic [3:0] ABOVE = 4'd9;
+
+    typedef enum logic [2:0] {SETTLING, STROBING, DECIDE, FINISH_RUN, FINISHED} state_t;
 
     state_t                state;
     logic [TIMER_BITS-1:0] timer;
+    logic [COUNT_BITS-1:0] strobes;
+    logic [COUNT_BITS-1:0] strong_count;
+    logic [COUNT_BITS-1:0] strong_below;
     logic [3:0]            step;
     logic [7:0]            approx;
     logic [7:0]            trial;
@@ -51,14 +60,12 @@ module zcal_engine #(
     logic                  phase_fail;
     logic                  too_strong;
 
-    // steps 0 to 7 try one bit each, 8 and 9 measure the result and the next half unit
     always_comb begin
-        if (step < 4'd8)
-            trial = approx | (8'd128 >> step);
-        else if (step == 4'd8)
-            trial = approx;
-        else
-            trial = approx + 8'd1;
+        case (step)
+            BELOW:   trial = approx - 8'd1;
+            ABOVE:   trial = approx + 8'd2;
+            default: trial = approx | (8'd128 >> step);
+        endcase
     end
 
     // rounded once: the mean of two half-unit results, plus half a step for the truncation
@@ -74,14 +81,18 @@ module zcal_engine #(
 
     assign too_strong = zcal_out ^ zcal_swap;
 
-    logic [7:0] last;
-    logic [8:0] total;
-    logic       failed;
+    logic [7:0]            last;
+    logic [8:0]            total;
+    logic                  failed;
+    logic                  majority_strong;
+    logic [COUNT_BITS-1:0] strong_next;
 
     always_comb begin
-        last   = too_strong ? approx : trial;
+        majority_strong = {strong_count, 1'b0} > (COUNT_BITS+1)'(STROBES);
+        last   = majority_strong ? approx : trial;
         total  = sum + {1'b0, approx};
         failed = phase_fail | run_fail;
+        strong_next = strong_count + COUNT_BITS'(too_strong);
     end
 
     // replica drive
@@ -91,83 +102,98 @@ module zcal_engine #(
             {pd_code, pd_half} = 8'd0;
         end else begin
             {pd_code, pd_half} = trial;
-            if (fail_pu)
-                {pu_code, pu_half} = {7'(DEFAULT_PU), 1'b0};
-            else
-                {pu_code, pu_half} = 8'((pu_sum + 9'd1) >> 1);
+            {pu_code, pu_half} = 8'((pu_sum + 9'd1) >> 1);
         end
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state      <= SETTLING;
-            timer      <= '0;
-            step       <= '0;
-            approx     <= '0;
-            sum        <= '0;
-            pu_sum     <= '0;
-            run_fail   <= 1'b0;
-            phase_fail <= 1'b0;
-            zcal_sel   <= 1'b0;
-            zcal_swap  <= 1'b0;
-            zcal_clk   <= 1'b0;
-            zpu_code   <= 7'(DEFAULT_PU);
-            zpd_code   <= 7'(DEFAULT_PD);
-            done       <= 1'b0;
-            fail_pu    <= 1'b0;
-            fail_pd    <= 1'b0;
+            state        <= SETTLING;
+            timer        <= '0;
+            strobes      <= '0;
+            strong_count <= '0;
+            strong_below <= '0;
+            step         <= '0;
+            approx       <= '0;
+            sum          <= '0;
+            pu_sum       <= '0;
+            run_fail     <= 1'b0;
+            phase_fail   <= 1'b0;
+            zcal_sel     <= 1'b0;
+            zcal_swap    <= 1'b0;
+            zcal_clk     <= 1'b0;
+            zpu_code     <= 7'(DEFAULT_PU);
+            zpd_code     <= 7'(DEFAULT_PD);
+            done         <= 1'b0;
+            fail_pu      <= 1'b0;
+            fail_pd      <= 1'b0;
         end else if (start) begin
-            state      <= SETTLING;
-            timer      <= '0;
-            step       <= '0;
-            approx     <= '0;
-            sum        <= '0;
-            run_fail   <= 1'b0;
-            phase_fail <= 1'b0;
-            zcal_sel   <= 1'b0;
-            zcal_swap  <= 1'b0;
-            zcal_clk   <= 1'b0;
-            done       <= 1'b0;
-            fail_pu    <= 1'b0;
-            fail_pd    <= 1'b0;
+            state        <= SETTLING;
+            timer        <= '0;
+            strobes      <= '0;
+            strong_count <= '0;
+            step         <= '0;
+            approx       <= '0;
+            sum          <= '0;
+            run_fail     <= 1'b0;
+            phase_fail   <= 1'b0;
+            zcal_sel     <= 1'b0;
+            zcal_swap    <= 1'b0;
+            zcal_clk     <= 1'b0;
+            done         <= 1'b0;
+            fail_pu      <= 1'b0;
+            fail_pd      <= 1'b0;
         end else begin
             case (state)
                 SETTLING: begin
                     timer <= timer + 1'b1;
                     if (timer == TIMER_BITS'(SETTLE - 1)) begin
-                        timer    <= '0;
-                        zcal_clk <= 1'b1;
-                        state    <= STROBING;
+                        timer        <= '0;
+                        strobes      <= '0;
+                        strong_count <= '0;
+                        zcal_clk     <= 1'b1;
+                        state        <= STROBING;
                     end
                 end
 
+                // zcal_clk is high for STROBE cycles and low for STROBE cycles; the output is
+                // taken on the last high cycle
                 STROBING: begin
                     timer <= timer + 1'b1;
                     if (timer == TIMER_BITS'(STROBE - 1)) begin
-                        timer <= '0;
-                        state <= DECIDE;
+                        zcal_clk     <= 1'b0;
+                        strong_count <= strong_next;
+                    end
+                    if (timer == TIMER_BITS'(2 * STROBE - 1)) begin
+                        timer   <= '0;
+                        strobes <= strobes + 1'b1;
+                        if (strobes == COUNT_BITS'(STROBES - 1)) state <= DECIDE;
+                        else                                     zcal_clk <= 1'b1;
                     end
                 end
 
                 DECIDE: begin
-                    zcal_clk <= 1'b0;
-                    state    <= SETTLING;
-                    step     <= step + 1'b1;
+                    state <= SETTLING;
+                    step  <= step + 1'b1;
 
-                    if (step < 4'd8) begin
-                        if (!too_strong) approx <= trial;
-                        if (step == 4'd7) begin
-                            if (last == 8'd0 || last == 8'd255) begin
+                    case (step)
+                        BELOW: strong_below <= strong_count;
+
+                        // the decision must change by at least half of the strobes across the span
+                        ABOVE: begin
+                            if ({1'b0, strong_count} < {1'b0, strong_below} + (COUNT_BITS+1)'(STROBES / 2))
+                                run_fail <= 1'b1;
+                            state <= FINISH_RUN;
+                        end
+
+                        default: begin
+                            if (!majority_strong) approx <= trial;
+                            if (step == 4'd7 && (last < 8'd1 || last > 8'd253)) begin
                                 run_fail <= 1'b1;
                                 state    <= FINISH_RUN;
                             end
                         end
-                    end else if (step == 4'd8) begin
-                        if (too_strong) run_fail <= 1'b1;
-                    end else begin
-                        if (!too_strong) run_fail <= 1'b1;
-                        state <= FINISH_RUN;
-                    end
+                    endcase
                 end
 
                 FINISH_RUN: begin
@@ -188,8 +214,13 @@ module zcal_engine #(
                             pu_sum   <= total;
                             zcal_sel <= 1'b1;
                             if (failed || !plausible(sent_code(total))) begin
+                                // a pull-down searched against an uncalibrated pull-up means nothing
                                 fail_pu  <= 1'b1;
+                                fail_pd  <= 1'b1;
                                 zpu_code <= 7'(DEFAULT_PU);
+                                zpd_code <= 7'(DEFAULT_PD);
+                                zcal_sel <= 1'b0;
+                                state    <= FINISHED;
                             end else begin
                                 zpu_code <= sent_code(total);
                             end
