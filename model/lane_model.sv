@@ -248,8 +248,11 @@ module lane_model #(
 
   // sampler input for one bit
 
+  // The aggressors are neighbouring lanes of the bundle. They go through the same bring-up, so
+  // they send only while this lane's data driver is on.
   function automatic real sampler_input(longint n, int mode, real weight_main, real weight_post, real scale);
     real v = 0.0;
+    real crosstalk = data_driver_on() ? 1.0 : 0.0;
     longint m;
     real w;
     for (int k = -PRE; k <= POST; k++) begin
@@ -260,8 +263,8 @@ module lane_model #(
       else w += weight_post;
       // a level of one half is the differential zero of a symmetric driver
       v += scale * (w - 0.5) * taps[mode][0][k + PRE];
-      v += (aggressor[0][m % HISTORY] - 0.5) * taps[mode][1][k + PRE];
-      v += (aggressor[1][m % HISTORY] - 0.5) * taps[mode][2][k + PRE];
+      v += crosstalk * (aggressor[0][m % HISTORY] - 0.5) * taps[mode][1][k + PRE];
+      v += crosstalk * (aggressor[1][m % HISTORY] - 0.5) * taps[mode][2][k + PRE];
     end
     return v;
   endfunction

@@ -9,8 +9,21 @@ package model_params;
   // typical values, written by benches/model.py --typical
   `include "typical_params.svh"
 
+  function automatic int fields(string line);
+    int count = 0;
+    bit in_field = 0;
+    for (int k = 0; k < line.len(); k++) begin
+      if (line[k] == " " || line[k] == "\t" || line[k] == "\n" || line[k] == "\r") in_field = 0;
+      else if (!in_field) begin
+        in_field = 1;
+        count++;
+      end
+    end
+    return count;
+  endfunction
+
   function automatic void load();
-    string path, line, name, extra;
+    string path, line, name;
     real value;
     int fd, count, number;
     real from_file[string];
@@ -29,8 +42,8 @@ package model_params;
     while ($fgets(line, fd) > 0) begin
       number++;
       if (line.len() == 0 || line == "\n" || line.substr(0, 0) == "#") continue;
-      count = $sscanf(line, "%s %f %s", name, value, extra);
-      if (count != 2)
+      count = $sscanf(line, "%s %f", name, value);
+      if (count != 2 || fields(line) != 2)
         $fatal(1, "model parameters: %s line %0d is not 'name value': %s", path, number, line);
       if (!values.exists(name))
         $fatal(1, "model parameters: %s line %0d names unknown parameter %s", path, number, name);

@@ -1,0 +1,211 @@
+#!/usr/bin/env python3
+"""Model bench: characterise the blocks, run the logic on the real-number model, measure the driver at its codes."""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from measure import ngspice  # noqa: E402
+from measure import model_char as mc  # noqa: E402
+import model_char as characterisation  # noqa: E402
+import model_params as mp  # noqa: E402
+
+MODEL_SOURCES = ["model/model_params.sv", "model/lane_model.sv", "model/zcal_replica_model.sv",
+                 "model/model_bench.sv"]
+LOGIC_SOURCES = ["rtl/bit_sync.sv", "rtl/ocal_search.sv", "rtl/zcal_engine.sv", "rtl/lane_ctrl.sv"]
+BITS = 100_000
+RREF_OHM = 200.0
+PRE, POST = 4, 40
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def prbs7():
+    state = 0x7F
+    bits = []
+    for _ in range(127):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return np.array(bits)
+
+
+# the model's own eye at the sampler input
+
+def effective_pulse(params, mode, code_pu, code_pd, deemph):
+    """Pulse response of the data driver at these codes, de-emphasis folded in, on the stored grid."""
+    pulse = np.array([params[f"pulse_{mode}_{k}"] for k in range(mp.PULSE_COUNT)])
+    units = characterisation.DEEMPH_UNITS + 0.5 * (code_pu + code_pd)
+
+    def ohm(leg, code):
+        return 1e3 / (params[f"drv_g0_{leg}_ms"] + params[f"drv_gunit_{leg}_ms"] * (characterisation.DEEMPH_UNITS + code))
+
+    z = 0.5 * (ohm("pu", code_pu) + ohm("pd", code_pd))
+    z_char = 0.5 * (ohm("pu", params["char_code_pu"]) + ohm("pd", params["char_code_pd"]))
+    load = 0.5 * params["term_ohm"] if mode == "long" else params["line_ohm"]
+    scale = (load + z_char) / (load + z)
+    share = (deemph & 15) / units
+    delayed = np.concatenate([np.zeros(16), pulse[:-16]])
+    return scale * ((1 - share) * pulse - share * delayed)
+
+
+def model_eye(params, mode, code_pu, code_pd, deemph):
+    """Eye height (mVppd) and width (UI) at the sampler input: PRBS7 without crosstalk, worst case with it."""
+    pulse = effective_pulse(params, mode, code_pu, code_pd, deemph)
+    crosstalk = [np.array([params[f"{kind}_{mode}_{k}"] for k in range(mp.PULSE_COUNT)])
+                 for kind in ("xtalk1", "xtalk2")]
+    instant = params[f"clock_cross_{mode}_ps"] + params[f"clk_delay_{mode}_ps"]
+    step = params["pulse_step_ps"]
+    phases = np.arange(-mp.UI_PS, mp.UI_PS + 0.5, 1.0)
+    pattern = prbs7()
+    heights = {"prbs7": [], "worst": []}
+    for phase in phases:
+        taps = mc.taps_at(pulse, step, instant + phase, mp.UI_PS, PRE, POST)
+        heights["prbs7"].append(mc.pattern_eye_height(taps, PRE, pattern))
+        spill = sum(np.abs(mc.taps_at(x, step, instant + phase, mp.UI_PS, PRE, POST)).sum() for x in crosstalk)
+        heights["worst"].append(mc.worst_eye_height(taps, PRE) - spill)
+    out = {}
+    for name, values in heights.items():
+        values = np.array(values)
+        centre = int(np.argmin(np.abs(phases)))
+        out[f"eye_{name}_mvppd"] = 1e3 * float(values[centre])
+        out[f"eye_{name}_ui"] = mc.eye_width(values, phases) / mp.UI_PS
+    return out
+
+
+# logic on the model in Verilator
+
+def build(folder, log):
+    missing = [path for path in LOGIC_SOURCES + MODEL_SOURCES if not (ROOT / path).exists()]
+    if missing:
+        raise BenchError(f"cannot build the model bench: {', '.join(missing)} missing")
+    build_dir = folder / "verilator"
+    if build_dir.exists():
+        shutil.rmtree(build_dir)
+    sources = [str(ROOT / path) for path in LOGIC_SOURCES + MODEL_SOURCES]
+    command = ["verilator", "--binary", "--timing", "-O2", "-j", "2", "-CFLAGS", "-O1", "--timescale", "1ps/1fs",
+               "-Wno-fatal", "-Wno-lint", "-Wno-style", f"-I{ROOT / 'model'}", f"-I{ROOT / 'rtl'}",
+               "--top-module", "model_bench", "--Mdir", str(build_dir), "-o", "model_bench"] + sources
+    started = time.process_time()
+    result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "verilator.log").write_text(result.stdout)
+    if result.returncode != 0:
+        tail = "\n".join(result.stdout.splitlines()[-15:])
+        raise BenchError(f"Verilator build failed:\n{tail}")
+    log(f"verilator build: {time.process_time() - started:.1f} s of this process")
+    return build_dir / "model_bench"
+
+
+RESULT = re.compile(r"^MODEL_RESULT (\w+) (-?[0-9.eE+]+)$")
+
+
+def simulate(binary, folder, params_path, log, extra=()):
+    command = [str(binary), f"+model_params={params_path}", f"+bits={BITS}", f"+rref_ohm={RREF_OHM}"] + list(extra)
+    result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "model_run.log").write_text(result.stdout)
+    values = {}
+    for line in result.stdout.splitlines():
+        match = RESULT.match(line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    if result.returncode != 0:
+        tail = "\n".join(result.stdout.splitlines()[-15:])
+        raise BenchError(f"the model run failed (exit {result.returncode}):\n{tail}")
+    if "MODEL_RUN_COMPLETE" not in result.stdout:
+        raise BenchError("the model run stopped before its end marker")
+    return values
+
+
+REQUIRED = ["cal_done_us", "cal_done_short_us", "errors_long", "errors_short", "errors_switch", "bits_long",
+            "bits_short", "bits_switch", "code_pu", "code_pd", "trim0", "trim1", "deemph_long", "assertions",
+            "zcal_fail_long", "ocal_fail_long", "zcal_fail_short", "ocal_fail_short"]
+
+# printed in place of the calibration time when a calibration ended in its fail bit
+CAL_FAILED_US = 60.0
+
+
+def run_model(env=None, log=print):
+    """Characterise at the corner, run the logic on the model and return what it found.
+
+    Returns a dict with 'params' (the parameter file), 'codes' (pu, pd), 'trims' (two 6-bit words),
+    'deemph_long', 'eye' (model eye figures in long mode at those codes) and 'figures'.
+    """
+    env = env or characterisation.environment()
+    folder = env["folder"]
+    started = time.process_time()
+    params, figures = characterisation.characterise(env, log)
+    children = os.times()
+    figures["char_cpu_s"] = children.children_user + children.children_system
+    params_path = folder / "model.params"
+    mp.write(params, params_path)
+
+    binary = build(folder, log)
+    values = simulate(binary, folder, params_path, log)
+    missing = [name for name in REQUIRED if name not in values]
+    if missing:
+        raise BenchError(f"the model run printed no {', '.join(missing)}")
+    codes = (int(values["code_pu"]), int(values["code_pd"]))
+    trims = (int(values["trim0"]), int(values["trim1"]))
+    deemph = int(values["deemph_long"])
+
+    # A calibration that fails loads default codes and still finishes, so it counts as never done.
+    failed = [name for name in ("zcal_fail_long", "ocal_fail_long", "zcal_fail_short", "ocal_fail_short")
+              if values[name]]
+    if failed:
+        log(f"calibration failed ({', '.join(failed)}): cal_done_us is given as {CAL_FAILED_US}")
+    figures["cal_done_us"] = CAL_FAILED_US if failed else max(values["cal_done_us"], values["cal_done_short_us"])
+    for name in ("errors_long", "errors_short", "errors_switch"):
+        figures[name] = values[name]
+    figures["bits"] = min(values["bits_long"], values["bits_short"], values["bits_switch"])
+    figures["model_assertions"] = values["assertions"]
+    for name in ("zcal_fail_long", "ocal_fail_long", "zcal_fail_short", "ocal_fail_short"):
+        figures[name] = values[name]
+    figures["code_pu"], figures["code_pd"] = codes
+    figures["trim0"] = mp.sign_magnitude(trims[0])
+    figures["trim1"] = mp.sign_magnitude(trims[1])
+
+    impedances, _ = characterisation.driver_impedance(env, [codes], "driver_found", capacitance=False)
+    figures["zdrv_pu_ohm"], figures["zdrv_pd_ohm"] = impedances[0]
+
+    eye = model_eye(params, "long", codes[0], codes[1], deemph)
+    figures.update(eye)
+    figures["model_cpu_s"] = time.process_time() - started
+    return {"params": params_path, "codes": codes, "trims": trims, "deemph_long": deemph,
+            "eye": eye, "figures": figures}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--typical", metavar="PARAMS", help="write model/typical_params.svh from a parameter file")
+    args = parser.parse_args(argv)
+    if args.typical:
+        params = mp.read(args.typical)
+        mp.write_typical(params, ROOT / "model" / "typical_params.svh", Path(args.typical).name)
+        return 0
+
+    try:
+        result = run_model()
+    except (ngspice.SimulationError, mc.MeasureError, ValueError, characterisation.CharacterisationError,
+            BenchError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in result["figures"].items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,528 @@
+"""ngspice characterisation of the blocks for the real-number model, one corner a call."""
+
+import math
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from measure import ngspice
+from measure import model_char as mc
+
+import model_params as mp
+
+ROOT = Path(__file__).resolve().parents[1]
+
+UI = 62.5e-12
+PERIOD = 2 * UI
+DEEMPH_UNITS = 15
+CODES = (40, 80)
+FORCE_STEP = 0.010
+RAMP = 0.040
+WINDOW = 400e-12
+SOURCE_EDGE = 20e-12
+PULSE_GAP = 3.1e-9
+PULSE_START = 0.3e-9
+FLIGHT = {"short": 78e-12, "long": 260e-12}
+SWEEP_FROM = 15e-12
+SWEEP_STEP = 2.5e-12
+SWEEP_COUNT = 22
+READ_AFTER = 57e-12
+CLOCK_SETTLE = 1.0e-9
+TRIM_CODES = (0, 15, 31, -15, -31)
+TRACK_PHASES = ((18, 5e-3), (6, 1.25e-3), (8, 0.3e-3))
+TRACK_AVERAGE = 6
+DATA_WIRE_UM = 40
+CLOCK_WIRE_UM = 20
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+def environment():
+    keys = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [k for k in keys if not os.environ.get(k)]
+    if missing:
+        raise CharacterisationError(f"{', '.join(missing)} not set; run it through signoff")
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    # the netlist file lacks a final newline, so it is copied with one
+    netlist = folder / "cells.spice"
+    netlist.write_text(Path(os.environ["SIGNOFF_NETLIST"]).read_text() + "\n")
+    return {
+        "header": str(Path(os.environ["SIGNOFF_HEADER"]).resolve()),
+        "netlist": str(netlist),
+        "folder": folder,
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+    }
+
+
+# port lists read from the subcircuits, so a changed cell fails loudly here
+
+def subckt_ports(path, name, depth=0):
+    joined = []
+    text = Path(path).read_text()
+    for line in text.splitlines():
+        fields = line.split()
+        if depth < 3 and len(fields) == 2 and fields[0].lower() == ".include":
+            try:
+                return subckt_ports(fields[1].strip('"'), name, depth + 1)
+            except CharacterisationError:
+                continue
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    for line in joined:
+        fields = line.split()
+        if len(fields) > 2 and fields[0].lower() == ".subckt" and fields[1] == name:
+            return [f for f in fields[2:] if "=" not in f]
+    raise CharacterisationError(f"{path} holds no subcircuit {name}")
+
+
+def instance(name, cell, ports, nets):
+    """Instance line with every port mapped through NETS, a dict or a function of the port name."""
+    mapped = []
+    for port in ports:
+        net = nets(port) if callable(nets) else nets.get(port)
+        if net is None:
+            raise CharacterisationError(f"{cell} port {port} has no net in this deck")
+        mapped.append(net)
+    return f"X{name} {' '.join(mapped)} {cell}"
+
+
+def driver_nets(d, db, pu, pd, en, txp, txn):
+    """Net of each sst_driver port, for either of its port lists."""
+    def net(port):
+        fixed = {"d": d, "db": db, "dm": d, "dmb": db, "txp": txp, "txn": txn, "vdd": "vdd",
+                 "vss": "0", "en": en, "dm_en": en}
+        if port in fixed:
+            return fixed[port]
+        match = re.fullmatch(r"(zpu|pu_en|zpd|pd_en|deemph)(\d)", port)
+        if not match:
+            return None
+        kind, bit = match.group(1), int(match.group(2))
+        if kind == "deemph":
+            return "0"
+        return (pu if kind in ("zpu", "pu_en") else pd)[bit]
+    return net
+
+
+def sampler_nets(inp, inn, clk, trim, q, qb):
+    def net(port):
+        fixed = {"inp": inp, "inn": inn, "clk": clk, "q": q, "qb": qb, "vdd": "vdd", "vss": "0"}
+        if port in fixed:
+            return fixed[port]
+        match = re.fullmatch(r"t(\d)", port)
+        return trim[int(match.group(1))] if match else None
+    return net
+
+
+def preamble(title, env, extra=()):
+    lines = [title, f".include {env['header']}", f".include {env['netlist']}"]
+    lines += [f".include {path}" for path in extra]
+    lines += ["Vdd vdd 0 {vdd}", ""]
+    return lines
+
+
+def control(env, name, stop, step, vectors, uic=False, max_step=None):
+    option = f" 0 {max_step:.4g}" if max_step else ""
+    return [
+        ".options klu method=gear",
+        ".control",
+        f"tran {step:.4g} {stop:.6g}{option}{' uic' if uic else ''}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {env['folder']}/{name}.txt {' '.join(vectors)}",
+        f"echo {ngspice.DONE}",
+        ".endc",
+        ".end",
+    ]
+
+
+def run(env, name, lines, vectors):
+    ngspice.run("\n".join(lines) + "\n", env["folder"], name)
+    return ngspice.read_wrdata(env["folder"] / f"{name}.txt", ["time"] + vectors)
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def held(levels, window, edge=SOURCE_EDGE):
+    """PWL points that hold levels[k] through window k, moving in EDGE at each start."""
+    points = [(0.0, levels[0])]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            points += [(k * window, levels[k - 1]), (k * window + edge, levels[k])]
+    return points
+
+
+# driver impedance against code
+
+def driver_impedance(env, windows, name, capacitance=True):
+    """Pull-up and pull-down impedance of the transistor driver with d high, one figure a window pair.
+
+    WINDOWS holds (code_pu, code_pd). Each pair of windows forces txp around 3/4 of the supply
+    and txn around 1/4, a step apart, so the pull-up and pull-down are measured at once near
+    their levels into the termination. A last pair ramps both outputs up and down, and the
+    current difference at the same level gives the output capacitance.
+    """
+    vdd = env["vdd"]
+    plan = [("settle", windows[0], 0.0)]
+    for codes in windows:
+        plan += [("a", codes, -FORCE_STEP), ("b", codes, FORCE_STEP)]
+    if capacitance:
+        plan += [("up", windows[0], 0.0), ("down", windows[0], 0.0)]
+    stop = len(plan) * WINDOW
+
+    def forced(level):
+        points = [(0.0, level)]
+        for k, (tag, _, offset) in enumerate(plan):
+            start = k * WINDOW
+            if tag == "up":
+                points += [(start + SOURCE_EDGE, level - RAMP / 2), (start + WINDOW, level + RAMP / 2)]
+            elif tag == "down":
+                points += [(start + SOURCE_EDGE, level + RAMP / 2), (start + WINDOW, level - RAMP / 2)]
+            else:
+                points += [(start, points[-1][1]), (start + SOURCE_EDGE, level + offset)]
+        return points
+
+    lines = preamble(f"* model bench: driver impedance ({name})", env, [ROOT / "spice" / "sst_driver.sp"])
+    pu = [f"pu{k}" for k in range(7)]
+    pd = [f"pd{k}" for k in range(7)]
+    for k in range(7):
+        lines.append(f"Vpu{k} pu{k} 0 {pwl(held([vdd * (w[1][0] >> k & 1) for w in plan], WINDOW))}")
+        lines.append(f"Vpd{k} pd{k} 0 {pwl(held([vdd * (w[1][1] >> k & 1) for w in plan], WINDOW))}")
+    lines += ["Vd d 0 {vdd}", "Vdb db 0 0", "Ven en 0 {vdd}"]
+    ports = subckt_ports(ROOT / "spice" / "sst_driver.sp", "sst_driver")
+    lines.append(instance("drv", "sst_driver", ports, driver_nets("d", "db", pu, pd, "en", "txp", "txn")))
+    lines.append(f"Vfp txp 0 {pwl(forced(0.75 * vdd))}")
+    lines.append(f"Vfn txn 0 {pwl(forced(0.25 * vdd))}")
+    vectors = ["v(txp)", "v(txn)", "i(vfp)", "i(vfn)"]
+    wave = run(env, name, lines + control(env, name, stop, 2e-12, vectors), vectors)
+    time = wave["time"]
+
+    def at(k, vector):
+        return mc.settled_mean(time, wave[vector], k * WINDOW, (k + 1) * WINDOW)
+
+    found = []
+    for index in range(len(windows)):
+        a, b = 1 + 2 * index, 2 + 2 * index
+        found.append((mc.small_signal_ohm(at(a, "v(txp)"), at(a, "i(vfp)"), at(b, "v(txp)"), at(b, "i(vfp)")),
+                      mc.small_signal_ohm(at(a, "v(txn)"), at(a, "i(vfn)"), at(b, "v(txn)"), at(b, "i(vfn)"))))
+
+    if not capacitance:
+        return found, None
+
+    # output capacitance: same level, opposite slopes
+    up, down = len(plan) - 2, len(plan) - 1
+    slope = RAMP / (WINDOW - SOURCE_EDGE)
+    capacitance = []
+    for vector, current in (("v(txp)", "i(vfp)"), ("v(txn)", "i(vfn)")):
+        mid = [(k + 0.5) * WINDOW + SOURCE_EDGE / 2 for k in (up, down)]
+        i_up = np.interp(mid[0], time, wave[current])
+        i_down = np.interp(mid[1], time, wave[current])
+        # current out of the pad falls as the pad is charged faster
+        capacitance.append(float((i_down - i_up) / (2 * slope)))
+    return found, capacitance
+
+
+# pulse responses through pads, channel, termination and the samplers' inputs
+
+def lane_end(mode, prefix, p, n, term):
+    """Receive-side pads and the data termination; the termination is on in long mode only."""
+    enable = "vdd" if term else "0"
+    return [
+        f"Cpad_{prefix}p {p} 0 {{150f*cscale}}",
+        f"Cpad_{prefix}n {n} 0 {{150f*cscale}}",
+        f"Cw_{prefix}p {p} 0 {{0.2f*{DATA_WIRE_UM}*cscale*wire_scale}}",
+        f"Cw_{prefix}n {n} 0 {{0.2f*{DATA_WIRE_UM}*cscale*wire_scale}}",
+        f"Xterm_{prefix} {p} {n} {enable} ct_{prefix} vdd 0 rx_term",
+    ]
+
+
+def source_pair(name, p, n, z, c_out, launches, vdd, width=UI):
+    """A driver's Thevenin stand-in: 0 to VDD pulses on P (VDD to 0 on N) behind Z, with its output capacitance."""
+    high = [(0.0, 0.0)]
+    for t in launches:
+        high += [(t - SOURCE_EDGE / 2, 0.0), (t + SOURCE_EDGE / 2, vdd),
+                 (t + width - SOURCE_EDGE / 2, vdd), (t + width + SOURCE_EDGE / 2, 0.0)]
+    low = [(t, vdd - v) for t, v in high]
+    return [
+        f"V{name}p {name}_sp 0 {pwl(high)}",
+        f"V{name}n {name}_sn 0 {pwl(low)}",
+        f"R{name}p {name}_sp {p} {z:.6g}",
+        f"R{name}n {name}_sn {n} {z:.6g}",
+        f"C{name}op {p} 0 {c_out:.6g}",
+        f"C{name}on {n} 0 {c_out:.6g}",
+        f"Cpad_{name}p {p} 0 {{150f*cscale}}",
+        f"Cpad_{name}n {n} 0 {{150f*cscale}}",
+    ]
+
+
+def aggressor_far_end(mode, name, p, n):
+    lines = [f"Cpad_{name}p {p} 0 {{150f*cscale}}", f"Cpad_{name}n {n} 0 {{150f*cscale}}"]
+    if mode == "long":
+        lines += [f"R{name}p {p} {name}_ct {{50*rscale}}", f"R{name}n {n} {name}_ct {{50*rscale}}",
+                  f"R{name}ct {name}_ct mid 10k"]
+    return lines
+
+
+def parked_samplers(env, p, n):
+    ports = subckt_ports(env["netlist"], "sa_sampler")
+    zero = ["0"] * 6
+    return [instance(f"s{k}", "sa_sampler", ports, sampler_nets(p, n, "0", zero, f"q{k}", f"qb{k}"))
+            for k in range(2)] + [f"Cq{k} q{k} 0 1f\nCqb{k} qb{k} 0 1f" for k in range(2)]
+
+
+def pulse_responses(env, mode, z, c_out):
+    vdd = env["vdd"]
+    launches = [PULSE_START + k * PULSE_GAP for k in range(3)]
+    lines = preamble(f"* model bench: pulse responses, {mode} mode", env, [ROOT / "channel" / f"channel_{mode}.sp"])
+    lines += ["Vmid mid 0 {vdd/2}"]
+    lines += source_pair("v", "txp", "txn", z, c_out, launches[:1], vdd)
+    lines += source_pair("a", "a1p_tx", "a1n_tx", z, c_out, launches[1:2], vdd)
+    lines += source_pair("b", "a2p_tx", "a2n_tx", z, c_out, launches[2:3], vdd)
+    lines.append(f"Xch txp txn rxp rxn a1p_tx a1n_tx a1p_rx a1n_rx a2p_tx a2n_tx a2p_rx a2n_rx channel_{mode}")
+    lines += lane_end(mode, "rx", "rxp", "rxn", mode == "long")
+    lines += parked_samplers(env, "rxp", "rxn")
+    lines += aggressor_far_end(mode, "a1", "a1p_rx", "a1n_rx")
+    lines += aggressor_far_end(mode, "a2", "a2p_rx", "a2n_rx")
+    stop = launches[-1] + PULSE_GAP
+    vectors = ["v(rxp)", "v(rxn)"]
+    wave = run(env, f"pulse_{mode}", lines + control(env, f"pulse_{mode}", stop, 1e-12, vectors, max_step=2e-12),
+               vectors)
+    diff = wave["v(rxp)"] - wave["v(rxn)"]
+    out = {}
+    for kind, launch in zip(mp.KINDS, launches):
+        samples, _ = mc.pulse_samples(wave["time"], diff, launch, mp.PULSE_STEP_PS * 1e-12, mp.PULSE_COUNT, 0.2e-9)
+        out[kind] = samples
+    return out
+
+
+# forwarded clock: pad crossing, swing and the sampling instant of each sampler
+
+def clock_path(env, mode, z, c_out):
+    """Sampling instants after the clock source's edges, through the clock lane's channel and clk_rx.
+
+    Each sampler sees a data step placed a little later against every successive clock edge.
+    A step that comes before the sampling instant is caught, so the offset where catches end
+    is the instant, measured from the source edge.
+    """
+    vdd = env["vdd"]
+    edges = int(math.ceil((CLOCK_SETTLE + FLIGHT[mode]) / PERIOD)) + SWEEP_COUNT + 4
+    first = int(math.ceil(CLOCK_SETTLE / PERIOD))
+    rises = PULSE_START + PERIOD * np.arange(edges)
+    lines = preamble(f"* model bench: clock path, {mode} mode", env, [ROOT / "channel" / f"channel_{mode}.sp"])
+    lines += ["Vmid mid 0 {vdd/2}", "Vvddc vddc 0 {vdd}"]
+    lines += source_pair("c", "tckp", "tckn", z, c_out, rises, vdd)
+    lines.append(f"Xch tckp tckn rckp rckn a1p_tx a1n_tx a1p_rx a1n_rx a2p_tx a2n_tx a2p_rx a2n_rx channel_{mode}")
+    for k, node in enumerate(("a1p_tx", "a1n_tx", "a2p_tx", "a2n_tx")):
+        lines.append(f"Ragg{k} {node} mid 50")
+    lines += aggressor_far_end(mode, "a1", "a1p_rx", "a1n_rx")
+    lines += aggressor_far_end(mode, "a2", "a2p_rx", "a2n_rx")
+    lines += [
+        "Cpad_rckp rckp 0 {150f*cscale}",
+        "Cpad_rckn rckn 0 {150f*cscale}",
+        f"Cw_rckp rckp 0 {{0.2f*{CLOCK_WIRE_UM}*cscale*wire_scale}}",
+        f"Cw_rckn rckn 0 {{0.2f*{CLOCK_WIRE_UM}*cscale*wire_scale}}",
+        "Xtermc rckp rckn vddc ctc vddc 0 rx_term",
+    ]
+    clk_ports = subckt_ports(env["netlist"], "clk_rx")
+    clk_nets = {"inp": "rckp", "inn": "rckn", "ck": "ck", "ckb": "ckb", "ckd": "ckd", "ckdb": "ckdb",
+                "ck_en": "vdd", "vdd": "vdd", "vss": "0"}
+    lines.append(instance("clk", "clk_rx", clk_ports, clk_nets))
+    lines += [
+        "Xdiv ckd ckdb di dib dq dqb vdd 0 div2",
+        "Cdiv1 di 0 2f", "Cdiv2 dib 0 2f", "Cdiv3 dq 0 2f", "Cdiv4 dqb 0 2f",
+        "Cw_ck ck 0 {0.2f*20*cscale*wire_scale}", "Cw_ckb ckb 0 {0.2f*20*cscale*wire_scale}",
+        "Cw_ckd ckd 0 {0.2f*30*cscale*wire_scale}", "Cw_ckdb ckdb 0 {0.2f*30*cscale*wire_scale}",
+    ]
+
+    # data steps, one a clock period, alternating in sign
+    offsets = FLIGHT[mode] + SWEEP_FROM + SWEEP_STEP * np.arange(SWEEP_COUNT)
+    sweeps = []
+    s_ports = subckt_ports(env["netlist"], "sa_sampler")
+    for sampler, shift in ((0, 0.0), (1, UI)):
+        times = rises[first:first + SWEEP_COUNT] + shift + offsets
+        levels = [(-1) ** (k + 1) * 0.05 for k in range(SWEEP_COUNT)]
+        points = [(0.0, 0.05)]
+        for t, level in zip(times, levels):
+            points += [(t - 5e-12, points[-1][1]), (t + 5e-12, level)]
+        plus = [(t, vdd / 2 + v / 2) for t, v in points]
+        minus = [(t, vdd / 2 - v / 2) for t, v in points]
+        lines += [f"Vd{sampler}p d{sampler}p_s 0 {pwl(plus)}", f"Vd{sampler}n d{sampler}n_s 0 {pwl(minus)}",
+                  f"Rd{sampler}p d{sampler}p_s d{sampler}p 50", f"Rd{sampler}n d{sampler}n_s d{sampler}n 50"]
+        clock = "ck" if sampler == 0 else "ckb"
+        lines.append(instance(f"s{sampler}", "sa_sampler", s_ports,
+                              sampler_nets(f"d{sampler}p", f"d{sampler}n", clock, ["0"] * 6,
+                                           f"q{sampler}", f"qb{sampler}")))
+        lines += [f"Cq{sampler} q{sampler} 0 1f", f"Cqb{sampler} qb{sampler} 0 1f"]
+        sweeps.append((times, levels))
+    stop = rises[first + SWEEP_COUNT] + PERIOD + FLIGHT[mode] + SWEEP_FROM + SWEEP_STEP * SWEEP_COUNT + 60e-12
+    vectors = ["v(rckp)", "v(rckn)", "v(q0)", "v(qb0)", "v(q1)", "v(qb1)", "v(ck)", "v(ckb)"]
+    wave = run(env, f"clock_{mode}", lines + control(env, f"clock_{mode}", stop, 1e-12, vectors,
+                                                       uic=True, max_step=1e-12), vectors)
+    time = wave["time"]
+    pad = wave["v(rckp)"] - wave["v(rckn)"]
+    settled = time >= rises[first] - PERIOD
+    crossings = mc.rising_crossings(time[settled], pad[settled])
+    cross = mc.delay_after(rises[first:first + SWEEP_COUNT], crossings,
+                           FLIGHT[mode] - PERIOD / 4, FLIGHT[mode] + 3 * PERIOD / 4)
+    swing = float(np.ptp(pad[settled]))
+    instants = []
+    for sampler, (times, levels) in enumerate(sweeps):
+        decision = wave[f"v(q{sampler})"] - wave[f"v(qb{sampler})"]
+        start = rises[first:first + SWEEP_COUNT] + (0.0 if sampler == 0 else UI)
+        # read after the latest instant has resolved and before the next clock period's instant
+        reads = start + offsets[-1] + READ_AFTER
+        caught = [(np.interp(read, time, decision) > 0) == (level > 0) for read, level in zip(reads, levels)]
+        instants.append(mc.flip_offset(times - start, caught))
+    return {"cross": cross, "swing": swing, "instants": instants}
+
+
+# samplers: offset and trim curve by a tracking loop around each one
+
+def sampler_thresholds(env, codes):
+    """Input threshold of one nominal sampler at each trim code, in V.
+
+    A behavioural integrator moves each sampler's differential input against its last decision,
+    in steps that shrink from phase to phase, so the input dithers around the threshold. Its
+    mean over the last cycles is the threshold, the mean of the after-high and after-low values.
+    """
+    vdd = env["vdd"]
+    cycles = sum(count for count, _ in TRACK_PHASES)
+    start = 0.3e-9
+    stop = start + cycles * PERIOD
+    slope = [(0.0, TRACK_PHASES[0][1])]
+    t = start
+    for count, step in TRACK_PHASES:
+        slope += [(t, slope[-1][1]), (t + 10e-12, step)]
+        t += count * PERIOD
+    lines = preamble("* model bench: sampler thresholds by tracking", env)
+    lines += [
+        "Vbench vbench 0 {vdd}",
+        f"Vclock clock_source 0 pulse(0 {{vdd}} {start + 30e-12:.4g} 8p 8p {PERIOD / 2 - 8e-12:.4g} {PERIOD:.4g})",
+        f"Vslope slope 0 {pwl(slope)}",
+    ]
+    ports = subckt_ports(env["netlist"], "sa_sampler")
+    for index, code in enumerate(codes):
+        word = mp.trim_word(code)
+        trim = [f"t{index}_{k}" for k in range(6)]
+        lines += [f"Vt{index}_{k} t{index}_{k} 0 {vdd * (word >> k & 1)}" for k in range(6)]
+        lines += [
+            f"Rclock{index} clock_source clock_in{index} 100",
+            f"Nbuf{index}a clock_mid{index} clock_in{index} vbench vbench pmos_lvt l=20n nfin=2",
+            f"Nbuf{index}b clock_mid{index} clock_in{index} 0 0 nmos_lvt l=20n nfin=2",
+            f"Nbuf{index}c clk{index} clock_mid{index} vbench vbench pmos_lvt l=20n nfin=6",
+            f"Nbuf{index}d clk{index} clock_mid{index} 0 0 nmos_lvt l=20n nfin=6",
+            f"Cmid{index} clock_mid{index} 0 {{0.15f*cscale*wire_scale}}",
+            f"Cclk{index} clk{index} 0 {{0.2f*5*cscale*wire_scale}}",
+            # the loop: one clock period of slope a decision, against the decision
+            f"Cx{index} x{index} 0 1p",
+            f"Bx{index} x{index} 0 I = v(slope) * 1p / {PERIOD:.6g} * (v(q{index}) - v(qb{index})) / {vdd}",
+            f"Bp{index} p{index}_s 0 V = {vdd / 2} + v(x{index}) / 2",
+            f"Bn{index} n{index}_s 0 V = {vdd / 2} - v(x{index}) / 2",
+            f"Rp{index} p{index}_s p{index} 50",
+            f"Rn{index} n{index}_s n{index} 50",
+            instance(f"s{index}", "sa_sampler", ports,
+                     sampler_nets(f"p{index}", f"n{index}", f"clk{index}", trim, f"q{index}", f"qb{index}")),
+            f"Cq{index} q{index} 0 1f",
+            f"Cqb{index} qb{index} 0 1f",
+            f".ic v(x{index})=0",
+        ]
+    vectors = [f"v(x{index})" for index in range(len(codes))]
+    wave = run(env, "samplers", lines + control(env, "samplers", stop, 1e-12, vectors, uic=True, max_step=2e-12),
+               vectors)
+    thresholds = []
+    for index, code in enumerate(codes):
+        value = mc.settled_mean(wave["time"], wave[f"v(x{index})"], stop - TRACK_AVERAGE * PERIOD, stop, tail=1.0)
+        if abs(value) > 0.1:
+            raise CharacterisationError(f"the tracking loop of trim code {code} ran away to {1e3 * value:.0f} mV")
+        thresholds.append(value)
+    return thresholds
+
+
+def characterise(env, log=print):
+    """Every model parameter at this corner, with the figures the bench prints."""
+    vdd = env["vdd"]
+    params = dict(mp.STATED)
+    params["vdd_v"] = vdd
+    figures = {}
+
+    impedances, capacitance = driver_impedance(env, [(c, c) for c in CODES], "driver_codes")
+    for leg, index in (("pu", 0), ("pd", 1)):
+        g0, gunit = mc.conductance_fit([DEEMPH_UNITS + c for c in CODES], [z[index] for z in impedances])
+        params[f"drv_g0_{leg}_ms"] = g0
+        params[f"drv_gunit_{leg}_ms"] = gunit
+        # nearest code to 50 ohm by the fit
+        params[f"char_code_{leg}"] = float(min(range(128), key=lambda c: abs(1e3 / (g0 + gunit * (DEEMPH_UNITS + c)) - 50)))
+        for code, z in zip(CODES, impedances):
+            figures[f"char_z{leg}_{code}_ohm"] = z[index]
+    c_out = 0.5 * sum(capacitance)
+    figures["char_cout_ff"] = 1e15 * c_out
+
+    def fitted(leg):
+        return 1e3 / (params[f"drv_g0_{leg}_ms"] + params[f"drv_gunit_{leg}_ms"] * (DEEMPH_UNITS + params[f"char_code_{leg}"]))
+
+    z = 0.5 * (fitted("pu") + fitted("pd"))
+    log(f"driver: {z:.2f} ohm at codes {params['char_code_pu']:.0f}/{params['char_code_pd']:.0f}, "
+        f"output capacitance {1e15 * c_out:.1f} fF")
+
+    params["term_ohm"] = termination(env)
+    figures["char_term_ohm"] = params["term_ohm"]
+
+    for mode in mp.MODES:
+        responses = pulse_responses(env, mode, z, c_out)
+        for kind, samples in responses.items():
+            for k, value in enumerate(samples):
+                params[f"{kind}_{mode}_{k}"] = float(value)
+        clock = clock_path(env, mode, z, c_out)
+        instant = 0.5 * (clock["instants"][0] + clock["instants"][1])
+        params[f"clock_cross_{mode}_ps"] = 1e12 * clock["cross"]
+        params[f"clk_delay_{mode}_ps"] = 1e12 * (instant - clock["cross"])
+        params[f"clock_swing_{mode}_mv"] = 1e3 * clock["swing"]
+        figures[f"clk_delay_{mode}_ps"] = params[f"clk_delay_{mode}_ps"]
+        figures[f"sampler_skew_{mode}_ps"] = 1e12 * (clock["instants"][1] - clock["instants"][0])
+        figures[f"pulse_peak_{mode}_mv"] = 1e3 * float(np.max(responses["pulse"]))
+        log(f"{mode}: pulse peak {figures[f'pulse_peak_{mode}_mv']:.1f} mV, clock crossing "
+            f"{params[f'clock_cross_{mode}_ps']:.1f} ps, clock path {params[f'clk_delay_{mode}_ps']:.1f} ps")
+
+    thresholds = sampler_thresholds(env, TRIM_CODES)
+    added = [-1e3 * v for v in thresholds]
+    curve = mc.trim_curve(TRIM_CODES, added)
+    for sampler in (0, 1):
+        for word in range(64):
+            params[f"sampler{sampler}_added_mv_{word}"] = float(curve[word])
+    figures["trim_plus_mv"] = float(curve[31] - curve[0])
+    figures["trim_minus_mv"] = float(curve[32 + 31] - curve[0])
+    figures["sampler_offset_mv"] = float(curve[0])
+    log("samplers: " + ", ".join(f"{c:+d} adds {a:.1f} mV" for c, a in zip(TRIM_CODES, added)))
+    mp.check(params)
+    return params, figures
+
+
+def termination(env):
+    """Differential resistance of rx_term, enabled, from two forced points."""
+    vdd = env["vdd"]
+    levels = [0.0, -FORCE_STEP, FORCE_STEP]
+    lines = preamble("* model bench: termination", env)
+    lines += [
+        "Xterm inp inn vdd ct vdd 0 rx_term",
+        f"Vtp inp 0 {pwl(held([vdd / 2 + v for v in levels], WINDOW))}",
+        f"Vtn inn 0 {pwl(held([vdd / 2 - v for v in levels], WINDOW))}",
+    ]
+    vectors = ["v(inp)", "v(inn)", "i(vtp)"]
+    wave = run(env, "termination", lines + control(env, "termination", len(levels) * WINDOW, 2e-12, vectors), vectors)
+
+    def at(k, vector):
+        return mc.settled_mean(wave["time"], wave[vector], k * WINDOW, (k + 1) * WINDOW)
+
+    # the current out of the source into inp flows through both legs
+    return mc.small_signal_ohm(at(1, "v(inp)") - at(1, "v(inn)"), at(1, "i(vtp)"),
+                               at(2, "v(inp)") - at(2, "v(inn)"), at(2, "i(vtp)"))
