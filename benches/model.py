@@ -7,7 +7,6 @@ import re
 import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -27,6 +26,10 @@ LOGIC_SOURCES = ["rtl/bit_sync.sv", "rtl/ocal_search.sv", "rtl/zcal_engine.sv", 
 BITS = 100_000
 RREF_OHM = 200.0
 PRE, POST = 4, 40
+
+# Random jitter on the data and on the clock edge, each this many ps rms, and the Q of BER 1e-12.
+RJ_PS = 0.5
+Q_BER = 7.03
 
 
 class BenchError(RuntimeError):
@@ -83,6 +86,7 @@ def model_eye(params, mode, code_pu, code_pd, deemph):
         centre = int(np.argmin(np.abs(phases)))
         out[f"eye_{name}_mvppd"] = 1e3 * float(values[centre])
         out[f"eye_{name}_ui"] = mc.eye_width(values, phases) / mp.UI_PS
+    out["ber_margin_ui"] = mc.timing_margin(np.array(heights["worst"]), phases, RJ_PS, Q_BER) / mp.UI_PS
     return out
 
 
@@ -96,16 +100,17 @@ def build(folder, log):
     if build_dir.exists():
         shutil.rmtree(build_dir)
     sources = [str(ROOT / path) for path in LOGIC_SOURCES + MODEL_SOURCES]
-    command = ["verilator", "--binary", "--timing", "-O2", "-j", "2", "-CFLAGS", "-O1", "--timescale", "1ps/1fs",
+    command = ["verilator", "--binary", "--timing", "-O1", "-j", "2", "-CFLAGS", "-O0", "--timescale", "1ps/1fs",
                "-Wno-fatal", "-Wno-lint", "-Wno-style", f"-I{ROOT / 'model'}", f"-I{ROOT / 'rtl'}",
                "--top-module", "model_bench", "--Mdir", str(build_dir), "-o", "model_bench"] + sources
-    started = time.process_time()
+    before = os.times()
     result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / "verilator.log").write_text(result.stdout)
     if result.returncode != 0:
         tail = "\n".join(result.stdout.splitlines()[-15:])
         raise BenchError(f"Verilator build failed:\n{tail}")
-    log(f"verilator build: {time.process_time() - started:.1f} s of this process")
+    after = os.times()
+    log(f"verilator build: {after.children_user + after.children_system - before.children_user - before.children_system:.1f} CPU s")
     return build_dir / "model_bench"
 
 
@@ -113,7 +118,8 @@ RESULT = re.compile(r"^MODEL_RESULT (\w+) (-?[0-9.eE+]+)$")
 
 
 def simulate(binary, folder, params_path, log, extra=()):
-    command = [str(binary), f"+model_params={params_path}", f"+bits={BITS}", f"+rref_ohm={RREF_OHM}"] + list(extra)
+    command = [str(binary), f"+model_params={params_path}", f"+bits={BITS}", f"+rref_ohm={RREF_OHM}",
+               f"+trace={folder / 'trace.txt'}"] + list(extra)
     result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / "model_run.log").write_text(result.stdout)
     values = {}
@@ -145,10 +151,11 @@ def run_model(env=None, log=print):
     """
     env = env or characterisation.environment()
     folder = env["folder"]
-    started = time.process_time()
+    begun = os.times()
+    started = begun.user + begun.system + begun.children_user + begun.children_system
     params, figures = characterisation.characterise(env, log)
     children = os.times()
-    figures["char_cpu_s"] = children.children_user + children.children_system
+    figures["char_cpu_s"] = children.children_user + children.children_system - begun.children_user - begun.children_system
     params_path = folder / "model.params"
     mp.write(params, params_path)
 
@@ -182,9 +189,32 @@ def run_model(env=None, log=print):
 
     eye = model_eye(params, "long", codes[0], codes[1], deemph)
     figures.update(eye)
-    figures["model_cpu_s"] = time.process_time() - started
+    finished = os.times()
+    figures["model_cpu_s"] = (finished.user + finished.system + finished.children_user + finished.children_system
+                              - started)
     return {"params": params_path, "codes": codes, "trims": trims, "deemph_long": deemph,
             "eye": eye, "figures": figures}
+
+
+def lane_inputs(folder, log=print):
+    """The model bench's run, repeated by the lane bench in its own FOLDER.
+
+    Returns pu_code and pd_code (7-bit), trim0 and trim1 (6-bit words, sign in bit 5), seeds
+    (the mismatch seeds of samplers 0 and 1), deemph (long mode) and the model's PRBS7 eye at the
+    sampler input in long mode (eye_height_mv, eye_width_ui), with every figure under 'figures'.
+    """
+    result = run_model(characterisation.environment(folder), log)
+    return {
+        "pu_code": result["codes"][0],
+        "pd_code": result["codes"][1],
+        "trim0": result["trims"][0],
+        "trim1": result["trims"][1],
+        "seeds": characterisation.SAMPLER_SEEDS,
+        "deemph": result["deemph_long"],
+        "eye_height_mv": result["eye"]["eye_prbs7_mvppd"],
+        "eye_width_ui": result["eye"]["eye_prbs7_ui"],
+        "figures": result["figures"],
+    }
 
 
 def main(argv=None):

@@ -63,3 +63,9 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - A lane run costs about 9 CPU seconds a bit against the plan's 1 (bench `lane`, tt, 4514 devices). A 1.5 ns slice of the R1 deck takes about 920 time points and 3270 Newton iterations at about 60 ms each, so the device evaluations dominate. Looser tolerances (reltol 3e-3, vntol 1e-5, trtol 10) saved only about 10 %, and a 10 ps step limit no time at all, because the step is set by the switching edges. The two SST drivers hold half of the devices (22 slices of 51 devices each), so a leaner slice is the next step.
 - In the CI run the lane gives 0 errors in 336 bits at tt (216 mVppd, 0.69 UI) and at ff (214 mVppd, 0.75 UI), and 41 errors with a closed eye (-62.9 mVppd) at ss. The duty-cycle distortion of ser_mux4 above is the likely cause at ss, but the data path's waveforms at ss have not been examined yet.
 - The planned fault of a shrunk sampler tail was tried on a copy with the tail at 3 fins: the sampler bench stopped in its trim search at ss (a threshold at the edge of its bracket) before it printed `resolve_ps`. A crash is no catch, so the fault stays listed until the bench prints its timing figures ahead of the trim search.
+
+### Model
+- The first build of the model bench took 213 CPU s in Verilator, most of it compiling about 4800 single assignments of the built-in typical values. The pulse responses and trim curves now sit in constant arrays that one loop copies, and the build with `-O1` and C++ at `-O0` takes about 45 CPU s (bench `model`, tt).
+- The bench wrote MODE right after releasing reset, while the controller's reset synchronisers still held its registers, so the write was lost and the lane calibrated in long mode on the short channel. The model's R8 assertion caught it (27072 failures). The bench now waits 50 ns after reset before it writes.
+- With the aggressors running all the time, offset calibration in short mode failed at tt: with the data driver off the crosstalk of the open-ended short channel (peaks of 12 and -19 mV a pulse) reached the samplers and the majority votes did not settle. The neighbouring lanes go through the same bring-up, so the model now lets its aggressors send only while the lane's own data driver is on.
+- The parameter reader first asked `$sscanf` for a third field to reject trailing text, and Verilator returned -1 for every good line. Fields are now counted separately.
