@@ -34,6 +34,9 @@ TRIM_CODES = (0, 15, 31, -15, -31)
 TRACK_PHASES = ((18, 5e-3), (6, 1.25e-3), (8, 0.3e-3))
 TRACK_AVERAGE = 6
 DATA_WIRE_UM = 40
+
+# mismatch seeds of samplers 0 and 1, shared with the lane bench
+SAMPLER_SEEDS = (1, 2)
 CLOCK_WIRE_UM = 20
 
 
@@ -41,12 +44,12 @@ class CharacterisationError(RuntimeError):
     pass
 
 
-def environment():
-    keys = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+def environment(folder=None):
+    keys = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD") + (() if folder else ("SIGNOFF_DIR",))
     missing = [k for k in keys if not os.environ.get(k)]
     if missing:
         raise CharacterisationError(f"{', '.join(missing)} not set; run it through signoff")
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder = Path(folder or os.environ["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     # the netlist file lacks a final newline, so it is copied with one
     netlist = folder / "cells.spice"
