@@ -1,0 +1,3 @@
+* a sampler cut off before its .ends
+.subckt sa_sampler inp inn q vdd vss dvt_n1=0
+N1 q inp vss vss nmos_lvt l=20n nfin=16 delvtrand={dvt_n1}

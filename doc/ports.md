@@ -14,7 +14,7 @@ Every device is an ASAP7 LVT FinFET named `N...` with `l=20n` and an integer `nf
 | sst_slice | `d dm sel en cpu cpd out vdd vss` | `n` units in parallel |
 | rx_term | `inp inn en ct vdd vss` | |
 | clk_rx | `inp inn ck ckb ckd ckdb vdd vss` | |
-| sa_sampler | `inp inn clk t0 t1 t2 t3 t4 t5 q qb vdd vss` | |
+| sa_sampler | `inp inn clk t0 t1 t2 t3 t4 t5 q qb vdd vss` | `dvt_n1` to `dvt_n75`, each device's threshold offset in volts, default 0 |
 | des_demux2 | `d ck ckb q0 q1 vdd vss` | |
 
 - div2 divides the complementary clock `ck`, `ckb` by two. `i`, `ib` are the slave outputs and `q`, `qb` the master outputs, a quarter of the output period away from them.
@@ -23,7 +23,15 @@ Every device is an ASAP7 LVT FinFET named `N...` with `l=20n` and an integer `nf
 - sst_slice drives `out` through its series resistor from `d`, or from `dm` when `sel` is high. The pull-up is enabled by `en` and `cpu`, the pull-down by `en` and `cpd`. With both disabled the output is high impedance. `n` scales every device and divides every resistor.
 - rx_term connects `inp` and `inn` to the centre tap `ct` through 50 ohm legs when `en` is high. `ct` is decoupled on-die and held near vdd/2 by a weak divider.
 - clk_rx receives the forwarded clock from the pads. `ck` clocks sampler 0, `ckb` clocks sampler 1 and `ckd`, `ckdb` feed the deserialiser's divider.
-- sa_sampler decides the sign of `v(inp) - v(inn)` on the rising edge of `clk` and holds it on `q`, `qb` through its SR latch. `t5` is the trim sign and `t4` to `t0` its magnitude, `t4` the most significant bit.
+- sa_sampler decides the sign of `v(inp) - v(inn)` on the rising edge of `clk` and holds it on `q`, `qb` through its SR latch. `t5` is the trim sign and `t4` to `t0` its magnitude, `t4` the most significant bit. A positive code (`t5` low) adds a positive input-referred voltage, so a sampler that decides 1 at zero input needs a negative code. Each device `Nk` takes its `delvtrand` from `dvt_nk`. A bench that wants a sampler with mismatch gets the parameter text from `measure.mismatch.instance_parameters(seed, netlist)`, where `netlist` is the file that holds sa_sampler (for example `$SIGNOFF_NETLIST`), and appends it to the instance line:
+
+  ```
+  from measure import mismatch
+  params = mismatch.instance_parameters(2, os.environ["SIGNOFF_NETLIST"])
+  deck.append(f"Xs0 inp inn ck t0_0 t0_1 t0_2 t0_3 t0_4 t0_5 q0 qb0 vdd vss sa_sampler {params}")
+  ```
+
+  Every device gets a threshold offset of `mismatch.SIGMA_ONE_FIN` (30 mV) divided by the square root of its fin count, drawn from `numpy.random.default_rng(seed)` in the order N1, N2, and so on. The model and lane benches use seeds 1 (sampler 0) and 2 (sampler 1). The mismatch bench uses seeds 101 to 148.
 - des_demux2 splits the stream `d` into two streams at half its rate.
 
 ## Parents
