@@ -11,7 +11,7 @@ Every device is an ASAP7 LVT FinFET named `N...` with `l=20n` and an integer `nf
 | div2 | `ck ckb i ib q qb vdd vss` | |
 | ser_mux2 | `d0 d1 ck ckb y vdd vss` | |
 | ser_mux4 | `d0 d1 d2 d3 ck0 ck1 ck2 ck3 y yb vdd vss` | |
-| sst_slice | `d dm sel en cpu cpd out vdd vss` | `n` units in parallel |
+| sst_slice | `d pu_en pd_enb out vdd vss` | `n` units in parallel |
 | rx_term | `inp inn en ct vdd vss` | |
 | clk_rx | `inp inn ck ckb ckd ckdb vdd vss` | |
 | sa_sampler | `inp inn clk t0 t1 t2 t3 t4 t5 q qb vdd vss` | |
@@ -20,7 +20,7 @@ Every device is an ASAP7 LVT FinFET named `N...` with `l=20n` and an integer `nf
 - div2 divides the complementary clock `ck`, `ckb` by two. `i`, `ib` are the slave outputs and `q`, `qb` the master outputs, a quarter of the output period away from them.
 - ser_mux2 takes `d0` and `d1` once per period of `ck` and sends them one after the other on `y` at twice the rate.
 - ser_mux4 retimes `dk` on a phase of its own and passes it to `y` while `ck(k)` and `ck(k+1)` are both high. `y` and `yb` are the pre-driver outputs that drive the SST driver's slices.
-- sst_slice drives `out` through its series resistor from `d`, or from `dm` when `sel` is high. The pull-up is enabled by `en` and `cpu`, the pull-down by `en` and `cpd`. With both disabled the output is high impedance. `n` scales every device and divides every resistor.
+- sst_slice drives `out` through its series resistor from `d`. A NAND2 gates the pull-up with `pu_en` and a NOR2 gates the pull-down with `pd_enb`, so the unit is high impedance with `pu_en` low and `pd_enb` high. Both enables are static. `n` scales every device and divides the resistor.
 - rx_term connects `inp` and `inn` to the centre tap `ct` through 50 ohm legs when `en` is high. `ct` is decoupled on-die and held near vdd/2 by a weak divider.
 - clk_rx receives the forwarded clock from the pads. `ck` clocks sampler 0, `ckb` clocks sampler 1 and `ckd`, `ckdb` feed the deserialiser's divider.
 - sa_sampler decides the sign of `v(inp) - v(inn)` on the rising edge of `clk` and holds it on `q`, `qb` through its SR latch. `t5` is the trim sign and `t4` to `t0` its magnitude, `t4` the most significant bit.
@@ -31,14 +31,15 @@ Every device is an ASAP7 LVT FinFET named `N...` with `l=20n` and an integer `nf
 | cell | ports |
 |---|---|
 | ser16 | `txd0..txd15 ck0 ck1 ck2 ck3 clk_word y yb ym ymb vdd vss` |
-| sst_driver | `d db dm dmb zpu0..zpu6 zpd0..zpd6 deemph0..deemph3 en txp txn vdd vss` |
+| sst_driver | `d db dm dmb pu_en0..pu_en6 pd_en0..pd_en6 dm_en deemph0..deemph3 txp txn vdd vss` |
 | deser16 | `s0 s0b s1 s1b ckd ckdb rxd0..rxd15 rclk_word vdd vss` |
-| lane_tx | `txd0..txd15 ck0 ck1 ck2 ck3 clk_word zpu0..zpu6 zpd0..zpd6 deemph0..deemph3 drv_en drv_en_clk txp txn tckp tckn vdd vddc vss` |
+| lane_tx | `txd0..txd15 ck0 ck1 ck2 ck3 clk_word zpu_en0..zpu_en6 zpd_en0..zpd_en6 dm_en czpu_en0..czpu_en6 czpd_en0..czpd_en6 cdm_en deemph0..deemph3 txp txn tckp tckn vdd vddc vss` |
 | lane_rx | `rxp rxn rckp rckn term_en trim0_0..trim0_5 trim1_0..trim1_5 rxd0..rxd15 rclk_word vdd vddc vss` |
 
 - ser16 sends `txd0` first. `y`, `yb` carry the stream and `ym`, `ymb` the same stream one UI later and not inverted, so lane_tx crosses them (`ym` to the driver's `dmb`, `ymb` to `dm`) to put the inverted previous bit on the de-emphasis units. ser16 captures a word 749 ps after `clk_word` rises at tt, and the lane bench launches each word 60 ps after that edge.
-- sst_driver holds 15 de-emphasis units (groups of 1, 2, 4 and 8) that are enabled whenever `en` is high, and 127 coded units (groups of 1 to 64) enabled by `zpu` and `zpd`. `deemph(k)` moves the group of 2^k de-emphasis units to `dm`, `dmb`.
+- sst_driver holds 127 coded units in groups of 1 to 64 for each pad. `pu_en(k)` and `pd_en(k)` enable the pull-up and the pull-down of group k (2^k units). Beside them, 15 de-emphasis units in groups of 1, 2, 4 and 8 are enabled by `dm_en`, and `deemph(k)` moves the group of 2^k de-emphasis units from `d`, `db` to `dm`, `dmb`. Every enable is active high and static, and the inversions that the NOR2 enables need are made once per group in the driver. Each of `d`, `db`, `dm` and `dmb` drives its column through a two-inverter buffer inside the driver. `d` and `db` present about 3 fF each to the pre-driver and `dm` and `dmb` about 0.4 fF, before the wire between the cells.
 - deser16 takes sampler 0's decisions (even bits) on `s0`, `s0b` and sampler 1's (odd bits) on `s1`, `s1b`, divides `ckd` by eight to `rclk_word` and launches `rxd` on the falling edge of `rclk_word`. `rxd(k)` carries serial bit k of the word, the oldest in `rxd0`, up to the rotation that the bit slip removes. `s0b` and `s1b` are not used inside.
+- lane_tx takes the data driver's enables on `zpu_en`, `zpd_en` and `dm_en` and the clock lane's replica driver's on `czpu_en`, `czpd_en` and `cdm_en`. The replica's `deemph` inputs are tied low.
 - lane_tx and lane_rx carry the 150 fF pads (times `cscale`) at their pad nodes. `vddc` supplies the clock lane's replica ser_mux4, its replica sst_driver and its termination, and `vdd` everything else.
 
 The lane joins both dies with the pads exposed, so that a bench places a channel between them:
