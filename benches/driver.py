@@ -2,8 +2,8 @@
 """SST driver and termination bench, one corner a run."""
 
 import os
+import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,8 +16,11 @@ from measure import ngspice  # noqa: E402
 import driver_measure as dm  # noqa: E402
 
 # Nominal driver codes (pull-up, pull-down) that give 50 ohm, used by the lane
-# until calibration runs. The bench prints the code it finds beside them.
+# until calibration runs. The bench measures them and prints the code that its
+# two-point fit finds beside them.
 NOMINAL_CODES = {"tt": (57, 57), "ss": (75, 72), "ff": (44, 45)}
+# second point of the fit, this many codes above the nominal one
+FIT_STEP = 8
 
 DEEMPH_UNITS = 15
 BIT_PS = 62.5
@@ -26,10 +29,27 @@ TERM_STEP = 0.1
 OFF_STEP = 0.05
 WINDOW_PS = 600
 EDGE_PS = 20
+POWER_SETTLE_BITS = 8
+DEEMPH_SETTLE_BITS = 4
+POWER_BITS = 8
+# A device counts as off once its gate drive falls below this fraction of the
+# supply, about the LVT threshold at the low supply.
+BBM_FRACTION = 0.3
 
 
 def code_lines(prefix, code):
     return [f"v{prefix}{k} {prefix}{k} 0 dc {'{vdd}' if code >> k & 1 else 0}" for k in range(7)]
+
+
+def enable_lines(plan, vdd):
+    """Group enables of the driver, one PWL source each, from the windows' codes."""
+    lines = []
+    for leg in ("pu", "pd"):
+        for k in range(7):
+            levels = [vdd * (w[f"{leg}_code"] >> k & 1) * w["en"] for w in plan]
+            lines.append(f"v{leg}_en{k} {leg}_en{k} 0 pwl({pwl_windows(levels)})")
+    lines.append(f"vdm_en dm_en 0 pwl({pwl_windows([vdd * w['en'] for w in plan])})")
+    return lines
 
 
 def preamble(title, env):
@@ -42,8 +62,8 @@ def preamble(title, env):
     ]
 
 
-DRIVER_PORTS = ("d db dm dmb " + " ".join(f"zpu{k}" for k in range(7)) + " "
-                + " ".join(f"zpd{k}" for k in range(7)) + " "
+DRIVER_PORTS = ("d db dm dmb " + " ".join(f"pu_en{k}" for k in range(7)) + " "
+                + " ".join(f"pd_en{k}" for k in range(7)) + " dm_en "
                 + " ".join(f"deemph{k}" for k in range(4)))
 
 
@@ -58,9 +78,9 @@ def pwl_windows(levels, edge_ps=EDGE_PS):
     return " ".join(points)
 
 
-def static_plan(vdd):
+def static_plan(vdd, codes):
     """One dict a window: the bench's stimulus levels, held for WINDOW_PS each."""
-    base = {"d": 1, "dm": 0, "deemph": (0, 0, 0, 0), "en": 1,
+    base = {"d": 1, "dm": 0, "deemph": (0, 0, 0, 0), "en": 1, "pu_code": codes[0], "pd_code": codes[1],
             "track": 1, "fp": -STEP, "fn": -STEP, "tp": TERM_STEP, "tn": -TERM_STEP, "op": 0.0}
     plan = []
 
@@ -73,6 +93,11 @@ def static_plan(vdd):
     add("settle")
     add("imp_a", fp=-STEP, fn=-STEP, tp=-TERM_STEP, tn=TERM_STEP)
     add("imp_b", fp=STEP, fn=STEP, tp=TERM_STEP, tn=-TERM_STEP)
+
+    # a second code for the fit
+    upper = {"pu_code": min(codes[0] + FIT_STEP, 127), "pd_code": min(codes[1] + FIT_STEP, 127)}
+    add("fit_a", fp=-STEP, fn=-STEP, **upper)
+    add("fit_b", fp=STEP, fn=STEP, **upper)
 
     # flatness over the output range
     for level, frac in (("q1", 0.25), ("q3", 0.75)):
@@ -93,7 +118,7 @@ def static_plan(vdd):
     return plan
 
 
-def static_deck(env, codes, plan):
+def static_deck(env, plan):
     vdd = env["vdd"]
     series = lambda key, scale=1.0: pwl_windows([scale * w[key] for w in plan])
     lines = preamble("* driver bench, static figures", env)
@@ -104,20 +129,19 @@ def static_deck(env, codes, plan):
         f"vdb db 0 pwl({pwl_windows([vdd * (1 - w['d']) for w in plan])})",
         f"vdm dm 0 pwl({series('dm', vdd)})",
         f"vdmb dmb 0 pwl({pwl_windows([vdd * (1 - w['dm']) for w in plan])})",
-        f"ven en 0 pwl({series('en', vdd)})",
     ]
-    lines += code_lines("zpu", codes[0]) + code_lines("zpd", codes[1])
+    lines += enable_lines(plan, vdd)
     for k in range(4):
         lines.append(f"vdeemph{k} deemph{k} 0 pwl({pwl_windows([vdd * w['deemph'][k] for w in plan])})")
     lines += [
         "",
         "* terminated driver",
-        f"Xterm_drv {DRIVER_PORTS} en txp_t txn_t vdd vss sst_driver",
+        f"Xterm_drv {DRIVER_PORTS} txp_t txn_t vdd vss sst_driver",
         "Xterm_load txp_t txn_t vdd ct_t vdd vss rx_term",
         "",
         "* a copy with forced outputs, each on its own input sources so that the",
         "* input charge of the terminated driver is measured alone",
-        f"Xforced {DRIVER_PORTS.replace('d db dm dmb', 'fd fdb fdm fdmb')} en txp_f txn_f vdd vss sst_driver",
+        f"Xforced {DRIVER_PORTS.replace('d db dm dmb', 'fd fdb fdm fdmb')} txp_f txn_f vdd vss sst_driver",
         "Efd fd 0 d 0 1",
         "Efdb fdb 0 db 0 1",
         "Efdm fdm 0 dm 0 1",
@@ -180,34 +204,62 @@ def pwl_bits(bits, vdd, edge_ps, start_ps=100):
     return " ".join(points)
 
 
+def bbm_slices(codes):
+    """Slices whose gates the transient records: every enabled group of both pads."""
+    names = []
+    for pad in "pn":
+        names += [f"z{pad}{k}" for k in range(7) if codes[0] >> k & 1 and codes[1] >> k & 1]
+        names += [f"d{pad}{k}" for k in range(4)] + [f"m{pad}{k}" for k in range(4)]
+    return names
+
+
+def power_plan():
+    """Bits of the transient: 1010 with de-emphasis off, then with every group on dm."""
+    plain = [1, 0] * ((POWER_SETTLE_BITS + POWER_BITS) // 2)
+    deemph = [1, 0] * ((DEEMPH_SETTLE_BITS + POWER_BITS) // 2)
+    return plain, deemph
+
+
 def power_deck(env, codes):
     vdd = env["vdd"]
-    bits = [1, 0] * 24
+    plain, deemph = power_plan()
+    bits = plain + deemph
     previous_inverted = [1 - bits[0]] + [1 - b for b in bits[:-1]]
-    lines = preamble("* driver bench, supply power at 16 Gb/s", env)
+    switch_ps = 100 + len(plain) * BIT_PS
+    vectors = ["i(vsup)", "i(vpre)", "v(txp)", "v(txn)"]
+    for name in bbm_slices(codes):
+        vectors += [f"v(xdrv.x{name}.pg)", f"v(xdrv.x{name}.ng)"]
+    lines = preamble("* driver bench, supply power and break-before-make at 16 Gb/s", env)
     lines += [
         "vsup vdd 0 {vdd}",
         "vsupt vddt 0 {vdd}",
         "vpre vpre 0 {vdd}",
         "vss vss 0 0",
-        "ven en 0 dc {vdd}",
+        "vdm_en dm_en 0 dc {vdd}",
     ]
-    lines += code_lines("zpu", codes[0]) + code_lines("zpd", codes[1])
-    lines += [f"vdeemph{k} deemph{k} 0 dc 0" for k in range(4)]
+    lines += code_lines("pu_en", codes[0]) + code_lines("pd_en", codes[1])
+    lines += [f"vdeemph{k} deemph{k} 0 pwl(0 0 {switch_ps}p 0 {switch_ps + EDGE_PS}p {vdd})" for k in range(4)]
     lines += pre_driver("d", "d", pwl_bits(bits, vdd, 15))
     lines += pre_driver("db", "db", pwl_bits([1 - b for b in bits], vdd, 15))
     lines += pre_driver("dm", "dm", pwl_bits(previous_inverted, vdd, 15))
     lines += pre_driver("dmb", "dmb", pwl_bits([1 - b for b in previous_inverted], vdd, 15))
     lines += [
-        f"Xdrv {DRIVER_PORTS} en txp txn vdd vss sst_driver",
+        "* pre-driver to driver, 30 um",
+        "Cw_d d vss {0.2f*30*cscale*wire_scale}",
+        "Cw_db db vss {0.2f*30*cscale*wire_scale}",
+        "Cw_dm dm vss {0.2f*30*cscale*wire_scale}",
+        "Cw_dmb dmb vss {0.2f*30*cscale*wire_scale}",
+        f"Xdrv {DRIVER_PORTS} txp txn vdd vss sst_driver",
+        "Cpad_p txp vss {150f*cscale}",
+        "Cpad_n txn vss {150f*cscale}",
         "Xload txp txn vddt ct vddt vss rx_term",
         "",
         ".options klu",
         ".control",
-        f"tran 0.5p {100 + len(bits) * BIT_PS}p",
+        f"tran 1p {100 + len(bits) * BIT_PS}p",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {env['folder']}/power.txt i(vsup) v(txp) v(txn) v(d)",
+        f"wrdata {env['folder']}/power.txt " + " ".join(vectors),
         f"echo {ngspice.DONE}",
         ".endc",
         ".end",
@@ -239,7 +291,7 @@ def static_figures(env, plan, codes):
     time = wave["time"]
     index = {w["tag"]: k for k, w in enumerate(plan)}
 
-    def at(tag, vector, tolerance=2e-4):
+    def at(tag, vector, tolerance=5e-4):
         k = index[tag]
         return dm.settled(time, wave[vector], k * WINDOW_PS * 1e-12, (k + 1) * WINDOW_PS * 1e-12, tolerance)
 
@@ -282,16 +334,20 @@ def static_figures(env, plan, codes):
     figures["deemph_group_error_pct"] = 100 * dm.worst_group_error(
         per_unit, {2 ** k: plain - swing(f"g{k}") for k in range(4)})
 
-    # Every enabled unit carries the same current at a forced level, so the impedance
-    # scales with 1 / (15 + code) and one measured code predicts all the others.
-    units = DEEMPH_UNITS + np.array(codes)
-    for leg, z in (("pu", figures["zpu_ohm"]), ("pd", figures["zpd_ohm"])):
-        unit_ohm = z * units[0 if leg == "pu" else 1]
-        candidates = list(range(128))
-        figures[f"fit_code_{leg}"] = dm.nearest_code(
-            candidates, [unit_ohm / (DEEMPH_UNITS + c) for c in candidates], 50.0)
-        figures[f"z{leg}_code_max_ohm"] = unit_ohm / DEEMPH_UNITS
-        figures[f"z{leg}_code_min_ohm"] = unit_ohm / (DEEMPH_UNITS + 127)
+    # Every enabled unit carries the same current at a forced level, so the conductance
+    # is a straight line in the code, and two measured codes place every other one.
+    upper = plan[index["fit_a"]]
+    for leg in ("pu", "pd"):
+        pad = "txp_f" if leg == "pu" else "txn_f"
+        source = "vfp" if leg == "pu" else "vfn"
+        z_upper = dm.output_impedance(at("fit_a", f"v({pad})"), out_current("fit_a", source),
+                                      at("fit_b", f"v({pad})"), out_current("fit_b", source))
+        line = dm.conductance_line(codes[0 if leg == "pu" else 1], figures[f"z{leg}_ohm"],
+                                   upper[f"{leg}_code"], z_upper)
+        figures[f"fit_code_{leg}"] = dm.nearest_code(list(range(128)), [1 / line(c) for c in range(128)], 50.0)
+        figures[f"z{leg}_fit_ohm"] = 1 / line(figures[f"fit_code_{leg}"])
+        figures[f"z{leg}_code_max_ohm"] = 1 / line(0)
+        figures[f"z{leg}_code_min_ohm"] = 1 / line(127)
 
     # termination
     figures["term_ohm"] = dm.differential_resistance(
@@ -319,26 +375,53 @@ def static_figures(env, plan, codes):
     return figures
 
 
-def power_figures(env):
+def power_figures(env, codes):
     vdd = env["vdd"]
-    wave = ngspice.read_wrdata(env["folder"] / "power.txt", ["time", "i(vsup)"])
-    # 8 bit pairs once the pattern has settled
-    start = (100 + 16 * BIT_PS) * 1e-12
-    stop = start + 16 * BIT_PS * 1e-12
-    return {"drv_mw": 1e3 * dm.average_power(wave["time"], -wave["i(vsup)"], vdd, start, stop)}
+    slices = bbm_slices(codes)
+    names = ["time", "i(vsup)", "i(vpre)"]
+    for name in slices:
+        names += [f"v(xdrv.x{name}.pg)", f"v(xdrv.x{name}.ng)"]
+    wave = ngspice.read_wrdata(env["folder"] / "power.txt", names)
+    time = wave["time"]
+    figures = {}
+
+    # supply power over whole 1010 periods once the pattern has settled
+    start = (100 + POWER_SETTLE_BITS * BIT_PS) * 1e-12
+    stop = start + POWER_BITS * BIT_PS * 1e-12
+    figures["drv_mw"] = 1e3 * dm.average_power(time, -wave["i(vsup)"], vdd, start, stop)
+    figures["pre_mw"] = 1e3 * dm.average_power(time, -wave["i(vpre)"], vdd, start, stop)
+
+    # break-before-make, coded and d-side units first, then the dm side
+    switch = (100 + (POWER_SETTLE_BITS + POWER_BITS) * BIT_PS) * 1e-12
+    windows = {"d": (start, stop), "m": (switch + DEEMPH_SETTLE_BITS * BIT_PS * 1e-12,
+                                          switch + (DEEMPH_SETTLE_BITS + POWER_BITS) * BIT_PS * 1e-12)}
+    rise, fall = [], []
+    for name in slices:
+        spans = [windows["m"]] if name[0] == "m" else [windows["d"]] if name[0] == "d" else windows.values()
+        for first, last in spans:
+            inside = (time >= first) & (time <= last)
+            margins = dm.break_before_make(time[inside], wave[f"v(xdrv.x{name}.pg)"][inside],
+                                           wave[f"v(xdrv.x{name}.ng)"][inside], vdd, BBM_FRACTION)
+            if len(margins["rise"]) < POWER_BITS // 2 - 1 or len(margins["fall"]) < POWER_BITS // 2 - 1:
+                raise dm.MeasureError(f"slice {name}: too few edges for break-before-make")
+            rise += margins["rise"]
+            fall += margins["fall"]
+    figures["bbm_rise_ps"] = 1e12 * min(rise)
+    figures["bbm_fall_ps"] = 1e12 * min(fall)
+    return figures
 
 
 def main():
     env = environment()
     codes = NOMINAL_CODES[env["corner"]]
-    plan = static_plan(env["vdd"])
-    decks = {"static": static_deck(env, codes, plan), "power": power_deck(env, codes)}
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = {name: pool.submit(ngspice.run, deck, env["folder"], name) for name, deck in decks.items()}
-        for run in runs.values():
-            run.result()
-    figures = static_figures(env, plan, codes)
-    figures.update(power_figures(env))
+    plan = static_plan(env["vdd"], codes)
+    figures = {}
+    for name, deck in (("static", static_deck(env, plan)), ("power", power_deck(env, codes))):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        ngspice.run(deck, env["folder"], name)
+        figures[f"cpu_{name}_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    figures.update(static_figures(env, plan, codes))
+    figures.update(power_figures(env, codes))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -50,6 +50,61 @@ def nearest_code(codes, impedances, target):
     return int(best[0])
 
 
+def conductance_line(code_first, z_first, code_second, z_second):
+    """Conductance against code through two measured codes, as a function of the code."""
+    if code_first == code_second:
+        raise MeasureError("the conductance line needs two different codes")
+    if min(z_first, z_second) <= 0:
+        raise MeasureError("impedance is not positive")
+    slope = (1 / z_second - 1 / z_first) / (code_second - code_first)
+    if slope <= 0:
+        raise MeasureError("the conductance does not grow with the code")
+    return lambda code: 1 / z_first + slope * (code - code_first)
+
+
+def crossings(time, values, level, rising):
+    """Interpolated times at which VALUES crosses LEVEL upwards (or downwards)."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float) - level
+    if rising:
+        index = np.nonzero((values[:-1] < 0) & (values[1:] >= 0))[0]
+    else:
+        index = np.nonzero((values[:-1] > 0) & (values[1:] <= 0))[0]
+    fraction = values[index] / (values[index] - values[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def break_before_make(time, pull_up_gate, pull_down_gate, supply, fraction, pairing=20e-12):
+    """Time from one output device turning off to the other turning on, every edge.
+
+    The pmos conducts while its gate is below (1 - fraction) of the supply and the
+    nmos while its gate is above fraction of it. A rising pad pairs each pmos
+    turn-on with the nearest nmos turn-off, a falling pad each nmos turn-on with
+    the nearest pmos turn-off. A negative margin means both conducted at once.
+    """
+    if not 0 < fraction < 0.5:
+        raise MeasureError("the threshold fraction must lie between 0 and 0.5")
+    pu_on = crossings(time, pull_up_gate, (1 - fraction) * supply, rising=False)
+    pu_off = crossings(time, pull_up_gate, (1 - fraction) * supply, rising=True)
+    pd_on = crossings(time, pull_down_gate, fraction * supply, rising=True)
+    pd_off = crossings(time, pull_down_gate, fraction * supply, rising=False)
+    time = np.asarray(time, dtype=float)
+    first, last = time[0] + pairing, time[-1] - pairing
+    margins = {}
+    for edge, turn_on, turn_off in (("rise", pu_on, pd_off), ("fall", pd_on, pu_off)):
+        # events near either end of the record may have their partner outside it
+        values = []
+        for moment in turn_on[(turn_on >= first) & (turn_on <= last)]:
+            if turn_off.size == 0 or np.min(np.abs(turn_off - moment)) > pairing:
+                raise MeasureError(f"{edge}: no turn-off within {pairing:.3g} s of a turn-on at {moment:.4g} s")
+            values.append(float(moment - turn_off[np.argmin(np.abs(turn_off - moment))]))
+        for moment in turn_off[(turn_off >= first) & (turn_off <= last)]:
+            if turn_on.size == 0 or np.min(np.abs(turn_on - moment)) > pairing:
+                raise MeasureError(f"{edge}: no turn-on within {pairing:.3g} s of a turn-off at {moment:.4g} s")
+        margins[edge] = values
+    return margins
+
+
 def window(time, start, stop):
     time = np.asarray(time, dtype=float)
     if stop <= start:

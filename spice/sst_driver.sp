@@ -26,78 +26,80 @@ Ndmb2p dmb_c dmb_i vdd vdd pmos_lvt l=20n nfin=16
 Ndmb2n dmb_c dmb_i vss vss nmos_lvt l=20n nfin=14
 
 * pull-down enables, active low at the slices
-Npd0p pd_enb0 pd_en0 vdd vdd pmos_lvt l=20n nfin=2
-Npd0n pd_enb0 pd_en0 vss vss nmos_lvt l=20n nfin=2
-Npd1p pd_enb1 pd_en1 vdd vdd pmos_lvt l=20n nfin=2
-Npd1n pd_enb1 pd_en1 vss vss nmos_lvt l=20n nfin=2
-Npd2p pd_enb2 pd_en2 vdd vdd pmos_lvt l=20n nfin=2
-Npd2n pd_enb2 pd_en2 vss vss nmos_lvt l=20n nfin=2
-Npd3p pd_enb3 pd_en3 vdd vdd pmos_lvt l=20n nfin=2
-Npd3n pd_enb3 pd_en3 vss vss nmos_lvt l=20n nfin=2
-Npd4p pd_enb4 pd_en4 vdd vdd pmos_lvt l=20n nfin=2
-Npd4n pd_enb4 pd_en4 vss vss nmos_lvt l=20n nfin=2
-Npd5p pd_enb5 pd_en5 vdd vdd pmos_lvt l=20n nfin=2
-Npd5n pd_enb5 pd_en5 vss vss nmos_lvt l=20n nfin=2
-Npd6p pd_enb6 pd_en6 vdd vdd pmos_lvt l=20n nfin=2
-Npd6n pd_enb6 pd_en6 vss vss nmos_lvt l=20n nfin=2
+* The static enables drive 12 fF of wire, so they are sized to settle within
+* about 100 ps at ss after a code change.
+Npd0p pd_enb0 pd_en0 vdd vdd pmos_lvt l=20n nfin=6
+Npd0n pd_enb0 pd_en0 vss vss nmos_lvt l=20n nfin=6
+Npd1p pd_enb1 pd_en1 vdd vdd pmos_lvt l=20n nfin=6
+Npd1n pd_enb1 pd_en1 vss vss nmos_lvt l=20n nfin=6
+Npd2p pd_enb2 pd_en2 vdd vdd pmos_lvt l=20n nfin=6
+Npd2n pd_enb2 pd_en2 vss vss nmos_lvt l=20n nfin=6
+Npd3p pd_enb3 pd_en3 vdd vdd pmos_lvt l=20n nfin=6
+Npd3n pd_enb3 pd_en3 vss vss nmos_lvt l=20n nfin=6
+Npd4p pd_enb4 pd_en4 vdd vdd pmos_lvt l=20n nfin=6
+Npd4n pd_enb4 pd_en4 vss vss nmos_lvt l=20n nfin=6
+Npd5p pd_enb5 pd_en5 vdd vdd pmos_lvt l=20n nfin=6
+Npd5n pd_enb5 pd_en5 vss vss nmos_lvt l=20n nfin=6
+Npd6p pd_enb6 pd_en6 vdd vdd pmos_lvt l=20n nfin=6
+Npd6n pd_enb6 pd_en6 vss vss nmos_lvt l=20n nfin=6
 
 * de-emphasis select: group k follows dm when deemph(k) is high and d otherwise
-Nsel0ip deemphb0 deemph0 vdd vdd pmos_lvt l=20n nfin=1
-Nsel0in deemphb0 deemph0 vss vss nmos_lvt l=20n nfin=1
-Nsel0d1 ed_enb0 dm_en vdd vdd pmos_lvt l=20n nfin=2
-Nsel0d2 ed_enb0 deemphb0 vdd vdd pmos_lvt l=20n nfin=2
-Nsel0d3 ed_enb0 dm_en sel0d_s vss nmos_lvt l=20n nfin=2
-Nsel0d4 sel0d_s deemphb0 vss vss nmos_lvt l=20n nfin=2
-Nsel0d5 ed_en0 ed_enb0 vdd vdd pmos_lvt l=20n nfin=2
-Nsel0d6 ed_en0 ed_enb0 vss vss nmos_lvt l=20n nfin=2
-Nsel0m1 em_enb0 dm_en vdd vdd pmos_lvt l=20n nfin=2
-Nsel0m2 em_enb0 deemph0 vdd vdd pmos_lvt l=20n nfin=2
-Nsel0m3 em_enb0 dm_en sel0m_s vss nmos_lvt l=20n nfin=2
-Nsel0m4 sel0m_s deemph0 vss vss nmos_lvt l=20n nfin=2
-Nsel0m5 em_en0 em_enb0 vdd vdd pmos_lvt l=20n nfin=2
-Nsel0m6 em_en0 em_enb0 vss vss nmos_lvt l=20n nfin=2
-Nsel1ip deemphb1 deemph1 vdd vdd pmos_lvt l=20n nfin=1
-Nsel1in deemphb1 deemph1 vss vss nmos_lvt l=20n nfin=1
-Nsel1d1 ed_enb1 dm_en vdd vdd pmos_lvt l=20n nfin=2
-Nsel1d2 ed_enb1 deemphb1 vdd vdd pmos_lvt l=20n nfin=2
-Nsel1d3 ed_enb1 dm_en sel1d_s vss nmos_lvt l=20n nfin=2
-Nsel1d4 sel1d_s deemphb1 vss vss nmos_lvt l=20n nfin=2
-Nsel1d5 ed_en1 ed_enb1 vdd vdd pmos_lvt l=20n nfin=2
-Nsel1d6 ed_en1 ed_enb1 vss vss nmos_lvt l=20n nfin=2
-Nsel1m1 em_enb1 dm_en vdd vdd pmos_lvt l=20n nfin=2
-Nsel1m2 em_enb1 deemph1 vdd vdd pmos_lvt l=20n nfin=2
-Nsel1m3 em_enb1 dm_en sel1m_s vss nmos_lvt l=20n nfin=2
-Nsel1m4 sel1m_s deemph1 vss vss nmos_lvt l=20n nfin=2
-Nsel1m5 em_en1 em_enb1 vdd vdd pmos_lvt l=20n nfin=2
-Nsel1m6 em_en1 em_enb1 vss vss nmos_lvt l=20n nfin=2
-Nsel2ip deemphb2 deemph2 vdd vdd pmos_lvt l=20n nfin=1
-Nsel2in deemphb2 deemph2 vss vss nmos_lvt l=20n nfin=1
-Nsel2d1 ed_enb2 dm_en vdd vdd pmos_lvt l=20n nfin=2
-Nsel2d2 ed_enb2 deemphb2 vdd vdd pmos_lvt l=20n nfin=2
-Nsel2d3 ed_enb2 dm_en sel2d_s vss nmos_lvt l=20n nfin=2
-Nsel2d4 sel2d_s deemphb2 vss vss nmos_lvt l=20n nfin=2
-Nsel2d5 ed_en2 ed_enb2 vdd vdd pmos_lvt l=20n nfin=2
-Nsel2d6 ed_en2 ed_enb2 vss vss nmos_lvt l=20n nfin=2
-Nsel2m1 em_enb2 dm_en vdd vdd pmos_lvt l=20n nfin=2
-Nsel2m2 em_enb2 deemph2 vdd vdd pmos_lvt l=20n nfin=2
-Nsel2m3 em_enb2 dm_en sel2m_s vss nmos_lvt l=20n nfin=2
-Nsel2m4 sel2m_s deemph2 vss vss nmos_lvt l=20n nfin=2
-Nsel2m5 em_en2 em_enb2 vdd vdd pmos_lvt l=20n nfin=2
-Nsel2m6 em_en2 em_enb2 vss vss nmos_lvt l=20n nfin=2
-Nsel3ip deemphb3 deemph3 vdd vdd pmos_lvt l=20n nfin=1
-Nsel3in deemphb3 deemph3 vss vss nmos_lvt l=20n nfin=1
-Nsel3d1 ed_enb3 dm_en vdd vdd pmos_lvt l=20n nfin=2
-Nsel3d2 ed_enb3 deemphb3 vdd vdd pmos_lvt l=20n nfin=2
-Nsel3d3 ed_enb3 dm_en sel3d_s vss nmos_lvt l=20n nfin=2
-Nsel3d4 sel3d_s deemphb3 vss vss nmos_lvt l=20n nfin=2
-Nsel3d5 ed_en3 ed_enb3 vdd vdd pmos_lvt l=20n nfin=2
-Nsel3d6 ed_en3 ed_enb3 vss vss nmos_lvt l=20n nfin=2
-Nsel3m1 em_enb3 dm_en vdd vdd pmos_lvt l=20n nfin=2
-Nsel3m2 em_enb3 deemph3 vdd vdd pmos_lvt l=20n nfin=2
-Nsel3m3 em_enb3 dm_en sel3m_s vss nmos_lvt l=20n nfin=2
-Nsel3m4 sel3m_s deemph3 vss vss nmos_lvt l=20n nfin=2
-Nsel3m5 em_en3 em_enb3 vdd vdd pmos_lvt l=20n nfin=2
-Nsel3m6 em_en3 em_enb3 vss vss nmos_lvt l=20n nfin=2
+Nsel0ip deemphb0 deemph0 vdd vdd pmos_lvt l=20n nfin=2
+Nsel0in deemphb0 deemph0 vss vss nmos_lvt l=20n nfin=2
+Nsel0d1 ed_enb0 dm_en vdd vdd pmos_lvt l=20n nfin=4
+Nsel0d2 ed_enb0 deemphb0 vdd vdd pmos_lvt l=20n nfin=4
+Nsel0d3 ed_enb0 dm_en sel0d_s vss nmos_lvt l=20n nfin=4
+Nsel0d4 sel0d_s deemphb0 vss vss nmos_lvt l=20n nfin=4
+Nsel0d5 ed_en0 ed_enb0 vdd vdd pmos_lvt l=20n nfin=6
+Nsel0d6 ed_en0 ed_enb0 vss vss nmos_lvt l=20n nfin=6
+Nsel0m1 em_enb0 dm_en vdd vdd pmos_lvt l=20n nfin=4
+Nsel0m2 em_enb0 deemph0 vdd vdd pmos_lvt l=20n nfin=4
+Nsel0m3 em_enb0 dm_en sel0m_s vss nmos_lvt l=20n nfin=4
+Nsel0m4 sel0m_s deemph0 vss vss nmos_lvt l=20n nfin=4
+Nsel0m5 em_en0 em_enb0 vdd vdd pmos_lvt l=20n nfin=6
+Nsel0m6 em_en0 em_enb0 vss vss nmos_lvt l=20n nfin=6
+Nsel1ip deemphb1 deemph1 vdd vdd pmos_lvt l=20n nfin=2
+Nsel1in deemphb1 deemph1 vss vss nmos_lvt l=20n nfin=2
+Nsel1d1 ed_enb1 dm_en vdd vdd pmos_lvt l=20n nfin=4
+Nsel1d2 ed_enb1 deemphb1 vdd vdd pmos_lvt l=20n nfin=4
+Nsel1d3 ed_enb1 dm_en sel1d_s vss nmos_lvt l=20n nfin=4
+Nsel1d4 sel1d_s deemphb1 vss vss nmos_lvt l=20n nfin=4
+Nsel1d5 ed_en1 ed_enb1 vdd vdd pmos_lvt l=20n nfin=6
+Nsel1d6 ed_en1 ed_enb1 vss vss nmos_lvt l=20n nfin=6
+Nsel1m1 em_enb1 dm_en vdd vdd pmos_lvt l=20n nfin=4
+Nsel1m2 em_enb1 deemph1 vdd vdd pmos_lvt l=20n nfin=4
+Nsel1m3 em_enb1 dm_en sel1m_s vss nmos_lvt l=20n nfin=4
+Nsel1m4 sel1m_s deemph1 vss vss nmos_lvt l=20n nfin=4
+Nsel1m5 em_en1 em_enb1 vdd vdd pmos_lvt l=20n nfin=6
+Nsel1m6 em_en1 em_enb1 vss vss nmos_lvt l=20n nfin=6
+Nsel2ip deemphb2 deemph2 vdd vdd pmos_lvt l=20n nfin=2
+Nsel2in deemphb2 deemph2 vss vss nmos_lvt l=20n nfin=2
+Nsel2d1 ed_enb2 dm_en vdd vdd pmos_lvt l=20n nfin=4
+Nsel2d2 ed_enb2 deemphb2 vdd vdd pmos_lvt l=20n nfin=4
+Nsel2d3 ed_enb2 dm_en sel2d_s vss nmos_lvt l=20n nfin=4
+Nsel2d4 sel2d_s deemphb2 vss vss nmos_lvt l=20n nfin=4
+Nsel2d5 ed_en2 ed_enb2 vdd vdd pmos_lvt l=20n nfin=6
+Nsel2d6 ed_en2 ed_enb2 vss vss nmos_lvt l=20n nfin=6
+Nsel2m1 em_enb2 dm_en vdd vdd pmos_lvt l=20n nfin=4
+Nsel2m2 em_enb2 deemph2 vdd vdd pmos_lvt l=20n nfin=4
+Nsel2m3 em_enb2 dm_en sel2m_s vss nmos_lvt l=20n nfin=4
+Nsel2m4 sel2m_s deemph2 vss vss nmos_lvt l=20n nfin=4
+Nsel2m5 em_en2 em_enb2 vdd vdd pmos_lvt l=20n nfin=6
+Nsel2m6 em_en2 em_enb2 vss vss nmos_lvt l=20n nfin=6
+Nsel3ip deemphb3 deemph3 vdd vdd pmos_lvt l=20n nfin=2
+Nsel3in deemphb3 deemph3 vss vss nmos_lvt l=20n nfin=2
+Nsel3d1 ed_enb3 dm_en vdd vdd pmos_lvt l=20n nfin=4
+Nsel3d2 ed_enb3 deemphb3 vdd vdd pmos_lvt l=20n nfin=4
+Nsel3d3 ed_enb3 dm_en sel3d_s vss nmos_lvt l=20n nfin=4
+Nsel3d4 sel3d_s deemphb3 vss vss nmos_lvt l=20n nfin=4
+Nsel3d5 ed_en3 ed_enb3 vdd vdd pmos_lvt l=20n nfin=6
+Nsel3d6 ed_en3 ed_enb3 vss vss nmos_lvt l=20n nfin=6
+Nsel3m1 em_enb3 dm_en vdd vdd pmos_lvt l=20n nfin=4
+Nsel3m2 em_enb3 deemph3 vdd vdd pmos_lvt l=20n nfin=4
+Nsel3m3 em_enb3 dm_en sel3m_s vss nmos_lvt l=20n nfin=4
+Nsel3m4 sel3m_s deemph3 vss vss nmos_lvt l=20n nfin=4
+Nsel3m5 em_en3 em_enb3 vdd vdd pmos_lvt l=20n nfin=6
+Nsel3m6 em_en3 em_enb3 vss vss nmos_lvt l=20n nfin=6
 
 * txp: coded units
 Xzp0 d_c pu_en0 pd_enb0 txp vdd vss sst_slice n=1

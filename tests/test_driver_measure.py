@@ -154,7 +154,7 @@ def test_pwl_windows_holds_each_level():
 
 
 def test_static_plan_has_unique_windows():
-    plan = driver.static_plan(0.7)
+    plan = driver.static_plan(0.7, (57, 57))
     tags = [window["tag"] for window in plan]
     assert len(tags) == len(set(tags))
     assert {"imp_a", "imp_b", "low", "off_gnd", "off_sup", "off_b"} <= set(tags)
@@ -164,3 +164,84 @@ def test_bench_refuses_to_run_without_its_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(SystemExit):
         driver.environment()
+
+
+# fit of the code
+
+def test_conductance_line_places_the_code_in_both_orders():
+    # 2 mS a unit behind 15 always-on units
+    z = lambda code: 1 / ((15 + code) * 2e-3)
+    line = dm.conductance_line(57, z(57), 65, z(65))
+    assert 1 / line(40) == pytest.approx(z(40))
+    line = dm.conductance_line(65, z(65), 57, z(57))
+    assert 1 / line(127) == pytest.approx(z(127))
+
+
+def test_conductance_line_finds_the_50_ohm_code():
+    z = lambda code: 1 / ((15 + code) * 2.78e-4)
+    line = dm.conductance_line(57, z(57), 65, z(65))
+    code = dm.nearest_code(list(range(128)), [1 / line(c) for c in range(128)], 50.0)
+    assert code == 57
+    assert abs(1 / line(code) - 50) < 0.5
+
+
+@pytest.mark.parametrize("args", [(57, 50.0, 57, 45.0), (57, 50.0, 65, 55.0), (57, -50.0, 65, 45.0)])
+def test_conductance_line_rejects_bad_points(args):
+    with pytest.raises(dm.MeasureError):
+        dm.conductance_line(*args)
+
+
+# break-before-make
+
+def gate_pair(on_delay, periods=4, ui=62.5e-12, edge=10e-12, step=0.1e-12, vdd=0.7):
+    """Gates of one unit toggling every UI; each turning-on gate starts on_delay after the other turns off."""
+    time = np.arange(0, periods * 2 * ui, step)
+
+    def ramp(start, rising):
+        x = np.clip((time - start) / edge, 0, 1)
+        return x if rising else 1 - x
+
+    pg = np.full_like(time, vdd)
+    ng = np.zeros_like(time)
+    for k in range(periods):
+        rise = (2 * k + 0.5) * ui
+        fall = rise + ui
+        inside = (time >= 2 * k * ui) & (time < (2 * k + 2) * ui)
+        ng_wave = vdd * np.where(time < fall, ramp(rise, False), ramp(fall + on_delay, True))
+        pg_wave = vdd * np.where(time < fall, ramp(rise + on_delay, False), ramp(fall, True))
+        pg[inside] = pg_wave[inside]
+        ng[inside] = ng_wave[inside]
+    return time, pg, ng
+
+
+def test_break_before_make_of_a_known_delay():
+    time, pg, ng = gate_pair(5e-12)
+    margins = dm.break_before_make(time, pg, ng, 0.7, 0.3)
+    # off at 70 % of a 10 ps ramp, on at 30 % of one that starts 5 ps later: 5 + 3 - 7 = 1 ps
+    assert len(margins["rise"]) >= 3 and len(margins["fall"]) >= 3
+    assert min(margins["rise"]) == pytest.approx(1e-12, abs=0.05e-12)
+    assert min(margins["fall"]) == pytest.approx(1e-12, abs=0.05e-12)
+
+
+def test_break_before_make_tells_an_overlap():
+    time, pg, ng = gate_pair(0.0)
+    margins = dm.break_before_make(time, pg, ng, 0.7, 0.3)
+    assert max(margins["rise"]) == pytest.approx(-4e-12, abs=0.05e-12)
+    assert max(margins["fall"]) == pytest.approx(-4e-12, abs=0.05e-12)
+
+
+def test_break_before_make_tells_the_edges_apart():
+    # a pull-down gate that turns on 5 ps later only widens the falling edge's margin
+    time, pg, _ = gate_pair(5e-12)
+    _, _, ng_late = gate_pair(10e-12)
+    margins = dm.break_before_make(time, pg, ng_late, 0.7, 0.3)
+    assert min(margins["fall"]) == pytest.approx(6e-12, abs=0.05e-12)
+    assert min(margins["rise"]) == pytest.approx(1e-12, abs=0.05e-12)
+
+
+def test_break_before_make_needs_both_devices_to_switch():
+    time, pg, ng = gate_pair(5e-12)
+    with pytest.raises(dm.MeasureError):
+        dm.break_before_make(time, pg, np.zeros_like(ng), 0.7, 0.3)
+    with pytest.raises(dm.MeasureError):
+        dm.break_before_make(time, pg, ng, 0.7, 0.6)
