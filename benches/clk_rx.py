@@ -16,15 +16,26 @@ from measure.ngspice import DONE, SimulationError, read_wrdata, run  # noqa: E40
 PERIOD = 125e-12
 UI = PERIOD / 2
 EDGE = 15e-12
-SETTLE = 3e-9
 CYCLES = 12
+
+# Each run starts from the operating point with ck_en low and both clock legs
+# at mid-supply, so the AC-coupled input starts at its bias. Its bias still
+# moves once the clock runs, which shows as about 0.6 ps of skew after 1 ns
+# and 0.2 ps after 1.5 ns (tt), so the delay runs settle for 1.5 ns.
+CK_EN_RISE = 20e-12
+CLOCK_START = 100e-12
+SETTLE = 1.5e-9
+
+# A 1 ps step limit reads the delay 0.19 ps later than 0.5 ps does (tt) at
+# 60 % of the CPU time.
+MAX_STEP = 1e-12
 
 # sampler lag sweep
 STEP_AMPLITUDE = 0.075
 STEP_RAMP = 20e-12
 STEP_HOLD = 55e-12
-LAG_SETTLE = 2e-9
-COARSE = np.arange(4e-12, 50e-12, 4e-12)
+LAG_SETTLE = 0.25e-9
+COARSE = np.arange(8e-12, 52e-12, 4e-12)
 FINE_SPAN = 2.5e-12
 FINE_STEP = 0.5e-12
 
@@ -37,11 +48,23 @@ def wire_caps(nets):
 
 
 def clock_source(name, plus, minus, periods, vdd):
-    """Differential 8 GHz clock from 50 ohm on each side, PLUS minus MINUS rising at k * PERIOD + EDGE / 2."""
-    rise = f"{EDGE:.4g}"
-    width = f"{PERIOD / 2 - EDGE:.6g}"
-    return (f"V{name}p {name}_sp 0 pulse({vdd:.6g} 0 {PERIOD / 2:.6g} {rise} {rise} {width} {PERIOD:.6g} {periods})\n"
-            f"V{name}n {name}_sn 0 pulse(0 {vdd:.6g} {PERIOD / 2:.6g} {rise} {rise} {width} {PERIOD:.6g} {periods})\n"
+    """Differential 8 GHz clock from 50 ohm on each side, PLUS minus MINUS rising at k * PERIOD + EDGE / 2.
+
+    Both legs sit at mid-supply until CLOCK_START, so the operating point has no differential input.
+    """
+    first = int(np.ceil((CLOCK_START + EDGE) / (PERIOD / 2)))
+    points = [(0.0, 0.5)]
+    level = 0.5
+    for k in range(first, first + 2 * periods):
+        edge = k * PERIOD / 2 + EDGE / 2
+        target = 1.0 if k % 2 == 0 else 0.0
+        points += [(edge - EDGE / 2, level), (edge + EDGE / 2, target)]
+        level = target
+    legs = []
+    for sign in (1, -1):
+        legs.append(" ".join(f"{t:.6g} {vdd * (0.5 + sign * (v - 0.5)):.5g}" for t, v in points))
+    return (f"V{name}p {name}_sp 0 pwl({legs[0]})\n"
+            f"V{name}n {name}_sn 0 pwl({legs[1]})\n"
             f"R{name}p {name}_sp {plus} 50\n"
             f"R{name}n {name}_sn {minus} 50\n")
 
@@ -55,7 +78,8 @@ Vrx vddrx 0 {{vdd}}
 Cpadp {plus} 0 {{150f*cscale}}
 Cpadn {minus} 0 {{150f*cscale}}
 Xterm {plus} {minus} vddc ct vddc 0 rx_term
-Xrx {plus} {minus} ck ckb ckd ckdb vddrx 0 clk_rx
+Vcken ck_en 0 pwl(0 0 {CK_EN_RISE:.4g} 0 {CK_EN_RISE + 10e-12:.4g} {{vdd}})
+Xrx {plus} {minus} ck_en ck ckb ckd ckdb vddrx 0 clk_rx
 Xs0 d0p d0n ck 0 0 0 0 0 0 q0 qb0 vdd 0 sa_sampler
 Xs1 d1p d1n ckb 0 0 0 0 0 0 q1 qb1 vdd 0 sa_sampler
 Xdiv ckd ckdb di dib dq dqb vdd 0 div2
@@ -73,16 +97,13 @@ def deck_head(header, netlist, vdd):
 
 
 def control(stop, names, data_file):
-    # Start from zero (uic): at DC the receiver's outputs sit at mid-supply, and
-    # with the samplers and the divider clocked at that level the operating
-    # point does not converge at ff.
     return f"""
 .options method=gear
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 0.25p {stop:.6g} 0 0.5p uic
+tran 0.25p {stop:.6g} 0 {MAX_STEP:.4g}
 wrdata {data_file} {' '.join(names)}
 echo {DONE}
 .endc
@@ -115,20 +136,20 @@ def pulse_source(name, pulses, vdd):
             f"R{name}p {name}p_s {name}p 50\nR{name}n {name}n_s {name}n 50\n")
 
 
-def lag_run(header, netlist, vdd, folder, label, offsets):
+def lag_run(header, netlist, vdd, folder, label, offsets, presets=(0, 1)):
     """Sweep a rising data step against each sampler's clock edge.
 
     OFFSETS holds, for each sampler, the step times after the source edge.
-    Every step is tried twice, once after a cycle that leaves the sampler's
-    latch low and once after one that leaves it high. A step so close to
+    Each step follows a cycle that leaves the sampler's latch low (preset 0)
+    or high (preset 1), once for each entry of PRESETS. A step so close to
     the flip that the sampler cannot decide in time leaves the old level,
-    so the two sweeps bracket the flip and their mean is taken. Returns,
+    so the two presets bracket the flip and their mean is taken. Returns,
     for each sampler, the flip from its clock edge, the flip from the
-    source edge and the width of the bracket.
+    source edge and the width of the bracket (zero with one preset).
     """
     count = max(len(o) for o in offsets)
     first = int(round(LAG_SETTLE / PERIOD))
-    slots = 4 * count
+    slots = 2 * len(presets) * count
     stop = (first + slots + 1) * PERIOD
     source_edges = (first + np.arange(slots)) * PERIOD + EDGE / 2
     deck = deck_head(header, netlist, vdd)
@@ -139,12 +160,15 @@ def lag_run(header, netlist, vdd, folder, label, offsets):
         edges = source_edges + shift
         pulses, measured = [], []
         for k, offset in enumerate(offsets[which]):
-            # slots: held low, step, held high, step
-            low_slot, step_a, high_slot, step_b = edges[4 * k: 4 * k + 4]
-            pulses.append((step_a + offset, step_a + offset + STEP_HOLD))
-            pulses.append((high_slot - 25e-12, high_slot + 70e-12))
-            pulses.append((step_b + offset, step_b + offset + STEP_HOLD))
-            measured.append((step_a + offset, step_b + offset))
+            # a preset slot, then the step, for each preset
+            placed = []
+            for slot, preset in enumerate(presets):
+                preset_slot, step_slot = edges[2 * (len(presets) * k + slot): 2 * (len(presets) * k + slot) + 2]
+                if preset:
+                    pulses.append((preset_slot - 25e-12, preset_slot + 70e-12))
+                pulses.append((step_slot + offset, step_slot + offset + STEP_HOLD))
+                placed.append(step_slot + offset)
+            measured.append(placed)
         deck += pulse_source(f"d{which}", pulses, vdd)
         steps.append(np.array(measured))
     deck += wire_caps(["rckp", "rckn"]) + "\n"
@@ -157,9 +181,9 @@ def lag_run(header, netlist, vdd, folder, label, offsets):
     for which, (clock, q, qb) in enumerate((("v(ck)", "v(q0)", "v(qb0)"), ("v(ckb)", "v(q1)", "v(qb1)"))):
         edges = crossings(time, data[clock], vdd / 2, "rise")
         flips = []
-        for preset in (0, 1):
+        for column in range(len(presets)):
             from_edge, decisions = [], []
-            for step in steps[which][:, preset]:
+            for step in steps[which][:, column]:
                 # the clock edge that this step was placed against
                 near = edges[np.argmin(np.abs(edges - (step - 30e-12)))]
                 read = near + 0.8 * PERIOD
@@ -168,14 +192,17 @@ def lag_run(header, netlist, vdd, folder, label, offsets):
                 from_edge.append(step - near)
                 decisions.append(np.interp(read, time, data[q] - data[qb]) > 0)
             flips.append((flip_time(from_edge, decisions), flip_time(offsets[which], decisions)))
-        found.append((0.5 * (flips[0][0] + flips[1][0]), 0.5 * (flips[0][1] + flips[1][1]),
-                      flips[1][0] - flips[0][0]))
+        found.append((float(np.mean([f[0] for f in flips])), float(np.mean([f[1] for f in flips])),
+                      flips[-1][0] - flips[0][0]))
     return found
 
 
 def sampler_lag(header, netlist, vdd, folder):
-    """Lag from each sampler's clock edge to its effective sampling instant, coarse sweep then fine."""
-    coarse = lag_run(header, netlist, vdd, folder, "lag_coarse", [COARSE, COARSE])
+    """Lag from each sampler's clock edge to its effective sampling instant.
+
+    The coarse sweep only places the fine one, so it tries each step after a low latch only.
+    """
+    coarse = lag_run(header, netlist, vdd, folder, "lag_coarse", [COARSE, COARSE], presets=(0,))
     fine_span = np.arange(-FINE_SPAN, FINE_SPAN + FINE_STEP / 2, FINE_STEP)
     fine = lag_run(header, netlist, vdd, folder, "lag_fine",
                    [fine_span + coarse[0][1], fine_span + coarse[1][1]])
@@ -199,11 +226,17 @@ def delay_run(header, netlist, vdd, folder, mode, lags):
     deck += wire_caps(["rckp", "rckn"]) + "\n"
     # samplers see a small fixed input so that they decide every cycle
     deck += f"Vd0p d0p 0 {vdd / 2 + 0.02}\nVd0n d0n 0 {vdd / 2 - 0.02}\nVd1p d1p 0 {vdd / 2 + 0.02}\nVd1n d1n 0 {vdd / 2 - 0.02}\n"
-    names = ["v(rckp)", "v(rckn)", "v(ck)", "v(ckb)", "i(vrx)"]
+    names = ["v(rckp)", "v(rckn)", "v(ck)", "v(ckb)", "v(ckd)", "v(ckdb)", "i(vrx)"]
     deck += control(stop, names, f"delay_{mode}.txt")
     run(deck, folder, f"delay_{mode}")
     data = read_wrdata(folder / f"delay_{mode}.txt", names)
     time = data["time"]
+    if time[0] != 0.0:
+        raise MeasureError(f"{mode}: the run does not start at the operating point")
+    # outputs at the operating point, ck_en low; each must sit at its rail
+    parked = {"ck": max(abs(data["v(ck)"][0]), abs(data["v(ckb)"][0])),
+              "ckd": abs(data["v(ckd)"][0]),
+              "ckdb": abs(vdd - data["v(ckdb)"][0])}
     keep = time >= SETTLE
     time_kept = time[keep]
     pad = data["v(rckp)"][keep] - data["v(rckn)"][keep]
@@ -226,6 +259,7 @@ def delay_run(header, netlist, vdd, folder, mode, lags):
         "swing": swing,
         "power": supply,
         "jitter": float(max(np.ptp(path0), np.ptp(path1))),
+        "parked": parked,
     }
 
 
@@ -261,6 +295,9 @@ def main():
         "swing_long_mvppd": long["swing"] * 1e3,
         "swing_short_mvppd": short["swing"] * 1e3,
         "power_uw": long["power"] * 1e6,
+        "park_ck_mv": max(long["parked"]["ck"], short["parked"]["ck"]) * 1e3,
+        "park_ckd_mv": max(long["parked"]["ckd"], short["parked"]["ckd"]) * 1e3,
+        "park_ckdb_mv": max(long["parked"]["ckdb"], short["parked"]["ckdb"]) * 1e3,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

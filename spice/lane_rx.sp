@@ -1,5 +1,5 @@
 * Receive die of the lane
-.subckt lane_rx rxp rxn rckp rckn term_en trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5
+.subckt lane_rx rxp rxn rckp rckn term_en ck_en trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5
 + trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5
 + rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxd8 rxd9 rxd10 rxd11 rxd12 rxd13 rxd14 rxd15
 + rclk_word vdd vddc vss
@@ -10,8 +10,8 @@ Xterm rxp rxn term_en ctd vdd vss rx_term
 * clock termination, always on
 Xtermc rckp rckn vddc ctc vddc vss rx_term
 
-* clock receiver
-Xclk rckp rckn ck ckb ckd ckdb vdd vss clk_rx
+* clock receiver, parked while ck_en is low
+Xclk rckp rckn ck_en ck ckb ckd ckdb vdd vss clk_rx
 
 * samplers, even bits on ck and odd bits on ckb
 Xs0 rxp rxn ck trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 s0 s0b vdd vss sa_sampler
@@ -49,7 +49,7 @@ Cw_s0b s0b vss {0.2f*10*cscale*wire_scale}
 Cw_s1 s1 vss {0.2f*10*cscale*wire_scale}
 Cw_s1b s1b vss {0.2f*10*cscale*wire_scale}
 
-* trims and term_en from the logic, 50 um
+* trims, term_en and ck_en from the logic, 50 um
 Cw_trim0_0 trim0_0 vss {0.2f*50*cscale*wire_scale}
 Cw_trim0_1 trim0_1 vss {0.2f*50*cscale*wire_scale}
 Cw_trim0_2 trim0_2 vss {0.2f*50*cscale*wire_scale}
@@ -63,6 +63,7 @@ Cw_trim1_3 trim1_3 vss {0.2f*50*cscale*wire_scale}
 Cw_trim1_4 trim1_4 vss {0.2f*50*cscale*wire_scale}
 Cw_trim1_5 trim1_5 vss {0.2f*50*cscale*wire_scale}
 Cw_term_en term_en vss {0.2f*50*cscale*wire_scale}
+Cw_ck_en ck_en vss {0.2f*50*cscale*wire_scale}
 
 * word bus and word clock to the logic, 50 um
 Cw_rxd0 rxd0 vss {0.2f*50*cscale*wire_scale}

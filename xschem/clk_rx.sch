@@ -6,12 +6,13 @@ S {}
 E {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=inn}
-C {opin.sym} -400 80 0 0 {name=p3 lab=ck}
-C {opin.sym} -400 120 0 0 {name=p4 lab=ckb}
-C {opin.sym} -400 160 0 0 {name=p5 lab=ckd}
-C {opin.sym} -400 200 0 0 {name=p6 lab=ckdb}
-C {iopin.sym} -400 240 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -400 280 0 0 {name=p8 lab=vss}
+C {ipin.sym} -400 80 0 0 {name=p3 lab=ck_en}
+C {opin.sym} -400 120 0 0 {name=p4 lab=ck}
+C {opin.sym} -400 160 0 0 {name=p5 lab=ckb}
+C {opin.sym} -400 200 0 0 {name=p6 lab=ckd}
+C {opin.sym} -400 240 0 0 {name=p7 lab=ckdb}
+C {iopin.sym} -400 280 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -400 320 0 0 {name=p9 lab=vss}
 C {capa.sym} 0 0 0 0 {name=C1 m=1 value="\{50f*cscale\}"}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=ga}
@@ -69,84 +70,155 @@ C {lab_pin.sym} 20 1290 0 0 {name=l37 lab=ya}
 C {lab_pin.sym} -20 1320 0 0 {name=l38 lab=yb}
 C {lab_pin.sym} 20 1350 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 20 1320 0 0 {name=l40 lab=vdd}
-C {nfet.sym} 0 1440 0 0 {name=N17 model=nmos_lvt l=20n nfin=3}
+C {nfet.sym} 0 1440 0 0 {name=N17 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 20 1410 0 0 {name=l41 lab=ckbi}
 C {lab_pin.sym} -20 1440 0 0 {name=l42 lab=ya}
 C {lab_pin.sym} 20 1470 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 20 1440 0 0 {name=l44 lab=vss}
 T {buffer input, small to keep the first stage light} 60 1430 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1560 0 0 {name=N18 model=pmos_lvt l=20n nfin=3}
+C {pfet.sym} 0 1560 0 0 {name=N18 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 20 1530 0 0 {name=l45 lab=ckbi}
 C {lab_pin.sym} -20 1560 0 0 {name=l46 lab=ya}
 C {lab_pin.sym} 20 1590 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 20 1560 0 0 {name=l48 lab=vdd}
-C {nfet.sym} 0 1680 0 0 {name=N19 model=nmos_lvt l=20n nfin=3}
+C {nfet.sym} 0 1680 0 0 {name=N19 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 20 1650 0 0 {name=l49 lab=cki}
 C {lab_pin.sym} -20 1680 0 0 {name=l50 lab=yb}
 C {lab_pin.sym} 20 1710 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 20 1680 0 0 {name=l52 lab=vss}
-C {pfet.sym} 0 1800 0 0 {name=N20 model=pmos_lvt l=20n nfin=3}
+C {pfet.sym} 0 1800 0 0 {name=N20 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 20 1770 0 0 {name=l53 lab=cki}
 C {lab_pin.sym} -20 1800 0 0 {name=l54 lab=yb}
 C {lab_pin.sym} 20 1830 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 20 1800 0 0 {name=l56 lab=vdd}
-C {nfet.sym} 0 1920 0 0 {name=N9 model=nmos_lvt l=20n nfin=10}
-C {lab_pin.sym} 20 1890 0 0 {name=l57 lab=ck}
-C {lab_pin.sym} -20 1920 0 0 {name=l58 lab=cki}
-C {lab_pin.sym} 20 1950 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 20 1920 0 0 {name=l60 lab=vss}
-T {buffer output for the sampler clock and 20 um of wire} 60 1910 0 0 0.2 0.2 {}
-C {pfet.sym} 0 2040 0 0 {name=N10 model=pmos_lvt l=20n nfin=10}
-C {lab_pin.sym} 20 2010 0 0 {name=l61 lab=ck}
-C {lab_pin.sym} -20 2040 0 0 {name=l62 lab=cki}
-C {lab_pin.sym} 20 2070 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} 20 2040 0 0 {name=l64 lab=vdd}
-C {nfet.sym} 0 2160 0 0 {name=N11 model=nmos_lvt l=20n nfin=10}
-C {lab_pin.sym} 20 2130 0 0 {name=l65 lab=ckb}
-C {lab_pin.sym} -20 2160 0 0 {name=l66 lab=ckbi}
-C {lab_pin.sym} 20 2190 0 0 {name=l67 lab=vss}
-C {lab_pin.sym} 20 2160 0 0 {name=l68 lab=vss}
-C {pfet.sym} 0 2280 0 0 {name=N12 model=pmos_lvt l=20n nfin=10}
-C {lab_pin.sym} 20 2250 0 0 {name=l69 lab=ckb}
-C {lab_pin.sym} -20 2280 0 0 {name=l70 lab=ckbi}
-C {lab_pin.sym} 20 2310 0 0 {name=l71 lab=vdd}
-C {lab_pin.sym} 20 2280 0 0 {name=l72 lab=vdd}
-C {nfet.sym} 0 2400 0 0 {name=N13 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 20 2370 0 0 {name=l73 lab=ckd}
-C {lab_pin.sym} -20 2400 0 0 {name=l74 lab=ya}
-C {lab_pin.sym} 20 2430 0 0 {name=l75 lab=vss}
-C {lab_pin.sym} 20 2400 0 0 {name=l76 lab=vss}
-T {divider branch, 4 fins for div2 and 30 um of wire} 60 2390 0 0 0.2 0.2 {}
-C {pfet.sym} 260 0 0 0 {name=N14 model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 280 -30 0 0 {name=l77 lab=ckd}
-C {lab_pin.sym} 240 0 0 0 {name=l78 lab=ya}
-C {lab_pin.sym} 280 30 0 0 {name=l79 lab=vdd}
-C {lab_pin.sym} 280 0 0 0 {name=l80 lab=vdd}
-C {nfet.sym} 260 120 0 0 {name=N15 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 280 90 0 0 {name=l81 lab=ckdb}
-C {lab_pin.sym} 240 120 0 0 {name=l82 lab=yb}
-C {lab_pin.sym} 280 150 0 0 {name=l83 lab=vss}
-C {lab_pin.sym} 280 120 0 0 {name=l84 lab=vss}
-C {pfet.sym} 260 240 0 0 {name=N16 model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 280 210 0 0 {name=l85 lab=ckdb}
-C {lab_pin.sym} 240 240 0 0 {name=l86 lab=yb}
-C {lab_pin.sym} 280 270 0 0 {name=l87 lab=vdd}
-C {lab_pin.sym} 280 240 0 0 {name=l88 lab=vdd}
-C {capa.sym} 260 360 0 0 {name=C100 m=1 value="\{0.15f*cscale*wire_scale\}"}
-C {lab_pin.sym} 260 330 0 0 {name=l89 lab=ga}
-C {lab_pin.sym} 260 390 0 0 {name=l90 lab=vss}
-C {capa.sym} 260 480 0 0 {name=C101 m=1 value="\{0.15f*cscale*wire_scale\}"}
-C {lab_pin.sym} 260 450 0 0 {name=l91 lab=gb}
-C {lab_pin.sym} 260 510 0 0 {name=l92 lab=vss}
-C {capa.sym} 260 600 0 0 {name=C102 m=1 value="\{0.15f*cscale*wire_scale\}"}
-C {lab_pin.sym} 260 570 0 0 {name=l93 lab=ya}
-C {lab_pin.sym} 260 630 0 0 {name=l94 lab=vss}
-C {capa.sym} 260 720 0 0 {name=C103 m=1 value="\{0.15f*cscale*wire_scale\}"}
-C {lab_pin.sym} 260 690 0 0 {name=l95 lab=yb}
-C {lab_pin.sym} 260 750 0 0 {name=l96 lab=vss}
-C {capa.sym} 260 840 0 0 {name=C104 m=1 value="\{0.15f*cscale*wire_scale\}"}
-C {lab_pin.sym} 260 810 0 0 {name=l97 lab=cki}
-C {lab_pin.sym} 260 870 0 0 {name=l98 lab=vss}
-C {capa.sym} 260 960 0 0 {name=C105 m=1 value="\{0.15f*cscale*wire_scale\}"}
-C {lab_pin.sym} 260 930 0 0 {name=l99 lab=ckbi}
-C {lab_pin.sym} 260 990 0 0 {name=l100 lab=vss}
+C {pfet.sym} 260 0 0 0 {name=N21 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 280 -30 0 0 {name=m1 lab=enb}
+C {lab_pin.sym} 240 0 0 0 {name=m2 lab=ck_en}
+C {lab_pin.sym} 280 30 0 0 {name=m3 lab=vdd}
+C {lab_pin.sym} 280 0 0 0 {name=m4 lab=vdd}
+T {ck_en inverted, static} 320 -10 0 0 0.2 0.2 {}
+C {nfet.sym} 260 120 0 0 {name=N22 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 280 90 0 0 {name=m5 lab=enb}
+C {lab_pin.sym} 240 120 0 0 {name=m6 lab=ck_en}
+C {lab_pin.sym} 280 150 0 0 {name=m7 lab=vss}
+C {lab_pin.sym} 280 120 0 0 {name=m8 lab=vss}
+C {pfet.sym} 260 240 0 0 {name=N23 model=pmos_lvt l=20n nfin=22}
+C {lab_pin.sym} 280 210 0 0 {name=m9 lab=ckp}
+C {lab_pin.sym} 240 240 0 0 {name=m10 lab=enb}
+C {lab_pin.sym} 280 270 0 0 {name=m11 lab=vdd}
+C {lab_pin.sym} 280 240 0 0 {name=m12 lab=vdd}
+T {enable on the rail side, wide so the series pull-up stays fast} 320 230 0 0 0.2 0.2 {}
+C {pfet.sym} 260 360 0 0 {name=N10 model=pmos_lvt l=20n nfin=15}
+C {lab_pin.sym} 280 330 0 0 {name=m13 lab=ck}
+C {lab_pin.sym} 240 360 0 0 {name=m14 lab=cki}
+C {lab_pin.sym} 280 390 0 0 {name=m15 lab=ckp}
+C {lab_pin.sym} 280 360 0 0 {name=m16 lab=vdd}
+T {ck rises through two in series, so 15 fins for the 10 of an inverter} 320 350 0 0 0.2 0.2 {}
+C {nfet.sym} 260 480 0 0 {name=N9 model=nmos_lvt l=20n nfin=10}
+C {lab_pin.sym} 280 450 0 0 {name=m17 lab=ck}
+C {lab_pin.sym} 240 480 0 0 {name=m18 lab=cki}
+C {lab_pin.sym} 280 510 0 0 {name=m19 lab=vss}
+C {lab_pin.sym} 280 480 0 0 {name=m20 lab=vss}
+T {sampler clock and 20 um of wire} 320 470 0 0 0.2 0.2 {}
+C {nfet.sym} 260 600 0 0 {name=N24 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 280 570 0 0 {name=m21 lab=ck}
+C {lab_pin.sym} 240 600 0 0 {name=m22 lab=enb}
+C {lab_pin.sym} 280 630 0 0 {name=m23 lab=vss}
+C {lab_pin.sym} 280 600 0 0 {name=m24 lab=vss}
+T {holds ck low, static} 320 590 0 0 0.2 0.2 {}
+C {pfet.sym} 260 720 0 0 {name=N25 model=pmos_lvt l=20n nfin=22}
+C {lab_pin.sym} 280 690 0 0 {name=m25 lab=ckbp}
+C {lab_pin.sym} 240 720 0 0 {name=m26 lab=enb}
+C {lab_pin.sym} 280 750 0 0 {name=m27 lab=vdd}
+C {lab_pin.sym} 280 720 0 0 {name=m28 lab=vdd}
+C {pfet.sym} 260 840 0 0 {name=N12 model=pmos_lvt l=20n nfin=15}
+C {lab_pin.sym} 280 810 0 0 {name=m29 lab=ckb}
+C {lab_pin.sym} 240 840 0 0 {name=m30 lab=ckbi}
+C {lab_pin.sym} 280 870 0 0 {name=m31 lab=ckbp}
+C {lab_pin.sym} 280 840 0 0 {name=m32 lab=vdd}
+C {nfet.sym} 260 960 0 0 {name=N11 model=nmos_lvt l=20n nfin=10}
+C {lab_pin.sym} 280 930 0 0 {name=m33 lab=ckb}
+C {lab_pin.sym} 240 960 0 0 {name=m34 lab=ckbi}
+C {lab_pin.sym} 280 990 0 0 {name=m35 lab=vss}
+C {lab_pin.sym} 280 960 0 0 {name=m36 lab=vss}
+C {nfet.sym} 260 1080 0 0 {name=N26 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 280 1050 0 0 {name=m37 lab=ckb}
+C {lab_pin.sym} 240 1080 0 0 {name=m38 lab=enb}
+C {lab_pin.sym} 280 1110 0 0 {name=m39 lab=vss}
+C {lab_pin.sym} 280 1080 0 0 {name=m40 lab=vss}
+C {pfet.sym} 260 1200 0 0 {name=N27 model=pmos_lvt l=20n nfin=10}
+C {lab_pin.sym} 280 1170 0 0 {name=m41 lab=ckdp}
+C {lab_pin.sym} 240 1200 0 0 {name=m42 lab=enb}
+C {lab_pin.sym} 280 1230 0 0 {name=m43 lab=vdd}
+C {lab_pin.sym} 280 1200 0 0 {name=m44 lab=vdd}
+T {divider branch, NOR parks ckd low} 320 1190 0 0 0.2 0.2 {}
+C {pfet.sym} 260 1320 0 0 {name=N14 model=pmos_lvt l=20n nfin=5}
+C {lab_pin.sym} 280 1290 0 0 {name=m45 lab=ckd}
+C {lab_pin.sym} 240 1320 0 0 {name=m46 lab=ya}
+C {lab_pin.sym} 280 1350 0 0 {name=m47 lab=ckdp}
+C {lab_pin.sym} 280 1320 0 0 {name=m48 lab=vdd}
+C {nfet.sym} 260 1440 0 0 {name=N13 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 280 1410 0 0 {name=m49 lab=ckd}
+C {lab_pin.sym} 240 1440 0 0 {name=m50 lab=ya}
+C {lab_pin.sym} 280 1470 0 0 {name=m51 lab=vss}
+C {lab_pin.sym} 280 1440 0 0 {name=m52 lab=vss}
+T {div2 and 30 um of wire} 320 1430 0 0 0.2 0.2 {}
+C {nfet.sym} 260 1560 0 0 {name=N28 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 280 1530 0 0 {name=m53 lab=ckd}
+C {lab_pin.sym} 240 1560 0 0 {name=m54 lab=enb}
+C {lab_pin.sym} 280 1590 0 0 {name=m55 lab=vss}
+C {lab_pin.sym} 280 1560 0 0 {name=m56 lab=vss}
+C {nfet.sym} 260 1680 0 0 {name=N29 model=nmos_lvt l=20n nfin=10}
+C {lab_pin.sym} 280 1650 0 0 {name=m57 lab=ckdbn}
+C {lab_pin.sym} 240 1680 0 0 {name=m58 lab=ck_en}
+C {lab_pin.sym} 280 1710 0 0 {name=m59 lab=vss}
+C {lab_pin.sym} 280 1680 0 0 {name=m60 lab=vss}
+T {NAND parks ckdb high} 320 1670 0 0 0.2 0.2 {}
+C {nfet.sym} 260 1800 0 0 {name=N15 model=nmos_lvt l=20n nfin=5}
+C {lab_pin.sym} 280 1770 0 0 {name=m61 lab=ckdb}
+C {lab_pin.sym} 240 1800 0 0 {name=m62 lab=yb}
+C {lab_pin.sym} 280 1830 0 0 {name=m63 lab=ckdbn}
+C {lab_pin.sym} 280 1800 0 0 {name=m64 lab=vss}
+C {pfet.sym} 260 1920 0 0 {name=N16 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 280 1890 0 0 {name=m65 lab=ckdb}
+C {lab_pin.sym} 240 1920 0 0 {name=m66 lab=yb}
+C {lab_pin.sym} 280 1950 0 0 {name=m67 lab=vdd}
+C {lab_pin.sym} 280 1920 0 0 {name=m68 lab=vdd}
+C {pfet.sym} 260 2040 0 0 {name=N30 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 280 2010 0 0 {name=m69 lab=ckdb}
+C {lab_pin.sym} 240 2040 0 0 {name=m70 lab=ck_en}
+C {lab_pin.sym} 280 2070 0 0 {name=m71 lab=vdd}
+C {lab_pin.sym} 280 2040 0 0 {name=m72 lab=vdd}
+C {capa.sym} 260 2160 0 0 {name=C100 m=1 value="\{0.15f*cscale*wire_scale\}"}
+C {lab_pin.sym} 260 2130 0 0 {name=m73 lab=ga}
+C {lab_pin.sym} 260 2190 0 0 {name=m74 lab=vss}
+C {capa.sym} 260 2280 0 0 {name=C101 m=1 value="\{0.15f*cscale*wire_scale\}"}
+C {lab_pin.sym} 260 2250 0 0 {name=m75 lab=gb}
+C {lab_pin.sym} 260 2310 0 0 {name=m76 lab=vss}
+C {capa.sym} 260 2400 0 0 {name=C102 m=1 value="\{0.15f*cscale*wire_scale\}"}
+C {lab_pin.sym} 260 2370 0 0 {name=m77 lab=ya}
+C {lab_pin.sym} 260 2430 0 0 {name=m78 lab=vss}
+C {capa.sym} 520 0 0 0 {name=C103 m=1 value="\{0.15f*cscale*wire_scale\}"}
+C {lab_pin.sym} 520 -30 0 0 {name=m79 lab=yb}
+C {lab_pin.sym} 520 30 0 0 {name=m80 lab=vss}
+C {capa.sym} 520 120 0 0 {name=C104 m=1 value="\{0.15f*cscale*wire_scale\}"}
+C {lab_pin.sym} 520 90 0 0 {name=m81 lab=cki}
+C {lab_pin.sym} 520 150 0 0 {name=m82 lab=vss}
+C {capa.sym} 520 240 0 0 {name=C105 m=1 value="\{0.15f*cscale*wire_scale\}"}
+C {lab_pin.sym} 520 210 0 0 {name=m83 lab=ckbi}
+C {lab_pin.sym} 520 270 0 0 {name=m84 lab=vss}
+C {capa.sym} 520 360 0 0 {name=C106 m=1 value="\{0.15f*cscale*wire_scale\}"}
+C {lab_pin.sym} 520 330 0 0 {name=m85 lab=enb}
+C {lab_pin.sym} 520 390 0 0 {name=m86 lab=vss}
+C {capa.sym} 520 480 0 0 {name=C107 m=1 value="\{0.15f*cscale*wire_scale\}"}
+C {lab_pin.sym} 520 450 0 0 {name=m87 lab=ckp}
+C {lab_pin.sym} 520 510 0 0 {name=m88 lab=vss}
+C {capa.sym} 520 600 0 0 {name=C108 m=1 value="\{0.15f*cscale*wire_scale\}"}
+C {lab_pin.sym} 520 570 0 0 {name=m89 lab=ckbp}
+C {lab_pin.sym} 520 630 0 0 {name=m90 lab=vss}
+C {capa.sym} 520 720 0 0 {name=C109 m=1 value="\{0.15f*cscale*wire_scale\}"}
+C {lab_pin.sym} 520 690 0 0 {name=m91 lab=ckdp}
+C {lab_pin.sym} 520 750 0 0 {name=m92 lab=vss}
+C {capa.sym} 520 840 0 0 {name=C110 m=1 value="\{0.15f*cscale*wire_scale\}"}
+C {lab_pin.sym} 520 810 0 0 {name=m93 lab=ckdbn}
+C {lab_pin.sym} 520 870 0 0 {name=m94 lab=vss}

@@ -16,6 +16,9 @@ T {inp} -55 -6 0 0 0.15 0.15 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=inn dir=in}
 L 4 -80 20 -60 20 {}
 T {inn} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=ck_en dir=in}
+L 4 -80 40 -60 40 {}
+T {ck_en} -55 34 0 0 0.15 0.15 {}
 B 5 77.5 37.5 82.5 42.5 {name=ck dir=out}
 L 4 60 40 80 40 {}
 T {ck} 55 34 0 1 0.15 0.15 {}

@@ -13,7 +13,7 @@ Every device is an ASAP7 LVT FinFET named `N...` with `l=20n` and an integer `nf
 | ser_mux4 | `d0 d1 d2 d3 ck0 ck1 ck2 ck3 y yb vdd vss` | |
 | sst_slice | `d dm sel en cpu cpd out vdd vss` | `n` units in parallel |
 | rx_term | `inp inn en ct vdd vss` | |
-| clk_rx | `inp inn ck ckb ckd ckdb vdd vss` | |
+| clk_rx | `inp inn ck_en ck ckb ckd ckdb vdd vss` | |
 | sa_sampler | `inp inn clk t0 t1 t2 t3 t4 t5 q qb vdd vss` | |
 | des_demux2 | `d ck ckb q0 q1 vdd vss` | |
 
@@ -22,7 +22,7 @@ Every device is an ASAP7 LVT FinFET named `N...` with `l=20n` and an integer `nf
 - ser_mux4 retimes `dk` on a phase of its own and passes it to `y` while `ck(k)` and `ck(k+1)` are both high. `y` and `yb` are the pre-driver outputs that drive the SST driver's slices.
 - sst_slice drives `out` through its series resistor from `d`, or from `dm` when `sel` is high. The pull-up is enabled by `en` and `cpu`, the pull-down by `en` and `cpd`. With both disabled the output is high impedance. `n` scales every device and divides every resistor.
 - rx_term connects `inp` and `inn` to the centre tap `ct` through 50 ohm legs when `en` is high. `ct` is decoupled on-die and held near vdd/2 by a weak divider.
-- clk_rx receives the forwarded clock from the pads. `ck` clocks sampler 0, `ckb` clocks sampler 1 and `ckd`, `ckdb` feed the deserialiser's divider.
+- clk_rx receives the forwarded clock from the pads. `ck` clocks sampler 0, `ckb` clocks sampler 1 and `ckd`, `ckdb` feed the deserialiser's divider. While `ck_en` is low, `ck`, `ckb` and `ckd` are held low and `ckdb` high, so the samplers sit in reset and the dividers hold their state.
 - sa_sampler decides the sign of `v(inp) - v(inn)` on the rising edge of `clk` and holds it on `q`, `qb` through its SR latch. `t5` is the trim sign and `t4` to `t0` its magnitude, `t4` the most significant bit.
 - des_demux2 splits the stream `d` into two streams at half its rate.
 
@@ -34,7 +34,7 @@ Every device is an ASAP7 LVT FinFET named `N...` with `l=20n` and an integer `nf
 | sst_driver | `d db dm dmb zpu0..zpu6 zpd0..zpd6 deemph0..deemph3 en txp txn vdd vss` |
 | deser16 | `s0 s0b s1 s1b ckd ckdb rxd0..rxd15 rclk_word vdd vss` |
 | lane_tx | `txd0..txd15 ck0 ck1 ck2 ck3 clk_word zpu0..zpu6 zpd0..zpd6 deemph0..deemph3 drv_en drv_en_clk txp txn tckp tckn vdd vddc vss` |
-| lane_rx | `rxp rxn rckp rckn term_en trim0_0..trim0_5 trim1_0..trim1_5 rxd0..rxd15 rclk_word vdd vddc vss` |
+| lane_rx | `rxp rxn rckp rckn term_en ck_en trim0_0..trim0_5 trim1_0..trim1_5 rxd0..rxd15 rclk_word vdd vddc vss` |
 
 - ser16 sends `txd0` first. `y`, `yb` carry the stream and `ym`, `ymb` the same stream one UI later and not inverted, so lane_tx crosses them (`ym` to the driver's `dmb`, `ymb` to `dm`) to put the inverted previous bit on the de-emphasis units. ser16 captures a word 749 ps after `clk_word` rises at tt, and the lane bench launches each word 60 ps after that edge.
 - sst_driver holds 15 de-emphasis units (groups of 1, 2, 4 and 8) that are enabled whenever `en` is high, and 127 coded units (groups of 1 to 64) enabled by `zpu` and `zpd`. `deemph(k)` moves the group of 2^k de-emphasis units to `dm`, `dmb`.
