@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import ngspice
+from measure import mismatch, ngspice
 from measure import model_char as mc
 
 import model_params as mp
@@ -391,7 +391,24 @@ def clock_path(env, mode, z, c_out):
 
 # samplers: offset and trim curve by a tracking loop around each one
 
-def sampler_thresholds(env, codes):
+def cell_file(netlist, cell, depth=0):
+    """The file among NETLIST and its includes that holds the subcircuit CELL."""
+    text = Path(netlist).read_text()
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == cell:
+            return Path(netlist)
+    for line in text.splitlines():
+        fields = line.split()
+        if depth < 3 and len(fields) == 2 and fields[0].lower() == ".include":
+            try:
+                return cell_file(fields[1].strip('"'), cell, depth + 1)
+            except CharacterisationError:
+                continue
+    raise CharacterisationError(f"{netlist} holds no subcircuit {cell}")
+
+
+def sampler_thresholds(env, codes, device_offsets=None):
     """Input threshold of one nominal sampler at each trim code, in V.
 
     A behavioural integrator moves each sampler's differential input against its last decision,
@@ -414,7 +431,8 @@ def sampler_thresholds(env, codes):
         f"Vslope slope 0 {pwl(slope)}",
     ]
     ports = subckt_ports(env["netlist"], "sa_sampler")
-    for index, code in enumerate(codes):
+    device_offsets = device_offsets or [""] * len(codes)
+    for index, (code, offsets) in enumerate(zip(codes, device_offsets)):
         word = mp.trim_word(code)
         trim = [f"t{index}_{k}" for k in range(6)]
         lines += [f"Vt{index}_{k} t{index}_{k} 0 {vdd * (word >> k & 1)}" for k in range(6)]
@@ -434,7 +452,8 @@ def sampler_thresholds(env, codes):
             f"Rp{index} p{index}_s p{index} 50",
             f"Rn{index} n{index}_s n{index} 50",
             instance(f"s{index}", "sa_sampler", ports,
-                     sampler_nets(f"p{index}", f"n{index}", f"clk{index}", trim, f"q{index}", f"qb{index}")),
+                     sampler_nets(f"p{index}", f"n{index}", f"clk{index}", trim, f"q{index}", f"qb{index}"))
+            + (f" {offsets}" if offsets else ""),
             f"Cq{index} q{index} 0 1f",
             f"Cqb{index} qb{index} 0 1f",
             f".ic v(x{index})=0",
@@ -496,16 +515,22 @@ def characterise(env, log=print):
         log(f"{mode}: pulse peak {figures[f'pulse_peak_{mode}_mv']:.1f} mV, clock crossing "
             f"{params[f'clock_cross_{mode}_ps']:.1f} ps, clock path {params[f'clk_delay_{mode}_ps']:.1f} ps")
 
-    thresholds = sampler_thresholds(env, TRIM_CODES)
+    # the trim curve on a sampler without mismatch, then each seeded sampler's own offset at code 0
+    holder = cell_file(env["netlist"], "sa_sampler")
+    seeded = [mismatch.instance_parameters(seed, holder) for seed in SAMPLER_SEEDS]
+    codes = list(TRIM_CODES) + [0] * len(SAMPLER_SEEDS)
+    thresholds = sampler_thresholds(env, codes, [""] * len(TRIM_CODES) + seeded)
     added = [-1e3 * v for v in thresholds]
-    curve = mc.trim_curve(TRIM_CODES, added)
+    curve = mc.trim_curve(TRIM_CODES, added[:len(TRIM_CODES)])
     for sampler in (0, 1):
+        offset = added[len(TRIM_CODES) + sampler]
         for word in range(64):
-            params[f"sampler{sampler}_added_mv_{word}"] = float(curve[word])
+            params[f"sampler{sampler}_added_mv_{word}"] = float(offset + curve[word] - curve[0])
+        figures[f"sampler{sampler}_offset_mv"] = offset
     figures["trim_plus_mv"] = float(curve[31] - curve[0])
     figures["trim_minus_mv"] = float(curve[32 + 31] - curve[0])
-    figures["sampler_offset_mv"] = float(curve[0])
-    log("samplers: " + ", ".join(f"{c:+d} adds {a:.1f} mV" for c, a in zip(TRIM_CODES, added)))
+    log("samplers: " + ", ".join(f"{c:+d} adds {a:.1f} mV" for c, a in zip(TRIM_CODES, added))
+        + f"; seeds {SAMPLER_SEEDS[0]} and {SAMPLER_SEEDS[1]} add {added[-2]:.1f} and {added[-1]:.1f} mV")
     mp.check(params)
     return params, figures
 
