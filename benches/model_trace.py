@@ -55,7 +55,7 @@ def plot(trace, png, title):
     axes[1].step(time_o, signed(ocal[:, 1]), where="post", label="trim0")
     axes[1].step(time_o, signed(ocal[:, 2]), where="post", linestyle="--", label="trim1")
     axes[1].set_ylabel("trim code")
-    axes[1].legend(loc="lower right", fontsize=8)
+    axes[1].legend(loc="center left", fontsize=8)
 
     # each decision stream on its own band, high for a one
     axes[2].plot(time, 4 + 0.8 * zcal[:, 6], ".", markersize=2)
