@@ -1,0 +1,59 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import model  # noqa: E402
+import model_params as mp  # noqa: E402
+
+
+def synthetic(peak_ps=300.0, width_ps=30.0, amplitude=0.4):
+    params = {name: 0.0 for name in mp.names()}
+    params.update(mp.STATED)
+    params.update(vdd_v=0.7, term_ohm=100.0, char_code_pu=57, char_code_pd=57,
+                  drv_g0_pu_ms=0.0, drv_gunit_pu_ms=1e3 / (50 * 72), drv_g0_pd_ms=0.0,
+                  drv_gunit_pd_ms=1e3 / (50 * 72), clock_cross_long_ps=peak_ps - 30.0, clk_delay_long_ps=30.0)
+    for k in range(mp.PULSE_COUNT):
+        t = k * mp.PULSE_STEP_PS
+        params[f"pulse_long_{k}"] = amplitude * math.exp(-((t - peak_ps) / width_ps) ** 2)
+    return params
+
+
+def test_effective_pulse_deemphasis():
+    params = synthetic()
+    plain = model.effective_pulse(params, "long", 57, 57, 0)
+    raw = np.array([params[f"pulse_long_{k}"] for k in range(mp.PULSE_COUNT)])
+    assert plain == pytest.approx(raw)
+    shaped = model.effective_pulse(params, "long", 57, 57, 4)
+    share = 4 / 72
+    assert shaped.max() == pytest.approx((1 - share) * raw.max(), rel=1e-3)
+    # the post-cursor goes negative one UI after the peak
+    peak = int(np.argmax(raw))
+    assert shaped[peak + 16] == pytest.approx((1 - share) * raw[peak + 16] - share * raw[peak], rel=1e-6)
+
+
+def test_effective_pulse_scales_with_impedance():
+    params = synthetic()
+    # a stronger driver (more units) gives a larger swing into the 100 ohm load
+    strong = model.effective_pulse(params, "long", 80, 80, 0).max()
+    weak = model.effective_pulse(params, "long", 40, 40, 0).max()
+    assert strong > weak
+    z = lambda units: 50 * 72 / units
+    assert strong / weak == pytest.approx((50 + z(55)) / (50 + z(95)), rel=1e-6)
+
+
+def test_model_eye_of_a_clean_pulse():
+    # a pulse narrower than a UI leaves an eye as high as the pulse; the stored grid of
+    # 3.9 ps takes up to a few per cent off a peak this sharp
+    eye = model.model_eye(synthetic(width_ps=20.0), "long", 57, 57, 0)
+    assert eye["eye_prbs7_mvppd"] == pytest.approx(400.0, rel=0.02)
+    assert eye["eye_worst_mvppd"] == pytest.approx(400.0, rel=0.02)
+    assert 0.6 < eye["eye_prbs7_ui"] < 1.0
+    # a wide pulse spreads into its neighbours and closes the worst case first
+    wide = model.model_eye(synthetic(width_ps=45.0), "long", 57, 57, 0)
+    assert wide["eye_worst_mvppd"] < wide["eye_prbs7_mvppd"] < 400.0
