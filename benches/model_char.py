@@ -23,7 +23,7 @@ RAMP = 0.040
 WINDOW = 400e-12
 SOURCE_EDGE = 20e-12
 PULSE_GAP = 3.1e-9
-PULSE_START = 0.3e-9
+PULSE_START = 1.5e-9
 FLIGHT = {"short": 78e-12, "long": 260e-12}
 SWEEP_FROM = 15e-12
 SWEEP_STEP = 2.5e-12
@@ -298,8 +298,10 @@ def pulse_responses(env, mode, z, c_out):
     lines += aggressor_far_end(mode, "a2", "a2p_rx", "a2n_rx")
     stop = launches[-1] + PULSE_GAP
     vectors = ["v(rxp)", "v(rxn)"]
-    wave = run(env, f"pulse_{mode}", lines + control(env, f"pulse_{mode}", stop, 1e-12, vectors, max_step=2e-12),
-               vectors)
+    # Start from zero and let the line settle before the first pulse: the operating point of
+    # the open short channel with the samplers behind it does not converge at ff.
+    wave = run(env, f"pulse_{mode}", lines + control(env, f"pulse_{mode}", stop, 1e-12, vectors, uic=True,
+                                                     max_step=2e-12), vectors)
     diff = wave["v(rxp)"] - wave["v(rxn)"]
     out = {}
     for kind, launch in zip(mp.KINDS, launches):
