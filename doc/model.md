@@ -2,7 +2,7 @@
 
 The model stands in for the whole lane, so that the logic can be trained and run for long PRBS sequences at a corner in seconds instead of days. It works one word at a time. Every rising edge of `clk_word` captures `txd`, and the word before it is turned into sampler decisions by summing pulse responses at the sampling instant that the forwarded clock sets. Those pulse responses, the clock path, the driver's impedance against code and the samplers' trim curves all come from ngspice runs of the transistor cells at the same corner, made by the model bench just before the logic runs. The receive side divides the forwarded clock into `rclk_word` from a start state that the bench chooses, so the word boundary after reset is as arbitrary as on silicon and training has to find it.
 
-The model is SystemVerilog with `real` arithmetic and delays, and runs in Verilator with `--timing`. 100,000 bits in each of the three PRBS runs, two calibrations from reset and the mode switch take about 35 us of simulated time and about 11 CPU seconds.
+The model is SystemVerilog with `real` arithmetic and delays, and runs in Verilator with `--timing`. 100,000 bits in each of the four PRBS windows, two calibrations from reset and the mode switch take about 35 us of simulated time and about 13 CPU seconds (the build leaves the C++ unoptimised, which costs less in total than compiling it).
 
 ## Block models
 
@@ -92,3 +92,39 @@ It then measures the transistor driver's impedance at the codes that the logic f
 Each run leaves `trace.txt` in its folder, the calibration steps from reset. `benches/model_trace.py TRACE PNG` plots it.
 
 The lane bench repeats the model run through `lane_inputs(folder)` in `benches/model.py`, which returns `pu_code`, `pd_code`, `trim0`, `trim1` (6-bit words), `seeds` (the samplers' mismatch seeds), `deemph`, `eye_height_mv` and `eye_width_ui` (the PRBS7 eye) and every figure under `figures`.
+
+## Results
+
+Every figure below is from the model bench, `signoff sim signoff/lane.toml model --corner C` on commit 1091f42, with the cells of branches samp, drv and rxclk merged. The codes, trims, PRBS counts and eyes are model figures. The impedances, offsets, trim ranges and clock paths come from the transistor cells in ngspice within the same run.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| cal_done_us | 4.357 | 4.357 | 4.357 | at most 20 |
+| errors_long, errors_short, errors_switch | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 |
+| bits (each window) | 100800 | 100800 | 100800 | at least 100000 |
+| codes found, pull-up / pull-down | 57 / 56 | 74 / 70 | 44 / 45 | |
+| zdrv_pu_ohm / zdrv_pd_ohm (transistors) | 50.08 / 50.54 | 50.73 / 51.21 | 50.11 / 49.87 | 45 to 55 |
+| sampler offsets, seeds 1 / 2 (mV added) | -3.3 / -12.9 | -4.9 / -15.2 | -3.4 / -13.0 | |
+| trims found, sampler 0 / 1 | 2 / 7 | 3 / 8 | 2 / 7 | |
+| trim range at +31 / -31 (mV) | 42.9 / -42.8 | 47.3 / -47.4 | 42.6 / -42.5 | |
+| termination (ohm) | 99.5 | 116.8 | 83.5 | |
+| clock path, pad crossing to sampling instant, long / short (ps) | 29.6 / 25.2 | 37.0 / 32.8 | 23.5 / 20.1 | |
+| model eye, PRBS7, long mode (mVppd, UI) | 240, 0.786 | 221, 0.768 | 217, 0.804 | |
+| model eye, worst case, long mode (mVppd, UI) | 178, 0.637 | 156, 0.623 | 150, 0.649 | |
+| ber_margin_ui | 0.478 | 0.464 | 0.490 | stretch: at least 0.2 |
+| model_assertions | 0 | 0 | 0 | 0 |
+| CPU, whole bench (s) | 301 | 277 | 288 | |
+
+About 210 s of each run is ngspice, about 50 s the Verilator build and about 13 s the model run. The calibration time does not move between corners because both searches run a fixed number of steps. The trims cancel the seeded offsets to within a step (a trim of 7 adds about 12.3 mV against -12.9 mV at tt).
+
+![model training trace at tt](../plots/model_training_tt.png)
+
+The trace (`plots/model_training_tt.png`, from the tt run above by `benches/model_trace.py`) shows the pull-up search against Rref, the pull-down search against the calibrated pull-up, each run straight and swapped, and then the two trim searches with the decisions that drive them.
+
+## What the model leaves out
+
+The serialiser is ideal in the model: every bit lasts exactly one UI and the forwarded clock has no duty-cycle error. The transistor lane at ss shows a closed eye that is most likely caused by the distortion of ser_mux4, so the model's eye at ss will not agree with the transistors until that is fixed. The model decides every bit at one fixed instant, with no jitter, and the supply is ideal. The pulse responses come from a Thevenin stand-in of the driver at one code and are scaled for the others, so a calibration error shows up as a change of swing but not as a change of the reflections. The bundle comparator is not built yet, so its offset is taken as zero.
+
+## Fault
+
+`tests/faults/trim_reversed.patch` swaps the enables of the two sides' trim legs in sa_sampler, so every trim code adds the opposite voltage. The bench then measures a reversed trim curve, both offset searches end in their fail bits and `cal_done_us` reads 60, which fails the row `calibration_time`.
