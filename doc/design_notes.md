@@ -70,4 +70,4 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - With the aggressors running all the time, offset calibration in short mode failed at tt: with the data driver off the crosstalk of the open-ended short channel (peaks of 12 and -19 mV a pulse) reached the samplers and the majority votes did not settle. The neighbouring lanes go through the same bring-up, so the model now lets its aggressors send only while the lane's own data driver is on.
 - The parameter reader first asked `$sscanf` for a third field to reject trailing text, and Verilator returned -1 for every good line. Fields are now counted separately.
 - With the rebuilt sa_sampler, the operating point of the short-mode pulse deck (open channel end, samplers parked) did not converge at ff ("timestep too small" at the initial point on `txp`), while tt and ss ran. The pulse decks now start from zero (`uic`) and launch the first pulse after 1.5 ns, once the lines have settled.
-- The reversed trim DAC (tests/faults/trim_reversed.patch) was first written against the varactor trim. Applied to a copy and run as `signoff sim` at tt, it reversed the measured trim curve (+31 added -46.3 mV), both offset calibrations ended in their fail bits and cal_done_us read 60, while the PRBS rows still passed because those samplers had no device offsets. The patch was then rewritten for the current-leg trim, where it swaps the enables of the two sides' legs.
+- The reversed trim DAC (tests/faults/trim_reversed.patch) was first written against the varactor trim. Applied to a copy and run as `signoff sim` at tt, it reversed the measured trim curve (+31 added -46.3 mV), both offset calibrations ended in their fail bits and cal_done_us read 60, while the PRBS rows still passed because those samplers had no device offsets. The patch was then rewritten for the current-leg trim, where it swaps the enables of the two sides' legs. On a copy at tt it gave a trim curve of -42.8 mV at +31, both offset calibrations failed and cal_done_us read 60 (commit 1091f42 patched, `signoff sim`).

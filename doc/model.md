@@ -127,4 +127,4 @@ The serialiser is ideal in the model: every bit lasts exactly one UI and the for
 
 ## Fault
 
-`tests/faults/trim_reversed.patch` swaps the enables of the two sides' trim legs in sa_sampler, so every trim code adds the opposite voltage. The bench then measures a reversed trim curve, both offset searches end in their fail bits and `cal_done_us` reads 60, which fails the row `calibration_time`.
+`tests/faults/trim_reversed.patch` swaps the enables of the two sides' trim legs in sa_sampler, so every trim code adds the opposite voltage. Applied to a copy of commit 1091f42 and run as `signoff sim` at tt, the bench measured a reversed trim curve (+31 added -42.8 mV), both offset searches ended in their fail bits and `cal_done_us` read 60, which fails the row `calibration_time`. The PRBS rows still passed, because the default trims of zero leave offsets of 3.3 and 12.9 mV against a 240 mVppd eye. The same fault at ss and ff has not been run outside sign-off.
