@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import ngspice  # noqa: E402
+from measure import mismatch, ngspice  # noqa: E402
 from measure import model_char as mc  # noqa: E402
 import model_char as characterisation  # noqa: E402
 import model_params as mp  # noqa: E402
@@ -25,7 +25,7 @@ MODEL_SOURCES = ["model/model_params.sv", "model/lane_model.sv", "model/zcal_rep
 LOGIC_SOURCES = ["rtl/bit_sync.sv", "rtl/ocal_search.sv", "rtl/zcal_engine.sv", "rtl/lane_ctrl.sv"]
 BITS = 100_000
 RREF_OHM = 200.0
-PRE, POST = 4, 40
+PRE, POST = 4, 48
 
 # Random jitter on the data and on the clock edge, each this many ps rms, and the Q of BER 1e-12.
 RJ_PS = 0.5
@@ -229,7 +229,7 @@ def main(argv=None):
     try:
         result = run_model()
     except (ngspice.SimulationError, mc.MeasureError, ValueError, characterisation.CharacterisationError,
-            BenchError) as error:
+            mismatch.MismatchError, BenchError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     for name, value in result["figures"].items():
