@@ -25,7 +25,7 @@ MODEL_SOURCES = ["model/model_params.sv", "model/lane_model.sv", "model/zcal_rep
 LOGIC_SOURCES = ["rtl/bit_sync.sv", "rtl/ocal_search.sv", "rtl/zcal_engine.sv", "rtl/lane_ctrl.sv"]
 BITS = 100_000
 RREF_OHM = 200.0
-PRE, POST = 4, 48
+PRE, POST = 4, 40
 
 # Random jitter on the data and on the clock edge, each this many ps rms, and the Q of BER 1e-12.
 RJ_PS = 0.5
