@@ -86,10 +86,10 @@ It then measures the transistor driver's impedance at the codes that the logic f
 | code_pu, code_pd, trim0, trim1 | codes and signed trims that the logic found |
 | eye_prbs7_mvppd, eye_prbs7_ui | model eye at the sampler input, long mode, PRBS7 alone |
 | eye_worst_mvppd, eye_worst_ui | worst case, every cursor and both aggressors' peak crosstalk against the main cursor |
-
-The eyes take 4 pre-cursors and 40 post-cursors (2.5 ns), where the long channel's pulse has fallen to about 1 mV. The model itself sums 48 post-cursors.
 | ber_margin_ui | both sides of the worst-case eye around the sampling instant, less 7.03 times the root sum of 0.5 ps rms on the data and on the clock edge on each side (BER 1e-12) |
 | model_assertions | assertion failures in the run |
+
+The eyes take 4 pre-cursors and 40 post-cursors (2.5 ns), where the long channel's pulse has fallen to about 1 mV. The model itself sums 48 post-cursors.
 
 Each run leaves `trace.txt` in its folder, the calibration steps from reset. `benches/model_trace.py TRACE PNG` plots it.
 
