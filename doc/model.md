@@ -15,9 +15,10 @@ The model is SystemVerilog with `real` arithmetic and delays, and runs in Verila
 | clock lane and clk_rx | sampling instant after the launch of a bit, per mode: the clock's crossing at the receive pads plus the path from there to the samplers' instant | `clock_cross_MODE_ps`, `clk_delay_MODE_ps`, `clock_swing_MODE_mv` | `clock_short`, `clock_long` decks |
 | sa_sampler x2 | sign of the input plus the sampler's own offset, its trim voltage at the present code, the bench's added offset and Gaussian decision noise | `sampler0_added_mv_w`, `sampler1_added_mv_w` (w is the 6-bit trim word), `sampler_noise_mv` | `samplers` deck |
 
-The `samplers` deck closes a loop around each sampler: a behavioural integrator moves the differential input against every decision, in steps of 5, then 1.25, then 0.3 mV a clock period, and the mean over the last six periods is the threshold (the mean of the thresholds after a high and after a low decision). One sampler without mismatch gives the trim curve at codes 0, +-15 and +-31, and the model interpolates between them. Two more samplers carry the device offsets of seeds 1 and 2 (`measure.mismatch.instance_parameters`), the seeds with which the lane bench builds its samplers 0 and 1. Their offsets at code 0 shift the nominal curve, so the trims that the logic finds on the model are meant for those two transistor samplers (R31).
 | deser16 | ck edge m samples bit 2(m - 24) on sampler 0 and the next bit on sampler 1. The divider counts ck edges from `rx_div_start` and `rxd` leaves on the falling edge of `rclk_word`, oldest bit in `rxd[0]` | | |
 | zcal replica, comparator, Rref | the replica is the driver's fixed units plus the code (and a half unit) at four times the driver's impedance. zcal_sel=0 compares the pull-up replica against Rref, zcal_sel=1 the pull-down replica against the pull-up replica. `zcal_out` is high when the replica under search is too strong, inverted by `zcal_swap` apart from the comparator's offset | `replica_ratio`, `zcomp_offset_mv`, `zcomp_noise_mv` | `driver_codes` deck |
+
+The `samplers` deck closes a loop around each sampler: a behavioural integrator moves the differential input against every decision, in steps of 5, then 1.25, then 0.3 mV a clock period, and the mean over the last six periods is the threshold (the mean of the thresholds after a high and after a low decision). One sampler without mismatch gives the trim curve at codes 0, +-15 and +-31, and the model interpolates between them. Two more samplers carry the device offsets of seeds 1 and 2 (`measure.mismatch.instance_parameters`), the seeds with which the lane bench builds its samplers 0 and 1. Their offsets at code 0 shift the nominal curve, so the trims that the logic finds on the model are meant for those two transistor samplers (R31).
 
 The pulse decks drive the channel from a Thevenin stand-in of the driver: a 0 to vdd pulse with 20 ps edges behind the impedance that the `driver_codes` deck measured at the code nearest 50 ohm, with the driver's measured output capacitance beside it. That keeps the deck linear apart from the receive cells, so both modes and both aggressor pairs cost about a minute. The transistor driver's own edge shape is not in the responses.
 
