@@ -14,7 +14,6 @@ The model is SystemVerilog with `real` arithmetic and delays, and runs in Verila
 | aggressors | two PRBS31 streams of their own, sending only while the lane's data driver is on (the neighbouring lanes follow the same bring-up) | | |
 | clock lane and clk_rx | sampling instant after the launch of a bit, per mode: the clock's crossing at the receive pads plus the path from there to the samplers' instant | `clock_cross_MODE_ps`, `clk_delay_MODE_ps`, `clock_swing_MODE_mv` | `clock_short`, `clock_long` decks |
 | sa_sampler x2 | sign of the input plus the sampler's own offset, its trim voltage at the present code, the bench's added offset and Gaussian decision noise | `sampler0_added_mv_w`, `sampler1_added_mv_w` (w is the 6-bit trim word), `sampler_noise_mv` | `samplers` deck |
-
 | deser16 | ck edge m samples bit 2(m - 24) on sampler 0 and the next bit on sampler 1. The divider counts ck edges from `rx_div_start` and `rxd` leaves on the falling edge of `rclk_word`, oldest bit in `rxd[0]` | | |
 | zcal replica, comparator, Rref | the replica is the driver's fixed units plus the code (and a half unit) at four times the driver's impedance. zcal_sel=0 compares the pull-up replica against Rref, zcal_sel=1 the pull-down replica against the pull-up replica. `zcal_out` is high when the replica under search is too strong, inverted by `zcal_swap` apart from the comparator's offset | `replica_ratio`, `zcomp_offset_mv`, `zcomp_noise_mv` | `driver_codes` deck |
 
