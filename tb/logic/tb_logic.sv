@@ -17,6 +17,7 @@ module tb_logic;
     localparam logic [31:0] PRBS31_ON = 32'h6;
 
     localparam real CAL_LIMIT_US = 20.0;
+    localparam real TRIM_RESIDUAL_MV = 2.0;
 
     // clocks, reset and knobs
     logic ck4g = 1'b0;
@@ -304,6 +305,17 @@ module tb_logic;
         end
         $display("long: engine codes pu %0d pd %0d", zcal_pu, zcal_pd);
 
+        // trims cancel the offsets on the model's own DAC curves
+        for (int lane = 0; lane < LANES; lane++) begin
+            real residual;
+            residual = offset0_mv[lane] + model_params::get($sformatf("sampler0_added_mv_%0d", trim0[lane]));
+            check(residual < TRIM_RESIDUAL_MV && residual > -TRIM_RESIDUAL_MV,
+                  $sformatf("lane %0d: sampler 0 left at %0.2f mV", lane, residual));
+            residual = offset1_mv[lane] + model_params::get($sformatf("sampler1_added_mv_%0d", trim1[lane]));
+            check(residual < TRIM_RESIDUAL_MV && residual > -TRIM_RESIDUAL_MV,
+                  $sformatf("lane %0d: sampler 1 left at %0.2f mV", lane, residual));
+        end
+
         prbs_clean(PRBS7_ON, 2000, "with PRBS7 in long mode");
         prbs_clean(PRBS31_ON, 2000, "with PRBS31 in long mode");
 
@@ -410,6 +422,10 @@ module tb_logic;
             "rref_open":  rref_ohm = 1.0e9;
             "rref_short": rref_ohm = 0.0;
             "offset":     offset0_mv[0] = 80.0;
+            "long": begin
+                offset0_mv[1] = 12.0;
+                offset1_mv[1] = -20.0;
+            end
             default: ;
         endcase
 

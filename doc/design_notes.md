@@ -63,3 +63,10 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - A lane run costs about 9 CPU seconds a bit against the plan's 1 (bench `lane`, tt, 4514 devices). A 1.5 ns slice of the R1 deck takes about 920 time points and 3270 Newton iterations at about 60 ms each, so the device evaluations dominate. Looser tolerances (reltol 3e-3, vntol 1e-5, trtol 10) saved only about 10 %, and a 10 ps step limit no time at all, because the step is set by the switching edges. The two SST drivers hold half of the devices (22 slices of 51 devices each), so a leaner slice is the next step.
 - In the CI run the lane gives 0 errors in 336 bits at tt (216 mVppd, 0.69 UI) and at ff (214 mVppd, 0.75 UI), and 41 errors with a closed eye (-62.9 mVppd) at ss. The duty-cycle distortion of ser_mux4 above is the likely cause at ss, but the data path's waveforms at ss have not been examined yet.
 - The planned fault of a shrunk sampler tail was tried on a copy with the tail at 3 fins: the sampler bench stopped in its trim search at ss (a threshold at the edge of its bracket) before it printed `resolve_ps`. A crash is no catch, so the fault stays listed until the bench prints its timing figures ahead of the trim search.
+
+### Logic
+- The first Verilator run sent codes of 0 and raised ck_en with the clock driver off. The bench's reset started low, so no falling edge ever reached the asynchronous resets and the engine sat in an unused state that reports done. The bench now takes reset from high to low, and the engine has no state outside its sequence.
+- The offset search doubled its count of ones in a 7-bit register, so 64 ones read as 0 and every search ran to an end of the range. The comparison is now one bit wider.
+- The first rule for a failed offset search compared the final code with its neighbour, and the stand-in sampler at 7.3 mV with a 1.8 mV step sat 0.1 mV from code -4, so that code read high in little more than half of its decisions and lane 0's sampler 0 failed in every case. The search now asks for the count of ones to rise by half of the votes between the code below the final pair and the code above it. The engine takes the majority of 8 strobes a step and applies the same rule, one half unit below and two above its result.
+- With Rref open the pull-down search still ran against the pull-up's default code and returned a plausible code, so the lanes got 57 and 56 instead of the defaults. A failed pull-up now fails the pull-down too.
+- A MODE write right after reset was lost, because the TX reset synchronisers hold the registers for about 10 ns after `rst_n` rises. The short-mode case now writes 50 ns after reset.

@@ -1,0 +1,115 @@
+# Lane logic
+
+The logic is three synthesisable SystemVerilog modules in `rtl/`. `lane_ctrl` (one per lane) brings its lane up, holds the registers and runs PRBS. `zcal_engine` (one per bundle) calibrates the driver impedance against the shared Rref and broadcasts its codes to every lane, so only one replica ever sits on zcal_pad (R7). `ocal_search` is the offset search for one sampler trim, kept as its own module so that the mismatch bench can drive it against measured sampler curves. `bit_sync` is the two-flop synchroniser used at every crossing.
+
+## Clocks and resets
+
+`lane_ctrl` has two halves. The TX half runs on clk_word (1 GHz) for the 32:16 stage and on its divide-by-2, `tx_clk500`, for everything else. The RX half runs on rclk_word for the 16:32 stage and on its divide-by-2, `rx_clk500`. The two dies are mesochronous, so every signal between the halves is a level through `bit_sync`, a quasi-static value read only after a synchronised flag says it is stable, or the four-phase handshake that moves the error count.
+
+`rst_n` is asynchronous and resets the TX half through a synchroniser on each TX clock. The RX half has no reset of its own. Its flip-flops are cleared while ck_en is low and leave reset through two-flop synchronisers on rclk_word and then on rx_clk500, so the RX half starts only once the forwarded clock runs (R20, R30). A restart drops ck_en, which resets the RX half and its dividers, so training always runs again.
+
+A register write must wait for the TX reset synchronisers, which take about 10 ns after `rst_n` rises.
+
+## Bring-up
+
+After reset the sequencer starts by itself. Every time-out counts tx_clk500 cycles (2 ns), which run from the bench phases whether or not the forwarded clock does (R1).
+
+| phase | drivers | term_en | leaves when | time-out (cycles) | on time-out |
+|---|---|---|---|---|---|
+| ZCAL | both off | MODE | the engine's done flag arrives, codes loaded | 6144 | default codes 57/57, zcal_fail |
+| CLOCK | clock driver on | MODE | the clock driver's enables have been high for 16 cycles, then ck_en rises | | |
+| OCAL | clock driver on, data driver off | on | both searches done on the RX half | 1536 | trims 0, ocal_fail |
+| TRAIN | both on, marker sent | MODE | the RX half finds the marker unrotated | 2048 | link stays down (HALT) |
+| LINK | both on | MODE | | | |
+
+The timeout phase field of STATUS reads 1, 3 or 4 after a time-out in ZCAL, OCAL or TRAIN. With `cal_bypass` set the sequencer skips ZCAL and OCAL and uses ZCODE and TRIM as written. With the bit-slip override set it skips TRAIN and uses the written slip.
+
+On the model at its typical values both calibrations finish 4.4 us after reset (logic bench, case long), against the 20 us limit. The worst case, a ZCAL time-out followed by an OCAL time-out, ends 15.4 us after reset.
+
+The data driver's group enables are the ZCODE codes while the data driver is on and zero otherwise, and `dm_en` follows the data driver. The clock driver's enables work the same way with the clock driver. Changing MODE moves only term_en and the de-emphasis setting, and every code is kept.
+
+## Impedance calibration
+
+The engine runs four successive approximations in half units, each over 8 bits (a 7-bit code and the replica's half unit): pull-up straight, pull-up swapped, pull-down straight, pull-down swapped. Every step settles for 16 cycles and then strobes the comparator 8 times, taking the majority. With zcal_swap high the engine inverts zcal_out, so both runs search for the same balance and the comparator's offset cancels in their sum.
+
+The sum S of the two half-unit results is kept unrounded. During the pull-down search the pull-up replica holds (S+1)/2 half units, and the code sent to the lanes is (S+3)/4 rounded down, which is the nearest whole code to the mean balance point. For example, runs that end at 113 and 115 half units (56.5 and 57.5 units) send code 57.
+
+A phase fails when either run ends at 0 or above 253 half units, when the comparator's strong count does not rise by at least half of the strobes between one half unit below the result and two above it, or when the sent code lies outside 24 to 120. A failed phase sends its default code (57) and raises its fail bit. When the pull-up fails, the pull-down is not searched and fails with it, because a pull-down matched to an uncalibrated pull-up is no calibration.
+
+## Offset calibration
+
+During OCAL the data driver is off and the data termination on, so both sampler inputs sit at the centre tap while the forwarded clock runs. Sampler 0 makes the even bits of each received word and sampler 1 the odd ones, so each `ocal_search` gets 16 decisions per rx_clk500 cycle.
+
+The search works on the signed trim -31 to +31 and sends it in sign-magnitude form (sign in bit 5). Each step discards 12 words while the new trim reaches the decisions, then takes the majority of 64 decisions. A decision of 1 means the trim must go down. After six steps the codes below and above the crossing are measured again and the one whose count of ones is nearer to 32 is kept. The search fails when no crossing lies inside the range, when the count of ones does not rise by at least 32 between the code below the pair and the code above it, or when the kept code is beyond +-28. A failed search leaves its trim at 0.
+
+| port | dir | function |
+|---|---|---|
+| `clk`, `rst_n` | in | clock and asynchronous reset |
+| `start` | in | one-cycle pulse, starts a search from any state |
+| `decision[WIDTH-1:0]` | in | decisions at zero input, 1 when the sampler decides high |
+| `decision_valid` | in | the decisions of this cycle count |
+| `trim[5:0]` | out | trim code, sign in bit 5, held after `done` |
+| `busy`, `done`, `fail` | out | search state |
+
+Parameters are `WIDTH` (decisions per valid cycle), `VOTES` (64), `SETTLE` (valid cycles discarded after each change of trim) and `LIMIT` (28).
+
+## Training and PRBS
+
+During TRAIN the TX half sends the marker 0xB4E12D3C in every word. Its 32 rotations all differ. The RX half assembles 32-bit words, forms the 64-bit window of the present and previous word and takes 32 bits from the slip position. It waits three cycles after each slip, and when the marker has not arrived it moves the slip by one. Four markers in a row end training (R9).
+
+In LINK the TX half sends PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1) when `prbs_en` is set, and `tx_data` otherwise. The first PRBS word is all ones, which seeds the generator. The checker predicts every bit from the received bits before it, so it locks at once, and it starts counting 16 words after the RX half sees PRBS to let the first PRBS words arrive. Each bit that differs from its prediction counts one error, and so does every all-zero word, which PRBS never sends, so a receiver that reads only zeros shows errors (R14). The RX half counts into a 16-bit saturating register that the handshake moves into the 32-bit PRBS_ERR about every 20 ns. A reading therefore lags the line by up to about 40 ns.
+
+## Register bus
+
+The bus is synchronous to `tx_clk500`. A write takes effect at the edge where `reg_write` is high. A read returns `reg_rdata` one cycle after the edge where `reg_read` is high, and a read of PRBS_ERR clears it.
+
+| address | register | bits | access | reset |
+|---|---|---|---|---|
+| 0 | MODE | 0: long (1) or short (0) | rw | 1 |
+| 1 | CTRL | 0: start (write 1 to restart the bring-up), 1: prbs_en, 2: prbs_sel (0 PRBS7, 1 PRBS31), 3: cal_bypass, 4: bit-slip override, 12:8: slip | rw | 0 |
+| 2 | STATUS | 0: zcal_done, 1: ocal_done, 2: zcal_fail, 3: ocal_fail, 6:4: timeout phase, 7: link_up, 20:16: slip in use | r | 0 |
+| 3 | ZCODE | 6:0: pull-up code, 14:8: pull-down code | rw | 57, 57 |
+| 4 | DEEMPH | 3:0: units in short mode, 7:4: units in long mode | rw | 0, 4 |
+| 5 | TRIM | 5:0: trim0, 13:8: trim1 | rw | 0, 0 |
+| 6 | PRBS_ERR | 31:0: errors, saturating | r, cleared on read | 0 |
+
+ZCODE is loaded from the engine at the end of ZCAL and TRIM at the end of OCAL. A later write replaces the codes that the drivers or samplers get.
+
+## Ports
+
+| port | dir | domain | function |
+|---|---|---|---|
+| `rst_n` | in | async | TX reset |
+| `clk_word` | in | 1 GHz | TX word clock from the lane |
+| `tx_clk500` | out | 500 MHz | TX logic clock, the bus clock |
+| `reg_addr[2:0]`, `reg_write`, `reg_wdata[31:0]`, `reg_read` | in | tx_clk500 | register bus |
+| `reg_rdata[31:0]` | out | tx_clk500 | read data |
+| `zcal_done`, `zcal_fail_pu`, `zcal_fail_pd`, `zcal_pu[6:0]`, `zcal_pd[6:0]` | in | engine | the engine's broadcast, codes stable while done is high |
+| `tx_data[31:0]` | in | tx_clk500 | user word, bit 0 sent first |
+| `rx_clk500` | out | 500 MHz | RX logic clock |
+| `rx_data[31:0]`, `rx_valid` | out | rx_clk500 | aligned received word |
+| `cal_done`, `link_up` | out | tx_clk500 | both calibrations finished, link trained |
+| `txd[15:0]` | out | clk_word | word to ser16 |
+| `zpu_en[6:0]`, `zpd_en[6:0]`, `dm_en` | out | static | data driver enables |
+| `czpu_en[6:0]`, `czpd_en[6:0]`, `cdm_en` | out | static | clock driver enables |
+| `deemph[3:0]` | out | static | de-emphasis units of the present mode |
+| `term_en`, `ck_en` | out | static | data termination, receive clock path |
+| `trim0[5:0]`, `trim1[5:0]` | out | static | sampler trims |
+| `rclk_word` | in | 1 GHz | RX word clock from deser16 |
+| `rxd[15:0]` | in | rclk_word | received word, taken on the rising edge (R15) |
+
+`zcal_engine` has `clk`, `rst_n` and `start` in, drives the replica through `pu_code[6:0]`, `pu_half`, `pd_code[6:0]`, `pd_half`, `zcal_sel`, `zcal_swap` and `zcal_clk`, reads `zcal_out`, and broadcasts `zpu_code[6:0]`, `zpd_code[6:0]`, `done`, `fail_pu` and `fail_pd`. It starts by itself after reset.
+
+## Verification
+
+The logic bench (`tb/logic/tb_logic.sv`) joins two `lane_ctrl`, two `lane_model`, one `zcal_engine` and one `zcal_replica_model`, so both lanes share the engine and one replica. It runs one case per Verilator run on the model's built-in typical values, and `benches/logic.py` builds it, runs every case, then the reset test, and prints `failures` and `unknown_outputs`. Every case also fails on a model assertion, on ck_en high without the clock driver's enables, or on ck_en rising less than 16 cycles after them.
+
+| case | review item | what is checked |
+|---|---|---|
+| long | R1, R7, R14, R30 | both calibrations done within 20 us, no fail bits or time-outs, both lanes drive the engine's codes, rclk_word starts, each trim leaves less than 2 mV of offset with 12 and -20 mV added on lane 1, PRBS7 and PRBS31 free of errors, long to short and back with errors, codes and trims unchanged, a receiver stuck at zero in short mode counting at least 400 errors in 1 us and recovering |
+| short | R8 | calibration from reset in short mode (termination on only during OCAL), PRBS7 free of errors |
+| rref_open, rref_short | R6 | zcal_fail set, codes 57/57 in both lanes, the lanes still come up |
+| offset | R6 | 80 mV on lane 0's sampler 0 sets ocal_fail with trim0 at 0 |
+| divider | R9 | one run for each start state 0 to 7 of the model's RX divider, each lane trains and runs PRBS7 free of errors |
+
+The reset test (`tb/reset/tb_reset.sv`, Icarus) holds reset for 40 ns with both word clocks running and checks every output of `lane_ctrl` and `zcal_engine` each nanosecond from then until 2 us after release.
