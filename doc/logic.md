@@ -24,7 +24,7 @@ After reset the sequencer starts by itself. Every time-out counts tx_clk500 cycl
 
 The timeout phase field of STATUS reads 1, 3 or 4 after a time-out in ZCAL, OCAL or TRAIN. With `cal_bypass` set the sequencer skips ZCAL and OCAL and uses ZCODE and TRIM as written. With the bit-slip override set it skips TRAIN and uses the written slip.
 
-On the model at its typical values both calibrations finish 4.4 us after reset (logic bench, case long), against the 20 us limit. The worst case, a ZCAL time-out followed by an OCAL time-out, ends 15.4 us after reset.
+On the model at its typical values both calibrations finish 4.4 us after reset (logic bench, case long), against the 20 us limit. By the cycle counts, the worst case (a ZCAL time-out followed by an OCAL time-out) ends about 15.4 us after reset.
 
 The data driver's group enables are the ZCODE codes while the data driver is on and zero otherwise, and `dm_en` follows the data driver. The clock driver's enables work the same way with the clock driver. Changing MODE moves only term_en and the de-emphasis setting, and every code is kept.
 
@@ -57,7 +57,7 @@ Parameters are `WIDTH` (decisions per valid cycle), `VOTES` (64), `SETTLE` (vali
 
 During TRAIN the TX half sends the marker 0xB4E12D3C in every word. Its 32 rotations all differ. The RX half assembles 32-bit words, forms the 64-bit window of the present and previous word and takes 32 bits from the slip position. It waits three cycles after each slip, and when the marker has not arrived it moves the slip by one. Four markers in a row end training (R9).
 
-In LINK the TX half sends PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1) when `prbs_en` is set, and `tx_data` otherwise. The first PRBS word is all ones, which seeds the generator. The checker predicts every bit from the received bits before it, so it locks at once, and it starts counting 16 words after the RX half sees PRBS to let the first PRBS words arrive. Each bit that differs from its prediction counts one error, and so does every all-zero word, which PRBS never sends, so a receiver that reads only zeros shows errors (R14). The RX half counts into a 16-bit saturating register that the handshake moves into the 32-bit PRBS_ERR about every 20 ns. A reading therefore lags the line by up to about 40 ns.
+In LINK the TX half sends PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1) when `prbs_en` is set, and `tx_data` otherwise. The first PRBS word is all ones, which seeds the generator. The checker predicts every bit from the received bits before it, so it locks at once, and it starts counting 16 words after the RX half sees PRBS to let the first PRBS words arrive. Each bit that differs from its prediction counts one error, and so does every all-zero word, which PRBS never sends, so a receiver that reads only zeros shows errors (R14). The RX half counts into a 16-bit saturating register, and a four-phase handshake of about ten 500 MHz cycles moves that count into the 32-bit PRBS_ERR and restarts it. A reading therefore lags the line by a few tens of nanoseconds, and the bench waits 100 ns before it reads.
 
 ## Register bus
 
