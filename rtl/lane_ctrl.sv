@@ -3,19 +3,19 @@
 // The TX half takes the bundle engine's impedance codes, turns the clock driver on, raises
 // ck_en and runs the sampler offset calibration on the RX half, then trains the word boundary
 // with a marker and sends PRBS or user data. The RX half runs only while the forwarded clock
-// does, so it is reset by ck_en and leaves reset through its own synchronisers; everything
-// between the halves crosses as levels or through a four-phase handshake.
+// does, so it is reset by ck_en and leaves reset through its own synchronisers. Everything
+// between the halves crosses as a level or through a four-phase handshake.
 module lane_ctrl #(
-    parameter int          ZCAL_TIMEOUT = 6144,
-    parameter int          CLOCK_WAIT   = 16,
-    parameter int          OCAL_TIMEOUT = 1536,
+    parameter int          ZCAL_TIMEOUT  = 6144,
+    parameter int          CLOCK_WAIT    = 16,
+    parameter int          OCAL_TIMEOUT  = 1536,
     parameter int          TRAIN_TIMEOUT = 2048,
-    parameter int          OCAL_SETTLE  = 12,
-    parameter int          OCAL_LIMIT   = 28,
-    parameter int          CHECK_SKIP   = 16,
-    parameter logic [31:0] MARKER       = 32'hB4E1_2D3C,
-    parameter logic [6:0]  DEFAULT_PU   = 7'd57,
-    parameter logic [6:0]  DEFAULT_PD   = 7'd57
+    parameter int          OCAL_SETTLE   = 12,
+    parameter int          OCAL_LIMIT    = 28,
+    parameter int          CHECK_SKIP    = 16,
+    parameter logic [31:0] MARKER        = 32'hB4E1_2D3C,
+    parameter logic [6:0]  DEFAULT_PU    = 7'd57,
+    parameter logic [6:0]  DEFAULT_PD    = 7'd57
 ) (
     input  logic        rst_n,
     input  logic        clk_word,
@@ -638,13 +638,14 @@ module lane_ctrl #(
     end
 
     // ------------------------------------------------------------------
-    // self-synchronising checker; an all-zero word can never be PRBS, so it counts too
+    // self-synchronising checker
 
     logic [4:0]  check_skip;
     logic [15:0] rx_err_count;
     logic        check_sel_prev;
 
     wire [31:0] check_errors = aligned ^ prbs_expected({aligned, aligned_prev}, check_sel_rx);
+    // An all-zero word is never PRBS, so it counts as an error and a dead receiver shows up.
     wire [6:0]  word_errors  = 7'(popcount32(check_errors)) + 7'(aligned == 32'd0);
     wire        checking     = check_req_rx && check_skip == 5'(CHECK_SKIP);
     wire [16:0] err_sum      = {1'b0, rx_err_count} + 17'(checking ? word_errors : 7'd0);

@@ -360,6 +360,16 @@ module tb_logic;
             check(zpu_en[lane] == codes_pu[lane] && zpd_en[lane] == codes_pd[lane],
                   $sformatf("lane %0d: codes changed with the mode", lane));
         end
+
+        // a restart resets the RX half through ck_en and trains again
+        for (int lane = 0; lane < LANES; lane++) bus_write(lane, CTRL, 32'h1);
+        wait_ns(20);
+        for (int lane = 0; lane < LANES; lane++)
+            check(!link_up[lane] && !ck_en[lane], $sformatf("lane %0d: link or ck_en kept over a restart", lane));
+        reset_time = $realtime;
+        bring_up(1'b1);
+        for (int lane = 0; lane < LANES; lane++) expect_status(lane, 1'b0, 1'b0);
+        prbs_clean(PRBS7_ON, 1000, "after a restart");
     endtask
 
     // R8: short mode from reset, so offset calibration raises term_en in short mode

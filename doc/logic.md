@@ -106,7 +106,7 @@ The logic bench (`tb/logic/tb_logic.sv`) joins two `lane_ctrl`, two `lane_model`
 
 | case | review item | what is checked |
 |---|---|---|
-| long | R1, R7, R14, R30 | both calibrations done within 20 us, no fail bits or time-outs, both lanes drive the engine's codes, rclk_word starts, each trim leaves less than 2 mV of offset with 12 and -20 mV added on lane 1, PRBS7 and PRBS31 free of errors, long to short and back with errors, codes and trims unchanged, a receiver stuck at zero in short mode counting at least 400 errors in 1 us and recovering |
+| long | R1, R7, R14, R30 | both calibrations done within 20 us, no fail bits or time-outs, both lanes drive the engine's codes, rclk_word starts, each trim leaves less than 2 mV of offset with 12 and -20 mV added on lane 1, PRBS7 and PRBS31 free of errors, long to short and back with errors, codes and trims unchanged, a receiver stuck at zero in short mode counting at least 400 errors in 1 us and recovering, a restart through CTRL dropping link_up and ck_en and training again |
 | short | R8 | calibration from reset in short mode (termination on only during OCAL), PRBS7 free of errors |
 | rref_open, rref_short | R6 | zcal_fail set, codes 57/57 in both lanes, the lanes still come up |
 | offset | R6 | 80 mV on lane 0's sampler 0 sets ocal_fail with trim0 at 0 |
