@@ -24,7 +24,7 @@ After reset the sequencer starts by itself. Every time-out counts tx_clk500 cycl
 
 The timeout phase field of STATUS reads 1, 3 or 4 after a time-out in ZCAL, OCAL or TRAIN. With `cal_bypass` set the sequencer skips ZCAL and OCAL and uses ZCODE and TRIM as written. With the bit-slip override set it skips TRAIN and uses the written slip.
 
-On the model at its typical values both calibrations finish 4.4 us after reset (logic bench, case long), against the 20 us limit. By the cycle counts, the worst case (a ZCAL time-out followed by an OCAL time-out) ends about 15.4 us after reset.
+On the model at its typical values both calibrations finish 4.36 us after reset (`signoff sim` of bench logic, case long, commit f7e6279), against the 20 us limit. By the cycle counts, the worst case (a ZCAL time-out followed by an OCAL time-out) ends about 15.4 us after reset.
 
 The data driver's group enables are the ZCODE codes while the data driver is on and zero otherwise, and `dm_en` follows the data driver. The clock driver's enables work the same way with the clock driver. Changing MODE moves only term_en and the de-emphasis setting, and every code is kept.
 
@@ -113,3 +113,14 @@ The logic bench (`tb/logic/tb_logic.sv`) joins two `lane_ctrl`, two `lane_model`
 | divider | R9 | one run for each start state 0 to 7 of the model's RX divider, each lane trains and runs PRBS7 free of errors |
 
 The reset test (`tb/reset/tb_reset.sv`, Icarus) holds reset for 40 ns with both word clocks running and checks every output of `lane_ctrl` and `zcal_engine` each nanosecond from then until 2 us after release.
+
+## Results
+
+| figure | value | run |
+|---|---|---|
+| logic.failures | 0 | `signoff sim signoff/lane.toml logic`, commit f7e6279 |
+| logic.unknown_outputs | 0 | the same run |
+| logic.failures with tests/faults/checker_tap.patch applied | 28 (every PRBS7 check) | `benches/logic.py` on a patched copy of commit 5ec17a2 |
+
+The bench took 835 CPU seconds in that run. Nearly all of it is the C++ build of the model's table of typical values, and the 13 simulations take about 2 CPU seconds each.
+
