@@ -122,5 +122,5 @@ The reset test (`tb/reset/tb_reset.sv`, Icarus) holds reset for 40 ns with both 
 | logic.unknown_outputs | 0 | the same run |
 | logic.failures with tests/faults/checker_tap.patch applied | 28 (every PRBS7 check) | `benches/logic.py` on a patched copy of commit 5ec17a2 |
 
-The bench took 835 CPU seconds in that run. Nearly all of it is the C++ build of the model's table of typical values, and the 13 simulations take about 2 CPU seconds each.
+The bench took 835 CPU seconds in that run. Nearly all of it is the C++ build, because Verilator expands the model's parameter set-up into about 27 MB of initialisation code. The 13 simulations take about 2 CPU seconds each.
 
