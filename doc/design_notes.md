@@ -64,6 +64,14 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - In the CI run the lane gives 0 errors in 336 bits at tt (216 mVppd, 0.69 UI) and at ff (214 mVppd, 0.75 UI), and 41 errors with a closed eye (-62.9 mVppd) at ss. The duty-cycle distortion of ser_mux4 above is the likely cause at ss, but the data path's waveforms at ss have not been examined yet.
 - The planned fault of a shrunk sampler tail was tried on a copy with the tail at 3 fins: the sampler bench stopped in its trim search at ss (a threshold at the edge of its bracket) before it printed `resolve_ps`. A crash is no catch, so the fault stays listed until the bench prints its timing figures ahead of the trim search.
 
+### Model
+- The first build of the model bench took 213 CPU s in Verilator, most of it compiling about 4800 single assignments of the built-in typical values. The pulse responses and trim curves now sit in constant arrays that one loop copies, and the build with `-O1` and C++ at `-O0` takes about 45 CPU s (bench `model`, tt).
+- The bench wrote MODE right after releasing reset, while the controller's reset synchronisers still held its registers, so the write was lost and the lane calibrated in long mode on the short channel. The model's R8 assertion caught it (27072 failures). The bench now waits 50 ns after reset before it writes.
+- With the aggressors running all the time, offset calibration in short mode failed at tt: with the data driver off the crosstalk of the open-ended short channel (peaks of 12 and -19 mV a pulse) reached the samplers and the majority votes did not settle. The neighbouring lanes go through the same bring-up, so the model now lets its aggressors send only while the lane's own data driver is on.
+- The parameter reader first asked `$sscanf` for a third field to reject trailing text, and Verilator returned -1 for every good line. Fields are now counted separately.
+- With the rebuilt sa_sampler, the operating point of the short-mode pulse deck (open channel end, samplers parked) did not converge at ff ("timestep too small" at the initial point on `txp`), while tt and ss ran. The pulse decks now start from zero (`uic`) and launch the first pulse after 1.5 ns, once the lines have settled.
+- The reversed trim DAC (tests/faults/trim_reversed.patch) was first written against the varactor trim. Applied to a copy and run as `signoff sim` at tt, it reversed the measured trim curve (+31 added -46.3 mV), both offset calibrations ended in their fail bits and cal_done_us read 60, while the PRBS rows still passed because those samplers had no device offsets. The patch was then rewritten for the current-leg trim, where it swaps the enables of the two sides' legs.
+
 ### Logic
 - The first Verilator run sent codes of 0 and raised ck_en with the clock driver off. The bench's reset started low, so no falling edge ever reached the asynchronous resets and the engine sat in an unused state that reports done. The bench now takes reset from high to low, and the engine has no state outside its sequence.
 - The offset search doubled its count of ones in a 7-bit register, so 64 ones read as 0 and every search ran to an end of the range. The comparison is now one bit wider.
