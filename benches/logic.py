@@ -37,8 +37,9 @@ def run(command, log, check=True):
 
 def build_verilator(folder):
     objects = folder / "verilator"
-    # -j 2 caps the C++ build; the default flags carry no -march
-    command = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+    # -j 2 caps the C++ build, and unoptimised C++ builds far faster than it runs slower here
+    command = ["verilator", "--binary", "--timing", "-O1", "-j", "2", "-CFLAGS", "-O0",
+               "-Wno-fatal", "-Wno-lint", "-Wno-style",
                "--top-module", "tb_logic", "-Imodel", "-Mdir", str(objects)]
     command += MODEL + ["tb/logic/tb_logic.sv"] + RTL
     run(command, folder / "verilator_build.log")
