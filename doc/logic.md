@@ -24,7 +24,7 @@ After reset the sequencer starts by itself. Every time-out counts tx_clk500 cycl
 
 The timeout phase field of STATUS reads 1, 3 or 4 after a time-out in ZCAL, OCAL or TRAIN. With `cal_bypass` set the sequencer skips ZCAL and OCAL and uses ZCODE and TRIM as written. With the bit-slip override set it skips TRAIN and uses the written slip.
 
-On the model at its typical values both calibrations finish 4.36 us after reset (`signoff sim` of bench logic, case long, commit f7e6279), against the 20 us limit. By the cycle counts, the worst case (a ZCAL time-out followed by an OCAL time-out) ends about 15.4 us after reset.
+On the model at its typical values both calibrations finish 4.36 us after reset (`signoff sim` of bench logic, case long, commit 9845120), against the 20 us limit. By the cycle counts, the worst case (a ZCAL time-out followed by an OCAL time-out) ends about 15.4 us after reset.
 
 The data driver's group enables are the ZCODE codes while the data driver is on and zero otherwise, and `dm_en` follows the data driver. The clock driver's enables work the same way with the clock driver. Changing MODE moves only term_en and the de-emphasis setting, and every code is kept.
 
@@ -118,9 +118,8 @@ The reset test (`tb/reset/tb_reset.sv`, Icarus) holds reset for 40 ns with both 
 
 | figure | value | run |
 |---|---|---|
-| logic.failures | 0 | `signoff sim signoff/lane.toml logic`, commit f7e6279 |
+| logic.failures | 0 | `signoff sim signoff/lane.toml logic`, commit 9845120 |
 | logic.unknown_outputs | 0 | the same run |
-| logic.failures with tests/faults/checker_tap.patch applied | 28 (every PRBS7 check) | `benches/logic.py` on a patched copy of commit 5ec17a2 |
+| logic.failures with tests/faults/checker_tap.patch applied | 30 (every PRBS7 check) | `benches/logic.py` on a patched copy of commit 9845120 |
 
-The bench took 835 CPU seconds in that run. Nearly all of it is the C++ build, because Verilator expands the model's parameter set-up into about 27 MB of initialisation code. The 13 simulations take about 2 CPU seconds each.
-
+The bench took 114 CPU seconds in that run. Most of it is the Verilator build, and the 13 simulations take about 2 CPU seconds each.
