@@ -17,6 +17,7 @@ module tb_logic;
     localparam logic [31:0] PRBS31_ON = 32'h6;
 
     localparam real CAL_LIMIT_US = 20.0;
+    localparam real TRIM_RESIDUAL_MV = 2.0;
 
     // clocks, reset and knobs
     logic ck4g = 1'b0;
@@ -304,6 +305,17 @@ module tb_logic;
         end
         $display("long: engine codes pu %0d pd %0d", zcal_pu, zcal_pd);
 
+        // trims cancel the offsets on the model's own DAC curves
+        for (int lane = 0; lane < LANES; lane++) begin
+            real residual;
+            residual = offset0_mv[lane] + model_params::get($sformatf("sampler0_added_mv_%0d", trim0[lane]));
+            check(residual < TRIM_RESIDUAL_MV && residual > -TRIM_RESIDUAL_MV,
+                  $sformatf("lane %0d: sampler 0 left at %0.2f mV", lane, residual));
+            residual = offset1_mv[lane] + model_params::get($sformatf("sampler1_added_mv_%0d", trim1[lane]));
+            check(residual < TRIM_RESIDUAL_MV && residual > -TRIM_RESIDUAL_MV,
+                  $sformatf("lane %0d: sampler 1 left at %0.2f mV", lane, residual));
+        end
+
         prbs_clean(PRBS7_ON, 2000, "with PRBS7 in long mode");
         prbs_clean(PRBS31_ON, 2000, "with PRBS31 in long mode");
 
@@ -348,6 +360,16 @@ module tb_logic;
             check(zpu_en[lane] == codes_pu[lane] && zpd_en[lane] == codes_pd[lane],
                   $sformatf("lane %0d: codes changed with the mode", lane));
         end
+
+        // a restart resets the RX half through ck_en and trains again
+        for (int lane = 0; lane < LANES; lane++) bus_write(lane, CTRL, 32'h1);
+        wait_ns(20);
+        for (int lane = 0; lane < LANES; lane++)
+            check(!link_up[lane] && !ck_en[lane], $sformatf("lane %0d: link or ck_en kept over a restart", lane));
+        reset_time = $realtime;
+        bring_up(1'b1);
+        for (int lane = 0; lane < LANES; lane++) expect_status(lane, 1'b0, 1'b0);
+        prbs_clean(PRBS7_ON, 1000, "after a restart");
     endtask
 
     // R8: short mode from reset, so offset calibration raises term_en in short mode
@@ -410,6 +432,10 @@ module tb_logic;
             "rref_open":  rref_ohm = 1.0e9;
             "rref_short": rref_ohm = 0.0;
             "offset":     offset0_mv[0] = 80.0;
+            "long": begin
+                offset0_mv[1] = 12.0;
+                offset1_mv[1] = -20.0;
+            end
             default: ;
         endcase
 

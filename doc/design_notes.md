@@ -71,3 +71,10 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - The parameter reader first asked `$sscanf` for a third field to reject trailing text, and Verilator returned -1 for every good line. Fields are now counted separately.
 - With the rebuilt sa_sampler, the operating point of the short-mode pulse deck (open channel end, samplers parked) did not converge at ff ("timestep too small" at the initial point on `txp`), while tt and ss ran. The pulse decks now start from zero (`uic`) and launch the first pulse after 1.5 ns, once the lines have settled.
 - The reversed trim DAC (tests/faults/trim_reversed.patch) was first written against the varactor trim. Applied to a copy and run as `signoff sim` at tt, it reversed the measured trim curve (+31 added -46.3 mV), both offset calibrations ended in their fail bits and cal_done_us read 60, while the PRBS rows still passed because those samplers had no device offsets. The patch was then rewritten for the current-leg trim, where it swaps the enables of the two sides' legs. On a copy at tt it gave a trim curve of -42.8 mV at +31, both offset calibrations failed and cal_done_us read 60 (commit 1091f42 patched, `signoff sim`).
+
+### Logic
+- The first Verilator run sent codes of 0 and raised ck_en with the clock driver off. The bench's reset started low, so no falling edge ever reached the asynchronous resets and the engine sat in an unused state that reports done. The bench now takes reset from high to low, and the engine has no state outside its sequence.
+- The offset search doubled its count of ones in a 7-bit register, so 64 ones read as 0 and every search ran to an end of the range. The comparison is now one bit wider.
+- The first rule for a failed offset search compared the final code with its neighbour, and the stand-in sampler at 7.3 mV with a 1.8 mV step sat 0.1 mV from code -4, so that code read high in little more than half of its decisions and lane 0's sampler 0 failed in every case. The search now asks for the count of ones to rise by half of the votes between the code below the final pair and the code above it. The engine takes the majority of 8 strobes a step and applies the same rule, one half unit below and two above its result.
+- With Rref open the pull-down search still ran against the pull-up's default code and returned a plausible code, so the lanes got 57 and 56 instead of the defaults. A failed pull-up now fails the pull-down too.
+- A MODE write right after reset was lost, because the TX reset synchronisers hold the registers for about 10 ns after `rst_n` rises. The short-mode case now writes 50 ns after reset.
