@@ -1,6 +1,6 @@
 # 16 Gb/s die-to-die lane
 
-LEAVES := ser_mux2 ser_mux4 div2 sst_slice rx_term clk_rx sa_sampler des_demux2
+LEAVES := ser_mux2 ser_mux4 div2 sst_slice rx_term clk_rx sa_sampler des_demux2 zcal_comp
 PYTHON ?= python3
 CORNER ?= tt
 

@@ -4,17 +4,18 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 
 ## Departures from the architecture
 
-- The driver holds 15 de-emphasis units (groups of 1, 2, 4 and 8) that are enabled whenever `en` is high, beside the 127 coded units, so de-emphasis never depends on the calibration code (R13). The totals of enabled units at 50 ohm are 72 at tt, 87 to 90 at ss and 59 to 60 at ff (bench `driver`), against the plan's 72, 95 and 50. The series resistor is about 70 % of a unit, so the spread over corners is smaller than the plan assumed.
+- The driver holds 15 de-emphasis units (groups of 1, 2, 4 and 8) that are enabled by `dm_en`, beside the 127 coded units, so de-emphasis never depends on the calibration code (R13). The totals of enabled units at 50 ohm are 72 at tt, 87 to 90 at ss and 59 to 60 at ff (bench `driver`), against the plan's 72, 95 and 50. The series resistor is about 70 % of a unit, so the spread over corners is smaller than the plan assumed.
+- A de-emphasis group is two coded slices, one on the data column and one on the previous-bit column, and the group enables pick which of them is on. The plan had one slice with a select in front (about 19 elements). Two plain slices cost 22 devices a group, but every unit then makes its edges through the same NAND2 and NOR2, so the de-emphasis units break before they make exactly as the coded ones do.
+- The calibration replica's quarter and half units (groups 0 and 1), its half-weight unit and the 0.75 unit left of the 3.75 always-on units cannot be quarter-width slices with whole fins. Each is a one-unit slice behind a series resistor of 3.6, 10.8 or 25.2 kohm (times `rscale`). The device part of the unit does not scale with the resistor, so these weights move by a few percent over the corners, which is a few hundredths of a driver unit.
 - Internal nets of sst_slice carry `{0.15f*n*cscale*wire_scale}`, so the wiring load grows with the group size instead of staying at 0.15 fF.
 - The package traces are 12 mm (short) and 40 mm (long). Their loss is lumped on every second segment to save CPU time, which moves the loss by 0.06 dB and keeps the pulse error at 0.1 % (bench `channel`, tt).
 - rclk_word is the qb output of deser16's last div2, which also clocks the last demux stage, so rxd launches just after its falling edge (R15). ckd and ckdb come from one inverter in clk_rx and ck, ckb from two, so ckd leads ck by about one inverter delay.
 
 ## Open points
 
-- rx_term spans 83.5 ohm (ff) to 116.8 ohm (ss) against the plan's 100 ohm +-15 % (bench `driver`). The ideal resistors' own 15 % spread uses the whole tolerance, and the switch moves the same way as the resistors. No locked row holds this figure.
 - The clock path shifts by 3.2 ps at tt and 3.6 ps at ss between long and short mode (bench `clk_rx`), against the budget's 2.5 ps line. A larger input stage brought it only to about 2 ps.
 - The clock path drifts by -0.11 UI at ff (bench `clk_rx`, development run), against the plan's -0.05 UI. At ss it drifts by +0.14 UI against +0.17.
-- The data driver takes 3.95 mW at tt toggling 1010 into the termination (bench `driver`), against the plan's 2.45 mW line. About 2.47 mW is the DC current into the termination and 1.5 mW the switching of the enabled units.
+- The data driver takes 3.94 mW at tt toggling 1010 into the termination, its column buffers included (bench `driver`, `signoff sim`), against the plan's 2.45 mW line. About 2.47 mW is the DC current into the termination and the rest the switching of the buffers and the enabled units. Random data toggles half as often.
 
 ## Failures and fixes
 
@@ -29,6 +30,14 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - The centre tap settles with a time constant of about 40 ps after each data edge, because the switch's capacitance adds to the decoupling. 250 ps windows did not settle to 0.2 mV, so the windows are 600 ps.
 - The first cut took 5.1 mW at tt, 1.48 mW of it switching inside disabled units. Per-unit enables on both select branches and a hold-low device on the internal data node brought it to 3.95 mW.
 - The falling pad lagged the rising one by about 6 ps inside the driver, which put a 0.55 V common-mode spike on the pads. A one-fin NAND stack now slows the pull-up turn-on, leaving 2 ps of skew and a 0.48 V spike.
+- The first lane's drivers held 1122 devices each (22 slices of 51), half of the lane. The slice now holds a NAND2 on the pull-up, a NOR2 on the pull-down, the output pair and its resistor (10 devices and a resistor), and the logic sends static group enables (R19). sst_driver now holds 386 devices (30 slices, four column buffers and the group enable gates) and 30 resistors.
+- With 2-fin NAND2 and NOR2 devices and 2-fin stacks, the pull-up turned on 3.1 ps before the pull-down turned off on a rising pad at ss (quick deck, code 72). The gate that turns its device off must travel 70 % of the swing and the other only 30 %, so equal drive is not enough. The data devices in the stacks are now one fin against 4 fins (NAND pmos) and 3 fins (NOR nmos) in parallel, which gives 5.3 ps on rising and 4.0 ps on falling pads at ss, 3.1 and 2.5 ps at tt and 2.2 and 1.7 ps at ff (bench `driver`, `signoff sim`, commit c4a92ed). R21 had 0.5 to 0.7 ps on falling pads at ss.
+- The group enables of the de-emphasis select first came from 2-fin gates, which took about 400 ps at ss to drive 12 fF of wire and the slices' enable inputs, and the bench's settling check failed. 4-fin NAND2 gates and 6-fin inverters settle within the 600 ps windows.
+- The driver bench's break-before-make check first cut its record at a data edge, so a turn-on at the start had its partner outside the record. Events within 20 ps of either end are now left out.
+
+### Impedance calibration
+- The first comparator sweep (242 clock periods at a 2 ps step) ran for 16 CPU minutes at tt and then stopped at a clock edge with "timestep too small". A coarse sweep of 4 mV steps, then a fine one of 0.25 mV around each threshold at a 5 ps step limit, is much cheaper. A 10 ps limit stopped the run the same way.
+- With 2-fin swap gates, the swap-averaged offset reached 3.0 mV in one of three fixed-seed comparators (bench `zcal`, tt), because each swap state passes the inputs through its own pair of gates, whose mismatch does not chop out. The gates are now 8 fins.
 
 ### Receive clock path and deserialiser
 - The first clk_rx (a 4-fin input stage and one 4-fin buffer) took 30 ps from the pads to ck, 0.72 UI with the assumed 15 ps sampler lag, because of the ck wire and the sampler's clock load. The input stage went to 16 fins and the buffer to 12.

@@ -16,6 +16,7 @@ Every device is an ASAP7 LVT FinFET named `N...` with `l=20n` and an integer `nf
 | clk_rx | `inp inn ck ckb ckd ckdb vdd vss` | |
 | sa_sampler | `inp inn clk t0 t1 t2 t3 t4 t5 q qb vdd vss` | |
 | des_demux2 | `d ck ckb q0 q1 vdd vss` | |
+| zcal_comp | `inp inn swap clk out vdd vss` | |
 
 - div2 divides the complementary clock `ck`, `ckb` by two. `i`, `ib` are the slave outputs and `q`, `qb` the master outputs, a quarter of the output period away from them.
 - ser_mux2 takes `d0` and `d1` once per period of `ck` and sends them one after the other on `y` at twice the rate.
@@ -25,6 +26,7 @@ Every device is an ASAP7 LVT FinFET named `N...` with `l=20n` and an integer `nf
 - clk_rx receives the forwarded clock from the pads. `ck` clocks sampler 0, `ckb` clocks sampler 1 and `ckd`, `ckdb` feed the deserialiser's divider.
 - sa_sampler decides the sign of `v(inp) - v(inn)` on the rising edge of `clk` and holds it on `q`, `qb` through its SR latch. `t5` is the trim sign and `t4` to `t0` its magnitude, `t4` the most significant bit.
 - des_demux2 splits the stream `d` into two streams at half its rate.
+- zcal_comp is a StrongARM comparator with a set/clear latch. It decides on the rising edge of `clk` and holds `out` through the low phase. `swap` exchanges the inputs in front of the StrongARM and the latch outputs behind it, so `out` is high when `inp` is above `inn` in both states, while the comparator's own offset changes sign.
 
 ## Parents
 
@@ -35,10 +37,12 @@ Every device is an ASAP7 LVT FinFET named `N...` with `l=20n` and an integer `nf
 | deser16 | `s0 s0b s1 s1b ckd ckdb rxd0..rxd15 rclk_word vdd vss` |
 | lane_tx | `txd0..txd15 ck0 ck1 ck2 ck3 clk_word zpu_en0..zpu_en6 zpd_en0..zpd_en6 dm_en czpu_en0..czpu_en6 czpd_en0..czpd_en6 cdm_en deemph0..deemph3 txp txn tckp tckn vdd vddc vss` |
 | lane_rx | `rxp rxn rckp rckn term_en trim0_0..trim0_5 trim1_0..trim1_5 rxd0..rxd15 rclk_word vdd vddc vss` |
+| zcal_replica | `pu_en0..pu_en6 pu_half pd_en0..pd_en6 pd_half zcal_sel zcal_swap zcal_clk zcal_out zcal_pad vdd vss` |
 
 - ser16 sends `txd0` first. `y`, `yb` carry the stream and `ym`, `ymb` the same stream one UI later and not inverted, so lane_tx crosses them (`ym` to the driver's `dmb`, `ymb` to `dm`) to put the inverted previous bit on the de-emphasis units. ser16 captures a word 749 ps after `clk_word` rises at tt, and the lane bench launches each word 60 ps after that edge.
 - sst_driver holds 127 coded units in groups of 1 to 64 for each pad. `pu_en(k)` and `pd_en(k)` enable the pull-up and the pull-down of group k (2^k units). Beside them, 15 de-emphasis units in groups of 1, 2, 4 and 8 are enabled by `dm_en`, and `deemph(k)` moves the group of 2^k de-emphasis units from `d`, `db` to `dm`, `dmb`. Every enable is active high and static, and the inversions that the NOR2 enables need are made once per group in the driver. Each of `d`, `db`, `dm` and `dmb` drives its column through a two-inverter buffer inside the driver. `d` and `db` present about 3 fF each to the pre-driver and `dm` and `dmb` about 0.4 fF, before the wire between the cells.
 - deser16 takes sampler 0's decisions (even bits) on `s0`, `s0b` and sampler 1's (odd bits) on `s1`, `s1b`, divides `ckd` by eight to `rclk_word` and launches `rxd` on the falling edge of `rclk_word`. `rxd(k)` carries serial bit k of the word, the oldest in `rxd0`, up to the rotation that the bit slip removes. `s0b` and `s1b` are not used inside.
+- zcal_replica is the analog half of the bundle's impedance calibration. Pull-up bank A drives `zcal_pad`, where the 200 ohm reference (1 %, times `rref_scale`) goes to `vss` off-chip. Pull-up bank B holds the same code on an inner node against the pull-down bank. Each bank is a quarter of one driver column (3.75 always-on units, then 0.25 to 16 units for code bits 0 to 6), and `pu_half`, `pd_half` add an eighth of a unit, half a driver unit. `zcal_sel` low compares `zcal_pad` with a decoupled half-supply divider, high compares the inner node. All enables are active high and static during a decision.
 - lane_tx takes the data driver's enables on `zpu_en`, `zpd_en` and `dm_en` and the clock lane's replica driver's on `czpu_en`, `czpd_en` and `cdm_en`. The replica's `deemph` inputs are tied low.
 - lane_tx and lane_rx carry the 150 fF pads (times `cscale`) at their pad nodes. `vddc` supplies the clock lane's replica ser_mux4, its replica sst_driver and its termination, and `vdd` everything else.
 
@@ -48,3 +52,25 @@ The lane joins both dies with the pads exposed, so that a bench places a channel
 lane txd0..txd15 ck0 ck1 ck2 ck3 clk_word zpu0..zpu6 zpd0..zpd6 deemph0..deemph3 drv_en drv_en_clk
 +    txp txn tckp tckn rxp rxn rckp rckn term_en trim0_0..trim0_5 trim1_0..trim1_5 rxd0..rxd15 rclk_word vdd vddc vss
 ```
+
+## Driver and calibration figures
+
+The driver bench and the calibration bench print the figures below at each corner, and the model takes its driver and calibration parameters from them. The driver's nominal codes are in `NOMINAL_CODES` of the driver bench, and the lane uses them until calibration runs.
+
+| figure | meaning |
+|---|---|
+| `driver.code_pu`, `driver.code_pd` | nominal codes of the corner |
+| `driver.zpu_ohm`, `driver.zpd_ohm` | small-signal output impedance at the nominal codes, at the terminated high and low levels |
+| `driver.fit_code_pu`, `driver.fit_code_pd` | code nearest 50 ohm from a conductance line through the nominal code and the code 8 above |
+| `driver.zpu_q1_ohm` .. `driver.zpd_q3_ohm` | impedance with the pad forced to a quarter and three quarters of the supply |
+| `driver.deemph_mv` | differential swing removed by each de-emphasis unit |
+| `driver.cin_d_ff`, `driver.cin_dm_ff` | input capacitance of `d` and `dm`, column buffers included |
+| `driver.drv_mw` | supply power of the data driver toggling 1010 into the termination |
+| `zcal.pu_unit_us`, `zcal.pu_fixed_us` | slope and intercept of the pull-up replica's conductance against code (a straight-line fit over every code) |
+| `zcal.pu_half_us` | conductance of the pull-up half-weight unit |
+| `zcal.pu_ohm_codeN` | pull-up replica resistance at codes 0, 16 .. 112 and 127 |
+| `zcal.pu_code_x2`, `zcal.pu_code` | the half-unit code that matches 200 ohm (twice the code), and the code that rounding sends to the drivers |
+| `zcal.pd_*` | the same for the pull-down replica against the pull-up copy at its nominal code with its half unit on |
+| `zcal.offset_S_swapK_mv` | comparator threshold at its pins for comparator S (n without offsets, sN with the offsets of seed N) in swap state K |
+| `zcal.offset_S_chopped_mv` | mean of the two swap states |
+| `zcal.hysteresis_S_swapK_mv` | threshold of a rising sweep less that of a falling one |
