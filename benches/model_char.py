@@ -472,6 +472,53 @@ def sampler_thresholds(env, codes, device_offsets=None):
     return thresholds
 
 
+# the bundle's replica (zcal_replica) against code, with the half units
+
+REPLICA_CODES = (40, 80)
+REPLICA_MID = 60
+
+
+def replica_conductance(env):
+    """Conductance of the replica's pull-up and pull-down banks, fixed part, per code step and half unit, in mS.
+
+    Windows of the calibration bench's own replica deck: the pull-up bank against Rref at two codes and
+    with the half unit, then the pull-down bank against the inner pull-up bank held at the middle
+    code with its half unit.
+    """
+    import zcal
+    import zcal_measure as zm
+
+    vdd = env["vdd"]
+    codes = list(REPLICA_CODES) + [REPLICA_MID]
+    plan = [{"tag": f"pu{c}", "pu": c, "pu_half": 0, "pd": 0, "pd_half": 0} for c in codes]
+    plan.append({"tag": "pu_half", "pu": REPLICA_MID, "pu_half": 1, "pd": 0, "pd_half": 0})
+    plan += [{"tag": f"pd{c}", "pu": REPLICA_MID, "pu_half": 1, "pd": c, "pd_half": 0} for c in codes]
+    plan.append({"tag": "pd_half", "pu": REPLICA_MID, "pu_half": 1, "pd": REPLICA_MID, "pd_half": 1})
+    ngspice.run(zcal.replica_deck(env, plan), env["folder"], "replica")
+    wave = ngspice.read_wrdata(env["folder"] / "replica.txt", ["time", "v(zcal_pad)", "v(xrep.zcal_mid)", "i(vrref)"])
+    window = zcal.WINDOW_PS * 1e-12
+
+    def at(k, vector):
+        return mc.settled_mean(wave["time"], wave[vector], k * window, (k + 1) * window)
+
+    def pull_up(k):
+        return zm.pull_up_resistance(vdd, at(k, "v(zcal_pad)"), at(k, "i(vrref)"))
+
+    # the inner pull-up bank holds the middle code and its half unit, as bank A does in window 3
+    reference = pull_up(3)
+
+    def pull_down(k):
+        return zm.pull_down_resistance(vdd, at(k, "v(xrep.zcal_mid)"), reference)
+
+    out = {}
+    for leg, first, measure in (("pu", 0, pull_up), ("pd", 4, pull_down)):
+        g0, gunit = mc.conductance_fit(REPLICA_CODES, [measure(first + k) for k in range(len(REPLICA_CODES))])
+        out[f"rep_g0_{leg}_ms"] = g0
+        out[f"rep_gunit_{leg}_ms"] = gunit
+        out[f"rep_half_{leg}_ms"] = 1e3 / measure(first + 3) - 1e3 / measure(first + 2)
+    return out
+
+
 def characterise(env, log=print):
     """Every model parameter at this corner, with the figures the bench prints."""
     vdd = env["vdd"]
@@ -497,6 +544,13 @@ def characterise(env, log=print):
     z = 0.5 * (fitted("pu") + fitted("pd"))
     log(f"driver: {z:.2f} ohm at codes {params['char_code_pu']:.0f}/{params['char_code_pd']:.0f}, "
         f"output capacitance {1e15 * c_out:.1f} fF")
+
+    replica = replica_conductance(env)
+    params.update(replica)
+    for leg in ("pu", "pd"):
+        figures[f"replica_{leg}_60_ohm"] = 1e3 / (replica[f"rep_g0_{leg}_ms"] + 60 * replica[f"rep_gunit_{leg}_ms"])
+        figures[f"replica_{leg}_half_ratio"] = replica[f"rep_half_{leg}_ms"] / replica[f"rep_gunit_{leg}_ms"]
+    log("replica: " + ", ".join(f"{name} {value:.4g}" for name, value in replica.items()))
 
     params["term_ohm"] = termination(env)
     figures["char_term_ohm"] = params["term_ohm"]

@@ -15,12 +15,10 @@ STATED = {
     "pulse_step_ps": PULSE_STEP_PS,
     "pulse_count": PULSE_COUNT,
     "line_ohm": 50.0,
-    # a quarter of the driver's width against a 200 ohm reference
-    "replica_ratio": 4.0,
     # decision noise is not simulated by the transistor runs
     "sampler_noise_mv": 0.5,
     "zcomp_noise_mv": 0.3,
-    # the bundle comparator is not built yet
+    # zcal_comp is not characterised here
     "zcomp_offset_mv": 0.0,
     # clk_rx needs about this much differential swing to toggle
     "ck_min_swing_mv": 60.0,
@@ -36,7 +34,8 @@ def names():
     """Every parameter, in the order of the file."""
     out = ["vdd_v", "ck4g_period_ps", "pulse_step_ps", "pulse_count", "line_ohm", "term_ohm",
            "char_code_pu", "char_code_pd", "drv_g0_pu_ms", "drv_gunit_pu_ms", "drv_g0_pd_ms",
-           "drv_gunit_pd_ms", "replica_ratio", "zcomp_offset_mv", "zcomp_noise_mv",
+           "drv_gunit_pd_ms", "rep_g0_pu_ms", "rep_gunit_pu_ms", "rep_half_pu_ms", "rep_g0_pd_ms",
+           "rep_gunit_pd_ms", "rep_half_pd_ms", "zcomp_offset_mv", "zcomp_noise_mv",
            "sampler_noise_mv", "ck_min_swing_mv", "cm_min_v", "cm_max_v", "code_min", "code_max"]
     for mode in MODES:
         out += [f"clock_cross_{mode}_ps", f"clk_delay_{mode}_ps", f"clock_swing_{mode}_mv"]

@@ -20,9 +20,7 @@ module zcal_replica_model #(
   output logic [31:0] assertion_failures
 );
 
-  localparam int FIXED_UNITS = 15;
-
-  real vdd, ratio, g0_pu, gunit_pu, g0_pd, gunit_pd, offset_mv, noise_mv;
+  real vdd, g0_pu, gunit_pu, half_pu, g0_pd, gunit_pd, half_pd, offset_mv, noise_mv;
   int failures = 0;
   int unsigned noise_state;
 
@@ -31,11 +29,12 @@ module zcal_replica_model #(
   initial begin
     model_params::load();
     vdd = model_params::get("vdd_v");
-    ratio = model_params::get("replica_ratio");
-    g0_pu = model_params::get("drv_g0_pu_ms");
-    gunit_pu = model_params::get("drv_gunit_pu_ms");
-    g0_pd = model_params::get("drv_g0_pd_ms");
-    gunit_pd = model_params::get("drv_gunit_pd_ms");
+    g0_pu = model_params::get("rep_g0_pu_ms");
+    gunit_pu = model_params::get("rep_gunit_pu_ms");
+    half_pu = model_params::get("rep_half_pu_ms");
+    g0_pd = model_params::get("rep_g0_pd_ms");
+    gunit_pd = model_params::get("rep_gunit_pd_ms");
+    half_pd = model_params::get("rep_half_pd_ms");
     offset_mv = model_params::get("zcomp_offset_mv");
     noise_mv = model_params::get("zcomp_noise_mv");
     noise_state = 32'h2545f491 ^ SEED;
@@ -53,14 +52,11 @@ module zcal_replica_model #(
     return sum - 6.0;
   endfunction
 
-  // replica legs: the driver's fixed units and code at a quarter of its width, the half unit beside them
-  function automatic real leg_ohm(real g0, real gunit, logic [6:0] code, logic half);
-    int whole;
+  // replica banks: conductance in a line with the code, plus the half unit
+  function automatic real bank_ohm(real g0, real gunit, real half, logic [6:0] code, logic half_on);
     real units;
-    whole = FIXED_UNITS + {25'b0, code};
-    units = whole;
-    if (half) units += 0.5;
-    return ratio * 1.0e3 / (g0 + gunit * units);
+    units = {25'b0, code};
+    return 1.0e3 / (g0 + gunit * units + (half_on ? half : 0.0));
   endfunction
 
   always @(posedge zcal_clk) begin
@@ -73,8 +69,8 @@ module zcal_replica_model #(
       failures++;
       $display("MODEL ASSERTION %m at %0t ps: negative Rref", $time);
     end
-    r_pu = leg_ohm(g0_pu, gunit_pu, pu_code, pu_half);
-    r_pd = leg_ohm(g0_pd, gunit_pd, pd_code, pd_half);
+    r_pu = bank_ohm(g0_pu, gunit_pu, half_pu, pu_code, pu_half);
+    r_pd = bank_ohm(g0_pd, gunit_pd, half_pd, pd_code, pd_half);
 
     // Positive difference means the replica under search is stronger than its target.
     if (!zcal_sel) begin

@@ -15,13 +15,15 @@ The model is SystemVerilog with `real` arithmetic and delays, and runs in Verila
 | clock lane and clk_rx | sampling instant after the launch of a bit, per mode: the clock's crossing at the receive pads plus the path from there to the samplers' instant | `clock_cross_MODE_ps`, `clk_delay_MODE_ps`, `clock_swing_MODE_mv` | `clock_short`, `clock_long` decks |
 | sa_sampler x2 | sign of the input plus the sampler's own offset, its trim voltage at the present code, the bench's added offset and Gaussian decision noise | `sampler0_added_mv_w`, `sampler1_added_mv_w` (w is the 6-bit trim word), `sampler_noise_mv` | `samplers` deck |
 | deser16 | ck edge m samples bit 2(m - 24) on sampler 0 and the next bit on sampler 1. The divider counts ck edges from `rx_div_start` and `rxd` leaves on the falling edge of `rclk_word`, oldest bit in `rxd[0]` | | |
-| zcal replica, comparator, Rref | the replica is the driver's fixed units plus the code (and a half unit) at four times the driver's impedance. zcal_sel=0 compares the pull-up replica against Rref, zcal_sel=1 the pull-down replica against the pull-up replica. `zcal_out` is high when the replica under search is too strong, inverted by `zcal_swap` apart from the comparator's offset | `replica_ratio`, `zcomp_offset_mv`, `zcomp_noise_mv` | `driver_codes` deck |
+| zcal replica, comparator, Rref | each bank's conductance is a line in its code plus the half unit, as measured on the transistor replica (zcal_replica). zcal_sel=0 compares the pull-up bank against Rref, zcal_sel=1 the pull-down bank against the pull-up bank. `zcal_out` is high when the bank under search is too strong, inverted by `zcal_swap` apart from the comparator's offset | `rep_g0_*_ms`, `rep_gunit_*_ms`, `rep_half_*_ms`, `zcomp_offset_mv`, `zcomp_noise_mv` | `replica` deck |
 
 The `samplers` deck closes a loop around each sampler: a behavioural integrator moves the differential input against every decision, in steps of 5, then 1.25, then 0.3 mV a clock period, and the mean over the last six periods is the threshold (the mean of the thresholds after a high and after a low decision). One sampler without mismatch gives the trim curve at codes 0, +-15 and +-31, and the model interpolates between them. Two more samplers carry the device offsets of seeds 1 and 2 (`measure.mismatch.instance_parameters`), the seeds with which the lane bench builds its samplers 0 and 1. Their offsets at code 0 shift the nominal curve, so the trims that the logic finds on the model are meant for those two transistor samplers (R31).
 
+The `replica` deck is the calibration bench's own deck (`benches/zcal.py`) with eight windows: the pull-up bank against Rref at codes 40, 80 and 60, and 60 with its half unit, then the pull-down bank at the same codes against the inner pull-up bank held at 60 and a half. A line through codes 40 and 80 gives each bank's conductance, and the half unit is the step that it adds at 60. The comparator itself is not characterised here: its offset is taken as zero in the model.
+
 The pulse decks drive the channel from a Thevenin stand-in of the driver: a 0 to vdd pulse with 20 ps edges behind the impedance that the `driver_codes` deck measured at the code nearest 50 ohm, with the driver's measured output capacitance beside it. That keeps the deck linear apart from the receive cells, so both modes and both aggressor pairs cost about a minute. The transistor driver's own edge shape is not in the responses.
 
-Values that no ngspice run gives are stated once in `benches/model_params.py`: decision noise of 0.5 mV rms in each sampler and 0.3 mV in the comparator (ngspice devices are silent in transient), a comparator offset of 0 (the bundle comparator is not built yet), 60 mV of clock swing below which clk_rx stops, a sampler common-mode range of 0.25 to 0.55 V, and a plausible code window of 8 to 127 for an enabled driver.
+Values that no ngspice run gives are stated once in `benches/model_params.py`: decision noise of 0.5 mV rms in each sampler and 0.3 mV in the comparator (ngspice devices are silent in transient), a comparator offset of 0 (the model bench does not characterise zcal_comp), 60 mV of clock swing below which clk_rx stops, a sampler common-mode range of 0.25 to 0.55 V, and a plausible code window of 8 to 127 for an enabled driver.
 
 ## Ports
 
@@ -69,7 +71,7 @@ With the data driver off and the termination off, the sampler inputs float. The 
 
 ## The model bench
 
-`benches/model.py` is the command bench `model`. At its corner it runs seven ngspice decks one after the other, writes `model.params`, builds `model/model_bench.sv` with the logic (`rtl/`) in Verilator, and runs it from reset:
+`benches/model.py` is the command bench `model`. At its corner it runs eight ngspice decks one after the other, writes `model.params`, builds `model/model_bench.sv` with the logic (`rtl/`) in Verilator, and runs it from reset:
 
 1. reset in long mode, wait for both calibrations and the link, PRBS7 for 100,000 bits (`errors_long`),
 2. MODE to short, then the short channel, 100,000 bits, then the long channel and MODE to long, another 100,000 bits, with no retraining (`errors_switch`, both windows summed),
@@ -125,7 +127,7 @@ The trace (`plots/model_training_tt.png`, from the tt run above by `benches/mode
 
 ## What the model leaves out
 
-The serialiser is ideal in the model: every bit lasts exactly one UI and the forwarded clock has no duty-cycle error. The transistor lane at ss shows a closed eye that is most likely caused by the distortion of ser_mux4, so the model's eye at ss will not agree with the transistors until that is fixed. The model decides every bit at one fixed instant, with no jitter, and the supply is ideal. The pulse responses come from a Thevenin stand-in of the driver at one code and are scaled for the others, so a calibration error shows up as a change of swing but not as a change of the reflections. The bundle comparator is not built yet, so its offset is taken as zero.
+The serialiser is ideal in the model: every bit lasts exactly one UI and the forwarded clock has no duty-cycle error. The transistor lane at ss shows a closed eye that is most likely caused by the distortion of ser_mux4, so the model's eye at ss will not agree with the transistors until that is fixed. The model decides every bit at one fixed instant, with no jitter, and the supply is ideal. The pulse responses come from a Thevenin stand-in of the driver at one code and are scaled for the others, so a calibration error shows up as a change of swing but not as a change of the reflections. The model bench does not characterise zcal_comp, so the comparator's offset is taken as zero, and the search's chopping is exercised only by the comparator noise.
 
 ## Fault
 
