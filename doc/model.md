@@ -99,27 +99,28 @@ The lane bench repeats the model run through `lane_inputs(folder)` in `benches/m
 
 ## Results
 
-Every figure below is from the model bench, `signoff sim signoff/lane.toml model --corner C` on commit 1091f42, with the cells of branches samp, drv and rxclk merged. The codes, trims, PRBS counts and eyes are model figures. The impedances, offsets, trim ranges and clock paths come from the transistor cells in ngspice within the same run.
+Every figure below is from the model bench, `signoff sim signoff/lane.toml model --corner C` on commit 5171ab5, with the cells of branches samp, drv and rxclk merged. The codes, trims, PRBS counts and eyes are model figures. The impedances, offsets, trim ranges and clock paths come from the transistor cells in ngspice within the same run.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | cal_done_us | 4.357 | 4.357 | 4.357 | at most 20 |
 | errors_long, errors_short, errors_switch | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 |
 | bits (each window) | 100800 | 100800 | 100800 | at least 100000 |
-| codes found, pull-up / pull-down | 57 / 56 | 74 / 70 | 44 / 45 | |
-| zdrv_pu_ohm / zdrv_pd_ohm (transistors) | 50.08 / 50.54 | 50.73 / 51.21 | 50.11 / 49.87 | 45 to 55 |
+| codes found, pull-up / pull-down | 57 / 57 | 76 / 72 | 44 / 45 | |
+| zdrv_pu_ohm / zdrv_pd_ohm (transistors) | 50.08 / 49.84 | 49.61 / 50.04 | 50.11 / 49.87 | 45 to 55 |
+| replica banks at code 60, pull-up / pull-down (ohm) | 192.6 / 191.8 | 242.5 / 233.6 | 157.7 / 159.6 | |
 | sampler offsets, seeds 1 / 2 (mV added) | -3.3 / -12.9 | -4.9 / -15.2 | -3.4 / -13.0 | |
 | trims found, sampler 0 / 1 | 2 / 7 | 3 / 8 | 2 / 7 | |
 | trim range at +31 / -31 (mV) | 42.9 / -42.8 | 47.3 / -47.4 | 42.6 / -42.5 | |
 | termination (ohm) | 99.5 | 116.8 | 83.5 | |
 | clock path, pad crossing to sampling instant, long / short (ps) | 29.6 / 25.2 | 37.0 / 32.8 | 23.5 / 20.1 | |
-| model eye, PRBS7, long mode (mVppd, UI) | 240, 0.786 | 221, 0.768 | 217, 0.804 | |
-| model eye, worst case, long mode (mVppd, UI) | 178, 0.637 | 156, 0.623 | 150, 0.649 | |
-| ber_margin_ui | 0.478 | 0.464 | 0.490 | stretch: at least 0.2 |
+| model eye, PRBS7, long mode (mVppd, UI) | 241, 0.786 | 224, 0.767 | 217, 0.804 | |
+| model eye, worst case, long mode (mVppd, UI) | 178, 0.637 | 158, 0.622 | 150, 0.649 | |
+| ber_margin_ui | 0.478 | 0.463 | 0.490 | stretch: at least 0.2 |
 | model_assertions | 0 | 0 | 0 | 0 |
-| CPU, whole bench (s) | 301 | 277 | 288 | |
+| CPU, whole bench (s) | 297 | 305 | 332 | |
 
-About 210 s of each run is ngspice, about 50 s the Verilator build and about 13 s the model run. The calibration time does not move between corners because both searches run a fixed number of steps. The trims cancel the seeded offsets to within a step (a trim of 7 adds about 12.3 mV against -12.9 mV at tt).
+About 220 to 250 s of each run is ngspice, about 55 s the Verilator build and about 13 s the model run. The calibration time does not move between corners because both searches run a fixed number of steps. The trims cancel the seeded offsets to within a step (a trim of 7 adds about 12.3 mV against -12.9 mV at tt).
 
 ![model training trace at tt](../plots/model_training_tt.png)
 
