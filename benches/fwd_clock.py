@@ -1,0 +1,210 @@
+#!/usr/bin/env python3
+"""Forwarded clock at one corner: half-periods at the replica mux and at the RX pads."""
+
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import lane  # noqa: E402
+from measure import ngspice  # noqa: E402
+from measure.half_period import half_periods  # noqa: E402
+
+UI = lane.UI
+PERIOD = 4 * UI
+DRIVER = ROOT / "spice" / "sst_driver.sp"
+CHANNEL = ROOT / "channel" / "channel_long.sp"
+
+# The start from the operating point leaves a baseline wander on the long
+# channel that moves the pad crossings by 0.2 ps until about 1.65 ns at tt.
+# Two windows of two clock periods after that show that the pads settled.
+TSTOP = 2.7e-9
+WINDOWS = ((1.7e-9, 2.2e-9), (2.2e-9, 2.7e-9))
+SETTLED_PS = 0.5
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+    missing = [n for n in names if not os.environ.get(n)]
+    if missing:
+        raise BenchError("missing environment: " + ", ".join(missing))
+    env = {n: os.environ[n] for n in names}
+    if env["SIGNOFF_CORNER"] not in lane.DRIVER_CODES:
+        raise BenchError(f"no driver codes for corner {env['SIGNOFF_CORNER']}")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(env[name]).is_file():
+            raise BenchError(f"{env[name]} missing")
+    return env
+
+
+def ports(path, cell):
+    """Port list of CELL in the SPICE file PATH or the files that it includes."""
+    for name in lane.included_files(path):
+        for line in lane.spice_lines(name):
+            words = line.split()
+            if words[0].lower() == ".subckt" and words[1].lower() == cell:
+                return [w for w in words[2:] if "=" not in w]
+    raise BenchError(f"no subckt {cell} in {path}")
+
+
+def driver_line(corner, path):
+    """The replica driver at the bench's codes, de-emphasis tied off."""
+    pu, pd = lane.DRIVER_CODES[corner]
+    static = {f"pu_en{k}": (pu >> k) & 1 for k in range(7)}
+    static.update({f"pd_en{k}": (pd >> k) & 1 for k in range(7)})
+    static["dm_en"] = 1
+    static.update({f"deemph{k}": 0 for k in range(4)})
+    nets = {"d": "cd", "db": "cdb", "dm": "cd", "dmb": "cdb", "txp": "tckp", "txn": "tckn",
+            "vdd": "vdd", "vss": "0"}
+    expected = ["d", "db", "dm", "dmb"] + [f"pu_en{k}" for k in range(7)] \
+        + [f"pd_en{k}" for k in range(7)] + ["dm_en"] + [f"deemph{k}" for k in range(4)] \
+        + ["txp", "txn", "vdd", "vss"]
+    found = ports(path, "sst_driver")
+    if found != expected:
+        raise BenchError(f"sst_driver ports are {' '.join(found)}, not the fixed list")
+    lines = ["Xdrv " + " ".join(nets.get(p, p) for p in found) + " sst_driver"]
+    for name, level in static.items():
+        lines.append(f"Rs_{name} {'hi' if level else '0'} {name} {lane.R_STATIC:g}")
+    return lines
+
+
+def receiver_line(netlist):
+    found = ports(netlist, "clk_rx")
+    nets = {"inp": "rckp", "inn": "rckn", "ck_en": "hi", "vss": "0"}
+    unknown = [p for p in found if p not in nets and p not in ("ck", "ckb", "ckd", "ckdb", "vdd")]
+    if unknown:
+        raise BenchError(f"clk_rx has ports the bench does not know: {' '.join(unknown)}")
+    return "Xclk " + " ".join(nets.get(p, p) for p in found) + " clk_rx"
+
+
+def write_deck(env, corner):
+    out = ["* fwd_clock: 1010 on the replica ser_mux4 over the long channel"]
+    out += lane.common_lines(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], [DRIVER])
+    out += [f".include {CHANNEL}", ""]
+
+    out += ["* replica mux fed 1, 0, 1, 0",
+            "Xmux vdd 0 vdd 0 ck0 ck1 ck2 ck3 cd cdb vdd 0 ser_mux4", ""]
+    out += ["* replica driver"] + driver_line(corner, DRIVER) + [""]
+
+    # wires as in lane_tx and lane_rx: phases 100 um, pre-driver 30 um, pads 20 um
+    out += ["* wires and pads"]
+    for k in range(4):
+        out.append(f"Cw_ck{k} ck{k} 0 {{0.2f*100*cscale*wire_scale}}")
+    for net in ("cd", "cdb"):
+        out.append(f"Cw_{net} {net} 0 {{0.2f*30*cscale*wire_scale}}")
+    for net in ("tckp", "tckn", "rckp", "rckn"):
+        out.append(f"Cpad_{net} {net} 0 {{150f*cscale}}")
+        out.append(f"Cw_{net} {net} 0 {{0.2f*20*cscale*wire_scale}}")
+    out.append("")
+
+    out += ["* long channel, aggressors held quiet and terminated",
+            "Xch tckp tckn rckp rckn a1p_tx a1n_tx a1p_rx a1n_rx a2p_tx a2n_tx a2p_rx a2n_rx "
+            "channel_long",
+            "Vagg_cm agg_cm 0 {vdd/2}"]
+    for name in ("a1", "a2"):
+        for side, level in (("p", "0"), ("n", "hi")):
+            out.append(f"R{name}{side} {level} {name}{side}_tx {lane.R_SOURCE:g}")
+            out.append(f"Cpad_{name}{side}_tx {name}{side}_tx 0 {{150f*cscale}}")
+            out.append(f"Cpad_{name}{side}_rx {name}{side}_rx 0 {{150f*cscale}}")
+            out.append(f"Rterm_{name}{side} {name}{side}_rx {name}_ct {{50*rscale}}")
+        out.append(f"Cct_{name} {name}_ct 0 {{300f*cscale}}")
+        out.append(f"Rcm_{name} {name}_ct agg_cm 10k")
+    out.append("")
+
+    # The sampler and divider clock inputs are modelled by their gate devices
+    # (a 16-fin tail and 6 fins of precharge, 6 fins in each div2 phase).
+    out += ["* receive end: always-on termination, clk_rx and its loads",
+            "Xterm rckp rckn hi ctc vdd 0 rx_term",
+            receiver_line(env["SIGNOFF_NETLIST"]),
+            "Cw_ck ck 0 {0.2f*20*cscale*wire_scale}",
+            "Cw_ckb ckb 0 {0.2f*20*cscale*wire_scale}"]
+    for net in ("ck", "ckb"):
+        out.append(f"Nload_{net}_n 0 {net} 0 0 nmos_lvt l=20n nfin=16")
+        out.append(f"Nload_{net}_p vdd {net} vdd vdd pmos_lvt l=20n nfin=6")
+    for net in ("ckd", "ckdb"):
+        out.append(f"Nload_{net}_n 0 {net} 0 0 nmos_lvt l=20n nfin=3")
+        out.append(f"Nload_{net}_p vdd {net} vdd vdd pmos_lvt l=20n nfin=3")
+    out.append("")
+
+    saves = ["v(cd)", "v(cdb)", "v(rckp)", "v(rckn)", "v(ck)", "v(ckb)"]
+    out += [".save " + " ".join(saves), ".options klu",
+            f".tran 1p {TSTOP:.4e} 0 2p", ".control", "set wr_singlescale", "set wr_vecnames",
+            "option numdgt=7", "run", "rusage time", "wrdata fwd_clock.dat " + " ".join(saves),
+            "echo LANE_RUN_COMPLETE", ".endc", ".end", ""]
+    return "\n".join(out), saves
+
+
+def measure(data, vdd):
+    t = data["time"]
+    figures, log = {}, []
+    signals = {"mux": [(data["v(cd)"], vdd / 2), (data["v(cdb)"], vdd / 2)],
+               "mux_diff": [(data["v(cd)"] - data["v(cdb)"], 0.0)],
+               "pad": [(data["v(rckp)"] - data["v(rckn)"], 0.0)]}
+    for name, waves in signals.items():
+        low, high, drift, means = np.inf, -np.inf, 0.0, None
+        for wave, level in waves:
+            halves = [half_periods(t, wave, level, PERIOD, a, b) for a, b in WINDOWS]
+            for result in halves:
+                low, high = min(low, result["min"]), max(high, result["max"])
+                log.append(f"{name}: half-periods {np.round(result['mean'] * 1e12, 2)} ps, "
+                           f"{result['count']} in the window")
+            if not (np.all(np.isfinite(halves[0]["mean"])) and np.all(np.isfinite(halves[1]["mean"]))):
+                raise BenchError(f"{name}: an edge is missing in every period")
+            drift = max(drift, float(np.max(np.abs(halves[1]["mean"] - halves[0]["mean"]))))
+            means = halves[1]["mean"] if means is None else means
+        prefix = "" if name == "pad" else f"{name}_"
+        figures[f"{prefix}half_period_min_ps"] = low * 1e12
+        figures[f"{prefix}half_period_max_ps"] = high * 1e12
+        for k in range(4):
+            figures[f"{prefix}half_period{k}_ps"] = means[k] * 1e12
+        figures[f"{prefix}drift_ps"] = drift * 1e12
+
+    late = t >= WINDOWS[1][0]
+    diff = data["v(rckp)"][late] - data["v(rckn)"][late]
+    figures["pad_swing_mvpp"] = float(np.max(diff) - np.min(diff)) * 1e3
+    return figures, log
+
+
+def main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = env["SIGNOFF_CORNER"]
+    vdd = float(env["SIGNOFF_VDD"])
+
+    deck, saves = write_deck(env, corner)
+    log = ngspice.run(deck, folder, "fwd_clock")
+    match = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log)
+    if not match:
+        raise BenchError("no analysis time in the ngspice log")
+    data = ngspice.read_wrdata(folder / "fwd_clock.dat", saves)
+    figures, notes = measure(data, vdd)
+    if figures["drift_ps"] > SETTLED_PS:
+        raise BenchError(f"the pads have not settled: the half-periods move by "
+                         f"{figures['drift_ps']:.2f} ps between the two windows")
+    figures["analysis_s"] = float(match.group(1))
+    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    (folder / "fwd_clock_bench.log").write_text("\n".join(notes) + "\n")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ngspice.SimulationError, ValueError, OSError) as exc:
+        print(f"fwd_clock: {exc}", file=sys.stderr)
+        sys.exit(2)
