@@ -24,10 +24,18 @@ TXD_SOURCE_OHM = 500
 LAUNCH = 60e-12
 WORDS = 8
 DIV_PERIODS = 48
-DIV_SCAN = [8e9, 10e9, 12e9, 14e9, 16e9]
+# tried from the top down, so a divider that keeps up costs one run
+DIV_SCAN = [16e9, 14e9, 12e9, 10e9]
 SEED = 0x7F
 SETTLE = 0.3e-9
-LATENCY = 2.5e-9
+LATENCY = 2.3e-9
+# clk_word first rises near 0.5 ns from the start states below
+PHASE_STOP = 0.8e-9
+STEP_MAX = 4e-12
+
+# column buffer fins (pmos, nmos) of the main and de-emphasis inputs
+BUFFERS = {"y": ((28, 24), (136, 112)), "yb": ((28, 24), (136, 112)),
+           "ym": ((4, 3), (16, 14)), "ymb": ((4, 3), (16, 14))}
 
 # The dividers have no reset, so the bench starts them here. At time zero ck1
 # is low (xdiv4 master open) and c2i is high (xdiv2 slave open).
@@ -73,15 +81,23 @@ def deck(env, vdd, txd_sources, tstop, vectors, output):
     txd = " ".join(f"txd{k}" for k in range(16))
     lines.append(f"x1 {txd} ck0 ck1 ck2 ck3 clk_word y yb ym ymb vdd vss ser16")
 
-    # loads: SST driver inputs and the logic clock pin
-    for net in ("y", "yb", "ym", "ymb"):
-        lines.append(f"cload_{net} {net} vss {{20f*cscale + 0.2f*20*cscale*wire_scale}}")
+    # loads: the driver's column buffers as sst_driver has them, 30 um away,
+    # and the logic clock pin
+    for net, (first, second) in BUFFERS.items():
+        lines.append(f"cw_{net} {net} vss {{0.2f*30*cscale*wire_scale}}")
+        lines.append(f"nload_{net}_1p {net}_i {net} vdd vdd pmos_lvt l=20n nfin={first[0]}")
+        lines.append(f"nload_{net}_1n {net}_i {net} vss vss nmos_lvt l=20n nfin={first[1]}")
+        lines.append(f"nload_{net}_2p {net}_c {net}_i vdd vdd pmos_lvt l=20n nfin={second[0]}")
+        lines.append(f"nload_{net}_2n {net}_c {net}_i vss vss nmos_lvt l=20n nfin={second[1]}")
     lines.append("cload_clk_word clk_word vss {5f*cscale + 0.2f*50*cscale*wire_scale}")
 
     ic = " ".join(f"v({inst}.{net})={level * vdd:.4f}"
                   for inst, nets in START.items() for net, level in nets.items())
+    # The operating point needs source stepping here and costs more than the
+    # first nanosecond, so the run starts from zero with the dividers set.
     lines += [f".ic {ic}",
-              f".tran 1p {tstop:.4e} 0 2p",
+              ".options klu",
+              f".tran 1p {tstop:.4e} 0 {STEP_MAX:.1e} uic",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
@@ -100,10 +116,10 @@ def held_low(tstop):
 def word_edges(t, clk, vdd, after):
     edges = timing.crossings(t, clk, vdd / 2, "rise")
     edges = edges[edges > after]
-    if edges.size < 2:
-        raise RuntimeError("clk_word does not toggle")
+    if edges.size < 1:
+        raise RuntimeError("clk_word does not rise")
     spacing = np.diff(edges)
-    if np.max(np.abs(spacing - WORD)) > 1e-12:
+    if spacing.size and np.max(np.abs(spacing - WORD)) > 1e-12:
         raise RuntimeError(f"clk_word period {spacing.min():.4e} to {spacing.max():.4e} s, not 1 ns")
     return edges
 
@@ -291,7 +307,7 @@ def main():
     figures = {}
 
     # pass 1: find the clk_word edges with txd held low
-    t1 = SETTLE + 1.3 * WORD
+    t1 = PHASE_STOP
     text = deck(env, vdd, [held_low(t1)] * 16, t1, ["v(clk_word)"], "phase.txt")
     ngspice.run(text, folder, "phase")
     waves = ngspice.read_wrdata(folder / "phase.txt", ["time", "v(clk_word)"])
@@ -318,12 +334,12 @@ def main():
     errors, lag = divider_check(env, vdd, folder, 8e9)
     figures["div2_8g_errors"] = errors
     figures["div2_8g_q_lag_ps"] = lag * 1e12
-    fmax = 0.0
-    for frequency in DIV_SCAN:
+    fmax = 8e9 if figures["div2_8g_errors"] == 0 else 0.0
+    for frequency in DIV_SCAN if fmax else []:
         errors, _ = divider_check(env, vdd, folder, frequency)
-        if errors:
+        if not errors:
+            fmax = frequency
             break
-        fmax = frequency
     figures["div2_fmax_ghz"] = fmax / 1e9
 
     for name, value in figures.items():

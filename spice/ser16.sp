@@ -30,6 +30,14 @@ xs3 sa3 sb3 c2q c2qb s3 vdd vss ser_mux2
 xmain s0 s1 s2 s3 ck0 ck1 ck2 ck3 y yb vdd vss ser_mux4
 xdm s0 s1 s2 s3 ck1 ck2 ck3 ck0 ym ymb vdd vss ser_mux4
 
+* The driver's de-emphasis column buffers are a seventh of the main ones, so
+* ym and ymb carry dummy gates that make up the difference. Without them the
+* de-emphasis stream leads by 1.9 ps at ss.
+ndum_ym_p vdd ym vdd vdd pmos_lvt l=20n nfin=24
+ndum_ym_n vss ym vss vss nmos_lvt l=20n nfin=21
+ndum_ymb_p vdd ymb vdd vdd pmos_lvt l=20n nfin=24
+ndum_ymb_n vss ymb vss vss nmos_lvt l=20n nfin=21
+
 * wire loads, length in um
 cwtxd0 txd0 vss {0.2f*10*cscale*wire_scale}
 cwtxd1 txd1 vss {0.2f*10*cscale*wire_scale}

@@ -19,7 +19,7 @@ Every device is an ASAP7 LVT FinFET named `N...` with `l=20n` and an integer `nf
 
 - div2 divides the complementary clock `ck`, `ckb` by two. `i`, `ib` are the slave outputs and `q`, `qb` the master outputs, a quarter of the output period away from them.
 - ser_mux2 takes `d0` and `d1` once per period of `ck` and sends them one after the other on `y` at twice the rate.
-- ser_mux4 retimes `dk` on a phase of its own and passes it to `y` while `ck(k)` and `ck(k+1)` are both high. `y` and `yb` are the pre-driver outputs that drive the SST driver's slices.
+- ser_mux4 retimes `dk` on a phase of its own and passes it to `y` while `ck(k)` and `ck(k+1)` are both high. `y` and `yb` are the pre-driver outputs that drive the SST driver's column buffers.
 - sst_slice drives `out` through its series resistor from `d`. A NAND2 gates the pull-up with `pu_en` and a NOR2 gates the pull-down with `pd_enb`, so the unit is high impedance with `pu_en` low and `pd_enb` high. Both enables are static. `n` scales every device and divides the resistor.
 - rx_term connects `inp` and `inn` to the centre tap `ct` through 50 ohm legs when `en` is high. `ct` is decoupled on-die and held near vdd/2 by a weak divider.
 - clk_rx receives the forwarded clock from the pads. `ck` clocks sampler 0, `ckb` clocks sampler 1 and `ckd`, `ckdb` feed the deserialiser's divider.
