@@ -10,14 +10,24 @@ sys.path.insert(0, str(ROOT))
 
 from measure import ngspice  # noqa: E402
 
-STEPS = 8
+# Each search brackets the data edge from 80 ps before to 40 ps after the
+# clock edge, which holds every setup and hold time seen so far, and ends
+# within 1 ps.
+STEPS = 7
+EARLY = -80e-12
+LATE = 40e-12
 DATA_EDGE = 20e-12
 # the 1 GHz clock of the 16:8 cells has about 20 ps edges inside ser16
 WORD_CLOCK_EDGE = 20e-12
-WORD_EDGE_AT = 500e-12 + WORD_CLOCK_EDGE / 2
-# ser_mux4 input 0 is captured on ck3, which rises at 100 + 3 x 62.5 + 250 ps
+WORD_EDGE_AT = 250e-12 + WORD_CLOCK_EDGE / 2
+# ser_mux4 input 0 is captured on ck3, which first rises at 100 + 3 x 62.5 ps
 PHASE_EDGE = 12e-12
-RETIME_EDGE_AT = 537.5e-12 + PHASE_EDGE / 2
+RETIME_EDGE_AT = 287.5e-12 + PHASE_EDGE / 2
+# Both captures are read back at this time and the run stops just after it.
+# The runs start from zero (uic), because the operating point cost twice the
+# transient. Each latch under test is open for at least 125 ps before its edge.
+READ_AT = 470e-12
+STOP = 480e-12
 
 
 def environment():
@@ -42,17 +52,17 @@ def word_deck(env, vdd, old, new, change):
 
 vsup vdd 0 {{vdd}}
 vgnd vss 0 0
-vck cks 0 pwl(0 0 500p 0 {500e-12 + edge:.4e} {vdd} 1000p {vdd} {1000e-12 + edge:.4e} 0)
-vckb ckbs 0 pwl(0 {vdd} 500p {vdd} {500e-12 + edge:.4e} 0 1000p 0 {1000e-12 + edge:.4e} {vdd})
+vck cks 0 pwl(0 0 250p 0 {250e-12 + edge:.4e} {vdd})
+vckb ckbs 0 pwl(0 {vdd} 250p {vdd} {250e-12 + edge:.4e} 0)
 rck cks ck 50
 rckb ckbs ckb 50
 {data_source(old, new, change)}vd1 d1 0 0
 x1 d0 d1 ck ckb y vdd vss ser_mux2
 cload y vss {{3f*cscale}}
-.tran 1p 900p 0 1p
+.tran 1p {STOP:.4e} 0 2p uic
 .control
 run
-meas tran captured find v(x1.a0) at=850p
+meas tran captured find v(x1.s0q) at={READ_AT:.4e}
 echo LANE_RUN_COMPLETE
 .endc
 .end
@@ -73,10 +83,10 @@ vgnd vss 0 0
 x1 d0 vss vss vss ck0 ck1 ck2 ck3 y yb vdd vss ser_mux4
 cload_y y vss {{24f*cscale}}
 cload_yb yb vss {{24f*cscale}}
-.tran 1p 700p 0 1p
+.tran 1p {STOP:.4e} 0 2p uic
 .control
 run
-meas tran captured find v(x1.r0) at=650p
+meas tran captured find v(x1.r0) at={READ_AT:.4e}
 echo LANE_RUN_COMPLETE
 .endc
 .end
@@ -94,12 +104,16 @@ def takes_new(env, folder, vdd, make, edge_at, offset, rising):
 
 
 def bisect(passing, failing, test):
+    start = (passing, failing)
     for _ in range(STEPS):
         middle = (passing + failing) / 2
         if test(middle):
             passing = middle
         else:
             failing = middle
+    # a search that never moved one end has not shown the boundary inside its bracket
+    if passing == start[0] or failing == start[1]:
+        raise RuntimeError(f"the boundary lies outside {start[0] * 1e12:.0f} to {start[1] * 1e12:.0f} ps")
     return passing
 
 
@@ -109,8 +123,8 @@ def setup_hold(env, folder, vdd, make, edge_at):
     for rising in (True, False):
         def new(offset):
             return takes_new(env, folder, vdd, make, edge_at, offset, rising)
-        latest = bisect(-100e-12, 60e-12, new)
-        earliest = bisect(60e-12, -100e-12, lambda offset: not new(offset))
+        latest = bisect(EARLY, LATE, new)
+        earliest = bisect(LATE, EARLY, lambda offset: not new(offset))
         setup = max(setup, -latest)
         hold = max(hold, earliest)
     return setup, hold
