@@ -31,7 +31,7 @@ SETTLE = 0.3e-9
 LATENCY = 2.3e-9
 # clk_word first rises near 0.5 ns from the start states below
 PHASE_STOP = 0.8e-9
-STEP_MAX = 4e-12
+STEP_MAX = 2e-12
 
 # column buffer fins (pmos, nmos) of the main and de-emphasis inputs
 BUFFERS = {"y": ((28, 24), (136, 112)), "yb": ((28, 24), (136, 112)),
