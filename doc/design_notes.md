@@ -46,14 +46,15 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - The 4 Gb/s streams from a NAND-NAND ser_mux2 had 40 to 53 ps edges, which left 21 ps of setup slack into the retiming flip-flop at tt. An AOI22 output leaves one gate between the clock and the stream.
 - The retiming flip-flop needed 35 ps of setup at ss with about 8 ps to spare. A 2-fin master latch (24 ps of setup) with the AOI22 gives 24.6 ps of margin.
 - The pre-driver's 14 and 16-fin output stage gave 42 ps edges at ss. At 20 and 24 fins they are 27 ps.
-- The first ser_mux4 made each output edge in its own way (R17). Each output was a single-ended NAND3-NAND4 tree, so a rise came through a NAND3 NMOS stack and a fall through a 1-fin NAND3 PMOS and the NAND4 4-stack, and the window's place in that stack added up to 8.5 ps. A 1010 pattern had half-periods of 54, 77, 38 and 81 ps at ss (bench `r1`). The cell now drives two nodes, `t` and `c`, each from four identical clocked-inverter windows stacked ck(k+1) at the node, ck(k), then the data at the rail. The device that ends window k and the one that starts window k+1 share one gate signal, so every edge is made the same way by the next window turning on. The replica's differential output now splits the 250 ps period into four half-periods of 62.50 ps at every corner (bench `fwd_clock`).
-- With 4 and 5-fin windows the node `t` took 31 ps (20 to 80 %) to rise at ss, so the output crossings after a single bit came earlier than after a long run. In a PRBS7 deck of ser_mux4 alone at ss the crossings spread by 20 ps into 30 fF and by 7.6 ps into the driver's column buffer. Windows of 8 (NMOS) and 10 (PMOS) fins, a 4-fin first inverter and a 12 and 14-fin last stage cut the spread into the column buffer to 4.6 ps. A cross-coupled pair between `t` and `c` made it worse (8.8 against 7.6 ps) and was dropped.
-- The wide windows put 18 fins on each retimed bit, and the 2-fin latch output then moved too slowly. The window margin fell to 1.03 UI at ss (bench `ser16`) and the kickback on `r` and `rb` rose to 25 mV. Both inverters went to 4 fins, which gives 1.16 UI and 17 mV.
+- The first ser_mux4 made each output edge in its own way (R17). Each output was a single-ended NAND3-NAND4 tree, so a rise came through a NAND3 NMOS stack and a fall through a 1-fin NAND3 PMOS and the NAND4 4-stack, and the window's place in that stack added up to 8.5 ps. A 1010 pattern had half-periods of 54, 77, 38 and 81 ps at ss (bench `r1`). The cell now drives two nodes, `t` and `c`, each from four identical clocked-inverter windows stacked ck(k+1) at the node, ck(k), then the data at the rail. The device that ends window k and the one that starts window k+1 share one gate signal, so every edge is made the same way by the next window turning on. The replica's differential output now splits the 250 ps period into four half-periods of 62.50 ps, and the RX pads show 62.43 to 62.55 ps at tt, ss and ff (bench `fwd_clock`, `signoff sim`, commit c1ebabd).
+- With 4 and 5-fin windows the node `t` took 31 ps (20 to 80 %) to rise at ss, so the output crossings after a single bit came earlier than after a long run. In a PRBS7 deck of ser_mux4 alone at ss (kept outside the repository) the crossings spread by 20 ps into 30 fF and by 7.6 ps into the driver's column buffer. Windows of 8 (NMOS) and 10 (PMOS) fins, a 4-fin first inverter and a 12 and 14-fin last stage cut the spread into the column buffer to 4.6 ps. A cross-coupled pair between `t` and `c` made it worse (8.8 against 7.6 ps) and was dropped.
+- The wide windows put 18 fins on each retimed bit, and the 2-fin latch output then moved too slowly. The window margin fell to 1.03 UI at ss and the kickback on `r` and `rb` rose to 25 mV (bench `ser16`, `signoff sim` on a working copy). Both inverters went to 4 fins, which gives 1.17 UI and 18 mV at ss (bench `ser16`, `signoff sim`, commit d12763b).
 - The forwarded-clock bench starts from the operating point, and the baseline wander of that start on the long channel moved the pad crossings by up to 0.2 ps until about 1.65 ns at tt. The bench measures from 1.7 to 2.7 ns and fails when the two halves of that window differ by more than 0.5 ps.
-- Each output stays slightly asymmetric on its own (the pre-driver's rise and fall delays differ slightly), so `y` alone has half-periods of 61.4 and 63.6 ps at tt and 61.1 and 63.9 ps at ff (bench `fwd_clock`). The difference `y - yb` cancels it.
-- With the driver's column buffers as the load, the de-emphasis outputs see a seventh of the main outputs' gate load, and `ym` led `y` by 1.9 ps at ss (`dm_delay_ui` 0.970, bench `ser16`). ser16 now puts dummy gates of 24 and 21 fins on `ym` and `ymb`, which gives 1.001 UI.
+- Each output stays slightly asymmetric on its own (the pre-driver's rise and fall delays differ slightly), so `y` alone has half-periods of 61.4 and 63.6 ps at tt, 62.45 and 62.55 ps at ss and 61.1 and 63.9 ps at ff (bench `fwd_clock`, `signoff sim`, commit c1ebabd). The difference `y - yb` cancels it.
+- With the driver's column buffers as the load, the de-emphasis outputs see a seventh of the main outputs' gate load, and `ym` led `y` by 1.9 ps at ss (`dm_delay_ui` 0.970, bench `ser16`, `signoff sim` on a working copy). ser16 now puts dummy gates of 24 and 21 fins on `ym` and `ymb`, which gives 1.0014 UI at ss (commit d12763b).
 - ser_mux2 had 62 devices in five static latches, two inverters and an AOI22. A version with clocked-inverter latches and no keepers (34 devices) left its held nodes floating while the clock is parked, and the operating point of ser16 failed after gmin and source stepping. The cell now uses five static transmission-gate latches of 8 devices each, and the AOI22 reads the latches' restored nodes directly, which gives 48 devices. The twelve cells in the lane drop from 744 to 576 devices.
-- The ser16 bench cost 449 CPU s at tt. Most of the first pass went into an operating point that needed source stepping, and it simulated 1.6 ns to find one clk_word edge. Both passes now start from zero with the dividers set (`uic`), the first pass stops at 0.8 ns, the main run uses KLU, and the divider scan starts at 16 GHz. A 4 ps step limit passed at ss but stopped the tt run at 3.27 ns (time step too small after a singular matrix at a retimed node of the de-emphasis mux). Gear integration and a shunt conductance on every node did not help, so the step limit stays at 2 ps. ser16_setup took 171 CPU s at ss, and starting from zero with a 2 ps step limit and a 7-step search over -80 to 40 ps brings it to 54 s. The retiming setup time moved from 21.9 to 23.8 ps with the coarser step, which is two steps of the search.
+- The ser16 bench cost 449 CPU s at tt. Most of the first pass went into an operating point that needed source stepping, and it simulated 1.6 ns to find one clk_word edge. Both passes now start from zero with the dividers set (`uic`), the first pass stops at 0.8 ns, the main run uses KLU, and the divider scan starts at 16 GHz. A 4 ps step limit passed at ss but stopped the tt run at 3.27 ns (time step too small after a singular matrix at a retimed node of the de-emphasis mux). Gear integration and a shunt conductance on every node did not help, so the step limit stays at 2 ps. ser16_setup took 171 CPU s at ss, and starting from zero with a 2 ps step limit and a 7-step search over -80 to 40 ps brings it to 54 s. The retiming setup time moved from 21.9 to 23.8 ps with the coarser step, which is two steps of the search. With commit d12763b (`signoff sim`) ser16 takes 276, 267 and 237 CPU s at tt, ss and ff and ser16_setup 50, 54 and 52 s, 15.6 CPU minutes in all against about 10 aimed for. The main run (10.8 ns of 940 devices at a 2 ps step limit) is most of it, and it cannot be shorter while 120 bits of both streams are compared. fwd_clock takes 78, 76 and 64 CPU s.
+- The crossed corners were run once each on fwd_clock with `signoff sim --at` (commit d12763b): ss at 0 C, ff at 100 C and 0.665 V, ss with rscale and cscale at 0.85, and ff with both at 1.15. The pads gave 62.47 to 62.51 ps and the mux outputs 61.04 to 63.96 ps, so every case meets the half-period rows and none needed a fix or its own row.
 
 ### Sampler
 - A NAND SR latch was too slow (over 50 ps at tt) because qb moved only after q. A set/clear latch now moves both outputs together.
