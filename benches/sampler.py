@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""sa_sampler at one signoff corner: decision time, trim DAC, sampling instant, clock load and power."""
+"""sa_sampler at one signoff corner: decision time, trim DAC, memory of the last decision, sampling instant."""
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -17,13 +18,33 @@ import sampler_measure as measure  # noqa: E402
 PERIOD = 125e-12
 EDGE_DELAY = 30e-12
 DIFF = 0.020
+TIMING_EDGES = 6
+SEARCH_SPAN = 0.200
+SEARCH_STEPS = 11
+TRIM_SPAN = 0.012
+TRIM_STEPS = 8
+MEMORY_SPAN = 0.016
+MEMORY_STEPS = 8
+SET_LEVEL = 0.100
 STEP_SWING = 0.100
-TRIM_BRACKET = 0.100
-TRIM_RUNS = 12
-TRIM_EDGE_DELAY = 4e-12
-SET_LEVEL = 0.200
 SWEEP_POINTS = 8
-SWEEP_ROUNDS = 3
+SWEEP_ROUNDS = 2
+EXTREMES = [(0, 0), (0, 31), (1, 31)]
+
+# trim curve at tt as a fraction of code 31, used only to centre each code's search
+SHAPE = [0.000, 0.055, 0.105, 0.160, 0.209, 0.252, 0.298, 0.337, 0.374, 0.415, 0.452, 0.484, 0.523, 0.550, 0.583,
+         0.612, 0.642, 0.674, 0.697, 0.722, 0.759, 0.783, 0.803, 0.830, 0.858, 0.876, 0.904, 0.922, 0.943, 0.966,
+         0.979, 1.000]
+
+# The bisection moves the input while the sampler precharges, from 66 to 94 ps
+# after each source edge, so q and qb have settled and the next edge sees a
+# steady input. Drive levels change from 97 ps before their edge. A set level
+# is taken off again 45 ps after its edge, so the input is back long before the
+# searched edge and only the decision, not the input step, is remembered.
+MOVE_START = 66e-12
+MOVE_LENGTH = 28e-12
+LEVEL_CHANGE = 97e-12
+SET_RELEASE = 45e-12
 
 
 def environment():
@@ -35,18 +56,19 @@ def environment():
 
 
 def deck(header, netlist, body, stop, vectors, data_file, delay, step):
-    # the netlist file has no final newline, so it is included and never pasted
+    # Many samplers side by side have no operating point that ngspice finds, so
+    # every run starts from zero with the supplies on and settles before the
+    # first clock edge.
     return "\n".join([
         "* sa_sampler bench",
         f".include {header}",
         f".include {netlist}",
         ".param vcm={vdd/2}",
         "Vbench vbench 0 {vdd}",
-        "Vdut vdut 0 {vdd}",
         "Vclock clock_source 0 PULSE(0 {vdd} %g 8p 8p %g %g)" % (delay, PERIOD / 2 - 8e-12, PERIOD),
         body,
         ".options method=gear klu",
-        f".tran {step:g} {stop:g}",
+        f".tran {step:g} {stop:g} uic",
         ".control",
         "run",
         "set wr_singlescale",
@@ -58,8 +80,8 @@ def deck(header, netlist, body, stop, vectors, data_file, delay, step):
     ]) + "\n"
 
 
-def sampler(index, inp, inn, sign, magnitude):
-    """One sampler with its own clock buffer, trim levels and output load."""
+def sampler(index, sign, magnitude, parameters=""):
+    """One sampler with its own supply, clock buffer, trim levels, input resistors and output load."""
     trim = [(magnitude >> k) & 1 for k in range(5)] + [sign]
     lines = [
         # clk_rx's buffer stands in behind 100 ohm, with 5 um of wire to the clk pin
@@ -72,126 +94,175 @@ def sampler(index, inp, inn, sign, magnitude):
         f"Cclk{index} clock_out{index} 0 {{0.2f*5*cscale*wire_scale}}",
         # sits at the pin, so the charge it sees leaves out the wire
         f"Vclk{index} clock_out{index} clk{index} 0",
+        f"Vdut{index} vdut{index} 0 {{vdd}}",
+        f"Rinp{index} inp_source{index} inp{index} 50",
+        f"Rinn{index} inn_source{index} inn{index} 50",
     ]
     lines += [f"Vtrim{index}_{k} t{index}_{k} 0 {{{bit}*vdd}}" for k, bit in enumerate(trim)]
     bits = " ".join(f"t{index}_{k}" for k in range(6))
-    lines.append(f"X{index} {inp} {inn} clk{index} {bits} q{index} qb{index} vdut 0 sa_sampler")
+    lines.append(f"X{index} inp{index} inn{index} clk{index} {bits} q{index} qb{index} vdut{index} 0 sa_sampler {parameters}")
     # des_demux2 input (1 fF) and 1 um of wire on each output
     lines += [f"Cq{index} q{index} 0 {{1f*cscale+0.2f*1*cscale*wire_scale}}",
               f"Cqb{index} qb{index} 0 {{1f*cscale+0.2f*1*cscale*wire_scale}}"]
     return lines
 
 
-def inputs(index, positive, negative):
-    """Input sources behind 50 ohm on each side."""
-    return [f"Vinp{index} inp_source{index} 0 {positive}", f"Vinn{index} inn_source{index} 0 {negative}",
-            f"Rinp{index} inp_source{index} inp{index} 50", f"Rinn{index} inn_source{index} inn{index} 50"]
+def stimulus(index, guess, cycles, span):
+    """Differential input of one sampler, edge by edge.
+
+    CYCLES holds one entry a clock edge: ("search", 0) moves the input against
+    the decision by span/4, span/8, ..., ("level", v) holds guess + v from before
+    that edge to before the next, and ("set", v) holds it only around that edge.
+    The moves are charge on a 1 pF integrator, so acc ends at the distance the
+    search moved from GUESS.
+    """
+    moves, levels = ["0 0"], ["0 0"]
+    searches = 0
+    previous = 0.0
+
+    def change(at, level):
+        nonlocal previous
+        if level != previous:
+            levels.extend([f"{at:.6g} {previous:.7g}", f"{at + 4e-12:.6g} {level:.7g}"])
+            previous = level
+
+    for n, (kind, value) in enumerate(cycles):
+        edge = EDGE_DELAY + n * PERIOD
+        change(max(edge - PERIOD + LEVEL_CHANGE, 1e-12), value if kind in ("level", "set") else 0.0)
+        if kind == "set":
+            change(edge + SET_RELEASE, 0.0)
+        if kind == "search":
+            searches += 1
+            current = span / 2 ** (searches + 1) * 1e-12 / MOVE_LENGTH
+            start = edge + MOVE_START
+            moves += [f"{start:.6g} 0", f"{start + 2e-12:.6g} {current:.7g}",
+                      f"{start + MOVE_LENGTH:.6g} {current:.7g}", f"{start + MOVE_LENGTH + 2e-12:.6g} 0"]
+    return [
+        f"Vmove{index} move{index} 0 PWL({' '.join(moves)})",
+        f"Vlevel{index} level{index} 0 PWL({' '.join(levels)})",
+        f"Cacc{index} acc{index} 0 1p",
+        f"Racc{index} acc{index} 0 1G",
+        f"Bacc{index} acc{index} 0 I=v(move{index})*(v(q{index})-v(qb{index}))/{{vdd}}",
+        f"Binp{index} inp_source{index} 0 V={{vcm}}+({guess:.7g}+v(acc{index})+v(level{index}))/2",
+        f"Binn{index} inn_source{index} 0 V={{vcm}}-({guess:.7g}+v(acc{index})+v(level{index}))/2",
+    ]
 
 
-def simulate(paths, name, body, stop, vectors, delay=EDGE_DELAY, step=0.25e-12):
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def simulate(paths, name, body, stop, vectors, delay=EDGE_DELAY, step=2e-12):
     header, netlist, folder, _ = paths
     data = f"{name}.txt"
+    start = child_cpu()
     ngspice.run(deck(header, netlist, "\n".join(body), stop, vectors, data, delay, step), folder, name)
+    print(f"run {name}: {child_cpu() - start:.1f} CPU s", file=sys.stderr, flush=True)
     return ngspice.read_wrdata(folder / data, ["time"] + vectors)
 
 
-def alternating_pwl(levels, rise=5e-12):
-    """Differential halves that step between LEVELS at every falling clock edge."""
-    points_p, points_n = [], []
-    for k, level in enumerate(levels):
-        start = EDGE_DELAY + PERIOD / 2 + (k - 1) * PERIOD if k else 0.0
-        begin = start + rise if k else 0.0
-        end = EDGE_DELAY + PERIOD / 2 + k * PERIOD
-        for time in (begin, end):
-            points_p.append(f"{time:.4g} {{vcm+{level / 2:.6g}}}")
-            points_n.append(f"{time:.4g} {{vcm-{level / 2:.6g}}}")
-    return "PWL(" + " ".join(points_p) + ")", "PWL(" + " ".join(points_n) + ")"
+def search(paths, name, cases, guesses, span, steps, previous=None):
+    """Thresholds of several samplers by bisection, all in one transient.
+
+    CASES holds (sign, magnitude) codes. With PREVIOUS (+1 or -1 for each case)
+    every searched edge follows an edge at guess + previous * SET_LEVEL, so the
+    sampler's last decision is known.
+    """
+    body = []
+    for index, (code, guess) in enumerate(zip(cases, guesses)):
+        if previous is None:
+            cycles = [("search", 0)] * steps
+        else:
+            cycles = [("set", previous[index] * SET_LEVEL), ("search", 0)] * steps
+        body += stimulus(index, guess, cycles, span)
+        body += sampler(index, *code)
+    edges = steps * (1 if previous is None else 2)
+    vectors = [f"v(acc{i})" for i in range(len(cases))]
+    wave = simulate(paths, name, body, EDGE_DELAY + edges * PERIOD, vectors)
+    moved = [wave[f"v(acc{i})"][-1] for i in range(len(cases))]
+    return measure.search_result(guesses, moved, span, steps)
 
 
 def decision_run(paths):
-    """Alternating 20 mV input, so the SR latch flips at every edge in both directions."""
+    """20 mV either side of the threshold at codes 0, +31 and -31, alternating, so the SR latch flips at every edge.
+
+    Code 0 is driven around 0 V from the first edge, with no search. Codes +31
+    and -31 first find their thresholds by bisection and are then driven around them.
+    """
     vdd = paths[3]
-    signs = [1, -1, 1, -1, 1, -1]
-    positive, negative = alternating_pwl([s * DIFF for s in signs])
-    body = inputs(0, positive, negative) + sampler(0, "inp0", "inn0", 0, 0)
-    stop = EDGE_DELAY + len(signs) * PERIOD
-    vectors = ["v(clk0)", "v(q0)", "v(qb0)", "i(vdut)", "i(vclk0)"]
-    wave = simulate(paths, "decision", body, stop, vectors)
+    total = SEARCH_STEPS + TIMING_EDGES
+    alternating = [1, -1] * (total // 2 + 1)
+    body, expected = [], []
+    for index, code in enumerate(EXTREMES):
+        # the first driven edge follows a search or the power-up state of the SR latch
+        if index == 0:
+            signs = alternating[:total]
+            cycles = [("level", s * DIFF) for s in signs]
+            expected.append([0] + signs[1:])
+        else:
+            signs = alternating[:TIMING_EDGES]
+            cycles = [("search", 0)] * SEARCH_STEPS + [("level", s * DIFF) for s in signs]
+            expected.append([0] * (SEARCH_STEPS + 1) + signs[1:])
+        body += stimulus(index, 0.0, cycles, SEARCH_SPAN)
+        body += sampler(index, *code)
+    stop = EDGE_DELAY + (SEARCH_STEPS + TIMING_EDGES) * PERIOD
+    vectors = []
+    for i in range(len(EXTREMES)):
+        vectors += [f"v(clk{i})", f"v(q{i})", f"v(qb{i})", f"v(acc{i})"]
+    vectors += ["i(vdut0)", "i(vclk0)"]
+    wave = simulate(paths, "decision", body, stop, vectors, step=0.5e-12)
     time = wave["time"]
-    # the first edge starts from the power-up state of the SR latch
-    results = measure.decision_times(time, wave["v(clk0)"], wave["v(q0)"], wave["v(qb0)"], vdd, [0] + signs[1:])
-    resolve, latch = measure.worst_times(results)
+
+    results = [measure.decision_times(time, wave[f"v(clk{i})"], wave[f"v(q{i})"], wave[f"v(qb{i})"], vdd,
+                                      expected[i], count_misses=True) for i in range(len(EXTREMES))]
 
     edges = measure.clock_edges(time, wave["v(clk0)"], vdd)
-    start, end = edges[1], edges[-1]
+    start, end = edges[1], edges[total - 1]
     window = (time >= start) & (time <= end)
-    power = -np.trapezoid(wave["i(vdut)"][window], time[window]) / (end - start) * vdd
+    power = -np.trapezoid(wave["i(vdut0)"][window], time[window]) / (end - start) * vdd
 
     # charge that the buffer puts into the clk pin over one rising half period
     rise = (time >= edges[2] - PERIOD / 4) & (time <= edges[2] + PERIOD / 4)
     charge = np.trapezoid(wave["i(vclk0)"][rise], time[rise])
-    return resolve, latch, power, charge / vdd
+
+    # a threshold outside the window stops the trim runs, not the timing figures
+    try:
+        ends = measure.search_result([0.0, 0.0], [wave["v(acc1)"][-1], wave["v(acc2)"][-1]], SEARCH_SPAN, SEARCH_STEPS)
+    except measure.MeasureError as error:
+        ends = error
+    return results, power, charge / vdd, ends
 
 
-def trim_run(paths):
-    """Threshold of every trim code by bisection on the decision, all 64 codes side by side.
+def trim_run(paths, ends):
+    """Threshold of every one of the 64 trim codes, side by side in one transient.
 
-    Each run starts from reset with the SR latch at its metastable midpoint, so
-    the last decision does not pull the threshold either way.
+    Each search is centred on the curve through the thresholds at +31 and -31.
     """
-    vdd = paths[3]
+    if isinstance(ends, Exception):
+        raise ends
     codes = [(sign, magnitude) for sign in (0, 1) for magnitude in range(32)]
-    low = np.full(len(codes), -TRIM_BRACKET)
-    high = np.full(len(codes), TRIM_BRACKET)
-    for iteration in range(TRIM_RUNS):
-        trial = (low + high) / 2
-        body = []
-        for index, (code, level) in enumerate(zip(codes, trial)):
-            body += inputs(index, f"{{vcm+{level / 2:.7g}}}", f"{{vcm-{level / 2:.7g}}}")
-            body += sampler(index, f"inp{index}", f"inn{index}", *code)
-        vectors = ["v(clk0)"] + [f"v(q{i})" for i in range(len(codes))] + [f"v(qb{i})" for i in range(len(codes))]
-        wave = simulate(paths, f"trim{iteration}", body, TRIM_EDGE_DELAY + 0.75 * PERIOD, vectors,
-                        TRIM_EDGE_DELAY, step=1e-12)
-        low, high = measure.bisect(low, high, decisions(wave, len(codes), vdd))
-    thresholds = (low + high) / 2
-    if np.any(np.abs(thresholds) > TRIM_BRACKET * (1 - 2.0 ** (1 - TRIM_RUNS))):
-        raise measure.MeasureError("a trim threshold lies at the edge of the search bracket")
+    guesses = [ends[sign] * SHAPE[magnitude] for sign, magnitude in codes]
+    thresholds = search(paths, "trim", codes, guesses, TRIM_SPAN, TRIM_STEPS)
     return codes, thresholds
 
 
-def hysteresis_run(paths):
-    """Thresholds at codes 0, +31 and -31 after a decision of each sign (a 200 mV input one period earlier)."""
-    vdd = paths[3]
-    cases = [(code, previous) for code in ((0, 0), (0, 31), (1, 31)) for previous in (1, -1)]
-    low = np.full(len(cases), -TRIM_BRACKET)
-    high = np.full(len(cases), TRIM_BRACKET)
-    change = TRIM_EDGE_DELAY + PERIOD / 2 + 20e-12
-    for iteration in range(TRIM_RUNS):
-        trial = (low + high) / 2
-        body = []
-        for index, ((code, previous), level) in enumerate(zip(cases, trial)):
-            first = previous * SET_LEVEL / 2
-            body += inputs(index,
-                           f"PWL(0 {{vcm+{first}}} {change:.4g} {{vcm+{first}}} {change + 5e-12:.4g} {{vcm+{level / 2:.7g}}})",
-                           f"PWL(0 {{vcm-{first}}} {change:.4g} {{vcm-{first}}} {change + 5e-12:.4g} {{vcm-{level / 2:.7g}}})")
-            body += sampler(index, f"inp{index}", f"inn{index}", *code)
-        vectors = ["v(clk0)"] + [f"v(q{i})" for i in range(len(cases))] + [f"v(qb{i})" for i in range(len(cases))]
-        wave = simulate(paths, f"hysteresis{iteration}", body, TRIM_EDGE_DELAY + 1.75 * PERIOD, vectors,
-                        TRIM_EDGE_DELAY, step=1e-12)
-        low, high = measure.bisect(low, high, decisions(wave, len(cases), vdd, edge=1))
-    thresholds = (low + high) / 2
-    if np.any(np.abs(thresholds) > TRIM_BRACKET * (1 - 2.0 ** (1 - TRIM_RUNS))):
-        raise measure.MeasureError("a threshold after a set decision lies at the edge of the search bracket")
-    return measure.hysteresis(thresholds[0::2], thresholds[1::2])
+def memory_run(paths, codes, thresholds, trim_pos, trim_neg):
+    """Thresholds at codes 0, +31 and -31 after a decision of each sign."""
+    position = {code: value for code, value in zip(codes, thresholds)}
+    cases = [code for code in EXTREMES for _ in (1, -1)]
+    previous = [1, -1] * len(EXTREMES)
+    guesses = [position[code] for code in cases]
+    found = search(paths, "memory", cases, guesses, MEMORY_SPAN, MEMORY_STEPS, previous)
+    after_high, after_low = found[0::2], found[1::2]
+    for code, high, low in zip(EXTREMES, after_high, after_low):
+        print(f"code {code}: {high * 1e3:.3f} mV after high, {low * 1e3:.3f} mV after low", file=sys.stderr)
+    return (float(np.max(np.abs(after_high - after_low))),
+            measure.memory_steps(after_high, after_low, trim_pos, trim_neg))
 
 
 def decisions(wave, count, vdd, edge=0):
-    """Sign of q - qb at the end of the evaluation half period after the given clock edge.
-
-    The searches hold the input within microvolts of a threshold in their last
-    runs, where a sampler may still be metastable, so the sign alone is taken. A
-    sampler that never decides ends at the edge of its search and fails there.
-    """
+    """Sign of q - qb at the end of the evaluation half period after the given clock edge."""
     time = wave["time"]
     edges = measure.clock_edges(time, wave["v(clk0)"], vdd)
     if len(edges) <= edge:
@@ -207,25 +278,24 @@ def sampling_run(paths):
     """Sampling instant: the input step time, from the clk edge, at which the decision flips."""
     vdd = paths[3]
     # where the clk pin crosses vdd/2, from a run with the data held
-    body = inputs(0, "{vcm}", "{vcm}") + sampler(0, "inp0", "inn0", 0, 0)
-    wave = simulate(paths, "edge", body, EDGE_DELAY + PERIOD, ["v(clk0)"])
+    body = sampler(0, 0, 0) + ["Vinp0 inp_source0 0 {vcm}", "Vinn0 inn_source0 0 {vcm}"]
+    wave = simulate(paths, "edge", body, EDGE_DELAY + PERIOD, ["v(clk0)"], step=0.5e-12)
     edges = measure.clock_edges(wave["time"], wave["v(clk0)"], vdd)
     if not edges:
         raise measure.MeasureError("the clock never rose in the edge run")
     edge = edges[0]
 
     early, late = edge - 40e-12, edge + 40e-12
+    half = STEP_SWING / 4
     for round_ in range(SWEEP_ROUNDS):
         times = np.linspace(early, late, SWEEP_POINTS + 2)[1:-1]
         body = []
         for index, step in enumerate(times):
-            half = STEP_SWING / 4
             # 4 ps step of the differential input from -50 mV to +50 mV, centred on STEP
             before, after = step - 2e-12, step + 2e-12
-            body += inputs(index,
-                           f"PWL(0 {{vcm-{half}}} {before:.6g} {{vcm-{half}}} {after:.6g} {{vcm+{half}}})",
-                           f"PWL(0 {{vcm+{half}}} {before:.6g} {{vcm+{half}}} {after:.6g} {{vcm-{half}}})")
-            body += sampler(index, f"inp{index}", f"inn{index}", 0, 0)
+            body += [f"Vinp{index} inp_source{index} 0 PWL(0 {{vcm-{half}}} {before:.6g} {{vcm-{half}}} {after:.6g} {{vcm+{half}}})",
+                     f"Vinn{index} inn_source{index} 0 PWL(0 {{vcm+{half}}} {before:.6g} {{vcm+{half}}} {after:.6g} {{vcm-{half}}})"]
+            body += sampler(index, 0, 0)
         vectors = ["v(clk0)"] + [f"v(q{i})" for i in range(len(times))] + [f"v(qb{i})" for i in range(len(times))]
         wave = simulate(paths, f"sampling{round_}", body, edge + PERIOD / 2, vectors, step=0.5e-12)
         decided = decisions(wave, len(times), vdd)
@@ -241,13 +311,18 @@ def main():
     paths = environment()
     folder = paths[2]
 
-    resolve, latch, power, clock_cap = decision_run(paths)
-    print(f"resolve_ps = {resolve * 1e12:.2f}")
+    results, power, clock_cap, ends = decision_run(paths)
+    resolve = [measure.worst_times(r)[0] for r in results]
+    latch = max(measure.worst_times(r)[1] for r in results)
+    print(f"resolve_ps = {resolve[0] * 1e12:.2f}")
+    print(f"resolve_p31_ps = {resolve[1] * 1e12:.2f}")
+    print(f"resolve_m31_ps = {resolve[2] * 1e12:.2f}")
     print(f"latch_ps = {latch * 1e12:.2f}")
+    print(f"missed_decisions = {sum(measure.missed(r) for r in results)}")
     print(f"clk_cap_ff = {clock_cap * 1e15:.3f}")
     print(f"power_uw = {power * 1e6:.2f}", flush=True)
 
-    codes, thresholds = trim_run(paths)
+    codes, thresholds = trim_run(paths, ends)
     with open(folder / "trim_thresholds.csv", "w") as table:
         table.write("t5,magnitude,threshold_mv\n")
         for (sign, magnitude), value in zip(codes, thresholds):
@@ -259,8 +334,12 @@ def main():
     print(f"trim_reversals = {reversals}")
     print(f"offset_code0_mv = {(thresholds[0] + thresholds[32]) / 2 * 1e3:.3f}", flush=True)
 
-    print(f"sample_ps = {sampling_run(paths) * 1e12:.2f}", flush=True)
-    print(f"hysteresis_mv = {hysteresis_run(paths) * 1e3:.2f}")
+    memory_mv, memory_steps = memory_run(paths, codes, thresholds, positive, negative)
+    print(f"memory_mv = {memory_mv * 1e3:.3f}")
+    print(f"memory_steps = {memory_steps:.3f}", flush=True)
+
+    print(f"sample_ps = {sampling_run(paths) * 1e12:.2f}")
+    print(f"cpu_s = {child_cpu():.1f}", flush=True)
 
 
 if __name__ == "__main__":

@@ -36,13 +36,15 @@ def clock_edges(time, clk, vdd):
         after = edge + 1e-12
 
 
-def decision_times(time, clk, q, qb, vdd, signs):
+def decision_times(time, clk, q, qb, vdd, signs, count_misses=False):
     """Resolve and latch times after each rising clock edge.
 
     SIGNS holds the expected decision at each edge (+1 for q high, -1 for q low,
     0 to skip the edge). The resolve time runs from the edge to |q - qb| = vdd/2 in
     the expected direction, the latch time to the later of q and qb crossing vdd/2.
-    A decision that is wrong or does not come before the next edge raises.
+    A decision that is wrong or does not come before the next edge raises, or with
+    COUNT_MISSES is entered with both times at the full window and flagged as missed.
+    Each result is (resolve, latch, sign, missed).
     """
     edges = clock_edges(time, clk, vdd)
     if len(edges) < len(signs):
@@ -59,8 +61,11 @@ def decision_times(time, clk, q, qb, vdd, signs):
         q_cross = crossing(time, q, vdd / 2, edge, sign > 0)
         qb_cross = crossing(time, qb, vdd / 2, edge, sign < 0)
         if None in (resolved, q_cross, qb_cross) or max(resolved, q_cross, qb_cross) > limit:
-            raise MeasureError(f"no decision {sign:+d} after the clock edge at {edge * 1e12:.1f} ps")
-        results.append((resolved - edge, max(q_cross, qb_cross) - edge, sign))
+            if not count_misses:
+                raise MeasureError(f"no decision {sign:+d} after the clock edge at {edge * 1e12:.1f} ps")
+            results.append((limit - edge, limit - edge, sign, True))
+            continue
+        results.append((resolved - edge, max(q_cross, qb_cross) - edge, sign, False))
     if not results:
         raise MeasureError("no decision was measured")
     return results
@@ -73,27 +78,34 @@ def worst_times(results):
     return max(r[0] for r in results), max(r[1] for r in results)
 
 
-def bisect(low, high, decided_high):
-    """One bisection step of a threshold search.
+def missed(results):
+    """Number of decisions that were wrong or came after the next edge."""
+    return sum(1 for r in results if r[3])
 
-    DECIDED_HIGH tells, for the midpoint of each bracket, whether the decision
-    there was on the high side of the threshold.
+
+def search_result(guess, moved, span, steps):
+    """Threshold from a bisection run in one transient.
+
+    The input started at GUESS and moved by span/4, span/8, ... against each of
+    STEPS decisions, ending MOVED away. A threshold outside the window
+    GUESS +- span/2 leaves the input pinned at an edge of it, which raises.
     """
-    low = np.asarray(low, dtype=float)
-    high = np.asarray(high, dtype=float)
-    decided_high = np.asarray(decided_high, dtype=bool)
-    if not (low.shape == high.shape == decided_high.shape):
-        raise MeasureError("bracket and decisions differ in size")
-    middle = (low + high) / 2
-    return np.where(decided_high, low, middle), np.where(decided_high, middle, high)
+    guess = np.asarray(guess, dtype=float)
+    moved = np.asarray(moved, dtype=float)
+    if guess.shape != moved.shape or not np.all(np.isfinite(moved)):
+        raise MeasureError("search results are missing or not finite")
+    edge = span / 2 * (1 - 2.0 ** (1 - steps))
+    outside = np.flatnonzero(np.abs(moved) > edge)
+    if outside.size:
+        raise MeasureError(f"threshold outside its search window for entries {outside.tolist()}")
+    return guess + moved
 
 
-def hysteresis(after_high, after_low):
-    """Largest shift of the threshold between a previous decision of q high and one of q low.
+def memory_steps(after_high, after_low, trim_pos, trim_neg):
+    """Largest |threshold after high - threshold after low| in units of the mean trim step.
 
-    A latch with memory repeats its last decision, so its threshold after a high
-    decision lies below the one after a low decision. A shift the other way is
-    counted as a negative hysteresis, and the figure is the largest.
+    The mean step is the span from code -31 to code +31 divided by the 62 steps
+    between them.
     """
     after_high = np.asarray(after_high, dtype=float)
     after_low = np.asarray(after_low, dtype=float)
@@ -101,7 +113,10 @@ def hysteresis(after_high, after_low):
         raise MeasureError("the thresholds after high and after low decisions do not pair up")
     if not (np.all(np.isfinite(after_high)) and np.all(np.isfinite(after_low))):
         raise MeasureError("a threshold is not finite")
-    return float(np.max(after_low - after_high))
+    step = (trim_pos + trim_neg) / 62
+    if not step > 0:
+        raise MeasureError("the trim range is not positive")
+    return float(np.max(np.abs(after_high - after_low)) / step)
 
 
 def code_position(sign, magnitude):

@@ -98,6 +98,19 @@ def test_late_decision_fails():
         measure.decision_times(time, clock(time, edges), q, qb, VDD, [1, 0])
 
 
+def test_counted_misses_take_the_whole_window():
+    time = np.linspace(0, 400 * PS, 8001)
+    edges = [30 * PS, 155 * PS, 280 * PS]
+    # the second decision is wrong and the third comes after the end of the run
+    q, qb = latch_waves(time, edges, [20 * PS, 20 * PS, 130 * PS], [1, 1, -1])
+    results = measure.decision_times(time, clock(time, edges), q, qb, VDD, [1, -1, -1], count_misses=True)
+    assert measure.missed(results) == 2
+    assert results[1][:2] == pytest.approx((125 * PS, 125 * PS), abs=0.1 * PS)
+    assert results[2][0] == pytest.approx(120 * PS, abs=0.1 * PS)
+    assert measure.worst_times(results)[0] == pytest.approx(125 * PS, abs=0.1 * PS)
+    assert not results[0][3]
+
+
 def test_missing_clock_fails():
     time = np.linspace(0, 300 * PS, 6001)
     q, qb = latch_waves(time, [30 * PS], [20 * PS], [1])
@@ -107,12 +120,23 @@ def test_missing_clock_fails():
 
 # threshold searches
 
-def test_bisect_moves_the_right_end():
-    low, high = measure.bisect([-1.0, -1.0], [1.0, 1.0], [True, False])
-    assert list(low) == [-1.0, 0.0]
-    assert list(high) == [0.0, 1.0]
+def test_search_result_adds_the_move_to_the_guess():
+    found = measure.search_result([1.0e-3, -40.0e-3], [0.5e-3, -2.0e-3], 0.016, 8)
+    assert found == pytest.approx([1.5e-3, -42.0e-3])
+
+
+@pytest.mark.parametrize("moved", [7.98e-3, -7.98e-3])
+def test_search_pinned_at_either_edge_fails(moved):
+    # eight moves of the same sign end 8 mV * (1 - 1/256) away: the threshold lies outside
     with pytest.raises(measure.MeasureError):
-        measure.bisect([-1.0], [1.0, 2.0], [True])
+        measure.search_result([0.0, 0.0], [0.0, moved], 0.016, 8)
+
+
+def test_search_result_rejects_garbage():
+    with pytest.raises(measure.MeasureError):
+        measure.search_result([0.0], [0.0, 0.0], 0.016, 8)
+    with pytest.raises(measure.MeasureError):
+        measure.search_result([0.0], [np.nan], 0.016, 8)
 
 
 # trim figures
@@ -172,20 +196,23 @@ def test_trim_figures_need_every_code():
 # hysteresis
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_hysteresis_picks_the_largest_in_both_orders(order):
-    after_high = np.array([-1.0e-3, -45.0e-3])[::order]
-    after_low = np.array([1.0e-3, -38.0e-3])[::order]
-    assert measure.hysteresis(after_high, after_low) == pytest.approx(7.0e-3)
+def test_memory_picks_the_largest_in_both_orders(order):
+    after_high = np.array([1.0e-3, -45.0e-3])[::order]
+    after_low = np.array([-0.5e-3, -46.0e-3])[::order]
+    # mean step 62 mV / 62 = 1 mV
+    assert measure.memory_steps(after_high, after_low, 31e-3, 31e-3) == pytest.approx(1.5)
 
 
-def test_hysteresis_keeps_its_sign_and_rejects_garbage():
-    assert measure.hysteresis([1.0e-3], [-1.0e-3]) == pytest.approx(-2.0e-3)
+def test_memory_is_a_magnitude_and_rejects_garbage():
+    assert measure.memory_steps([-1.0e-3], [1.0e-3], 62e-3, 62e-3) == pytest.approx(1.0)
     with pytest.raises(measure.MeasureError):
-        measure.hysteresis([1.0e-3], [1.0e-3, 2.0e-3])
+        measure.memory_steps([1.0e-3], [1.0e-3, 2.0e-3], 31e-3, 31e-3)
     with pytest.raises(measure.MeasureError):
-        measure.hysteresis([], [])
+        measure.memory_steps([], [], 31e-3, 31e-3)
     with pytest.raises(measure.MeasureError):
-        measure.hysteresis([np.nan], [0.0])
+        measure.memory_steps([np.nan], [0.0], 31e-3, 31e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.memory_steps([0.0], [0.0], 0.0, 0.0)
 
 
 # sampling instant

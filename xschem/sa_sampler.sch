@@ -72,13 +72,13 @@ C {lab_pin.sym} 980 200 0 0 {name=l34 lab=clk}
 C {lab_pin.sym} 1020 230 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 1020 200 0 0 {name=l36 lab=vdd}
 T {precharge, matched to N8} 1060 240 0 0 0.15 0.15 {}
-C {pfet.sym} 1500 200 0 0 {name=N10 model=pmos_lvt l=20n nfin=2 format="@name @pinlist @model l=@l nfin=@nfin delvtrand=\{dvt_n10\}"}
+C {pfet.sym} 1500 200 0 0 {name=N10 model=pmos_lvt l=20n nfin=4 format="@name @pinlist @model l=@l nfin=@nfin delvtrand=\{dvt_n10\}"}
 C {lab_pin.sym} 1520 170 0 0 {name=l37 lab=dn}
 C {lab_pin.sym} 1480 200 0 0 {name=l38 lab=clk}
 C {lab_pin.sym} 1520 230 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 1520 200 0 0 {name=l40 lab=vdd}
-T {precharge of dn} 1560 240 0 0 0.15 0.15 {}
-C {pfet.sym} 2000 200 0 0 {name=N11 model=pmos_lvt l=20n nfin=2 format="@name @pinlist @model l=@l nfin=@nfin delvtrand=\{dvt_n11\}"}
+T {precharge of dn: 4 fins, dn also carries the drains of the trim legs} 1560 240 0 0 0.15 0.15 {}
+C {pfet.sym} 2000 200 0 0 {name=N11 model=pmos_lvt l=20n nfin=4 format="@name @pinlist @model l=@l nfin=@nfin delvtrand=\{dvt_n11\}"}
 C {lab_pin.sym} 2020 170 0 0 {name=l41 lab=dp}
 C {lab_pin.sym} 1980 200 0 0 {name=l42 lab=clk}
 C {lab_pin.sym} 2020 230 0 0 {name=l43 lab=vdd}
