@@ -38,9 +38,10 @@ SHAPE = [0.000, 0.055, 0.105, 0.160, 0.209, 0.252, 0.298, 0.337, 0.374, 0.415, 0
 
 # The bisection moves the input while the sampler precharges, from 66 to 94 ps
 # after each source edge, so q and qb have settled and the next edge sees a
-# steady input. Drive levels change from 97 ps before their edge. A set level
-# is taken off again 45 ps after its edge, so the input is back long before the
-# searched edge and only the decision, not the input step, is remembered.
+# steady input. A drive level starts 97 ps after the edge before its own. A set
+# level is taken off again 45 ps after its edge, so the input is back long
+# before the searched edge and only the decision, not the input step, is
+# remembered.
 MOVE_START = 66e-12
 MOVE_LENGTH = 28e-12
 LEVEL_CHANGE = 97e-12
@@ -162,12 +163,13 @@ def simulate(paths, name, body, stop, vectors, delay=EDGE_DELAY, step=2e-12):
     return ngspice.read_wrdata(folder / data, ["time"] + vectors)
 
 
-def search(paths, name, cases, guesses, span, steps, previous=None):
+def search(paths, name, cases, guesses, span, steps, previous=None, parameters=None):
     """Thresholds of several samplers by bisection, all in one transient.
 
     CASES holds (sign, magnitude) codes. With PREVIOUS (+1 or -1 for each case)
     every searched edge follows an edge at guess + previous * SET_LEVEL, so the
-    sampler's last decision is known.
+    sampler's last decision is known. PARAMETERS holds each sampler's device
+    offsets as instance parameter text.
     """
     body = []
     for index, (code, guess) in enumerate(zip(cases, guesses)):
@@ -176,7 +178,7 @@ def search(paths, name, cases, guesses, span, steps, previous=None):
         else:
             cycles = [("set", previous[index] * SET_LEVEL), ("search", 0)] * steps
         body += stimulus(index, guess, cycles, span)
-        body += sampler(index, *code)
+        body += sampler(index, *code, parameters[index] if parameters else "")
     edges = steps * (1 if previous is None else 2)
     vectors = [f"v(acc{i})" for i in range(len(cases))]
     wave = simulate(paths, name, body, EDGE_DELAY + edges * PERIOD, vectors)
@@ -322,23 +324,31 @@ def main():
     print(f"clk_cap_ff = {clock_cap * 1e15:.3f}")
     print(f"power_uw = {power * 1e6:.2f}", flush=True)
 
-    codes, thresholds = trim_run(paths, ends)
-    with open(folder / "trim_thresholds.csv", "w") as table:
-        table.write("t5,magnitude,threshold_mv\n")
-        for (sign, magnitude), value in zip(codes, thresholds):
-            table.write(f"{sign},{magnitude},{value * 1e3:.3f}\n")
-    positive, negative, step, reversals = measure.trim_figures(codes, thresholds)
-    print(f"trim_pos_mv = {positive * 1e3:.2f}")
-    print(f"trim_neg_mv = {negative * 1e3:.2f}")
-    print(f"trim_step_mv = {step * 1e3:.3f}")
-    print(f"trim_reversals = {reversals}")
-    print(f"offset_code0_mv = {(thresholds[0] + thresholds[32]) / 2 * 1e3:.3f}", flush=True)
+    # A sampler that cannot be measured leaves its figures out, and signoff
+    # fails every row that lacks one. Only a failed simulation stops the bench.
+    try:
+        codes, thresholds = trim_run(paths, ends)
+        with open(folder / "trim_thresholds.csv", "w") as table:
+            table.write("t5,magnitude,threshold_mv\n")
+            for (sign, magnitude), value in zip(codes, thresholds):
+                table.write(f"{sign},{magnitude},{value * 1e3:.3f}\n")
+        positive, negative, step, reversals = measure.trim_figures(codes, thresholds)
+        print(f"trim_pos_mv = {positive * 1e3:.2f}")
+        print(f"trim_neg_mv = {negative * 1e3:.2f}")
+        print(f"trim_step_mv = {step * 1e3:.3f}")
+        print(f"trim_reversals = {reversals}")
+        print(f"offset_code0_mv = {(thresholds[0] + thresholds[32]) / 2 * 1e3:.3f}", flush=True)
 
-    memory_mv, memory_steps = memory_run(paths, codes, thresholds, positive, negative)
-    print(f"memory_mv = {memory_mv * 1e3:.3f}")
-    print(f"memory_steps = {memory_steps:.3f}", flush=True)
+        memory_mv, memory_steps = memory_run(paths, codes, thresholds, positive, negative)
+        print(f"memory_mv = {memory_mv * 1e3:.3f}")
+        print(f"memory_steps = {memory_steps:.3f}", flush=True)
+    except measure.MeasureError as error:
+        print(f"sampler bench: trim and memory not measured: {error}", file=sys.stderr)
 
-    print(f"sample_ps = {sampling_run(paths) * 1e12:.2f}")
+    try:
+        print(f"sample_ps = {sampling_run(paths) * 1e12:.2f}")
+    except measure.MeasureError as error:
+        print(f"sampler bench: sampling instant not measured: {error}", file=sys.stderr)
     print(f"cpu_s = {child_cpu():.1f}", flush=True)
 
 

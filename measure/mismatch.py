@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 # threshold sigma of a one-fin device; a device of n fins gets SIGMA_ONE_FIN / sqrt(n)
-SIGMA_ONE_FIN = 0.030
+SIGMA_ONE_FIN = 0.027
 
 CELL = "sa_sampler"
 
@@ -15,23 +15,35 @@ class MismatchError(RuntimeError):
     pass
 
 
-def cell_text(netlist, cell=CELL):
-    """Lines of the subcircuit CELL in the netlist file NETLIST, continuation lines joined."""
-    path = Path(netlist)
+def netlist_lines(path, depth=0):
+    """Lines of a netlist file with its .include files read in place and continuation lines joined."""
+    path = Path(path)
     if not path.is_file():
         raise MismatchError(f"{path}: no such netlist")
-    text = path.read_text()
+    if depth > 8:
+        raise MismatchError(f"{path}: includes nest too deep")
     lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
+    for raw in path.read_text().splitlines():
+        words = raw.split()
+        if words[:1] and words[0].lower() == ".include" and len(words) > 1:
+            included = Path(raw.split(None, 1)[1].strip().strip("\"'"))
+            if not included.is_absolute():
+                included = path.parent / included
+            lines += netlist_lines(included, depth + 1)
+        elif raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:].strip()
         else:
             lines.append(raw.strip())
+    return lines
+
+
+def cell_text(netlist, cell=CELL):
+    """Lines of the subcircuit CELL in the netlist file NETLIST or in a file that it includes."""
     inside, body = False, []
-    for line in lines:
-        words = line.split()
+    for line in netlist_lines(netlist):
+        words = line.lower().split()
         if words[:1] == [".subckt"] and len(words) > 1:
-            inside = words[1].lower() == cell
+            inside = words[1] == cell
             continue
         if inside and words[:1] == [".ends"]:
             return body
@@ -78,3 +90,89 @@ def offsets(seed, netlist, sigma=SIGMA_ONE_FIN, cell=CELL):
 def instance_parameters(seed, netlist, sigma=SIGMA_ONE_FIN, cell=CELL):
     """Parameter text for an sa_sampler instance line, e.g. 'dvt_n1=1.234e-03 dvt_n2=...'."""
     return " ".join(f"dvt_{name}={value:.6e}" for name, value in offsets(seed, netlist, sigma, cell).items())
+
+
+def signed_code(index):
+    """Signed trim of a 6-bit sign-magnitude code (sign in bit 5); -0 is 0."""
+    if not 0 <= index < 64:
+        raise MismatchError(f"no trim code {index}")
+    magnitude = index & 31
+    return -magnitude if index & 32 else magnitude
+
+
+def code_index(signed):
+    """6-bit sign-magnitude code of a signed trim from -31 to +31; 0 is +0."""
+    if not -31 <= signed <= 31:
+        raise MismatchError(f"trim {signed} is outside -31 to +31")
+    return (32 | -signed) if signed < 0 else signed
+
+
+def threshold_table(measured, nominal):
+    """Threshold of each of the 64 codes from a few measured ones.
+
+    MEASURED maps signed trims to measured thresholds. Every other trim takes
+    the measured threshold of the nearest measured trim (the lower on a tie)
+    moved by the difference of NOMINAL, a function of the signed trim. Codes
+    far from the crossing only need the right sign, which this keeps.
+    """
+    if not measured:
+        raise MismatchError("no measured threshold")
+    values = np.array([measured[k] for k in measured], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MismatchError("a measured threshold is not finite")
+    table = []
+    for index in range(64):
+        trim = signed_code(index)
+        nearest = min(measured, key=lambda k: (abs(k - trim), k))
+        table.append(measured[nearest] + nominal(trim) - nominal(nearest))
+    return table
+
+
+def crossing(table):
+    """Signed trims just below and above the change of sign of the threshold, or None if there is none."""
+    trims = list(range(-31, 32))
+    values = [table[code_index(t)] for t in trims]
+    for low, high, first, second in zip(trims, trims[1:], values, values[1:]):
+        if (first > 0) != (second > 0):
+            return low, high
+    return None
+
+
+def parse_search(log, samplers):
+    """(trim code, fail) of each sampler from the search bench's output.
+
+    Every sampler must report once, in order, and the run must have finished.
+    A time-out or a garbled or missing line raises.
+    """
+    found = {}
+    finished = False
+    for line in log.splitlines():
+        words = line.split()
+        if words[:2] == ["search", "finished"]:
+            finished = True
+        if words[:1] != ["sampler"]:
+            continue
+        if len(words) == 3 and words[2] == "timeout":
+            raise MismatchError(f"the search of sampler {words[1]} timed out")
+        if len(words) != 8 or words[2] != "trim" or words[4] != "fail" or words[6] != "cycles":
+            raise MismatchError(f"garbled line: {line.strip()}")
+        try:
+            sampler, trim, fail = int(words[1]), int(words[3]), int(words[5])
+        except ValueError:
+            raise MismatchError(f"garbled line: {line.strip()}")
+        if sampler in found or not 0 <= trim < 64 or fail not in (0, 1):
+            raise MismatchError(f"garbled line: {line.strip()}")
+        found[sampler] = (trim, bool(fail))
+    if not finished:
+        raise MismatchError("the search bench did not finish")
+    if sorted(found) != list(range(samplers)):
+        raise MismatchError(f"{len(found)} of {samplers} samplers reported")
+    return [found[k] for k in range(samplers)]
+
+
+def spread(offsets):
+    """Sample sigma and the largest magnitude of a set of offsets."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size < 2 or not np.all(np.isfinite(offsets)):
+        raise MismatchError("too few offsets, or one is not finite")
+    return float(np.std(offsets, ddof=1)), float(np.max(np.abs(offsets)))

@@ -59,3 +59,83 @@ def test_bad_netlists_fail(case):
 def test_sigma_must_be_positive():
     with pytest.raises(mismatch.MismatchError):
         mismatch.offsets(1, CELLS, sigma=0)
+
+
+# codes, tables and the search's report
+
+def test_code_conversions_round_trip():
+    assert mismatch.signed_code(0) == 0 and mismatch.signed_code(32) == 0
+    assert mismatch.signed_code(5) == 5 and mismatch.signed_code(37) == -5
+    assert mismatch.code_index(-31) == 63 and mismatch.code_index(31) == 31 and mismatch.code_index(0) == 0
+    for trim in range(-31, 32):
+        assert mismatch.signed_code(mismatch.code_index(trim)) == trim
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.code_index(32)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.signed_code(64)
+
+
+def linear(trim):
+    return -2e-3 * trim
+
+
+def test_table_moves_the_nearest_measurement_by_the_nominal_curve():
+    table = mismatch.threshold_table({5: 1.0e-3, 6: -1.5e-3}, linear)
+    assert table[mismatch.code_index(5)] == pytest.approx(1.0e-3)
+    assert table[mismatch.code_index(6)] == pytest.approx(-1.5e-3)
+    # below 5 the table follows the measurement at 5, above 6 the one at 6
+    assert table[mismatch.code_index(0)] == pytest.approx(11.0e-3)
+    assert table[mismatch.code_index(-3)] == pytest.approx(17.0e-3)
+    assert table[mismatch.code_index(10)] == pytest.approx(-9.5e-3)
+    assert table[32] == table[0]
+
+
+def test_crossing_in_both_directions_and_none():
+    table = mismatch.threshold_table({0: 9.0e-3}, linear)
+    assert mismatch.crossing(table) == (4, 5)
+    table = mismatch.threshold_table({0: -9.0e-3}, linear)
+    assert mismatch.crossing(table) == (-5, -4)
+    assert mismatch.crossing(mismatch.threshold_table({0: 90e-3}, linear)) is None
+
+
+def test_table_rejects_garbage():
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.threshold_table({}, linear)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.threshold_table({0: float("nan")}, linear)
+
+
+def test_search_report_known_answer():
+    log = (CASES / "search_pass.log").read_text()
+    assert mismatch.parse_search(log, 3) == [(6, False), (47, False), (0, True)]
+
+
+@pytest.mark.parametrize("case", ["search_timeout.log", "search_unfinished.log", "search_garbled.log",
+                                  "search_missing.log"])
+def test_bad_search_reports_fail(case):
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.parse_search((CASES / case).read_text(), 3)
+
+
+def test_search_report_needs_every_sampler():
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.parse_search((CASES / "search_pass.log").read_text(), 4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spread_known_answer_in_both_orders(order):
+    offsets = np.array([2.0e-3, -4.0e-3, 6.0e-3, -12.0e-3])[::order]
+    sigma, worst = mismatch.spread(offsets)
+    assert sigma == pytest.approx(np.sqrt((4 + 16 + 36 + 144 - 4 * 4) / 3) * 1e-3)
+    assert worst == pytest.approx(12.0e-3)
+
+
+def test_spread_rejects_garbage():
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.spread([1.0e-3])
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.spread([1.0e-3, float("nan")])
+
+
+def test_included_netlist_is_read():
+    assert mismatch.devices(CASES / "mismatch_include.spice") == mismatch.devices(CELLS)

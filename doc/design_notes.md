@@ -52,8 +52,14 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - An ideal-capacitor trim on the lower internal nodes gave about 140 mV per fF, which would need a 0.013 fF LSB, far below the 0.15 fF that every net carries. The trim is now a bank of NMOS varactors on the upper internal nodes.
 - NAND control of the varactors held the off control net with one or two PMOS devices depending on the sign bit. That gave a 2.5 mV jump between -0 and +0, a non-monotonic DAC and a weak MSB. A NOR with a sized inverter driver fixed it.
 - Capacitive trim compresses at high codes. Smaller cross-coupled pairs gave the range back, and a 16-fin tail with 3-fin latch drivers restored the speed.
-- At ss the threshold depends on the previous decision: it moves by 43.7 mV between "after high" and "after low" at trim code 31 and by about 4.5 mV at code 0 (bench `sampler`, hysteresis run by hand on the committed netlist). A 4-fin reset on the upper nodes, an equaliser between them and buffering the SR latch did not remove it. It stays open and must be fixed before the mismatch run and the offset calibration rely on the trim.
-- The margins are thin: trim range 40.55 mV at ss against 40, trim step 2.93 mV at ff against 3, and the latched time 49.9 ps at ss against the own target of 50 ps (bench `sampler`).
+- At ss the threshold depended on the previous decision by 43.7 mV at trim code 31 and about 4.5 mV at code 0, because the varactors sat on the regenerating nodes (R18). The trim is now a pair of clocked current legs for each bit beside the input pair, an input-gated device over a switch to the tail, and the regenerating nodes carry the same load at every code. With the varactors gone the core was rebuilt around an 18-fin pair, a 24-fin tail and 4-fin cross-coupled devices and precharge. The memory is now 0.39 mV at ss and 0.25 mV at tt, and a 20 mV decision resolves in 39.8 ps at ss (bench `sampler`, `signoff sim` on the working tree).
+- The first legs had a bit switch and a sign switch in series. Whichever switch was off left a node hanging on dn or dp that depended on the code, and the steps were uneven. Each leg now has one switch, driven by a transmission gate that passes its bit only while the sign selects that side.
+- A 1-fin leg moved the threshold less per fin than the larger ones (code 7 gave 2.3 mV a fin and code 8 2.2 at tt, but the 1-fin leg alone about 10 % less, and at ss the carry 7 to 8 stepped 3.5 mV). The fixed 0.15 fF on each leg's source node is the larger share for a small leg. The switches are now a few fins wider than their legs (5, 4, 7, 11 and 19 fins for legs of 1, 2, 4, 8 and 16), which evened the carries out at ss.
+- Legs of two input devices in series were far weaker at small codes (code 1 moved 0.9 mV and code 4 7 mV at tt), so they were dropped.
+- Legs gated by their own side's input add transconductance on that side, so the trim compresses: code 16 gives about 64 % of code 31. Legs gated by the opposite input expand instead (code 31 at about 200 mV at ss), and a quarter of each leg on the opposite input upset the carry from 15 to 16 (3.1 mV at tt). To keep 40 mV of range at tt and ff the largest step is about 2.7 mV rather than the planned 1.8 mV.
+- Many samplers side by side have no operating point that ngspice finds (gmin and source stepping fail), while one alone has. The sampler and mismatch benches start every run from zero with the supplies on (`uic`).
+- The memory run first stepped its input by 100 mV just before the searched edge. The step itself kicked dn and dp during precharge and read as 1.5 mV of memory at tt. The set level is now taken off 45 ps after its own edge. Widening the dn and dp precharge from 2 to 4 fins then halved the memory at code 0 (0.47 to 0.23 mV at tt, by hand on the cell).
+- A threshold found by bisection in one transient depends by about 0.3 mV on the order of the decisions and on the time step, which is the size of the memory. The codes -0 and +0, which are the same circuit apart from the sign decode, read 0.3 to 0.6 mV apart, and that is the one reversal the trim sweep reports.
 - The bench's stand-in serialiser first took bits 14 and 15 from the next word, and its two hold stages shared charge. Each bit is now held just before its own window, with a buffer between the stages.
 - The stand-in sampler shared charge between master and slave and decided one cycle late. A buffer between them fixed it.
 - The word alignment first shifted the received stream the wrong way, and then counted words from before the first sent bit as 9 errors in a short run. It now drops words that arrive before the sent stream could reach the receiver.
@@ -62,7 +68,7 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - At ss the replica ser_mux4 in the clock lane is slew-limited (about 55 ps from 0.04 V to 0.62 V), and one half-period in four of the forwarded clock nearly vanishes at the receiver pads (+180, -220, +200 and -10 mV in turn), so sampler 1's clock rises only every second period (bench `r1`, ss). The data lane uses the same cell, so the lane at ss is affected too. The replica's output `cd` already shows the distortion at tt: its half-periods in the 1010 pattern are 56.5, 72.5, 48.5 and 73 ps at tt and 54, 77, 38 and 81 ps at ss, against 62.5 ps each (read from the R1 runs at 3.0 to 3.5 ns). The cause inside ser_mux4 is not located yet, and the row `r1_ckb_edges` is pending.
 - A lane run costs about 9 CPU seconds a bit against the plan's 1 (bench `lane`, tt, 4514 devices). A 1.5 ns slice of the R1 deck takes about 920 time points and 3270 Newton iterations at about 60 ms each, so the device evaluations dominate. Looser tolerances (reltol 3e-3, vntol 1e-5, trtol 10) saved only about 10 %, and a 10 ps step limit no time at all, because the step is set by the switching edges. The two SST drivers hold half of the devices (22 slices of 51 devices each), so a leaner slice is the next step.
 - In the CI run the lane gives 0 errors in 336 bits at tt (216 mVppd, 0.69 UI) and at ff (214 mVppd, 0.75 UI), and 41 errors with a closed eye (-62.9 mVppd) at ss. The duty-cycle distortion of ser_mux4 above is the likely cause at ss, but the data path's waveforms at ss have not been examined yet.
-- The planned fault of a shrunk sampler tail was tried on a copy with the tail at 3 fins: the sampler bench stopped in its trim search at ss (a threshold at the edge of its bracket) before it printed `resolve_ps`. A crash is no catch, so the fault stays listed until the bench prints its timing figures ahead of the trim search.
+- The planned fault of a shrunk sampler tail was first tried with the tail at 3 fins, and the bench stopped in its trim search at ss before it printed `resolve_ps`. The bench now prints its timing first, and a sampler that cannot be trimmed leaves only the trim and memory figures out. With the tail at 2 fins the sampler misses 25 of its decisions at ss and `resolve_ps` reads 125 ps, the whole period (bench `sampler` on a patched copy, ss).
 
 ### Logic
 - The first Verilator run sent codes of 0 and raised ck_en with the clock driver off. The bench's reset started low, so no falling edge ever reached the asynchronous resets and the engine sat in an unused state that reports done. The bench now takes reset from high to low, and the engine has no state outside its sequence.
