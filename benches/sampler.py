@@ -163,13 +163,14 @@ def simulate(paths, name, body, stop, vectors, delay=EDGE_DELAY, step=2e-12):
     return ngspice.read_wrdata(folder / data, ["time"] + vectors)
 
 
-def search(paths, name, cases, guesses, span, steps, previous=None, parameters=None):
+def search(paths, name, cases, guesses, span, steps, previous=None, parameters=None, pinned=None):
     """Thresholds of several samplers by bisection, all in one transient.
 
     CASES holds (sign, magnitude) codes. With PREVIOUS (+1 or -1 for each case)
     every searched edge follows an edge at guess + previous * SET_LEVEL, so the
     sampler's last decision is known. PARAMETERS holds each sampler's device
-    offsets as instance parameter text.
+    offsets as instance parameter text. A threshold outside its window raises,
+    or with PINNED (a list) is returned as None and its index appended.
     """
     body = []
     for index, (code, guess) in enumerate(zip(cases, guesses)):
@@ -183,7 +184,16 @@ def search(paths, name, cases, guesses, span, steps, previous=None, parameters=N
     vectors = [f"v(acc{i})" for i in range(len(cases))]
     wave = simulate(paths, name, body, EDGE_DELAY + edges * PERIOD, vectors)
     moved = [wave[f"v(acc{i})"][-1] for i in range(len(cases))]
-    return measure.search_result(guesses, moved, span, steps)
+    if pinned is None:
+        return measure.search_result(guesses, moved, span, steps)
+    found = []
+    for index, (guess, distance) in enumerate(zip(guesses, moved)):
+        try:
+            found.append(float(measure.search_result([guess], [distance], span, steps)[0]))
+        except measure.MeasureError:
+            found.append(None)
+            pinned.append(index)
+    return found
 
 
 def decision_run(paths):

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 # threshold sigma of a one-fin device; a device of n fins gets SIGMA_ONE_FIN / sqrt(n)
-SIGMA_ONE_FIN = 0.027
+SIGMA_ONE_FIN = 0.030
 
 CELL = "sa_sampler"
 
@@ -176,3 +176,42 @@ def spread(offsets):
     if offsets.size < 2 or not np.all(np.isfinite(offsets)):
         raise MismatchError("too few offsets, or one is not finite")
     return float(np.std(offsets, ddof=1)), float(np.max(np.abs(offsets)))
+
+
+def next_trims(known, slope):
+    """Signed trims to measure next, so that two adjacent measured trims bracket the threshold's change of sign.
+
+    KNOWN maps measured trims to thresholds, which fall as the trim rises.
+    SLOPE (positive, volts a code) stands in for the local slope until two
+    trims on the same side are known. Returns the trims on either side of the
+    predicted crossing that are not known yet, or nothing once the crossing is
+    bracketed or lies beyond the range.
+    """
+    if not known or not slope > 0:
+        raise MismatchError("no measured trim, or a slope that is not positive")
+    trims = sorted(known)
+    values = [known[t] for t in trims]
+    low, high = -31, 31
+    guess = None
+    for (a, first), (b, second) in zip(zip(trims, values), zip(trims[1:], values[1:])):
+        if (first > 0) != (second > 0):
+            if b - a == 1:
+                return []
+            low, high = a + 1, b - 1
+            guess = a + first / (first - second) * (b - a)
+    if guess is None:
+        side = -1 if values[-1] > 0 else 0
+        base, value = trims[side], values[side]
+        if (value > 0 and base == 31) or (value <= 0 and base == -31):
+            return []
+        local = slope
+        if len(trims) > 1:
+            neighbour = trims[side - 1] if side == -1 else trims[1]
+            lower, upper = min(base, neighbour), max(base, neighbour)
+            measured = (known[lower] - known[upper]) / (upper - lower)
+            if measured > 0:
+                local = measured
+        guess = base + value / local
+    first = min(max(int(np.floor(guess)), low), high)
+    wanted = [t for t in (first, first + 1) if low <= t <= high and t not in known]
+    return wanted or [t for t in range(low, high + 1) if t not in known][:1]

@@ -139,3 +139,27 @@ def test_spread_rejects_garbage():
 
 def test_included_netlist_is_read():
     assert mismatch.devices(CASES / "mismatch_include.spice") == mismatch.devices(CELLS)
+
+
+def test_next_trims_from_one_measurement_in_both_directions():
+    assert mismatch.next_trims({0: 9e-3}, 2e-3) == [4, 5]
+    assert mismatch.next_trims({0: -9e-3}, 2e-3) == [-5, -4]
+
+
+def test_next_trims_use_the_measured_slope():
+    assert mismatch.next_trims({0: 9e-3, 4: 3e-3, 5: 2e-3}, 2e-3) == [7, 8]
+    assert mismatch.next_trims({0: -9e-3, -4: -3e-3, -5: -2e-3}, 2e-3) == [-7, -6]
+
+
+def test_next_trims_inside_a_wide_bracket_and_done_when_adjacent():
+    assert mismatch.next_trims({0: 9e-3, 4: 1e-3, 8: -7e-3}, 2e-3) == [5, 6]
+    assert mismatch.next_trims({0: 9e-3, 4: 1e-3, 5: -1e-3}, 2e-3) == []
+
+
+def test_next_trims_stop_at_the_ends_of_the_range():
+    assert mismatch.next_trims({31: 5e-3}, 2e-3) == []
+    assert mismatch.next_trims({-31: -5e-3}, 2e-3) == []
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.next_trims({}, 2e-3)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.next_trims({0: 1e-3}, 0.0)

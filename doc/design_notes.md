@@ -8,6 +8,8 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - Internal nets of sst_slice carry `{0.15f*n*cscale*wire_scale}`, so the wiring load grows with the group size instead of staying at 0.15 fF.
 - The package traces are 12 mm (short) and 40 mm (long). Their loss is lumped on every second segment to save CPU time, which moves the loss by 0.06 dB and keeps the pulse error at 0.1 % (bench `channel`, tt).
 - rclk_word is the qb output of deser16's last div2, which also clocks the last demux stage, so rxd launches just after its falling edge (R15). ckd and ckdb come from one inverter in clk_rx and ck, ckb from two, so ckd leads ck by about one inverter delay.
+- sa_sampler's trim moves the threshold by 2.2 to 2.5 mV at small codes and by about 1 mV near code 31, and its largest step is 2.76 mV at tt, 2.71 mV at ss and 2.72 mV at ff (bench `sampler`), against the plan's even 1.8 mV. The current legs compress the trim, and a 1.8 mV step would leave less than 40 mV of range at tt and ff. The range is 43.3 mV at tt and ff and 48.7 mV at ss.
+- The mismatch model gives each device of sa_sampler a threshold offset of 30 mV divided by the square root of its fin count (`measure/mismatch.py`).
 
 ## Open points
 
@@ -68,6 +70,9 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - At ss the replica ser_mux4 in the clock lane is slew-limited (about 55 ps from 0.04 V to 0.62 V), and one half-period in four of the forwarded clock nearly vanishes at the receiver pads (+180, -220, +200 and -10 mV in turn), so sampler 1's clock rises only every second period (bench `r1`, ss). The data lane uses the same cell, so the lane at ss is affected too. The replica's output `cd` already shows the distortion at tt: its half-periods in the 1010 pattern are 56.5, 72.5, 48.5 and 73 ps at tt and 54, 77, 38 and 81 ps at ss, against 62.5 ps each (read from the R1 runs at 3.0 to 3.5 ns). The cause inside ser_mux4 is not located yet, and the row `r1_ckb_edges` is pending.
 - A lane run costs about 9 CPU seconds a bit against the plan's 1 (bench `lane`, tt, 4514 devices). A 1.5 ns slice of the R1 deck takes about 920 time points and 3270 Newton iterations at about 60 ms each, so the device evaluations dominate. Looser tolerances (reltol 3e-3, vntol 1e-5, trtol 10) saved only about 10 %, and a 10 ps step limit no time at all, because the step is set by the switching edges. The two SST drivers hold half of the devices (22 slices of 51 devices each), so a leaner slice is the next step.
 - In the CI run the lane gives 0 errors in 336 bits at tt (216 mVppd, 0.69 UI) and at ff (214 mVppd, 0.75 UI), and 41 errors with a closed eye (-62.9 mVppd) at ss. The duty-cycle distortion of ser_mux4 above is the likely cause at ss, but the data path's waveforms at ss have not been examined yet.
+- The sampler bench took 47 CPU minutes over three corners in the first CI run, mostly in twelve bisection runs of 64 samplers that each started from an operating point. Each threshold is now found in one transient, the input moving against every decision on a bench integrator, and the 64 codes are searched around the curve through codes +31 and -31. The bench takes 230 CPU s at tt, 224 at ss and 245 at ff (`signoff sim`, `cpu_s`), of which the trim run is about 150 s.
+- The mismatch run measures 48 samplers at tt, each device with its own threshold offset. A device offset of 27 mV for one fin gave a raw sigma of 11.14 mV, too close to the 11 mV floor, so the model uses 30 mV, which gives 12.41 mV and 33.35 mV at worst (bench `mismatch`, tt, 505 CPU s).
+- Under mismatch the trim is far from even. The 1-fin and 2-fin legs run near threshold, so their device offsets change their current several times over, and single steps reach 8 mV (seed 137, trims 0 and -1). Seeds 102 and 145 step backwards near their crossing (-0.24 mV at trim -4 and +0.63 mV at -3, and -0.96 mV at -8 and +2.0 mV at -7), so the logic's offset search fails on them and leaves their trims at 0. The worst offset after trim is then 15.37 mV against 12, and 6.4 mV over the other 46 samplers (bench `mismatch`, tt). Legs of more fins in series would average the offsets but were weak at small codes in the earlier trial, so the row stays open.
 - The planned fault of a shrunk sampler tail was first tried with the tail at 3 fins, and the bench stopped in its trim search at ss before it printed `resolve_ps`. The bench now prints its timing first, and a sampler that cannot be trimmed leaves only the trim and memory figures out. With the tail at 2 fins the sampler misses 25 of its decisions at ss and `resolve_ps` reads 125 ps, the whole period (bench `sampler` on a patched copy, ss).
 
 ### Logic
