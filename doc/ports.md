@@ -31,7 +31,7 @@ Every device is an ASAP7 LVT FinFET named `N...` with `l=20n` and an integer `nf
   deck.append(f"Xs0 inp inn ck t0_0 t0_1 t0_2 t0_3 t0_4 t0_5 q0 qb0 vdd vss sa_sampler {params}")
   ```
 
-  Every device gets a threshold offset of `mismatch.SIGMA_ONE_FIN` (27 mV) divided by the square root of its fin count, drawn from `numpy.random.default_rng(seed)` in the order N1, N2, and so on. The model and lane benches use seeds 1 (sampler 0) and 2 (sampler 1). The mismatch bench uses seeds 101 to 148.
+  Every device gets a threshold offset of `mismatch.SIGMA_ONE_FIN` (30 mV) divided by the square root of its fin count, drawn from `numpy.random.default_rng(seed)` in the order N1, N2, and so on. The model and lane benches use seeds 1 (sampler 0) and 2 (sampler 1). The mismatch bench uses seeds 101 to 148.
 - des_demux2 splits the stream `d` into two streams at half its rate.
 
 ## Parents
