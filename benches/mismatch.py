@@ -28,8 +28,9 @@ NOISE_UV = 500
 NOISE_SEED = 7
 
 # Trim curve of the nominal sampler at tt, thresholds in volts against the
-# signed trim; it only centres the searches and fills the codes far from the
-# crossing, which need no more than the right sign.
+# signed trim. It only centres the searches and fills in the codes that were
+# not measured, which lie away from the crossing and need no more than the
+# right sign.
 NOMINAL_END = 0.043
 NOMINAL_SLOPE = NOMINAL_END / 31
 
