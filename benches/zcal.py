@@ -26,7 +26,7 @@ DENSE = 8
 
 # comparator sweep
 CLOCK_PS = 1000
-COARSE_SPAN = 32e-3
+COARSE_SPAN = 24e-3
 COARSE_STEP = 4e-3
 FINE_SPAN = 2.5e-3
 FINE_STEP = 0.25e-3
@@ -178,11 +178,12 @@ def comparator_deck(env, cells, sweeps, name):
         vectors += [f"v(inp_{tag})", f"v(inn_{tag})", f"v(out_{tag})"]
     lines += [
         "",
-        ".options klu",
+        "* At ff the run stopped at clock edges with \"timestep too small\", after singular",
+        "* thermal nodes of the devices. A 1 pS shunt on every node and a 2 ps step limit",
+        "* let it run, where 4 and 5 ps limits, slower edges and gear did not.",
+        ".options klu rshunt=1e12",
         ".control",
-        # A step limit of 10 ps or more stopped the run at a clock edge with
-        # "timestep too small", so the limit stays at 5 ps.
-        f"tran 5p {cycles * CLOCK_PS}p",
+        f"tran 2p {cycles * CLOCK_PS}p",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {env['folder']}/{name}.txt " + " ".join(vectors),

@@ -36,7 +36,9 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - The driver bench's break-before-make check first cut its record at a data edge, so a turn-on at the start had its partner outside the record. Events within 20 ps of either end are now left out.
 
 ### Impedance calibration
-- The first comparator sweep (242 clock periods at a 2 ps step) ran for 16 CPU minutes at tt and then stopped at a clock edge with "timestep too small". A coarse sweep of 4 mV steps, then a fine one of 0.25 mV around each threshold at a 5 ps step limit, is much cheaper. A 10 ps limit stopped the run the same way.
+- The first comparator sweep (242 clock periods at a 2 ps step) ran for 16 CPU minutes at tt and then stopped at a clock edge with "timestep too small". A coarse sweep of 4 mV steps, then a fine one of 0.25 mV around each threshold, is much cheaper.
+- At ss one fine sweep flipped three times near its threshold, and the bench stopped. Near the threshold the input read at the pins moves with the kickback of earlier decisions by about a tenth of a millivolt. A sweep may now disagree with itself over at most four steps (1 mV), the threshold is the middle of that band, and the bench prints the widest band (0.25 mV at ss).
+- At ff the comparator sweep stopped at clock edges with "timestep too small", first on the inner node of the clock stand-in and, with a plain source resistance in its place, on the clock node, with singular thermal nodes reported before it. A 1 pS shunt on every node (`rshunt=1e12`) moved the failure to a later edge, and 4 and 5 ps step limits, 40 ps clock edges and gear integration each failed somewhere. A 2 ps step limit with the shunt runs at every corner and costs about twice as much.
 - With 2-fin swap gates, the swap-averaged offset reached 3.0 mV in one of three fixed-seed comparators (bench `zcal`, tt), because each swap state passes the inputs through its own pair of gates, whose mismatch does not chop out. The gates are now 8 fins.
 
 ### Receive clock path and deserialiser
