@@ -248,6 +248,15 @@ def delay_run(header, netlist, vdd, folder, mode, lags):
     path1 = path_delays(pad_falls, crossings(time_kept, ckb, vdd / 2, "rise"), PERIOD * 0.9)
     if path0.size < CYCLES - 2 or path1.size < CYCLES - 2:
         raise MeasureError(f"{mode}: only {path0.size} and {path1.size} clock edges were paired")
+    # divider clock against the sampler clock of the same polarity, nearest edges
+    divider_lag = []
+    for sampler, divider in (("v(ck)", "v(ckd)"), ("v(ckb)", "v(ckdb)")):
+        sampler_rises = crossings(time_kept, data[sampler][keep], vdd / 2, "rise")
+        divider_rises = crossings(time_kept, data[divider][keep], vdd / 2, "rise")
+        if sampler_rises.size < CYCLES - 2 or divider_rises.size < CYCLES - 2:
+            raise MeasureError(f"{mode}: {divider} or {sampler} stopped toggling")
+        nearest = divider_rises[np.argmin(np.abs(divider_rises[None, :] - sampler_rises[:, None]), axis=1)]
+        divider_lag.append(float(np.mean(nearest - sampler_rises)))
     delay0 = float(np.mean(path0)) + lags[0]
     delay1 = float(np.mean(path1)) + lags[1]
     swing = float(np.max(pad) - np.min(pad))
@@ -260,6 +269,7 @@ def delay_run(header, netlist, vdd, folder, mode, lags):
         "power": supply,
         "jitter": float(max(np.ptp(path0), np.ptp(path1))),
         "parked": parked,
+        "divider_lag": min(divider_lag),
     }
 
 
@@ -295,6 +305,7 @@ def main():
         "swing_long_mvppd": long["swing"] * 1e3,
         "swing_short_mvppd": short["swing"] * 1e3,
         "power_uw": long["power"] * 1e6,
+        "ckd_lag_ps": min(long["divider_lag"], short["divider_lag"]) * 1e12,
         "park_ck_mv": max(long["parked"]["ck"], short["parked"]["ck"]) * 1e3,
         "park_ckd_mv": max(long["parked"]["ckd"], short["parked"]["ckd"]) * 1e3,
         "park_ckdb_mv": max(long["parked"]["ckdb"], short["parked"]["ckdb"]) * 1e3,

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""deser16 with known even and odd streams: bit errors, bit mapping and word launch timing."""
+"""deser16 with known even and odd streams: bit errors, bit mapping, word launch timing and the first stage's launch window."""
 
 import os
 import sys
@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.clock import MeasureError, crossings  # noqa: E402
-from measure.deser import WIDTH, best_mapping, launch_margins, sample_bits  # noqa: E402
+from measure.deser import WIDTH, best_mapping, launch_margins, launch_window, sample_bits, stream_fit  # noqa: E402
 from measure.ngspice import DONE, SimulationError, read_wrdata, run  # noqa: E402
 
 PERIOD = 125e-12
@@ -26,6 +26,20 @@ SEED = 16
 # Sampler clock-to-output moves with the input amplitude, so each decision
 # is launched at either end of its range, picked at random.
 LAUNCHES = (20e-12, 60e-12)
+
+# the latest decision that the locked sampler row allows
+SAMPLER_LATEST = 60e-12
+
+# A 4 ps step limit stops at ff with a time step too small on ckd.
+MAX_STEP = 2e-12
+
+# First-stage sweep. Each test launch follows a bit launched at SAFE_LAUNCH
+# and carries the opposite value, so a late test bit and an early one that
+# overwrites the bit before it both show as a wrong bit.
+SAFE_LAUNCH = 40e-12
+SWEEP = np.arange(-70e-12, 126e-12, 5e-12)
+SWEEP_LEAD = 6
+SWEEP_SEED = 26
 
 # word bus and word clock to the logic, 50 um each as in lane_rx, plus a flip-flop input
 LOAD = "{0.2f*50*cscale*wire_scale + 0.5f}"
@@ -81,12 +95,99 @@ Clrclk rclk_word 0 {{0.2f*50*cscale*wire_scale + 2f}}
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 0.5p {stop:.6g} 0 2p
+tran 0.5p {stop:.6g} 0 {MAX_STEP:.4g}
 wrdata deser.txt v(rclk_word) {' '.join(f'v(rxd{k})' for k in range(WIDTH))} i(vdes)
 echo {DONE}
 .endc
 .end
 """
+
+
+def sweep_deck(header, netlist, vdd, streams, stop):
+    """Divider and first stage of deser16 with the second stage as its load."""
+    half = PERIOD / 2
+    sources = []
+    for name, (bits, times) in zip(("s0", "s1"), streams):
+        sources.append(f"V{name} {name}_s 0 pwl({pwl(times, bits, vdd)})\nR{name} {name}_s {name} {SOURCE_OHMS}\n"
+                       f"Cw{name} {name} 0 {{0.2f*10*cscale*wire_scale}}")
+    sources = "\n".join(sources)
+    wires = "\n".join(f"Cw_{net} {net} 0 {{0.2f*{length}*cscale*wire_scale}}" for net, length in
+                       (("c4i", 15), ("c4ib", 15), ("c4q", 15), ("c4qb", 15), ("c2i", 5), ("c2ib", 5),
+                        ("c2q", 25), ("c2qb", 25), ("e0", 10), ("e1", 10), ("o0", 10), ("o1", 10),
+                        ("e00", 10), ("e01", 10), ("e10", 10), ("e11", 10),
+                        ("o00", 10), ("o01", 10), ("o10", 10), ("o11", 10)))
+    return f"""deser16 first-stage sweep
+{header}
+{netlist}
+Vdd vdd 0 {{vdd}}
+Vckp ckp 0 pulse({vdd:.6g} 0 {half:.6g} {EDGE:.4g} {EDGE:.4g} {half - EDGE:.6g} {PERIOD:.6g})
+Vckn ckn 0 pulse(0 {vdd:.6g} {half:.6g} {EDGE:.4g} {EDGE:.4g} {half - EDGE:.6g} {PERIOD:.6g})
+Rckp ckp ckd 100
+Rckn ckn ckdb 100
+Cwckd ckd 0 {{0.2f*30*cscale*wire_scale}}
+Cwckdb ckdb 0 {{0.2f*30*cscale*wire_scale}}
+{sources}
+Xdiv4 ckd ckdb c4i c4ib c4q c4qb vdd 0 div2
+Xdiv2 c4q c4qb c2i c2ib c2q c2qb vdd 0 div2
+Xe1 s0 c4q c4qb e0 e1 vdd 0 des_demux2
+Xo1 s1 c4ib c4i o0 o1 vdd 0 des_demux2
+Xe20 e0 c2q c2qb e00 e01 vdd 0 des_demux2
+Xe21 e1 c2q c2qb e10 e11 vdd 0 des_demux2
+Xo20 o0 c2q c2qb o00 o01 vdd 0 des_demux2
+Xo21 o1 c2q c2qb o10 o11 vdd 0 des_demux2
+{wires}
+.options method=gear
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 0.5p {stop:.6g} 0 {MAX_STEP:.4g}
+wrdata sweep.txt v(c4q) v(c4ib) v(e0) v(e1) v(o0) v(o1)
+echo {DONE}
+.endc
+.end
+"""
+
+
+def sweep(header, netlist, vdd, folder):
+    """Launch window of the first stage for each sampler's stream, from its clock edge."""
+    rng = np.random.default_rng(SWEEP_SEED)
+    tests = SWEEP.size
+    slots = SWEEP_LEAD + 2 * tests + 4
+    streams, plans = [], []
+    for shift in (0.0, PERIOD / 2):
+        launches = rng.permutation(SWEEP)
+        safe = rng.integers(0, 2, slots)
+        bits = safe.copy()
+        offsets = np.full(slots, SAFE_LAUNCH)
+        test_slots = SWEEP_LEAD + 1 + 2 * np.arange(tests)
+        bits[test_slots] = 1 - bits[test_slots - 1]
+        offsets[test_slots] = launches
+        times = np.arange(slots) * PERIOD + EDGE / 2 + shift + offsets
+        streams.append((bits, times))
+        plans.append((bits, test_slots, launches))
+    stop = (slots + 2) * PERIOD
+    run(sweep_deck(header, netlist, vdd, streams, stop), folder, "sweep")
+    names = ["v(c4q)", "v(c4ib)", "v(e0)", "v(e1)", "v(o0)", "v(o1)"]
+    data = read_wrdata(folder / "sweep.txt", names)
+    time = data["time"]
+    windows = []
+    for (bits, test_slots, launches), clock, outputs in zip(
+            plans, ("v(c4q)", "v(c4ib)"), (("v(e0)", "v(e1)"), ("v(o0)", "v(o1)"))):
+        # each capture is read 150 ps after the rising clock edge that moved the outputs
+        reads = crossings(time, data[clock], vdd / 2, "rise") + 150e-12
+        reads = reads[(reads > 3 * PERIOD) & (reads < (slots - 1) * PERIOD)]
+        words = np.column_stack([sample_bits(time, data[name], reads, vdd / 2) for name in outputs])
+        wrong, index = stream_fit(bits, words)
+        wrong_at = np.zeros(bits.size, dtype=bool)
+        seen = np.zeros(bits.size, dtype=bool)
+        wrong_at[index[wrong]] = True
+        seen[index] = True
+        kept = seen[test_slots] & seen[test_slots - 1]
+        if kept.sum() < 0.9 * test_slots.size:
+            raise MeasureError(f"only {kept.sum()} of {test_slots.size} test bits were captured")
+        windows.append(launch_window(launches[kept], wrong_at[test_slots][kept], wrong_at[test_slots - 1][kept]))
+    return windows
 
 
 def check(header, netlist, vdd, folder):
@@ -130,6 +231,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
 
     try:
+        windows = sweep(header, netlist, vdd, folder)
         result = check(header, netlist, vdd, folder)
     except (SimulationError, MeasureError) as failure:
         print(f"deser16 bench failed at {corner}: {failure}", file=sys.stderr)
@@ -140,6 +242,11 @@ def main():
     print(f"launch_ps = {result['launch'] * 1e12:.4g}")
     print(f"setup_ps = {result['setup'] * 1e12:.4g}")
     print(f"power_uw = {result['power'] * 1e6:.4g}")
+    for name, (earliest, latest) in zip(("even", "odd"), windows):
+        print(f"first_{name}_earliest_ps = {earliest * 1e12:.4g}")
+        print(f"first_{name}_latest_ps = {latest * 1e12:.4g}")
+    print(f"first_hold_ps = {-max(w[0] for w in windows) * 1e12:.4g}")
+    print(f"first_setup_ps = {(min(w[1] for w in windows) - SAMPLER_LATEST) * 1e12:.4g}")
     for k, position in enumerate(result["order"]):
         print(f"rxd{k}_bit = {position}")
     return 0

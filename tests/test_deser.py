@@ -77,3 +77,61 @@ def test_launch_on_the_rising_edge_shows_negative_setup():
 def test_launch_needs_transitions():
     with pytest.raises(MeasureError):
         launch_margins([0.0], [500.0], [])
+
+
+def test_stream_fit_finds_start_and_order():
+    from measure.deser import stream_fit
+
+    count = 40
+    index = 7 + 2 * np.arange(count)[:, None] + np.array([1, 0])[None, :]
+    words = SENT[index].copy()
+    wrong, found = stream_fit(SENT, words)
+    assert not wrong.any() and np.array_equal(found, index)
+    words[5, 1] ^= 1
+    wrong, found = stream_fit(SENT, words)
+    assert wrong.sum() == 1 and wrong[5, 1] and np.array_equal(found, index)
+
+
+def test_stream_fit_rejects_wide_or_short_input():
+    from measure.deser import stream_fit
+
+    with pytest.raises(MeasureError):
+        stream_fit(SENT, np.zeros((10, 5), dtype=int))
+    with pytest.raises(MeasureError):
+        stream_fit(SENT[:10], np.zeros((10, 2), dtype=int))
+
+
+def test_launch_window_between_the_edges():
+    from measure.deser import launch_window
+
+    launches = np.array([-60, -40, -20, 0, 20, 40, 60, 80, 100])
+    late = launches >= 80
+    early = launches <= -40
+    assert launch_window(launches, late, early) == (-20, 60)
+    # swapped flags put the edges the wrong way round
+    with pytest.raises(MeasureError):
+        launch_window(launches, early, late)
+
+
+def test_launch_window_in_shuffled_order_and_with_stray_fails():
+    from measure.deser import launch_window
+
+    launches = np.array([30, -50, 90, 10, -10, 70, 50])
+    late = np.array([False, False, True, False, False, False, False])
+    early = np.array([False, True, False, False, False, False, False])
+    assert launch_window(launches, late, early) == (-10, 70)
+    # a late failure inside the range moves the setup edge down to it
+    late[0] = True
+    assert launch_window(launches, late, early) == (-10, 10)
+
+
+def test_launch_window_needs_both_edges():
+    from measure.deser import launch_window
+
+    launches = np.array([0, 20, 40])
+    with pytest.raises(MeasureError):
+        launch_window(launches, [False, False, False], [True, False, False])
+    with pytest.raises(MeasureError):
+        launch_window(launches, [False, False, True], [False, False, False])
+    with pytest.raises(MeasureError):
+        launch_window(launches, [False, False], [False, False])
