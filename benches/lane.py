@@ -18,13 +18,23 @@ from measure import energy, eye, ngspice, prbs  # noqa: E402
 UI = 62.5e-12
 WORD = 16 * UI
 BIT_RATE = 16e9
-BITS = 400
-LEAD_IN = 1e-9
 EDGE = 12e-12
 R_SOURCE = 50.0
 TXD_EDGE = 15e-12
 R_TXD = 500.0
 R_STATIC = 1e3
+
+# The run starts from the operating point with ck_en low, so the receive
+# clock path is parked. ck_en rises after the clock lane has run for the
+# lead-in, and received bits count once the receiver has settled and its
+# pipeline has flushed the words sampled before that.
+LEAD_IN = 1e-9
+SETTLE = 2e-9
+T_SETTLE = LEAD_IN + SETTLE
+RX_PIPELINE = 2e-9
+T_COMPARE = T_SETTLE + RX_PIPELINE
+COMPARED_WORDS = 16
+TSTOP = T_COMPARE + COMPARED_WORDS * WORD + 50e-12
 
 # All four phases start low. ck0 first rises through half swing here, and
 # the others follow at one UI steps.
@@ -34,13 +44,14 @@ T_CK0 = 106e-12
 # (clock insertion and clock-to-q).
 TXD_LAUNCH = 60e-12
 
-# Received words before this time are dropped while the dividers and the
-# clock lane settle.
-T_SETTLE = 4e-9
-
 # bounds on the delay from a word leaving the logic to its return on rxd
 MIN_PIPELINE = 3e-9
 MAX_PIPELINE = 5e-9
+
+# settling limits over the compared window
+MAX_ENERGY_SPREAD = 0.02
+MAX_TAP_DRIFT = 1e-3
+PRBS7_PERIOD = 127 * UI
 
 # 7-bit codes (the 15 de-emphasis units come on top), from the driver bench
 DRIVER_CODES = {"tt": (57, 57), "ss": (75, 72), "ff": (44, 45)}
@@ -62,20 +73,9 @@ DESER_ORDER = {
     "standin": list(range(16)),
 }
 
-# divider start states (slave sx, master mx and their complements), the
-# transmit ones as the ser16 bench sets them with all phases low at t = 0
-TX_DIVIDERS = {
-    "xlane.xtx.xser.xdiv4": {"sx": 0, "sxb": 1, "mx": 1, "mxb": 0},
-    "xlane.xtx.xser.xdiv2": {"sx": 0, "sxb": 1, "mx": 0, "mxb": 1},
-}
-RX_DIVIDERS = {
-    "xlane.xrx.xdes.xdiv4": {"sx": 0, "sxb": 1, "mx": 0, "mxb": 1},
-    "xlane.xrx.xdes.xdiv2": {"sx": 0, "sxb": 1, "mx": 0, "mxb": 1},
-    "xlane.xrx.xdes.xdiv1": {"sx": 0, "sxb": 1, "mx": 0, "mxb": 1},
-}
-
+TAPS = ["v(xlane.xrx.ctd)", "v(xlane.xrx.ctc)"]
 SAVES = ["v(rxp)", "v(rxn)", "v(rckp)", "v(rckn)", "v(txp)", "v(txn)", "v(rclk_word)",
-         "v(clk_word)", "i(vdd)", "i(vddc)"]
+         "v(clk_word)", "v(ck_en)", "i(vdd)", "i(vddc)", "i(vhi)"] + TAPS
 SAVES += [f"v(rxd{k})" for k in range(16)]
 SAVES += [f"v(ck{k})" for k in range(4)] + [f"v(cks{k})" for k in range(4)]
 SAVES += [f"v(txd{k})" for k in range(16)] + [f"v(txs{k})" for k in range(16)]
@@ -321,16 +321,29 @@ def words_to_bits(words, order, slip=0):
     return prbs.unpack_words(np.asarray(words), width=16, order=order)
 
 
+def choose_slip(candidates):
+    """The candidate with the fewest errors per compared bit, the first of equals.
+
+    A slip that drops more words compares fewer bits, so raw counts would favour it.
+    """
+    if not candidates:
+        raise BenchError("no bit slip aligns the received words with the sent bits")
+    for candidate in candidates:
+        if candidate["bits"] <= 0:
+            raise ValueError(f"slip {candidate.get('slip')}: no bits compared")
+    return min(candidates, key=lambda candidate: candidate["errors"] / candidate["bits"])
+
+
 def align(sent, words, order, t_first, log):
-    """Bit slip and alignment with the fewest errors, then the errors over every received bit.
+    """Bit slip and alignment with the fewest errors per bit, then the errors over every received bit.
 
     Words that the receiver delivered before the first sent bit could reach it
     (the serialiser's start-up output) are dropped.
     """
-    best = None
+    candidates = []
+    first_sent = int(math.ceil((t_first - MIN_PIPELINE) / UI))
     for slip in range(16):
         received = words_to_bits(words, order, slip)
-        first_sent = int(math.ceil((t_first - MIN_PIPELINE) / UI))
         max_latency = min(110, received.size - 16)
         found = prbs.compare(sent[first_sent:], received, max_latency=max_latency, min_bits=16)
         start = first_sent - found["latency"]
@@ -339,53 +352,87 @@ def align(sent, words, order, t_first, log):
             continue
         received, start = received[16 * dropped:], start + 16 * dropped
         result = prbs.compare(sent[start:], received, max_latency=0, min_bits=16)
-        if best is None or result["errors"] < best[0]["errors"]:
-            best = (result, slip, start, dropped)
-    if best is None:
-        raise BenchError("no bit slip aligns the received words with the sent bits")
-    result, slip, start, dropped = best
-    log.append(f"bit slip {slip}, {dropped} words before the stream dropped, "
-               f"first received bit is sent bit {start}")
-    return dict(result, dropped=dropped)
+        candidates.append(dict(result, slip=slip, start=start, dropped=dropped))
+    best = choose_slip(candidates)
+    log.append(f"bit slip {best['slip']}, {best['dropped']} words before the stream dropped, "
+               f"first received bit is sent bit {best['start']}")
+    return best
+
+
+# settling
+
+def window_mean(t, v, t_start, t_stop):
+    """Time average of V over [T_START, T_STOP], the ends interpolated."""
+    t, v = eye.as_waveform(t, v, "window_mean")
+    if not t[0] <= t_start < t_stop <= t[-1]:
+        raise ValueError(f"window_mean: {t_start:.4g} to {t_stop:.4g} s is not inside the run "
+                         f"({t[0]:.4g} to {t[-1]:.4g} s)")
+    inner = (t > t_start) & (t < t_stop)
+    times = np.concatenate([[t_start], t[inner], [t_stop]])
+    values = np.concatenate([[np.interp(t_start, t, v)], v[inner], [np.interp(t_stop, t, v)]])
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (t_stop - t_start))
+
+
+def tap_drift(t, v, t_start, period, count=2):
+    """Mean of V over the last of COUNT windows of PERIOD from T_START, less that over the first."""
+    if count < 2:
+        raise ValueError("tap_drift: at least two windows are needed")
+    first = window_mean(t, v, t_start, t_start + period)
+    last_start = t_start + (count - 1) * period
+    return window_mean(t, v, last_start, last_start + period) - first
 
 
 # deck
 
-def static_inputs(corner):
-    pu, pd = DRIVER_CODES[corner]
-    levels = {"drv_en": 1, "drv_en_clk": 1, "term_en": 1}
+def check_codes(codes):
+    pu, pd = codes
+    for name, code in (("pull-up", pu), ("pull-down", pd)):
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 127:
+            raise ValueError(f"{name} code {code!r} is not a 7-bit code")
+    return int(pu), int(pd)
+
+
+def static_inputs(codes, trims=(0, 0), deemph=DEEMPH, data_driver=True):
+    """Levels of the static lane inputs, as the logic sets them.
+
+    The logic gates the codes with drv_en and drv_en_clk and sends group
+    enables, so DATA_DRIVER low clears the data driver's enables and leaves
+    the clock lane's. TRIMS are the two 6-bit trim registers, sign in bit 5.
+    """
+    pu, pd = check_codes(codes)
+    for code in trims:
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 63:
+            raise ValueError(f"trim {code!r} is not a 6-bit register value")
+    if not 0 <= deemph <= 15:
+        raise ValueError(f"deemph {deemph!r} is not a 4-bit value")
+    on = 1 if data_driver else 0
+    levels = {}
     for k in range(7):
-        levels[f"zpu{k}"] = (pu >> k) & 1
-        levels[f"zpd{k}"] = (pd >> k) & 1
+        levels[f"zpu_en{k}"] = on & (pu >> k) & 1
+        levels[f"zpd_en{k}"] = on & (pd >> k) & 1
+    levels["dm_en"] = on
+    for k in range(7):
+        levels[f"czpu_en{k}"] = (pu >> k) & 1
+        levels[f"czpd_en{k}"] = (pd >> k) & 1
+    levels["cdm_en"] = 1
     for k in range(4):
-        levels[f"deemph{k}"] = (DEEMPH >> k) & 1
-    for k in range(6):
-        levels[f"trim0_{k}"] = 0
-        levels[f"trim1_{k}"] = 0
+        levels[f"deemph{k}"] = (deemph >> k) & 1
+    levels["term_en"] = 1
+    for sampler, code in enumerate(trims):
+        for k in range(6):
+            levels[f"trim{sampler}_{k}"] = (code >> k) & 1
     return levels
 
 
 def lane_ports():
     ports = [f"txd{k}" for k in range(16)] + ["ck0", "ck1", "ck2", "ck3", "clk_word"]
-    ports += [f"zpu{k}" for k in range(7)] + [f"zpd{k}" for k in range(7)]
-    ports += [f"deemph{k}" for k in range(4)] + ["drv_en", "drv_en_clk"]
+    ports += [f"zpu_en{k}" for k in range(7)] + [f"zpd_en{k}" for k in range(7)] + ["dm_en"]
+    ports += [f"czpu_en{k}" for k in range(7)] + [f"czpd_en{k}" for k in range(7)] + ["cdm_en"]
+    ports += [f"deemph{k}" for k in range(4)] + ["ck_en"]
     ports += ["txp", "txn", "tckp", "tckn", "rxp", "rxn", "rckp", "rckn", "term_en"]
     ports += [f"trim0_{k}" for k in range(6)] + [f"trim1_{k}" for k in range(6)]
     ports += [f"rxd{k}" for k in range(16)] + ["rclk_word", "vdd", "vddc", "0"]
     return ports
-
-
-def ic_line(parents):
-    """Start state of every divider in the real parents that the deck holds."""
-    states = {}
-    if any(Path(p) == ROOT / "spice" / "ser16.sp" for p in parents):
-        states.update(TX_DIVIDERS)
-    if any(Path(p) == ROOT / "spice" / "deser16.sp" for p in parents):
-        states.update(RX_DIVIDERS)
-    if not states:
-        return ""
-    return ".ic " + " ".join(f"v({instance}.{net})={{{level}*vdd}}"
-                             for instance, nets in states.items() for net, level in nets.items())
 
 
 def common_lines(header, cells, parents):
@@ -400,7 +447,7 @@ def common_lines(header, cells, parents):
 
 
 def word_clock_deck(header, cells, parents, tstop):
-    """ser16 alone with txd low, to find where clk_word rises."""
+    """ser16 alone with txd low, from its operating point, to find where clk_word rises."""
     ser16 = [p for p in parents if Path(p).name == "ser16.sp"]
     out = ["* lane: clk_word timing"] + common_lines(header, cells, ser16)
     txd = " ".join(f"txd{k}" for k in range(16))
@@ -408,15 +455,15 @@ def word_clock_deck(header, cells, parents, tstop):
     out += [f"Rtxd{k} txd{k} 0 {R_TXD:g}" for k in range(16)]
     out += [f"Cl_{net} {net} 0 20f" for net in ("y", "yb", "ym", "ymb")]
     out += ["Cl_clk_word clk_word 0 {5f + 0.2f*50*cscale*wire_scale}", ""]
-    ic = ic_line(ser16).replace("xlane.xtx.xser.", "xser.")
-    out += [ic, ".options klu", f".tran 1p {tstop:.6e} 0 2p uic", ".control", "set wr_singlescale", "set wr_vecnames",
-            "run", "wrdata word_clock.dat v(clk_word)", "echo LANE_RUN_COMPLETE", ".endc", ".end", ""]
+    out += [".options klu", f".tran 1p {tstop:.6e} 0 2p", ".control", "set wr_singlescale",
+            "set wr_vecnames", "run", "wrdata word_clock.dat v(clk_word)", "echo LANE_RUN_COMPLETE",
+            ".endc", ".end", ""]
     return "\n".join(out)
 
 
-def write_deck(header, cells, parents, corner, tstop, sent, launches, extra_saves=(),
-               aggressors=True):
-    out = ["* lane: PRBS7 over the long channel, long mode"] + common_lines(header, cells, parents)
+def write_deck(header, cells, parents, tstop, sent, launches, inputs, ck_en_rise,
+               extra_saves=(), aggressors=True, title="PRBS7 over the long channel, long mode"):
+    out = [f"* lane: {title}"] + common_lines(header, cells, parents)
     out += [f".include {ROOT / 'channel' / 'channel_long.sp'}", ""]
 
     out += ["* lane", "Xlane " + " ".join(lane_ports()) + " lane", ""]
@@ -436,9 +483,15 @@ def write_deck(header, cells, parents, corner, tstop, sent, launches, extra_save
     out.append("")
 
     out += ["* static inputs"]
-    for name, level in static_inputs(corner).items():
+    for name, level in inputs.items():
         out.append(f"Rs_{name} {'hi' if level else '0'} {name} {R_STATIC:g}")
     out.append("")
+
+    # ck_en stays low through the operating point, which parks the receive
+    # clock path, and rises once the clock lane runs.
+    out += ["* receive clock enable",
+            f"Vck_en ck_en_s 0 {pwl([(0.0, 0), (ck_en_rise - EDGE / 2, 0), (ck_en_rise + EDGE / 2, 1)])}",
+            f"Rs_ck_en ck_en_s ck_en {R_STATIC:g}", ""]
 
     out += ["* logic loads", "Cl_clk_word clk_word 0 5f", "Cl_rclk_word rclk_word 0 5f"]
     out += [f"Cl_rxd{k} rxd{k} 0 1f" for k in range(16)]
@@ -469,16 +522,9 @@ def write_deck(header, cells, parents, corner, tstop, sent, launches, extra_save
         out.append(f"Rcm_{name} {name}_ct agg_cm 10k")
     out.append("")
 
-    # The operating point of the whole lane does not converge once the receive
-    # blocks are transistors, so the run starts from zero (uic) with the
-    # supplies on and the dividers in their start states.
-    ic = ic_line(parents)
-    if ic:
-        out += ["* divider start states", ic, ""]
-
-    saves = list(SAVES) + list(extra_saves)
+    saves = list(dict.fromkeys(list(SAVES) + list(extra_saves)))
     out += [".save " + " ".join(saves), "",
-            ".options klu", f".tran 1p {tstop:.6e} 0 2p uic", "",
+            ".options klu", f".tran 1p {tstop:.6e} 0 2p", "",
             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
             "rusage time", "wrdata lane.dat " + " ".join(saves),
             "echo LANE_RUN_COMPLETE", ".endc", ".end", ""]
@@ -517,9 +563,40 @@ def assemble(env, standins, folder):
     return path, parents
 
 
+def cpu_seconds(run_log):
+    match = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", run_log)
+    if not match:
+        raise BenchError("no CPU time in the ngspice log")
+    return float(match.group(1))
+
+
+def word_launches(env, cells, parents, folder, vdd, tstop, reuse=False):
+    """Rising edges of clk_word from ser16 alone, and the launch time of every word."""
+    if reuse:
+        ngspice.check_log((folder / "word_clock.log").read_text(), folder / "word_clock.log")
+    else:
+        ngspice.run(word_clock_deck(env["SIGNOFF_HEADER"], cells, parents, 1.4e-9), folder,
+                    "word_clock")
+    clock = ngspice.read_wrdata(folder / "word_clock.dat", ["v(clk_word)"])
+    edges = rising_edges(clock["time"], clock["v(clk_word)"], vdd / 2)
+    edges = edges[edges > T_CK0]
+    if edges.size < 1:
+        raise BenchError("clk_word does not rise in the word clock run")
+    edges = edges[0] + WORD * np.arange(int(tstop / WORD) + 2)
+    return edges, edges + TXD_LAUNCH
+
+
+def check_word_clock(t, clock, word_edges, vdd):
+    """Fail if clk_word in the lane run left the edges that the word bus was launched from."""
+    seen = rising_edges(t, clock, vdd / 2)
+    for edge in word_edges[word_edges < t[-1] - WORD]:
+        if seen.size == 0 or np.min(np.abs(seen - edge)) > 5e-12:
+            raise BenchError(f"clk_word edge at {edge * 1e12:.1f} ps moved in the lane run")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--bits", type=int, default=BITS, help="bits simulated after the first nanosecond")
+    parser.add_argument("--tstop", type=float, default=TSTOP, help="end of the run in seconds")
     parser.add_argument("--standin", default="",
                         help="comma-separated blocks to replace by behavioural stand-ins "
                              "(bring-up only; the run then fails its transistor check)")
@@ -551,30 +628,25 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
     files = included_files(cells) + parents
     subckts = read_subckts(files)
     table, faults = inventory(subckts)
+    devices = table["lane"]["devices_flat"]
     log += ["Subckts under lane, with their own elements and the devices below them:",
             inventory_report(table, subckts), ""]
     if faults:
         log += ["Elements that are not transistors:"] + [f"  {f}" for f in faults] + [""]
 
+    # codes and trims
+    codes, trims = DRIVER_CODES[corner], (0, 0)
+    log.append(f"driver codes pu {codes[0]} pd {codes[1]} (nominal for {corner}), "
+               f"trims {trims[0]} and {trims[1]}")
+
     # clk_word edges, then the word bus launched from them
-    tstop = LEAD_IN + args.bits * UI
-    if args.reuse:
-        clock_log = (folder / "word_clock.log").read_text()
-        ngspice.check_log(clock_log, folder / "word_clock.log")
-    else:
-        ngspice.run(word_clock_deck(env["SIGNOFF_HEADER"], cells, parents, 1.4e-9), folder,
-                    "word_clock")
-    clock = ngspice.read_wrdata(folder / "word_clock.dat", ["v(clk_word)"])
-    word_edges = rising_edges(clock["time"], clock["v(clk_word)"], vdd / 2)
-    word_edges = word_edges[word_edges > T_CK0]
-    if word_edges.size < 1:
-        raise BenchError("clk_word does not rise in the word clock run")
-    word_edges = word_edges[0] + WORD * np.arange(int(tstop / WORD) + 2)
-    launches = word_edges + TXD_LAUNCH
+    tstop = args.tstop
+    word_edges, launches = word_launches(env, cells, parents, folder, vdd, tstop, args.reuse)
     log.append(f"clk_word first rises at {word_edges[0] * 1e12:.1f} ps, "
                f"txd word m launched at {launches[0] * 1e12:.1f} ps + m ns")
     sent = prbs.prbs7(16 * launches.size)
-    deck = write_deck(env["SIGNOFF_HEADER"], cells, parents, corner, tstop, sent, launches)
+    deck = write_deck(env["SIGNOFF_HEADER"], cells, parents, tstop, sent, launches,
+                      static_inputs(codes, trims), LEAD_IN)
 
     # simulation
     if args.reuse:
@@ -582,27 +654,19 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
         ngspice.check_log(run_log, folder / "lane.log")
     else:
         run_log = ngspice.run(deck, folder, "lane", timeout_s=7200)
-    match = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", run_log)
-    if not match:
-        raise BenchError("no CPU time in the ngspice log")
-    cpu_s = float(match.group(1))
+    cpu_s = cpu_seconds(run_log)
     data = ngspice.read_wrdata(folder / "lane.dat", SAVES)
     t = data["time"]
-
-    # the word clock must not have moved in the whole lane
-    seen = rising_edges(t, data["v(clk_word)"], vdd / 2)
-    for edge in word_edges[word_edges < t[-1] - WORD]:
-        if np.min(np.abs(seen - edge)) > 5e-12:
-            raise BenchError(f"clk_word edge at {edge * 1e12:.1f} ps moved in the lane run")
+    check_word_clock(t, data["v(clk_word)"], word_edges, vdd)
 
     # received words and bit errors
     order = DESER_ORDER["standin" if "deser16" in standins else "transistor"]
     edges, words = sample_words(t, data["v(rclk_word)"],
-                                [data[f"v(rxd{k})"] for k in range(16)], vdd, T_SETTLE)
+                                [data[f"v(rxd{k})"] for k in range(16)], vdd, T_COMPARE)
     log.append(f"rxd words from {edges[0] * 1e9:.3f} ns to {edges[-1] * 1e9:.3f} ns: {words.size}")
     result = align(sent, words, order, edges[0], log)
 
-    # eye at the sampler input, over the compared window
+    # eye at the sampler input, from the end of settling
     vdiff = data["v(rxp)"] - data["v(rxn)"]
     skip_ui = T_SETTLE / UI
     eye_result = eye.eye(t, vdiff, sent, UI, skip_ui=skip_ui, max_latency_ui=int(MAX_PIPELINE / UI))
@@ -610,17 +674,26 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
     eye.plot_eye(t, vdiff, UI, folder / "eye.png", t0=centre, skip_ui=skip_ui,
                  title=f"lane sampler input, long channel, {corner}")
 
-    # energy over whole words of the compared window
-    t_start, t_stop = edges[result["dropped"]] - WORD, edges[-1]
-    sources = [("vdd", 1.0, np.full_like(t, vdd), -data["i(vdd)"]),
-               ("vddc", 1.0 / 8, np.full_like(t, vdd), -data["i(vddc)"])]
+    # energy over two whole PRBS7 periods that end with the last compared word
+    t_stop = edges[-1]
+    t_start = t_stop - 2 * PRBS7_PERIOD
+    if t_start < T_SETTLE:
+        raise BenchError(f"two PRBS7 periods before {t_stop * 1e9:.3f} ns reach back into the settling time")
+    full = np.full_like(t, vdd)
+    supplies = [("vdd", 1.0, full, -data["i(vdd)"]), ("vddc", 1.0, full, -data["i(vddc)"])]
+    sources = [("vdd", 1.0, full, -data["i(vdd)"]), ("vddc", 1.0 / 8, full, -data["i(vddc)"]),
+               ("static", 1.0, full, energy.drawn_current(-data["i(vhi)"]))]
     for k in range(4):
-        pin = data[f"v(ck{k})"]
-        sources.append((f"ck{k}", 1.0, pin, (data[f"v(cks{k})"] - pin) / R_SOURCE))
+        current = (data[f"v(cks{k})"] - data[f"v(ck{k})"]) / R_SOURCE
+        sources.append((f"ck{k}", 1.0, full, energy.drawn_current(current)))
     for k in range(16):
-        pin = data[f"v(txd{k})"]
-        sources.append((f"txd{k}", 1.0, pin, (data[f"v(txs{k})"] - pin) / R_TXD))
+        current = (data[f"v(txs{k})"] - data[f"v(txd{k})"]) / R_TXD
+        sources.append((f"txd{k}", 1.0, full, energy.drawn_current(current)))
     power = energy.energy_per_bit_pj(t, sources, BIT_RATE, t_start, t_stop)
+
+    # settling: equal energy in both periods, centre taps steady
+    spread = energy.energy_spread(energy.period_energies(t, supplies, t_start, PRBS7_PERIOD, 2))
+    drifts = {tap: tap_drift(t, data[tap], t_start, PRBS7_PERIOD) for tap in TAPS}
 
     figures = {
         "errors": result["errors"],
@@ -628,6 +701,16 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
         "eye_height_mv": eye_result["height_v"] * 1e3,
         "eye_width_ui": eye_result["width_ui"],
         "energy_pj": power["total_pj"],
+        "energy_spread_pct": spread * 100,
+        "ctd_drift_mv": drifts[TAPS[0]] * 1e3,
+        "ctc_drift_mv": drifts[TAPS[1]] * 1e3,
+        "pu_code": codes[0],
+        "pd_code": codes[1],
+        "trim0": trims[0],
+        "trim1": trims[1],
+        "devices": devices,
+        "ui_simulated": tstop / UI,
+        "cpu_s": cpu_s,
         "cpu_s_per_bit": cpu_s / (tstop / UI),
     }
     log.append(f"eye phase {eye_result['phase_ui']:.3f} UI, latency {eye_result['latency_ui']} UI")
@@ -640,10 +723,17 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    status = 0
+    if spread > MAX_ENERGY_SPREAD or max(abs(d) for d in drifts.values()) > MAX_TAP_DRIFT:
+        print(f"lane: not settled: the two PRBS7 periods differ by {spread * 100:.2f} % in supply "
+              f"energy (at most {MAX_ENERGY_SPREAD * 100:g} %), the centre taps drift by "
+              + " and ".join(f"{d * 1e3:.3f} mV" for d in drifts.values())
+              + f" (at most {MAX_TAP_DRIFT * 1e3:g} mV)", file=sys.stderr)
+        status = 4
     if faults:
         print("lane: behavioural elements inside the IP, see lane_bench.log", file=sys.stderr)
-        return 3
-    return 0
+        status = 3
+    return status
 
 
 if __name__ == "__main__":

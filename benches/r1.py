@@ -11,13 +11,33 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lane  # noqa: E402
 from lane import BenchError, ngspice  # noqa: E402
 
-TSTOP = 5e-9
-WINDOW = (3e-9, 5e-9)
+# The clock lane runs from the operating point and reaches the receive pads
+# about 0.45 ns later, so ck_en rises at 0.6 ns and the window opens once
+# the receive clock path has run for 0.4 ns.
+CK_EN_RISE = 0.6e-9
+WINDOW = (1.0e-9, 3.0e-9)
+TSTOP = WINDOW[1]
 PERIOD = 125e-12
 
-# The run starts from zero, so the data driver first sets the line's common
-# mode and is then turned off, as the logic does before offset calibration.
-DRIVER_OFF = 1e-9
+
+def count_in(edges, window):
+    return int(np.count_nonzero((edges >= window[0]) & (edges < window[1])))
+
+
+def r1_figures(t, data, vdd, window=WINDOW):
+    inside = (t >= window[0]) & (t <= window[1])
+    if np.count_nonzero(inside) < 100:
+        raise BenchError("too few time points in the measurement window")
+    rxp, rxn = data["v(rxp)"][inside], data["v(rxn)"][inside]
+    centre = data["v(xlane.xrx.ctd)"][inside]
+    return {
+        "ck_edges": count_in(lane.rising_edges(t, data["v(xlane.xrx.ck)"], vdd / 2), window),
+        "ckb_edges": count_in(lane.rising_edges(t, data["v(xlane.xrx.ckb)"], vdd / 2), window),
+        "rclk_word_edges": count_in(lane.rising_edges(t, data["v(rclk_word)"], vdd / 2), window),
+        "input_diff_mv": float(np.max(np.abs(rxp - rxn))) * 1e3,
+        "input_to_ct_mv": float(max(np.max(np.abs(rxp - centre)), np.max(np.abs(rxn - centre)))) * 1e3,
+        "ct_mv": float(np.mean(centre)) * 1e3,
+    }
 
 
 def main():
@@ -33,44 +53,24 @@ def main():
     log = ["Subckts under lane:", lane.inventory_report(table, subckts), ""]
     log += [f"  {fault}" for fault in faults]
 
-    # The word bus carries PRBS7 so that the serialiser runs, and the
-    # neighbouring lanes are quiet as during a bundle-wide calibration.
+    # The word bus carries PRBS7 so that the serialiser runs, the logic has
+    # cleared the data driver's enables, and the neighbouring lanes are quiet
+    # as during a bundle-wide calibration.
     sent = lane.prbs.prbs7(16 * (int(TSTOP / lane.WORD) + 2))
     launches = lane.T_CK0 + 150e-12 + lane.WORD * np.arange(sent.size // 16)
-    saves = ["v(xlane.xrx.ctd)", "v(xlane.xrx.ctc)"]
-    deck = lane.write_deck(env["SIGNOFF_HEADER"], cells, parents, corner, TSTOP, sent,
-                           launches, extra_saves=saves, aggressors=False)
-    deck = deck.replace("* lane: PRBS7 over the long channel, long mode",
-                        "* r1: data driver off, clock lane on, long mode", 1)
-    static = f"Rs_drv_en hi drv_en {lane.R_STATIC:g}"
-    if static not in deck:
-        raise BenchError("no drv_en source in the lane deck")
-    deck = deck.replace(static, f"Vdrv_en drv_en_s 0 PWL(0 {{vdd}} {DRIVER_OFF:.4e} {{vdd}} "
-                                f"{DRIVER_OFF + lane.EDGE:.4e} 0)\n"
-                                f"Rs_drv_en drv_en_s drv_en {lane.R_STATIC:g}")
-    ngspice.run(deck, folder, "r1", timeout_s=3600)
-    data = ngspice.read_wrdata(folder / "lane.dat", lane.SAVES + saves)
-    t = data["time"]
+    inputs = lane.static_inputs(lane.DRIVER_CODES[corner], data_driver=False)
+    deck = lane.write_deck(env["SIGNOFF_HEADER"], cells, parents, TSTOP, sent, launches, inputs,
+                           CK_EN_RISE, aggressors=False,
+                           title="data driver off, clock lane on, long mode")
+    run_log = ngspice.run(deck, folder, "r1", timeout_s=3600)
+    cpu_s = lane.cpu_seconds(run_log)
+    data = ngspice.read_wrdata(folder / "lane.dat", lane.SAVES)
+    figures = r1_figures(data["time"], data, vdd)
+    figures["devices"] = table["lane"]["devices_flat"]
+    figures["cpu_s"] = cpu_s
 
-    inside = (t >= WINDOW[0]) & (t <= WINDOW[1])
-    if np.count_nonzero(inside) < 100:
-        raise BenchError("too few time points in the measurement window")
-    edges = lane.rising_edges(t, data["v(xlane.xrx.ck)"], vdd / 2)
-    edges_b = lane.rising_edges(t, data["v(xlane.xrx.ckb)"], vdd / 2)
-    words = lane.rising_edges(t, data["v(rclk_word)"], vdd / 2)
-    count = lambda e: int(np.count_nonzero((e >= WINDOW[0]) & (e < WINDOW[1])))
-
-    rxp, rxn, centre = data["v(rxp)"][inside], data["v(rxn)"][inside], data["v(xlane.xrx.ctd)"][inside]
-    figures = {
-        "ck_edges": count(edges),
-        "ckb_edges": count(edges_b),
-        "rclk_word_edges": count(words),
-        "input_diff_mv": float(np.max(np.abs(rxp - rxn))) * 1e3,
-        "input_to_ct_mv": float(max(np.max(np.abs(rxp - centre)), np.max(np.abs(rxn - centre)))) * 1e3,
-        "ct_mv": float(np.mean(centre)) * 1e3,
-    }
-    log += [f"window {WINDOW[0] * 1e9:g} to {WINDOW[1] * 1e9:g} ns, "
-            f"{(WINDOW[1] - WINDOW[0]) / PERIOD:.0f} ck periods expected"]
+    log += [f"ck_en rises at {CK_EN_RISE * 1e9:g} ns, window {WINDOW[0] * 1e9:g} to "
+            f"{WINDOW[1] * 1e9:g} ns, {(WINDOW[1] - WINDOW[0]) / PERIOD:.0f} ck periods expected"]
     log += [f"{name} = {value:.6g}" for name, value in figures.items()]
     (folder / "r1_bench.log").write_text("\n".join(log) + "\n")
     for name, value in figures.items():

@@ -52,6 +52,17 @@ def _window(t, power, t_start, t_stop):
             np.concatenate([[ends[0]], power[inner], [ends[1]]]))
 
 
+def drawn_current(i, what="current"):
+    """Positive part of I, the current that a CMOS buffer driving the pin takes from its supply.
+
+    An ideal source returns the charge of every falling edge, so its own v * i
+    averages to nearly zero. A buffer draws C V from its supply on each rising
+    edge and dumps the charge to ground on the falling one.
+    """
+    (i,) = checked_arrays(what, (("i", i),))
+    return np.clip(i, 0.0, None)
+
+
 def energy_per_bit_pj(t, sources, bit_rate, t_start, t_stop):
     """Weighted sum of the SOURCES' average delivered power over [T_START, T_STOP], per bit.
 
@@ -104,3 +115,35 @@ def energy_per_bit_pj(t, sources, bit_rate, t_start, t_stop):
     result = {"total_pj": total_w / bit_rate * 1e12}
     result.update({name: weights[name] * powers[name] * 1e3 for name in powers})
     return result
+
+
+def period_energies(t, sources, t_start, period, count):
+    """Energy in J of the weighted SOURCES over COUNT back-to-back windows of PERIOD from T_START.
+
+    SOURCES holds (name, weight, v, i) as for energy_per_bit_pj.
+    """
+    t_start = _as_number(t_start, "t_start")
+    period = _as_number(period, "period")
+    if period <= 0:
+        raise ValueError(f"period: {period} must be positive")
+    if isinstance(count, (bool, np.bool_)) or not isinstance(count, (int, np.integer)) or count < 1:
+        raise ValueError(f"count: expected a positive integer, got {count!r}")
+    energies = []
+    for index in range(count):
+        start = t_start + index * period
+        result = energy_per_bit_pj(t, sources, 1.0 / period, start, start + period)
+        energies.append(result["total_pj"] * 1e-12)
+    return energies
+
+
+def energy_spread(energies):
+    """Largest relative difference between any two ENERGIES, as a share of their mean."""
+    values = np.asarray(energies, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise ValueError("energy_spread: at least two energies are needed")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("energy_spread: values that are not finite")
+    mean = float(np.mean(values))
+    if mean <= 0:
+        raise ValueError(f"energy_spread: mean energy {mean} is not positive")
+    return float((np.max(values) - np.min(values)) / mean)

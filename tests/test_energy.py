@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from measure.energy import average_power, energy_per_bit_pj
+from measure.energy import (average_power, drawn_current, energy_per_bit_pj, energy_spread,
+                            period_energies)
 
 PERIOD = 250e-12
 EDGE = 5e-12
@@ -165,3 +166,72 @@ def test_energy_bad_input(change):
         sources[1] = (None, 0.125, vdd, -i_vddc)
     with pytest.raises(ValueError):
         energy_per_bit_pj(t, sources, rate, start, stop)
+
+
+# inputs driven by the bench
+
+def charged_capacitor(vdd=0.7, resistance=100.0, capacitance=50e-15, frequency=1e9, periods=6):
+    """A square wave with 5 ps edges charging C through R, integrated on a fine grid.
+
+    Returns t, the source voltage, the pin voltage and the current into the pin.
+    """
+    step = 0.05e-12
+    t = np.arange(int(round(periods / frequency / step)) + 1) * step
+    phase = (t * frequency) % 1.0
+    edge = 5e-12 * frequency
+    source = vdd * np.clip(np.minimum(phase / edge, (0.5 + edge - phase) / edge), 0.0, 1.0)
+    pin = np.zeros_like(t)
+    for n in range(1, t.size):
+        pin[n] = pin[n - 1] + step * (source[n - 1] - pin[n - 1]) / (resistance * capacitance)
+    return t, source, pin, (source - pin) / resistance
+
+
+def test_drawn_current_gives_c_v_squared_f():
+    vdd, capacitance, frequency = 0.7, 50e-15, 1e9
+    t, _, pin, current = charged_capacitor(vdd, capacitance=capacitance, frequency=frequency)
+    window = (1 / frequency, 5 / frequency)
+    supply = np.full_like(t, vdd)
+    result = energy_per_bit_pj(t, [("ck", 1.0, supply, drawn_current(current))], frequency, *window)
+    assert result["total_pj"] == pytest.approx(capacitance * vdd ** 2 * 1e12, rel=0.01)
+
+    # the pin's own power returns the charge, and the pin voltage halves the drawn energy
+    returned = energy_per_bit_pj(t, [("ck", 1.0, pin, current)], frequency, *window)
+    assert abs(returned["total_pj"]) < 0.01 * result["total_pj"]
+    half = energy_per_bit_pj(t, [("ck", 1.0, pin, drawn_current(current))], frequency, *window)
+    assert half["total_pj"] == pytest.approx(0.5 * result["total_pj"], rel=0.02)
+
+
+@pytest.mark.parametrize("current", [None, [1.0], [0.0, np.nan, 1.0], [[0.0, 1.0]]])
+def test_drawn_current_bad_input(current):
+    with pytest.raises(ValueError):
+        drawn_current(current)
+
+
+# settling
+
+def test_period_energies_equal_and_unequal():
+    t, vdd, i_vdd, _ = supplies()
+    sources = [("vdd", 1.0, vdd, -i_vdd)]
+    energies = period_energies(t, sources, 0.0, 4 * PERIOD, 2)
+    assert energies == pytest.approx([2.45e-3 * 4 * PERIOD] * 2, rel=1e-9)
+    assert energy_spread(energies) == pytest.approx(0.0, abs=1e-9)
+
+    # the second window draws 5 % more
+    scale = np.where(t > 4 * PERIOD, 1.05, 1.0)
+    energies = period_energies(t, [("vdd", 1.0, vdd, -i_vdd * scale)], 0.0, 4 * PERIOD, 2)
+    assert energy_spread(energies) == pytest.approx(0.05 / 1.025, rel=1e-3)
+    assert energy_spread(energies[::-1]) == pytest.approx(0.05 / 1.025, rel=1e-3)
+
+
+@pytest.mark.parametrize("energies", [None, [1.0], [1.0, np.nan], [0.0, 0.0], [[1.0, 1.0]]])
+def test_energy_spread_bad_input(energies):
+    with pytest.raises(ValueError):
+        energy_spread(energies)
+
+
+@pytest.mark.parametrize("start, period, count", [(0.0, 0.0, 2), (0.0, PERIOD, 0), (0.0, PERIOD, 2.0),
+                                                  (0.0, 5 * PERIOD, 2), (-PERIOD, PERIOD, 2)])
+def test_period_energies_bad_input(start, period, count):
+    t, vdd, i_vdd, _ = supplies()
+    with pytest.raises(ValueError):
+        period_energies(t, [("vdd", 1.0, vdd, -i_vdd)], start, period, count)

@@ -173,3 +173,114 @@ def test_inventory_fails_on_a_missing_subckt(tmp_path):
         lane.inventory(lane.read_subckts([path]), top="top")
     with pytest.raises(lane.BenchError):
         lane.included_files(tmp_path / "absent.sp")
+
+
+# bit slip on errors per bit
+
+def pack(received, slip=0, order=None):
+    """Words of RECEIVED, 16 serial bits each, the boundary SLIP bits early, in rxd ORDER."""
+    order = list(range(16)) if order is None else order
+    words = []
+    for m in range(received.size // 16):
+        chunk = received[16 * m:16 * m + 16]
+        words.append(sum(int(b) << order[(k + slip) % 16] for k, b in enumerate(chunk)))
+    return np.array(words)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_choose_slip_goes_by_errors_per_bit(flip):
+    # 3 errors in 96 bits loses to 4 errors in 320, whichever comes first
+    fewer_bits = {"slip": 3, "errors": 3, "bits": 96}
+    more_bits = {"slip": 9, "errors": 4, "bits": 320}
+    candidates = [more_bits, fewer_bits] if flip else [fewer_bits, more_bits]
+    assert lane.choose_slip(candidates)["slip"] == 9
+
+
+def test_choose_slip_fails_without_candidates_or_bits():
+    with pytest.raises(lane.BenchError):
+        lane.choose_slip([])
+    with pytest.raises(ValueError):
+        lane.choose_slip([{"slip": 0, "errors": 0, "bits": 0}])
+
+
+def test_align_stuck_lane_reports_errors():
+    sent = lane.prbs.prbs7(16 * 40)
+    words = np.zeros(29, dtype=np.int64)
+    result = lane.align(sent, words, list(range(16)), 170 * lane.UI, [])
+    assert result["errors"] > 0.3 * result["bits"]
+    words = np.full(29, 0xFFFF, dtype=np.int64)
+    result = lane.align(sent, words, list(range(16)), 170 * lane.UI, [])
+    assert result["errors"] > 0.3 * result["bits"]
+
+
+def test_align_swapped_bit_order_reports_errors():
+    sent = lane.prbs.prbs7(16 * 40)
+    received = sent[70:70 + 16 * 30]
+    reversed_order = list(range(15, -1, -1))
+    words = pack(received, order=reversed_order)
+    assert lane.align(sent, words, reversed_order, 170 * lane.UI, [])["errors"] == 0
+    result = lane.align(sent, words, list(range(16)), 170 * lane.UI, [])
+    assert result["errors"] > 0.1 * result["bits"]
+
+
+# settling
+
+def test_tap_drift_ignores_ripple_and_sees_a_ramp():
+    t = np.linspace(0.0, 20e-9, 20001)
+    ripple = 0.35 + 5e-3 * np.sin(2 * np.pi * t / 62.5e-12)
+    period = 127 * lane.UI
+    assert abs(lane.tap_drift(t, ripple, 2e-9, period)) < 5e-5
+    slope = 0.2e-3 / 1e-9  # 0.2 mV/ns, so one period later by 1.59 mV
+    rising = ripple + slope * t
+    assert lane.tap_drift(t, rising, 2e-9, period) == pytest.approx(slope * period, rel=0.02)
+    assert lane.tap_drift(t, 2 * 0.35 - rising, 2e-9, period) == pytest.approx(-slope * period, rel=0.02)
+
+
+@pytest.mark.parametrize("start, period", [(-1e-9, 127 * 62.5e-12), (10e-9, 127 * 62.5e-12), (0.0, 0.0)])
+def test_tap_drift_outside_the_run(start, period):
+    t = np.linspace(0.0, 20e-9, 2001)
+    with pytest.raises(ValueError):
+        lane.tap_drift(t, np.full_like(t, 0.35), start, period)
+
+
+def test_window_mean_of_a_ramp():
+    t = np.sort(np.concatenate([[0.0, 1.0], np.random.default_rng(2).uniform(0, 1, 500)]))
+    assert lane.window_mean(t, 3 * t, 0.2, 0.6) == pytest.approx(1.2, rel=1e-9)
+    with pytest.raises(ValueError):
+        lane.window_mean(t, 3 * t, 0.6, 0.2)
+    with pytest.raises(ValueError):
+        lane.window_mean(t, (3 * t)[:-1], 0.2, 0.6)
+
+
+# static inputs
+
+def test_static_inputs_follow_codes_and_enables():
+    levels = lane.static_inputs((0b1001011, 0b0110100), trims=(0b100011, 5))
+    assert [levels[f"zpu_en{k}"] for k in range(7)] == [1, 1, 0, 1, 0, 0, 1]
+    assert [levels[f"zpd_en{k}"] for k in range(7)] == [0, 0, 1, 0, 1, 1, 0]
+    assert [levels[f"czpu_en{k}"] for k in range(7)] == [1, 1, 0, 1, 0, 0, 1]
+    assert levels["dm_en"] == 1 and levels["cdm_en"] == 1 and levels["term_en"] == 1
+    assert [levels[f"deemph{k}"] for k in range(4)] == [0, 0, 1, 0]
+    assert [levels[f"trim0_{k}"] for k in range(6)] == [1, 1, 0, 0, 0, 1]
+    assert [levels[f"trim1_{k}"] for k in range(6)] == [1, 0, 1, 0, 0, 0]
+    assert "ck_en" not in levels
+
+    off = lane.static_inputs((0b1001011, 0b0110100), data_driver=False)
+    assert not any(off[f"zpu_en{k}"] or off[f"zpd_en{k}"] for k in range(7)) and off["dm_en"] == 0
+    assert [off[f"czpd_en{k}"] for k in range(7)] == [0, 0, 1, 0, 1, 1, 0] and off["cdm_en"] == 1
+
+
+@pytest.mark.parametrize("codes, trims", [((128, 0), (0, 0)), ((-1, 3), (0, 0)), ((3.0, 3), (0, 0)),
+                                          ((3, 3), (64, 0)), ((3, 3), (0, -1))])
+def test_static_inputs_bad_codes(codes, trims):
+    with pytest.raises(ValueError):
+        lane.static_inputs(codes, trims)
+
+
+def test_lane_ports_hold_every_static_input_once():
+    ports = lane.lane_ports()
+    assert len(ports) == len(set(ports))
+    levels = lane.static_inputs((57, 57))
+    assert set(levels) <= set(ports)
+    assert ports.index("ck_en") == ports.index("deemph3") + 1
+    assert ports[-4:] == ["rclk_word", "vdd", "vddc", "0"]
