@@ -44,3 +44,47 @@ def test_post_script_log(tmp_path):
     (path / "post.log").write_text("short_loss_db = 2.177\nlong_loss_db = 7.285\n")
     table = figure_table.collect(tmp_path, ["channel"])
     assert table["channel"]["tt"]["long_loss_db"] == pytest.approx(7.285)
+
+
+REPORT = {
+    "verdict": "OPEN",
+    "checks": {"spec": {"items": [
+        {"name": "prbs_corners", "status": "fail", "text": "12 bits (at most 0) at ss", "pending": "ss errors"},
+        {"name": "eye_width", "status": "pass", "text": "0.71 UI (at least 0.55) at ss"},
+    ]}},
+}
+
+
+def test_report_rows_and_benches(tmp_path):
+    import json
+    (tmp_path / "report.json").write_text(json.dumps(REPORT))
+    write(tmp_path / "spec", "lane", "ss", "errors = 12\nbits = 256\n")
+    write(tmp_path / "spec", "r1", "tt", "ck_edges = 16\n")
+    (tmp_path / "spec" / "empty").mkdir()
+    verdict, rows = figure_table.read_report(tmp_path / "report.json")
+    assert verdict == "OPEN" and rows[0][0] == "prbs_corners" and rows[1][1] == "pass"
+    assert figure_table.benches_in(tmp_path / "spec") == ["lane", "r1"]
+    text = figure_table.markdown(figure_table.collect(tmp_path / "spec", ["lane", "r1"]), "run y",
+                                 (verdict, rows))
+    assert "Verdict: SIGNOFF OPEN." in text
+    assert "| prbs_corners | 12 bits (at most 0) at ss | open |" in text
+    assert "| eye_width | 0.71 UI (at least 0.55) at ss | pass |" in text
+    assert "| ck_edges | 16 |" in text
+
+
+@pytest.mark.parametrize("content", [None, "not json", "{}", '{"verdict": "PASS", "checks": {}}',
+                                     '{"verdict": "PASS", "checks": {"spec": {"items": []}}}'])
+def test_bad_report_fails(tmp_path, content):
+    path = tmp_path / "report.json"
+    if content is not None:
+        path.write_text(content)
+    with pytest.raises(figure_table.TableError):
+        figure_table.read_report(path)
+
+
+def test_no_bench_ran_fails(tmp_path):
+    (tmp_path / "spec").mkdir()
+    with pytest.raises(figure_table.TableError):
+        figure_table.benches_in(tmp_path / "spec")
+    with pytest.raises(figure_table.TableError):
+        figure_table.benches_in(tmp_path / "absent")
