@@ -563,6 +563,35 @@ def assemble(env, standins, folder):
     return path, parents
 
 
+def run_model(folder, log):
+    """The model bench's run at this corner, repeated: what the logic found and the model's eye.
+
+    benches/model.py provides lane_inputs(folder), which characterises the
+    blocks, runs the logic on the model in FOLDER and returns a dict with
+    pu_code and pd_code (7-bit), trim0 and trim1 (6-bit registers, sign in
+    bit 5), seeds (the two samplers' mismatch seeds) and eye_height_mv and
+    eye_width_ui (the model's PRBS7 eye at the sampler input, long mode).
+    """
+    import model
+
+    found = model.lane_inputs(folder)
+    needed = ["pu_code", "pd_code", "trim0", "trim1", "seeds", "eye_height_mv", "eye_width_ui"]
+    missing = [name for name in needed if name not in found]
+    if missing:
+        raise BenchError(f"the model run gave no {', '.join(missing)}")
+    log.append("model: " + ", ".join(f"{name} {found[name]}" for name in needed))
+    return found
+
+
+def agreement_pct(model_value, transistor_value):
+    """Distance of the model's figure from the transistors', as a share of the transistors'."""
+    if not (math.isfinite(model_value) and math.isfinite(transistor_value)):
+        raise ValueError("agreement: figures that are not finite")
+    if transistor_value <= 0:
+        raise ValueError(f"agreement: the transistor figure {transistor_value:g} is not positive")
+    return abs(model_value - transistor_value) / transistor_value * 100
+
+
 def cpu_seconds(run_log):
     match = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", run_log)
     if not match:

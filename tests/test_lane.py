@@ -284,3 +284,13 @@ def test_lane_ports_hold_every_static_input_once():
     assert set(levels) <= set(ports)
     assert ports.index("ck_en") == ports.index("deemph3") + 1
     assert ports[-4:] == ["rclk_word", "vdd", "vddc", "0"]
+
+
+def test_agreement_is_relative_to_the_transistors():
+    assert lane.agreement_pct(120.0, 100.0) == pytest.approx(20.0)
+    assert lane.agreement_pct(80.0, 100.0) == pytest.approx(20.0)
+    assert lane.agreement_pct(100.0, 80.0) == pytest.approx(25.0)
+    with pytest.raises(ValueError):
+        lane.agreement_pct(100.0, -5.0)
+    with pytest.raises(ValueError):
+        lane.agreement_pct(float("nan"), 100.0)
