@@ -36,8 +36,7 @@ T_COMPARE = T_SETTLE + RX_PIPELINE
 COMPARED_WORDS = 16
 TSTOP = T_COMPARE + COMPARED_WORDS * WORD + 50e-12
 
-# All four phases start low. ck0 first rises through half swing here, and
-# the others follow at one UI steps.
+# ck0 first rises through half swing here, and the others follow at one UI steps.
 T_CK0 = 106e-12
 
 # The logic launches txd this long after clk_word rises at the ser16 pin
@@ -131,11 +130,21 @@ def pwl(points):
 
 
 def phase_source(k):
-    """Pulse source of 4 GHz phase K, low until its first rise at T_CK0 + K UI."""
+    """Pulse source of 4 GHz phase K, already in its periodic state at t = 0.
+
+    Phase k rises at T_CK0 + k UI modulo the period, so ck1 and ck2 start
+    high and ck0 and ck3 low. With all four low, both latches of a divider
+    would be open at once and the circuit would have no operating point.
+    """
     period = 4 * UI
-    delay = T_CK0 - EDGE / 2 + k * UI
-    return (f"Vck{k} cks{k} 0 PULSE(0 {{vdd}} {delay:.5e} {EDGE:.3e} {EDGE:.3e} "
-            f"{period / 2 - EDGE:.5e} {period:.5e})")
+    rise = (T_CK0 + k * UI) % period
+    width = period / 2 - EDGE
+    if rise > period / 2:
+        fall = rise - period / 2
+        return (f"Vck{k} cks{k} 0 PULSE({{vdd}} 0 {fall - EDGE / 2:.5e} {EDGE:.3e} {EDGE:.3e} "
+                f"{width:.5e} {period:.5e})")
+    return (f"Vck{k} cks{k} 0 PULSE(0 {{vdd}} {rise - EDGE / 2:.5e} {EDGE:.3e} {EDGE:.3e} "
+            f"{width:.5e} {period:.5e})")
 
 
 # netlist inventory

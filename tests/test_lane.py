@@ -294,3 +294,30 @@ def test_agreement_is_relative_to_the_transistors():
         lane.agreement_pct(100.0, -5.0)
     with pytest.raises(ValueError):
         lane.agreement_pct(float("nan"), 100.0)
+
+
+def phase_level(line, time, vdd=1.0):
+    """Level of a PULSE source line at TIME, edges taken as steps at their middle."""
+    fields = line.split("PULSE(")[1].rstrip(")").split()
+    first = vdd if fields[0] == "{vdd}" else float(fields[0])
+    second = vdd if fields[1] == "{vdd}" else float(fields[1])
+    delay, rise, fall, width, period = map(float, fields[2:])
+    if time < delay + rise / 2:
+        return first
+    phase = (time - delay) % period
+    return second if rise / 2 <= phase < rise + width + fall / 2 else first
+
+
+def test_phases_start_in_quadrature_and_rise_one_ui_apart():
+    lines = [lane.phase_source(k) for k in range(4)]
+    assert [phase_level(line, 0.0) for line in lines] == [0.0, 1.0, 1.0, 0.0]
+    period = 4 * lane.UI
+    for k, line in enumerate(lines):
+        rise = (lane.T_CK0 + k * lane.UI) % period
+        assert phase_level(line, rise - 1e-12) == 0.0 and phase_level(line, rise + 1e-12) == 1.0
+        assert phase_level(line, rise + period / 2 - 1e-12) == 1.0
+        assert phase_level(line, rise + period / 2 + 1e-12) == 0.0
+        assert phase_level(line, rise + 3 * period + 1e-12) == 1.0
+    # every instant has exactly two phases high
+    for time in np.linspace(0, 2e-9, 997):
+        assert sum(phase_level(line, time) for line in lines) == 2.0
