@@ -45,6 +45,7 @@ Every device is an ASAP7 LVT FinFET named `N...` with `l=20n` and an integer `nf
 The lane joins both dies with the pads exposed, so that a bench places a channel between them:
 
 ```
-lane txd0..txd15 ck0 ck1 ck2 ck3 clk_word zpu0..zpu6 zpd0..zpd6 deemph0..deemph3 drv_en drv_en_clk
+lane txd0..txd15 ck0 ck1 ck2 ck3 clk_word zpu_en0..zpu_en6 zpd_en0..zpd_en6 dm_en
++    czpu_en0..czpu_en6 czpd_en0..czpd_en6 cdm_en deemph0..deemph3 ck_en
 +    txp txn tckp tckn rxp rxn rckp rckn term_en trim0_0..trim0_5 trim1_0..trim1_5 rxd0..rxd15 rclk_word vdd vddc vss
 ```
