@@ -11,11 +11,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lane  # noqa: E402
 from lane import BenchError, ngspice  # noqa: E402
 
-# The clock lane runs from the operating point and reaches the receive pads
-# about 0.45 ns later, so ck_en rises at 0.6 ns and the window opens once
-# the receive clock path has run for 0.4 ns.
-CK_EN_RISE = 0.6e-9
-WINDOW = (1.0e-9, 3.0e-9)
+# The clock lane starts from a static operating point, so clk_rx's coupling
+# capacitors first hold the pads' static levels. At ss its input stage
+# recovered and ck toggled from 1.4 ns in a short run, so ck_en rises with
+# the lane bench's lead-in and the window opens 0.6 ns later.
+CK_EN_RISE = lane.LEAD_IN
+WINDOW = (1.6e-9, 3.6e-9)
 TSTOP = WINDOW[1]
 PERIOD = 125e-12
 
