@@ -464,7 +464,7 @@ def word_clock_deck(header, cells, parents, tstop):
     out += [f"Rtxd{k} txd{k} 0 {R_TXD:g}" for k in range(16)]
     out += [f"Cl_{net} {net} 0 20f" for net in ("y", "yb", "ym", "ymb")]
     out += ["Cl_clk_word clk_word 0 {5f + 0.2f*50*cscale*wire_scale}", ""]
-    out += [".options klu", f".tran 1p {tstop:.6e} 0 2p", ".control", "set wr_singlescale",
+    out += [".options klu gminsteps=0", f".tran 1p {tstop:.6e} 0 2p", ".control", "set wr_singlescale",
             "set wr_vecnames", "run", "wrdata word_clock.dat v(clk_word)", "echo LANE_RUN_COMPLETE",
             ".endc", ".end", ""]
     return "\n".join(out)
@@ -533,7 +533,7 @@ def write_deck(header, cells, parents, tstop, sent, launches, inputs, ck_en_rise
 
     saves = list(dict.fromkeys(list(SAVES) + list(extra_saves)))
     out += [".save " + " ".join(saves), "",
-            ".options klu", f".tran 1p {tstop:.6e} 0 2p", "",
+            ".options klu gminsteps=0", f".tran 1p {tstop:.6e} 0 2p", "",
             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
             "rusage time", "wrdata lane.dat " + " ".join(saves),
             "echo LANE_RUN_COMPLETE", ".endc", ".end", ""]
