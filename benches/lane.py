@@ -13,7 +13,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import energy, eye, ngspice, prbs  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+
+import driver  # noqa: E402
+from measure import energy, eye, mismatch, ngspice, prbs  # noqa: E402
 
 UI = 62.5e-12
 WORD = 16 * UI
@@ -52,11 +55,17 @@ MAX_ENERGY_SPREAD = 0.02
 MAX_TAP_DRIFT = 1e-3
 PRBS7_PERIOD = 127 * UI
 
-# 7-bit codes (the 15 de-emphasis units come on top), from the driver bench
-DRIVER_CODES = {"tt": (57, 57), "ss": (75, 72), "ff": (44, 45)}
+# 7-bit codes (the 15 de-emphasis units come on top) that the driver bench
+# holds at 50 ohm
+DRIVER_CODES = driver.NOMINAL_CODES
 
 # units of the 15 on the inverted previous bit: the group of 4
 DEEMPH = 0b0100
+
+# The two samplers carry the device offsets that the model bench
+# characterised, drawn from the same seeds.
+SAMPLERS = ("xlane.xrx.xs0", "xlane.xrx.xs1")
+SAMPLER_SEEDS = (1, 2)
 
 LEAVES = ["ser_mux2", "ser_mux4", "div2", "sst_slice", "rx_term", "clk_rx",
           "sa_sampler", "des_demux2"]
@@ -470,7 +479,22 @@ def word_clock_deck(header, cells, parents, tstop):
     return "\n".join(out)
 
 
-def write_deck(header, cells, parents, tstop, sent, launches, inputs, ck_en_rise,
+def sampler_offsets(netlist, seeds):
+    """alter lines that give every sampler device its threshold offset, drawn from SEEDS.
+
+    ngspice reports an instance that the path does not reach as an error, so
+    a renamed sampler stops the run instead of leaving it without mismatch.
+    """
+    if len(seeds) != len(SAMPLERS):
+        raise ValueError(f"expected {len(SAMPLERS)} sampler seeds, got {len(seeds)}")
+    lines = []
+    for instance, seed in zip(SAMPLERS, seeds):
+        for device, offset in mismatch.offsets(seed, netlist).items():
+            lines.append(f"alter @n.{instance}.{device}[delvtrand] = {offset:.6e}")
+    return lines
+
+
+def write_deck(header, cells, parents, tstop, sent, launches, inputs, ck_en_rise, offsets=(),
                extra_saves=(), aggressors=True, title="PRBS7 over the long channel, long mode"):
     out = [f"* lane: {title}"] + common_lines(header, cells, parents)
     out += [f".include {ROOT / 'channel' / 'channel_long.sp'}", ""]
@@ -534,7 +558,7 @@ def write_deck(header, cells, parents, tstop, sent, launches, inputs, ck_en_rise
     saves = list(dict.fromkeys(list(SAVES) + list(extra_saves)))
     out += [".save " + " ".join(saves), "",
             ".options klu gminsteps=0", f".tran 1p {tstop:.6e} 0 2p", "",
-            ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
+            ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", *offsets, "run",
             "rusage time", "wrdata lane.dat " + " ".join(saves),
             "echo LANE_RUN_COMPLETE", ".endc", ".end", ""]
     return "\n".join(out)
@@ -672,10 +696,11 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
     if faults:
         log += ["Elements that are not transistors:"] + [f"  {f}" for f in faults] + [""]
 
-    # codes and trims
-    codes, trims = DRIVER_CODES[corner], (0, 0)
+    # codes, trims and sampler offsets
+    codes, trims, seeds = DRIVER_CODES[corner], (0, 0), SAMPLER_SEEDS
     log.append(f"driver codes pu {codes[0]} pd {codes[1]} (nominal for {corner}), "
-               f"trims {trims[0]} and {trims[1]}")
+               f"trims {trims[0]} and {trims[1]}, sampler seeds {seeds[0]} and {seeds[1]}")
+    offsets = [] if "sa_sampler" in standins else sampler_offsets(subckts["sa_sampler"]["file"], seeds)
 
     # clk_word edges, then the word bus launched from them
     tstop = args.tstop
@@ -684,7 +709,7 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
                f"txd word m launched at {launches[0] * 1e12:.1f} ps + m ns")
     sent = prbs.prbs7(16 * launches.size)
     deck = write_deck(env["SIGNOFF_HEADER"], cells, parents, tstop, sent, launches,
-                      static_inputs(codes, trims), LEAD_IN)
+                      static_inputs(codes, trims), LEAD_IN, offsets)
 
     # simulation
     if args.reuse:

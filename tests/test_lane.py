@@ -321,3 +321,17 @@ def test_phases_start_in_quadrature_and_rise_one_ui_apart():
     # every instant has exactly two phases high
     for time in np.linspace(0, 2e-9, 997):
         assert sum(phase_level(line, time) for line in lines) == 2.0
+
+
+def test_sampler_offsets_follow_the_seeds(tmp_path):
+    cells = Path(__file__).resolve().parent / "cases" / "mismatch_cells.spice"
+    lines = lane.sampler_offsets(cells, (1, 2))
+    first = [line for line in lines if ".xs0." in line]
+    second = [line for line in lines if ".xs1." in line]
+    assert len(first) == len(second) > 0 and len(lines) == 2 * len(first)
+    assert first[0].startswith("alter @n.xlane.xrx.xs0.n") and "[delvtrand] = " in first[0]
+    values = lambda group: [float(line.split("=")[-1]) for line in group]
+    assert values(first) != values(second)
+    assert lines == lane.sampler_offsets(cells, (1, 2))
+    with pytest.raises(ValueError):
+        lane.sampler_offsets(cells, (1,))
