@@ -12,11 +12,12 @@ import lane  # noqa: E402
 from lane import BenchError, ngspice  # noqa: E402
 
 # The clock lane starts from a static operating point, so clk_rx's coupling
-# capacitors first hold the pads' static levels. At ss its input stage
-# recovered and ck toggled from 1.4 ns in a short run, so ck_en rises with
-# the lane bench's lead-in and the window opens 0.6 ns later.
+# capacitors first hold the pads' static levels, and at ss ck toggled only
+# from 1.42 ns. The dividers then take up to 1.5 ns to the first rising edge
+# of rclk_word, so the window opens 0.5 ns after the start to hold two of
+# them whatever state the dividers were parked in.
 CK_EN_RISE = lane.LEAD_IN
-WINDOW = (1.6e-9, 3.6e-9)
+WINDOW = (2.0e-9, 4.0e-9)
 TSTOP = WINDOW[1]
 PERIOD = 125e-12
 
