@@ -464,21 +464,6 @@ def common_lines(header, cells, parents):
     return out + [""]
 
 
-def word_clock_deck(header, cells, parents, tstop):
-    """ser16 alone with txd low, from its operating point, to find where clk_word rises."""
-    ser16 = [p for p in parents if Path(p).name == "ser16.sp"]
-    out = ["* lane: clk_word timing"] + common_lines(header, cells, ser16)
-    txd = " ".join(f"txd{k}" for k in range(16))
-    out += ["Xser " + txd + " ck0 ck1 ck2 ck3 clk_word y yb ym ymb vdd 0 ser16"]
-    out += [f"Rtxd{k} txd{k} 0 {R_TXD:g}" for k in range(16)]
-    out += [f"Cl_{net} {net} 0 20f" for net in ("y", "yb", "ym", "ymb")]
-    out += ["Cl_clk_word clk_word 0 {5f + 0.2f*50*cscale*wire_scale}", ""]
-    out += [".options klu gminsteps=0", f".tran 1p {tstop:.6e} 0 2p", ".control", "set wr_singlescale",
-            "set wr_vecnames", "run", "wrdata word_clock.dat v(clk_word)", "echo LANE_RUN_COMPLETE",
-            ".endc", ".end", ""]
-    return "\n".join(out)
-
-
 def sampler_offsets(netlist, seeds):
     """alter lines that give every sampler device its threshold offset, drawn from SEEDS.
 
@@ -495,7 +480,8 @@ def sampler_offsets(netlist, seeds):
 
 
 def write_deck(header, cells, parents, tstop, sent, launches, inputs, ck_en_rise, offsets=(),
-               extra_saves=(), aggressors=True, title="PRBS7 over the long channel, long mode"):
+               extra_saves=(), aggressors=True, title="PRBS7 over the long channel, long mode",
+               data_file="lane.dat"):
     out = [f"* lane: {title}"] + common_lines(header, cells, parents)
     out += [f".include {ROOT / 'channel' / 'channel_long.sp'}", ""]
 
@@ -555,11 +541,14 @@ def write_deck(header, cells, parents, tstop, sent, launches, inputs, ck_en_rise
         out.append(f"Rcm_{name} {name}_ct agg_cm 10k")
     out.append("")
 
+    # Source stepping alone finds the operating point in seconds where gmin
+    # stepping fails after a minute. The sampler's trim legs leave nodes that
+    # only off devices hold at DC, so every node gets 1 Tohm to ground.
     saves = list(dict.fromkeys(list(SAVES) + list(extra_saves)))
     out += [".save " + " ".join(saves), "",
-            ".options klu gminsteps=0", f".tran 1p {tstop:.6e} 0 2p", "",
+            ".options klu gminsteps=0 rshunt=1e12", f".tran 1p {tstop:.6e} 0 2p", "",
             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", *offsets, "run",
-            "rusage time", "wrdata lane.dat " + " ".join(saves),
+            "rusage time", f"wrdata {data_file} " + " ".join(saves),
             "echo LANE_RUN_COMPLETE", ".endc", ".end", ""]
     return "\n".join(out)
 
@@ -632,13 +621,21 @@ def cpu_seconds(run_log):
     return float(match.group(1))
 
 
-def word_launches(env, cells, parents, folder, vdd, tstop, reuse=False):
-    """Rising edges of clk_word from ser16 alone, and the launch time of every word."""
+def word_launches(env, cells, parents, folder, vdd, tstop, inputs, offsets, reuse=False):
+    """Rising edges of clk_word and the launch time of every word.
+
+    The edges come from the first 1.3 ns of the lane deck itself with the
+    word bus held at the first word, so its operating point, and with it the
+    state of the transmit dividers, is exactly that of the lane run.
+    """
     if reuse:
         ngspice.check_log((folder / "word_clock.log").read_text(), folder / "word_clock.log")
     else:
-        ngspice.run(word_clock_deck(env["SIGNOFF_HEADER"], cells, parents, 1.4e-9), folder,
-                    "word_clock")
+        first = prbs.prbs7(16)
+        deck = write_deck(env["SIGNOFF_HEADER"], cells, parents, 1.3e-9, first, np.zeros(1), inputs,
+                          LEAD_IN, offsets, aggressors=True, title="clk_word timing",
+                          data_file="word_clock.dat")
+        ngspice.run(deck, folder, "word_clock")
     clock = ngspice.read_wrdata(folder / "word_clock.dat", ["v(clk_word)"])
     edges = rising_edges(clock["time"], clock["v(clk_word)"], vdd / 2)
     edges = edges[edges > T_CK0]
@@ -704,12 +701,14 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
 
     # clk_word edges, then the word bus launched from them
     tstop = args.tstop
-    word_edges, launches = word_launches(env, cells, parents, folder, vdd, tstop, args.reuse)
+    inputs = static_inputs(codes, trims)
+    word_edges, launches = word_launches(env, cells, parents, folder, vdd, tstop, inputs, offsets,
+                                         args.reuse)
     log.append(f"clk_word first rises at {word_edges[0] * 1e12:.1f} ps, "
                f"txd word m launched at {launches[0] * 1e12:.1f} ps + m ns")
     sent = prbs.prbs7(16 * launches.size)
-    deck = write_deck(env["SIGNOFF_HEADER"], cells, parents, tstop, sent, launches,
-                      static_inputs(codes, trims), LEAD_IN, offsets)
+    deck = write_deck(env["SIGNOFF_HEADER"], cells, parents, tstop, sent, launches, inputs, LEAD_IN,
+                      offsets)
 
     # simulation
     if args.reuse:
