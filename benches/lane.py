@@ -63,9 +63,8 @@ DRIVER_CODES = driver.NOMINAL_CODES
 DEEMPH = 0b0100
 
 # The two samplers carry the device offsets that the model bench
-# characterised, drawn from the same seeds.
+# characterised, drawn from the seeds that it returns.
 SAMPLERS = ("xlane.xrx.xs0", "xlane.xrx.xs1")
-SAMPLER_SEEDS = (1, 2)
 
 LEAVES = ["ser_mux2", "ser_mux4", "div2", "sst_slice", "rx_term", "clk_rx",
           "sa_sampler", "des_demux2"]
@@ -591,13 +590,17 @@ def run_model(folder, log):
     benches/model.py provides lane_inputs(folder), which characterises the
     blocks, runs the logic on the model in FOLDER and returns a dict with
     pu_code and pd_code (7-bit), trim0 and trim1 (6-bit registers, sign in
-    bit 5), seeds (the two samplers' mismatch seeds) and eye_height_mv and
-    eye_width_ui (the model's PRBS7 eye at the sampler input, long mode).
+    bit 5), seeds (the two samplers' mismatch seeds), deemph (long mode) and
+    eye_height_mv and eye_width_ui (the model's PRBS7 eye at the sampler
+    input, long mode).
+
+    The model's own log goes to lane_bench.log, so that none of its lines is
+    read as a figure of this bench.
     """
     import model
 
-    found = model.lane_inputs(folder)
-    needed = ["pu_code", "pd_code", "trim0", "trim1", "seeds", "eye_height_mv", "eye_width_ui"]
+    found = model.lane_inputs(folder, log=log.append)
+    needed = ["pu_code", "pd_code", "trim0", "trim1", "seeds", "deemph", "eye_height_mv", "eye_width_ui"]
     missing = [name for name in needed if name not in found]
     if missing:
         raise BenchError(f"the model run gave no {', '.join(missing)}")
@@ -693,15 +696,17 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
     if faults:
         log += ["Elements that are not transistors:"] + [f"  {f}" for f in faults] + [""]
 
-    # codes, trims and sampler offsets
-    codes, trims, seeds = DRIVER_CODES[corner], (0, 0), SAMPLER_SEEDS
-    log.append(f"driver codes pu {codes[0]} pd {codes[1]} (nominal for {corner}), "
-               f"trims {trims[0]} and {trims[1]}, sampler seeds {seeds[0]} and {seeds[1]}")
+    # the model run at this corner gives the codes, trims and seeds
+    found = run_model(folder / "model", log)
+    codes = check_codes((found["pu_code"], found["pd_code"]))
+    trims, seeds, deemph = (found["trim0"], found["trim1"]), tuple(found["seeds"]), found["deemph"]
+    log.append(f"driver codes pu {codes[0]} pd {codes[1]}, trims {trims[0]} and {trims[1]}, "
+               f"de-emphasis {deemph:#06b}, sampler seeds {seeds[0]} and {seeds[1]}, all from the model run")
     offsets = [] if "sa_sampler" in standins else sampler_offsets(subckts["sa_sampler"]["file"], seeds)
 
     # clk_word edges, then the word bus launched from them
     tstop = args.tstop
-    inputs = static_inputs(codes, trims)
+    inputs = static_inputs(codes, trims, deemph)
     word_edges, launches = word_launches(env, cells, parents, folder, vdd, tstop, inputs, offsets,
                                          args.reuse)
     log.append(f"clk_word first rises at {word_edges[0] * 1e12:.1f} ps, "
@@ -763,6 +768,8 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
         "eye_height_mv": eye_result["height_v"] * 1e3,
         "eye_width_ui": eye_result["width_ui"],
         "energy_pj": power["total_pj"],
+        "model_eye_height_mv": found["eye_height_mv"],
+        "model_eye_width_ui": found["eye_width_ui"],
         "energy_spread_pct": spread * 100,
         "ctd_drift_mv": drifts[TAPS[0]] * 1e3,
         "ctc_drift_mv": drifts[TAPS[1]] * 1e3,
@@ -770,11 +777,20 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
         "pd_code": codes[1],
         "trim0": trims[0],
         "trim1": trims[1],
+        "deemph": deemph,
         "devices": devices,
         "ui_simulated": tstop / UI,
         "cpu_s": cpu_s,
         "cpu_s_per_bit": cpu_s / (tstop / UI),
     }
+    # A closed transistor eye has no agreement figure, so the rows fail on the missing figure.
+    for name, key, model_key, scale in (("height_agreement_pct", "height_v", "eye_height_mv", 1e3),
+                                        ("width_agreement_pct", "width_ui", "eye_width_ui", 1.0)):
+        transistor = eye_result[key] * scale
+        if transistor > 0:
+            figures[name] = agreement_pct(found[model_key], transistor)
+        else:
+            log.append(f"{name}: the transistor eye is closed ({transistor:.4g}), no agreement figure")
     log.append(f"eye phase {eye_result['phase_ui']:.3f} UI, latency {eye_result['latency_ui']} UI")
     log.append(f"energy window {t_start * 1e9:.3f} to {t_stop * 1e9:.3f} ns: "
                + ", ".join(f"{k} {v:.4g}" for k, v in power.items() if k != "total_pj"))

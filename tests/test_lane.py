@@ -335,3 +335,34 @@ def test_sampler_offsets_follow_the_seeds(tmp_path):
     assert lines == lane.sampler_offsets(cells, (1, 2))
     with pytest.raises(ValueError):
         lane.sampler_offsets(cells, (1,))
+
+
+class FakeModel:
+    def __init__(self, found):
+        self.found = found
+        self.folders = []
+
+    def lane_inputs(self, folder, log=print):
+        self.folders.append(folder)
+        log("code_pu = 60")
+        return self.found
+
+
+MODEL_FOUND = {"pu_code": 60, "pd_code": 58, "trim0": 35, "trim1": 3, "seeds": (1, 2), "deemph": 4,
+               "eye_height_mv": 180.0, "eye_width_ui": 0.7}
+
+
+def test_run_model_keeps_its_log_and_checks_the_keys(monkeypatch, tmp_path):
+    fake = FakeModel(dict(MODEL_FOUND))
+    monkeypatch.setitem(sys.modules, "model", fake)
+    log = []
+    found = lane.run_model(tmp_path, log)
+    assert found["pu_code"] == 60 and fake.folders == [tmp_path]
+    assert "code_pu = 60" in log and log[-1].startswith("model: pu_code 60")
+
+    for name in ("seeds", "deemph", "eye_width_ui"):
+        broken = dict(MODEL_FOUND)
+        del broken[name]
+        monkeypatch.setitem(sys.modules, "model", FakeModel(broken))
+        with pytest.raises(lane.BenchError, match=name):
+            lane.run_model(tmp_path, [])
