@@ -2,6 +2,8 @@
 """Whole lane on transistors: PRBS7 over the long channel at one corner."""
 
 import argparse
+import ast
+import json
 import math
 import os
 import re
@@ -584,6 +586,9 @@ def assemble(env, standins, folder):
     return path, parents
 
 
+MODEL_KEYS = ["pu_code", "pd_code", "trim0", "trim1", "seeds", "deemph", "eye_height_mv", "eye_width_ui"]
+
+
 def run_model(folder, log):
     """The model bench's run at this corner, repeated: what the logic found and the model's eye.
 
@@ -600,11 +605,30 @@ def run_model(folder, log):
     import model
 
     found = model.lane_inputs(folder, log=log.append)
-    needed = ["pu_code", "pd_code", "trim0", "trim1", "seeds", "deemph", "eye_height_mv", "eye_width_ui"]
-    missing = [name for name in needed if name not in found]
+    missing = [name for name in MODEL_KEYS if name not in found]
     if missing:
         raise BenchError(f"the model run gave no {', '.join(missing)}")
-    log.append("model: " + ", ".join(f"{name} {found[name]}" for name in needed))
+    log.append("model: " + ", ".join(f"{name} {found[name]!r}" for name in MODEL_KEYS))
+    return found
+
+
+def reused_model(folder):
+    """What the last model run in FOLDER gave, from model_inputs.json or the bench log's model line."""
+    path = folder / "model_inputs.json"
+    if path.exists():
+        found = json.loads(path.read_text())
+    else:
+        line = next((line for line in (folder / "lane_bench.log").read_text().splitlines()
+                     if line.startswith("model: ")), None)
+        if line is None:
+            raise BenchError(f"{folder}: no model run to reuse")
+        found = {}
+        for part in re.split(r", (?=[a-z_0-9]+ )", line[len("model: "):]):
+            name, value = part.split(" ", 1)
+            found[name] = ast.literal_eval(value)
+    missing = [name for name in MODEL_KEYS if name not in found]
+    if missing:
+        raise BenchError(f"{folder}: the reused model run has no {', '.join(missing)}")
     return found
 
 
@@ -697,7 +721,12 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
         log += ["Elements that are not transistors:"] + [f"  {f}" for f in faults] + [""]
 
     # the model run at this corner gives the codes, trims and seeds
-    found = run_model(folder / "model", log)
+    if args.reuse:
+        found = reused_model(folder)
+    else:
+        found = run_model(folder / "model", log)
+        kept = {name: found[name] for name in MODEL_KEYS}
+        (folder / "model_inputs.json").write_text(json.dumps(kept, default=list) + "\n")
     codes = check_codes((found["pu_code"], found["pd_code"]))
     trims, seeds, deemph = (found["trim0"], found["trim1"]), tuple(found["seeds"]), found["deemph"]
     log.append(f"driver codes pu {codes[0]} pd {codes[1]}, trims {trims[0]} and {trims[1]}, "

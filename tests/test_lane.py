@@ -366,3 +366,19 @@ def test_run_model_keeps_its_log_and_checks_the_keys(monkeypatch, tmp_path):
         monkeypatch.setitem(sys.modules, "model", FakeModel(broken))
         with pytest.raises(lane.BenchError, match=name):
             lane.run_model(tmp_path, [])
+
+
+def test_reused_model_from_json_or_log(monkeypatch, tmp_path):
+    monkeypatch.setitem(sys.modules, "model", FakeModel(dict(MODEL_FOUND)))
+    log = []
+    lane.run_model(tmp_path, log)
+    (tmp_path / "lane_bench.log").write_text("\n".join(log) + "\n")
+    found = lane.reused_model(tmp_path)
+    assert found["eye_height_mv"] == 180.0 and tuple(found["seeds"]) == (1, 2) and found["trim0"] == 35
+    (tmp_path / "model_inputs.json").write_text('{"pu_code": 61}')
+    with pytest.raises(lane.BenchError, match="pd_code"):
+        lane.reused_model(tmp_path)
+    (tmp_path / "model_inputs.json").unlink()
+    (tmp_path / "lane_bench.log").write_text("nothing here\n")
+    with pytest.raises(lane.BenchError):
+        lane.reused_model(tmp_path)

@@ -47,6 +47,11 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 
 ### Lane
 - The first lane runs wired ser16's `ym`, `ymb` straight to the driver's `dm`, `dmb`. ser16 sends the previous bit true on `ym`, so the four de-emphasis units added to the post-cursor instead of cancelling it. lane_tx now crosses the pair, `ym` to `dmb` and `ymb` to `dm`.
+- Started from the operating point, ser16 had none while all four bench phases began low, because both latches of each divider were open at once. The phases now start in their periodic state, with ck1 and ck2 high.
+- Gmin stepping spent 71 s and failed before source stepping found the lane's operating point at ss (short deck, before the sampler was rebuilt). Source stepping alone takes about 9 s. The two methods leave the transmit dividers in different states (clk_word first rose at 496 ps after gmin stepping and at 746 ps after source stepping, ser16 alone at tt), so the bench takes the clk_word timing from the first 1.3 ns of the lane deck itself rather than from ser16 alone.
+- With the rebuilt sa_sampler the lane's operating point failed at ss by every method, with singular matrices reported in ser16, clk_rx and deser16 and then "timestep too small". The same deck converged with the previous sampler netlist in its place. Alone with its clock low, the new sampler's SR latch settled at its metastable point (q = qb = 0.326 V) under source stepping. Every node of the lane decks now has 1 Tohm to ground (`rshunt=1e12`), and source stepping converges in about 15 s at ss.
+- In bench `r1` at ss the clock lane starts from its static operating point, so clk_rx's coupling capacitors first hold the pads' static levels, and ck toggled only from 1.42 ns. The deserialiser's dividers then gave the first rising edge of rclk_word at 2.84 ns, so the window of 1.6 to 3.6 ns held one edge where the row needs two. The window is now 2 to 4 ns, which holds two rising edges whatever state the dividers were parked in. That window has not been run yet.
+- With the data driver off, the data centre tap sits at 405 mV at ss (bench `r1`), 72 mV above vdd/2, while the samplers' inputs stay within 0.5 mV of it.
 
 ### Serialiser
 - 6 ns of ser16 took 6.5 minutes with a 1 ps step. A 2 ps step moved the output crossings of a div2 and ser_mux4 deck by 0.08 ps, so the bench runs at 2 ps and 8 words.
