@@ -18,6 +18,8 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - The clock path shifts by 3.2 ps at tt and 3.6 ps at ss between long and short mode (bench `clk_rx`), against the budget's 2.5 ps line. A larger input stage brought it only to about 2 ps.
 - The clock path drifts by -0.11 UI at ff (bench `clk_rx`, development run), against the plan's -0.05 UI. At ss it drifts by +0.14 UI against +0.17.
 - The data driver takes 3.94 mW at tt toggling 1010 into the termination, its column buffers included (bench `driver`, `signoff sim`), against the plan's 2.45 mW line. About 2.47 mW is the DC current into the termination and the rest the switching of the buffers and the enabled units. Random data toggles half as often.
+- Bench `r1` takes 323 CPU s at ss, so about 14 CPU minutes over three corners against the plan's 8. The clock lane starts from its static operating point and clk_rx needs 1.4 ns at ss to recover from it, so the 2 ns window cannot open before 2 ns.
+- The lane bench takes 2138 CPU s at ss: about 150 s for the model run, 111 s for the first 1.3 ns that fix the clk_word timing and 1875 s for 337 UI of the lane (5.6 s a bit with 2780 devices), against the plan's 23 minutes and 4.5 s a bit (bench `lane`, `signoff sim`, ss).
 
 ## Failures and fixes
 
