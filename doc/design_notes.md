@@ -15,6 +15,7 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 
 ## Open points
 
+- The driver was run once at four crossed corners (bench `driver`, `signoff sim --at`, outside CI). Break-before-make held everywhere: 3.9 and 3.4 ps (rise, fall) at ss, 0.665 V, 0 C, 3.4 and 2.4 ps at ff, 0.665 V, 100 C, 5.2 and 3.7 ps at ss with passives at 0.85 and 2.2 and 1.8 ps at ff with passives at 1.15. Termination stayed within 85 to 117 ohm. The nominal codes are chosen for the named corners, so with the passives at the opposite extreme the driver sits at 41.7 ohm (ss, pull-up) and 63.4 ohm (ff) until calibration runs. The code range covers both, with 50 ohm at codes 61 and 60. At the two temperature and supply crossings the nominal codes give 47.0 and 53.7 ohm.
 - The clock path shifts by 3.2 ps at tt and 3.6 ps at ss between long and short mode (bench `clk_rx`), against the budget's 2.5 ps line. A larger input stage brought it only to about 2 ps.
 - The clock path drifts by -0.11 UI at ff (bench `clk_rx`, development run), against the plan's -0.05 UI. At ss it drifts by +0.14 UI against +0.17.
 - The data driver takes 3.94 mW at tt toggling 1010 into the termination, its column buffers included (bench `driver`, `signoff sim`), against the plan's 2.45 mW line. About 2.47 mW is the DC current into the termination and the rest the switching of the buffers and the enabled units. Random data toggles half as often.
@@ -40,7 +41,9 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - The driver bench's break-before-make check first cut its record at a data edge, so a turn-on at the start had its partner outside the record. Events within 20 ps of either end are now left out.
 
 ### Impedance calibration
-- The first comparator sweep (242 clock periods at a 2 ps step) ran for 16 CPU minutes at tt and then stopped at a clock edge with "timestep too small". A coarse sweep of 4 mV steps, then a fine one of 0.25 mV around each threshold at a 5 ps step limit, is much cheaper. A 10 ps limit stopped the run the same way.
+- The first comparator sweep (242 clock periods at a 2 ps step) ran for 16 CPU minutes at tt and then stopped at a clock edge with "timestep too small". A coarse sweep of 4 mV steps, then a fine one of 0.25 mV around each threshold, is much cheaper.
+- At ss one fine sweep flipped three times near its threshold, and the bench stopped. Near the threshold the input read at the pins moves with the kickback of earlier decisions by about a tenth of a millivolt. A sweep may now disagree with itself over at most four steps (1 mV), the threshold is the middle of that band, and the bench prints the widest band (0.25 mV at ss).
+- At ff the comparator sweep stopped at clock edges with "timestep too small", first on the inner node of the clock stand-in and, with a plain source resistance in its place, on the clock node, with singular thermal nodes reported before it. A 1 pS shunt on every node (`rshunt=1e12`) moved the failure to a later edge, and 4 and 5 ps step limits, 40 ps clock edges and gear integration each failed somewhere. A 2 ps step limit with the shunt runs at every corner and costs about twice as much.
 - With 2-fin swap gates, the swap-averaged offset reached 3.0 mV in one of three fixed-seed comparators (bench `zcal`, tt), because each swap state passes the inputs through its own pair of gates, whose mismatch does not chop out. The gates are now 8 fins.
 
 ### Receive clock path and deserialiser
