@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import ngspice  # noqa: E402
+from measure import mismatch, ngspice  # noqa: E402
 from measure import model_char as mc  # noqa: E402
 import model_char as characterisation  # noqa: E402
 import model_params as mp  # noqa: E402
@@ -229,7 +229,7 @@ def main(argv=None):
     try:
         result = run_model()
     except (ngspice.SimulationError, mc.MeasureError, ValueError, characterisation.CharacterisationError,
-            BenchError) as error:
+            mismatch.MismatchError, BenchError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     for name, value in result["figures"].items():

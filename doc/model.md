@@ -2,7 +2,7 @@
 
 The model stands in for the whole lane, so that the logic can be trained and run for long PRBS sequences at a corner in seconds instead of days. It works one word at a time. Every rising edge of `clk_word` captures `txd`, and the word before it is turned into sampler decisions by summing pulse responses at the sampling instant that the forwarded clock sets. Those pulse responses, the clock path, the driver's impedance against code and the samplers' trim curves all come from ngspice runs of the transistor cells at the same corner, made by the model bench just before the logic runs. The receive side divides the forwarded clock into `rclk_word` from a start state that the bench chooses, so the word boundary after reset is as arbitrary as on silicon and training has to find it.
 
-The model is SystemVerilog with `real` arithmetic and delays, and runs in Verilator with `--timing`. 100,000 bits in each of the three PRBS runs, two calibrations from reset and the mode switch take about 35 us of simulated time and about 11 CPU seconds.
+The model is SystemVerilog with `real` arithmetic and delays, and runs in Verilator with `--timing`. 100,000 bits in each of the four PRBS windows, two calibrations from reset and the mode switch take about 35 us of simulated time and about 13 CPU seconds (the build leaves the C++ unoptimised, which costs less in total than compiling it).
 
 ## Block models
 
@@ -14,14 +14,16 @@ The model is SystemVerilog with `real` arithmetic and delays, and runs in Verila
 | aggressors | two PRBS31 streams of their own, sending only while the lane's data driver is on (the neighbouring lanes follow the same bring-up) | | |
 | clock lane and clk_rx | sampling instant after the launch of a bit, per mode: the clock's crossing at the receive pads plus the path from there to the samplers' instant | `clock_cross_MODE_ps`, `clk_delay_MODE_ps`, `clock_swing_MODE_mv` | `clock_short`, `clock_long` decks |
 | sa_sampler x2 | sign of the input plus the sampler's own offset, its trim voltage at the present code, the bench's added offset and Gaussian decision noise | `sampler0_added_mv_w`, `sampler1_added_mv_w` (w is the 6-bit trim word), `sampler_noise_mv` | `samplers` deck |
+| deser16 | ck edge m samples bit 2(m - 24) on sampler 0 and the next bit on sampler 1. The divider counts ck edges from `rx_div_start` and `rxd` leaves on the falling edge of `rclk_word`, oldest bit in `rxd[0]` | | |
+| zcal replica, comparator, Rref | each bank's conductance is a line in its code plus the half unit, as measured on the transistor replica (zcal_replica). zcal_sel=0 compares the pull-up bank against Rref, zcal_sel=1 the pull-down bank against the pull-up bank. `zcal_out` is high when the bank under search is too strong, inverted by `zcal_swap` apart from the comparator's offset | `rep_g0_*_ms`, `rep_gunit_*_ms`, `rep_half_*_ms`, `zcomp_offset_mv`, `zcomp_noise_mv` | `replica` deck |
 
 The `samplers` deck closes a loop around each sampler: a behavioural integrator moves the differential input against every decision, in steps of 5, then 1.25, then 0.3 mV a clock period, and the mean over the last six periods is the threshold (the mean of the thresholds after a high and after a low decision). One sampler without mismatch gives the trim curve at codes 0, +-15 and +-31, and the model interpolates between them. Two more samplers carry the device offsets of seeds 1 and 2 (`measure.mismatch.instance_parameters`), the seeds with which the lane bench builds its samplers 0 and 1. Their offsets at code 0 shift the nominal curve, so the trims that the logic finds on the model are meant for those two transistor samplers (R31).
-| deser16 | ck edge m samples bit 2(m - 24) on sampler 0 and the next bit on sampler 1. The divider counts ck edges from `rx_div_start` and `rxd` leaves on the falling edge of `rclk_word`, oldest bit in `rxd[0]` | | |
-| zcal replica, comparator, Rref | the replica is the driver's fixed units plus the code (and a half unit) at four times the driver's impedance. zcal_sel=0 compares the pull-up replica against Rref, zcal_sel=1 the pull-down replica against the pull-up replica. `zcal_out` is high when the replica under search is too strong, inverted by `zcal_swap` apart from the comparator's offset | `replica_ratio`, `zcomp_offset_mv`, `zcomp_noise_mv` | `driver_codes` deck |
+
+The `replica` deck is the calibration bench's own deck (`benches/zcal.py`) with eight windows: the pull-up bank against Rref at codes 40, 80 and 60, and 60 with its half unit, then the pull-down bank at the same codes against the inner pull-up bank held at 60 and a half. A line through codes 40 and 80 gives each bank's conductance, and the half unit is the step that it adds at 60. The comparator itself is not characterised here: its offset is taken as zero in the model.
 
 The pulse decks drive the channel from a Thevenin stand-in of the driver: a 0 to vdd pulse with 20 ps edges behind the impedance that the `driver_codes` deck measured at the code nearest 50 ohm, with the driver's measured output capacitance beside it. That keeps the deck linear apart from the receive cells, so both modes and both aggressor pairs cost about a minute. The transistor driver's own edge shape is not in the responses.
 
-Values that no ngspice run gives are stated once in `benches/model_params.py`: decision noise of 0.5 mV rms in each sampler and 0.3 mV in the comparator (ngspice devices are silent in transient), a comparator offset of 0 (the bundle comparator is not built yet), 60 mV of clock swing below which clk_rx stops, a sampler common-mode range of 0.25 to 0.55 V, and a plausible code window of 8 to 127 for an enabled driver.
+Values that no ngspice run gives are stated once in `benches/model_params.py`: decision noise of 0.5 mV rms in each sampler and 0.3 mV in the comparator (ngspice devices are silent in transient), a comparator offset of 0 (the model bench does not characterise zcal_comp), 60 mV of clock swing below which clk_rx stops, a sampler common-mode range of 0.25 to 0.55 V, and a plausible code window of 8 to 127 for an enabled driver.
 
 ## Ports
 
@@ -69,7 +71,7 @@ With the data driver off and the termination off, the sampler inputs float. The 
 
 ## The model bench
 
-`benches/model.py` is the command bench `model`. At its corner it runs seven ngspice decks one after the other, writes `model.params`, builds `model/model_bench.sv` with the logic (`rtl/`) in Verilator, and runs it from reset:
+`benches/model.py` is the command bench `model`. At its corner it runs eight ngspice decks one after the other, writes `model.params`, builds `model/model_bench.sv` with the logic (`rtl/`) in Verilator, and runs it from reset:
 
 1. reset in long mode, wait for both calibrations and the link, PRBS7 for 100,000 bits (`errors_long`),
 2. MODE to short, then the short channel, 100,000 bits, then the long channel and MODE to long, another 100,000 bits, with no retraining (`errors_switch`, both windows summed),
@@ -89,6 +91,45 @@ It then measures the transistor driver's impedance at the codes that the logic f
 | ber_margin_ui | both sides of the worst-case eye around the sampling instant, less 7.03 times the root sum of 0.5 ps rms on the data and on the clock edge on each side (BER 1e-12) |
 | model_assertions | assertion failures in the run |
 
+The eyes take 4 pre-cursors and 40 post-cursors (2.5 ns), where the long channel's pulse has fallen to about 1 mV. The model itself sums 48 post-cursors.
+
 Each run leaves `trace.txt` in its folder, the calibration steps from reset. `benches/model_trace.py TRACE PNG` plots it.
 
 The lane bench repeats the model run through `lane_inputs(folder)` in `benches/model.py`, which returns `pu_code`, `pd_code`, `trim0`, `trim1` (6-bit words), `seeds` (the samplers' mismatch seeds), `deemph`, `eye_height_mv` and `eye_width_ui` (the PRBS7 eye) and every figure under `figures`.
+
+## Results
+
+Every figure below is from the model bench, `signoff sim signoff/lane.toml model --corner C` on commit 5171ab5, with the cells of branches samp, drv and rxclk merged. The codes, trims, PRBS counts and eyes are model figures. The impedances, offsets, trim ranges and clock paths come from the transistor cells in ngspice within the same run.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| cal_done_us | 4.357 | 4.357 | 4.357 | at most 20 |
+| errors_long, errors_short, errors_switch | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 |
+| bits (each window) | 100800 | 100800 | 100800 | at least 100000 |
+| codes found, pull-up / pull-down | 57 / 57 | 76 / 72 | 44 / 45 | |
+| zdrv_pu_ohm / zdrv_pd_ohm (transistors) | 50.08 / 49.84 | 49.61 / 50.04 | 50.11 / 49.87 | 45 to 55 |
+| replica banks at code 60, pull-up / pull-down (ohm) | 192.6 / 191.8 | 242.5 / 233.6 | 157.7 / 159.6 | |
+| sampler offsets, seeds 1 / 2 (mV added) | -3.3 / -12.9 | -4.9 / -15.2 | -3.4 / -13.0 | |
+| trims found, sampler 0 / 1 | 2 / 7 | 3 / 8 | 2 / 7 | |
+| trim range at +31 / -31 (mV) | 42.9 / -42.8 | 47.3 / -47.4 | 42.6 / -42.5 | |
+| termination (ohm) | 99.5 | 116.8 | 83.5 | |
+| clock path, pad crossing to sampling instant, long / short (ps) | 29.6 / 25.2 | 37.0 / 32.8 | 23.5 / 20.1 | |
+| model eye, PRBS7, long mode (mVppd, UI) | 241, 0.786 | 224, 0.767 | 217, 0.804 | |
+| model eye, worst case, long mode (mVppd, UI) | 178, 0.637 | 158, 0.622 | 150, 0.649 | |
+| ber_margin_ui | 0.478 | 0.463 | 0.490 | stretch: at least 0.2 |
+| model_assertions | 0 | 0 | 0 | 0 |
+| CPU, whole bench (s) | 297 | 305 | 332 | |
+
+About 220 to 250 s of each run is ngspice, about 55 s the Verilator build and about 13 s the model run. The calibration time does not move between corners because both searches run a fixed number of steps. The trims cancel the seeded offsets to within a step (a trim of 7 adds about 12.3 mV against -12.9 mV at tt).
+
+![model training trace at tt](../plots/model_training_tt.png)
+
+The trace (`plots/model_training_tt.png`, from the tt run above by `benches/model_trace.py`) shows the pull-up search against Rref, the pull-down search against the calibrated pull-up, each run straight and swapped, and then the two trim searches with the decisions that drive them.
+
+## What the model leaves out
+
+The serialiser is ideal in the model: every bit lasts exactly one UI and the forwarded clock has no duty-cycle error. The transistor lane at ss shows a closed eye that is most likely caused by the distortion of ser_mux4, so the model's eye at ss will not agree with the transistors until that is fixed. The model decides every bit at one fixed instant, with no jitter, and the supply is ideal. The pulse responses come from a Thevenin stand-in of the driver at one code and are scaled for the others, so a calibration error shows up as a change of swing but not as a change of the reflections. The model bench does not characterise zcal_comp, so the comparator's offset is taken as zero, and the search's chopping is exercised only by the comparator noise.
+
+## Fault
+
+`tests/faults/trim_reversed.patch` swaps the enables of the two sides' trim legs in sa_sampler, so every trim code adds the opposite voltage. Applied to a copy of commit 1091f42 and run as `signoff sim` at tt, the bench measured a reversed trim curve (+31 added -42.8 mV), both offset searches ended in their fail bits and `cal_done_us` read 60, which fails the row `calibration_time`. The PRBS rows still passed, because the default trims of zero leave offsets of 3.3 and 12.9 mV against a 240 mVppd eye. The same fault at ss and ff has not been run outside sign-off.
