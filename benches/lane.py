@@ -545,6 +545,12 @@ def write_deck(header, cells, parents, tstop, sent, launches, inputs, ck_en_rise
     # Source stepping alone finds the operating point in seconds where gmin
     # stepping fails after a minute. The sampler's trim legs leave nodes that
     # only off devices hold at DC, so every node gets 1 Tohm to ground.
+    # With its clock low and a zero trim, a sampler's tail and the series
+    # nodes of its trim legs sit between off devices, and the operating point
+    # fails at ss. They are held at 0.2 V for the operating point only.
+    held = ["tail"] + [f"{side}{k}_0" for side in "pn" for k in range(5)]
+    out += [".ic " + " ".join(f"v({sampler}.{node})=0.2" for sampler in SAMPLERS for node in held), ""]
+
     saves = list(dict.fromkeys(list(SAVES) + list(extra_saves)))
     out += [".save " + " ".join(saves), "",
             ".options klu gminsteps=0 rshunt=1e12", f".tran 1p {tstop:.6e} 0 2p", "",
