@@ -19,6 +19,8 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - The clock path shifts by 3.2 ps at tt and 3.6 ps at ss between long and short mode (bench `clk_rx`), against the budget's 2.5 ps line. A larger input stage brought it only to about 2 ps.
 - The clock path drifts by -0.11 UI at ff (bench `clk_rx`, development run), against the plan's -0.05 UI. At ss it drifts by +0.14 UI against +0.17.
 - The data driver takes 3.94 mW at tt toggling 1010 into the termination, its column buffers included (bench `driver`, `signoff sim`), against the plan's 2.45 mW line. About 2.47 mW is the DC current into the termination and the rest the switching of the buffers and the enabled units. Random data toggles half as often.
+- Bench `r1` takes 323 CPU s at ss, so about 14 CPU minutes over three corners against the plan's 8. The clock lane starts from its static operating point and clk_rx needs 1.4 ns at ss to recover from it, so the 2 ns window cannot open before 2 ns.
+- The lane bench takes 2138 CPU s at ss: about 150 s for the model run, 111 s for the first 1.3 ns that fix the clk_word timing and 1875 s for 337 UI of the lane (5.6 s a bit with 2780 devices), against the plan's 23 minutes and 4.5 s a bit (bench `lane`, `signoff sim`, ss).
 
 ## Failures and fixes
 
@@ -52,6 +54,13 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 
 ### Lane
 - The first lane runs wired ser16's `ym`, `ymb` straight to the driver's `dm`, `dmb`. ser16 sends the previous bit true on `ym`, so the four de-emphasis units added to the post-cursor instead of cancelling it. lane_tx now crosses the pair, `ym` to `dmb` and `ymb` to `dm`.
+- Started from the operating point, ser16 had none while all four bench phases began low, because both latches of each divider were open at once. The phases now start in their periodic state, with ck1 and ck2 high.
+- Gmin stepping spent 71 s and failed before source stepping found the lane's operating point at ss (short deck, before the sampler was rebuilt). Source stepping alone takes about 9 s. The two methods leave the transmit dividers in different states (clk_word first rose at 496 ps after gmin stepping and at 746 ps after source stepping, ser16 alone at tt), so the bench takes the clk_word timing from the first 1.3 ns of the lane deck itself rather than from ser16 alone.
+- With the rebuilt sa_sampler the lane's operating point failed at ss by every method, with singular matrices reported in ser16, clk_rx and deser16 and then "timestep too small". The same deck converged with the previous sampler netlist in its place. Alone with its clock low, the new sampler's SR latch settled at its metastable point (q = qb = 0.326 V) under source stepping. Every node of the lane decks now has 1 Tohm to ground (`rshunt=1e12`), and source stepping converges in about 15 s at ss. After the next sampler update it failed again whenever both trims were zero (nominal codes, ss, short decks), and converged with the model's trims of +2 and +6. With its clock low and a zero trim, a sampler's tail and the series nodes of its trim legs sit between off devices. The decks now hold those nodes at 0.2 V for the operating point only (`.ic`), which converges in 18 s at ss with zero trims.
+- In bench `r1` at ss the clock lane starts from its static operating point, so clk_rx's coupling capacitors first hold the pads' static levels, and ck toggled only from 1.42 ns. The deserialiser's dividers then gave the first rising edge of rclk_word at 2.84 ns, so the window of 1.6 to 3.6 ns held one edge where the row needs two. The window is now 2 to 4 ns, which holds two rising edges whatever state the dividers were parked in, and the run at ss gives 16, 16 and 2 edges (bench `r1`, `signoff sim`, ss, 323 CPU s).
+- With the data driver off, the data centre tap sits at 405 mV at ss (bench `r1`), 72 mV above vdd/2, while the samplers' inputs stay within 0.5 mV of it.
+- The lane at ss with the rebuilt blocks, the model's codes (74 and 70), trims (+2 and +6), de-emphasis (the group of 4) and the samplers of seeds 1 and 2 gives 0 errors in 256 compared bits, a 171.5 mVppd by 0.598 UI eye at the sampler input and 0.266 pJ/bit (bench `lane`, `signoff sim`, ss, commit dbefbb9). The two PRBS7 periods differ by 0.03 % in supply energy and the centre taps drift by 0.035 and 0.006 mV. The 41 errors of the first lane at ss came with the duty-cycle distortion of the old ser_mux4, and the zero crossings of this run show no offset between the four mux windows (mean offsets of 0.8 to 2.2 ps, spread of about 22 ps over all crossings, read from the run's waveform).
+- The same run misses both agreement rows: the model gives 215.5 mVppd and 0.768 UI against the transistors' 171.5 mVppd and 0.598 UI (25.6 % and 28.6 %). The model's PRBS7 eye leaves out crosstalk, while the transistor lane runs its four aggressors. With the worst-case spill of both aggressors at the sampling instant taken off the model's own pulse responses from that run, the model would read 192 mVppd and 0.706 UI, 12 % and 18 % from the transistors (computed by hand from the run's model.params, not a bench figure).
 
 ### Serialiser
 - 6 ns of ser16 took 6.5 minutes with a 1 ps step. A 2 ps step moved the output crossings of a div2 and ser_mux4 deck by 0.08 ps, so the bench runs at 2 ps and 8 words.
@@ -97,6 +106,13 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - The sampler bench was run once at four crossed corners outside CI (`signoff sim --at`). At ss and 0 C the trim range falls to 37.0 mV, and at ff with 0.665 V and 100 C the largest step rises to 3.38 mV. ss with R and C at 0.85 gives a step of 3.16 mV, of which about 0.35 mV is the disagreement between -0 and +0 from the memory. ff with R and C at 1.15 meets every row, and the decision times stay below 40 ps everywhere. The legs and the pair both run near threshold, so the trim's strength moves by about 30 % between ss at 0 C and ss at 100 C, and with the compression above no single scale of the legs meets 40 mV and 3 mV at once. A more linear trim is needed, and the case is listed as pending.
 - The planned fault of a shrunk sampler tail was first tried with the tail at 3 fins, and the bench stopped in its trim search at ss before it printed `resolve_ps`. The bench now prints its timing first, and a sampler that cannot be trimmed leaves only the trim and memory figures out. With the tail at 2 fins the sampler misses 25 of its decisions at ss and `resolve_ps` reads 125 ps, the whole period, while at tt it still resolves in 56.2 ps and the bench runs to its end (bench `sampler` on a patched copy, ss and tt).
 
+### Logic
+- The first Verilator run sent codes of 0 and raised ck_en with the clock driver off. The bench's reset started low, so no falling edge ever reached the asynchronous resets and the engine sat in an unused state that reports done. The bench now takes reset from high to low, and the engine has no state outside its sequence.
+- The offset search doubled its count of ones in a 7-bit register, so 64 ones read as 0 and every search ran to an end of the range. The comparison is now one bit wider.
+- The first rule for a failed offset search compared the final code with its neighbour, and the stand-in sampler at 7.3 mV with a 1.8 mV step sat 0.1 mV from code -4, so that code read high in little more than half of its decisions and lane 0's sampler 0 failed in every case. The search now asks for the count of ones to rise by half of the votes between the code below the final pair and the code above it. The engine takes the majority of 8 strobes a step and applies the same rule, one half unit below and two above its result.
+- With Rref open the pull-down search still ran against the pull-up's default code and returned a plausible code, so the lanes got 57 and 56 instead of the defaults. A failed pull-up now fails the pull-down too.
+- A MODE write right after reset was lost, because the TX reset synchronisers hold the registers for about 10 ns after `rst_n` rises. The short-mode case now writes 50 ns after reset.
+
 ### Model
 - The first build of the model bench took 213 CPU s in Verilator, most of it compiling about 4800 single assignments of the built-in typical values. The pulse responses and trim curves now sit in constant arrays that one loop copies, and the build with `-O1` and C++ at `-O0` takes about 45 CPU s (bench `model`, tt).
 - The bench wrote MODE right after releasing reset, while the controller's reset synchronisers still held its registers, so the write was lost and the lane calibrated in long mode on the short channel. The model's R8 assertion caught it (27072 failures). The bench now waits 50 ns after reset before it writes.
@@ -104,10 +120,3 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - The parameter reader first asked `$sscanf` for a third field to reject trailing text, and Verilator returned -1 for every good line. Fields are now counted separately.
 - With the rebuilt sa_sampler, the operating point of the short-mode pulse deck (open channel end, samplers parked) did not converge at ff ("timestep too small" at the initial point on `txp`), while tt and ss ran. The pulse decks now start from zero (`uic`) and launch the first pulse after 1.5 ns, once the lines have settled.
 - The reversed trim DAC (tests/faults/trim_reversed.patch) was first written against the varactor trim. Applied to a copy and run as `signoff sim` at tt, it reversed the measured trim curve (+31 added -46.3 mV), both offset calibrations ended in their fail bits and cal_done_us read 60, while the PRBS rows still passed because those samplers had no device offsets. The patch was then rewritten for the current-leg trim, where it swaps the enables of the two sides' legs. On a copy at tt it gave a trim curve of -42.8 mV at +31, both offset calibrations failed and cal_done_us read 60 (commit 1091f42 patched, `signoff sim`).
-
-### Logic
-- The first Verilator run sent codes of 0 and raised ck_en with the clock driver off. The bench's reset started low, so no falling edge ever reached the asynchronous resets and the engine sat in an unused state that reports done. The bench now takes reset from high to low, and the engine has no state outside its sequence.
-- The offset search doubled its count of ones in a 7-bit register, so 64 ones read as 0 and every search ran to an end of the range. The comparison is now one bit wider.
-- The first rule for a failed offset search compared the final code with its neighbour, and the stand-in sampler at 7.3 mV with a 1.8 mV step sat 0.1 mV from code -4, so that code read high in little more than half of its decisions and lane 0's sampler 0 failed in every case. The search now asks for the count of ones to rise by half of the votes between the code below the final pair and the code above it. The engine takes the majority of 8 strobes a step and applies the same rule, one half unit below and two above its result.
-- With Rref open the pull-down search still ran against the pull-up's default code and returned a plausible code, so the lanes got 57 and 56 instead of the defaults. A failed pull-up now fails the pull-down too.
-- A MODE write right after reset was lost, because the TX reset synchronisers hold the registers for about 10 ns after `rst_n` rises. The short-mode case now writes 50 ns after reset.
