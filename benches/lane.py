@@ -482,7 +482,7 @@ def sampler_offsets(netlist, seeds):
 
 def write_deck(header, cells, parents, tstop, sent, launches, inputs, ck_en_rise, offsets=(),
                extra_saves=(), aggressors=True, title="PRBS7 over the long channel, long mode",
-               data_file="lane.dat"):
+               data_file="lane.dat", from_op=True):
     out = [f"* lane: {title}"] + common_lines(header, cells, parents)
     out += [f".include {ROOT / 'channel' / 'channel_long.sp'}", ""]
 
@@ -553,7 +553,7 @@ def write_deck(header, cells, parents, tstop, sent, launches, inputs, ck_en_rise
 
     saves = list(dict.fromkeys(list(SAVES) + list(extra_saves)))
     out += [".save " + " ".join(saves), "",
-            ".options klu gminsteps=0 rshunt=1e12", f".tran 1p {tstop:.6e} 0 2p", "",
+            ".options klu gminsteps=0 rshunt=1e12", f".tran 1p {tstop:.6e} 0 2p" + ("" if from_op else " uic"), "",
             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", *offsets, "run",
             "rusage time", f"wrdata {data_file} " + " ".join(saves),
             "echo LANE_RUN_COMPLETE", ".endc", ".end", ""]
@@ -654,28 +654,41 @@ def cpu_seconds(run_log):
     return float(match.group(1))
 
 
-def word_launches(env, cells, parents, folder, vdd, tstop, inputs, offsets, reuse=False):
-    """Rising edges of clk_word and the launch time of every word.
+def word_launches(env, cells, parents, folder, vdd, tstop, inputs, offsets, log, reuse=False):
+    """Rising edges of clk_word, the launch time of every word and whether the run starts from the operating point.
 
     The edges come from the first 1.3 ns of the lane deck itself with the
-    word bus held at the first word, so its operating point, and with it the
-    state of the transmit dividers, is exactly that of the lane run.
+    word bus held at the first word, so its starting state, and with it the
+    state of the transmit dividers, is exactly that of the lane run. Where
+    the operating point fails, both runs start from zero with the supplies
+    on (uic), and the settling checks judge the compared window.
     """
+    from_op = True
     if reuse:
-        ngspice.check_log((folder / "word_clock.log").read_text(), folder / "word_clock.log")
+        text = (folder / "word_clock.log").read_text()
+        ngspice.check_log(text, folder / "word_clock.log")
+        from_op = " uic" not in (folder / "word_clock.sp").read_text()
     else:
         first = prbs.prbs7(16)
-        deck = write_deck(env["SIGNOFF_HEADER"], cells, parents, 1.3e-9, first, np.zeros(1), inputs,
-                          LEAD_IN, offsets, aggressors=True, title="clk_word timing",
-                          data_file="word_clock.dat")
-        ngspice.run(deck, folder, "word_clock")
+        for from_op in (True, False):
+            deck = write_deck(env["SIGNOFF_HEADER"], cells, parents, 1.3e-9, first, np.zeros(1), inputs,
+                              LEAD_IN, offsets, aggressors=True, title="clk_word timing",
+                              data_file="word_clock.dat", from_op=from_op)
+            try:
+                ngspice.run(deck, folder, "word_clock")
+                break
+            except ngspice.SimulationError as error:
+                text = (folder / "word_clock.log").read_text()
+                if not from_op or "operating point could not be simulated" not in text:
+                    raise
+                log.append(f"the operating point failed ({error}), so both runs start from zero (uic)")
     clock = ngspice.read_wrdata(folder / "word_clock.dat", ["v(clk_word)"])
     edges = rising_edges(clock["time"], clock["v(clk_word)"], vdd / 2)
     edges = edges[edges > T_CK0]
     if edges.size < 1:
         raise BenchError("clk_word does not rise in the word clock run")
     edges = edges[0] + WORD * np.arange(int(tstop / WORD) + 2)
-    return edges, edges + TXD_LAUNCH
+    return edges, edges + TXD_LAUNCH, from_op
 
 
 def check_word_clock(t, clock, word_edges, vdd):
@@ -742,13 +755,13 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
     # clk_word edges, then the word bus launched from them
     tstop = args.tstop
     inputs = static_inputs(codes, trims, deemph)
-    word_edges, launches = word_launches(env, cells, parents, folder, vdd, tstop, inputs, offsets,
-                                         args.reuse)
+    word_edges, launches, from_op = word_launches(env, cells, parents, folder, vdd, tstop, inputs,
+                                                  offsets, log, args.reuse)
     log.append(f"clk_word first rises at {word_edges[0] * 1e12:.1f} ps, "
                f"txd word m launched at {launches[0] * 1e12:.1f} ps + m ns")
     sent = prbs.prbs7(16 * launches.size)
     deck = write_deck(env["SIGNOFF_HEADER"], cells, parents, tstop, sent, launches, inputs, LEAD_IN,
-                      offsets)
+                      offsets, from_op=from_op)
 
     # simulation
     if args.reuse:
@@ -814,6 +827,7 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
         "trim1": trims[1],
         "deemph": deemph,
         "devices": devices,
+        "from_op": int(from_op),
         "ui_simulated": tstop / UI,
         "cpu_s": cpu_s,
         "cpu_s_per_bit": cpu_s / (tstop / UI),

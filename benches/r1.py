@@ -61,14 +61,22 @@ def main():
     sent = lane.prbs.prbs7(16 * (int(TSTOP / lane.WORD) + 2))
     launches = lane.T_CK0 + 150e-12 + lane.WORD * np.arange(sent.size // 16)
     inputs = lane.static_inputs(lane.DRIVER_CODES[corner], data_driver=False)
-    deck = lane.write_deck(env["SIGNOFF_HEADER"], cells, parents, TSTOP, sent, launches, inputs,
-                           CK_EN_RISE, aggressors=False,
-                           title="data driver off, clock lane on, long mode")
-    run_log = ngspice.run(deck, folder, "r1", timeout_s=3600)
+    for from_op in (True, False):
+        deck = lane.write_deck(env["SIGNOFF_HEADER"], cells, parents, TSTOP, sent, launches, inputs,
+                               CK_EN_RISE, aggressors=False,
+                               title="data driver off, clock lane on, long mode", from_op=from_op)
+        try:
+            run_log = ngspice.run(deck, folder, "r1", timeout_s=3600)
+            break
+        except ngspice.SimulationError as error:
+            if not from_op or "operating point could not be simulated" not in (folder / "r1.log").read_text():
+                raise
+            log.append(f"the operating point failed ({error}), so the run starts from zero (uic)")
     cpu_s = lane.cpu_seconds(run_log)
     data = ngspice.read_wrdata(folder / "lane.dat", lane.SAVES)
     figures = r1_figures(data["time"], data, vdd)
     figures["devices"] = table["lane"]["devices_flat"]
+    figures["from_op"] = int(from_op)
     figures["cpu_s"] = cpu_s
 
     log += [f"ck_en rises at {CK_EN_RISE * 1e9:g} ns, window {WINDOW[0] * 1e9:g} to "

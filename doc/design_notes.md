@@ -56,7 +56,7 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - The first lane runs wired ser16's `ym`, `ymb` straight to the driver's `dm`, `dmb`. ser16 sends the previous bit true on `ym`, so the four de-emphasis units added to the post-cursor instead of cancelling it. lane_tx now crosses the pair, `ym` to `dmb` and `ymb` to `dm`.
 - Started from the operating point, ser16 had none while all four bench phases began low, because both latches of each divider were open at once. The phases now start in their periodic state, with ck1 and ck2 high.
 - Gmin stepping spent 71 s and failed before source stepping found the lane's operating point at ss (short deck, before the sampler was rebuilt). Source stepping alone takes about 9 s. The two methods leave the transmit dividers in different states (clk_word first rose at 496 ps after gmin stepping and at 746 ps after source stepping, ser16 alone at tt), so the bench takes the clk_word timing from the first 1.3 ns of the lane deck itself rather than from ser16 alone.
-- With the rebuilt sa_sampler the lane's operating point failed at ss by every method, with singular matrices reported in ser16, clk_rx and deser16 and then "timestep too small". The same deck converged with the previous sampler netlist in its place. Alone with its clock low, the new sampler's SR latch settled at its metastable point (q = qb = 0.326 V) under source stepping. Every node of the lane decks now has 1 Tohm to ground (`rshunt=1e12`), and source stepping converges in about 15 s at ss. After the next sampler update it failed again whenever both trims were zero (nominal codes, ss, short decks), and converged with the model's trims of +2 and +6. With its clock low and a zero trim, a sampler's tail and the series nodes of its trim legs sit between off devices. The decks now hold those nodes at 0.2 V for the operating point only (`.ic`), which converges in 18 s at ss with zero trims.
+- With the rebuilt sa_sampler the lane's operating point failed at ss by every method, with singular matrices reported in ser16, clk_rx and deser16 and then "timestep too small". The same deck converged with the previous sampler netlist in its place. Alone with its clock low, the new sampler's SR latch settled at its metastable point (q = qb = 0.326 V) under source stepping. Every node of the lane decks now has 1 Tohm to ground (`rshunt=1e12`), and source stepping converges in about 15 s at ss. After the next sampler update it failed again whenever both trims were zero (nominal codes, ss, short decks), and converged with the model's trims of +2 and +6. With its clock low and a zero trim, a sampler's tail and the series nodes of its trim legs sit between off devices. The decks now hold those nodes at 0.2 V for the operating point only (`.ic`), which converges in 18 s at ss with zero trims. At tt and ff the lane's operating point still fails, with the data driver on or off (short decks with nominal codes, source stepping and gmin stepping both tried at tt). The lane and R1 benches therefore try the operating point first and, where it fails, start from zero with the supplies on (`uic`), print `from_op = 0` and leave the settling to the 2 ns before the compared window and to the settling checks. Only the ss run so far started from the operating point.
 - In bench `r1` at ss the clock lane starts from its static operating point, so clk_rx's coupling capacitors first hold the pads' static levels, and ck toggled only from 1.42 ns. The deserialiser's dividers then gave the first rising edge of rclk_word at 2.84 ns, so the window of 1.6 to 3.6 ns held one edge where the row needs two. The window is now 2 to 4 ns, which holds two rising edges whatever state the dividers were parked in, and the run at ss gives 16, 16 and 2 edges (bench `r1`, `signoff sim`, ss, 323 CPU s).
 - With the data driver off, the data centre tap sits at 405 mV at ss (bench `r1`), 72 mV above vdd/2, while the samplers' inputs stay within 0.5 mV of it.
 - The lane at ss with the rebuilt blocks, the model's codes (74 and 70), trims (+2 and +6), de-emphasis (the group of 4) and the samplers of seeds 1 and 2 gives 0 errors in 256 compared bits, a 171.5 mVppd by 0.598 UI eye at the sampler input and 0.266 pJ/bit (bench `lane`, `signoff sim`, ss, commit dbefbb9). The two PRBS7 periods differ by 0.03 % in supply energy and the centre taps drift by 0.035 and 0.006 mV. The 41 errors of the first lane at ss came with the duty-cycle distortion of the old ser_mux4, and the zero crossings of this run show no offset between the four mux windows (mean offsets of 0.8 to 2.2 ps, spread of about 22 ps over all crossings, read from the run's waveform).
