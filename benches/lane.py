@@ -768,7 +768,7 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
         run_log = (folder / "lane.log").read_text()
         ngspice.check_log(run_log, folder / "lane.log")
     else:
-        run_log = ngspice.run(deck, folder, "lane", timeout_s=7200)
+        run_log = ngspice.run(deck, folder, "lane")
     cpu_s = cpu_seconds(run_log)
     data = ngspice.read_wrdata(folder / "lane.dat", SAVES)
     t = data["time"]

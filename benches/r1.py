@@ -66,7 +66,7 @@ def main():
                                CK_EN_RISE, aggressors=False,
                                title="data driver off, clock lane on, long mode", from_op=from_op)
         try:
-            run_log = ngspice.run(deck, folder, "r1", timeout_s=3600)
+            run_log = ngspice.run(deck, folder, "r1")
             break
         except ngspice.SimulationError as error:
             if not from_op or "operating point could not be simulated" not in (folder / "r1.log").read_text():

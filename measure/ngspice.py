@@ -27,11 +27,12 @@ def write_spiceinit(folder):
     )
 
 
-def run(deck, folder, name="run", timeout_s=3600):
+def run(deck, folder, name="run"):
     """Run DECK (text) in FOLDER and return the log text.
 
-    Raises SimulationError when ngspice fails, times out or stops before
-    the deck's final echo of DONE.
+    Raises SimulationError when ngspice fails or stops before the deck's
+    final echo of DONE. The run has no time limit of its own: signoff's
+    bench minutes bound it.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -39,15 +40,9 @@ def run(deck, folder, name="run", timeout_s=3600):
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck_path.name],
-            cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-            text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired as exc:
-        log_path.write_text((exc.stdout or b"").decode(errors="replace")
-                            if isinstance(exc.stdout, bytes) else (exc.stdout or ""))
-        raise SimulationError(f"{deck_path}: ngspice timed out after {timeout_s} s")
+    result = subprocess.run(
+        ["ngspice", "-b", deck_path.name],
+        cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log = result.stdout
     log_path.write_text(log)
     check_log(log, f"{deck_path}", result.returncode)
