@@ -21,7 +21,6 @@ REPLICA_PORTS = (" ".join(f"pu_en{k}" for k in range(7)) + " pu_half "
                  + " ".join(f"pd_en{k}" for k in range(7)) + " pd_half")
 WINDOW_PS = 200
 EDGE_PS = 10
-TARGET_OHM = 200.0
 DENSE = 8
 
 # comparator sweep
@@ -245,6 +244,8 @@ def replica_figures(env, plan, codes):
     pu_ohm = 1 / np.interp(every, swept, [1 / pull_up(f"pu{c}") for c in swept])
     pu_half = 1 / pull_up("pu_half") - 1 / pu_ohm[codes[0]]
     reference = pull_up("pu_half")
+    # the search balances against the reference as built, 1 % off 200 ohm at ss and ff
+    rref = at("pu_half", "v(zcal_pad)", 5e-4) / at("pu_half", "i(vrref)", 3e-6)
     swept = swept_codes(codes[1])
     pd_ohm = 1 / np.interp(every, swept, [1 / zm.pull_down_resistance(vdd, at(f"pd{c}", "v(xrep.zcal_mid)", 5e-4),
                                                                        reference) for c in swept])
@@ -260,14 +261,15 @@ def replica_figures(env, plan, codes):
         figures[f"{leg}_line_error_pct"] = 100 * np.max(np.abs(conductance - (fixed + slope * np.arange(128))) / conductance)
         for code in list(range(0, 128, 16)) + [127]:
             figures[f"{leg}_ohm_code{code}"] = ohm[code]
-        target = TARGET_OHM if leg == "pu" else 1 / (1 / pu_ohm[codes[0]] + pu_half)
+        target = rref if leg == "pu" else 1 / (1 / pu_ohm[codes[0]] + pu_half)
         twice = zm.half_unit_code(conductance, half, target)
         figures[f"{leg}_code_x2"] = twice
         figures[f"{leg}_code"] = int(np.floor(twice / 2 + 0.5))
         figures[f"{leg}_nominal_ohm"] = ohm[codes[0 if leg == "pu" else 1]]
     code = figures["pu_code"]
     figures["pu_match_ohm"] = pu_ohm[min(code, 127)]
-    figures["pu_match_error_pct"] = 100 * (figures["pu_match_ohm"] / TARGET_OHM - 1)
+    figures["pu_match_error_pct"] = 100 * (figures["pu_match_ohm"] / rref - 1)
+    figures["rref_ohm"] = rref
     figures["pd_reference_ohm"] = reference
     return figures
 

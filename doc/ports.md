@@ -69,7 +69,8 @@ The driver bench and the calibration bench print the figures below at each corne
 | `zcal.pu_unit_us`, `zcal.pu_fixed_us` | slope and intercept of the pull-up replica's conductance against code (a straight-line fit over every code) |
 | `zcal.pu_half_us` | conductance of the pull-up half-weight unit |
 | `zcal.pu_ohm_codeN` | pull-up replica resistance at codes 0, 16 .. 112 and 127 |
-| `zcal.pu_code_x2`, `zcal.pu_code` | the half-unit code that matches 200 ohm (twice the code), and the code that rounding sends to the drivers |
+| `zcal.pu_code_x2`, `zcal.pu_code` | the half-unit code that matches the reference resistor (twice the code), and the code that rounding sends to the drivers |
+| `zcal.rref_ohm` | the reference resistor of the corner, 200 ohm times `rref_scale` |
 | `zcal.pd_*` | the same for the pull-down replica against the pull-up copy at its nominal code with its half unit on |
 | `zcal.offset_S_swapK_mv` | comparator threshold at its pins for comparator S (n without offsets, sN with the offsets of seed N) in swap state K |
 | `zcal.offset_S_chopped_mv` | mean of the two swap states |
