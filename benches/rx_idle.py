@@ -36,6 +36,11 @@ Rtien rxn rckn 1k
 
 Xrx rxp rxn rckp rckn term_en ck_en trim trim trim trim trim trim trim trim trim trim trim trim
 + {rxd} rclk_word vdd vddc 0 lane_rx
+
+* Gmin and source stepping both fail at ff with the resistors at +15 %, so
+* every node gets a 1 Tohm shunt, under a picoampere against nanoamperes of
+* leakage.
+.options rshunt=1e12
 .control
 op
 print all > op.txt

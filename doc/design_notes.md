@@ -35,6 +35,32 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - The sampler's lag sweep first found no flip, because near the flip the sampler does not decide within the half period and its latch keeps the previous level. Each step is now tried after a cycle that leaves the latch low and after one that leaves it high, and the mean is taken.
 - The real sampler lag is about 7 ps at tt, not the assumed 15 ps, which put the clock path at 0.40 UI. A two-inverter buffer (3 fins, then 10) and a 12-fin first stage bring it to 0.48 UI.
 - At ff the operating point of clk_rx with the samplers and div2 on its outputs does not converge, because the outputs sit at mid-supply at DC. The benches start from initial conditions (`uic`) with a 2 ns settling time.
+- ck_en now goes into the output stage. The sampler clocks come from NOR gates and the divider clocks from a NOR (`ckd`) and a NAND (`ckdb`), so ck_en low holds `ck`, `ckb` and `ckd` low and `ckdb` high with no stage added. With a 14-fin clock device in the series pull-up the path grew by 1.35 ps (23.19 to 24.54 ps from the pad crossing to `ck`, tt, long-mode delay deck alone). A 15-fin clock device under a 22-fin enable device and 4-fin buffers bring it to 23.24 ps.
+- With ck_en low, lane_rx has an operating point at every corner (bench `rx_idle`), and every net of deser16, the sampler outputs and the receiver's outputs sit at a rail. With ck_en high the same deck still fails (tried at tt). The idle current from vdd is 180, 138 and 274 uA at tt, ss and ff, and at tt 171 uA of it flows in clk_rx's self-biased input stage and first buffer, which stay biased at mid-supply. We kept them biased so that the clock starts without a bias transient when ck_en rises.
+- The clk_rx bench starts from that operating point. The clock legs sit at mid-supply until the clock starts, so the AC-coupled input starts at its own bias. Its bias still moves once the clock runs, which shows as 0.6 ps of skew after 1 ns and 0.2 ps after 1.5 ns, so the delay runs settle for 1.5 ns instead of 3 ns. A 1 ps step limit reads the delay 0.19 ps later than 0.5 ps does. The coarse lag sweep tries each step after a low latch only, because it only places the fine sweep. The bench now costs 150, 197 and 222 CPU seconds at tt, ss and ff (`signoff sim`, one corner each), 9.5 minutes over three corners against 24 in the first lane's CI.
+- The path from the clock pads to `ck` shifts by -3.5 ps at tt between long and short mode (bench `clk_rx`), against the budget's 2.5 ps line. The shorter channel gives the receiver steeper edges and a larger swing (595 against 365 mVppd), and we left the input stage as it is.
+- The clock-path delay at ff stays below the drift row's 0.45 UI. The row's window of 0.45 to 0.67 UI allows the delay at ss to be at most 1.49 times that at ff. FO4 alone moves by that ratio (9.1 and 6.1 ps), and the sampler's lag, which is part of the path, moves further (4.65 ps at ff, 8.77 ps at ss). The committed design gives 1.66. The table lists the three attempts, each run with the long-mode delay deck alone (1.5 ns settling) with the committed design's sampler lags added (6.83, 8.77 and 4.65 ps at tt, ss and ff, bench `clk_rx`). The committed row comes from bench `clk_rx` itself.
+
+| attempt | tt | ss | ff |
+|---|---|---|---|
+| committed design | 0.484 UI | 0.623 UI | 0.375 UI |
+| 8-fin input stage, 5-fin buffer | 0.524 UI | 0.665 UI | 0.413 UI |
+| 3-fin buffer, tt moved up | 0.500 UI | 0.645 UI | 0.387 UI |
+| 3-fin cross-coupled pair | 0.552 UI | 0.694 UI | 0.441 UI |
+
+  A stronger cross-coupled pair drifts least, but at the delay that ff needs it breaks both tt and ss. The row stays pending with the committed design's figure.
+- des_demux2 held each of its five latches with a clocked keeper (44 devices). The capture latches now hold with a one-fin keeper that the pass gate overdrives, and the two output latches keep their clocked keepers, which gives 38 devices (84 fewer in the lane). Keepers of that kind in all five latches (34 devices) moved the rxd launch from 50.5 to 81.5 ps and cut the word setup from 458 to 428 ps at tt. The fight at each write raises deser16's power from 156 to 176 uW at tt (bench `deser16`).
+- The deser16 bench sweeps each sampler's launch from -70 to 125 ps after the rising edge of `ckd` in 5 ps steps. Each test bit follows a bit launched at 40 ps and carries the opposite value, so a late test bit and an early one that overwrites the bit before it both show as a wrong bit. The first stage takes every bit over the launch windows below (bench `deser16`, worse of the two streams). The setup side is thinnest at ff, 5 ps beyond the 60 ps in which a sampler must resolve, and the 44-device cell gave the same window there. A 4 ps step limit stopped at ff with a time step too small on `ckd`, so the bench keeps 2 ps.
+
+| corner | earliest launch | latest launch |
+|---|---|---|
+| tt | -50 ps | 75 ps |
+| ss | -35 ps | 75 ps |
+| ff | -50 ps | 65 ps |
+
+- `ckd` and `ck` do not rise together. `ckd` comes one stage after the input stage but drives the divider and 30 um of wire, so it rises 4.3 ps before `ck` at tt in one pair and 4.1 ps after it at ss (bench `clk_rx`, `ckd_lag_ps`, the smaller of the two pairs over both modes). The deser16 bench counts launches from `ckd`, so both first-stage rows keep 5 ps for this.
+- At ff with the resistors at +15 % the operating point of lane_rx failed in gmin and source stepping and then ran for minutes in the transient operating point. A 1 Tohm shunt on every node (`rshunt`) lets it converge at every locked corner and at slow-cold (ss, 0.665 V, 0 C), fast-hot at low supply (ff, 0.665 V, 100 C), ss with the resistors and capacitors at 0.85 and ff with them at 1.15 (bench `rx_idle` in a throwaway configuration). The idle current there is 97, 236, 141 and 271 uA from vdd. It still does not converge at ff, 0.665 V and 0 C, which stays pending.
+- The deser16 bench now costs 378, 381 and 484 CPU seconds at tt, ss and ff (`signoff sim`, one corner each), about 85 of them in the launch sweep. The word check needs 13 words for its 200 bits after 3 ns of pipeline fill, and the 38-device cells and the sweep's partial deck did not bring it near five minutes over three corners.
 
 ### Lane
 - The first lane runs wired ser16's `ym`, `ymb` straight to the driver's `dm`, `dmb`. ser16 sends the previous bit true on `ym`, so the four de-emphasis units added to the post-cursor instead of cancelling it. lane_tx now crosses the pair, `ym` to `dmb` and `ymb` to `dm`.
