@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit was drawn, and later read again. Each finding below was worked as a concrete case, and the plan carries its fix. The last column names the test or run that covers the finding, or says plainly that it is not built yet. Rows R13 to R16 come from the second reading.
+The plan was read against the specification before any circuit was drawn, and later read again. Each finding below was worked as a concrete case, and the plan carries its fix. The last column names the test or run that covers the finding, or says plainly that it is not built yet. Rows R13 to R16 come from the second reading, R17 to R27 from the review of the first lane on transistors and R28 to R32 from the review of the revised plan.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was read against the specification before any circuit was drawn, and la
      - One enable for both drivers: during offset calibration the clock pads settle at the centre tap, ck stops and the samplers make no decision, so the sequence hangs in both modes.
      - serious
      - Separate ``drv_en`` and ``drv_en_clk``. The clock driver stays on from the end of impedance calibration.
-     - Bench ``r1`` on transistors at every corner: with ``drv_en`` low, ck and ckb must keep toggling and the sampler inputs settle at the centre tap. At ss ckb rises only every second period, so row ``r1_ckb_edges`` is pending. The model assertion and the logic-bench case are not built yet.
+     - Bench ``r1`` on transistors at every corner: with ``drv_en`` low, ck and ckb must keep toggling and the sampler inputs settle at the centre tap. Row ``r1_ckb_edges`` is met at ss with the rebuilt ser_mux4. The model asserts that ck toggles whenever a decision is expected, and the logic bench's long case completes offset calibration with the clock lane running.
    * - R2
      - The unmatched clock path drifts 0.17 UI at ss, and a 1.5 UI chain lands on the data crossing. The clock swing also moved with the mode.
      - serious
      - Whole clock path, sampler lag included, held to 0.5 UI at tt. The clock lane is terminated in both modes.
-     - Bench ``clk_rx`` at every corner with the short and the long channel. The lane at ss and ff runs in CI. ``model_prbs_switch`` and the phase scan are not built yet.
+     - Bench ``clk_rx`` at every corner with the short and the long channel. The lane at ss and ff runs in CI. Row ``model_prbs_switch`` (bench ``model``, every corner). The datasheet's phase scan is not built yet.
    * - R3
      - All four 4:1 mux inputs changed inside one select window, costing a quarter of the bits 20 ps at ss.
      - serious
@@ -31,32 +31,32 @@ The plan was read against the specification before any circuit was drawn, and la
      - The eye budget understated ISI and counted reflections twice. The corrected worst-case eye at ss is 113 to 153 mVppd against 120.
      - serious
      - ISI from the computed cursors. Up to 15 driver units take the inverted previous bit (post-cursor de-emphasis).
-     - Row ``eye_height`` at ss on transistors. The model's worst-case eye and the datasheet's eyes are not built yet.
+     - Row ``eye_height`` at ss on transistors (171.5 mVppd, bench ``lane``), and the model's worst-case eye printed beside its PRBS7 eye (bench ``model``). The datasheet's eyes are not built yet.
    * - R5
      - A truncating 6-bit search plus the inherited pull-up error misses 45 to 55 ohm on the pull-down.
      - serious
      - 7-bit codes (127 coded units) and a search that rounds to the nearest code.
-     - ``sst_driver`` is built with 127 coded units a side. The calibration engine and rows ``driver_impedance_pu`` and ``driver_impedance_pd`` are not built yet.
+     - Rows ``driver_impedance_pu`` and ``driver_impedance_pd`` at every corner (bench ``model``: the transistor driver at the codes the logic found).
    * - R6
      - With Rref open or shorted, or a sampler offset beyond the trim range, calibration ends at a code limit and still reports done.
      - serious
      - A calibration fails at a range end, outside a plausible window, or where the decision does not change next to the final code, and loads default codes.
-     - Not built yet (logic bench cases).
+     - Logic bench cases ``rref_open``, ``rref_short`` and ``offset``, each of which must set the fail bit and load the default codes.
    * - R7
      - Eight lanes calibrating against one shared Rref at once balance at an eighth of the conductance.
      - serious
      - One calibration engine for the bundle, broadcasting its codes.
-     - Not built yet (logic bench case with two lanes).
+     - The logic bench runs two lanes on one engine and one replica in every case.
    * - R8
      - Offset calibration raises ``term_en`` in short mode, which the model forbids.
      - moderate
      - The model allows it while offset calibration runs with the data driver off.
-     - Not built yet (model assertion, logic-bench short-mode case).
+     - The model's termination assertion and the logic bench's ``short`` case.
    * - R9
      - A self-synchronising checker locks at every bit-slip value, so split words read as error-free.
      - moderate
      - A marker word whose 32 rotations differ, slipped until it arrives unrotated.
-     - Not built yet (logic bench, one case for each divider start state).
+     - The logic bench's ``divider`` cases, one for each of the eight start states.
    * - R10
      - The SR latch has no time left to capture within 60 ps.
      - moderate
@@ -65,30 +65,110 @@ The plan was read against the specification before any circuit was drawn, and la
    * - R11
      - 300 simulated bits leave fewer than 254 compared bits after the pipeline latency.
      - moderate
-     - 400 bits simulated.
-     - Bench ``lane`` (``bits``, row ``prbs_bits``).
+     - A longer run, later set at 337 UI a corner (R28).
+     - Bench ``lane`` (``bits``, row ``prbs_bits``): 256 compared bits at ss.
    * - R12
      - An unterminated clock lane costs 7.8 mW in short mode.
      - moderate
      - The clock lane stays terminated in both modes.
-     - ``lane_rx`` has the clock termination always on. The short-mode energy row is not built yet.
+     - ``lane_rx`` has the clock termination always on. The short-mode lane and its energy row are not built yet.
    * - R13
      - De-emphasis units inside the binary code groups vanish at many codes (72 = 64 + 8 at tt, 96 = 64 + 32 at ss), and with unequal pull-up and pull-down codes the impedance moves with the data.
      - serious
      - 15 de-emphasis units (groups of 1, 2, 4 and 8) are always enabled, and ``deemph`` selects among them. The code sets only the 127 other units.
-     - ``sst_driver`` and bench ``driver`` (``deemph_mv`` at every corner). The replica in the calibration engine is not built yet.
+     - ``sst_driver`` and bench ``driver`` (``deemph_mv`` at every corner). The calibration replica is built of the same slices (bench ``zcal``).
    * - R14
      - A self-synchronising PRBS checker reads a stuck-at-0 lane as error-free after a mode switch.
      - serious
      - While PRBS is checked, every all-zero 32-bit word counts as an error.
-     - Not built yet (logic-bench stuck-at-0 case).
+     - The logic bench's long case holds the receiver at 0 after a mode switch and must count errors.
    * - R15
      - No launch edge was agreed for ``rxd``, so the logic's flops behind their clock tree can capture during the change.
      - serious
      - deser16 launches ``rxd`` on the falling edge of ``rclk_word``. The flow's I/O constraints take the simulated delays.
-     - deser16 is built so. The flow constraints are not built yet.
+     - deser16 is built so, and lane_ctrl captures ``rxd`` on the rising edge. The flow's I/O constraints are not built yet.
    * - R16
      - Averaging two rounded codes doubles the quantisation error, so the pull-down can miss by 5.5 ohm.
      - serious
      - Search to half a unit, keep the pull-up's half-unit mean in the replica during the pull-down search, and round once.
-     - Not built yet (calibration engine, rows ``driver_impedance_pu`` and ``driver_impedance_pd``).
+     - ``rtl/zcal_engine.sv`` and rows ``driver_impedance_pu`` and ``driver_impedance_pd`` (bench ``model``). Bench ``zcal`` shows the transistor replica's rounding to the nearest code.
+   * - R17
+     - ser_mux4 made its output edges four different ways (single-ended NAND3 and NAND4 trees), so a 1010 pattern at ss had half-periods of 53.5, 76.6, 39.9 and 80.0 ps, sampler 1 lost every second clock edge and the lane made 41 errors.
+     - critical
+     - Four identical clocked-inverter windows on one node per polarity, stacked ck(k+1), ck(k), data, with the true tree fed from the complement of the data, so every edge is made by the next window turning on.
+     - Bench ``fwd_clock`` at every corner: the four half-periods at the RX pads and at each mux output within 59.5 to 65.5 ps (62.43 to 62.55 ps at the pads, ``signoff sim`` at tt, ss and ff). Row ``r1_ckb_edges`` (16 edges at ss, bench ``r1``), and ``prbs_corners`` (0 errors in 256 bits at ss, bench ``lane``; tt and ff in CI).
+   * - R18
+     - The trim varactors sat on the sampler's regenerating nodes, so at high codes the StrongARM was unresolved when the latch closed and the threshold after a high decision differed from that after a low one by 44 mV at ss.
+     - critical
+     - Trim by clocked current legs beside the input pair, off the regenerating nodes, with wider cross-coupled devices and precharge.
+     - Bench ``sampler`` at every corner: rows ``sampler_resolve_p31``, ``sampler_resolve_m31``, ``sampler_latch`` (ss) and ``sampler_memory`` (0.39 mV at ss against one trim step). The timing figures are printed before the trim search.
+   * - R19
+     - 4514 devices in the lane, half of them in the drivers' static decode, gave 8.6 CPU s a bit and a 65 minute sign-off.
+     - serious
+     - The logic sends gated group enables, so a coded unit is a NAND2, a NOR2, the output pair and its resistor. Leaner 2:1 cells in ser16 and deser16.
+     - Bench ``lane`` prints its device count and ``cpu_s_per_bit``: 2780 devices and 5.6 CPU s a bit at ss against the aim of 4.5. README gives the measured CI time.
+   * - R20
+     - clk_rx's self-biased inverters sit at mid-supply at DC, so the receiver had no operating point and every bench started from uic.
+     - serious
+     - ``ck_en`` parks ck and ckb low and the deserialiser's clocks at a rail.
+     - Bench ``rx_idle`` at every corner (rows ``rx_idle_converged`` and ``rx_idle_logic_levels``), the parked-level rows of bench ``clk_rx``, and the logic bench's case for each of the eight divider start states.
+   * - R21
+     - At ss the slice's pull-up turned off only 0.5 to 0.7 ps before the pull-down turned on for a falling pad, and the crowbar current bypassed the series resistor.
+     - serious
+     - NAND2 and NOR2 sized so that the output pair breaks before it makes on both edges at every corner.
+     - Bench ``driver``: break-before-make of both edges as an own row at every corner (5.3 and 4.0 ps at ss).
+   * - R22
+     - rx_term spans 83.5 to 116.8 ohm over corners against a plan of 100 ohm +-15 %, because the ideal resistors already spread +-15 % and the switch moves the same way.
+     - moderate
+     - The target is 100 ohm +-20 %. The SST source absorbs the reflection.
+     - Bench ``driver``: termination within 80 to 120 ohm at every corner (99.5, 116.8 and 83.5 ohm).
+   * - R23
+     - The energy figure integrated the bench sources' pin power, which the ideal sources take back, so the charge spent driving the IP's inputs was missing.
+     - moderate
+     - Count the supply voltage times the positive part of each input current.
+     - Bench ``lane`` counts vdd times the positive part of every input current. ``tests/test_energy.py`` checks it against C V^2 f.
+   * - R24
+     - The bit slip was chosen on raw error counts, so a slip that compared fewer bits could win.
+     - moderate
+     - Choose on errors per compared bit.
+     - Bench ``lane`` chooses the slip on errors per compared bit. ``tests/test_lane.py`` has a stuck lane, a swapped bit order and both orders of two unequal slips.
+   * - R25
+     - Nothing showed that the lane had settled after its uic start, and a centre tap was 23 mV off vdd/2 at ss after 5 ns.
+     - moderate
+     - The lane bench fails when two whole PRBS7 periods differ in supply energy by more than 2 % or a centre tap drifts by more than 1 mV (amended by R29).
+     - Bench ``lane`` fails when two whole PRBS7 periods differ in supply energy by more than 2 % or a centre tap drifts by more than 1 mV (0.03 % and 0.035 mV at ss). Tests in ``tests/test_lane.py`` and ``tests/test_energy.py``.
+   * - R26
+     - The deserialiser's first stage was tried at two launch times only.
+     - moderate
+     - Sweep the sampler's launch time and print the first stage's margin at every corner.
+     - Bench ``deser16`` sweeps the launch time from -70 to 125 ps in 5 ps steps at every corner, with rows on the first stage's setup and hold margins (at least 5 ps).
+   * - R27
+     - The driver bench had no row, some README figures named no run, and the mux half-periods were read off waveforms.
+     - moderate
+     - Own rows on the driver bench, a bench that prints the half-periods, and the figure table made from the CI run.
+     - Own rows on bench ``driver``, bench ``fwd_clock`` for the half-periods, and ``benches/figure_table.py``, which makes ``doc/bench_figures.md`` from a CI run's report.
+   * - R28
+     - Two short lane runs a corner cannot give the 254 compared bits that the locked row counts in one run.
+     - critical
+     - One run a corner of about 300 UI from the operating point, with leaner cells.
+     - Bench ``lane``: one run a corner of 337 UI, 256 compared bits (row ``prbs_bits``). The operating point converges at ss only, and tt and ff start from zero with the supplies on.
+   * - R29
+     - The settling checks of R25 failed settled lanes, because half-windows of PRBS7 carry unequal transition counts and a centre tap sits off vdd/2 when pull-up and pull-down differ.
+     - serious
+     - Split the energy window at whole PRBS7 periods, and judge the taps by their drift over the window.
+     - As R25, with the energy window split at whole PRBS7 periods and the taps judged by their drift.
+   * - R30
+     - ``ck_en`` driven by the RX reset either deadlocks behind a parked clock or rises during impedance calibration with the clock driver off.
+     - serious
+     - The sequencer raises ``ck_en`` after ``drv_en_clk`` has been high for 16 TX cycles, it crosses as a level, and the RX flip-flops leave reset through a local two-flop synchroniser.
+     - The logic bench's long case (``rclk_word`` starts and offset calibration finishes) and the model's assertion that ``ck_en`` is high only while the clock driver's enables are.
+   * - R31
+     - The model could not take its offsets from the mismatch run, which runs at tt only and shares no results.
+     - moderate
+     - The model bench characterises two samplers with fixed-seed device offsets at its corner, and the lane bench builds its samplers from the same seeds.
+     - Bench ``model`` builds samplers of seeds 1 and 2 from ``measure/mismatch.py`` at its corner, and bench ``lane`` takes the same seeds and the trims that the logic found.
+   * - R32
+     - The clock-path drift at ff was budgeted at -0.05 UI while CI measured -0.11 UI, and ``ck_en`` would add a stage.
+     - moderate
+     - ``ck_en`` goes into clk_rx's existing output stage, and the timing budget takes the measured drift.
+     - clk_rx's output stages are NOR gates and the path stays at 0.484 UI at tt (bench ``clk_rx``). The drift row ``clk_rx_delay_drift`` still fails at ff (0.375 UI) and is pending with three recorded attempts.
