@@ -15,9 +15,9 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 
 ## Open points
 
-- The driver was run once at four crossed corners (bench `driver` at commit c4a92ed, `signoff sim --at`, outside CI). Break-before-make held everywhere: 3.9 and 3.4 ps (rise, fall) at ss, 0.665 V, 0 C, 3.4 and 2.4 ps at ff, 0.665 V, 100 C, 5.2 and 3.7 ps at ss with passives at 0.85 and 2.2 and 1.8 ps at ff with passives at 1.15. Termination stayed within 85 to 117 ohm. The nominal codes are chosen for the named corners, so with the passives at the opposite extreme the driver sits at 41.7 ohm (ss, pull-up) and 63.4 ohm (ff) until calibration runs. The code range covers both, with 50 ohm at codes 61 and 60. At the two temperature and supply crossings the nominal codes give 47.0 and 53.7 ohm.
-- The clock path shifts by 3.2 ps at tt and 3.6 ps at ss between long and short mode (bench `clk_rx`), against the budget's 2.5 ps line. A larger input stage brought it only to about 2 ps.
-- The clock path drifts by -0.11 UI at ff (bench `clk_rx`, development run), against the plan's -0.05 UI. At ss it drifts by +0.14 UI against +0.17.
+- The crossed corners are summarised in `doc/crossed_corners.md`. The driver was run once at four crossed corners (bench `driver` at commit c4a92ed, `signoff sim --at`, outside CI). Break-before-make held everywhere: 3.9 and 3.4 ps (rise, fall) at ss, 0.665 V, 0 C, 3.4 and 2.4 ps at ff, 0.665 V, 100 C, 5.2 and 3.7 ps at ss with passives at 0.85 and 2.2 and 1.8 ps at ff with passives at 1.15. Termination stayed within 85 to 117 ohm. The nominal codes are chosen for the named corners, so with the passives at the opposite extreme the driver sits at 41.7 ohm (ss, pull-up) and 63.4 ohm (ff) until calibration runs. The code range covers both, with 50 ohm at codes 61 and 60. At the two temperature and supply crossings the nominal codes give 47.0 and 53.7 ohm.
+- The clock path shifts by 3.5 ps at tt, 3.8 ps at ss and 2.9 ps at ff between long and short mode (bench `clk_rx` with `ck_en`, `signoff sim`, commit 2d0d647), against the budget's 2.5 ps line. A larger input stage in the first lane brought it only to about 2 ps.
+- The clock path is 0.484 UI at tt, 0.623 UI at ss and 0.375 UI at ff (bench `clk_rx`, `signoff sim`, commit 2d0d647). The own row `clk_rx_delay_drift` (0.45 to 0.67 UI) allows the ss delay to be at most 1.49 times the ff delay, and the design gives 1.66, so it fails at ff after three recorded attempts (Receive clock path and deserialiser).
 - The data driver takes 3.94 mW at tt toggling 1010 into the termination, its column buffers included (bench `driver`, `signoff sim`), against the plan's 2.45 mW line. About 2.47 mW is the DC current into the termination and the rest the switching of the buffers and the enabled units. Random data toggles half as often.
 - Bench `r1` takes 323 CPU s at ss, so about 14 CPU minutes over three corners against the plan's 8. The clock lane starts from its static operating point and clk_rx needs 1.4 ns at ss to recover from it, so the 2 ns window cannot open before 2 ns.
 - The lane bench takes 2138 CPU s at ss: about 150 s for the model run, 111 s for the first 1.3 ns that fix the clk_word timing and 1875 s for 337 UI of the lane (5.6 s a bit with 2780 devices), against the plan's 23 minutes and 4.5 s a bit (bench `lane`, `signoff sim`, ss).
@@ -79,6 +79,14 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - The deser16 bench now costs 378, 381 and 484 CPU seconds at tt, ss and ff (`signoff sim`, one corner each), about 85 of them in the launch sweep. The word check needs 13 words for its 200 bits after 3 ns of pipeline fill, and the 38-device cells and the sweep's partial deck did not bring it near five minutes over three corners.
 
 ### Lane
+- The bench's stand-in serialiser first took bits 14 and 15 from the next word, and its two hold stages shared charge. Each bit is now held just before its own window, with a buffer between the stages.
+- The stand-in sampler shared charge between master and slave and decided one cycle late. A buffer between them fixed it.
+- The word alignment first shifted the received stream the wrong way, and then counted words from before the first sent bit as 9 errors in a short run. It now drops words that arrive before the sent stream could reach the receiver.
+- In the first lane the operating point of the whole lane did not converge once the receive blocks were transistors, while it converged with stand-ins for them. The cause was clk_rx's self-biased inverters at mid-supply with the samplers and dividers behind them (R20). With `ck_en` low lane_rx now converges (bench `rx_idle`), and the lane's own operating point is described below.
+- The R1 check first measured from 2.5 ns, which still held the tail of the data driver turning off (4.2 mV differential at tt). It now measures from 3 ns to 5 ns.
+- At ss the replica ser_mux4 in the clock lane is slew-limited (about 55 ps from 0.04 V to 0.62 V), and one half-period in four of the forwarded clock nearly vanishes at the receiver pads (+180, -220, +200 and -10 mV in turn), so sampler 1's clock rises only every second period (bench `r1`, ss). The data lane uses the same cell, so the lane at ss is affected too. The replica's output `cd` already shows the distortion at tt: its half-periods in the 1010 pattern are 56.5, 72.5, 48.5 and 73 ps at tt and 54, 77, 38 and 81 ps at ss, against 62.5 ps each (read from the R1 runs at 3.0 to 3.5 ns). The cause was the single-ended NAND trees of the first ser_mux4 (R17), which was rebuilt (see Serialiser).
+- A lane run costs about 9 CPU seconds a bit against the plan's 1 (bench `lane`, tt, 4514 devices). A 1.5 ns slice of the R1 deck takes about 920 time points and 3270 Newton iterations at about 60 ms each, so the device evaluations dominate. Looser tolerances (reltol 3e-3, vntol 1e-5, trtol 10) saved only about 10 %, and a 10 ps step limit no time at all, because the step is set by the switching edges. The two SST drivers hold half of the devices (22 slices of 51 devices each), so the slice was made leaner (see Driver and termination).
+- In the CI run the lane gives 0 errors in 336 bits at tt (216 mVppd, 0.69 UI) and at ff (214 mVppd, 0.75 UI), and 41 errors with a closed eye (-62.9 mVppd) at ss. With the rebuilt ser_mux4 the lane gives 0 errors at ss (below).
 - The first lane runs wired ser16's `ym`, `ymb` straight to the driver's `dm`, `dmb`. ser16 sends the previous bit true on `ym`, so the four de-emphasis units added to the post-cursor instead of cancelling it. lane_tx now crosses the pair, `ym` to `dmb` and `ymb` to `dm`.
 - Started from the operating point, ser16 had none while all four bench phases began low, because both latches of each divider were open at once. The phases now start in their periodic state, with ck1 and ck2 high.
 - Gmin stepping spent 71 s and failed before source stepping found the lane's operating point at ss (short deck, before the sampler was rebuilt). Source stepping alone takes about 9 s. The two methods leave the transmit dividers in different states (clk_word first rose at 496 ps after gmin stepping and at 746 ps after source stepping, ser16 alone at tt), so the bench takes the clk_word timing from the first 1.3 ns of the lane deck itself rather than from ser16 alone.
@@ -118,14 +126,6 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - Many samplers side by side have no operating point that ngspice finds (gmin and source stepping fail), while one alone has. The sampler and mismatch benches start every run from zero with the supplies on (`uic`).
 - The memory run first stepped its input by 100 mV just before the searched edge. The step itself kicked dn and dp during precharge and read as 1.5 mV of memory at tt. The set level is now taken off 45 ps after its own edge. Widening the dn and dp precharge from 2 to 4 fins then halved the memory at code 0 (0.47 to 0.23 mV at tt, by hand on the cell).
 - A threshold found by bisection in one transient depends by about 0.3 mV on the order of the decisions and on the time step, which is the size of the memory. The codes -0 and +0, which are the same circuit apart from the sign decode, read 0.3 to 0.6 mV apart, and that is the one reversal the trim sweep reports.
-- The bench's stand-in serialiser first took bits 14 and 15 from the next word, and its two hold stages shared charge. Each bit is now held just before its own window, with a buffer between the stages.
-- The stand-in sampler shared charge between master and slave and decided one cycle late. A buffer between them fixed it.
-- The word alignment first shifted the received stream the wrong way, and then counted words from before the first sent bit as 9 errors in a short run. It now drops words that arrive before the sent stream could reach the receiver.
-- The operating point of the whole lane does not converge once the receive blocks are transistors (gmin stepping, source stepping and the transient operating point all fail), while it converges with stand-ins for them. The cause in rx_term, clk_rx or deser16 is not isolated yet. The lane and R1 benches start from zero with the supplies on (`uic`) and set the dividers' start states with `.ic`.
-- The R1 check first measured from 2.5 ns, which still held the tail of the data driver turning off (4.2 mV differential at tt). It now measures from 3 ns to 5 ns.
-- At ss the replica ser_mux4 in the clock lane is slew-limited (about 55 ps from 0.04 V to 0.62 V), and one half-period in four of the forwarded clock nearly vanishes at the receiver pads (+180, -220, +200 and -10 mV in turn), so sampler 1's clock rises only every second period (bench `r1`, ss). The data lane uses the same cell, so the lane at ss is affected too. The replica's output `cd` already shows the distortion at tt: its half-periods in the 1010 pattern are 56.5, 72.5, 48.5 and 73 ps at tt and 54, 77, 38 and 81 ps at ss, against 62.5 ps each (read from the R1 runs at 3.0 to 3.5 ns). The cause inside ser_mux4 is not located yet, and the row `r1_ckb_edges` is pending.
-- A lane run costs about 9 CPU seconds a bit against the plan's 1 (bench `lane`, tt, 4514 devices). A 1.5 ns slice of the R1 deck takes about 920 time points and 3270 Newton iterations at about 60 ms each, so the device evaluations dominate. Looser tolerances (reltol 3e-3, vntol 1e-5, trtol 10) saved only about 10 %, and a 10 ps step limit no time at all, because the step is set by the switching edges. The two SST drivers hold half of the devices (22 slices of 51 devices each), so a leaner slice is the next step.
-- In the CI run the lane gives 0 errors in 336 bits at tt (216 mVppd, 0.69 UI) and at ff (214 mVppd, 0.75 UI), and 41 errors with a closed eye (-62.9 mVppd) at ss. The duty-cycle distortion of ser_mux4 above is the likely cause at ss, but the data path's waveforms at ss have not been examined yet.
 - The sampler bench took 47 CPU minutes over three corners in the first CI run, mostly in twelve bisection runs of 64 samplers that each started from an operating point. Each threshold is now found in one transient, the input moving against every decision on a bench integrator, and the 64 codes are searched around the curve through codes +31 and -31. The bench takes 230 CPU s at tt, 224 at ss and 245 at ff (`signoff sim`, `cpu_s`), of which the trim run is about 150 s.
 - The mismatch run measures 48 samplers at tt, each device with its own threshold offset. A device offset of 27 mV for one fin gave a raw sigma of 11.14 mV, too close to the 11 mV floor, so the model uses 30 mV, which gives 12.41 mV and 33.35 mV at worst (bench `mismatch`, tt, 505 CPU s).
 - Under mismatch the trim is far from even. The 1-fin and 2-fin legs run near threshold, so their device offsets change their current several times over, and single steps reach 8 mV (seed 137, trims 0 and -1). Seeds 102 and 145 step backwards near their crossing (-0.24 mV at trim -4 and +0.63 mV at -3, and -0.96 mV at -8 and +2.0 mV at -7), so the logic's offset search fails on them and leaves their trims at 0. The worst offset after trim is then 15.37 mV against 12, and 6.4 mV over the other 46 samplers (bench `mismatch`, tt). Legs of more fins in series would average the offsets but were weak at small codes in the earlier trial, so the row stays open.
