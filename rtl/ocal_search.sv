@@ -1,11 +1,11 @@
 // Sampler offset search for one trim DAC.
 //
 // A start pulse runs a successive approximation over the signed trim range -31..+31, each
-// step taking the majority of VOTES decisions at zero input. The two codes around the crossing
-// are then measured again and the one nearer to an even split is kept. The codes one further
-// out on each side must show the decision changing, by at least half of the votes; a result
-// without that change, at an end of the range or beyond LIMIT raises fail and leaves the trim
-// at zero.
+// step taking the majority of VOTES decisions at zero input. Six codes around the crossing it
+// found are then measured again, nearest first, and the one whose count of ones is nearest to
+// half of the votes is kept. The decision must rise by at least half of the votes from the
+// lower three codes to the upper three; a result without that rise, at an end of the range or
+// beyond LIMIT raises fail and leaves the trim at zero.
 module ocal_search #(
     parameter int WIDTH  = 1,
     parameter int VOTES  = 64,
@@ -26,11 +26,9 @@ module ocal_search #(
     localparam int COUNT_BITS  = $clog2(VOTES + WIDTH + 1);
     localparam int SETTLE_BITS = $clog2(SETTLE + 2);
 
-    // steps 0 to 5 try one bit each, then the codes around the crossing are measured
-    localparam logic [3:0] BELOW = 4'd6;
-    localparam logic [3:0] LOW   = 4'd7;
-    localparam logic [3:0] HIGH  = 4'd8;
-    localparam logic [3:0] ABOVE = 4'd9;
+    // steps 0 to 5 try one bit each, steps 6 to 11 the codes around the crossing
+    localparam logic [3:0] FIRST_LOCAL = 4'd6;
+    localparam logic [3:0] LAST_LOCAL  = 4'd11;
 
     typedef enum logic [2:0] {IDLE, APPLY, SETTLING, COUNTING, FINISHED} state_t;
 
@@ -41,9 +39,10 @@ module ocal_search #(
     logic signed [6:0]      low_code;
     logic [COUNT_BITS-1:0]  total;
     logic [COUNT_BITS-1:0]  ones;
-    logic [COUNT_BITS-1:0]  ones_below;
-    logic [COUNT_BITS-1:0]  ones_low;
-    logic [COUNT_BITS-1:0]  ones_high;
+    logic signed [6:0]      best;
+    logic [COUNT_BITS:0]    best_distance;
+    logic [COUNT_BITS-1:0]  lower_min;
+    logic [COUNT_BITS-1:0]  upper_max;
     logic [SETTLE_BITS-1:0] settle_count;
 
     function automatic logic [5:0] sign_magnitude(input logic signed [6:0] value);
@@ -72,58 +71,64 @@ module ocal_search #(
         return twice[COUNT_BITS+1] ? (COUNT_BITS+1)'(-twice) : (COUNT_BITS+1)'(twice);
     endfunction
 
+    // Local codes go outward from the pair 0, +1, -1, +2, -2, +3 about the lower code, mirrored
+    // for a negative pair. An earlier code wins a tie, so a unanimous pair keeps the code of
+    // smaller magnitude, which has fewer trim legs on and drifts least with temperature.
+    logic [2:0]        local_index;
+    logic signed [6:0] outward;
+
     always_comb begin
-        case (step)
-            BELOW:   trial = clamp(low_code - 7'sd1);
-            LOW:     trial = low_code;
-            HIGH:    trial = clamp(low_code + 7'sd1);
-            ABOVE:   trial = clamp(low_code + 7'sd2);
-            default: trial = $signed({1'b0, approx | (6'd32 >> step)}) - 7'sd32;
-        endcase
+        local_index = 3'(step - FIRST_LOCAL);
+        outward     = local_index[0] ? 7'(local_index / 2 + 1) : -7'(local_index / 2);
+        if (step >= FIRST_LOCAL)
+            trial = clamp(low_code[6] ? low_code + 7'sd1 - outward : low_code + outward);
+        else
+            trial = $signed({1'b0, approx | (6'd32 >> step)}) - 7'sd32;
     end
 
     wire majority_high = {ones, 1'b0} > {1'b0, total};
 
-    logic [5:0]        last;
-    logic signed [6:0] best;
-    logic              changes;
+    logic [5:0]          last;
+    logic [COUNT_BITS:0] distance;
+    logic                rises;
 
     always_comb begin
-        last = majority_high ? approx : (approx | 6'd1);
-        if (distance_from_half(ones_high, total) < distance_from_half(ones_low, total))
-            best = low_code + 7'sd1;
-        else
-            best = low_code;
-        changes = {1'b0, ones} >= {1'b0, ones_below} + (COUNT_BITS+1)'(VOTES / 2);
+        last     = majority_high ? approx : (approx | 6'd1);
+        distance = distance_from_half(ones, total);
+        rises    = {1'b0, upper_max} >= {1'b0, lower_min} + (COUNT_BITS+1)'(VOTES / 2);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state        <= IDLE;
-            step         <= '0;
-            approx       <= '0;
-            low_code     <= '0;
-            total        <= '0;
-            ones         <= '0;
-            ones_below   <= '0;
-            ones_low     <= '0;
-            ones_high    <= '0;
-            settle_count <= '0;
-            trim         <= '0;
-            busy         <= 1'b0;
-            done         <= 1'b0;
-            fail         <= 1'b0;
+            state         <= IDLE;
+            step          <= '0;
+            approx        <= '0;
+            low_code      <= '0;
+            total         <= '0;
+            ones          <= '0;
+            best          <= '0;
+            best_distance <= '1;
+            lower_min     <= '1;
+            upper_max     <= '0;
+            settle_count  <= '0;
+            trim          <= '0;
+            busy          <= 1'b0;
+            done          <= 1'b0;
+            fail          <= 1'b0;
         end else if (start) begin
-            state        <= APPLY;
-            step         <= '0;
-            approx       <= '0;
-            settle_count <= '0;
-            total        <= '0;
-            ones         <= '0;
-            trim         <= '0;
-            busy         <= 1'b1;
-            done         <= 1'b0;
-            fail         <= 1'b0;
+            state         <= APPLY;
+            step          <= '0;
+            approx        <= '0;
+            settle_count  <= '0;
+            total         <= '0;
+            ones          <= '0;
+            best_distance <= '1;
+            lower_min     <= '1;
+            upper_max     <= '0;
+            trim          <= '0;
+            busy          <= 1'b1;
+            done          <= 1'b0;
+            fail          <= 1'b0;
         end else begin
             case (state)
                 APPLY: begin
@@ -149,32 +154,26 @@ module ocal_search #(
                         settle_count <= '0;
                         step         <= step + 1'b1;
 
-                        case (step)
-                            BELOW: ones_below <= ones;
-                            LOW:   ones_low   <= ones;
-                            HIGH:  ones_high  <= ones;
-
-                            ABOVE: begin
-                                state <= FINISHED;
-                                if (!changes || best > 7'(LIMIT) || best < -7'(LIMIT))
-                                    fail <= 1'b1;
-                                else
-                                    trim <= sign_magnitude(best);
+                        if (step >= FIRST_LOCAL) begin
+                            if (distance < best_distance) begin
+                                best          <= trial;
+                                best_distance <= distance;
                             end
+                            if (trial <= low_code && ones < lower_min) lower_min <= ones;
+                            if (trial > low_code && ones > upper_max)  upper_max <= ones;
+                            if (step == LAST_LOCAL) state <= FINISHED;
+                        end else begin
+                            if (!majority_high) approx <= approx | (6'd32 >> step);
 
-                            default: begin
-                                if (!majority_high) approx <= approx | (6'd32 >> step);
-
-                                // 0 or 63 after the last bit: no crossing inside the range
-                                if (step == 4'd5) begin
-                                    low_code <= $signed({1'b0, last}) - 7'sd32;
-                                    if (last == 6'd0 || last == 6'd63) begin
-                                        state <= FINISHED;
-                                        fail  <= 1'b1;
-                                    end
+                            // 0 or 63 after the last bit: no crossing inside the range
+                            if (step == 4'd5) begin
+                                low_code <= $signed({1'b0, last}) - 7'sd32;
+                                if (last == 6'd0 || last == 6'd63) begin
+                                    state <= FINISHED;
+                                    fail  <= 1'b1;
                                 end
                             end
-                        endcase
+                        end
                     end else if (decision_valid) begin
                         total <= total + COUNT_BITS'(WIDTH);
                         ones  <= ones + popcount(decision);
@@ -184,7 +183,12 @@ module ocal_search #(
                 FINISHED: begin
                     busy <= 1'b0;
                     done <= 1'b1;
-                    if (fail) trim <= '0;
+                    if (!fail && rises && best <= 7'(LIMIT) && best >= -7'(LIMIT)) begin
+                        trim <= sign_magnitude(best);
+                    end else begin
+                        fail <= 1'b1;
+                        trim <= '0;
+                    end
                 end
 
                 default: state <= IDLE;
