@@ -24,7 +24,7 @@ After reset the sequencer starts by itself. Every time-out counts tx_clk500 cycl
 
 The timeout phase field of STATUS reads 1, 3 or 4 after a time-out in ZCAL, OCAL or TRAIN. With `cal_bypass` set the sequencer skips ZCAL and OCAL and uses ZCODE and TRIM as written. With the bit-slip override set it skips TRAIN and uses the written slip.
 
-On the model at its typical values both calibrations finish 4.36 us after reset (`signoff sim` of bench logic, case long, commit 9845120), against the 20 us limit. By the cycle counts, the worst case (a ZCAL time-out followed by an OCAL time-out) ends about 15.4 us after reset.
+On the model at its typical values both calibrations finish 4.43 us after reset (`signoff sim` of bench logic, case long, commit 4895701), against the 20 us limit. By the cycle counts, the worst case (a ZCAL time-out followed by an OCAL time-out) ends about 15.4 us after reset.
 
 The data driver's group enables are the ZCODE codes while the data driver is on and zero otherwise, and `dm_en` follows the data driver. The clock driver's enables work the same way with the clock driver. Changing MODE moves only term_en and the de-emphasis setting, and every code is kept.
 
@@ -40,7 +40,21 @@ A phase fails when either run ends at 0 or above 253 half units, when the compar
 
 During OCAL the data driver is off and the data termination on, so both sampler inputs sit at the centre tap while the forwarded clock runs. Sampler 0 makes the even bits of each received word and sampler 1 the odd ones, so each `ocal_search` gets 16 decisions per rx_clk500 cycle.
 
-The search works on the signed trim -31 to +31 and sends it in sign-magnitude form (sign in bit 5). Each step discards 12 words while the new trim reaches the decisions, then takes the majority of 64 decisions. A decision of 1 means the trim must go down. After six steps the codes below and above the crossing are measured again and the one whose count of ones is nearer to 32 is kept. The search fails when no crossing lies inside the range, when the count of ones does not rise by at least 32 between the code below the pair and the code above it, or when the kept code is beyond +-28. A failed search leaves its trim at 0.
+The search works on the signed trim -31 to +31 and sends it in sign-magnitude form (sign in bit 5). Each step discards 12 words while the new trim reaches the decisions, then takes the majority of 64 decisions. A decision of 1 means the trim must go down. Six steps of successive approximation find a pair of codes where the majority changes. We then count the ones again at six codes around that pair, the pair itself first and then one and two codes further out on each side, and keep the code whose count is nearest to 32. A whole search takes 218 rx_clk500 cycles (436 ns), well inside the OCAL time-out.
+
+The local search is there because the sampler's trim is not monotonic under mismatch. Its 1-fin legs run near threshold, so a single step can be as large as 8 mV or even go backwards, and the successive approximation can then stop at a pair that is not the best one nearby. For example, a sampler that reads +1.6, -0.24, +0.63 and -1.74 mV at trims -5 to -2 leaves the approximation at the pair -5 and -4, and the local search keeps -4.
+
+When both codes of the pair are unanimous, their counts cannot say which one lies nearer to the crossing, and the residual can be up to that whole step. The code of smaller magnitude is measured first and wins the tie, because it has fewer trim legs on, so it moves least when the legs' strength drifts with temperature.
+
+A search fails and leaves its trim at 0 in three cases:
+
+- no crossing lies inside the range (the approximation ends at an end of it),
+- the largest count among the three upper codes is not at least 32 above the smallest count among the three lower codes,
+- the kept code is beyond +-28.
+
+The second rule catches a decision that does not follow the trim, such as one made by noise alone or a trim far too weak, and it still holds where the curve steps backwards inside the window.
+
+The pytest file `tests/test_ocal_search.py` runs the search in Icarus, with 0.5 mV of decision noise, against made-up threshold curves with known answers: linear offsets of both signs, crossings near either end of a step, two curves that step backwards near the crossing, unanimous pairs, the LIMIT boundary (crossings at 28.1 and 29.0 codes), offsets of +-80 mV, and decisions made by noise alone, by a trim of 20 uV a step and by a trim of the wrong polarity.
 
 | port | dir | function |
 |---|---|---|
