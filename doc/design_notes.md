@@ -112,6 +112,7 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - The first rule for a failed offset search compared the final code with its neighbour, and the stand-in sampler at 7.3 mV with a 1.8 mV step sat 0.1 mV from code -4, so that code read high in little more than half of its decisions and lane 0's sampler 0 failed in every case. The search now asks for the count of ones to rise by half of the votes between the code below the final pair and the code above it. The engine takes the majority of 8 strobes a step and applies the same rule, one half unit below and two above its result.
 - With Rref open the pull-down search still ran against the pull-up's default code and returned a plausible code, so the lanes got 57 and 56 instead of the defaults. A failed pull-up now fails the pull-down too.
 - A MODE write right after reset was lost, because the TX reset synchronisers hold the registers for about 10 ns after `rst_n` rises. The short-mode case now writes 50 ns after reset.
+- Under mismatch the offset search failed on seeds 102 and 145 and left their trims at 0, so the worst offset after trim was 15.37 mV against 12 (bench `mismatch`, tt). Their thresholds step backwards near the crossing, so the code above the final pair did not read 32 more ones than the code below it and the rise rule failed them. The search now counts six codes around the pair, keeps the one nearest an even split, and asks for the rise between the lowest count of the three lower codes and the highest of the three upper ones. Seeds 102 and 145 now end at -0.24 and +0.29 mV, and the worst offset after trim is 6.54 mV with no failed search (bench `mismatch`, tt, `signoff sim`, commit 4895701, 552 CPU s). The two worst samplers (seeds 140 and 119, -6.5 and -6.0 mV) sit on unanimous pairs across steps of about 8 and 7 mV, where no count can tell which code is nearer, and the tie now goes to the code of smaller magnitude. Keeping the lower code instead would give them 1.5 and 1.2 mV but leave seed 137 at 6.4 mV (trims -1 and 0 across an 8 mV step), so the worst would hardly change.
 
 ### Model
 - The first build of the model bench took 213 CPU s in Verilator, most of it compiling about 4800 single assignments of the built-in typical values. The pulse responses and trim curves now sit in constant arrays that one loop copies, and the build with `-O1` and C++ at `-O0` takes about 45 CPU s (bench `model`, tt).
