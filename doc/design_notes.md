@@ -128,7 +128,7 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - A threshold found by bisection in one transient depends by about 0.3 mV on the order of the decisions and on the time step, which is the size of the memory. The codes -0 and +0, which are the same circuit apart from the sign decode, read 0.3 to 0.6 mV apart, and that is the one reversal the trim sweep reports.
 - The sampler bench took 47 CPU minutes over three corners in the first CI run, mostly in twelve bisection runs of 64 samplers that each started from an operating point. Each threshold is now found in one transient, the input moving against every decision on a bench integrator, and the 64 codes are searched around the curve through codes +31 and -31. The bench takes 230 CPU s at tt, 224 at ss and 245 at ff (`signoff sim`, `cpu_s`), of which the trim run is about 150 s.
 - The mismatch run measures 48 samplers at tt, each device with its own threshold offset. A device offset of 27 mV for one fin gave a raw sigma of 11.14 mV, too close to the 11 mV floor, so the model uses 30 mV, which gives 12.41 mV and 33.35 mV at worst (bench `mismatch`, tt, 505 CPU s).
-- Under mismatch the trim is far from even. The 1-fin and 2-fin legs run near threshold, so their device offsets change their current several times over, and single steps reach 8 mV (seed 137, trims 0 and -1). Seeds 102 and 145 step backwards near their crossing (-0.24 mV at trim -4 and +0.63 mV at -3, and -0.96 mV at -8 and +2.0 mV at -7), so the logic's offset search fails on them and leaves their trims at 0. The worst offset after trim is then 15.37 mV against 12, and 6.4 mV over the other 46 samplers (bench `mismatch`, tt). Legs of more fins in series would average the offsets but were weak at small codes in the earlier trial, so the row stays open.
+- Under mismatch the trim is far from even. The 1-fin and 2-fin legs run near threshold, so their device offsets change their current several times over, and single steps reach 8 mV (seed 137, trims 0 and -1). Seeds 102 and 145 step backwards near their crossing (-0.24 mV at trim -4 and +0.63 mV at -3, and -0.96 mV at -8 and +2.0 mV at -7), so the logic's first offset search failed on them and left their trims at 0. The worst offset after trim was then 15.37 mV against 12, and 6.4 mV over the other 46 samplers (bench `mismatch`, tt). The search now also counts the decisions at six codes around its result and keeps the one nearest an even split (Logic), which gives 6.54 mV at worst with no failed search (bench `mismatch`, `signoff sim`, tt, commit 4895701). The uneven trim itself stays, because legs of more fins in series were weak at small codes in the earlier trial.
 - The sampler bench was run once at four crossed corners outside CI (`signoff sim --at`). At ss and 0 C the trim range falls to 37.0 mV, and at ff with 0.665 V and 100 C the largest step rises to 3.38 mV. ss with R and C at 0.85 gives a step of 3.16 mV, of which about 0.35 mV is the disagreement between -0 and +0 from the memory. ff with R and C at 1.15 meets every row, and the decision times stay below 40 ps everywhere. The legs and the pair both run near threshold, so the trim's strength moves by about 30 % between ss at 0 C and ss at 100 C, and with the compression above no single scale of the legs meets 40 mV and 3 mV at once. A more linear trim is needed, and the case is listed as pending.
 - The planned fault of a shrunk sampler tail was first tried with the tail at 3 fins, and the bench stopped in its trim search at ss before it printed `resolve_ps`. The bench now prints its timing first, and a sampler that cannot be trimmed leaves only the trim and memory figures out. With the tail at 2 fins the sampler misses 25 of its decisions at ss and `resolve_ps` reads 125 ps, the whole period, while at tt it still resolves in 56.2 ps and the bench runs to its end (bench `sampler` on a patched copy, ss and tt).
 
