@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import driver  # noqa: E402
-from measure import energy, eye, mismatch, ngspice, prbs  # noqa: E402
+from measure import energy, eye, launch, mismatch, ngspice, prbs  # noqa: E402
 
 UI = 62.5e-12
 WORD = 16 * UI
@@ -647,6 +647,30 @@ def agreement_pct(model_value, transistor_value):
     return abs(model_value - transistor_value) / transistor_value * 100
 
 
+def model_stimulus_eye(params, codes, deemph, t, vtx, sent, tstop, skip_ui, max_latency_ui):
+    """The model's eye at the sampler input for the bits and aggressor streams of this run.
+
+    The data bits start on the bit boundaries that the run shows at the
+    transmit pads, and the aggressor bits on their own sources' edges, so
+    both line up against each other as in the run. The eye is measured by
+    the same code and over the same window as the transistor eye.
+    """
+    import model
+
+    pad = eye.eye(t, vtx, sent, UI, skip_ui=skip_ui, max_latency_ui=max_latency_ui)
+    guess = (pad["latency_ui"] + pad["phase_ui"] - 0.5) * UI
+    first_data = launch.bit_boundary(t, vtx, UI, guess, start=skip_ui * UI)
+
+    # These streams must stay those that write_deck sends.
+    count = int(math.ceil(tstop / UI)) + 2
+    first_aggressor = T_CK0 + UI + 25e-12
+    aggressors = [(lfsr(*AGGRESSORS[name], count), first_aggressor) for name in ("a1", "a2")]
+    grid = np.arange(0.0, t[-1], 1e-12)
+    wave = model.stimulus_waveform(params, "long", codes[0], codes[1], deemph, grid,
+                                   (sent, first_data), aggressors)
+    return eye.eye(grid, wave, sent, UI, skip_ui=skip_ui, max_latency_ui=max_latency_ui)
+
+
 def cpu_seconds(run_log):
     match = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", run_log)
     if not match:
@@ -789,6 +813,12 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
     eye.plot_eye(t, vdiff, UI, folder / "eye.png", t0=centre, skip_ui=skip_ui,
                  title=f"lane sampler input, long channel, {corner}")
 
+    # the model on the same data and aggressor bits
+    import model_params
+    params = model_params.read(folder / "model" / "model.params")
+    modelled = model_stimulus_eye(params, codes, deemph, t, data["v(txp)"] - data["v(txn)"], sent, tstop,
+                                  skip_ui, int(MAX_PIPELINE / UI))
+
     # energy over two whole PRBS7 periods that end with the last compared word
     t_stop = edges[-1]
     t_start = t_stop - 2 * PRBS7_PERIOD
@@ -816,8 +846,10 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
         "eye_height_mv": eye_result["height_v"] * 1e3,
         "eye_width_ui": eye_result["width_ui"],
         "energy_pj": power["total_pj"],
-        "model_eye_height_mv": found["eye_height_mv"],
-        "model_eye_width_ui": found["eye_width_ui"],
+        "model_eye_height_mv": modelled["height_v"] * 1e3,
+        "model_eye_width_ui": modelled["width_ui"],
+        "model_prbs7_eye_height_mv": found["eye_height_mv"],
+        "model_prbs7_eye_width_ui": found["eye_width_ui"],
         "energy_spread_pct": spread * 100,
         "ctd_drift_mv": drifts[TAPS[0]] * 1e3,
         "ctc_drift_mv": drifts[TAPS[1]] * 1e3,
@@ -833,14 +865,15 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
         "cpu_s_per_bit": cpu_s / (tstop / UI),
     }
     # A closed transistor eye has no agreement figure, so the rows fail on the missing figure.
-    for name, key, model_key, scale in (("height_agreement_pct", "height_v", "eye_height_mv", 1e3),
-                                        ("width_agreement_pct", "width_ui", "eye_width_ui", 1.0)):
+    for name, key, scale in (("height_agreement_pct", "height_v", 1e3), ("width_agreement_pct", "width_ui", 1.0)):
         transistor = eye_result[key] * scale
         if transistor > 0:
-            figures[name] = agreement_pct(found[model_key], transistor)
+            figures[name] = agreement_pct(modelled[key] * scale, transistor)
         else:
             log.append(f"{name}: the transistor eye is closed ({transistor:.4g}), no agreement figure")
     log.append(f"eye phase {eye_result['phase_ui']:.3f} UI, latency {eye_result['latency_ui']} UI")
+    log.append(f"model eye on the same bits: phase {modelled['phase_ui']:.3f} UI, "
+               f"latency {modelled['latency_ui']} UI")
     log.append(f"energy window {t_start * 1e9:.3f} to {t_stop * 1e9:.3f} ns: "
                + ", ".join(f"{k} {v:.4g}" for k, v in power.items() if k != "total_pj"))
     log.append(f"ngspice CPU {cpu_s:.1f} s for {tstop / UI:.0f} UI simulated")

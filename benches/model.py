@@ -90,6 +90,34 @@ def model_eye(params, mode, code_pu, code_pd, deemph):
     return out
 
 
+def stimulus_waveform(params, mode, code_pu, code_pd, deemph, time, data, aggressors):
+    """Differential sampler input for DATA and the two AGGRESSORS, each a pair (bits, first launch in s).
+
+    Bit k of a stream is launched at first + k UI, and every bit adds its level (plus or minus a
+    half) times the characterised response, so the waveform carries exactly those bits.
+    """
+    time = np.asarray(time, dtype=float)
+    if len(aggressors) != 2:
+        raise ValueError(f"expected two aggressor streams, got {len(aggressors)}")
+    responses = [effective_pulse(params, mode, code_pu, code_pd, deemph)]
+    responses += [np.array([params[f"{kind}_{mode}_{k}"] for k in range(mp.PULSE_COUNT)])
+                  for kind in ("xtalk1", "xtalk2")]
+    step = params["pulse_step_ps"] * 1e-12
+    ui = mp.UI_PS * 1e-12
+    wave = np.zeros_like(time)
+    for response, (bits, first) in zip(responses, [data] + list(aggressors)):
+        bits = np.asarray(bits)
+        if bits.ndim != 1 or bits.size == 0 or not np.isin(bits, (0, 1)).all():
+            raise ValueError("stimulus: every stream must be a non-empty run of 0 and 1")
+        grid = np.arange(response.size) * step
+        for k, bit in enumerate(bits):
+            start = first + k * ui
+            near = (time >= start) & (time <= start + grid[-1])
+            if near.any():
+                wave[near] += (bit - 0.5) * np.interp(time[near] - start, grid, response)
+    return wave
+
+
 # logic on the model in Verilator
 
 def build(folder, log):

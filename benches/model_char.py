@@ -283,12 +283,37 @@ def parked_samplers(env, p, n):
             for k in range(2)] + [f"Cq{k} q{k} 0 1f\nCqb{k} qb{k} 0 1f" for k in range(2)]
 
 
-def pulse_responses(env, mode, z, c_out):
+def data_driver(env, launch, codes):
+    """The transistor driver at CODES behind the bench pre-driver, sending one 1 from LAUNCH on txp."""
+    import driver
+
+    vdd = env["vdd"]
+    high = [(0.0, 0.0), (launch - SOURCE_EDGE / 2, 0.0), (launch + SOURCE_EDGE / 2, vdd),
+            (launch + UI - SOURCE_EDGE / 2, vdd), (launch + UI + SOURCE_EDGE / 2, 0.0)]
+    low = [(t, vdd - v) for t, v in high]
+    pu = ["vdd" if codes[0] >> k & 1 else "0" for k in range(7)]
+    pd = ["vdd" if codes[1] >> k & 1 else "0" for k in range(7)]
+    ports = subckt_ports(ROOT / "spice" / "sst_driver.sp", "sst_driver")
+    lines = ["Vpre vpre 0 {vdd}", "Ven en 0 {vdd}"]
+    lines += driver.pre_driver("d", "d", pwl(high)[4:-1]) + driver.pre_driver("db", "db", pwl(low)[4:-1])
+    lines += ["Cw_d d 0 {0.2f*30*cscale*wire_scale}", "Cw_db db 0 {0.2f*30*cscale*wire_scale}",
+              instance("drv", "sst_driver", ports, driver_nets("d", "db", pu, pd, "en", "txp", "txn")),
+              "Cpad_vp txp 0 {150f*cscale}", "Cpad_vn txn 0 {150f*cscale}"]
+    return lines
+
+
+def pulse_responses(env, mode, z, c_out, codes):
     vdd = env["vdd"]
     launches = [PULSE_START + k * PULSE_GAP for k in range(3)]
-    lines = preamble(f"* model bench: pulse responses, {mode} mode", env, [ROOT / "channel" / f"channel_{mode}.sp"])
+    lines = preamble(f"* model bench: pulse responses, {mode} mode", env,
+                     [ROOT / "channel" / f"channel_{mode}.sp", ROOT / "spice" / "sst_driver.sp"])
     lines += ["Vmid mid 0 {vdd/2}"]
-    lines += source_pair("v", "txp", "txn", z, c_out, launches[:1], vdd)
+
+    # The data pulse comes from the transistor driver, whose settling after an edge the
+    # Thevenin stand-in misses. Its launch is put where a Thevenin source with the same pad
+    # crossing would have switched, taken from the first aggressor, so the clock path's
+    # instants, which are measured from a Thevenin source, still apply.
+    lines += data_driver(env, launches[0], codes)
     lines += source_pair("a", "a1p_tx", "a1n_tx", z, c_out, launches[1:2], vdd)
     lines += source_pair("b", "a2p_tx", "a2n_tx", z, c_out, launches[2:3], vdd)
     lines.append(f"Xch txp txn rxp rxn a1p_tx a1n_tx a1p_rx a1n_rx a2p_tx a2n_tx a2p_rx a2n_rx channel_{mode}")
@@ -297,11 +322,20 @@ def pulse_responses(env, mode, z, c_out):
     lines += aggressor_far_end(mode, "a1", "a1p_rx", "a1n_rx")
     lines += aggressor_far_end(mode, "a2", "a2p_rx", "a2n_rx")
     stop = launches[-1] + PULSE_GAP
-    vectors = ["v(rxp)", "v(rxn)"]
+    vectors = ["v(rxp)", "v(rxn)", "v(txp)", "v(txn)", "v(a1p_tx)", "v(a1n_tx)"]
     # Start from zero and let the line settle before the first pulse: the operating point of
     # the open short channel with the samplers behind it does not converge at ff.
     wave = run(env, f"pulse_{mode}", lines + control(env, f"pulse_{mode}", stop, 1e-12, vectors, uic=True,
                                                      max_step=2e-12), vectors)
+    pads = []
+    for name, pair, launch in (("driver", ("v(txp)", "v(txn)"), launches[0]),
+                               ("aggressor", ("v(a1p_tx)", "v(a1n_tx)"), launches[1])):
+        crossings = mc.rising_crossings(wave["time"], wave[pair[0]] - wave[pair[1]], 0.0)
+        crossings = crossings[(crossings > launch) & (crossings < launch + 2 * UI)]
+        if crossings.size != 1:
+            raise CharacterisationError(f"{mode}: the {name} pads cross {crossings.size} times after the launch")
+        pads.append(float(crossings[0]))
+    launches[0] = pads[0] - (pads[1] - launches[1])
     diff = wave["v(rxp)"] - wave["v(rxn)"]
     out = {}
     for kind, launch in zip(mp.KINDS, launches):
@@ -556,7 +590,8 @@ def characterise(env, log=print):
     figures["char_term_ohm"] = params["term_ohm"]
 
     for mode in mp.MODES:
-        responses = pulse_responses(env, mode, z, c_out)
+        responses = pulse_responses(env, mode, z, c_out,
+                                    (int(params["char_code_pu"]), int(params["char_code_pd"])))
         for kind, samples in responses.items():
             for k, value in enumerate(samples):
                 params[f"{kind}_{mode}_{k}"] = float(value)

@@ -57,3 +57,44 @@ def test_model_eye_of_a_clean_pulse():
     # a wide pulse spreads into its neighbours and closes the worst case first
     wide = model.model_eye(synthetic(width_ps=45.0), "long", 57, 57, 0)
     assert wide["eye_worst_mvppd"] < wide["eye_prbs7_mvppd"] < 400.0
+
+
+def test_stimulus_waveform_adds_each_bit_and_each_aggressor():
+    params = synthetic()
+    for kind in ("xtalk1", "xtalk2"):
+        for k in range(mp.PULSE_COUNT):
+            params[f"{kind}_long_{k}"] = 0.0
+    params["xtalk1_long_100"] = 0.02
+    step = mp.PULSE_STEP_PS * 1e-12
+    time = np.arange(0.0, 3e-9, step)
+    ui = mp.UI_PS * 1e-12
+    idle = (np.zeros(4, dtype=int), 0.0)
+
+    # one 1 among 0s: the pulse, less half the sum of the pulses of its neighbours
+    bits = np.array([0, 0, 1, 0, 0])
+    wave = model.stimulus_waveform(params, "long", 57, 57, 0, time, (bits, 0.0), [idle, idle])
+    peak = int(round(300e-12 / step))
+    near, far = math.exp(-(62.5 / 30) ** 2), math.exp(-(125 / 30) ** 2)
+    assert wave[peak + 32] == pytest.approx(0.5 * 0.4 - 0.5 * 0.4 * 2 * (near + far), abs=5e-4)
+
+    # a late launch moves the waveform by exactly that much
+    late = model.stimulus_waveform(params, "long", 57, 57, 0, time, (bits, 2 * ui), [idle, idle])
+    assert late[peak + 64] == pytest.approx(wave[peak + 32], abs=1e-9)
+
+    # the first aggressor's 1 adds its response, its 0 takes it off
+    quiet = model.stimulus_waveform(params, "long", 57, 57, 0, time, (np.zeros(1, dtype=int), 2e-9),
+                                    [(np.array([1]), 0.0), idle])
+    assert quiet[100] == pytest.approx(0.5 * 0.02)
+    quiet = model.stimulus_waveform(params, "long", 57, 57, 0, time, (np.zeros(1, dtype=int), 2e-9),
+                                    [(np.array([0]), 0.0), idle])
+    assert quiet[100] == pytest.approx(-0.5 * 0.02)
+
+
+def test_stimulus_waveform_refuses_bad_streams():
+    params = synthetic()
+    time = np.arange(0.0, 1e-9, 1e-12)
+    with pytest.raises(ValueError, match="two aggressor"):
+        model.stimulus_waveform(params, "long", 57, 57, 0, time, (np.array([0, 1]), 0.0), [])
+    with pytest.raises(ValueError, match="0 and 1"):
+        model.stimulus_waveform(params, "long", 57, 57, 0, time, (np.array([0, 2]), 0.0),
+                                [(np.array([0]), 0.0), (np.array([1]), 0.0)])

@@ -120,3 +120,5 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - The parameter reader first asked `$sscanf` for a third field to reject trailing text, and Verilator returned -1 for every good line. Fields are now counted separately.
 - With the rebuilt sa_sampler, the operating point of the short-mode pulse deck (open channel end, samplers parked) did not converge at ff ("timestep too small" at the initial point on `txp`), while tt and ss ran. The pulse decks now start from zero (`uic`) and launch the first pulse after 1.5 ns, once the lines have settled.
 - The reversed trim DAC (tests/faults/trim_reversed.patch) was first written against the varactor trim. Applied to a copy and run as `signoff sim` at tt, it reversed the measured trim curve (+31 added -46.3 mV), both offset calibrations ended in their fail bits and cal_done_us read 60, while the PRBS rows still passed because those samplers had no device offsets. The patch was then rewritten for the current-leg trim, where it swaps the enables of the two sides' legs. On a copy at tt it gave a trim curve of -42.8 mV at +31, both offset calibrations failed and cal_done_us read 60 (commit 1091f42 patched, `signoff sim`).
+- The lane's agreement rows compared the transistor eye with the model's PRBS7 eye, which is taken at the model's fixed sampling instant and carries no crosstalk, and read 25.6 % and 28.6 % at ss (bench lane, signoff sim, lane branch). The lane bench now rebuilds the model's sampler input from the run's own data bits and aggressor streams, starts the data on the bit boundaries seen at the run's transmit pads and measures it with the transistor eye's code and window. On that ss run's stored waveforms this gives 223.9 mVppd and 0.713 UI (30.5 % and 19.3 %). The crosstalk of the same streams accounts for 6.8 mV and 0.03 UI of it.
+- The remaining height gap was chased in four steps, each on the stored ss lane run. Moving the data 5 ps later against the aggressors (the Thevenin source sits ahead of its pad crossing) changed the height by 4 mV. The four serialiser phases leave the pads within 0.4 ps of each other, so duty-cycle error is not the cause. The data pulse from the transistor sst_driver behind the bench pre-driver, in place of the Thevenin stand-in, gives 211.4 mVppd and 0.711 UI (23.3 % and 19.0 %) and is now how the pulse is characterised (model bench at ss, every model row met, 460 CPU s against 300). A pulse response fitted by least squares to the run's pads holds 15 to 35 mV more 1.5 to 4 UI after the cursor than the characterised driver's pads and closes the model's eye to 191 mVppd by itself. The source of that tail in the lane (serialiser output into d, wiring, supply or the clocked receive cells) is not isolated yet.

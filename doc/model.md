@@ -21,7 +21,7 @@ The `samplers` deck closes a loop around each sampler: a behavioural integrator 
 
 The `replica` deck is the calibration bench's own deck (`benches/zcal.py`) with eight windows: the pull-up bank against Rref at codes 40, 80 and 60, and 60 with its half unit, then the pull-down bank at the same codes against the inner pull-up bank held at 60 and a half. A line through codes 40 and 80 gives each bank's conductance, and the half unit is the step that it adds at 60. The comparator itself is not characterised here: its offset is taken as zero in the model.
 
-The pulse decks drive the channel from a Thevenin stand-in of the driver: a 0 to vdd pulse with 20 ps edges behind the impedance that the `driver_codes` deck measured at the code nearest 50 ohm, with the driver's measured output capacitance beside it. That keeps the deck linear apart from the receive cells, so both modes and both aggressor pairs cost about a minute. The transistor driver's own edge shape is not in the responses.
+The data pulse comes from the transistor sst_driver at the characterisation codes (the codes nearest 50 ohm in the `driver_codes` deck, with de-emphasis off), fed by the driver bench's two-inverter pre-driver from a 0 to vdd pulse with 20 ps edges. The aggressor pulses come from a Thevenin stand-in: the same pulse behind the impedance that `driver_codes` measured, with the driver's measured output capacitance beside it. The transistor driver adds about 43 ps between d and its pads, which the clock path's Thevenin source does not have, so the data pulse's time zero is placed where a Thevenin source with the same pad crossing would have switched. That offset is taken from the first aggressor's own pads in the same deck. Both modes and both aggressor pairs cost about 1.5 CPU minutes at ss.
 
 Values that no ngspice run gives are stated once in `benches/model_params.py`: decision noise of 0.5 mV rms in each sampler and 0.3 mV in the comparator (ngspice devices are silent in transient), a comparator offset of 0 (the model bench does not characterise zcal_comp), 60 mV of clock swing below which clk_rx stops, a sampler common-mode range of 0.25 to 0.55 V, and a plausible code window of 8 to 127 for an enabled driver.
 
@@ -97,6 +97,30 @@ Each run leaves `trace.txt` in its folder, the calibration steps from reset. `be
 
 The lane bench repeats the model run through `lane_inputs(folder)` in `benches/model.py`, which returns `pu_code`, `pd_code`, `trim0`, `trim1` (6-bit words), `seeds` (the samplers' mismatch seeds), `deemph`, `eye_height_mv` and `eye_width_ui` (the PRBS7 eye) and every figure under `figures`.
 
+## Agreement with the transistor lane
+
+The rows `model_height_agreement` and `model_width_agreement` compare two eyes of the same run. After the transistor lane has run, the lane bench rebuilds the sampler input from the model's characterised responses of that corner (`model.params` in the model folder of the lane run) and measures it with `measure/eye.py`, the code and window of the transistor eye. The rebuilt waveform carries exactly the bits of the run:
+
+| stream | bits | first bit starts at |
+|---|---|---|
+| data | the PRBS7 words that the run sends on txd | the bit boundary at the transmit pads of the run, from the mean phase of the zero crossings of txp - txn after settling |
+| aggressor a1 (xtalk1) | the run's own LFSR x^9 + x^5 + 1 | the aggressor source's first edge |
+| aggressor a2 (xtalk2) | the run's own LFSR x^11 + x^9 + 1 | the aggressor source's first edge |
+
+Every bit adds its level (plus or minus a half) times its response, the data pulse with de-emphasis and the impedance scaling of `effective_pulse`. Both eyes take the best phase and latency that the measurement finds, so neither depends on the model's own sampling instant. We take the data's start from the pads because the model has no serialiser timing, and the pulse responses start at the driver. The characterisation's pulse starts at the Thevenin source, a few ps ahead of the pad crossing, so the data sits a few ps late against the aggressors (5 ps moves the ss height by 4 mV).
+
+The model bench's own PRBS7 eye (`eye_prbs7_mvppd`) is still computed at the fixed instant from the clock path, without crosstalk, and the lane bench prints it as `model_prbs7_eye_height_mv` and `model_prbs7_eye_width_ui` beside the compared eye (`model_eye_height_mv`, `model_eye_width_ui`).
+
+The lane run at ss on the lane branch (`signoff sim`, transistor eye 171.5 mVppd and 0.598 UI at codes 74 / 70 and de-emphasis 4) gives these agreement figures, the model's eyes being recomputed outside the bench from that run's stored waveforms by the bench's own comparison code:
+
+| model eye compared | height (mVppd) | width (UI) | height agreement | width agreement |
+|---|---|---|---|---|
+| PRBS7 at the fixed instant, no crosstalk, Thevenin data pulse (as run) | 215.5 | 0.768 | 25.6 % | 28.6 % |
+| same bits and aggressors, Thevenin data pulse | 223.9 | 0.713 | 30.5 % | 19.3 % |
+| same bits and aggressors, transistor driver's data pulse | 211.4 | 0.711 | 23.3 % | 19.0 % |
+
+The limit is 20 % on both. The height is still out because of the transmit pad's tail described under What the model leaves out.
+
 ## Results
 
 Every figure below is from the model bench, `signoff sim signoff/lane.toml model --corner C` on commit 5171ab5, with the cells of branches samp, drv and rxclk merged. The codes, trims, PRBS counts and eyes are model figures. The impedances, offsets, trim ranges and clock paths come from the transistor cells in ngspice within the same run.
@@ -120,6 +144,8 @@ Every figure below is from the model bench, `signoff sim signoff/lane.toml model
 | model_assertions | 0 | 0 | 0 | 0 |
 | CPU, whole bench (s) | 297 | 305 | 332 | |
 
+The table predates the transistor driver in the pulse deck. With it, the model bench at ss (`signoff sim`, the commit that added it) found codes 76 / 72 and trims 2 / 7 and gave a PRBS7 eye of 204 mVppd and 0.769 UI, a worst-case eye of 138 mVppd and 0.618 UI and a ber_margin_ui of 0.459, with every model row met, in 460 CPU s. tt and ff have not been run with it.
+
 About 220 to 250 s of each run is ngspice, about 55 s the Verilator build and about 13 s the model run. The calibration time does not move between corners because both searches run a fixed number of steps. The trims cancel the seeded offsets to within a step (a trim of 7 adds about 12.3 mV against -12.9 mV at tt).
 
 ![model training trace at tt](../plots/model_training_tt.png)
@@ -128,7 +154,7 @@ The trace (`plots/model_training_tt.png`, from the tt run above by `benches/mode
 
 ## What the model leaves out
 
-The serialiser is ideal in the model: every bit lasts exactly one UI and the forwarded clock has no duty-cycle error. The transistor lane at ss shows a closed eye that is most likely caused by the distortion of ser_mux4, so the model's eye at ss will not agree with the transistors until that is fixed. The model decides every bit at one fixed instant, with no jitter, and the supply is ideal. The pulse responses come from a Thevenin stand-in of the driver at one code and are scaled for the others, so a calibration error shows up as a change of swing but not as a change of the reflections. The model bench does not characterise zcal_comp, so the comparator's offset is taken as zero, and the search's chopping is exercised only by the comparator noise.
+The serialiser is ideal in the model: every bit lasts exactly one UI and the forwarded clock has no duty-cycle error. In the ss lane run the four serialiser phases leave the pads within 0.4 ps of each other, so this costs little. The model decides every bit at one fixed instant, with no jitter, and the supply is ideal. The data pulse is characterised at one code and scaled for the others, so a calibration error shows up as a change of swing but not as a change of the reflections. In the lane the transmit pads carry more than the characterised driver gives. A pulse response fitted by least squares to the ss lane run's own pads holds 15 to 35 mV more between 1.5 and 4 UI after the cursor than the characterised deck's pads, and its reflections return up to 1.4 times larger. At the sampler input the fitted response lies 5 to 10 mV above the Thevenin-characterised one from 1.5 to 5 UI after the cursor, and on its own that closes the eye from 227 to 191 mVppd. The driver alone, behind the bench pre-driver, does not show this tail, so the cause lies in what surrounds it in the lane (the serialiser's output into d, the wiring, the supply or the clocked receive cells) and is not isolated yet. Sampler kickback and supply noise are not modelled. The model bench does not characterise zcal_comp, so the comparator's offset is taken as zero, and the search's chopping is exercised only by the comparator noise.
 
 ## Fault
 
