@@ -23,12 +23,13 @@ WINDOW_PS = 200
 EDGE_PS = 10
 DENSE = 8
 
-# comparator sweep
+# comparator search: step, half span, and whether the sweep comes back down
 CLOCK_PS = 1000
-COARSE_SPAN = 24e-3
-COARSE_STEP = 4e-3
-FINE_SPAN = 2.5e-3
-FINE_STEP = 0.25e-3
+STAGES = (
+    ("coarse", 4e-3, 24e-3, False),
+    ("medium", 1e-3, 2.5e-3, False),
+    ("fine", 0.25e-3, 1.25e-3, True),
+)
 # Threshold offsets of every comparator device, drawn with a fixed seed each.
 # The sigma of a one-fin device falls with the square root of the fin count.
 SIGMA_MV_ONE_FIN = 20.0
@@ -124,10 +125,10 @@ def with_offsets(cell, seed):
     return "\n".join(lines)
 
 
-def stair(centre, span, step):
-    """Differential inputs of a sweep around CENTRE, up and then down, one a clock period."""
+def stair(centre, span, step, both=True):
+    """Differential inputs of a sweep around CENTRE, up and then (if both) down, one a clock period."""
     up = centre + np.arange(-span, span + step / 2, step)
-    return np.concatenate([up, up[::-1]])
+    return np.concatenate([up, up[::-1]]) if both else up
 
 
 def comparator_deck(env, cells, sweeps, name):
@@ -201,8 +202,11 @@ def comparators():
     return keys
 
 
-def thresholds(env, name, sweeps):
-    """Threshold of each comparator from its up and down sweep, mean and hysteresis."""
+def thresholds(env, name, sweeps, both=True):
+    """Threshold of each comparator from its up and down sweep, mean and hysteresis.
+
+    A sweep that only goes up gives its rising threshold and no hysteresis.
+    """
     vdd = env["vdd"]
     names = ["time"]
     for instance, _, swap in sweeps:
@@ -216,9 +220,12 @@ def thresholds(env, name, sweeps):
         instants = (np.arange(len(levels)) * CLOCK_PS + CLOCK_PS * 0.95) * 1e-12
         differential = np.interp(edges, wave["time"], wave[f"v(inp_{tag})"] - wave[f"v(inn_{tag})"])
         decided = zm.decisions_at(wave["time"], wave[f"v(out_{tag})"], instants, vdd)
-        half = len(levels) // 2
+        half = len(levels) // 2 if both else len(levels)
         band = 4 * abs(levels[1] - levels[0])
         rising, rising_band = zm.threshold(differential[:half], decided[:half], band)
+        if not both:
+            results[key] = (rising, None, rising_band)
+            continue
         falling, falling_band = zm.threshold(differential[half:], decided[half:], band)
         results[key] = ((rising + falling) / 2, rising - falling, max(rising_band, falling_band))
     return results
@@ -308,13 +315,14 @@ def main():
 
     run("replica", replica_deck(env, plan))
 
-    # coarse sweep for every comparator, then a fine one around each threshold
-    coarse = {key: stair(0.0, COARSE_SPAN, COARSE_STEP) for key in comparators()}
-    run("coarse", comparator_deck(env, cells, coarse, "coarse"))
-    found = thresholds(env, "coarse", coarse)
-    fine = {key: stair(found[key][0], FINE_SPAN, FINE_STEP) for key in comparators()}
-    run("fine", comparator_deck(env, cells, fine, "fine"))
-    results = thresholds(env, "fine", fine)
+    # Each stage sweeps every comparator around the threshold that the stage before found.
+    # Only the last one comes back down, so the first two cost a single pass each.
+    found = {key: (0.0, None, 0.0) for key in comparators()}
+    for name, step, span, both in STAGES:
+        sweeps = {key: stair(found[key][0], span, step, both) for key in comparators()}
+        run(name, comparator_deck(env, cells, sweeps, name))
+        found = thresholds(env, name, sweeps, both)
+    results = found
 
     figures.update(replica_figures(env, plan, codes))
     figures.update(comparator_figures(results))

@@ -109,6 +109,46 @@ def test_stair_goes_up_and_comes_back():
     assert np.allclose(levels, [0, 0.5e-3, 1e-3, 1.5e-3, 2e-3, 2e-3, 1.5e-3, 1e-3, 0.5e-3, 0])
 
 
+def test_stair_up_only():
+    assert np.allclose(zcal.stair(-1e-3, 1e-3, 0.5e-3, both=False), [-2e-3, -1.5e-3, -1e-3, -0.5e-3, 0])
+
+
+def decide(levels, rising, falling):
+    """An ideal comparator with hysteresis: it flips up above RISING and down below FALLING."""
+    state, decisions = 0, []
+    for level in levels:
+        state = 1 if level > rising else 0 if level < falling else state
+        decisions.append(state)
+    return np.array(decisions)
+
+
+def staged_threshold(rising, falling):
+    centre = 0.0
+    for _, step, span, both in zcal.STAGES:
+        levels = zcal.stair(centre, span, step, both)
+        decisions = decide(levels, rising, falling)
+        half = len(levels) // 2 if both else len(levels)
+        up, _ = zm.threshold(levels[:half], decisions[:half], 4 * step)
+        if not both:
+            centre = up
+            continue
+        down, _ = zm.threshold(levels[half:], decisions[half:], 4 * step)
+        centre = (up + down) / 2
+    return centre
+
+
+@pytest.mark.parametrize("offset", [-21.3e-3, -9.7e-3, -0.11e-3, 0.0, 2.99e-3, 13.6e-3, 22.9e-3])
+@pytest.mark.parametrize("hysteresis", [0.0, 0.3e-3, 0.6e-3])
+def test_staged_search_lands_within_a_fine_step(offset, hysteresis):
+    found = staged_threshold(offset + hysteresis / 2, offset - hysteresis / 2)
+    assert abs(found - offset) <= zcal.STAGES[-1][1]
+
+
+def test_staged_search_fails_beyond_the_coarse_span():
+    with pytest.raises(zm.MeasureError):
+        staged_threshold(30e-3, 30e-3)
+
+
 def test_offsets_go_on_every_device_and_rename_the_cell():
     cell = (".subckt zcal_comp inp inn swap clk out vdd vss\n"
             "N1 a b c d nmos_lvt l=20n nfin=4\n"
