@@ -78,6 +78,7 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - `ckd` and `ck` do not rise together. `ckd` comes one stage after the input stage but drives the divider and 30 um of wire, so it rises 4.3 ps before `ck` at tt in one pair and 4.1 ps after it at ss (bench `clk_rx`, `ckd_lag_ps`, the smaller of the two pairs over both modes). The deser16 bench counts launches from `ckd`, so both first-stage rows keep 5 ps for this.
 - At ff with the resistors at +15 % the operating point of lane_rx failed in gmin and source stepping and then ran for minutes in the transient operating point. A 1 Tohm shunt on every node (`rshunt`) lets it converge at every locked corner and at slow-cold (ss, 0.665 V, 0 C), fast-hot at low supply (ff, 0.665 V, 100 C), ss with the resistors and capacitors at 0.85 and ff with them at 1.15 (bench `rx_idle` in a throwaway configuration). The idle current there is 97, 236, 141 and 271 uA from vdd. It still does not converge at ff, 0.665 V and 0 C, which stays pending.
 - The deser16 bench now costs 378, 381 and 484 CPU seconds at tt, ss and ff (`signoff sim`, one corner each), about 85 of them in the launch sweep. The word check needs 13 words for its 200 bits after 3 ns of pipeline fill, and the 38-device cells and the sweep's partial deck did not bring it near five minutes over three corners.
+- Two cuts were tried and dropped. A launch sweep of every fourth launch and both ends, followed by a second run of only the 5 ps points left open at either edge, gave an even-stream window of -50 to 70 ps at tt where the uniform sweep gives -50 to 75 ps, and its six-test odd stream gave late bits below the window and early ones above it. The first stage's decisions near an edge appear to depend on the launches around them, so the uniform sweep with its shuffled order stays. Ending the word check after exactly 13 words (16.05 ns in place of 18 ns) met every row at tt with 208 bits, but the run took 432 CPU seconds on a fully loaded machine against 378 before, so the saving could not be shown and the bench was left as it was.
 
 ### Lane
 - The bench's stand-in serialiser first took bits 14 and 15 from the next word, and its two hold stages shared charge. Each bit is now held just before its own window, with a buffer between the stages.
