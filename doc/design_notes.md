@@ -45,7 +45,7 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - At ss one fine sweep flipped three times near its threshold, and the bench stopped. Near the threshold the input read at the pins moves with the kickback of earlier decisions by about a tenth of a millivolt. A sweep may now disagree with itself over at most four steps (1 mV), the threshold is the middle of that band, and the bench prints the widest band (0.25 mV at ss).
 - At ff the comparator sweep stopped at clock edges with "timestep too small", first on the inner node of the clock stand-in and, with a plain source resistance in its place, on the clock node, with singular thermal nodes reported before it. A 1 pS shunt on every node (`rshunt=1e12`) moved the failure to a later edge, and 4 and 5 ps step limits, 40 ps clock edges and gear integration each failed somewhere. A 2 ps step limit with the shunt runs at every corner and costs about twice as much.
 - With 2-fin swap gates, the swap-averaged offset reached 3.0 mV in one of three fixed-seed comparators (bench `zcal`, tt), because each swap state passes the inputs through its own pair of gates, whose mismatch does not chop out. The gates are now 8 fins.
-- The bench cost 322, 350 and 339 CPU seconds at tt, ss and ff (`signoff sim`), about 170 of them in the fine sweep, which went 2.5 mV either side of each threshold in 0.25 mV steps, up and back down. The coarse sweep now goes up only, a medium one of 1 mV steps goes up only over 2.5 mV either side, and only the fine sweep (1.25 mV either side) comes back down for the hysteresis. That is 41 clock periods a comparator in place of 68, and the bench takes 213 CPU seconds at ss (`signoff sim`, 48 s replica, 50 s coarse, 25 s medium, 87 s fine).
+- The bench cost 322, 350 and 339 CPU seconds at tt, ss and ff (`signoff sim`), about 170 of them in the fine sweep, which went 2.5 mV either side of each threshold in 0.25 mV steps, up and back down. The coarse sweep now goes up only, a medium one of 1 mV steps goes up only over 2.5 mV either side, and only the fine sweep (1.25 mV either side) comes back down for the hysteresis. That is 41 clock periods a comparator in place of 68, and the bench takes 232, 213 and 224 CPU seconds at tt, ss and ff (`signoff sim`, about 50 s of each in the replica and 90 s in the fine sweep) on a loaded machine, with both rows met at every corner.
 
 ### Receive clock path and deserialiser
 - The first clk_rx (a 4-fin input stage and one 4-fin buffer) took 30 ps from the pads to ck, 0.72 UI with the assumed 15 ps sampler lag, because of the ck wire and the sampler's clock load. The input stage went to 16 fins and the buffer to 12.
