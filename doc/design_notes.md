@@ -17,8 +17,9 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 
 - The crossed corners are summarised in `doc/crossed_corners.md`. The driver was run once at four crossed corners (bench `driver` at commit c4a92ed, `signoff sim --at`, outside CI). Break-before-make held everywhere: 3.9 and 3.4 ps (rise, fall) at ss, 0.665 V, 0 C, 3.4 and 2.4 ps at ff, 0.665 V, 100 C, 5.2 and 3.7 ps at ss with passives at 0.85 and 2.2 and 1.8 ps at ff with passives at 1.15. Termination stayed within 85 to 117 ohm. The nominal codes are chosen for the named corners, so with the passives at the opposite extreme the driver sits at 41.7 ohm (ss, pull-up) and 63.4 ohm (ff) until calibration runs. The code range covers both, with 50 ohm at codes 61 and 60. At the two temperature and supply crossings the nominal codes give 47.0 and 53.7 ohm.
 - The clock path shifts by 3.5 ps at tt, 3.8 ps at ss and 2.9 ps at ff between long and short mode (bench `clk_rx` with `ck_en`, `signoff sim`, commit 2d0d647), against the budget's 2.5 ps line. A larger input stage in the first lane brought it only to about 2 ps.
-- The clock path is 0.484 UI at tt, 0.623 UI at ss and 0.375 UI at ff (bench `clk_rx`, `signoff sim`, commit 2d0d647). The own row `clk_rx_delay_drift` (0.45 to 0.67 UI) allows the ss delay to be at most 1.49 times the ff delay, and the design gives 1.66, so it fails at ff after three recorded attempts (Receive clock path and deserialiser).
+- The clock path is 0.470 UI at tt, 0.600 UI at ss and 0.365 UI at ff (bench `clk_rx`, CI run of aa680c7). The own row `clk_rx_delay_drift` (0.45 to 0.67 UI) allows the ss delay to be at most 1.49 times the ff delay, and the design gives 1.66, so it fails at ff after three recorded attempts (Receive clock path and deserialiser).
 - The data driver takes 3.94 mW at tt toggling 1010 into the termination, its column buffers included (bench `driver`, `signoff sim`), against the plan's 2.45 mW line. About 2.47 mW is the DC current into the termination and the rest the switching of the buffers and the enabled units. Random data toggles half as often.
+- At tt and ff the lane and R1 benches still start from zero (`uic`), because the lane's operating point does not converge there. In bench `r1` the data centre tap is then still at 41 mV (tt) and 49 mV (ff) in the 2 to 4 ns window, against 405 mV at ss, where the run starts from the operating point (CI run of aa680c7). The R1 rows hold, because they compare the sampler inputs with the tap, and the lane's own drift checks pass with the data driver on, but the parked receiver's start-up at tt and ff is not shown.
 - Bench `r1` takes 323 CPU s at ss, so about 14 CPU minutes over three corners against the plan's 8. The clock lane starts from its static operating point and clk_rx needs 1.4 ns at ss to recover from it, so the 2 ns window cannot open before 2 ns.
 - The lane bench takes 2138 CPU s at ss: about 150 s for the model run, 111 s for the first 1.3 ns that fix the clk_word timing and 1875 s for 337 UI of the lane (5.6 s a bit with 2780 devices), against the plan's 23 minutes and 4.5 s a bit (bench `lane`, `signoff sim`, ss).
 
@@ -97,6 +98,9 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - With the data driver off, the data centre tap sits at 405 mV at ss (bench `r1`), 72 mV above vdd/2, while the samplers' inputs stay within 0.5 mV of it.
 - The lane at ss with the rebuilt blocks, the model's codes (74 and 70), trims (+2 and +6), de-emphasis (the group of 4) and the samplers of seeds 1 and 2 gives 0 errors in 256 compared bits, a 171.5 mVppd by 0.598 UI eye at the sampler input and 0.266 pJ/bit (bench `lane`, `signoff sim`, ss, commit dbefbb9). The two PRBS7 periods differ by 0.03 % in supply energy and the centre taps drift by 0.035 and 0.006 mV. The 41 errors of the first lane at ss came with the duty-cycle distortion of the old ser_mux4, and the zero crossings of this run show no offset between the four mux windows (mean offsets of 0.8 to 2.2 ps, spread of about 22 ps over all crossings, read from the run's waveform).
 - The same run misses both agreement rows: the model gives 215.5 mVppd and 0.768 UI against the transistors' 171.5 mVppd and 0.598 UI (25.6 % and 28.6 %). The model's PRBS7 eye leaves out crosstalk, while the transistor lane runs its four aggressors. With the worst-case spill of both aggressors at the sampling instant taken off the model's own pulse responses from that run, the model would read 192 mVppd and 0.706 UI, 12 % and 18 % from the transistors (computed by hand from the run's model.params, not a bench figure).
+
+- In the first whole sign-off run with the rebuilt blocks the lane gives 0 errors in 256 compared bits at tt, ss and ff. The eye at the sampler input is 203.1 mVppd and 0.700 UI at tt, 173.8 mVppd and 0.598 UI at ss and 218.2 mVppd and 0.734 UI at ff, and the energy is 0.303 pJ/bit at tt. The lane holds 2696 devices and costs 5.09, 4.92 and 5.21 CPU s a bit (bench `lane`, CI run of aa680c7).
+- In the same run bench `fwd_clock` stopped at ff with "timestep too small" at the initial point on `ck0`. Its deck takes the phase sources from the lane bench, whose phases now start in their periodic state, and the lane decks' node shunts were not in it. With `rshunt=1e12` it converges, and the half-periods at the pads are 62.46 to 62.53 ps at every corner (`signoff sim` at tt, ss and ff after the fix).
 
 ### Serialiser
 - 6 ns of ser16 took 6.5 minutes with a 1 ps step. A 2 ps step moved the output crossings of a div2 and ser_mux4 deck by 0.08 ps, so the bench runs at 2 ps and 8 words.
