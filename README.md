@@ -1,34 +1,81 @@
 # 16 Gb/s die-to-die lane
 
-This is one lane of a die-to-die link for a network switch, designed at transistor level on the ASAP7 predictive FinFET kit at 0.70 V +-5 % from 0 to 100 C. It carries 16 Gb/s from the switch core die across an organic package to an I/O chiplet, over a short trace (2 dB at 8 GHz, receiver unterminated) or a long one (7 dB, 100 ohm termination switched in). The driver is a segmented series-source-terminated (SST) stage whose calibrated 50 ohm output absorbs what an open or lightly terminated receiver reflects. An 8 GHz half-rate clock is forwarded on a copy of the data path, and two StrongARM samplers with trim DACs take the data on its two edges. The design is pre-layout: resistors and capacitors are ideal elements with a 15 % spread, and every net carries an estimated wire load.
+This is one lane of a die-to-die link for a network switch, designed at transistor level on the ASAP7 predictive FinFET kit at 0.70 V +-5 % from 0 to 100 C. It carries 16 Gb/s from the switch core die across an organic package to an I/O chiplet, over a short trace (2 dB at 8 GHz, receiver unterminated) or a long one (7 dB, 100 ohm termination switched in). The driver is a segmented series-source-terminated (SST) stage whose calibrated 50 ohm output absorbs what an open or lightly terminated receiver reflects. An 8 GHz half-rate clock is forwarded on a copy of the data path, and two StrongARM samplers with trim DACs take the data on its two edges. The lane trains itself: its SystemVerilog logic calibrates the driver's impedance against a bundle reference, trims both samplers, finds the word boundary and checks PRBS. The design is pre-layout: resistors and capacitors are ideal elements with a 15 % spread, and every net carries an estimated wire load.
 
 ```
  switch core die                                 package                           I/O chiplet
- txd[15:0] 1 GHz --> ser16 --> sst_driver --> pad == channel (2 aggressor pairs) == pad --> rx_term --> sa_sampler x2 --> deser16 --> rxd[15:0]
- ck4g[3:0] 4 GHz --> div2 --> clk_word                                                                  ^ ck, ckb          rclk_word
+ lane_ctrl --txd[15:0] 1 GHz--> ser16 --> sst_driver --> pad == channel (2 aggressor pairs) == pad --> rx_term --> sa_sampler x2 --> deser16 --rxd[15:0]--> lane_ctrl
+ ck4g[3:0] 4 GHz --> div2 --> clk_word                                                                       ^ ck, ckb (ck_en)
  1010 --> ser_mux4 (replica) --> sst_driver (replica) --> pad == channel copy == pad --> rx_term (always on) --> clk_rx
+ bundle: zcal_engine --> zcal_replica (quarter-width slices, zcal_comp) -- zcal_pad -- Rref 200 ohm
 ```
 
 ## Results
 
-Every figure below comes from the schematic (transistor-level ngspice on the ASAP7 BSIM-CMG models, with the wire-load estimates as drawn). None comes from a model or from an extracted layout, because neither exists yet. The bench named in each row made the figure, through `signoff sim signoff/lane.toml BENCH --corner CORNER` or the CI run of `signoff run`.
+Unless a row says otherwise, every figure below comes from one clean-clone run of `.ci/run` (which runs `signoff run signoff/lane.toml`) at commit 063da8d, on 8 cores, and the verdict of that run was SIGNOFF OPEN. Figures marked "schematic" are transistor-level ngspice on the ASAP7 BSIM-CMG models with the wire-load estimates as drawn; figures marked "model" come from the real-number SystemVerilog model running the real logic in Verilator. Nothing comes from an extracted layout, because nothing analog is drawn. Every figure that every bench printed, at every corner, is in `doc/bench_figures.md`, made from the same run by `benches/figure_table.py`.
 
-### The lane at tt, long mode
+### The lane, long mode, on transistors
 
-| figure | value | limit | run |
-|---|---|---|---|
-| PRBS7 errors | 0 | 0 | `lane`, tt, CI |
-| bits compared (of 400 simulated) | 336 | at least 254 | `lane`, tt, CI |
-| eye height at the sampler input | 216 mVppd | at least 120 at ss | `lane`, tt, CI |
-| eye width at the sampler input | 0.69 UI | at least 0.55 at ss | `lane`, tt, CI |
-| energy, data lane plus 1/8 of the clock lane | 0.30 pJ/bit | at most 0.8 | `lane`, tt, CI |
-| CPU time | 8.6 s/bit | plan: about 1 | `lane`, tt, CI |
+The lane bench first repeats the model run at its corner and takes the codes, trims and de-emphasis that the logic found there, with the two samplers built from the same seeded device offsets. It then runs the whole transistor lane (schematic) for about 337 UI and compares the received bits with those sent.
 
-The lane runs with the design's nominal driver codes and zero sampler trims, because the calibration logic is not built yet. The nominal codes (pull-up, pull-down) are (57, 57) at tt, (75, 72) at ss and (44, 45) at ff, from bench `driver`. De-emphasis puts the group of 4 units on the inverted previous bit. At ff the same run gives 0 errors in 336 bits, a 214 mVppd by 0.75 UI eye and 0.33 pJ/bit. At ss it gives 41 errors and a closed eye (-62.9 mVppd), so the rows `prbs_corners`, `eye_height` and `eye_width` stay in signoff/pending. The serialiser's 4:1 mux distorts the duty cycle of a 1010 pattern (half-periods of 56.5, 72.5, 48.5 and 73 ps at tt, 54, 77, 38 and 81 ps at ss), and makes sampler 1's clock miss every second edge in bench `r1` at ss. It is the likely cause of the closed eye at ss as well, but the data path's own waveforms at ss have not been examined yet. It is the first thing to fix.
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| PRBS7 errors | 0 | 0 | 0 | 0 |
+| bits compared in one run | 256 | 256 | 256 | at least 254 |
+| eye height at the sampler input (mVppd) | 203.1 | 173.8 | 218.2 | at least 120 at ss |
+| eye width at the sampler input (UI) | 0.7 | 0.598 | 0.734 | at least 0.55 at ss |
+| energy, data lane plus 1/8 of the clock lane (pJ/bit) | 0.303 | 0.27 | 0.342 | at most 0.8 at tt |
+| model eye height on the same bits (mVppd) | 233.1 | 213.3 | 239.7 | |
+| model eye width on the same bits (UI) | 0.766 | 0.711 | 0.791 | |
+| height agreement (%) | 14.79 | 22.71 | 9.83 | at most 20 |
+| width agreement (%) | 9.36 | 18.76 | 7.75 | at most 20 |
+| pull-up code found by the logic | 57 | 76 | 44 | |
+| pull-down code found by the logic | 57 | 72 | 45 | |
+| trim of sampler 0 found by the logic | 2 | 2 | 2 | |
+| trim of sampler 1 found by the logic | 7 | 7 | 7 | |
+| devices | 2696 | 2696 | 2696 | |
+| CPU seconds a bit | 4.98 | 4.84 | 5.15 | plan about 4.5 |
 
-The transistor lane costs about 8.6 CPU seconds a bit (4514 devices) against the plan's budget of about 1, so a 416-UI run takes about an hour, and the CI run, which simulates the lane at all three corners side by side, takes about 65 minutes on 8 cores instead of the 30 that we aim at.
+![eye at the sampler input, ss](plots/eye_ss.png)
 
-![eye at the sampler input, tt](plots/eye_tt.png) ![eye at the sampler input, ss](plots/eye_ss.png)
+### The model and the logic
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| reset to both calibrations done (us, model) | 4.43 | 4.43 | 4.43 | at most 20 |
+| PRBS errors, long mode (model) | 0 | 0 | 0 | 0 |
+| PRBS errors, short mode (model) | 0 | 0 | 0 | 0 |
+| PRBS errors after long to short and back, no retraining (model) | 0 | 0 | 0 | 0 |
+| fewest bits in one of those runs (model) | 100800 | 100800 | 100800 | at least 100,000 |
+| driver impedance at the logic's codes, pull-up (ohm, schematic) | 50.08 | 49.61 | 50.11 | 45 to 55 |
+| driver impedance at the logic's codes, pull-down (ohm, schematic) | 49.84 | 50.04 | 49.87 | 45 to 55 |
+| BER 1e-12 timing margin (UI, model estimate, stretch) | 0.482 | 0.459 | 0.495 | at least 0.2 |
+
+The model's BER figure is an estimate with the random and deterministic jitter that `doc/model.md` states. A transistor run of a few hundred bits proves no error rate. The logic bench (two lanes on one engine around the model, cases for R1, R6 to R9, R14 and R30) gives 0 failed checks, and the Icarus reset test 0 unknown outputs. The training trace of the model at tt is in `plots/model_training_tt.png`.
+
+### Blocks (schematic)
+
+| figure | tt | ss | ff | limit | bench |
+|---|---|---|---|---|---|
+| sampler resolve time, 20 mV, code 0 (ps) | 27.75 | 39.84 | 19.95 | at most 60 | `sampler` |
+| trim range, positive (mV) | 43.29 | 48.72 | 43.33 | at least 40 | `sampler` |
+| trim range, negative (mV) | 43.3 | 48.67 | 43.38 | at least 40 | `sampler` |
+| largest trim step (mV) | 2.76 | 2.71 | 2.72 | at most 3 | `sampler` |
+| forwarded clock at the RX pads, shortest half-period (ps) | 62.46 | 62.47 | 62.49 | at least 59.5 | `fwd_clock` |
+| forwarded clock at the RX pads, longest half-period (ps) | 62.53 | 62.53 | 62.51 | at most 65.5 | `fwd_clock` |
+| driver impedance at the nominal codes, pull-up (ohm) | 50.08 | 49.98 | 50.19 | 45 to 55 | `driver` |
+| termination (ohm) | 99.52 | 116.8 | 83.45 | 80 to 120 | `driver` |
+| clock path, pads to sampling instant, long mode (UI) | 0.47 | 0.6 | 0.365 | 0.45 to 0.55 at tt | `clk_rx` |
+| deserialiser errors | 0 | 0 | 0 | 0 | `deser16` |
+| ser16 errors | 0 | 0 | 0 | 0 | `ser16` |
+
+### Mismatch (schematic, 48 samplers with seeded device offsets)
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| raw offset sigma (mV) | 12.41 | 12.81 | 12.51 | at least 11 |
+| worst offset before trim (mV) | 33.35 | 36.22 | 33.86 | printed |
+| worst offset after the logic's trim (mV) | 6.54 | 6.47 | 6.02 | at most 12 |
 
 ### Channels
 
@@ -36,40 +83,36 @@ The transistor lane costs about 8.6 CPU seconds a bit (4514 devices) against the
 |---|---|---|---|---|
 | loss at 8 GHz, trace alone, Sdd21 | 2.18 dB | 7.28 dB | 2.0 to 2.3, 7.0 to 7.5 | `channel`, tt |
 | pulse response against the inverse FFT of S21 | 0.095 % | 0.0995 % | at most 5 % | `channel`, tt |
-| far-end crosstalk, both aggressor pairs | 1.66 % | 2.07 % | | `channel`, tt |
 
 ![channel loss](plots/channel_loss.png)
 
-### Blocks
+### What is open
 
-| figure | tt | ss | ff | limit | run |
-|---|---|---|---|---|---|
-| sampler resolve time, 20 mV | 38.3 ps | 54.1 ps | 27.6 ps | at most 60 | `sampler` |
-| sampler latched time, 20 mV (R10) | 35.7 ps | 49.9 ps | 25.9 ps | own target 50 at ss | `sampler` |
-| trim range, positive / negative | 46.9 mV | 40.5 mV | 64.3 mV | at least 40 | `sampler` |
-| largest trim step | 2.00 mV | 1.66 mV | 2.93 mV | at most 3 | `sampler` |
-| sampling instant after the clock edge | 6.8 ps | 8.7 ps | 4.7 ps | | `sampler` |
-| clock path, pads to sampling instant, long mode | 30.1 ps (0.482 UI) | 38.8 ps (0.621 UI) | 23.5 ps (0.376 UI) | 0.45 to 0.55 UI at tt | `clk_rx` |
-| clock path, short mode | 26.9 ps | 35.2 ps | 20.8 ps | | `clk_rx` |
-| ser_mux4 inputs' least distance from their window (R3) | 1.198 UI | 1.251 UI | 1.158 UI | own target 1.0 | `ser16` |
-| ser16 errors, main and de-emphasis streams | 0 of 128 | 0 of 128 | 0 of 128 | 0 | `ser16` |
-| deser16 errors | 0 of 240 | 0 of 240 | 0 of 240 | 0 | `deser16` |
-| driver impedance at the nominal codes, pull-up / pull-down | 50.1 / 49.8 ohm | 50.0 / 49.9 ohm | 50.2 / 50.0 ohm | 45 to 55 after calibration | `driver` |
-| termination, differential | 99.5 ohm | 116.8 ohm | 83.5 ohm | plan: 100 +-15 % | `driver` |
-| de-emphasis per unit | 19.3 mVppd | 16.0 mVppd | 22.5 mVppd | | `driver` |
+The lane is error-free at every corner with the codes and trims that its own logic found on the model, and the eye rows at ss are met. `signoff/pending` lists what is not met yet, each row with its best figure:
 
-Every figure in this table comes from `signoff sim` or from the CI run of `signoff run` on the committed netlists. Every figure that the benches print, at every corner they ran, is in `doc/bench_figures.md`.
+| item | state |
+|---|---|
+| `clk_rx_delay_drift` (own row) | the fixed clock path is 0.470, 0.600, 0.365 UI at tt, ss and ff; the window of 0.45 to 0.67 UI fails at ff after three recorded sizing attempts |
+| `model_height_agreement` | 14.8, 22.7, 9.8 % at tt, ss and ff against 20: the transmit pads in the lane carry a post-cursor tail that the model's characterised pulse does not have |
+| flow rows, `flow`, `fault_flow_die`, the I/O constraints of `lane_ctrl` | the logic's OpenROAD flow is not built yet |
+| `zcal_engine` | the search runs on the replica model, and the transistor replica with zcal_comp is characterised by bench `zcal`, but the two have not been run together |
+| `budget`, `lane_short`, `datasheet` | not built yet |
+| crossed corners | the sampler's trim misses its range or step at three crossings, the driver's nominal codes miss 45 to 55 ohm with passives against the devices, and lane_rx has no operating point at ff, 0.665 V and 0 C (`doc/crossed_corners.md`) |
+
+Two targets of the plan have no row and are missed. The lane costs about 5 CPU s a bit against 4.5, and the lane's operating point converges at ss only, so at tt and ff the lane and R1 benches start from zero with the supplies on and print `from_op = 0`.
+
+### Time and CPU
+
+The whole `.ci/run` on a clean clone with an empty HOME took 51 minutes on 8 cores (39 minutes for the benches and 11 for the three planted faults). That is longer than the 30 minutes we aim at. The lane bench sets it: at each corner it repeats the model run and then simulates 337 UI of the 2696-device transistor lane, 1677, 1629, 1734 CPU s at tt, ss and ff for the lane alone, and the three corners run side by side. The block benches take about 80 CPU minutes over the three corners against the plan's 60 (sampler 250, 247, 242 s, R1 263, 286, 271 s, mismatch 573, 573, 578 s and fwd_clock 73, 76, 62 s at tt, ss and ff in the same run, and deser16 about 21 and ser16 about 13 minutes over the three corners in development runs with `signoff sim`).
 
 ## Using it
 
-Two commands do the whole set-up on a fresh machine of this kind (Debian with the ASAP7 kit under `PDK_ROOT`, ngspice 45, xschem and `signoff` on PATH):
-
 | command | what it does |
 |---|---|
-| `make lane` | netlists the leaf cells and runs the lane at tt, printing its figures (about an hour of CPU) |
-| `make test` | netlists the cells, runs the unit tests and the whole sign-off, `signoff run signoff/lane.toml` |
+| `make lane` | netlists the leaf cells and runs the lane at tt (the model run first, then the transistor lane), printing its figures; about 35 CPU minutes on one core |
+| `make test` | netlists the cells, runs the unit tests and the whole sign-off, `signoff run signoff/lane.toml`; about 51 minutes on 8 cores |
 
-`.ci/run` installs the Debian and Python packages that these use (`requirements.txt`) and then calls `make test`. `make channels` regenerates the package traces from `channel/generate.py`.
+`.ci/run` installs the Debian and Python packages that these use (`requirements.txt`) and then calls `make test`. `make channels` regenerates the package traces from `channel/generate.py`. The machine must have ngspice, xschem, Verilator, Icarus Verilog, the ASAP7 kit under `PDK_ROOT` and `signoff`.
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It runs every bench at the tt, ss and ff corners of process, supply and temperature and holds each figure to the specification's limits, which the project keeps in `signoff/lane.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, the project's one list of what is not met or not built yet, each row with its reason and best figure.
 
@@ -78,15 +121,18 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics and symbols, the ASAP7 device symbols and `netlist.sh` |
-| `spice/` | hand-written parents: ser16, sst_driver, deser16, lane_tx, lane_rx, lane. `spice/behavioural/` holds the stand-ins that brought the lane bench up before the cells existed; the signed-off lane never uses them |
+| `spice/` | hand-written parents: ser16, sst_driver, deser16, lane_tx, lane_rx, lane and the calibration replica. `spice/behavioural/` holds the stand-ins that brought the first lane bench up; the signed-off lane never uses them |
+| `rtl/` | lane_ctrl, zcal_engine, the offset search and the synchroniser in SystemVerilog |
+| `model/` | real-number SystemVerilog models of every block and both channels, and the model bench's top |
+| `tb/` | the logic bench around the model and the Icarus reset test |
 | `channel/` | the channel generator and the two generated package traces |
 | `benches/` | ngspice decks and command benches |
-| `measure/` | measurements (PRBS compare, eye, energy, loss, pulse response, timing) and the ngspice runner |
-| `tests/` | unit tests of every measurement |
+| `measure/` | measurements (PRBS compare, eye, energy, loss, pulse response, timing, mismatch) and the ngspice runner |
+| `tests/` | unit tests of every measurement; `tests/faults/` holds the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | cell ports, the design review table and the design notes |
-| `plots/` | channel loss and the eye at tt |
+| `doc/` | ports, logic, model, design review table, design notes, crossed corners and the bench figures |
+| `plots/` | channel loss, the eye at ss and the model's training trace |
 
-Cell ports are in `doc/ports.md`. The findings of the plan's review and the test or run that covers each are in `doc/design_review.rst`, and the failures met on the way in `doc/design_notes.md`.
+Cell ports are in `doc/ports.md`, the logic's registers in `doc/logic.md` and the model in `doc/model.md`. The findings of the design review and the test or run that covers each are in `doc/design_review.rst`, the failures met on the way in `doc/design_notes.md`, and the crossed corners in `doc/crossed_corners.md`.
 
 Python packages come from PyPI: numpy, scipy, matplotlib and pytest.
