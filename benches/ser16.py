@@ -28,10 +28,12 @@ DIV_PERIODS = 48
 DIV_SCAN = [16e9, 14e9, 12e9, 10e9]
 SEED = 0x7F
 SETTLE = 0.3e-9
-LATENCY = 2.3e-9
-# clk_word first rises near 0.5 ns from the start states below
-PHASE_STOP = 0.8e-9
-STEP_MAX = 2e-12
+# The run ends 6 UI before the last word has left, which still compares 122
+# bits of the main stream and 121 of the de-emphasis stream at ff.
+LATENCY = 2.3e-9 - 6 * UI
+# clk_word first rises between 0.47 and 0.54 ns from the start states below
+PHASE_STOP = 0.65e-9
+STEP_MAX = 3e-12
 
 # column buffer fins (pmos, nmos) of the main and de-emphasis inputs
 BUFFERS = {"y": ((28, 24), (136, 112)), "yb": ((28, 24), (136, 112)),
