@@ -23,11 +23,12 @@ DRIVER = ROOT / "spice" / "sst_driver.sp"
 CHANNEL = ROOT / "channel" / "channel_long.sp"
 
 # The start from the operating point leaves a baseline wander on the long
-# channel that moves the pad crossings by 0.2 ps until about 1.65 ns at tt.
-# Two windows of two clock periods after that show that the pads settled.
-TSTOP = 2.7e-9
-WINDOWS = ((1.7e-9, 2.2e-9), (2.2e-9, 2.7e-9))
+# channel. From 1.25 ns it moves the pad half-periods by at most 0.12 ps (ss),
+# and two windows of two clock periods show that the pads settled.
+TSTOP = 2.25e-9
+WINDOWS = ((1.25e-9, 1.75e-9), (1.75e-9, 2.25e-9))
 SETTLED_PS = 0.5
+STEP_MAX = 3e-12
 
 
 class BenchError(RuntimeError):
@@ -141,7 +142,7 @@ def write_deck(env, corner):
     # A 1 Tohm shunt on every node lets the operating point converge at ff, where the
     # phases start in their periodic state and ck0 otherwise stops the initial point.
     out += [".save " + " ".join(saves), ".options klu rshunt=1e12",
-            f".tran 1p {TSTOP:.4e} 0 2p", ".control", "set wr_singlescale", "set wr_vecnames",
+            f".tran 1p {TSTOP:.4e} 0 {STEP_MAX:.1e}", ".control", "set wr_singlescale", "set wr_vecnames",
             "option numdgt=7", "run", "rusage time", "wrdata fwd_clock.dat " + " ".join(saves),
             "echo LANE_RUN_COMPLETE", ".endc", ".end", ""]
     return "\n".join(out), saves

@@ -18,13 +18,18 @@ import sampler_measure as measure  # noqa: E402
 PERIOD = 125e-12
 EDGE_DELAY = 30e-12
 DIFF = 0.020
-TIMING_EDGES = 6
+TIMING_EDGES = 7
 SEARCH_SPAN = 0.200
 SEARCH_STEPS = 11
-TRIM_SPAN = 0.012
-TRIM_STEPS = 8
-MEMORY_SPAN = 0.016
-MEMORY_STEPS = 8
+# The curve below puts every code within 0.5 mV of its threshold at tt, ss and
+# ff, so a 2 mV window and five steps resolve each threshold to 0.03 mV. A code
+# outside that window is searched again over 16 mV in eight steps.
+TRIM_SPAN = 0.002
+TRIM_STEPS = 5
+WIDE_SPAN = 0.016
+WIDE_STEPS = 8
+MEMORY_SPAN = 0.002
+MEMORY_STEPS = 5
 SET_LEVEL = 0.100
 STEP_SWING = 0.100
 SWEEP_POINTS = 8
@@ -163,15 +168,8 @@ def simulate(paths, name, body, stop, vectors, delay=EDGE_DELAY, step=2e-12):
     return ngspice.read_wrdata(folder / data, ["time"] + vectors)
 
 
-def search(paths, name, cases, guesses, span, steps, previous=None, parameters=None, pinned=None):
-    """Thresholds of several samplers by bisection, all in one transient.
-
-    CASES holds (sign, magnitude) codes. With PREVIOUS (+1 or -1 for each case)
-    every searched edge follows an edge at guess + previous * SET_LEVEL, so the
-    sampler's last decision is known. PARAMETERS holds each sampler's device
-    offsets as instance parameter text. A threshold outside its window raises,
-    or with PINNED (a list) is returned as None and its index appended.
-    """
+def bisect(paths, name, cases, guesses, span, steps, previous=None, parameters=None):
+    """Distance that each bisection moved its input from its guess, all in one transient."""
     body = []
     for index, (code, guess) in enumerate(zip(cases, guesses)):
         if previous is None:
@@ -183,7 +181,19 @@ def search(paths, name, cases, guesses, span, steps, previous=None, parameters=N
     edges = steps * (1 if previous is None else 2)
     vectors = [f"v(acc{i})" for i in range(len(cases))]
     wave = simulate(paths, name, body, EDGE_DELAY + edges * PERIOD, vectors)
-    moved = [wave[f"v(acc{i})"][-1] for i in range(len(cases))]
+    return [wave[f"v(acc{i})"][-1] for i in range(len(cases))]
+
+
+def search(paths, name, cases, guesses, span, steps, previous=None, parameters=None, pinned=None):
+    """Thresholds of several samplers by bisection, all in one transient.
+
+    CASES holds (sign, magnitude) codes. With PREVIOUS (+1 or -1 for each case)
+    every searched edge follows an edge at guess + previous * SET_LEVEL, so the
+    sampler's last decision is known. PARAMETERS holds each sampler's device
+    offsets as instance parameter text. A threshold outside its window raises,
+    or with PINNED (a list) is returned as None and its index appended.
+    """
+    moved = bisect(paths, name, cases, guesses, span, steps, previous, parameters)
     if pinned is None:
         return measure.search_result(guesses, moved, span, steps)
     found = []
@@ -196,32 +206,53 @@ def search(paths, name, cases, guesses, span, steps, previous=None, parameters=N
     return found
 
 
-def decision_run(paths):
+def narrow_search(paths, name, cases, guesses, span, steps, previous=None):
+    """search() in a narrow window, and once more over WIDE_SPAN for the cases that it pinned."""
+    pinned = []
+    found = search(paths, name, cases, guesses, span, steps, previous, pinned=pinned)
+    if pinned:
+        print(f"{name}: searched again over {WIDE_SPAN * 1e3:g} mV: {[cases[k] for k in pinned]}",
+              file=sys.stderr)
+        again = search(paths, f"{name}_wide", [cases[k] for k in pinned], [guesses[k] for k in pinned],
+                       WIDE_SPAN, WIDE_STEPS, None if previous is None else [previous[k] for k in pinned])
+        for k, value in zip(pinned, again):
+            found[k] = value
+    return np.array(found, dtype=float)
+
+
+def extremes_run(paths):
+    """Thresholds at codes +31 and -31 by bisection from 0 V, at the trim run's time step.
+
+    Returns the levels that the timing run drives around and the thresholds, or
+    in their place the error of a search that ended at its window's edge.
+    """
+    moved = bisect(paths, "extremes", EXTREMES[1:], [0.0, 0.0], SEARCH_SPAN, SEARCH_STEPS)
+    try:
+        ends = measure.search_result([0.0, 0.0], moved, SEARCH_SPAN, SEARCH_STEPS)
+    except measure.MeasureError as error:
+        ends = error
+    return moved, ends
+
+
+def decision_run(paths, levels):
     """20 mV either side of the threshold at codes 0, +31 and -31, alternating, so the SR latch flips at every edge.
 
-    Code 0 is driven around 0 V from the first edge, with no search. Codes +31
-    and -31 first find their thresholds by bisection and are then driven around them.
+    Each code is driven around its threshold (0 V for code 0, LEVELS for +31 and
+    -31) from the first edge, whose decision follows the power-up state of the
+    SR latch and is not counted.
     """
     vdd = paths[3]
-    total = SEARCH_STEPS + TIMING_EDGES
-    alternating = [1, -1] * (total // 2 + 1)
+    alternating = [1, -1] * (TIMING_EDGES // 2 + 1)
+    signs = alternating[:TIMING_EDGES]
     body, expected = [], []
-    for index, code in enumerate(EXTREMES):
-        # the first driven edge follows a search or the power-up state of the SR latch
-        if index == 0:
-            signs = alternating[:total]
-            cycles = [("level", s * DIFF) for s in signs]
-            expected.append([0] + signs[1:])
-        else:
-            signs = alternating[:TIMING_EDGES]
-            cycles = [("search", 0)] * SEARCH_STEPS + [("level", s * DIFF) for s in signs]
-            expected.append([0] * (SEARCH_STEPS + 1) + signs[1:])
-        body += stimulus(index, 0.0, cycles, SEARCH_SPAN)
+    for index, (code, centre) in enumerate(zip(EXTREMES, [0.0] + list(levels))):
+        body += stimulus(index, centre, [("level", s * DIFF) for s in signs], SEARCH_SPAN)
         body += sampler(index, *code)
-    stop = EDGE_DELAY + (SEARCH_STEPS + TIMING_EDGES) * PERIOD
+        expected.append([0] + signs[1:])
+    stop = EDGE_DELAY + TIMING_EDGES * PERIOD
     vectors = []
     for i in range(len(EXTREMES)):
-        vectors += [f"v(clk{i})", f"v(q{i})", f"v(qb{i})", f"v(acc{i})"]
+        vectors += [f"v(clk{i})", f"v(q{i})", f"v(qb{i})"]
     vectors += ["i(vdut0)", "i(vclk0)"]
     wave = simulate(paths, "decision", body, stop, vectors, step=0.5e-12)
     time = wave["time"]
@@ -230,20 +261,15 @@ def decision_run(paths):
                                       expected[i], count_misses=True) for i in range(len(EXTREMES))]
 
     edges = measure.clock_edges(time, wave["v(clk0)"], vdd)
-    start, end = edges[1], edges[total - 1]
+    # whole periods of the two-edge pattern
+    start, end = edges[1], edges[1 + (TIMING_EDGES - 2) // 2 * 2]
     window = (time >= start) & (time <= end)
     power = -np.trapezoid(wave["i(vdut0)"][window], time[window]) / (end - start) * vdd
 
     # charge that the buffer puts into the clk pin over one rising half period
     rise = (time >= edges[2] - PERIOD / 4) & (time <= edges[2] + PERIOD / 4)
     charge = np.trapezoid(wave["i(vclk0)"][rise], time[rise])
-
-    # a threshold outside the window stops the trim runs, not the timing figures
-    try:
-        ends = measure.search_result([0.0, 0.0], [wave["v(acc1)"][-1], wave["v(acc2)"][-1]], SEARCH_SPAN, SEARCH_STEPS)
-    except measure.MeasureError as error:
-        ends = error
-    return results, power, charge / vdd, ends
+    return results, power, charge / vdd
 
 
 def trim_run(paths, ends):
@@ -255,8 +281,8 @@ def trim_run(paths, ends):
         raise ends
     codes = [(sign, magnitude) for sign in (0, 1) for magnitude in range(32)]
     guesses = [ends[sign] * SHAPE[magnitude] for sign, magnitude in codes]
-    thresholds = search(paths, "trim", codes, guesses, TRIM_SPAN, TRIM_STEPS)
-    return codes, thresholds
+    thresholds = narrow_search(paths, "trim", codes, guesses, TRIM_SPAN, TRIM_STEPS)
+    return codes, np.array(thresholds)
 
 
 def memory_run(paths, codes, thresholds, trim_pos, trim_neg):
@@ -265,7 +291,7 @@ def memory_run(paths, codes, thresholds, trim_pos, trim_neg):
     cases = [code for code in EXTREMES for _ in (1, -1)]
     previous = [1, -1] * len(EXTREMES)
     guesses = [position[code] for code in cases]
-    found = search(paths, "memory", cases, guesses, MEMORY_SPAN, MEMORY_STEPS, previous)
+    found = narrow_search(paths, "memory", cases, guesses, MEMORY_SPAN, MEMORY_STEPS, previous)
     after_high, after_low = found[0::2], found[1::2]
     for code, high, low in zip(EXTREMES, after_high, after_low):
         print(f"code {code}: {high * 1e3:.3f} mV after high, {low * 1e3:.3f} mV after low", file=sys.stderr)
@@ -323,7 +349,8 @@ def main():
     paths = environment()
     folder = paths[2]
 
-    results, power, clock_cap, ends = decision_run(paths)
+    levels, ends = extremes_run(paths)
+    results, power, clock_cap = decision_run(paths, levels)
     resolve = [measure.worst_times(r)[0] for r in results]
     latch = max(measure.worst_times(r)[1] for r in results)
     print(f"resolve_ps = {resolve[0] * 1e12:.2f}")

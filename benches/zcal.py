@@ -21,15 +21,21 @@ REPLICA_PORTS = (" ".join(f"pu_en{k}" for k in range(7)) + " pu_half "
                  + " ".join(f"pd_en{k}" for k in range(7)) + " pd_half")
 WINDOW_PS = 200
 EDGE_PS = 10
+# The replica settles early in each window, so the step may grow in the rest of
+# it. Gear keeps the longer steps from ringing on the pad.
+REPLICA_STEP_MAX_PS = 10
 DENSE = 8
 
-# comparator search: step, half span, and whether the sweep comes back down
+# comparator search: a bisection over +-24 mV in eight decisions centres a fine
+# sweep of 0.25 mV steps over +-1 mV, up and back down for the hysteresis
 CLOCK_PS = 1000
-STAGES = (
-    ("coarse", 4e-3, 24e-3, False),
-    ("medium", 1e-3, 2.5e-3, False),
-    ("fine", 0.25e-3, 1.25e-3, True),
-)
+BISECT_SPAN = 48e-3
+BISECT_STEPS = 8
+FINE_STEP = 0.25e-3
+FINE_SPAN = 1e-3
+# the input moves while the clock is low, between decisions
+MOVE_PS = CLOCK_PS // 4
+MOVE_LENGTH_PS = 28
 # Threshold offsets of every comparator device, drawn with a fixed seed each.
 # The sigma of a one-fin device falls with the square root of the fin count.
 SIGMA_MV_ONE_FIN = 20.0
@@ -82,9 +88,9 @@ def replica_deck(env, plan):
         "Rref zcal_pad rref_i {200*rref_scale}",
         "vrref rref_i 0 0",
         "",
-        ".options klu",
+        ".options klu method=gear",
         ".control",
-        f"tran 5p {len(plan) * WINDOW_PS}p",
+        f"tran 5p {len(plan) * WINDOW_PS}p 0 {REPLICA_STEP_MAX_PS}p",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {env['folder']}/replica.txt v(zcal_pad) v(xrep.zcal_mid) i(vrref)",
@@ -131,13 +137,46 @@ def stair(centre, span, step, both=True):
     return np.concatenate([up, up[::-1]]) if both else up
 
 
-def comparator_deck(env, cells, sweeps, name):
-    """Every comparator on its own input sweep, so that each can sweep around its own threshold."""
+def sweep_source(tag, levels):
+    """Input of one comparator that steps through LEVELS, one a clock period."""
+    points = [f"0 {{vdd/2+({levels[0]:.6g})}}"]
+    for index in range(1, len(levels)):
+        t = index * CLOCK_PS + MOVE_PS
+        points.append(f"{t}p {{vdd/2+({levels[index - 1]:.6g})}}")
+        points.append(f"{t + EDGE_PS}p {{vdd/2+({levels[index]:.6g})}}")
+    return [f"vin_{tag} ins_{tag} 0 pwl({' '.join(points)})"]
+
+
+def bisection_source(tag, steps, span):
+    """Input of one comparator that moves against each decision by span/4, span/8, ...
+
+    Each move is charge on a 1 pF integrator, so acc ends at the distance that
+    the search moved from the middle of its window.
+    """
+    moves = ["0 0"]
+    for step in range(1, steps + 1):
+        current = span / 2 ** (step + 1) * 1e-12 / (MOVE_LENGTH_PS * 1e-12)
+        start = step * CLOCK_PS + MOVE_PS
+        moves += [f"{start}p 0", f"{start + 2}p {current:.7g}",
+                  f"{start + MOVE_LENGTH_PS}p {current:.7g}", f"{start + MOVE_LENGTH_PS + 2}p 0"]
+    return [
+        f"vmove_{tag} move_{tag} 0 pwl({' '.join(moves)})",
+        f"Cacc_{tag} acc_{tag} 0 1p",
+        f"Racc_{tag} acc_{tag} 0 1G",
+        f"Bacc_{tag} acc_{tag} 0 I=v(move_{tag})*(2*v(out_{tag})/{{vdd}}-1)",
+        f"Bin_{tag} ins_{tag} 0 V={{vdd/2}}+v(acc_{tag})",
+    ]
+
+
+def comparator_deck(env, cells, sources, name, stop_ps, extra=()):
+    """Every comparator on its own input, so that each can search around its own threshold.
+
+    SOURCES maps each comparator to the lines that drive its input source node.
+    """
     vdd = env["vdd"]
-    cycles = len(next(iter(sweeps.values())))
     clock = f"pulse(0 {vdd} {CLOCK_PS // 2}p 20p 20p {CLOCK_PS // 2 - 20}p {CLOCK_PS}p)"
     lines = [
-        f"* calibration bench, comparator decisions with and without the swap, {name} sweep",
+        f"* calibration bench, comparator decisions with and without the swap, {name}",
         f".include {env['header']}",
         f".include {env['netlist']}",
     ]
@@ -154,19 +193,13 @@ def comparator_deck(env, cells, sweeps, name):
         "Cw_clk clk vss {0.2f*20*cscale*wire_scale}",
     ]
     vectors = []
-    for key, levels in sweeps.items():
+    for key, source in sources.items():
         instance, seed, swap = key
         cell = "zcal_comp" if seed is None else f"zcal_comp_s{seed}"
-        # the input moves while the clock is low, between decisions
-        points = [f"0 {{vdd/2+({levels[0]:.6g})}}"]
-        for index in range(1, len(levels)):
-            t = index * CLOCK_PS + CLOCK_PS // 4
-            points.append(f"{t}p {{vdd/2+({levels[index - 1]:.6g})}}")
-            points.append(f"{t + EDGE_PS}p {{vdd/2+({levels[index]:.6g})}}")
         tag = f"{instance}_{swap}"
+        lines += [f"* {tag}: replica node behind 100 ohm and its pad, reference behind its divider"]
+        lines += source
         lines += [
-            f"* {tag}: replica node behind 100 ohm and its pad, reference behind its divider",
-            f"vin_{tag} ins_{tag} 0 pwl({' '.join(points)})",
             f"Rin_{tag} ins_{tag} inp_{tag} {{100*rscale}}",
             f"Cin_{tag} inp_{tag} vss {{150f*cscale}}",
             f"vref_{tag} refs_{tag} 0 {{vdd/2}}",
@@ -176,6 +209,7 @@ def comparator_deck(env, cells, sweeps, name):
             f"Cl_{tag} out_{tag} vss {{1f*cscale}}",
         ]
         vectors += [f"v(inp_{tag})", f"v(inn_{tag})", f"v(out_{tag})"]
+        vectors += [f"v({net}_{tag})" for net in extra]
     lines += [
         "",
         "* At ff the run stopped at clock edges with \"timestep too small\", after singular",
@@ -183,7 +217,7 @@ def comparator_deck(env, cells, sweeps, name):
         "* let it run, where 4 and 5 ps limits, slower edges and gear did not.",
         ".options klu rshunt=1e12",
         ".control",
-        f"tran 2p {cycles * CLOCK_PS}p",
+        f"tran 2p {stop_ps}p",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {env['folder']}/{name}.txt " + " ".join(vectors),
@@ -192,6 +226,15 @@ def comparator_deck(env, cells, sweeps, name):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def bisection_centres(env, name):
+    """Where each comparator's bisection ended, from its integrator at the end of the run."""
+    names = ["time"] + [f"v(acc_{key[0]}_{key[2]})" for key in comparators()]
+    wave = ngspice.read_wrdata(env["folder"] / f"{name}.txt", names)
+    moved = [wave[f"v(acc_{key[0]}_{key[2]})"][-1] for key in comparators()]
+    found = zm.bisection_result(moved, BISECT_SPAN, BISECT_STEPS)
+    return dict(zip(comparators(), found))
 
 
 def comparators():
@@ -315,14 +358,15 @@ def main():
 
     run("replica", replica_deck(env, plan))
 
-    # Each stage sweeps every comparator around the threshold that the stage before found.
-    # Only the last one comes back down, so the first two cost a single pass each.
-    found = {key: (0.0, None, 0.0) for key in comparators()}
-    for name, step, span, both in STAGES:
-        sweeps = {key: stair(found[key][0], span, step, both) for key in comparators()}
-        run(name, comparator_deck(env, cells, sweeps, name))
-        found = thresholds(env, name, sweeps, both)
-    results = found
+    # The bisection centres the fine sweep, which alone gives the figures.
+    sources = {key: bisection_source(f"{key[0]}_{key[2]}", BISECT_STEPS, BISECT_SPAN) for key in comparators()}
+    run("bisection", comparator_deck(env, cells, sources, "bisection",
+                                     BISECT_STEPS * CLOCK_PS + 300, extra=("acc",)))
+    centres = bisection_centres(env, "bisection")
+    sweeps = {key: stair(centres[key], FINE_SPAN, FINE_STEP) for key in comparators()}
+    sources = {key: sweep_source(f"{key[0]}_{key[2]}", levels) for key, levels in sweeps.items()}
+    run("fine", comparator_deck(env, cells, sources, "fine", len(next(iter(sweeps.values()))) * CLOCK_PS))
+    results = thresholds(env, "fine", sweeps)
 
     figures.update(replica_figures(env, plan, codes))
     figures.update(comparator_figures(results))

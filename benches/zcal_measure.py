@@ -80,3 +80,19 @@ def half_unit_code(conductances, half_conductance, target_ohm):
         raise MeasureError("the half-weight unit adds no conductance")
     candidates = np.stack([conductances, conductances + half_conductance], axis=1).ravel()
     return int(np.argmin(np.abs(candidates - 1 / target_ohm)))
+
+
+def bisection_result(moved, span, steps):
+    """Thresholds from bisections that started at 0 and moved by span/4, span/8, ... against STEPS decisions.
+
+    A threshold outside +-span/2 leaves its search pinned at an edge of the
+    window, which raises.
+    """
+    moved = np.asarray(moved, dtype=float)
+    if moved.size == 0 or not np.all(np.isfinite(moved)):
+        raise MeasureError("bisection results are missing or not finite")
+    edge = span / 2 * (1 - 2.0 ** (1 - steps))
+    outside = np.flatnonzero(np.abs(moved) > edge)
+    if outside.size:
+        raise MeasureError(f"threshold outside the bisection window for entries {outside.tolist()}")
+    return moved

@@ -113,9 +113,9 @@ def test_stair_up_only():
     assert np.allclose(zcal.stair(-1e-3, 1e-3, 0.5e-3, both=False), [-2e-3, -1.5e-3, -1e-3, -0.5e-3, 0])
 
 
-def decide(levels, rising, falling):
+def decide(levels, rising, falling, state=0):
     """An ideal comparator with hysteresis: it flips up above RISING and down below FALLING."""
-    state, decisions = 0, []
+    decisions = []
     for level in levels:
         state = 1 if level > rising else 0 if level < falling else state
         decisions.append(state)
@@ -123,30 +123,45 @@ def decide(levels, rising, falling):
 
 
 def staged_threshold(rising, falling):
-    centre = 0.0
-    for _, step, span, both in zcal.STAGES:
-        levels = zcal.stair(centre, span, step, both)
-        decisions = decide(levels, rising, falling)
-        half = len(levels) // 2 if both else len(levels)
-        up, _ = zm.threshold(levels[:half], decisions[:half], 4 * step)
-        if not both:
-            centre = up
-            continue
-        down, _ = zm.threshold(levels[half:], decisions[half:], 4 * step)
-        centre = (up + down) / 2
-    return centre
+    position, state = 0.0, 0
+    for step in range(1, zcal.BISECT_STEPS + 1):
+        state = decide([position], rising, falling, state)[0]
+        position += zcal.BISECT_SPAN / 2 ** (step + 1) * (-1 if state else 1)
+    centre = zm.bisection_result([position], zcal.BISECT_SPAN, zcal.BISECT_STEPS)[0]
+    levels = zcal.stair(centre, zcal.FINE_SPAN, zcal.FINE_STEP)
+    decisions = decide(levels, rising, falling)
+    half = len(levels) // 2
+    up, _ = zm.threshold(levels[:half], decisions[:half], 4 * zcal.FINE_STEP)
+    down, _ = zm.threshold(levels[half:], decisions[half:], 4 * zcal.FINE_STEP)
+    return (up + down) / 2
 
 
 @pytest.mark.parametrize("offset", [-21.3e-3, -9.7e-3, -0.11e-3, 0.0, 2.99e-3, 13.6e-3, 22.9e-3])
 @pytest.mark.parametrize("hysteresis", [0.0, 0.3e-3, 0.6e-3])
 def test_staged_search_lands_within_a_fine_step(offset, hysteresis):
     found = staged_threshold(offset + hysteresis / 2, offset - hysteresis / 2)
-    assert abs(found - offset) <= zcal.STAGES[-1][1]
+    assert abs(found - offset) <= zcal.FINE_STEP
 
 
-def test_staged_search_fails_beyond_the_coarse_span():
+def test_staged_search_fails_beyond_the_bisection_window():
     with pytest.raises(zm.MeasureError):
         staged_threshold(30e-3, 30e-3)
+    with pytest.raises(zm.MeasureError):
+        staged_threshold(-30e-3, -30e-3)
+
+
+def test_bisection_result_keeps_an_inner_end_and_rejects_a_pinned_one():
+    span, steps = 48e-3, 8
+    assert zm.bisection_result([-9.7e-3, 0.2e-3], span, steps) == pytest.approx([-9.7e-3, 0.2e-3])
+    # every move the same way ends 0.09 mV inside the window's edge
+    pinned = span / 2 * (1 - 2.0 ** -steps)
+    for moved in (pinned, -pinned):
+        with pytest.raises(zm.MeasureError):
+            zm.bisection_result([0.0, moved], span, steps)
+    with pytest.raises(zm.MeasureError):
+        zm.bisection_result([float("nan")], span, steps)
+    with pytest.raises(zm.MeasureError):
+        zm.bisection_result([], span, steps)
 
 
 def test_offsets_go_on_every_device_and_rename_the_cell():
