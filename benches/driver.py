@@ -28,6 +28,11 @@ STEP = 0.01
 TERM_STEP = 0.1
 OFF_STEP = 0.05
 WINDOW_PS = 600
+# These windows only move a forced level by a few tens of millivolts or start
+# from the operating point, and settle within 90 ps at every corner, so they
+# are half as long.
+SHORT_WINDOW_PS = 300
+SHORT_WINDOWS = ("settle", "imp_a", "imp_b", "fit_b", "q1_b", "q3_a", "q3_b")
 EDGE_PS = 20
 POWER_SETTLE_BITS = 8
 DEEMPH_SETTLE_BITS = 4
@@ -43,12 +48,13 @@ def code_lines(prefix, code):
 
 def enable_lines(plan, vdd):
     """Group enables of the driver, one PWL source each, from the windows' codes."""
+    starts = window_starts(plan)
     lines = []
     for leg in ("pu", "pd"):
         for k in range(7):
             levels = [vdd * (w[f"{leg}_code"] >> k & 1) * w["en"] for w in plan]
-            lines.append(f"v{leg}_en{k} {leg}_en{k} 0 pwl({pwl_windows(levels)})")
-    lines.append(f"vdm_en dm_en 0 pwl({pwl_windows([vdd * w['en'] for w in plan])})")
+            lines.append(f"v{leg}_en{k} {leg}_en{k} 0 pwl({pwl_windows(levels, starts)})")
+    lines.append(f"vdm_en dm_en 0 pwl({pwl_windows([vdd * w['en'] for w in plan], starts)})")
     return lines
 
 
@@ -67,19 +73,29 @@ DRIVER_PORTS = ("d db dm dmb " + " ".join(f"pu_en{k}" for k in range(7)) + " "
                 + " ".join(f"deemph{k}" for k in range(4)))
 
 
-def pwl_windows(levels, edge_ps=EDGE_PS):
-    """PWL text that holds levels[k] through window k and moves in edge_ps at its start."""
+def window_starts(plan):
+    """Start of every window of the plan and the end of the last, in ps."""
+    return list(np.cumsum([0] + [w["length"] for w in plan]))
+
+
+def pwl_windows(levels, starts=None, edge_ps=EDGE_PS):
+    """PWL text that holds levels[k] through window k and moves in edge_ps at its start.
+
+    STARTS holds each window's start in ps; without it every window is WINDOW_PS long.
+    """
+    if starts is None:
+        starts = [index * WINDOW_PS for index in range(len(levels))]
     points = [f"0 {levels[0]}"]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
-            t = index * WINDOW_PS
+            t = starts[index]
             points.append(f"{t}p {levels[index - 1]}")
             points.append(f"{t + edge_ps}p {levels[index]}")
     return " ".join(points)
 
 
 def static_plan(vdd, codes):
-    """One dict a window: the bench's stimulus levels, held for WINDOW_PS each."""
+    """One dict a window: the bench's stimulus levels and how long they are held."""
     base = {"d": 1, "dm": 0, "deemph": (0, 0, 0, 0), "en": 1, "pu_code": codes[0], "pd_code": codes[1],
             "track": 1, "fp": -STEP, "fn": -STEP, "tp": TERM_STEP, "tn": -TERM_STEP, "op": 0.0}
     plan = []
@@ -87,6 +103,7 @@ def static_plan(vdd, codes):
     def add(tag, **changes):
         window = dict(base, **changes)
         window["tag"] = tag
+        window["length"] = SHORT_WINDOW_PS if tag in SHORT_WINDOWS else WINDOW_PS
         plan.append(window)
 
     # levels and impedance into the termination, d high
@@ -120,19 +137,20 @@ def static_plan(vdd, codes):
 
 def static_deck(env, plan):
     vdd = env["vdd"]
-    series = lambda key, scale=1.0: pwl_windows([scale * w[key] for w in plan])
+    starts = window_starts(plan)
+    series = lambda key, scale=1.0: pwl_windows([scale * w[key] for w in plan], starts)
     lines = preamble("* driver bench, static figures", env)
     lines += [
         "vsup vdd 0 {vdd}",
         "vss vss 0 0",
         f"vd d 0 pwl({series('d', vdd)})",
-        f"vdb db 0 pwl({pwl_windows([vdd * (1 - w['d']) for w in plan])})",
+        f"vdb db 0 pwl({pwl_windows([vdd * (1 - w['d']) for w in plan], starts)})",
         f"vdm dm 0 pwl({series('dm', vdd)})",
-        f"vdmb dmb 0 pwl({pwl_windows([vdd * (1 - w['dm']) for w in plan])})",
+        f"vdmb dmb 0 pwl({pwl_windows([vdd * (1 - w['dm']) for w in plan], starts)})",
     ]
     lines += enable_lines(plan, vdd)
     for k in range(4):
-        lines.append(f"vdeemph{k} deemph{k} 0 pwl({pwl_windows([vdd * w['deemph'][k] for w in plan])})")
+        lines.append(f"vdeemph{k} deemph{k} 0 pwl({pwl_windows([vdd * w['deemph'][k] for w in plan], starts)})")
     lines += [
         "",
         "* terminated driver",
@@ -156,15 +174,15 @@ def static_deck(env, plan):
         "",
         "* termination alone, on and off",
         "Xterm_on inp_t inn_t vdd ct_on vdd vss rx_term",
-        f"vtp inp_t 0 pwl({pwl_windows([vdd / 2 + w['tp'] for w in plan])})",
-        f"vtn inn_t 0 pwl({pwl_windows([vdd / 2 + w['tn'] for w in plan])})",
+        f"vtp inp_t 0 pwl({pwl_windows([vdd / 2 + w['tp'] for w in plan], starts)})",
+        f"vtn inn_t 0 pwl({pwl_windows([vdd / 2 + w['tn'] for w in plan], starts)})",
         "Xterm_off inp_o inn_o vss ct_off vdd vss rx_term",
-        f"vop inp_o 0 pwl({pwl_windows([vdd / 2 + w['op'] for w in plan])})",
+        f"vop inp_o 0 pwl({pwl_windows([vdd / 2 + w['op'] for w in plan], starts)})",
         "von inn_o 0 {vdd/2}",
         "",
         ".options klu",
         ".control",
-        f"tran 5p {len(plan) * WINDOW_PS}p",
+        f"tran 5p {starts[-1]}p",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {env['folder']}/static.txt " + " ".join(STATIC_VECTORS),
@@ -290,10 +308,13 @@ def static_figures(env, plan, codes):
     wave = ngspice.read_wrdata(env["folder"] / "static.txt", ["time"] + STATIC_VECTORS)
     time = wave["time"]
     index = {w["tag"]: k for k, w in enumerate(plan)}
+    starts = window_starts(plan)
+
+    def bounds(k):
+        return starts[k] * 1e-12, starts[k + 1] * 1e-12
 
     def at(tag, vector, tolerance=5e-4):
-        k = index[tag]
-        return dm.settled(time, wave[vector], k * WINDOW_PS * 1e-12, (k + 1) * WINDOW_PS * 1e-12, tolerance)
+        return dm.settled(time, wave[vector], *bounds(index[tag]), tolerance)
 
     def current(tag, vector):
         return at(tag, vector, 1e-6)
@@ -354,8 +375,7 @@ def static_figures(env, plan, codes):
         at("imp_a", "v(inp_t)") - at("imp_a", "v(inn_t)"), -current("imp_a", "i(vtp)"),
         at("imp_b", "v(inp_t)") - at("imp_b", "v(inn_t)"), -current("imp_b", "i(vtp)"))
     figures["term_ct_mv"] = 1e3 * at("settle", "v(ct_on)")
-    k = index["off_b"]
-    start, stop = k * WINDOW_PS * 1e-12, (k + 1) * WINDOW_PS * 1e-12
+    start, stop = bounds(index["off_b"])
     figures["term_off_ff"] = 1e15 * dm.charge_capacitance(time, -wave["i(vop)"], start, stop, 2 * OFF_STEP)
     figures["drv_off_ff"] = 1e15 * dm.charge_capacitance(time, wave["i(vfp)"], start, stop, 2 * OFF_STEP)
     figures["drv_off_leak_ua"] = 1e6 * max(abs(current(tag, f"i({source})"))
@@ -367,7 +387,7 @@ def static_figures(env, plan, codes):
         values = []
         for k in range(1, len(plan)):
             if plan[k][key] != plan[k - 1][key]:
-                start, stop = k * WINDOW_PS * 1e-12, (k + 1) * WINDOW_PS * 1e-12
+                start, stop = bounds(k)
                 values.append(abs(dm.charge_capacitance(time, wave[f"i(v{name})"], start, stop, vdd)))
         if not values:
             raise dm.MeasureError(f"{name} never moves in the static plan")

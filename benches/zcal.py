@@ -21,9 +21,6 @@ REPLICA_PORTS = (" ".join(f"pu_en{k}" for k in range(7)) + " pu_half "
                  + " ".join(f"pd_en{k}" for k in range(7)) + " pd_half")
 WINDOW_PS = 200
 EDGE_PS = 10
-# The replica settles early in each window, so the step may grow in the rest of
-# it. Gear keeps the longer steps from ringing on the pad.
-REPLICA_STEP_MAX_PS = 10
 DENSE = 8
 
 # comparator search: a bisection over +-24 mV in eight decisions centres a fine
@@ -88,9 +85,9 @@ def replica_deck(env, plan):
         "Rref zcal_pad rref_i {200*rref_scale}",
         "vrref rref_i 0 0",
         "",
-        ".options klu method=gear",
+        ".options klu",
         ".control",
-        f"tran 5p {len(plan) * WINDOW_PS}p 0 {REPLICA_STEP_MAX_PS}p",
+        f"tran 5p {len(plan) * WINDOW_PS}p",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {env['folder']}/replica.txt v(zcal_pad) v(xrep.zcal_mid) i(vrref)",

@@ -153,6 +153,23 @@ def test_pwl_windows_holds_each_level():
     assert text == f"0 0 {2 * window}p 0 {2 * window + driver.EDGE_PS}p 0.7"
 
 
+def test_pwl_windows_follows_uneven_windows():
+    text = driver.pwl_windows([0, 0.7, 0.7, 0], [0, 300, 900, 1200])
+    assert text == f"0 0 300p 0 {300 + driver.EDGE_PS}p 0.7 1200p 0.7 {1200 + driver.EDGE_PS}p 0"
+
+
+def test_short_windows_only_where_no_edge_is_measured():
+    plan = driver.static_plan(0.7, (57, 57))
+    starts = driver.window_starts(plan)
+    assert starts[0] == 0 and len(starts) == len(plan) + 1
+    assert all(b > a for a, b in zip(starts, starts[1:]))
+    for previous, window in zip(plan, plan[1:]):
+        if window["length"] < driver.WINDOW_PS:
+            assert window["d"] == previous["d"] and window["dm"] == previous["dm"]
+            assert window["pu_code"] == previous["pu_code"] and window["deemph"] == previous["deemph"]
+            assert window["en"] == 1 and window["tag"] not in ("off_a", "off_b")
+
+
 def test_static_plan_has_unique_windows():
     plan = driver.static_plan(0.7, (57, 57))
     tags = [window["tag"] for window in plan]
