@@ -120,7 +120,7 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - ser_mux2 had 62 devices in five static latches, two inverters and an AOI22. A version with clocked-inverter latches and no keepers (34 devices) left its held nodes floating while the clock is parked, and the operating point of ser16 failed after gmin and source stepping. The cell now uses five static transmission-gate latches of 8 devices each, and the AOI22 reads the latches' restored nodes directly, which gives 48 devices. The twelve cells in the lane drop from 744 to 576 devices.
 - The ser16 bench cost 449 CPU s at tt. Most of the first pass went into an operating point that needed source stepping, and it simulated 1.6 ns to find one clk_word edge. Both passes now start from zero with the dividers set (`uic`), the first pass stops at 0.8 ns, the main run uses KLU, and the divider scan starts at 16 GHz. A 4 ps step limit passed at ss but stopped the tt run at 3.27 ns (time step too small after a singular matrix at a retimed node of the de-emphasis mux). Gear integration and a shunt conductance on every node did not help, so the step limit stays at 2 ps. ser16_setup took 171 CPU s at ss, and starting from zero with a 2 ps step limit and a 7-step search over -80 to 40 ps brings it to 54 s. The retiming setup time moved from 21.9 to 23.8 ps with the coarser step, which is two steps of the search. With commit d12763b (`signoff sim`) ser16 takes 276, 267 and 237 CPU s at tt, ss and ff and ser16_setup 50, 54 and 52 s, 15.6 CPU minutes in all against about 10 aimed for. The main run (10.8 ns of 940 devices at a 2 ps step limit) is most of it, and it cannot be shorter while 120 bits of both streams are compared. fwd_clock takes 78, 76 and 64 CPU s.
 - The crossed corners were run once each on fwd_clock with `signoff sim --at` (commit d12763b): ss at 0 C, ff at 100 C and 0.665 V, ss with rscale and cscale at 0.85, and ff with both at 1.15. The pads gave 62.47 to 62.51 ps and the mux outputs 61.04 to 63.96 ps, so every case meets the half-period rows and none needed a fix or its own row.
-- The ser16 main run now ends 6 UI earlier, which still compares 123 bits of the main stream and 122 of the de-emphasis stream at tt and ss and 122 and 121 at ff, and the first pass stops at 0.65 ns, since clk_word first rises between 0.48 and 0.53 ns. `dm_delay_ui` moves from 1.0014 to 1.0017 at ss, because the median of the clock-to-output delay takes fewer crossings, and the other rows keep their figures (`signoff sim` at tt, ss and ff, commit 28417a1). A 3 ps step limit passed at tt and ss but stopped the ff run at 1.57 ns with "timestep too small" on ck0, and with 1 Tohm node shunts it stopped in the first pass at 0.58 ns, so the limit stays at 2 ps.
+- The ser16 main run now ends 6 UI earlier, which still compares 123 bits of the main stream and 122 of the de-emphasis stream at tt and ss and 122 and 121 at ff, and the first pass stops at 0.65 ns, since clk_word first rises between 0.48 and 0.53 ns. `dm_delay_ui` moves from 1.0014 to 1.0017 at ss, because the median of the clock-to-output delay takes fewer crossings, and the other rows keep their figures (`signoff sim` at tt, ss and ff with the 2 ps step, commit 28417a1). A 3 ps step limit passed at tt and ss but stopped the ff run at 1.57 ns with "timestep too small" on ck0, and with 1 Tohm node shunts it stopped in the first pass at 0.58 ns. A 2.5 ps limit runs at every corner with 16 % fewer time points (5248 against 6251 at ss), and the window margin moves by at most 0.0024 UI (1.2109 to 1.2085 UI at ff) and `dm_delay_ui` by at most 0.00002 UI (`signoff sim` at tt, ss and ff). The bench now takes 268, 253 and 258 CPU s at tt, ss and ff on a machine loaded to about 7.5 of 8 cores, where the bench as it was took 294 s at ss.
 - fwd_clock now measures from 1.25 to 2.25 ns with a 3 ps step limit, in place of 1.7 to 2.7 ns at 2 ps. From 1.25 ns the baseline wander moves the pad half-periods by at most 0.12 ps, and the half-periods are 62.35 to 62.60 ps at the pads and 61.19 to 63.81 ps at each mux output at tt, ss and ff (`signoff sim`, commit 28417a1), against 62.46 to 62.53 and 61.11 to 63.89 ps before. The drift between the two windows stays below 0.07 ps.
 
 ### Sampler
