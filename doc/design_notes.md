@@ -40,7 +40,7 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - With 2-fin NAND2 and NOR2 devices and 2-fin stacks, the pull-up turned on 3.1 ps before the pull-down turned off on a rising pad at ss (quick deck, code 72). The gate that turns its device off must travel 70 % of the swing and the other only 30 %, so equal drive is not enough. The data devices in the stacks are now one fin against 4 fins (NAND pmos) and 3 fins (NOR nmos) in parallel, which gives 5.3 ps on rising and 4.0 ps on falling pads at ss, 3.1 and 2.5 ps at tt and 2.2 and 1.7 ps at ff (bench `driver`, `signoff sim`, commit c4a92ed). R21 had 0.5 to 0.7 ps on falling pads at ss.
 - The group enables of the de-emphasis select first came from 2-fin gates, which took about 400 ps at ss to drive 12 fF of wire and the slices' enable inputs, and the bench's settling check failed. 4-fin NAND2 gates and 6-fin inverters settle within the 600 ps windows.
 - The driver bench's break-before-make check first cut its record at a data edge, so a turn-on at the start had its partner outside the record. Events within 20 ps of either end are now left out.
-- A 20 ps step limit on the static run rang from step to step by 0.6 mV on the pads and by up to 18 uA in the forcing sources under trapezoidal integration, and the settling check stopped the bench. Gear at 20 ps ran, but the trapezoid sum of its currents is not the charge, and the off capacitance of the termination moved from 38.2 to 35.9 fF (ss). The step limit stays at 5 ps. Instead the seven windows that only move a forced level by a few tens of millivolts or start from the operating point are 300 ps long, since they settle within 90 ps at every corner. That is 2.1 ns less and 14 % fewer time points (2606 against 3026 at ss), and every figure stays within 0.01 % of its value before at tt, ss and ff (`signoff sim`, commit 28417a1).
+- A 20 ps step limit on the static run rang from step to step by 0.6 mV on the pads and by up to 18 uA in the forcing sources under trapezoidal integration, and the settling check stopped the bench. Gear at 20 ps ran, but the trapezoid sum of its currents is not the charge, and the off capacitance of the termination moved from 38.2 to 35.9 fF (ss). The step limit stays at 5 ps. Instead the seven windows that only move a forced level by a few tens of millivolts or start from the operating point are 300 ps long, since they settle within 90 ps at every corner. That is 2.1 ns less and 14 % fewer time points (2606 against 3026 at ss), and every figure stays within 0.01 % of its value before at tt, ss and ff (`signoff sim`, commit 28417a1). The bench took 97 CPU s at ss against 122 s for the bench as it was in a run beside it.
 
 ### Impedance calibration
 - The first comparator sweep (242 clock periods at a 2 ps step) ran for 16 CPU minutes at tt and then stopped at a clock edge with "timestep too small". A coarse sweep of 4 mV steps, then a fine one of 0.25 mV around each threshold, is much cheaper.
@@ -48,7 +48,7 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - At ff the comparator sweep stopped at clock edges with "timestep too small", first on the inner node of the clock stand-in and, with a plain source resistance in its place, on the clock node, with singular thermal nodes reported before it. A 1 pS shunt on every node (`rshunt=1e12`) moved the failure to a later edge, and 4 and 5 ps step limits, 40 ps clock edges and gear integration each failed somewhere. A 2 ps step limit with the shunt runs at every corner and costs about twice as much.
 - With 2-fin swap gates, the swap-averaged offset reached 3.0 mV in one of three fixed-seed comparators (bench `zcal`, tt), because each swap state passes the inputs through its own pair of gates, whose mismatch does not chop out. The gates are now 8 fins.
 - The bench cost 322, 350 and 339 CPU seconds at tt, ss and ff (`signoff sim`), about 170 of them in the fine sweep, which went 2.5 mV either side of each threshold in 0.25 mV steps, up and back down. The coarse sweep now goes up only, a medium one of 1 mV steps goes up only over 2.5 mV either side, and only the fine sweep (1.25 mV either side) comes back down for the hysteresis. That is 41 clock periods a comparator in place of 68, and the bench takes 232, 213 and 224 CPU seconds at tt, ss and ff (`signoff sim`, about 50 s of each in the replica and 90 s in the fine sweep) on a loaded machine, with both rows met at every corner.
-- The coarse and medium comparator sweeps (19 clock periods) are now one bisection of eight decisions over 24 mV either side, in which the input moves against every decision on a bench integrator and ends within 0.1 mV of the threshold. It centres the fine sweep, which now covers 1 mV either side in 0.25 mV steps, up and back down (18 periods in place of 22). A comparator takes 26 clock periods in place of 41. The chopped offset moves from 0.350 to 0.344 mV at tt and from 0.389 to 0.307 mV at ss against the 3 mV limit, because the fine grid now sits on the bisection's result, and the hysteresis figures move by up to one fine step. The replica run was tried with gear and a 10 ps step limit, which saved about 40 % of its time points at ss and ff but stopped at tt with "timestep too small" on a slice gate, so the replica run is unchanged.
+- The coarse and medium comparator sweeps (19 clock periods) are now one bisection of eight decisions over 24 mV either side, in which the input moves against every decision on a bench integrator and ends within 0.1 mV of the threshold. It centres the fine sweep, which now covers 1 mV either side in 0.25 mV steps, up and back down (18 periods in place of 22). A comparator takes 26 clock periods in place of 41. The chopped offset moves from 0.350 to 0.344 mV at tt and from 0.389 to 0.307 mV at ss against the 3 mV limit, because the fine grid now sits on the bisection's result, and the hysteresis figures move by up to one fine step. The bench takes 174, 169 and 151 CPU s at tt, ss and ff (`signoff sim`, commit 28417a1) on the loaded machine, where the bench as it was took 222 s at ss in a run beside it. The replica run was tried with gear and a 10 ps step limit, which saved about 40 % of its time points at ss and ff but stopped at tt with "timestep too small" on a slice gate, so the replica run is unchanged.
 
 ### Receive clock path and deserialiser
 - The first clk_rx (a 4-fin input stage and one 4-fin buffer) took 30 ps from the pads to ck, 0.72 UI with the assumed 15 ps sampler lag, because of the ck wire and the sampler's clock load. The input stage went to 16 fins and the buffer to 12.
@@ -121,7 +121,7 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - The ser16 bench cost 449 CPU s at tt. Most of the first pass went into an operating point that needed source stepping, and it simulated 1.6 ns to find one clk_word edge. Both passes now start from zero with the dividers set (`uic`), the first pass stops at 0.8 ns, the main run uses KLU, and the divider scan starts at 16 GHz. A 4 ps step limit passed at ss but stopped the tt run at 3.27 ns (time step too small after a singular matrix at a retimed node of the de-emphasis mux). Gear integration and a shunt conductance on every node did not help, so the step limit stays at 2 ps. ser16_setup took 171 CPU s at ss, and starting from zero with a 2 ps step limit and a 7-step search over -80 to 40 ps brings it to 54 s. The retiming setup time moved from 21.9 to 23.8 ps with the coarser step, which is two steps of the search. With commit d12763b (`signoff sim`) ser16 takes 276, 267 and 237 CPU s at tt, ss and ff and ser16_setup 50, 54 and 52 s, 15.6 CPU minutes in all against about 10 aimed for. The main run (10.8 ns of 940 devices at a 2 ps step limit) is most of it, and it cannot be shorter while 120 bits of both streams are compared. fwd_clock takes 78, 76 and 64 CPU s.
 - The crossed corners were run once each on fwd_clock with `signoff sim --at` (commit d12763b): ss at 0 C, ff at 100 C and 0.665 V, ss with rscale and cscale at 0.85, and ff with both at 1.15. The pads gave 62.47 to 62.51 ps and the mux outputs 61.04 to 63.96 ps, so every case meets the half-period rows and none needed a fix or its own row.
 - The ser16 main run now ends 6 UI earlier, which still compares 123 bits of the main stream and 122 of the de-emphasis stream at tt and ss and 122 and 121 at ff, and the first pass stops at 0.65 ns, since clk_word first rises between 0.48 and 0.53 ns. `dm_delay_ui` moves from 1.0014 to 1.0017 at ss, because the median of the clock-to-output delay takes fewer crossings, and the other rows keep their figures (`signoff sim` at tt, ss and ff with the 2 ps step, commit 28417a1). A 3 ps step limit passed at tt and ss but stopped the ff run at 1.57 ns with "timestep too small" on ck0, and with 1 Tohm node shunts it stopped in the first pass at 0.58 ns. A 2.5 ps limit runs at every corner with 16 % fewer time points (5248 against 6251 at ss), and the window margin moves by at most 0.0024 UI (1.2109 to 1.2085 UI at ff) and `dm_delay_ui` by at most 0.00002 UI (`signoff sim` at tt, ss and ff). The bench now takes 268, 253 and 258 CPU s at tt, ss and ff on a machine loaded to about 7.5 of 8 cores, where the bench as it was took 294 s at ss.
-- fwd_clock now measures from 1.25 to 2.25 ns with a 3 ps step limit, in place of 1.7 to 2.7 ns at 2 ps. From 1.25 ns the baseline wander moves the pad half-periods by at most 0.12 ps, and the half-periods are 62.35 to 62.60 ps at the pads and 61.19 to 63.81 ps at each mux output at tt, ss and ff (`signoff sim`, commit 28417a1), against 62.46 to 62.53 and 61.11 to 63.89 ps before. The drift between the two windows stays below 0.07 ps.
+- fwd_clock now measures from 1.25 to 2.25 ns with a 3 ps step limit, in place of 1.7 to 2.7 ns at 2 ps. From 1.25 ns the baseline wander moves the pad half-periods by at most 0.12 ps, and the half-periods are 62.35 to 62.60 ps at the pads and 61.19 to 63.81 ps at each mux output at tt, ss and ff (`signoff sim`, commit 6119e61), against 62.46 to 62.53 and 61.11 to 63.89 ps before. The drift between the two windows stays below 0.07 ps. The bench takes 60, 58 and 53 CPU s at tt, ss and ff on the loaded machine, where the bench as it was took 73 s at ss in a run beside it.
 
 ### Sampler
 - A NAND SR latch was too slow (over 50 ps at tt) because qb moved only after q. A set/clear latch now moves both outputs together.
@@ -141,7 +141,7 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - Under mismatch the trim is far from even. The 1-fin and 2-fin legs run near threshold, so their device offsets change their current several times over, and single steps reach 8 mV (seed 137, trims 0 and -1). Seeds 102 and 145 step backwards near their crossing (-0.24 mV at trim -4 and +0.63 mV at -3, and -0.96 mV at -8 and +2.0 mV at -7), so the logic's first offset search failed on them and left their trims at 0. The worst offset after trim was then 15.37 mV against 12, and 6.4 mV over the other 46 samplers (bench `mismatch`, tt). The search now also counts the decisions at six codes around its result and keeps the one nearest an even split (Logic), which gives 6.54 mV at worst with no failed search (bench `mismatch`, `signoff sim`, tt, commit 4895701). The uneven trim itself stays, because legs of more fins in series were weak at small codes in the earlier trial.
 - The sampler bench was run once at four crossed corners outside CI (`signoff sim --at`). At ss and 0 C the trim range falls to 37.0 mV, and at ff with 0.665 V and 100 C the largest step rises to 3.38 mV. ss with R and C at 0.85 gives a step of 3.16 mV, of which about 0.35 mV is the disagreement between -0 and +0 from the memory. ff with R and C at 1.15 meets every row, and the decision times stay below 40 ps everywhere. The legs and the pair both run near threshold, so the trim's strength moves by about 30 % between ss at 0 C and ss at 100 C, and with the compression above no single scale of the legs meets 40 mV and 3 mV at once. A more linear trim is needed, and the case is listed as pending.
 - The planned fault of a shrunk sampler tail was first tried with the tail at 3 fins, and the bench stopped in its trim search at ss before it printed `resolve_ps`. The bench now prints its timing first, and a sampler that cannot be trimmed leaves only the trim and memory figures out. With the tail at 2 fins the sampler misses 25 of its decisions at ss and `resolve_ps` reads 125 ps, the whole period, while at tt it still resolves in 56.2 ps and the bench runs to its end (bench `sampler` on a patched copy, ss and tt).
-- The trim run took 186 of the bench's 280 CPU s at ss (`signoff sim`, commit 9ba8707). The curve through codes +31 and -31 lies within 0.44 mV of every code's threshold at tt, ss and ff, so each code is now searched over 2 mV in five steps in place of 12 mV in eight, and a code found at the window's edge is searched once more over 16 mV. The memory run searches 2 mV in five steps. Codes +31 and -31 are searched in their own run at the trim run's 2 ps step, and the timing run at 0.5 ps drives all three codes around their thresholds for seven clock edges in place of seventeen. The resolve and latch times move by at most 0.02 ps. Single thresholds move by up to 0.13 mV (0.06 mV rms at ss), which is the decision-order effect above, so the largest trim step reads 2.656 mV in place of 2.761 at tt, 2.753 in place of 2.709 at ss and 2.769 in place of 2.717 at ff. The fault `sampler_tail` still fails `sampler_resolve` at ss (125 ps, 18 missed decisions, `signoff sim` on a patched copy).
+- The trim run took 186 of the bench's 280 CPU s at ss (`signoff sim`, commit 9ba8707). The curve through codes +31 and -31 lies within 0.44 mV of every code's threshold at tt, ss and ff, so each code is now searched over 2 mV in five steps in place of 12 mV in eight, and a code found at the window's edge is searched once more over 16 mV. The memory run searches 2 mV in five steps. Codes +31 and -31 are searched in their own run at the trim run's 2 ps step, and the timing run at 0.5 ps drives all three codes around their thresholds for seven clock edges in place of seventeen. The resolve and latch times move by at most 0.02 ps. Single thresholds move by up to 0.13 mV (0.06 mV rms at ss), which is the decision-order effect above, so the largest trim step reads 2.656 mV in place of 2.761 at tt, 2.753 in place of 2.709 at ss and 2.769 in place of 2.717 at ff. The fault `sampler_tail` still fails `sampler_resolve` at ss (125 ps, 18 missed decisions, `signoff sim` on a patched copy). The bench takes 161, 171 and 172 CPU s at tt, ss and ff (`signoff sim`, commit 6119e61) on a machine loaded to about 7.5 of 8 cores, where the bench as it was took 266 s at ss in a run beside it.
 
 ### Logic
 - The first Verilator run sent codes of 0 and raised ck_en with the clock driver off. The bench's reset started low, so no falling edge ever reached the asynchronous resets and the engine sat in an unused state that reports done. The bench now takes reset from high to low, and the engine has no state outside its sequence.
