@@ -2,6 +2,7 @@
 """deser16 with known even and odd streams: bit errors, bit mapping, word launch timing and the first stage's launch window."""
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -19,8 +20,8 @@ WORD = 8 * PERIOD
 EDGE = 15e-12
 DATA_EDGE = 12e-12
 SOURCE_OHMS = 2000
-WORDS = 14
-FIRST_WORD_TIME = 3e-9
+WORDS = 13
+FIRST_WORD_TIME = 2.25e-9
 SEED = 16
 
 # Sampler clock-to-output moves with the input amplitude, so each decision
@@ -30,8 +31,13 @@ LAUNCHES = (20e-12, 60e-12)
 # the latest decision that the locked sampler row allows
 SAMPLER_LATEST = 60e-12
 
-# A 4 ps step limit stops at ff with a time step too small on ckd.
-MAX_STEP = 2e-12
+# Gear integration with a 4 ps step limit stops at ff with a time step too
+# small on ckd, so both decks integrate with the trapezoidal rule.
+MAX_STEP = 4e-12
+
+# Gmin stepping never converges on these decks and costs about 2600
+# iterations before source stepping finds the same operating point.
+OPTIONS = ".options method=trap gminsteps=0"
 
 # First-stage sweep. Each test launch follows a bit launched at SAFE_LAUNCH
 # and carries the opposite value, so a late test bit and an early one that
@@ -54,6 +60,33 @@ def pwl(times, levels, vdd):
     return " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
 
 
+# The word check is driven by B sources with tanh edges. Every corner of a
+# PWL or pulse source is a breakpoint, after which the step restarts at a
+# tenth of its size, and those restarts took a third of the check's time points.
+def tanh_stream(times, levels, vdd):
+    """B-source expression for a logic stream that takes LEVELS[k] at TIMES[k], each edge a tanh with DATA_EDGE's 10-90 % time."""
+    width = 0.8 * DATA_EDGE / (2 * np.arctanh(0.8))
+    terms = [f"{levels[0]}"]
+    for t, previous, level in zip(times[1:], levels[:-1], levels[1:]):
+        if level != previous:
+            sign = "+" if level > previous else "-"
+            terms.append(f"{sign}0.5*(1+tanh((time-{t:.6g})/{width:.4g}))")
+    return f"{vdd:.6g}*(" + "\n+ ".join(terms) + ")"
+
+
+def tanh_clock(vdd):
+    """B-source expression for ckp, rising at m * PERIOD + EDGE / 2 with EDGE's 10-90 % time.
+
+    It is held high until the middle of the first high phase, where the
+    smooth wave peaks, so it starts high like the pulse source.
+    """
+    sharpness = 2 * np.arctanh(0.8) * PERIOD / (2 * np.pi * 0.8 * EDGE)
+    peak = EDGE / 2 + PERIOD / 4
+    wave = (f"{vdd / 2:.6g}*(1+tanh({sharpness:.4g}*sin({2 * np.pi / PERIOD:.6g}*(time-{EDGE / 2:.6g})))"
+            f"/tanh({sharpness:.4g}))")
+    return f"time < {peak:.6g} ? {vdd:.6g} : {wave}"
+
+
 def deck(header, netlist, vdd, bits, launches, stop):
     even, odd = bits[0::2], bits[1::2]
     slots = np.arange(even.size)
@@ -62,23 +95,22 @@ def deck(header, netlist, vdd, bits, launches, stop):
     odd_times = slots * PERIOD + EDGE / 2 + PERIOD / 2 + launches[1::2]
     rxd = " ".join(f"rxd{k}" for k in range(WIDTH))
     loads = "\n".join(f"Cl{k} rxd{k} 0 {LOAD}" for k in range(WIDTH))
-    half = PERIOD / 2
     return f"""deser16 bench
 {header}
 {netlist}
 .include {ROOT}/spice/deser16.sp
 Vdd vdd 0 {{vdd}}
 Vdes vdes 0 {{vdd}}
-Vckp ckp 0 pulse({vdd:.6g} 0 {half:.6g} {EDGE:.4g} {EDGE:.4g} {half - EDGE:.6g} {PERIOD:.6g})
-Vckn ckn 0 pulse(0 {vdd:.6g} {half:.6g} {EDGE:.4g} {EDGE:.4g} {half - EDGE:.6g} {PERIOD:.6g})
+Bckp ckp 0 v={tanh_clock(vdd)}
+Bckn ckn 0 v={vdd:.6g}-v(ckp)
 Rckp ckp ckd 100
 Rckn ckn ckdb 100
 Cwckd ckd 0 {{0.2f*30*cscale*wire_scale}}
 Cwckdb ckdb 0 {{0.2f*30*cscale*wire_scale}}
-Vs0 s0_s 0 pwl({pwl(even_times, even, vdd)})
-Vs0b s0b_s 0 pwl({pwl(even_times, 1 - even, vdd)})
-Vs1 s1_s 0 pwl({pwl(odd_times, odd, vdd)})
-Vs1b s1b_s 0 pwl({pwl(odd_times, 1 - odd, vdd)})
+Bs0 s0_s 0 v={tanh_stream(even_times, even, vdd)}
+Bs0b s0b_s 0 v={vdd:.6g}-v(s0_s)
+Bs1 s1_s 0 v={tanh_stream(odd_times, odd, vdd)}
+Bs1b s1b_s 0 v={vdd:.6g}-v(s1_s)
 Rs0 s0_s s0 {SOURCE_OHMS}
 Rs0b s0b_s s0b {SOURCE_OHMS}
 Rs1 s1_s s1 {SOURCE_OHMS}
@@ -90,7 +122,7 @@ Cws1b s1b 0 {{0.2f*10*cscale*wire_scale}}
 Xdes s0 s0b s1 s1b ckd ckdb {rxd} rclk_word vdes 0 deser16
 {loads}
 Clrclk rclk_word 0 {{0.2f*50*cscale*wire_scale + 2f}}
-.options method=gear
+{OPTIONS}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -136,7 +168,7 @@ Xe21 e1 c2q c2qb e10 e11 vdd 0 des_demux2
 Xo20 o0 c2q c2qb o00 o01 vdd 0 des_demux2
 Xo21 o1 c2q c2qb o10 o11 vdd 0 des_demux2
 {wires}
-.options method=gear
+{OPTIONS}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -192,7 +224,8 @@ def sweep(header, netlist, vdd, folder):
 
 def check(header, netlist, vdd, folder):
     rng = np.random.default_rng(SEED)
-    stop = FIRST_WORD_TIME + (WORDS + 1) * WORD
+    # WORDS rising edges of rclk_word after FIRST_WORD_TIME, whatever the divider's phase
+    stop = FIRST_WORD_TIME + WORDS * WORD + 20e-12
     count = int(np.ceil(stop / PERIOD)) * 2 + 4
     bits = rng.integers(0, 2, count)
     launches = rng.choice(LAUNCHES, count)
@@ -204,7 +237,7 @@ def check(header, netlist, vdd, folder):
     rises = crossings(time, clock, vdd / 2, "rise")
     falls = crossings(time, clock, vdd / 2, "fall")
     captures = rises[(rises > FIRST_WORD_TIME) & (rises < time[-1] - 10e-12)]
-    if captures.size < WORDS - 1:
+    if captures.size < WORDS:
         raise MeasureError(f"rclk_word rose only {captures.size} times after the start-up")
     periods = np.diff(captures)
     if np.max(np.abs(periods - WORD)) > 5e-12:
@@ -249,6 +282,8 @@ def main():
     print(f"first_setup_ps = {(min(w[1] for w in windows) - SAMPLER_LATEST) * 1e12:.4g}")
     for k, position in enumerate(result["order"]):
         print(f"rxd{k}_bit = {position}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
 
