@@ -2,6 +2,7 @@
 """Clock-path delay of clk_rx behind the clock lane's channel, sampler lag included."""
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -26,9 +27,10 @@ CK_EN_RISE = 20e-12
 CLOCK_START = 100e-12
 SETTLE = 1.5e-9
 
-# A 1 ps step limit reads the delay 0.19 ps later than 0.5 ps does (tt) at
-# 60 % of the CPU time.
-MAX_STEP = 1e-12
+# Trapezoidal integration with a 2 ps step limit reads the path and the
+# lags within 0.02 ps of gear with a 1 ps limit (tt) on about half the
+# time points.
+MAX_STEP = 2e-12
 
 # sampler lag sweep
 STEP_AMPLITUDE = 0.075
@@ -98,7 +100,7 @@ def deck_head(header, netlist, vdd):
 
 def control(stop, names, data_file):
     return f"""
-.options method=gear
+.options method=trap
 .control
 set wr_singlescale
 set wr_vecnames
@@ -312,6 +314,8 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
 
