@@ -68,18 +68,37 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 
   A stronger cross-coupled pair drifts least, but at the delay that ff needs it breaks both tt and ss. The row stays pending with the committed design's figure.
 - des_demux2 held each of its five latches with a clocked keeper (44 devices). The capture latches now hold with a one-fin keeper that the pass gate overdrives, and the two output latches keep their clocked keepers, which gives 38 devices (84 fewer in the lane). Keepers of that kind in all five latches (34 devices) moved the rxd launch from 50.5 to 81.5 ps and cut the word setup from 458 to 428 ps at tt. The fight at each write raises deser16's power from 156 to 176 uW at tt (bench `deser16`).
-- The deser16 bench sweeps each sampler's launch from -70 to 125 ps after the rising edge of `ckd` in 5 ps steps. Each test bit follows a bit launched at 40 ps and carries the opposite value, so a late test bit and an early one that overwrites the bit before it both show as a wrong bit. The first stage takes every bit over the launch windows below (bench `deser16`, worse of the two streams). The setup side is thinnest at ff, 5 ps beyond the 60 ps in which a sampler must resolve, and the 44-device cell gave the same window there. A 4 ps step limit stopped at ff with a time step too small on `ckd`, so the bench keeps 2 ps.
+- The deser16 bench sweeps each sampler's launch from -70 to 125 ps after the rising edge of `ckd` in 5 ps steps. Each test bit follows a bit launched at 40 ps and carries the opposite value, so a late test bit and an early one that overwrites the bit before it both show as a wrong bit. The first stage takes every bit over the launch windows below (bench `deser16`, worse of the two streams). The setup side is thinnest at ff, 5 ps beyond the 60 ps in which a sampler must resolve, and the 44-device cell gave the same window there. A 4 ps step limit with gear integration stopped at ff with a time step too small on `ckd`, so the bench kept 2 ps until it moved to the trapezoidal rule (below).
 
 | corner | earliest launch | latest launch |
 |---|---|---|
 | tt | -50 ps | 75 ps |
-| ss | -35 ps | 75 ps |
+| ss | -40 ps | 75 ps |
 | ff | -50 ps | 65 ps |
 
 - `ckd` and `ck` do not rise together. `ckd` comes one stage after the input stage but drives the divider and 30 um of wire, so it rises 4.3 ps before `ck` at tt in one pair and 4.1 ps after it at ss (bench `clk_rx`, `ckd_lag_ps`, the smaller of the two pairs over both modes). The deser16 bench counts launches from `ckd`, so both first-stage rows keep 5 ps for this.
 - At ff with the resistors at +15 % the operating point of lane_rx failed in gmin and source stepping and then ran for minutes in the transient operating point. A 1 Tohm shunt on every node (`rshunt`) lets it converge at every locked corner and at slow-cold (ss, 0.665 V, 0 C), fast-hot at low supply (ff, 0.665 V, 100 C), ss with the resistors and capacitors at 0.85 and ff with them at 1.15 (bench `rx_idle` in a throwaway configuration). The idle current there is 97, 236, 141 and 271 uA from vdd. It still does not converge at ff, 0.665 V and 0 C, which stays pending.
 - The deser16 bench now costs 378, 381 and 484 CPU seconds at tt, ss and ff (`signoff sim`, one corner each), about 85 of them in the launch sweep. The word check needs 13 words for its 200 bits after 3 ns of pipeline fill, and the 38-device cells and the sweep's partial deck did not bring it near five minutes over three corners.
 - Two cuts were tried and dropped. A launch sweep of every fourth launch and both ends, followed by a second run of only the 5 ps points left open at either edge, gave an even-stream window of -50 to 70 ps at tt where the uniform sweep gives -50 to 75 ps, and its six-test odd stream gave late bits below the window and early ones above it. The first stage's decisions near an edge appear to depend on the launches around them, so the uniform sweep with its shuffled order stays. Ending the word check after exactly 13 words (16.05 ns in place of 18 ns) met every row at tt with 208 bits, but the run took 432 CPU seconds on a fully loaded machine against 378 before, so the saving could not be shown and the bench was left as it was.
+- Most of the deser16 word check's time points sat just after breakpoints. Every corner of a PWL or pulse source is one, and the simulator restarts there at a tenth of its step. The check's clock and streams now come from B sources with tanh edges of the same 10-90 % time, and a 3 ns slice at tt took 761 time points in place of 1236 (trapezoidal rule, 4 ps limit). The launch sweep keeps its PWL sources, because its window edges move with small changes in the run.
+- Gear integration with a 4 ps step limit stopped at ff with a time step too small on `ckd` in both deser16 decks, while the trapezoidal rule runs at every corner. Limits of 6 and 8 ps stopped on `ckd` with either rule, so the decks keep 4 ps. Gmin stepping never converged on these decks and took about 2600 iterations (22 CPU s at ff) before source stepping found the operating point. The decks now go straight to source stepping and reach the same point, every node within 1 mV (ff).
+- The word check compared words from 3 ns on. The first word that holds only sent bits is captured at 2.2 ns at tt and ss and at 2.8 ns at ff, where the dividers start in the other phase. The check now compares the 13 words after 2.25 ns (208 bits) and stops 13 ns later.
+- With these three changes the bench takes 189, 173 and 213 CPU seconds at tt, ss and ff (`signoff sim`, commit 8408593, figure `cpu_s`) against 378, 381 and 484 in the CI run of 063da8d. Run side by side at tt, the former bench took 428 s (outside signoff) and this one 189 s (`signoff sim`). Every row keeps its verdict. The sweep's hold edge at ss moved from -35 to -40 ps, because the even stream's test bits at -40 and -45 ps are now taken right, and the ff setup edge that sets the row stayed at 65 ps.
+
+The figures before come from the CI run of 063da8d and those after from `signoff sim` at commit 8408593.
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| deser_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| deser_bits | 240 | 208 | 240 | 208 | 240 | 208 |
+| setup_ps | 458.7 | 458.7 | 435.8 | 435.8 | 472.9 | 473.1 |
+| launch_ps | 50.06 | 50.0 | 79.84 | 79.73 | 32.67 | 33.03 |
+| power_uw | 175.5 | 173.5 | 170.0 | 167.3 | 185.5 | 183.5 |
+| first_hold_ps | 50 | 50 | 35 | 40 | 50 | 50 |
+| first_setup_ps | 15 | 15 | 15 | 15 | 5 | 5 |
+
+- With the wires doubled (wire_scale 2) the new deser16 bench runs at ff and meets every row, with 0 errors, 452.2 ps of word setup and a first stage that keeps 5 ps of setup and 50 ps of hold (bench `deser16` run outside signoff with the ff header at wire_scale 2, commit babc82a).
+- The clk_rx bench integrated with gear at a 1 ps step limit. The trapezoidal rule at 2 ps takes about half the time points and reads the delay within 0.05 ps of it at tt and ss and within 0.12 ps at ff. The long-mode delay is 0.4704, 0.5999 and 0.3667 UI at tt, ss and ff against 0.4704, 0.6001 and 0.3648 in the CI run of 063da8d (`signoff sim`, commit 8408593). The bench takes 120, 100 and 107 CPU seconds at tt, ss and ff (`signoff sim`, figure `cpu_s`) against 150, 197 and 222, Run side by side at tt outside signoff, the former bench took 178 s and this one 112 s.
 
 ### Lane
 - The bench's stand-in serialiser first took bits 14 and 15 from the next word, and its two hold stages shared charge. Each bit is now held just before its own window, with a buffer between the stages.
