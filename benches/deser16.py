@@ -35,9 +35,13 @@ SAMPLER_LATEST = 60e-12
 # small on ckd, so both decks integrate with the trapezoidal rule.
 MAX_STEP = 4e-12
 
-# Gmin stepping never converges on these decks and costs about 2600
-# iterations before source stepping finds the same operating point.
-OPTIONS = ".options method=trap gminsteps=0"
+# Gmin stepping never converges on the word check and costs about 2600
+# iterations before source stepping finds the same operating point, so the
+# check starts with source stepping. The sweep keeps gmin stepping, which
+# converges on it at ss and ff, where source stepping would start its
+# dividers in the other state.
+SWEEP_OPTIONS = ".options method=trap"
+CHECK_OPTIONS = ".options method=trap gminsteps=0"
 
 # First-stage sweep. Each test launch follows a bit launched at SAFE_LAUNCH
 # and carries the opposite value, so a late test bit and an early one that
@@ -122,7 +126,7 @@ Cws1b s1b 0 {{0.2f*10*cscale*wire_scale}}
 Xdes s0 s0b s1 s1b ckd ckdb {rxd} rclk_word vdes 0 deser16
 {loads}
 Clrclk rclk_word 0 {{0.2f*50*cscale*wire_scale + 2f}}
-{OPTIONS}
+{CHECK_OPTIONS}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -168,7 +172,7 @@ Xe21 e1 c2q c2qb e10 e11 vdd 0 des_demux2
 Xo20 o0 c2q c2qb o00 o01 vdd 0 des_demux2
 Xo21 o1 c2q c2qb o10 o11 vdd 0 des_demux2
 {wires}
-{OPTIONS}
+{SWEEP_OPTIONS}
 .control
 set wr_singlescale
 set wr_vecnames
