@@ -73,7 +73,7 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 | corner | earliest launch | latest launch |
 |---|---|---|
 | tt | -50 ps | 75 ps |
-| ss | -40 ps | 75 ps |
+| ss | -35 ps | 75 ps |
 | ff | -50 ps | 65 ps |
 
 - `ckd` and `ck` do not rise together. `ckd` comes one stage after the input stage but drives the divider and 30 um of wire, so it rises 4.3 ps before `ck` at tt in one pair and 4.1 ps after it at ss (bench `clk_rx`, `ckd_lag_ps`, the smaller of the two pairs over both modes). The deser16 bench counts launches from `ckd`, so both first-stage rows keep 5 ps for this.
@@ -81,11 +81,11 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - The deser16 bench now costs 378, 381 and 484 CPU seconds at tt, ss and ff (`signoff sim`, one corner each), about 85 of them in the launch sweep. The word check needs 13 words for its 200 bits after 3 ns of pipeline fill, and the 38-device cells and the sweep's partial deck did not bring it near five minutes over three corners.
 - Two cuts were tried and dropped. A launch sweep of every fourth launch and both ends, followed by a second run of only the 5 ps points left open at either edge, gave an even-stream window of -50 to 70 ps at tt where the uniform sweep gives -50 to 75 ps, and its six-test odd stream gave late bits below the window and early ones above it. The first stage's decisions near an edge appear to depend on the launches around them, so the uniform sweep with its shuffled order stays. Ending the word check after exactly 13 words (16.05 ns in place of 18 ns) met every row at tt with 208 bits, but the run took 432 CPU seconds on a fully loaded machine against 378 before, so the saving could not be shown and the bench was left as it was.
 - Most of the deser16 word check's time points sat just after breakpoints. Every corner of a PWL or pulse source is one, and the simulator restarts there at a tenth of its step. The check's clock and streams now come from B sources with tanh edges of the same 10-90 % time, and a 3 ns slice at tt took 761 time points in place of 1236 (trapezoidal rule, 4 ps limit). The launch sweep keeps its PWL sources, because its window edges move with small changes in the run.
-- Gear integration with a 4 ps step limit stopped at ff with a time step too small on `ckd` in both deser16 decks, while the trapezoidal rule runs at every corner. Limits of 6 and 8 ps stopped on `ckd` with either rule, so the decks keep 4 ps. Gmin stepping never converged on these decks and took about 2600 iterations (22 CPU s at ff) before source stepping found the operating point. The decks now go straight to source stepping and reach the same point, every node within 1 mV (ff).
+- Gear integration with a 4 ps step limit stopped at ff with a time step too small on `ckd` in both deser16 decks, while the trapezoidal rule runs at every corner. Limits of 6 and 8 ps stopped on `ckd` with either rule, so the decks keep 4 ps. Gmin stepping never converged on the word check and took about 2600 iterations (22 CPU s at ff) before source stepping found the operating point. The check now goes straight to source stepping and reaches the same point, every node within 1 mV (ff). The sweep keeps gmin stepping, because it converges there at ss and ff, and source stepping started the sweep's dividers in the other state, which moved the ss hold edge from -35 to -40 ps.
 - The word check compared words from 3 ns on. The first word that holds only sent bits is captured at 2.2 ns at tt and ss and at 2.8 ns at ff, where the dividers start in the other phase. The check now compares the 13 words after 2.25 ns (208 bits) and stops 13 ns later.
-- With these three changes the bench takes 189, 173 and 213 CPU seconds at tt, ss and ff (`signoff sim`, commit 8408593, figure `cpu_s`) against 378, 381 and 484 in the CI run of 063da8d. Run side by side at tt, the former bench took 428 s (outside signoff) and this one 189 s (`signoff sim`). Every row keeps its verdict. The sweep's hold edge at ss moved from -35 to -40 ps, because the even stream's test bits at -40 and -45 ps are now taken right, and the ff setup edge that sets the row stayed at 65 ps.
+- With these three changes the bench takes 221, 181 and 211 CPU seconds at tt, ss and ff (`signoff sim`, commit 334abe7, figure `cpu_s`) against 378, 381 and 484 in the CI run of 063da8d. Run side by side at tt, the former bench took 428 s (outside signoff) and the word check with source stepping in both decks 189 s (`signoff sim`, commit 8408593). Every row keeps its verdict, and the first-stage windows are the same at every corner.
 
-The figures before come from the CI run of 063da8d and those after from `signoff sim` at commit 8408593.
+The figures before come from the CI run of 063da8d and those after from `signoff sim` at commit 334abe7.
 
 | figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
@@ -94,7 +94,7 @@ The figures before come from the CI run of 063da8d and those after from `signoff
 | setup_ps | 458.7 | 458.7 | 435.8 | 435.8 | 472.9 | 473.1 |
 | launch_ps | 50.06 | 50.0 | 79.84 | 79.73 | 32.67 | 33.03 |
 | power_uw | 175.5 | 173.5 | 170.0 | 167.3 | 185.5 | 183.5 |
-| first_hold_ps | 50 | 50 | 35 | 40 | 50 | 50 |
+| first_hold_ps | 50 | 50 | 35 | 35 | 50 | 50 |
 | first_setup_ps | 15 | 15 | 15 | 15 | 5 | 5 |
 
 - With the wires doubled (wire_scale 2) the new deser16 bench runs at ff and meets every row, with 0 errors, 452.2 ps of word setup and a first stage that keeps 5 ps of setup and 50 ps of hold (bench `deser16` run outside signoff with the ff header at wire_scale 2, commit babc82a).
