@@ -99,6 +99,7 @@ The figures before come from the CI run of 063da8d and those after from `signoff
 
 - With the wires doubled (wire_scale 2) the new deser16 bench runs at ff and meets every row, with 0 errors, 452.2 ps of word setup and a first stage that keeps 5 ps of setup and 50 ps of hold (bench `deser16` run outside signoff with the ff header at wire_scale 2, commit 334abe7). The clk_rx bench runs there too, with a long-mode delay of 0.431 UI.
 - The clk_rx bench integrated with gear at a 1 ps step limit. The trapezoidal rule at 2 ps takes about half the time points and reads the delay within 0.05 ps of it at tt and ss and within 0.12 ps at ff. The long-mode delay is 0.4704, 0.5999 and 0.3667 UI at tt, ss and ff against 0.4704, 0.6001 and 0.3648 in the CI run of 063da8d (`signoff sim`, commit 8408593). The bench takes 120, 100 and 107 CPU seconds at tt, ss and ff (`signoff sim`, figure `cpu_s`) against 150, 197 and 222, Run side by side at tt outside signoff, the former bench took 178 s and this one 112 s.
+- `ckd` now rises after `ck` at every locked corner, by 3.5, 7.3 and 0.3 ps at tt, ss and ff (bench `clk_rx`, `ckd_lag_ps`, CI run of 063da8d), and 3.2 ps before it at ff with doubled wires. The first-stage hold row asks for 10 ps to cover the ss lag, and the setup row keeps 5 ps.
 
 ### Lane
 - The bench's stand-in serialiser first took bits 14 and 15 from the next word, and its two hold stages shared charge. Each bit is now held just before its own window, with a buffer between the stages.
