@@ -39,8 +39,9 @@ LEAD_PS = 1000
 EDGE_PS = 20
 # the engine takes the decision at the clock edge that ends the high phase
 READ_PS = HIGH_PS - 100
-# time step: breakpoints every BREAK_PS from just before each clock edge to SETTLE_PS after it
-BREAK_PS = 10
+# time step: breakpoints from just before each clock edge to SETTLE_PS after it, 10 ps apart
+# and closer on a retry after "timestep too small"
+BREAKS_PS = (10, 5, 2)
 SETTLE_PS = 100
 MAX_STEP_PS = 200
 # the engine needs 40 steps; a few more show a search that does not end
@@ -213,10 +214,10 @@ def strobe_times_ps():
     return [LEAD_PS + k * STROBE_PS for k in range(STROBES)]
 
 
-def clock_points(vdd):
+def clock_points(vdd, spacing=BREAKS_PS[0]):
     """zcal_clk at the source: 20 ps edges, with extra points on the same line around every edge.
 
-    The points are breakpoints that hold the time step near BREAK_PS while the comparator
+    The points are breakpoints that hold the time step below SPACING while the comparator
     decides, which lets it grow to MAX_STEP_PS while nothing moves.
     """
     edges = []
@@ -234,11 +235,11 @@ def clock_points(vdd):
 
     times = {0}
     for start, _, _ in edges:
-        times |= set(range(start - BREAK_PS, start + SETTLE_PS + 1, BREAK_PS)) | {start, start + EDGE_PS}
+        times |= set(range(start - spacing, start + SETTLE_PS + 1, spacing)) | {start, start + EDGE_PS}
     return " ".join(f"{t}p {level(t):.6g}" for t in sorted(times))
 
 
-def step_deck(env, state, name, latch):
+def step_deck(env, state, name, latch, spacing=BREAKS_PS[0]):
     """One engine step: the replica at STATE and eight strobes of zcal_comp.
 
     LATCH is the comparator's output latch (node q) as the step before left it.
@@ -249,7 +250,7 @@ def step_deck(env, state, name, latch):
     lines += state_sources(state)
     lines += [
         "* zcal_clk from the logic through its driver's resistance",
-        f"vck src_ck 0 pwl({clock_points(vdd)})",
+        f"vck src_ck 0 pwl({clock_points(vdd, spacing)})",
         "Rck src_ck zcal_clk 200",
         "Cw_clk zcal_clk vss {0.2f*20*cscale*wire_scale}",
         "",
@@ -387,15 +388,24 @@ def main():
     def answer(state):
         name = f"step{len(steps):02d}"
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        ngspice.run(step_deck(env, state, name, latch[0]), folder, name)
+        for spacing in BREAKS_PS:
+            try:
+                ngspice.run(step_deck(env, state, name, latch[0], spacing), folder, name)
+                break
+            except ngspice.SimulationError as error:
+                log = folder / f"{name}.log"
+                stalled = log.exists() and "timestep too small" in log.read_text().lower()
+                if not stalled or spacing == BREAKS_PS[-1]:
+                    raise
+                print(f"{name}: {error}, again with breakpoints every {BREAKS_PS[BREAKS_PS.index(spacing) + 1]} ps")
         found = step_decisions(env, name)
         # zcal_out follows q straight and qb swapped
         latch[0] = found[-1] ^ state["swap"]
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         steps.append(cpu)
         fields = " ".join(f"{key}={state[key]}" for key in STATE_FIELDS)
-        print(f"{name}: {fields} decisions {''.join(map(str, found))} ({cpu:.1f} CPU s)", flush=True)
-        trace.write(f"{name} {fields} {''.join(map(str, found))} {cpu:.2f}\n")
+        print(f"{name}: {fields} decisions {''.join(map(str, found))} ({cpu:.1f} CPU s, {spacing} ps)", flush=True)
+        trace.write(f"{name} {fields} {''.join(map(str, found))} {cpu:.2f} {spacing}\n")
         trace.flush()
         return found
 
