@@ -137,3 +137,26 @@ The reset test (`tb/reset/tb_reset.sv`, Icarus) holds reset for 40 ns with both 
 | logic.failures with tests/faults/checker_tap.patch applied | 30 (every PRBS7 check) | `benches/logic.py` on a patched copy of commit 9845120 |
 
 The bench took 114 CPU seconds in that run. Most of it is the Verilator build, and the 13 simulations take about 2 CPU seconds each.
+
+## Engine on the transistor replica
+
+`make zcal-loop CORNER=tt` runs the engine against the transistor replica (`spice/zcal_replica.sp` with `zcal_comp`) at one corner, outside CI. Because the engine is deterministic, we replay it. The Icarus harness `tb/zcal_loop/tb_zcal_loop.sv` runs `zcal_engine` from reset on the decisions found so far and stops at the first strobe that has none, printing the replica state that the engine asks for. `benches/zcal_loop.py` then answers the eight strobes of that step with one ngspice transient and runs the harness again, until the engine is done or 48 steps have passed (it needs 40).
+
+In each step the replica starts from its operating point at the requested codes, zcal_sel and zcal_swap, which is where the engine's 32 ns of settling leave it. Rref is 200 ohm times rref_scale with 150 fF on zcal_pad. zcal_clk comes from a 200 ohm source with 20 ps edges and is high for 4 ns in every 8 ns, as the engine drives it, and each decision is read 100 ps before the clock falls, where the engine takes it. The comparator's output latch starts where the step before left it. Afterwards one operating point at the sent codes gives the pull-up (from zcal_pad into Rref) and the pull-down (from its divider with pull-up bank B, which holds the same code as bank A on the pad).
+
+The engine as built fails on transistors. The comparator's out is high when the replica node is above the reference in both swap states, but the engine inverts zcal_out when zcal_swap is high and reads a high zcal_out as a replica that is too strong in both searches. In the pull-down search a node above the reference means a weak pull-down. The swapped pull-up run climbs to the top code and fails, so both codes fall back to 57. The replica model follows the engine's polarity, which is why the model bench passes. To see what the search does once the polarity agrees, `--adapt` makes the harness feed the engine out ^ zcal_sel ^ zcal_swap. That mapping exists in the harness only, and the runs with it are marked "mapped" below.
+
+| corner | run | zpu / zpd | fail_pu / fail_pd | decisions | pull-up, ohm (against 200) | pull-down, ohm (against 200) | pull-down against pull-up | pull-up against Rref as built | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | as built | 57 / 57 | 1 / 1 | 144 | 200.8 (+0.40 %) | 200.1 (+0.04 %) | -0.36 % | +0.40 % | 276 |
+| tt | mapped | 60 / 57 | 0 / 0 | 320 | 192.7 (-3.67 %) | 200.2 (+0.12 %) | +3.93 % | -3.67 % | 618 |
+| ss | as built | 57 / 57 | 1 / 1 | 144 | 252.5 (+26.24 %) | 243.7 (+21.85 %) | -3.48 % | +24.99 % | 308 |
+| ss | mapped | 78 / 71 | 0 / 0 | 320 | 194.2 (-2.90 %) | 203.3 (+1.67 %) | +4.71 % | -3.86 % | 655 |
+| ff | as built | 57 / 57 | 1 / 1 | 144 | 164.4 (-17.80 %) | 166.5 (-16.74 %) | +1.30 % | -16.97 % | 282 |
+| ff | mapped | 47 / 45 | 0 / 0 | 320 | 191.3 (-4.35 %) | 200.3 (+0.15 %) | +4.71 % | -3.38 % | 671 |
+
+Runs of `benches/zcal_loop.py` at tt and ss from commit 7970473 and at ff from commit ef97d9f, whose step decks are the same except that a step that stalls is run again with closer time points (two steps at ff). For comparison, the model bench found 57/57, 76/72 and 44/45 at tt, ss and ff (CI run of 063da8d), and bench zcal's emulated half-unit search 58/58, 75/73 and 45/46.
+
+With the polarity mapped, the pull-up ends two to three codes above both. Every search stops where the replica node sits above the reference by about 6 mV at tt and ss and 7 to 8 mV at ff (read from the step decks around each result), while bench zcal measures 0.01 to 0.04 mV for the same comparator. The offset comes from the replica around the comparator. cmp_in sits behind zcal_sel's 2-fin gates with 4 fF of wire, while zcal_ref has 200 fF at its pin, so the StrongARM's kickback moves cmp_in further than zcal_ref in the instant it decides, and the swap cannot cancel an offset that comes from the inputs' loads. The pull-up then misses Rref as built by -3.7, -3.9 and -3.4 % at tt, ss and ff, outside the 2.5 % of zcal_pu_match. The pull-down sees the same offset from the other side of the reference, so it lands within 1.7 % of 200 ohm but 3.9 to 4.7 % above the pull-up.
+
+A run costs about 280 to 310 CPU s as built (18 steps) and 620 to 670 CPU s mapped (40 steps), 10 to 19 CPU s a step on a loaded machine plus a few seconds for the harness. As a bench at one corner it fits in CI: once the engine and comparator agree, about 650 CPU s, a little more than the mismatch bench and three times bench zcal.
