@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""zcal_engine in closed loop with the transistor replica and zcal_comp, one corner a run.
-
-The engine is replayed from reset in Icarus on the decisions found so far. At the first strobe
-without a decision, the replica state that it asks for is simulated in ngspice and the
-comparator's answers for the whole step are appended.
-"""
+"""zcal_engine replayed against the transistor replica and zcal_comp, one corner a run."""
 
 import argparse
 import os

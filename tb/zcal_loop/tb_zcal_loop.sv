@@ -1,14 +1,4 @@
-// Replay harness: zcal_engine from reset on comparator decisions read from a file.
-//
-// Each line of +decisions=FILE holds one decision (0 or 1), in strobe order. The harness prints
-// the replica state of every strobe, and at the first strobe without a decision it prints a
-// request for that state and stops. benches/zcal_loop.py answers it on transistors and runs
-// the harness again from reset.
-//
-// zcal_comp's out is high when its inp (the replica node) is above inn (the reference) in both
-// swap states, while the engine reads a high zcal_out as a replica that is too strong with
-// zcal_swap low and too weak with it high. +adapt feeds the engine out ^ zcal_sel ^ zcal_swap,
-// the polarity that the engine and the replica model assume, and is a bench mapping only.
+// zcal_engine from reset on comparator decisions read from +decisions=FILE, one 0 or 1 a line
 
 `timescale 1ps / 1fs
 
@@ -69,6 +59,9 @@ module tb_zcal_loop;
 
     // The comparator's latch changes at the rising edge and holds through the low phase,
     // so a decision is driven just after its strobe rises, as the replica model does.
+    // zcal_comp's out is high when the replica node is above the reference in both swap
+    // states, while the engine expects high for a replica that is too strong, inverted when
+    // zcal_swap is high. +adapt maps one to the other in this bench only.
     always @(posedge zcal_clk) begin
         $display("ZLOOP STROBE %0d %0d %0d %0d %0d %0d %0d", strobe, pu_code, pu_half, pd_code, pd_half,
                  zcal_sel, zcal_swap);

@@ -49,7 +49,7 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - The bench cost 322, 350 and 339 CPU seconds at tt, ss and ff (`signoff sim`), about 170 of them in the fine sweep, which went 2.5 mV either side of each threshold in 0.25 mV steps, up and back down. The coarse sweep now goes up only, a medium one of 1 mV steps goes up only over 2.5 mV either side, and only the fine sweep (1.25 mV either side) comes back down for the hysteresis. That is 41 clock periods a comparator in place of 68, and the bench takes 232, 213 and 224 CPU seconds at tt, ss and ff (`signoff sim`, about 50 s of each in the replica and 90 s in the fine sweep) on a loaded machine, with both rows met at every corner.
 - The first closed-loop step deck (bench `zcal_loop`: the replica with zcal_comp, strobed as the engine strobes it) stopped with "timestep too small" about 30 ps after the first clock edge for every step limit from 8 to 200 ps, and with a 10 ps limit it ran but cost 70 CPU s a step. The operating point leaves the comparator's output latch at its metastable point (q and qb both at 0.34 V at tt), and the transient fails as the latch leaves it. The deck now starts the latch from the previous decision with `.ic`, and the clock source carries extra points every 10 ps from 10 ps before each edge to 100 ps after it, so the step stays small while the comparator decides and grows to 200 ps in between. A step then costs 10 to 18 CPU s at tt (`make zcal-loop`, commit 7970473). At ff one step (pull-up code 47.5) still stalled, so a stalled step is now run again with points every 5 and then 2 ps. At 5 ps it ran and gave the same decisions as at 2 ps (commit ef97d9f).
 - Run in closed loop on transistors, the engine fails at every corner and sends the default codes 57/57. The comparator's out is high when its inp (the replica node) is above inn (the reference) in both swap states, but the engine inverts zcal_out when zcal_swap is high, and it reads a high zcal_out as a replica that is too strong in the pull-down search too, where a node above the reference means a weak pull-down. The swapped pull-up run therefore climbs to code 127.5 and fails. The replica model has the engine's polarity, so the model bench cannot see this. The fix is not made here. With the polarity mapped in the loop's harness (out ^ zcal_sel ^ zcal_swap) both searches finish.
-- With the polarity mapped, every search ends where the replica node sits about 6 mV above the reference (tt: 5.4 mV reads 0 eight times, 6.5 mV alternates, 7.7 mV reads 1), against the 0.01 mV that bench `zcal` measures for the same comparator. In the replica, cmp_in sits behind the 2-fin zcal_sel gates with 4 fF of wire, while zcal_ref has 200 fF at its pin. The StrongARM's kickback at the clock edge therefore pulls cmp_in about 9 mV further than zcal_ref in the 30 ps in which it decides (step deck, tt, pull-up code 58). The swap cannot chop this out because the unequal loads sit in front of the swap gates, and the pull-up lands three codes high (-3.7 % at tt, `make zcal-loop`, commit 7970473).
+- With the polarity mapped, every search ends where the replica node sits about 6 mV above the reference (tt: 5.4 mV reads 0 eight times, 6.5 mV alternates, 7.7 mV reads 1), against the 0.01 mV that bench `zcal` measures for the same comparator. In the replica, cmp_in sits behind the 2-fin zcal_sel gates with 4 fF of wire, while zcal_ref has 200 fF at its pin. The StrongARM's kickback at the clock edge therefore pulls cmp_in about 9 mV further than zcal_ref in the 30 ps in which it decides (step deck, tt, pull-up code 58). The swap cannot chop this out because the unequal loads sit in front of the swap gates, and the pull-up lands three codes high (-3.7 % at tt, `make zcal-loop`, commit 7970473). A scratch copy of the replica with 200 fF on cmp_in in place of the wire load, run in the same loop with the polarity mapped at tt, ends at 57/57 with the pull-up 0.4 % above 200 ohm and the pull-down 0.4 % below it (614 CPU s). The replica file itself is not changed here.
 
 ### Receive clock path and deserialiser
 - The first clk_rx (a 4-fin input stage and one 4-fin buffer) took 30 ps from the pads to ck, 0.72 UI with the assumed 15 ps sampler lag, because of the ck wire and the sampler's clock load. The input stage went to 16 fins and the buffer to 12.
