@@ -661,13 +661,20 @@ def model_stimulus_eye(params, codes, deemph, t, vtx, sent, tstop, skip_ui, max_
     guess = (pad["latency_ui"] + pad["phase_ui"] - 0.5) * UI
     first_data = launch.bit_boundary(t, vtx, UI, guess, start=skip_ui * UI)
 
+    # Before the first sent bit the pads carry what ser16 held from the start (the first word
+    # again and again, and its reset state before that). Those bits are read off the pads, so the
+    # model sees the same history as the run.
+    before = int(math.floor(first_data / UI)) - 1
+    history = (np.interp(first_data - (np.arange(before, 0, -1) - 0.5) * UI, t, vtx) > 0).astype(int)
+    data = np.concatenate([history, np.asarray(sent).astype(int)])
+
     # These streams must stay those that write_deck sends.
     count = int(math.ceil(tstop / UI)) + 2
     first_aggressor = T_CK0 + UI + 25e-12
     aggressors = [(lfsr(*AGGRESSORS[name], count), first_aggressor) for name in ("a1", "a2")]
     grid = np.arange(0.0, t[-1], 1e-12)
     wave = model.stimulus_waveform(params, "long", codes[0], codes[1], deemph, grid,
-                                   (sent, first_data), aggressors)
+                                   (data, first_data - before * UI), aggressors)
     return eye.eye(grid, wave, sent, UI, skip_ui=skip_ui, max_latency_ui=max_latency_ui)
 
 

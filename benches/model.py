@@ -65,21 +65,43 @@ def effective_pulse(params, mode, code_pu, code_pd, deemph):
     return scale * ((1 - share) * pulse - share * delayed)
 
 
+def edge_jumps(params, bits):
+    """Change of level times the shift of the edge into each bit, in s, from the characterised edge timing."""
+    bits = np.asarray(bits).astype(int)
+    shifts = mc.edge_shifts(bits, {name: 1e-12 * params[name] for name in mc.EDGE_NAMES})
+    return np.diff(bits, prepend=bits[0]) * shifts
+
+
+def largest_edge_shift(params):
+    """Largest shift in s that the edge timing gives any history."""
+    rise_or_fall = max(abs(params["edge_rise_ps"]), abs(params["edge_fall_ps"]))
+    return 1e-12 * (rise_or_fall + sum(abs(params[f"edge_same{j}_ps"]) for j in mc.EDGE_MEMORY))
+
+
 def model_eye(params, mode, code_pu, code_pd, deemph):
-    """Eye height (mVppd) and width (UI) at the sampler input: PRBS7 without crosstalk, worst case with it."""
+    """Eye height (mVppd) and width (UI) at the sampler input: PRBS7 without crosstalk, worst case with it.
+
+    Both take the transmit edges' shifts against their history. The worst case takes the largest
+    shift on every edge, with the sign that closes the eye.
+    """
     pulse = effective_pulse(params, mode, code_pu, code_pd, deemph)
+    step = params["pulse_step_ps"]
+    slope = mc.step_slope(pulse, step * 1e-12, mp.UI_PS * 1e-12)
     crosstalk = [np.array([params[f"{kind}_{mode}_{k}"] for k in range(mp.PULSE_COUNT)])
                  for kind in ("xtalk1", "xtalk2")]
     instant = params[f"clock_cross_{mode}_ps"] + params[f"clk_delay_{mode}_ps"]
-    step = params["pulse_step_ps"]
     phases = np.arange(-mp.UI_PS, mp.UI_PS + 0.5, 1.0)
     pattern = prbs7()
+    # jumps of the repeating pattern, with the history taken from the period before
+    jumps = edge_jumps(params, np.tile(pattern, 2))[pattern.size:]
+    widest = largest_edge_shift(params)
     heights = {"prbs7": [], "worst": []}
     for phase in phases:
         taps = mc.taps_at(pulse, step, instant + phase, mp.UI_PS, PRE, POST)
-        heights["prbs7"].append(mc.pattern_eye_height(taps, PRE, pattern))
+        slopes = mc.taps_at(slope, step, instant + phase, mp.UI_PS, PRE, POST)
+        heights["prbs7"].append(mc.pattern_eye_height(taps, PRE, pattern, slopes, jumps))
         spill = sum(np.abs(mc.taps_at(x, step, instant + phase, mp.UI_PS, PRE, POST)).sum() for x in crosstalk)
-        heights["worst"].append(mc.worst_eye_height(taps, PRE) - spill)
+        heights["worst"].append(mc.worst_eye_height(taps, PRE) - spill - widest * np.abs(slopes).sum())
     out = {}
     for name, values in heights.items():
         values = np.array(values)
@@ -104,17 +126,22 @@ def stimulus_waveform(params, mode, code_pu, code_pd, deemph, time, data, aggres
                   for kind in ("xtalk1", "xtalk2")]
     step = params["pulse_step_ps"] * 1e-12
     ui = mp.UI_PS * 1e-12
+    slope = mc.step_slope(responses[0], step, ui)
     wave = np.zeros_like(time)
-    for response, (bits, first) in zip(responses, [data] + list(aggressors)):
+    for index, (response, (bits, first)) in enumerate(zip(responses, [data] + list(aggressors))):
         bits = np.asarray(bits)
         if bits.ndim != 1 or bits.size == 0 or not np.isin(bits, (0, 1)).all():
             raise ValueError("stimulus: every stream must be a non-empty run of 0 and 1")
+        # only the data driver's edges move with their history; the aggressors are ideal sources
+        jumps = edge_jumps(params, bits) if index == 0 else np.zeros(bits.size)
         grid = np.arange(response.size) * step
         for k, bit in enumerate(bits):
             start = first + k * ui
             near = (time >= start) & (time <= start + grid[-1])
             if near.any():
                 wave[near] += (bit - 0.5) * np.interp(time[near] - start, grid, response)
+                if jumps[k]:
+                    wave[near] -= jumps[k] * np.interp(time[near] - start, grid, slope)
     return wave
 
 

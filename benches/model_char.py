@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import mismatch, ngspice
+from measure import mismatch, ngspice, prbs
 from measure import model_char as mc
 
 import model_params as mp
@@ -344,6 +344,95 @@ def pulse_responses(env, mode, z, c_out, codes):
     return out
 
 
+# transmit edge timing through ser16 and the driver
+
+EDGE_WORDS = 3
+EDGE_LOAD_OHM = 50.0
+
+
+def word_sources(bits, launches, vdd, stop):
+    """PWL text of each txd bit: word 0 from the start, word n from LAUNCH after clk_word edge n."""
+    import ser16
+
+    words = np.asarray(bits).reshape(-1, 16)
+    sources = []
+    for k in range(16):
+        level = int(words[0, k])
+        points = [(0.0, level * vdd)]
+        for n in range(1, len(words)):
+            new = int(words[n, k])
+            if new != level:
+                start = launches[n] + ser16.LAUNCH
+                points += [(start, level * vdd), (start + ser16.TXD_EDGE, new * vdd)]
+                level = new
+        points.append((stop, level * vdd))
+        sources.append(" ".join(f"{a:.5e} {b:.4f}" for a, b in points))
+    return sources
+
+
+def edge_timing(env, codes, log=print):
+    """Shift of each transmit edge against the bits before it, ser16 and the driver at CODES.
+
+    ser16 starts from zero with its dividers set, as in its own bench, and a first short run finds
+    clk_word. The driver sends PRBS7 words into the line impedance, so the pads carry no channel
+    ISI and every crossing moves only with the transmitter's own memory.
+    """
+    import ser16
+
+    vdd = env["vdd"]
+    paths = {"SIGNOFF_HEADER": env["header"], "SIGNOFF_NETLIST": env["netlist"]}
+    text = ser16.deck(paths, vdd, [ser16.held_low(ser16.PHASE_STOP)] * 16, ser16.PHASE_STOP, ["v(clk_word)"],
+                      str(env["folder"] / "edge_phase.txt"))
+    ngspice.run(text, env["folder"], "edge_phase")
+    wave = ngspice.read_wrdata(env["folder"] / "edge_phase.txt", ["time", "v(clk_word)"])
+    try:
+        edges = ser16.word_edges(wave["time"], wave["v(clk_word)"], vdd, ser16.SETTLE)
+    except RuntimeError as error:
+        raise CharacterisationError(f"edge timing: {error}") from error
+    launches = edges[0] + ser16.WORD * np.arange(EDGE_WORDS)
+    bits = prbs.prbs7(16 * EDGE_WORDS)
+    # The bus holds the first word from the start, so the first capture already sends it. It
+    # leaves the pads about one word later, and the last word is read to its end.
+    first_out = edges[0] + ser16.WORD + 4 * UI
+    stop = launches[-1] + 2 * ser16.WORD + 0.1e-9
+    sources = word_sources(bits, launches, vdd, stop)
+
+    lines = preamble("* model bench: transmit edge timing", env,
+                     [ROOT / "spice" / "ser16.sp", ROOT / "spice" / "sst_driver.sp"])
+    lines += ["Vmid mid 0 {vdd/2}", "Ven en 0 {vdd}"]
+    width = ser16.PERIOD / 2 - ser16.CK_EDGE
+    for k in range(4):
+        delay = ser16.CK_DELAY + k * UI
+        lines += [f"Vck{k} ck{k}_src 0 pulse(0 {vdd} {delay:.4e} {ser16.CK_EDGE:.3e} {ser16.CK_EDGE:.3e} "
+                  f"{width:.4e} {ser16.PERIOD:.4e})", f"Rck{k} ck{k}_src ck{k} {ser16.CK_SOURCE_OHM}"]
+    for k in range(16):
+        lines += [f"Vtxd{k} txd{k}_src 0 pwl({sources[k]})", f"Rtxd{k} txd{k}_src txd{k} {ser16.TXD_SOURCE_OHM}"]
+    txd = " ".join(f"txd{k}" for k in range(16))
+    # as in lane_tx: ym carries the previous bit true, so it drives dmb
+    lines.append(f"X1 {txd} ck0 ck1 ck2 ck3 clk_word d db dmb dm vdd 0 ser16")
+    lines.append("Cclk_word clk_word 0 {5f*cscale + 0.2f*50*cscale*wire_scale}")
+    lines += [f"Cw_{net} {net} 0 {{0.2f*30*cscale*wire_scale}}" for net in ("d", "db", "dm", "dmb")]
+    pu = ["vdd" if codes[0] >> k & 1 else "0" for k in range(7)]
+    pd = ["vdd" if codes[1] >> k & 1 else "0" for k in range(7)]
+    ports = subckt_ports(ROOT / "spice" / "sst_driver.sp", "sst_driver")
+    nets = driver_nets("d", "db", pu, pd, "en", "txp", "txn")
+    lines.append(instance("drv", "sst_driver", ports,
+                          lambda port: {"dm": "dm", "dmb": "dmb"}.get(port) or nets(port)))
+    lines += ["Cpad_p txp 0 {150f*cscale}", "Cpad_n txn 0 {150f*cscale}",
+              "Cw_txp txp 0 {0.2f*20*cscale*wire_scale}", "Cw_txn txn 0 {0.2f*20*cscale*wire_scale}",
+              f"Rload_p txp mid {EDGE_LOAD_OHM}", f"Rload_n txn mid {EDGE_LOAD_OHM}"]
+    lines.append(".ic " + " ".join(f"v({inst}.{net})={level * vdd:.4f}"
+                                   for inst, nets_ in ser16.START.items() for net, level in nets_.items()))
+    vectors = ["v(txp)", "v(txn)", "v(clk_word)"]
+    wave = run(env, "edge_timing", lines + control(env, "edge_timing", stop, 1e-12, vectors, uic=True,
+                                                   max_step=ser16.STEP_MAX), vectors)
+    coefficients, spread, left = mc.edge_timing_fit(wave["time"], wave["v(txp)"] - wave["v(txn)"], UI,
+                                                    first_out, stop - 0.1e-9)
+    log(f"transmit edges: {1e12 * spread:.2f} ps rms against the bit grid, {1e12 * left:.2f} ps after the fit; "
+        + ", ".join(f"{name} {1e12 * value:.2f}" for name, value in coefficients.items()))
+    return coefficients, spread, left
+
+
 # forwarded clock: pad crossing, swing and the sampling instant of each sampler
 
 def clock_path(env, mode, z, c_out):
@@ -588,6 +677,12 @@ def characterise(env, log=print):
 
     params["term_ohm"] = termination(env)
     figures["char_term_ohm"] = params["term_ohm"]
+
+    edges, spread, left = edge_timing(env, (int(params["char_code_pu"]), int(params["char_code_pd"])), log)
+    for name, value in edges.items():
+        params[name] = 1e12 * value
+    figures["edge_jitter_ps"] = 1e12 * spread
+    figures["edge_fit_left_ps"] = 1e12 * left
 
     for mode in mp.MODES:
         responses = pulse_responses(env, mode, z, c_out,

@@ -39,6 +39,7 @@ def names():
            "sampler_noise_mv", "ck_min_swing_mv", "cm_min_v", "cm_max_v", "code_min", "code_max"]
     for mode in MODES:
         out += [f"clock_cross_{mode}_ps", f"clk_delay_{mode}_ps", f"clock_swing_{mode}_mv"]
+    out += ["edge_rise_ps", "edge_fall_ps"] + [f"edge_same{j}_ps" for j in (2, 3, 4, 5)]
     for kind in KINDS:
         for mode in MODES:
             out += [f"{kind}_{mode}_{k}" for k in range(PULSE_COUNT)]

@@ -150,8 +150,12 @@ def worst_eye_height(taps, cursor):
     return float(taps[cursor] - others)
 
 
-def pattern_eye_height(taps, cursor, bits):
-    """Inner eye height for a periodic bit pattern: lowest one less highest zero."""
+def pattern_eye_height(taps, cursor, bits, slopes=None, jumps=None):
+    """Inner eye height for a periodic bit pattern: lowest one less highest zero.
+
+    With SLOPES (the step response's slope at the same instants) and JUMPS (each bit's change of
+    level times the shift of its edge, in s), every moved edge takes its slope times the shift off.
+    """
     taps = np.asarray(taps, dtype=float)
     bits = np.asarray(bits, dtype=float)
     if bits.size < taps.size:
@@ -161,6 +165,12 @@ def pattern_eye_height(taps, cursor, bits):
     n = bits.size
     index = (np.arange(n)[:, None] - (np.arange(taps.size)[None, :] - cursor)) % n
     values = (levels[index] * taps[None, :]).sum(axis=1)
+    if slopes is not None:
+        slopes = np.asarray(slopes, dtype=float)
+        jumps = np.asarray(jumps, dtype=float)
+        if slopes.size != taps.size or jumps.size != n:
+            raise MeasureError("pattern eye: one slope a tap and one jump a bit are needed")
+        values -= (jumps[index] * slopes[None, :]).sum(axis=1)
     ones = values[bits > 0.5]
     zeros = values[bits < 0.5]
     if ones.size == 0 or zeros.size == 0:
@@ -217,3 +227,81 @@ def timing_margin(heights, phases, rj_rms, q):
     early = phases[centre] - edge(left, left - 1) - jitter
     late = edge(right, right + 1) - phases[centre] - jitter
     return float(early + late)
+
+
+# edge timing of the transmitter against the bits before each edge
+
+EDGE_MEMORY = (2, 3, 4, 5)
+EDGE_NAMES = ["edge_rise_ps", "edge_fall_ps"] + [f"edge_same{j}_ps" for j in EDGE_MEMORY]
+
+
+def edge_terms(bits, n):
+    """Regressors of the edge into bit N: rise, fall, and for each bit in EDGE_MEMORY +1 if it equals bit N - 1, else -1."""
+    rise = 1.0 if bits[n] > bits[n - 1] else 0.0
+    terms = [rise, 1.0 - rise]
+    terms += [1.0 if bits[n - j] == bits[n - 1] else -1.0 for j in EDGE_MEMORY]
+    return terms
+
+
+def edge_timing_fit(time, value, ui, start, stop, min_edges=16):
+    """Shift of every zero crossing of an NRZ waveform against the bits before it.
+
+    The bit grid is the circular mean of the crossings between START and STOP, and each bit is
+    the sign of VALUE in the middle of its slot. Returns (coefficients in s keyed by EDGE_NAMES,
+    rms of the measured shifts, rms left after the fit).
+    """
+    time, value = waveform("edge timing", time, value)
+    if not (ui > 0 and stop > start + 8 * ui):
+        raise MeasureError("edge timing: the window must hold more than eight bits")
+    keep = (time >= start) & (time <= stop)
+    t, v = time[keep], value[keep]
+    index = np.nonzero(np.sign(v[:-1]) * np.sign(v[1:]) < 0)[0]
+    if index.size < min_edges:
+        raise MeasureError(f"edge timing: {index.size} crossings, fewer than {min_edges}")
+    crossings = t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+    phase = np.angle(np.mean(np.exp(2j * np.pi * crossings / ui))) / (2 * np.pi) * ui
+    first = start + (phase - start) % ui
+    slots = int((stop - first) / ui)
+    bits = (np.interp(first + (np.arange(slots) + 0.5) * ui, time, value) > 0).astype(int)
+
+    rows, shifts = [], []
+    depth = max(EDGE_MEMORY)
+    for when in crossings:
+        n = int(round((when - first) / ui))
+        if n <= depth or n >= slots:
+            continue
+        if bits[n] == bits[n - 1]:
+            raise MeasureError(f"edge timing: a crossing at {when:.4g} s has no change of bit beside it")
+        rows.append(edge_terms(bits, n))
+        shifts.append(when - (first + n * ui))
+    if len(rows) < min_edges:
+        raise MeasureError(f"edge timing: {len(rows)} edges with a known history, fewer than {min_edges}")
+    rows, shifts = np.array(rows), np.array(shifts)
+    if rows[:, 0].sum() < 2 or rows[:, 1].sum() < 2:
+        raise MeasureError("edge timing: both rising and falling edges are needed")
+    coefficients, *_ = np.linalg.lstsq(rows, shifts, rcond=None)
+    left = shifts - rows @ coefficients
+    return dict(zip(EDGE_NAMES, (float(c) for c in coefficients))), float(np.std(shifts)), float(np.std(left))
+
+
+def edge_shifts(bits, coefficients):
+    """Shift in s of the edge into each bit, zero where the bit repeats or its history is unknown."""
+    bits = np.asarray(bits).astype(int)
+    weights = np.array([coefficients[name] for name in EDGE_NAMES], dtype=float)
+    out = np.zeros(bits.size)
+    for n in range(max(EDGE_MEMORY), bits.size):
+        if bits[n] != bits[n - 1]:
+            out[n] = float(np.dot(edge_terms(bits, n), weights))
+    return out
+
+
+def step_slope(pulse, step, ui):
+    """Time derivative (per s) of the step response built from PULSE, sampled every STEP with UI a whole number of steps."""
+    pulse = np.asarray(pulse, dtype=float)
+    per_ui = int(round(ui / step))
+    if per_ui < 2 or abs(per_ui * step - ui) > 1e-6 * ui:
+        raise MeasureError("step_slope: the UI must be a whole number of steps")
+    response = np.zeros(pulse.size)
+    for shift in range(0, pulse.size, per_ui):
+        response[shift:] += pulse[:pulse.size - shift]
+    return np.gradient(response, step)

@@ -56,6 +56,8 @@ module lane_model #(
   // parameters
   real vdd, ck_period, step, count;
   real taps[2][3][TAPS];
+  real slopes[2][TAPS];
+  real edge_rise_ps, edge_fall_ps, edge_same_ps[2:5];
   real char_units_pu, char_units_pd, term_ohm, line_ohm;
   real g0_pu, gunit_pu, g0_pd, gunit_pd;
   real clock_swing_mv[2], ck_min_swing_mv;
@@ -66,6 +68,7 @@ module lane_model #(
 
   // state
   bit sent[HISTORY];
+  real jump_ps[HISTORY];
   bit aggressor[2][HISTORY];
   bit decided[HISTORY];
   longint decided_bit[HISTORY];
@@ -101,6 +104,28 @@ module lane_model #(
            + (position - index) * model_params::get($sformatf("%s_%0d", name, index + 1));
   endfunction
 
+  // Slope of the step response that the pulse NAME builds, per ps, at the grid sample INDEX. It
+  // follows the central difference of the model bench's own eye code.
+  function automatic real step_value(string name, int index);
+    real sum = 0.0;
+    int per_ui = $rtoi(UI / step + 0.5);
+    for (int k = index; k >= 0; k -= per_ui)
+      if (k < $rtoi(count)) sum += model_params::get($sformatf("%s_%0d", name, k));
+    return sum;
+  endfunction
+
+  function automatic real slope(string name, real at_ps);
+    real position, low, high;
+    int index, last;
+    position = at_ps / step;
+    index = $rtoi(position);
+    last = $rtoi(count) - 1;
+    if (position < 0.0 || index + 1 > last) return 0.0;
+    low = (step_value(name, index + 1) - step_value(name, index > 0 ? index - 1 : 0)) / ((index > 0 ? 2.0 : 1.0) * step);
+    high = (step_value(name, index + 1 < last ? index + 2 : last) - step_value(name, index)) / ((index + 1 < last ? 2.0 : 1.0) * step);
+    return (1.0 - (position - index)) * low + (position - index) * high;
+  endfunction
+
   initial begin
     string modes[2] = '{"short", "long"};
     string kinds[3] = '{"pulse", "xtalk1", "xtalk2"};
@@ -133,7 +158,12 @@ module lane_model #(
       for (int kind = 0; kind < 3; kind++)
         for (int k = -PRE; k <= POST; k++)
           taps[mode][kind][k + PRE] = pulse({kinds[kind], "_", modes[mode]}, instant + k * UI);
+      for (int k = -PRE; k <= POST; k++)
+        slopes[mode][k + PRE] = slope({"pulse_", modes[mode]}, instant + k * UI);
     end
+    edge_rise_ps = model_params::get("edge_rise_ps");
+    edge_fall_ps = model_params::get("edge_fall_ps");
+    for (int j = 2; j <= 5; j++) edge_same_ps[j] = model_params::get($sformatf("edge_same%0d_ps", j));
 
     for (int s = 0; s < 2; s++)
       for (int code = 0; code < 64; code++)
@@ -263,6 +293,10 @@ module lane_model #(
       else w += weight_post;
       // a level of one half is the differential zero of a symmetric driver
       v += scale * (w - 0.5) * taps[mode][0][k + PRE];
+      // Each data edge is late by its shift, so it takes the step's slope times the shift off.
+      // The de-emphasis edge one bit later carries the same shift with the opposite sign.
+      v -= scale * weight_main * jump_ps[m % HISTORY] * slopes[mode][k + PRE];
+      if (m >= 1) v += scale * weight_post * jump_ps[(m - 1) % HISTORY] * slopes[mode][k + PRE];
       v += crosstalk * (aggressor[0][m % HISTORY] - 0.5) * taps[mode][1][k + PRE];
       v += crosstalk * (aggressor[1][m % HISTORY] - 0.5) * taps[mode][2][k + PRE];
     end
@@ -315,11 +349,27 @@ module lane_model #(
     end
   endtask
 
+  // Change of level times the shift of the edge into bit M, from the bits before it (ser16 and
+  // the driver move an edge by a few ps with the data of the last five bits).
+  function automatic real edge_jump(longint m);
+    real shift;
+    bit now, before;
+    if (m < 5) return 0.0;
+    now = sent[m % HISTORY];
+    before = sent[(m - 1) % HISTORY];
+    if (now == before) return 0.0;
+    shift = now ? edge_rise_ps : edge_fall_ps;
+    for (int j = 2; j <= 5; j++)
+      shift += (sent[(m - j) % HISTORY] == before) ? edge_same_ps[j] : -edge_same_ps[j];
+    return now ? shift : -shift;
+  endfunction
+
   always @(posedge clk_word) begin
     longint base;
     base = words_sent * 16;
     for (int k = 0; k < 16; k++) begin
       sent[(base + k) % HISTORY] = txd[k];
+      jump_ps[(base + k) % HISTORY] = edge_jump(base + k);
       aggressor[0][(base + k) % HISTORY] = prbs_step(aggressor_state[0]);
       aggressor[1][(base + k) % HISTORY] = prbs_step(aggressor_state[1]);
     end
