@@ -134,3 +134,93 @@ def test_timing_margin():
     assert mc.timing_margin(heights[::-1], phases, 0.5, 7.0) == pytest.approx(16.0 - 2 * jitter, abs=0.3)
     with pytest.raises(mc.MeasureError):
         mc.timing_margin(-heights, phases, 0.5, 7.0)
+
+
+# transmit edge timing
+
+UI = 62.5e-12
+KNOWN = {"edge_rise_ps": 0.6e-12, "edge_fall_ps": -0.4e-12, "edge_same2_ps": 0.3e-12,
+         "edge_same3_ps": 1.0e-12, "edge_same4_ps": 0.8e-12, "edge_same5_ps": 0.1e-12}
+
+
+def nrz_with_edges(bits, coefficients, edge=15e-12, first=200e-12):
+    """Differential NRZ of BITS whose edges move by the shifts the coefficients give, as ramps."""
+    bits = np.asarray(bits).astype(int)
+    shifts = mc.edge_shifts(bits, coefficients)
+    t = np.arange(0.0, first + (len(bits) + 1) * UI, 0.25e-12)
+    v = np.full_like(t, bits[0] - 0.5)
+    for n in range(1, len(bits)):
+        if bits[n] != bits[n - 1]:
+            centre = first + n * UI + shifts[n]
+            ramp = np.clip((t - centre) / edge + 0.5, 0.0, 1.0)
+            v += (bits[n] - bits[n - 1]) * ramp
+    return t, 0.3 * v
+
+
+def test_edge_timing_fit_recovers_known_shifts():
+    from measure.prbs import prbs7
+    bits = prbs7(120)
+    t, v = nrz_with_edges(bits, KNOWN)
+    found, spread, left = mc.edge_timing_fit(t, v, UI, 250e-12, t[-1] - UI)
+    # the grid is the mean crossing, so a shift common to every edge drops out of rise and fall
+    assert found["edge_rise_ps"] - found["edge_fall_ps"] == pytest.approx(1.0e-12, abs=0.05e-12)
+    for name in ("edge_same2_ps", "edge_same3_ps", "edge_same4_ps", "edge_same5_ps"):
+        assert found[name] == pytest.approx(KNOWN[name], abs=0.05e-12)
+    assert spread > 0.5e-12 and left < 0.05e-12
+
+
+def test_edge_timing_fit_tells_rise_from_fall():
+    from measure.prbs import prbs7
+    bits = prbs7(120)
+    swapped = dict(KNOWN, edge_rise_ps=KNOWN["edge_fall_ps"], edge_fall_ps=KNOWN["edge_rise_ps"])
+    t, v = nrz_with_edges(bits, swapped)
+    found, _, _ = mc.edge_timing_fit(t, v, UI, 250e-12, t[-1] - UI)
+    assert found["edge_rise_ps"] - found["edge_fall_ps"] == pytest.approx(-1.0e-12, abs=0.05e-12)
+
+
+def test_edge_timing_fit_rejects_too_few_edges_and_garbage():
+    t = np.arange(0.0, 2e-9, 1e-12)
+    with pytest.raises(mc.MeasureError):
+        mc.edge_timing_fit(t, np.sin(2 * np.pi * t / 1e-9), UI, 0.0, t[-1])
+    v = np.sign(np.sin(2 * np.pi * t / (2 * UI)))
+    v[100] = np.nan
+    with pytest.raises(ValueError):
+        mc.edge_timing_fit(t, v, UI, 0.0, t[-1])
+
+
+def test_edge_shifts_known_pattern():
+    bits = [0, 0, 0, 0, 0, 1, 0, 1, 1, 0]
+    shifts = mc.edge_shifts(bits, KNOWN)
+    # bit 5 rises after five zeros: every earlier bit equals bit 4
+    assert shifts[5] == pytest.approx((0.6 + 0.3 + 1.0 + 0.8 + 0.1) * 1e-12)
+    # bit 6 falls after a single one: bits 4, 3, 2 and 1 all differ from bit 5
+    assert shifts[6] == pytest.approx((-0.4 - 0.3 - 1.0 - 0.8 - 0.1) * 1e-12)
+    assert shifts[8] == 0.0 and shifts[:5].tolist() == [0.0] * 5
+
+
+def test_step_slope_of_a_rectangle():
+    step = UI / 16
+    pulse = np.zeros(160)
+    pulse[10:26] = 1.0
+    slope = mc.step_slope(pulse, step, UI)
+    # the step response rises by one over one step at sample 10 and stays there
+    assert slope[10] == pytest.approx(0.5 / step)
+    assert slope[40] == pytest.approx(0.0)
+    assert slope[9] == pytest.approx(0.5 / step)
+    with pytest.raises(mc.MeasureError):
+        mc.step_slope(pulse, UI / 15.5, UI)
+
+
+def test_pattern_eye_height_takes_late_edges_off():
+    taps = np.array([0.0, 0.4, 0.05])
+    slopes = np.array([0.0, 1e10, 0.0])
+    bits = np.array([0, 1, 0, 0, 1, 1, 0, 1])
+    assert mc.pattern_eye_height(taps, 1, bits) == pytest.approx(0.35)
+    change = np.diff(bits, prepend=bits[-1])
+    # every edge 2 ps late: each bit after a change loses 20 mV of its level, on both sides
+    late = mc.pattern_eye_height(taps, 1, bits, slopes, change * 2e-12)
+    early = mc.pattern_eye_height(taps, 1, bits, slopes, change * -2e-12)
+    assert late == pytest.approx(0.31)
+    assert early == pytest.approx(0.39)
+    with pytest.raises(mc.MeasureError):
+        mc.pattern_eye_height(taps, 1, bits, slopes, change[:-1] * 2e-12)

@@ -98,3 +98,30 @@ def test_stimulus_waveform_refuses_bad_streams():
     with pytest.raises(ValueError, match="0 and 1"):
         model.stimulus_waveform(params, "long", 57, 57, 0, time, (np.array([0, 2]), 0.0),
                                 [(np.array([0]), 0.0), (np.array([1]), 0.0)])
+
+
+def test_late_edges_move_the_stimulus_and_close_the_eye():
+    params = synthetic()
+    for kind in ("xtalk1", "xtalk2"):
+        for k in range(mp.PULSE_COUNT):
+            params[f"{kind}_long_{k}"] = 0.0
+    step = mp.PULSE_STEP_PS * 1e-12
+    time = np.arange(0.0, 3e-9, step)
+    idle = (np.zeros(4, dtype=int), 0.0)
+    bits = np.array([0, 0, 0, 0, 0, 0, 1, 1, 1, 1, 1, 1])
+    plain = model.stimulus_waveform(params, "long", 57, 57, 0, time, (bits, 0.0), [idle, idle])
+    # the rise into bit 6 follows six zeros: rise plus every same-bit term
+    params.update(edge_rise_ps=1.0, edge_same3_ps=0.5)
+    late = model.stimulus_waveform(params, "long", 57, 57, 0, time, (bits, 0.0), [idle, idle])
+    edge = int(round((6 * 62.5 + 300.0 - 31.25) / mp.PULSE_STEP_PS))
+    slope = (plain[edge + 1] - plain[edge - 1]) / (2 * step)
+    assert slope > 0
+    # 1.5 ps late on a rising slope: lower by the slope times the shift
+    assert late[edge] - plain[edge] == pytest.approx(-slope * 1.5e-12, rel=0.05)
+    # the eye at the model's instant closes when the edges move with their history
+    eye_plain = model.model_eye(synthetic(width_ps=45.0), "long", 57, 57, 0)
+    moved = synthetic(width_ps=45.0)
+    moved.update(edge_same3_ps=2.0, edge_same4_ps=2.0)
+    eye_moved = model.model_eye(moved, "long", 57, 57, 0)
+    assert eye_moved["eye_prbs7_mvppd"] < eye_plain["eye_prbs7_mvppd"]
+    assert eye_moved["eye_worst_mvppd"] < eye_plain["eye_worst_mvppd"]
