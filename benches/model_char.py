@@ -346,7 +346,7 @@ def pulse_responses(env, mode, z, c_out, codes):
 
 # transmit edge timing through ser16 and the driver
 
-EDGE_WORDS = 3
+EDGE_WORDS = 4
 EDGE_LOAD_OHM = 50.0
 
 
