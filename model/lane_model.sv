@@ -353,15 +353,15 @@ module lane_model #(
   // the driver move an edge by a few ps with the data of the last five bits).
   function automatic real edge_jump(longint m);
     real shift;
-    bit now, before;
+    bit level, previous;
     if (m < 5) return 0.0;
-    now = sent[m % HISTORY];
-    before = sent[(m - 1) % HISTORY];
-    if (now == before) return 0.0;
-    shift = now ? edge_rise_ps : edge_fall_ps;
+    level = sent[m % HISTORY];
+    previous = sent[(m - 1) % HISTORY];
+    if (level == previous) return 0.0;
+    shift = level ? edge_rise_ps : edge_fall_ps;
     for (int j = 2; j <= 5; j++)
-      shift += (sent[(m - j) % HISTORY] == before) ? edge_same_ps[j] : -edge_same_ps[j];
-    return now ? shift : -shift;
+      shift += (sent[(m - j) % HISTORY] == previous) ? edge_same_ps[j] : -edge_same_ps[j];
+    return level ? shift : -shift;
   endfunction
 
   always @(posedge clk_word) begin

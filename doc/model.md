@@ -8,7 +8,7 @@ The model is SystemVerilog with `real` arithmetic and delays, and runs in Verila
 
 | block | what the model computes | parameters | source |
 |---|---|---|---|
-| ser16 | `txd` captured on the rising edge of `clk_word`, bit 0 sent first; `clk_word` is `ck4g` divided by four | none | |
+| ser16 | `txd` captured on the rising edge of `clk_word`, bit 0 sent first; `clk_word` is `ck4g` divided by four. Each data edge reaches the pads late or early by a shift that depends on the five bits before it | `edge_rise_ps`, `edge_fall_ps`, `edge_same2_ps` to `edge_same5_ps` | `edge_timing` deck |
 | sst_driver (data) | Thevenin weights of the enabled units: with N units on (15 always-on units plus the 7-bit code) and m of them on the inverted previous bit, a bit adds (N - m)/N of the pulse and the previous bit takes off m/N. The amplitude scales with the impedance at the present codes against the characterised one | `drv_g0_*_ms`, `drv_gunit_*_ms`, `char_code_*` | `driver_codes` deck |
 | channels, pads, rx_term, sampler load | superposition of the victim's pulse response and of each aggressor pair's crosstalk response, sampled at the sampling instant plus whole UIs, 4 pre-cursors and 48 post-cursors | `pulse_MODE_k`, `xtalk1_MODE_k`, `xtalk2_MODE_k`, `term_ohm` | `pulse_short`, `pulse_long` decks |
 | aggressors | two PRBS31 streams of their own, sending only while the lane's data driver is on (the neighbouring lanes follow the same bring-up) | | |
@@ -22,6 +22,15 @@ The `samplers` deck closes a loop around each sampler: a behavioural integrator 
 The `replica` deck is the calibration bench's own deck (`benches/zcal.py`) with eight windows: the pull-up bank against Rref at codes 40, 80 and 60, and 60 with its half unit, then the pull-down bank at the same codes against the inner pull-up bank held at 60 and a half. A line through codes 40 and 80 gives each bank's conductance, and the half unit is the step that it adds at 60. The comparator itself is not characterised here: its offset is taken as zero in the model.
 
 The data pulse comes from the transistor sst_driver at the characterisation codes (the codes nearest 50 ohm in the `driver_codes` deck, with de-emphasis off), fed by the driver bench's two-inverter pre-driver from a 0 to vdd pulse with 20 ps edges. The aggressor pulses come from a Thevenin stand-in: the same pulse behind the impedance that `driver_codes` measured, with the driver's measured output capacitance beside it. The transistor driver adds about 43 ps between d and its pads, which the clock path's Thevenin source does not have, so the data pulse's time zero is placed where a Thevenin source with the same pad crossing would have switched. That offset is taken from the first aggressor's own pads in the same deck. Both modes and both aggressor pairs cost about 1.5 CPU minutes at ss.
+
+ser16 does not place its edges on an even grid. An edge that follows several equal bits leaves later than one that follows a single bit, by about 2 ps at ss, because the inner nodes of each ser_mux4 window still hold charge from the bit that the window sent four UI earlier. The `edge_timing` deck measures this on the transistors: ser16 starts from its set divider state as in its own bench, a first 0.8 ns run finds `clk_word`, and then four PRBS7 words go through ser16 and the sst_driver (at the characterisation codes, de-emphasis off, wired as in lane_tx) into 50 ohm loads, so the pads carry no channel ISI. The shift of every pad crossing against the mean bit grid is fitted by least squares to six terms:
+
+| parameter | the edge into bit n moves by it |
+|---|---|
+| `edge_rise_ps`, `edge_fall_ps` | always, on a rising or a falling edge |
+| `edge_same2_ps` to `edge_same5_ps` | plus the value where bit n - j equals bit n - 1, minus it where it differs (j = 2 to 5) |
+
+At ss the crossings move by 1.66 ps rms, and the fit leaves 0.10 ps (the `edge_timing` deck run alone on commit 3442424 with the ss lane run's netlists). The model turns each shift into a change of the sampler input through the slope of the step response that the data pulse builds: an edge late by d takes d times the slope off the waveform from that edge on, and the de-emphasis edge one bit later takes the same shift with the opposite sign. The deck costs about 240 CPU s at ss.
 
 Values that no ngspice run gives are stated once in `benches/model_params.py`: decision noise of 0.5 mV rms in each sampler and 0.3 mV in the comparator (ngspice devices are silent in transient), a comparator offset of 0 (the model bench does not characterise zcal_comp), 60 mV of clock swing below which clk_rx stops, a sampler common-mode range of 0.25 to 0.55 V, and a plausible code window of 8 to 127 for an enabled driver.
 
@@ -103,11 +112,11 @@ The rows `model_height_agreement` and `model_width_agreement` compare two eyes o
 
 | stream | bits | first bit starts at |
 |---|---|---|
-| data | the PRBS7 words that the run sends on txd | the bit boundary at the transmit pads of the run, from the mean phase of the zero crossings of txp - txn after settling |
+| data | the bits that the run's transmit pads carry before the first sent word (ser16's start state and the first word again and again), read off the pads, then the PRBS7 words that the run sends on txd | the bit boundary at the transmit pads of the run, from the mean phase of the zero crossings of txp - txn after settling |
 | aggressor a1 (xtalk1) | the run's own LFSR x^9 + x^5 + 1 | the aggressor source's first edge |
 | aggressor a2 (xtalk2) | the run's own LFSR x^11 + x^9 + 1 | the aggressor source's first edge |
 
-Every bit adds its level (plus or minus a half) times its response, the data pulse with de-emphasis and the impedance scaling of `effective_pulse`. Both eyes take the best phase and latency that the measurement finds, so neither depends on the model's own sampling instant. We take the data's start from the pads because the model has no serialiser timing, and the pulse responses start at the driver. The characterisation's pulse starts at the Thevenin source, a few ps ahead of the pad crossing, so the data sits a few ps late against the aggressors (5 ps moves the ss height by 4 mV).
+Every bit adds its level (plus or minus a half) times its response, the data pulse with de-emphasis and the impedance scaling of `effective_pulse`, and every data edge moves by its characterised shift. Both eyes take the best phase and latency that the measurement finds, so neither depends on the model's own sampling instant. We take the data's start from the pads because the model has no serialiser timing, and the pulse responses start at the driver. The characterisation's pulse starts at the Thevenin source, a few ps ahead of the pad crossing, so the data sits a few ps late against the aggressors (5 ps moves the ss height by 4 mV).
 
 The model bench's own PRBS7 eye (`eye_prbs7_mvppd`) is still computed at the fixed instant from the clock path, without crosstalk, and the lane bench prints it as `model_prbs7_eye_height_mv` and `model_prbs7_eye_width_ui` beside the compared eye (`model_eye_height_mv`, `model_eye_width_ui`).
 
@@ -154,7 +163,7 @@ The trace (`plots/model_training_tt.png`, from the tt run above by `benches/mode
 
 ## What the model leaves out
 
-The serialiser is ideal in the model: every bit lasts exactly one UI and the forwarded clock has no duty-cycle error. In the ss lane run the four serialiser phases leave the pads within 0.4 ps of each other, so this costs little. The model decides every bit at one fixed instant, with no jitter, and the supply is ideal. The data pulse is characterised at one code and scaled for the others, so a calibration error shows up as a change of swing but not as a change of the reflections. In the lane the transmit pads carry more than the characterised driver gives. A pulse response fitted by least squares to the ss lane run's own pads holds 15 to 35 mV more between 1.5 and 4 UI after the cursor than the characterised deck's pads, and its reflections return up to 1.4 times larger. At the sampler input the fitted response lies 5 to 10 mV above the Thevenin-characterised one from 1.5 to 5 UI after the cursor, and on its own that closes the eye from 227 to 191 mVppd. The driver alone, behind the bench pre-driver, does not show this tail, so the cause lies in what surrounds it in the lane (the serialiser's output into d, the wiring, the supply or the clocked receive cells) and is not isolated yet. Sampler kickback and supply noise are not modelled. The model bench does not characterise zcal_comp, so the comparator's offset is taken as zero, and the search's chopping is exercised only by the comparator noise.
+The serialiser's edges move only with the five bits before them, as fitted in the `edge_timing` deck, and the forwarded clock has no duty-cycle error. In the ss lane run the four serialiser phases leave the pads within 0.4 ps of each other, so this costs little. The model decides every bit at one fixed instant, with no random jitter, and the supply is ideal. The data pulse is characterised at one code and scaled for the others, so a calibration error shows up as a change of swing but not as a change of the reflections. The edge shifts are characterised with de-emphasis off, and the de-emphasis edges are given the shift of the data edge one bit earlier. The short-mode eye takes the same shifts as the long one, although only the long mode is compared with the transistor lane. Sampler kickback and supply noise are not modelled. The model bench does not characterise zcal_comp, so the comparator's offset is taken as zero, and the search's chopping is exercised only by the comparator noise.
 
 ## Fault
 
