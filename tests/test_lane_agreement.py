@@ -70,3 +70,31 @@ def test_model_eye_fails_without_pad_edges():
     t, _, _, sent = run(params, 600e-12)
     with pytest.raises(ValueError):
         lane.model_stimulus_eye(params, (57, 57), 0, t, np.full_like(t, 0.3), sent, TSTOP, SKIP_UI, 40)
+
+
+def test_model_eye_takes_the_bits_before_the_first_word_from_the_pads():
+    # a pulse with a long tail, so the bits sent before the first word still reach the window
+    params = synthetic(0.0)
+    for k in range(mp.PULSE_COUNT):
+        t = k * mp.PULSE_STEP_PS
+        params[f"pulse_long_{k}"] += 0.08 * math.exp(-t / 600.0) * (t > 340.0)
+    first_data = 1100e-12
+    sent = prbs.prbs7(16 * (int(TSTOP / lane.WORD) + 2))
+    before = int(first_data // UI) - 1
+    history = np.ones(before, dtype=int)
+    t = np.arange(0.0, TSTOP, 1e-12)
+    stream = np.concatenate([history, sent])
+    start = first_data - before * UI
+    slot = np.floor((t - start) / UI).astype(int)
+    vtx = np.where(slot >= 0, stream[np.clip(slot, 0, stream.size - 1)] - 0.5, 0.5)
+    count = int(math.ceil(TSTOP / UI)) + 2
+    aggressors = [(lane.lfsr(*lane.AGGRESSORS[name], count), lane.T_CK0 + UI + 25e-12) for name in ("a1", "a2")]
+    vrx = model.stimulus_waveform(params, "long", 57, 57, 0, t, (stream, start), aggressors)
+    skip = 1.3e-9 / UI
+    measured = eye.eye(t, vrx, sent, UI, skip_ui=skip, max_latency_ui=40)
+    modelled = lane.model_stimulus_eye(params, (57, 57), 0, t, vtx, sent, TSTOP, skip, 40)
+    assert lane.agreement_pct(modelled["height_v"], measured["height_v"]) < 0.5
+    # without those ones the run's first bits would look different
+    bare = model.stimulus_waveform(params, "long", 57, 57, 0, t, (sent, first_data), aggressors)
+    assert eye.eye(t, bare, sent, UI, skip_ui=skip, max_latency_ui=40)["height_v"] != pytest.approx(
+        measured["height_v"], rel=0.01)

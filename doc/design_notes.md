@@ -155,3 +155,6 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - The reversed trim DAC (tests/faults/trim_reversed.patch) was first written against the varactor trim. Applied to a copy and run as `signoff sim` at tt, it reversed the measured trim curve (+31 added -46.3 mV), both offset calibrations ended in their fail bits and cal_done_us read 60, while the PRBS rows still passed because those samplers had no device offsets. The patch was then rewritten for the current-leg trim, where it swaps the enables of the two sides' legs. On a copy at tt it gave a trim curve of -42.8 mV at +31, both offset calibrations failed and cal_done_us read 60 (commit 1091f42 patched, `signoff sim`).
 - The lane's agreement rows compared the transistor eye with the model's PRBS7 eye, which is taken at the model's fixed sampling instant and carries no crosstalk, and read 25.6 % and 28.6 % at ss (bench lane, signoff sim, lane branch). The lane bench now rebuilds the model's sampler input from the run's own data bits and aggressor streams, starts the data on the bit boundaries seen at the run's transmit pads and measures it with the transistor eye's code and window. On that ss run's stored waveforms this gives 223.9 mVppd and 0.713 UI (30.5 % and 19.3 %). The crosstalk of the same streams accounts for 6.8 mV and 0.03 UI of it.
 - The remaining height gap was chased in four steps, each on the stored ss lane run. Moving the data 5 ps later against the aggressors (the Thevenin source sits ahead of its pad crossing) changed the height by 4 mV. The four serialiser phases leave the pads within 0.4 ps of each other, so duty-cycle error is not the cause. The data pulse from the transistor sst_driver behind the bench pre-driver, in place of the Thevenin stand-in, gives 211.4 mVppd and 0.711 UI (23.3 % and 19.0 %) and is now how the pulse is characterised (model bench at ss, every model row met, 460 CPU s against 300). A pulse response fitted by least squares to the run's pads holds 15 to 35 mV more 1.5 to 4 UI after the cursor than the characterised driver's pads and closes the model's eye to 191 mVppd by itself. The source of that tail in the lane (serialiser output into d, wiring, supply or the clocked receive cells) is not isolated yet.
+- The height gap at ss was taken apart on short decks at ss with the stored lane run's own bits, codes 76 / 72 and de-emphasis 4, the long channel and a parked receive end, with the aggressors quiet (run outside CI). Over the same 57 compared bits the model gave 236.9 mVppd, the driver behind the bench pre-driver 229.1 mVppd, lane_tx with ser16 into the driver 207.8 mVppd and the lane itself 204.4 mVppd (211.1 with the model's crosstalk taken off). The active receiver and the aggressors are therefore not the cause, and most of the gap lies between the bench pre-driver and ser16.
+- ser16's edges move with the bits before them. Over the ss lane run an edge on d that follows four or more equal bits comes about 2.3 ps later than one that follows a single bit (1.33 ps rms, 4.9 ps peak to peak), and the transmit pad crossings move by about 2 ps rms against 0.67 ps with the bench pre-driver on the same bits. The shift follows bits n - 3 and n - 4 most (about 1 ps each), which points at charge left on the inner nodes of ser_mux4's windows from four UI earlier. d itself reaches the rail within each bit except after a single bit (0.647 V at mid-bit), and its 20 to 80 % edges take 16 to 18 ps. A shift like this is not linear in the bits. A least-squares pulse fitted to one half of the lane's sampler input leaves 8.6 mV rms on the other half. The same fit to the bench pre-driver's deck follows the characterised pulse within 2.5 mV from 1.5 to 4 UI after the cursor, where the fit to the lane lay 5 to 15 mV above it, so that tail came with ser16's moving edges.
+- Three changes were tried on the stored ss run. Reading the bits that the pads carried before the first sent word (ser16's start state and the first word repeated) into the rebuilt waveform moved the model from 213.3 to 210.6 mVppd (21.2 % and 17.8 %). A correction pulse of 13 cursors fitted to the lane_tx deck's sampler input on top of the characterised one gave 182 or 199 mVppd depending on how many cursors it had, with 7.8 mV rms left, so it was not kept. The edge shifts, characterised in the model bench's new `edge_timing` deck and applied through the slope of the step response, give 183.8 mVppd and 0.609 UI against the transistors' 173.8 mVppd and 0.598 UI (5.7 % and 1.8 %), and this is the model now.
