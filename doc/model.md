@@ -23,14 +23,14 @@ The `replica` deck is the calibration bench's own deck (`benches/zcal.py`) with 
 
 The data pulse comes from the transistor sst_driver at the characterisation codes (the codes nearest 50 ohm in the `driver_codes` deck, with de-emphasis off), fed by the driver bench's two-inverter pre-driver from a 0 to vdd pulse with 20 ps edges. The aggressor pulses come from a Thevenin stand-in: the same pulse behind the impedance that `driver_codes` measured, with the driver's measured output capacitance beside it. The transistor driver adds about 43 ps between d and its pads, which the clock path's Thevenin source does not have, so the data pulse's time zero is placed where a Thevenin source with the same pad crossing would have switched. That offset is taken from the first aggressor's own pads in the same deck. Both modes and both aggressor pairs cost about 1.5 CPU minutes at ss.
 
-ser16 does not place its edges on an even grid. An edge that follows several equal bits leaves later than one that follows a single bit, by about 2 ps at ss, because the inner nodes of each ser_mux4 window still hold charge from the bit that the window sent four UI earlier. The `edge_timing` deck measures this on the transistors: ser16 starts from its set divider state as in its own bench, a first 0.8 ns run finds `clk_word`, and then four PRBS7 words go through ser16 and the sst_driver (at the characterisation codes, de-emphasis off, wired as in lane_tx) into 50 ohm loads, so the pads carry no channel ISI. The shift of every pad crossing against the mean bit grid is fitted by least squares to six terms:
+ser16 does not place its edges on an even grid. An edge that follows several equal bits leaves later than one that follows a single bit, by about 2 ps at ss. The `edge_timing` deck measures this on the transistors: ser16 starts from its set divider state as in its own bench, a first 0.8 ns run finds `clk_word`, and then four PRBS7 words go through ser16 and the sst_driver (at the characterisation codes, de-emphasis off, wired as in lane_tx) into 50 ohm loads, so the pads carry no channel ISI. The shift of every pad crossing against the mean bit grid is fitted by least squares to six terms:
 
 | parameter | the edge into bit n moves by it |
 |---|---|
 | `edge_rise_ps`, `edge_fall_ps` | always, on a rising or a falling edge |
 | `edge_same2_ps` to `edge_same5_ps` | plus the value where bit n - j equals bit n - 1, minus it where it differs (j = 2 to 5) |
 
-At ss the crossings move by 1.66 ps rms, and the fit leaves 0.10 ps (the `edge_timing` deck run alone on commit 3442424 with the ss lane run's netlists). The model turns each shift into a change of the sampler input through the slope of the step response that the data pulse builds: an edge late by d takes d times the slope off the waveform from that edge on, and the de-emphasis edge one bit later takes the same shift with the opposite sign. The deck costs about 240 CPU s at ss.
+The crossings move by 0.97 ps rms at tt, 1.66 ps at ss and 0.69 ps at ff, and the fit leaves 0.10, 0.10 and 0.08 ps (bench `model`, `signoff sim` on commit b901ee1). The terms for bits n - 3 and n - 4 carry most of it (0.59 and 0.54 ps at tt, 0.97 and 0.90 ps at ss, 0.41 and 0.39 ps at ff), which points at charge that the inner nodes of each ser_mux4 window keep from the bit that the window sent four UI earlier. The model turns each shift into a change of the sampler input through the slope of the step response that the data pulse builds: an edge late by d takes d times the slope off the waveform from that edge on, and the de-emphasis edge one bit later takes the same shift with the opposite sign. The deck costs about 230 CPU s at every corner, and the whole bench now takes 691, 671 and 663 CPU s at tt, ss and ff against about 430 s without it.
 
 Values that no ngspice run gives are stated once in `benches/model_params.py`: decision noise of 0.5 mV rms in each sampler and 0.3 mV in the comparator (ngspice devices are silent in transient), a comparator offset of 0 (the model bench does not characterise zcal_comp), 60 mV of clock swing below which clk_rx stops, a sampler common-mode range of 0.25 to 0.55 V, and a plausible code window of 8 to 127 for an enabled driver.
 
@@ -120,15 +120,15 @@ Every bit adds its level (plus or minus a half) times its response, the data pul
 
 The model bench's own PRBS7 eye (`eye_prbs7_mvppd`) is still computed at the fixed instant from the clock path, without crosstalk, and the lane bench prints it as `model_prbs7_eye_height_mv` and `model_prbs7_eye_width_ui` beside the compared eye (`model_eye_height_mv`, `model_eye_width_ui`).
 
-The lane run at ss on the lane branch (`signoff sim`, transistor eye 171.5 mVppd and 0.598 UI at codes 74 / 70 and de-emphasis 4) gives these agreement figures, the model's eyes being recomputed outside the bench from that run's stored waveforms by the bench's own comparison code:
+The table gives both rows for the stored waveforms of the clean-clone CI run of commit 063da8d, where the model's codes and trims were those that the present model finds too. The model's eye was recomputed by the lane bench itself (`benches/lane.py --reuse` on a copy of that run's folder), first with the run's own `model.params` (as in CI) and then with the `model.params` that the model bench wrote at the same corner on commit b901ee1 (`signoff sim`). Only the edge timing differs between the two parameter files.
 
-| model eye compared | height (mVppd) | width (UI) | height agreement | width agreement |
-|---|---|---|---|---|
-| PRBS7 at the fixed instant, no crosstalk, Thevenin data pulse (as run) | 215.5 | 0.768 | 25.6 % | 28.6 % |
-| same bits and aggressors, Thevenin data pulse | 223.9 | 0.713 | 30.5 % | 19.3 % |
-| same bits and aggressors, transistor driver's data pulse | 211.4 | 0.711 | 23.3 % | 19.0 % |
+| corner | transistor eye (mVppd, UI) | model eye as in CI | agreement as in CI | model eye with edge timing | agreement with edge timing |
+|---|---|---|---|---|---|
+| tt | 203.1, 0.700 | 233.1, 0.766 | 14.8 %, 9.4 % | 213.9, 0.701 | 5.3 %, 0.1 % |
+| ss | 173.8, 0.598 | 213.3, 0.711 | 22.7 %, 18.8 % | 183.8, 0.609 | 5.7 %, 1.8 % |
+| ff | 218.2, 0.734 | 239.7, 0.791 | 9.8 %, 7.7 % | 225.7, 0.738 | 3.4 %, 0.5 % |
 
-The limit is 20 % on both. The height is still out because of the transmit pad's tail described under What the model leaves out.
+The agreement figures are height first, then width, and the limit is 20 % on both. The model stays a little optimistic at every corner, by about 10 mV.
 
 ## Results
 
@@ -155,7 +155,24 @@ Every figure below is from the model bench, `signoff sim signoff/lane.toml model
 
 The table predates the transistor driver in the pulse deck. With it, the model bench at ss (`signoff sim`, the commit that added it) found codes 76 / 72 and trims 2 / 7 and gave a PRBS7 eye of 204 mVppd and 0.769 UI, a worst-case eye of 138 mVppd and 0.618 UI and a ber_margin_ui of 0.459, with every model row met, in 460 CPU s. tt and ff have not been run with it.
 
-About 220 to 250 s of each run is ngspice, about 55 s the Verilator build and about 13 s the model run. The calibration time does not move between corners because both searches run a fixed number of steps. The trims cancel the seeded offsets to within a step (a trim of 7 adds about 12.3 mV against -12.9 mV at tt).
+With the edge timing the model bench was run again at all three corners (`signoff sim` on commit b901ee1). It found the same codes and trims as before at every corner and met every model row:
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| cal_done_us | 4.433 | 4.433 | 4.433 | at most 20 |
+| errors_long, errors_short, errors_switch | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 |
+| bits (each window) | 100800 | 100800 | 100800 | at least 100000 |
+| codes found, pull-up / pull-down | 57 / 57 | 76 / 72 | 44 / 45 | |
+| trims found, sampler 0 / 1 | 2 / 7 | 2 / 7 | 2 / 7 | |
+| zdrv_pu_ohm / zdrv_pd_ohm (transistors) | 50.08 / 49.84 | 49.61 / 50.04 | 50.11 / 49.87 | 45 to 55 |
+| transmit edge shift, rms (ps) | 0.97 | 1.66 | 0.69 | |
+| model eye, PRBS7, long mode (mVppd, UI) | 228.1, 0.743 | 176.8, 0.683 | 209.3, 0.775 | |
+| model eye, worst case, long mode (mVppd, UI) | 169.1, 0.608 | 111.3, 0.515 | 140.9, 0.622 | |
+| ber_margin_ui | 0.449 | 0.356 | 0.463 | stretch: at least 0.2 |
+| model_assertions | 0 | 0 | 0 | 0 |
+| CPU, whole bench (s) | 691 | 671 | 663 | |
+
+About 570 to 600 s of each of these runs is ngspice (220 to 250 s before the edge timing deck), about 55 s the Verilator build and about 15 s the model run. The calibration time does not move between corners because both searches run a fixed number of steps. The trims cancel the seeded offsets to within a step (a trim of 7 adds about 12.3 mV against -12.9 mV at tt).
 
 ![model training trace at tt](../plots/model_training_tt.png)
 
