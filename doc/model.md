@@ -130,6 +130,8 @@ The table gives both rows for the stored waveforms of the clean-clone CI run of 
 
 The agreement figures are height first, then width, and the limit is 20 % on both. The model stays a little optimistic at every corner, by about 10 mV.
 
+A whole lane run at ss on commit 95bf003 (`signoff sim`) reproduced the ss line exactly: the same transistor eye, a model eye of 183.8 mVppd and 0.609 UI, and agreements of 5.70 % and 1.80 %. Its model run found the same codes and trims and a PRBS7 eye of 176.8 mVppd and 0.683 UI at the fixed instant.
+
 ## Results
 
 Every figure below is from the model bench, `signoff sim signoff/lane.toml model --corner C` on commit 5171ab5, with the cells of branches samp, drv and rxclk merged. The codes, trims, PRBS counts and eyes are model figures. The impedances, offsets, trim ranges and clock paths come from the transistor cells in ngspice within the same run.
