@@ -104,8 +104,8 @@ module lane_model #(
            + (position - index) * model_params::get($sformatf("%s_%0d", name, index + 1));
   endfunction
 
-  // Slope of the step response that the pulse NAME builds, per ps, at the grid sample INDEX. It
-  // follows the central difference of the model bench's own eye code.
+  // step response that the pulse NAME builds, and its slope per ps by the central difference
+  // that the model bench's eye code takes
   function automatic real step_value(string name, int index);
     real sum = 0.0;
     int per_ui = $rtoi(UI / step + 0.5);
