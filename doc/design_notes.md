@@ -157,4 +157,4 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - The remaining height gap was chased in four steps, each on the stored ss lane run. Moving the data 5 ps later against the aggressors (the Thevenin source sits ahead of its pad crossing) changed the height by 4 mV. The four serialiser phases leave the pads within 0.4 ps of each other, so duty-cycle error is not the cause. The data pulse from the transistor sst_driver behind the bench pre-driver, in place of the Thevenin stand-in, gives 211.4 mVppd and 0.711 UI (23.3 % and 19.0 %) and is now how the pulse is characterised (model bench at ss, every model row met, 460 CPU s against 300). A pulse response fitted by least squares to the run's pads holds 15 to 35 mV more 1.5 to 4 UI after the cursor than the characterised driver's pads and closes the model's eye to 191 mVppd by itself. The source of that tail in the lane (serialiser output into d, wiring, supply or the clocked receive cells) is not isolated yet.
 - The height gap at ss was taken apart on short decks at ss with the stored lane run's own bits, codes 76 / 72 and de-emphasis 4, the long channel and a parked receive end, with the aggressors quiet (run outside CI). Over the same 57 compared bits the model gave 236.9 mVppd, the driver behind the bench pre-driver 229.1 mVppd, lane_tx with ser16 into the driver 207.8 mVppd and the lane itself 204.4 mVppd (211.1 with the model's crosstalk taken off). The active receiver and the aggressors are therefore not the cause, and most of the gap lies between the bench pre-driver and ser16.
 - ser16's edges move with the bits before them. Over the ss lane run an edge on d that follows four or more equal bits comes about 2.3 ps later than one that follows a single bit (1.33 ps rms, 4.9 ps peak to peak), and the transmit pad crossings move by about 2 ps rms against 0.67 ps with the bench pre-driver on the same bits. The shift follows bits n - 3 and n - 4 most (about 1 ps each), which points at charge left on the inner nodes of ser_mux4's windows from four UI earlier. d itself reaches the rail within each bit except after a single bit (0.647 V at mid-bit), and its 20 to 80 % edges take 16 to 18 ps. A shift like this is not linear in the bits. A least-squares pulse fitted to one half of the lane's sampler input leaves 8.6 mV rms on the other half. The same fit to the bench pre-driver's deck follows the characterised pulse within 2.5 mV from 1.5 to 4 UI after the cursor, where the fit to the lane lay 5 to 15 mV above it, so that tail came with ser16's moving edges.
-- Three changes were tried on the stored ss run. Reading the bits that the pads carried before the first sent word (ser16's start state and the first word repeated) into the rebuilt waveform moved the model from 213.3 to 210.6 mVppd (21.2 % and 17.8 %). A correction pulse of 13 cursors fitted to the lane_tx deck's sampler input on top of the characterised one gave 182 or 199 mVppd depending on how many cursors it had, with 7.8 mV rms left, so it was not kept. The edge shifts, characterised in the model bench's new `edge_timing` deck and applied through the slope of the step response, give 183.8 mVppd and 0.609 UI against the transistors' 173.8 mVppd and 0.598 UI (5.7 % and 1.8 %), and this is the model now. On the stored tt and ff runs it gives 5.3 % and 0.1 % and 3.4 % and 0.5 % (`benches/lane.py --reuse` on copies of the CI run folders of 063da8d with the model parameters of `signoff sim` on commit b901ee1). The new deck costs about 230 CPU s at each corner, so the model bench takes 691, 671 and 663 CPU s at tt, ss and ff against about 430 s before, and the lane bench's own model run grows by the same amount. A whole lane run at ss on commit 95bf003 (`signoff sim`) gave 5.70 % and 1.80 % and met every lane row, in 2542 CPU s with 1786 s of it in the lane deck.
+- Three changes were tried on the stored ss run. Reading the bits that the pads carried before the first sent word (ser16's start state and the first word repeated) into the rebuilt waveform moved the model from 213.3 to 210.6 mVppd (21.2 % and 17.8 %). A correction pulse of 13 cursors fitted to the lane_tx deck's sampler input on top of the characterised one gave 182 or 199 mVppd depending on how many cursors it had, with 7.8 mV rms left, so it was not kept. The edge shifts, characterised in the model bench's new `edge_timing` deck and applied through the slope of the step response, give 183.8 mVppd and 0.609 UI against the transistors' 173.8 mVppd and 0.598 UI (5.7 % and 1.8 %), and this is the model now. On the stored tt and ff runs it gives 5.3 % and 0.1 % and 3.4 % and 0.5 % (`benches/lane.py --reuse` on copies of the CI run folders of 063da8d with the model parameters of `signoff sim` on commit b901ee1). The new deck costs about 230 CPU s at each corner, so the model bench takes 691, 671 and 663 CPU s at tt, ss and ff against about 430 s before, and the lane bench's own model run grows by the same amount. Whole lane runs on commit 95bf003 (`signoff sim`) gave 5.33 % and 0.07 % at tt, 5.70 % and 1.80 % at ss and 3.42 % and 0.52 % at ff and met every lane row, in 2520, 2542 and 2635 CPU s with 1782, 1786 and 1859 s of it in the lane deck (two runs at a time).

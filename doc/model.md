@@ -130,7 +130,7 @@ The table gives both rows for the stored waveforms of the clean-clone CI run of 
 
 The agreement figures are height first, then width, and the limit is 20 % on both. The model stays a little optimistic at every corner, by about 10 mV.
 
-A whole lane run at ss on commit 95bf003 (`signoff sim`) reproduced the ss line exactly: the same transistor eye, a model eye of 183.8 mVppd and 0.609 UI, and agreements of 5.70 % and 1.80 %. Its model run found the same codes and trims and a PRBS7 eye of 176.8 mVppd and 0.683 UI at the fixed instant.
+Whole lane runs on commit 95bf003 (`signoff sim`, one a corner) reproduced every line exactly: the same transistor eyes, model eyes of 213.9, 183.8 and 225.7 mVppd, and agreements of 5.33 % and 0.07 % at tt, 5.70 % and 1.80 % at ss and 3.42 % and 0.52 % at ff. Their model runs found the same codes and trims as before.
 
 ## Results
 
