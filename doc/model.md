@@ -8,7 +8,7 @@ The model is SystemVerilog with `real` arithmetic and delays, and runs in Verila
 
 | block | what the model computes | parameters | source |
 |---|---|---|---|
-| ser16 | `txd` captured on the rising edge of `clk_word`, bit 0 sent first; `clk_word` is `ck4g` divided by four | none | |
+| ser16 | `txd` captured on the rising edge of `clk_word`, bit 0 sent first; `clk_word` is `ck4g` divided by four. Each data edge reaches the pads late or early by a shift that depends on the five bits before it | `edge_rise_ps`, `edge_fall_ps`, `edge_same2_ps` to `edge_same5_ps` | `edge_timing` deck |
 | sst_driver (data) | Thevenin weights of the enabled units: with N units on (15 always-on units plus the 7-bit code) and m of them on the inverted previous bit, a bit adds (N - m)/N of the pulse and the previous bit takes off m/N. The amplitude scales with the impedance at the present codes against the characterised one | `drv_g0_*_ms`, `drv_gunit_*_ms`, `char_code_*` | `driver_codes` deck |
 | channels, pads, rx_term, sampler load | superposition of the victim's pulse response and of each aggressor pair's crosstalk response, sampled at the sampling instant plus whole UIs, 4 pre-cursors and 48 post-cursors | `pulse_MODE_k`, `xtalk1_MODE_k`, `xtalk2_MODE_k`, `term_ohm` | `pulse_short`, `pulse_long` decks |
 | aggressors | two PRBS31 streams of their own, sending only while the lane's data driver is on (the neighbouring lanes follow the same bring-up) | | |
@@ -22,6 +22,15 @@ The `samplers` deck closes a loop around each sampler: a behavioural integrator 
 The `replica` deck is the calibration bench's own deck (`benches/zcal.py`) with eight windows: the pull-up bank against Rref at codes 40, 80 and 60, and 60 with its half unit, then the pull-down bank at the same codes against the inner pull-up bank held at 60 and a half. A line through codes 40 and 80 gives each bank's conductance, and the half unit is the step that it adds at 60. The comparator itself is not characterised here: its offset is taken as zero in the model.
 
 The data pulse comes from the transistor sst_driver at the characterisation codes (the codes nearest 50 ohm in the `driver_codes` deck, with de-emphasis off), fed by the driver bench's two-inverter pre-driver from a 0 to vdd pulse with 20 ps edges. The aggressor pulses come from a Thevenin stand-in: the same pulse behind the impedance that `driver_codes` measured, with the driver's measured output capacitance beside it. The transistor driver adds about 43 ps between d and its pads, which the clock path's Thevenin source does not have, so the data pulse's time zero is placed where a Thevenin source with the same pad crossing would have switched. That offset is taken from the first aggressor's own pads in the same deck. Both modes and both aggressor pairs cost about 1.5 CPU minutes at ss.
+
+ser16 does not place its edges on an even grid. An edge that follows several equal bits leaves later than one that follows a single bit, by about 2 ps at ss. The `edge_timing` deck measures this on the transistors: ser16 starts from its set divider state as in its own bench, a first 0.8 ns run finds `clk_word`, and then four PRBS7 words go through ser16 and the sst_driver (at the characterisation codes, de-emphasis off, wired as in lane_tx) into 50 ohm loads, so the pads carry no channel ISI. The shift of every pad crossing against the mean bit grid is fitted by least squares to six terms:
+
+| parameter | the edge into bit n moves by it |
+|---|---|
+| `edge_rise_ps`, `edge_fall_ps` | always, on a rising or a falling edge |
+| `edge_same2_ps` to `edge_same5_ps` | plus the value where bit n - j equals bit n - 1, minus it where it differs (j = 2 to 5) |
+
+The crossings move by 0.97 ps rms at tt, 1.66 ps at ss and 0.69 ps at ff, and the fit leaves 0.10, 0.10 and 0.08 ps (bench `model`, `signoff sim` on commit b901ee1). The terms for bits n - 3 and n - 4 carry most of it (0.59 and 0.54 ps at tt, 0.97 and 0.90 ps at ss, 0.41 and 0.39 ps at ff), which points at charge that the inner nodes of each ser_mux4 window keep from the bit that the window sent four UI earlier. The model turns each shift into a change of the sampler input through the slope of the step response that the data pulse builds: an edge late by d takes d times the slope off the waveform from that edge on, and the de-emphasis edge one bit later takes the same shift with the opposite sign. The deck costs about 230 CPU s at every corner, and the whole bench now takes 691, 671 and 663 CPU s at tt, ss and ff against about 430 s without it.
 
 Values that no ngspice run gives are stated once in `benches/model_params.py`: decision noise of 0.5 mV rms in each sampler and 0.3 mV in the comparator (ngspice devices are silent in transient), a comparator offset of 0 (the model bench does not characterise zcal_comp), 60 mV of clock swing below which clk_rx stops, a sampler common-mode range of 0.25 to 0.55 V, and a plausible code window of 8 to 127 for an enabled driver.
 
@@ -103,23 +112,25 @@ The rows `model_height_agreement` and `model_width_agreement` compare two eyes o
 
 | stream | bits | first bit starts at |
 |---|---|---|
-| data | the PRBS7 words that the run sends on txd | the bit boundary at the transmit pads of the run, from the mean phase of the zero crossings of txp - txn after settling |
+| data | the bits that the run's transmit pads carry before the first sent word (ser16's start state and the first word again and again), read off the pads, then the PRBS7 words that the run sends on txd | the bit boundary at the transmit pads of the run, from the mean phase of the zero crossings of txp - txn after settling |
 | aggressor a1 (xtalk1) | the run's own LFSR x^9 + x^5 + 1 | the aggressor source's first edge |
 | aggressor a2 (xtalk2) | the run's own LFSR x^11 + x^9 + 1 | the aggressor source's first edge |
 
-Every bit adds its level (plus or minus a half) times its response, the data pulse with de-emphasis and the impedance scaling of `effective_pulse`. Both eyes take the best phase and latency that the measurement finds, so neither depends on the model's own sampling instant. We take the data's start from the pads because the model has no serialiser timing, and the pulse responses start at the driver. The characterisation's pulse starts at the Thevenin source, a few ps ahead of the pad crossing, so the data sits a few ps late against the aggressors (5 ps moves the ss height by 4 mV).
+Every bit adds its level (plus or minus a half) times its response, the data pulse with de-emphasis and the impedance scaling of `effective_pulse`, and every data edge moves by its characterised shift. Both eyes take the best phase and latency that the measurement finds, so neither depends on the model's own sampling instant. We take the data's start from the pads because the model has no serialiser timing, and the pulse responses start at the driver. The characterisation's pulse starts at the Thevenin source, a few ps ahead of the pad crossing, so the data sits a few ps late against the aggressors (5 ps moves the ss height by 4 mV).
 
 The model bench's own PRBS7 eye (`eye_prbs7_mvppd`) is still computed at the fixed instant from the clock path, without crosstalk, and the lane bench prints it as `model_prbs7_eye_height_mv` and `model_prbs7_eye_width_ui` beside the compared eye (`model_eye_height_mv`, `model_eye_width_ui`).
 
-The lane run at ss on the lane branch (`signoff sim`, transistor eye 171.5 mVppd and 0.598 UI at codes 74 / 70 and de-emphasis 4) gives these agreement figures, the model's eyes being recomputed outside the bench from that run's stored waveforms by the bench's own comparison code:
+The table gives both rows for the stored waveforms of the clean-clone CI run of commit 063da8d, where the model's codes and trims were those that the present model finds too. The model's eye was recomputed by the lane bench itself (`benches/lane.py --reuse` on a copy of that run's folder), first with the run's own `model.params` (as in CI) and then with the `model.params` that the model bench wrote at the same corner on commit b901ee1 (`signoff sim`). Only the edge timing differs between the two parameter files.
 
-| model eye compared | height (mVppd) | width (UI) | height agreement | width agreement |
-|---|---|---|---|---|
-| PRBS7 at the fixed instant, no crosstalk, Thevenin data pulse (as run) | 215.5 | 0.768 | 25.6 % | 28.6 % |
-| same bits and aggressors, Thevenin data pulse | 223.9 | 0.713 | 30.5 % | 19.3 % |
-| same bits and aggressors, transistor driver's data pulse | 211.4 | 0.711 | 23.3 % | 19.0 % |
+| corner | transistor eye (mVppd, UI) | model eye as in CI | agreement as in CI | model eye with edge timing | agreement with edge timing |
+|---|---|---|---|---|---|
+| tt | 203.1, 0.700 | 233.1, 0.766 | 14.8 %, 9.4 % | 213.9, 0.701 | 5.3 %, 0.1 % |
+| ss | 173.8, 0.598 | 213.3, 0.711 | 22.7 %, 18.8 % | 183.8, 0.609 | 5.7 %, 1.8 % |
+| ff | 218.2, 0.734 | 239.7, 0.791 | 9.8 %, 7.7 % | 225.7, 0.738 | 3.4 %, 0.5 % |
 
-The limit is 20 % on both. The height is still out because of the transmit pad's tail described under What the model leaves out.
+The agreement figures are height first, then width, and the limit is 20 % on both. The model stays a little optimistic at every corner, by about 10 mV.
+
+Whole lane runs on commit 95bf003 (`signoff sim`, one a corner) reproduced every line exactly: the same transistor eyes, model eyes of 213.9, 183.8 and 225.7 mVppd, and agreements of 5.33 % and 0.07 % at tt, 5.70 % and 1.80 % at ss and 3.42 % and 0.52 % at ff. Their model runs found the same codes and trims as before.
 
 ## Results
 
@@ -146,7 +157,24 @@ Every figure below is from the model bench, `signoff sim signoff/lane.toml model
 
 The table predates the transistor driver in the pulse deck. With it, the model bench at ss (`signoff sim`, the commit that added it) found codes 76 / 72 and trims 2 / 7 and gave a PRBS7 eye of 204 mVppd and 0.769 UI, a worst-case eye of 138 mVppd and 0.618 UI and a ber_margin_ui of 0.459, with every model row met, in 460 CPU s. tt and ff have not been run with it.
 
-About 220 to 250 s of each run is ngspice, about 55 s the Verilator build and about 13 s the model run. The calibration time does not move between corners because both searches run a fixed number of steps. The trims cancel the seeded offsets to within a step (a trim of 7 adds about 12.3 mV against -12.9 mV at tt).
+With the edge timing the model bench was run again at all three corners (`signoff sim` on commit b901ee1). It found the same codes and trims as before at every corner and met every model row:
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| cal_done_us | 4.433 | 4.433 | 4.433 | at most 20 |
+| errors_long, errors_short, errors_switch | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 |
+| bits (each window) | 100800 | 100800 | 100800 | at least 100000 |
+| codes found, pull-up / pull-down | 57 / 57 | 76 / 72 | 44 / 45 | |
+| trims found, sampler 0 / 1 | 2 / 7 | 2 / 7 | 2 / 7 | |
+| zdrv_pu_ohm / zdrv_pd_ohm (transistors) | 50.08 / 49.84 | 49.61 / 50.04 | 50.11 / 49.87 | 45 to 55 |
+| transmit edge shift, rms (ps) | 0.97 | 1.66 | 0.69 | |
+| model eye, PRBS7, long mode (mVppd, UI) | 228.1, 0.743 | 176.8, 0.683 | 209.3, 0.775 | |
+| model eye, worst case, long mode (mVppd, UI) | 169.1, 0.608 | 111.3, 0.515 | 140.9, 0.622 | |
+| ber_margin_ui | 0.449 | 0.356 | 0.463 | stretch: at least 0.2 |
+| model_assertions | 0 | 0 | 0 | 0 |
+| CPU, whole bench (s) | 691 | 671 | 663 | |
+
+About 570 to 600 s of each of these runs is ngspice (220 to 250 s before the edge timing deck), about 55 s the Verilator build and about 15 s the model run. The calibration time does not move between corners because both searches run a fixed number of steps. The trims cancel the seeded offsets to within a step (a trim of 7 adds about 12.3 mV against -12.9 mV at tt).
 
 ![model training trace at tt](../plots/model_training_tt.png)
 
@@ -154,7 +182,7 @@ The trace (`plots/model_training_tt.png`, from the tt run above by `benches/mode
 
 ## What the model leaves out
 
-The serialiser is ideal in the model: every bit lasts exactly one UI and the forwarded clock has no duty-cycle error. In the ss lane run the four serialiser phases leave the pads within 0.4 ps of each other, so this costs little. The model decides every bit at one fixed instant, with no jitter, and the supply is ideal. The data pulse is characterised at one code and scaled for the others, so a calibration error shows up as a change of swing but not as a change of the reflections. In the lane the transmit pads carry more than the characterised driver gives. A pulse response fitted by least squares to the ss lane run's own pads holds 15 to 35 mV more between 1.5 and 4 UI after the cursor than the characterised deck's pads, and its reflections return up to 1.4 times larger. At the sampler input the fitted response lies 5 to 10 mV above the Thevenin-characterised one from 1.5 to 5 UI after the cursor, and on its own that closes the eye from 227 to 191 mVppd. The driver alone, behind the bench pre-driver, does not show this tail, so the cause lies in what surrounds it in the lane (the serialiser's output into d, the wiring, the supply or the clocked receive cells) and is not isolated yet. Sampler kickback and supply noise are not modelled. The model bench does not characterise zcal_comp, so the comparator's offset is taken as zero, and the search's chopping is exercised only by the comparator noise.
+The serialiser's edges move only with the five bits before them, as fitted in the `edge_timing` deck, and the forwarded clock has no duty-cycle error. In the ss lane run the four serialiser phases leave the pads within 0.4 ps of each other, so this costs little. The model decides every bit at one fixed instant, with no random jitter, and the supply is ideal. The data pulse is characterised at one code and scaled for the others, so a calibration error shows up as a change of swing but not as a change of the reflections. The edge shifts are characterised with de-emphasis off, and the de-emphasis edges are given the shift of the data edge one bit earlier. The short-mode eye takes the same shifts as the long one, although only the long mode is compared with the transistor lane. Sampler kickback and supply noise are not modelled. The model bench does not characterise zcal_comp, so the comparator's offset is taken as zero, and the search's chopping is exercised only by the comparator noise.
 
 ## Fault
 
