@@ -148,15 +148,15 @@ The engine as built fails on transistors. The comparator's out is high when the 
 
 | corner | run | zpu / zpd | fail_pu / fail_pd | decisions | pull-up, ohm (against 200) | pull-down, ohm (against 200) | pull-down against pull-up | pull-up against Rref as built | CPU s |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | as built | 57 / 57 | 1 / 1 | 144 | 200.8 (+0.40 %) | 200.1 (+0.04 %) | -0.36 % | +0.40 % | 276 |
-| tt | mapped | 60 / 57 | 0 / 0 | 320 | 192.7 (-3.67 %) | 200.2 (+0.12 %) | +3.93 % | -3.67 % | 618 |
-| ss | as built | 57 / 57 | 1 / 1 | 144 | 252.5 (+26.24 %) | 243.7 (+21.85 %) | -3.48 % | +24.99 % | 308 |
-| ss | mapped | 78 / 71 | 0 / 0 | 320 | 194.2 (-2.90 %) | 203.3 (+1.67 %) | +4.71 % | -3.86 % | 655 |
-| ff | as built | 57 / 57 | 1 / 1 | 144 | 164.4 (-17.80 %) | 166.5 (-16.74 %) | +1.30 % | -16.97 % | 282 |
-| ff | mapped | 47 / 45 | 0 / 0 | 320 | 191.3 (-4.35 %) | 200.3 (+0.15 %) | +4.71 % | -3.38 % | 671 |
+| tt | as built | 57 / 57 | 1 / 1 | 144 | 200.8 (+0.40 %) | 200.1 (+0.04 %) | -0.36 % | +0.40 % | 315 |
+| tt | mapped | 60 / 57 | 0 / 0 | 320 | 192.7 (-3.67 %) | 200.2 (+0.12 %) | +3.93 % | -3.67 % | 659 |
+| ss | as built | 57 / 57 | 1 / 1 | 144 | 252.5 (+26.24 %) | 243.7 (+21.85 %) | -3.48 % | +24.99 % | 290 |
+| ss | mapped | 78 / 71 | 0 / 0 | 320 | 194.2 (-2.90 %) | 203.3 (+1.67 %) | +4.71 % | -3.86 % | 603 |
+| ff | as built | 57 / 57 | 1 / 1 | 144 | 164.4 (-17.80 %) | 166.5 (-16.74 %) | +1.30 % | -16.97 % | 281 |
+| ff | mapped | 47 / 45 | 0 / 0 | 320 | 191.3 (-4.35 %) | 200.3 (+0.15 %) | +4.71 % | -3.38 % | 612 |
 
-Runs of `benches/zcal_loop.py` at tt and ss from commit 7970473 and at ff from commit ef97d9f, whose step decks are the same except that a step that stalls is run again with closer time points (two steps at ff). For comparison, the model bench found 57/57, 76/72 and 44/45 at tt, ss and ff (CI run of 063da8d), and bench zcal's emulated half-unit search 58/58, 75/73 and 45/46.
+Runs of `make zcal-loop` at tt, ss and ff, commit 04816b9. At ff one step of the as-built run and two of the mapped run stalled and were run again with closer time points. For comparison, the model bench found 57/57, 76/72 and 44/45 at tt, ss and ff (CI run of 063da8d), and bench zcal's emulated half-unit search 58/58, 75/73 and 45/46.
 
-With the polarity mapped, the pull-up ends two to three codes above both. Every search stops where the replica node sits above the reference by about 6 mV at tt and ss and 7 to 8 mV at ff (read from the step decks around each result), while bench zcal measures 0.01 to 0.04 mV for the same comparator. The offset comes from the replica around the comparator. cmp_in sits behind zcal_sel's 2-fin gates with 4 fF of wire, while zcal_ref has 200 fF at its pin, so the StrongARM's kickback moves cmp_in further than zcal_ref in the instant it decides, and the swap cannot cancel an offset that comes from the inputs' loads. With 200 fF on cmp_in in a scratch copy of the replica, the mapped loop at tt ends at 57/57, with the pull-up 0.4 % above 200 ohm and the pull-down 0.4 % below it. The pull-up then misses Rref as built by -3.7, -3.9 and -3.4 % at tt, ss and ff, outside the 2.5 % of zcal_pu_match. The pull-down sees the same offset from the other side of the reference, so it lands within 1.7 % of 200 ohm but 3.9 to 4.7 % above the pull-up.
+With the polarity mapped, the pull-up ends two to three codes above both. Every search stops where the replica node sits above the reference by about 6 mV at tt and ss and 7 to 8 mV at ff (read from the step decks around each result), while bench zcal measures 0.01 to 0.04 mV for the same comparator. The offset comes from the replica around the comparator. cmp_in sits behind zcal_sel's 2-fin gates with 4 fF of wire, while zcal_ref has 200 fF at its pin, so the StrongARM's kickback moves cmp_in further than zcal_ref in the instant it decides, and the swap cannot cancel an offset that comes from the inputs' loads. The pull-up then misses Rref as built by -3.7, -3.9 and -3.4 % at tt, ss and ff, outside the 2.5 % of zcal_pu_match. The pull-down sees the same offset from the other side of the reference, so it lands within 1.7 % of 200 ohm but 3.9 to 4.7 % above the pull-up. With 200 fF on cmp_in in a scratch copy of the replica, the mapped loop at tt ends at 57/57, with the pull-up 0.4 % above 200 ohm and the pull-down 0.4 % below it.
 
-A run costs about 280 to 310 CPU s as built (18 steps) and 620 to 670 CPU s mapped (40 steps), 10 to 19 CPU s a step on a loaded machine plus a few seconds for the harness. As a bench at one corner it fits in CI: once the engine and comparator agree, about 650 CPU s, a little more than the mismatch bench and three times bench zcal.
+A run costs 281 to 315 CPU s as built (18 steps) and 603 to 659 CPU s mapped (40 steps), 10 to 19 CPU s a step on a loaded machine plus a few seconds for the harness. As a bench at one corner it fits in CI. Once the engine and the comparator agree it will cost about 650 CPU s, a little more than the mismatch bench and nearly three times bench zcal.
