@@ -22,11 +22,9 @@ lane: netlists
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 	cp build/signoff/lane.sim.lane/spec/lane/$(CORNER)/eye.png plots/eye_$(CORNER).png
 
-# zcal_engine against the transistor replica, outside CI: the engine as built, then with the
-# comparator's polarity mapped to the one that the engine assumes
+# zcal_engine against the transistor replica at one corner
 zcal-loop: netlists
 	$(PYTHON) benches/zcal_loop.py --corner $(CORNER) --folder build/zcal_loop/$(CORNER)
-	$(PYTHON) benches/zcal_loop.py --corner $(CORNER) --adapt --folder build/zcal_loop/$(CORNER)_adapt
 
 .PHONY: zcal-loop
 

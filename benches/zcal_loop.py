@@ -370,7 +370,8 @@ def main():
     parser.add_argument("--folder")
     parser.add_argument("--max-steps", type=int, default=MAX_STEPS)
     parser.add_argument("--adapt", action="store_true",
-                        help="feed the engine out ^ zcal_sel ^ zcal_swap (bench mapping, see the harness)")
+                        help="diagnostic only: feed the engine out ^ zcal_sel ^ zcal_swap, the comparator "
+                        "polarity that the engine assumed before its fix, to show that the search then fails")
     arguments = parser.parse_args()
 
     env = environment(arguments)
@@ -416,6 +417,7 @@ def main():
     # i(vrref) is positive into the source, which is the current that the pad sinks into Rref
     figures = {"zpu_code": done["zpu_code"], "zpd_code": done["zpd_code"],
                "fail_pu": done["fail_pu"], "fail_pd": done["fail_pd"],
+               "fail_bits": done["fail_pu"] + done["fail_pd"],
                "decisions": len(decisions), "steps": count, "adapt": int(arguments.adapt)}
     figures.update(resistances(env["vdd"], values["v(zcal_pad)"], values["v(xrep.zcal_mid)"],
                                values["i(vrref)"], TARGET_OHM * rref_scale(env)))

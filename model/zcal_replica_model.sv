@@ -72,16 +72,12 @@ module zcal_replica_model #(
     r_pu = bank_ohm(g0_pu, gunit_pu, half_pu, pu_code, pu_half);
     r_pd = bank_ohm(g0_pd, gunit_pd, half_pd, pd_code, pd_half);
 
-    // Positive difference means the replica under search is stronger than its target.
-    if (!zcal_sel) begin
-      node = vdd * rref_ohm / (rref_ohm + r_pu);
-      difference = node - 0.5 * vdd;
-    end else begin
-      node = vdd * r_pd / (r_pu + r_pd);
-      difference = 0.5 * vdd - node;
-    end
-    if (zcal_swap) difference = -difference;
-    zcal_out <= 1.0e3 * difference + offset_mv + noise_mv * gaussian() > 0.0;
+    // zcal_out is high for a node above the reference in both swap states, as on transistors.
+    // The swap reverses the comparator's inputs inside it, so only its offset changes sign.
+    if (!zcal_sel) node = vdd * rref_ohm / (rref_ohm + r_pu);
+    else           node = vdd * r_pd / (r_pu + r_pd);
+    difference = 1.0e3 * (node - 0.5 * vdd);
+    zcal_out <= difference + (zcal_swap ? -offset_mv : offset_mv) + noise_mv * gaussian() > 0.0;
   end
 
 endmodule

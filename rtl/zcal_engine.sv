@@ -79,7 +79,9 @@ module zcal_engine #(
         return code >= 7'(CODE_MIN) && code <= 7'(CODE_MAX);
     endfunction
 
-    assign too_strong = zcal_out ^ zcal_swap;
+    // zcal_out is high for a replica node above the reference in both swap states. A high
+    // node means a strong pull-up but a weak pull-down.
+    assign too_strong = zcal_out ^ zcal_sel;
 
     logic [7:0]            last;
     logic [8:0]            total;

@@ -90,6 +90,9 @@ Nsel_pad_p cmp_in zcal_sel zcal_pad vdd pmos_lvt l=20n nfin=2
 Nsel_mid_n cmp_in zcal_sel zcal_mid vss nmos_lvt l=20n nfin=2
 Nsel_mid_p cmp_in zcal_selb zcal_mid vdd pmos_lvt l=20n nfin=2
 Xcomp cmp_in zcal_ref zcal_swap zcal_clk zcal_out vdd vss zcal_comp
+* Ccmp matches Cref, so the StrongARM's kickback moves both inputs alike. With only its
+* wire, cmp_in moved about 9 mV further than zcal_ref and every search stopped 6 mV high.
+Ccmp cmp_in vss {200f*cscale}
 
 * wiring: replica nodes 40 um, reference and comparator input 20 um, the rest local
 Cw_zcal_pad zcal_pad vss {0.2f*40*cscale*wire_scale}

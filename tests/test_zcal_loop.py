@@ -84,22 +84,31 @@ def harness(tmp_path_factory):
 
 
 @pytest.mark.parametrize("pu_twice, pd_twice, codes", [(115, 91, (58, 46)), (91, 115, (46, 58))])
-def test_mapped_loop_finds_the_threshold(harness, pu_twice, pd_twice, codes):
+def test_loop_finds_the_threshold(harness, pu_twice, pd_twice, codes):
     folder, image = harness
-    done, decisions, steps = zl.replay(zl.harness_runner(folder, image, adapt=True),
-                                       threshold_comparator(pu_twice, pd_twice))
+    done, decisions, steps = zl.replay(zl.harness_runner(folder, image), threshold_comparator(pu_twice, pd_twice))
     assert (done["zpu_code"], done["zpd_code"]) == codes
     assert (done["fail_pu"], done["fail_pd"]) == (0, 0)
+    assert done["adapt"] == 0
     assert steps == 40
     assert len(decisions) == 320
 
 
-def test_comparator_polarity_fails_the_engine(harness):
+def test_old_polarity_fails_the_engine(harness):
     folder, image = harness
-    done, decisions, steps = zl.replay(zl.harness_runner(folder, image), threshold_comparator(115, 91))
+    done, decisions, steps = zl.replay(zl.harness_runner(folder, image, adapt=True), threshold_comparator(115, 91))
     assert (done["fail_pu"], done["fail_pd"]) == (1, 1)
     assert (done["zpu_code"], done["zpd_code"]) == (57, 57)
-    assert steps == 18
+    assert done["adapt"] == 1
+
+
+def test_inverted_comparator_fails_the_engine(harness):
+    folder, image = harness
+    straight = threshold_comparator(115, 91)
+    done, decisions, steps = zl.replay(zl.harness_runner(folder, image),
+                                       lambda s: [1 - value for value in straight(s)])
+    assert (done["fail_pu"], done["fail_pd"]) == (1, 1)
+    assert (done["zpu_code"], done["zpd_code"]) == (57, 57)
 
 
 def test_a_step_without_eight_decisions_fails(harness):
@@ -111,7 +120,7 @@ def test_a_step_without_eight_decisions_fails(harness):
 def test_step_limit_is_a_failure(harness):
     folder, image = harness
     with pytest.raises(zl.LoopError, match="not done"):
-        zl.replay(zl.harness_runner(folder, image, adapt=True), threshold_comparator(115, 91), max_steps=39)
+        zl.replay(zl.harness_runner(folder, image), threshold_comparator(115, 91), max_steps=39)
 
 
 def test_garbled_decisions_stop_the_harness(harness, tmp_path):

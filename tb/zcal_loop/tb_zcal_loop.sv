@@ -59,9 +59,8 @@ module tb_zcal_loop;
 
     // The comparator's latch changes at the rising edge and holds through the low phase,
     // so a decision is driven just after its strobe rises, as the replica model does.
-    // zcal_comp's out is high when the replica node is above the reference in both swap
-    // states, while the engine expects high for a replica that is too strong, inverted when
-    // zcal_swap is high. +adapt maps one to the other in this bench only.
+    // +adapt is a diagnostic. It feeds the engine out ^ zcal_sel ^ zcal_swap, the polarity
+    // that the engine assumed before its fix, and the search must then fail.
     always @(posedge zcal_clk) begin
         $display("ZLOOP STROBE %0d %0d %0d %0d %0d %0d %0d", strobe, pu_code, pu_half, pd_code, pd_half,
                  zcal_sel, zcal_swap);

@@ -30,7 +30,7 @@ The data driver's group enables are the ZCODE codes while the data driver is on 
 
 ## Impedance calibration
 
-The engine runs four successive approximations in half units, each over 8 bits (a 7-bit code and the replica's half unit): pull-up straight, pull-up swapped, pull-down straight, pull-down swapped. Every step settles for 16 cycles and then strobes the comparator 8 times, taking the majority. With zcal_swap high the engine inverts zcal_out, so both runs search for the same balance and the comparator's offset cancels in their sum.
+The engine runs four successive approximations in half units, each over 8 bits (a 7-bit code and the replica's half unit): pull-up straight, pull-up swapped, pull-down straight, pull-down swapped. Every step settles for 16 cycles and then strobes the comparator 8 times, taking the majority. zcal_out is high when the replica node is above the reference in both swap states, so the engine reads a high zcal_out as a pull-up that is too strong and as a pull-down that is too weak (too_strong = zcal_out ^ zcal_sel). zcal_swap reverses the comparator's inputs inside zcal_comp, which changes only the sign of its offset, so the offset cancels in the sum of the two runs.
 
 The sum S of the two half-unit results is kept unrounded. During the pull-down search the pull-up replica holds (S+1)/2 half units, and the code sent to the lanes is (S+3)/4 rounded down, which is the nearest whole code to the mean balance point. For example, runs that end at 113 and 115 half units (56.5 and 57.5 units) send code 57.
 
