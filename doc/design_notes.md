@@ -50,8 +50,9 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - The bench cost 322, 350 and 339 CPU seconds at tt, ss and ff (`signoff sim`), about 170 of them in the fine sweep, which went 2.5 mV either side of each threshold in 0.25 mV steps, up and back down. The coarse sweep now goes up only, a medium one of 1 mV steps goes up only over 2.5 mV either side, and only the fine sweep (1.25 mV either side) comes back down for the hysteresis. That is 41 clock periods a comparator in place of 68, and the bench takes 232, 213 and 224 CPU seconds at tt, ss and ff (`signoff sim`, about 50 s of each in the replica and 90 s in the fine sweep) on a loaded machine, with both rows met at every corner.
 - The coarse and medium comparator sweeps (19 clock periods) are now one bisection of eight decisions over 24 mV either side, in which the input moves against every decision on a bench integrator and ends within 0.1 mV of the threshold. It centres the fine sweep, which now covers 1 mV either side in 0.25 mV steps, up and back down (18 periods in place of 22). A comparator takes 26 clock periods in place of 41. The chopped offset moves from 0.350 to 0.344 mV at tt and from 0.389 to 0.307 mV at ss against the 3 mV limit, because the fine grid now sits on the bisection's result, and the hysteresis figures move by up to one fine step. The bench takes 174, 169 and 151 CPU s at tt, ss and ff (`signoff sim`, commit 28417a1) on the loaded machine, where the bench as it was took 222 s at ss in a run beside it. The replica run was tried with gear and a 10 ps step limit, which saved about 40 % of its time points at ss and ff but stopped at tt with "timestep too small" on a slice gate, so the replica run is unchanged.
 - The first closed-loop step deck (bench `zcal_loop`: the replica with zcal_comp, strobed as the engine strobes it) stopped with "timestep too small" about 30 ps after the first clock edge for every step limit from 8 to 200 ps, and with a 10 ps limit it ran but cost 70 CPU s a step. The operating point leaves the comparator's output latch at its metastable point (q and qb both at 0.34 V at tt), and the transient fails as the latch leaves it. The deck now starts the latch from the previous decision with `.ic`, and the clock source carries extra points every 10 ps from 10 ps before each edge to 100 ps after it, so the step stays small while the comparator decides and grows to 200 ps in between. A step then costs 10 to 18 CPU s at tt (`make zcal-loop`, commit 7970473). At ff one step (pull-up code 47.5) still stalled, so a stalled step is now run again with points every 5 and then 2 ps. At 5 ps it ran and gave the same decisions as at 2 ps (commit ef97d9f).
-- Run in closed loop on transistors, the engine fails at every corner and sends the default codes 57/57. The comparator's out is high when its inp (the replica node) is above inn (the reference) in both swap states, but the engine inverts zcal_out when zcal_swap is high, and it reads a high zcal_out as a replica that is too strong in the pull-down search too, where a node above the reference means a weak pull-down. The swapped pull-up run therefore climbs to code 127.5 and fails. The replica model has the engine's polarity, so the model bench cannot see this. The fix is not made here. With the polarity mapped in the loop's harness (out ^ zcal_sel ^ zcal_swap) both searches finish.
-- With the polarity mapped, every search ends where the replica node sits about 6 mV above the reference (tt: 5.4 mV reads 0 eight times, 6.5 mV alternates, 7.7 mV reads 1), against the 0.01 mV that bench `zcal` measures for the same comparator. In the replica, cmp_in sits behind the 2-fin zcal_sel gates with 4 fF of wire, while zcal_ref has 200 fF at its pin. The StrongARM's kickback at the clock edge therefore pulls cmp_in about 9 mV further than zcal_ref in the 30 ps in which it decides (step deck, tt, pull-up code 58). The swap cannot chop this out because the unequal loads sit in front of the swap gates, and the pull-up lands three codes high (-3.7 % at tt, `make zcal-loop`, commit 7970473). A scratch copy of the replica with 200 fF on cmp_in in place of the wire load, run in the same loop with the polarity mapped at tt, ends at 57/57 with the pull-up 0.4 % above 200 ohm and the pull-down 0.4 % below it (614 CPU s). The replica file itself is not changed here.
+- Run in closed loop on transistors, the engine fails at every corner and sends the default codes 57/57. The comparator's out is high when its inp (the replica node) is above inn (the reference) in both swap states, but the engine inverts zcal_out when zcal_swap is high, and it reads a high zcal_out as a replica that is too strong in the pull-down search too, where a node above the reference means a weak pull-down. The swapped pull-up run therefore climbs to code 127.5 and fails. The replica model has the engine's polarity, so the model bench cannot see this. With the polarity mapped in the loop's harness (out ^ zcal_sel ^ zcal_swap) both searches finish.
+- With the polarity mapped, every search ends where the replica node sits about 6 mV above the reference (tt: 5.4 mV reads 0 eight times, 6.5 mV alternates, 7.7 mV reads 1), against the 0.01 mV that bench `zcal` measures for the same comparator. In the replica, cmp_in sits behind the 2-fin zcal_sel gates with 4 fF of wire, while zcal_ref has 200 fF at its pin. The StrongARM's kickback at the clock edge therefore pulls cmp_in about 9 mV further than zcal_ref in the 30 ps in which it decides (step deck, tt, pull-up code 58). The swap cannot chop this out because the unequal loads sit in front of the swap gates, and the pull-up lands three codes high (-3.7 % at tt, `make zcal-loop`, commit 7970473). A scratch copy of the replica with 200 fF on cmp_in in place of the wire load, run in the same loop with the polarity mapped at tt, ends at 57/57 with the pull-up 0.4 % above 200 ohm and the pull-down 0.4 % below it (614 CPU s).
+- Both faults are fixed. The engine now takes zcal_out ^ zcal_sel as "too strong" (see "Logic"), and the replica model gives out high for a node above the reference in both swap states, with the sign of the comparator's offset reversed by the swap, so the model bench would have caught the polarity. In the replica, Ccmp puts 200 fF times cscale on cmp_in to match Cref on zcal_ref. Bench `zcal_loop` as built (no mapping) now finishes without fail bits at every corner: 57/57 with the pull-up +0.40 % against Rref as built at tt (`signoff sim`), 75/72 and -0.67 % at ss, 45/45 and -0.16 % at ff (`benches/zcal_loop.py`), all on commit 870b27c.
 
 ### Receive clock path and deserialiser
 - The first clk_rx (a 4-fin input stage and one 4-fin buffer) took 30 ps from the pads to ck, 0.72 UI with the assumed 15 ps sampler lag, because of the ck wire and the sampler's clock load. The input stage went to 16 fins and the buffer to 12.
@@ -173,6 +174,7 @@ The figures before come from the CI run of 063da8d and those after from `signoff
 - With Rref open the pull-down search still ran against the pull-up's default code and returned a plausible code, so the lanes got 57 and 56 instead of the defaults. A failed pull-up now fails the pull-down too.
 - A MODE write right after reset was lost, because the TX reset synchronisers hold the registers for about 10 ns after `rst_n` rises. The short-mode case now writes 50 ns after reset.
 - Under mismatch the offset search failed on seeds 102 and 145 and left their trims at 0, so the worst offset after trim was 15.37 mV against 12 (bench `mismatch`, tt). Their thresholds step backwards near the crossing, so the code above the final pair did not read 32 more ones than the code below it and the rise rule failed them. The search now counts six codes around the pair, keeps the one nearest an even split, and asks for the rise between the lowest count of the three lower codes and the highest of the three upper ones. Seeds 102 and 145 now end at -0.24 and +0.29 mV, and the worst offset after trim is 6.54 mV with no failed search (bench `mismatch`, tt, `signoff sim`, commit 4895701, 552 CPU s). The two worst samplers (seeds 140 and 119, -6.5 and -6.0 mV) sit on unanimous pairs across steps of about 8 and 7 mV, where no count can tell which code is nearer, and the tie now goes to the code of smaller magnitude. Keeping the lower code instead would give them 1.5 and 1.2 mV but leave seed 137 at 6.4 mV (trims -1 and 0 across an 8 mV step), so the worst would hardly change.
+- The impedance engine inverted zcal_out when zcal_swap was high and read a high zcal_out as "too strong" in the pull-down search too. zcal_comp's out is high for a replica node above the reference in both swap states, and in the pull-down search that node is high for a weak pull-down. On transistors the swapped pull-up run climbed to the top code and failed, so both codes fell back to 57 at every corner (bench `zcal_loop`). The engine now uses too_strong = zcal_out ^ zcal_sel.
 
 ### Model
 - The first build of the model bench took 213 CPU s in Verilator, most of it compiling about 4800 single assignments of the built-in typical values. The pulse responses and trim curves now sit in constant arrays that one loop copies, and the build with `-O1` and C++ at `-O0` takes about 45 CPU s (bench `model`, tt).

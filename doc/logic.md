@@ -140,23 +140,18 @@ The bench took 114 CPU seconds in that run. Most of it is the Verilator build, a
 
 ## Engine on the transistor replica
 
-`make zcal-loop CORNER=tt` runs the engine against the transistor replica (`spice/zcal_replica.sp` with `zcal_comp`) at one corner, outside CI. Because the engine is deterministic, we replay it. The Icarus harness `tb/zcal_loop/tb_zcal_loop.sv` runs `zcal_engine` from reset on the decisions found so far and stops at the first strobe that has none, printing the replica state that the engine asks for. `benches/zcal_loop.py` then answers the eight strobes of that step with one ngspice transient and runs the harness again, until the engine is done or 48 steps have passed (it needs 40).
+Bench `zcal_loop` runs the engine against the transistor replica (`spice/zcal_replica.sp` with `zcal_comp`) at one corner. CI runs it at tt, and `make zcal-loop CORNER=ss` runs it at another corner outside CI. Because the engine is deterministic, we replay it. The Icarus harness `tb/zcal_loop/tb_zcal_loop.sv` runs `zcal_engine` from reset on the decisions found so far and stops at the first strobe that has none, printing the replica state that the engine asks for. `benches/zcal_loop.py` then answers the eight strobes of that step with one ngspice transient and runs the harness again, until the engine is done or 48 steps have passed (it needs 40).
 
 In each step the replica starts from its operating point at the requested codes, zcal_sel and zcal_swap, which is where the engine's 32 ns of settling leave it. Rref is 200 ohm times rref_scale with 150 fF on zcal_pad. zcal_clk comes from a 200 ohm source with 20 ps edges and is high for 4 ns in every 8 ns, as the engine drives it, and each decision is read 100 ps before the clock falls, where the engine takes it. The comparator's output latch starts where the step before left it. Afterwards one operating point at the sent codes gives the pull-up (from zcal_pad into Rref) and the pull-down (from its divider with pull-up bank B, which holds the same code as bank A on the pad).
 
-The engine as built fails on transistors. The comparator's out is high when the replica node is above the reference in both swap states, but the engine inverts zcal_out when zcal_swap is high and reads a high zcal_out as a replica that is too strong in both searches. In the pull-down search a node above the reference means a weak pull-down. The swapped pull-up run climbs to the top code and fails, so both codes fall back to 57. The replica model follows the engine's polarity, which is why the model bench passes. To see what the search does once the polarity agrees, `--adapt` makes the harness feed the engine out ^ zcal_sel ^ zcal_swap. That mapping exists in the harness only, and the runs with it are marked "mapped" below.
+The first runs found two faults, which are now fixed (see the design notes under "Impedance calibration" and "Logic"). The engine read zcal_out with the wrong polarity, so it failed at every corner and sent the default codes 57/57. It now reads a high zcal_out as a pull-up that is too strong and as a pull-down that is too weak in both swap states, and the replica model behaves as the transistors do. With the polarity corrected, every search still stopped about 6 mV high, because the comparator's inputs carried unequal loads and the StrongARM's kickback moved cmp_in further than zcal_ref. cmp_in now carries 200 fF, as zcal_ref does.
 
-| corner | run | zpu / zpd | fail_pu / fail_pd | decisions | pull-up, ohm (against 200) | pull-down, ohm (against 200) | pull-down against pull-up | pull-up against Rref as built | CPU s |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | as built | 57 / 57 | 1 / 1 | 144 | 200.8 (+0.40 %) | 200.1 (+0.04 %) | -0.36 % | +0.40 % | 315 |
-| tt | mapped | 60 / 57 | 0 / 0 | 320 | 192.7 (-3.67 %) | 200.2 (+0.12 %) | +3.93 % | -3.67 % | 659 |
-| ss | as built | 57 / 57 | 1 / 1 | 144 | 252.5 (+26.24 %) | 243.7 (+21.85 %) | -3.48 % | +24.99 % | 290 |
-| ss | mapped | 78 / 71 | 0 / 0 | 320 | 194.2 (-2.90 %) | 203.3 (+1.67 %) | +4.71 % | -3.86 % | 603 |
-| ff | as built | 57 / 57 | 1 / 1 | 144 | 164.4 (-17.80 %) | 166.5 (-16.74 %) | +1.30 % | -16.97 % | 281 |
-| ff | mapped | 47 / 45 | 0 / 0 | 320 | 191.3 (-4.35 %) | 200.3 (+0.15 %) | +4.71 % | -3.38 % | 612 |
+| corner | zpu / zpd | fail_pu / fail_pd | decisions | pull-up, ohm (against 200) | pull-down, ohm (against 200) | pull-down against pull-up | pull-up against Rref as built | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 57 / 57 | 0 / 0 | 320 | 200.8 (+0.40 %) | 200.1 (+0.04 %) | -0.36 % | +0.40 % | 584 |
+| ss | 75 / 72 | 0 / 0 | 320 | 200.6 (+0.32 %) | 201.0 (+0.51 %) | +0.18 % | -0.67 % | 644 |
+| ff | 45 / 45 | 0 / 0 | 320 | 197.7 (-1.16 %) | 200.2 (+0.11 %) | +1.28 % | -0.16 % | 675 |
 
-Runs of `make zcal-loop` at tt, ss and ff, commit 04816b9. At ff one step of the as-built run and two of the mapped run stalled and were run again with closer time points. For comparison, the model bench found 57/57, 76/72 and 44/45 at tt, ss and ff (CI run of 063da8d), and bench zcal's emulated half-unit search 58/58, 75/73 and 45/46.
+The tt row is from `signoff sim signoff/lane.toml zcal_loop --corner tt` and the ss and ff rows from `benches/zcal_loop.py --corner ss` and `--corner ff`, all on the replica, engine and bench of commit 870b27c. At ff two steps stalled and were run again with time points every 5 ps. For comparison, the model bench found 57/57, 76/72 and 44/45 at tt, ss and ff (CI run of 063da8d), and bench zcal's emulated half-unit search 58/58, 75/73 and 45/46 before the load on cmp_in was added. Rref as built is 200, 202 and 198 ohm at tt, ss and ff (rref_scale).
 
-With the polarity mapped, the pull-up ends two to three codes above both. Every search stops where the replica node sits above the reference by about 6 mV at tt and ss and 7 to 8 mV at ff (read from the step decks around each result), while bench zcal measures 0.01 to 0.04 mV for the same comparator. The offset comes from the replica around the comparator. cmp_in sits behind zcal_sel's 2-fin gates with 4 fF of wire, while zcal_ref has 200 fF at its pin, so the StrongARM's kickback moves cmp_in further than zcal_ref in the instant it decides, and the swap cannot cancel an offset that comes from the inputs' loads. The pull-up then misses Rref as built by -3.7, -3.9 and -3.4 % at tt, ss and ff, outside the 2.5 % of zcal_pu_match. The pull-down sees the same offset from the other side of the reference, so it lands within 1.7 % of 200 ohm but 3.9 to 4.7 % above the pull-up. With 200 fF on cmp_in in a scratch copy of the replica, the mapped loop at tt ends at 57/57, with the pull-up 0.4 % above 200 ohm and the pull-down 0.4 % below it.
-
-A run costs 281 to 315 CPU s as built (18 steps) and 603 to 659 CPU s mapped (40 steps), 10 to 19 CPU s a step on a loaded machine plus a few seconds for the harness. As a bench at one corner it fits in CI. Once the engine and the comparator agree it will cost about 650 CPU s, a little more than the mismatch bench and nearly three times bench zcal.
+A run takes 40 steps and costs 584 to 675 CPU s, 12 to 21 CPU s a step on a loaded machine plus a few seconds for the harness. The bench's rows (`zcal_loop_fail_bits`, `zcal_loop_pu_match`) are judged at tt only because of that cost. `--adapt` is a diagnostic only. It feeds the engine out ^ zcal_sel ^ zcal_swap, the polarity that the engine assumed before its fix, and the search then fails.
