@@ -152,6 +152,6 @@ The first runs found two faults, which are now fixed (see the design notes under
 | ss | 75 / 72 | 0 / 0 | 320 | 200.6 (+0.32 %) | 201.0 (+0.51 %) | +0.18 % | -0.67 % | 644 |
 | ff | 45 / 45 | 0 / 0 | 320 | 197.7 (-1.16 %) | 200.2 (+0.11 %) | +1.28 % | -0.16 % | 675 |
 
-The tt row is from `signoff sim signoff/lane.toml zcal_loop --corner tt` and the ss and ff rows from `benches/zcal_loop.py --corner ss` and `--corner ff`, all on the replica, engine and bench of commit 870b27c. At ff two steps stalled and were run again with time points every 5 ps. For comparison, the model bench found 57/57, 76/72 and 44/45 at tt, ss and ff (CI run of 063da8d), and bench zcal's emulated half-unit search 58/58, 75/73 and 45/46 before the load on cmp_in was added. Rref as built is 200, 202 and 198 ohm at tt, ss and ff (rref_scale).
+The tt row is from `signoff sim signoff/lane.toml zcal_loop --corner tt` and the ss and ff rows from `benches/zcal_loop.py --corner ss` and `--corner ff`, all on the replica, engine and bench of commit 870b27c. At ff two steps stalled and were run again with time points every 5 ps. For comparison, the model bench found 57/57, 76/72 and 44/45 at tt, ss and ff (CI run of 063da8d), and bench zcal's emulated half-unit search 57/58, 75/73 and 45/46 (`signoff sim`, commit 870b27c). Rref as built is 200, 202 and 198 ohm at tt, ss and ff (rref_scale).
 
-A run takes 40 steps and costs 584 to 675 CPU s, 12 to 21 CPU s a step on a loaded machine plus a few seconds for the harness. The bench's rows (`zcal_loop_fail_bits`, `zcal_loop_pu_match`) are judged at tt only because of that cost. `--adapt` is a diagnostic only. It feeds the engine out ^ zcal_sel ^ zcal_swap, the polarity that the engine assumed before its fix, and the search then fails.
+A run takes 40 steps and costs 584 to 675 CPU s, 8 to 20 CPU s a step on a loaded machine (37 s for a step that was run again) plus a few seconds for the harness. The bench's rows (`zcal_loop_fail_bits`, `zcal_loop_pu_match`) are judged at tt only because of that cost. `--adapt` is a diagnostic only. It feeds the engine out ^ zcal_sel ^ zcal_swap, the polarity that the engine assumed before its fix, and the search then fails.
