@@ -50,7 +50,7 @@ Every device is an ASAP7 LVT FinFET named `N...` with `l=20n` and an integer `nf
 - ser16 sends `txd0` first. `y`, `yb` carry the stream and `ym`, `ymb` the same stream one UI later and not inverted, so lane_tx crosses them (`ym` to the driver's `dmb`, `ymb` to `dm`) to put the inverted previous bit on the de-emphasis units. ser16 captures a word 749 ps after `clk_word` rises at tt, and the lane bench launches each word 60 ps after that edge.
 - sst_driver holds 127 coded units in groups of 1 to 64 for each pad. `pu_en(k)` and `pd_en(k)` enable the pull-up and the pull-down of group k (2^k units). Beside them, 15 de-emphasis units in groups of 1, 2, 4 and 8 are enabled by `dm_en`, and `deemph(k)` moves the group of 2^k de-emphasis units from `d`, `db` to `dm`, `dmb`. Every enable is active high and static, and the inversions that the NOR2 enables need are made once per group in the driver. Each of `d`, `db`, `dm` and `dmb` drives its column through a two-inverter buffer inside the driver. `d` and `db` present about 3 fF each to the pre-driver and `dm` and `dmb` about 0.4 fF, before the wire between the cells.
 - deser16 takes sampler 0's decisions (even bits) on `s0`, `s0b` and sampler 1's (odd bits) on `s1`, `s1b`, divides `ckd` by eight to `rclk_word` and launches `rxd` on the falling edge of `rclk_word`. `rxd(k)` carries serial bit k of the word, the oldest in `rxd0`, up to the rotation that the bit slip removes. `s0b` and `s1b` are not used inside.
-- zcal_replica is the analog half of the bundle's impedance calibration. Pull-up bank A drives `zcal_pad`, where the 200 ohm reference (1 %, times `rref_scale`) goes to `vss` off-chip. Pull-up bank B holds the same code on an inner node against the pull-down bank. Each bank is a quarter of one driver column (3.75 always-on units, then 0.25 to 16 units for code bits 0 to 6), and `pu_half`, `pd_half` add an eighth of a unit, half a driver unit. `zcal_sel` low compares `zcal_pad` with a decoupled half-supply divider, high compares the inner node. All enables are active high and static during a decision.
+- zcal_replica is the analog half of the bundle's impedance calibration. Pull-up bank A drives `zcal_pad`, where the 200 ohm reference (1 %, times `rref_scale`) goes to `vss` off-chip. Pull-up bank B holds the same code on an inner node against the pull-down bank. Each bank is a quarter of one driver column (3.75 always-on units, then 0.25 to 16 units for code bits 0 to 6), and `pu_half`, `pd_half` add an eighth of a unit, half a driver unit. `zcal_sel` low compares `zcal_pad` with a decoupled half-supply divider, high compares the inner node. All enables are active high and static during a decision. `zcal_out` is high when the compared node is above the reference in both swap states, so it reads high for a pull-up that is too strong and for a pull-down that is too weak. The comparator's input behind `zcal_sel` and the reference each carry 200 fF.
 - lane_tx takes the data driver's enables on `zpu_en`, `zpd_en` and `dm_en` and the clock lane's replica driver's on `czpu_en`, `czpd_en` and `cdm_en`. The replica's `deemph` inputs are tied low.
 - lane_tx and lane_rx carry the 150 fF pads (times `cscale`) at their pad nodes. `vddc` supplies the clock lane's replica ser_mux4, its replica sst_driver and its termination, and `vdd` everything else.
 
@@ -84,3 +84,9 @@ The driver bench and the calibration bench print the figures below at each corne
 | `zcal.offset_S_swapK_mv` | comparator threshold at its pins for comparator S (n without offsets, sN with the offsets of seed N) in swap state K |
 | `zcal.offset_S_chopped_mv` | mean of the two swap states |
 | `zcal.hysteresis_S_swapK_mv` | threshold of a rising sweep less that of a falling one |
+| `zcal_loop.zpu_code`, `zcal_loop.zpd_code` | codes that zcal_engine sends after its search against the transistor replica |
+| `zcal_loop.fail_pu`, `zcal_loop.fail_pd`, `zcal_loop.fail_bits` | the engine's fail bits and their sum |
+| `zcal_loop.pu_ohm`, `zcal_loop.pd_ohm` | replica resistances at the sent codes, from one operating point |
+| `zcal_loop.pu_error_pct`, `zcal_loop.pd_error_pct` | the same against 200 ohm |
+| `zcal_loop.pu_match_error_pct` | the pull-up against the reference resistor as built |
+| `zcal_loop.pd_vs_pu_pct` | the pull-down against the pull-up |
