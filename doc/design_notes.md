@@ -53,7 +53,8 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - Run in closed loop on transistors, the engine fails at every corner and sends the default codes 57/57. The comparator's out is high when its inp (the replica node) is above inn (the reference) in both swap states, but the engine inverts zcal_out when zcal_swap is high, and it reads a high zcal_out as a replica that is too strong in the pull-down search too, where a node above the reference means a weak pull-down. The swapped pull-up run therefore climbs to code 127.5 and fails. The replica model has the engine's polarity, so the model bench cannot see this. With the polarity mapped in the loop's harness (out ^ zcal_sel ^ zcal_swap) both searches finish.
 - With the polarity mapped, every search ends where the replica node sits about 6 mV above the reference (tt: 5.4 mV reads 0 eight times, 6.5 mV alternates, 7.7 mV reads 1), against the 0.01 mV that bench `zcal` measures for the same comparator. In the replica, cmp_in sits behind the 2-fin zcal_sel gates with 4 fF of wire, while zcal_ref has 200 fF at its pin. The StrongARM's kickback at the clock edge therefore pulls cmp_in about 9 mV further than zcal_ref in the 30 ps in which it decides (step deck, tt, pull-up code 58). The swap cannot chop this out because the unequal loads sit in front of the swap gates, and the pull-up lands three codes high (-3.7 % at tt, `make zcal-loop`, commit 7970473). A scratch copy of the replica with 200 fF on cmp_in in place of the wire load, run in the same loop with the polarity mapped at tt, ends at 57/57 with the pull-up 0.4 % above 200 ohm and the pull-down 0.4 % below it (614 CPU s).
 - Both faults are fixed. The engine now takes zcal_out ^ zcal_sel as "too strong" (see "Logic"), and the replica model gives out high for a node above the reference in both swap states, with the sign of the comparator's offset reversed by the swap, so the model bench would have caught the polarity. In the replica, Ccmp puts 200 fF times cscale on cmp_in to match Cref on zcal_ref. Bench `zcal_loop` as built (no mapping) now finishes without fail bits at every corner: 57/57 with the pull-up +0.40 % against Rref as built at tt (`signoff sim`), 75/72 and -0.67 % at ss, 45/45 and -0.16 % at ff (`benches/zcal_loop.py`), all on commit 870b27c.
-- With Ccmp in place, bench `zcal` reads the pull-up about 0.2 % high (201.22 against 200.80 ohm at code 57, tt, its replica deck run with and without Ccmp). Ccmp charges from zcal_pad through the 2-fin zcal_sel gates with a time constant of about 1.5 ns, longer than the bench's 200 ps code windows, so part of the pull-up's current goes into Ccmp and not into Rref. The operating point of bench `zcal_loop` at the same code gives 200.79 ohm. Both zcal rows are still met at every corner (`signoff sim`, commit 870b27c), so the bench's timing is not changed. The engine settles for 32 ns a step, about 20 of these time constants.
+- With Ccmp in place, bench `zcal` reads the pull-up about 0.2 % high (201.22 against 200.80 ohm at code 57, tt, its replica deck run with and without Ccmp). Ccmp charges from zcal_pad through the 2-fin zcal_sel gates with a time constant of about 1 ns, longer than the bench's 200 ps code windows, so part of the pull-up's current goes into Ccmp and not into Rref. The operating point of bench `zcal_loop` at the same code gives 200.79 ohm. Both zcal rows are still met at every corner (`signoff sim`, commit 870b27c), so the bench's timing is not changed. The engine settles for 32 ns a step, about 20 of these time constants.
+- The model's replica parameters come from the same 200 ps windows, and with Ccmp the model now sends 58/57 at tt in place of 57/57 (bench `model`, tt, `signoff sim`, commit e14144e, every model row met). Its pull-up at code 60 reads 193.84 ohm against 192.63 ohm before Ccmp. The time constant read from the replica deck is about 1 ns, so a window would need about 5 ns after a large code step to settle within 0.01 %. The transistor loop sends 57/57 at tt, so the model is one pull-up code off through its characterisation and not through the engine.
 
 ### Receive clock path and deserialiser
 - The first clk_rx (a 4-fin input stage and one 4-fin buffer) took 30 ps from the pads to ck, 0.72 UI with the assumed 15 ps sampler lag, because of the ck wire and the sampler's clock load. The input stage went to 16 fins and the buffer to 12.
