@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import driver  # noqa: E402
 from measure import energy, eye, launch, mismatch, ngspice, prbs  # noqa: E402
+from measure import idle as measure_idle  # noqa: E402
 
 UI = 62.5e-12
 WORD = 16 * UI
@@ -40,6 +41,34 @@ RX_PIPELINE = 2e-9
 T_COMPARE = T_SETTLE + RX_PIPELINE
 COMPARED_WORDS = 16
 TSTOP = T_COMPARE + COMPARED_WORDS * WORD + 50e-12
+
+# The operating point starts its search from the state that the deck
+# reaches from zero in SETTLE_RUN with every source held at its level at
+# t = 0, so each latch and divider sits in a definite logic state. The last
+# SETTLE_KEPT of that run is written out.
+SETTLE_RUN = 1e-9
+SETTLE_KEPT = 20e-12
+OP_ITERATIONS = 1000
+
+# Ways to the operating point from that guess, tried in turn, each with its
+# node shunt: gmin stepping down from 10 nS in four decades, then Newton's
+# method alone. With the data driver off (bench r1) both failed at ss, and
+# 10 Gohm shunts let Newton's method converge there. Source stepping starts
+# from zero and loses the guess, and ngspice's own transient fallback
+# (optran) ends in no DC solution, so it is cut to 1 ps and its result
+# rejected.
+OP_METHODS = {
+    "gmin stepping": (1e12, "optran 1 4 0 1e-13 1e-12 0"),
+    "newton": (1e12, "optran 0 0 0 1e-13 1e-12 0"),
+    "newton, 10 Gohm shunts": (1e10, "optran 0 0 0 1e-13 1e-12 0"),
+    "gmin stepping, 10 Gohm shunts": (1e10, "optran 1 4 0 1e-13 1e-12 0"),
+}
+# The run itself repeats the search that succeeded, from the same guess,
+# which converges to the same point. Started from the printed solution
+# instead, both methods failed on the R1 deck at ss.
+
+# A 3 ps limit moved the eye by 1.2 mV and 0.008 UI at tt.
+STEP_LIMIT = 2e-12
 
 # ck0 first rises through half swing here, and the others follow at one UI steps.
 T_CK0 = 106e-12
@@ -134,21 +163,29 @@ def nrz_points(levels, t_first, period, edge=EDGE):
     return points
 
 
-def pwl(points):
-    """PWL text of (time, level) points, a level of 1 standing for vdd."""
+def pwl(points, held=False):
+    """PWL text of (time, level) points, a level of 1 standing for vdd.
+
+    HELD gives the DC level of the first point instead.
+    """
+    if held:
+        return f"{{{points[0][1]}*vdd}}"
     return "PWL(" + " ".join(f"{t:.5e} {{{level}*vdd}}" for t, level in points) + ")"
 
 
-def phase_source(k):
+def phase_source(k, held=False):
     """Pulse source of 4 GHz phase K, already in its periodic state at t = 0.
 
     Phase k rises at T_CK0 + k UI modulo the period, so ck1 and ck2 start
     high and ck0 and ck3 low. With all four low, both latches of a divider
     would be open at once and the circuit would have no operating point.
+    HELD gives a DC source at the phase's level at t = 0 instead.
     """
     period = 4 * UI
     rise = (T_CK0 + k * UI) % period
     width = period / 2 - EDGE
+    if held:
+        return f"Vck{k} cks{k} 0 {{vdd}}" if rise > period / 2 else f"Vck{k} cks{k} 0 0"
     if rise > period / 2:
         fall = rise - period / 2
         return (f"Vck{k} cks{k} 0 PULSE({{vdd}} 0 {fall - EDGE / 2:.5e} {EDGE:.3e} {EDGE:.3e} "
@@ -454,13 +491,13 @@ def lane_ports():
     return ports
 
 
-def common_lines(header, cells, parents):
+def common_lines(header, cells, parents, held=False):
     out = [f".include {header}", f".include {cells}"]
     out += [f".include {path}" for path in parents]
     out += ["", "* supplies", "Vdd vdd 0 {vdd}", "Vddc vddc 0 {vdd}", "Vhi hi 0 {vdd}", ""]
     out += [f"* phases, {EDGE * 1e12:.0f} ps edges behind {R_SOURCE:.0f} ohm"]
     for k in range(4):
-        out.append(phase_source(k))
+        out.append(phase_source(k, held))
         out.append(f"Rck{k} cks{k} ck{k} {R_SOURCE:g}")
     return out + [""]
 
@@ -482,8 +519,21 @@ def sampler_offsets(netlist, seeds):
 
 def write_deck(header, cells, parents, tstop, sent, launches, inputs, ck_en_rise, offsets=(),
                extra_saves=(), aggressors=True, title="PRBS7 over the long channel, long mode",
-               data_file="lane.dat", from_op=True):
-    out = [f"* lane: {title}"] + common_lines(header, cells, parents)
+               data_file="lane.dat", start="op", nodeset=None, method="newton"):
+    """Deck text of the lane run.
+
+    START is "op" (from the operating point, NODESET a dict of node voltages
+    to start its search from, METHOD one of OP_METHODS), "dc" (that
+    operating point alone, printed to DATA_FILE), "uic" (from zero with the
+    supplies on) or "settle" (every source held at its level at t = 0, from
+    zero for SETTLE_RUN, every node voltage written at the end).
+    """
+    if start not in ("op", "dc", "uic", "settle"):
+        raise ValueError(f"write_deck: unknown start {start!r}")
+    if method not in OP_METHODS:
+        raise ValueError(f"write_deck: unknown method {method!r}")
+    held = start == "settle"
+    out = [f"* lane: {title}"] + common_lines(header, cells, parents, held)
     out += [f".include {ROOT / 'channel' / 'channel_long.sp'}", ""]
 
     out += ["* lane", "Xlane " + " ".join(lane_ports()) + " lane", ""]
@@ -498,7 +548,7 @@ def write_deck(header, cells, parents, tstop, sent, launches, inputs, ck_en_rise
                 t_switch = launches[m]
                 points.append((t_switch - TXD_EDGE / 2, int(words[m - 1, bit])))
                 points.append((t_switch + TXD_EDGE / 2, int(words[m, bit])))
-        out.append(f"Vtxd{bit} txs{bit} 0 {pwl(points)}")
+        out.append(f"Vtxd{bit} txs{bit} 0 {pwl(points, held)}")
         out.append(f"Rtxd{bit} txs{bit} txd{bit} {R_TXD:g}")
     out.append("")
 
@@ -510,7 +560,7 @@ def write_deck(header, cells, parents, tstop, sent, launches, inputs, ck_en_rise
     # ck_en stays low through the operating point, which parks the receive
     # clock path, and rises once the clock lane runs.
     out += ["* receive clock enable",
-            f"Vck_en ck_en_s 0 {pwl([(0.0, 0), (ck_en_rise - EDGE / 2, 0), (ck_en_rise + EDGE / 2, 1)])}",
+            f"Vck_en ck_en_s 0 {pwl([(0.0, 0), (ck_en_rise - EDGE / 2, 0), (ck_en_rise + EDGE / 2, 1)], held)}",
             f"Rs_ck_en ck_en_s ck_en {R_STATIC:g}", ""]
 
     out += ["* logic loads", "Cl_clk_word clk_word 0 5f", "Cl_rclk_word rclk_word 0 5f"]
@@ -531,8 +581,8 @@ def write_deck(header, cells, parents, tstop, sent, launches, inputs, ck_en_rise
     first = T_CK0 + UI + 25e-12
     for name, (order, tap) in AGGRESSORS.items():
         bits = lfsr(order, tap, count) if aggressors else np.zeros(count, dtype=np.uint8)
-        out.append(f"V{name}p {name}p_s 0 {pwl(nrz_points(bits, first, UI))}")
-        out.append(f"V{name}n {name}n_s 0 {pwl(nrz_points(1 - bits, first, UI))}")
+        out.append(f"V{name}p {name}p_s 0 {pwl(nrz_points(bits, first, UI), held)}")
+        out.append(f"V{name}n {name}n_s 0 {pwl(nrz_points(1 - bits, first, UI), held)}")
         for side in "pn":
             out.append(f"R{name}{side} {name}{side}_s {name}{side}_tx {R_SOURCE:g}")
             out.append(f"Cpad_{name}{side}_tx {name}{side}_tx 0 {{150f*cscale}}")
@@ -542,22 +592,152 @@ def write_deck(header, cells, parents, tstop, sent, launches, inputs, ck_en_rise
         out.append(f"Rcm_{name} {name}_ct agg_cm 10k")
     out.append("")
 
-    # Source stepping alone finds the operating point in seconds where gmin
-    # stepping fails after a minute. The sampler's trim legs leave nodes that
-    # only off devices hold at DC, so every node gets 1 Tohm to ground.
-    # With its clock low and a zero trim, a sampler's tail and the series
-    # nodes of its trim legs sit between off devices, and the operating point
-    # fails at ss. They are held at 0.2 V for the operating point only.
-    held = ["tail"] + [f"{side}{k}_0" for side in "pn" for k in range(5)]
-    out += [".ic " + " ".join(f"v({sampler}.{node})=0.2" for sampler in SAMPLERS for node in held), ""]
+    # Every node gets a shunt to ground (1 Tohm unless the method says
+    # otherwise), because the stacks of parked latches and a sampler's trim
+    # legs leave nodes that only off devices hold at DC.
+    rshunt = OP_METHODS[method][0] if start in ("op", "dc") else OP_METHODS["gmin stepping"][0]
+    options = f".options klu gminsteps=0 srcsteps=0 rshunt={rshunt:g} itl1={OP_ITERATIONS} itl2=100"
+    if start == "settle":
+        return "\n".join(out + [
+            options, f".tran 1p {SETTLE_RUN:.6e} {SETTLE_RUN - SETTLE_KEPT:.6e} 2p uic", "",
+            ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", *offsets, "run",
+            "rusage time", f"wrdata {data_file} all", f"echo {ngspice.DONE}", ".endc", ".end", ""])
+
+    if start in ("op", "dc"):
+        if not nodeset:
+            raise ValueError("write_deck: a start from the operating point needs a nodeset")
+        out += ["* starting guess of the operating point, released once it has converged"]
+        out += [f".nodeset v({name})={value:.7g}" for name, value in nodeset.items()]
+        out.append("")
+    if start == "dc":
+        return "\n".join(out + [
+            options, "", ".control", *offsets, OP_METHODS[method][1], "op", "rusage time",
+            f"print all > {data_file}", f"echo {ngspice.DONE}", ".endc", ".end", ""])
 
     saves = list(dict.fromkeys(list(SAVES) + list(extra_saves)))
+    control = [OP_METHODS[method][1]] if start == "op" else []
     out += [".save " + " ".join(saves), "",
-            ".options klu gminsteps=0 rshunt=1e12", f".tran 1p {tstop:.6e} 0 2p" + ("" if from_op else " uic"), "",
-            ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", *offsets, "run",
-            "rusage time", f"wrdata {data_file} " + " ".join(saves),
-            "echo LANE_RUN_COMPLETE", ".endc", ".end", ""]
+            options, f".tran 1p {tstop:.6e} 0 {STEP_LIMIT:.3g}" + (" uic" if start == "uic" else ""), "",
+            ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", *offsets, *control,
+            "run", "rusage time", "rusage totiter", f"wrdata {data_file} " + " ".join(saves),
+            f"echo {ngspice.DONE}", ".endc", ".end", ""]
     return "\n".join(out)
+
+
+# start
+
+def settled_voltages(path):
+    """Node voltages at the last time point of a settling run's wrdata file.
+
+    Branch currents and device-internal nodes (names holding '#') are left
+    out. The file must hold finite values and at least one node.
+    """
+    data = ngspice.read_wrdata(path, [])
+    if "time" not in data:
+        raise ValueError(f"{path}: no time column")
+    voltages = {}
+    for name, column in data.items():
+        low = name.lower()
+        if low == "time" or "#" in low or low.startswith("i(") or low.endswith("branch"):
+            continue
+        if low.startswith("v(") and low.endswith(")"):
+            low = low[2:-1]
+        voltages[low] = float(column[-1])
+    if not voltages:
+        raise ValueError(f"{path}: no node voltages")
+    return voltages
+
+
+def op_failed(text):
+    """Whether an ngspice log shows that its operating point was not found by Newton's method or source stepping.
+
+    ngspice falls back to a transient of its own (optran), whose end state
+    is no DC solution, so that counts as a failure too.
+    """
+    low = text.lower()
+    return "operating point could not be simulated" in low or "transient op" in low
+
+
+def implausible(values, vdd, margin=0.1, max_current=0.1):
+    """What makes a printed operating point physically impossible, or None.
+
+    Newton's method can converge on a spurious root of the device equations
+    (one run at ff drew 16 A from vdd with every node inside the rails), so
+    every node must lie within MARGIN of the rails and no supply may carry
+    more than MAX_CURRENT.
+    """
+    nodes = {key: value for key, value in values.items() if "#" not in key and not key.endswith("branch")}
+    if not nodes:
+        return "no node voltages"
+    low, high = min(nodes, key=nodes.get), max(nodes, key=nodes.get)
+    if nodes[low] < -margin or nodes[high] > vdd + margin:
+        name = low if nodes[low] < -margin else high
+        return f"{name} at {nodes[name]:.4g} V"
+    for supply in ("vdd#branch", "vddc#branch"):
+        if supply not in values:
+            return f"no {supply} current"
+        if abs(values[supply]) > max_current:
+            return f"{supply} at {values[supply]:.4g} A"
+    return None
+
+
+def run_from_op(write, folder, name, log, vdd):
+    """Run the deck WRITE(start, nodeset, method, data_file) gives from its operating point, or from zero.
+
+    DATA_FILE None stands for the deck's own data file.
+
+    A settling run gives the starting guess, and each method of OP_METHODS
+    in turn searches the operating point alone. The run then repeats the
+    search that succeeded. Returns the run's log text and whether it started
+    from the operating point.
+    """
+    try:
+        ngspice.run(write("settle", None, "newton", f"{name}_settle.dat"), folder, f"{name}_settle")
+        guess = settled_voltages(folder / f"{name}_settle.dat")
+    except (ngspice.SimulationError, ValueError) as error:
+        log.append(f"the settling run failed ({error}), so the run starts from zero (uic)")
+        return ngspice.run(write("uic", None, "newton", None), folder, name), False
+    log.append(f"settling run: {len(guess)} node voltages after {SETTLE_RUN * 1e9:g} ns, "
+               f"CPU {cpu_seconds((folder / f'{name}_settle.log').read_text()):.1f} s")
+
+    for number, method in enumerate(OP_METHODS):
+        dc = f"{name}_dc{number}"
+        try:
+            text = ngspice.run(write("dc", guess, method, f"{dc}.txt"), folder, dc)
+            failed = op_failed(text)
+        except ngspice.SimulationError:
+            failed = op_failed((folder / f"{dc}.log").read_text())
+            if not failed:
+                raise
+        try:
+            cpu = cpu_seconds((folder / f"{dc}.log").read_text())
+        except BenchError:
+            cpu = math.nan
+        if failed:
+            log.append(f"operating point by {method}: failed (CPU {cpu:.1f} s, {dc}.log)")
+            continue
+        values = measure_idle.read_print(folder / f"{dc}.txt")
+        wrong = implausible(values, vdd)
+        if wrong:
+            log.append(f"operating point by {method}: converged on an impossible point, {wrong} "
+                       f"(CPU {cpu:.1f} s, {dc}.txt)")
+            continue
+        log.append(f"operating point by {method}: converged (CPU {cpu:.1f} s)")
+        try:
+            text = ngspice.run(write("op", guess, method, None), folder, name)
+        except ngspice.SimulationError:
+            if not op_failed((folder / f"{name}.log").read_text()):
+                raise
+            text = (folder / f"{name}.log").read_text()
+        if not op_failed(text):
+            return text, True
+        log.append(f"the run did not repeat the operating point by {method} ({name}_op.log)")
+        for suffix in ("sp", "log"):
+            (folder / f"{name}.{suffix}").replace(folder / f"{name}_op.{suffix}")
+        break
+
+    log.append("no operating point to start from, so the run starts from zero (uic)")
+    return ngspice.run(write("uic", None, "newton", None), folder, name), False
 
 
 # main
@@ -678,41 +858,57 @@ def cpu_seconds(run_log):
     return float(match.group(1))
 
 
+def run_counts(run_log):
+    """Time points and Newton iterations of a transient run, from its ngspice log.
+
+    CPU seconds follow the load on the machine, these two do not.
+    """
+    rows = re.search(r"No\. of Data Rows\s*:\s*([0-9]+)", run_log)
+    iterations = re.search(r"Total iterations\s*=\s*([0-9]+)", run_log)
+    if not rows or not iterations:
+        raise BenchError("no time points or Newton iterations in the ngspice log")
+    return int(rows.group(1)), int(iterations.group(1))
+
+
 def word_launches(env, cells, parents, folder, vdd, tstop, inputs, offsets, log, reuse=False):
-    """Rising edges of clk_word, the launch time of every word and whether the run starts from the operating point.
+    """Rising edges of clk_word, the launch time of every word and the operating point to start from.
 
     The edges come from the first 1.3 ns of the lane deck itself with the
     word bus held at the first word, so its starting state, and with it the
     state of the transmit dividers, is exactly that of the lane run. Where
     the operating point fails, both runs start from zero with the supplies
-    on (uic), and the settling checks judge the compared window.
+    on (uic), and the settling checks judge the compared window. The lane
+    run starts from the same operating point, which is kept with its method
+    in operating_point.json (None where it failed).
     """
-    from_op = True
     if reuse:
         text = (folder / "word_clock.log").read_text()
         ngspice.check_log(text, folder / "word_clock.log")
         from_op = " uic" not in (folder / "word_clock.sp").read_text()
+        found = json.loads((folder / "operating_point.json").read_text()) if from_op else None
     else:
         first = prbs.prbs7(16)
-        for from_op in (True, False):
-            deck = write_deck(env["SIGNOFF_HEADER"], cells, parents, 1.3e-9, first, np.zeros(1), inputs,
+        used = {}
+
+        def write(start, nodeset, method, data_file):
+            used["nodeset"], used["method"] = nodeset, method
+            return write_deck(env["SIGNOFF_HEADER"], cells, parents, 1.3e-9, first, np.zeros(1), inputs,
                               LEAD_IN, offsets, aggressors=True, title="clk_word timing",
-                              data_file="word_clock.dat", from_op=from_op)
-            try:
-                ngspice.run(deck, folder, "word_clock")
-                break
-            except ngspice.SimulationError as error:
-                text = (folder / "word_clock.log").read_text()
-                if not from_op or "operating point could not be simulated" not in text:
-                    raise
-                log.append(f"the operating point failed ({error}), so both runs start from zero (uic)")
+                              data_file=data_file or "word_clock.dat", start=start, nodeset=nodeset,
+                              method=method)
+
+        text, from_op = run_from_op(write, folder, "word_clock", log, vdd)
+        found = {"method": used["method"], "nodeset": used["nodeset"]} if from_op else None
+        if from_op:
+            (folder / "operating_point.json").write_text(json.dumps(found) + "\n")
+        log.append(f"clk_word timing run CPU {cpu_seconds(text):.1f} s")
     clock = ngspice.read_wrdata(folder / "word_clock.dat", ["v(clk_word)"])
     edges = rising_edges(clock["time"], clock["v(clk_word)"], vdd / 2)
     edges = edges[edges > T_CK0]
     if edges.size < 1:
         raise BenchError("clk_word does not rise in the word clock run")
     edges = edges[0] + WORD * np.arange(int(tstop / WORD) + 2)
-    return edges, edges + TXD_LAUNCH, from_op
+    return edges, edges + TXD_LAUNCH, found
 
 
 def check_word_clock(t, clock, word_edges, vdd):
@@ -779,13 +975,16 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
     # clk_word edges, then the word bus launched from them
     tstop = args.tstop
     inputs = static_inputs(codes, trims, deemph)
-    word_edges, launches, from_op = word_launches(env, cells, parents, folder, vdd, tstop, inputs,
-                                                  offsets, log, args.reuse)
+    word_edges, launches, found_op = word_launches(env, cells, parents, folder, vdd, tstop, inputs,
+                                                   offsets, log, args.reuse)
+    from_op = found_op is not None
     log.append(f"clk_word first rises at {word_edges[0] * 1e12:.1f} ps, "
                f"txd word m launched at {launches[0] * 1e12:.1f} ps + m ns")
     sent = prbs.prbs7(16 * launches.size)
     deck = write_deck(env["SIGNOFF_HEADER"], cells, parents, tstop, sent, launches, inputs, LEAD_IN,
-                      offsets, from_op=from_op)
+                      offsets, start="op" if from_op else "uic",
+                      nodeset=found_op["nodeset"] if from_op else None,
+                      method=found_op["method"] if from_op else "newton")
 
     # simulation
     if args.reuse:
@@ -793,7 +992,10 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
         ngspice.check_log(run_log, folder / "lane.log")
     else:
         run_log = ngspice.run(deck, folder, "lane")
+    if from_op and op_failed(run_log):
+        raise BenchError("the lane run did not find the operating point that the clk_word timing run found")
     cpu_s = cpu_seconds(run_log)
+    time_points, iterations = run_counts(run_log)
     data = ngspice.read_wrdata(folder / "lane.dat", SAVES)
     t = data["time"]
     check_word_clock(t, data["v(clk_word)"], word_edges, vdd)
@@ -863,6 +1065,8 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
         "ui_simulated": tstop / UI,
         "cpu_s": cpu_s,
         "cpu_s_per_bit": cpu_s / (tstop / UI),
+        "time_points": time_points,
+        "newton_iterations": iterations,
     }
     # A closed transistor eye has no agreement figure, so the rows fail on the missing figure.
     for name, key, scale in (("height_agreement_pct", "height_v", 1e3), ("width_agreement_pct", "width_ui", 1.0)):

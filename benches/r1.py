@@ -61,17 +61,15 @@ def main():
     sent = lane.prbs.prbs7(16 * (int(TSTOP / lane.WORD) + 2))
     launches = lane.T_CK0 + 150e-12 + lane.WORD * np.arange(sent.size // 16)
     inputs = lane.static_inputs(lane.DRIVER_CODES[corner], data_driver=False)
-    for from_op in (True, False):
-        deck = lane.write_deck(env["SIGNOFF_HEADER"], cells, parents, TSTOP, sent, launches, inputs,
+
+    def write(start, nodeset, method, data_file):
+        return lane.write_deck(env["SIGNOFF_HEADER"], cells, parents, TSTOP, sent, launches, inputs,
                                CK_EN_RISE, aggressors=False,
-                               title="data driver off, clock lane on, long mode", from_op=from_op)
-        try:
-            run_log = ngspice.run(deck, folder, "r1")
-            break
-        except ngspice.SimulationError as error:
-            if not from_op or "operating point could not be simulated" not in (folder / "r1.log").read_text():
-                raise
-            log.append(f"the operating point failed ({error}), so the run starts from zero (uic)")
+                               title="data driver off, clock lane on, long mode",
+                               data_file=data_file or "lane.dat", start=start, nodeset=nodeset,
+                               method=method)
+
+    run_log, from_op = lane.run_from_op(write, folder, "r1", log, vdd)
     cpu_s = lane.cpu_seconds(run_log)
     data = ngspice.read_wrdata(folder / "lane.dat", lane.SAVES)
     figures = r1_figures(data["time"], data, vdd)

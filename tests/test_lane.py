@@ -382,3 +382,210 @@ def test_reused_model_from_json_or_log(monkeypatch, tmp_path):
     (tmp_path / "lane_bench.log").write_text("nothing here\n")
     with pytest.raises(lane.BenchError):
         lane.reused_model(tmp_path)
+
+
+# start from the operating point
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_settled_voltages_take_the_last_point_of_each_node():
+    voltages = lane.settled_voltages(CASES / "settle_end.dat")
+    assert voltages == {"a": pytest.approx(0.35), "b": pytest.approx(0.7)}
+
+
+@pytest.mark.parametrize("name", ["settle_truncated.dat", "settle_no_nodes.dat", "settle_missing.dat"])
+def test_settled_voltages_fail_on_a_bad_file(name):
+    with pytest.raises((ValueError, lane.ngspice.SimulationError)):
+        lane.settled_voltages(CASES / name)
+
+
+@pytest.mark.parametrize("text, failed", [
+    ("Note: Starting source stepping\nNote: Source stepping completed\n", False),
+    ("Initial Transient Solution\n", False),
+    ("Error: The operating point could not be simulated successfully.\n", True),
+    ("Note: Transient op started\nNote: Transient op finished successfully\n", True),
+])
+def test_op_failed(text, failed):
+    assert lane.op_failed(text) == failed
+
+
+def small_deck(start, nodeset=None):
+    inputs = lane.static_inputs((57, 57), (2, 7))
+    sent = lane.prbs.prbs7(64)
+    launches = 0.3e-9 + lane.WORD * np.arange(4)
+    return lane.write_deck("header.spice", "cells.spice", [], 1e-9, sent, launches, inputs, 0.5e-9,
+                           start=start, nodeset=nodeset, data_file="x.dat")
+
+
+def test_settling_deck_holds_every_source_at_its_start():
+    deck = small_deck("settle")
+    assert "PWL(" not in deck and "PULSE(" not in deck
+    assert ".nodeset" not in deck and "wrdata x.dat all" in deck
+    tran = next(line for line in deck.splitlines() if line.startswith(".tran"))
+    assert tran.split()[-1] == "uic"
+    running = small_deck("uic")
+    for k in range(4):
+        held = next(line for line in deck.splitlines() if line.startswith(f"Vck{k} "))
+        pulse = next(line for line in running.splitlines() if line.startswith(f"Vck{k} "))
+        assert (held.split()[-1] == "{vdd}") == (phase_level(pulse, 0.0) == 1.0)
+    # word 0 stays on the bus, and ck_en stays low
+    word = lane.prbs.prbs7(16)
+    for bit in range(16):
+        assert f"Vtxd{bit} txs{bit} 0 {{{word[bit]}*vdd}}" in deck
+    assert "Vck_en ck_en_s 0 {0*vdd}" in deck
+
+
+def test_op_deck_starts_from_the_nodeset_and_uic_deck_from_zero():
+    deck = small_deck("op", {"xlane.xtx.c1q": 0.7, "rxp": 0.35})
+    assert ".nodeset v(xlane.xtx.c1q)=0.7" in deck and ".nodeset v(rxp)=0.35" in deck
+    assert " uic" not in deck and ".ic " not in deck
+    assert lane.OP_METHODS["newton"][1] in deck.split(".control")[1]
+    deck = small_deck("dc", {"rxp": 0.35})
+    assert "\nop\n" in deck and "print all > x.dat" in deck and ".tran" not in deck
+    deck = small_deck("uic")
+    assert ".nodeset" not in deck and ".tran 1p 1.000000e-09 0 2e-12 uic" in deck
+    with pytest.raises(ValueError):
+        small_deck("op")
+    with pytest.raises(ValueError):
+        small_deck("dc")
+    with pytest.raises(ValueError):
+        small_deck("tran", {"rxp": 0.35})
+
+
+def fake_runs(monkeypatch, dc_logs, settle_ok=True, run_log="Initial Transient Solution\n"):
+    """ngspice.run replaced: the settling run writes settle_end.dat, each operating point run
+    the next of DC_LOGS and, where that converged, a printed solution."""
+    runs = []
+    logs = iter(dc_logs)
+
+    def run(deck, folder, name):
+        runs.append((name, deck))
+        (folder / f"{name}.sp").write_text(deck)
+        if name.endswith("_settle"):
+            if not settle_ok:
+                raise lane.ngspice.SimulationError("timestep too small")
+            (folder / f"{name}.dat").write_text((CASES / "settle_end.dat").read_text())
+            text = "Total analysis time (seconds) = 12.5\n"
+        elif "_dc" in name:
+            text = next(logs) + "Total analysis time (seconds) = 3.5\n"
+            (folder / f"{name}.log").write_text(text)
+            if "could not be simulated" in text:
+                raise lane.ngspice.SimulationError("failed")
+            (folder / f"{name}.txt").write_text("a = 0.3\nb = 0.69\nn.x1.n1#di = 0.2\nvdd#branch = -0.001\n"
+                                                "vddc#branch = -0.002\n")
+        elif " uic" in deck:
+            text = "uic run\n"
+        else:
+            text = run_log
+        (folder / f"{name}.log").write_text(text)
+        return text
+
+    monkeypatch.setattr(lane.ngspice, "run", run)
+    return runs
+
+
+def write_for_test(start, nodeset, method, data_file):
+    deck = f"{start} {method} {sorted(nodeset.items()) if nodeset else ''}"
+    return deck + (" uic" if start == "uic" else "")
+
+
+OPTRAN_USED = "Note: Transient op started\nNote: Transient op finished successfully\n"
+ALL_FAIL = "Error: The operating point could not be simulated successfully.\n"
+
+
+def test_run_from_op_repeats_the_search_that_converged(monkeypatch, tmp_path):
+    runs = fake_runs(monkeypatch, ["Initial Transient Solution\n"])
+    log = []
+    text, from_op = lane.run_from_op(write_for_test, tmp_path, "x", log, 0.7)
+    assert from_op and [name for name, _ in runs] == ["x_settle", "x_dc0", "x"]
+    assert runs[1][1] == f"dc gmin stepping {[('a', 0.35), ('b', 0.7)]}"
+    assert runs[2][1] == f"op gmin stepping {[('a', 0.35), ('b', 0.7)]}"
+    assert "2 node voltages" in log[0]
+
+
+def test_run_from_op_tries_the_next_method(monkeypatch, tmp_path):
+    runs = fake_runs(monkeypatch, [OPTRAN_USED, "Initial Transient Solution\n"])
+    log = []
+    text, from_op = lane.run_from_op(write_for_test, tmp_path, "x", log, 0.7)
+    assert from_op and [name for name, _ in runs] == ["x_settle", "x_dc0", "x_dc1", "x"]
+    assert runs[-1][1].startswith("op newton")
+    assert "gmin stepping: failed" in log[1] and "newton: converged" in log[2]
+
+
+@pytest.mark.parametrize("settle_ok, dc_logs", [
+    (False, []),
+    (True, [OPTRAN_USED] * len(lane.OP_METHODS)),
+    (True, [ALL_FAIL] * len(lane.OP_METHODS)),
+])
+def test_run_from_op_falls_back_to_zero(monkeypatch, tmp_path, settle_ok, dc_logs):
+    runs = fake_runs(monkeypatch, dc_logs, settle_ok)
+    log = []
+    text, from_op = lane.run_from_op(write_for_test, tmp_path, "x", log, 0.7)
+    assert not from_op and text == "uic run\n" and runs[-1][1].endswith(" uic")
+    assert "starts from zero" in log[-1]
+    assert len(runs) == (2 + len(lane.OP_METHODS) if settle_ok else 2)
+
+
+def plausible_point(**changes):
+    values = {"a": 0.3, "b": 0.7, "c": 0.0, "n.x1.n1#t": 1.2, "vdd#branch": -0.004, "vddc#branch": -0.003}
+    values.update(changes)
+    return lane.implausible(values, 0.7)
+
+
+def test_implausible_operating_points():
+    assert plausible_point() is None
+    assert "vdd#branch" in plausible_point(**{"vdd#branch": 16.3})
+    assert "vddc#branch" in plausible_point(**{"vddc#branch": -0.5})
+    assert plausible_point(a=0.9) == "a at 0.9 V"
+    assert plausible_point(c=-0.2) == "c at -0.2 V"
+    values = {"a": 0.3, "vdd#branch": -0.004}
+    assert lane.implausible(values, 0.7) == "no vddc#branch current"
+    assert lane.implausible({"vdd#branch": -0.004}, 0.7) == "no node voltages"
+
+
+def test_run_from_op_skips_an_impossible_point(monkeypatch, tmp_path):
+    runs = fake_runs(monkeypatch, ["Initial Transient Solution\n", "Initial Transient Solution\n"])
+    real = lane.measure_idle.read_print
+    calls = iter([{"a": 0.3, "vdd#branch": 16.0, "vddc#branch": 0.0}, None])
+    monkeypatch.setattr(lane.measure_idle, "read_print",
+                        lambda path: next(calls) or real(path))
+    log = []
+    text, from_op = lane.run_from_op(write_for_test, tmp_path, "x", log, 0.7)
+    assert from_op and [name for name, _ in runs] == ["x_settle", "x_dc0", "x_dc1", "x"]
+    assert "impossible point, vdd#branch at 16 A" in log[1]
+
+
+def test_run_counts_of_a_log():
+    text = "No. of Data Rows : 14528\nTotal analysis time (seconds) = 1929.27\nTotal iterations = 50731\n"
+    assert lane.run_counts(text) == (14528, 50731)
+    assert lane.cpu_seconds(text) == pytest.approx(1929.27)
+    with pytest.raises(lane.BenchError):
+        lane.run_counts("No. of Data Rows : 14528\n")
+    with pytest.raises(lane.BenchError):
+        lane.run_counts("Total iterations = 12\n")
+
+
+def test_each_method_keeps_its_node_shunt_into_the_run():
+    inputs = lane.static_inputs((57, 57), (2, 7))
+    sent = lane.prbs.prbs7(64)
+    launches = 0.3e-9 + lane.WORD * np.arange(4)
+    for method, (rshunt, line) in lane.OP_METHODS.items():
+        for start in ("dc", "op"):
+            deck = lane.write_deck("header.spice", "cells.spice", [], 1e-9, sent, launches, inputs, 0.5e-9,
+                                   start=start, nodeset={"rxp": 0.35}, method=method, data_file="x.dat")
+            assert f" rshunt={rshunt:g} " in deck
+            assert line in deck.split(".control")[1]
+    with pytest.raises(ValueError):
+        lane.write_deck("header.spice", "cells.spice", [], 1e-9, sent, launches, inputs, 0.5e-9,
+                        start="dc", nodeset={"rxp": 0.35}, method="source stepping")
+
+
+def test_run_from_op_falls_back_when_the_run_loses_the_point(monkeypatch, tmp_path):
+    runs = fake_runs(monkeypatch, ["Initial Transient Solution\n"], run_log=OPTRAN_USED)
+    log = []
+    text, from_op = lane.run_from_op(write_for_test, tmp_path, "x", log, 0.7)
+    assert not from_op and text == "uic run\n"
+    assert [name for name, _ in runs] == ["x_settle", "x_dc0", "x", "x"]
+    assert (tmp_path / "x_op.log").read_text() == OPTRAN_USED
+    assert "did not repeat" in log[-2] and "starts from zero" in log[-1]
