@@ -12,12 +12,11 @@ import lane  # noqa: E402
 from lane import BenchError, ngspice  # noqa: E402
 
 # The clock lane starts from a static operating point, so clk_rx's coupling
-# capacitors first hold the pads' static levels, and at ss ck toggled only
-# from 1.42 ns. The dividers then take up to 1.5 ns to the first rising edge
-# of rclk_word, so the window opens 0.5 ns after the start to hold two of
-# them whatever state the dividers were parked in.
+# capacitors first hold the pads' static levels. From the true operating
+# point at ss, ck toggles from 1.46 ns, its period is still 126 ps at 2 ns,
+# and rclk_word first rises at 3.45 ns, so the window opens at 3 ns.
 CK_EN_RISE = lane.LEAD_IN
-WINDOW = (2.0e-9, 4.0e-9)
+WINDOW = (3.0e-9, 5.0e-9)
 TSTOP = WINDOW[1]
 PERIOD = 125e-12
 

@@ -22,7 +22,7 @@ def square(t, period, delay, skip_every=0):
 
 
 def waves(skip_every=0, offset_mv=0.0):
-    t = np.arange(0.0, 4.2e-9, 0.5e-12)
+    t = np.arange(0.0, r1.WINDOW[1] + 0.2e-9, 0.5e-12)
     centre = np.full_like(t, 0.35)
     return t, {
         "v(xlane.xrx.ck)": square(t, 125e-12, 10e-12),
