@@ -104,7 +104,7 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - At tt and ff the lane's operating point failed by every method that ngspice tries itself (decks of 20 ps after the operating point, source stepping and then its own transient, about 35 CPU s each). From zero, every latch and divider starts at its metastable point, and the nodes between off devices give Newton's method next to no conductance. The decks now start the search from a settling run of the same deck: 1 ns from zero with every source held at its level at t = 0 (about 50 CPU s), after which every latch and divider sits in a definite state. The operating point is then searched alone (`op`) by gmin stepping down from 10 nS in four decades, and where that fails by Newton's method, then by both again with 10 Gohm node shunts. The run then repeats the search that succeeded, from the same guess and with the same shunts, and so starts from the same point. Started from the printed solution instead, both methods failed on the R1 deck at ss. The 0.2 V `.ic` on the samplers' tails and trim legs is gone, because it held those nodes with a source through the whole operating point. At tt with zero trims the tails settle at 0.36 V, and with trims of 2 and 7 at 0.49 V.
 - Newton's method from the settled guess was erratic. At ff the lane deck converged with 1 Tohm node shunts and failed with 10 Gohm, and the R1 deck at tt converged with 10 Gohm and failed with 1 Tohm and 100 Gohm. Searched alone, it failed for the lane decks at tt, ss and ff, while gmin stepping converged in 4 to 7 CPU s (short decks, `op` after the settling run). Source stepping from zero converged once (R1 deck, tt, 10 Gohm) but left the receive dividers' latches at mid-supply, so it is not used.
 - Newton's method can also converge on a point that no circuit can hold. On the R1 deck at ff, started from the end of ngspice's own 2 ns transient, it found a point that draws 16 A from vdd with every node within the rails. A solution must now keep every node within 0.1 V of the rails and each supply under 0.1 A, or the next method is tried.
-- With the data driver off (bench `r1`) at ff no method found the operating point. Gmin stepping and Newton's method failed with 1 Tohm and 10 Gohm shunts, Newton's method with 100 Gohm, and dynamic gmin stepping and source stepping with 1 Tohm. A guess settled with the driver on and a start from the converged point with the driver on failed too. Trims of 2 and 7 instead of zero did not help, while the same deck with the data driver on converged by gmin stepping in 31 CPU s. Every slice of the driver then has its `nand_s` or `nor_s` node between two off devices, and at 0 C their leakage is of the order of the 1 pA that the node shunt carries. The R1 bench at ff therefore still starts from zero (`from_op = 0`). At ss with the data driver off, gmin stepping with 1 Tohm shunts failed after 632 CPU s and Newton's method failed too, while gmin stepping with 10 Gohm shunts converged in 3.7 CPU s (short deck). The search therefore goes on to 10 Gohm shunts, and each search is held to 100 iterations a gmin step and 1000 in all.
+- With the data driver off (bench `r1`) at ff the short decks found no operating point. Gmin stepping and Newton's method failed with 1 Tohm shunts, Newton's method with 10 and 100 Gohm, and dynamic gmin stepping and source stepping with 1 Tohm. A guess settled with the driver on and a start from the converged point with the driver on failed too. Trims of 2 and 7 instead of zero did not help, while the same deck with the data driver on converged by gmin stepping in 31 CPU s. Every slice of the driver then has its `nand_s` or `nor_s` node between two off devices, and at 0 C their leakage is of the order of the 1 pA that the node shunt carries. At 10 Gohm, gmin stepping from the plainly settled guess then converged at ff in the whole bench (80 CPU s, `signoff sim`, ff, commit 5e876fc), after it had failed from a guess settled with the driver on. At ss with the data driver off, gmin stepping with 1 Tohm shunts failed after 632 CPU s and Newton's method failed too, while gmin stepping with 10 Gohm shunts converged in 3.7 CPU s (short deck). The search therefore goes on to 10 Gohm shunts, and each search is held to 100 iterations a gmin step and 1000 in all.
 - From the operating point the lane at tt is settled from the first nanosecond. The data centre tap averages 351 mV over the first nanosecond against 351 to 356 mV later, and vdd takes 3.6 pJ in that nanosecond against 5.1 pJ from zero. The receive clock's first periods after `ck_en` rises at 1 ns are 116 and 119 ps and settle near 125 ps within 0.8 ns. The compared window cannot open earlier, because the first word that holds only sent bits reaches `rxd` at 5.36 ns (sent bits 10 to 25). The three words before it hold bits from before the stream, which the alignment drops. The two PRBS7 periods differ by 0.028 % in supply energy and the taps drift by 0.044 and -0.009 mV (bench `lane` on the working tree at tt with the model run of the CI run of 063da8d, 10 Gohm shunts).
 - A step limit of 3 ps instead of 2 ps cut the lane run at tt from 14528 to 10851 time points, but it took 2155 CPU s against 1929 s with 2 ps, because each point needed more Newton iterations, and it moved the eye by +1.2 mV and -0.0084 UI (204.3 mVppd and 0.692 UI against 203.1 mVppd and 0.700 UI). That is more than the 1 mV and 0.005 UI allowed for a trade of fidelity, so the limit stays at 2 ps. Starting from the operating point left the run at 14528 time points against 14544 from zero. The time before the compared window is the latency of the stream, so it cannot be cut, and the run ends up to 1 ns after the last compared word, because the phase of the receive word clock is not known before the run (both runs bench `lane` on the working tree at tt, with the model run of the CI run of 063da8d and 10 Gohm shunts, side by side on the loaded machine).
 - From the true operating point the transmit dividers start at ss in the same state as at tt and ff: clk_word first rises at 530.7 ps, against 780.9 ps after source stepping in the CI run of 063da8d (497.7 ps at tt, 478.6 ps at ff). The words are launched 250 ps earlier, so the data bits meet other bits of the aggressors' streams. The eye at ss reads 175.4 mVppd and 0.613 UI and the model's eye on the same bits 216.6 mVppd and 0.736 UI, which moves the width agreement from 18.8 % to 20.2 % and the height agreement from 22.7 % to 23.5 % (bench `lane`, `signoff sim`, ss, commit 5e876fc).
