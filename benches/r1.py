@@ -12,12 +12,11 @@ import lane  # noqa: E402
 from lane import BenchError, ngspice  # noqa: E402
 
 # The clock lane starts from a static operating point, so clk_rx's coupling
-# capacitors first hold the pads' static levels, and at ss ck toggled only
-# from 1.42 ns. The dividers then take up to 1.5 ns to the first rising edge
-# of rclk_word, so the window opens 0.5 ns after the start to hold two of
-# them whatever state the dividers were parked in.
+# capacitors first hold the pads' static levels. From the true operating
+# point at ss, ck toggles from 1.46 ns, its period is still 126 ps at 2 ns,
+# and rclk_word first rises at 3.45 ns, so the window opens at 3 ns.
 CK_EN_RISE = lane.LEAD_IN
-WINDOW = (2.0e-9, 4.0e-9)
+WINDOW = (3.0e-9, 5.0e-9)
 TSTOP = WINDOW[1]
 PERIOD = 125e-12
 
@@ -61,17 +60,15 @@ def main():
     sent = lane.prbs.prbs7(16 * (int(TSTOP / lane.WORD) + 2))
     launches = lane.T_CK0 + 150e-12 + lane.WORD * np.arange(sent.size // 16)
     inputs = lane.static_inputs(lane.DRIVER_CODES[corner], data_driver=False)
-    for from_op in (True, False):
-        deck = lane.write_deck(env["SIGNOFF_HEADER"], cells, parents, TSTOP, sent, launches, inputs,
+
+    def write(start, nodeset, method, data_file):
+        return lane.write_deck(env["SIGNOFF_HEADER"], cells, parents, TSTOP, sent, launches, inputs,
                                CK_EN_RISE, aggressors=False,
-                               title="data driver off, clock lane on, long mode", from_op=from_op)
-        try:
-            run_log = ngspice.run(deck, folder, "r1")
-            break
-        except ngspice.SimulationError as error:
-            if not from_op or "operating point could not be simulated" not in (folder / "r1.log").read_text():
-                raise
-            log.append(f"the operating point failed ({error}), so the run starts from zero (uic)")
+                               title="data driver off, clock lane on, long mode",
+                               data_file=data_file or "lane.dat", start=start, nodeset=nodeset,
+                               method=method)
+
+    run_log, from_op = lane.run_from_op(write, folder, "r1", log, vdd)
     cpu_s = lane.cpu_seconds(run_log)
     data = ngspice.read_wrdata(folder / "lane.dat", lane.SAVES)
     figures = r1_figures(data["time"], data, vdd)
