@@ -17,11 +17,13 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 
 - The crossed corners are summarised in `doc/crossed_corners.md`. The driver was run once at four crossed corners (bench `driver` at commit c4a92ed, `signoff sim --at`, outside CI). Break-before-make held everywhere: 3.9 and 3.4 ps (rise, fall) at ss, 0.665 V, 0 C, 3.4 and 2.4 ps at ff, 0.665 V, 100 C, 5.2 and 3.7 ps at ss with passives at 0.85 and 2.2 and 1.8 ps at ff with passives at 1.15. Termination stayed within 85 to 117 ohm. The nominal codes are chosen for the named corners, so with the passives at the opposite extreme the driver sits at 41.7 ohm (ss, pull-up) and 63.4 ohm (ff) until calibration runs. The code range covers both, with 50 ohm at codes 61 and 60. At the two temperature and supply crossings the nominal codes give 47.0 and 53.7 ohm.
 - The clock path shifts by 3.5 ps at tt, 3.8 ps at ss and 2.9 ps at ff between long and short mode (bench `clk_rx` with `ck_en`, `signoff sim`, commit 2d0d647), against the budget's 2.5 ps line. A larger input stage in the first lane brought it only to about 2 ps.
-- The clock path is 0.470 UI at tt, 0.600 UI at ss and 0.365 UI at ff (bench `clk_rx`, CI run of aa680c7). The own row `clk_rx_delay_drift` (0.45 to 0.67 UI) allows the ss delay to be at most 1.49 times the ff delay, and the design gives 1.66, so it fails at ff after three recorded attempts (Receive clock path and deserialiser).
+- The clock path is 0.470 UI at tt, 0.600 UI at ss and 0.367 UI at ff (bench `clk_rx`, `signoff sim`, commit 8408593). The own row `clk_rx_delay_drift` (0.45 to 0.67 UI) allows the ss delay to be at most 1.49 times the ff delay, and the design gives 1.64, so it fails at ff after three recorded attempts (Receive clock path and deserialiser).
 - The data driver takes 3.94 mW at tt toggling 1010 into the termination, its column buffers included (bench `driver`, `signoff sim`), against the plan's 2.45 mW line. About 2.47 mW is the DC current into the termination and the rest the switching of the buffers and the enabled units. Random data toggles half as often.
-- At tt and ff the lane and R1 benches still start from zero (`uic`), because the lane's operating point does not converge there. In bench `r1` the data centre tap is then still at 41 mV (tt) and 49 mV (ff) in the 2 to 4 ns window, against 405 mV at ss, where the run starts from the operating point (CI run of aa680c7). The R1 rows hold, because they compare the sampler inputs with the tap, and the lane's own drift checks pass with the data driver on, but the parked receiver's start-up at tt and ff is not shown.
-- Bench `r1` takes 323 CPU s at ss, so about 14 CPU minutes over three corners against the plan's 8. The clock lane starts from its static operating point and clk_rx needs 1.4 ns at ss to recover from it, so the 2 ns window cannot open before 2 ns.
-- The lane bench takes 2138 CPU s at ss: about 150 s for the model run, 111 s for the first 1.3 ns that fix the clk_word timing and 1875 s for 337 UI of the lane (5.6 s a bit with 2780 devices), against the plan's 23 minutes and 4.5 s a bit (bench `lane`, `signoff sim`, ss).
+- The lane and R1 benches start from a true operating point at tt, ss and ff, found from the state that a 1 ns settling run from zero leaves (Lane). The search and the settling run add 40 to 150 CPU s a corner, and the R1 window moved to 3 to 5 ns, so bench `r1` takes 388, 325 and 509 CPU s at tt, ss and ff (`signoff sim`, commit b155af8) against 263, 286 and 271 s before. The data centre tap in that window is 352, 404 and 367 mV.
+- The lane costs 5.37, 5.02 and 5.49 CPU s a bit at tt, ss and ff (2696 devices, about 14500 time points and 50000 to 56000 Newton iterations for 337 UI; bench `lane`, `signoff sim`, commit 5e876fc, loaded machine), against 4.5 aimed for. Starting from the operating point saved no time points, the time before the compared window is the stream's latency, and a 3 ps step limit cut the time points by a quarter but not the CPU time and moved the eye by 1.2 mV and 0.008 UI (Lane). The model run inside the lane bench now also characterises ser16's edge timing, about 230 CPU s more a corner, so the whole bench takes about 2650 CPU s a corner.
+- ser16 moves each data edge with the bits before it, by 1.33 ps rms and 4.9 ps peak to peak on `d` at ss, mostly after bits n - 3 and n - 4, which points at charge left on the inner nodes of ser_mux4's windows. The model now carries it (Model), and at ss it costs about 21 mVppd and 0.09 UI of eye between an ideal pre-driver and ser16. ser_mux4 itself has not been changed or probed for it.
+- The replica's comparator input now carries 200 fF like the reference input (Impedance calibration), and it charges through the 2-fin `zcal_sel` gates with a time constant of about 1 ns. The 200 ps windows in which bench `zcal` and the model's `replica` deck step the codes are too short for it, so they read the pull-up 0.2 % and 0.6 % high at tt, and the model's pull-up code at tt is 58 where the closed loop on transistors (bench `zcal_loop`) gives 57. Longer windows after a large code step would remove the bias.
+- The block benches (every bench but lane, model, mismatch and logic) took about 90 CPU minutes over the three corners in the CI run of 063da8d. deser16 now takes 221, 181 and 211 CPU s, clk_rx 120, 100 and 107, ser16 268, 253 and 258, sampler 161, 171 and 172, zcal 174, 169 and 151, driver 113, 97 and 115 and fwd_clock 60, 58 and 53 (`signoff sim` on a loaded machine), while r1 grew as above and the new bench zcal_loop adds about 600 s at tt. With r1 and zcal_loop that is about 85 CPU minutes, and about 75 without zcal_loop, against 60 aimed for.
 
 ## Failures and fixes
 
