@@ -91,12 +91,12 @@ The plan was read against the specification before any circuit was drawn, and la
      - Averaging two rounded codes doubles the quantisation error, so the pull-down can miss by 5.5 ohm.
      - serious
      - Search to half a unit, keep the pull-up's half-unit mean in the replica during the pull-down search, and round once.
-     - ``rtl/zcal_engine.sv`` and rows ``driver_impedance_pu`` and ``driver_impedance_pd`` (bench ``model``). Bench ``zcal`` shows the transistor replica's rounding to the nearest code.
+     - ``rtl/zcal_engine.sv`` and rows ``driver_impedance_pu`` and ``driver_impedance_pd`` (bench ``model``). Bench ``zcal`` shows the transistor replica's rounding to the nearest code, and bench ``zcal_loop`` runs the engine against the transistor replica and zcal_comp at tt (rows ``zcal_loop_fail_bits`` and ``zcal_loop_pu_match``, +0.40 % in the CI run of 7a0a772).
    * - R17
      - ser_mux4 made its output edges four different ways (single-ended NAND3 and NAND4 trees), so a 1010 pattern at ss had half-periods of 53.5, 76.6, 39.9 and 80.0 ps, sampler 1 lost every second clock edge and the lane made 41 errors.
      - critical
      - Four identical clocked-inverter windows on one node per polarity, stacked ck(k+1), ck(k), data, with the true tree fed from the complement of the data, so every edge is made by the next window turning on.
-     - Bench ``fwd_clock`` at every corner: the four half-periods at the RX pads and at each mux output within 59.5 to 65.5 ps (62.43 to 62.55 ps at the pads, ``signoff sim`` at tt, ss and ff). Row ``r1_ckb_edges`` (16 edges at ss, bench ``r1``), and ``prbs_corners`` (0 errors in 256 bits at ss, bench ``lane``; tt and ff in CI).
+     - Bench ``fwd_clock`` at every corner: the four half-periods at the RX pads and at each mux output within 59.5 to 65.5 ps (62.35 to 62.60 ps at the pads, CI run of 7a0a772). Row ``r1_ckb_edges`` (16 edges at ss, bench ``r1``), and ``prbs_corners`` (0 errors in 256 bits at ss, bench ``lane``; tt and ff in CI).
    * - R18
      - The trim varactors sat on the sampler's regenerating nodes, so at high codes the StrongARM was unresolved when the latch closed and the threshold after a high decision differed from that after a low one by 44 mV at ss.
      - critical
@@ -106,7 +106,7 @@ The plan was read against the specification before any circuit was drawn, and la
      - 4514 devices in the lane, half of them in the drivers' static decode, gave 8.6 CPU s a bit and a 65 minute sign-off.
      - serious
      - The logic sends gated group enables, so a coded unit is a NAND2, a NOR2, the output pair and its resistor. Leaner 2:1 cells in ser16 and deser16.
-     - Bench ``lane`` prints its device count and ``cpu_s_per_bit``: 2780 devices and 5.6 CPU s a bit at ss against the aim of 4.5. README gives the measured CI time.
+     - Bench ``lane`` prints its device count and ``cpu_s_per_bit``: 2696 devices and 5.22, 4.60 and 5.41 CPU s a bit at tt, ss and ff against the aim of 4.5 (CI run of 7a0a772). README gives the measured CI time.
    * - R20
      - clk_rx's self-biased inverters sit at mid-supply at DC, so the receiver had no operating point and every bench started from uic.
      - serious
@@ -141,7 +141,7 @@ The plan was read against the specification before any circuit was drawn, and la
      - The deserialiser's first stage was tried at two launch times only.
      - moderate
      - Sweep the sampler's launch time and print the first stage's margin at every corner.
-     - Bench ``deser16`` sweeps the launch time from -70 to 125 ps in 5 ps steps at every corner, with rows on the first stage's setup and hold margins (at least 5 ps).
+     - Bench ``deser16`` sweeps the launch time from -70 to 125 ps in 5 ps steps at every corner, with rows on the first stage's setup margin (at least 5 ps) and hold margin (at least 10 ps, because ``ckd`` rises up to 7.3 ps after ``ck`` at ss).
    * - R27
      - The driver bench had no row, some README figures named no run, and the mux half-periods were read off waveforms.
      - moderate
@@ -151,7 +151,7 @@ The plan was read against the specification before any circuit was drawn, and la
      - Two short lane runs a corner cannot give the 254 compared bits that the locked row counts in one run.
      - critical
      - One run a corner of about 300 UI from the operating point, with leaner cells.
-     - Bench ``lane``: one run a corner of 337 UI, 256 compared bits (row ``prbs_bits``). The operating point converges at ss only, and tt and ff start from zero with the supplies on.
+     - Bench ``lane``: one run a corner of 337 UI, 256 compared bits (row ``prbs_bits``), from the lane's true operating point at tt, ss and ff (``from_op = 1``), which is searched from the state that a 1 ns settling run leaves.
    * - R29
      - The settling checks of R25 failed settled lanes, because half-windows of PRBS7 carry unequal transition counts and a centre tap sits off vdd/2 when pull-up and pull-down differ.
      - serious

@@ -12,7 +12,7 @@ This is one lane of a die-to-die link for a network switch, designed at transist
 
 ## Results
 
-Unless a row says otherwise, every figure below comes from one clean-clone run of `.ci/run` (which runs `signoff run signoff/lane.toml`) at commit 063da8d, on 8 cores, and the verdict of that run was SIGNOFF OPEN. Figures marked "schematic" are transistor-level ngspice on the ASAP7 BSIM-CMG models with the wire-load estimates as drawn; figures marked "model" come from the real-number SystemVerilog model running the real logic in Verilator. Nothing comes from an extracted layout, because nothing analog is drawn. Every figure that every bench printed, at every corner, is in `doc/bench_figures.md`, made from the same run by `benches/figure_table.py`.
+Unless a row says otherwise, every figure below comes from one clean-clone run of `.ci/run` (which runs `signoff run signoff/lane.toml`) at commit 7a0a772, on 8 cores, and the verdict of that run was SIGNOFF OPEN. Figures marked "schematic" are transistor-level ngspice on the ASAP7 BSIM-CMG models with the wire-load estimates as drawn; figures marked "model" come from the real-number SystemVerilog model running the real logic in Verilator. Nothing comes from an extracted layout, because nothing analog is drawn. Every figure that every bench printed, at every corner, is in `doc/bench_figures.md`, made from the same run by `benches/figure_table.py`.
 
 ### The lane, long mode, on transistors
 
@@ -22,19 +22,20 @@ The lane bench first repeats the model run at its corner and takes the codes, tr
 |---|---|---|---|---|
 | PRBS7 errors | 0 | 0 | 0 | 0 |
 | bits compared in one run | 256 | 256 | 256 | at least 254 |
-| eye height at the sampler input (mVppd) | 203.1 | 173.8 | 218.2 | at least 120 at ss |
-| eye width at the sampler input (UI) | 0.7 | 0.598 | 0.734 | at least 0.55 at ss |
-| energy, data lane plus 1/8 of the clock lane (pJ/bit) | 0.303 | 0.27 | 0.342 | at most 0.8 at tt |
-| model eye height on the same bits (mVppd) | 233.1 | 213.3 | 239.7 | |
-| model eye width on the same bits (UI) | 0.766 | 0.711 | 0.791 | |
-| height agreement (%) | 14.79 | 22.71 | 9.83 | at most 20 |
-| width agreement (%) | 9.36 | 18.76 | 7.75 | at most 20 |
-| pull-up code found by the logic | 57 | 76 | 44 | |
+| eye height at the sampler input (mVppd) | 203.9 | 175.4 | 218.2 | at least 120 at ss |
+| eye width at the sampler input (UI) | 0.700 | 0.613 | 0.734 | at least 0.55 at ss |
+| energy, data lane plus 1/8 of the clock lane (pJ/bit) | 0.304 | 0.270 | 0.342 | at most 0.8 at tt |
+| model eye height on the same bits (mVppd) | 214.8 | 184.3 | 225.8 | |
+| model eye width on the same bits (UI) | 0.701 | 0.630 | 0.738 | |
+| height agreement (%) | 5.30 | 5.06 | 3.45 | at most 20 |
+| width agreement (%) | 0.13 | 2.85 | 0.54 | at most 20 |
+| pull-up code found by the logic | 58 | 76 | 44 | |
 | pull-down code found by the logic | 57 | 72 | 45 | |
 | trim of sampler 0 found by the logic | 2 | 2 | 2 | |
 | trim of sampler 1 found by the logic | 7 | 7 | 7 | |
 | devices | 2696 | 2696 | 2696 | |
-| CPU seconds a bit | 4.98 | 4.84 | 5.15 | plan about 4.5 |
+| started from the operating point | yes | yes | yes | |
+| CPU seconds a bit | 5.22 | 4.60 | 5.41 | plan about 4.5 |
 
 ![eye at the sampler input, ss](plots/eye_ss.png)
 
@@ -47,9 +48,9 @@ The lane bench first repeats the model run at its corner and takes the codes, tr
 | PRBS errors, short mode (model) | 0 | 0 | 0 | 0 |
 | PRBS errors after long to short and back, no retraining (model) | 0 | 0 | 0 | 0 |
 | fewest bits in one of those runs (model) | 100800 | 100800 | 100800 | at least 100,000 |
-| driver impedance at the logic's codes, pull-up (ohm, schematic) | 50.08 | 49.61 | 50.11 | 45 to 55 |
+| driver impedance at the logic's codes, pull-up (ohm, schematic) | 49.39 | 49.61 | 50.11 | 45 to 55 |
 | driver impedance at the logic's codes, pull-down (ohm, schematic) | 49.84 | 50.04 | 49.87 | 45 to 55 |
-| BER 1e-12 timing margin (UI, model estimate, stretch) | 0.482 | 0.459 | 0.495 | at least 0.2 |
+| BER 1e-12 timing margin (UI, model estimate, stretch) | 0.449 | 0.356 | 0.463 | at least 0.2 |
 
 The model's BER figure is an estimate with the random and deterministic jitter that `doc/model.md` states. A transistor run of a few hundred bits proves no error rate. The logic bench (two lanes on one engine around the model, cases for R1, R6 to R9, R14 and R30) gives 0 failed checks, and the Icarus reset test 0 unknown outputs. The training trace of the model at tt is in `plots/model_training_tt.png`.
 
@@ -58,16 +59,17 @@ The model's BER figure is an estimate with the random and deterministic jitter t
 | figure | tt | ss | ff | limit | bench |
 |---|---|---|---|---|---|
 | sampler resolve time, 20 mV, code 0 (ps) | 27.75 | 39.84 | 19.95 | at most 60 | `sampler` |
-| trim range, positive (mV) | 43.29 | 48.72 | 43.33 | at least 40 | `sampler` |
-| trim range, negative (mV) | 43.3 | 48.67 | 43.38 | at least 40 | `sampler` |
-| largest trim step (mV) | 2.76 | 2.71 | 2.72 | at most 3 | `sampler` |
-| forwarded clock at the RX pads, shortest half-period (ps) | 62.46 | 62.47 | 62.49 | at least 59.5 | `fwd_clock` |
-| forwarded clock at the RX pads, longest half-period (ps) | 62.53 | 62.53 | 62.51 | at most 65.5 | `fwd_clock` |
+| trim range, positive (mV) | 43.54 | 48.76 | 43.28 | at least 40 | `sampler` |
+| trim range, negative (mV) | 43.54 | 48.70 | 43.47 | at least 40 | `sampler` |
+| largest trim step (mV) | 2.66 | 2.75 | 2.77 | at most 3 | `sampler` |
+| forwarded clock at the RX pads, shortest half-period (ps) | 62.37 | 62.35 | 62.43 | at least 59.5 | `fwd_clock` |
+| forwarded clock at the RX pads, longest half-period (ps) | 62.60 | 62.58 | 62.58 | at most 65.5 | `fwd_clock` |
 | driver impedance at the nominal codes, pull-up (ohm) | 50.08 | 49.98 | 50.19 | 45 to 55 | `driver` |
 | termination (ohm) | 99.52 | 116.8 | 83.45 | 80 to 120 | `driver` |
-| clock path, pads to sampling instant, long mode (UI) | 0.47 | 0.6 | 0.365 | 0.45 to 0.55 at tt | `clk_rx` |
+| clock path, pads to sampling instant, long mode (UI) | 0.470 | 0.600 | 0.367 | 0.45 to 0.55 at tt | `clk_rx` |
 | deserialiser errors | 0 | 0 | 0 | 0 | `deser16` |
 | ser16 errors | 0 | 0 | 0 | 0 | `ser16` |
+| impedance calibration on transistors: engine's fail bits, pull-up against Rref (%) | 0, +0.40 | | | 0, within 2.5 at tt | `zcal_loop` |
 
 ### Mismatch (schematic, 48 samplers with seeded device offsets)
 
@@ -88,29 +90,29 @@ The model's BER figure is an estimate with the random and deterministic jitter t
 
 ### What is open
 
-The lane is error-free at every corner with the codes and trims that its own logic found on the model, and the eye rows at ss are met. `signoff/pending` lists what is not met yet, each row with its best figure:
+The lane is error-free at every corner with the codes and trims that its own logic found on the model, every lane run starts from the lane's true operating point, and both agreement rows between the model and the transistors are met. `signoff/pending` lists what is not met yet, each row with its best figure:
 
 | item | state |
 |---|---|
-| `clk_rx_delay_drift` (own row) | the fixed clock path is 0.470, 0.600, 0.365 UI at tt, ss and ff; the window of 0.45 to 0.67 UI fails at ff after three recorded sizing attempts |
-| `model_height_agreement` | 14.8, 22.7, 9.8 % at tt, ss and ff against 20: the transmit pads in the lane carry a post-cursor tail that the model's characterised pulse does not have |
+| `clk_rx_delay_drift` (own row) | the fixed clock path is 0.470, 0.600 and 0.367 UI at tt, ss and ff; the window of 0.45 to 0.67 UI fails at ff after three recorded sizing attempts |
 | flow rows, `flow`, `fault_flow_die`, the I/O constraints of `lane_ctrl` | the logic's OpenROAD flow is not built yet |
-| `zcal_engine` | the search runs on the replica model, and the transistor replica with zcal_comp is characterised by bench `zcal`, but the two have not been run together |
 | `budget`, `lane_short`, `datasheet` | not built yet |
 | crossed corners | the sampler's trim misses its range or step at three crossings, the driver's nominal codes miss 45 to 55 ohm with passives against the devices, and lane_rx has no operating point at ff, 0.665 V and 0 C (`doc/crossed_corners.md`) |
 
-Two targets of the plan have no row and are missed. The lane costs about 5 CPU s a bit against 4.5, and the lane's operating point converges at ss only, so at tt and ff the lane and R1 benches start from zero with the supplies on and print `from_op = 0`.
+The impedance calibration now runs in closed loop on transistors: bench `zcal_loop` runs `rtl/zcal_engine.sv` with every comparator decision taken from the transistor replica and zcal_comp. It found that the engine read the comparator's output with the wrong polarity and that unequal loads on the comparator's inputs gave a 6 mV offset. Both are fixed, and the loop ends without fail bits at 57/57 at tt (CI), 75/72 at ss and 45/45 at ff (`make zcal-loop`, outside CI, commit 870b27c), with the pull-up within 0.7 % of the reference.
+
+Two targets of the plan have no row and are missed. The lane costs 5.22, 4.60 and 5.41 CPU s a bit at tt, ss and ff against 4.5, and the block benches (every bench but lane, model, mismatch and logic) take about 81 CPU minutes over the three corners against 60, of which R1 with its operating-point search takes 25 and the new closed-loop calibration 9. `doc/design_notes.md` lists the attempts.
 
 ### Time and CPU
 
-The whole `.ci/run` on a clean clone with an empty HOME took 51 minutes on 8 cores (39 minutes for the benches and 11 for the three planted faults). That is longer than the 30 minutes we aim at. The lane bench sets it: at each corner it repeats the model run and then simulates 337 UI of the 2696-device transistor lane, 1677, 1629, 1734 CPU s at tt, ss and ff for the lane alone, and the three corners run side by side. The block benches take about 80 CPU minutes over the three corners against the plan's 60 (sampler 250, 247, 242 s, R1 263, 286, 271 s, mismatch 573, 573, 578 s and fwd_clock 73, 76, 62 s at tt, ss and ff in the same run, and deser16 about 21 and ser16 about 13 minutes over the three corners in development runs with `signoff sim`).
+The whole `.ci/run` on a clean clone with an empty HOME took 62 minutes on 8 cores (44 minutes for the benches and 18 for the three planted faults). That is longer than the 30 minutes we aim at. The lane bench sets it: at each corner it repeats the model run (about 620 CPU s, of which 230 s characterise ser16's edge timing) and then simulates 337 UI of the 2696-device transistor lane from its operating point, 1758, 1549 and 1822 CPU s at tt, ss and ff for the lane alone, and the three corners run side by side. The faults then run one after another, and the reversed-trim fault repeats the model bench at every corner. In the same run the block benches took about 81 CPU minutes over the three corners against the plan's 60: R1 454, 424 and 595 s (the operating-point search and the 3 to 5 ns window), sampler 164, 166 and 156 s, deser16 162, 143 and 168 s, clk_rx 88, 86 and 72 s, zcal about 150 s a corner, driver 97, 92 and 79 s, fwd_clock 55, 49 and 36 s, zcal_loop 568 s at tt, and ser16 about 260 s a corner (ser16 from `signoff sim` at commit ad29073, because its log prints no CPU figure). The mismatch run took 532, 521 and 527 s.
 
 ## Using it
 
 | command | what it does |
 |---|---|
-| `make lane` | netlists the leaf cells and runs the lane at tt (the model run first, then the transistor lane), printing its figures; about 35 CPU minutes on one core |
-| `make test` | netlists the cells, runs the unit tests and the whole sign-off, `signoff run signoff/lane.toml`; about 51 minutes on 8 cores |
+| `make lane` | netlists the leaf cells and runs the lane at tt (the model run first, then the transistor lane), printing its figures; about 45 CPU minutes on one core |
+| `make test` | netlists the cells, runs the unit tests and the whole sign-off, `signoff run signoff/lane.toml`; about 62 minutes on 8 cores |
 
 `.ci/run` installs the Debian and Python packages that these use (`requirements.txt`) and then calls `make test`. `make channels` regenerates the package traces from `channel/generate.py`. The machine must have ngspice, xschem, Verilator, Icarus Verilog, the ASAP7 kit under `PDK_ROOT` and `signoff`.
 
