@@ -20,10 +20,10 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - The clock path is 0.470 UI at tt, 0.600 UI at ss and 0.367 UI at ff (bench `clk_rx`, `signoff sim`, commit 8408593). The own row `clk_rx_delay_drift` (0.45 to 0.67 UI) allows the ss delay to be at most 1.49 times the ff delay, and the design gives 1.64, so it fails at ff after three recorded attempts (Receive clock path and deserialiser).
 - The data driver takes 3.94 mW at tt toggling 1010 into the termination, its column buffers included (bench `driver`, `signoff sim`), against the plan's 2.45 mW line. About 2.47 mW is the DC current into the termination and the rest the switching of the buffers and the enabled units. Random data toggles half as often.
 - The lane and R1 benches start from a true operating point at tt, ss and ff, found from the state that a 1 ns settling run from zero leaves (Lane). The search and the settling run add 40 to 150 CPU s a corner, and the R1 window moved to 3 to 5 ns, so bench `r1` takes 388, 325 and 509 CPU s at tt, ss and ff (`signoff sim`, commit b155af8) against 263, 286 and 271 s before. The data centre tap in that window is 352, 404 and 367 mV.
-- The lane costs 5.37, 5.02 and 5.49 CPU s a bit at tt, ss and ff (2696 devices, about 14500 time points and 50000 to 56000 Newton iterations for 337 UI; bench `lane`, `signoff sim`, commit 5e876fc, loaded machine), against 4.5 aimed for. Starting from the operating point saved no time points, the time before the compared window is the stream's latency, and a 3 ps step limit cut the time points by a quarter but not the CPU time and moved the eye by 1.2 mV and 0.008 UI (Lane). The model run inside the lane bench now also characterises ser16's edge timing, about 230 CPU s more a corner, so the whole bench takes about 2650 CPU s a corner.
+- The lane costs 5.22, 4.60 and 5.41 CPU s a bit at tt, ss and ff in the CI run of 7a0a772, and 5.37, 5.02 and 5.49 in `signoff sim` runs on a loaded machine (2696 devices, about 14500 time points and 50000 to 56000 Newton iterations for 337 UI; bench `lane`, `signoff sim`, commit 5e876fc, loaded machine), against 4.5 aimed for. Starting from the operating point saved no time points, the time before the compared window is the stream's latency, and a 3 ps step limit cut the time points by a quarter but not the CPU time and moved the eye by 1.2 mV and 0.008 UI (Lane). The model run inside the lane bench now also characterises ser16's edge timing, about 230 CPU s more a corner, so the whole bench takes about 2650 CPU s a corner.
 - ser16 moves each data edge with the bits before it, by 1.33 ps rms and 4.9 ps peak to peak on `d` at ss, mostly after bits n - 3 and n - 4, which points at charge left on the inner nodes of ser_mux4's windows. The model now carries it (Model), and at ss it costs about 21 mVppd and 0.09 UI of eye between an ideal pre-driver and ser16. ser_mux4 itself has not been changed or probed for it.
 - The replica's comparator input now carries 200 fF like the reference input (Impedance calibration), and it charges through the 2-fin `zcal_sel` gates with a time constant of about 1 ns. The 200 ps windows in which bench `zcal` and the model's `replica` deck step the codes are too short for it, so they read the pull-up 0.2 % and 0.6 % high at tt, and the model's pull-up code at tt is 58 where the closed loop on transistors (bench `zcal_loop`) gives 57. Longer windows after a large code step would remove the bias.
-- The block benches (every bench but lane, model, mismatch and logic) took about 90 CPU minutes over the three corners in the CI run of 063da8d. deser16 now takes 221, 181 and 211 CPU s, clk_rx 120, 100 and 107, ser16 268, 253 and 258, sampler 161, 171 and 172, zcal 174, 169 and 151, driver 113, 97 and 115 and fwd_clock 60, 58 and 53 (`signoff sim` on a loaded machine), while r1 grew as above and the new bench zcal_loop adds about 600 s at tt. With r1 and zcal_loop that is about 85 CPU minutes, and about 75 without zcal_loop, against 60 aimed for.
+- The block benches (every bench but lane, model, mismatch and logic) took about 90 CPU minutes over the three corners in the CI run of 063da8d and about 81 in the CI run of 7a0a772, against 60 aimed for. In that run R1 took 454, 424 and 595 CPU s at tt, ss and ff (its operating-point search and the 3 to 5 ns window), the new bench zcal_loop 568 s at tt, deser16 474 s and clk_rx 246 s over the three corners, the sampler 485 s, zcal about 450 s, the driver 268 s and fwd_clock 140 s, and ser16 about 780 s (`signoff sim`, commit ad29073, because its log prints no CPU figure). Without R1's growth and zcal_loop the same benches would take about 62 minutes.
 
 ## Failures and fixes
 
