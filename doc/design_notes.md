@@ -23,7 +23,7 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - The lane costs 5.22, 4.60 and 5.41 CPU s a bit at tt, ss and ff in the CI run of 7a0a772, and 5.37, 5.02 and 5.49 in `signoff sim` runs on a loaded machine (2696 devices, about 14500 time points and 50000 to 56000 Newton iterations for 337 UI; bench `lane`, `signoff sim`, commit 5e876fc, loaded machine), against 4.5 aimed for. Starting from the operating point saved no time points, the time before the compared window is the stream's latency, and a 3 ps step limit cut the time points by a quarter but not the CPU time and moved the eye by 1.2 mV and 0.008 UI (Lane). The model run inside the lane bench now also characterises ser16's edge timing, about 230 CPU s more a corner, so the whole bench takes about 2650 CPU s a corner.
 - ser16 moves each data edge with the bits before it, by 1.33 ps rms and 4.9 ps peak to peak on `d` at ss, mostly after bits n - 3 and n - 4, which points at charge left on the inner nodes of ser_mux4's windows. The model now carries it (Model), and at ss it costs about 21 mVppd and 0.09 UI of eye between an ideal pre-driver and ser16. ser_mux4 itself has not been changed or probed for it.
 - The replica's comparator input now carries 200 fF like the reference input (Impedance calibration), and it charges through the 2-fin `zcal_sel` gates with a time constant of about 1 ns. The 200 ps windows in which bench `zcal` and the model's `replica` deck step the codes are too short for it, so they read the pull-up 0.2 % and 0.6 % high at tt, and the model's pull-up code at tt is 58 where the closed loop on transistors (bench `zcal_loop`) gives 57. Longer windows after a large code step would remove the bias.
-- The block benches (every bench but lane, model, mismatch and logic) took about 90 CPU minutes over the three corners in the CI run of 063da8d and about 81 in the CI run of 7a0a772, against 60 aimed for. In that run R1 took 454, 424 and 595 CPU s at tt, ss and ff (its operating-point search and the 3 to 5 ns window), the new bench zcal_loop 568 s at tt, deser16 474 s and clk_rx 246 s over the three corners, the sampler 485 s, zcal about 450 s, the driver 268 s and fwd_clock 140 s, and ser16 about 780 s (`signoff sim`, commit ad29073, because its log prints no CPU figure). Without R1's growth and zcal_loop the same benches would take about 62 minutes.
+- The block benches (every bench but lane, model, mismatch and logic) took about 90 CPU minutes over the three corners in the CI run of 063da8d and about 81 in the CI run of 7a0a772, against 60 aimed for. In that run R1 took 454, 424 and 595 CPU s at tt, ss and ff (its operating-point search and the 3 to 5 ns window), the new bench zcal_loop 568 s at tt, deser16 474 s and clk_rx 246 s over the three corners, the sampler 485 s, zcal about 450 s, the driver 268 s and fwd_clock 140 s, and ser16 about 780 s (`signoff sim`, commit ad29073, because its log prints no CPU figure). Without R1's growth and zcal_loop the same benches would take about 61 minutes.
 
 ## Failures and fixes
 
