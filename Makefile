@@ -37,3 +37,14 @@ signoff: netlists
 
 clean:
 	rm -rf build
+
+# link budget and bathtub plots from the model bench's tt run, which is made first if missing
+BUDGET_RUN ?= build/signoff/lane.sim.model/spec/model/tt
+
+budget: $(BUDGET_RUN)/model.params
+	$(PYTHON) budget/link_budget.py $(BUDGET_RUN)/model.params --run-log $(BUDGET_RUN)/model_run.log --plots plots
+
+$(BUDGET_RUN)/model.params: | netlists
+	signoff sim signoff/lane.toml model --corner tt
+
+.PHONY: budget

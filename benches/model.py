@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import mismatch, ngspice  # noqa: E402
 from measure import model_char as mc  # noqa: E402
+from budget import statistical  # noqa: E402
 import model_char as characterisation  # noqa: E402
 import model_params as mp  # noqa: E402
 
@@ -26,10 +27,12 @@ LOGIC_SOURCES = ["rtl/bit_sync.sv", "rtl/ocal_search.sv", "rtl/zcal_engine.sv", 
 BITS = 100_000
 RREF_OHM = 200.0
 PRE, POST = 4, 40
+# the statistical eye sums as many post-cursors as the model
+STAT_POST = 48
 
-# Random jitter on the data and on the clock edge, each this many ps rms, and the Q of BER 1e-12.
+# Random jitter of the data edge and of the clock edge, each this many ps rms. The transistor
+# runs are noiseless, so it is stated here.
 RJ_PS = 0.5
-Q_BER = 7.03
 
 
 class BenchError(RuntimeError):
@@ -78,7 +81,7 @@ def largest_edge_shift(params):
     return 1e-12 * (rise_or_fall + sum(abs(params[f"edge_same{j}_ps"]) for j in mc.EDGE_MEMORY))
 
 
-def model_eye(params, mode, code_pu, code_pd, deemph):
+def deterministic_eyes(params, mode, code_pu, code_pd, deemph):
     """Eye height (mVppd) and width (UI) at the sampler input: PRBS7 without crosstalk, worst case with it.
 
     Both take the transmit edges' shifts against their history. The worst case takes the largest
@@ -108,7 +111,52 @@ def model_eye(params, mode, code_pu, code_pd, deemph):
         centre = int(np.argmin(np.abs(phases)))
         out[f"eye_{name}_mvppd"] = 1e3 * float(values[centre])
         out[f"eye_{name}_ui"] = mc.eye_width(values, phases) / mp.UI_PS
-    out["ber_margin_ui"] = mc.timing_margin(np.array(heights["worst"]), phases, RJ_PS, Q_BER) / mp.UI_PS
+    return out
+
+
+def best_trim(params, sampler):
+    """Trim word that leaves the sampler the smallest offset."""
+    return min(range(64), key=lambda word: abs(params[f"sampler{sampler}_added_mv_{word}"]))
+
+
+def residual_offsets_mv(params, trims=None):
+    """Offset that each sampler adds to its input at its trim word, the best words where TRIMS is None."""
+    trims = trims if trims is not None else [best_trim(params, sampler) for sampler in (0, 1)]
+    if len(trims) != 2 or not all(0 <= int(word) < 64 for word in trims):
+        raise ValueError(f"two 6-bit trim words are needed, got {trims}")
+    return [params[f"sampler{sampler}_added_mv_{int(word)}"] for sampler, word in enumerate(trims)]
+
+
+def edge_jitter(params):
+    """Shifts (ps) of the data edge over every five-bit history, with their probabilities."""
+    return statistical.edge_shift_distribution([params[name] for name in mc.EDGE_NAMES], mc.EDGE_MEMORY,
+                                               mc.edge_terms)
+
+
+def statistical_eye(params, mode, code_pu, code_pd, deemph, trims=None, rj_ps=RJ_PS):
+    """Bathtubs of both samplers at the model's sampling instant, phases in ps.
+
+    The data pulse and both aggressors give the amplitude distribution, the edge timing the
+    deterministic jitter, RJ_PS on the data and on the clock edge the random jitter, and each
+    sampler its residual offset and the stated decision noise.
+    """
+    pulse = effective_pulse(params, mode, code_pu, code_pd, deemph)
+    crosstalk = [np.array([params[f"{kind}_{mode}_{k}"] for k in range(mp.PULSE_COUNT)])
+                 for kind in ("xtalk1", "xtalk2")]
+    instant = params[f"clock_cross_{mode}_ps"] + params[f"clk_delay_{mode}_ps"]
+    offsets = [1e-3 * value for value in residual_offsets_mv(params, trims)]
+    shifts, weights = edge_jitter(params)
+    return statistical.sampler_bathtubs(pulse, crosstalk, params["pulse_step_ps"], instant, mp.UI_PS, PRE,
+                                        STAT_POST, offsets, 1e-3 * params["sampler_noise_mv"], shifts, weights,
+                                        np.hypot(rj_ps, rj_ps))
+
+
+def model_eye(params, mode, code_pu, code_pd, deemph, trims=None):
+    """The deterministic eyes and the statistical eye's timing margins at BER 1e-12 and 1e-15 (UI)."""
+    out = deterministic_eyes(params, mode, code_pu, code_pd, deemph)
+    phases, curves = statistical_eye(params, mode, code_pu, code_pd, deemph, trims)
+    out["ber_margin_ui"] = sum(statistical.opening(phases, curves, "total", 1e-12)) / mp.UI_PS
+    out["ber_margin_1e15_ui"] = sum(statistical.opening(phases, curves, "total", 1e-15)) / mp.UI_PS
     return out
 
 
@@ -242,7 +290,7 @@ def run_model(env=None, log=print):
     impedances, _ = characterisation.driver_impedance(env, [codes], "driver_found", capacitance=False)
     figures["zdrv_pu_ohm"], figures["zdrv_pd_ohm"] = impedances[0]
 
-    eye = model_eye(params, "long", codes[0], codes[1], deemph)
+    eye = model_eye(params, "long", codes[0], codes[1], deemph, trims)
     figures.update(eye)
     finished = os.times()
     figures["model_cpu_s"] = (finished.user + finished.system + finished.children_user + finished.children_system

@@ -200,35 +200,6 @@ def eye_width(heights, phases):
     return float(edge(right, right + 1) - edge(left, left - 1))
 
 
-def timing_margin(heights, phases, rj_rms, q):
-    """Timing margin around phase zero at a BER: both distances to the eye edges, less the jitter.
-
-    Data and clock edges each carry RJ_RMS, so Q times their root sum is taken off each side.
-    Returns the sum of both sides, or a negative figure where the jitter closes a side.
-    """
-    heights = np.asarray(heights, dtype=float)
-    phases = np.asarray(phases, dtype=float)
-    centre = int(np.argmin(np.abs(phases)))
-    if heights[centre] <= 0:
-        raise MeasureError("the eye is closed at the sampling instant")
-    left = centre
-    while left > 0 and heights[left - 1] > 0:
-        left -= 1
-    right = centre
-    while right < heights.size - 1 and heights[right + 1] > 0:
-        right += 1
-    if left == 0 or right == heights.size - 1:
-        raise MeasureError("the eye is open at the end of the phase sweep")
-
-    def edge(a, b):
-        return phases[a] + (phases[b] - phases[a]) * heights[a] / (heights[a] - heights[b])
-
-    jitter = q * np.hypot(rj_rms, rj_rms)
-    early = phases[centre] - edge(left, left - 1) - jitter
-    late = edge(right, right + 1) - phases[centre] - jitter
-    return float(early + late)
-
-
 # edge timing of the transmitter against the bits before each edge
 
 EDGE_MEMORY = (2, 3, 4, 5)

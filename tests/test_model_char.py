@@ -124,18 +124,6 @@ def test_eye_width():
         mc.eye_width(np.ones(21), phases)
 
 
-def test_timing_margin():
-    phases = np.arange(-20.0, 21.0)
-    # open from -10 to +6 around the sampling instant at zero
-    heights = np.where(phases < 0, 1 - (phases / 10.0) ** 2, 1 - (phases / 6.0) ** 2)
-    assert mc.timing_margin(heights, phases, 0.0, 7.0) == pytest.approx(16.0, abs=0.3)
-    jitter = 7.0 * np.hypot(0.5, 0.5)
-    assert mc.timing_margin(heights, phases, 0.5, 7.0) == pytest.approx(16.0 - 2 * jitter, abs=0.3)
-    assert mc.timing_margin(heights[::-1], phases, 0.5, 7.0) == pytest.approx(16.0 - 2 * jitter, abs=0.3)
-    with pytest.raises(mc.MeasureError):
-        mc.timing_margin(-heights, phases, 0.5, 7.0)
-
-
 # transmit edge timing
 
 UI = 62.5e-12
