@@ -1,0 +1,1 @@
+"""Link budget of the lane from the model's characterised parameters."""

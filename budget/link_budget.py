@@ -214,7 +214,7 @@ def main(argv=None):
             codes = tuple(args.codes)
         if args.trims:
             trims = [mp.trim_word(value) for value in args.trims]
-        budget(params, codes, trims, deemph, args.plots, Path(args.params).name)
+        budget(params, codes, trims, deemph, args.plots, args.params)
     except (mp.ParameterError, RunLogError, st.BudgetError, mc.MeasureError, ValueError, OSError) as error:
         print(f"link budget failed: {error}", file=sys.stderr)
         return 1

@@ -152,9 +152,13 @@ def dual_dirac_fit(shifts, weights, sigma, low=1e-12, high=1e-6):
 
 
 def gaussian_kernel(step, sigma):
+    """Gaussian masses on a grid of STEP out to 12 sigma."""
     reach = int(np.ceil(12 * sigma / step))
-    edges = (np.arange(-reach, reach + 2) - 0.5) * step
-    return np.diff(norm.cdf(edges / sigma))
+    low = (np.arange(-reach, reach + 1) - 0.5) * step / sigma
+    high = low + step / sigma
+    # Take the right half from the upper tail, because a difference of two values near one
+    # loses the 1e-15 masses.
+    return np.where(low < 0, norm.cdf(high) - norm.cdf(low), norm.sf(low) - norm.sf(high))
 
 
 def bathtub(phases, errors, shifts, weights, sigma):
