@@ -97,7 +97,8 @@ It then measures the transistor driver's impedance at the codes that the logic f
 | code_pu, code_pd, trim0, trim1 | codes and signed trims that the logic found |
 | eye_prbs7_mvppd, eye_prbs7_ui | model eye at the sampler input, long mode, PRBS7 alone |
 | eye_worst_mvppd, eye_worst_ui | worst case, every cursor and both aggressors' peak crosstalk against the main cursor |
-| ber_margin_ui | both sides of the worst-case eye around the sampling instant, less 7.03 times the root sum of 0.5 ps rms on the data and on the clock edge on each side (BER 1e-12) |
+| ber_margin_ui | timing margin of the link budget's statistical eye in long mode at BER 1e-12: the early plus the late side of the worse sampler's bathtub around the sampling instant, with the transmit edge timing as deterministic jitter, 0.5 ps rms of random jitter on the data and on the clock edge, each sampler's residual offset at the trim found and its decision noise |
+| ber_margin_1e15_ui | the same at BER 1e-15 |
 | model_assertions | assertion failures in the run |
 
 The eyes take 4 pre-cursors and 40 post-cursors (2.5 ns), where the long channel's pulse has fallen to about 1 mV. The model itself sums 48 post-cursors.
@@ -175,6 +176,8 @@ With the edge timing the model bench was run again at all three corners (`signof
 | CPU, whole bench (s) | 691 | 671 | 663 | |
 
 About 570 to 600 s of each of these runs is ngspice (220 to 250 s before the edge timing deck), about 55 s the Verilator build and about 15 s the model run. The calibration time does not move between corners because both searches run a fixed number of steps. The trims cancel the seeded offsets to within a step (a trim of 7 adds about 12.3 mV against -12.9 mV at tt).
+
+The BER margins now come from the statistical eye of the link budget (see the link budget document) in place of the worst-case eye less a fixed jitter allowance. The model bench at tt (`signoff sim` on commit 7f1874a) wrote a `model.params` equal to that of the CI run of commit 7a0a772, found the same codes (58 / 57) and trims (2 / 7), met every model row and printed a `ber_margin_ui` of 0.525 and a `ber_margin_1e15_ui` of 0.498 in 557 CPU s. The same code on the stored parameters, codes and trims of that CI run gives 0.459 and 0.432 at ss and 0.557 and 0.529 at ff. ss and ff have not been run as benches with it.
 
 ![model training trace at tt](../plots/model_training_tt.png)
 
