@@ -173,13 +173,12 @@ def budget(params, codes, trims, deemph_long, plots=None, params_name="model.par
         offsets = model.residual_offsets_mv(params, trims)
         out(f"\n{mode} mode, codes {codes[0]}/{codes[1]}, de-emphasis {deemph}, "
             f"sampling instant {instant_of(params, mode):.1f} ps after launch")
+        lines, phases, curves, margins, eyes = timing_lines(params, mode, codes, deemph, trims)
         out("  eye height at the sampler input (mVppd)")
         for label, value in height_lines(params, mode, codes, deemph, offsets):
             out(f"    {label:60s} {fmt(value, 1):>8s}")
-        eyes = model.deterministic_eyes(params, mode, codes[0], codes[1], deemph)
         out(f"    {'PRBS7 eye, no crosstalk':60s} {eyes['eye_prbs7_mvppd']:8.1f}")
         out("  timing (UI)")
-        lines, phases, curves, margins, _ = timing_lines(params, mode, codes, deemph, trims)
         for label, value in lines:
             out(f"    {label:60s} {fmt(value, 3)}")
         results[mode] = margins
