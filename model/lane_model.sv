@@ -126,10 +126,25 @@ module lane_model #(
     return (1.0 - (position - index)) * low + (position - index) * high;
   endfunction
 
-  initial begin
+  // Taps and slopes at the sampling instant plus SHIFT_PS. The load takes no shift, and only a
+  // margin scan calls this again, between words, to move both samplers' clock.
+  function automatic void place_sampling_instant(real shift_ps);
     string modes[2] = '{"short", "long"};
     string kinds[3] = '{"pulse", "xtalk1", "xtalk2"};
     real instant;
+    for (int mode = 0; mode < 2; mode++) begin
+      instant = model_params::get({"clock_cross_", modes[mode], "_ps"})
+                + model_params::get({"clk_delay_", modes[mode], "_ps"}) + shift_ps;
+      for (int kind = 0; kind < 3; kind++)
+        for (int k = -PRE; k <= POST; k++)
+          taps[mode][kind][k + PRE] = pulse({kinds[kind], "_", modes[mode]}, instant + k * UI);
+      for (int k = -PRE; k <= POST; k++)
+        slopes[mode][k + PRE] = slope({"pulse_", modes[mode]}, instant + k * UI);
+    end
+  endfunction
+
+  initial begin
+    string modes[2] = '{"short", "long"};
 
     model_params::load();
     vdd = model_params::get("vdd_v");
@@ -151,16 +166,9 @@ module lane_model #(
     code_min = $rtoi(model_params::get("code_min"));
     code_max = $rtoi(model_params::get("code_max"));
 
-    for (int mode = 0; mode < 2; mode++) begin
-      instant = model_params::get({"clock_cross_", modes[mode], "_ps"})
-                + model_params::get({"clk_delay_", modes[mode], "_ps"});
+    for (int mode = 0; mode < 2; mode++)
       clock_swing_mv[mode] = model_params::get({"clock_swing_", modes[mode], "_mv"});
-      for (int kind = 0; kind < 3; kind++)
-        for (int k = -PRE; k <= POST; k++)
-          taps[mode][kind][k + PRE] = pulse({kinds[kind], "_", modes[mode]}, instant + k * UI);
-      for (int k = -PRE; k <= POST; k++)
-        slopes[mode][k + PRE] = slope({"pulse_", modes[mode]}, instant + k * UI);
-    end
+    place_sampling_instant(0.0);
     edge_rise_ps = model_params::get("edge_rise_ps");
     edge_fall_ps = model_params::get("edge_fall_ps");
     for (int j = 2; j <= 5; j++) edge_same_ps[j] = model_params::get($sformatf("edge_same%0d_ps", j));
