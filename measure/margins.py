@@ -51,7 +51,7 @@ def _grid(positions):
     if step <= 0:
         raise MarginError("step positions must increase")
     for k, value in enumerate(values):
-        if abs(value - (values[0] + k * step)) > 1e-6 * step:
+        if abs(value - (values[0] + k * step)) > 1e-3 * step:
             raise MarginError(f"step {k} at {value} is off the even grid of {step}")
     return values, step
 
@@ -69,14 +69,14 @@ def passing_window(errors, positions, anchor, period=None):
     n = len(values)
 
     if period is not None:
-        if abs(period - n * step) > 1e-6 * step:
+        if abs(period - n * step) > 1e-3 * step:
             raise MarginError(f"circular scan of {n} steps of {step} does not cover its period {period}")
         offset = (anchor - values[0]) % period
     else:
         offset = anchor - values[0]
     position = offset / step
     index = round(position)
-    if abs(position - index) > 1e-6 or (period is None and not 0 <= index < n):
+    if abs(position - index) > 1e-3 or (period is None and not 0 <= index < n):
         raise MarginError(f"anchor {anchor} is not a step of the scan")
     index %= n
     origin = values[index] if period is None else values[0] + offset

@@ -140,3 +140,9 @@ def test_log_gives_the_known_scan():
 def test_bad_logs_fail(name, message):
     with pytest.raises(margins.MarginError, match=message):
         margins.parse_log((CASES / name).read_text())
+
+
+def test_positions_rounded_as_printed_still_form_a_grid():
+    grid = [round(p, 4) for p in phase_grid()]
+    window = margins.passing_window([9] * 7 + [0] * 22 + [9] * 3, grid, 0.0, period=UI)
+    assert window.width / UI == pytest.approx(22 / 32, abs=1e-5)
