@@ -190,7 +190,8 @@ def report(results, doc_path, plot_dir):
              "from half a UI early to one step short of half a UI late. The scan is circular because a whole UI "
              "only slips every bit, which the self-synchronising checker does not see. The window is the run of "
              "passing steps around the trained instant, and its width is the number of passing steps times the step. "
-             "The edges are the outermost passing steps against the trained instant.", "",
+             "The edges are the outermost passing steps against the trained instant, "
+             "so the margin to the nearer edge is the smaller of the two.", "",
              "The offset scan writes every signed trim code of one sampler into the TRIM register while the other "
              "sampler keeps its calibrated code. Its edges are given in codes and, through the trim curve that "
              "the model bench characterised on the transistor sampler, in mV added against the calibrated code. "
@@ -218,6 +219,8 @@ def report(results, doc_path, plot_dir):
         row("phase edges (ps)", lambda m: (edge_text(m['phase']['window']['low'], m['phase']['window']['open_low'], "{:+.1f}")
                                            + " / " + edge_text(m['phase']['window']['high'], m['phase']['window']['open_high'], "{:+.1f}")))
         row("phase centre (ps)", lambda m: f"{m['phase']['window']['centre']:+.1f}")
+        row("margin to the nearer phase edge (UI)",
+            lambda m: f"{min(-m['phase']['window']['low'], m['phase']['window']['high']) / mp.UI_PS:.3f}")
         for sampler in (0, 1):
             key = f"offset{sampler}"
             row(f"sampler {sampler} trim window (codes)",
