@@ -237,19 +237,23 @@ def report(results, doc_path, plot_dir):
     lines += ["", "An asterisk marks an edge that the scan did not reach, because every step out to the end of its range passed."]
 
     lines += ["", "## Worst windows", "",
-              "| column | narrowest phase window | narrowest added offset window |", "|---|---|---|"]
+              "| column | narrowest phase window | smallest margin to a phase edge | narrowest added offset window |",
+              "|---|---|---|---|"]
     for r in results:
         phase = {mode: margins.Window(**r["modes"][mode]["phase"]["window"]) for mode in MODES}
         added = {f"sampler {s}, {mode}": margins.Window(**r["modes"][mode][f"added{s}"]["window"])
                  for mode in MODES for s in (0, 1)}
         phase_name, phase_window = margins.worst(phase)
         added_name, added_window = margins.worst(added)
-        lines.append(f"| {column(r)} | {phase_window.width / 62.5:.3f} UI ({phase_name}) | "
+        nearest = {mode: min(-w.low, w.high) for mode, w in phase.items()}
+        near_mode = min(nearest, key=nearest.get)
+        lines.append(f"| {column(r)} | {phase_window.width / mp.UI_PS:.3f} UI ({phase_name}) | "
+                     f"{nearest[near_mode] / mp.UI_PS:.3f} UI ({near_mode}) | "
                      f"{added_window.low:+.0f} to {added_window.high:+.0f} mV ({added_name}) |")
 
     lines += ["", "## CPU", "",
-              "CPU seconds of each model run (one scan in one mode, training included) and of the Verilator build, "
-              "which the runs share and which is counted where it was made.", "",
+              "CPU seconds of each model run (one scan in one mode, training included). The runs share one "
+              "Verilator build, which is given in the column of the run that made it and marked as reused elsewhere.", "",
               "| scan | " + " | ".join(column(r) for r in results) + " |", "|---|" + "---|" * len(results)]
     for scan in SCANS:
         for mode in MODES:
