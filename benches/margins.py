@@ -220,7 +220,7 @@ def report(results, doc_path, plot_dir):
                                            + " / " + edge_text(m['phase']['window']['high'], m['phase']['window']['open_high'], "{:+.1f}")))
         row("phase centre (ps)", lambda m: f"{m['phase']['window']['centre']:+.1f}")
         row("margin to the nearer phase edge (UI)",
-            lambda m: f"{min(-m['phase']['window']['low'], m['phase']['window']['high']) / mp.UI_PS:.3f}")
+            lambda m: f"{margins.edge_margin(margins.Window(**m['phase']['window']), 0.0) / mp.UI_PS:.3f}")
         for sampler in (0, 1):
             key = f"offset{sampler}"
             row(f"sampler {sampler} trim window (codes)",
@@ -245,7 +245,7 @@ def report(results, doc_path, plot_dir):
                  for mode in MODES for s in (0, 1)}
         phase_name, phase_window = margins.worst(phase)
         added_name, added_window = margins.worst(added)
-        nearest = {mode: min(-w.low, w.high) for mode, w in phase.items()}
+        nearest = {mode: margins.edge_margin(w, 0.0) for mode, w in phase.items()}
         near_mode = min(nearest, key=nearest.get)
         lines.append(f"| {column(r)} | {phase_window.width / mp.UI_PS:.3f} UI ({phase_name}) | "
                      f"{nearest[near_mode] / mp.UI_PS:.3f} UI ({near_mode}) | "

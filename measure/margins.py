@@ -124,6 +124,13 @@ def worst(windows):
     return best
 
 
+def edge_margin(window, anchor):
+    """Distance from ANCHOR to the nearer outermost passing step of WINDOW, or -1 when it is empty."""
+    if window.steps == 0:
+        return -1.0
+    return min(anchor - window.low, window.high - anchor)
+
+
 def offset_edges_mv(window, curve_mv, trained_code):
     """Offsets in mV at the outermost passing codes of WINDOW, against the trained code.
 

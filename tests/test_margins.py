@@ -146,3 +146,11 @@ def test_positions_rounded_as_printed_still_form_a_grid():
     grid = [round(p, 4) for p in phase_grid()]
     window = margins.passing_window([9] * 7 + [0] * 22 + [9] * 3, grid, 0.0, period=UI)
     assert window.width / UI == pytest.approx(22 / 32, abs=1e-5)
+
+
+def test_edge_margin_takes_the_nearer_side():
+    late = margins.passing_window([5, 0, 0, 0, 0, 0, 5], range(-3, 4), 1)
+    early = margins.passing_window([5, 0, 0, 0, 0, 0, 5], range(-3, 4), -1)
+    assert margins.edge_margin(late, 1) == 1
+    assert margins.edge_margin(early, -1) == 1
+    assert margins.edge_margin(margins.passing_window([0, 3, 0], range(3), 1), 1) == -1.0
