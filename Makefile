@@ -40,10 +40,11 @@ clean:
 
 # margin scans on the real-number model at one corner, then doc/margins.md and the plots from every stored run
 WIRE_SCALE ?= 1
+PARAMS_RUN ?= not recorded
 MARGIN_LABEL = $(if $(filter 1,$(WIRE_SCALE)),$(CORNER),$(CORNER)_wire_scale_$(WIRE_SCALE))
 
 margins:
-	@test -n "$(PARAMS)" -a -n "$(PARAMS_RUN)" || { echo "make margins needs PARAMS=FILE and PARAMS_RUN='run that wrote it'"; exit 1; }
+	@test -n "$(PARAMS)" || { echo "make margins needs PARAMS=FILE (and PARAMS_RUN='the run that wrote it')"; exit 1; }
 	$(PYTHON) benches/margins.py run --params $(PARAMS) --params-run "$(PARAMS_RUN)" --corner $(CORNER) \
 		--wire-scale $(WIRE_SCALE) --label $(MARGIN_LABEL) --folder build/margins/$(MARGIN_LABEL)
 	$(PYTHON) benches/margins.py report build/margins/*/margins.json

@@ -26,6 +26,7 @@ PHASE_STEPS = 32
 # The short channel's eye is about five times the long one's, so it takes a coarser step.
 ADDED_STEP_MV = {"long": 5.0, "short": 20.0}
 ADDED_LIMIT = 80
+EXPECTED = (("tt", 1.0), ("ss", 1.0), ("ff", 1.0), ("tt", 2.0), ("ss", 2.0))
 PLOT_LABELS = ("tt", "ss", "tt_wire_scale_2", "ss_wire_scale_2")
 
 
@@ -204,6 +205,11 @@ def report(results, doc_path, plot_dir):
              "| column | parameter file | written by | md5 | scanned on commit |", "|---|---|---|---|---|"]
     for r in results:
         lines.append(f"| {column(r)} | `{r['params']}` | {r['params_run']} | `{r['params_md5'][:12]}` | {r['commit']} |")
+    stored = {(r["corner"], r["wire_scale"]) for r in results}
+    missing = [f"{corner} at wire_scale {scale:g}" if scale != 1 else corner
+               for corner, scale in EXPECTED if (corner, scale) not in stored]
+    if missing:
+        lines += ["", "No scan is stored for " + ", ".join(missing) + "."]
 
     for mode in MODES:
         lines += ["", f"## {mode.capitalize()} mode", "",
@@ -305,8 +311,8 @@ def plot(results, plot_dir):
                 trim = r["modes"][mode][f"offset{sampler}"]
                 axis.semilogy(trim["added_mv"], [max(e / trim["bits"], floor) for e in trim["errors"]],
                               marker="x", markersize=3, linestyle="none", color=line.get_color())
-            low = min(r["modes"][mode][f"offset{s}"]["low_mv"] for s in (0, 1))
-            high = max(r["modes"][mode][f"offset{s}"]["high_mv"] for s in (0, 1))
+        low = min(r["modes"][mode][f"offset{s}"]["low_mv"] for r in shown for s in (0, 1))
+        high = max(r["modes"][mode][f"offset{s}"]["high_mv"] for r in shown for s in (0, 1))
         axis.axvspan(low, high, color="0.9", zorder=0)
         axis.set_title(f"{mode} mode (x: trim codes, shaded: trim range)", fontsize=9)
         axis.set_xlabel("offset added at the sampler input (mV)", fontsize=8)
