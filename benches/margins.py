@@ -152,6 +152,23 @@ def edge_text(value, is_open, unit_format):
     return unit_format.format(value) + ("*" if is_open else "")
 
 
+def window_cell(window, text):
+    """TEXT of an open window, or 'closed' where the trained setting itself failed."""
+    return text(window) if window["steps"] else "closed"
+
+
+def edges_cell(window, unit_format, separator=" / "):
+    return window_cell(window, lambda w: edge_text(w["low"], w["open_low"], unit_format) + separator
+                       + edge_text(w["high"], w["open_high"], unit_format))
+
+
+def widest_cell(scan):
+    window = margins.widest_window(scan["errors"], scan["position_ps"], period=mp.UI_PS)
+    if window is None:
+        return "none"
+    return f"{window.width / mp.UI_PS:.3f} UI at {window.centre:+.1f} ps"
+
+
 def commit_of_worktree():
     """Short commit of the worktree, marked when the scanned sources differ from it."""
     def git(*args):
@@ -192,7 +209,8 @@ def report(results, doc_path, plot_dir):
              "only slips every bit, which the self-synchronising checker does not see. The window is the run of "
              "passing steps around the trained instant, and its width is the number of passing steps times the step. "
              "The edges are the outermost passing steps against the trained instant, "
-             "so the margin to the nearer edge is the smaller of the two.", "",
+             "so the margin to the nearer edge is the smaller of the two. A window is closed where the trained "
+             "setting itself fails, and the widest passing run anywhere in the UI then shows where the eye is.", "",
              "The offset scan writes every signed trim code of one sampler into the TRIM register while the other "
              "sampler keeps its calibrated code. Its edges are given in codes and, through the trim curve that "
              "the model bench characterised on the transistor sampler, in mV added against the calibrated code. "
@@ -221,25 +239,22 @@ def report(results, doc_path, plot_dir):
 
         row("codes pu / pd, trims 0 / 1", lambda m: f"{m['trained']['code_pu']} / {m['trained']['code_pd']}, "
             f"{mp.sign_magnitude(m['trained']['trim0'])} / {mp.sign_magnitude(m['trained']['trim1'])}")
-        row("phase window (UI)", lambda m: f"{m['phase']['ui']:.3f}")
-        row("phase edges (ps)", lambda m: (edge_text(m['phase']['window']['low'], m['phase']['window']['open_low'], "{:+.1f}")
-                                           + " / " + edge_text(m['phase']['window']['high'], m['phase']['window']['open_high'], "{:+.1f}")))
-        row("phase centre (ps)", lambda m: f"{m['phase']['window']['centre']:+.1f}")
-        row("margin to the nearer phase edge (UI)",
-            lambda m: f"{margins.edge_margin(margins.Window(**m['phase']['window']), 0.0) / mp.UI_PS:.3f}")
+        row("phase window (UI)", lambda m: window_cell(m["phase"]["window"], lambda w: f"{m['phase']['ui']:.3f}"))
+        row("phase edges (ps)", lambda m: edges_cell(m["phase"]["window"], "{:+.1f}"))
+        row("phase centre (ps)", lambda m: window_cell(m["phase"]["window"], lambda w: f"{w['centre']:+.1f}"))
+        row("margin to the nearer phase edge (UI)", lambda m: window_cell(
+            m["phase"]["window"], lambda w: f"{margins.edge_margin(margins.Window(**w), 0.0) / mp.UI_PS:.3f}"))
+        row("widest passing run, anywhere in the UI", lambda m: widest_cell(m["phase"]))
         for sampler in (0, 1):
             key = f"offset{sampler}"
             row(f"sampler {sampler} trim window (codes)",
-                lambda m, key=key: f"{m[key]['window']['steps']}, "
-                + edge_text(m[key]['window']['low'], m[key]['window']['open_low'], "{:+.0f}") + " to "
-                + edge_text(m[key]['window']['high'], m[key]['window']['open_high'], "{:+.0f}"))
+                lambda m, key=key: window_cell(m[key]["window"], lambda w: f"{w['steps']}, ")
+                + (edges_cell(m[key]["window"], "{:+.0f}", " to ") if m[key]["window"]["steps"] else ""))
             row(f"sampler {sampler} trim edges (mV)",
-                lambda m, key=key: edge_text(m[key]['low_mv'], m[key]['window']['open_low'], "{:+.1f}") + " / "
-                + edge_text(m[key]['high_mv'], m[key]['window']['open_high'], "{:+.1f}"))
+                lambda m, key=key: window_cell(m[key]["window"], lambda w: edge_text(m[key]["low_mv"], w["open_low"], "{:+.1f}")
+                                               + " / " + edge_text(m[key]["high_mv"], w["open_high"], "{:+.1f}")))
             key = f"added{sampler}"
-            row(f"sampler {sampler} added offset edges (mV)",
-                lambda m, key=key: edge_text(m[key]['window']['low'], m[key]['window']['open_low'], "{:+.0f}") + " / "
-                + edge_text(m[key]['window']['high'], m[key]['window']['open_high'], "{:+.0f}"))
+            row(f"sampler {sampler} added offset edges (mV)", lambda m, key=key: edges_cell(m[key]["window"], "{:+.0f}"))
     lines += ["", "An asterisk marks an edge that the scan did not reach, because every step out to the end of its range passed."]
 
     lines += ["", "## Worst windows", "",
@@ -253,9 +268,10 @@ def report(results, doc_path, plot_dir):
         added_name, added_window = margins.worst(added)
         nearest = {mode: margins.edge_margin(w, 0.0) for mode, w in phase.items()}
         near_mode = min(nearest, key=nearest.get)
+        near_text = "closed" if nearest[near_mode] < 0 else f"{nearest[near_mode] / mp.UI_PS:.3f} UI"
+        added_text = (f"{added_window.low:+.0f} to {added_window.high:+.0f} mV" if added_window.steps else "closed")
         lines.append(f"| {column(r)} | {phase_window.width / mp.UI_PS:.3f} UI ({phase_name}) | "
-                     f"{nearest[near_mode] / mp.UI_PS:.3f} UI ({near_mode}) | "
-                     f"{added_window.low:+.0f} to {added_window.high:+.0f} mV ({added_name}) |")
+                     f"{near_text} ({near_mode}) | {added_text} ({added_name}) |")
 
     lines += ["", "## CPU", "",
               "CPU seconds of each model run (one scan in one mode, training included). The runs share one "

@@ -113,6 +113,32 @@ def passing_window(errors, positions, anchor, period=None):
                   open_low, open_high)
 
 
+def widest_window(errors, positions, period=None):
+    """Widest run of passing steps anywhere in the scan, or None when every step fails.
+
+    Windows are anchored at each passing step in turn, and the first of equal widths is kept.
+    """
+    best = None
+    for position, count in zip(positions, [_count(e) for e in errors]):
+        if count:
+            continue
+        window = passing_window(errors, positions, position, period)
+        if best is None or window.width > best.width:
+            best = window
+    if best is None:
+        values, _ = _grid(positions)
+        if len(errors) != len(values):
+            raise MarginError(f"step count mismatch: {len(errors)} error counts for {len(values)} positions")
+        return None
+    if period is not None:
+        # bring the centre back into the scanned UI
+        turns = math.floor((best.centre - float(positions[0])) / period)
+        shift = -turns * period
+        best = Window(best.steps, best.low + shift, best.high + shift, best.width, best.centre + shift,
+                      best.open_low, best.open_high)
+    return best
+
+
 def worst(windows):
     """(name, window) of the narrowest of WINDOWS, a mapping of name to Window; the first on a tie."""
     if not windows:

@@ -154,3 +154,20 @@ def test_edge_margin_takes_the_nearer_side():
     assert margins.edge_margin(late, 1) == 1
     assert margins.edge_margin(early, -1) == 1
     assert margins.edge_margin(margins.passing_window([0, 3, 0], range(3), 1), 1) == -1.0
+
+
+def test_widest_run_when_the_trained_instant_fails():
+    errors = [0, 0, 0, 0, 0, 9, 9, 9, 9, 9, 0, 0, 9, 9, 9, 9]
+    grid = [UI * (k / 16 - 0.5) for k in range(16)]
+    assert margins.passing_window(errors, grid, 0.0, period=UI).steps == 0
+    widest = margins.widest_window(errors, grid, period=UI)
+    assert widest.steps == 5
+    assert widest.centre == pytest.approx(grid[2])
+    # the same eye across the ends of the scan keeps its centre inside the scanned UI
+    rotated = errors[3:] + errors[:3]
+    across = margins.widest_window(rotated, grid, period=UI)
+    assert across.steps == 5
+    assert across.centre == pytest.approx(grid[15])
+    assert margins.widest_window([3] * 16, grid, period=UI) is None
+    with pytest.raises(margins.MarginError):
+        margins.widest_window([3] * 15, grid, period=UI)
