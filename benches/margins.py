@@ -270,12 +270,14 @@ def report(results, doc_path, plot_dir):
         near_mode = min(nearest, key=nearest.get)
         near_text = "closed" if nearest[near_mode] < 0 else f"{nearest[near_mode] / mp.UI_PS:.3f} UI"
         added_text = (f"{added_window.low:+.0f} to {added_window.high:+.0f} mV" if added_window.steps else "closed")
-        lines.append(f"| {column(r)} | {phase_window.width / mp.UI_PS:.3f} UI ({phase_name}) | "
+        phase_text = f"{phase_window.width / mp.UI_PS:.3f} UI" if phase_window.steps else "closed"
+        lines.append(f"| {column(r)} | {phase_text} ({phase_name}) | "
                      f"{near_text} ({near_mode}) | {added_text} ({added_name}) |")
 
     lines += ["", "## CPU", "",
               "CPU seconds of each model run (one scan in one mode, training included). The runs share one "
-              "Verilator build, which is given in the column of the run that made it and marked as reused elsewhere.", "",
+              "Verilator build. Its CPU is given in the column of the run that made it, and a run that found it "
+              "already built says reused.", "",
               "| scan | " + " | ".join(column(r) for r in results) + " |", "|---|" + "---|" * len(results)]
     for scan in SCANS:
         for mode in MODES:
