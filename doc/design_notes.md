@@ -203,5 +203,5 @@ The figures before come from the CI run of 063da8d and those after from `signoff
 - Three changes were tried on the stored ss run. Reading the bits that the pads carried before the first sent word (ser16's start state and the first word repeated) into the rebuilt waveform moved the model from 213.3 to 210.6 mVppd (21.2 % and 17.8 %). A correction pulse of 13 cursors fitted to the lane_tx deck's sampler input on top of the characterised one gave 182 or 199 mVppd depending on how many cursors it had, with 7.8 mV rms left, so it was not kept. The edge shifts, characterised in the model bench's new `edge_timing` deck and applied through the slope of the step response, give 183.8 mVppd and 0.609 UI against the transistors' 173.8 mVppd and 0.598 UI (5.7 % and 1.8 %), and this is the model now. On the stored tt and ff runs it gives 5.3 % and 0.1 % and 3.4 % and 0.5 % (`benches/lane.py --reuse` on copies of the CI run folders of 063da8d with the model parameters of `signoff sim` on commit b901ee1). The new deck costs about 230 CPU s at each corner, so the model bench takes 691, 671 and 663 CPU s at tt, ss and ff against about 430 s before, and the lane bench's own model run grows by the same amount. Whole lane runs on commit 95bf003 (`signoff sim`) gave 5.33 % and 0.07 % at tt, 5.70 % and 1.80 % at ss and 3.42 % and 0.52 % at ff and met every lane row, in 2520, 2542 and 2635 CPU s with 1782, 1786 and 1859 s of it in the lane deck (two runs at a time).
 
 ### Margin scans
-- The phase scans on the model show the trained sampling instant moving late against the eye from ff to ss. The eye centre sits 9.8 ps (long) and 4.9 ps (short) late of the instant at ff, but 6.8 ps and 11.7 ps early of it at ss, which leaves 0.125 UI to the late edge in short mode at ss. At ss with doubled wire loads the instant lies outside the eye in both modes (eye centres 17.6 ps and 13.7 ps early, 0.469 UI and 0.219 UI wide), as the model bench there also found. The shift follows the clock path from the pad crossing to the sampling instant, which grows from 29.6 ps (tt) to 38.2 ps (ss) and 47.7 ps (ss, doubled loads) in long mode, while nothing in the lane moves the sampling phase. No fix is made in the scans (`make margins` on commits b356b9b to f5674c0, parameters of the CI run of 7a0a772 and of the wires runs at wire_scale 2, doc/margins.md).
+- The phase scans on the model show the trained sampling instant moving late against the eye from ff to ss. The eye centre lies 9.8 ps (long) and 4.9 ps (short) after the instant at ff, but 6.8 ps and 11.7 ps before it at ss, which leaves 0.125 UI to the late edge in short mode at ss. At ss with doubled wire loads the instant lies outside the eye in both modes (eye centres 17.6 ps and 13.7 ps before it, 0.469 UI and 0.219 UI wide), as the model bench there also found. The shift follows the clock path from the pad crossing to the sampling instant, which grows from 29.6 ps (tt) to 38.2 ps (ss) and 47.7 ps (ss, doubled loads) in long mode, while nothing in the lane moves the sampling phase. No fix is made in the scans (`make margins` on commits b356b9b to f5674c0, parameters of the CI run of 7a0a772 and of the wires runs at wire_scale 2, doc/margins.md).
 - The first scan at tt stopped in the window extraction, because the bench prints phase steps to 0.1 fs and the grid check allowed only 1e-6 of a step. It now allows 1e-3 of a step.
