@@ -12,8 +12,12 @@ from measure.clock import MeasureError  # noqa: E402
 from measure.idle import mid_nodes, read_print  # noqa: E402
 from measure.ngspice import DONE, SimulationError, run  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+from lane import implausible, op_failed  # noqa: E402
+
 # every net that must sit at a rail while the clock is parked
 LOGIC = ["xrx.xdes.", "xrx.ck", "xrx.s0", "xrx.s1", "rxd", "rclk_word"]
+OP_ITERATIONS = 1000
 
 
 def deck(header, netlist):
@@ -37,11 +41,16 @@ Rtien rxn rckn 1k
 Xrx rxp rxn rckp rckn term_en ck_en trim trim trim trim trim trim trim trim trim trim trim trim
 + {rxd} rclk_word vdd vddc 0 lane_rx
 
-* Gmin and source stepping both fail at ff with the resistors at +15 %, so
-* every node gets a 1 Tohm shunt, under a picoampere against nanoamperes of
-* leakage.
-.options rshunt=1e12
+* The parked latches and trim legs leave nodes that only off devices hold,
+* so every node gets a 1 Tohm shunt, under a picoampere against nanoamperes
+* of leakage.
+* With the default 100 Newton iterations, gmin and source stepping both fail
+* at ff with 0.665 V and 0 C. 1000 iterations and KLU let gmin stepping
+* converge there. ngspice's own transient fallback ends in no DC solution, so
+* it is cut to 1 ps and its result rejected.
+.options klu rshunt=1e12 itl1={OP_ITERATIONS} itl2=200
 .control
+optran 0 1 1 1e-13 1e-12 0
 op
 print all > op.txt
 echo {DONE}
@@ -59,8 +68,13 @@ def main():
 
     try:
         (folder / "op.txt").unlink(missing_ok=True)
-        run(deck(header, netlist), folder, "rx_idle")
+        log = run(deck(header, netlist), folder, "rx_idle")
+        if op_failed(log):
+            raise MeasureError("gmin and source stepping found no operating point")
         values = read_print(folder / "op.txt")
+        wrong = implausible(values, vdd)
+        if wrong:
+            raise MeasureError(f"the operating point is impossible: {wrong}")
         supply = [values.get("vdd#branch"), values.get("vddc#branch")]
         if None in supply:
             raise MeasureError("the supply currents were not printed")
