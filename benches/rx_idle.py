@@ -17,10 +17,17 @@ from lane import implausible, op_failed  # noqa: E402
 
 # every net that must sit at a rail while the clock is parked
 LOGIC = ["xrx.xdes.", "xrx.ck", "xrx.s0", "xrx.s1", "rxd", "rclk_word"]
-OP_ITERATIONS = 1000
+
+# Newton, then gmin and source stepping, from zero, tried first with
+# ngspice's default iteration limits and sparse solver, then with 1000
+# iterations for the operating point, 200 for each step and KLU. At ff with
+# 0.665 V and 0 C only the second converges. At ff with 0.665 V and 100 C the
+# first converges in a few seconds, while the second ran past the bench's
+# 5 minutes.
+METHODS = {"default limits": "", "longer limits, KLU": "klu itl1=1000 itl2=200"}
 
 
-def deck(header, netlist):
+def deck(header, netlist, method):
     rxd = " ".join(f"rxd{k}" for k in range(16))
     return f"""lane_rx idle operating point
 {header}
@@ -44,12 +51,10 @@ Xrx rxp rxn rckp rckn term_en ck_en trim trim trim trim trim trim trim trim trim
 * The parked latches and trim legs leave nodes that only off devices hold,
 * so every node gets a 1 Tohm shunt, under a picoampere against nanoamperes
 * of leakage.
-* With the default 100 Newton iterations, gmin and source stepping both fail
-* at ff with 0.665 V and 0 C. 1000 iterations and KLU let gmin stepping
-* converge there. ngspice's own transient fallback ends in no DC solution, so
-* it is cut to 1 ps and its result rejected.
-.options klu rshunt=1e12 itl1={OP_ITERATIONS} itl2=200
+.options rshunt=1e12 {METHODS[method]}
 .control
+* ngspice's own transient fallback ends in no DC solution, so it is cut to
+* 1 ps and its result rejected
 optran 0 1 1 1e-13 1e-12 0
 op
 print all > op.txt
@@ -57,6 +62,25 @@ echo {DONE}
 .endc
 .end
 """
+
+
+def operating_point(header, netlist, folder, vdd):
+    """Node voltages of the first method that converges, and the method's number from 1."""
+    failures = []
+    for number, method in enumerate(METHODS, 1):
+        (folder / "op.txt").unlink(missing_ok=True)
+        try:
+            log = run(deck(header, netlist, method), folder, f"rx_idle_{number}")
+            if op_failed(log):
+                raise MeasureError("no operating point")
+            values = read_print(folder / "op.txt")
+            wrong = implausible(values, vdd)
+            if wrong:
+                raise MeasureError(f"an impossible operating point, {wrong}")
+            return values, number
+        except (SimulationError, MeasureError) as error:
+            failures.append(f"{method}: {error}")
+    raise MeasureError("no method converged (" + "; ".join(failures) + ")")
 
 
 def main():
@@ -67,14 +91,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
 
     try:
-        (folder / "op.txt").unlink(missing_ok=True)
-        log = run(deck(header, netlist), folder, "rx_idle")
-        if op_failed(log):
-            raise MeasureError("gmin and source stepping found no operating point")
-        values = read_print(folder / "op.txt")
-        wrong = implausible(values, vdd)
-        if wrong:
-            raise MeasureError(f"the operating point is impossible: {wrong}")
+        values, method = operating_point(header, netlist, folder, vdd)
         supply = [values.get("vdd#branch"), values.get("vddc#branch")]
         if None in supply:
             raise MeasureError("the supply currents were not printed")
@@ -85,6 +102,7 @@ def main():
         return 1
 
     print("converged = 1")
+    print(f"op_method = {method}")
     print(f"idle_vdd_ua = {-supply[0] * 1e6:.4g}")
     print(f"idle_vddc_ua = {-supply[1] * 1e6:.4g}")
     print(f"idle_uw = {-(supply[0] + supply[1]) * vdd * 1e6:.4g}")
