@@ -18,12 +18,11 @@ from lane import implausible, op_failed  # noqa: E402
 # every net that must sit at a rail while the clock is parked
 LOGIC = ["xrx.xdes.", "xrx.ck", "xrx.s0", "xrx.s1", "rxd", "rclk_word"]
 
-# Newton, then gmin and source stepping, from zero, tried first with
-# ngspice's default iteration limits and sparse solver, then with 1000
-# iterations for the operating point, 200 for each step and KLU. At ff with
-# 0.665 V and 0 C only the second converges. At ff with 0.665 V and 100 C the
-# first converges in a few seconds, while the second ran past the bench's
-# 5 minutes.
+# Gmin stepping, then source stepping, from zero, tried first with ngspice's
+# default iteration limits and sparse solver, then with 1000 iterations for
+# the operating point, 200 for each step and KLU. At ff with 0.665 V and 0 C
+# only the second converges. At ff with 0.665 V and 100 C the first converges
+# in a few seconds, while the second ran past the bench's 5 minutes.
 METHODS = {"default limits": "", "longer limits, KLU": "klu itl1=1000 itl2=200"}
 
 

@@ -1,6 +1,6 @@
 # Crossed corners
 
-The locked corners put slow devices with high temperature, low supply and high R and C (ss), and fast devices with low temperature, high supply and low R and C (ff). The specification's ranges also allow the crossings below, so each block's shortest bench was run once at each of them outside CI, with `signoff sim signoff/lane.toml BENCH --corner C --at ...`. The locked corners stay as they are.
+The locked corners put slow devices with high temperature, low supply and high R and C (ss), and fast devices with low temperature, high supply and low R and C (ff). The specification's ranges also allow the crossings below, so each block's shortest bench was run at each of them outside CI, with `signoff sim signoff/lane.toml BENCH --corner C --at ...`. The locked corners stay as they are.
 
 | case | corner | changed |
 |---|---|---|
@@ -8,6 +8,9 @@ The locked corners put slow devices with high temperature, low supply and high R
 | fast and hot at low supply | ff | vdd = 0.665, temp = 100 |
 | passives against slow devices | ss | rscale = cscale = 0.85 |
 | passives against fast devices | ff | rscale = cscale = 1.15 |
+| fast and cold at low supply | ff | vdd = 0.665, temp = 0 (rscale 0.85 or 1.15) |
+
+The last case was added for lane_rx's operating point alone, because it was the one case in which that operating point was not found.
 
 ## Results
 
@@ -15,17 +18,58 @@ The locked corners put slow devices with high temperature, low supply and high R
 |---|---|---|---|---|
 | ser_mux4 with driver and channel (`fwd_clock`) | met, 62.48 to 62.51 ps at the pads | met, 62.49 to 62.51 ps | met, 62.47 to 62.51 ps | met, 62.49 to 62.51 ps |
 | sa_sampler (`sampler`) | trim range 37.0 and 37.1 mV, misses 40 | largest step 3.38 mV, misses 3 | largest step 3.16 mV, misses 3 | every row met |
-| sst_driver and rx_term (`driver`) | every row met, break-before-make 3.9 and 3.4 ps | every row met, 3.5 and 2.4 ps | 41.7 and 41.3 ohm at the ss nominal codes, misses 45 | 63.4 and 62.9 ohm at the ff nominal codes, misses 55 |
-| lane_rx parked (`rx_idle`) | converges, 97 uA | converges, 236 uA | converges, 141 uA | converges, 271 uA |
+| sst_driver and rx_term (`driver`), nominal codes | every row met, break-before-make 3.9 and 3.4 ps | every row met, 3.5 and 2.4 ps | 41.7 and 41.3 ohm, misses 45 | 63.4 and 62.9 ohm, misses 55 |
+| sst_driver, calibrated codes (`zcal_loop`, then `driver`) | not run | not run | met, 51.1 and 51.0 ohm | met, 49.2 and 49.6 ohm |
+| lane_rx parked (`rx_idle`) | converges, 96.6 uA | converges, 235.6 uA | converges, 140.7 uA | converges, RXFF115 uA |
 
-Decision times of the sampler stay under 40 ps in every case, and the driver's termination stays within 85 to 117 ohm.
+Decision times of the sampler stay under 40 ps in every case, and the driver's termination stays within 85 to 117 ohm. The sampler is the one block that still misses at a crossing.
 
-## What failed and what follows
+## Calibrated driver
 
-The sampler's trim legs and input pair run near threshold, so the trim's strength follows temperature and process by about 30 %, and the compression of the current-leg trim leaves no room for that spread. No single scale of the legs meets 40 mV of range and a 3 mV step at once over these cases. A more linear trim is needed, and the case is listed in `signoff/pending` as `sampler_crossed_corners`.
+The driver misses 45 to 55 ohm only at its nominal codes, which are chosen for the named corners. With the passives at the opposite extreme of the devices, we ran the closed calibration loop on transistors (bench `zcal_loop`) and then the driver bench's decks at the codes that the loop sent. The driver runs used the bench's own decks with its code table set to those codes, through a configuration kept outside the repository.
 
-The driver misses only at its nominal codes, which are chosen for the named corners. Calibration reaches 50 ohm at codes 61 and 57 (ss, passives 0.85) and 60 and 60 (ff, passives 1.15), inside the 7-bit range, but the calibrated impedance was not run at these crossings. It is listed as `driver_crossed_corners`.
+| case | codes found (pull-up, pull-down) | fail bits | replica against Rref | driver pull-up | driver pull-down |
+|---|---|---|---|---|---|
+| ss, passives 0.85 | 59, 56 | 0 | +0.41 % | 51.10 ohm | 50.97 ohm |
+| ff, passives 1.15 | 61, 61 | 0 | -0.17 % | 49.19 ohm | 49.63 ohm |
 
-lane_rx's operating point with `ck_en` low converges in all four cases, but a further trial with an own row at ff, 0.665 V and 0 C (rscale 0.85 or 1.15) did not converge, so that case is listed as `rx_idle_crossed`.
+Both sit well inside 45 to 55 ohm. Note that at ss with the passives at 0.85 the pull-up reads 68.7 ohm with the pad forced to a quarter of the supply and the pull-down 73.2 ohm at three quarters, against 59.4 and 60.5 ohm at ss, because the smaller series resistor leaves more of the unit's resistance in the devices. These figures have no row.
+
+The loop took 605 CPU s at ss with passives 0.85 and 630 s at ff with passives 1.15, and the driver decks 102 and 121 CPU s.
+
+## lane_rx parked
+
+With the bench as it was, the operating point at ff, 0.665 V and 0 C did not converge: gmin and source stepping failed and ngspice's transient fallback ran for more than 5 minutes. The bench now tries two ways in turn, both from zero and both with the transient fallback cut to 1 ps and its result rejected. The first is Newton, gmin stepping and source stepping with ngspice's default iteration limits and sparse solver. The second repeats them with 1000 iterations for the operating point, 200 for each step and KLU. Neither is enough alone, as the table shows.
+
+| case | converges | way | vdd current | vddc current | CPU s |
+|---|---|---|---|---|---|
+| tt | yes | RXTT |
+| ss | yes | RXSS |
+| ff | yes | RXFF |
+| ss, 0 C | yes | 2 | 96.56 uA | 7.24 uA | 73 |
+| ff, 0.665 V, 100 C | yes | 1 | 235.6 uA | 10.83 uA | 12 |
+| ss, passives 0.85 | yes | 1 | 140.7 uA | 10.31 uA | 13 |
+| ff, passives 1.15 | yes | RXFF115ROW |
+| ff, 0.665 V, 0 C | yes | 2 | 169.0 uA | 9.80 uA | 97 |
+| ff, 0.665 V, 0 C, rscale 1.15 | yes | 1 | 166.4 uA | 7.25 uA | 12 |
+
+Every case leaves no logic net between 20 % and 80 % of the supply.
+
+## Sampler trim
+
+The trim legs are input-gated devices beside the input pair, so a leg on the inp side carries a share of the inp device's current that changes little with the input. In weak inversion the threshold at code c then moves by about nUt ln(1 + c x), where x is one unit leg's current over the pair device's. The largest step is the first, nUt ln(1 + x), and the range is nUt ln(1 + 31 x). Their ratio depends only on x and is 18.4 for x = 1/18 (a 1-fin leg beside the 18-fin device) and about 15.5 for x = 0.09. nUt follows absolute temperature, and in every sizing that we ran the range at ss and 0 C was 0.73 to 0.75 of the range at ff, 0.665 V and 100 C (273 K over 373 K is 0.73). Meeting 40 mV at the first and 3 mV at the second therefore needs a range-to-step ratio of about 18 at ff, 0.665 V and 100 C. That is a law of the form ln(1 + c x) with x near 1/18, and such a trim reaches only about one nUt of range, about 37 mV at ss and 0 C. A larger x gives the range and loses the ratio, and a smaller one does the reverse. Smaller leg switches push the legs toward current sources and raise the ratio a little, but not far enough.
+
+We made three sizings of the legs on copies of the sampler outside the repository and ran the sampler bench on them. The fins are listed for bits 0 to 4, leg devices over leg switches.
+
+| sizing | ss, 0 C | ff, 0.665 V, 100 C | ss, passives 0.85 | ff, passives 1.15 | tt |
+|---|---|---|---|---|---|
+| committed: 1 2 4 8 16 over 5 4 7 11 19 | 37.0 mV range | 3.38 mV step | 3.16 mV step | met | met |
+| A: 1 2 4 8 16 over 1 2 4 8 16 | 36.2 mV range | 3.07 mV step | 3.03 mV step | met, 41.6 mV and 2.56 mV | met, 42.2 mV and 2.58 mV |
+| B: 2 4 8 16 32 over 1 2 4 8 16 | 3.14 mV step, 51.7 mV range | 4.10 mV step | SBSS85 | SBFF115 | not run |
+| C: 2 4 8 16 32 over 1 2 3 7 14 | 3.15 mV step, 50.9 mV range | SCFFHOT | SCSS85 | SCFF115 | not run |
+
+Each attempt misses at two or more crossings, so none was kept. The legs of B and C cost decision time too (44.0 ps at ss and 0 C at code 0, against 39.8 ps for A). Two more sizings (3 6 12 24 48 over 1 2 4 8 16, and 2 3 8 16 32 over 1 2 4 7 14) were only screened on a short deck of 14 positive codes and gave range-to-step ratios of 12.1 and 10.3 across the two temperature cases, against 11.3 for the committed sizing and 13.3 needed. The case stays listed as `sampler_crossed_corners`. A trim that meets it needs legs whose current does not follow the input, for example leg devices gated from a bias instead of inp and inn, which is a change of the topology and not of its sizes.
+
+## Not run
 
 Not run at the crossings: clk_rx's delay, deser16, ser16, the calibration replica and comparator (`zcal`), the model and the whole lane.
