@@ -20,7 +20,7 @@ The last case was added for lane_rx's operating point alone, because it was the 
 | sa_sampler (`sampler`) | trim range 37.0 and 37.1 mV, misses 40 | largest step 3.38 mV, misses 3 | largest step 3.16 mV, misses 3 | every row met |
 | sst_driver and rx_term (`driver`), nominal codes | every row met, break-before-make 3.9 and 3.4 ps | every row met, 3.5 and 2.4 ps | 41.7 and 41.3 ohm, misses 45 | 63.4 and 62.9 ohm, misses 55 |
 | sst_driver, calibrated codes (`zcal_loop`, then `driver`) | not run | not run | met, 51.1 and 51.0 ohm | met, 49.2 and 49.6 ohm |
-| lane_rx parked (`rx_idle`) | converges, 96.6 uA | converges, 235.6 uA | converges, 140.7 uA | converges, RXFF115 uA |
+| lane_rx parked (`rx_idle`) | converges, 96.6 uA | converges, 235.6 uA | converges, 140.7 uA | converges, 271.0 uA |
 
 Decision times of the sampler stay under 40 ps in every case, and the driver's termination stays within 85 to 117 ohm. The sampler is the one block that still misses at a crossing.
 
@@ -39,17 +39,19 @@ The loop took 605 CPU s at ss with passives 0.85 and 630 s at ff with passives 1
 
 ## lane_rx parked
 
-With the bench as it was, the operating point at ff, 0.665 V and 0 C did not converge: gmin and source stepping failed and ngspice's transient fallback ran for more than 5 minutes. The bench now tries two ways in turn, both from zero and both with the transient fallback cut to 1 ps and its result rejected. The first is Newton, gmin stepping and source stepping with ngspice's default iteration limits and sparse solver. The second repeats them with 1000 iterations for the operating point, 200 for each step and KLU. Neither is enough alone, as the table shows.
+With the bench as it was, the operating point at ff, 0.665 V and 0 C did not converge: gmin and source stepping failed and ngspice's transient fallback ran for more than 5 minutes. That fallback also gave the bench's figures at ff in CI (270.5 and 5.68 uA), although its end state is not a DC solution. The bench now tries two ways in turn, both gmin stepping and then source stepping from zero, with the transient fallback cut to 1 ps and its result rejected. The first keeps ngspice's default iteration limits and sparse solver. The second allows 1000 iterations for the operating point and 200 for each step, with KLU. Neither is enough alone. The second did not finish within the bench's 5 minutes at ff, 0.665 V and 100 C, and the first fails in the three cases below where the second is used.
+
+The figures come from `signoff sim` of bench `rx_idle` with the bench of commit 236a3fa, which later commits change only in a comment. Each case was one command, and the CPU time is that of the whole command.
 
 | case | converges | way | vdd current | vddc current | CPU s |
 |---|---|---|---|---|---|
-| tt | yes | RXTT |
-| ss | yes | RXSS |
-| ff | yes | RXFF |
+| tt | yes | 1 | 179.5 uA | 8.80 uA | 13 |
+| ss | yes | 1 | 138.1 uA | 7.76 uA | 19 |
+| ff | yes | 1 | 273.8 uA | 10.83 uA | 28 |
 | ss, 0 C | yes | 2 | 96.56 uA | 7.24 uA | 73 |
 | ff, 0.665 V, 100 C | yes | 1 | 235.6 uA | 10.83 uA | 12 |
 | ss, passives 0.85 | yes | 1 | 140.7 uA | 10.31 uA | 13 |
-| ff, passives 1.15 | yes | RXFF115ROW |
+| ff, passives 1.15 | yes | 2 | 271.0 uA | 8.01 uA | 38 |
 | ff, 0.665 V, 0 C | yes | 2 | 169.0 uA | 9.80 uA | 97 |
 | ff, 0.665 V, 0 C, rscale 1.15 | yes | 1 | 166.4 uA | 7.25 uA | 12 |
 
@@ -57,18 +59,20 @@ Every case leaves no logic net between 20 % and 80 % of the supply.
 
 ## Sampler trim
 
-The trim legs are input-gated devices beside the input pair, so a leg on the inp side carries a share of the inp device's current that changes little with the input. In weak inversion the threshold at code c then moves by about nUt ln(1 + c x), where x is one unit leg's current over the pair device's. The largest step is the first, nUt ln(1 + x), and the range is nUt ln(1 + 31 x). Their ratio depends only on x and is 18.4 for x = 1/18 (a 1-fin leg beside the 18-fin device) and about 15.5 for x = 0.09. nUt follows absolute temperature, and in every sizing that we ran the range at ss and 0 C was 0.73 to 0.75 of the range at ff, 0.665 V and 100 C (273 K over 373 K is 0.73). Meeting 40 mV at the first and 3 mV at the second therefore needs a range-to-step ratio of about 18 at ff, 0.665 V and 100 C. That is a law of the form ln(1 + c x) with x near 1/18, and such a trim reaches only about one nUt of range, about 37 mV at ss and 0 C. A larger x gives the range and loses the ratio, and a smaller one does the reverse. Smaller leg switches push the legs toward current sources and raise the ratio a little, but not far enough.
+The trim legs are input-gated devices beside the input pair, so a leg on the inp side carries a nearly fixed share of the inp device's current. In weak inversion the threshold at code c then moves by about nUt ln(1 + c x), where x is one unit leg's current over the pair device's. The largest step is the first, nUt ln(1 + x), and the range is nUt ln(1 + 31 x). Their ratio depends only on x. It is 18.5 for x = 1/18 (a 1-fin leg beside the 18-fin device) and falls to about 15.5 for x = 0.09. nUt follows absolute temperature, and in every sizing that we ran the range at ss and 0 C was 0.73 to 0.75 of the range at ff, 0.665 V and 100 C (273 K over 373 K is 0.73). Meeting 40 mV at the first and 3 mV at the second therefore needs a range-to-step ratio of about 18 at ff, 0.665 V and 100 C, so x can be no larger than about 1/18. Such a trim reaches about one nUt of range, and the committed trim, which is close to that point, gives 37.0 mV at ss and 0 C. A larger x gives the range and loses the ratio, and a smaller one does the reverse. These are estimates from the law, not bench figures. Smaller leg switches push the legs toward current sources and raise the ratio a little, but not far enough.
 
-We made three sizings of the legs on copies of the sampler outside the repository and ran the sampler bench on them. The fins are listed for bits 0 to 4, leg devices over leg switches.
+We made three sizings of the legs on copies of the sampler outside the repository and ran the sampler bench on them (`signoff sim`, with `--at` for the crossings). The fins are listed for bits 0 to 4, leg devices over leg switches. Each entry gives the figure that misses, or "met" when every sampler row is met.
 
-| sizing | ss, 0 C | ff, 0.665 V, 100 C | ss, passives 0.85 | ff, passives 1.15 | tt |
-|---|---|---|---|---|---|
-| committed: 1 2 4 8 16 over 5 4 7 11 19 | 37.0 mV range | 3.38 mV step | 3.16 mV step | met | met |
-| A: 1 2 4 8 16 over 1 2 4 8 16 | 36.2 mV range | 3.07 mV step | 3.03 mV step | met, 41.6 mV and 2.56 mV | met, 42.2 mV and 2.58 mV |
-| B: 2 4 8 16 32 over 1 2 4 8 16 | 3.14 mV step, 51.7 mV range | 4.10 mV step | SBSS85 | SBFF115 | not run |
-| C: 2 4 8 16 32 over 1 2 3 7 14 | 3.15 mV step, 50.9 mV range | SCFFHOT | SCSS85 | SCFF115 | not run |
+| sizing | ss, 0 C | ff, 0.665 V, 100 C | ss, passives 0.85 | ff, passives 1.15 | tt | ss | ff |
+|---|---|---|---|---|---|---|---|
+| committed: 1 2 4 8 16 over 5 4 7 11 19 | 37.0 mV range | 3.38 mV step | 3.16 mV step | met | met | met | met |
+| A: 1 2 4 8 16 over 1 2 4 8 16 | 36.2 mV range | 3.07 mV step | 3.03 mV step | met | met | 3.03 mV step | met |
+| B: 2 4 8 16 32 over 1 2 4 8 16 | 3.14 mV step | 4.10 mV step | 4.17 mV step | 3.62 mV step | 3.54 mV step | not run | not run |
+| C: 2 4 8 16 32 over 1 2 3 7 14 | 3.15 mV step | 3.96 mV step | 3.98 mV step | 3.44 mV step | 3.68 mV step | not run | not run |
 
-Each attempt misses at two or more crossings, so none was kept. The legs of B and C cost decision time too (44.0 ps at ss and 0 C at code 0, against 39.8 ps for A). Two more sizings (3 6 12 24 48 over 1 2 4 8 16, and 2 3 8 16 32 over 1 2 4 7 14) were only screened on a short deck of 14 positive codes and gave range-to-step ratios of 12.1 and 10.3 across the two temperature cases, against 11.3 for the committed sizing and 13.3 needed. The case stays listed as `sampler_crossed_corners`. A trim that meets it needs legs whose current does not follow the input, for example leg devices gated from a bias instead of inp and inn, which is a change of the topology and not of its sizes.
+A keeps 41.6 to 42.3 mV of range where it meets the step, and B and C reach 50.9 and 51.7 mV at ss and 0 C but step by more than 3 mV everywhere. The sampler bench took 132 to 233 CPU s a run on these copies. The committed sizing's figures at tt, ss and ff are those of the CI run of 7a0a772.
+
+Each attempt misses at two or more crossings, so none was kept, and the mismatch bench was not run on any of them. The legs of B and C cost decision time too (44.0 ps at ss and 0 C at code 0, against 39.8 ps for A). Two more sizings (3 6 12 24 48 over 1 2 4 8 16, and 2 3 8 16 32 over 1 2 4 7 14) were only screened on a short deck of 14 positive codes. The range at ss and 0 C over the largest step at ff, 0.665 V and 100 C came to 12.1 and 10.3 there, against 11.3 for the committed sizing on the same deck and 13.3 needed. The case stays listed as `sampler_crossed_corners`. A trim that meets it would need legs whose current does not follow the input, for example leg devices gated from a bias instead of inp and inn, which is a change of the topology and not of its sizes.
 
 ## Not run
 

@@ -201,3 +201,9 @@ The figures before come from the CI run of 063da8d and those after from `signoff
 - The height gap at ss was taken apart on short decks at ss with the stored lane run's own bits, codes 76 / 72 and de-emphasis 4, the long channel and a parked receive end, with the aggressors quiet (run outside CI). Over the same 57 compared bits the model gave 236.9 mVppd, the driver behind the bench pre-driver 229.1 mVppd, lane_tx with ser16 into the driver 207.8 mVppd and the lane itself 204.4 mVppd (211.1 with the model's crosstalk taken off). The active receiver and the aggressors are therefore not the cause, and most of the gap lies between the bench pre-driver and ser16.
 - ser16's edges move with the bits before them. Over the ss lane run an edge on d that follows four or more equal bits comes about 2.3 ps later than one that follows a single bit (1.33 ps rms, 4.9 ps peak to peak), and the transmit pad crossings move by about 2 ps rms against 0.67 ps with the bench pre-driver on the same bits. The shift follows bits n - 3 and n - 4 most (about 1 ps each), which points at charge left on the inner nodes of ser_mux4's windows from four UI earlier. d itself reaches the rail within each bit except after a single bit (0.647 V at mid-bit), and its 20 to 80 % edges take 16 to 18 ps. A shift like this is not linear in the bits. A least-squares pulse fitted to one half of the lane's sampler input leaves 8.6 mV rms on the other half. The same fit to the bench pre-driver's deck follows the characterised pulse within 2.5 mV from 1.5 to 4 UI after the cursor, where the fit to the lane lay 5 to 15 mV above it, so that tail came with ser16's moving edges.
 - Three changes were tried on the stored ss run. Reading the bits that the pads carried before the first sent word (ser16's start state and the first word repeated) into the rebuilt waveform moved the model from 213.3 to 210.6 mVppd (21.2 % and 17.8 %). A correction pulse of 13 cursors fitted to the lane_tx deck's sampler input on top of the characterised one gave 182 or 199 mVppd depending on how many cursors it had, with 7.8 mV rms left, so it was not kept. The edge shifts, characterised in the model bench's new `edge_timing` deck and applied through the slope of the step response, give 183.8 mVppd and 0.609 UI against the transistors' 173.8 mVppd and 0.598 UI (5.7 % and 1.8 %), and this is the model now. On the stored tt and ff runs it gives 5.3 % and 0.1 % and 3.4 % and 0.5 % (`benches/lane.py --reuse` on copies of the CI run folders of 063da8d with the model parameters of `signoff sim` on commit b901ee1). The new deck costs about 230 CPU s at each corner, so the model bench takes 691, 671 and 663 CPU s at tt, ss and ff against about 430 s before, and the lane bench's own model run grows by the same amount. Whole lane runs on commit 95bf003 (`signoff sim`) gave 5.33 % and 0.07 % at tt, 5.70 % and 1.80 % at ss and 3.42 % and 0.52 % at ff and met every lane row, in 2520, 2542 and 2635 CPU s with 1782, 1786 and 1859 s of it in the lane deck (two runs at a time).
+
+### Crossed corners
+- With the passives against the devices the driver misses 45 to 55 ohm at its nominal codes (41.7 ohm at ss with R and C at 0.85, 63.4 ohm at ff with 1.15, bench `driver`). The closed calibration loop on transistors ends there at codes 59 and 56 and at 61 and 61 with no fail bit (bench `zcal_loop`, `signoff sim --at`, commit 6351ff4), and the driver bench's decks at those codes give 51.1 and 51.0 ohm and 49.2 and 49.6 ohm. The calibrated driver meets the range, so nothing was changed.
+- lane_rx's operating point with ck_en low did not converge at ff, 0.665 V and 0 C. We first started gmin stepping from the state that a 1 ns run from zero leaves, as the lane bench does. It converged there in under a second after an 11 to 14 CPU s settling run, but it diverged at ss with 0 C (221 CPU s for the bench) and at ss with R and C at 0.85. Newton's method from that state, with 1 Tohm or 10 Gohm shunts or after a 3 ns run, and gmin stepping with clk_rx's nodes left out of the guess also failed at ss with 0 C. Leakage-held nodes of clk_rx still moved between 1 and 3 ns (`xrx.xclk.ckbi` went from 0 to 0.665 V).
+- Gmin and source stepping from zero with 1000 iterations for the operating point, 200 for each step and KLU then converged at ff, 0.665 V and 0 C with either rscale (48 CPU s), at tt, ss and ff and at three of the four crossings, but ran past the bench's 5 minutes at ff, 0.665 V and 100 C, where the default limits converge in 8 CPU s. The bench now tries the default limits first and the longer ones second, each with ngspice's transient fallback cut to 1 ps and rejected, and converges in every main and crossed case (bench `rx_idle`, `signoff sim`, commit 236a3fa). At ff it now reads 273.8 and 10.83 uA where CI read 270.5 and 5.68 uA from the transient fallback.
+- The sampler's trim misses at three crossings (37.0 mV of range at ss and 0 C, steps of 3.38 mV at ff, 0.665 V and 100 C and 3.16 mV at ss with R and C at 0.85). The legs follow the input like the pair device beside them, so in weak inversion the trim is close to nUt ln(1 + c x) and its range-to-step ratio falls as the legs grow. The range at ss and 0 C is 0.73 to 0.75 of that at ff, 0.665 V and 100 C in every sizing run, so both rows need a ratio of about 18 there, which such a trim only reaches at too little range. Three sizings of the legs were run on copies (bench `sampler`, `signoff sim --at`, outside the repository): equal leg and switch fins, legs of twice the fins over binary switches, and the latter with lighter switches in bits 2 to 4. Each missed at two or more crossings (figures in the crossed-corner document), so the trim stays as it is and the case stays pending. A trim whose legs do not follow the input would need a change of topology.
