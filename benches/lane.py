@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Whole lane on transistors: PRBS7 over the long channel at one corner."""
+"""Whole lane on transistors: PRBS7 over the long or the short channel at one corner."""
 
 import argparse
 import ast
@@ -111,9 +111,31 @@ DESER_ORDER = {
     "standin": list(range(16)),
 }
 
+# Each die has its own supplies, tied to separate sources of one voltage. The
+# energy figure counts the clock lane's supplies at WEIGHTS, one eighth, because
+# one clock lane serves eight data lanes.
+SUPPLIES = ["vdd_tx", "vddc_tx", "vdd_rx", "vddc_rx"]
+WEIGHTS = {"vdd_tx": 1.0, "vddc_tx": 1.0 / 8, "vdd_rx": 1.0, "vddc_rx": 1.0 / 8}
+
+# blocks of the energy split and the supplies or bench sources that feed them
+# (clk_rx sits on the receive die's vdd with the samplers and deser16)
+BLOCKS = {
+    "ser_driver": ["vdd_tx"],
+    "rx_data": ["vdd_rx"],
+    "clock_tx": ["vddc_tx"],
+    "clock_rx": ["vddc_rx"],
+    "inputs": ["static"] + [f"ck{k}" for k in range(4)] + [f"txd{k}" for k in range(16)],
+}
+
+# short mode leaves the data termination off and the aggressors' far ends open
+MODES = {
+    "long": {"channel": "channel_long", "term_en": 1, "aggressor_termination": True},
+    "short": {"channel": "channel_short", "term_en": 0, "aggressor_termination": False},
+}
+
 TAPS = ["v(xlane.xrx.ctd)", "v(xlane.xrx.ctc)"]
 SAVES = ["v(rxp)", "v(rxn)", "v(rckp)", "v(rckn)", "v(txp)", "v(txn)", "v(rclk_word)",
-         "v(clk_word)", "v(ck_en)", "i(vdd)", "i(vddc)", "i(vhi)"] + TAPS
+         "v(clk_word)", "v(ck_en)", "i(vhi)"] + [f"i({name})" for name in SUPPLIES] + TAPS
 SAVES += [f"v(rxd{k})" for k in range(16)]
 SAVES += [f"v(ck{k})" for k in range(4)] + [f"v(cks{k})" for k in range(4)]
 SAVES += [f"v(txd{k})" for k in range(16)] + [f"v(txs{k})" for k in range(16)]
@@ -415,6 +437,33 @@ def align(sent, words, order, t_first, log):
     return best
 
 
+# pads
+
+def pad_extremes(t, pads, vdd, t_from=0.0):
+    """Highest and lowest voltage of the PADS (name to waveform) from T_FROM on.
+
+    Returns above_vdd_v (the highest less VDD) and below_vss_v (the lowest,
+    negative below ground), and for each extreme its value, pad and time.
+    """
+    if not pads:
+        raise ValueError("pad_extremes: no pads")
+    highest = lowest = None
+    for name, wave in pads.items():
+        times, wave = eye.as_waveform(t, wave, f"pad_extremes: {name}")
+        inside = times >= t_from
+        if np.count_nonzero(inside) < 2:
+            raise ValueError(f"pad_extremes: {name} has no samples after {t_from:.4g} s")
+        times, wave = times[inside], wave[inside]
+        top, bottom = int(np.argmax(wave)), int(np.argmin(wave))
+        if highest is None or wave[top] > highest[0]:
+            highest = (float(wave[top]), name, float(times[top]))
+        if lowest is None or wave[bottom] < lowest[0]:
+            lowest = (float(wave[bottom]), name, float(times[bottom]))
+    return {"above_vdd_v": highest[0] - vdd, "below_vss_v": lowest[0],
+            "highest_v": highest[0], "highest_on": highest[1], "highest_at": highest[2],
+            "lowest_v": lowest[0], "lowest_on": lowest[1], "lowest_at": lowest[2]}
+
+
 # settling
 
 def window_mean(t, v, t_start, t_stop):
@@ -448,12 +497,13 @@ def check_codes(codes):
     return int(pu), int(pd)
 
 
-def static_inputs(codes, trims=(0, 0), deemph=DEEMPH, data_driver=True):
+def static_inputs(codes, trims=(0, 0), deemph=DEEMPH, data_driver=True, mode="long"):
     """Levels of the static lane inputs, as the logic sets them.
 
     The logic gates the codes with drv_en and drv_en_clk and sends group
     enables, so DATA_DRIVER low clears the data driver's enables and leaves
     the clock lane's. TRIMS are the two 6-bit trim registers, sign in bit 5.
+    MODE sets term_en, high in long mode only.
     """
     pu, pd = check_codes(codes)
     for code in trims:
@@ -461,6 +511,8 @@ def static_inputs(codes, trims=(0, 0), deemph=DEEMPH, data_driver=True):
             raise ValueError(f"trim {code!r} is not a 6-bit register value")
     if not 0 <= deemph <= 15:
         raise ValueError(f"deemph {deemph!r} is not a 4-bit value")
+    if mode not in MODES:
+        raise ValueError(f"unknown mode {mode!r}")
     on = 1 if data_driver else 0
     levels = {}
     for k in range(7):
@@ -473,7 +525,7 @@ def static_inputs(codes, trims=(0, 0), deemph=DEEMPH, data_driver=True):
     levels["cdm_en"] = 1
     for k in range(4):
         levels[f"deemph{k}"] = (deemph >> k) & 1
-    levels["term_en"] = 1
+    levels["term_en"] = MODES[mode]["term_en"]
     for sampler, code in enumerate(trims):
         for k in range(6):
             levels[f"trim{sampler}_{k}"] = (code >> k) & 1
@@ -487,14 +539,15 @@ def lane_ports():
     ports += [f"deemph{k}" for k in range(4)] + ["ck_en"]
     ports += ["txp", "txn", "tckp", "tckn", "rxp", "rxn", "rckp", "rckn", "term_en"]
     ports += [f"trim0_{k}" for k in range(6)] + [f"trim1_{k}" for k in range(6)]
-    ports += [f"rxd{k}" for k in range(16)] + ["rclk_word", "vdd", "vddc", "0"]
+    ports += [f"rxd{k}" for k in range(16)] + ["rclk_word"] + SUPPLIES + ["0"]
     return ports
 
 
-def common_lines(header, cells, parents, held=False):
+def common_lines(header, cells, parents, held=False, supplies=("vdd", "vddc")):
     out = [f".include {header}", f".include {cells}"]
     out += [f".include {path}" for path in parents]
-    out += ["", "* supplies", "Vdd vdd 0 {vdd}", "Vddc vddc 0 {vdd}", "Vhi hi 0 {vdd}", ""]
+    out += ["", "* supplies"] + [f"V{name[1:]} {name} 0 {{vdd}}" for name in supplies]
+    out += ["Vhi hi 0 {vdd}", ""]
     out += [f"* phases, {EDGE * 1e12:.0f} ps edges behind {R_SOURCE:.0f} ohm"]
     for k in range(4):
         out.append(phase_source(k, held))
@@ -518,9 +571,9 @@ def sampler_offsets(netlist, seeds):
 
 
 def write_deck(header, cells, parents, tstop, sent, launches, inputs, ck_en_rise, offsets=(),
-               extra_saves=(), aggressors=True, title="PRBS7 over the long channel, long mode",
-               data_file="lane.dat", start="op", nodeset=None, method="newton"):
-    """Deck text of the lane run.
+               extra_saves=(), aggressors=True, title=None,
+               data_file="lane.dat", start="op", nodeset=None, method="newton", mode="long"):
+    """Deck text of the lane run in MODE, long or short.
 
     START is "op" (from the operating point, NODESET a dict of node voltages
     to start its search from, METHOD one of OP_METHODS), "dc" (that
@@ -532,9 +585,15 @@ def write_deck(header, cells, parents, tstop, sent, launches, inputs, ck_en_rise
         raise ValueError(f"write_deck: unknown start {start!r}")
     if method not in OP_METHODS:
         raise ValueError(f"write_deck: unknown method {method!r}")
+    if mode not in MODES:
+        raise ValueError(f"write_deck: unknown mode {mode!r}")
+    if inputs.get("term_en") != MODES[mode]["term_en"]:
+        raise ValueError(f"write_deck: term_en {inputs.get('term_en')!r} does not belong to {mode} mode")
+    channel = MODES[mode]["channel"]
+    title = title or f"PRBS7 over the {mode} channel, {mode} mode"
     held = start == "settle"
-    out = [f"* lane: {title}"] + common_lines(header, cells, parents, held)
-    out += [f".include {ROOT / 'channel' / 'channel_long.sp'}", ""]
+    out = [f"* lane: {title}"] + common_lines(header, cells, parents, held, SUPPLIES)
+    out += [f".include {ROOT / 'channel' / (channel + '.sp')}", ""]
 
     out += ["* lane", "Xlane " + " ".join(lane_ports()) + " lane", ""]
 
@@ -569,14 +628,17 @@ def write_deck(header, cells, parents, tstop, sent, launches, inputs, ck_en_rise
 
     out += ["* channels, data and forwarded clock",
             "Xchd txp txn rxp rxn a1p_tx a1n_tx a1p_rx a1n_rx a2p_tx a2n_tx a2p_rx a2n_rx "
-            "channel_long",
+            f"{channel}",
             "Xchc tckp tckn rckp rckn a3p_tx a3n_tx a3p_rx a3n_rx a4p_tx a4n_tx a4p_rx a4n_rx "
-            "channel_long", ""]
+            f"{channel}", ""]
 
     # Aggressor edges sit near the victim's bit boundaries at the pads, one
     # ser_mux4 window after a phase edge plus an estimated 25 ps.
-    out += ["* aggressors: own PRBS each, 50 ohm sources, 100 ohm and pads at the far end",
-            "Vagg_cm agg_cm 0 {vdd/2}"]
+    terminated = MODES[mode]["aggressor_termination"]
+    out += ["* aggressors: own PRBS each, 50 ohm sources, "
+            + ("100 ohm and pads" if terminated else "open pads") + " at the far end"]
+    if terminated:
+        out.append("Vagg_cm agg_cm 0 {vdd/2}")
     count = int(math.ceil(tstop / UI)) + 2
     first = T_CK0 + UI + 25e-12
     for name, (order, tap) in AGGRESSORS.items():
@@ -587,9 +649,11 @@ def write_deck(header, cells, parents, tstop, sent, launches, inputs, ck_en_rise
             out.append(f"R{name}{side} {name}{side}_s {name}{side}_tx {R_SOURCE:g}")
             out.append(f"Cpad_{name}{side}_tx {name}{side}_tx 0 {{150f*cscale}}")
             out.append(f"Cpad_{name}{side}_rx {name}{side}_rx 0 {{150f*cscale}}")
-            out.append(f"Rterm_{name}{side} {name}{side}_rx {name}_ct {{50*rscale}}")
-        out.append(f"Cct_{name} {name}_ct 0 {{300f*cscale}}")
-        out.append(f"Rcm_{name} {name}_ct agg_cm 10k")
+            if terminated:
+                out.append(f"Rterm_{name}{side} {name}{side}_rx {name}_ct {{50*rscale}}")
+        if terminated:
+            out.append(f"Cct_{name} {name}_ct 0 {{300f*cscale}}")
+            out.append(f"Rcm_{name} {name}_ct agg_cm 10k")
     out.append("")
 
     # Every node gets a shunt to ground (1 Tohm unless the method says
@@ -673,7 +737,7 @@ def implausible(values, vdd, margin=0.1, max_current=0.1):
     if nodes[low] < -margin or nodes[high] > vdd + margin:
         name = low if nodes[low] < -margin else high
         return f"{name} at {nodes[name]:.4g} V"
-    for supply in ("vdd#branch", "vddc#branch"):
+    for supply in (f"{name}#branch" for name in SUPPLIES):
         if supply not in values:
             return f"no {supply} current"
         if abs(values[supply]) > max_current:
@@ -772,7 +836,14 @@ def assemble(env, standins, folder):
     return path, parents
 
 
-MODEL_KEYS = ["pu_code", "pd_code", "trim0", "trim1", "seeds", "deemph", "eye_height_mv", "eye_width_ui"]
+MODE_KEYS = ["pu_code", "pd_code", "trim0", "trim1", "deemph", "eye_height_mv", "eye_width_ui"]
+MODEL_KEYS = MODE_KEYS[:4] + ["seeds"] + MODE_KEYS[4:] + [f"{name}_short" for name in MODE_KEYS]
+
+
+def mode_inputs(found, mode):
+    """What the model run found for MODE, under the long-mode key names, the seeds included."""
+    suffix = "_short" if mode == "short" else ""
+    return dict({name: found[name + suffix] for name in MODE_KEYS}, seeds=found["seeds"])
 
 
 def run_model(folder, log):
@@ -783,7 +854,8 @@ def run_model(folder, log):
     pu_code and pd_code (7-bit), trim0 and trim1 (6-bit registers, sign in
     bit 5), seeds (the two samplers' mismatch seeds), deemph (long mode) and
     eye_height_mv and eye_width_ui (the model's PRBS7 eye at the sampler
-    input, long mode).
+    input, long mode), and each of these but the seeds again with the suffix
+    _short for short mode.
 
     The model's own log goes to lane_bench.log, so that none of its lines is
     read as a figure of this bench.
@@ -827,7 +899,7 @@ def agreement_pct(model_value, transistor_value):
     return abs(model_value - transistor_value) / transistor_value * 100
 
 
-def model_stimulus_eye(params, codes, deemph, t, vtx, sent, tstop, skip_ui, max_latency_ui):
+def model_stimulus_eye(params, codes, deemph, t, vtx, sent, tstop, skip_ui, max_latency_ui, mode="long"):
     """The model's eye at the sampler input for the bits and aggressor streams of this run.
 
     The data bits start on the bit boundaries that the run shows at the
@@ -853,7 +925,7 @@ def model_stimulus_eye(params, codes, deemph, t, vtx, sent, tstop, skip_ui, max_
     first_aggressor = T_CK0 + UI + 25e-12
     aggressors = [(lfsr(*AGGRESSORS[name], count), first_aggressor) for name in ("a1", "a2")]
     grid = np.arange(0.0, t[-1], 1e-12)
-    wave = model.stimulus_waveform(params, "long", codes[0], codes[1], deemph, grid,
+    wave = model.stimulus_waveform(params, mode, codes[0], codes[1], deemph, grid,
                                    (data, first_data - before * UI), aggressors)
     return eye.eye(grid, wave, sent, UI, skip_ui=skip_ui, max_latency_ui=max_latency_ui)
 
@@ -877,7 +949,7 @@ def run_counts(run_log):
     return int(rows.group(1)), int(iterations.group(1))
 
 
-def word_launches(env, cells, parents, folder, vdd, tstop, inputs, offsets, log, reuse=False):
+def word_launches(env, cells, parents, folder, vdd, tstop, inputs, offsets, log, reuse=False, mode="long"):
     """Rising edges of clk_word, the launch time of every word and the operating point to start from.
 
     The edges come from the first 1.3 ns of the lane deck itself with the
@@ -902,7 +974,7 @@ def word_launches(env, cells, parents, folder, vdd, tstop, inputs, offsets, log,
             return write_deck(env["SIGNOFF_HEADER"], cells, parents, 1.3e-9, first, np.zeros(1), inputs,
                               LEAD_IN, offsets, aggressors=True, title="clk_word timing",
                               data_file=data_file or "word_clock.dat", start=start, nodeset=nodeset,
-                              method=method)
+                              method=method, mode=mode)
 
         text, from_op = run_from_op(write, folder, "word_clock", log, vdd)
         found = {"method": used["method"], "nodeset": used["nodeset"]} if from_op else None
@@ -928,12 +1000,17 @@ def check_word_clock(t, clock, word_edges, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--mode", choices=sorted(MODES), default="long",
+                        help="channel and receiver mode, with the settings that the logic found for it")
     parser.add_argument("--tstop", type=float, default=TSTOP, help="end of the run in seconds")
     parser.add_argument("--standin", default="",
                         help="comma-separated blocks to replace by behavioural stand-ins "
                              "(bring-up only; the run then fails its transistor check)")
     parser.add_argument("--reuse", action="store_true",
                         help="measure the last run in SIGNOFF_DIR again without simulating")
+    parser.add_argument("--reuse-model", action="store_true",
+                        help="take the last model run in SIGNOFF_DIR and simulate the lane anew "
+                             "(bring-up only)")
     args = parser.parse_args(argv)
 
     env = environment()
@@ -947,6 +1024,8 @@ def main(argv=None):
         raise BenchError(f"no stand-in for {', '.join(unknown)}")
     if standins and "SIGNOFF_PROCESS" in os.environ:
         raise BenchError("behavioural stand-ins are for bring-up and are refused under signoff")
+    if args.reuse_model and "SIGNOFF_PROCESS" in os.environ:
+        raise BenchError("--reuse-model is for bring-up and is refused under signoff")
     log = []
     try:
         return measure_lane(args, env, folder, corner, vdd, standins, log)
@@ -967,23 +1046,25 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
         log += ["Elements that are not transistors:"] + [f"  {f}" for f in faults] + [""]
 
     # the model run at this corner gives the codes, trims and seeds
-    if args.reuse:
+    mode = args.mode
+    if args.reuse or args.reuse_model:
         found = reused_model(folder)
     else:
         found = run_model(folder / "model", log)
         kept = {name: found[name] for name in MODEL_KEYS}
         (folder / "model_inputs.json").write_text(json.dumps(kept, default=list) + "\n")
+    found = mode_inputs(found, mode)
     codes = check_codes((found["pu_code"], found["pd_code"]))
     trims, seeds, deemph = (found["trim0"], found["trim1"]), tuple(found["seeds"]), found["deemph"]
-    log.append(f"driver codes pu {codes[0]} pd {codes[1]}, trims {trims[0]} and {trims[1]}, "
+    log.append(f"{mode} mode: driver codes pu {codes[0]} pd {codes[1]}, trims {trims[0]} and {trims[1]}, "
                f"de-emphasis {deemph:#06b}, sampler seeds {seeds[0]} and {seeds[1]}, all from the model run")
     offsets = [] if "sa_sampler" in standins else sampler_offsets(subckts["sa_sampler"]["file"], seeds)
 
     # clk_word edges, then the word bus launched from them
     tstop = args.tstop
-    inputs = static_inputs(codes, trims, deemph)
+    inputs = static_inputs(codes, trims, deemph, mode=mode)
     word_edges, launches, found_op = word_launches(env, cells, parents, folder, vdd, tstop, inputs,
-                                                   offsets, log, args.reuse)
+                                                   offsets, log, args.reuse, mode)
     from_op = found_op is not None
     log.append(f"clk_word first rises at {word_edges[0] * 1e12:.1f} ps, "
                f"txd word m launched at {launches[0] * 1e12:.1f} ps + m ns")
@@ -991,7 +1072,7 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
     deck = write_deck(env["SIGNOFF_HEADER"], cells, parents, tstop, sent, launches, inputs, LEAD_IN,
                       offsets, start="op" if from_op else "uic",
                       nodeset=found_op["nodeset"] if from_op else None,
-                      method=found_op["method"] if from_op else "newton")
+                      method=found_op["method"] if from_op else "newton", mode=mode)
 
     # simulation
     if args.reuse:
@@ -1020,13 +1101,16 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
     eye_result = eye.eye(t, vdiff, sent, UI, skip_ui=skip_ui, max_latency_ui=int(MAX_PIPELINE / UI))
     centre = (eye_result["latency_ui"] + eye_result["phase_ui"]) * UI
     eye.plot_eye(t, vdiff, UI, folder / "eye.png", t0=centre, skip_ui=skip_ui,
-                 title=f"lane sampler input, long channel, {corner}")
+                 title=f"lane sampler input, {mode} channel, {corner}")
 
     # the model on the same data and aggressor bits
     import model_params
     params = model_params.read(folder / "model" / "model.params")
     modelled = model_stimulus_eye(params, codes, deemph, t, data["v(txp)"] - data["v(txn)"], sent, tstop,
-                                  skip_ui, int(MAX_PIPELINE / UI))
+                                  skip_ui, int(MAX_PIPELINE / UI), mode)
+
+    # receive pads against the rails, from the end of settling
+    pads = pad_extremes(t, {"rxp": data["v(rxp)"], "rxn": data["v(rxn)"]}, vdd, T_SETTLE)
 
     # energy over two whole PRBS7 periods that end with the last compared word
     t_stop = edges[-1]
@@ -1034,9 +1118,9 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
     if t_start < T_SETTLE:
         raise BenchError(f"two PRBS7 periods before {t_stop * 1e9:.3f} ns reach back into the settling time")
     full = np.full_like(t, vdd)
-    supplies = [("vdd", 1.0, full, -data["i(vdd)"]), ("vddc", 1.0, full, -data["i(vddc)"])]
-    sources = [("vdd", 1.0, full, -data["i(vdd)"]), ("vddc", 1.0 / 8, full, -data["i(vddc)"]),
-               ("static", 1.0, full, energy.drawn_current(-data["i(vhi)"]))]
+    supplies = [(name, 1.0, full, -data[f"i({name})"]) for name in SUPPLIES]
+    sources = [(name, WEIGHTS[name], full, -data[f"i({name})"]) for name in SUPPLIES]
+    sources.append(("static", 1.0, full, energy.drawn_current(-data["i(vhi)"])))
     for k in range(4):
         current = (data[f"v(cks{k})"] - data[f"v(ck{k})"]) / R_SOURCE
         sources.append((f"ck{k}", 1.0, full, energy.drawn_current(current)))
@@ -1044,6 +1128,8 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
         current = (data[f"v(txs{k})"] - data[f"v(txd{k})"]) / R_TXD
         sources.append((f"txd{k}", 1.0, full, energy.drawn_current(current)))
     power = energy.energy_per_bit_pj(t, sources, BIT_RATE, t_start, t_stop)
+    supply_power = energy.energy_per_bit_pj(t, supplies, BIT_RATE, t_start, t_stop)
+    split = energy.block_split(power, BLOCKS, BIT_RATE)
 
     # settling: equal energy in both periods, centre taps steady
     spread = energy.energy_spread(energy.period_energies(t, supplies, t_start, PRBS7_PERIOD, 2))
@@ -1055,6 +1141,11 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
         "eye_height_mv": eye_result["height_v"] * 1e3,
         "eye_width_ui": eye_result["width_ui"],
         "energy_pj": power["total_pj"],
+        **{f"power_{name}_mw": supply_power[name] for name in SUPPLIES},
+        "power_inputs_mw": sum(power[name] for name in BLOCKS["inputs"]),
+        **{f"energy_{name}_pj": value for name, value in split.items()},
+        "rx_pad_above_vdd_mv": pads["above_vdd_v"] * 1e3,
+        "rx_pad_below_vss_mv": pads["below_vss_v"] * 1e3,
         "model_eye_height_mv": modelled["height_v"] * 1e3,
         "model_eye_width_ui": modelled["width_ui"],
         "model_prbs7_eye_height_mv": found["eye_height_mv"],
@@ -1085,8 +1176,18 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
     log.append(f"eye phase {eye_result['phase_ui']:.3f} UI, latency {eye_result['latency_ui']} UI")
     log.append(f"model eye on the same bits: phase {modelled['phase_ui']:.3f} UI, "
                f"latency {modelled['latency_ui']} UI")
-    log.append(f"energy window {t_start * 1e9:.3f} to {t_stop * 1e9:.3f} ns: "
+    log.append(f"energy window {t_start * 1e9:.3f} to {t_stop * 1e9:.3f} ns, weighted mW: "
                + ", ".join(f"{k} {v:.4g}" for k, v in power.items() if k != "total_pj"))
+    log += ["energy split, the clock lane's supplies counted at one eighth:",
+            f"  {'block':<11} {'sources':<24} {'mW':>8} {'pJ/bit':>8}"]
+    for name, members in BLOCKS.items():
+        shown = ", ".join(members) if len(members) < 3 else "static, ck0..3, txd0..15"
+        log.append(f"  {name:<11} {shown:<24} {split[name] * BIT_RATE * 1e-9:>8.4f} {split[name]:>8.4f}")
+    log.append("supplies, each at full weight: "
+               + ", ".join(f"{name} {supply_power[name]:.4f} mW" for name in SUPPLIES))
+    log.append(f"receive pads from {T_SETTLE * 1e9:g} ns: highest {pads['highest_v']:.4f} V on {pads['highest_on']} "
+               f"at {pads['highest_at'] * 1e9:.3f} ns, lowest {pads['lowest_v']:.4f} V on {pads['lowest_on']} "
+               f"at {pads['lowest_at'] * 1e9:.3f} ns")
     log.append(f"ngspice CPU {cpu_s:.1f} s for {tstop / UI:.0f} UI simulated")
     log += [f"{name} = {value:.6g}" for name, value in figures.items()]
     if standins:

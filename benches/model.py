@@ -257,9 +257,11 @@ def lane_inputs(folder, log=print):
     Returns pu_code and pd_code (7-bit), trim0 and trim1 (6-bit words, sign in bit 5), seeds
     (the mismatch seeds of samplers 0 and 1), deemph (long mode) and the model's PRBS7 eye at the
     sampler input in long mode (eye_height_mv, eye_width_ui), with every figure under 'figures'.
+    The same keys with the suffix _short hold what the logic found after its reset and
+    calibration in short mode, and the model's eye at those settings.
     """
     result = run_model(characterisation.environment(folder), log)
-    return {
+    found = {
         "pu_code": result["codes"][0],
         "pd_code": result["codes"][1],
         "trim0": result["trims"][0],
@@ -270,6 +272,30 @@ def lane_inputs(folder, log=print):
         "eye_width_ui": result["eye"]["eye_prbs7_ui"],
         "figures": result["figures"],
     }
+
+    # run_model keeps only the long-mode settings, so the short-mode ones come from its log
+    names = {"code_pu_short": "pu_code", "code_pd_short": "pd_code", "trim0_short": "trim0",
+             "trim1_short": "trim1", "deemph_short": "deemph"}
+    printed = {}
+    for line in (Path(folder) / "model_run.log").read_text().splitlines():
+        match = RESULT.match(line.strip())
+        if match and match.group(1) in names:
+            if match.group(1) in printed:
+                raise BenchError(f"the model run printed {match.group(1)} twice")
+            printed[match.group(1)] = match.group(2)
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise BenchError(f"the model run printed no {', '.join(missing)}")
+    short = {}
+    for name, key in names.items():
+        if not re.fullmatch(r"[0-9]+", printed[name]):
+            raise BenchError(f"{name} {printed[name]} is not a register value")
+        short[key] = int(printed[name])
+    eye = model_eye(mp.read(result["params"]), "short", short["pu_code"], short["pd_code"], short["deemph"])
+    short["eye_height_mv"] = eye["eye_prbs7_mvppd"]
+    short["eye_width_ui"] = eye["eye_prbs7_ui"]
+    found.update({f"{key}_short": value for key, value in short.items()})
+    return found
 
 
 def main(argv=None):

@@ -117,6 +117,35 @@ def energy_per_bit_pj(t, sources, bit_rate, t_start, t_stop):
     return result
 
 
+def block_split(power, blocks, bit_rate):
+    """Energy per bit in pJ of each of BLOCKS (name to its source names) from POWER.
+
+    POWER is what energy_per_bit_pj returns. Every source must belong to
+    exactly one block, so the blocks add up to total_pj.
+    """
+    bit_rate = _as_number(bit_rate, "bit_rate")
+    if bit_rate <= 0:
+        raise ValueError(f"bit_rate: {bit_rate} must be positive")
+    if not blocks:
+        raise ValueError("block_split: no blocks")
+    sources = [name for name in power if name != "total_pj"]
+    owner = {}
+    for block, members in blocks.items():
+        if not members:
+            raise ValueError(f"block_split: block {block} has no sources")
+        for name in members:
+            if name not in power or name == "total_pj":
+                raise ValueError(f"block_split: block {block} names {name}, which is not a source")
+            if name in owner:
+                raise ValueError(f"block_split: {name} is in both {owner[name]} and {block}")
+            owner[name] = block
+    left = [name for name in sources if name not in owner]
+    if left:
+        raise ValueError(f"block_split: {', '.join(left)} in no block")
+    return {block: sum(_as_number(power[name], name) for name in members) * 1e-3 / bit_rate * 1e12
+            for block, members in blocks.items()}
+
+
 def period_energies(t, sources, t_start, period, count):
     """Energy in J of the weighted SOURCES over COUNT back-to-back windows of PERIOD from T_START.
 

@@ -237,6 +237,11 @@ module model_bench;
     wait_ns(200);
     prbs_window(errors, bits);
     $display("MODEL_RESULT cal_done_short_us %0.4f", done_short);
+    $display("MODEL_RESULT code_pu_short %0d", zpu_en);
+    $display("MODEL_RESULT code_pd_short %0d", zpd_en);
+    $display("MODEL_RESULT trim0_short %0d", trim0);
+    $display("MODEL_RESULT trim1_short %0d", trim1);
+    $display("MODEL_RESULT deemph_short %0d", deemph);
     $display("MODEL_RESULT errors_short %0d", errors);
     $display("MODEL_RESULT bits_short %0d", bits);
 

@@ -283,7 +283,7 @@ def test_lane_ports_hold_every_static_input_once():
     levels = lane.static_inputs((57, 57))
     assert set(levels) <= set(ports)
     assert ports.index("ck_en") == ports.index("deemph3") + 1
-    assert ports[-4:] == ["rclk_word", "vdd", "vddc", "0"]
+    assert ports[-6:] == ["rclk_word", "vdd_tx", "vddc_tx", "vdd_rx", "vddc_rx", "0"]
 
 
 def test_agreement_is_relative_to_the_transistors():
@@ -349,7 +349,9 @@ class FakeModel:
 
 
 MODEL_FOUND = {"pu_code": 60, "pd_code": 58, "trim0": 35, "trim1": 3, "seeds": (1, 2), "deemph": 4,
-               "eye_height_mv": 180.0, "eye_width_ui": 0.7}
+               "eye_height_mv": 180.0, "eye_width_ui": 0.7,
+               "pu_code_short": 61, "pd_code_short": 59, "trim0_short": 36, "trim1_short": 5,
+               "deemph_short": 0, "eye_height_mv_short": 420.0, "eye_width_ui_short": 0.85}
 
 
 def test_run_model_keeps_its_log_and_checks_the_keys(monkeypatch, tmp_path):
@@ -360,7 +362,7 @@ def test_run_model_keeps_its_log_and_checks_the_keys(monkeypatch, tmp_path):
     assert found["pu_code"] == 60 and fake.folders == [tmp_path]
     assert "code_pu = 60" in log and log[-1].startswith("model: pu_code 60")
 
-    for name in ("seeds", "deemph", "eye_width_ui"):
+    for name in ("seeds", "deemph", "eye_width_ui", "trim1_short", "deemph_short"):
         broken = dict(MODEL_FOUND)
         del broken[name]
         monkeypatch.setitem(sys.modules, "model", FakeModel(broken))
@@ -472,8 +474,9 @@ def fake_runs(monkeypatch, dc_logs, settle_ok=True, run_log="Initial Transient S
             (folder / f"{name}.log").write_text(text)
             if "could not be simulated" in text:
                 raise lane.ngspice.SimulationError("failed")
-            (folder / f"{name}.txt").write_text("a = 0.3\nb = 0.69\nn.x1.n1#di = 0.2\nvdd#branch = -0.001\n"
-                                                "vddc#branch = -0.002\n")
+            (folder / f"{name}.txt").write_text("a = 0.3\nb = 0.69\nn.x1.n1#di = 0.2\n"
+                                                + "".join(f"{supply}#branch = -0.001\n"
+                                                          for supply in lane.SUPPLIES))
         elif " uic" in deck:
             text = "uic run\n"
         else:
@@ -528,32 +531,34 @@ def test_run_from_op_falls_back_to_zero(monkeypatch, tmp_path, settle_ok, dc_log
 
 
 def plausible_point(**changes):
-    values = {"a": 0.3, "b": 0.7, "c": 0.0, "n.x1.n1#t": 1.2, "vdd#branch": -0.004, "vddc#branch": -0.003}
+    values = {"a": 0.3, "b": 0.7, "c": 0.0, "n.x1.n1#t": 1.2, "vdd_tx#branch": -0.004,
+              "vddc_tx#branch": -0.003, "vdd_rx#branch": -0.002, "vddc_rx#branch": -0.00001}
     values.update(changes)
     return lane.implausible(values, 0.7)
 
 
 def test_implausible_operating_points():
     assert plausible_point() is None
-    assert "vdd#branch" in plausible_point(**{"vdd#branch": 16.3})
-    assert "vddc#branch" in plausible_point(**{"vddc#branch": -0.5})
+    assert "vdd_tx#branch" in plausible_point(**{"vdd_tx#branch": 16.3})
+    assert "vddc_rx#branch" in plausible_point(**{"vddc_rx#branch": -0.5})
     assert plausible_point(a=0.9) == "a at 0.9 V"
     assert plausible_point(c=-0.2) == "c at -0.2 V"
-    values = {"a": 0.3, "vdd#branch": -0.004}
-    assert lane.implausible(values, 0.7) == "no vddc#branch current"
-    assert lane.implausible({"vdd#branch": -0.004}, 0.7) == "no node voltages"
+    values = {"a": 0.3, "vdd_tx#branch": -0.004, "vddc_tx#branch": -0.004, "vdd_rx#branch": -0.004}
+    assert lane.implausible(values, 0.7) == "no vddc_rx#branch current"
+    assert lane.implausible({"vdd_tx#branch": -0.004}, 0.7) == "no node voltages"
 
 
 def test_run_from_op_skips_an_impossible_point(monkeypatch, tmp_path):
     runs = fake_runs(monkeypatch, ["Initial Transient Solution\n", "Initial Transient Solution\n"])
     real = lane.measure_idle.read_print
-    calls = iter([{"a": 0.3, "vdd#branch": 16.0, "vddc#branch": 0.0}, None])
+    calls = iter([dict({"a": 0.3, "vdd_tx#branch": 16.0}, **{f"{name}#branch": 0.0 for name in lane.SUPPLIES[1:]}),
+                  None])
     monkeypatch.setattr(lane.measure_idle, "read_print",
                         lambda path: next(calls) or real(path))
     log = []
     text, from_op = lane.run_from_op(write_for_test, tmp_path, "x", log, 0.7)
     assert from_op and [name for name, _ in runs] == ["x_settle", "x_dc0", "x_dc1", "x"]
-    assert "impossible point, vdd#branch at 16 A" in log[1]
+    assert "impossible point, vdd_tx#branch at 16 A" in log[1]
 
 
 def test_run_counts_of_a_log():

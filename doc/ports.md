@@ -1,6 +1,6 @@
 # Cell ports
 
-Every subcircuit ends its port list with `vdd vss`. Buses are spelled out bit by bit with the index appended (`txd0` to `txd15`, `zpu0` to `zpu6`). Leaf cells are xschem schematics in `xschem/`, netlisted by `xschem/netlist.sh CELL` to `build/netlist/CELL.spice`, where the `.sym` file sets the port order. A leaf holds devices only (nfet, pfet, resistors, capacitors) and never another leaf. Parents are hand-written SPICE in `spice/` and include nothing. Decks include the leaf netlists and then the parents that they need.
+Every subcircuit ends its port list with `vdd vss`, except the lane, which ends with the supplies of both dies and `vss`. Buses are spelled out bit by bit with the index appended (`txd0` to `txd15`, `zpu0` to `zpu6`). Leaf cells are xschem schematics in `xschem/`, netlisted by `xschem/netlist.sh CELL` to `build/netlist/CELL.spice`, where the `.sym` file sets the port order. A leaf holds devices only (nfet, pfet, resistors, capacitors) and never another leaf. Parents are hand-written SPICE in `spice/` and include nothing. Decks include the leaf netlists and then the parents that they need.
 
 Every device is an ASAP7 LVT FinFET named `N...` with `l=20n` and an integer `nfin`. Every internal net of a leaf carries `{0.15f*cscale*wire_scale}` to `vss`. A net between cells in a parent carries `{0.2f*LENGTH*cscale*wire_scale}` with its length in micrometres stated beside it. Every resistor is scaled by `rscale`, and every explicit capacitor (pads, decoupling) by `cscale`. The header that signoff writes defines `vdd`, `rscale`, `cscale`, `wire_scale` and `rref_scale` as parameters.
 
@@ -54,12 +54,12 @@ Every device is an ASAP7 LVT FinFET named `N...` with `l=20n` and an integer `nf
 - lane_tx takes the data driver's enables on `zpu_en`, `zpd_en` and `dm_en` and the clock lane's replica driver's on `czpu_en`, `czpd_en` and `cdm_en`. The replica's `deemph` inputs are tied low.
 - lane_tx and lane_rx carry the 150 fF pads (times `cscale`) at their pad nodes. `vddc` supplies the clock lane's replica ser_mux4, its replica sst_driver and its termination, and `vdd` everything else.
 
-The lane joins both dies with the pads exposed, so that a bench places a channel between them:
+The lane joins both dies with the pads exposed, so that a bench places a channel between them. Each die keeps its own supplies (`vdd_tx` and `vddc_tx` go to lane_tx's `vdd` and `vddc`, `vdd_rx` and `vddc_rx` to lane_rx's), because the two dies are powered separately. The lane bench ties them to four sources of one voltage, so that the energy of each die and of the clock lane can be read from its own source.
 
 ```
 lane txd0..txd15 ck0 ck1 ck2 ck3 clk_word zpu_en0..zpu_en6 zpd_en0..zpd_en6 dm_en
 +    czpu_en0..czpu_en6 czpd_en0..czpd_en6 cdm_en deemph0..deemph3 ck_en
-+    txp txn tckp tckn rxp rxn rckp rckn term_en trim0_0..trim0_5 trim1_0..trim1_5 rxd0..rxd15 rclk_word vdd vddc vss
++    txp txn tckp tckn rxp rxn rckp rckn term_en trim0_0..trim0_5 trim1_0..trim1_5 rxd0..rxd15 rclk_word vdd_tx vddc_tx vdd_rx vddc_rx vss
 ```
 
 ## Driver and calibration figures
