@@ -127,10 +127,15 @@ BLOCKS = {
     "inputs": ["static"] + [f"ck{k}" for k in range(4)] + [f"txd{k}" for k in range(16)],
 }
 
-# short mode leaves the data termination off and the aggressors' far ends open
+# Short mode leaves the data termination off and the aggressors' far ends
+# open. With term_en low the data centre tap is cut off from the pads and
+# creeps through its 20 kohm divider (a 6 ns time constant) and the leakage of
+# the off legs, so short mode judges the pads' own common mode in its place.
 MODES = {
-    "long": {"channel": "channel_long", "term_en": 1, "aggressor_termination": True},
-    "short": {"channel": "channel_short", "term_en": 0, "aggressor_termination": False},
+    "long": {"channel": "channel_long", "term_en": 1, "aggressor_termination": True,
+             "settled": ["ctd", "ctc", "pads"]},
+    "short": {"channel": "channel_short", "term_en": 0, "aggressor_termination": False,
+              "settled": ["ctc", "pads"]},
 }
 
 TAPS = ["v(xlane.xrx.ctd)", "v(xlane.xrx.ctc)"]
@@ -465,6 +470,28 @@ def pad_extremes(t, pads, vdd, t_from=0.0):
 
 
 # settling
+
+def unsettled(spread, drifts, mode):
+    """Why the compared window is not in steady state, or None.
+
+    SPREAD is the relative difference in supply energy between the two PRBS7
+    periods and DRIFTS the change in mean level (V) of ctd, ctc and the
+    receive pads' common mode (pads) from the first period to the second.
+    Only the levels that MODE judges count.
+    """
+    missing = [name for name in MODES[mode]["settled"] if name not in drifts]
+    if missing:
+        raise ValueError(f"unsettled: no drift of {', '.join(missing)}")
+    judged = {name: drifts[name] for name in MODES[mode]["settled"]}
+    if not all(math.isfinite(value) for value in list(judged.values()) + [spread]):
+        raise ValueError("unsettled: values that are not finite")
+    if spread <= MAX_ENERGY_SPREAD and max(abs(d) for d in judged.values()) <= MAX_TAP_DRIFT:
+        return None
+    return (f"the two PRBS7 periods differ by {spread * 100:.2f} % in supply energy (at most "
+            f"{MAX_ENERGY_SPREAD * 100:g} %), and "
+            + ", ".join(f"{name} drifts by {d * 1e3:.3f} mV" for name, d in judged.items())
+            + f" (at most {MAX_TAP_DRIFT * 1e3:g} mV)")
+
 
 def window_mean(t, v, t_start, t_stop):
     """Time average of V over [T_START, T_STOP], the ends interpolated."""
@@ -1131,9 +1158,10 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
     supply_power = energy.energy_per_bit_pj(t, supplies, BIT_RATE, t_start, t_stop)
     split = energy.block_split(power, BLOCKS, BIT_RATE)
 
-    # settling: equal energy in both periods, centre taps steady
+    # settling: equal energy in both periods, steady common modes
     spread = energy.energy_spread(energy.period_energies(t, supplies, t_start, PRBS7_PERIOD, 2))
-    drifts = {tap: tap_drift(t, data[tap], t_start, PRBS7_PERIOD) for tap in TAPS}
+    levels = {"ctd": data[TAPS[0]], "ctc": data[TAPS[1]], "pads": (data["v(rxp)"] + data["v(rxn)"]) / 2}
+    drifts = {name: tap_drift(t, level, t_start, PRBS7_PERIOD) for name, level in levels.items()}
 
     figures = {
         "errors": result["errors"],
@@ -1151,8 +1179,9 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
         "model_prbs7_eye_height_mv": found["eye_height_mv"],
         "model_prbs7_eye_width_ui": found["eye_width_ui"],
         "energy_spread_pct": spread * 100,
-        "ctd_drift_mv": drifts[TAPS[0]] * 1e3,
-        "ctc_drift_mv": drifts[TAPS[1]] * 1e3,
+        "ctd_drift_mv": drifts["ctd"] * 1e3,
+        "ctc_drift_mv": drifts["ctc"] * 1e3,
+        "rx_cm_drift_mv": drifts["pads"] * 1e3,
         "pu_code": codes[0],
         "pd_code": codes[1],
         "trim0": trims[0],
@@ -1196,11 +1225,9 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     status = 0
-    if spread > MAX_ENERGY_SPREAD or max(abs(d) for d in drifts.values()) > MAX_TAP_DRIFT:
-        print(f"lane: not settled: the two PRBS7 periods differ by {spread * 100:.2f} % in supply "
-              f"energy (at most {MAX_ENERGY_SPREAD * 100:g} %), the centre taps drift by "
-              + " and ".join(f"{d * 1e3:.3f} mV" for d in drifts.values())
-              + f" (at most {MAX_TAP_DRIFT * 1e3:g} mV)", file=sys.stderr)
+    reason = unsettled(spread, drifts, mode)
+    if reason:
+        print(f"lane: not settled: {reason}", file=sys.stderr)
         status = 4
     if faults:
         print("lane: behavioural elements inside the IP, see lane_bench.log", file=sys.stderr)

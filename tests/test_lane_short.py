@@ -240,3 +240,30 @@ def test_block_split_fails_on_a_garbled_power():
         energy.block_split({"total_pj": 0.1, "x": float("nan")}, {"a": ["x"]}, 16e9)
     with pytest.raises(ValueError):
         energy.block_split({"total_pj": 0.1, "x": 1.0}, {"a": ["x"]}, 0)
+
+
+# settling in each mode
+
+def test_short_mode_judges_the_pads_in_place_of_the_cut_off_data_tap():
+    drifts = {"ctd": 1.13e-3, "ctc": -0.06e-3, "pads": 0.2e-3}
+    assert lane.unsettled(0.001, drifts, "short") is None
+    reason = lane.unsettled(0.001, drifts, "long")
+    assert "ctd drifts by 1.130 mV" in reason
+    assert "pads drifts by -2.000 mV" in lane.unsettled(0.001, dict(drifts, pads=-2e-3), "short")
+    assert "ctc drifts" in lane.unsettled(0.001, dict(drifts, ctc=1.5e-3), "short")
+
+
+def test_settling_fails_on_an_energy_spread_in_either_mode():
+    drifts = {"ctd": 0.0, "ctc": 0.0, "pads": 0.0}
+    for mode in ("long", "short"):
+        assert "3.00 %" in lane.unsettled(0.03, drifts, mode)
+        assert lane.unsettled(0.019, drifts, mode) is None
+
+
+@pytest.mark.parametrize("drifts", [
+    {"ctd": 0.0, "ctc": 0.0},
+    {"ctc": 0.0, "pads": float("nan")},
+])
+def test_settling_fails_on_a_missing_or_garbled_level(drifts):
+    with pytest.raises(ValueError):
+        lane.unsettled(0.001, drifts, "short")
