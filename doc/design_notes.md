@@ -201,3 +201,11 @@ The figures before come from the CI run of 063da8d and those after from `signoff
 - The height gap at ss was taken apart on short decks at ss with the stored lane run's own bits, codes 76 / 72 and de-emphasis 4, the long channel and a parked receive end, with the aggressors quiet (run outside CI). Over the same 57 compared bits the model gave 236.9 mVppd, the driver behind the bench pre-driver 229.1 mVppd, lane_tx with ser16 into the driver 207.8 mVppd and the lane itself 204.4 mVppd (211.1 with the model's crosstalk taken off). The active receiver and the aggressors are therefore not the cause, and most of the gap lies between the bench pre-driver and ser16.
 - ser16's edges move with the bits before them. Over the ss lane run an edge on d that follows four or more equal bits comes about 2.3 ps later than one that follows a single bit (1.33 ps rms, 4.9 ps peak to peak), and the transmit pad crossings move by about 2 ps rms against 0.67 ps with the bench pre-driver on the same bits. The shift follows bits n - 3 and n - 4 most (about 1 ps each), which points at charge left on the inner nodes of ser_mux4's windows from four UI earlier. d itself reaches the rail within each bit except after a single bit (0.647 V at mid-bit), and its 20 to 80 % edges take 16 to 18 ps. A shift like this is not linear in the bits. A least-squares pulse fitted to one half of the lane's sampler input leaves 8.6 mV rms on the other half. The same fit to the bench pre-driver's deck follows the characterised pulse within 2.5 mV from 1.5 to 4 UI after the cursor, where the fit to the lane lay 5 to 15 mV above it, so that tail came with ser16's moving edges.
 - Three changes were tried on the stored ss run. Reading the bits that the pads carried before the first sent word (ser16's start state and the first word repeated) into the rebuilt waveform moved the model from 213.3 to 210.6 mVppd (21.2 % and 17.8 %). A correction pulse of 13 cursors fitted to the lane_tx deck's sampler input on top of the characterised one gave 182 or 199 mVppd depending on how many cursors it had, with 7.8 mV rms left, so it was not kept. The edge shifts, characterised in the model bench's new `edge_timing` deck and applied through the slope of the step response, give 183.8 mVppd and 0.609 UI against the transistors' 173.8 mVppd and 0.598 UI (5.7 % and 1.8 %), and this is the model now. On the stored tt and ff runs it gives 5.3 % and 0.1 % and 3.4 % and 0.5 % (`benches/lane.py --reuse` on copies of the CI run folders of 063da8d with the model parameters of `signoff sim` on commit b901ee1). The new deck costs about 230 CPU s at each corner, so the model bench takes 691, 671 and 663 CPU s at tt, ss and ff against about 430 s before, and the lane bench's own model run grows by the same amount. Whole lane runs on commit 95bf003 (`signoff sim`) gave 5.33 % and 0.07 % at tt, 5.70 % and 1.80 % at ss and 3.42 % and 0.52 % at ff and met every lane row, in 2520, 2542 and 2635 CPU s with 1782, 1786 and 1859 s of it in the lane deck (two runs at a time).
+
+### Lane in short mode
+- Short mode runs the lane deck over `channel_short` on both lanes with `term_en` low and the aggressors' far ends left open, as the model bench characterises short mode. After its reset and calibration in short mode the logic on the model keeps the long-mode codes (58 and 57) and trims (2 and 7) at tt and sets no de-emphasis (the model run inside bench `lane_short`, tt).
+- At tt the operating point of the short-mode deck failed by gmin stepping and by Newton's method with 1 Tohm shunts (64 and 4.7 CPU s) and by Newton's method with 10 Gohm shunts. Gmin stepping with 10 Gohm shunts converged in 3.4 CPU s, so the bench's own sequence of methods reaches it.
+- The first whole run met every row but failed the bench's settling check, because the data centre tap drifted by 1.13 mV between the two PRBS7 periods against 1 mV allowed (bench `lane_short`, `signoff sim`, tt, commit 07e0c5b). With `term_en` low the tap is cut off from the pads and held only by its 20 kohm divider and 300 fF (6 ns), and the leakage of the off legs pulls it from 343 mV at the operating point to 346.3 mV at 20 ns as the pads move from the first word's levels to the PRBS average. The samplers see the pads' own common mode, which moved by 0.20 mV. The check now judges the pads' common mode in both modes and the data centre tap in long mode only (0.044 mV for the pads on the stored CI run of 7a0a772 at tt in long mode, `benches/lane.py --reuse`).
+- With the check changed the short-mode lane at tt gives 0 errors in 256 compared bits, an 848.4 mVppd by 0.760 UI eye at the sampler input and 0.288 pJ/bit against the 0.4 stretch, of which the serialiser and driver take 0.213, the receive data path 0.025, an eighth of the clock lane 0.032 and the bench inputs 0.018 pJ/bit. The open receiver doubles the incident wave, and the receive pads reach 53 mV above vdd and 57 mV below ground. The model on the same bits gives 942.1 mVppd and 0.866 UI (11.0 % and 14.0 % from the transistors). The run takes 1665 CPU s in the lane deck (4.94 s a bit) and 2274 s in all with the model run (bench `lane_short`, `signoff sim`, tt, commit dc02248).
+- The lane's supply ports were split by die (`vdd_tx`, `vddc_tx`, `vdd_rx`, `vddc_rx`) for the energy split. The long-mode deck of the first 1.3 ns (the clk_word timing run at tt) gives the same 859 time points as the CI run of 7a0a772, its waveforms agree within 3 uV and its mean supply currents within 0.001 %. Its Newton iterations fell from 3573 to 3037 and its CPU time from 102 to 92 s (both decks run on this machine beside one other run), because the search for the operating point took a shorter path (3.8 against 21 CPU s).
+- clk_rx sits on the receive die's `vdd` with the samplers and deser16, so the energy split counts it in the receive data path. A block split between the two needs a supply port of its own on lane_rx.
