@@ -211,3 +211,11 @@ The figures before come from the CI run of 063da8d and those after from `signoff
 - lane_rx's operating point with ck_en low did not converge at ff, 0.665 V and 0 C. We first started gmin stepping from the state that a 1 ns run from zero leaves, as the lane bench does. It converged there in under a second after an 11 to 14 CPU s settling run, but it diverged at ss with 0 C (221 CPU s for the bench) and at ss with R and C at 0.85. Gmin stepping with clk_rx's nodes left out of the guess and Newton's method alone from the same state also failed at ss with 0 C, while Newton's method from the state after 3 ns converged there in 3 CPU s, to the point that the bench now finds. Leakage-held nodes of clk_rx still move between 1 and 3 ns (`xrx.xclk.ckbi` went from 0 to 0.665 V), and a 3 ns settling run costs about 29 CPU s at ss and 0 C.
 - Gmin and source stepping from zero with 1000 iterations for the operating point, 200 for each step and KLU then converged at ff, 0.665 V and 0 C with either rscale (48 CPU s), at tt, ss and ff and at three of the four crossings, but ran past the bench's 5 minutes at ff, 0.665 V and 100 C, where the default limits converge in 8 CPU s. The bench now tries the default limits first and the longer ones second, each with ngspice's transient fallback cut to 1 ps and rejected, and converges in every main and crossed case (bench `rx_idle`, `signoff sim`, commit 236a3fa). At ff it now reads 273.8 and 10.83 uA where CI read 270.5 and 5.68 uA from the transient fallback.
 - The sampler's trim misses at three crossings (37.0 mV of range at ss and 0 C, steps of 3.38 mV at ff, 0.665 V and 100 C and 3.16 mV at ss with R and C at 0.85). The legs follow the input like the pair device beside them, so in weak inversion the trim is close to nUt ln(1 + c x) and its range-to-step ratio falls as the legs grow. The range at ss and 0 C is 0.73 to 0.75 of that at ff, 0.665 V and 100 C in every sizing run, so both rows need a ratio of about 18 there, which such a trim only reaches at too little range. Three sizings of the legs were run on copies (bench `sampler`, `signoff sim --at`, outside the repository): equal leg and switch fins, legs of twice the fins over binary switches, and the latter with lighter switches in bits 2 to 4. Each missed at two or more crossings (figures in Crossed corners, under Sampler trim), so the trim stays as it is and the case stays pending. A trim whose legs do not follow the input would need a change of topology.
+
+### Lane in short mode
+- Short mode runs the lane deck over `channel_short` on both lanes with `term_en` low and the aggressors' far ends left open, as the model bench characterises short mode. After its reset and calibration in short mode the logic on the model keeps the long-mode codes (58 and 57) and trims (2 and 7) at tt and sets no de-emphasis (the model run inside bench `lane_short`, tt).
+- At tt the operating point of the short-mode deck failed by gmin stepping and by Newton's method with 1 Tohm shunts (64 and 4.7 CPU s) and by Newton's method with 10 Gohm shunts. Gmin stepping with 10 Gohm shunts converged in 3.4 CPU s, so the bench's own sequence of methods reaches it.
+- The first whole run met every row but failed the bench's settling check, because the data centre tap drifted by 1.13 mV between the two PRBS7 periods against 1 mV allowed (bench `lane_short`, `signoff sim`, tt, commit 07e0c5b). With `term_en` low the tap is cut off from the pads and held only by its 20 kohm divider and 300 fF (6 ns), and the leakage of the off legs pulls it from 343 mV at the operating point to 346.3 mV at 20 ns as the pads move from the first word's levels to the PRBS average. The samplers see the pads' own common mode, which moved by 0.20 mV. The check now judges the pads' common mode in both modes and the data centre tap in long mode only (0.044 mV for the pads on the stored CI run of 7a0a772 at tt in long mode, `benches/lane.py --reuse`).
+- With the check changed the short-mode lane at tt gives 0 errors in 256 compared bits, an 848.4 mVppd by 0.760 UI eye at the sampler input and 0.288 pJ/bit against the 0.4 stretch, of which the serialiser and driver take 0.213, the receive data path 0.025, an eighth of the clock lane 0.032 and the bench inputs 0.018 pJ/bit. The open receiver doubles the incident wave, and the receive pads reach 53 mV above vdd and 57 mV below ground. The model on the same bits gives 942.1 mVppd and 0.866 UI (11.0 % and 14.0 % from the transistors). The run takes 1665 CPU s in the lane deck (4.94 s a bit) and 2274 s in all with the model run (bench `lane_short`, `signoff sim`, tt, commit dc02248).
+- The lane's supply ports were split by die (`vdd_tx`, `vddc_tx`, `vdd_rx`, `vddc_rx`) for the energy split. The long-mode deck of the first 1.3 ns (the clk_word timing run at tt) gives the same 859 time points as the CI run of 7a0a772, its waveforms agree within 3 uV and its mean supply currents within 0.001 %. Its Newton iterations fell from 3573 to 3037 and its CPU time from 102 to 92 s (both decks run on this machine beside one other run), because the search for the operating point took a shorter path (3.8 against 21 CPU s).
+- clk_rx sits on the receive die's `vdd` with the samplers and deser16, so the energy split counts it in the receive data path. A block split between the two needs a supply port of its own on lane_rx.
