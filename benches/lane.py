@@ -749,7 +749,7 @@ def op_failed(text):
     return "operating point could not be simulated" in low or "transient op" in low
 
 
-def implausible(values, vdd, margin=0.1, max_current=0.1):
+def implausible(values, vdd, margin=0.1, max_current=0.1, supplies=SUPPLIES):
     """What makes a printed operating point physically impossible, or None.
 
     Newton's method can converge on a spurious root of the device equations
@@ -764,7 +764,7 @@ def implausible(values, vdd, margin=0.1, max_current=0.1):
     if nodes[low] < -margin or nodes[high] > vdd + margin:
         name = low if nodes[low] < -margin else high
         return f"{name} at {nodes[name]:.4g} V"
-    for supply in (f"{name}#branch" for name in SUPPLIES):
+    for supply in (f"{name}#branch" for name in supplies):
         if supply not in values:
             return f"no {supply} current"
         if abs(values[supply]) > max_current:

@@ -73,7 +73,7 @@ def operating_point(header, netlist, folder, vdd):
             if op_failed(log):
                 raise MeasureError("no operating point")
             values = read_print(folder / "op.txt")
-            wrong = implausible(values, vdd)
+            wrong = implausible(values, vdd, supplies=("vdd", "vddc"))
             if wrong:
                 raise MeasureError(f"an impossible operating point, {wrong}")
             return values, number
