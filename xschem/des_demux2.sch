@@ -115,13 +115,13 @@ C {lab_pin.sym} 20 2250 0 0 {name=l77 lab=kn3}
 C {lab_pin.sym} -20 2280 0 0 {name=l78 lab=xb3}
 C {lab_pin.sym} 20 2310 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 20 2280 0 0 {name=l80 lab=vss}
-C {nfet.sym} 0 2400 0 0 {name=N91 model=nmos_lvt l=20n nfin=3}
+C {nfet.sym} 0 2400 0 0 {name=N91 model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 20 2370 0 0 {name=l81 lab=q0}
 C {lab_pin.sym} -20 2400 0 0 {name=l82 lab=xb3}
 C {lab_pin.sym} 20 2430 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 20 2400 0 0 {name=l84 lab=vss}
-T {3 fins for the next stage or 50 um of word bus} 60 2390 0 0 0.2 0.2 {}
-C {pfet.sym} 260 0 0 0 {name=N92 model=pmos_lvt l=20n nfin=3}
+T {6 fins so that 50 um of word bus and the next stage settle with doubled wire loads} 60 2390 0 0 0.2 0.2 {}
+C {pfet.sym} 260 0 0 0 {name=N92 model=pmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 280 -30 0 0 {name=l85 lab=q0}
 C {lab_pin.sym} 240 0 0 0 {name=l86 lab=xb3}
 C {lab_pin.sym} 280 30 0 0 {name=l87 lab=vdd}
@@ -197,13 +197,13 @@ C {lab_pin.sym} 280 1650 0 0 {name=l141 lab=kn5}
 C {lab_pin.sym} 240 1680 0 0 {name=l142 lab=xb5}
 C {lab_pin.sym} 280 1710 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 280 1680 0 0 {name=l144 lab=vss}
-C {nfet.sym} 260 1800 0 0 {name=N93 model=nmos_lvt l=20n nfin=3}
+C {nfet.sym} 260 1800 0 0 {name=N93 model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 280 1770 0 0 {name=l145 lab=q1}
 C {lab_pin.sym} 240 1800 0 0 {name=l146 lab=x5}
 C {lab_pin.sym} 280 1830 0 0 {name=l147 lab=vss}
 C {lab_pin.sym} 280 1800 0 0 {name=l148 lab=vss}
 T {driven from x5, so q1 keeps the polarity of d} 320 1790 0 0 0.2 0.2 {}
-C {pfet.sym} 260 1920 0 0 {name=N94 model=pmos_lvt l=20n nfin=3}
+C {pfet.sym} 260 1920 0 0 {name=N94 model=pmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 280 1890 0 0 {name=l149 lab=q1}
 C {lab_pin.sym} 240 1920 0 0 {name=l150 lab=x5}
 C {lab_pin.sym} 280 1950 0 0 {name=l151 lab=vdd}
