@@ -211,3 +211,17 @@ The figures before come from the CI run of 063da8d and those after from `signoff
 - lane_rx's operating point with ck_en low did not converge at ff, 0.665 V and 0 C. We first started gmin stepping from the state that a 1 ns run from zero leaves, as the lane bench does. It converged there in under a second after an 11 to 14 CPU s settling run, but it diverged at ss with 0 C (221 CPU s for the bench) and at ss with R and C at 0.85. Gmin stepping with clk_rx's nodes left out of the guess and Newton's method alone from the same state also failed at ss with 0 C, while Newton's method from the state after 3 ns converged there in 3 CPU s, to the point that the bench now finds. Leakage-held nodes of clk_rx still move between 1 and 3 ns (`xrx.xclk.ckbi` went from 0 to 0.665 V), and a 3 ns settling run costs about 29 CPU s at ss and 0 C.
 - Gmin and source stepping from zero with 1000 iterations for the operating point, 200 for each step and KLU then converged at ff, 0.665 V and 0 C with either rscale (48 CPU s), at tt, ss and ff and at three of the four crossings, but ran past the bench's 5 minutes at ff, 0.665 V and 100 C, where the default limits converge in 8 CPU s. The bench now tries the default limits first and the longer ones second, each with ngspice's transient fallback cut to 1 ps and rejected, and converges in every main and crossed case (bench `rx_idle`, `signoff sim`, commit 236a3fa). At ff it now reads 273.8 and 10.83 uA where CI read 270.5 and 5.68 uA from the transient fallback.
 - The sampler's trim misses at three crossings (37.0 mV of range at ss and 0 C, steps of 3.38 mV at ff, 0.665 V and 100 C and 3.16 mV at ss with R and C at 0.85). The legs follow the input like the pair device beside them, so in weak inversion the trim is close to nUt ln(1 + c x) and its range-to-step ratio falls as the legs grow. The range at ss and 0 C is 0.73 to 0.75 of that at ff, 0.665 V and 100 C in every sizing run, so both rows need a ratio of about 18 there, which such a trim only reaches at too little range. Three sizings of the legs were run on copies (bench `sampler`, `signoff sim --at`, outside the repository): equal leg and switch fins, legs of twice the fins over binary switches, and the latter with lighter switches in bits 2 to 4. Each missed at two or more crossings (figures in Crossed corners, under Sampler trim), so the trim stays as it is and the case stays pending. A trim whose legs do not follow the input would need a change of topology.
+
+### Wire loads
+
+#### Deserialiser
+- With every wire load doubled, deser16 gave 5 wrong bits of 208 at ss, all on `rxd5` and `rxd13` (`signoff sim --at wire_scale=2`, commit 64261e6). We reran that word-check deck with the nets of every stage written out (104 CPU s) and checked each cell against its own input. Only Xo20 took wrong bits, on its `q1` output, which captures `o0` as `c2q` rises. The odd first stage is clocked by `c4ib`, half a `ckd` period after the even one, so `o0` changes about 60 ps before `c2q` rises where `e0` has about 120 ps. Xo1's 3-fin output inverter drives the doubled 10 um wire and the inputs of Xo20 and Xo21, whose pass gates must overdrive the capture keepers, and `o0` stalled between 0.53 and 0.60 V for about 75 ps. It sat at 0.58 V when `c2q` crossed mid-supply.
+- The word setup was lost in the same inverter at the last stage. It drives the 50 um word bus, 23 fF at ss with doubled loads, and `rxd` moved 126 to 184 ps after `c1q` rose, up to 143.9 ps after the fall of `rclk_word`.
+- The output inverters of des_demux2 now have 6 fins in place of 3, and no device was added. On the same probe deck `o0` reaches the rail about 30 ps before `c2q` rises, and `rxd` moves 43 to 89 ps after the fall of `rclk_word`. deser16's power stays within 1 uW of the CI run of 7a0a772 at every corner as drawn. At ss the first stage's launch window widened to -45 to 75 ps on the even stream and -40 to 85 ps on the odd one. The rows after the change are below (bench `deser16`, `signoff sim`, commit 998a19c).
+
+| run | wrong bits | word setup | first setup | first hold | rxd launch | power |
+|---|---|---|---|---|---|---|
+| tt | 0 of 208 | 473.1 ps | 15 ps | 50 ps | 35.5 ps | 173.4 uW |
+| ss | 0 of 208 | 462.4 ps | 15 ps | 40 ps | 53.0 ps | 166.6 uW |
+| ff | 0 of 208 | 481.5 ps | 5 ps | 50 ps | 24.7 ps | 184.5 uW |
+| ss, doubled loads | 0 of 208 | 438.1 ps | 15 ps | 40 ps | 89.1 ps | 272.2 uW |
