@@ -224,4 +224,6 @@ The figures before come from the CI run of 063da8d and those after from `signoff
 | tt | 0 of 208 | 473.1 ps | 15 ps | 50 ps | 35.5 ps | 173.4 uW |
 | ss | 0 of 208 | 462.4 ps | 15 ps | 40 ps | 53.0 ps | 166.6 uW |
 | ff | 0 of 208 | 481.5 ps | 5 ps | 50 ps | 24.7 ps | 184.5 uW |
+| tt, doubled loads | 0 of 208 | 457.1 ps | 15 ps | 50 ps | 56.6 ps | 275.6 uW |
 | ss, doubled loads | 0 of 208 | 438.1 ps | 15 ps | 40 ps | 89.1 ps | 272.2 uW |
+| ff, doubled loads | 0 of 208 | 470.7 ps | 5 ps | 50 ps | 37.4 ps | 279.3 uW |
