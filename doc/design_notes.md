@@ -219,3 +219,19 @@ The figures before come from the CI run of 063da8d and those after from `signoff
 - With the check changed the short-mode lane at tt gives 0 errors in 256 compared bits, an 848.4 mVppd by 0.760 UI eye at the sampler input and 0.288 pJ/bit against the 0.4 stretch, of which the serialiser and driver take 0.213, the receive data path 0.025, an eighth of the clock lane 0.032 and the bench inputs 0.018 pJ/bit. The open receiver doubles the incident wave, and the receive pads reach 53 mV above vdd and 57 mV below ground. The model on the same bits gives 942.1 mVppd and 0.866 UI (11.0 % and 14.0 % from the transistors). The run takes 1665 CPU s in the lane deck (4.94 s a bit) and 2274 s in all with the model run (bench `lane_short`, `signoff sim`, tt, commit dc02248).
 - The lane's supply ports were split by die (`vdd_tx`, `vddc_tx`, `vdd_rx`, `vddc_rx`) for the energy split. The long-mode deck of the first 1.3 ns (the clk_word timing run at tt) gives the same 859 time points as the CI run of 7a0a772, its waveforms agree within 3 uV and its mean supply currents within 0.001 %. Its Newton iterations fell from 3573 to 3037 and its CPU time from 102 to 92 s (both decks run on this machine beside one other run), because the search for the operating point took a shorter path (3.8 against 21 CPU s).
 - clk_rx sits on the receive die's `vdd` with the samplers and deser16, so the energy split counts it in the receive data path. A block split between the two needs a supply port of its own on lane_rx.
+
+### Wire loads
+
+#### Deserialiser
+- With every wire load doubled, deser16 gave 5 wrong bits of 208 at ss, all on `rxd5` and `rxd13` (`signoff sim --at wire_scale=2`, commit 64261e6). We reran that word-check deck with the nets of every stage written out (104 CPU s) and checked each cell against its own input. Only Xo20 took wrong bits, on its `q1` output, which captures `o0` as `c2q` rises. The odd first stage is clocked by `c4ib`, half a `ckd` period after the even one, so `o0` changes about 60 ps before `c2q` rises where `e0` has about 120 ps. Xo1's 3-fin output inverter drives the doubled 10 um wire and the inputs of Xo20 and Xo21, whose pass gates must overdrive the capture keepers, and `o0` stalled between 0.53 and 0.60 V for about 75 ps. It sat at 0.58 V when `c2q` crossed mid-supply.
+- The word setup was lost in the same inverter at the last stage. It drives the 50 um word bus, 23 fF at ss with doubled loads, and `rxd` moved 126 to 184 ps after `c1q` rose, up to 143.9 ps after the fall of `rclk_word`.
+- The output inverters of des_demux2 now have 6 fins in place of 3, and no device was added. On the same probe deck `o0` reaches the rail about 30 ps before `c2q` rises, and `rxd` moves 43 to 89 ps after the fall of `rclk_word`. deser16's power stays within 1 uW of the CI run of 7a0a772 at every corner as drawn. At ss the first stage's launch window widened to -45 to 75 ps on the even stream and -40 to 85 ps on the odd one. The rows after the change are below (bench `deser16`, `signoff sim`, commit 998a19c).
+
+| run | wrong bits | word setup | first setup | first hold | rxd launch | power |
+|---|---|---|---|---|---|---|
+| tt | 0 of 208 | 473.1 ps | 15 ps | 50 ps | 35.5 ps | 173.4 uW |
+| ss | 0 of 208 | 462.4 ps | 15 ps | 40 ps | 53.0 ps | 166.6 uW |
+| ff | 0 of 208 | 481.5 ps | 5 ps | 50 ps | 24.7 ps | 184.5 uW |
+| tt, doubled loads | 0 of 208 | 457.1 ps | 15 ps | 50 ps | 56.6 ps | 275.6 uW |
+| ss, doubled loads | 0 of 208 | 438.1 ps | 15 ps | 40 ps | 89.1 ps | 272.2 uW |
+| ff, doubled loads | 0 of 208 | 470.7 ps | 5 ps | 50 ps | 37.4 ps | 279.3 uW |
