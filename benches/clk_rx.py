@@ -71,10 +71,14 @@ def clock_source(name, plus, minus, periods, vdd):
             f"R{name}n {name}_sn {minus} 50\n")
 
 
-def receiver(inputs):
+def receiver(inputs, vdd):
     """clk_rx behind its termination, loaded by both samplers and the divider."""
     plus, minus = inputs
+    # Newton's method from zero missed the operating point of the self-biased
+    # stages in some decks (tt), so their nodes start at mid-supply.
+    biased = " ".join(f"v(xrx.{node})={vdd / 2:.4g}" for node in ("ga", "gb", "ya", "yb", "cki", "ckbi"))
     return f"""
+.nodeset {biased}
 Vvddc vddc 0 {{vdd}}
 Vrx vddrx 0 {{vdd}}
 Cpadp {plus} 0 {{150f*cscale}}
@@ -156,7 +160,7 @@ def lag_run(header, netlist, vdd, folder, label, offsets, presets=(0, 1)):
     source_edges = (first + np.arange(slots)) * PERIOD + EDGE / 2
     deck = deck_head(header, netlist, vdd)
     deck += clock_source("ckin", "rckp", "rckn", first + slots + 8, vdd)
-    deck += receiver(("rckp", "rckn"))
+    deck += receiver(("rckp", "rckn"), vdd)
     steps = []
     for which, shift in enumerate((0.0, PERIOD / 2)):
         edges = source_edges + shift
@@ -224,7 +228,7 @@ def delay_run(header, netlist, vdd, folder, mode, lags):
     deck += "Vmid mid 0 {vdd/2}\n"
     for k, node in enumerate(("a1p_in", "a1n_in", "a1p_out", "a1n_out", "a2p_in", "a2n_in", "a2p_out", "a2n_out")):
         deck += f"Ragg{k} {node} mid 50\n"
-    deck += receiver(("rckp", "rckn"))
+    deck += receiver(("rckp", "rckn"), vdd)
     deck += wire_caps(["rckp", "rckn"]) + "\n"
     # samplers see a small fixed input so that they decide every cycle
     deck += f"Vd0p d0p 0 {vdd / 2 + 0.02}\nVd0n d0n 0 {vdd / 2 - 0.02}\nVd1p d1p 0 {vdd / 2 + 0.02}\nVd1n d1n 0 {vdd / 2 - 0.02}\n"
@@ -258,7 +262,11 @@ def delay_run(header, netlist, vdd, folder, mode, lags):
         if sampler_rises.size < CYCLES - 2 or divider_rises.size < CYCLES - 2:
             raise MeasureError(f"{mode}: {divider} or {sampler} stopped toggling")
         nearest = divider_rises[np.argmin(np.abs(divider_rises[None, :] - sampler_rises[:, None]), axis=1)]
-        divider_lag.append(float(np.mean(nearest - sampler_rises)))
+        # A sampler edge after the last divider edge would pair with the one a period back.
+        paired = np.abs(nearest - sampler_rises) < PERIOD / 2
+        if paired.sum() < CYCLES - 2:
+            raise MeasureError(f"{mode}: only {paired.sum()} edges of {divider} pair with {sampler}")
+        divider_lag.append(float(np.mean(nearest[paired] - sampler_rises[paired])))
     delay0 = float(np.mean(path0)) + lags[0]
     delay1 = float(np.mean(path1)) + lags[1]
     swing = float(np.max(pad) - np.min(pad))

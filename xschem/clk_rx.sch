@@ -27,66 +27,66 @@ T {self-bias, 40k puts the high-pass corner far below 8 GHz} 40 230 0 0 0.2 0.2 
 C {res.sym} 0 360 0 0 {name=R2 m=1 value="\{40k*rscale\}"}
 C {lab_pin.sym} 0 330 0 0 {name=l7 lab=gb}
 C {lab_pin.sym} 0 390 0 0 {name=l8 lab=yb}
-C {nfet.sym} 0 480 0 0 {name=N1 model=nmos_lvt l=20n nfin=12}
+C {nfet.sym} 0 480 0 0 {name=N1 model=nmos_lvt l=20n nfin=20}
 C {lab_pin.sym} 20 450 0 0 {name=l9 lab=ya}
 C {lab_pin.sym} -20 480 0 0 {name=l10 lab=ga}
 C {lab_pin.sym} 20 510 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 480 0 0 {name=l12 lab=vss}
-T {12 fins, sized with the buffer for half a UI in all} 60 470 0 0 0.2 0.2 {}
-C {pfet.sym} 0 600 0 0 {name=N2 model=pmos_lvt l=20n nfin=12}
+T {20 fins, a strong input stage keeps the slow-corner delay down} 60 470 0 0 0.2 0.2 {}
+C {pfet.sym} 0 600 0 0 {name=N2 model=pmos_lvt l=20n nfin=20}
 C {lab_pin.sym} 20 570 0 0 {name=l13 lab=ya}
 C {lab_pin.sym} -20 600 0 0 {name=l14 lab=ga}
 C {lab_pin.sym} 20 630 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 20 600 0 0 {name=l16 lab=vdd}
 T {as N1, so the trip point sits near vdd/2} 60 590 0 0 0.2 0.2 {}
-C {nfet.sym} 0 720 0 0 {name=N3 model=nmos_lvt l=20n nfin=12}
+C {nfet.sym} 0 720 0 0 {name=N3 model=nmos_lvt l=20n nfin=20}
 C {lab_pin.sym} 20 690 0 0 {name=l17 lab=yb}
 C {lab_pin.sym} -20 720 0 0 {name=l18 lab=gb}
 C {lab_pin.sym} 20 750 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 20 720 0 0 {name=l20 lab=vss}
-C {pfet.sym} 0 840 0 0 {name=N4 model=pmos_lvt l=20n nfin=12}
+C {pfet.sym} 0 840 0 0 {name=N4 model=pmos_lvt l=20n nfin=20}
 C {lab_pin.sym} 20 810 0 0 {name=l21 lab=yb}
 C {lab_pin.sym} -20 840 0 0 {name=l22 lab=gb}
 C {lab_pin.sym} 20 870 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 20 840 0 0 {name=l24 lab=vdd}
-C {nfet.sym} 0 960 0 0 {name=N5 model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 0 960 0 0 {name=N5 model=nmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 20 930 0 0 {name=l25 lab=yb}
 C {lab_pin.sym} -20 960 0 0 {name=l26 lab=ya}
 C {lab_pin.sym} 20 990 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 20 960 0 0 {name=l28 lab=vss}
-T {cross-coupled pair, one fin keeps the hysteresis small} 60 950 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1080 0 0 {name=N6 model=pmos_lvt l=20n nfin=1}
+T {cross-coupled pair, its hysteresis gives delay that barely moves over corners} 60 950 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1080 0 0 {name=N6 model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 20 1050 0 0 {name=l29 lab=yb}
 C {lab_pin.sym} -20 1080 0 0 {name=l30 lab=ya}
 C {lab_pin.sym} 20 1110 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 20 1080 0 0 {name=l32 lab=vdd}
-C {nfet.sym} 0 1200 0 0 {name=N7 model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 0 1200 0 0 {name=N7 model=nmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 20 1170 0 0 {name=l33 lab=ya}
 C {lab_pin.sym} -20 1200 0 0 {name=l34 lab=yb}
 C {lab_pin.sym} 20 1230 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 20 1200 0 0 {name=l36 lab=vss}
-C {pfet.sym} 0 1320 0 0 {name=N8 model=pmos_lvt l=20n nfin=1}
+C {pfet.sym} 0 1320 0 0 {name=N8 model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 20 1290 0 0 {name=l37 lab=ya}
 C {lab_pin.sym} -20 1320 0 0 {name=l38 lab=yb}
 C {lab_pin.sym} 20 1350 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 20 1320 0 0 {name=l40 lab=vdd}
-C {nfet.sym} 0 1440 0 0 {name=N17 model=nmos_lvt l=20n nfin=4}
+C {nfet.sym} 0 1440 0 0 {name=N17 model=nmos_lvt l=20n nfin=7}
 C {lab_pin.sym} 20 1410 0 0 {name=l41 lab=ckbi}
 C {lab_pin.sym} -20 1440 0 0 {name=l42 lab=ya}
 C {lab_pin.sym} 20 1470 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 20 1440 0 0 {name=l44 lab=vss}
-T {buffer input, small to keep the first stage light} 60 1430 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1560 0 0 {name=N18 model=pmos_lvt l=20n nfin=4}
+T {buffer input, 7 fins for a fanout near 10} 60 1430 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1560 0 0 {name=N18 model=pmos_lvt l=20n nfin=7}
 C {lab_pin.sym} 20 1530 0 0 {name=l45 lab=ckbi}
 C {lab_pin.sym} -20 1560 0 0 {name=l46 lab=ya}
 C {lab_pin.sym} 20 1590 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 20 1560 0 0 {name=l48 lab=vdd}
-C {nfet.sym} 0 1680 0 0 {name=N19 model=nmos_lvt l=20n nfin=4}
+C {nfet.sym} 0 1680 0 0 {name=N19 model=nmos_lvt l=20n nfin=7}
 C {lab_pin.sym} 20 1650 0 0 {name=l49 lab=cki}
 C {lab_pin.sym} -20 1680 0 0 {name=l50 lab=yb}
 C {lab_pin.sym} 20 1710 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 20 1680 0 0 {name=l52 lab=vss}
-C {pfet.sym} 0 1800 0 0 {name=N20 model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 0 1800 0 0 {name=N20 model=pmos_lvt l=20n nfin=7}
 C {lab_pin.sym} 20 1770 0 0 {name=l53 lab=cki}
 C {lab_pin.sym} -20 1800 0 0 {name=l54 lab=yb}
 C {lab_pin.sym} 20 1830 0 0 {name=l55 lab=vdd}
@@ -102,41 +102,41 @@ C {lab_pin.sym} 280 90 0 0 {name=m5 lab=enb}
 C {lab_pin.sym} 240 120 0 0 {name=m6 lab=ck_en}
 C {lab_pin.sym} 280 150 0 0 {name=m7 lab=vss}
 C {lab_pin.sym} 280 120 0 0 {name=m8 lab=vss}
-C {pfet.sym} 260 240 0 0 {name=N23 model=pmos_lvt l=20n nfin=22}
+C {pfet.sym} 260 240 0 0 {name=N23 model=pmos_lvt l=20n nfin=60}
 C {lab_pin.sym} 280 210 0 0 {name=m9 lab=ckp}
 C {lab_pin.sym} 240 240 0 0 {name=m10 lab=enb}
 C {lab_pin.sym} 280 270 0 0 {name=m11 lab=vdd}
 C {lab_pin.sym} 280 240 0 0 {name=m12 lab=vdd}
 T {enable on the rail side, wide so the series pull-up stays fast} 320 230 0 0 0.2 0.2 {}
-C {pfet.sym} 260 360 0 0 {name=N10 model=pmos_lvt l=20n nfin=15}
+C {pfet.sym} 260 360 0 0 {name=N10 model=pmos_lvt l=20n nfin=40}
 C {lab_pin.sym} 280 330 0 0 {name=m13 lab=ck}
 C {lab_pin.sym} 240 360 0 0 {name=m14 lab=cki}
 C {lab_pin.sym} 280 390 0 0 {name=m15 lab=ckp}
 C {lab_pin.sym} 280 360 0 0 {name=m16 lab=vdd}
-T {ck rises through two in series, so 15 fins for the 10 of an inverter} 320 350 0 0 0.2 0.2 {}
-C {nfet.sym} 260 480 0 0 {name=N9 model=nmos_lvt l=20n nfin=10}
+T {ck rises through two in series, so 40 fins for the 27 of an inverter} 320 350 0 0 0.2 0.2 {}
+C {nfet.sym} 260 480 0 0 {name=N9 model=nmos_lvt l=20n nfin=27}
 C {lab_pin.sym} 280 450 0 0 {name=m17 lab=ck}
 C {lab_pin.sym} 240 480 0 0 {name=m18 lab=cki}
 C {lab_pin.sym} 280 510 0 0 {name=m19 lab=vss}
 C {lab_pin.sym} 280 480 0 0 {name=m20 lab=vss}
-T {sampler clock and 20 um of wire} 320 470 0 0 0.2 0.2 {}
+T {sampler clock and 20 um of wire, strong so the wire share stays small} 320 470 0 0 0.2 0.2 {}
 C {nfet.sym} 260 600 0 0 {name=N24 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 280 570 0 0 {name=m21 lab=ck}
 C {lab_pin.sym} 240 600 0 0 {name=m22 lab=enb}
 C {lab_pin.sym} 280 630 0 0 {name=m23 lab=vss}
 C {lab_pin.sym} 280 600 0 0 {name=m24 lab=vss}
 T {holds ck low, static} 320 590 0 0 0.2 0.2 {}
-C {pfet.sym} 260 720 0 0 {name=N25 model=pmos_lvt l=20n nfin=22}
+C {pfet.sym} 260 720 0 0 {name=N25 model=pmos_lvt l=20n nfin=60}
 C {lab_pin.sym} 280 690 0 0 {name=m25 lab=ckbp}
 C {lab_pin.sym} 240 720 0 0 {name=m26 lab=enb}
 C {lab_pin.sym} 280 750 0 0 {name=m27 lab=vdd}
 C {lab_pin.sym} 280 720 0 0 {name=m28 lab=vdd}
-C {pfet.sym} 260 840 0 0 {name=N12 model=pmos_lvt l=20n nfin=15}
+C {pfet.sym} 260 840 0 0 {name=N12 model=pmos_lvt l=20n nfin=40}
 C {lab_pin.sym} 280 810 0 0 {name=m29 lab=ckb}
 C {lab_pin.sym} 240 840 0 0 {name=m30 lab=ckbi}
 C {lab_pin.sym} 280 870 0 0 {name=m31 lab=ckbp}
 C {lab_pin.sym} 280 840 0 0 {name=m32 lab=vdd}
-C {nfet.sym} 260 960 0 0 {name=N11 model=nmos_lvt l=20n nfin=10}
+C {nfet.sym} 260 960 0 0 {name=N11 model=nmos_lvt l=20n nfin=27}
 C {lab_pin.sym} 280 930 0 0 {name=m33 lab=ckb}
 C {lab_pin.sym} 240 960 0 0 {name=m34 lab=ckbi}
 C {lab_pin.sym} 280 990 0 0 {name=m35 lab=vss}
@@ -146,18 +146,18 @@ C {lab_pin.sym} 280 1050 0 0 {name=m37 lab=ckb}
 C {lab_pin.sym} 240 1080 0 0 {name=m38 lab=enb}
 C {lab_pin.sym} 280 1110 0 0 {name=m39 lab=vss}
 C {lab_pin.sym} 280 1080 0 0 {name=m40 lab=vss}
-C {pfet.sym} 260 1200 0 0 {name=N27 model=pmos_lvt l=20n nfin=10}
+C {pfet.sym} 260 1200 0 0 {name=N27 model=pmos_lvt l=20n nfin=20}
 C {lab_pin.sym} 280 1170 0 0 {name=m41 lab=ckdp}
 C {lab_pin.sym} 240 1200 0 0 {name=m42 lab=enb}
 C {lab_pin.sym} 280 1230 0 0 {name=m43 lab=vdd}
 C {lab_pin.sym} 280 1200 0 0 {name=m44 lab=vdd}
-T {divider branch, NOR parks ckd low} 320 1190 0 0 0.2 0.2 {}
-C {pfet.sym} 260 1320 0 0 {name=N14 model=pmos_lvt l=20n nfin=5}
+T {divider branch, NOR parks ckd low, sized so ckd keeps pace with ck over corners} 320 1190 0 0 0.2 0.2 {}
+C {pfet.sym} 260 1320 0 0 {name=N14 model=pmos_lvt l=20n nfin=10}
 C {lab_pin.sym} 280 1290 0 0 {name=m45 lab=ckd}
 C {lab_pin.sym} 240 1320 0 0 {name=m46 lab=ya}
 C {lab_pin.sym} 280 1350 0 0 {name=m47 lab=ckdp}
 C {lab_pin.sym} 280 1320 0 0 {name=m48 lab=vdd}
-C {nfet.sym} 260 1440 0 0 {name=N13 model=nmos_lvt l=20n nfin=4}
+C {nfet.sym} 260 1440 0 0 {name=N13 model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 280 1410 0 0 {name=m49 lab=ckd}
 C {lab_pin.sym} 240 1440 0 0 {name=m50 lab=ya}
 C {lab_pin.sym} 280 1470 0 0 {name=m51 lab=vss}
@@ -168,18 +168,18 @@ C {lab_pin.sym} 280 1530 0 0 {name=m53 lab=ckd}
 C {lab_pin.sym} 240 1560 0 0 {name=m54 lab=enb}
 C {lab_pin.sym} 280 1590 0 0 {name=m55 lab=vss}
 C {lab_pin.sym} 280 1560 0 0 {name=m56 lab=vss}
-C {nfet.sym} 260 1680 0 0 {name=N29 model=nmos_lvt l=20n nfin=10}
+C {nfet.sym} 260 1680 0 0 {name=N29 model=nmos_lvt l=20n nfin=20}
 C {lab_pin.sym} 280 1650 0 0 {name=m57 lab=ckdbn}
 C {lab_pin.sym} 240 1680 0 0 {name=m58 lab=ck_en}
 C {lab_pin.sym} 280 1710 0 0 {name=m59 lab=vss}
 C {lab_pin.sym} 280 1680 0 0 {name=m60 lab=vss}
 T {NAND parks ckdb high} 320 1670 0 0 0.2 0.2 {}
-C {nfet.sym} 260 1800 0 0 {name=N15 model=nmos_lvt l=20n nfin=5}
+C {nfet.sym} 260 1800 0 0 {name=N15 model=nmos_lvt l=20n nfin=10}
 C {lab_pin.sym} 280 1770 0 0 {name=m61 lab=ckdb}
 C {lab_pin.sym} 240 1800 0 0 {name=m62 lab=yb}
 C {lab_pin.sym} 280 1830 0 0 {name=m63 lab=ckdbn}
 C {lab_pin.sym} 280 1800 0 0 {name=m64 lab=vss}
-C {pfet.sym} 260 1920 0 0 {name=N16 model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 260 1920 0 0 {name=N16 model=pmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 280 1890 0 0 {name=m65 lab=ckdb}
 C {lab_pin.sym} 240 1920 0 0 {name=m66 lab=yb}
 C {lab_pin.sym} 280 1950 0 0 {name=m67 lab=vdd}

@@ -211,3 +211,39 @@ The figures before come from the CI run of 063da8d and those after from `signoff
 - lane_rx's operating point with ck_en low did not converge at ff, 0.665 V and 0 C. We first started gmin stepping from the state that a 1 ns run from zero leaves, as the lane bench does. It converged there in under a second after an 11 to 14 CPU s settling run, but it diverged at ss with 0 C (221 CPU s for the bench) and at ss with R and C at 0.85. Gmin stepping with clk_rx's nodes left out of the guess and Newton's method alone from the same state also failed at ss with 0 C, while Newton's method from the state after 3 ns converged there in 3 CPU s, to the point that the bench now finds. Leakage-held nodes of clk_rx still move between 1 and 3 ns (`xrx.xclk.ckbi` went from 0 to 0.665 V), and a 3 ns settling run costs about 29 CPU s at ss and 0 C.
 - Gmin and source stepping from zero with 1000 iterations for the operating point, 200 for each step and KLU then converged at ff, 0.665 V and 0 C with either rscale (48 CPU s), at tt, ss and ff and at three of the four crossings, but ran past the bench's 5 minutes at ff, 0.665 V and 100 C, where the default limits converge in 8 CPU s. The bench now tries the default limits first and the longer ones second, each with ngspice's transient fallback cut to 1 ps and rejected, and converges in every main and crossed case (bench `rx_idle`, `signoff sim`, commit 236a3fa). At ff it now reads 273.8 and 10.83 uA where CI read 270.5 and 5.68 uA from the transient fallback.
 - The sampler's trim misses at three crossings (37.0 mV of range at ss and 0 C, steps of 3.38 mV at ff, 0.665 V and 100 C and 3.16 mV at ss with R and C at 0.85). The legs follow the input like the pair device beside them, so in weak inversion the trim is close to nUt ln(1 + c x) and its range-to-step ratio falls as the legs grow. The range at ss and 0 C is 0.73 to 0.75 of that at ff, 0.665 V and 100 C in every sizing run, so both rows need a ratio of about 18 there, which such a trim only reaches at too little range. Three sizings of the legs were run on copies (bench `sampler`, `signoff sim --at`, outside the repository): equal leg and switch fins, legs of twice the fins over binary switches, and the latter with lighter switches in bits 2 to 4. Each missed at two or more crossings (figures in Crossed corners, under Sampler trim), so the trim stays as it is and the case stays pending. A trim whose legs do not follow the input would need a change of topology.
+
+### Wire loads
+
+#### Receive clock path
+- With every wire load doubled the clock path grew from 0.600 to 0.760 UI at ss, and most of that came from the sampler clock wires on the weak output stage (bench `clk_rx`, `signoff sim --at wire_scale=2`). Stronger output stages alone pulled tt onto the 0.45 UI floor of `clk_rx_delay` before ss came down (two attempts in the wire-load study, 0.445 UI at tt and 0.643 UI at ss doubled at best).
+- We now split the delay into a part that follows the wire load and one that does not. The output stages went to 40 and 27 fins under a 60-fin enable, with 7-fin buffers, so the wire share is small. The input stage went to 20 fins, and the cross-coupled pair to 3 fins. The pair's hysteresis is overcome by the input swing, which does not change with the corner, so its delay is nearly the same everywhere. On the long-mode delay deck a 2-fin pair in place of a 1-fin one added 0.023, 0.024 and 0.021 UI at tt, ss with doubled loads and ff.
+- `ckd` and `ckdb` come from ya and yb in one stage and drive 30 um, so with the faster `ck` they fell behind it by 11.5 ps at ss as drawn (delay deck). The NOR and NAND behind them went to 20-fin enables, 10-fin clock devices and 6-fin opposite devices, which brings the lag back to 2.1 ps at ss.
+- The bench's `ckd_lag_ps` paired a sampler edge after the last divider edge with the divider edge a period before, which read about 9 ps early whenever the run ended between the two. Such edges are now dropped.
+- The bench's operating point with the larger stages failed from zero in one or another deck at tt (the lag deck of the final sizing, the delay deck of a 18-fin input stage), after gmin and source stepping. A `.nodeset` at mid-supply on the self-biased nodes (ga, gb, ya, yb, cki, ckbi) lets every deck converge at tt, ss and ff. Other benches with clk_rx in them were not changed. Bench `rx_idle` still converges at tt, ss and ff, and `fwd_clock` meets its rows at tt (`signoff sim`, one corner each).
+- The cost is power and the mode shift. The receiver takes 250 against 175 uW at tt, and lane_rx idles at 310 against 180 uA from vdd at tt (bench `rx_idle`), because the larger self-biased stages sit at mid-supply. The path moves by 4.4 ps between long and short mode at tt against 3.5 ps before, because the larger short-mode swing overcomes the pair's hysteresis sooner.
+
+| clk_rx, long-mode delay deck | tt | ss | ss, doubled loads | ff |
+|---|---|---|---|---|
+| committed before | 0.470 UI | 0.600 UI | 0.760 UI | 0.367 UI |
+| output 40 and 27 fins, 6-fin buffers | 0.464 UI | | 0.656 UI | 0.373 UI |
+| as above, 16-fin input stage, 7-fin buffers | 0.427 UI | | 0.607 UI | 0.341 UI |
+| as above, 2-fin pair | 0.450 UI | | 0.631 UI | 0.362 UI |
+| as above, 3-fin pair, 18-fin input stage | 0.459 UI | 0.557 UI | 0.639 UI | 0.372 UI |
+| as above, 20-fin input stage, stronger ckd and ckdb | 0.461 UI | 0.561 UI | 0.639 UI | 0.374 UI |
+
+  The deck rows add the sampler lags of the committed design, so they differ slightly from the bench, whose figures for the final sizing are given below.
+
+The bench figures of the final sizing come from `signoff sim`, one corner a run, on the commit that brought it in.
+
+| figure | tt | ss | ff | tt, doubled | ss, doubled | ff, doubled |
+|---|---|---|---|---|---|---|
+| delay_ui | 0.4585 | 0.5602 | 0.3749 | 0.5098 | 0.6428 | 0.4101 |
+| delay_short_ui | 0.3874 | 0.4834 | 0.3124 | 0.4380 | 0.5642 | 0.3465 |
+| mode_shift_ps | -4.45 | -4.80 | -3.91 | -4.48 | -4.91 | -3.98 |
+| skew_long_ps | -0.50 | -0.46 | 0.34 | -0.21 | -0.25 | -0.17 |
+| duty_pct | 50.29 | 51.11 | 50.21 | 50.20 | 50.86 | 50.18 |
+| ckd_lag_ps | -0.90 | 2.11 | -2.74 | 4.94 | 7.65 | 1.28 |
+| power_uw | 250.1 | 215.5 | 328.6 | 324.5 | 269.6 | 404.5 |
+| park_ck_mv | 0.0031 | 0.077 | 0.0007 | 0.0031 | 0.077 | 0.0007 |
+
+  The drift row still fails at ff (0.375 UI against 0.45) and stays pending.
