@@ -33,9 +33,16 @@ WINDOW_PS = 600
 # are half as long.
 SHORT_WINDOW_PS = 300
 SHORT_WINDOWS = ("settle", "imp_a", "imp_b", "fit_b", "q1_b", "q3_a", "q3_b")
+# A de-emphasis select change gets a window of its own ahead of the data edge.
+# Its group enables drive 60 um of wire, and at ss with doubled wire loads one
+# 600 ps window for both changes left 1.6 mV of drift at the pads. The select is
+# static in the lane, so only the bench waits for it.
+SELECT_WINDOWS = tuple(f"de_{name}_sel" for name in ("all", "g0", "g1", "g2", "g3"))
 EDGE_PS = 20
 POWER_SETTLE_BITS = 8
-DEEMPH_SETTLE_BITS = 4
+# The select change before the de-emphasis half of the power run needs the same
+# time as in the static windows, so the dm-side edges are read from 750 ps on.
+DEEMPH_SETTLE_BITS = 12
 POWER_BITS = 8
 # A device counts as off once its gate drive falls below this fraction of the
 # supply, about the LVT threshold at the low supply.
@@ -103,7 +110,7 @@ def static_plan(vdd, codes):
     def add(tag, **changes):
         window = dict(base, **changes)
         window["tag"] = tag
-        window["length"] = SHORT_WINDOW_PS if tag in SHORT_WINDOWS else WINDOW_PS
+        window["length"] = SHORT_WINDOW_PS if tag in SHORT_WINDOWS + SELECT_WINDOWS else WINDOW_PS
         plan.append(window)
 
     # levels and impedance into the termination, d high
@@ -124,6 +131,7 @@ def static_plan(vdd, codes):
     # d low, then de-emphasis, all groups and then each alone
     add("low", d=0, dm=1)
     for name, bits in [("all", (1, 1, 1, 1))] + [(f"g{k}", tuple(int(j == k) for j in range(4))) for k in range(4)]:
+        add(f"de_{name}_sel", d=0, dm=1, deemph=bits)
         add(f"de_{name}_hi", d=1, dm=0, deemph=bits)
         add(f"de_{name}_lo", d=0, dm=1, deemph=bits)
 

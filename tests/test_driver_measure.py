@@ -166,8 +166,19 @@ def test_short_windows_only_where_no_edge_is_measured():
     for previous, window in zip(plan, plan[1:]):
         if window["length"] < driver.WINDOW_PS:
             assert window["d"] == previous["d"] and window["dm"] == previous["dm"]
-            assert window["pu_code"] == previous["pu_code"] and window["deemph"] == previous["deemph"]
+            assert window["pu_code"] == previous["pu_code"]
+            assert window["deemph"] == previous["deemph"] or window["tag"] in driver.SELECT_WINDOWS
             assert window["en"] == 1 and window["tag"] not in ("off_a", "off_b")
+
+
+def test_select_moves_ahead_of_each_deemphasis_edge():
+    plan = driver.static_plan(0.7, (57, 57))
+    tags = [window["tag"] for window in plan]
+    for name in driver.SELECT_WINDOWS:
+        select = plan[tags.index(name)]
+        edge = plan[tags.index(name) + 1]
+        assert edge["tag"] == name.replace("_sel", "_hi")
+        assert select["deemph"] == edge["deemph"] and select["d"] == 0 and edge["d"] == 1
 
 
 def test_static_plan_has_unique_windows():
