@@ -21,6 +21,11 @@ REPLICA_PORTS = (" ".join(f"pu_en{k}" for k in range(7)) + " pu_half "
                  + " ".join(f"pd_en{k}" for k in range(7)) + " pd_half")
 WINDOW_PS = 200
 EDGE_PS = 10
+# The bench's own code sweep holds each code for 300 ps. At ss with doubled wire
+# loads the pad settles with a time constant of 35 to 40 ps, and a pull-down step
+# that turns group 6 on glitches zcal_mid for its first 150 ps, so 200 ps windows
+# left up to 1.6 mV of drift in their last 40 ps. The engine waits 32 ns a step.
+SWEEP_WINDOW_PS = 300
 DENSE = 8
 
 # comparator search: a bisection over +-24 mV in eight decisions centres a fine
@@ -66,15 +71,15 @@ def pwl(levels, window_ps=WINDOW_PS, edge_ps=EDGE_PS):
     return " ".join(points)
 
 
-def replica_deck(env, plan):
+def replica_deck(env, plan, window_ps=WINDOW_PS):
     vdd = env["vdd"]
     lines = driver.preamble("* calibration bench, replica resistance against code", env)[:-1]
     lines += [f".include {ROOT / 'spice' / 'zcal_replica.sp'}", ""]
     lines += ["vsup vdd 0 {vdd}", "vss vss 0 0"]
     for leg in ("pu", "pd"):
         for k in range(7):
-            lines.append(f"v{leg}_en{k} {leg}_en{k} 0 pwl({pwl([vdd * (w[leg] >> k & 1) for w in plan])})")
-        lines.append(f"v{leg}_half {leg}_half 0 pwl({pwl([vdd * w[f'{leg}_half'] for w in plan])})")
+            lines.append(f"v{leg}_en{k} {leg}_en{k} 0 pwl({pwl([vdd * (w[leg] >> k & 1) for w in plan], window_ps)})")
+        lines.append(f"v{leg}_half {leg}_half 0 pwl({pwl([vdd * w[f'{leg}_half'] for w in plan], window_ps)})")
     lines += [
         "vclk zcal_clk 0 0",
         "vswap zcal_swap 0 0",
@@ -87,7 +92,7 @@ def replica_deck(env, plan):
         "",
         ".options klu",
         ".control",
-        f"tran 5p {len(plan) * WINDOW_PS}p",
+        f"tran 5p {len(plan) * window_ps}p",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {env['folder']}/replica.txt v(zcal_pad) v(xrep.zcal_mid) i(vrref)",
@@ -279,7 +284,8 @@ def replica_figures(env, plan, codes):
 
     def at(tag, vector, tolerance):
         k = index[tag]
-        return dm.settled(time, wave[vector], k * WINDOW_PS * 1e-12, (k + 1) * WINDOW_PS * 1e-12, tolerance)
+        return dm.settled(time, wave[vector], k * SWEEP_WINDOW_PS * 1e-12, (k + 1) * SWEEP_WINDOW_PS * 1e-12,
+                          tolerance)
 
     def pull_up(tag):
         return zm.pull_up_resistance(vdd, at(tag, "v(zcal_pad)", 5e-4), at(tag, "i(vrref)", 3e-6))
@@ -353,7 +359,7 @@ def main():
         ngspice.run(text, env["folder"], name)
         figures[f"cpu_{name}_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
-    run("replica", replica_deck(env, plan))
+    run("replica", replica_deck(env, plan, SWEEP_WINDOW_PS))
 
     # The bisection centres the fine sweep, which alone gives the figures.
     sources = {key: bisection_source(f"{key[0]}_{key[2]}", BISECT_STEPS, BISECT_SPAN) for key in comparators()}

@@ -186,3 +186,16 @@ def test_swept_codes_are_dense_around_the_nominal_code():
     assert set(range(49, 66)) <= set(codes)
     assert 0 in codes and 127 in codes and 60 in codes
     assert codes == sorted(codes)
+
+
+def test_replica_deck_holds_each_code_for_its_window():
+    env = {"vdd": 0.7, "header": "header.spice", "netlist": "cells.spice", "folder": "run"}
+    plan = zcal.replica_plan((57, 57))
+    for window in (zcal.WINDOW_PS, zcal.SWEEP_WINDOW_PS):
+        lines = zcal.replica_deck(env, plan, window).splitlines()
+        assert f"tran 5p {len(plan) * window}p" in lines
+        # the half unit first switches on in the window after the pull-up sweep
+        start = len(zcal.swept_codes(57)) * window
+        half = next(line for line in lines if line.startswith("vpu_half "))
+        assert half == f"vpu_half pu_half 0 pwl(0 0.0 {start}p 0.0 {start + zcal.EDGE_PS}p 0.7)"
+    assert zcal.SWEEP_WINDOW_PS > zcal.WINDOW_PS
