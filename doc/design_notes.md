@@ -211,3 +211,11 @@ The figures before come from the CI run of 063da8d and those after from `signoff
 - lane_rx's operating point with ck_en low did not converge at ff, 0.665 V and 0 C. We first started gmin stepping from the state that a 1 ns run from zero leaves, as the lane bench does. It converged there in under a second after an 11 to 14 CPU s settling run, but it diverged at ss with 0 C (221 CPU s for the bench) and at ss with R and C at 0.85. Gmin stepping with clk_rx's nodes left out of the guess and Newton's method alone from the same state also failed at ss with 0 C, while Newton's method from the state after 3 ns converged there in 3 CPU s, to the point that the bench now finds. Leakage-held nodes of clk_rx still move between 1 and 3 ns (`xrx.xclk.ckbi` went from 0 to 0.665 V), and a 3 ns settling run costs about 29 CPU s at ss and 0 C.
 - Gmin and source stepping from zero with 1000 iterations for the operating point, 200 for each step and KLU then converged at ff, 0.665 V and 0 C with either rscale (48 CPU s), at tt, ss and ff and at three of the four crossings, but ran past the bench's 5 minutes at ff, 0.665 V and 100 C, where the default limits converge in 8 CPU s. The bench now tries the default limits first and the longer ones second, each with ngspice's transient fallback cut to 1 ps and rejected, and converges in every main and crossed case (bench `rx_idle`, `signoff sim`, commit 236a3fa). At ff it now reads 273.8 and 10.83 uA where CI read 270.5 and 5.68 uA from the transient fallback.
 - The sampler's trim misses at three crossings (37.0 mV of range at ss and 0 C, steps of 3.38 mV at ff, 0.665 V and 100 C and 3.16 mV at ss with R and C at 0.85). The legs follow the input like the pair device beside them, so in weak inversion the trim is close to nUt ln(1 + c x) and its range-to-step ratio falls as the legs grow. The range at ss and 0 C is 0.73 to 0.75 of that at ff, 0.665 V and 100 C in every sizing run, so both rows need a ratio of about 18 there, which such a trim only reaches at too little range. Three sizings of the legs were run on copies (bench `sampler`, `signoff sim --at`, outside the repository): equal leg and switch fins, legs of twice the fins over binary switches, and the latter with lighter switches in bits 2 to 4. Each missed at two or more crossings (figures in Crossed corners, under Sampler trim), so the trim stays as it is and the case stays pending. A trim whose legs do not follow the input would need a change of topology.
+
+### Wire loads
+
+#### Driver and calibration benches
+- With every wire load doubled, benches `driver` and `zcal` stopped at ss in their settling checks. In both the circuit is slower but correct, and the bench's window was too short for it. The driver's static run changed the data and the de-emphasis select in one 600 ps window (`de_all_hi`), and the pads still drifted by 1.63 mV in its last 120 ps. The select's group enables drive 60 um of wire, and the slowest of them (the dm side of group 3) is still 4 mV from its rail 600 ps after the change with doubled loads, against 0.2 mV as drawn (short deck of the static run at ss). lane_ctrl changes `deemph` only with the mode or the DEEMPH register, and the lane bench holds it from its operating point, so the lane needs no settling of the select within a bit or a word. Each select change now has a 300 ps window of its own ahead of the data edge, which leaves 900 ps before the levels are read, and the pads then move by at most 0.004 mV in the last fifth of the window (ss, doubled loads).
+- The power run then stopped in the break-before-make check of the dm-side slices, which it read from 250 ps after its own select change. They are now read from 750 ps on (12 bits), which makes the run 0.5 ns longer.
+- The replica sweep of bench `zcal` held each code for 200 ps. At ss the pad settles with a time constant of about 33 ps as drawn and 35 to 40 ps with doubled loads, and a pull-down step that turns group 6 on (code 60 to 64) first lifts zcal_mid by more than 100 mV for about 100 ps, because group 6's enable comes through a 1-fin inverter. With doubled loads the last 40 ps of a window then moved by up to 1.6 mV (zcal_mid at code 64) and 0.54 mV on the pad at code 8, where the bench stopped. The engine waits 32 ns after each code step, so the product settles with a wide margin, and the bench's sweep now holds each code for 300 ps. The worst window then moves by 0.16 mV on the pad (ss, doubled loads). The longer windows also take part of the Ccmp bias out of the pull-up reading, so `zcal_pu_match` moves from 0.608 to 0.502 % at tt, from -0.378 to -0.529 % at ss and from -0.007 to -0.076 % at ff (`signoff sim`, against the CI run of 7a0a772). The model's characterisation keeps its own 200 ps replica windows, so the model's parameters do not move.
+- With both benches changed, every driver and zcal row is met at tt, ss and ff as drawn and with doubled loads (`signoff sim`, commit deff99d). The static run is 1.5 ns longer (13.8 ns), the power run 0.5 ns longer (2.35 ns) and the replica sweep 50 % longer. With a load average of 6 to 7.5 on the 8 cores, bench `driver` took 111, 128 and 116 CPU s at tt, ss and ff and bench `zcal` 166, 158 and 169 CPU s, of which the replica deck took 63, 59 and 60 s.
