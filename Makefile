@@ -37,3 +37,34 @@ signoff: netlists
 
 clean:
 	rm -rf build
+
+# Doubled wire loads (wire_scale = 2) and lane_short at the outer corners
+WIRES2_BLOCKS ?= sampler mismatch ser16 ser16_setup fwd_clock driver zcal zcal_loop clk_rx deser16 rx_idle r1 model
+WIRES2_LANES ?= lane lane_short
+WIRES2_CI ?=
+JOBS ?= 2
+WIRE_LOADS = $(PYTHON) benches/wire_loads.py
+WIRES2_BLOCKS_SIM = signoff sim signoff/lane.toml $(WIRES2_BLOCKS) --corner tt,ss,ff --at wire_scale=2 -j $(JOBS) --out build/wires2/blocks
+WIRES2_LANES_SIM = signoff sim signoff/lane.toml $(WIRES2_LANES) --corner tt,ss,ff --at wire_scale=2 -j $(JOBS) --out build/wires2/lanes
+SHORT_CORNERS_SIM = signoff sim signoff/lane.toml lane_short --corner ss,ff -j $(JOBS) --out build/wires2/short
+
+# Each run is recorded before it starts, and the document is written whatever the run's exit status.
+define wires2_run
+	$(WIRE_LOADS) start build/wires2/$(1) -- $($(2))
+	$($(2)); status=$$?; \
+	$(WIRE_LOADS) finish build/wires2/$(1) $$status && \
+	$(WIRE_LOADS) write $(if $(WIRES2_CI),--ci $(WIRES2_CI)) && exit $$status
+endef
+
+.PHONY: wires2 wires2-blocks wires2-lanes short-corners
+
+wires2: wires2-blocks wires2-lanes short-corners
+
+wires2-blocks: netlists
+	$(call wires2_run,blocks,WIRES2_BLOCKS_SIM)
+
+wires2-lanes: netlists
+	$(call wires2_run,lanes,WIRES2_LANES_SIM)
+
+short-corners: netlists
+	$(call wires2_run,short,SHORT_CORNERS_SIM)
