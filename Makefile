@@ -42,6 +42,7 @@ clean:
 WIRES2_BLOCKS ?= sampler mismatch ser16 ser16_setup fwd_clock driver zcal zcal_loop clk_rx deser16 rx_idle r1 model
 WIRES2_LANES ?= lane lane_short
 WIRES2_CI ?=
+WIRES2_CI_COMMIT ?=
 JOBS ?= 2
 WIRE_LOADS = $(PYTHON) benches/wire_loads.py
 WIRES2_BLOCKS_SIM = signoff sim signoff/lane.toml $(WIRES2_BLOCKS) --corner tt,ss,ff --at wire_scale=2 -j $(JOBS) --out build/wires2/blocks
@@ -53,7 +54,7 @@ define wires2_run
 	$(WIRE_LOADS) start build/wires2/$(1) -- $($(2))
 	$($(2)); status=$$?; \
 	$(WIRE_LOADS) finish build/wires2/$(1) $$status && \
-	$(WIRE_LOADS) write $(if $(WIRES2_CI),--ci $(WIRES2_CI)) && exit $$status
+	$(WIRE_LOADS) write $(if $(WIRES2_CI),--ci $(WIRES2_CI)) $(if $(WIRES2_CI_COMMIT),--ci-commit $(WIRES2_CI_COMMIT)) && exit $$status
 endef
 
 .PHONY: wires2 wires2-blocks wires2-lanes short-corners

@@ -69,6 +69,195 @@ def read_record(folder):
     return record
 
 
+
+# Configuration
+
+def load_specs(config, root=None):
+    """Row name to row, over the configuration and its includes."""
+    root = root or config.parent.parent
+    specs = {}
+
+    def load(path):
+        try:
+            data = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise RunError(f"{path}: unreadable configuration ({error})")
+        includes = data.get("include", [])
+        for include in [includes] if isinstance(includes, str) else includes:
+            load(root / include)
+        for spec in data.get("spec", []):
+            specs[spec["name"]] = spec
+
+    load(config)
+    return specs
+
+
+def labels(specs):
+    """Row label in spec/table.md to row name."""
+    names = {}
+    for name, spec in specs.items():
+        label = spec.get("about", name)
+        if label in names:
+            raise RunError(f"rows {names[label]} and {name} share the label '{label}'")
+        names[label] = name
+    return names
+
+
+# Spec tables
+
+def read_table(path):
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise RunError(f"{path}: unreadable ({error})")
+    rows = []
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        cells = [cell.strip() for cell in line.strip().split("|")]
+        if len(cells) != len(TABLE_HEADER) + 2 or cells[0] or cells[-1]:
+            raise RunError(f"{path}:{number}: not a row of the spec table: {line!r}")
+        cells = cells[1:-1]
+        if number == 1:
+            if cells != TABLE_HEADER:
+                raise RunError(f"{path}: header {cells} is not {TABLE_HEADER}")
+        elif number == 2:
+            if not all(re.fullmatch(r"-{3,}", cell) for cell in cells):
+                raise RunError(f"{path}:2: no separator line")
+        else:
+            rows.append(dict(zip(TABLE_HEADER, cells)))
+    if len(lines) < 2:
+        raise RunError(f"{path}: no spec table")
+    if not rows:
+        raise RunError(f"{path}: the spec table has no rows")
+    return rows
+
+
+def read_values(path):
+    try:
+        with open(path, newline="") as handle:
+            lines = list(csv.reader(handle))
+    except OSError as error:
+        raise RunError(f"{path}: unreadable ({error})")
+    if not lines or lines[0] != VALUES_HEADER:
+        raise RunError(f"{path}: header is not {VALUES_HEADER}")
+    values = []
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(VALUES_HEADER):
+            raise RunError(f"{path}:{number}: {len(fields)} fields, not {len(VALUES_HEADER)}")
+        entry = dict(zip(VALUES_HEADER, fields))
+        try:
+            entry["value"] = float(entry["value"])
+        except ValueError:
+            raise RunError(f"{path}:{number}: value {entry['value']!r} is not a number")
+        if not entry["row"] or not entry["where"]:
+            raise RunError(f"{path}:{number}: no row name or place")
+        entry["corner"] = entry["where"].split()[0]
+        values.append(entry)
+    return values
+
+
+def read_run(folder, names):
+    """Rows of one finished run folder, each with its figures by place."""
+    table = read_table(folder / "spec" / "table.md")
+    values = read_values(folder / "spec" / "values.csv")
+    rows = {}
+    for line in table:
+        if line["Row"] not in names:
+            raise RunError(f"{folder}: table row '{line['Row']}' is in no row of the configuration")
+        rows[names[line["Row"]]] = {"table": line, "values": []}
+    for entry in values:
+        if entry["row"] not in rows:
+            raise RunError(f"{folder}: values.csv has row {entry['row']}, which its table lacks")
+        rows[entry["row"]]["values"].append(entry)
+    return rows
+
+
+def read_ci(folder):
+    """Figure by row name and corner from a CI run at wire_scale 1."""
+    figures = {}
+    for entry in read_values(folder / "spec" / "values.csv"):
+        if entry["where"] != entry["corner"]:
+            raise RunError(f"{folder}: place '{entry['where']}' of {entry['row']} is not a bare corner")
+        figures[entry["row"], entry["corner"]] = entry["value"]
+    return figures
+
+
+# Document
+
+def run_folders(runs):
+    if not runs.is_dir():
+        raise RunError(f"{runs}: no run folder")
+    names = {path.name for path in runs.iterdir() if path.is_dir()}
+    names |= {path.name[: -len(".run.json")] for path in runs.glob("*.run.json")}
+    if not names:
+        raise RunError(f"{runs}: no run folder")
+    return sorted(names, key=lambda name: (ORDER.index(name) if name in ORDER else len(ORDER), name))
+
+
+def number(value):
+    return f"{value:.5g}"
+
+
+def render(runs, config, ci=None, ci_commit=None):
+    names = labels(load_specs(config))
+    baseline = read_ci(ci) if ci else None
+    out = [
+        "# Wire loads",
+        "",
+        "Generated by benches/wire_loads.py from the run folders under build/wires2 (make wires2); "
+        "edit the generator, not this file.",
+        "",
+        "Nothing analog is drawn on this kit, so the step that stands for layout doubles every "
+        "wire-load estimate (wire_scale = 2). Every block bench, the model bench and the lanes "
+        "are run with `--at wire_scale=2` at tt, ss and ff, and lane_short also runs at ss and ff "
+        "with the loads as drawn. The figure is what signoff wrote in the run's spec/values.csv, "
+        "and the status is signoff's for the whole row over the run's places (spec/table.md).",
+        "",
+    ]
+    if baseline is not None:
+        source = f"the CI run of commit {ci_commit}" if ci_commit else "the CI run"
+        out += [f"The wire_scale 1 column is {source} in {ci}, blank where that run has no figure.", ""]
+
+    for name in run_folders(runs):
+        folder = runs / name
+        record = read_record(folder)
+        out += [f"## {name}", ""]
+        out += [
+            "| Run | |",
+            "|---|---|",
+            f"| Commit | {record['commit']}{' (tree dirty)' if record['dirty'] else ''} |",
+            f"| Started | {record['date']} |",
+            f"| Command | `{record['command']}` |",
+        ]
+        if "exit_status" not in record:
+            out += ["", "This run had not finished when the file was written.", ""]
+            continue
+        out += [f"| Finished | {record.get('finished', '')} |", f"| Exit status | {record['exit_status']} |", ""]
+
+        rows = read_run(folder, names)
+        header = "| Row | Where | Figure | Unit |"
+        rule = "|---|---|---|---|"
+        if baseline is not None:
+            header += " wire_scale 1 |"
+            rule += "---|"
+        out += [header + " Limit | Row status |", rule + "---|---|"]
+        for row, found in rows.items():
+            line = found["table"]
+            entries = found["values"] or [None]
+            for entry in entries:
+                cells = [row, entry["where"] if entry else "", number(entry["value"]) if entry else "",
+                         line["Unit"]]
+                if baseline is not None:
+                    old = baseline.get((row, entry["corner"])) if entry else None
+                    cells.append(number(old) if old is not None else "")
+                cells += [line["Limit"], line["Status"]]
+                out.append("| " + " | ".join(cells) + " |")
+        missed = [row for row, found in rows.items() if not found["table"]["Status"].startswith("met")]
+        out += ["", f"Rows not met: {', '.join(missed)}." if missed else "Every row is met.", ""]
+    return "\n".join(out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="action", required=True)
@@ -82,6 +271,7 @@ def main(argv=None):
     write.add_argument("--runs", type=Path, default=RUNS)
     write.add_argument("--config", type=Path, default=CONFIG)
     write.add_argument("--ci", type=Path, default=None, help="a CI run folder at wire_scale 1, for comparison")
+    write.add_argument("--ci-commit", default=None, help="the commit that the CI run folder was made from")
     write.add_argument("--doc", type=Path, default=DOC)
     args = parser.parse_args(argv)
 
@@ -94,7 +284,7 @@ def main(argv=None):
         elif args.action == "finish":
             finish_record(args.folder, args.status)
         else:
-            args.doc.write_text(render(args.runs, args.config, args.ci))
+            args.doc.write_text(render(args.runs, args.config, args.ci, args.ci_commit))
     except RunError as error:
         print(f"wire_loads: {error}", file=sys.stderr)
         return 1
