@@ -302,6 +302,30 @@ def data_driver(env, launch, codes):
     return lines
 
 
+def pad_crossing(time, diff, launch, mode, name="driver"):
+    """Rising crossing of a one-UI pulse at the TX pads, within two UI after LAUNCH."""
+    time = np.asarray(time, dtype=float)
+    diff = np.asarray(diff, dtype=float)
+    window = (time > launch) & (time < launch + 2 * UI)
+    if not window.any():
+        raise CharacterisationError(f"{mode}: no {name} pad samples after the launch")
+
+    # With the far end open, a one-UI pulse at the pads only just reaches zero for a round
+    # trip, so its zero crossing marks its top and put the data pulse 10 ps late at tt. At ss
+    # with doubled wire loads it stays 26 mV short of zero. Short mode therefore takes the
+    # crossing at half the pulse's own height.
+    before = np.interp(launch - SOURCE_EDGE, time, diff)
+    level = 0.5 * (before + diff[window].max()) if mode == "short" else 0.0
+    if before >= level:
+        raise CharacterisationError(f"{mode}: the {name} pads start at {before:.3f} V, not below the crossing")
+
+    crossings = mc.rising_crossings(time, diff, level)
+    crossings = crossings[(crossings > launch) & (crossings < launch + 2 * UI)]
+    if crossings.size != 1:
+        raise CharacterisationError(f"{mode}: the {name} pads cross {crossings.size} times after the launch")
+    return float(crossings[0])
+
+
 def pulse_responses(env, mode, z, c_out, codes):
     vdd = env["vdd"]
     launches = [PULSE_START + k * PULSE_GAP for k in range(3)]
@@ -330,11 +354,7 @@ def pulse_responses(env, mode, z, c_out, codes):
     pads = []
     for name, pair, launch in (("driver", ("v(txp)", "v(txn)"), launches[0]),
                                ("aggressor", ("v(a1p_tx)", "v(a1n_tx)"), launches[1])):
-        crossings = mc.rising_crossings(wave["time"], wave[pair[0]] - wave[pair[1]], 0.0)
-        crossings = crossings[(crossings > launch) & (crossings < launch + 2 * UI)]
-        if crossings.size != 1:
-            raise CharacterisationError(f"{mode}: the {name} pads cross {crossings.size} times after the launch")
-        pads.append(float(crossings[0]))
+        pads.append(pad_crossing(wave["time"], wave[pair[0]] - wave[pair[1]], launch, mode, name))
     launches[0] = pads[0] - (pads[1] - launches[1])
     diff = wave["v(rxp)"] - wave["v(rxn)"]
     out = {}
