@@ -27,7 +27,9 @@ PULSE_START = 1.5e-9
 FLIGHT = {"short": 78e-12, "long": 260e-12}
 SWEEP_FROM = 15e-12
 SWEEP_STEP = 2.5e-12
-SWEEP_COUNT = 22
+# The sweep reaches 82.5 ps past the flight time, because with doubled wire loads the
+# long-mode sampling instant at ss lies beyond the 67.5 ps where it used to end.
+SWEEP_COUNT = 28
 READ_AFTER = 57e-12
 CLOCK_SETTLE = 1.0e-9
 TRIM_CODES = (0, 15, 31, -15, -31)
