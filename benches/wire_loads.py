@@ -212,7 +212,9 @@ def render(runs, config, ci=None, ci_commit=None):
         "wire-load estimate (wire_scale = 2). Every block bench, the model bench and the lanes "
         "are run with `--at wire_scale=2` at tt, ss and ff, and lane_short also runs at ss and ff "
         "with the loads as drawn. The figure is what signoff wrote in the run's spec/values.csv, "
-        "and the status is signoff's for the whole row over the run's places (spec/table.md).",
+        "and the status is signoff's for the whole row over the run's places (spec/table.md). "
+        "A folder other than blocks, lanes and short holds a rerun of one bench, and its record "
+        "gives the commit that it ran on.",
         "",
     ]
     if baseline is not None:
