@@ -20,6 +20,7 @@ TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 RECORD_KEYS = {"commit", "dirty", "date", "command"}
 ORDER = ["blocks", "lanes", "short"]
+CORNERS = ["tt", "ss", "ff"]
 
 
 class RunError(Exception):
@@ -157,7 +158,7 @@ def read_values(path):
     return values
 
 
-def read_run(folder, names):
+def read_run(folder, names, specs):
     """Rows of one finished run folder, each with its figures by place."""
     table = read_table(folder / "spec" / "table.md")
     values = read_values(folder / "spec" / "values.csv")
@@ -165,12 +166,56 @@ def read_run(folder, names):
     for line in table:
         if line["Row"] not in names:
             raise RunError(f"{folder}: table row '{line['Row']}' is in no row of the configuration")
-        rows[names[line["Row"]]] = {"table": line, "values": []}
+        rows[names[line["Row"]]] = {"table": line, "values": [], "printed": False}
     for entry in values:
         if entry["row"] not in rows:
             raise RunError(f"{folder}: values.csv has row {entry['row']}, which its table lacks")
         rows[entry["row"]]["values"].append(entry)
+
+    # signoff leaves every value of a row out of values.csv when one of its runs gave none
+    for row, found in rows.items():
+        if not found["values"] and (folder / "spec" / specs[row]["figure"].partition(".")[0]).is_dir():
+            found["values"] = printed_figures(folder, specs[row]["figure"])
+            found["printed"] = True
     return rows
+
+
+def place(name):
+    """'tt_wire_scale_2.0' as signoff names a run folder, to 'tt wire_scale=2.0' as its tables do."""
+    corner, _, rest = name.partition("_")
+    settings = re.findall(r"([a-z][a-z_]*?)_(-?[0-9][0-9.e+-]*)(?:_|$)", rest)
+    if "_".join(f"{key}_{value}" for key, value in settings) != rest:
+        raise RunError(f"run folder {name} is not CORNER or CORNER_NAME_VALUE")
+    return " ".join([corner] + [f"{key}={value}" for key, value in settings])
+
+
+def printed_figures(folder, figure):
+    """FIGURE (BENCH.NAME) as the bench printed it in every run of a run folder, by place."""
+    bench, _, name = figure.partition(".")
+    runs = [path for path in (folder / "spec" / bench).glob("*") if path.is_dir()]
+    runs.sort(key=lambda path: (CORNERS.index(path.name.split("_")[0]) if path.name.split("_")[0] in CORNERS
+                                else len(CORNERS), path.name))
+    if not runs:
+        raise RunError(f"{folder}: no runs of bench {bench}")
+    found = []
+    pattern = re.compile(rf"^{re.escape(name)} = (.*)$")
+    for run in runs:
+        try:
+            text = (run / "command.log").read_text()
+        except OSError as error:
+            raise RunError(f"{run}: no readable command.log ({error})")
+        values = [match.group(1) for match in map(pattern.match, text.splitlines()) if match]
+        if len(values) > 1:
+            raise RunError(f"{run}/command.log prints {name} {len(values)} times")
+        value = None
+        if values:
+            try:
+                value = float(values[0])
+            except ValueError:
+                raise RunError(f"{run}/command.log: {name} = {values[0]!r} is not a number")
+        where = place(run.name)
+        found.append({"row": None, "where": where, "corner": where.split()[0], "value": value})
+    return found
 
 
 def read_ci(folder):
@@ -200,7 +245,8 @@ def number(value):
 
 
 def render(runs, config, ci=None, ci_commit=None):
-    names = labels(load_specs(config))
+    specs = load_specs(config)
+    names = labels(specs)
     baseline = read_ci(ci) if ci else None
     out = [
         "# Wire loads",
@@ -213,6 +259,9 @@ def render(runs, config, ci=None, ci_commit=None):
         "are run with `--at wire_scale=2` at tt, ss and ff, and lane_short also runs at ss and ff "
         "with the loads as drawn. The figure is what signoff wrote in the run's spec/values.csv, "
         "and the status is signoff's for the whole row over the run's places (spec/table.md). "
+        "A figure marked (printed) is the bench's own line in the run's command.log, because "
+        "signoff leaves every value of a row out of values.csv when one of its runs gave none, "
+        "and none means that the run printed no figure. "
         "A folder other than blocks, lanes and short holds a rerun of one bench, and its record "
         "gives the commit that it ran on.",
         "",
@@ -237,7 +286,7 @@ def render(runs, config, ci=None, ci_commit=None):
             continue
         out += [f"| Finished | {record.get('finished', '')} |", f"| Exit status | {record['exit_status']} |", ""]
 
-        rows = read_run(folder, names)
+        rows = read_run(folder, names, specs)
         header = "| Row | Where | Figure | Unit |"
         rule = "|---|---|---|---|"
         if baseline is not None:
@@ -248,8 +297,12 @@ def render(runs, config, ci=None, ci_commit=None):
             line = found["table"]
             entries = found["values"] or [None]
             for entry in entries:
-                cells = [row, entry["where"] if entry else "", number(entry["value"]) if entry else "",
-                         line["Unit"]]
+                figure = ""
+                if entry and entry["value"] is not None:
+                    figure = number(entry["value"]) + (" (printed)" if found["printed"] else "")
+                elif entry:
+                    figure = "none"
+                cells = [row, entry["where"] if entry else "", figure, line["Unit"]]
                 if baseline is not None:
                     old = baseline.get((row, entry["corner"])) if entry else None
                     cells.append(number(old) if old is not None else "")

@@ -131,3 +131,38 @@ def test_command_line_failure_exits_non_zero(runs, tmp_path, capsys):
     assert wl.main(["write", "--runs", str(runs), "--config", str(CONFIG), "--doc", str(doc)]) == 1
     assert not doc.exists()
     assert "table.md" in capsys.readouterr().err
+
+
+# rows that signoff left out of values.csv
+
+def test_printed_figures_stand_in_for_missing_values(runs):
+    lines = table_lines(wl.render(runs, CONFIG, CASES / "ci").split("## lanes")[1])
+    assert lines[7:] == [
+        "| delay | tt wire_scale=2.0 | 31.5 (printed) | ps | 30 | at most 60 | not measured |",
+        "| delay | ss wire_scale=2.0 | none | ps | 55 | at most 60 | not measured |",
+        "| delay | ff wire_scale=2.0 | 20.25 (printed) | ps | 20 | at most 60 | not measured |",
+        "| swing | tt wire_scale=2.0 | 150 (printed) | mV | 170 | at most 100 | not measured |",
+        "| swing | ss wire_scale=2.0 | none | mV |  | at most 100 | not measured |",
+        "| swing | ff wire_scale=2.0 | 170 (printed) | mV |  | at most 100 | not measured |",
+    ]
+
+
+def test_garbled_printed_figure_fails(runs):
+    path = runs / "lanes" / "spec" / "cell" / "ff_wire_scale_2.0" / "command.log"
+    path.write_text("delay_ps = 20.2.5\n")
+    with pytest.raises(wl.RunError, match="not a number"):
+        wl.render(runs, CONFIG)
+
+
+def test_missing_command_log_fails(runs):
+    (runs / "lanes" / "spec" / "cell" / "tt_wire_scale_2.0" / "command.log").unlink()
+    with pytest.raises(wl.RunError, match="command.log"):
+        wl.render(runs, CONFIG)
+
+
+def test_place_of_run_folder():
+    assert wl.place("ss_wire_scale_2.0") == "ss wire_scale=2.0"
+    assert wl.place("tt") == "tt"
+    assert wl.place("ff_cscale_0.85_rscale_1.15") == "ff cscale=0.85 rscale=1.15"
+    with pytest.raises(wl.RunError):
+        wl.place("ss_wire_scale")
