@@ -201,3 +201,18 @@ The figures before come from the CI run of 063da8d and those after from `signoff
 - The height gap at ss was taken apart on short decks at ss with the stored lane run's own bits, codes 76 / 72 and de-emphasis 4, the long channel and a parked receive end, with the aggressors quiet (run outside CI). Over the same 57 compared bits the model gave 236.9 mVppd, the driver behind the bench pre-driver 229.1 mVppd, lane_tx with ser16 into the driver 207.8 mVppd and the lane itself 204.4 mVppd (211.1 with the model's crosstalk taken off). The active receiver and the aggressors are therefore not the cause, and most of the gap lies between the bench pre-driver and ser16.
 - ser16's edges move with the bits before them. Over the ss lane run an edge on d that follows four or more equal bits comes about 2.3 ps later than one that follows a single bit (1.33 ps rms, 4.9 ps peak to peak), and the transmit pad crossings move by about 2 ps rms against 0.67 ps with the bench pre-driver on the same bits. The shift follows bits n - 3 and n - 4 most (about 1 ps each), which points at charge left on the inner nodes of ser_mux4's windows from four UI earlier. d itself reaches the rail within each bit except after a single bit (0.647 V at mid-bit), and its 20 to 80 % edges take 16 to 18 ps. A shift like this is not linear in the bits. A least-squares pulse fitted to one half of the lane's sampler input leaves 8.6 mV rms on the other half. The same fit to the bench pre-driver's deck follows the characterised pulse within 2.5 mV from 1.5 to 4 UI after the cursor, where the fit to the lane lay 5 to 15 mV above it, so that tail came with ser16's moving edges.
 - Three changes were tried on the stored ss run. Reading the bits that the pads carried before the first sent word (ser16's start state and the first word repeated) into the rebuilt waveform moved the model from 213.3 to 210.6 mVppd (21.2 % and 17.8 %). A correction pulse of 13 cursors fitted to the lane_tx deck's sampler input on top of the characterised one gave 182 or 199 mVppd depending on how many cursors it had, with 7.8 mV rms left, so it was not kept. The edge shifts, characterised in the model bench's new `edge_timing` deck and applied through the slope of the step response, give 183.8 mVppd and 0.609 UI against the transistors' 173.8 mVppd and 0.598 UI (5.7 % and 1.8 %), and this is the model now. On the stored tt and ff runs it gives 5.3 % and 0.1 % and 3.4 % and 0.5 % (`benches/lane.py --reuse` on copies of the CI run folders of 063da8d with the model parameters of `signoff sim` on commit b901ee1). The new deck costs about 230 CPU s at each corner, so the model bench takes 691, 671 and 663 CPU s at tt, ss and ff against about 430 s before, and the lane bench's own model run grows by the same amount. Whole lane runs on commit 95bf003 (`signoff sim`) gave 5.33 % and 0.07 % at tt, 5.70 % and 1.80 % at ss and 3.42 % and 0.52 % at ff and met every lane row, in 2520, 2542 and 2635 CPU s with 1782, 1786 and 1859 s of it in the lane deck (two runs at a time).
+
+### Wire loads
+- With every wire load doubled (wire_scale 2) the model bench and the lane bench stopped at ss in the short-mode pulse deck, because the driver's pads never crossed zero after the launch (`signoff sim --at wire_scale=2`, commit 64261e6). With the far end of the short channel open, a one-UI pulse at the pads only reaches about zero for the first round trip. It cleared zero by 4.4 mV at ss in the CI run of 7a0a772 and stayed 26 mV below it with doubled loads. The zero crossing also marked the top of the pulse, not its edge, so the short-mode data pulse sat 10.3, 12.0 and 11.6 ps late at tt, ss and ff (stored pulse decks of that CI run). Short mode now takes both pad crossings at half the pulse's own height, which puts its launch within 2.5 to 5 ps of the long-mode one. Long mode keeps the zero crossing, so its figures do not move.
+- Next the long-mode clock-path sweep at ss did not bracket the sampling instant. It placed data steps 15 to 67.5 ps after the flight time, and the instant lies 61 ps into it at ss as drawn and 71 ps with doubled loads. The sweep now has 28 steps and ends at 82.5 ps. At tt as drawn the model bench gives the same row figures as the CI run of 7a0a772, and its long-mode clock delay moves from 29.616 to 29.621 ps because the pad crossing is averaged over more edges (`signoff sim`, commit d636b93).
+- With both fixes the characterisation finishes at ss with doubled loads, but the model's PRBS run gives 4414 errors in 100800 bits in long mode and 26059 in short mode, and the bench stops in its timing-margin figure because the eye is closed at the sampling instant. The model's worst-case eye there is open only from 21.5 to 10.5 ps before the instant, against 22.5 ps before to 9.5 ps after it as drawn (model parameters of the lane bench at ss, commit facb8d0). The instant comes late because the receive clock path slows. The clk_rx bench gives 0.760 UI at ss with doubled loads against 0.600 UI as drawn (47.47 against 37.49 ps). On its delay deck alone, with only the 20 um wires on `ck` and `ckb` put back to their drawn load, the pad-to-`ck` delay drops from 40.6 to 33.4 ps, so 7 of the 9 ps come from the 4.6 fF that the doubling adds to each sampler clock.
+- Two stronger output stages for clk_rx were tried on that delay deck (tt and ff as drawn, ss with doubled loads, the bench's sampler lags of 5.07, 7.17 and 3.30 ps added). Neither is committed. A stronger stage takes most of the wire's share off ss, but it pulls tt onto the 0.45 UI limit of `clk_rx_delay` and ff further below the 0.45 UI of the drift row. Holding ss with doubled loads near its drawn 0.600 UI while tt stays near half a UI asks for a path whose delay moves less over the corners than a gate delay does, so sizing alone does not bring it back.
+
+| clk_rx | tt | ss, doubled loads | ff |
+|---|---|---|---|
+| committed (output 15 and 10 fins, 4-fin drivers) | 0.470 UI | 0.760 UI | 0.367 UI |
+| output 22 and 15 fins, enable 33, 6-fin drivers | 0.450 UI | 0.680 UI | 0.355 UI |
+| output 30 and 20 fins, enable 44, 8-fin drivers | 0.445 UI | 0.643 UI | 0.355 UI |
+
+- The other misses with doubled loads are all at ss and are not fixed yet (`signoff sim --at wire_scale=2`, commit 64261e6). ser16 puts 29 of 124 bits in the wrong place, while the smallest differential of its output at mid-bit is still 547 mV (633 mV as drawn). The least distance of a retimed ser_mux4 input from its window falls from 1.17 to 0.88 UI and the stream setup slack from 47.4 to 6.9 ps, so the errors come from a retimed input taken in the wrong window, not from the output edges (28 ps from 20 to 80 %, 17 ps as drawn).
+- deser16 gives 5 wrong bits of 208 and 383.3 ps of word setup against 400, with rxd launched 143.9 ps after its clock edge (79.8 ps as drawn). The forwarded clock's single-ended half-periods at the replica ser_mux4 outputs spread to 59.46 and 65.54 ps against 59.5 to 65.5, while the differential ones stay within 0.002 ps of 62.5. The driver and zcal benches stop because a static level has not settled in its window (the driver's moves 1.63 mV in the last fifth of a window that ends at 4.5 ns, zcal's 0.54 mV in one that ends at 0.6 ns), which was not looked into.
