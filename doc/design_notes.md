@@ -217,4 +217,4 @@ The figures before come from the CI run of 063da8d and those after from `signoff
 - The other misses with doubled loads are all at ss and are not fixed yet (`signoff sim --at wire_scale=2`, commit 64261e6). ser16 puts 29 of 124 bits in the wrong place, while the smallest differential of its output at mid-bit is still 547 mV (633 mV as drawn). The least distance of a retimed ser_mux4 input from its window falls from 1.17 to 0.88 UI and the stream setup slack from 47.4 to 6.9 ps, so the errors come from a retimed input taken in the wrong window, not from the output edges (28 ps from 20 to 80 %, 17 ps as drawn).
 - deser16 gives 5 wrong bits of 208 and 383.3 ps of word setup against 400, with rxd launched 143.9 ps after its clock edge (79.8 ps as drawn). The forwarded clock's single-ended half-periods at the replica ser_mux4 outputs spread to 59.46 and 65.54 ps against 59.5 to 65.5, while the differential ones stay within 0.002 ps of 62.5. The driver and zcal benches stop because a static level has not settled in its window (the driver's moves 1.63 mV in the last fifth of a window that ends at 4.5 ns, zcal's 0.54 mV in one that ends at 0.6 ns), which was not looked into.
 - R1 counts no edge of rclk_word at ss with doubled loads, and the lane run at ss (outside signoff, with the codes of its own model run put in by hand) stopped for the same reason. On the clk_rx delay deck at ss with doubled loads, `ckd` swings only from 0.07 to 0.35 V and `ckdb` from 0.12 to 0.43 V, so the div2 behind them never toggles. As drawn at ss they swing from 0.02 to 0.52 V and 0.04 to 0.56 V, which already leaves little margin. The `ckd` and `ckdb` stages (5 and 4 fins with a 10-fin enable device) drive the divider and 30 um of wire. Doubling them (10 and 8 fins, 20-fin enable) restores the swing of the drawn load (0.03 to 0.51 V) and the divider toggles again, but the larger gate load on `ya` and `yb` moves the sampler clock path to 0.502 UI at tt, 0.395 UI at ff and 0.788 UI at ss with doubled loads (delay deck with the bench's sampler lags, not committed). `ckd` then rises 3 ps before `ck` at tt, which the deser16 windows would have to be checked for.
-- Both changes together (the 30 and 20-fin output stage with a 44-fin enable and 8-fin drivers, and the doubled `ckd` and `ckdb` stages) were run through bench clk_rx in a scratch copy of commit 67d1956 (`signoff sim --at wire_scale=1,2`). The delay is 0.471 UI at tt as drawn and 0.528 UI doubled, and 0.579 and 0.675 UI at ss. At ff the lag deck found no operating point as drawn or doubled (gmin stepping, source stepping and the transient operating point all failed), so the sizing is not committed.
+- Both changes together (the 30 and 20-fin output stage with a 44-fin enable and 8-fin drivers, and the doubled `ckd` and `ckdb` stages) were run through bench clk_rx in a scratch copy of commit 67d1956 (`signoff sim --at wire_scale=1,2`). The delay is 0.471 UI at tt as drawn and 0.528 UI doubled, and 0.579 and 0.675 UI at ss. At ff the lag deck found no operating point as drawn or doubled (gmin stepping, source stepping and the transient operating point all failed), so the sizing is not committed. With it, R1 at ss with doubled loads counts 2 edges of rclk_word again and meets every one of its rows (340 CPU s, same scratch copy).
