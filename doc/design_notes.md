@@ -221,6 +221,21 @@ The figures before come from the CI run of 063da8d and those after from `signoff
 - clk_rx sits on the receive die's `vdd` with the samplers and deser16, so the energy split counts it in the receive data path. A block split between the two needs a supply port of its own on lane_rx.
 
 ### Wire loads
+- With every wire load doubled (wire_scale 2) the model bench and the lane bench stopped at ss in the short-mode pulse deck, because the driver's pads never crossed zero after the launch (`signoff sim --at wire_scale=2`, commit 64261e6). With the far end of the short channel open, a one-UI pulse at the pads only reaches about zero for the first round trip. It cleared zero by 4.4 mV at ss in the CI run of 7a0a772 and stayed 26 mV below it with doubled loads. The zero crossing also marked the top of the pulse, not its edge, so the short-mode data pulse sat 10.3, 12.0 and 11.6 ps late at tt, ss and ff (stored pulse decks of that CI run). Short mode now takes both pad crossings at half the pulse's own height, which puts its launch within 2.5 to 5 ps of the long-mode one. Long mode keeps the zero crossing, so its figures do not move.
+- Next the long-mode clock-path sweep at ss did not bracket the sampling instant. It placed data steps 15 to 67.5 ps after the flight time, and the instant lies 61 ps into it at ss as drawn and 71 ps with doubled loads. The sweep now has 28 steps and ends at 82.5 ps. At tt as drawn the model bench gives the same row figures as the CI run of 7a0a772, and its long-mode clock delay moves from 29.616 to 29.621 ps because the pad crossing is averaged over more edges (`signoff sim`, commit d636b93).
+- With both fixes the characterisation finishes at ss with doubled loads, but the model's PRBS run gives 4414 errors in 100800 bits in long mode and 26059 in short mode, and the bench stops in its timing-margin figure because the eye is closed at the sampling instant. The model's worst-case eye there is open only from 21.5 to 10.5 ps before the instant, against 22.5 ps before to 9.5 ps after it as drawn (model parameters of the lane bench at ss, commit facb8d0). The instant comes late because the receive clock path slows. The clk_rx bench gives 0.760 UI at ss with doubled loads against 0.600 UI as drawn (47.47 against 37.49 ps). On its delay deck alone, with only the 20 um wires on `ck` and `ckb` put back to their drawn load, the pad-to-`ck` delay drops from 40.6 to 33.4 ps, so 7 of the 9 ps come from the 4.6 fF that the doubling adds to each sampler clock.
+- Two stronger output stages for clk_rx were tried on that delay deck (tt and ff as drawn, ss with doubled loads, the bench's sampler lags of 5.07, 7.17 and 3.30 ps added). Neither is committed. A stronger stage takes most of the wire's share off ss, but it pulls tt onto the 0.45 UI limit of `clk_rx_delay` and ff further below the 0.45 UI of the drift row. Holding ss with doubled loads near its drawn 0.600 UI while tt stays near half a UI asks for a path whose delay moves less over the corners than a gate delay does, so sizing alone does not bring it back.
+
+| clk_rx | tt | ss, doubled loads | ff |
+|---|---|---|---|
+| committed (output 15 and 10 fins, 4-fin drivers) | 0.470 UI | 0.760 UI | 0.367 UI |
+| output 22 and 15 fins, enable 33, 6-fin drivers | 0.450 UI | 0.680 UI | 0.355 UI |
+| output 30 and 20 fins, enable 44, 8-fin drivers | 0.445 UI | 0.643 UI | 0.355 UI |
+
+- The other misses with doubled loads are all at ss and are not fixed yet (`signoff sim --at wire_scale=2`, commit 64261e6). ser16 puts 29 of 124 bits in the wrong place, while the smallest differential of its output at mid-bit is still 547 mV (633 mV as drawn). The least distance of a retimed ser_mux4 input from its window falls from 1.17 to 0.88 UI and the stream setup slack from 47.4 to 6.9 ps, so the errors come from a retimed input taken in the wrong window, not from the output edges (28 ps from 20 to 80 %, 17 ps as drawn).
+- deser16 gives 5 wrong bits of 208 and 383.3 ps of word setup against 400, with rxd launched 143.9 ps after its clock edge (79.8 ps as drawn). The forwarded clock's single-ended half-periods at the replica ser_mux4 outputs spread to 59.46 and 65.54 ps against 59.5 to 65.5, while the differential ones stay within 0.002 ps of 62.5. The driver and zcal benches stop because a static level has not settled in its window (the driver's moves 1.63 mV in the last fifth of a window that ends at 4.5 ns, zcal's 0.54 mV in one that ends at 0.6 ns), which was not looked into.
+- R1 counts no edge of rclk_word at ss with doubled loads, and the lane run at ss (outside signoff, with the codes of its own model run put in by hand) stopped for the same reason. On the clk_rx delay deck at ss with doubled loads, `ckd` swings only from 0.07 to 0.35 V and `ckdb` from 0.12 to 0.43 V, so the div2 behind them never toggles. As drawn at ss they swing from 0.02 to 0.52 V and 0.04 to 0.56 V, which already leaves little margin. The `ckd` and `ckdb` stages (5 and 4 fins with a 10-fin enable device) drive the divider and 30 um of wire. Doubling them (10 and 8 fins, 20-fin enable) restores the swing of the drawn load (0.03 to 0.51 V) and the divider toggles again, but the larger gate load on `ya` and `yb` moves the sampler clock path to 0.502 UI at tt, 0.395 UI at ff and 0.788 UI at ss with doubled loads (delay deck with the bench's sampler lags, not committed). `ckd` then rises 3 ps before `ck` at tt, which the deser16 windows would have to be checked for.
+- Both changes together (the 30 and 20-fin output stage with a 44-fin enable and 8-fin drivers, and the doubled `ckd` and `ckdb` stages) were run through bench clk_rx in a scratch copy of commit 67d1956 (`signoff sim --at wire_scale=1,2`). The delay is 0.471 UI at tt as drawn and 0.528 UI doubled, and 0.579 and 0.675 UI at ss. At ff the lag deck found no operating point as drawn or doubled (gmin stepping, source stepping and the transient operating point all failed), so the sizing is not committed. With it, R1 at ss with doubled loads counts 2 edges of rclk_word again and meets every one of its rows (340 CPU s, same scratch copy).
 
 #### Deserialiser
 - With every wire load doubled, deser16 gave 5 wrong bits of 208 at ss, all on `rxd5` and `rxd13` (`signoff sim --at wire_scale=2`, commit 64261e6). We reran that word-check deck with the nets of every stage written out (104 CPU s) and checked each cell against its own input. Only Xo20 took wrong bits, on its `q1` output, which captures `o0` as `c2q` rises. The odd first stage is clocked by `c4ib`, half a `ckd` period after the even one, so `o0` changes about 60 ps before `c2q` rises where `e0` has about 120 ps. Xo1's 3-fin output inverter drives the doubled 10 um wire and the inputs of Xo20 and Xo21, whose pass gates must overdrive the capture keepers, and `o0` stalled between 0.53 and 0.60 V for about 75 ps. It sat at 0.58 V when `c2q` crossed mid-supply.
@@ -235,8 +250,6 @@ The figures before come from the CI run of 063da8d and those after from `signoff
 | tt, doubled loads | 0 of 208 | 457.1 ps | 15 ps | 50 ps | 56.6 ps | 275.6 uW |
 | ss, doubled loads | 0 of 208 | 438.1 ps | 15 ps | 40 ps | 89.1 ps | 272.2 uW |
 | ff, doubled loads | 0 of 208 | 470.7 ps | 5 ps | 50 ps | 37.4 ps | 279.3 uW |
-
-### Wire loads
 
 #### Receive clock path
 - With every wire load doubled the clock path grew from 0.600 to 0.760 UI at ss, and most of that came from the sampler clock wires on the weak output stage (bench `clk_rx`, `signoff sim --at wire_scale=2`). Stronger output stages alone pulled tt onto the 0.45 UI floor of `clk_rx_delay` before ss came down (two attempts in the wire-load study, 0.445 UI at tt and 0.643 UI at ss doubled at best).
@@ -271,8 +284,6 @@ The bench figures of the final sizing come from `signoff sim`, one corner a run,
 | park_ck_mv | 0.0031 | 0.077 | 0.0007 | 0.0031 | 0.077 | 0.0007 |
 
   The drift row still fails at ff (0.375 UI against 0.45) and stays pending.
-
-### Wire loads
 
 #### Driver and calibration benches
 - With every wire load doubled, benches `driver` and `zcal` stopped at ss in their settling checks. In both the circuit is slower but correct, and the bench's window was too short for it. The driver's static run changed the data and the de-emphasis select in one 600 ps window (`de_all_hi`), and the pads still drifted by 1.63 mV in its last 120 ps. The select's group enables drive 60 um of wire, and the slowest of them (the dm side of group 3) is still 4 mV from its rail 600 ps after the change with doubled loads, against 0.2 mV as drawn (short deck of the static run at ss). lane_ctrl changes `deemph` only with the mode or the DEEMPH register, and the lane bench holds it from its operating point, so the lane needs no settling of the select within a bit or a word. Each select change now has a 300 ps window of its own ahead of the data edge, which leaves 900 ps before the levels are read, and the pads then move by at most 0.004 mV in the last fifth of the window (ss, doubled loads).
