@@ -139,9 +139,10 @@ def write_deck(env, corner):
     out.append("")
 
     saves = ["v(cd)", "v(cdb)", "v(rckp)", "v(rckn)", "v(ck)", "v(ckb)"]
-    # A 1 Tohm shunt on every node lets the operating point converge at ff, where the
+    # A 100 Gohm shunt on every node lets the operating point converge at ff, where the
     # phases start in their periodic state and ck0 otherwise stops the initial point.
-    out += [".save " + " ".join(saves), ".options klu rshunt=1e12",
+    # 1 Tohm stopped there again once ser_mux4's slave latches grew to 2 fins.
+    out += [".save " + " ".join(saves), ".options klu rshunt=1e11",
             f".tran 1p {TSTOP:.4e} 0 {STEP_MAX:.1e}", ".control", "set wr_singlescale", "set wr_vecnames",
             "option numdgt=7", "run", "rusage time", "wrdata fwd_clock.dat " + " ".join(saves),
             "echo LANE_RUN_COMPLETE", ".endc", ".end", ""]

@@ -363,7 +363,8 @@ def analyse(waves, launches, bits, vdd, tstop, figures):
     dm_windows = mux_windows(t, waves, [1, 2, 3, 0], vdd, start, stop)
 
     # main stream against the words sent
-    retimed = {k: waves[f"v(x1.xmain.r{k})"] for k in range(4)}
+    # The streams reach both ser_mux4 inverted, so rb carries the true bit.
+    retimed = {k: waves[f"v(x1.xmain.rb{k})"] for k in range(4)}
     delay, delays, mux_errors, _ = clock_to_output(t, waves["v(y)"], waves["v(yb)"],
                                                    main_windows, retimed, vdd)
     ordered = sorted(w for k in range(4) for w in main_windows[k])
@@ -378,7 +379,7 @@ def analyse(waves, launches, bits, vdd, tstop, figures):
     figures["clk_to_out_min_ps"] = float(np.min(delays)) * 1e12
 
     # de-emphasis stream, one UI behind the main one
-    retimed = {k: waves[f"v(x1.xdm.r{k})"] for k in range(4)}
+    retimed = {k: waves[f"v(x1.xdm.rb{k})"] for k in range(4)}
     dm_delay, _, dm_mux_errors, _ = clock_to_output(t, waves["v(ym)"], waves["v(ymb)"],
                                                     dm_windows, retimed, vdd)
     ordered = sorted(w for k in range(4) for w in dm_windows[k])

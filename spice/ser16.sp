@@ -21,14 +21,27 @@ xb2 txd6 txd14 c1q c1qb sb2 vdd vss ser_mux2
 xb3 txd7 txd15 c1q c1qb sb3 vdd vss ser_mux2
 
 * 8:4 at 2 GHz, streams 2 and 3 a quarter period after streams 0 and 1
-xs0 sa0 sb0 c2i c2ib s0 vdd vss ser_mux2
-xs1 sa1 sb1 c2i c2ib s1 vdd vss ser_mux2
-xs2 sa2 sb2 c2q c2qb s2 vdd vss ser_mux2
-xs3 sa3 sb3 c2q c2qb s3 vdd vss ser_mux2
+xs0 sa0 sb0 c2i c2ib s0b vdd vss ser_mux2
+xs1 sa1 sb1 c2i c2ib s1b vdd vss ser_mux2
+xs2 sa2 sb2 c2q c2qb s2b vdd vss ser_mux2
+xs3 sa3 sb3 c2q c2qb s3b vdd vss ser_mux2
+
+* stream buffers
+* The AOI of ser_mux2 is too weak for the 15 um run to both ser_mux4, and with
+* doubled wire loads s0 and s2 missed the ck3 and ck1 captures. Each stream is
+* inverted next to its 8:4 cell, so both ser_mux4 swap their outputs.
+nbuf0_p s0 s0b vdd vdd pmos_lvt l=20n nfin=16
+nbuf0_n s0 s0b vss vss nmos_lvt l=20n nfin=14
+nbuf1_p s1 s1b vdd vdd pmos_lvt l=20n nfin=16
+nbuf1_n s1 s1b vss vss nmos_lvt l=20n nfin=14
+nbuf2_p s2 s2b vdd vdd pmos_lvt l=20n nfin=16
+nbuf2_n s2 s2b vss vss nmos_lvt l=20n nfin=14
+nbuf3_p s3 s3b vdd vdd pmos_lvt l=20n nfin=16
+nbuf3_n s3 s3b vss vss nmos_lvt l=20n nfin=14
 
 * 4:1 main mux and the de-emphasis mux one phase later
-xmain s0 s1 s2 s3 ck0 ck1 ck2 ck3 y yb vdd vss ser_mux4
-xdm s0 s1 s2 s3 ck1 ck2 ck3 ck0 ym ymb vdd vss ser_mux4
+xmain s0 s1 s2 s3 ck0 ck1 ck2 ck3 yb y vdd vss ser_mux4
+xdm s0 s1 s2 s3 ck1 ck2 ck3 ck0 ymb ym vdd vss ser_mux4
 
 * The driver's de-emphasis column buffers are a seventh of the main ones, so
 * ym and ymb carry dummy gates that make up the difference. Without them the
@@ -80,7 +93,12 @@ cwsb0 sb0 vss {0.2f*10*cscale*wire_scale}
 cwsb1 sb1 vss {0.2f*10*cscale*wire_scale}
 cwsb2 sb2 vss {0.2f*10*cscale*wire_scale}
 cwsb3 sb3 vss {0.2f*10*cscale*wire_scale}
-* 8:4 outputs to both ser_mux4: 15 um
+* 8:4 cells to their stream buffers: 2 um
+cws0b s0b vss {0.2f*2*cscale*wire_scale}
+cws1b s1b vss {0.2f*2*cscale*wire_scale}
+cws2b s2b vss {0.2f*2*cscale*wire_scale}
+cws3b s3b vss {0.2f*2*cscale*wire_scale}
+* stream buffers to both ser_mux4: 15 um
 cws0 s0 vss {0.2f*15*cscale*wire_scale}
 cws1 s1 vss {0.2f*15*cscale*wire_scale}
 cws2 s2 vss {0.2f*15*cscale*wire_scale}

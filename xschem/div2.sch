@@ -124,102 +124,102 @@ C {lab_pin.sym} 880 400 0 0 {name=l78 lab=sxb}
 C {lab_pin.sym} 920 430 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 920 400 0 0 {name=l80 lab=vss}
 T {keeper, off while transparent} 880 440 0 0 0.15 0.15 {}
-C {nfet.sym} 1200 400 0 0 {name=N21 model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 1200 400 0 0 {name=N21 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1220 370 0 0 {name=l81 lab=pre_ib}
 C {lab_pin.sym} 1180 400 0 0 {name=l82 lab=sx}
 C {lab_pin.sym} 1220 430 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 1220 400 0 0 {name=l84 lab=vss}
 T {fanout 4 into the output stage} 1180 440 0 0 0.15 0.15 {}
-C {pfet.sym} 1500 400 0 0 {name=N22 model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 1500 400 0 0 {name=N22 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1520 370 0 0 {name=l85 lab=pre_ib}
 C {lab_pin.sym} 1480 400 0 0 {name=l86 lab=sx}
 C {lab_pin.sym} 1520 430 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 1520 400 0 0 {name=l88 lab=vdd}
 T {fanout 4 into the output stage} 1480 440 0 0 0.15 0.15 {}
-C {nfet.sym} 1800 400 0 0 {name=N23 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 1800 400 0 0 {name=N23 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 1820 370 0 0 {name=l89 lab=ib}
 C {lab_pin.sym} 1780 400 0 0 {name=l90 lab=pre_ib}
 C {lab_pin.sym} 1820 430 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 1820 400 0 0 {name=l92 lab=vss}
-T {drives 8 ser_mux2 clocks and 40 um, or clk_word} 1780 440 0 0 0.15 0.15 {}
-C {pfet.sym} 2100 400 0 0 {name=N24 model=pmos_lvt l=20n nfin=8}
+T {drives 8 ser_mux2 clocks and 40 um at doubled wire loads} 1780 440 0 0 0.15 0.15 {}
+C {pfet.sym} 2100 400 0 0 {name=N24 model=pmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 2120 370 0 0 {name=l93 lab=ib}
 C {lab_pin.sym} 2080 400 0 0 {name=l94 lab=pre_ib}
 C {lab_pin.sym} 2120 430 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} 2120 400 0 0 {name=l96 lab=vdd}
-T {drives 8 ser_mux2 clocks and 40 um, or clk_word} 2080 440 0 0 0.15 0.15 {}
-C {nfet.sym} 0 600 0 0 {name=N25 model=nmos_lvt l=20n nfin=2}
+T {drives 8 ser_mux2 clocks and 40 um at doubled wire loads} 2080 440 0 0 0.15 0.15 {}
+C {nfet.sym} 0 600 0 0 {name=N25 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 20 570 0 0 {name=l97 lab=pre_i}
 C {lab_pin.sym} -20 600 0 0 {name=l98 lab=sxb}
 C {lab_pin.sym} 20 630 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l100 lab=vss}
 T {fanout 4 into the output stage} -20 640 0 0 0.15 0.15 {}
-C {pfet.sym} 300 600 0 0 {name=N26 model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 300 600 0 0 {name=N26 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 320 570 0 0 {name=l101 lab=pre_i}
 C {lab_pin.sym} 280 600 0 0 {name=l102 lab=sxb}
 C {lab_pin.sym} 320 630 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} 320 600 0 0 {name=l104 lab=vdd}
 T {fanout 4 into the output stage} 280 640 0 0 0.15 0.15 {}
-C {nfet.sym} 600 600 0 0 {name=N27 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 600 600 0 0 {name=N27 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 620 570 0 0 {name=l105 lab=i}
 C {lab_pin.sym} 580 600 0 0 {name=l106 lab=pre_i}
 C {lab_pin.sym} 620 630 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 620 600 0 0 {name=l108 lab=vss}
-T {drives 8 ser_mux2 clocks and 40 um, or clk_word} 580 640 0 0 0.15 0.15 {}
-C {pfet.sym} 900 600 0 0 {name=N28 model=pmos_lvt l=20n nfin=8}
+T {drives 8 ser_mux2 clocks and 40 um at doubled wire loads} 580 640 0 0 0.15 0.15 {}
+C {pfet.sym} 900 600 0 0 {name=N28 model=pmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 920 570 0 0 {name=l109 lab=i}
 C {lab_pin.sym} 880 600 0 0 {name=l110 lab=pre_i}
 C {lab_pin.sym} 920 630 0 0 {name=l111 lab=vdd}
 C {lab_pin.sym} 920 600 0 0 {name=l112 lab=vdd}
-T {drives 8 ser_mux2 clocks and 40 um, or clk_word} 880 640 0 0 0.15 0.15 {}
-C {nfet.sym} 1200 600 0 0 {name=N29 model=nmos_lvt l=20n nfin=2}
+T {drives 8 ser_mux2 clocks and 40 um at doubled wire loads} 880 640 0 0 0.15 0.15 {}
+C {nfet.sym} 1200 600 0 0 {name=N29 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1220 570 0 0 {name=l113 lab=pre_q}
 C {lab_pin.sym} 1180 600 0 0 {name=l114 lab=mx}
 C {lab_pin.sym} 1220 630 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 1220 600 0 0 {name=l116 lab=vss}
 T {fanout 4 into the output stage} 1180 640 0 0 0.15 0.15 {}
-C {pfet.sym} 1500 600 0 0 {name=N30 model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 1500 600 0 0 {name=N30 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1520 570 0 0 {name=l117 lab=pre_q}
 C {lab_pin.sym} 1480 600 0 0 {name=l118 lab=mx}
 C {lab_pin.sym} 1520 630 0 0 {name=l119 lab=vdd}
 C {lab_pin.sym} 1520 600 0 0 {name=l120 lab=vdd}
 T {fanout 4 into the output stage} 1480 640 0 0 0.15 0.15 {}
-C {nfet.sym} 1800 600 0 0 {name=N31 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 1800 600 0 0 {name=N31 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 1820 570 0 0 {name=l121 lab=q}
 C {lab_pin.sym} 1780 600 0 0 {name=l122 lab=pre_q}
 C {lab_pin.sym} 1820 630 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 1820 600 0 0 {name=l124 lab=vss}
-T {drives 8 ser_mux2 clocks and 40 um, or clk_word} 1780 640 0 0 0.15 0.15 {}
-C {pfet.sym} 2100 600 0 0 {name=N32 model=pmos_lvt l=20n nfin=8}
+T {drives 8 ser_mux2 clocks and 40 um at doubled wire loads} 1780 640 0 0 0.15 0.15 {}
+C {pfet.sym} 2100 600 0 0 {name=N32 model=pmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 2120 570 0 0 {name=l125 lab=q}
 C {lab_pin.sym} 2080 600 0 0 {name=l126 lab=pre_q}
 C {lab_pin.sym} 2120 630 0 0 {name=l127 lab=vdd}
 C {lab_pin.sym} 2120 600 0 0 {name=l128 lab=vdd}
-T {drives 8 ser_mux2 clocks and 40 um, or clk_word} 2080 640 0 0 0.15 0.15 {}
-C {nfet.sym} 0 800 0 0 {name=N33 model=nmos_lvt l=20n nfin=2}
+T {drives 8 ser_mux2 clocks and 40 um at doubled wire loads} 2080 640 0 0 0.15 0.15 {}
+C {nfet.sym} 0 800 0 0 {name=N33 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 20 770 0 0 {name=l129 lab=pre_qb}
 C {lab_pin.sym} -20 800 0 0 {name=l130 lab=mxb}
 C {lab_pin.sym} 20 830 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 20 800 0 0 {name=l132 lab=vss}
 T {fanout 4 into the output stage} -20 840 0 0 0.15 0.15 {}
-C {pfet.sym} 300 800 0 0 {name=N34 model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 300 800 0 0 {name=N34 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 320 770 0 0 {name=l133 lab=pre_qb}
 C {lab_pin.sym} 280 800 0 0 {name=l134 lab=mxb}
 C {lab_pin.sym} 320 830 0 0 {name=l135 lab=vdd}
 C {lab_pin.sym} 320 800 0 0 {name=l136 lab=vdd}
 T {fanout 4 into the output stage} 280 840 0 0 0.15 0.15 {}
-C {nfet.sym} 600 800 0 0 {name=N35 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 600 800 0 0 {name=N35 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 620 770 0 0 {name=l137 lab=qb}
 C {lab_pin.sym} 580 800 0 0 {name=l138 lab=pre_qb}
 C {lab_pin.sym} 620 830 0 0 {name=l139 lab=vss}
 C {lab_pin.sym} 620 800 0 0 {name=l140 lab=vss}
-T {drives 8 ser_mux2 clocks and 40 um, or clk_word} 580 840 0 0 0.15 0.15 {}
-C {pfet.sym} 900 800 0 0 {name=N36 model=pmos_lvt l=20n nfin=8}
+T {drives 8 ser_mux2 clocks and 40 um at doubled wire loads} 580 840 0 0 0.15 0.15 {}
+C {pfet.sym} 900 800 0 0 {name=N36 model=pmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 920 770 0 0 {name=l141 lab=qb}
 C {lab_pin.sym} 880 800 0 0 {name=l142 lab=pre_qb}
 C {lab_pin.sym} 920 830 0 0 {name=l143 lab=vdd}
 C {lab_pin.sym} 920 800 0 0 {name=l144 lab=vdd}
-T {drives 8 ser_mux2 clocks and 40 um, or clk_word} 880 840 0 0 0.15 0.15 {}
+T {drives 8 ser_mux2 clocks and 40 um at doubled wire loads} 880 840 0 0 0.15 0.15 {}
 C {capa.sym} 0 1200 0 0 {name=C1 m=1 value="\{0.15f*cscale*wire_scale\}"}
 C {lab_pin.sym} 0 1170 0 0 {name=l145 lab=mi_n}
 C {lab_pin.sym} 0 1230 0 0 {name=l146 lab=vss}
