@@ -214,7 +214,7 @@ The figures before come from the CI run of 063da8d and those after from `signoff
 
 ### Serialiser at doubled wire loads
 - With every wire load doubled, ser16 put 29 of 124 bits in the wrong place at ss. On a 3 ns slice of the ss bench deck, s0 changed 67 to 78 ps after the rise of ck1 as drawn and 118 ps after it with doubled loads, and xmain captures it at the rise of ck3, 125 ps after ck1. Most of the 40 ps came from two weak drivers. div2's 8-fin outputs drive 20 um and both 8:4 cells, and `c2i` rose in 46 ps from 10 to 90 % (27 ps as drawn). The AOI22 of each 8:4 cell drove the 15 um run to both ser_mux4 itself, and `s0` fell in 97 ps (56 ps). ser_mux4's 1-fin slave latches slowed as well, so ck3 to `r0` took 47 ps against 36 ps and the window margin fell to 0.88 UI.
-- Each stream now leaves its 8:4 cell through an inverter of 16 and 14 fins placed beside it, and both ser_mux4 swap their outputs to undo the inversion (8 devices more in ser16 and in the lane). div2's output stage went from 2 and 8 fins to 4 and 16. In ser_mux4 the input latches went from 2 to 4 fins, which cut the retiming setup from 34.1 to 22.8 ps at ss with doubled loads (bench `ser16_setup` run outside signoff), and the slave latches from 1 to 2 fins. The ser16 bench now reads the retimed bit from `rb`, because the streams arrive inverted.
+- Each stream now leaves its 8:4 cell through an inverter of 16 and 14 fins placed beside it, and both ser_mux4 swap their outputs to undo the inversion (8 devices more in ser16 and in the lane). div2's output stage went from 2 and 8 fins to 4 and 16. div2 also clocks deser16, whose bench has not been run with the new outputs. In ser_mux4 the input latches went from 2 to 4 fins, which cut the retiming setup from 34.1 to 22.8 ps at ss with doubled loads (bench `ser16_setup` run outside signoff), and the slave latches from 1 to 2 fins. The ser16 bench now reads the retimed bit from `rb`, because the streams arrive inverted.
 - With these changes ser16 meets every row at tt, ss and ff as drawn and at ss with doubled loads (`signoff sim` on a working copy with the netlists and ser16 bench of commit c04491d). At ss with doubled loads the stream setup slack is 28.9 ps against 6.9 ps before and the window margin 1.226 UI. As drawn the window margin is 1.166, 1.205 and 1.140 UI at tt, ss and ff, and the stream hold slack at ff is 30.8 ps. The supply power rises from 304, 282 and 356 uW to 324, 298 and 381 uW at tt, ss and ff.
-- The stream buffers alone gave at most 18.7 ps of stream setup slack on the slice (6, 10, 16 and 24 fins gave 12.1, 18.0, 18.7 and 17.5 ps), and the bench still found 14 wrong bits. Buffers behind div2 on the 2 GHz pairs and a helper inverter from `c2ib` to `c2i` were tried on the slice and not kept. Each sped up one phase of a pair and delayed the other, and the AOI22 waits for the later one, so the slack fell to 14.1 and 16.3 ps.
+- The stream buffers alone gave at most 18.7 ps of stream setup slack on the slice (6, 10, 16 and 24 fins gave 12.1, 18.0, 18.7 and 17.5 ps), and the bench, with the 2-fin slave latches as well, still found 14 wrong bits at ss with doubled loads. Buffers behind div2 on the 2 GHz pairs and a helper inverter from `c2ib` to `c2i` were tried on the slice and not kept. Each sped up one phase of a pair and delayed the other, and the AOI22 waits for the later one, so the slack fell to 14.1 and 16.3 ps.
 - With the wires as drawn, the fwd_clock replica's single-ended half-periods leaned the other way at tt and ff (61.4 and 63.6 ps at tt) and nearly balanced at ss. With doubled loads `cd` no longer reached the rails at ss (0.036 to 0.593 V), and its low level sat closer to its rail than its high level, so its half-periods spread to 59.46 and 65.54 ps. The output PMOS of ser_mux4 went from 14 to 16 fins, which gives 60.44 and 64.56 ps there. As drawn the same output gives 60.17 and 64.83 ps at tt, 60.44 and 64.56 ps at ss and 60.30 and 64.70 ps at ff (bench `fwd_clock`, `signoff sim`, commit c04491d with the shunt below). With the 2-fin slave latches the fwd_clock operating point stopped at ff on `ck0` after gmin and source stepping, and with 100 Gohm node shunts in place of 1 Tohm it converges.
