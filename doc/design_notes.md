@@ -218,4 +218,4 @@ The figures before come from the CI run of 063da8d and those after from `signoff
 - With these changes ser16 meets every row at tt, ss and ff as drawn and at ss with doubled loads (`signoff sim` on a working copy with the netlists and ser16 bench of commit c04491d). At ss with doubled loads the stream setup slack is 28.9 ps against 6.9 ps before and the window margin 1.226 UI. As drawn the window margin is 1.166, 1.205 and 1.140 UI at tt, ss and ff, and the stream hold slack at ff is 30.8 ps. The supply power rises from 304, 282 and 356 uW to 324, 298 and 381 uW at tt, ss and ff.
 - The stream buffers alone gave at most 18.7 ps of stream setup slack on the slice (6, 10, 16 and 24 fins gave 12.1, 18.0, 18.7 and 17.5 ps), and the bench, with the 2-fin slave latches as well, still found 14 wrong bits at ss with doubled loads. Buffers behind div2 on the 2 GHz pairs and a helper inverter from `c2ib` to `c2i` were tried on the slice and not kept. Each sped up one phase of a pair and delayed the other, and the AOI22 waits for the later one, so the slack fell to 14.1 and 16.3 ps.
 - With the wires as drawn, the fwd_clock replica's single-ended half-periods leaned the other way at tt and ff (61.4 and 63.6 ps at tt) and nearly balanced at ss. With doubled loads `cd` no longer reached the rails at ss (0.036 to 0.593 V), and its low level sat closer to its rail than its high level, so its half-periods spread to 59.46 and 65.54 ps. The output PMOS of ser_mux4 went from 14 to 16 fins, which gives 60.44 and 64.56 ps there. As drawn the same output gives 60.17 and 64.83 ps at tt, 60.44 and 64.56 ps at ss and 60.30 and 64.70 ps at ff (bench `fwd_clock`, `signoff sim`, commit c04491d with the shunt below). With the 2-fin slave latches the fwd_clock operating point stopped at ff on `ck0` after gmin and source stepping, and with 100 Gohm node shunts in place of 1 Tohm it converges.
-- With doubled loads at tt and ff the wider PMOS overshoots. The replica's single-ended half-periods are 59.29 and 65.71 ps at tt, which misses 59.5 to 65.5, and 59.51 and 65.49 ps at ff (61.46 and 63.54 ps and 60.85 and 64.15 ps with 14 fins, bench `fwd_clock`, `signoff sim --at wire_scale=2`, commit c04491d). The differential half-periods stay within 0.01 ps of 62.5. A PMOS of 15 fins lies between the two results but has not been run.
+- With doubled loads at tt and ff the wider PMOS overshoots. The replica's single-ended half-periods are 59.29 and 65.71 ps at tt, which misses 59.5 to 65.5, and 59.51 and 65.49 ps at ff (bench `fwd_clock`, `signoff sim --at wire_scale=2`, commit c04491d). With 14 fins they were 61.46 and 63.54 ps at tt and 60.85 and 64.15 ps at ff (stored runs of the wire-load study, commit 64261e6). The differential half-periods stay within 0.01 ps of 62.5. A PMOS of 15 fins lies between the two results but has not been run.
