@@ -291,7 +291,7 @@ The bench figures of the final sizing come from `signoff sim`, one corner a run,
 - The replica sweep of bench `zcal` held each code for 200 ps. At ss the pad settles with a time constant of about 33 ps as drawn and 35 to 40 ps with doubled loads, and a pull-down step that turns group 6 on (code 60 to 64) first lifts zcal_mid by more than 100 mV for about 100 ps, because group 6's enable comes through a 1-fin inverter. With doubled loads the last 40 ps of a window then moved by up to 1.6 mV (zcal_mid at code 64) and 0.54 mV on the pad at code 8, where the bench stopped. The engine waits 32 ns after each code step, so the product settles with a wide margin, and the bench's sweep now holds each code for 300 ps. The worst window then moves by 0.16 mV on the pad (ss, doubled loads). The longer windows also take part of the Ccmp bias out of the pull-up reading, so `zcal_pu_match` moves from 0.608 to 0.502 % at tt, from -0.378 to -0.529 % at ss and from -0.007 to -0.076 % at ff (`signoff sim`, against the CI run of 7a0a772). The model's characterisation keeps its own 200 ps replica windows, so the model's parameters do not move.
 - With both benches changed, every driver and zcal row is met at tt, ss and ff as drawn and with doubled loads (`signoff sim`, commit deff99d). The static run is 1.5 ns longer (13.8 ns), the power run 0.5 ns longer (2.35 ns) and the replica sweep 50 % longer. With a load average of 6 to 7.5 on the 8 cores, bench `driver` took 111, 128 and 116 CPU s at tt, ss and ff and bench `zcal` 166, 158 and 169 CPU s, of which the replica deck took 63, 59 and 60 s.
 
-### Serialiser at doubled wire loads
+#### Serialiser
 - With every wire load doubled, ser16 put 29 of 124 bits in the wrong place at ss. On a 3 ns slice of the ss bench deck, s0 changed 67 to 78 ps after the rise of ck1 as drawn and 118 ps after it with doubled loads, and xmain captures it at the rise of ck3, 125 ps after ck1. Most of the 40 ps came from two weak drivers. div2's 8-fin outputs drive 20 um and both 8:4 cells, and `c2i` rose in 46 ps from 10 to 90 % (27 ps as drawn). The AOI22 of each 8:4 cell drove the 15 um run to both ser_mux4 itself, and `s0` fell in 97 ps (56 ps). ser_mux4's 1-fin slave latches slowed as well, so ck3 to `r0` took 47 ps against 36 ps and the window margin fell to 0.88 UI.
 - Each stream now leaves its 8:4 cell through an inverter of 16 and 14 fins placed beside it, and both ser_mux4 swap their outputs to undo the inversion (8 devices more in ser16 and in the lane). div2's output stage went from 2 and 8 fins to 4 and 16. div2 also clocks deser16, whose bench has not been run with the new outputs. In ser_mux4 the input latches went from 2 to 4 fins, which cut the retiming setup from 34.1 to 22.8 ps at ss with doubled loads (bench `ser16_setup` run outside signoff), and the slave latches from 1 to 2 fins. The ser16 bench now reads the retimed bit from `rb`, because the streams arrive inverted.
 - With these changes ser16 meets every row at tt, ss and ff as drawn and at ss with doubled loads (`signoff sim` on a working copy with the netlists and ser16 bench of commit c04491d). At ss with doubled loads the stream setup slack is 28.9 ps against 6.9 ps before and the window margin 1.226 UI. As drawn the window margin is 1.166, 1.205 and 1.140 UI at tt, ss and ff, and the stream hold slack at ff is 30.8 ps. The supply power rises from 304, 282 and 356 uW to 324, 298 and 381 uW at tt, ss and ff.
