@@ -34,14 +34,17 @@ SAMPLER_LATEST = 60e-12
 # Gear integration with a 4 ps step limit stops at ff with a time step too
 # small on ckd, so both decks integrate with the trapezoidal rule.
 MAX_STEP = 4e-12
+CHECK_STEP = 2e-12
 
 # Gmin stepping never converges on the word check and costs about 2600
 # iterations before source stepping finds the same operating point, so the
 # check starts with source stepping. The sweep keeps gmin stepping, which
 # converges on it at ss and ff, where source stepping would start its
-# dividers in the other state.
+# dividers in the other state. With div2's 16-fin outputs the check's step
+# collapsed on ckd at ff, so it runs with a 2 ps step limit and a 1 pS shunt
+# on every node.
 SWEEP_OPTIONS = ".options method=trap"
-CHECK_OPTIONS = ".options method=trap gminsteps=0"
+CHECK_OPTIONS = ".options method=trap gminsteps=0 rshunt=1e12"
 
 # First-stage sweep. Each test launch follows a bit launched at SAFE_LAUNCH
 # and carries the opposite value, so a late test bit and an early one that
@@ -131,7 +134,7 @@ Clrclk rclk_word 0 {{0.2f*50*cscale*wire_scale + 2f}}
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 0.5p {stop:.6g} 0 {MAX_STEP:.4g}
+tran 0.5p {stop:.6g} 0 {CHECK_STEP:.4g}
 wrdata deser.txt v(rclk_word) {' '.join(f'v(rxd{k})' for k in range(WIDTH))} i(vdes)
 echo {DONE}
 .endc

@@ -21,7 +21,7 @@ The plan was read against the specification before any circuit was drawn, and la
      - The unmatched clock path drifts 0.17 UI at ss, and a 1.5 UI chain lands on the data crossing. The clock swing also moved with the mode.
      - serious
      - Whole clock path, sampler lag included, held to 0.5 UI at tt. The clock lane is terminated in both modes.
-     - Bench ``clk_rx`` at every corner with the short and the long channel. The lane at ss and ff runs in CI. Row ``model_prbs_switch`` (bench ``model``, every corner). The datasheet's phase scan is not built yet.
+     - Bench ``clk_rx`` at every corner with the short and the long channel. The lane at ss and ff runs in CI. Row ``model_prbs_switch`` (bench ``model``, every corner). The model's sampling-phase scan in both modes (``make margins``, ``doc/margins.md``, in the datasheet).
    * - R3
      - All four 4:1 mux inputs changed inside one select window, costing a quarter of the bits 20 ps at ss.
      - serious
@@ -31,7 +31,7 @@ The plan was read against the specification before any circuit was drawn, and la
      - The eye budget understated ISI and counted reflections twice. The corrected worst-case eye at ss is 113 to 153 mVppd against 120.
      - serious
      - ISI from the computed cursors. Up to 15 driver units take the inverted previous bit (post-cursor de-emphasis).
-     - Row ``eye_height`` at ss on transistors (171.5 mVppd, bench ``lane``), and the model's worst-case eye printed beside its PRBS7 eye (bench ``model``). The datasheet's eyes are not built yet.
+     - Row ``eye_height`` at ss on transistors (171.5 mVppd, bench ``lane``), and the model's worst-case eye printed beside its PRBS7 eye (bench ``model``). The budget gives the worst-case eye with and without de-emphasis at every corner (``doc/budget.md``), and the datasheet the eyes of both modes.
    * - R5
      - A truncating 6-bit search plus the inherited pull-up error misses 45 to 55 ohm on the pull-down.
      - serious
@@ -71,7 +71,7 @@ The plan was read against the specification before any circuit was drawn, and la
      - An unterminated clock lane costs 7.8 mW in short mode.
      - moderate
      - The clock lane stays terminated in both modes.
-     - ``lane_rx`` has the clock termination always on. The short-mode lane and its energy row are not built yet.
+     - ``lane_rx`` has the clock termination always on. Bench ``lane_short`` at tt in CI (row ``energy_short``, stretch).
    * - R13
      - De-emphasis units inside the binary code groups vanish at many codes (72 = 64 + 8 at tt, 96 = 64 + 32 at ss), and with unequal pull-up and pull-down codes the impedance moves with the data.
      - serious
