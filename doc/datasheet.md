@@ -67,6 +67,8 @@ Long mode drives the 7 dB trace into the switched 100 ohm termination with de-em
 | CPU seconds a bit of the transistor lane | 5.22 | 4.60 | 5.41 | not run | not run | not run |
 <!-- end of table -->
 
+![eyes at the sampler input, both modes at tt and ss, as drawn and with doubled wire loads](../plots/eyes.png)
+
 The receive pads in short mode swing above the supply and below ground because the open end doubles the incident wave. The figures are the extremes over the compared bits.
 
 ### Calibration and offsets
@@ -148,7 +150,6 @@ The margin scans run on the model after training from reset. The phase scan move
 ## Plots
 
 ![channel loss](../plots/channel_loss.png)
-![eye at the sampler input, long mode, ss](../plots/eye_ss.png)
 ![training trace on the model, tt](../plots/model_training_tt.png)
 
 ## Where the figures come from
