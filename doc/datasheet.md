@@ -2,7 +2,7 @@
 
 The lane carries one bit of a bundle at 16 Gb/s from a switch core die to an I/O chiplet across an organic package, on ASAP7 at 0.70 V +-5 % from 0 to 100 C. The transmitter is a segmented series-source-terminated driver whose output impedance is calibrated to the 50 ohm line, so a wave reflected by an open or lightly loaded receiver is absorbed at the source. The same lane serves two chiplets. In short mode (near chiplet, 2 dB at 8 GHz) the data receiver is left open and sees the doubled incident wave, and in long mode (far chiplet, 7 dB) a 100 ohm differential termination is switched in. An 8 GHz half-rate clock is forwarded on a copy of the data path, which is terminated in both modes, and two StrongARM samplers with trim DACs take the data on its two edges. The lane trains itself from reset: the logic calibrates the driver's impedance against the bundle's reference resistor, trims both samplers, finds the word boundary and checks PRBS. A mode change keeps every code.
 
-The deliverables are the transistor-level lane (`lane_tx` on the TX die, `lane_rx` on the RX die, and one calibration replica per bundle), the synthesisable logic (`lane_ctrl` per lane, `zcal_engine` per bundle) and the real-number model of every block. Every figure below names the run that made it and says whether it comes from the schematic (transistor-level ngspice on the ASAP7 BSIM-CMG models with estimated wire loads) or from the model (the real-number SystemVerilog model running the real logic in Verilator). Nothing comes from an extracted layout, because nothing analog is drawn on this kit. The channels are our own RLGC models, and no compliance with a standard is claimed.
+The deliverables are the transistor-level lane (`lane_tx` on the TX die, `lane_rx` on the RX die, and one calibration replica per bundle), the synthesisable logic (`lane_ctrl` per lane, `zcal_engine` per bundle) and the real-number model of every block. The table at the end names the run that each bench's figures come from, and every row says whether it comes from the schematic (transistor-level ngspice on the ASAP7 BSIM-CMG models with estimated wire loads) or from the model (the real-number SystemVerilog model running the real logic in Verilator). Nothing comes from an extracted layout, because nothing analog is drawn on this kit. The channels are our own RLGC models, and no compliance with a standard is claimed.
 
 ## Ports
 
