@@ -114,7 +114,16 @@ The whole `.ci/run` on a clean clone with an empty HOME took 62 minutes on 8 cor
 | `make lane` | netlists the leaf cells and runs the lane at tt (the model run first, then the transistor lane), printing its figures; about 45 CPU minutes on one core |
 | `make test` | netlists the cells, runs the unit tests and the whole sign-off, `signoff run signoff/lane.toml`; about 62 minutes on 8 cores |
 
-`.ci/run` installs the Debian and Python packages that these use (`requirements.txt`) and then calls `make test`. `make channels` regenerates the package traces from `channel/generate.py`. The machine must have ngspice, xschem, Verilator, Icarus Verilog, the ASAP7 kit under `PDK_ROOT` and `signoff`.
+`.ci/run` installs the Debian and Python packages that these use (`requirements.txt`) and then calls `make test`. `make channels` regenerates the package traces from `channel/generate.py`.
+
+The longer sweeps are make targets, and each records what it ran:
+
+| command | what it does |
+|---|---|
+| `make wires2 JOBS=N` | every block bench, the model bench and both lanes at tt, ss and ff with every wire load doubled, and the short-mode lane at ss and ff as drawn; writes `doc/wire_loads.md` with the commit, command and exit status of each run, failures included. About 8 CPU hours |
+| `make margins CORNER=C PARAMS=FILE` | the sampling-phase and offset scans on the model from a model bench's parameters, then `doc/margins.md` and the margin plots; about 7 CPU minutes a corner |
+| `make budget` | the link budget and the bathtub plots from the model bench's tt run (`doc/budget.md`) |
+| `make zcal-loop CORNER=C` | the impedance calibration in closed loop on transistors at one corner | The machine must have ngspice, xschem, Verilator, Icarus Verilog, the ASAP7 kit under `PDK_ROOT` and `signoff`.
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It runs every bench at the tt, ss and ff corners of process, supply and temperature and holds each figure to the specification's limits, which the project keeps in `signoff/lane.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, the project's one list of what is not met or not built yet, each row with its reason and best figure.
 
@@ -129,11 +138,12 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 | `tb/` | the logic bench around the model and the Icarus reset test |
 | `channel/` | the channel generator and the two generated package traces |
 | `benches/` | ngspice decks and command benches |
+| `budget/` | the link budget and its statistical eye, in numpy and scipy |
 | `measure/` | measurements (PRBS compare, eye, energy, loss, pulse response, timing, mismatch) and the ngspice runner |
 | `tests/` | unit tests of every measurement; `tests/faults/` holds the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | ports, logic, model, design review table, design notes, crossed corners and the bench figures |
-| `plots/` | channel loss, the eye at ss and the model's training trace |
+| `doc/` | the datasheet, ports, logic, model, link budget, margin scans, wire loads, design review table, design notes, crossed corners and the bench figures |
+| `plots/` | channel loss, the eyes of both modes, bathtubs, margin scans and the model's training trace |
 
 Cell ports are in `doc/ports.md`, the logic's registers in `doc/logic.md` and the model in `doc/model.md`. The findings of the design review and the test or run that covers each are in `doc/design_review.rst`, the failures met on the way in `doc/design_notes.md`, and the crossed corners in `doc/crossed_corners.md`.
 
