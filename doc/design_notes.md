@@ -223,6 +223,7 @@ The figures before come from the CI run of 063da8d and those after from `signoff
 - With the check changed the short-mode lane at tt gives 0 errors in 256 compared bits, an 848.4 mVppd by 0.760 UI eye at the sampler input and 0.288 pJ/bit against the 0.4 stretch, of which the serialiser and driver take 0.213, the receive data path 0.025, an eighth of the clock lane 0.032 and the bench inputs 0.018 pJ/bit. The open receiver doubles the incident wave, and the receive pads reach 53 mV above vdd and 57 mV below ground. The model on the same bits gives 942.1 mVppd and 0.866 UI (11.0 % and 14.0 % from the transistors). The run takes 1665 CPU s in the lane deck (4.94 s a bit) and 2274 s in all with the model run (bench `lane_short`, `signoff sim`, tt, commit dc02248).
 - The lane's supply ports were split by die (`vdd_tx`, `vddc_tx`, `vdd_rx`, `vddc_rx`) for the energy split. The long-mode deck of the first 1.3 ns (the clk_word timing run at tt) gives the same 859 time points as the CI run of 7a0a772, its waveforms agree within 3 uV and its mean supply currents within 0.001 %. Its Newton iterations fell from 3573 to 3037 and its CPU time from 102 to 92 s (both decks run on this machine beside one other run), because the search for the operating point took a shorter path (3.8 against 21 CPU s).
 - clk_rx sits on the receive die's `vdd` with the samplers and deser16, so the energy split counts it in the receive data path. A block split between the two needs a supply port of its own on lane_rx.
+- At ff as drawn the short-mode lane found no operating point (`make short-corners`, commit d85cc57): gmin stepping with 1 Tohm shunts ran 868 CPU s and failed, Newton's method with either shunt failed at once, and gmin stepping with 10 Gohm shunts failed after 124 CPU s with a singular matrix at an internal node of deser16's divider. The bench then started from zero, and its clk_word run stopped with "timestep too small" at 1.08 ns on the driver's internal data node `xlane.xtx.xdrv.d_i`. The run gave no figure. The long-mode lane at ff and R1 at ff (bench `r1`, `signoff sim`, commit d85cc57) find their operating points, so the open receiver's floating pads are the likely difference. It was not fixed. At ss the first method alone took about 15 minutes.
 
 ### Wire loads
 - With every wire load doubled (wire_scale 2) the model bench and the lane bench stopped at ss in the short-mode pulse deck, because the driver's pads never crossed zero after the launch (`signoff sim --at wire_scale=2`, commit 64261e6). With the far end of the short channel open, a one-UI pulse at the pads only reaches about zero for the first round trip. It cleared zero by 4.4 mV at ss in the CI run of 7a0a772 and stayed 26 mV below it with doubled loads. The zero crossing also marked the top of the pulse, not its edge, so the short-mode data pulse sat 10.3, 12.0 and 11.6 ps late at tt, ss and ff (stored pulse decks of that CI run). Short mode now takes both pad crossings at half the pulse's own height, which puts its launch within 2.5 to 5 ps of the long-mode one. Long mode keeps the zero crossing, so its figures do not move.
