@@ -218,6 +218,35 @@ def printed_figures(folder, figure):
     return found
 
 
+def limit_text(spec):
+    parts = [f"at least {spec['min']:g}"] if "min" in spec else []
+    parts += [f"at most {spec['max']:g}"] if "max" in spec else []
+    return ", ".join(parts)
+
+
+def stopped_run(folder, specs):
+    """Lines for a run that was stopped before signoff wrote its table: each bench's printed figures."""
+    out = ["The run was stopped before signoff wrote its table, so no row was judged. The figures are the "
+           "benches' own printed lines, and none marks a run that was stopped before it printed one.", "",
+           "| Row | Where | Figure | Unit | Limit |", "|---|---|---|---|---|"]
+    skipped = []
+    for row, spec in specs.items():
+        bench = spec["figure"].partition(".")[0]
+        if not (folder / "spec" / bench).is_dir():
+            continue
+        try:
+            entries = printed_figures(folder, spec["figure"])
+        except RunError:
+            skipped.append(row)
+            continue
+        for entry in entries:
+            figure = "none" if entry["value"] is None else number(entry["value"]) + " (printed)"
+            out.append(f"| {row} | {entry['where']} | {figure} | {spec.get('unit', '')} | {limit_text(spec)} |")
+    if skipped:
+        out += ["", f"Rows whose bench was stopped mid-run: {', '.join(skipped)}."]
+    return out + [""]
+
+
 def read_ci(folder):
     """Figure by row name and corner from a CI run at wire_scale 1."""
     figures = {}
@@ -286,6 +315,10 @@ def render(runs, config, ci=None, ci_commit=None):
             continue
         out += [f"| Finished | {record.get('finished', '')} |", f"| Exit status | {record['exit_status']} |", ""]
 
+        # a run ended by a signal (exit status 128 and up) has no table; any other run must have one
+        if record["exit_status"] >= 128 and not (folder / "spec" / "table.md").exists():
+            out += stopped_run(folder, specs)
+            continue
         rows = read_run(folder, names, specs)
         header = "| Row | Where | Figure | Unit |"
         rule = "|---|---|---|---|"

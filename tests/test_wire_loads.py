@@ -60,6 +60,16 @@ def test_unfinished_run_is_listed_unread(runs):
     assert "had not finished" in text.split("## lanes")[1]
 
 
+def test_stopped_run_lists_the_printed_figures(runs):
+    record = json.loads((runs / "blocks.run.json").read_text())
+    record["exit_status"] = 143
+    (runs / "blocks.run.json").write_text(json.dumps(record))
+    (runs / "blocks" / "spec" / "table.md").unlink()
+    text = wl.render(runs, CONFIG).split("## lanes")[0]
+    assert "stopped before signoff wrote its table" in text
+    assert "(printed)" in text
+
+
 def test_start_and_finish_record(tmp_path):
     folder = tmp_path / "lanes"
     assert wl.main(["start", str(folder), "--", "signoff", "sim", "x"]) == 0
