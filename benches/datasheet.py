@@ -53,11 +53,19 @@ class Runs:
     def folder_name(corner, scale):
         return corner if scale == 1 else f"{corner}_wire_scale_{float(scale):.1f}"
 
+    @staticmethod
+    def folder_names(corner, scale):
+        """signoff run writes an at-row's folder as tt_wire_scale_2, signoff sim as tt_wire_scale_2.0."""
+        if scale == 1:
+            return [corner]
+        return [f"{corner}_wire_scale_{float(scale):.1f}", f"{corner}_wire_scale_{scale:g}"]
+
     def run(self, bench, corner, scale):
         """(figures, label) of the first source that ran BENCH there, or (None, None)."""
         for spec, label in self.sources:
-            log = spec / bench / self.folder_name(corner, scale) / "command.log"
-            if log.exists():
+            log = next((spec / bench / name / "command.log" for name in self.folder_names(corner, scale)
+                        if (spec / bench / name / "command.log").exists()), None)
+            if log is not None:
                 self.used.setdefault(label, set()).add(f"{bench} {corner}" + ("" if scale == 1 else " 2x"))
                 return read_figures(log), label
         return None, None
@@ -126,8 +134,10 @@ def ber_margins(runs, corner, scale):
     from budget import link_budget
 
     for spec, label in runs.sources:
-        folder = spec / "model" / runs.folder_name(corner, scale)
-        if (folder / "model.params").exists() and (folder / "model_run.log").exists():
+        folder = next((spec / "model" / name for name in runs.folder_names(corner, scale)
+                       if (spec / "model" / name / "model.params").exists()
+                       and (spec / "model" / name / "model_run.log").exists()), None)
+        if folder is not None:
             break
     else:
         return None

@@ -22,11 +22,12 @@ class MontageError(RuntimeError):
 
 def run_folder(spec_folders, bench, corner, scale):
     """The first spec folder that holds an eye plot of BENCH at CORNER and wire_scale SCALE."""
-    name = corner if scale == 1 else f"{corner}_wire_scale_{float(scale):.1f}"
+    names = [corner] if scale == 1 else [f"{corner}_wire_scale_{float(scale):.1f}", f"{corner}_wire_scale_{scale:g}"]
     for spec in spec_folders:
-        path = Path(spec) / bench / name / "eye.png"
-        if path.exists():
-            return path
+        for name in names:
+            path = Path(spec) / bench / name / "eye.png"
+            if path.exists():
+                return path
     return None
 
 

@@ -92,3 +92,9 @@ def test_unknown_table_and_missing_sources_fail(tmp_path):
         datasheet.fill(template("eyes", "sources"), runs)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.fill(template("modes_1x"), runs)
+
+
+def test_an_at_row_folder_of_signoff_run_is_found(tmp_path):
+    ci = tmp_path / "ci"
+    log(ci, "lane", "ss_wire_scale_2", "eye_height_mv = 95\n")
+    assert datasheet.Runs(ci, "CI").figure("lane", "eye_height_mv", "ss", 2) == 95
