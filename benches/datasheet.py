@@ -62,13 +62,17 @@ class Runs:
 
     def run(self, bench, corner, scale):
         """(figures, label) of the first source that ran BENCH there, or (None, None)."""
+        found = []
         for spec, label in self.sources:
             log = next((spec / bench / name / "command.log" for name in self.folder_names(corner, scale)
                         if (spec / bench / name / "command.log").exists()), None)
             if log is not None:
-                self.used.setdefault(label, set()).add(f"{bench} {corner}" + ("" if scale == 1 else " 2x"))
-                return read_figures(log), label
-        return None, None
+                found.append((read_figures(log), label))
+        # a run that printed nothing yet (still running, or stopped early) gives way to one that did
+        chosen = next((item for item in found if item[0]), found[0] if found else (None, None))
+        if chosen[1] is not None:
+            self.used.setdefault(chosen[1], set()).add(f"{bench} {corner}" + ("" if scale == 1 else " 2x"))
+        return chosen
 
     def figure(self, bench, name, corner, scale=1):
         figures, _ = self.run(bench, corner, scale)

@@ -98,3 +98,14 @@ def test_an_at_row_folder_of_signoff_run_is_found(tmp_path):
     ci = tmp_path / "ci"
     log(ci, "lane", "ss_wire_scale_2", "eye_height_mv = 95\n")
     assert datasheet.Runs(ci, "CI").figure("lane", "eye_height_mv", "ss", 2) == 95
+
+
+def test_a_run_without_figures_gives_way_to_one_with_them(tmp_path):
+    ci = tmp_path / "ci"
+    log(ci, "lane", "ss_wire_scale_2", "lane: the model run is still going\n")
+    wires2 = tmp_path / "wires2"
+    log(wires2 / "lanes", "lane", "ss_wire_scale_2.0", "eye_height_mv = 95\n")
+    (wires2 / "lanes.run.json").write_text(json.dumps({"commit": "0123456789abcdef"}))
+    runs = datasheet.Runs(ci, "CI", wires2)
+    assert runs.figure("lane", "eye_height_mv", "ss", 2) == 95
+    assert runs.figure("lane", "eye_height_mv", "tt", 2) is None

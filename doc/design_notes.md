@@ -242,7 +242,7 @@ The figures before come from the CI run of 063da8d and those after from `signoff
 - R1 counts no edge of rclk_word at ss with doubled loads, and the lane run at ss (outside signoff, with the codes of its own model run put in by hand) stopped for the same reason. On the clk_rx delay deck at ss with doubled loads, `ckd` swings only from 0.07 to 0.35 V and `ckdb` from 0.12 to 0.43 V, so the div2 behind them never toggles. As drawn at ss they swing from 0.02 to 0.52 V and 0.04 to 0.56 V, which already leaves little margin. The `ckd` and `ckdb` stages (5 and 4 fins with a 10-fin enable device) drive the divider and 30 um of wire. Doubling them (10 and 8 fins, 20-fin enable) restores the swing of the drawn load (0.03 to 0.51 V) and the divider toggles again, but the larger gate load on `ya` and `yb` moves the sampler clock path to 0.502 UI at tt, 0.395 UI at ff and 0.788 UI at ss with doubled loads (delay deck with the bench's sampler lags, not committed). `ckd` then rises 3 ps before `ck` at tt, which the deser16 windows would have to be checked for.
 - Both changes together (the 30 and 20-fin output stage with a 44-fin enable and 8-fin drivers, and the doubled `ckd` and `ckdb` stages) were run through bench clk_rx in a scratch copy of commit 67d1956 (`signoff sim --at wire_scale=1,2`). The delay is 0.471 UI at tt as drawn and 0.528 UI doubled, and 0.579 and 0.675 UI at ss. At ff the lag deck found no operating point as drawn or doubled (gmin stepping, source stepping and the transient operating point all failed), so the sizing is not committed. With it, R1 at ss with doubled loads counts 2 edges of rclk_word again and meets every one of its rows (340 CPU s, same scratch copy).
 
-- The lane at ss with doubled wire loads was run three times. At commit 64261e6 its model run stopped in the short-mode pad crossing, at facb8d0 the model put the sampling instant outside the eye (4414 errors in 100800 bits) and a transistor run with those codes found no rising edge of rclk_word, because ckd swung only 0.07 to 0.35 V. After the clk_rx, ser16 and deser16 resizes and the driver and zcal bench windows below, every block bench meets its rows at ss with doubled loads and the model gives 0 errors there with a BER 1e-12 margin of 0.341 UI, but the transistor lane gives 40 errors in 96 compared bits (the aligned stream drops out after six words), an eye of 95.0 mVppd by 0.416 UI against the model's 133.2 mVppd by 0.486 UI on the same bits, with the transistors' eye centre at 0.359 UI against the model's 0.484 UI (`make wires2-lanes`, commit d85cc57). At tt and ff with doubled loads the lane meets every row. The gap between the model and the transistors at ss with doubled loads was not taken apart, so rows wires2_prbs and wires2_bits stay pending.
+- The lane at ss with doubled wire loads was run three times. At commit 64261e6 its model run stopped in the short-mode pad crossing, at facb8d0 the model put the sampling instant outside the eye (4414 errors in 100800 bits) and a transistor run with those codes found no rising edge of rclk_word, because ckd swung only 0.07 to 0.35 V. After the clk_rx, ser16 and deser16 resizes and the driver and zcal bench windows below, every block bench meets its rows at ss with doubled loads and the model gives 0 errors there with a BER 1e-12 margin of 0.341 UI, but the transistor lane gives 40 errors in 96 compared bits (the aligned stream drops out after six words), an eye of 95.0 mVppd by 0.416 UI against the model's 133.2 mVppd by 0.486 UI on the same bits, with the transistors' eye centre at 0.359 UI against the model's 0.484 UI (`make wires2-lanes`, commit d85cc57). At tt and ff with doubled loads the lane meets every row. The gap between the model and the transistors at ss with doubled loads was not taken apart, so rows wires2_prbs and wires2_bits stay pending. Short mode at ss with doubled loads also fails, with 99 errors in 240 compared bits and a 268.0 mVppd by 0.360 UI eye against the model's 727.2 mVppd by 0.205 UI on the same bits (`make wires2-lanes`, commit d85cc57). It has no row in CI.
 
 #### Deserialiser
 - With every wire load doubled, deser16 gave 5 wrong bits of 208 at ss, all on `rxd5` and `rxd13` (`signoff sim --at wire_scale=2`, commit 64261e6). We reran that word-check deck with the nets of every stage written out (104 CPU s) and checked each cell against its own input. Only Xo20 took wrong bits, on its `q1` output, which captures `o0` as `c2q` rises. The odd first stage is clocked by `c4ib`, half a `ckd` period after the even one, so `o0` changes about 60 ps before `c2q` rises where `e0` has about 120 ps. Xo1's 3-fin output inverter drives the doubled 10 um wire and the inputs of Xo20 and Xo21, whose pass gates must overdrive the capture keepers, and `o0` stalled between 0.53 and 0.60 V for about 75 ps. It sat at 0.58 V when `c2q` crossed mid-supply.
