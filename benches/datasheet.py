@@ -29,7 +29,7 @@ class Runs:
     A run is a folder BENCH/CORNER (wire_scale 1) or BENCH/CORNER_wire_scale_2.0 under some spec/.
     """
 
-    def __init__(self, ci, ci_label, wires2=None):
+    def __init__(self, ci, ci_label, wires2=None, extra=()):
         self.sources = []
         ci = Path(ci)
         if not (ci / "spec").is_dir():
@@ -47,6 +47,10 @@ class Runs:
                     raise DatasheetError(f"{record}: not a run record") from None
                 if folder.is_dir():
                     self.sources.append((folder, f"make wires2 ({record.name[:-len('.run.json')]}) at {commit}"))
+        for label, spec in extra:
+            if not Path(spec).is_dir():
+                raise DatasheetError(f"{spec}: missing")
+            self.sources.append((Path(spec), label))
         self.used = {}
 
     @staticmethod
@@ -241,11 +245,13 @@ def main(argv=None):
     parser.add_argument("ci", help="signoff run folder, for example build/signoff/lane")
     parser.add_argument("--ci-label", required=True, help="how the datasheet names that run")
     parser.add_argument("--wires2", help="folder of make wires2, for example build/wires2")
+    parser.add_argument("--extra", nargs=2, action="append", default=[], metavar=("LABEL", "SPEC"),
+                        help="another run's spec folder, searched after the others")
     parser.add_argument("--datasheet", default=str(ROOT / "doc" / "datasheet.md"))
     args = parser.parse_args(argv)
     try:
         path = Path(args.datasheet)
-        runs = Runs(args.ci, args.ci_label, args.wires2)
+        runs = Runs(args.ci, args.ci_label, args.wires2, args.extra)
         path.write_text(fill(path.read_text(), runs))
     except (DatasheetError, OSError, KeyError, ValueError) as error:
         print(f"datasheet: {error}", file=sys.stderr)

@@ -109,3 +109,16 @@ def test_a_run_without_figures_gives_way_to_one_with_them(tmp_path):
     runs = datasheet.Runs(ci, "CI", wires2)
     assert runs.figure("lane", "eye_height_mv", "ss", 2) == 95
     assert runs.figure("lane", "eye_height_mv", "tt", 2) is None
+
+
+def test_an_extra_run_comes_last_and_a_missing_one_fails(tmp_path):
+    ci = tmp_path / "ci"
+    log(ci, "lane", "tt", "eye_height_mv = 200\n")
+    extra = tmp_path / "extra"
+    log(extra, "lane_short", "tt", "eye_height_mv = 848\n")
+    log(extra, "lane", "tt", "eye_height_mv = 1\n")
+    runs = datasheet.Runs(ci, "CI", extra=[("signoff sim at abc", extra / "spec")])
+    assert runs.figure("lane", "eye_height_mv", "tt") == 200
+    assert runs.figure("lane_short", "eye_height_mv", "tt") == 848
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.Runs(ci, "CI", extra=[("x", tmp_path / "none")])
