@@ -31,7 +31,7 @@ The plan was read against the specification before any circuit was drawn, and la
      - The eye budget understated ISI and counted reflections twice. The corrected worst-case eye at ss is 113 to 153 mVppd against 120.
      - serious
      - ISI from the computed cursors. Up to 15 driver units take the inverted previous bit (post-cursor de-emphasis).
-     - Row ``eye_height`` at ss on transistors (171.5 mVppd, bench ``lane``), and the model's worst-case eye printed beside its PRBS7 eye (bench ``model``). The budget gives the worst-case eye with and without de-emphasis at every corner (``doc/budget.md``), and the datasheet the eyes of both modes.
+     - Row ``eye_height`` at ss on transistors (174.2 mVppd, bench ``lane``, CI run of 7da40ea), and the model's worst-case eye printed beside its PRBS7 eye (bench ``model``). The budget gives the worst-case eye with and without de-emphasis at every corner (``doc/budget.md``), and the datasheet the eyes of both modes.
    * - R5
      - A truncating 6-bit search plus the inherited pull-up error misses 45 to 55 ohm on the pull-down.
      - serious

@@ -12,32 +12,35 @@ This is one lane of a die-to-die link for a network switch, designed at transist
 
 ## Results
 
-Unless a row says otherwise, every figure below comes from one clean-clone run of `.ci/run` (which runs `signoff run signoff/lane.toml`) at commit 7a0a772, on 8 cores, and the verdict of that run was SIGNOFF OPEN. Figures marked "schematic" are transistor-level ngspice on the ASAP7 BSIM-CMG models with the wire-load estimates as drawn; figures marked "model" come from the real-number SystemVerilog model running the real logic in Verilator. Nothing comes from an extracted layout, because nothing analog is drawn. Every figure that every bench printed, at every corner, is in `doc/bench_figures.md`, made from the same run by `benches/figure_table.py`.
+Unless a row says otherwise, every figure below comes from one clean-clone run of `.ci/run` (which runs `signoff run signoff/lane.toml`) at commit 7da40ea, on 8 cores. The run had not ended when this was written (see Time and CPU), so every figure below is one that it had printed, except the two columns that name another run. Figures marked "schematic" are transistor-level ngspice on the ASAP7 BSIM-CMG models with the wire-load estimates as drawn; figures marked "model" come from the real-number SystemVerilog model running the real logic in Verilator. Nothing comes from an extracted layout, because nothing analog is drawn. `doc/bench_figures.md` still holds every figure of the earlier CI run of 7a0a772, before the doubled-load fixes, because `benches/figure_table.py` reads the verdict from a finished run.
 
-### The lane, long mode, on transistors
+The datasheet, [`doc/datasheet.md`](doc/datasheet.md), sets both modes side by side and gives every margin at the drawn and at doubled wire loads, each figure with its run.
 
-The lane bench first repeats the model run at its corner and takes the codes, trims and de-emphasis that the logic found there, with the two samplers built from the same seeded device offsets. It then runs the whole transistor lane (schematic) for about 337 UI and compares the received bits with those sent.
+### The lane on transistors
 
-| figure | tt | ss | ff | limit |
-|---|---|---|---|---|
-| PRBS7 errors | 0 | 0 | 0 | 0 |
-| bits compared in one run | 256 | 256 | 256 | at least 254 |
-| eye height at the sampler input (mVppd) | 203.9 | 175.4 | 218.2 | at least 120 at ss |
-| eye width at the sampler input (UI) | 0.700 | 0.613 | 0.734 | at least 0.55 at ss |
-| energy, data lane plus 1/8 of the clock lane (pJ/bit) | 0.304 | 0.270 | 0.342 | at most 0.8 at tt |
-| model eye height on the same bits (mVppd) | 214.8 | 184.3 | 225.8 | |
-| model eye width on the same bits (UI) | 0.701 | 0.630 | 0.738 | |
-| height agreement (%) | 5.30 | 5.06 | 3.45 | at most 20 |
-| width agreement (%) | 0.13 | 2.85 | 0.54 | at most 20 |
-| pull-up code found by the logic | 58 | 76 | 44 | |
-| pull-down code found by the logic | 57 | 72 | 45 | |
-| trim of sampler 0 found by the logic | 2 | 2 | 2 | |
-| trim of sampler 1 found by the logic | 7 | 7 | 7 | |
-| devices | 2696 | 2696 | 2696 | |
-| started from the operating point | yes | yes | yes | |
-| CPU seconds a bit | 5.22 | 4.60 | 5.41 | plan about 4.5 |
+The lane bench first repeats the model run at its corner and takes the codes, trims and de-emphasis that the logic found there, with the two samplers built from the same seeded device offsets. It then runs the whole transistor lane (schematic) for about 337 UI and compares the received bits with those sent. Long mode runs at every corner, short mode (`lane_short`) at tt, and long mode with every wire load doubled at ss (rows `wires2_prbs` and `wires2_bits`).
 
-![eye at the sampler input, ss](plots/eye_ss.png)
+| figure | long tt | long ss | long ff | short tt | long ss, 2x wires | limit |
+|---|---|---|---|---|---|---|
+| PRBS7 errors | 0 | 0 | 0 | 0 | 40 | 0 |
+| bits compared in one run | 256 | 256 | 272 | 256 | 96 | at least 254 |
+| eye height at the sampler input (mVppd) | 202.7 | 174.2 | 217.9 | 848.4 | 95.0 | at least 120 at ss, long |
+| eye width at the sampler input (UI) | 0.697 | 0.613 | 0.733 | 0.760 | 0.416 | at least 0.55 at ss, long |
+| energy, data lane plus 1/8 of the clock lane (pJ/bit) | 0.311 | 0.276 | 0.353 | 0.288 | 0.309 | at most 0.8 long, 0.4 short (stretch), at tt |
+| receive pads, highest above vdd (mV) | -196.9 | -172.3 | -227.3 | 53.3 | -169.8 | |
+| receive pads, lowest against ground (mV) | 199.2 | 173.6 | 226.8 | -57.3 | 172.9 | |
+| model eye height on the same bits (mVppd) | 214.8 | 184.8 | 225.8 | 942.1 | 133.2 | |
+| model eye width on the same bits (UI) | 0.702 | 0.635 | 0.740 | 0.866 | 0.486 | |
+| height agreement (%) | 5.98 | 6.10 | 3.66 | 11.04 | 40.13 | at most 20, long |
+| width agreement (%) | 0.62 | 3.57 | 0.94 | 14.00 | 16.77 | at most 20, long |
+| pull-up / pull-down code found by the logic | 58 / 57 | 76 / 72 | 44 / 45 | 58 / 57 | 76 / 73 | |
+| trims of samplers 0 / 1 found by the logic | 2 / 7 | 2 / 7 | 2 / 7 | 2 / 7 | 2 / 7 | |
+| devices | 2704 | 2704 | 2704 | 2696 | 2704 | |
+| CPU seconds a bit | 7.13 | 6.66 | 7.19 | 4.94 | 8.26 | plan about 4.5 |
+
+The short tt column is the `signoff sim` run of lane_short at commit dc02248, before the clk_rx, ser16 and deser16 resizes for doubled loads, and the doubled-load column is `make wires2-lanes` at commit d85cc57, which has the same cells and benches as 7da40ea. The CI run repeats both, and its figures had not come out when this was written. The CPU figures come from a loaded machine.
+
+![eye at the sampler input, long mode, ss](plots/eye_ss.png)
 
 ### The model and the logic
 
@@ -50,9 +53,10 @@ The lane bench first repeats the model run at its corner and takes the codes, tr
 | fewest bits in one of those runs (model) | 100800 | 100800 | 100800 | at least 100,000 |
 | driver impedance at the logic's codes, pull-up (ohm, schematic) | 49.39 | 49.61 | 50.11 | 45 to 55 |
 | driver impedance at the logic's codes, pull-down (ohm, schematic) | 49.84 | 50.04 | 49.87 | 45 to 55 |
-| BER 1e-12 timing margin (UI, model estimate, stretch) | 0.449 | 0.356 | 0.463 | at least 0.2 |
+| BER 1e-12 timing margin, long mode (UI, model estimate, stretch) | 0.525 | 0.462 | 0.558 | at least 0.2 |
+| BER 1e-15 timing margin, long mode (UI, model estimate) | 0.498 | 0.435 | 0.530 | |
 
-The model's BER figure is an estimate with the random and deterministic jitter that `doc/model.md` states. A transistor run of a few hundred bits proves no error rate. The logic bench (two lanes on one engine around the model, cases for R1, R6 to R9, R14 and R30) gives 0 failed checks, and the Icarus reset test 0 unknown outputs. The training trace of the model at tt is in `plots/model_training_tt.png`.
+The BER figures are the opening of the budget's statistical eye at the model's sampling instant, an estimate with 0.5 ps rms of random jitter on the data and on the clock edge and the data edge's characterised pattern-dependent timing (`doc/budget.md`). A transistor run of a few hundred bits proves no error rate. The logic bench (two lanes on one engine around the model, cases for R1, R6 to R9, R14 and R30) gives 0 failed checks, and the Icarus reset test 0 unknown outputs. The training trace of the model at tt is in `plots/model_training_tt.png`, the bathtubs in `plots/bathtub_long.png` and `plots/bathtub_short.png`, and the model's sampling-phase and offset scans in `doc/margins.md`.
 
 ### Blocks (schematic)
 
@@ -62,14 +66,14 @@ The model's BER figure is an estimate with the random and deterministic jitter t
 | trim range, positive (mV) | 43.54 | 48.76 | 43.28 | at least 40 | `sampler` |
 | trim range, negative (mV) | 43.54 | 48.70 | 43.47 | at least 40 | `sampler` |
 | largest trim step (mV) | 2.66 | 2.75 | 2.77 | at most 3 | `sampler` |
-| forwarded clock at the RX pads, shortest half-period (ps) | 62.37 | 62.35 | 62.43 | at least 59.5 | `fwd_clock` |
-| forwarded clock at the RX pads, longest half-period (ps) | 62.60 | 62.58 | 62.58 | at most 65.5 | `fwd_clock` |
+| forwarded clock at the RX pads, shortest half-period (ps) | 62.40 | 62.32 | no figure | at least 59.5 | `fwd_clock` |
+| forwarded clock at the RX pads, longest half-period (ps) | 62.58 | 62.58 | no figure | at most 65.5 | `fwd_clock` |
 | driver impedance at the nominal codes, pull-up (ohm) | 50.08 | 49.98 | 50.19 | 45 to 55 | `driver` |
-| termination (ohm) | 99.52 | 116.8 | 83.45 | 80 to 120 | `driver` |
-| clock path, pads to sampling instant, long mode (UI) | 0.470 | 0.600 | 0.367 | 0.45 to 0.55 at tt | `clk_rx` |
+| termination (ohm) | 99.52 | 116.83 | 83.45 | 80 to 120 | `driver` |
+| clock path, pads to sampling instant, long mode (UI) | 0.459 | 0.560 | 0.375 | 0.45 to 0.55 at tt | `clk_rx` |
 | deserialiser errors | 0 | 0 | 0 | 0 | `deser16` |
 | ser16 errors | 0 | 0 | 0 | 0 | `ser16` |
-| impedance calibration on transistors: engine's fail bits, pull-up against Rref (%) | 0, +0.40 | | | 0, within 2.5 at tt | `zcal_loop` |
+| impedance calibration on transistors: engine's fail bits, pull-up against Rref (%) | 0, 0.40 | | | 0, within 2.5 at tt | `zcal_loop` |
 
 ### Mismatch (schematic, 48 samplers with seeded device offsets)
 
@@ -83,29 +87,28 @@ The model's BER figure is an estimate with the random and deterministic jitter t
 
 | figure | short | long | limit | run |
 |---|---|---|---|---|
-| loss at 8 GHz, trace alone, Sdd21 | 2.18 dB | 7.28 dB | 2.0 to 2.3, 7.0 to 7.5 | `channel`, tt |
-| pulse response against the inverse FFT of S21 | 0.095 % | 0.0995 % | at most 5 % | `channel`, tt |
+| loss at 8 GHz, trace alone, Sdd21 | 2.18 dB | 7.29 dB | 2.0 to 2.3, 7.0 to 7.5 | `channel`, tt |
 
 ![channel loss](plots/channel_loss.png)
 
 ### What is open
 
-The lane is error-free at every corner with the codes and trims that its own logic found on the model, every lane run starts from the lane's true operating point, and both agreement rows between the model and the transistors are met. `signoff/pending` lists what is not met yet, each row with its best figure:
+The lane is error-free in long mode at every corner and in short mode at tt with the codes and trims that its own logic found on the model, and with every wire load doubled it is error-free in long mode at tt and ff. `signoff/pending` lists what is not met, each row with its best figure:
 
 | item | state |
 |---|---|
-| `clk_rx_delay_drift` (own row) | the fixed clock path is 0.470, 0.600 and 0.367 UI at tt, ss and ff; the window of 0.45 to 0.67 UI fails at ff after three recorded sizing attempts |
+| `wires2_prbs`, `wires2_bits` | the lane at ss with doubled wire loads gives 40 errors in 96 compared bits and a 95.0 mVppd by 0.416 UI eye. Every block bench meets its rows there after the clk_rx, ser16 and deser16 resizes, and the model gives no errors, so the gap between the model and the transistors at ss with doubled loads is the open point |
+| `clk_rx_delay_drift` (own row) | the fixed clock path is 0.459, 0.560 and 0.375 UI at tt, ss and ff; the window of 0.45 to 0.67 UI fails at ff after three recorded sizing attempts and the resize for doubled loads. Nothing in the lane moves the sampling phase, and the per-bit deskew loop that would is later work |
+| `sampler_crossed_corners` | the trim misses its range at ss and 0 C and its step at two crossings after three recorded leg sizings (`doc/crossed_corners.md`) |
 | flow rows, `flow`, `fault_flow_die`, the I/O constraints of `lane_ctrl` | the logic's OpenROAD flow is not built yet |
-| `budget`, `lane_short`, `datasheet` | not built yet |
-| crossed corners | the sampler's trim misses its range or step at three crossings, the driver's nominal codes miss 45 to 55 ohm with passives against the devices, and lane_rx has no operating point at ff, 0.665 V and 0 C (`doc/crossed_corners.md`) |
 
-The impedance calibration now runs in closed loop on transistors: bench `zcal_loop` runs `rtl/zcal_engine.sv` with every comparator decision taken from the transistor replica and zcal_comp. It found that the engine read the comparator's output with the wrong polarity and that unequal loads on the comparator's inputs gave a 6 mV offset. Both are fixed, and the loop ends without fail bits at 57/57 at tt (CI), 75/72 at ss and 45/45 at ff (`make zcal-loop`, outside CI, commit 870b27c), with the pull-up within 0.7 % of the reference.
+The driver at the crossed corners now calibrates into 45 to 55 ohm (closed loop on transistors), and lane_rx's idle operating point converges at every crossing. Short mode at ff as drawn found no operating point in `make short-corners` and gave no figure (`doc/design_notes.md`, Lane in short mode).
 
-Two targets of the plan have no row and are missed. The lane costs 5.22, 4.60 and 5.41 CPU s a bit at tt, ss and ff against 4.5, and the block benches (every bench but lane, model, mismatch and logic) take about 81 CPU minutes over the three corners against 60, of which R1 with its operating-point search takes 25 and the new closed-loop calibration 9. `doc/design_notes.md` lists the attempts.
+Two targets of the plan have no row and are missed: the lane costs 7.13, 6.66 and 7.19 CPU s a bit at tt, ss and ff in long mode against 4.5, and the block benches take more than the 60 CPU minutes aimed for. `doc/design_notes.md` lists the attempts.
 
 ### Time and CPU
 
-The whole `.ci/run` on a clean clone with an empty HOME took 62 minutes on 8 cores (44 minutes for the benches and 18 for the three planted faults). That is longer than the 30 minutes we aim at. The lane bench sets it: at each corner it repeats the model run (about 620 CPU s, of which 230 s characterise ser16's edge timing) and then simulates 337 UI of the 2696-device transistor lane from its operating point, 1758, 1549 and 1822 CPU s at tt, ss and ff for the lane alone, and the three corners run side by side. The faults then run one after another, and the reversed-trim fault repeats the model bench at every corner. In the same run the block benches took about 81 CPU minutes over the three corners against the plan's 60: R1 454, 424 and 595 s (the operating-point search and the 3 to 5 ns window), sampler 164, 166 and 156 s, deser16 162, 143 and 168 s, clk_rx 88, 86 and 72 s, zcal about 150 s a corner, driver 97, 92 and 79 s, fwd_clock 55, 49 and 36 s, zcal_loop 568 s at tt, and ser16 about 260 s a corner (ser16 from `signoff sim` at commit ad29073, because its log prints no CPU figure). The mismatch run took 532, 521 and 527 s.
+The clean-clone `.ci/run` of 7da40ea started at 14:07 UTC on 8 cores, with the doubled-load make runs sharing the machine for its first 30 minutes. When this was written its long-mode lanes and its block benches had finished, and its doubled-load lane, its short-mode lane and the three planted faults were still running, so this page gives no verdict and no total time for it. The previous whole run (7a0a772) took 62 minutes against the 30 we aim at, and this one runs longer. The lane benches set it: five transistor lane runs (long mode at tt, ss and ff, long mode at ss with doubled wire loads and short mode at tt) each repeat the model run (about 620 CPU s) and then simulate 337 UI of the 2704-device lane, and signoff starts the last two only after the model and mismatch runs, so they end about 20 minutes after the others. The faults then run one after another, and the reversed-trim fault repeats the model bench at every corner.
 
 ## Using it
 

@@ -284,5 +284,15 @@ Every row is met.
 | Commit | 58fa234226a125bcf92f829863a45efd003d8c04 |
 | Started | 2026-12-21 14:36 UTC |
 | Command | `signoff sim signoff/lane.toml r1 --corner ss --at wire_scale=2 -j 1 --out build/wires2/r1` |
+| Finished | 2026-12-21 14:57 UTC |
+| Exit status | 0 |
 
-This run had not finished when the file was written.
+| Row | Where | Figure | Unit | Limit | Row status |
+|---|---|---|---|---|---|
+| r1_ck_edges | ss wire_scale=2.0 | 16 | edges | at least 16 | met |
+| r1_ckb_edges | ss wire_scale=2.0 | 16 | edges | at least 16 | met |
+| r1_rclk_word_edges | ss wire_scale=2.0 | 2 | edges | at least 2 | met |
+| r1_input_diff | ss wire_scale=2.0 | 0.42437 | mV | at most 3 | met |
+| r1_input_to_ct | ss wire_scale=2.0 | 0.46969 | mV | at most 5 | met |
+
+Every row is met.
