@@ -99,6 +99,8 @@ The lane is error-free in long mode at every corner and in short mode at tt with
 |---|---|
 | `wires2_prbs`, `wires2_bits` | the lane at ss with doubled wire loads gives 40 errors in 96 compared bits and a 95.0 mVppd by 0.416 UI eye. Every block bench meets its rows there after the clk_rx, ser16 and deser16 resizes, and the model gives no errors, so the gap between the model and the transistors at ss with doubled loads is the open point |
 | `clk_rx_delay_drift` (own row) | the fixed clock path is 0.459, 0.560 and 0.375 UI at tt, ss and ff; the window of 0.45 to 0.67 UI fails at ff after three recorded sizing attempts and the resize for doubled loads. Nothing in the lane moves the sampling phase, and the per-bit deskew loop that would is later work |
+| `rx_idle_converged`, `rx_idle_logic_levels` | lane_rx's idle operating point no longer converges at any corner in the CI run of 7da40ea, after the resizes for doubled loads; the cause is not isolated |
+| the four `fwd_clock` rows | at ff the forwarded-clock bench finds no operating point after clk_rx's resize and gives no figure; tt and ss are met |
 | `sampler_crossed_corners` | the trim misses its range at ss and 0 C and its step at two crossings after three recorded leg sizings (`doc/crossed_corners.md`) |
 | flow rows, `flow`, `fault_flow_die`, the I/O constraints of `lane_ctrl` | the logic's OpenROAD flow is not built yet |
 
