@@ -117,7 +117,7 @@ The clean-clone `.ci/run` of 7da40ea started at 14:07 UTC on 8 cores, with the d
 | command | what it does |
 |---|---|
 | `make lane` | netlists the leaf cells and runs the lane at tt (the model run first, then the transistor lane), printing its figures; about 45 CPU minutes on one core |
-| `make test` | netlists the cells, runs the unit tests and the whole sign-off, `signoff run signoff/lane.toml`; about 62 minutes on 8 cores |
+| `make test` | netlists the cells, runs the unit tests and the whole sign-off, `signoff run signoff/lane.toml`; 62 minutes on 8 cores for commit 7a0a772, and longer now with two more lane runs (the run of 7da40ea had not ended after 69 minutes) |
 
 `.ci/run` installs the Debian and Python packages that these use (`requirements.txt`) and then calls `make test`. `make channels` regenerates the package traces from `channel/generate.py`.
 
