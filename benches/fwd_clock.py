@@ -21,6 +21,25 @@ UI = lane.UI
 PERIOD = 4 * UI
 DRIVER = ROOT / "spice" / "sst_driver.sp"
 CHANNEL = ROOT / "channel" / "channel_long.sp"
+LANE_RX = ROOT / "spice" / "lane_rx.sp"
+DESER = ROOT / "spice" / "deser16.sp"
+
+# clk_rx's loads, read from the receive die: its termination and pads, both
+# samplers, the first two dividers and the first demultiplexers
+RX_INSTANCES = {"lane_rx": ("xterm", "xtermc", "xclk", "xs0", "xs1"),
+                "deser16": ("xdiv4", "xdiv2", "xe1", "xo1")}
+RX_NETS = {"term_en": "hi", "vss": "0"}
+
+# The operating point needs the receive clocks parked (ck_en low), so the
+# samplers and dividers start in a definite state.
+CK_EN_RISE = 0.25e-9
+
+# Ways to the operating point, tried in turn. Source stepping alone finds it
+# with 1 Gohm node shunts at tt and ff and with 10 Gohm at ss, and each shunt
+# failed where the other converged. Gmin stepping always failed first and
+# took 30 s of 35, so it comes last.
+OP_OPTIONS = ("rshunt=1e9 gminsteps=0", "rshunt=1e10 gminsteps=0", "rshunt=1e10")
+OP_FAILED = ("initial timepoint", "operating point could not be simulated")
 
 # The start from the operating point leaves a baseline wander on the long
 # channel. From 1.25 ns it moves the pad half-periods by at most 0.12 ps (ss),
@@ -28,7 +47,13 @@ CHANNEL = ROOT / "channel" / "channel_long.sp"
 TSTOP = 2.25e-9
 WINDOWS = ((1.25e-9, 1.75e-9), (1.75e-9, 2.25e-9))
 SETTLED_PS = 0.5
-STEP_MAX = 3e-12
+
+# clk_rx's outputs switch in 3 to 5 ps at ff. A 3 ps trapezoidal step across
+# one of those edges left a point from which every shorter step failed too,
+# and the run stopped on "timestep too small" at a channel node. trtol 1 and
+# gear stopped as well. The lane's 2 ps limit keeps two steps or more on
+# each edge.
+STEP_MAX = 2e-12
 
 
 class BenchError(RuntimeError):
@@ -80,16 +105,51 @@ def driver_line(corner, path):
     return lines
 
 
-def receiver_line(netlist):
-    found = ports(netlist, "clk_rx")
-    nets = {"inp": "rckp", "inn": "rckn", "ck_en": "hi", "vss": "0"}
-    unknown = [p for p in found if p not in nets and p not in ("ck", "ckb", "ckd", "ckdb", "vdd")]
-    if unknown:
-        raise BenchError(f"clk_rx has ports the bench does not know: {' '.join(unknown)}")
-    return "Xclk " + " ".join(nets.get(p, p) for p in found) + " clk_rx"
+def receive_lines():
+    """clk_rx and its loads as lane_rx and deser16 place them, with every wire on their nets.
+
+    Also returns the trim nets, which the caller holds at zero.
+    """
+    subckts = lane.read_subckts([LANE_RX, DESER])
+    for cell in RX_INSTANCES:
+        if cell not in subckts:
+            raise BenchError(f"no subckt {cell} in {LANE_RX} or {DESER}")
+    found = [w for w in subckts["lane_rx"]["elements"] if w[0].lower() == "xdes"]
+    if not found or lane.instance_target(found[0]) != "deser16":
+        raise BenchError(f"{LANE_RX} has no deser16 instance Xdes")
+    deser_nets = dict(zip(ports(DESER, "deser16"), [w for w in found[0][1:-1] if "=" not in w]))
+
+    lines, wires, trims = [], [], set()
+    for cell, names in RX_INSTANCES.items():
+        rename = dict(deser_nets) if cell == "deser16" else {}
+        rename.update(RX_NETS)
+        elements = {words[0].lower(): words for words in subckts[cell]["elements"]}
+        nets = set()
+        for name in names:
+            if name not in elements:
+                raise BenchError(f"{cell} has no instance {name}")
+            words = elements[name]
+            nodes = [w for w in words[1:-1] if "=" not in w]
+            nets.update(nodes)
+            lines.append(" ".join([words[0]] + [rename.get(w, w) for w in nodes]
+                                  + words[len(nodes) + 1:]))
+        for words in subckts[cell]["elements"]:
+            if words[0][0].lower() == "c" and words[1] in nets and words[2] in nets:
+                wires.append(" ".join(words[:1] + [rename.get(w, w) for w in words[1:3]] + words[3:]))
+        trims.update(rename.get(n, n) for n in nets if n.startswith("trim"))
+
+    for net in ("ck", "ckb", "ckd", "ckdb", "rxp", "rxn", "rckp", "rckn"):
+        if not any(line.split()[1] == net for line in wires):
+            raise BenchError(f"no wire or pad on {net} in {LANE_RX} or {DESER}")
+    return lines + wires, sorted(trims)
 
 
-def write_deck(env, corner):
+def op_failed(log):
+    """True when the log shows that the run stopped at its operating point."""
+    return any(text in log for text in OP_FAILED)
+
+
+def write_deck(env, corner, options):
     out = ["* fwd_clock: 1010 on the replica ser_mux4 over the long channel"]
     out += lane.common_lines(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], [DRIVER])
     out += [f".include {CHANNEL}", ""]
@@ -98,13 +158,13 @@ def write_deck(env, corner):
             "Xmux vdd 0 vdd 0 ck0 ck1 ck2 ck3 cd cdb vdd 0 ser_mux4", ""]
     out += ["* replica driver"] + driver_line(corner, DRIVER) + [""]
 
-    # wires as in lane_tx and lane_rx: phases 100 um, pre-driver 30 um, pads 20 um
+    # wires as in lane_tx: phases 100 um, pre-driver 30 um, pads 20 um
     out += ["* wires and pads"]
     for k in range(4):
         out.append(f"Cw_ck{k} ck{k} 0 {{0.2f*100*cscale*wire_scale}}")
     for net in ("cd", "cdb"):
         out.append(f"Cw_{net} {net} 0 {{0.2f*30*cscale*wire_scale}}")
-    for net in ("tckp", "tckn", "rckp", "rckn"):
+    for net in ("tckp", "tckn"):
         out.append(f"Cpad_{net} {net} 0 {{150f*cscale}}")
         out.append(f"Cw_{net} {net} 0 {{0.2f*20*cscale*wire_scale}}")
     out.append("")
@@ -123,26 +183,21 @@ def write_deck(env, corner):
         out.append(f"Rcm_{name} {name}_ct agg_cm 10k")
     out.append("")
 
-    # The sampler and divider clock inputs are modelled by their gate devices
-    # (a 16-fin tail and 6 fins of precharge, 6 fins in each div2 phase).
-    out += ["* receive end: always-on termination, clk_rx and its loads",
-            "Xterm rckp rckn hi ctc vdd 0 rx_term",
-            receiver_line(env["SIGNOFF_NETLIST"]),
-            "Cw_ck ck 0 {0.2f*20*cscale*wire_scale}",
-            "Cw_ckb ckb 0 {0.2f*20*cscale*wire_scale}"]
-    for net in ("ck", "ckb"):
-        out.append(f"Nload_{net}_n 0 {net} 0 0 nmos_lvt l=20n nfin=16")
-        out.append(f"Nload_{net}_p vdd {net} vdd vdd pmos_lvt l=20n nfin=6")
-    for net in ("ckd", "ckdb"):
-        out.append(f"Nload_{net}_n 0 {net} 0 0 nmos_lvt l=20n nfin=3")
-        out.append(f"Nload_{net}_p vdd {net} vdd vdd pmos_lvt l=20n nfin=3")
-    out.append("")
+    # The data pads are held low and high from the sources alone, off the
+    # channel, so the samplers decide at once and their kickback stays there.
+    out += ["* quiet data pads",
+            f"Rrxp 0 rxp {lane.R_SOURCE:g}",
+            f"Rrxn hi rxn {lane.R_SOURCE:g}", ""]
+
+    rx, trims = receive_lines()
+    out += ["* receive end as on the receive die, clk_rx parked for the operating point",
+            f"Vck_en ck_en_s 0 pwl(0 0 {CK_EN_RISE:.4g} 0 {CK_EN_RISE + 10e-12:.4g} {{vdd}})",
+            f"Rs_ck_en ck_en_s ck_en {lane.R_STATIC:g}"]
+    out += [f"Rs_{name} 0 {name} {lane.R_STATIC:g}" for name in trims]
+    out += rx + [""]
 
     saves = ["v(cd)", "v(cdb)", "v(rckp)", "v(rckn)", "v(ck)", "v(ckb)"]
-    # A 100 Gohm shunt on every node lets the operating point converge at ff, where the
-    # phases start in their periodic state and ck0 otherwise stops the initial point.
-    # 1 Tohm stopped there again once ser_mux4's slave latches grew to 2 fins.
-    out += [".save " + " ".join(saves), ".options klu rshunt=1e11",
+    out += [".save " + " ".join(saves), f".options klu {options}",
             f".tran 1p {TSTOP:.4e} 0 {STEP_MAX:.1e}", ".control", "set wr_singlescale", "set wr_vecnames",
             "option numdgt=7", "run", "rusage time", "wrdata fwd_clock.dat " + " ".join(saves),
             "echo LANE_RUN_COMPLETE", ".endc", ".end", ""]
@@ -187,8 +242,20 @@ def main():
     corner = env["SIGNOFF_CORNER"]
     vdd = float(env["SIGNOFF_VDD"])
 
-    deck, saves = write_deck(env, corner)
-    log = ngspice.run(deck, folder, "fwd_clock")
+    log, saves, tried = None, None, []
+    for options in OP_OPTIONS:
+        deck, saves = write_deck(env, corner, options)
+        try:
+            log = ngspice.run(deck, folder, "fwd_clock")
+            break
+        except ngspice.SimulationError:
+            text = (folder / "fwd_clock.log").read_text()
+            if not op_failed(text):
+                raise
+            (folder / f"fwd_clock_op{len(tried) + 1}.log").write_text(text)
+            tried.append(options)
+    if log is None:
+        raise BenchError("no operating point with " + ", nor with ".join(OP_OPTIONS))
     match = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log)
     if not match:
         raise BenchError("no analysis time in the ngspice log")
@@ -200,6 +267,8 @@ def main():
     figures["analysis_s"] = float(match.group(1))
     figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
+    notes = [f"operating point failed with {options}" for options in tried] \
+        + [f"operating point and run with {OP_OPTIONS[len(tried)]}"] + notes
     (folder / "fwd_clock_bench.log").write_text("\n".join(notes) + "\n")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
