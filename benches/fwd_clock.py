@@ -34,16 +34,16 @@ RX_NETS = {"term_en": "hi", "vss": "0"}
 # samplers and dividers start in a definite state.
 CK_EN_RISE = 0.25e-9
 
-# Ways to the operating point, tried in turn. Source stepping alone finds it
-# with 1 Gohm node shunts at tt and ff and with 10 Gohm at ss, and each shunt
-# failed where the other converged. Gmin stepping always failed first and
-# took 30 s of 35, so it comes last.
+# Ways to the operating point, tried in turn. Source stepping alone found it
+# with 1 Gohm node shunts at tt and ff, and at ss only with 10 Gohm. Gmin
+# stepping always failed before it and took 30 s of the 35 (ff), so it
+# comes last.
 OP_OPTIONS = ("rshunt=1e9 gminsteps=0", "rshunt=1e10 gminsteps=0", "rshunt=1e10")
 OP_FAILED = ("initial timepoint", "operating point could not be simulated")
 
 # The start from the operating point leaves a baseline wander on the long
-# channel. From 1.25 ns it moves the pad half-periods by at most 0.12 ps (ss),
-# and two windows of two clock periods show that the pads settled.
+# channel. Two windows of two clock periods from 1.25 ns show that the pads
+# settled: their half-periods differ by at most 0.22 ps (ff).
 TSTOP = 2.25e-9
 WINDOWS = ((1.25e-9, 1.75e-9), (1.75e-9, 2.25e-9))
 SETTLED_PS = 0.5
