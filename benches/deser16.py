@@ -126,7 +126,8 @@ Cws0 s0 0 {{0.2f*10*cscale*wire_scale}}
 Cws0b s0b 0 {{0.2f*10*cscale*wire_scale}}
 Cws1 s1 0 {{0.2f*10*cscale*wire_scale}}
 Cws1b s1b 0 {{0.2f*10*cscale*wire_scale}}
-Xdes s0 s0b s1 s1b ckd ckdb {rxd} rclk_word vdes 0 deser16
+* reset held off
+Xdes s0 s0b s1 s1b ckd ckdb 0 vdes {rxd} rclk_word vdes 0 deser16
 {loads}
 Clrclk rclk_word 0 {{0.2f*50*cscale*wire_scale + 2f}}
 {CHECK_OPTIONS}
@@ -166,14 +167,15 @@ Rckn ckn ckdb 100
 Cwckd ckd 0 {{0.2f*30*cscale*wire_scale}}
 Cwckdb ckdb 0 {{0.2f*30*cscale*wire_scale}}
 {sources}
-Xdiv4 ckd ckdb c4i c4ib c4q c4qb vdd 0 div2
-Xdiv2 c4q c4qb c2i c2ib c2q c2qb vdd 0 div2
-Xe1 s0 c4q c4qb e0 e1 vdd 0 des_demux2
-Xo1 s1 c4ib c4i o0 o1 vdd 0 des_demux2
-Xe20 e0 c2q c2qb e00 e01 vdd 0 des_demux2
-Xe21 e1 c2q c2qb e10 e11 vdd 0 des_demux2
-Xo20 o0 c2q c2qb o00 o01 vdd 0 des_demux2
-Xo21 o1 c2q c2qb o10 o11 vdd 0 des_demux2
+* reset held off
+Xdiv4 ckd ckdb vdd c4i c4ib c4q c4qb vdd 0 div2
+Xdiv2 c4q c4qb vdd c2i c2ib c2q c2qb vdd 0 div2
+Xe1 s0 c4q c4qb 0 vdd e0 e1 vdd 0 des_demux2
+Xo1 s1 c4ib c4i 0 vdd o0 o1 vdd 0 des_demux2
+Xe20 e0 c2q c2qb 0 vdd e00 e01 vdd 0 des_demux2
+Xe21 e1 c2q c2qb 0 vdd e10 e11 vdd 0 des_demux2
+Xo20 o0 c2q c2qb 0 vdd o00 o01 vdd 0 des_demux2
+Xo21 o1 c2q c2qb 0 vdd o10 o11 vdd 0 des_demux2
 {wires}
 {SWEEP_OPTIONS}
 .control

@@ -119,7 +119,7 @@ def driver_nets(d, db, pu, pd, en, txp, txn):
 
 def sampler_nets(inp, inn, clk, trim, q, qb):
     def net(port):
-        fixed = {"inp": inp, "inn": inn, "clk": clk, "q": q, "qb": qb, "vdd": "vdd", "vss": "0"}
+        fixed = {"inp": inp, "inn": inn, "clk": clk, "rst": "0", "q": q, "qb": qb, "vdd": "vdd", "vss": "0"}
         if port in fixed:
             return fixed[port]
         match = re.fullmatch(r"t(\d)", port)
@@ -488,7 +488,7 @@ def clock_path(env, mode, z, c_out):
                 "ck_en": "vdd", "vdd": "vdd", "vss": "0"}
     lines.append(instance("clk", "clk_rx", clk_ports, clk_nets))
     lines += [
-        "Xdiv ckd ckdb di dib dq dqb vdd 0 div2",
+        "Xdiv ckd ckdb vdd di dib dq dqb vdd 0 div2",
         "Cdiv1 di 0 2f", "Cdiv2 dib 0 2f", "Cdiv3 dq 0 2f", "Cdiv4 dqb 0 2f",
         "Cw_ck ck 0 {0.2f*20*cscale*wire_scale}", "Cw_ckb ckb 0 {0.2f*20*cscale*wire_scale}",
         "Cw_ckd ckd 0 {0.2f*30*cscale*wire_scale}", "Cw_ckdb ckdb 0 {0.2f*30*cscale*wire_scale}",

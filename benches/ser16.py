@@ -39,7 +39,7 @@ STEP_MAX = 2.5e-12
 BUFFERS = {"y": ((28, 24), (136, 112)), "yb": ((28, 24), (136, 112)),
            "ym": ((4, 3), (16, 14)), "ymb": ((4, 3), (16, 14))}
 
-# The dividers have no reset, so the bench starts them here. At time zero ck1
+# The transmit dividers hold their reset off, so the bench starts them here. At time zero ck1
 # is low (xdiv4 master open) and c2i is high (xdiv2 slave open).
 START = {
     "x1.xdiv4": {"sx": 0, "sxb": 1, "mx": 1, "mxb": 0},
@@ -255,7 +255,7 @@ def divider_deck(env, vdd, frequency, output):
              f"vckb ckb_src 0 pulse({vdd} 0 {period:.4e} {edge:.3e} {edge:.3e} {width:.4e} {period:.4e})",
              "rck ck_src ck 50",
              "rckb ckb_src ckb 50",
-             "x1 ck ckb i ib q qb vdd vss div2"]
+             "x1 ck ckb vdd i ib q qb vdd vss div2"]
     for net in ("i", "ib", "q", "qb"):
         lines.append(f"cload_{net} {net} vss {{5f*cscale + 0.2f*20*cscale*wire_scale}}")
     lines += [f".ic {ic}",

@@ -7,8 +7,9 @@
 * xdiv4 runs on ck1 and ck3 rather than ck0 and ck2. That places the 4 Gb/s
 * streams midway between the edges that retime them in both ser_mux4, which
 * capture each stream one phase apart.
-xdiv4 ck1 ck3 c2i c2ib c2q c2qb vdd vss div2
-xdiv2 c2i c2ib c1i clk_word c1q c1qb vdd vss div2
+* no reset on the transmit side, rst_n held high
+xdiv4 ck1 ck3 vdd c2i c2ib c2q c2qb vdd vss div2
+xdiv2 c2i c2ib vdd c1i clk_word c1q c1qb vdd vss div2
 
 * 16:8 at 1 GHz, captured on the rising edge of c1q
 xa0 txd0 txd8 c1q c1qb sa0 vdd vss ser_mux2

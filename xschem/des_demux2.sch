@@ -7,6 +7,8 @@ E {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=d}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=ck}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=ckb}
+C {ipin.sym} -400 280 0 0 {name=p8 lab=rst}
+C {ipin.sym} -400 320 0 0 {name=p9 lab=rst_n}
 C {opin.sym} -400 120 0 0 {name=p4 lab=q0}
 C {opin.sym} -400 160 0 0 {name=p5 lab=q1}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
@@ -250,3 +252,35 @@ C {lab_pin.sym} 520 990 0 0 {name=l178 lab=vss}
 C {capa.sym} 520 1080 0 0 {name=C113 m=1 value="\{0.15f*cscale*wire_scale\}"}
 C {lab_pin.sym} 520 1050 0 0 {name=l179 lab=kn5}
 C {lab_pin.sym} 520 1110 0 0 {name=l180 lab=vss}
+T {Reset. Every latch gets a device, because the cell is parked with ck low in one place and high in another.
+The states agree through every open pass gate, with d, q0 and q1 low, so no device fights one.} 800 -200 0 0 0.2 0.2 {}
+C {nfet.sym} 800 0 0 0 {name=N61 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 820 -30 0 0 {name=l181 lab=x1}
+C {lab_pin.sym} 780 0 0 0 {name=l182 lab=rst}
+C {lab_pin.sym} 820 30 0 0 {name=l183 lab=vss}
+C {lab_pin.sym} 820 0 0 0 {name=l184 lab=vss}
+T {clears x1: 2 fins against the 1-fin keeper} 780 40 0 0 0.15 0.15 {}
+C {pfet.sym} 800 120 0 0 {name=N62 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 820 90 0 0 {name=l185 lab=x2}
+C {lab_pin.sym} 780 120 0 0 {name=l186 lab=rst_n}
+C {lab_pin.sym} 820 150 0 0 {name=l187 lab=vdd}
+C {lab_pin.sym} 820 120 0 0 {name=l188 lab=vdd}
+T {sets x2: 2 fins against the 1-fin keeper} 780 160 0 0 0.15 0.15 {}
+C {nfet.sym} 800 240 0 0 {name=N63 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 820 210 0 0 {name=l189 lab=x3}
+C {lab_pin.sym} 780 240 0 0 {name=l190 lab=rst}
+C {lab_pin.sym} 820 270 0 0 {name=l191 lab=vss}
+C {lab_pin.sym} 820 240 0 0 {name=l192 lab=vss}
+T {clears x3: the clocked keeper is a stack} 780 280 0 0 0.15 0.15 {}
+C {nfet.sym} 800 360 0 0 {name=N64 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 820 330 0 0 {name=l193 lab=x4}
+C {lab_pin.sym} 780 360 0 0 {name=l194 lab=rst}
+C {lab_pin.sym} 820 390 0 0 {name=l195 lab=vss}
+C {lab_pin.sym} 820 360 0 0 {name=l196 lab=vss}
+T {clears x4: 2 fins against the 1-fin keeper} 780 400 0 0 0.15 0.15 {}
+C {pfet.sym} 800 480 0 0 {name=N65 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 820 450 0 0 {name=l197 lab=x5}
+C {lab_pin.sym} 780 480 0 0 {name=l198 lab=rst_n}
+C {lab_pin.sym} 820 510 0 0 {name=l199 lab=vdd}
+C {lab_pin.sym} 820 480 0 0 {name=l200 lab=vdd}
+T {sets x5: the clocked keeper is a stack} 780 520 0 0 0.15 0.15 {}

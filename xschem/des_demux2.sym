@@ -19,6 +19,12 @@ T {ck} -55 14 0 0 0.15 0.15 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=ckb dir=in}
 L 4 -80 40 -60 40 {}
 T {ckb} -55 34 0 0 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=rst dir=in}
+L 4 -80 60 -60 60 {}
+T {rst} -55 54 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=rst_n dir=in}
+L 4 -80 80 -60 80 {}
+T {rst_n} -55 74 0 0 0.15 0.15 {}
 B 5 77.5 57.5 82.5 62.5 {name=q0 dir=out}
 L 4 60 60 80 60 {}
 T {q0} 55 54 0 1 0.15 0.15 {}

@@ -270,9 +270,16 @@ C {lab_pin.sym} 600 1320 0 0 {name=l175 lab=sxb}
 C {lab_pin.sym} 600 1380 0 0 {name=l176 lab=vss}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=ck}
 C {ipin.sym} -400 100 0 0 {name=p2 lab=ckb}
+C {ipin.sym} -400 200 0 0 {name=p9 lab=rst_n}
 C {opin.sym} -250 0 0 0 {name=p3 lab=i}
 C {opin.sym} -250 100 0 0 {name=p4 lab=ib}
 C {opin.sym} -250 200 0 0 {name=p5 lab=q}
 C {opin.sym} -250 300 0 0 {name=p6 lab=qb}
 C {iopin.sym} -250 -200 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -250 -300 0 0 {name=p8 lab=vss}
+C {pfet.sym} 1200 800 0 0 {name=N37 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1220 770 0 0 {name=l177 lab=sx}
+C {lab_pin.sym} 1180 800 0 0 {name=l178 lab=rst_n}
+C {lab_pin.sym} 1220 830 0 0 {name=l179 lab=vdd}
+C {lab_pin.sym} 1220 800 0 0 {name=l180 lab=vdd}
+T {reset: sets sx against the stacked 1-fin keeper} 1180 840 0 0 0.15 0.15 {}

@@ -16,6 +16,9 @@ T {ck} -55 -85 0 0 0.15 0.15 {}
 B 5 -82.5 -62.5 -77.5 -57.5 {name=ckb dir=in}
 L 4 -80 -60 -60 -60 {}
 T {ckb} -55 -65 0 0 0.15 0.15 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=rst_n dir=in}
+L 4 -80 -40 -60 -40 {}
+T {rst_n} -55 -45 0 0 0.15 0.15 {}
 B 5 77.5 -82.5 82.5 -77.5 {name=i dir=out}
 L 4 60 -80 80 -80 {}
 T {i} 55 -85 0 0 0.15 0.15 {hcenter=false}

@@ -13,6 +13,7 @@ C {ipin.sym} -400 200 0 0 {name=p6 lab=t2}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=t3}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=t4}
 C {ipin.sym} -400 320 0 0 {name=p9 lab=t5}
+C {ipin.sym} -400 520 0 0 {name=p14 lab=rst}
 C {opin.sym} -400 360 0 0 {name=p10 lab=q}
 C {opin.sym} -400 400 0 0 {name=p11 lab=qb}
 C {iopin.sym} -400 440 0 0 {name=p12 lab=vdd}
@@ -555,3 +556,9 @@ C {lab_pin.sym} 300 3530 0 0 {name=l354 lab=vss}
 C {capa.sym} 450 3500 0 0 {name=C28 m=1 value="\{0.15f*cscale*wire_scale\}"}
 C {lab_pin.sym} 450 3470 0 0 {name=l355 lab=xpb}
 C {lab_pin.sym} 450 3530 0 0 {name=l356 lab=vss}
+C {nfet.sym} 0 3800 0 0 {name=N76 model=nmos_lvt l=20n nfin=2 format="@name @pinlist @model l=@l nfin=@nfin delvtrand=\{dvt_n76\}"}
+C {lab_pin.sym} 20 3770 0 0 {name=l357 lab=q}
+C {lab_pin.sym} -20 3800 0 0 {name=l358 lab=rst}
+C {lab_pin.sym} 20 3830 0 0 {name=l359 lab=vss}
+C {lab_pin.sym} 20 3800 0 0 {name=l360 lab=vss}
+T {reset: clears q, 2 fins against the 1-fin keeper} -20 3840 0 0 0.15 0.15 {}

@@ -1,6 +1,7 @@
 * Behavioural deser16 for bench bring-up, never for sign-off
-.subckt deser16 s0 s0b s1 s1b ckd ckdb rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxd8 rxd9 rxd10 rxd11 rxd12 rxd13 rxd14 rxd15 rclk_word vdd vss
+.subckt deser16 s0 s0b s1 s1b ckd ckdb rst rst_n rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxd8 rxd9 rxd10 rxd11 rxd12 rxd13 rxd14 rxd15 rclk_word vdd vss
 
+* rst and rst_n are not modelled
 Ain [s0 s1 ckd] [e o c] level
 Ainv c cb invert
 

@@ -1,5 +1,6 @@
 * Behavioural sa_sampler for bench bring-up, never for sign-off
-.subckt sa_sampler inp inn clk t0 t1 t2 t3 t4 t5 q qb vdd vss
+.subckt sa_sampler inp inn clk t0 t1 t2 t3 t4 t5 rst q qb vdd vss
+* rst is not modelled
 
 * input plus trim, 1.8 mV a step, t5 the sign
 Btrim trim vss V = 1.8m*(v(t0) + 2*v(t1) + 4*v(t2) + 8*v(t3) + 16*v(t4))/{vdd}*(1 - 2*v(t5)/{vdd})
