@@ -47,10 +47,11 @@ Rtien rxn rckn 1k
 Xrx rxp rxn rckp rckn term_en ck_en trim trim trim trim trim trim trim trim trim trim trim trim
 + {rxd} rclk_word vdd vddc 0 lane_rx
 
-* The parked latches and trim legs leave nodes that only off devices hold,
-* so every node gets a 1 Tohm shunt, under a picoampere against nanoamperes
-* of leakage.
-.options rshunt=1e12 {METHODS[method]}
+* The stacks in the parked latches and the trim legs leave nodes that only
+* off devices hold, so every node gets a 100 Gohm shunt, 7 pA at the supply.
+* With 1 Tohm, source stepping did not converge on lane_rx at tt, and with
+* 10 Gohm some of those nodes sat between the rails at ff.
+.options rshunt=1e11 {METHODS[method]}
 .control
 * ngspice's own transient fallback ends in no DC solution, so it is cut to
 * 1 ps and its result rejected
