@@ -3,8 +3,10 @@
 // The model works per word. Each rising edge of clk_word captures txd and turns the word before it
 // into sampler decisions, by summing the characterised pulse responses of the data channel and of
 // both aggressor pairs at the sampling instant that the forwarded clock sets in the present mode.
-// The receive side divides the forwarded clock into rclk_word from the divider's start state and
-// launches the decisions on rxd, so the word rotation after reset is as arbitrary as on silicon.
+// The receive side divides the forwarded clock into rclk_word and launches the decisions on rxd.
+// ck_en low resets the dividers and the demux latches as on silicon, with rclk_word high and rxd
+// low, and the count restarts from rx_div_start. The knob stands for the word rotation that the
+// unsynchronised rise of ck_en gives against the transmitted words.
 
 `timescale 1ps / 1fs
 
@@ -390,12 +392,18 @@ module lane_model #(
   longint ck4g_edges = 0;
   int divider = -1;
   initial begin
-    rclk_word = 0;
+    rclk_word = 1;
     rxd = 0;
   end
 
   task automatic rx_edge(longint m);
     longint first;
+    if (!ck_en) begin
+      divider = -1;
+      rclk_word = 1;
+      rxd = 0;
+      return;
+    end
     if (!clock_running()) return;
     if (divider < 0) divider = rx_div_start;
     divider = (divider + 1) % 8;

@@ -14,7 +14,7 @@ The model is SystemVerilog with `real` arithmetic and delays, and runs in Verila
 | aggressors | two PRBS31 streams of their own, sending only while the lane's data driver is on (the neighbouring lanes follow the same bring-up) | | |
 | clock lane and clk_rx | sampling instant after the launch of a bit, per mode: the clock's crossing at the receive pads plus the path from there to the samplers' instant | `clock_cross_MODE_ps`, `clk_delay_MODE_ps`, `clock_swing_MODE_mv` | `clock_short`, `clock_long` decks |
 | sa_sampler x2 | sign of the input plus the sampler's own offset, its trim voltage at the present code, the bench's added offset and Gaussian decision noise | `sampler0_added_mv_w`, `sampler1_added_mv_w` (w is the 6-bit trim word), `sampler_noise_mv` | `samplers` deck |
-| deser16 | ck edge m samples bit 2(m - 24) on sampler 0 and the next bit on sampler 1. The divider counts ck edges from `rx_div_start` and `rxd` leaves on the falling edge of `rclk_word`, oldest bit in `rxd[0]` | | |
+| deser16 | ck edge m samples bit 2(m - 24) on sampler 0 and the next bit on sampler 1. The divider counts ck edges from `rx_div_start` and `rxd` leaves on the falling edge of `rclk_word`, oldest bit in `rxd[0]`. While ck_en is low `rclk_word` is held high and `rxd` low, and the count starts again from `rx_div_start` | | |
 | zcal replica, comparator, Rref | each bank's conductance is a line in its code plus the half unit, as measured on the transistor replica (zcal_replica). zcal_sel=0 compares the pull-up bank against Rref, zcal_sel=1 the pull-down bank against the pull-up bank. `zcal_out` is high when the replica node is above the reference in both swap states, and `zcal_swap` flips only the sign of the comparator's offset, as in zcal_comp | `rep_g0_*_ms`, `rep_gunit_*_ms`, `rep_half_*_ms`, `zcomp_offset_mv`, `zcomp_noise_mv` | `replica` deck |
 
 The `samplers` deck closes a loop around each sampler: a behavioural integrator moves the differential input against every decision, in steps of 5, then 1.25, then 0.3 mV a clock period, and the mean over the last six periods is the threshold (the mean of the thresholds after a high and after a low decision). One sampler without mismatch gives the trim curve at codes 0, +-15 and +-31, and the model interpolates between them. Two more samplers carry the device offsets of seeds 1 and 2 (`measure.mismatch.instance_parameters`), the seeds with which the lane bench builds its samplers 0 and 1. Their offsets at code 0 shift the nominal curve, so the trims that the logic finds on the model are meant for those two transistor samplers (R31).
@@ -51,7 +51,7 @@ Values that no ngspice run gives are stated once in `benches/model_params.py`: d
 | rxd[15:0] | out | logic | received word, launched on the falling edge of rclk_word |
 | rclk_word | out | logic | 1 GHz RX word clock, only while the forwarded clock runs and ck_en is high |
 | channel_long | in | logic | bench knob: 1 for the long channel, 0 for the short one |
-| rx_div_start[2:0] | in | logic | bench knob: start state of the receive divider |
+| rx_div_start[2:0] | in | logic | bench knob: state from which the receive divider counts after ck_en rises, standing for the word rotation against the transmitted words |
 | offset0_mv, offset1_mv | in | real | bench knob: offset added to each sampler, mV |
 | assertion_failures[31:0] | out | logic | count of failed assertions |
 
