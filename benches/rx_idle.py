@@ -20,9 +20,9 @@ LOGIC = ["xrx.xdes.", "xrx.ck", "xrx.s0", "xrx.s1", "rxd", "rclk_word"]
 
 # Gmin stepping, then source stepping, from zero, tried first with ngspice's
 # default iteration limits and sparse solver, then with 1000 iterations for
-# the operating point, 200 for each step and KLU. At ff with 0.665 V and 0 C
-# only the second converges. At ff with 0.665 V and 100 C the first converges
-# in a few seconds, while the second ran past the bench's 5 minutes.
+# the operating point, 200 for each step and KLU. With the receive reset the
+# first converged by source stepping at tt, ss, ff and at each crossed
+# corner, so the second is only a fallback.
 METHODS = {"default limits": "", "longer limits, KLU": "klu itl1=1000 itl2=200"}
 
 

@@ -39,8 +39,9 @@ STEP_MAX = 2.5e-12
 BUFFERS = {"y": ((28, 24), (136, 112)), "yb": ((28, 24), (136, 112)),
            "ym": ((4, 3), (16, 14)), "ymb": ((4, 3), (16, 14))}
 
-# The transmit dividers hold their reset off, so the bench starts them here. At time zero ck1
-# is low (xdiv4 master open) and c2i is high (xdiv2 slave open).
+# The transmit dividers hold their reset off, so the bench starts them
+# here. At time zero ck1 is low (xdiv4 master open) and c2i is high (xdiv2
+# slave open).
 START = {
     "x1.xdiv4": {"sx": 0, "sxb": 1, "mx": 1, "mxb": 0},
     "x1.xdiv2": {"sx": 0, "sxb": 1, "mx": 0, "mxb": 1},

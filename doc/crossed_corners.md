@@ -20,7 +20,7 @@ The last case was added for lane_rx's operating point alone, because it was the 
 | sa_sampler (`sampler`) | trim range 37.0 and 37.1 mV, misses 40 | largest step 3.38 mV, misses 3 | largest step 3.16 mV, misses 3 | every row met |
 | sst_driver and rx_term (`driver`), nominal codes | every row met, break-before-make 3.9 and 3.4 ps | every row met, 3.5 and 2.4 ps | 41.7 and 41.3 ohm, misses 45 | 63.4 and 62.9 ohm, misses 55 |
 | sst_driver, calibrated codes (`zcal_loop`, then `driver`) | not run | not run | met, 51.1 and 51.0 ohm | met, 49.2 and 49.6 ohm |
-| lane_rx parked (`rx_idle`) | converges, 96.6 uA | converges, 235.6 uA | converges, 140.7 uA | converges, 271.0 uA |
+| lane_rx parked (`rx_idle`) | converges, 164.9 uA | converges, 406.9 uA | converges, 240.2 uA | converges, 472.0 uA |
 
 Decision times of the sampler stay under 40 ps in every case, and the driver's termination stays within 85 to 117 ohm. The sampler is the one block that still misses at a crossing.
 
@@ -39,23 +39,22 @@ The loop took 605 CPU s at ss with passives 0.85 and 630 s at ff with passives 1
 
 ## lane_rx parked
 
-With the bench as it was, the operating point at ff, 0.665 V and 0 C did not converge: gmin and source stepping failed and ngspice's transient fallback ran for more than 5 minutes. That fallback also gave the bench's figures at ff in CI (270.5 and 5.68 uA), although its end state is not a DC solution. The bench now tries two ways in turn, both gmin stepping and then source stepping from zero, with the transient fallback cut to 1 ps and its result rejected. The first keeps ngspice's default iteration limits and sparse solver. The second allows 1000 iterations for the operating point and 200 for each step, with KLU. Neither is enough alone. The second did not finish within the bench's 5 minutes at ff, 0.665 V and 100 C, and the first fails in the three cases below where the second is used.
+With ck_en low, every divider, demux latch and sampler output latch of the receive die is reset (Cell ports, Receive reset), so lane_rx has one operating point. Before the reset, about 35 latches were cut off from every input, and once div2's output stage grew the bench found no operating point at tt, ss or ff. With the reset in place, the search from zero still failed while every node carried a 1 Tohm shunt, and it converged with 100 Gohm. With 10 Gohm, nodes between two off devices sat between the rails at ff.
 
-The figures come from `signoff sim` of bench `rx_idle` with the bench of commit 236a3fa, which later commits change only in a comment. Each case was one command, and the CPU time is that of the whole command.
+The bench tries gmin stepping and then source stepping from zero, first at ngspice's default limits and then with longer limits and KLU, with no starting guess. The figures below come from `signoff sim` of bench `rx_idle`, one command per case. Each case converged by source stepping at the default limits in 22 to 30 s and left no logic net between 20 % and 80 % of the supply.
 
-| case | converges | way | vdd current | vddc current | CPU s |
-|---|---|---|---|---|---|
-| tt | yes | 1 | 179.5 uA | 8.80 uA | 13 |
-| ss | yes | 1 | 138.1 uA | 7.76 uA | 19 |
-| ff | yes | 1 | 273.8 uA | 10.83 uA | 28 |
-| ss, 0 C | yes | 2 | 96.56 uA | 7.24 uA | 73 |
-| ff, 0.665 V, 100 C | yes | 1 | 235.6 uA | 10.83 uA | 12 |
-| ss, passives 0.85 | yes | 1 | 140.7 uA | 10.31 uA | 13 |
-| ff, passives 1.15 | yes | 2 | 271.0 uA | 8.01 uA | 38 |
-| ff, 0.665 V, 0 C | yes | 2 | 169.0 uA | 9.80 uA | 97 |
-| ff, 0.665 V, 0 C, rscale 1.15 | yes | 1 | 166.4 uA | 7.25 uA | 12 |
+| case | vdd current | vddc current |
+|---|---|---|
+| tt | 310.1 uA | 8.80 uA |
+| ss | 237.6 uA | 7.76 uA |
+| ff | 474.8 uA | 10.83 uA |
+| ss, 0 C | 164.9 uA | 7.24 uA |
+| ff, 0.665 V, 100 C | 406.9 uA | 10.83 uA |
+| ss, passives 0.85 | 240.2 uA | 10.31 uA |
+| ff, passives 1.15 | 472.0 uA | 8.01 uA |
+| ff, 0.665 V, 0 C | 290.7 uA | 9.80 uA |
 
-Every case leaves no logic net between 20 % and 80 % of the supply.
+Note that deser16 draws only about 0.1 uA of this at tt. With deser16 left out of the deck, lane_rx drew 310.0 uA.
 
 ## Sampler trim
 
