@@ -562,3 +562,9 @@ C {lab_pin.sym} -20 3800 0 0 {name=l358 lab=rst}
 C {lab_pin.sym} 20 3830 0 0 {name=l359 lab=vss}
 C {lab_pin.sym} 20 3800 0 0 {name=l360 lab=vss}
 T {reset: clears q, 2 fins against the 1-fin keeper} -20 3840 0 0 0.15 0.15 {}
+C {nfet.sym} 500 3800 0 0 {name=N77 model=nmos_lvt l=20n nfin=2 format="@name @pinlist @model l=@l nfin=@nfin delvtrand=\{dvt_n77\}"}
+C {lab_pin.sym} 520 3770 0 0 {name=l361 lab=qb}
+C {lab_pin.sym} 480 3800 0 0 {name=l362 lab=vss}
+C {lab_pin.sym} 520 3830 0 0 {name=l363 lab=vss}
+C {lab_pin.sym} 520 3800 0 0 {name=l364 lab=vss}
+T {dummy, off: loads qb as N76 loads q, so the latch stays balanced} 480 3840 0 0 0.15 0.15 {}

@@ -2,7 +2,7 @@ v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
-template="name=X1 dvt_n1=0 dvt_n2=0 dvt_n3=0 dvt_n4=0 dvt_n5=0 dvt_n6=0 dvt_n7=0 dvt_n8=0 dvt_n9=0 dvt_n10=0 dvt_n11=0 dvt_n12=0 dvt_n13=0 dvt_n14=0 dvt_n15=0 dvt_n16=0 dvt_n17=0 dvt_n18=0 dvt_n19=0 dvt_n20=0 dvt_n21=0 dvt_n22=0 dvt_n23=0 dvt_n24=0 dvt_n25=0 dvt_n26=0 dvt_n27=0 dvt_n28=0 dvt_n29=0 dvt_n30=0 dvt_n31=0 dvt_n32=0 dvt_n33=0 dvt_n34=0 dvt_n35=0 dvt_n36=0 dvt_n37=0 dvt_n38=0 dvt_n39=0 dvt_n40=0 dvt_n41=0 dvt_n42=0 dvt_n43=0 dvt_n44=0 dvt_n45=0 dvt_n46=0 dvt_n47=0 dvt_n48=0 dvt_n49=0 dvt_n50=0 dvt_n51=0 dvt_n52=0 dvt_n53=0 dvt_n54=0 dvt_n55=0 dvt_n56=0 dvt_n57=0 dvt_n58=0 dvt_n59=0 dvt_n60=0 dvt_n61=0 dvt_n62=0 dvt_n63=0 dvt_n64=0 dvt_n65=0 dvt_n66=0 dvt_n67=0 dvt_n68=0 dvt_n69=0 dvt_n70=0 dvt_n71=0 dvt_n72=0 dvt_n73=0 dvt_n74=0 dvt_n75=0 dvt_n76=0"}
+template="name=X1 dvt_n1=0 dvt_n2=0 dvt_n3=0 dvt_n4=0 dvt_n5=0 dvt_n6=0 dvt_n7=0 dvt_n8=0 dvt_n9=0 dvt_n10=0 dvt_n11=0 dvt_n12=0 dvt_n13=0 dvt_n14=0 dvt_n15=0 dvt_n16=0 dvt_n17=0 dvt_n18=0 dvt_n19=0 dvt_n20=0 dvt_n21=0 dvt_n22=0 dvt_n23=0 dvt_n24=0 dvt_n25=0 dvt_n26=0 dvt_n27=0 dvt_n28=0 dvt_n29=0 dvt_n30=0 dvt_n31=0 dvt_n32=0 dvt_n33=0 dvt_n34=0 dvt_n35=0 dvt_n36=0 dvt_n37=0 dvt_n38=0 dvt_n39=0 dvt_n40=0 dvt_n41=0 dvt_n42=0 dvt_n43=0 dvt_n44=0 dvt_n45=0 dvt_n46=0 dvt_n47=0 dvt_n48=0 dvt_n49=0 dvt_n50=0 dvt_n51=0 dvt_n52=0 dvt_n53=0 dvt_n54=0 dvt_n55=0 dvt_n56=0 dvt_n57=0 dvt_n58=0 dvt_n59=0 dvt_n60=0 dvt_n61=0 dvt_n62=0 dvt_n63=0 dvt_n64=0 dvt_n65=0 dvt_n66=0 dvt_n67=0 dvt_n68=0 dvt_n69=0 dvt_n70=0 dvt_n71=0 dvt_n72=0 dvt_n73=0 dvt_n74=0 dvt_n75=0 dvt_n76=0 dvt_n77=0"}
 V {}
 S {}
 E {}

@@ -14,7 +14,7 @@ Every device is an ASAP7 LVT FinFET named `N...` with `l=20n` and an integer `nf
 | sst_slice | `d pu_en pd_enb out vdd vss` | `n` units in parallel |
 | rx_term | `inp inn en ct vdd vss` | |
 | clk_rx | `inp inn ck_en ck ckb ckd ckdb vdd vss` | |
-| sa_sampler | `inp inn clk t0 t1 t2 t3 t4 t5 rst q qb vdd vss` | `dvt_n1` to `dvt_n76`, each device's threshold offset in volts, default 0 |
+| sa_sampler | `inp inn clk t0 t1 t2 t3 t4 t5 rst q qb vdd vss` | `dvt_n1` to `dvt_n77`, each device's threshold offset in volts, default 0 |
 | des_demux2 | `d ck ckb rst rst_n q0 q1 vdd vss` | |
 | zcal_comp | `inp inn swap clk out vdd vss` | |
 
@@ -63,7 +63,7 @@ While `ck_en` is low the receive die has one state, so its operating point is un
 |---|---|---|
 | div2 slave, each of the three in deser16 | `sx` high, so `i` and `q` low and the next divider's clock low; `rclk_word` high | 1-fin pmos from `rst_n` |
 | des_demux2 latches, all five in each of the 14 cells | `x1`, `x3`, `x4` low, `x2`, `x5` high; `q0`, `q1` and so every `rxd` low | 2-, 1- and 2-fin nmos from `rst`, 2- and 1-fin pmos from `rst_n` |
-| sa_sampler output latch, both samplers | `q` low, `qb` high | 2-fin nmos from `rst` |
+| sa_sampler output latch, both samplers | `q` low, `qb` high | 2-fin nmos from `rst`, matched by an off dummy on `qb` |
 
 The first rising edge of `ckd` after `ck_en` rises starts the count. Block benches hold the reset off (`rst` low, `rst_n` high), and so does the transmit die.
 
