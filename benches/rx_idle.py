@@ -20,9 +20,9 @@ LOGIC = ["xrx.xdes.", "xrx.ck", "xrx.s0", "xrx.s1", "rxd", "rclk_word"]
 
 # Gmin stepping, then source stepping, from zero, tried first with ngspice's
 # default iteration limits and sparse solver, then with 1000 iterations for
-# the operating point, 200 for each step and KLU. With the receive reset the
-# first converged by source stepping at tt, ss, ff and at each crossed
-# corner, so the second is only a fallback.
+# the operating point, 200 for each step and KLU. With the receive reset both
+# reach it by source stepping. The first did at tt, ss, ff and each crossed
+# corner but ss at 0 C, where only the second did.
 METHODS = {"default limits": "", "longer limits, KLU": "klu itl1=1000 itl2=200"}
 
 

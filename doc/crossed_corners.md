@@ -41,7 +41,7 @@ The loop took 605 CPU s at ss with passives 0.85 and 630 s at ff with passives 1
 
 With ck_en low, every divider, demux latch and sampler output latch of the receive die is reset (Cell ports, Receive reset), so lane_rx has one operating point. Before the reset, about 35 latches were cut off from every input, and once div2's output stage grew the bench found no operating point at tt, ss or ff. With the reset in place, the search from zero still failed while every node carried a 1 Tohm shunt, and it converged with 100 Gohm. With 10 Gohm, nodes between two off devices sat between the rails at ff.
 
-The bench tries gmin stepping and then source stepping from zero, first at ngspice's default limits and then with longer limits and KLU, with no starting guess. The figures below come from `signoff sim` of bench `rx_idle`, one command per case. Each case converged by source stepping at the default limits in 22 to 30 s and left no logic net between 20 % and 80 % of the supply.
+The bench tries gmin stepping and then source stepping from zero, first at ngspice's default limits and then with longer limits and KLU, with no starting guess. The figures below come from `signoff sim` of bench `rx_idle`, one command per case. Each case converged by source stepping and left no logic net between 20 % and 80 % of the supply. At ss and 0 C only the second way converged (68 s for the command), and every other case converged the first way in 21 to 29 s.
 
 | case | vdd current | vddc current |
 |---|---|---|
