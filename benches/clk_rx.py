@@ -85,10 +85,12 @@ Cpadp {plus} 0 {{150f*cscale}}
 Cpadn {minus} 0 {{150f*cscale}}
 Xterm {plus} {minus} vddc ct vddc 0 rx_term
 Vcken ck_en 0 pwl(0 0 {CK_EN_RISE:.4g} 0 {CK_EN_RISE + 10e-12:.4g} {{vdd}})
+* the loads are reset while ck_en is low, as in lane_rx
+Vrst rst 0 pwl(0 {{vdd}} {CK_EN_RISE:.4g} {{vdd}} {CK_EN_RISE + 10e-12:.4g} 0)
 Xrx {plus} {minus} ck_en ck ckb ckd ckdb vddrx 0 clk_rx
-Xs0 d0p d0n ck 0 0 0 0 0 0 0 q0 qb0 vdd 0 sa_sampler
-Xs1 d1p d1n ckb 0 0 0 0 0 0 0 q1 qb1 vdd 0 sa_sampler
-Xdiv ckd ckdb vdd di dib dq dqb vdd 0 div2
+Xs0 d0p d0n ck 0 0 0 0 0 0 rst q0 qb0 vdd 0 sa_sampler
+Xs1 d1p d1n ckb 0 0 0 0 0 0 rst q1 qb1 vdd 0 sa_sampler
+Xdiv ckd ckdb ck_en di dib dq dqb vdd 0 div2
 Cdiv1 di 0 2f
 Cdiv2 dib 0 2f
 Cdiv3 dq 0 2f
