@@ -24,9 +24,10 @@ CHANNEL = ROOT / "channel" / "channel_long.sp"
 LANE_RX = ROOT / "spice" / "lane_rx.sp"
 DESER = ROOT / "spice" / "deser16.sp"
 
-# clk_rx's loads, read from the receive die: its termination and pads, both
-# samplers, the first two dividers and the first demultiplexers
-RX_INSTANCES = {"lane_rx": ("xterm", "xtermc", "xclk", "xs0", "xs1"),
+# clk_rx's loads, read from the receive die: its termination and pads, the
+# reset inverter, both samplers, the first two dividers and the first
+# demultiplexers
+RX_INSTANCES = {"lane_rx": ("xterm", "xtermc", "xclk", "nrst_n", "nrst_p", "xs0", "xs1"),
                 "deser16": ("xdiv4", "xdiv2", "xe1", "xo1")}
 RX_NETS = {"term_en": "hi", "vss": "0"}
 
