@@ -18,6 +18,7 @@ def test_receive_end_as_on_the_die():
     assert by_name["Xclk"][1:-1] == ["rckp", "rckn", "ck_en", "ck", "ckb", "ckd", "ckdb", "vdd", "0"]
     assert by_name["Xs0"][3] == "ck" and by_name["Xs1"][3] == "ckb"
     assert by_name["Xdiv4"][1:3] == ["ckd", "ckdb"]
+    assert by_name["Nrst_n"][1:3] == ["rst", "ck_en"] and by_name["Xs0"][10] == "rst"
     assert by_name["Xterm"][3] == "hi"
     assert by_name["Cw_ckd"] == ["Cw_ckd", "ckd", "0", "{0.2f*30*cscale*wire_scale}"]
     assert by_name["Cw_ck"] == ["Cw_ck", "ck", "0", "{0.2f*20*cscale*wire_scale}"]

@@ -13,11 +13,17 @@ Xtermc rckp rckn vddc ctc vddc vss rx_term
 * clock receiver, parked while ck_en is low
 Xclk rckp rckn ck_en ck ckb ckd ckdb vdd vss clk_rx
 
+* reset: ck_en low sets the dividers and the demux latches through pmos
+* devices on ck_en itself, and rst, its complement, clears the sampler outputs
+* and the other demux latches through nmos devices
+Nrst_n rst ck_en vss vss nmos_lvt l=20n nfin=4
+Nrst_p rst ck_en vdd vdd pmos_lvt l=20n nfin=4
+
 * samplers, even bits on ck and odd bits on ckb
-Xs0 rxp rxn ck trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 s0 s0b vdd vss sa_sampler
+Xs0 rxp rxn ck trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 rst s0 s0b vdd vss sa_sampler
 
 * deserialiser
-Xdes s0 s0b s1 s1b ckd ckdb
+Xdes s0 s0b s1 s1b ckd ckdb rst ck_en
 + rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxd8 rxd9 rxd10 rxd11 rxd12 rxd13 rxd14 rxd15 rclk_word vdd vss deser16
 
 * pads
@@ -41,6 +47,9 @@ Cw_ckb ckb vss {0.2f*20*cscale*wire_scale}
 * receiver to the deserialiser divider, 30 um
 Cw_ckd ckd vss {0.2f*30*cscale*wire_scale}
 Cw_ckdb ckdb vss {0.2f*30*cscale*wire_scale}
+
+* rst to the samplers, 10 um
+Cw_rst_s rst vss {0.2f*10*cscale*wire_scale}
 
 * sampler outputs, 10 um
 Cw_s0 s0 vss {0.2f*10*cscale*wire_scale}
