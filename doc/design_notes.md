@@ -306,3 +306,20 @@ The bench figures of the final sizing come from `signoff sim`, one corner a run,
 - The stream buffers alone gave at most 18.7 ps of stream setup slack on the slice (6, 10, 16 and 24 fins gave 12.1, 18.0, 18.7 and 17.5 ps), and the bench, with the 2-fin slave latches as well, still found 14 wrong bits at ss with doubled loads. Buffers behind div2 on the 2 GHz pairs and a helper inverter from `c2ib` to `c2i` were tried on the slice and not kept. Each sped up one phase of a pair and delayed the other, and the AOI22 waits for the later one, so the slack fell to 14.1 and 16.3 ps.
 - With the wires as drawn, the fwd_clock replica's single-ended half-periods leaned the other way at tt and ff (61.4 and 63.6 ps at tt) and nearly balanced at ss. With doubled loads `cd` no longer reached the rails at ss (0.036 to 0.593 V), and its low level sat closer to its rail than its high level, so its half-periods spread to 59.46 and 65.54 ps. The output PMOS of ser_mux4 went from 14 to 16 fins, which gives 60.44 and 64.56 ps there. As drawn the same output gives 60.17 and 64.83 ps at tt, 60.44 and 64.56 ps at ss and 60.30 and 64.70 ps at ff (bench `fwd_clock`, `signoff sim`, commit c04491d with the shunt below). With the 2-fin slave latches the fwd_clock operating point stopped at ff on `ck0` after gmin and source stepping, and with 100 Gohm node shunts in place of 1 Tohm it converges.
 - With doubled loads at tt and ff the wider PMOS overshoots. The replica's single-ended half-periods are 59.29 and 65.71 ps at tt, which misses 59.5 to 65.5, and 59.51 and 65.49 ps at ff (bench `fwd_clock`, `signoff sim --at wire_scale=2`, commit c04491d). With 14 fins they were 61.46 and 63.54 ps at tt and 60.85 and 64.15 ps at ff (stored runs of the wire-load study, commit 64261e6). The differential half-periods stay within 0.01 ps of 62.5. A PMOS of 15 fins lies between the two results but has not been run.
+
+### Receive reset
+
+- With ck_en low, `ckd` sits at 0 and `ckdb` at vdd. The slave of each of deser16's three dividers, the held latches of the 14 des_demux2 cells and both sampler output latches were then cut off from every input, so lane_rx had a DC solution for every combination of their states. After div2's output stage grew from 2/8 to 4/16 fins, bench `rx_idle` found none of them from zero at tt, ss or ff. With 10 Gohm node shunts the old design did converge, but on a metastable point with 29 logic nets between the rails and 679 uA from vdd at tt.
+- ck_en low now resets every one of those latches through one device on its storage node. Each div2 has a 1-fin pmos from ck_en on its slave node `sx`. Every des_demux2 latch has one device, an nmos from `rst` on x1, x3 and x4 (2, 1 and 2 fins) and a pmos from ck_en on x2 and x5 (2 and 1 fins). Each sampler has a 2-fin nmos from `rst` on `q`, with an off dummy on `qb`. `rst` is ck_en inverted once in lane_rx (4 fins). The pmos devices take ck_en itself, so the dividers release first. Every divider parks with its clock low and `rclk_word` high, so the count starts at the first rising edge of `ckd` on every start, and every rxd bit parks low.
+- Xe1 parks with its clock low and Xo1 with its clock high, so one des_demux2 must cover both, which takes a device on each of its five latches. The chosen states agree through every open pass gate, so no reset device fights a driven node.
+- A 1-fin pmos against a 1-fin nmos keeper stays below the storage inverter's trip point, and a 1-fin nmos against a 1-fin pmos keeper wins by only 56 to 80 mV, which mismatch could eat, so the devices against always-on keepers have 2 fins.
+- Without the dummy on `qb` the sampler's offset at code 0 moved by -0.095 mV and its largest trim step from 2.656 to 2.466 mV. With it both return to their old values (bench `sampler`, tt).
+- We first fed the keepers' own sources from the reset lines, which adds no devices. The search from zero then failed even on one div2 or two demux cells, and with 100 Gohm shunts one stack node (kn5 in Xo1) still sat between the rails at ss.
+- With a single state the search from zero still failed with 1 Tohm node shunts. It converges by source stepping with 100 Gohm (7 pA a node at the supply), while 10 Gohm left stack nodes between the rails at ff. Bench `rx_idle` now converges from zero with no guess and no nodeset at tt, ss and ff and at the five crossings of `doc/crossed_corners.md`, with no logic net between 20 and 80 % of the supply. At ss and 0 C only the second method (longer limits, KLU) converges.
+- The reset costs 79 devices on the receive die (3 in the dividers, 70 in the demux tree, 4 in the samplers and 2 in the inverter) and 2 on the transmit die, where ser16 ties `rst_n` high. The lane grows from 2704 to 2785 devices, about 3 % more CPU a bit. The first-stage setup of deser16 at tt fell from 15 to 10 ps (row at least 5), because of the 2-fin reset drains on x1 and x4. Bench `r1`, `sampler`, `ser16` and `clk_rx` figures moved by at most 0.12 ps (`signoff sim`, tt, against the same benches on commit 931a03a).
+
+### Forwarded clock at ff
+
+- Bench `fwd_clock` stopped at ff on "timestep too small" at 1.0035 ns on `rckp`, after source stepping had found the operating point, so the pending reason that spoke of no operating point was wrong. The singular-matrix warning at `ga` during source stepping appears at tt and ss as well, where the bench passes, and is harmless. The stop followed a 3 ps trapezoidal step across an output edge of clk_rx, which switches in 3 to 5 ps at ff, and every shorter step failed after it. Where the run stopped moved with a few fF on `ckd` and `ckdb`, and tighter truncation control (trtol 1) or gear integration did not cure it.
+- Those edges are ordinary CMOS edges at ff (FO4 is 6.1 ps), so the circuit was left alone. The bench now limits the step to 2 ps, as the lane deck does, which keeps at least two steps on each edge. A limit only around the edges would cover most of the run, because clk_rx and the samplers make several fast edges every 62.5 ps.
+- The bench also loaded clk_rx with hand-made stand-ins that had fallen behind the cells (a 16-fin sampler tail where the cell now has 24). It now takes clk_rx, its termination and pads, the reset inverter, both samplers, the first two dividers and the first demultiplexers from `spice/lane_rx.sp` and `spice/deser16.sp`, with every wire on their nets, and fails if one is missing. With those loads source stepping alone finds the operating point, with 1 Gohm node shunts at tt and ff and 10 Gohm at ss, so the bench tries both in turn before gmin stepping.
