@@ -316,7 +316,7 @@ The bench figures of the final sizing come from `signoff sim`, one corner a run,
 - Without the dummy on `qb` the sampler's offset at code 0 moved by -0.095 mV and its largest trim step from 2.656 to 2.466 mV. With it both return to their old values (bench `sampler`, tt).
 - We first fed the keepers' own sources from the reset lines, which adds no devices. The search from zero then failed even on one div2 or two demux cells, and with 100 Gohm shunts one stack node (kn5 in Xo1) still sat between the rails at ss.
 - With a single state the search from zero still failed with 1 Tohm node shunts. It converges by source stepping with 100 Gohm (7 pA a node at the supply), while 10 Gohm left stack nodes between the rails at ff. Bench `rx_idle` now converges from zero with no guess and no nodeset at tt, ss and ff and at the five crossings of `doc/crossed_corners.md`, with no logic net between 20 and 80 % of the supply. At ss and 0 C only the second method (longer limits, KLU) converges.
-- The reset costs 79 devices on the receive die (3 in the dividers, 70 in the demux tree, 4 in the samplers and 2 in the inverter) and 2 on the transmit die, where ser16 ties `rst_n` high. The lane grows from 2704 to 2785 devices, about 3 % more CPU a bit. The first-stage setup of deser16 at tt fell from 15 to 10 ps (row at least 5), because of the 2-fin reset drains on x1 and x4. Bench `r1`, `sampler`, `ser16` and `clk_rx` figures moved by at most 0.12 ps (`signoff sim`, tt, against the same benches on commit 931a03a).
+- The reset costs 79 devices on the receive die (3 in the dividers, 70 in the demux tree, 4 in the samplers and 2 in the inverter) and 2 on the transmit die, where ser16 ties `rst_n` high. The lane grows from 2704 to 2785 devices, about 3 % more CPU a bit. The first-stage setup of deser16 at tt fell from 15 to 10 ps (row at least 5), because of the 2-fin reset drains on x1 and x4. Bench `r1`, `sampler`, `ser16` and `clk_rx` figures moved by at most 0.2 ps (`signoff sim`, tt, against the same benches on commit 931a03a).
 
 ### Forwarded clock at ff
 
