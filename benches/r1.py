@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import lane  # noqa: E402
 from lane import BenchError, ngspice  # noqa: E402
+from measure.period import periods  # noqa: E402
 
 # The clock lane starts from a static operating point, so clk_rx's coupling
 # capacitors first hold the pads' static levels. From the true operating
@@ -17,20 +18,27 @@ from lane import BenchError, ngspice  # noqa: E402
 # and rclk_word first rises at 3.45 ns, so the window opens at 3 ns.
 CK_EN_RISE = lane.LEAD_IN
 WINDOW = (3.0e-9, 5.0e-9)
-TSTOP = WINDOW[1]
 PERIOD = 125e-12
+
+# Every period of rclk_word from the same start is judged. Three whole
+# periods need 4 rising edges, and the first comes as late as 3.45 ns at
+# ss, so the run is 2 ns longer than the edge-count window.
+WORD_WINDOW = (3.0e-9, 7.0e-9)
+WORD_PERIODS = 3
+TSTOP = WORD_WINDOW[1]
 
 
 def count_in(edges, window):
     return int(np.count_nonzero((edges >= window[0]) & (edges < window[1])))
 
 
-def r1_figures(t, data, vdd, window=WINDOW):
+def r1_figures(t, data, vdd, window=WINDOW, word_window=WORD_WINDOW):
     inside = (t >= window[0]) & (t <= window[1])
     if np.count_nonzero(inside) < 100:
         raise BenchError("too few time points in the measurement window")
     rxp, rxn = data["v(rxp)"][inside], data["v(rxn)"][inside]
     centre = data["v(xlane.xrx.ctd)"][inside]
+    word = periods(t, data["v(rclk_word)"], vdd, word_window[0], word_window[1], WORD_PERIODS)
     return {
         "ck_edges": count_in(lane.rising_edges(t, data["v(xlane.xrx.ck)"], vdd / 2), window),
         "ckb_edges": count_in(lane.rising_edges(t, data["v(xlane.xrx.ckb)"], vdd / 2), window),
@@ -38,6 +46,9 @@ def r1_figures(t, data, vdd, window=WINDOW):
         "input_diff_mv": float(np.max(np.abs(rxp - rxn))) * 1e3,
         "input_to_ct_mv": float(max(np.max(np.abs(rxp - centre)), np.max(np.abs(rxn - centre)))) * 1e3,
         "ct_mv": float(np.mean(centre)) * 1e3,
+        "word_periods": int(word.size),
+        "word_period_min_ps": float(np.min(word)) * 1e12,
+        "word_period_max_ps": float(np.max(word)) * 1e12,
     }
 
 
@@ -77,7 +88,8 @@ def main():
     figures["cpu_s"] = cpu_s
 
     log += [f"ck_en rises at {CK_EN_RISE * 1e9:g} ns, window {WINDOW[0] * 1e9:g} to "
-            f"{WINDOW[1] * 1e9:g} ns, {(WINDOW[1] - WINDOW[0]) / PERIOD:.0f} ck periods expected"]
+            f"{WINDOW[1] * 1e9:g} ns, {(WINDOW[1] - WINDOW[0]) / PERIOD:.0f} ck periods expected, "
+            f"rclk_word periods from {WORD_WINDOW[0] * 1e9:g} to {WORD_WINDOW[1] * 1e9:g} ns"]
     log += [f"{name} = {value:.6g}" for name, value in figures.items()]
     (folder / "r1_bench.log").write_text("\n".join(log) + "\n")
     for name, value in figures.items():

@@ -21,13 +21,13 @@ def square(t, period, delay, skip_every=0):
     return VDD * high.astype(float)
 
 
-def waves(skip_every=0, offset_mv=0.0):
-    t = np.arange(0.0, r1.WINDOW[1] + 0.2e-9, 0.5e-12)
+def waves(skip_every=0, offset_mv=0.0, word_period=1e-9):
+    t = np.arange(0.0, r1.WORD_WINDOW[1] + 0.2e-9, 0.5e-12)
     centre = np.full_like(t, 0.35)
     return t, {
         "v(xlane.xrx.ck)": square(t, 125e-12, 10e-12),
         "v(xlane.xrx.ckb)": square(t, 125e-12, 72.5e-12, skip_every),
-        "v(rclk_word)": square(t, 1e-9, 0.3e-9),
+        "v(rclk_word)": square(t, word_period, 0.3e-9),
         "v(rxp)": centre + offset_mv * 1e-3,
         "v(rxn)": centre - 0.5 * offset_mv * 1e-3,
         "v(xlane.xrx.ctd)": centre,
@@ -41,6 +41,40 @@ def test_figures_of_a_clean_clock():
     assert figures["rclk_word_edges"] == 2
     assert figures["input_diff_mv"] == pytest.approx(0.0, abs=1e-9)
     assert figures["ct_mv"] == pytest.approx(350.0)
+    assert figures["word_periods"] == 3
+    assert figures["word_period_min_ps"] == pytest.approx(1000.0, abs=0.1)
+    assert figures["word_period_max_ps"] == pytest.approx(1000.0, abs=0.1)
+
+
+def test_word_clock_that_drops_edges_fails():
+    # a 1.5 ns period still gives two edges in the count window, but too few periods
+    t, data = waves(word_period=1.5e-9)
+    with pytest.raises(ValueError):
+        r1.r1_figures(t, data, VDD)
+
+
+def test_word_clock_with_an_extra_edge():
+    t, data = waves()
+    extra = (t > 4.95e-9) & (t < 5.1e-9)
+    data["v(rclk_word)"] = np.where(extra, VDD, data["v(rclk_word)"])
+    figures = r1.r1_figures(t, data, VDD)
+    assert figures["word_period_min_ps"] == pytest.approx(350.0, abs=0.1)
+    assert figures["word_period_max_ps"] == pytest.approx(1000.0, abs=0.1)
+
+
+def test_word_clock_with_one_long_period():
+    t, data = waves(word_period=0.8e-9)
+    missing = (t > 5.0e-9) & (t < 5.6e-9)
+    data["v(rclk_word)"] = np.where(missing, 0.0, data["v(rclk_word)"])
+    figures = r1.r1_figures(t, data, VDD)
+    assert figures["word_period_min_ps"] == pytest.approx(800.0, abs=0.1)
+    assert figures["word_period_max_ps"] == pytest.approx(1600.0, abs=0.1)
+
+
+def test_too_few_word_periods_fail():
+    t, data = waves(word_period=2e-9)
+    with pytest.raises(ValueError):
+        r1.r1_figures(t, data, VDD)
 
 
 def test_missing_every_second_edge_of_ckb():

@@ -146,42 +146,42 @@ C {lab_pin.sym} 280 1050 0 0 {name=m37 lab=ckb}
 C {lab_pin.sym} 240 1080 0 0 {name=m38 lab=enb}
 C {lab_pin.sym} 280 1110 0 0 {name=m39 lab=vss}
 C {lab_pin.sym} 280 1080 0 0 {name=m40 lab=vss}
-C {pfet.sym} 260 1200 0 0 {name=N27 model=pmos_lvt l=20n nfin=20}
+C {pfet.sym} 260 1200 0 0 {name=N27 model=pmos_lvt l=20n nfin=40}
 C {lab_pin.sym} 280 1170 0 0 {name=m41 lab=ckdp}
 C {lab_pin.sym} 240 1200 0 0 {name=m42 lab=enb}
 C {lab_pin.sym} 280 1230 0 0 {name=m43 lab=vdd}
 C {lab_pin.sym} 280 1200 0 0 {name=m44 lab=vdd}
-T {divider branch, NOR parks ckd low, sized so ckd keeps pace with ck over corners} 320 1190 0 0 0.2 0.2 {}
-C {pfet.sym} 260 1320 0 0 {name=N14 model=pmos_lvt l=20n nfin=10}
+T {divider branch, NOR parks ckd low} 320 1190 0 0 0.2 0.2 {}
+C {pfet.sym} 260 1320 0 0 {name=N14 model=pmos_lvt l=20n nfin=20}
 C {lab_pin.sym} 280 1290 0 0 {name=m45 lab=ckd}
-C {lab_pin.sym} 240 1320 0 0 {name=m46 lab=ya}
+C {lab_pin.sym} 240 1320 0 0 {name=m46 lab=ckdi}
 C {lab_pin.sym} 280 1350 0 0 {name=m47 lab=ckdp}
 C {lab_pin.sym} 280 1320 0 0 {name=m48 lab=vdd}
-C {nfet.sym} 260 1440 0 0 {name=N13 model=nmos_lvt l=20n nfin=6}
+C {nfet.sym} 260 1440 0 0 {name=N13 model=nmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 280 1410 0 0 {name=m49 lab=ckd}
-C {lab_pin.sym} 240 1440 0 0 {name=m50 lab=ya}
+C {lab_pin.sym} 240 1440 0 0 {name=m50 lab=ckdi}
 C {lab_pin.sym} 280 1470 0 0 {name=m51 lab=vss}
 C {lab_pin.sym} 280 1440 0 0 {name=m52 lab=vss}
-T {div2 and 30 um of wire} 320 1430 0 0 0.2 0.2 {}
+T {div2 and 30 um of wire, 14 fF at ss with doubled loads; at 6 fins the divider dropped edges} 320 1430 0 0 0.2 0.2 {}
 C {nfet.sym} 260 1560 0 0 {name=N28 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 280 1530 0 0 {name=m53 lab=ckd}
 C {lab_pin.sym} 240 1560 0 0 {name=m54 lab=enb}
 C {lab_pin.sym} 280 1590 0 0 {name=m55 lab=vss}
 C {lab_pin.sym} 280 1560 0 0 {name=m56 lab=vss}
-C {nfet.sym} 260 1680 0 0 {name=N29 model=nmos_lvt l=20n nfin=20}
+C {nfet.sym} 260 1680 0 0 {name=N29 model=nmos_lvt l=20n nfin=40}
 C {lab_pin.sym} 280 1650 0 0 {name=m57 lab=ckdbn}
 C {lab_pin.sym} 240 1680 0 0 {name=m58 lab=ck_en}
 C {lab_pin.sym} 280 1710 0 0 {name=m59 lab=vss}
 C {lab_pin.sym} 280 1680 0 0 {name=m60 lab=vss}
 T {NAND parks ckdb high} 320 1670 0 0 0.2 0.2 {}
-C {nfet.sym} 260 1800 0 0 {name=N15 model=nmos_lvt l=20n nfin=10}
+C {nfet.sym} 260 1800 0 0 {name=N15 model=nmos_lvt l=20n nfin=20}
 C {lab_pin.sym} 280 1770 0 0 {name=m61 lab=ckdb}
-C {lab_pin.sym} 240 1800 0 0 {name=m62 lab=yb}
+C {lab_pin.sym} 240 1800 0 0 {name=m62 lab=ckdbi}
 C {lab_pin.sym} 280 1830 0 0 {name=m63 lab=ckdbn}
 C {lab_pin.sym} 280 1800 0 0 {name=m64 lab=vss}
-C {pfet.sym} 260 1920 0 0 {name=N16 model=pmos_lvt l=20n nfin=6}
+C {pfet.sym} 260 1920 0 0 {name=N16 model=pmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 280 1890 0 0 {name=m65 lab=ckdb}
-C {lab_pin.sym} 240 1920 0 0 {name=m66 lab=yb}
+C {lab_pin.sym} 240 1920 0 0 {name=m66 lab=ckdbi}
 C {lab_pin.sym} 280 1950 0 0 {name=m67 lab=vdd}
 C {lab_pin.sym} 280 1920 0 0 {name=m68 lab=vdd}
 C {pfet.sym} 260 2040 0 0 {name=N30 model=pmos_lvt l=20n nfin=1}
@@ -222,3 +222,30 @@ C {lab_pin.sym} 520 750 0 0 {name=m92 lab=vss}
 C {capa.sym} 520 840 0 0 {name=C110 m=1 value="\{0.15f*cscale*wire_scale\}"}
 C {lab_pin.sym} 520 810 0 0 {name=m93 lab=ckdbn}
 C {lab_pin.sym} 520 870 0 0 {name=m94 lab=vss}
+C {nfet.sym} 780 0 0 0 {name=N31 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 800 -30 0 0 {name=k1 lab=ckdi}
+C {lab_pin.sym} 760 0 0 0 {name=k2 lab=yb}
+C {lab_pin.sym} 800 30 0 0 {name=k3 lab=vss}
+C {lab_pin.sym} 800 0 0 0 {name=k4 lab=vss}
+T {divider buffer, off ya and yb so their load stays light} 840 -10 0 0 0.2 0.2 {}
+C {pfet.sym} 780 120 0 0 {name=N32 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 800 90 0 0 {name=k5 lab=ckdi}
+C {lab_pin.sym} 760 120 0 0 {name=k6 lab=yb}
+C {lab_pin.sym} 800 150 0 0 {name=k7 lab=vdd}
+C {lab_pin.sym} 800 120 0 0 {name=k8 lab=vdd}
+C {nfet.sym} 780 240 0 0 {name=N33 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 800 210 0 0 {name=k9 lab=ckdbi}
+C {lab_pin.sym} 760 240 0 0 {name=k10 lab=ya}
+C {lab_pin.sym} 800 270 0 0 {name=k11 lab=vss}
+C {lab_pin.sym} 800 240 0 0 {name=k12 lab=vss}
+C {pfet.sym} 780 360 0 0 {name=N34 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 800 330 0 0 {name=k13 lab=ckdbi}
+C {lab_pin.sym} 760 360 0 0 {name=k14 lab=ya}
+C {lab_pin.sym} 800 390 0 0 {name=k15 lab=vdd}
+C {lab_pin.sym} 800 360 0 0 {name=k16 lab=vdd}
+C {capa.sym} 780 480 0 0 {name=C111 m=1 value="\{0.15f*cscale*wire_scale\}"}
+C {lab_pin.sym} 780 450 0 0 {name=k17 lab=ckdi}
+C {lab_pin.sym} 780 510 0 0 {name=k18 lab=vss}
+C {capa.sym} 780 600 0 0 {name=C112 m=1 value="\{0.15f*cscale*wire_scale\}"}
+C {lab_pin.sym} 780 570 0 0 {name=k19 lab=ckdbi}
+C {lab_pin.sym} 780 630 0 0 {name=k20 lab=vss}
