@@ -76,7 +76,7 @@ def receiver(inputs, vdd):
     plus, minus = inputs
     # Newton's method from zero missed the operating point of the self-biased
     # stages in some decks (tt), so their nodes start at mid-supply.
-    biased = " ".join(f"v(xrx.{node})={vdd / 2:.4g}" for node in ("ga", "gb", "ya", "yb", "cki", "ckbi"))
+    biased = " ".join(f"v(xrx.{node})={vdd / 2:.4g}" for node in ("ga", "gb", "ya", "yb", "cki", "ckbi", "ckdi", "ckdbi"))
     return f"""
 .nodeset {biased}
 Vvddc vddc 0 {{vdd}}
@@ -215,10 +215,9 @@ def sampler_lag(header, netlist, vdd, folder):
     return [fine[0][0], fine[1][0]], max(fine[0][2], fine[1][2])
 
 
-def delay_run(header, netlist, vdd, folder, mode, lags):
-    """Pad crossing to the sampling instant of each sampler, through the clock lane's channel."""
-    cycles = int(round(SETTLE / PERIOD)) + CYCLES + 8
-    stop = SETTLE + (CYCLES + 2) * PERIOD
+def channel_deck(header, netlist, vdd, mode, stop, names, data_file):
+    """clk_rx behind the clock lane's MODE channel, from its operating point to STOP."""
+    cycles = int(np.ceil(stop / PERIOD)) + 6
     deck = deck_head(header, netlist, vdd)
     deck += f".include {ROOT}/channel/channel_{mode}.sp\n"
     deck += clock_source("tx", "tckp", "tckn", cycles, vdd)
@@ -232,9 +231,14 @@ def delay_run(header, netlist, vdd, folder, mode, lags):
     deck += wire_caps(["rckp", "rckn"]) + "\n"
     # samplers see a small fixed input so that they decide every cycle
     deck += f"Vd0p d0p 0 {vdd / 2 + 0.02}\nVd0n d0n 0 {vdd / 2 - 0.02}\nVd1p d1p 0 {vdd / 2 + 0.02}\nVd1n d1n 0 {vdd / 2 - 0.02}\n"
+    return deck + control(stop, names, data_file)
+
+
+def delay_run(header, netlist, vdd, folder, mode, lags):
+    """Pad crossing to the sampling instant of each sampler, through the clock lane's channel."""
+    stop = SETTLE + (CYCLES + 2) * PERIOD
     names = ["v(rckp)", "v(rckn)", "v(ck)", "v(ckb)", "v(ckd)", "v(ckdb)", "i(vrx)"]
-    deck += control(stop, names, f"delay_{mode}.txt")
-    run(deck, folder, f"delay_{mode}")
+    run(channel_deck(header, netlist, vdd, mode, stop, names, f"delay_{mode}.txt"), folder, f"delay_{mode}")
     data = read_wrdata(folder / f"delay_{mode}.txt", names)
     time = data["time"]
     if time[0] != 0.0:

@@ -11,7 +11,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.clock import MeasureError, crossings  # noqa: E402
+from benches import clk_rx  # noqa: E402
+from measure.clock import MeasureError, clock_shape, crossings  # noqa: E402
 from measure.deser import WIDTH, best_mapping, launch_margins, launch_window, sample_bits, stream_fit  # noqa: E402
 from measure.ngspice import DONE, SimulationError, read_wrdata, run  # noqa: E402
 
@@ -54,6 +55,16 @@ SWEEP = np.arange(-70e-12, 126e-12, 5e-12)
 SWEEP_LEAD = 6
 SWEEP_SEED = 26
 
+# ckd and ckdb repeat clk_rx's own, measured behind the long channel with the
+# divider and 30 um of wire on them, from a low source resistance so that the
+# divider's nodes follow the measured edges.
+DIVIDER_PERIODS = 8
+DIVIDER_OHMS = 20
+
+# Each source starts at the level that its first edge after FIRST_EDGE
+# leaves, so no edge is cut off at t = 0.
+FIRST_EDGE = 30e-12
+
 # word bus and word clock to the logic, 50 um each as in lane_rx, plus a flip-flop input
 LOAD = "{0.2f*50*cscale*wire_scale + 0.5f}"
 
@@ -81,20 +92,56 @@ def tanh_stream(times, levels, vdd):
     return f"{vdd:.6g}*(" + "\n+ ".join(terms) + ")"
 
 
-def tanh_clock(vdd):
-    """B-source expression for ckp, rising at m * PERIOD + EDGE / 2 with EDGE's 10-90 % time.
+def divider_clocks(header, netlist, vdd, folder):
+    """Levels, 10-90 % edges and edge times of clk_rx's ckd and ckdb at the corner.
 
-    It is held high until the middle of the first high phase, where the
-    smooth wave peaks, so it starts high like the pulse source.
+    Edge times are returned within one period, counted from a rising edge
+    of ckd.
     """
-    sharpness = 2 * np.arctanh(0.8) * PERIOD / (2 * np.pi * 0.8 * EDGE)
-    peak = EDGE / 2 + PERIOD / 4
-    wave = (f"{vdd / 2:.6g}*(1+tanh({sharpness:.4g}*sin({2 * np.pi / PERIOD:.6g}*(time-{EDGE / 2:.6g})))"
-            f"/tanh({sharpness:.4g}))")
-    return f"time < {peak:.6g} ? {vdd:.6g} : {wave}"
+    stop = clk_rx.SETTLE + (DIVIDER_PERIODS + 1) * PERIOD
+    names = ["v(ckd)", "v(ckdb)"]
+    run(clk_rx.channel_deck(header, netlist, vdd, "long", stop, names, "divider_clocks.txt"),
+        folder, "divider_clocks")
+    data = read_wrdata(folder / "divider_clocks.txt", names)
+    kept = data["time"] >= clk_rx.SETTLE
+    shapes = {name[2:-1]: clock_shape(data["time"][kept], data[name][kept], PERIOD) for name in names}
+    origin = shapes["ckd"]["rises"][0]
+    for shape in shapes.values():
+        shape["rise_at"] = float(np.mean((shape["rises"] - origin) % PERIOD))
+        shape["fall_at"] = float(np.mean((shape["falls"] - origin) % PERIOD))
+    return shapes
 
 
-def deck(header, netlist, vdd, bits, launches, stop):
+def clock_edges(shape, stop):
+    """Rising and falling edges of a measured clock from FIRST_EDGE to STOP, ckd rising at m * PERIOD + EDGE / 2."""
+    slots = np.arange(0.0, stop + PERIOD, PERIOD) + EDGE / 2
+    rises, falls = slots + shape["rise_at"], slots + shape["fall_at"]
+    return (rises[(rises > FIRST_EDGE) & (rises < stop)], falls[(falls > FIRST_EDGE) & (falls < stop)])
+
+
+def tanh_clock(shape, stop):
+    """B-source expression for a measured clock up to STOP, each edge a tanh with its own 10-90 % time."""
+    rises, falls = clock_edges(shape, stop)
+    terms = ["1" if falls[0] < rises[0] else "0"]
+    for times, sign, ten_ninety in ((rises, "+", shape["rise"]), (falls, "-", shape["fall"])):
+        width = ten_ninety / (2 * np.arctanh(0.8))
+        terms += [f"{sign}0.5*(1+tanh((time-{t:.6g})/{width:.4g}))" for t in times]
+    return f"{shape['low']:.6g}+{shape['high'] - shape['low']:.6g}*(" + "\n+ ".join(terms) + ")"
+
+
+def pulse_clock(shape):
+    """Pulse source text for a measured clock, each linear ramp as long as its 10-90 % edge over 0.8."""
+    rises, falls = clock_edges(shape, FIRST_EDGE + 2 * PERIOD)
+    rise, fall = shape["rise"] / 0.8, shape["fall"] / 0.8
+    if falls[0] < rises[0]:
+        levels, ramps, first, away = (shape["high"], shape["low"]), (fall, rise), falls[0], rises[0] - falls[0]
+    else:
+        levels, ramps, first, away = (shape["low"], shape["high"]), (rise, fall), rises[0], falls[0] - rises[0]
+    return (f"pulse({levels[0]:.6g} {levels[1]:.6g} {first - ramps[0] / 2:.6g} {ramps[0]:.4g} {ramps[1]:.4g} "
+            f"{away - (rise + fall) / 2:.6g} {PERIOD:.6g})")
+
+
+def deck(header, netlist, vdd, clocks, bits, launches, stop):
     even, odd = bits[0::2], bits[1::2]
     slots = np.arange(even.size)
     # slot m of ckd starts at its rising edge, m * PERIOD + EDGE / 2
@@ -108,10 +155,10 @@ def deck(header, netlist, vdd, bits, launches, stop):
 .include {ROOT}/spice/deser16.sp
 Vdd vdd 0 {{vdd}}
 Vdes vdes 0 {{vdd}}
-Bckp ckp 0 v={tanh_clock(vdd)}
-Bckn ckn 0 v={vdd:.6g}-v(ckp)
-Rckp ckp ckd 100
-Rckn ckn ckdb 100
+Bckp ckp 0 v={tanh_clock(clocks["ckd"], stop)}
+Bckn ckn 0 v={tanh_clock(clocks["ckdb"], stop)}
+Rckp ckp ckd {DIVIDER_OHMS}
+Rckn ckn ckdb {DIVIDER_OHMS}
 Cwckd ckd 0 {{0.2f*30*cscale*wire_scale}}
 Cwckdb ckdb 0 {{0.2f*30*cscale*wire_scale}}
 Bs0 s0_s 0 v={tanh_stream(even_times, even, vdd)}
@@ -142,9 +189,8 @@ echo {DONE}
 """
 
 
-def sweep_deck(header, netlist, vdd, streams, stop):
+def sweep_deck(header, netlist, vdd, clocks, streams, stop):
     """Divider and first stage of deser16 with the second stage as its load."""
-    half = PERIOD / 2
     sources = []
     for name, (bits, times) in zip(("s0", "s1"), streams):
         sources.append(f"V{name} {name}_s 0 pwl({pwl(times, bits, vdd)})\nR{name} {name}_s {name} {SOURCE_OHMS}\n"
@@ -159,10 +205,10 @@ def sweep_deck(header, netlist, vdd, streams, stop):
 {header}
 {netlist}
 Vdd vdd 0 {{vdd}}
-Vckp ckp 0 pulse({vdd:.6g} 0 {half:.6g} {EDGE:.4g} {EDGE:.4g} {half - EDGE:.6g} {PERIOD:.6g})
-Vckn ckn 0 pulse(0 {vdd:.6g} {half:.6g} {EDGE:.4g} {EDGE:.4g} {half - EDGE:.6g} {PERIOD:.6g})
-Rckp ckp ckd 100
-Rckn ckn ckdb 100
+Vckp ckp 0 {pulse_clock(clocks["ckd"])}
+Vckn ckn 0 {pulse_clock(clocks["ckdb"])}
+Rckp ckp ckd {DIVIDER_OHMS}
+Rckn ckn ckdb {DIVIDER_OHMS}
 Cwckd ckd 0 {{0.2f*30*cscale*wire_scale}}
 Cwckdb ckdb 0 {{0.2f*30*cscale*wire_scale}}
 {sources}
@@ -188,7 +234,7 @@ echo {DONE}
 """
 
 
-def sweep(header, netlist, vdd, folder):
+def sweep(header, netlist, vdd, clocks, folder):
     """Launch window of the first stage for each sampler's stream, from its clock edge."""
     rng = np.random.default_rng(SWEEP_SEED)
     tests = SWEEP.size
@@ -206,7 +252,7 @@ def sweep(header, netlist, vdd, folder):
         streams.append((bits, times))
         plans.append((bits, test_slots, launches))
     stop = (slots + 2) * PERIOD
-    run(sweep_deck(header, netlist, vdd, streams, stop), folder, "sweep")
+    run(sweep_deck(header, netlist, vdd, clocks, streams, stop), folder, "sweep")
     names = ["v(c4q)", "v(c4ib)", "v(e0)", "v(e1)", "v(o0)", "v(o1)"]
     data = read_wrdata(folder / "sweep.txt", names)
     time = data["time"]
@@ -229,14 +275,14 @@ def sweep(header, netlist, vdd, folder):
     return windows
 
 
-def check(header, netlist, vdd, folder):
+def check(header, netlist, vdd, clocks, folder):
     rng = np.random.default_rng(SEED)
     # WORDS rising edges of rclk_word after FIRST_WORD_TIME, whatever the divider's phase
     stop = FIRST_WORD_TIME + WORDS * WORD + 20e-12
     count = int(np.ceil(stop / PERIOD)) * 2 + 4
     bits = rng.integers(0, 2, count)
     launches = rng.choice(LAUNCHES, count)
-    run(deck(header, netlist, vdd, bits, launches, stop), folder, "deser16")
+    run(deck(header, netlist, vdd, clocks, bits, launches, stop), folder, "deser16")
     names = ["v(rclk_word)"] + [f"v(rxd{k})" for k in range(WIDTH)]
     data = read_wrdata(folder / "deser.txt", names)
     time = data["time"]
@@ -271,12 +317,20 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
 
     try:
-        windows = sweep(header, netlist, vdd, folder)
-        result = check(header, netlist, vdd, folder)
+        clocks = divider_clocks(header, netlist, vdd, folder)
+        windows = sweep(header, netlist, vdd, clocks, folder)
+        result = check(header, netlist, vdd, clocks, folder)
     except (SimulationError, MeasureError) as failure:
         print(f"deser16 bench failed at {corner}: {failure}", file=sys.stderr)
         return 1
 
+    for name, shape in clocks.items():
+        print(f"{name}_low_mv = {shape['low'] * 1e3:.4g}")
+        print(f"{name}_high_mv = {shape['high'] * 1e3:.4g}")
+        print(f"{name}_rise_ps = {shape['rise'] * 1e12:.4g}")
+        print(f"{name}_fall_ps = {shape['fall'] * 1e12:.4g}")
+    print(f"ckdb_rise_after_ckd_ps = {clocks['ckdb']['rise_at'] * 1e12:.4g}")
+    print(f"ckd_fall_after_rise_ps = {clocks['ckd']['fall_at'] * 1e12:.4g}")
     print(f"deser_errors = {result['errors']}")
     print(f"deser_bits = {result['bits']}")
     print(f"launch_ps = {result['launch'] * 1e12:.4g}")

@@ -222,23 +222,23 @@ C {lab_pin.sym} 520 750 0 0 {name=m92 lab=vss}
 C {capa.sym} 520 840 0 0 {name=C110 m=1 value="\{0.15f*cscale*wire_scale\}"}
 C {lab_pin.sym} 520 810 0 0 {name=m93 lab=ckdbn}
 C {lab_pin.sym} 520 870 0 0 {name=m94 lab=vss}
-C {nfet.sym} 780 0 0 0 {name=N31 model=nmos_lvt l=20n nfin=4}
+C {nfet.sym} 780 0 0 0 {name=N31 model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 800 -30 0 0 {name=k1 lab=ckdi}
 C {lab_pin.sym} 760 0 0 0 {name=k2 lab=yb}
 C {lab_pin.sym} 800 30 0 0 {name=k3 lab=vss}
 C {lab_pin.sym} 800 0 0 0 {name=k4 lab=vss}
-T {divider buffer, off ya and yb so their load stays light} 840 -10 0 0 0.2 0.2 {}
-C {pfet.sym} 780 120 0 0 {name=N32 model=pmos_lvt l=20n nfin=4}
+T {divider buffer, 6 fins load ya and yb as the former divider stage did, so ck keeps its delay} 840 -10 0 0 0.2 0.2 {}
+C {pfet.sym} 780 120 0 0 {name=N32 model=pmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 800 90 0 0 {name=k5 lab=ckdi}
 C {lab_pin.sym} 760 120 0 0 {name=k6 lab=yb}
 C {lab_pin.sym} 800 150 0 0 {name=k7 lab=vdd}
 C {lab_pin.sym} 800 120 0 0 {name=k8 lab=vdd}
-C {nfet.sym} 780 240 0 0 {name=N33 model=nmos_lvt l=20n nfin=4}
+C {nfet.sym} 780 240 0 0 {name=N33 model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 800 210 0 0 {name=k9 lab=ckdbi}
 C {lab_pin.sym} 760 240 0 0 {name=k10 lab=ya}
 C {lab_pin.sym} 800 270 0 0 {name=k11 lab=vss}
 C {lab_pin.sym} 800 240 0 0 {name=k12 lab=vss}
-C {pfet.sym} 780 360 0 0 {name=N34 model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 780 360 0 0 {name=N34 model=pmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 800 330 0 0 {name=k13 lab=ckdbi}
 C {lab_pin.sym} 760 360 0 0 {name=k14 lab=ya}
 C {lab_pin.sym} 800 390 0 0 {name=k15 lab=vdd}
