@@ -25,6 +25,10 @@ CYCLES = 12
 # and 0.2 ps after 1.5 ns (tt), so the delay runs settle for 1.5 ns.
 CK_EN_RISE = 20e-12
 CLOCK_START = 100e-12
+
+# With a 10 ps edge the lag deck stopped at ff with doubled wire loads on a
+# time step too small as ck_en rose, once the divider buffers were in.
+CK_EN_EDGE = 30e-12
 SETTLE = 1.5e-9
 
 # Trapezoidal integration with a 2 ps step limit reads the path and the
@@ -84,7 +88,7 @@ Vrx vddrx 0 {{vdd}}
 Cpadp {plus} 0 {{150f*cscale}}
 Cpadn {minus} 0 {{150f*cscale}}
 Xterm {plus} {minus} vddc ct vddc 0 rx_term
-Vcken ck_en 0 pwl(0 0 {CK_EN_RISE:.4g} 0 {CK_EN_RISE + 10e-12:.4g} {{vdd}})
+Vcken ck_en 0 pwl(0 0 {CK_EN_RISE:.4g} 0 {CK_EN_RISE + CK_EN_EDGE:.4g} {{vdd}})
 Xrx {plus} {minus} ck_en ck ckb ckd ckdb vddrx 0 clk_rx
 Xs0 d0p d0n ck 0 0 0 0 0 0 q0 qb0 vdd 0 sa_sampler
 Xs1 d1p d1n ckb 0 0 0 0 0 0 q1 qb1 vdd 0 sa_sampler
