@@ -107,9 +107,16 @@ def divider_clocks(header, netlist, vdd, folder):
     shapes = {name[2:-1]: clock_shape(data["time"][kept], data[name][kept], PERIOD) for name in names}
     origin = shapes["ckd"]["rises"][0]
     for shape in shapes.values():
-        shape["rise_at"] = float(np.mean((shape["rises"] - origin) % PERIOD))
-        shape["fall_at"] = float(np.mean((shape["falls"] - origin) % PERIOD))
+        shape["rise_at"] = phase(shape["rises"] - origin)
+        shape["fall_at"] = phase(shape["falls"] - origin)
     return shapes
+
+
+def phase(spans):
+    """Mean of SPANS within one period, taken about the first so that edges near a period boundary do not wrap apart."""
+    spans = np.asarray(spans, dtype=float) % PERIOD
+    around = (spans - spans[0] + PERIOD / 2) % PERIOD - PERIOD / 2
+    return float((spans[0] + np.mean(around)) % PERIOD)
 
 
 def clock_edges(shape, stop):

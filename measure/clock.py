@@ -87,29 +87,35 @@ def flip_time(offsets, decisions):
 def clock_shape(time, value, period):
     """Levels, mean 10-90 % rise and fall times and mid-level edges of a clock.
 
-    The levels are the lowest and highest values, and the edges are taken
-    at their midpoint. Every period must hold exactly one rising and one
-    falling edge, and at least two whole periods are needed.
+    Each level is the mean value a quarter period after the edges that lead
+    to it, so an overshoot at an edge does not count as swing. Every period
+    must hold exactly one rising and one falling edge, and at least two
+    whole periods are needed.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.shape != value.shape or time.size < 2 or not np.all(np.isfinite(value)):
         raise MeasureError("the clock waveform is missing or garbled")
-    low, high = float(np.min(value)), float(np.max(value))
-    if high - low <= 0:
+    bottom, top = float(np.min(value)), float(np.max(value))
+    if top - bottom <= 0:
         raise MeasureError("the clock does not move")
-    rises = crossings(time, value, (low + high) / 2, "rise")
-    falls = crossings(time, value, (low + high) / 2, "fall")
+    rises = crossings(time, value, (bottom + top) / 2, "rise")
+    falls = crossings(time, value, (bottom + top) / 2, "fall")
     if rises.size < 3:
         raise MeasureError(f"{rises.size} rising edges, at least 3 needed")
-    spans = np.diff(rises)
-    if np.max(np.abs(spans - period)) > 0.1 * period:
+    if np.max(np.abs(np.diff(rises) - period)) > 0.1 * period:
         raise MeasureError("the clock's periods differ from the expected one by more than 10 %")
     for start, stop in zip(rises[:-1], rises[1:]):
         if np.count_nonzero((falls > start) & (falls < stop)) != 1:
             raise MeasureError(f"no single falling edge in the period from {start:.6g} s")
 
-    def edge_times(direction):
+    def level(edges):
+        reads = edges + period / 4
+        return float(np.mean(np.interp(reads[reads <= time[-1]], time, value)))
+
+    low, high = level(falls), level(rises)
+
+    def edge_time(direction):
         ten = crossings(time, value, low + 0.1 * (high - low), direction)
         ninety = crossings(time, value, low + 0.9 * (high - low), direction)
         first, last = (ten, ninety) if direction == "rise" else (ninety, ten)
@@ -118,5 +124,5 @@ def clock_shape(time, value, period):
             raise MeasureError(f"no whole {direction} edge")
         return float(np.mean(spans))
 
-    return {"low": low, "high": high, "rise": edge_times("rise"), "fall": edge_times("fall"),
+    return {"low": low, "high": high, "rise": edge_time("rise"), "fall": edge_time("fall"),
             "rises": rises, "falls": falls}

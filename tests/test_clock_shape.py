@@ -34,6 +34,14 @@ def test_rise_and_fall_kept_apart(rise, fall):
     assert shape["fall"] == pytest.approx(0.8 * fall, abs=0.1e-12)
 
 
+def test_overshoot_is_not_swing():
+    t, v = clock(0.0, 0.7, 10e-12, 10e-12)
+    spikes = np.exp(-((t - 20e-12 - 6e-12) % PERIOD) / 2e-12) * (((t - 20e-12 - 6e-12) % PERIOD) < 20e-12)
+    shape = clock_shape(t, v + 0.03 * spikes, PERIOD)
+    assert shape["high"] == pytest.approx(0.7, abs=1e-3)
+    assert shape["low"] == pytest.approx(0.0, abs=1e-3)
+
+
 def test_half_rate_clock_fails():
     t, v = clock(0.0, 0.7, 10e-12, 10e-12)
     with pytest.raises(MeasureError):
