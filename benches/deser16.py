@@ -56,10 +56,11 @@ SWEEP_LEAD = 6
 SWEEP_SEED = 26
 
 # ckd and ckdb repeat clk_rx's own, measured behind the long channel with the
-# divider and 30 um of wire on them, from a low source resistance so that the
-# divider's nodes follow the measured edges.
+# divider and 30 um of wire on them. Behind 20 ohm the sweep stopped at ff on
+# a time step too small at a ckd edge, so the sources keep the 100 ohm of the
+# former bench clock.
 DIVIDER_PERIODS = 8
-DIVIDER_OHMS = 20
+DIVIDER_OHMS = 100
 
 # Each source starts at the level that its first edge after FIRST_EDGE
 # leaves, so no edge is cut off at t = 0.

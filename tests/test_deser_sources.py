@@ -108,7 +108,7 @@ def test_unchanged_levels_leave_no_edge():
 
 def test_phase_of_edges_across_a_period_boundary():
     period = deser16.PERIOD
-    assert deser16.phase([0.5e-12, period - 0.5e-12, 0.3e-12, period - 0.3e-12]) % period == pytest.approx(0.0, abs=1e-16) \
-        or deser16.phase([0.5e-12, period - 0.5e-12, 0.3e-12, period - 0.3e-12]) == pytest.approx(period, abs=1e-16)
+    mean = deser16.phase([0.5e-12, period - 0.5e-12, 0.3e-12, period - 0.3e-12])
+    assert wrapped(mean, period) == pytest.approx(0.0, abs=1e-16)
     assert deser16.phase([10e-12, 12e-12]) == pytest.approx(11e-12)
     assert deser16.phase([period - 1e-12, period + 3e-12]) == pytest.approx(1e-12)
