@@ -109,8 +109,11 @@ def deck_head(header, netlist, vdd):
 
 
 def control(stop, names, data_file):
+    # With the divider buffers and the reset loads both in, gmin and source
+    # stepping from zero failed at tt, and 100 Gohm node shunts let source
+    # stepping converge.
     return f"""
-.options method=trap
+.options method=trap rshunt=1e11
 .control
 set wr_singlescale
 set wr_vecnames
