@@ -33,8 +33,9 @@ LAUNCHES = (20e-12, 60e-12)
 SAMPLER_LATEST = 60e-12
 
 # Gear integration with a 4 ps step limit stops at ff with a time step too
-# small on ckd, so both decks integrate with the trapezoidal rule.
-MAX_STEP = 4e-12
+# small on ckd, so both decks integrate with the trapezoidal rule. With ckd's
+# own 10 ps edges at ff the sweep stopped at 4 ps too, and runs at 2 ps.
+MAX_STEP = 2e-12
 CHECK_STEP = 2e-12
 
 # Gmin stepping never converges on the word check and costs about 2600
