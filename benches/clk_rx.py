@@ -25,6 +25,10 @@ CYCLES = 12
 # and 0.2 ps after 1.5 ns (tt), so the delay runs settle for 1.5 ns.
 CK_EN_RISE = 20e-12
 CLOCK_START = 100e-12
+
+# With a 10 ps edge the lag deck stopped at ff with doubled wire loads on a
+# time step too small as ck_en rose, once the divider buffers were in.
+CK_EN_EDGE = 30e-12
 SETTLE = 1.5e-9
 
 # Trapezoidal integration with a 2 ps step limit reads the path and the
@@ -76,7 +80,7 @@ def receiver(inputs, vdd):
     plus, minus = inputs
     # Newton's method from zero missed the operating point of the self-biased
     # stages in some decks (tt), so their nodes start at mid-supply.
-    biased = " ".join(f"v(xrx.{node})={vdd / 2:.4g}" for node in ("ga", "gb", "ya", "yb", "cki", "ckbi"))
+    biased = " ".join(f"v(xrx.{node})={vdd / 2:.4g}" for node in ("ga", "gb", "ya", "yb", "cki", "ckbi", "ckdi", "ckdbi"))
     return f"""
 .nodeset {biased}
 Vvddc vddc 0 {{vdd}}
@@ -84,9 +88,9 @@ Vrx vddrx 0 {{vdd}}
 Cpadp {plus} 0 {{150f*cscale}}
 Cpadn {minus} 0 {{150f*cscale}}
 Xterm {plus} {minus} vddc ct vddc 0 rx_term
-Vcken ck_en 0 pwl(0 0 {CK_EN_RISE:.4g} 0 {CK_EN_RISE + 10e-12:.4g} {{vdd}})
+Vcken ck_en 0 pwl(0 0 {CK_EN_RISE:.4g} 0 {CK_EN_RISE + CK_EN_EDGE:.4g} {{vdd}})
 * the loads are reset while ck_en is low, as in lane_rx
-Vrst rst 0 pwl(0 {{vdd}} {CK_EN_RISE:.4g} {{vdd}} {CK_EN_RISE + 10e-12:.4g} 0)
+Vrst rst 0 pwl(0 {{vdd}} {CK_EN_RISE:.4g} {{vdd}} {CK_EN_RISE + CK_EN_EDGE:.4g} 0)
 Xrx {plus} {minus} ck_en ck ckb ckd ckdb vddrx 0 clk_rx
 Xs0 d0p d0n ck 0 0 0 0 0 0 rst q0 qb0 vdd 0 sa_sampler
 Xs1 d1p d1n ckb 0 0 0 0 0 0 rst q1 qb1 vdd 0 sa_sampler
@@ -105,8 +109,11 @@ def deck_head(header, netlist, vdd):
 
 
 def control(stop, names, data_file):
+    # With the divider buffers and the reset loads both in, gmin and source
+    # stepping from zero failed at tt, and 100 Gohm node shunts let source
+    # stepping converge.
     return f"""
-.options method=trap
+.options method=trap rshunt=1e11
 .control
 set wr_singlescale
 set wr_vecnames
@@ -217,10 +224,9 @@ def sampler_lag(header, netlist, vdd, folder):
     return [fine[0][0], fine[1][0]], max(fine[0][2], fine[1][2])
 
 
-def delay_run(header, netlist, vdd, folder, mode, lags):
-    """Pad crossing to the sampling instant of each sampler, through the clock lane's channel."""
-    cycles = int(round(SETTLE / PERIOD)) + CYCLES + 8
-    stop = SETTLE + (CYCLES + 2) * PERIOD
+def channel_deck(header, netlist, vdd, mode, stop, names, data_file):
+    """clk_rx behind the clock lane's MODE channel, from its operating point to STOP."""
+    cycles = int(np.ceil(stop / PERIOD)) + 6
     deck = deck_head(header, netlist, vdd)
     deck += f".include {ROOT}/channel/channel_{mode}.sp\n"
     deck += clock_source("tx", "tckp", "tckn", cycles, vdd)
@@ -234,9 +240,14 @@ def delay_run(header, netlist, vdd, folder, mode, lags):
     deck += wire_caps(["rckp", "rckn"]) + "\n"
     # samplers see a small fixed input so that they decide every cycle
     deck += f"Vd0p d0p 0 {vdd / 2 + 0.02}\nVd0n d0n 0 {vdd / 2 - 0.02}\nVd1p d1p 0 {vdd / 2 + 0.02}\nVd1n d1n 0 {vdd / 2 - 0.02}\n"
+    return deck + control(stop, names, data_file)
+
+
+def delay_run(header, netlist, vdd, folder, mode, lags):
+    """Pad crossing to the sampling instant of each sampler, through the clock lane's channel."""
+    stop = SETTLE + (CYCLES + 2) * PERIOD
     names = ["v(rckp)", "v(rckn)", "v(ck)", "v(ckb)", "v(ckd)", "v(ckdb)", "i(vrx)"]
-    deck += control(stop, names, f"delay_{mode}.txt")
-    run(deck, folder, f"delay_{mode}")
+    run(channel_deck(header, netlist, vdd, mode, stop, names, f"delay_{mode}.txt"), folder, f"delay_{mode}")
     data = read_wrdata(folder / f"delay_{mode}.txt", names)
     time = data["time"]
     if time[0] != 0.0:
