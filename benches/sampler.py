@@ -107,9 +107,12 @@ def sampler(index, sign, magnitude, parameters=""):
     lines += [f"Vtrim{index}_{k} t{index}_{k} 0 {{{bit}*vdd}}" for k, bit in enumerate(trim)]
     bits = " ".join(f"t{index}_{k}" for k in range(6))
     lines.append(f"X{index} inp{index} inn{index} clk{index} {bits} 0 q{index} qb{index} vdut{index} 0 sa_sampler {parameters}")
-    # des_demux2 input (1 fF) and 1 um of wire on each output
-    lines += [f"Cq{index} q{index} 0 {{1f*cscale+0.2f*1*cscale*wire_scale}}",
-              f"Cqb{index} qb{index} 0 {{1f*cscale+0.2f*1*cscale*wire_scale}}"]
+    # 10 um of wire on each output, and deser16's first demux on q as in lane_rx.
+    # Its clock is parked so that the input latch is open and its always-on
+    # keeper holds the old bit, which q must overcome on every change.
+    lines += [f"Cq{index} q{index} 0 {{0.2f*10*cscale*wire_scale}}",
+              f"Cqb{index} qb{index} 0 {{0.2f*10*cscale*wire_scale}}",
+              f"Xdemux{index} q{index} 0 vbench 0 vbench demux{index}_0 demux{index}_1 vbench 0 des_demux2"]
     return lines
 
 

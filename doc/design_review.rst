@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit was drawn, and later read again. Each finding below was worked as a concrete case, and the plan carries its fix. The last column names the test or run that covers the finding, or says plainly that it is not built yet. Rows R13 to R16 come from the second reading, R17 to R27 from the review of the first lane on transistors and R28 to R32 from the review of the revised plan.
+The plan was read against the specification before any circuit was drawn, and later read again. Each finding below was worked as a concrete case, and the plan carries its fix. The last column names the test or run that covers the finding, or says plainly that it is not built yet. Rows R13 to R16 come from the second reading, R17 to R27 from the review of the first lane on transistors R28 to R32 from the review of the revised plan, R33 to R38 from the review of the lane at doubled wire loads on transistors and R39 to R41 from the review of the plan revised for them.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,48 @@ The plan was read against the specification before any circuit was drawn, and la
      - moderate
      - ``ck_en`` goes into clk_rx's existing output stage, and the timing budget takes the measured drift.
      - clk_rx's output stages are NOR gates and the path stays at 0.484 UI at tt (bench ``clk_rx``). The drift row ``clk_rx_delay_drift`` still fails at ff (0.375 UI) and is pending with three recorded attempts.
+   * - R33
+     - With ck_en low about 35 latches on the receive die (every div2 of deser16, the held des_demux2 latches, the sampler output latches) hold whatever state they start in, so the parked receive path has no operating point that ngspice finds, and rclk_word starts in any phase.
+     - serious
+     - ck_en low resets every one of them through one device on its storage node (pmos from ck_en, nmos from its complement ``rst``), so every divider parks with its clock low and rclk_word high.
+     - Bench ``rx_idle`` from zero with no guess or nodeset at tt, ss and ff (rows ``rx_idle_converged``, ``rx_idle_logic_levels``) and at the crossings of ``doc/crossed_corners.md`` (``signoff sim --at``, outside CI). Benches ``r1`` and ``lane`` start from their operating points. The logic bench's divider cases run on the model, whose divider restarts while ck_en is low.
+   * - R34
+     - Bench ``fwd_clock`` stopped at ff in its transient (a 3 ps step across clk_rx's 3 to 5 ps output edges), not at its operating point, and left out the loads that lane_rx puts on clk_rx.
+     - moderate
+     - The bench takes clk_rx's loads from lane_rx and deser16 and limits the step to 2 ps, as the lane does.
+     - The four ``fwd_clock`` rows at tt, ss and ff.
+   * - R35
+     - At ss with doubled wire loads ``ckd`` and ``ckdb`` swung only 0.06 to 0.55 V and overlapped, so the first div2 divided by three and rclk_word ran at 1.1 to 1.5 ns. The deser16 bench had a rail-to-rail source clock, and r1 only counted rclk_word edges.
+     - serious
+     - ``ckd`` and ``ckdb`` come from their own 6-fin inverters into a stronger NOR and NAND. deser16's bench is clocked by a copy of clk_rx's own ``ckd`` and ``ckdb`` at the corner.
+     - Rows ``r1_word_period_min`` and ``r1_word_period_max`` (every period from 3 to 7 ns) at tt, ss and ff, the deser16 rows, and ``wires2_prbs`` and ``wires2_bits``.
+   * - R36
+     - Doubled wire loads halve the eye at ss, and the model sees only part of it (height agreement 40 %).
+     - serious
+     - Find which doubled load costs the eye and make the model's characterisation carry the same loads.
+     - Not built yet. The lane at ss with doubled loads prints both eyes and their agreement, which is not held to a limit there.
+   * - R37
+     - CI took 89 of its 120 minutes before the logic's flow was added.
+     - serious
+     - Characterise in the lane bench only what its own mode needs, aim each fault at the shortest bench that shows it, and cut the lane's CPU a bit.
+     - Not built yet.
+   * - R38
+     - Under mismatch the sampler trim steps up to 8 mV and backwards, and the crossed corners miss its range and step.
+     - moderate
+     - None yet. A trim whose legs do not follow the input is the next design step.
+     - ``sampler_crossed_corners`` stays in ``signoff/pending``. Row ``offset_after_trim`` holds the offset after trim.
+   * - R39
+     - At ss with doubled loads sampler 1 decided wrongly near the late edge of the data window.
+     - serious
+     - Measure each sampler's decision against the data window and set the clock path so that it stays inside. On the lane's waveforms the cause turned out to be the sampler's output stage, whose 3-fin drivers could not flip deser16's first demux latch within the half period, so the drivers went to 7 and 5 fins.
+     - Bench ``sampler`` now loads q with deser16's first demux and 10 um of wire, as lane_rx does (its resolve and latch rows). Rows ``wires2_prbs`` and ``wires2_bits``. The timing budget has no doubled-load column yet.
+   * - R40
+     - The period row and the deser16 bench clocked by clk_rx would have passed as drawn.
+     - moderate
+     - Both also run with wire_scale 2 at tt, ss and ff.
+     - Rows ``r1_word_period_min_wires2``, ``r1_word_period_max_wires2`` and the ``deser_*_wires2`` rows. The lane at tt and ff with doubled loads stays the make target ``wires2-lanes``.
+   * - R41
+     - The CPU budget did not add up, and the wall time is the slowest lane plus the longest fault.
+     - serious
+     - Budget the lanes at their measured rate, start them first, make each fault fail early and run the flow on one or two cores.
+     - Not built yet.

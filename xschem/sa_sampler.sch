@@ -110,25 +110,25 @@ C {lab_pin.sym} 1480 600 0 0 {name=l58 lab=xp}
 C {lab_pin.sym} 1520 630 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1520 600 0 0 {name=l60 lab=vss}
 T {inverter: minimum, light load on xp} 1560 640 0 0 0.15 0.15 {}
-C {pfet.sym} 2000 600 0 0 {name=N16 model=pmos_lvt l=20n nfin=3 format="@name @pinlist @model l=@l nfin=@nfin delvtrand=\{dvt_n16\}"}
+C {pfet.sym} 2000 600 0 0 {name=N16 model=pmos_lvt l=20n nfin=7 format="@name @pinlist @model l=@l nfin=@nfin delvtrand=\{dvt_n16\}"}
 C {lab_pin.sym} 2020 570 0 0 {name=l61 lab=q}
 C {lab_pin.sym} 1980 600 0 0 {name=l62 lab=xn}
 C {lab_pin.sym} 2020 630 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 2020 600 0 0 {name=l64 lab=vdd}
-T {sets q: 3 fins, latched within 50 ps at ss} 2060 640 0 0 0.15 0.15 {}
-C {nfet.sym} 2500 600 0 0 {name=N17 model=nmos_lvt l=20n nfin=3 format="@name @pinlist @model l=@l nfin=@nfin delvtrand=\{dvt_n17\}"}
+T {sets q: 7 fins, so q crosses mid-supply within 45 ps at ss with doubled wires while the demux latch behind it is flipped} 2060 640 0 0 0.15 0.15 {}
+C {nfet.sym} 2500 600 0 0 {name=N17 model=nmos_lvt l=20n nfin=5 format="@name @pinlist @model l=@l nfin=@nfin delvtrand=\{dvt_n17\}"}
 C {lab_pin.sym} 2520 570 0 0 {name=l65 lab=q}
 C {lab_pin.sym} 2480 600 0 0 {name=l66 lab=xpb}
 C {lab_pin.sym} 2520 630 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 2520 600 0 0 {name=l68 lab=vss}
 T {clears q while qb is set, so both move at once} 2560 640 0 0 0.15 0.15 {}
-C {pfet.sym} 0 800 0 0 {name=N18 model=pmos_lvt l=20n nfin=3 format="@name @pinlist @model l=@l nfin=@nfin delvtrand=\{dvt_n18\}"}
+C {pfet.sym} 0 800 0 0 {name=N18 model=pmos_lvt l=20n nfin=7 format="@name @pinlist @model l=@l nfin=@nfin delvtrand=\{dvt_n18\}"}
 C {lab_pin.sym} 20 770 0 0 {name=l69 lab=qb}
 C {lab_pin.sym} -20 800 0 0 {name=l70 lab=xp}
 C {lab_pin.sym} 20 830 0 0 {name=l71 lab=vdd}
 C {lab_pin.sym} 20 800 0 0 {name=l72 lab=vdd}
 T {sets qb, matched to N16} 60 840 0 0 0.15 0.15 {}
-C {nfet.sym} 500 800 0 0 {name=N19 model=nmos_lvt l=20n nfin=3 format="@name @pinlist @model l=@l nfin=@nfin delvtrand=\{dvt_n19\}"}
+C {nfet.sym} 500 800 0 0 {name=N19 model=nmos_lvt l=20n nfin=5 format="@name @pinlist @model l=@l nfin=@nfin delvtrand=\{dvt_n19\}"}
 C {lab_pin.sym} 520 770 0 0 {name=l73 lab=qb}
 C {lab_pin.sym} 480 800 0 0 {name=l74 lab=xnb}
 C {lab_pin.sym} 520 830 0 0 {name=l75 lab=vss}

@@ -323,3 +323,10 @@ The bench figures of the final sizing come from `signoff sim`, one corner a run,
 - Bench `fwd_clock` stopped at ff on "timestep too small" at 1.0035 ns on `rckp`, after source stepping had found the operating point, so the pending reason that spoke of no operating point was wrong. The singular-matrix warning at `ga` during source stepping appears at tt and ss as well, where the bench passes, and is harmless. The stop followed a 3 ps trapezoidal step across an output edge of clk_rx, which switches in 3 to 5 ps at ff, and every shorter step failed after it. Where the run stopped moved with a few fF on `ckd` and `ckdb`, and tighter truncation control (trtol 1) or gear integration did not cure it.
 - Those edges are ordinary CMOS edges at ff (FO4 is 6.1 ps), so the circuit was left alone. The bench now limits the step to 2 ps, as the lane deck does, which keeps at least two steps on each edge. A limit only around the edges would cover most of the run, because clk_rx and the samplers make several fast edges every 62.5 ps.
 - The bench also loaded clk_rx with hand-made stand-ins that had fallen behind the cells (a 16-fin sampler tail where the cell now has 24). It now takes clk_rx, its termination and pads, the reset inverter, both samplers, the first two dividers and the first demultiplexers from `spice/lane_rx.sp` and `spice/deser16.sp`, with every wire on their nets, and fails if one is missing. With those loads source stepping alone finds the operating point, with 1 Gohm node shunts at tt and ff and 10 Gohm at ss, so the bench tries both in turn before gmin stepping.
+
+### Receive divider at doubled wire loads
+
+- At ss with doubled wire loads the receive divider counted wrong. In bench `r1` (`signoff sim --at wire_scale=2`, commit 931a03a) `ckd` swung only 0.061 to 0.553 V and `ckdb` 0.028 to 0.539 V, the first div2 of deser16 divided by three from about 4 ns, and `rclk_word` ran at 1.1 to 1.5 ns. The NOR and NAND that made `ckd` and `ckdb` (10 and 6 fins under a 20-fin enable) were driven from `ya` and `yb` and drove the divider's clock gates and 30 um of wire, 14 fF at that corner. `ckdb` rose late through its 6-fin pull-up, so the two clocks overlapped and master and slave were transparent together.
+- `ckd` and `ckdb` now come from their own 6-fin inverters off `yb` and `ya`, into a NOR and NAND of 40-fin enables, 20-fin clock devices and 12-fin opposite devices. That adds 4 devices and leaves `ya` and `yb` loaded as before, so `ck` keeps its delay. 4-fin buffers would have cut 0.9 ps from the path at tt, which the 0.45 UI floor of `clk_rx_delay` cannot spare, and 8-fin ones added 0.7 ps at ss with doubled loads (scratch deck of clk_rx behind the long channel driving deser16). clk_rx draws 270.7 against 250.1 uW at tt, and the parked receive die 370 against 310 uA from vdd (bench `rx_idle`), because the new inverters sit at mid-supply while parked.
+- The deser16 bench used a rail-to-rail tanh clock with 12 ps edges, so it passed where the lane failed. It now runs clk_rx behind the long channel first, with the divider and 30 um of wire on its outputs, and clocks deser16 with a copy of that `ckd` and `ckdb` (levels, 10 to 90 % edges and edge phases). Levels read from the waveform's extremes held `ckd` 28 mV above vdd at ff and gave 7 to 8 false wrong bits at tt doubled, ff and ff doubled, so they now come from the plateaus. A 20 ohm source, and then a 4 ps step limit, stopped the sweep at ff on a too-small time step at a `ckd` edge, so the source is 100 ohm and the step limit 2 ps. The bench runs with doubled loads too (rows `deser_*_wires2`).
+- Bench `r1` judged only the count of `rclk_word` edges, which a 1.5 ns period also meets. It now judges every period from 3 to 7 ns (rows `r1_word_period_min` and `r1_word_period_max`, 995 to 1005 ps, as drawn and with doubled loads), which makes its run 2 ns longer, about 70 to 110 CPU s a corner. After the mend `rclk_word` runs at 999.9 to 1000.1 ps at ss with doubled loads (`signoff sim`, commit 8713922).
