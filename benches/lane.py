@@ -57,7 +57,10 @@ OP_ITERATIONS = 1000
 # from zero and loses the guess, and ngspice's own transient fallback
 # (optran) ends in no DC solution, so it is cut to 1 ps and its result
 # rejected.
+# With the receive die's reset, gmin stepping with 100 Gohm node shunts finds
+# the R1 deck's operating point at ss in 2.5 s, where 1 Tohm fails after 166 s.
 OP_METHODS = {
+    "gmin stepping, 100 Gohm shunts": (1e11, "optran 1 4 0 1e-13 1e-12 0"),
     "gmin stepping": (1e12, "optran 1 4 0 1e-13 1e-12 0"),
     "newton": (1e12, "optran 0 0 0 1e-13 1e-12 0"),
     "newton, 10 Gohm shunts": (1e10, "optran 0 0 0 1e-13 1e-12 0"),

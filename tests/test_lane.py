@@ -502,8 +502,9 @@ def test_run_from_op_repeats_the_search_that_converged(monkeypatch, tmp_path):
     log = []
     text, from_op = lane.run_from_op(write_for_test, tmp_path, "x", log, 0.7)
     assert from_op and [name for name, _ in runs] == ["x_settle", "x_dc0", "x"]
-    assert runs[1][1] == f"dc gmin stepping {[('a', 0.35), ('b', 0.7)]}"
-    assert runs[2][1] == f"op gmin stepping {[('a', 0.35), ('b', 0.7)]}"
+    first = list(lane.OP_METHODS)[0]
+    assert runs[1][1] == f"dc {first} {[('a', 0.35), ('b', 0.7)]}"
+    assert runs[2][1] == f"op {first} {[('a', 0.35), ('b', 0.7)]}"
     assert "2 node voltages" in log[0]
 
 
@@ -512,8 +513,9 @@ def test_run_from_op_tries_the_next_method(monkeypatch, tmp_path):
     log = []
     text, from_op = lane.run_from_op(write_for_test, tmp_path, "x", log, 0.7)
     assert from_op and [name for name, _ in runs] == ["x_settle", "x_dc0", "x_dc1", "x"]
-    assert runs[-1][1].startswith("op newton")
-    assert "gmin stepping: failed" in log[1] and "newton: converged" in log[2]
+    first, second = list(lane.OP_METHODS)[:2]
+    assert runs[-1][1].startswith(f"op {second} [")
+    assert f"{first}: failed" in log[1] and f"{second}: converged" in log[2]
 
 
 @pytest.mark.parametrize("settle_ok, dc_logs", [
