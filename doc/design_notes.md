@@ -330,3 +330,14 @@ The bench figures of the final sizing come from `signoff sim`, one corner a run,
 - `ckd` and `ckdb` now come from their own 6-fin inverters off `yb` and `ya`, into a NOR and NAND of 40-fin enables, 20-fin clock devices and 12-fin opposite devices. That adds 4 devices and leaves `ya` and `yb` loaded as before, so `ck` keeps its delay. 4-fin buffers would have cut 0.9 ps from the path at tt, which the 0.45 UI floor of `clk_rx_delay` cannot spare, and 8-fin ones added 0.7 ps at ss with doubled loads (scratch deck of clk_rx behind the long channel driving deser16). clk_rx draws 270.7 against 250.1 uW at tt, and the parked receive die 370 against 310 uA from vdd (bench `rx_idle`), because the new inverters sit at mid-supply while parked.
 - The deser16 bench used a rail-to-rail tanh clock with 12 ps edges, so it passed where the lane failed. It now runs clk_rx behind the long channel first, with the divider and 30 um of wire on its outputs, and clocks deser16 with a copy of that `ckd` and `ckdb` (levels, 10 to 90 % edges and edge phases). Levels read from the waveform's extremes held `ckd` 28 mV above vdd at ff and gave 7 to 8 false wrong bits at tt doubled, ff and ff doubled, so they now come from the plateaus. A 20 ohm source, and then a 4 ps step limit, stopped the sweep at ff on a too-small time step at a `ckd` edge, so the source is 100 ohm and the step limit 2 ps. The bench runs with doubled loads too (rows `deser_*_wires2`).
 - Bench `r1` judged only the count of `rclk_word` edges, which a 1.5 ns period also meets. It now judges every period from 3 to 7 ns (rows `r1_word_period_min` and `r1_word_period_max`, 995 to 1005 ps, as drawn and with doubled loads), which makes its run 2 ns longer, about 70 to 110 CPU s a corner. After the mend `rclk_word` runs at 999.9 to 1000.1 ps at ss with doubled loads (`signoff sim`, commit 8713922).
+
+### Sampler output at doubled wire loads
+
+- With the divider mended, the lane at ss with doubled wire loads still gave 53 errors in 256 bits (`signoff sim`, a merge of the reset and divider work before the sampler resize). Read at the samplers' own clock edges, the input had at least 46 mV of the right sign from 8 ps before to 4 ps after every edge, so the sampling instant was not at fault. `s0` and `s1` rose only to about 0.4 V within the half period and then stayed between the rails until the next edge.
+- The cause is the sampler's output stage against deser16's first demux. One of the demux's two input latches is always open to the sampler, and its always-on 1-fin keeper holds the old bit behind a 2-fin transmission gate. The 3-fin drivers of q and qb conduct only while the StrongARM holds its decision, and at ss with doubled wires they could not flip that latch within it. After the clock falls only the sampler's own 1-fin keeper is left against the demux keeper, and q sits near 0.4 V. A scratch deck of one sampler driving the first demux through 10 um of wire (ss, doubled loads, +-50 mV) showed q at 0.31 V 62 ps after the edge. 1-fin keepers of 2 or 3 fins did not help, and removing the demux keeper only brought q to 0.36 V, so the drivers themselves were too weak.
+- The drivers went to 7-fin pmos and 5-fin nmos. In the same deck q then crosses mid-supply about 43 ps after the edge when rising and 52 ps when falling. 8 and 6 fins gained only 2 ps more. The lane at ss with doubled wire loads is then error-free over 256 compared bits, with `rclk_word` at its 1 ns period (`signoff sim`, commit df92cbc, 2.83 CPU s a bit on a lightly loaded machine). No device was added.
+- The sampler bench loaded q and qb with 1 fF and 1 um of wire, so it could not show this. It now loads each output with 10 um of wire and q with deser16's first demux, its clock parked so that the input latch is open, as lane_rx does. With the resized drivers the sampler resolves in 29.5, 42.0 and 58.5 ps and latches in 28.2, 39.7 and 54.2 ps at tt, ss and ss with doubled loads (`signoff sim`, commit df92cbc), so the latch row (at most 50 ps, judged as drawn) would miss at ss with doubled loads. The trim and memory figures moved by less than 0.1 mV and 0.1 trim steps at tt and ss, and the mismatch run at tt gives 12.48 mV of raw sigma and 6.54 mV after trim.
+
+### Lane operating point after the reset
+
+- With the reset devices and clk_rx's divider buffers, bench `r1` at ss as drawn found no operating point by any of the lane's four methods, and started from zero with the data centre tap at 38 mV (`signoff sim`, commit df92cbc). Gmin stepping with 100 Gohm node shunts, as bench `rx_idle` needs, converges there in 2.4 CPU s, where 1 Tohm failed after 166 s, so it is now the lane's first method. At ss with doubled loads the same method failed after 129 s and gmin stepping with 10 Gohm converged, so the other methods stay behind it.
