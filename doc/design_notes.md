@@ -333,8 +333,8 @@ The bench figures of the final sizing come from `signoff sim`, one corner a run,
 
 ### Sampler output at doubled wire loads
 
-- With the divider mended, the lane at ss with doubled wire loads still gave 53 errors in 256 bits (`signoff sim`, a merge of the reset and divider work before the sampler resize). Read at the samplers' own clock edges, the input had at least 46 mV of the right sign from 8 ps before to 4 ps after every edge, so the sampling instant was not at fault. `s0` and `s1` rose only to about 0.4 V within the half period and then stayed between the rails until the next edge.
-- The cause is the sampler's output stage against deser16's first demux. One of the demux's two input latches is always open to the sampler, and its always-on 1-fin keeper holds the old bit behind a 2-fin transmission gate. The 3-fin drivers of q and qb conduct only while the StrongARM holds its decision, and at ss with doubled wires they could not flip that latch within it. After the clock falls only the sampler's own 1-fin keeper is left against the demux keeper, and q sits near 0.4 V. A scratch deck of one sampler driving the first demux through 10 um of wire (ss, doubled loads, +-50 mV) showed q at 0.31 V 62 ps after the edge. 1-fin keepers of 2 or 3 fins did not help, and removing the demux keeper only brought q to 0.36 V, so the drivers themselves were too weak.
+- With the divider mended, the lane at ss with doubled wire loads still gave 53 errors in 256 bits (`signoff sim`, a merge of the reset and divider work before the sampler resize). On its waveforms the differential input stayed at least 36 mV from zero from 8 ps before to 4 ps after every clock edge of either sampler, so no decision was close and the sampling instant was not at fault. `s0` and `s1` rose only to about 0.4 V within the half period and then stayed between the rails until the next edge.
+- The cause is the sampler's output stage against deser16's first demux. One of the demux's two input latches is always open to the sampler, and its always-on 1-fin keeper holds the old bit behind a 2-fin transmission gate. The 3-fin drivers of q and qb conduct only while the StrongARM holds its decision, and at ss with doubled wires they could not flip that latch within it. After the clock falls only the sampler's own 1-fin keeper is left against the demux keeper, and q sits near 0.4 V. A scratch deck of one sampler driving the first demux through 10 um of wire (ss, doubled loads, +-50 mV) showed q at 0.31 V 62 ps after the edge. Keepers of 2 or 3 fins in place of the 1-fin ones did not help, and removing the demux keeper only brought q to 0.36 V, so the drivers themselves were too weak.
 - The drivers went to 7-fin pmos and 5-fin nmos. In the same deck q then crosses mid-supply about 43 ps after the edge when rising and 52 ps when falling. 8 and 6 fins gained only 2 ps more. The lane at ss with doubled wire loads is then error-free over 256 compared bits, with `rclk_word` at its 1 ns period (`signoff sim`, commit df92cbc, 2.83 CPU s a bit on a lightly loaded machine). No device was added.
 - The sampler bench loaded q and qb with 1 fF and 1 um of wire, so it could not show this. It now loads each output with 10 um of wire and q with deser16's first demux, its clock parked so that the input latch is open, as lane_rx does. With the resized drivers the sampler resolves in 29.5, 42.0 and 58.5 ps and latches in 28.2, 39.7 and 54.2 ps at tt, ss and ss with doubled loads (`signoff sim`, commit df92cbc), so the latch row (at most 50 ps, judged as drawn) would miss at ss with doubled loads. The trim and memory figures moved by less than 0.1 mV and 0.1 trim steps at tt and ss, and the mismatch run at tt gives 12.48 mV of raw sigma and 6.54 mV after trim.
 
