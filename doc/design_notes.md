@@ -17,7 +17,7 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 
 - The crossed corners are summarised in `doc/crossed_corners.md`. With the passives against the devices the driver's nominal codes miss 45 to 55 ohm, and the closed calibration loop on transistors there ends at 51.1 / 51.0 ohm (ss, R and C at 0.85) and 49.2 / 49.6 ohm (ff, R and C at 1.15), so the calibrated driver meets the range. lane_rx's idle operating point converges from zero at every crossing with the receive reset (Receive reset). The sampler's trim still misses its range at ss and 0 C and its step at two crossings after three recorded leg sizings (Crossed corners), and stays pending.
 - The clock path shifts by 4.45 ps at tt, 4.80 ps at ss and 3.91 ps at ff between long and short mode (bench `clk_rx`, `signoff sim`, commit 05ab1e9), against the budget's 2.5 ps line. It grew from 3.5, 3.8 and 2.9 ps with the larger input stage that the doubled wire loads asked for, because the short channel's larger swing overcomes the cross-coupled pair's hysteresis sooner.
-- The clock path is 0.459 UI at tt, 0.560 UI at ss and 0.375 UI at ff as drawn, and 0.510, 0.643 and 0.410 UI with doubled wire loads (bench `clk_rx`, `signoff sim`, commit 05ab1e9). The own row `clk_rx_delay_drift` (0.45 to 0.67 UI) allows the ss delay to be at most 1.49 times the ff delay. The resized path gives 1.49, but it sits 0.075 UI short at ff, so the row fails there after the three recorded attempts and this resize (Receive clock path and deserialiser, Wire loads). Nothing in the lane moves the sampling phase, and the per-bit deskew loop that would is later work.
+- The clock path is 0.455 UI at tt, 0.561 UI at ss and 0.374 UI at ff as drawn (bench `clk_rx`, `signoff sim`, commit df92cbc), and 0.641 UI at ss with doubled wire loads (commit 8713922, before the sampler's output resize). The own row `clk_rx_delay_drift` (0.45 to 0.67 UI) allows the ss delay to be at most 1.49 times the ff delay. The path gives 1.50, and it sits 0.076 UI short at ff, so the row fails there after the three recorded attempts and this resize (Receive clock path and deserialiser, Wire loads). Nothing in the lane moves the sampling phase, and the per-bit deskew loop that would is later work.
 - The data driver takes 3.94 mW at tt toggling 1010 into the termination, its column buffers included (bench `driver`, `signoff sim`), against the plan's 2.45 mW line. About 2.47 mW is the DC current into the termination and the rest the switching of the buffers and the enabled units. Random data toggles half as often.
 - The lane and R1 benches start from a true operating point at tt, ss and ff, found from the state that a 1 ns settling run from zero leaves (Lane). The search and the settling run add 40 to 150 CPU s a corner, and the R1 window moved to 3 to 5 ns, so bench `r1` takes 388, 325 and 509 CPU s at tt, ss and ff (`signoff sim`, commit b155af8) against 263, 286 and 271 s before. The data centre tap in that window is 352, 404 and 367 mV.
 - The lane costs 5.22, 4.60 and 5.41 CPU s a bit at tt, ss and ff in the CI run of 7a0a772, and 5.37, 5.02 and 5.49 in `signoff sim` runs on a loaded machine (2696 devices, about 14500 time points and 50000 to 56000 Newton iterations for 337 UI; bench `lane`, `signoff sim`, commit 5e876fc, loaded machine), against 4.5 aimed for. Starting from the operating point saved no time points, the time before the compared window is the stream's latency, and a 3 ps step limit cut the time points by a quarter but not the CPU time and moved the eye by 1.2 mV and 0.008 UI (Lane). The model run inside the lane bench now also characterises ser16's edge timing, about 230 CPU s more a corner, so the whole bench takes about 2650 CPU s a corner.
@@ -26,7 +26,7 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - The block benches (every bench but lane, model, mismatch and logic) took about 90 CPU minutes over the three corners in the CI run of 063da8d and about 81 in the CI run of 7a0a772, against 60 aimed for. In that run R1 took 454, 424 and 595 CPU s at tt, ss and ff (its operating-point search and the 3 to 5 ns window), the new bench zcal_loop 568 s at tt, deser16 474 s and clk_rx 246 s over the three corners, the sampler 485 s, zcal about 450 s, the driver 268 s and fwd_clock 140 s, and ser16 about 780 s (`signoff sim`, commit ad29073, because its log prints no CPU figure). Without R1's growth and zcal_loop the same benches would take about 61 minutes.
 - In the CI run of 7da40ea, bench `rx_idle` found no operating point at tt, ss or ff, and bench `fwd_clock` stopped at ff in its transient. The first is mended by the receive reset and the second by the bench's step limit and loads (Receive reset, Forwarded clock at ff).
 - With every wire load doubled, every block bench meets its rows at tt, ss and ff after the fixes under Wire loads, except the forwarded clock's replica half-periods at tt (59.29 and 65.71 ps against 59.5 to 65.5, bench `fwd_clock`, `signoff sim --at wire_scale=2`, commit c04491d). The 16-fin output pmos that fixed ss moved tt past the limit, and a 15-fin device was not run. These rows are judged in CI only as drawn.
-- The resized clk_rx draws 75 uW more at tt (250 against 175 uW, bench `clk_rx`), and lane_rx's idle current with ck_en low rises from 180 to 310 uA at tt (bench `rx_idle`), because the larger self-biased stages sit at mid-supply.
+- The resized clk_rx draws 96 uW more at tt than the first one (270.7 against 175 uW, bench `clk_rx`), and lane_rx's idle current with ck_en low rises from 180 to 370 uA at tt (bench `rx_idle`), because the larger self-biased stages and the divider buffers sit at mid-supply. At the sampling instant with doubled wire loads see the timing budget (`doc/budget.md`).
 - clk_rx shares `vdd` with the receive data path inside `lane_rx`, so the lane's energy split cannot tell them apart, and `energy_pj` counts clk_rx at full weight while the rest of the clock lane counts at an eighth.
 - The lane bench's two Newton entries in OP_METHODS start with `optran 0 0 0`, which skips Newton's method and goes straight to ngspice's transient fallback, which the bench then rejects. Short mode at tt therefore reaches its operating point only with the last of the four methods, after about 65 CPU s of failed attempts.
 
