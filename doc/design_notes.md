@@ -26,7 +26,7 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - The block benches (every bench but lane, model, mismatch and logic) took about 90 CPU minutes over the three corners in the CI run of 063da8d and about 81 in the CI run of 7a0a772, against 60 aimed for. In that run R1 took 454, 424 and 595 CPU s at tt, ss and ff (its operating-point search and the 3 to 5 ns window), the new bench zcal_loop 568 s at tt, deser16 474 s and clk_rx 246 s over the three corners, the sampler 485 s, zcal about 450 s, the driver 268 s and fwd_clock 140 s, and ser16 about 780 s (`signoff sim`, commit ad29073, because its log prints no CPU figure). Without R1's growth and zcal_loop the same benches would take about 61 minutes.
 - In the CI run of 7da40ea, bench `rx_idle` found no operating point at tt, ss or ff, and bench `fwd_clock` stopped at ff in its transient. The first is mended by the receive reset and the second by the bench's step limit and loads (Receive reset, Forwarded clock at ff).
 - With every wire load doubled, every block bench meets its rows at tt, ss and ff after the fixes under Wire loads, except the forwarded clock's replica half-periods at tt (59.29 and 65.71 ps against 59.5 to 65.5, bench `fwd_clock`, `signoff sim --at wire_scale=2`, commit c04491d). The 16-fin output pmos that fixed ss moved tt past the limit, and a 15-fin device was not run. These rows are judged in CI only as drawn.
-- The resized clk_rx draws 96 uW more at tt than the first one (270.7 against 175 uW, bench `clk_rx`), and lane_rx's idle current with ck_en low rises from 180 to 370 uA at tt (bench `rx_idle`), because the larger self-biased stages and the divider buffers sit at mid-supply. The timing budget (`doc/budget.md`) places the sampling instant against the data window at ss with doubled wire loads.
+- The resized clk_rx draws 96 uW more at tt than the first one (270.7 against 175 uW, bench `clk_rx`), and lane_rx's idle current with ck_en low rises from 180 to 370 uA at tt (bench `rx_idle`), because the larger self-biased stages and the divider buffers sit at mid-supply.
 - clk_rx shares `vdd` with the receive data path inside `lane_rx`, so the lane's energy split cannot tell them apart, and `energy_pj` counts clk_rx at full weight while the rest of the clock lane counts at an eighth.
 - The lane bench's two Newton entries in OP_METHODS start with `optran 0 0 0`, which skips Newton's method and goes straight to ngspice's transient fallback, which the bench then rejects. Short mode at tt therefore reaches its operating point only with the last of the four methods, after about 65 CPU s of failed attempts.
 
