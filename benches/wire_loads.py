@@ -292,7 +292,8 @@ def render(runs, config, ci=None, ci_commit=None):
         "signoff leaves every value of a row out of values.csv when one of its runs gave none, "
         "and none means that the run printed no figure. "
         "A folder other than blocks, lanes and short holds a rerun of one bench, and its record "
-        "gives the commit that it ran on.",
+        "gives the commit that it ran on. The document holds only the runs whose folders were "
+        "there when it was written, and the runs of earlier designs are in its git history.",
         "",
     ]
     if baseline is not None:
