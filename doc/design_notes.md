@@ -338,6 +338,8 @@ The bench figures of the final sizing come from `signoff sim`, one corner a run,
 - The drivers went to 7-fin pmos and 5-fin nmos. In the same deck q then crosses mid-supply about 43 ps after the edge when rising and 52 ps when falling. 8 and 6 fins gained only 2 ps more. The lane at ss with doubled wire loads is then error-free over 256 compared bits, with `rclk_word` at its 1 ns period (`signoff sim`, commit df92cbc, 2.83 CPU s a bit on a lightly loaded machine). No device was added.
 - The sampler bench loaded q and qb with 1 fF and 1 um of wire, so it could not show this. It now loads each output with 10 um of wire and q with deser16's first demux, its clock parked so that the input latch is open, as lane_rx does. With the resized drivers the sampler resolves in 29.5, 42.0 and 58.5 ps and latches in 28.2, 39.7 and 54.2 ps at tt, ss and ss with doubled loads (`signoff sim`, commit df92cbc), so the latch row (at most 50 ps, judged as drawn) would miss at ss with doubled loads. The trim and memory figures moved by less than 0.1 mV and 0.1 trim steps at tt and ss, and the mismatch run at tt gives 12.48 mV of raw sigma and 6.54 mV after trim.
 
+- The mismatch bench builds its 48 samplers with the sampler bench's own `sampler()` lines, so it took the demux load as well, but its cell list had no des_demux2, and every run stopped on an unknown subcircuit (clean-clone `.ci/run` of commit 443282c). Its cell list now holds des_demux2. The run at tt then gives 12.51 mV of raw sigma, 33.61 mV before trim and 3.72 mV after the logic's trim, in 502 CPU s against 279 s before (`signoff sim`, commit 3c7e537, loaded machine).
+
 ### Lane operating point after the reset
 
 - With the reset devices and clk_rx's divider buffers, bench `r1` at ss as drawn found no operating point by any of the lane's four methods, and started from zero with the data centre tap at 38 mV (`signoff sim`, commit df92cbc). Gmin stepping with 100 Gohm node shunts, as bench `rx_idle` needs, converges there in 2.4 CPU s, where 1 Tohm failed after 166 s, so it is now the lane's first method. At ss with doubled loads the same method failed after 129 s and gmin stepping with 10 Gohm converged, so the other methods stay behind it.
