@@ -206,7 +206,7 @@ The plan was read against the specification before any circuit was drawn, and la
      - At ss with doubled loads sampler 1 decided wrongly near the late edge of the data window.
      - serious
      - Measure each sampler's decision against the data window and set the clock path so that it stays inside. On the lane's waveforms the cause turned out to be the sampler's output stage, whose 3-fin drivers could not flip deser16's first demux latch within the half period, so the drivers went to 7 and 5 fins.
-     - Bench ``sampler`` now loads q with deser16's first demux and 10 um of wire, as lane_rx does (its resolve and latch rows). Rows ``wires2_prbs`` and ``wires2_bits``. The timing budget has no doubled-load column yet.
+     - Bench ``sampler`` now loads q with deser16's first demux and 10 um of wire, as lane_rx does (its resolve and latch rows). Rows ``wires2_prbs`` and ``wires2_bits`` (0 errors in 256 bits in the CI run of 3c7e537). The timing budget's doubled-load column (``doc/budget.md``) places each sampler's decision instant against the data window on the waveforms of the lane at ss with doubled loads (``benches/decision_window.py``). Sampler 0 decides 2.4 ps after the late edge of its 20 mV window there, so setting the clock path for it is not done and stays in ``signoff/pending``.
    * - R40
      - The period row and the deser16 bench clocked by clk_rx would have passed as drawn.
      - moderate
