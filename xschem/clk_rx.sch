@@ -27,66 +27,66 @@ T {self-bias, 40k puts the high-pass corner far below 8 GHz} 40 230 0 0 0.2 0.2 
 C {res.sym} 0 360 0 0 {name=R2 m=1 value="\{40k*rscale\}"}
 C {lab_pin.sym} 0 330 0 0 {name=l7 lab=gb}
 C {lab_pin.sym} 0 390 0 0 {name=l8 lab=yb}
-C {nfet.sym} 0 480 0 0 {name=N1 model=nmos_lvt l=20n nfin=20}
+C {nfet.sym} 0 480 0 0 {name=N1 model=nmos_lvt l=20n nfin=28}
 C {lab_pin.sym} 20 450 0 0 {name=l9 lab=ya}
 C {lab_pin.sym} -20 480 0 0 {name=l10 lab=ga}
 C {lab_pin.sym} 20 510 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 480 0 0 {name=l12 lab=vss}
-T {20 fins, a strong input stage keeps the slow-corner delay down} 60 470 0 0 0.2 0.2 {}
-C {pfet.sym} 0 600 0 0 {name=N2 model=pmos_lvt l=20n nfin=20}
+T {28 fins, a strong input stage keeps the slow-corner delay and its share of the wire load down; it idles at mid-supply} 60 470 0 0 0.2 0.2 {}
+C {pfet.sym} 0 600 0 0 {name=N2 model=pmos_lvt l=20n nfin=28}
 C {lab_pin.sym} 20 570 0 0 {name=l13 lab=ya}
 C {lab_pin.sym} -20 600 0 0 {name=l14 lab=ga}
 C {lab_pin.sym} 20 630 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 20 600 0 0 {name=l16 lab=vdd}
 T {as N1, so the trip point sits near vdd/2} 60 590 0 0 0.2 0.2 {}
-C {nfet.sym} 0 720 0 0 {name=N3 model=nmos_lvt l=20n nfin=20}
+C {nfet.sym} 0 720 0 0 {name=N3 model=nmos_lvt l=20n nfin=28}
 C {lab_pin.sym} 20 690 0 0 {name=l17 lab=yb}
 C {lab_pin.sym} -20 720 0 0 {name=l18 lab=gb}
 C {lab_pin.sym} 20 750 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 20 720 0 0 {name=l20 lab=vss}
-C {pfet.sym} 0 840 0 0 {name=N4 model=pmos_lvt l=20n nfin=20}
+C {pfet.sym} 0 840 0 0 {name=N4 model=pmos_lvt l=20n nfin=28}
 C {lab_pin.sym} 20 810 0 0 {name=l21 lab=yb}
 C {lab_pin.sym} -20 840 0 0 {name=l22 lab=gb}
 C {lab_pin.sym} 20 870 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 20 840 0 0 {name=l24 lab=vdd}
-C {nfet.sym} 0 960 0 0 {name=N5 model=nmos_lvt l=20n nfin=3}
+C {nfet.sym} 0 960 0 0 {name=N5 model=nmos_lvt l=20n nfin=9}
 C {lab_pin.sym} 20 930 0 0 {name=l25 lab=yb}
 C {lab_pin.sym} -20 960 0 0 {name=l26 lab=ya}
 C {lab_pin.sym} 20 990 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 20 960 0 0 {name=l28 lab=vss}
-T {cross-coupled pair, its hysteresis gives delay that barely moves over corners} 60 950 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1080 0 0 {name=N6 model=pmos_lvt l=20n nfin=3}
+T {cross-coupled pair, its hysteresis gives delay that barely moves over corners (about 1.3 ps a fin everywhere); 9 and 7 fins hold the path near half a UI at tt once the stages around it are fast} 60 950 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1080 0 0 {name=N6 model=pmos_lvt l=20n nfin=7}
 C {lab_pin.sym} 20 1050 0 0 {name=l29 lab=yb}
 C {lab_pin.sym} -20 1080 0 0 {name=l30 lab=ya}
 C {lab_pin.sym} 20 1110 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 20 1080 0 0 {name=l32 lab=vdd}
-C {nfet.sym} 0 1200 0 0 {name=N7 model=nmos_lvt l=20n nfin=3}
+C {nfet.sym} 0 1200 0 0 {name=N7 model=nmos_lvt l=20n nfin=9}
 C {lab_pin.sym} 20 1170 0 0 {name=l33 lab=ya}
 C {lab_pin.sym} -20 1200 0 0 {name=l34 lab=yb}
 C {lab_pin.sym} 20 1230 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 20 1200 0 0 {name=l36 lab=vss}
-C {pfet.sym} 0 1320 0 0 {name=N8 model=pmos_lvt l=20n nfin=3}
+C {pfet.sym} 0 1320 0 0 {name=N8 model=pmos_lvt l=20n nfin=7}
 C {lab_pin.sym} 20 1290 0 0 {name=l37 lab=ya}
 C {lab_pin.sym} -20 1320 0 0 {name=l38 lab=yb}
 C {lab_pin.sym} 20 1350 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 20 1320 0 0 {name=l40 lab=vdd}
-C {nfet.sym} 0 1440 0 0 {name=N17 model=nmos_lvt l=20n nfin=7}
+C {nfet.sym} 0 1440 0 0 {name=N17 model=nmos_lvt l=20n nfin=24}
 C {lab_pin.sym} 20 1410 0 0 {name=l41 lab=ckbi}
 C {lab_pin.sym} -20 1440 0 0 {name=l42 lab=ya}
 C {lab_pin.sym} 20 1470 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 20 1440 0 0 {name=l44 lab=vss}
-T {buffer input, 7 fins for a fanout near 10} 60 1430 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1560 0 0 {name=N18 model=pmos_lvt l=20n nfin=7}
+T {buffer input; 24-fin nmos, because cki falling starts the rising ck edge that fires the sampler, and a 16-fin pmos that keeps ck's duty cycle below 60 %} 60 1430 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1560 0 0 {name=N18 model=pmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 20 1530 0 0 {name=l45 lab=ckbi}
 C {lab_pin.sym} -20 1560 0 0 {name=l46 lab=ya}
 C {lab_pin.sym} 20 1590 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 20 1560 0 0 {name=l48 lab=vdd}
-C {nfet.sym} 0 1680 0 0 {name=N19 model=nmos_lvt l=20n nfin=7}
+C {nfet.sym} 0 1680 0 0 {name=N19 model=nmos_lvt l=20n nfin=24}
 C {lab_pin.sym} 20 1650 0 0 {name=l49 lab=cki}
 C {lab_pin.sym} -20 1680 0 0 {name=l50 lab=yb}
 C {lab_pin.sym} 20 1710 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 20 1680 0 0 {name=l52 lab=vss}
-C {pfet.sym} 0 1800 0 0 {name=N20 model=pmos_lvt l=20n nfin=7}
+C {pfet.sym} 0 1800 0 0 {name=N20 model=pmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 20 1770 0 0 {name=l53 lab=cki}
 C {lab_pin.sym} -20 1800 0 0 {name=l54 lab=yb}
 C {lab_pin.sym} 20 1830 0 0 {name=l55 lab=vdd}
@@ -102,18 +102,18 @@ C {lab_pin.sym} 280 90 0 0 {name=m5 lab=enb}
 C {lab_pin.sym} 240 120 0 0 {name=m6 lab=ck_en}
 C {lab_pin.sym} 280 150 0 0 {name=m7 lab=vss}
 C {lab_pin.sym} 280 120 0 0 {name=m8 lab=vss}
-C {pfet.sym} 260 240 0 0 {name=N23 model=pmos_lvt l=20n nfin=60}
+C {pfet.sym} 260 240 0 0 {name=N23 model=pmos_lvt l=20n nfin=200}
 C {lab_pin.sym} 280 210 0 0 {name=m9 lab=ckp}
 C {lab_pin.sym} 240 240 0 0 {name=m10 lab=enb}
 C {lab_pin.sym} 280 270 0 0 {name=m11 lab=vdd}
 C {lab_pin.sym} 280 240 0 0 {name=m12 lab=vdd}
-T {enable on the rail side, wide so the series pull-up stays fast} 320 230 0 0 0.2 0.2 {}
-C {pfet.sym} 260 360 0 0 {name=N10 model=pmos_lvt l=20n nfin=40}
+T {enable on the rail side, static, 1.5 times N10 so the series pull-up stays fast} 320 230 0 0 0.2 0.2 {}
+C {pfet.sym} 260 360 0 0 {name=N10 model=pmos_lvt l=20n nfin=134}
 C {lab_pin.sym} 280 330 0 0 {name=m13 lab=ck}
 C {lab_pin.sym} 240 360 0 0 {name=m14 lab=cki}
 C {lab_pin.sym} 280 390 0 0 {name=m15 lab=ckp}
 C {lab_pin.sym} 280 360 0 0 {name=m16 lab=vdd}
-T {ck rises through two in series, so 40 fins for the 27 of an inverter} 320 350 0 0 0.2 0.2 {}
+T {ck rises through two in series and fires the sampler; 134 fins keep the rise nearly free of the wire load, so doubled wires add little at ss} 320 350 0 0 0.2 0.2 {}
 C {nfet.sym} 260 480 0 0 {name=N9 model=nmos_lvt l=20n nfin=27}
 C {lab_pin.sym} 280 450 0 0 {name=m17 lab=ck}
 C {lab_pin.sym} 240 480 0 0 {name=m18 lab=cki}
@@ -126,12 +126,12 @@ C {lab_pin.sym} 240 600 0 0 {name=m22 lab=enb}
 C {lab_pin.sym} 280 630 0 0 {name=m23 lab=vss}
 C {lab_pin.sym} 280 600 0 0 {name=m24 lab=vss}
 T {holds ck low, static} 320 590 0 0 0.2 0.2 {}
-C {pfet.sym} 260 720 0 0 {name=N25 model=pmos_lvt l=20n nfin=60}
+C {pfet.sym} 260 720 0 0 {name=N25 model=pmos_lvt l=20n nfin=200}
 C {lab_pin.sym} 280 690 0 0 {name=m25 lab=ckbp}
 C {lab_pin.sym} 240 720 0 0 {name=m26 lab=enb}
 C {lab_pin.sym} 280 750 0 0 {name=m27 lab=vdd}
 C {lab_pin.sym} 280 720 0 0 {name=m28 lab=vdd}
-C {pfet.sym} 260 840 0 0 {name=N12 model=pmos_lvt l=20n nfin=40}
+C {pfet.sym} 260 840 0 0 {name=N12 model=pmos_lvt l=20n nfin=134}
 C {lab_pin.sym} 280 810 0 0 {name=m29 lab=ckb}
 C {lab_pin.sym} 240 840 0 0 {name=m30 lab=ckbi}
 C {lab_pin.sym} 280 870 0 0 {name=m31 lab=ckbp}
