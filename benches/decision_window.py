@@ -14,11 +14,8 @@ import lane  # noqa: E402
 from measure import decision, eye, ngspice, prbs  # noqa: E402
 from measure.clock import MeasureError  # noqa: E402
 
-# The sampler's own target is 20 mV latched within 50 ps at ss, so a
-# slicer must see that much beyond zero for the instant to count as open.
-THRESHOLD = 0.020
-
-SAMPLERS = (("v(xlane.xrx.ck)", "v(xlane.xrx.s0)"), ("v(xlane.xrx.ckb)", "v(xlane.xrx.s1)"))
+THRESHOLD = lane.WINDOW_THRESHOLD
+SAMPLERS = lane.SAMPLER_NODES
 
 
 def supply(folder):

@@ -18,7 +18,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import driver  # noqa: E402
-from measure import energy, eye, launch, mismatch, ngspice, prbs  # noqa: E402
+from measure import decision, energy, eye, launch, mismatch, ngspice, prbs  # noqa: E402
+from measure.clock import MeasureError  # noqa: E402
 from measure import idle as measure_idle  # noqa: E402
 
 UI = 62.5e-12
@@ -149,6 +150,12 @@ SAVES += [f"v(ck{k})" for k in range(4)] + [f"v(cks{k})" for k in range(4)]
 SAVES += [f"v(txd{k})" for k in range(16)] + [f"v(txs{k})" for k in range(16)]
 SAVES += ["v(xlane.xrx.ck)", "v(xlane.xrx.ckb)", "v(xlane.xrx.s0)", "v(xlane.xrx.s1)",
           "v(xlane.xtx.d)", "v(xlane.xtx.cd)"]
+
+# each sampler's clock and output, in the order of decision.decision_figures
+SAMPLER_NODES = (("v(xlane.xrx.ck)", "v(xlane.xrx.s0)"), ("v(xlane.xrx.ckb)", "v(xlane.xrx.s1)"))
+# The sampler's own target is 20 mV latched within 50 ps at ss, so the data
+# window counts an offset as open where the input is that far beyond zero.
+WINDOW_THRESHOLD = 0.020
 
 # aggressor patterns: order and feedback taps of each LFSR
 AGGRESSORS = {"a1": (9, 5), "a2": (11, 9), "a3": (10, 7), "a4": (15, 14)}
@@ -920,6 +927,52 @@ def reused_model(folder):
     return found
 
 
+def sampler_lags(env, cells, folder, vdd, reuse, log):
+    """Each sampler's lag from its clock's mid-supply crossing to its decision instant, in seconds.
+
+    Bench clk_rx's two lag decks at this corner (benches/clk_rx.py, sampler_lag),
+    run in the folder's lag/ beside the lane run: a data step swept against
+    each clock edge in 0.5 ps steps, after a low and after a high latch.
+    """
+    import clk_rx
+    path = folder / "sampler_lags.json"
+    if reuse:
+        if not path.exists():
+            raise BenchError(f"{path}: missing, so the lags cannot be reused")
+        try:
+            stored = json.loads(path.read_text())
+            lags = [float(lag) for lag in stored["lags_s"]]
+            bracket = float(stored["bracket_s"])
+        except (ValueError, KeyError, TypeError) as error:
+            raise BenchError(f"{path}: garbled ({error!r})") from None
+        if len(lags) != 2:
+            raise BenchError(f"{path}: {len(lags)} lags, two are needed")
+    else:
+        header = Path(env["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(cells).read_text() + "\n"
+        try:
+            lags, bracket = clk_rx.sampler_lag(header, netlist, vdd, folder / "lag")
+        except MeasureError as error:
+            raise BenchError(f"sampler lag: {error}") from None
+        path.write_text(json.dumps({"lags_s": lags, "bracket_s": bracket}) + "\n")
+    log.append(f"sampler lags {lags[0] * 1e12:.3f} and {lags[1] * 1e12:.3f} ps, "
+               f"bracket {bracket * 1e12:.3f} ps (clk_rx lag decks)")
+    return lags
+
+
+def sampling_window(t, data, sent, delay_ui, lags, vdd, log):
+    """Each sampler's decision instant against the data window at WINDOW_THRESHOLD (measure/decision.py)."""
+    samplers = [(data[clock], data[output], lag) for (clock, output), lag in zip(SAMPLER_NODES, lags)]
+    try:
+        found = decision.decision_figures(t, data["v(rxp)"] - data["v(rxn)"], samplers, sent, UI, delay_ui,
+                                          vdd, WINDOW_THRESHOLD, T_SETTLE)
+    except (MeasureError, ValueError) as error:
+        raise BenchError(f"decision window: {error}") from None
+    log.append("decision window at {:.0f} mV: ".format(WINDOW_THRESHOLD * 1e3)
+               + ", ".join(f"{name} {value:.4g}" for name, value in found.items()))
+    return found
+
+
 def agreement_pct(model_value, transistor_value):
     """Distance of the model's figure from the transistors', as a share of the transistors'."""
     if not (math.isfinite(model_value) and math.isfinite(transistor_value)):
@@ -1133,6 +1186,10 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
     eye.plot_eye(t, vdiff, UI, folder / "eye.png", t0=centre, skip_ui=skip_ui,
                  title=f"lane sampler input, {mode} channel, {corner}")
 
+    # each sampler's decision instant against the data window, with its lag at this corner
+    lags = sampler_lags(env, cells, folder, vdd, args.reuse, log)
+    window = sampling_window(t, data, sent, eye_result["latency_ui"] + eye_result["phase_ui"], lags, vdd, log)
+
     # the model on the same data and aggressor bits
     import model_params
     params = model_params.read(folder / "model" / "model.params")
@@ -1172,6 +1229,9 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
         "eye_height_mv": eye_result["height_v"] * 1e3,
         "eye_width_ui": eye_result["width_ui"],
         "energy_pj": power["total_pj"],
+        "sampler_lag0_ps": lags[0] * 1e12,
+        "sampler_lag1_ps": lags[1] * 1e12,
+        "sampler_resolve_in_time": window["in_time"],
         **{f"power_{name}_mw": supply_power[name] for name in SUPPLIES},
         "power_inputs_mw": sum(power[name] for name in BLOCKS["inputs"]),
         **{f"energy_{name}_pj": value for name, value in split.items()},
@@ -1198,6 +1258,13 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
         "time_points": time_points,
         "newton_iterations": iterations,
     }
+    # A sampler without a window at the threshold has no margin, so its row fails on the missing figure.
+    if "margin_ps" in window:
+        figures["sampling_margin_ps"] = window["margin_ps"]
+    else:
+        log.append("sampling_margin_ps: a sampler has no data window at the threshold")
+    if "resolve_ps" in window:
+        figures["sampler_resolve_ps"] = window["resolve_ps"]
     # A closed transistor eye has no agreement figure, so the rows fail on the missing figure.
     for name, key, scale in (("height_agreement_pct", "height_v", 1e3), ("width_agreement_pct", "width_ui", 1.0)):
         transistor = eye_result[key] * scale

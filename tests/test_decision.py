@@ -334,3 +334,55 @@ def test_script_fails_on_a_missing_or_garbled_run(tmp_path):
     text = (tmp_path / "short" / "lane.dat").read_text().splitlines()
     (tmp_path / "short" / "lane.dat").write_text("\n".join(text[:1] + [line[:200] for line in text[1:50]]) + "\n")
     assert decision_window.main([str(tmp_path / "short"), "--lags-ps", "10", "5"]) == 1
+
+
+# the lane bench's own use of the measurement
+
+def lane_data(**kwargs):
+    t, (vdiff, ck, s0, ckb, s1) = lane_waves(**kwargs)
+    return t, {"v(rxp)": VDD / 2 + vdiff / 2, "v(rxn)": VDD / 2 - vdiff / 2,
+               "v(xlane.xrx.ck)": ck, "v(xlane.xrx.s0)": s0, "v(xlane.xrx.ckb)": ckb, "v(xlane.xrx.s1)": s1}
+
+
+def test_lane_window_gives_the_margins_of_the_script(monkeypatch):
+    monkeypatch.setattr(lane, "T_SETTLE", T_FROM)
+    t, data = lane_data()
+    log = []
+    found = lane.sampling_window(t, data, BITS, DELAY_UI, (10 * PS, 5 * PS), VDD, log)
+    assert found["s0_margin_late_ps"] == pytest.approx(15.25, abs=0.1)
+    assert found["s1_margin_early_ps"] == pytest.approx(31.25, abs=0.1)
+    assert found["margin_ps"] == pytest.approx(min(found["s0_margin_late_ps"], found["s1_margin_late_ps"],
+                                                   found["s0_margin_early_ps"], found["s1_margin_early_ps"]))
+    assert log and log[0].startswith("decision window at 20 mV")
+
+
+def test_lane_window_with_the_lags_swapped_moves_each_sampler():
+    t, data = lane_data()
+    first = lane.sampling_window(t, data, BITS, DELAY_UI, (10 * PS, 5 * PS), VDD, [])
+    swapped = lane.sampling_window(t, data, BITS, DELAY_UI, (5 * PS, 10 * PS), VDD, [])
+    assert swapped["s0_margin_late_ps"] == pytest.approx(first["s0_margin_late_ps"] + 5, abs=0.01)
+    assert swapped["s1_margin_late_ps"] == pytest.approx(first["s1_margin_late_ps"] - 5, abs=0.01)
+
+
+def test_lane_window_fails_on_missing_or_garbled_waves():
+    t, data = lane_data()
+    with pytest.raises(lane.BenchError):
+        lane.sampling_window(t, dict(data, **{"v(rxp)": data["v(rxp)"][:-5]}), BITS, DELAY_UI,
+                             (10 * PS, 5 * PS), VDD, [])
+    with pytest.raises(lane.BenchError):
+        lane.sampling_window(t, data, BITS, DELAY_UI, (UI, 5 * PS), VDD, [])
+    with pytest.raises(KeyError):
+        lane.sampling_window(t, {k: v for k, v in data.items() if k != "v(xlane.xrx.s1)"}, BITS, DELAY_UI,
+                             (10 * PS, 5 * PS), VDD, [])
+
+
+def test_lane_lags_are_reused_only_from_their_file(tmp_path):
+    with pytest.raises(lane.BenchError, match="missing"):
+        lane.sampler_lags({}, tmp_path / "cells.spice", tmp_path, VDD, True, [])
+    (tmp_path / "sampler_lags.json").write_text('{"lags_s": [6.1e-12, 7.2e-12], "bracket_s": 5e-13}\n')
+    log = []
+    assert lane.sampler_lags({}, tmp_path / "cells.spice", tmp_path, VDD, True, log) == [6.1e-12, 7.2e-12]
+    assert "6.100 and 7.200 ps" in log[0]
+    (tmp_path / "sampler_lags.json").write_text('{"lags_s": [6.1e-12]}\n')
+    with pytest.raises(lane.BenchError):
+        lane.sampler_lags({}, tmp_path / "cells.spice", tmp_path, VDD, True, [])
