@@ -2,6 +2,7 @@
 """One PNG of the lane benches' eye plots: both modes at tt and ss, as drawn and with doubled wire loads."""
 
 import argparse
+import io
 import sys
 from pathlib import Path
 
@@ -10,6 +11,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.image as mpimg  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402
 
 COLUMNS = [("lane", "tt", "long tt"), ("lane", "ss", "long ss"), ("lane_short", "tt", "short tt"),
            ("lane_short", "ss", "short ss")]
@@ -48,8 +50,13 @@ def montage(spec_folders, out, note):
             axis.set_title(f"{label}, {row_label}", fontsize=9)
     figure.text(0.005, 0.005, note, fontsize=6)
     figure.tight_layout(rect=(0, 0.02, 1, 1))
-    figure.savefig(out, dpi=64)
+    buffer = io.BytesIO()
+    figure.savefig(buffer, dpi=64, format="png")
     plt.close(figure)
+
+    # The eyes are density plots, so a full-colour PNG of eight of them passes 200 kB.
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=128).save(out, optimize=True)
     return missing
 
 
