@@ -206,7 +206,7 @@ The plan was read against the specification before any circuit was drawn, and la
      - At ss with doubled loads sampler 1 decided wrongly near the late edge of the data window.
      - serious
      - Measure each sampler's decision against the data window and set the clock path so that it stays inside. On the lane's waveforms the cause turned out to be the sampler's output stage, whose 3-fin drivers could not flip deser16's first demux latch within the half period, so the drivers went to 7 and 5 fins.
-     - Bench ``sampler`` now loads q with deser16's first demux and 10 um of wire, as lane_rx does (its resolve and latch rows). Rows ``wires2_prbs`` and ``wires2_bits`` (0 errors in 256 bits in the CI run of 3c7e537). The timing budget's doubled-load column (``doc/budget.md``) places each sampler's decision instant against the data window on the waveforms of the lane at ss with doubled loads (``benches/decision_window.py``). Sampler 0 decides 2.4 ps after the late edge of its 20 mV window there, so setting the clock path for it is not done and stays in ``signoff/pending``.
+     - Bench ``sampler`` now loads q with deser16's first demux and 10 um of wire, as lane_rx does (its resolve and latch rows). Rows ``wires2_prbs`` and ``wires2_bits``. Sampler 0 first decided 2.4 ps after the late edge of its 20 mV window at ss with doubled loads, so clk_rx's sampler-clock stages were made strong and its cross-coupled pair wider, which cut the clock path there from 0.641 to 0.588 UI with tt at 0.456 UI (bench ``clk_rx``). The lane bench measures both decision instants against their 20 mV windows on its own waveforms, with the lags of clk_rx's lag decks at its corner: rows ``sampling_margin`` (tt, ss, ff), ``sampling_margin_short`` (tt) and ``wires2_sampling_margin`` (ss with doubled loads). The lane at tt and ff with doubled loads is the make target ``wires2-lanes`` (``doc/wire_loads.md``).
    * - R40
      - The period row and the deser16 bench clocked by clk_rx would have passed as drawn.
      - moderate

@@ -95,30 +95,29 @@ The data reaches the samplers through passive parts only, while the forwarded cl
 
 On a lane run we place each sampler's decision instant at its clock's rising edge (ck for sampler 0, ckb for sampler 1, both at mid-supply) plus its lag, and compare it with the data window around the same edges. The window is the span of offsets from the clock edge over which an ideal slicer of rxp - rxn takes every compared bit exactly as the sampler should, with at least 20 mV beyond zero on the bit's side, which is the sampler's own target input (20 mV latched within 50 ps at ss). Each edge takes the sent bit whose eye centre is nearest, from the alignment of the lane's eye measurement, and the offset is swept in 0.25 ps steps over one UI either side. The same script also gives each sampler's output resolve time, from the clock edge to s0 or s1 crossing mid-supply toward a new value, and checks that every output is in the outer quarter of the supply on its new side by the next edge of its clock.
 
+The lane bench does this on its own waveforms after its run, with lags from bench clk_rx's two lag decks run at its corner in its `lag/` folder, and writes each sampler's figures to `lane_bench.log`. On a stored run the same measurement is
+
 ```
-python3 benches/decision_window.py RUN_FOLDER --lags-ps 7.294 7.501
+python3 benches/decision_window.py RUN_FOLDER --lags-ps 7.516 7.170
 ```
 
 Here RUN_FOLDER is the lane bench's run folder, which holds `lane.dat` and `header.spice`, and the lags are those of bench clk_rx at the same corner. The script prints the figures of each sampler (`s0_...`, `s1_...`) and the worst of both (`margin_ps`, `resolve_ps`, `errors`).
 
 | clock path and sampling instant | tt | ss | ff | ss, wire_scale 2 |
 |---|---|---|---|---|
-| clock path in long mode, sampler lag included (ps) | 28.40 | 35.06 | 23.34 | 40.07 |
-| clock path in long mode (UI) | 0.455 | 0.561 | 0.374 | 0.641 |
-| sampler lag, samplers 0 and 1 (ps) | 5.02, 4.98 | 6.37, 6.53 | 3.64, 3.68 | 7.29, 7.50 |
-| data window at 20 mV from the clock edge, sampler 0 (ps) | not measured | not measured | not measured | -12.7 to +4.9 |
-| data window at 20 mV from the clock edge, sampler 1 (ps) | not measured | not measured | not measured | -14.2 to +8.0 |
-| decision instant after the window's centre, samplers 0 and 1 (ps) | not measured | not measured | not measured | 11.2, 10.6 |
-| margin to the early edge at 20 mV, samplers 0 and 1 (ps) | not measured | not measured | not measured | 20.0, 21.7 |
-| margin to the late edge at 20 mV, samplers 0 and 1 (ps) | not measured | not measured | not measured | -2.4, +0.5 |
-| margin to the late edge at zero volts, samplers 0 and 1 (ps) | not measured | not measured | not measured | +1.9, +4.1 |
-| worst margin at 20 mV (UI) | not measured | not measured | not measured | -0.039 |
-| smallest input at the decision instant, samplers 0 and 1 (mV) | not measured | not measured | not measured | 9.6, 22.2 |
-| output resolve, worst change, samplers 0 and 1 (ps) | not measured | not measured | not measured | 50.5, 52.8 |
+| clock path in long mode, sampler lag included (ps) | 28.51 | 33.71 | 24.40 | 36.76 |
+| clock path in long mode (UI) | 0.456 | 0.539 | 0.390 | 0.588 |
+| sampler lag, samplers 0 and 1 (ps) | 4.65, 4.72 | 5.80, 6.18 | 3.51, 3.84 | 7.52, 7.17 |
+| data window at 20 mV from the clock edge, sampler 0 (ps) | not measured | not measured | not measured | -9.4 to +8.2 |
+| data window at 20 mV from the clock edge, sampler 1 (ps) | not measured | not measured | not measured | -11.6 to +10.5 |
+| margin to the early edge at 20 mV, samplers 0 and 1 (ps) | not measured | not measured | not measured | 17.0, 18.8 |
+| margin to the late edge at 20 mV, samplers 0 and 1 (ps) | not measured | not measured | not measured | 0.65, 3.37 |
+| smallest input at the decision instant, samplers 0 and 1 (mV) | not measured | not measured | not measured | 22.3, 34.2 |
+| output resolve, worst change, samplers 0 and 1 (ps) | not measured | not measured | not measured | 48.3, 49.9 |
 
-The clock path and lags as drawn come from `signoff sim signoff/lane.toml clk_rx` at each corner on commit df92cbc. Those with doubled wire loads come from the same bench at ss with `--at wire_scale=2` on commit 8713922, which precedes the resized sampler output stage of df92cbc, and they have not been rerun since. The window, the margins and the resolve times were measured by `benches/decision_window.py` on the stored waveforms of the lane bench at ss with wire_scale 2 on the design of df92cbc, the run that compared 256 bits without an error. It compared 144 and 143 clock edges of samplers 0 and 1 from 3 ns on. At zero volts its window of sampler 0 is 26.0 ps wide (-16.8 to +9.2 ps), the same as that run's eye width of 0.417 UI. The lanes at tt, ss and ff as drawn and at tt and ff with doubled wire loads have not been measured this way, because their waveforms were not kept, and the tt and ff lanes with doubled wire loads have not been rerun on the resized sampler.
+The clock path and lags come from `signoff sim signoff/lane.toml clk_rx` at each corner on commit 16ab759, with `--at wire_scale=2` for the last column. The window, the margins and the resolve times of the last column come from the lane bench itself at ss with wire_scale 2 on commit 6aa77f2, which compared 272 bits without an error and measured 144 and 143 clock edges of samplers 0 and 1 from 3 ns on. The lane bench prints the worst margin as `sampling_margin_ps` at every corner, and rows `sampling_margin`, `sampling_margin_short` and `wires2_sampling_margin` hold it at zero or more. The as-drawn columns are left to the CI run that the README names.
 
-At ss with doubled wire loads the decision instant sits about 11 ps after the window's centre. Sampler 0 decides 2.4 ps after the late edge of its 20 mV window and 1.9 ps before the edge at zero volts, and on these bits it saw as little as 9.6 mV at its instant. The run is error-free because the sampler resolved those small inputs in time, not because the instant has margin, and 256 bits of PRBS7 try each bit history only twice. Every output reached its new level before the next clock edge, with the slowest change at 52.8 ps. Keeping the instant inside the window at every corner, as drawn and doubled, needs the clock path itself to be set again, which is not done.
+Before the sampler-clock stages of clk_rx were made strong, the path was 0.641 UI at ss with doubled loads, and sampler 0 decided 2.4 ps after the late edge of its 20 mV window there (lane at ss with wire_scale 2, commit df92cbc). The instant now comes 3.3 ps earlier against the pad crossing and sits 0.65 ps inside that edge, so the margin at ss with doubled loads stays thin. Every output still reaches its new level before the next clock edge, with the slowest change at 49.9 ps.
 
 ## What the budget leaves out
 

@@ -16,8 +16,8 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 ## Open points
 
 - The crossed corners are summarised in `doc/crossed_corners.md`. With the passives against the devices the driver's nominal codes miss 45 to 55 ohm, and the closed calibration loop on transistors there ends at 51.1 / 51.0 ohm (ss, R and C at 0.85) and 49.2 / 49.6 ohm (ff, R and C at 1.15), so the calibrated driver meets the range. lane_rx's idle operating point converges from zero at every crossing with the receive reset (Receive reset). The sampler's trim still misses its range at ss and 0 C and its step at two crossings after three recorded leg sizings (Crossed corners), and stays pending.
-- The clock path shifts by 4.45 ps at tt, 4.80 ps at ss and 3.91 ps at ff between long and short mode (bench `clk_rx`, `signoff sim`, commit 05ab1e9), against the budget's 2.5 ps line. It grew from 3.5, 3.8 and 2.9 ps with the larger input stage that the doubled wire loads asked for, because the short channel's larger swing overcomes the cross-coupled pair's hysteresis sooner.
-- The clock path is 0.455 UI at tt, 0.561 UI at ss and 0.374 UI at ff as drawn (bench `clk_rx`, `signoff sim`, commit df92cbc), and 0.641 UI at ss with doubled wire loads (commit 8713922, before the sampler's output resize). The own row `clk_rx_delay_drift` (0.45 to 0.67 UI) allows the ss delay to be at most 1.49 times the ff delay. The path gives 1.50, and it sits 0.076 UI short at ff, so the row fails there after the three recorded attempts and this resize (Receive clock path and deserialiser, Wire loads). Nothing in the lane moves the sampling phase, and the per-bit deskew loop that would is later work.
+- The clock path shifts by 6.50 ps at tt, 6.91 ps at ss and 5.95 ps at ff between long and short mode (bench `clk_rx`, `signoff sim`, commit 16ab759), against the budget's 2.5 ps line. It grew from 3.5, 3.8 and 2.9 ps with the larger input stage that the doubled wire loads asked for, and again with the wider cross-coupled pair that holds the sampling instant at doubled loads, because the short channel's larger swing overcomes the pair's hysteresis sooner (Sampling instant at doubled wire loads).
+- The clock path is 0.456 UI at tt, 0.539 UI at ss and 0.390 UI at ff as drawn, and 0.588 UI at ss with doubled wire loads (bench `clk_rx`, `signoff sim`, commit 16ab759). The own row `clk_rx_delay_drift` (0.45 to 0.67 UI) allows the ss delay to be at most 1.49 times the ff delay. The path now gives 1.38, but with tt held near its 0.45 UI floor it sits 0.060 UI short at ff, so the row fails there after the three recorded attempts and the two resizes since (Receive clock path and deserialiser, Wire loads, Sampling instant at doubled wire loads). Raising the whole path by 0.06 UI would move the instant at ss with doubled loads 3.7 ps later, past the edge of its window. Nothing in the lane moves the sampling phase, and the per-bit deskew loop that would is later work.
 - The data driver takes 3.94 mW at tt toggling 1010 into the termination, its column buffers included (bench `driver`, `signoff sim`), against the plan's 2.45 mW line. About 2.47 mW is the DC current into the termination and the rest the switching of the buffers and the enabled units. Random data toggles half as often.
 - The lane and R1 benches start from a true operating point at tt, ss and ff, found from the state that a 1 ns settling run from zero leaves (Lane). The search and the settling run add 40 to 150 CPU s a corner, and the R1 window moved to 3 to 5 ns, so bench `r1` takes 388, 325 and 509 CPU s at tt, ss and ff (`signoff sim`, commit b155af8) against 263, 286 and 271 s before. The data centre tap in that window is 352, 404 and 367 mV.
 - The lane costs 5.22, 4.60 and 5.41 CPU s a bit at tt, ss and ff in the CI run of 7a0a772, and 5.37, 5.02 and 5.49 in `signoff sim` runs on a loaded machine (2696 devices, about 14500 time points and 50000 to 56000 Newton iterations for 337 UI; bench `lane`, `signoff sim`, commit 5e876fc, loaded machine), against 4.5 aimed for. Starting from the operating point saved no time points, the time before the compared window is the stream's latency, and a 3 ps step limit cut the time points by a quarter but not the CPU time and moved the eye by 1.2 mV and 0.008 UI (Lane). The model run inside the lane bench now also characterises ser16's edge timing, about 230 CPU s more a corner, so the whole bench takes about 2650 CPU s a corner.
@@ -26,7 +26,7 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - The block benches (every bench but lane, model, mismatch and logic) took about 90 CPU minutes over the three corners in the CI run of 063da8d and about 81 in the CI run of 7a0a772, against 60 aimed for. In that run R1 took 454, 424 and 595 CPU s at tt, ss and ff (its operating-point search and the 3 to 5 ns window), the new bench zcal_loop 568 s at tt, deser16 474 s and clk_rx 246 s over the three corners, the sampler 485 s, zcal about 450 s, the driver 268 s and fwd_clock 140 s, and ser16 about 780 s (`signoff sim`, commit ad29073, because its log prints no CPU figure). Without R1's growth and zcal_loop the same benches would take about 61 minutes.
 - In the CI run of 7da40ea, bench `rx_idle` found no operating point at tt, ss or ff, and bench `fwd_clock` stopped at ff in its transient. The first is mended by the receive reset and the second by the bench's step limit and loads (Receive reset, Forwarded clock at ff).
 - With every wire load doubled, every block bench meets its rows at tt, ss and ff after the fixes under Wire loads, except the forwarded clock's replica half-periods at tt (59.29 and 65.71 ps against 59.5 to 65.5, bench `fwd_clock`, `signoff sim --at wire_scale=2`, commit c04491d). The 16-fin output pmos that fixed ss moved tt past the limit, and a 15-fin device was not run. These rows are judged in CI only as drawn.
-- The resized clk_rx draws 96 uW more at tt than the first one (270.7 against 175 uW, bench `clk_rx`), and lane_rx's idle current with ck_en low rises from 180 to 370 uA at tt (bench `rx_idle`), because the larger self-biased stages and the divider buffers sit at mid-supply.
+- The resized clk_rx draws 227 uW more at tt than the first one (401.8 against 175 uW, bench `clk_rx`, commit 16ab759), and lane_rx's idle current with ck_en low rises from 180 to 613 uA at tt (bench `rx_idle`), because the larger self-biased stages and buffers sit at mid-supply while parked.
 - clk_rx shares `vdd` with the receive data path inside `lane_rx`, so the lane's energy split cannot tell them apart, and `energy_pj` counts clk_rx at full weight while the rest of the clock lane counts at an eighth.
 - The lane bench's two Newton entries in OP_METHODS start with `optran 0 0 0`, which skips Newton's method and goes straight to ngspice's transient fallback, which the bench then rejects. Short mode at tt therefore reaches its operating point only with the last of the four methods, after about 65 CPU s of failed attempts.
 
@@ -343,3 +343,28 @@ The bench figures of the final sizing come from `signoff sim`, one corner a run,
 ### Lane operating point after the reset
 
 - With the reset devices and clk_rx's divider buffers, bench `r1` at ss as drawn found no operating point by any of the lane's four methods, and started from zero with the data centre tap at 38 mV (`signoff sim`, commit df92cbc). Gmin stepping with 100 Gohm node shunts, as bench `rx_idle` needs, converges there in 2.4 CPU s, where 1 Tohm failed after 166 s, so it is now the lane's first method. At ss with doubled loads the same method failed after 129 s and gmin stepping with 10 Gohm converged, so the other methods stay behind it.
+
+### Sampling instant at doubled wire loads
+
+- At ss with doubled wire loads sampler 0 decided 2.4 ps after the late edge of its 20 mV data window (`benches/decision_window.py` on the lane run at ss with wire_scale 2, commit df92cbc), although that run had no error. The clock path was 0.641 UI there against 0.455 UI at tt and 0.561 UI at ss as drawn, so the corner and the wire load together moved the instant by 11.7 ps, while the data path, which is passive, hardly moves. At tt, ss and ff as drawn the same measurement on the stored lanes of the CI run of 3c7e537 gives 16.8, 10.7 and 12.8 ps of margin at 20 mV, and 9.6 ps in short mode at tt.
+- On clk_rx's long-mode delay deck at ss (pad crossing to `ck`, no sampler lag) doubling every wire added 4.05 ps. Doubling only the 20 um wires on `ck` and `ckb` added 2.9 ps and doubling only clk_rx's own 0.15 fF nets 1.1 ps, while the sampler's own nets did not move `ck` (they add about 0.9 ps to its lag). `ck` rose through a 40-fin pmos under a 60-fin enable, and its gate was pulled down by a 7-fin buffer into 67 fins.
+- The stages that make the rising edge of `ck` are now strong, so the wire share is small, and the cross-coupled pair gives back the delay at tt. The pair's delay comes from its hysteresis against the input swing, and one more fin adds about 1.3 ps at tt, ss, ss with doubled loads and ff alike. The pull-ups of `ck` and `ckb` went to 134 fins under 200-fin enables, the buffers before them to 24-fin nmos and 16-fin pmos, the input stage to 28 fins and the pair to 9-fin nmos and 7-fin pmos. No device was added, so the lane's device count is unchanged.
+- The sizings tried on the delay deck are below, with the committed design first (pad to `ck` and `ckb`, mean, in ps). The first strong-buffer sizing (output 134 and 200 fins, 24-fin buffer nmos with the 7-fin pmos, 6 and 5-fin pair) held `ck` high for 65 % of the period at tt and 73 % at ss with doubled loads. In short mode at ss with doubled loads that reached 79 %, and the model's clock deck in the lane bench stopped with "the decisions fit no single boundary", because the sampler no longer recovered between edges (lane at ss with wire_scale 2 on that sizing, stopped in its model run). A cross-coupled pmos pair on the buffer outputs fought the fast edge and cost more delay than it saved. A 16-fin buffer pmos keeps the duty cycle at 55 to 59 %, and a stronger input stage takes back the delay that its gate load adds.
+
+| clk_rx, long-mode delay deck | tt | ss, doubled loads | ff | duty at tt and ss doubled |
+|---|---|---|---|---|
+| committed before (output 40 and 60 fins, 7-fin buffer, 20-fin input stage, 3-fin pair) | 23.41 | 32.67 | 19.68 | 50 %, 51 % |
+| output 60 and 90 fins, 10-fin buffer nmos | 21.86 | 29.36 | 18.40 | |
+| output 107 and 160 fins, 19-fin buffer nmos, 5-fin pair | 23.27 | 28.90 | 20.10 | |
+| output 134 and 200 fins, 24-fin buffer nmos, 6 and 5-fin pair | 23.98 | 28.86 | 20.85 | 65 %, 73 % |
+| as above, 16-fin buffer pmos | 25.25 | 31.31 | | 56 %, 58 % |
+| as above with the 7-fin buffer pmos, 10-fin cross-coupled pmos on the buffer outputs | 25.85 | 32.12 | 22.49 | 59 %, 63 % |
+| 16-fin buffer pmos, 28-fin input stage, 7 and 6-fin pair | 22.37 | 27.76 | 19.31 | 56 %, 59 % |
+| as above, 9 and 7-fin pair (committed) | 23.83 | 29.41 | 20.73 | 55 %, 58 % |
+| output 174 and 260 fins, 32 and 20-fin buffer, 36-fin input stage, 13 and 10-fin pair | 24.05 | 29.11 | 21.14 | 56 %, 59 % |
+
+  The largest sizing gains only 0.5 ps more at ss with doubled loads for the same tt, with a larger self-biased input stage, so it was not taken.
+- Bench `clk_rx` on the committed sizing gives a clock path of 0.456, 0.539 and 0.390 UI at tt, ss and ff, and 0.588 UI at ss with doubled loads against 0.641 UI before (`signoff sim`, commit 16ab759), so the instant there comes 3.3 ps earlier. The lags are 4.65 and 4.72 ps at tt and 7.52 and 7.17 ps at ss with doubled loads. `ck`'s duty cycle is 55.4 % at tt and 58.3 % at ss with doubled loads.
+- The cost is power, the mode shift and `ckd`'s lag. clk_rx takes 401.8 uW at tt against 270.7 uW, and the parked receive die 613 against 370 uA from vdd at tt (bench `rx_idle`, `signoff sim`, commit 16ab759), because the larger self-biased stages and buffers sit at mid-supply while parked. The path is 6.5 ps shorter in short mode at tt, against 4.45 ps before, because the wider pair's hysteresis gives way sooner to the short channel's larger swing. `ckd` keeps its own buffers, so it now rises 13.9 ps after `ck` at ss with doubled loads (7.4 ps at ss as drawn) against 7.7 ps before. deser16's first stage still takes every bit from 30 ps before `ckd` there (bench `deser16`, `signoff sim --at wire_scale=2`, the 8-fin pair), and the row with doubled loads now asks for 15 ps.
+- The lane bench now runs clk_rx's two lag decks at its corner and measures both decision instants against their 20 mV windows on its own waveforms (`measure/decision.py`). Rows `sampling_margin` (tt, ss and ff), `sampling_margin_short` (tt) and `wires2_sampling_margin` (ss with doubled loads) ask for the instant to be inside the window.
+- The lane at ss with doubled loads on the committed sizing is error-free over 272 compared bits. Sampler 0 now decides 0.65 ps before the late edge of its 20 mV window (-9.43 to +8.17 ps from its clock edge, lag 7.52 ps) and sampler 1 3.37 ps before it, and the least input at an instant is 22.3 mV against 9.6 mV before (`signoff sim --at wire_scale=2`, ss, commit 6aa77f2, 2.14 CPU s a bit). The eye there is unchanged at 95.0 mVppd by 0.417 UI, because the data path has no part of clk_rx. The sizing with the 8-fin pair nmos gave 1.95 ps on the same bench, but it put the clock path at tt 0.001 UI above the 0.45 UI floor of `clk_rx_delay`, so the margin at ss with doubled loads is thin either way. A larger step needs the sampler's own lag to drift less (4.7 ps at tt, 7.5 ps at ss with doubled loads) or a trained sampling phase.
