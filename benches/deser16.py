@@ -63,6 +63,10 @@ SWEEP_SEED = 26
 DIVIDER_PERIODS = 8
 DIVIDER_OHMS = 100
 
+# At 7 digits two time points a fraction of a femtosecond apart at a
+# breakpoint printed equal in the sweep at ff with doubled wire loads.
+PRINT_DIGITS = 12
+
 # Each source starts at the level that its first edge after FIRST_EDGE
 # leaves, so no edge is cut off at t = 0.
 FIRST_EDGE = 30e-12
@@ -190,7 +194,7 @@ Clrclk rclk_word 0 {{0.2f*50*cscale*wire_scale + 2f}}
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt={PRINT_DIGITS}
 tran 0.5p {stop:.6g} 0 {CHECK_STEP:.4g}
 wrdata deser.txt v(rclk_word) {' '.join(f'v(rxd{k})' for k in range(WIDTH))} i(vdes)
 echo {DONE}
@@ -236,7 +240,7 @@ Xo21 o1 c2q c2qb 0 vdd o10 o11 vdd 0 des_demux2
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt={PRINT_DIGITS}
 tran 0.5p {stop:.6g} 0 {MAX_STEP:.4g}
 wrdata sweep.txt v(c4q) v(c4ib) v(e0) v(e1) v(o0) v(o1)
 echo {DONE}
