@@ -8,10 +8,10 @@ Nothing analog is drawn on this kit, so the step that stands for layout doubles 
 
 | Run | |
 |---|---|
-| Commit | 41440bbe1e6eacc6eb85d8a730e4049be6204050 |
-| Started | 2026-12-21 22:02 UTC |
+| Commit | 92f2b6dc9bfe0c0706197028d52b77659c078cb1 (tree dirty) |
+| Started | 2026-12-22 01:16 UTC |
 | Command | `signoff sim signoff/lane.toml lane --corner tt,ff --at wire_scale=2 -j 2 --out build/wires2/lanes` |
-| Finished | 2026-12-21 22:32 UTC |
+| Finished | 2026-12-22 01:36 UTC |
 | Exit status | 0 |
 
 | Row | Where | Figure | Unit | Limit | Row status |
@@ -22,19 +22,23 @@ Nothing analog is drawn on this kit, so the step that stands for layout doubles 
 | prbs_corners | ff wire_scale=2.0 | 0 | bits | at most 0 | met |
 | prbs_bits | tt wire_scale=2.0 | 256 | bits | at least 254 | met |
 | prbs_bits | ff wire_scale=2.0 | 256 | bits | at least 254 | met |
-| eye_height | tt wire_scale=2.0 | 187 | mVppd | at least 120 | met |
-| eye_height | ff wire_scale=2.0 | 205.98 | mVppd | at least 120 | met |
-| eye_width | tt wire_scale=2.0 | 0.65656 | UI | at least 0.55 | met |
-| eye_width | ff wire_scale=2.0 | 0.71739 | UI | at least 0.55 | met |
-| energy_long | tt wire_scale=2.0 | 0.35332 | pJ/bit | at most 0.8 | met |
-| energy_long | ff wire_scale=2.0 | 0.39332 | pJ/bit | at most 0.8 | met |
-| model_height_agreement | tt wire_scale=2.0 | 6.6732 | % | at most 20 | met |
-| model_height_agreement | ff wire_scale=2.0 | 4.6721 | % | at most 20 | met |
-| model_width_agreement | tt wire_scale=2.0 | 2.5426 | % | at most 20 | met |
-| model_width_agreement | ff wire_scale=2.0 | 0.46411 | % | at most 20 | met |
+| eye_height | tt wire_scale=2.0 | 186.75 | mVppd | at least 120 | met |
+| eye_height | ff wire_scale=2.0 | 205.13 | mVppd | at least 120 | met |
+| eye_width | tt wire_scale=2.0 | 0.65705 | UI | at least 0.55 | met |
+| eye_width | ff wire_scale=2.0 | 0.71749 | UI | at least 0.55 | met |
+| energy_long | tt wire_scale=2.0 | 0.36164 | pJ/bit | at most 0.8 | met |
+| energy_long | ff wire_scale=2.0 | 0.40496 | pJ/bit | at most 0.8 | met |
+| model_height_agreement | tt wire_scale=2.0 | 6.3332 | % | at most 20 | met |
+| model_height_agreement | ff wire_scale=2.0 | 5.1048 | % | at most 20 | met |
+| model_width_agreement | tt wire_scale=2.0 | 1.9371 | % | at most 20 | met |
+| model_width_agreement | ff wire_scale=2.0 | 0.45104 | % | at most 20 | met |
 | wires2_prbs | tt wire_scale=2.0 | 0 | bits | at most 0 | met |
 | wires2_prbs | ff wire_scale=2.0 | 0 | bits | at most 0 | met |
 | wires2_bits | tt wire_scale=2.0 | 256 | bits | at least 254 | met |
 | wires2_bits | ff wire_scale=2.0 | 256 | bits | at least 254 | met |
+| wires2_sampling_margin | tt wire_scale=2.0 | 16.467 | ps | at least 0 | met |
+| wires2_sampling_margin | ff wire_scale=2.0 | 14.443 | ps | at least 0 | met |
+| sampling_margin | tt wire_scale=2.0 | 16.467 | ps | at least 0 | met |
+| sampling_margin | ff wire_scale=2.0 | 14.443 | ps | at least 0 | met |
 
 Every row is met.
