@@ -60,17 +60,12 @@ OP_ITERATIONS = 1000
 # rejected.
 # With the receive die's reset, gmin stepping with 100 Gohm node shunts finds
 # the R1 deck's operating point at ss in 2.5 s, where 1 Tohm fails after 166 s.
-# With clk_rx's strong sampler-clock stages all of those failed on the R1 deck
-# at tt, ss and ff, while ngspice's own gmin and source stepping from the
-# settling run's guess converges in about 2 s at every corner tried.
-STEPS_OFF = "gminsteps=0 srcsteps=0"
 OP_METHODS = {
-    "gmin and source stepping": (1e12, "optran 0 0 0 1e-13 1e-12 0", "gminsteps=10 srcsteps=10"),
-    "gmin stepping, 100 Gohm shunts": (1e11, "optran 1 4 0 1e-13 1e-12 0", STEPS_OFF),
-    "gmin stepping": (1e12, "optran 1 4 0 1e-13 1e-12 0", STEPS_OFF),
-    "newton": (1e12, "optran 0 0 0 1e-13 1e-12 0", STEPS_OFF),
-    "newton, 10 Gohm shunts": (1e10, "optran 0 0 0 1e-13 1e-12 0", STEPS_OFF),
-    "gmin stepping, 10 Gohm shunts": (1e10, "optran 1 4 0 1e-13 1e-12 0", STEPS_OFF),
+    "gmin stepping, 100 Gohm shunts": (1e11, "optran 1 4 0 1e-13 1e-12 0"),
+    "gmin stepping": (1e12, "optran 1 4 0 1e-13 1e-12 0"),
+    "newton": (1e12, "optran 0 0 0 1e-13 1e-12 0"),
+    "newton, 10 Gohm shunts": (1e10, "optran 0 0 0 1e-13 1e-12 0"),
+    "gmin stepping, 10 Gohm shunts": (1e10, "optran 1 4 0 1e-13 1e-12 0"),
 }
 # The run itself repeats the search that succeeded, from the same guess,
 # which converges to the same point. Started from the printed solution
@@ -701,8 +696,8 @@ def write_deck(header, cells, parents, tstop, sent, launches, inputs, ck_en_rise
     # Every node gets a shunt to ground (1 Tohm unless the method says
     # otherwise), because the stacks of parked latches and a sampler's trim
     # legs leave nodes that only off devices hold at DC.
-    rshunt, _, steps = OP_METHODS[method] if start in ("op", "dc") else OP_METHODS["gmin stepping"]
-    options = f".options klu {steps} rshunt={rshunt:g} itl1={OP_ITERATIONS} itl2=100"
+    rshunt = OP_METHODS[method][0] if start in ("op", "dc") else OP_METHODS["gmin stepping"][0]
+    options = f".options klu gminsteps=0 srcsteps=0 rshunt={rshunt:g} itl1={OP_ITERATIONS} itl2=100"
     if start == "settle":
         return "\n".join(out + [
             options, f".tran 1p {SETTLE_RUN:.6e} {SETTLE_RUN - SETTLE_KEPT:.6e} 2p uic", "",

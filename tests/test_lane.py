@@ -577,12 +577,11 @@ def test_each_method_keeps_its_node_shunt_into_the_run():
     inputs = lane.static_inputs((57, 57), (2, 7))
     sent = lane.prbs.prbs7(64)
     launches = 0.3e-9 + lane.WORD * np.arange(4)
-    for method, (rshunt, line, steps) in lane.OP_METHODS.items():
+    for method, (rshunt, line) in lane.OP_METHODS.items():
         for start in ("dc", "op"):
             deck = lane.write_deck("header.spice", "cells.spice", [], 1e-9, sent, launches, inputs, 0.5e-9,
                                    start=start, nodeset={"rxp": 0.35}, method=method, data_file="x.dat")
             assert f" rshunt={rshunt:g} " in deck
-            assert f".options klu {steps} " in deck
             assert line in deck.split(".control")[1]
     with pytest.raises(ValueError):
         lane.write_deck("header.spice", "cells.spice", [], 1e-9, sent, launches, inputs, 0.5e-9,
