@@ -40,9 +40,11 @@ clean:
 
 # link budget and bathtub plots from the model bench's tt run, which is made first if missing
 BUDGET_RUN ?= build/signoff/lane.sim.model/spec/model/tt
+BUDGET_LABEL ?= the model bench's tt run
 
 budget: $(BUDGET_RUN)/model.params
-	$(PYTHON) budget/link_budget.py $(BUDGET_RUN)/model.params --run-log $(BUDGET_RUN)/model_run.log --plots plots
+	$(PYTHON) budget/link_budget.py $(BUDGET_RUN)/model.params --run-log $(BUDGET_RUN)/model_run.log --plots plots \
+		--run-label "$(BUDGET_LABEL)"
 
 $(BUDGET_RUN)/model.params: | netlists
 	signoff sim signoff/lane.toml model --corner tt

@@ -220,9 +220,9 @@ def report(results, doc_path, plot_dir):
              f"until a step fails, in steps of {step_mv['long']:g} mV in long mode and {step_mv['short']:g} mV in short mode. "
              "Its edges are the outermost passing offsets.", "",
              "## Parameter files", "",
-             "| column | parameter file | written by | md5 | scanned on commit |", "|---|---|---|---|---|"]
+             "| column | written by | md5 of model.params | scanned on commit |", "|---|---|---|---|"]
     for r in results:
-        lines.append(f"| {column(r)} | `{r['params']}` | {r['params_run']} | `{r['params_md5'][:12]}` | {r['commit']} |")
+        lines.append(f"| {column(r)} | {r['params_run']} | `{r['params_md5'][:12]}` | {r['commit']} |")
     stored = {(r["corner"], r["wire_scale"]) for r in results}
     missing = [f"{corner} at wire_scale {scale:g}" if scale != 1 else corner
                for corner, scale in EXPECTED if (corner, scale) not in stored]

@@ -198,7 +198,10 @@ def main(argv=None):
     parser.add_argument("--trims", type=int, nargs=2, metavar=("T0", "T1"),
                         help="signed sampler trims (default: the smallest residual offset)")
     parser.add_argument("--plots", help="folder for bathtub_short.png and bathtub_long.png")
+    parser.add_argument("--run-label", help="how the plots name the run that wrote the parameters (needed with --plots)")
     args = parser.parse_args(argv)
+    if args.plots and not args.run_label:
+        parser.error("--plots needs --run-label")
     try:
         params = mp.read(args.params)
         codes = (int(params["char_code_pu"]), int(params["char_code_pd"]))
@@ -213,7 +216,7 @@ def main(argv=None):
             codes = tuple(args.codes)
         if args.trims:
             trims = [mp.trim_word(value) for value in args.trims]
-        budget(params, codes, trims, deemph, args.plots, args.params)
+        budget(params, codes, trims, deemph, args.plots, args.run_label or Path(args.params).name)
     except (mp.ParameterError, RunLogError, st.BudgetError, mc.MeasureError, ValueError, OSError) as error:
         print(f"link budget failed: {error}", file=sys.stderr)
         return 1

@@ -64,3 +64,12 @@ def test_montage_marks_an_absent_eye(tmp_path, missing, capsys):
         noisy_eye(spec / bench / corner / "eye.png", index)
     assert eye_montage.main([str(spec), "--out", str(tmp_path / "eyes.png"), "--note", "x"]) == 0
     assert "no eye plot for" in capsys.readouterr().err
+
+
+def test_documents_name_no_path_of_the_machine():
+    listed = subprocess.run(["git", "ls-files", "*.md", "*.rst"], cwd=ROOT, capture_output=True, text=True, check=True)
+    found = []
+    for name in listed.stdout.split():
+        text = (ROOT / name).read_text()
+        found += [f"{name}: {prefix}" for prefix in ("/work/", "/tmp/", "/root/", "/home/") if prefix in text]
+    assert not found, ", ".join(found)

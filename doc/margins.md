@@ -12,47 +12,48 @@ The trim range does not close the eye, so a third scan adds an offset at one sam
 
 ## Parameter files
 
-| column | parameter file | written by | md5 | scanned on commit |
-|---|---|---|---|---|
-| tt | `/work/ci4/p/build/signoff/lane/spec/model/tt/model.params` | model bench in the clean-clone CI run of commit 7da40ea | `1cbc6945349e` | 58fa234 |
-| ss | `/work/wt-run/build/wires2/short/spec/lane_short/ss/model/model.params` | model run of the lane_short bench, make short-corners at commit d85cc57 | `bdd18d2ea630` | bec0721 |
-| ff | `/work/wt-run/build/wires2/short/spec/lane_short/ff/model/model.params` | model run of the lane_short bench, make short-corners at commit d85cc57 | `2406bbdd0b5d` | bec0721 |
-| tt at wire_scale 2 | `/work/wt-run/build/wires2/lanes/spec/lane/tt_wire_scale_2.0/model/model.params` | model run of the lane bench at wire_scale 2, make wires2-lanes at commit d85cc57 | `f9a16ecaf600` | bec0721 |
-| ss at wire_scale 2 | `/work/wt-run/build/wires2/lanes/spec/lane/ss_wire_scale_2.0/model/model.params` | model run of the lane bench at wire_scale 2, make wires2-lanes at commit d85cc57 | `21899e0daa8f` | bec0721 |
+| column | written by | md5 of model.params | scanned on commit |
+|---|---|---|---|
+| tt | model bench at tt, signoff sim of commit a9cbdd7 | `e7e4fd68e56b` | a9cbdd7 with uncommitted changes |
+| ss | model bench at ss, signoff sim of commit 16ab759 | `c79c55cfe3cf` | a9cbdd7 with uncommitted changes |
+| ff | model bench at ff, signoff sim of commit a9cbdd7 | `6e3b96fd671b` | a9cbdd7 with uncommitted changes |
+| tt at wire_scale 2 | model run of the lane bench at tt with wire_scale 2, make wires2-lanes at commit 92f2b6d | `9ac2bc329e1d` | a9cbdd7 with uncommitted changes |
+| ss at wire_scale 2 | model run of the lane bench at ss with wire_scale 2, signoff sim of commit 6aa77f2 | `ec411296652a` | a9cbdd7 with uncommitted changes |
+| ff at wire_scale 2 | model run of the lane bench at ff with wire_scale 2, make wires2-lanes at commit 92f2b6d | `630577d8fb68` | a9cbdd7 with uncommitted changes |
 
 ## Long mode
 
-| figure | tt | ss | ff | tt at wire_scale 2 | ss at wire_scale 2 |
-|---|---|---|---|---|---|
-| codes pu / pd, trims 0 / 1 | 58 / 57, 2 / 7 | 76 / 72, 2 / 7 | 44 / 45, 2 / 7 | 58 / 57, 2 / 7 | 76 / 73, 2 / 7 |
-| phase window (UI) | 0.688 | 0.625 | 0.719 | 0.688 | 0.500 |
-| phase edges (ps) | -17.6 / +23.4 | -23.4 / +13.7 | -11.7 / +31.3 | -19.5 / +21.5 | -25.4 / +3.9 |
-| phase centre (ps) | +2.9 | -4.9 | +9.8 | +1.0 | -10.7 |
-| margin to the nearer phase edge (UI) | 0.281 | 0.219 | 0.188 | 0.313 | 0.063 |
-| widest passing run, anywhere in the UI | 0.688 UI at +2.9 ps | 0.625 UI at -4.9 ps | 0.719 UI at +9.8 ps | 0.688 UI at +1.0 ps | 0.500 UI at -10.7 ps |
-| sampler 0 trim window (codes) | 63, -31* to +31* | 63, -31* to +31* | 63, -31* to +31* | 63, -31* to +31* | 42, -18 to +23 |
-| sampler 0 trim edges (mV) | -47.3* / +40.0* | -53.0* / +44.7* | -46.9* / +40.0* | -46.6* / +39.6* | -36.1 / +34.2 |
-| sampler 0 added offset edges (mV) | -110 / +105 | -80 / +85 | -100 / +100 | -100 / +100 | -35 / +30 |
-| sampler 1 trim window (codes) | 63, -31* to +31* | 63, -31* to +31* | 63, -31* to +31* | 63, -31* to +31* | closed |
-| sampler 1 trim edges (mV) | -56.2* / +31.1* | -63.0* / +34.7* | -55.8* / +31.1* | -55.4* / +30.8* | closed |
-| sampler 1 added offset edges (mV) | -110 / +110 | -85 / +85 | -100 / +100 | -100 / +95 | -35 / +30 |
+| figure | tt | ss | ff | tt at wire_scale 2 | ss at wire_scale 2 | ff at wire_scale 2 |
+|---|---|---|---|---|---|---|
+| codes pu / pd, trims 0 / 1 | 58 / 57, 2 / 7 | 76 / 72, 2 / 7 | 44 / 45, 2 / 7 | 58 / 57, 2 / 7 | 76 / 73, 2 / 7 | 44 / 45, 2 / 7 |
+| phase window (UI) | 0.688 | 0.625 | 0.719 | 0.688 | 0.469 | 0.688 |
+| phase edges (ps) | -17.6 / +23.4 | -21.5 / +15.6 | -11.7 / +31.3 | -19.5 / +21.5 | -21.5 / +5.9 | -13.7 / +27.3 |
+| phase centre (ps) | +2.9 | -2.9 | +9.8 | +1.0 | -7.8 | +6.8 |
+| margin to the nearer phase edge (UI) | 0.281 | 0.250 | 0.188 | 0.313 | 0.094 | 0.219 |
+| widest passing run, anywhere in the UI | 0.688 UI at +2.9 ps | 0.625 UI at -2.9 ps | 0.719 UI at +9.8 ps | 0.688 UI at +1.0 ps | 0.469 UI at -7.8 ps | 0.688 UI at +6.8 ps |
+| sampler 0 trim window (codes) | 63, -31* to +31* | 63, -31* to +31* | 63, -31* to +31* | 63, -31* to +31* | 59, -27 to +31* | 63, -31* to +31* |
+| sampler 0 trim edges (mV) | -47.9* / +40.6* | -54.0* / +45.7* | -47.8* / +40.5* | -47.2* / +40.1* | -47.4 / +44.3* | -47.6* / +40.3* |
+| sampler 0 added offset edges (mV) | -105 / +110 | -85 / +85 | -100 / +100 | -100 / +100 | -45 / +45 | -105 / +100 |
+| sampler 1 trim window (codes) | 63, -31* to +31* | 63, -31* to +31* | 63, -31* to +31* | 63, -31* to +31* | 36, -4 to +31* | 63, -31* to +31* |
+| sampler 1 trim edges (mV) | -56.9* / +31.5* | -64.0* / +35.7* | -56.8* / +31.4* | -56.1* / +31.2* | -21.4 / +34.6* | -56.6* / +31.3* |
+| sampler 1 added offset edges (mV) | -110 / +110 | -85 / +90 | -100 / +100 | -100 / +100 | -45 / +45 | -105 / +100 |
 
 ## Short mode
 
-| figure | tt | ss | ff | tt at wire_scale 2 | ss at wire_scale 2 |
-|---|---|---|---|---|---|
-| codes pu / pd, trims 0 / 1 | 58 / 57, 2 / 7 | 76 / 72, 2 / 7 | 44 / 45, 2 / 7 | 58 / 57, 2 / 7 | 76 / 73, 2 / 7 |
-| phase window (UI) | 0.844 | 0.656 | 0.875 | 0.750 | 0.281 |
-| phase edges (ps) | -13.7 / +37.1 | -15.6 / +23.4 | -9.8 / +43.0 | -13.7 / +31.3 | -11.7 / +3.9 |
-| phase centre (ps) | +11.7 | +3.9 | +16.6 | +8.8 | -3.9 |
-| margin to the nearer phase edge (UI) | 0.219 | 0.250 | 0.156 | 0.219 | 0.063 |
-| widest passing run, anywhere in the UI | 0.844 UI at +11.7 ps | 0.656 UI at +3.9 ps | 0.875 UI at +16.6 ps | 0.750 UI at +8.8 ps | 0.281 UI at -3.9 ps |
-| sampler 0 trim window (codes) | 63, -31* to +31* | 63, -31* to +31* | 63, -31* to +31* | 63, -31* to +31* | 63, -31* to +31* |
-| sampler 0 trim edges (mV) | -47.3* / +40.0* | -53.0* / +44.7* | -46.9* / +40.0* | -46.6* / +39.6* | -51.4* / +43.7* |
-| sampler 0 added offset edges (mV) | -320 / +320 | -380 / +380 | -300 / +300 | -360 / +340 | -160 / +140 |
-| sampler 1 trim window (codes) | 63, -31* to +31* | 63, -31* to +31* | 63, -31* to +31* | 63, -31* to +31* | 63, -31* to +31* |
-| sampler 1 trim edges (mV) | -56.2* / +31.1* | -63.0* / +34.7* | -55.8* / +31.1* | -55.4* / +30.8* | -60.9* / +34.2* |
-| sampler 1 added offset edges (mV) | -340 / +320 | -380 / +380 | -300 / +300 | -340 / +340 | -160 / +140 |
+| figure | tt | ss | ff | tt at wire_scale 2 | ss at wire_scale 2 | ff at wire_scale 2 |
+|---|---|---|---|---|---|---|
+| codes pu / pd, trims 0 / 1 | 58 / 57, 2 / 7 | 76 / 72, 2 / 7 | 44 / 45, 2 / 7 | 58 / 57, 2 / 7 | 76 / 73, 2 / 7 | 44 / 45, 2 / 7 |
+| phase window (UI) | 0.844 | 0.656 | 0.875 | 0.750 | 0.281 | 0.844 |
+| phase edges (ps) | -13.7 / +37.1 | -13.7 / +25.4 | -9.8 / +43.0 | -11.7 / +33.2 | -7.8 / +7.8 | -9.8 / +41.0 |
+| phase centre (ps) | +11.7 | +5.9 | +16.6 | +10.7 | +0.0 | +15.6 |
+| margin to the nearer phase edge (UI) | 0.219 | 0.219 | 0.156 | 0.188 | 0.125 | 0.156 |
+| widest passing run, anywhere in the UI | 0.844 UI at +11.7 ps | 0.656 UI at +5.9 ps | 0.875 UI at +16.6 ps | 0.750 UI at +10.7 ps | 0.281 UI at +0.0 ps | 0.844 UI at +15.6 ps |
+| sampler 0 trim window (codes) | 63, -31* to +31* | 63, -31* to +31* | 63, -31* to +31* | 63, -31* to +31* | 63, -31* to +31* | 63, -31* to +31* |
+| sampler 0 trim edges (mV) | -47.9* / +40.6* | -54.0* / +45.7* | -47.8* / +40.5* | -47.2* / +40.1* | -52.2* / +44.3* | -47.6* / +40.3* |
+| sampler 0 added offset edges (mV) | -300 / +300 | -340 / +320 | -300 / +300 | -300 / +280 | -320 / +320 | -300 / +280 |
+| sampler 1 trim window (codes) | 63, -31* to +31* | 63, -31* to +31* | 63, -31* to +31* | 63, -31* to +31* | 63, -31* to +31* | 63, -31* to +31* |
+| sampler 1 trim edges (mV) | -56.9* / +31.5* | -64.0* / +35.7* | -56.8* / +31.4* | -56.1* / +31.2* | -61.9* / +34.6* | -56.6* / +31.3* |
+| sampler 1 added offset edges (mV) | -300 / +300 | -340 / +320 | -300 / +300 | -300 / +280 | -320 / +320 | -300 / +280 |
 
 An asterisk marks an edge that the scan did not reach, because every step out to the end of its range passed.
 
@@ -60,25 +61,26 @@ An asterisk marks an edge that the scan did not reach, because every step out to
 
 | column | narrowest phase window | smallest margin to a phase edge | narrowest added offset window |
 |---|---|---|---|
-| tt | 0.688 UI (long) | 0.219 UI (short) | -110 to +105 mV (sampler 0, long) |
-| ss | 0.625 UI (long) | 0.219 UI (long) | -80 to +85 mV (sampler 0, long) |
+| tt | 0.688 UI (long) | 0.219 UI (short) | -105 to +110 mV (sampler 0, long) |
+| ss | 0.625 UI (long) | 0.219 UI (short) | -85 to +85 mV (sampler 0, long) |
 | ff | 0.719 UI (long) | 0.156 UI (short) | -100 to +100 mV (sampler 0, long) |
-| tt at wire_scale 2 | 0.688 UI (long) | 0.219 UI (short) | -100 to +95 mV (sampler 1, long) |
-| ss at wire_scale 2 | 0.281 UI (short) | 0.063 UI (long) | -35 to +30 mV (sampler 0, long) |
+| tt at wire_scale 2 | 0.688 UI (long) | 0.188 UI (short) | -100 to +100 mV (sampler 0, long) |
+| ss at wire_scale 2 | 0.281 UI (short) | 0.094 UI (long) | -45 to +45 mV (sampler 0, long) |
+| ff at wire_scale 2 | 0.688 UI (long) | 0.156 UI (short) | -105 to +100 mV (sampler 0, long) |
 
 ## CPU
 
 CPU seconds of each model run (one scan in one mode, training included). The runs share one Verilator build. Its CPU is given in the column of the run that made it, and a run that found it already built says reused.
 
-| scan | tt | ss | ff | tt at wire_scale 2 | ss at wire_scale 2 |
-|---|---|---|---|---|---|
-| phase, long | 35 | 34 | 35 | 36 | 34 |
-| phase, short | 34 | 34 | 34 | 33 | 34 |
-| offset, long | 128 | 128 | 126 | 127 | 124 |
-| offset, short | 127 | 126 | 126 | 122 | 125 |
-| added, long | 92 | 76 | 89 | 87 | 32 |
-| added, short | 73 | 82 | 67 | 77 | 36 |
-| Verilator build | reused | reused | reused | 92 | reused |
+| scan | tt | ss | ff | tt at wire_scale 2 | ss at wire_scale 2 | ff at wire_scale 2 |
+|---|---|---|---|---|---|---|
+| phase, long | 12 | 12 | 12 | 12 | 12 | 12 |
+| phase, short | 16 | 12 | 13 | 12 | 12 | 13 |
+| offset, long | 47 | 45 | 47 | 45 | 45 | 45 |
+| offset, short | 45 | 45 | 47 | 45 | 45 | 45 |
+| added, long | 46 | 27 | 33 | 31 | 15 | 31 |
+| added, short | 24 | 26 | 25 | 23 | 25 | 23 |
+| Verilator build | reused | 28 | reused | reused | reused | reused |
 
 ![phase scans](../plots/margin_phase.png)
 
