@@ -782,15 +782,54 @@ def implausible(values, vdd, margin=0.1, max_current=0.1, supplies=SUPPLIES):
     return None
 
 
-def run_from_op(write, folder, name, log, vdd):
+# clk_rx's front end biases itself through 40 kohm and 50 fF (2 ns), so the
+# settling run leaves its cross-coupled pair latched. Once the pair was made
+# strong, no method found the lane's operating point from that guess at tt,
+# ss or ff, so clk_rx's inner nodes take its own operating point instead.
+RECEIVER = "xlane.xrx.xclk"
+SELF_BIASED = ("ga", "gb", "ya", "yb", "cki", "ckbi", "ckdi", "ckdbi")
+
+
+def receiver_nodes(text):
+    """clk_rx's inner node voltages from `print all` of its lone deck, under the lane's instance path."""
+    found = {}
+    for line in text.splitlines():
+        name, sep, value = line.partition("=")
+        name = name.strip().lower()
+        if not sep or not name.startswith("xclk.") or "#" in name:
+            continue
+        number = float(value)
+        if not math.isfinite(number):
+            raise ValueError(f"clk_rx operating point: {name} = {value.strip()}")
+        found[f"{RECEIVER}.{name[len('xclk.'):]}"] = number
+    if not found:
+        raise ValueError("clk_rx operating point: no inner node printed")
+    return found
+
+
+def receiver_guess(header, cells, folder, vdd):
+    """clk_rx alone with ck_en low at its operating point, from mid-supply on its self-biased nodes."""
+    lines = ["* clk_rx alone with ck_en low", f".include {header}", f".include {cells}",
+             "Vdd vdd 0 {vdd}", "Vmid mid 0 {vdd/2}", "Xclk mid mid 0 ck ckb ckd ckdb vdd 0 clk_rx"]
+    lines += [f".nodeset v(xclk.{node})={vdd / 2:.4g}" for node in SELF_BIASED]
+    lines += [".options klu rshunt=1e12", "", ".control", "op", "print all > clk_rx_op.txt",
+              f"echo {ngspice.DONE}", ".endc", ".end", ""]
+    text = ngspice.run("\n".join(lines), folder, "clk_rx_op")
+    if op_failed(text):
+        raise ValueError("clk_rx alone has no operating point")
+    return receiver_nodes((Path(folder) / "clk_rx_op.txt").read_text())
+
+
+def run_from_op(write, folder, name, log, vdd, overlay=None):
     """Run the deck WRITE(start, nodeset, method, data_file) gives from its operating point, or from zero.
 
     DATA_FILE None stands for the deck's own data file.
 
-    A settling run gives the starting guess, and each method of OP_METHODS
-    in turn searches the operating point alone. The run then repeats the
-    search that succeeded. Returns the run's log text and whether it started
-    from the operating point.
+    A settling run gives the starting guess, OVERLAY (node voltages) replaces
+    the nodes of it that it names, and each method of OP_METHODS in turn
+    searches the operating point alone. The run then repeats the search that
+    succeeded. Returns the run's log text and whether it started from the
+    operating point.
     """
     try:
         ngspice.run(write("settle", None, "newton", f"{name}_settle.dat"), folder, f"{name}_settle")
@@ -800,6 +839,10 @@ def run_from_op(write, folder, name, log, vdd):
         return ngspice.run(write("uic", None, "newton", None), folder, name), False
     log.append(f"settling run: {len(guess)} node voltages after {SETTLE_RUN * 1e9:g} ns, "
                f"CPU {cpu_seconds((folder / f'{name}_settle.log').read_text()):.1f} s")
+    if overlay:
+        replaced = {node: value for node, value in overlay.items() if node in guess}
+        guess.update(replaced)
+        log.append(f"{len(replaced)} of them from clk_rx's own operating point")
 
     for number, method in enumerate(OP_METHODS):
         dc = f"{name}_dc{number}"
@@ -839,6 +882,15 @@ def run_from_op(write, folder, name, log, vdd):
 
     log.append("no operating point to start from, so the run starts from zero (uic)")
     return ngspice.run(write("uic", None, "newton", None), folder, name), False
+
+
+def receiver_overlay(header, cells, folder, vdd, log):
+    """receiver_guess, or None with the reason logged, so that the search still runs from the settling run."""
+    try:
+        return receiver_guess(header, cells, folder, vdd)
+    except (ngspice.SimulationError, ValueError, OSError) as error:
+        log.append(f"clk_rx's own operating point was not found ({error})")
+        return None
 
 
 # main
@@ -1059,7 +1111,8 @@ def word_launches(env, cells, parents, folder, vdd, tstop, inputs, offsets, log,
                               data_file=data_file or "word_clock.dat", start=start, nodeset=nodeset,
                               method=method, mode=mode)
 
-        text, from_op = run_from_op(write, folder, "word_clock", log, vdd)
+        text, from_op = run_from_op(write, folder, "word_clock", log, vdd,
+                                    receiver_overlay(env["SIGNOFF_HEADER"], cells, folder, vdd, log))
         found = {"method": used["method"], "nodeset": used["nodeset"]} if from_op else None
         if from_op:
             (folder / "operating_point.json").write_text(json.dumps(found) + "\n")

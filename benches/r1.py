@@ -79,7 +79,8 @@ def main():
                                data_file=data_file or "lane.dat", start=start, nodeset=nodeset,
                                method=method)
 
-    run_log, from_op = lane.run_from_op(write, folder, "r1", log, vdd)
+    run_log, from_op = lane.run_from_op(write, folder, "r1", log, vdd,
+                                        lane.receiver_overlay(env["SIGNOFF_HEADER"], cells, folder, vdd, log))
     cpu_s = lane.cpu_seconds(run_log)
     data = ngspice.read_wrdata(folder / "lane.dat", lane.SAVES)
     figures = r1_figures(data["time"], data, vdd)

@@ -596,3 +596,42 @@ def test_run_from_op_falls_back_when_the_run_loses_the_point(monkeypatch, tmp_pa
     assert [name for name, _ in runs] == ["x_settle", "x_dc0", "x", "x"]
     assert (tmp_path / "x_op.log").read_text() == OPTRAN_USED
     assert "did not repeat" in log[-2] and "starts from zero" in log[-1]
+
+
+def test_run_from_op_takes_the_overlay_only_where_the_guess_has_the_node(monkeypatch, tmp_path):
+    runs = fake_runs(monkeypatch, ["Initial Transient Solution\n"])
+    log = []
+    text, from_op = lane.run_from_op(write_for_test, tmp_path, "x", log, 0.7, overlay={"a": 0.1, "zz": 0.2})
+    assert from_op
+    first = list(lane.OP_METHODS)[0]
+    assert runs[1][1] == f"dc {first} {[('a', 0.1), ('b', 0.7)]}"
+    assert "1 of them from clk_rx" in log[1]
+
+
+PRINTED = """xclk.ga = 3.353021e-01
+xclk.ya = 3.353022e-01
+n.xclk.n1#di = 1.363418e-07
+ck = 0.000000e+00
+xclk.cki = 2.1e-01
+"""
+
+
+def test_receiver_nodes_go_under_the_lane_path():
+    found = lane.receiver_nodes(PRINTED)
+    assert found == {"xlane.xrx.xclk.ga": pytest.approx(0.3353021), "xlane.xrx.xclk.ya": pytest.approx(0.3353022),
+                     "xlane.xrx.xclk.cki": pytest.approx(0.21)}
+
+
+@pytest.mark.parametrize("text", ["", "ck = 0\n", "xclk.ga = nan\n", "xclk.ga = volts\n"])
+def test_receiver_nodes_fail_on_missing_or_garbled_print(text):
+    with pytest.raises(ValueError):
+        lane.receiver_nodes(text)
+
+
+def test_receiver_overlay_logs_a_failure_and_gives_none(monkeypatch, tmp_path):
+    def fail(*args):
+        raise lane.ngspice.SimulationError("no netlist")
+    monkeypatch.setattr(lane.ngspice, "run", fail)
+    log = []
+    assert lane.receiver_overlay("header.spice", "cells.spice", tmp_path, 0.7, log) is None
+    assert "not found" in log[0]

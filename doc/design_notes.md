@@ -368,3 +368,10 @@ The bench figures of the final sizing come from `signoff sim`, one corner a run,
 - The cost is power, the mode shift and `ckd`'s lag. clk_rx takes 401.8 uW at tt against 270.7 uW, and the parked receive die 613 against 370 uA from vdd at tt (bench `rx_idle`, `signoff sim`, commit 16ab759), because the larger self-biased stages and buffers sit at mid-supply while parked. The path is 6.5 ps shorter in short mode at tt, against 4.45 ps before, because the wider pair's hysteresis gives way sooner to the short channel's larger swing. `ckd` keeps its own buffers, so it now rises 13.9 ps after `ck` at ss with doubled loads (7.4 ps at ss as drawn) against 7.7 ps before. deser16's first stage still takes every bit from 30 ps before `ckd` there (bench `deser16`, `signoff sim --at wire_scale=2`, the 8-fin pair), and the row with doubled loads now asks for 15 ps.
 - The lane bench now runs clk_rx's two lag decks at its corner and measures both decision instants against their 20 mV windows on its own waveforms (`measure/decision.py`). Rows `sampling_margin` (tt, ss and ff), `sampling_margin_short` (tt) and `wires2_sampling_margin` (ss with doubled loads) ask for the instant to be inside the window.
 - The lane at ss with doubled loads on the committed sizing is error-free over 272 compared bits. Sampler 0 now decides 0.65 ps before the late edge of its 20 mV window (-9.43 to +8.17 ps from its clock edge, lag 7.52 ps) and sampler 1 3.37 ps before it, and the least input at an instant is 22.3 mV against 9.6 mV before (`signoff sim --at wire_scale=2`, ss, commit 6aa77f2, 2.14 CPU s a bit). The eye there is unchanged at 95.0 mVppd by 0.417 UI, because the data path has no part of clk_rx. The sizing with the 8-fin pair nmos gave 1.95 ps on the same bench, but it put the clock path at tt 0.001 UI above the 0.45 UI floor of `clk_rx_delay`, so the margin at ss with doubled loads is thin either way. A larger step needs the sampler's own lag to drift less (4.7 ps at tt, 7.5 ps at ss with doubled loads) or a trained sampling phase.
+- With the strong stages the lane's and R1's operating-point search failed by every method at tt, ss and ff as drawn and at tt and ff with doubled loads, and the runs started from zero (bench `r1`, `signoff sim`, commit a9cbdd7, where the data centre tap then sat near 40 mV in R1's window). The deck converged at once with the former clk_rx and the same guess, and with any three of the four resizes, but not with all four. The 1 ns settling run that gives the guess leaves clk_rx's cross-coupled pair latched (`ya` at 6 mV, `yb` at 0.49 V at tt), because its self-bias settles through 40 kohm and 50 fF, while at DC both sit near mid-supply. ngspice's own gmin and source stepping seemed to converge from that guess, but only through its transient fallback, which the bench rejects. clk_rx's inner nodes in the guess now come from a small deck of clk_rx alone at its operating point with ck_en low, and R1 then converges by the first method at tt and ss (`signoff sim`, working tree of commit 073ef0b). At ff every method still fails with that guess, on singular nodes of the transmit die and the clock channel, so R1 at ff starts from zero, as R1 and the lane did at ff with doubled loads before the guess was added. Their rows are met there, and the item stays in `signoff/pending`.
+
+### Model eye at doubled wire loads
+
+- With every wire load doubled the transistor lane's eye at ss is 95.0 mVppd by 0.417 UI, while the model gives 133.2 mVppd by 0.486 UI on the same bits (height agreement 40 %, lane at ss with wire_scale 2, commit 6aa77f2). Driving the receive end alone (channel, pads, rx_term, the 40 um wires and both samplers) with that run's own recorded transmit pad voltages gives 93.3 mVppd with the samplers parked and 93.0 mVppd with them clocked, so the receive side of the characterisation matches the lane and the whole gap lies in the transmit waveform.
+- On a copy of the characterisation's long-mode pulse deck at ss, with wire_scale split by group and one group doubled at a time, the sst_slice internal nets cost the most, 16.8 mV on the lane's bits and 21.5 mV on the model's PRBS7 eye. The driver's own wires cost 1.6 mV, the 40 um receive wires 1.5 mV, the 20 um driver-to-pad wire, which the deck left out, 0.8 mV, and rx_term and the sampler's internal nets nothing measurable.
+- The characterisation fed the driver from the driver bench's two-inverter pre-driver, whose edges on `d` take 24 to 25 ps from 20 to 80 %, while ser16 drives `d` in the lane with 27.7 ps edges at ss with doubled loads. A characterisation that takes the data pulse from ser16 and the driver with lane_tx's wires (a run of 16 ones after a word of zeros, the one-bit pulse recovered from the run's response, the crosstalk pulses in a deck of their own) brings the model to 115.9 mVppd on the stored run, a height agreement of 22.0 % and a width agreement of 10.5 %. It costs about 170 CPU s more in every model run, and so in every lane bench. It still misses the 20 % and has not been run through the lanes at the other corners, so it is not in the design yet. The rest of the gap is about 19 mV more summed intersymbol interference and 22 mV more crosstalk in the lane than in the model (least-squares fit of both receive waveforms against the data and aggressor bits).
