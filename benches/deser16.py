@@ -43,10 +43,12 @@ CHECK_STEP = 2e-12
 # check starts with source stepping. The sweep keeps gmin stepping, which
 # converges on it at ss and ff, where source stepping would start its
 # dividers in the other state. With div2's 16-fin outputs the check's step
-# collapsed on ckd at ff, so it runs with a 2 ps step limit and a 1 pS shunt
-# on every node.
+# collapsed on ckd at ff, so it runs with a 2 ps step limit and a shunt on
+# every node. With clk_rx's strong sampler-clock stages ckd's edges changed,
+# and source stepping failed at tt with doubled wire loads behind 1 Tohm
+# shunts, while 100 Gohm converges.
 SWEEP_OPTIONS = ".options method=trap"
-CHECK_OPTIONS = ".options method=trap gminsteps=0 rshunt=1e12"
+CHECK_OPTIONS = ".options method=trap gminsteps=0 rshunt=1e11"
 
 # First-stage sweep. Each test launch follows a bit launched at SAFE_LAUNCH
 # and carries the opposite value, so a late test bit and an early one that
