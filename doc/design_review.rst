@@ -191,7 +191,7 @@ The plan was read against the specification before any circuit was drawn, and la
      - Doubled wire loads halve the eye at ss, and the model sees only part of it (height agreement 40 %).
      - serious
      - Find which doubled load costs the eye and make the model's characterisation carry the same loads.
-     - Not built yet. The lane at ss with doubled loads prints both eyes and their agreement, which is not held to a limit there.
+     - Not built yet. The lane at ss with doubled loads prints both eyes and their agreement (40 % in height), which is not held to a limit there. Doubling one group of wires at a time on the characterisation's pulse deck puts most of the loss in sst_slice's own nets, and a characterisation that takes the data pulse from ser16 reached 22 % on the stored lane run but is not in the design (``doc/design_notes.md``, Model eye at doubled wire loads).
    * - R37
      - CI took 89 of its 120 minutes before the logic's flow was added.
      - serious
