@@ -52,9 +52,10 @@ SETTLED_PS = 0.5
 # clk_rx's outputs switch in 3 to 5 ps at ff. A 3 ps trapezoidal step across
 # one of those edges left a point from which every shorter step failed too,
 # and the run stopped on "timestep too small" at a channel node. trtol 1 and
-# gear stopped as well. The lane's 2 ps limit keeps two steps or more on
-# each edge.
-STEP_MAX = 2e-12
+# gear stopped as well. A 2 ps limit kept two steps or more on each edge
+# until clk_rx's sampler-clock stages were made strong, after which the run
+# at ff stopped the same way at 0.91 ns, so the limit is 1.5 ps.
+STEP_MAX = 1.5e-12
 
 
 class BenchError(RuntimeError):
