@@ -66,7 +66,11 @@ OP_METHODS = {
     "newton": (1e12, "optran 0 0 0 1e-13 1e-12 0"),
     "newton, 10 Gohm shunts": (1e10, "optran 0 0 0 1e-13 1e-12 0"),
     "gmin stepping, 10 Gohm shunts": (1e10, "optran 1 4 0 1e-13 1e-12 0"),
+    "gmin stepping, 1 Gohm shunts": (1e9, "optran 1 4 0 1e-13 1e-12 0"),
 }
+# The last entry found R1's operating point at ff, as drawn and with doubled
+# wire loads, where every other failed once clk_rx's sampler-clock stages were
+# made strong. Its 0.7 nA a node stays in the run.
 # The run itself repeats the search that succeeded, from the same guess,
 # which converges to the same point. Started from the printed solution
 # instead, both methods failed on the R1 deck at ss.
