@@ -216,4 +216,4 @@ The plan was read against the specification before any circuit was drawn, and la
      - The CPU budget did not add up, and the wall time is the slowest lane plus the longest fault.
      - serious
      - Budget the lanes at their measured rate, start them first, make each fault fail early and run the flow on one or two cores.
-     - Not built yet.
+     - Not built yet. A stock ASAP7 flow run of the logic on one core beside CI reached detailed routing after 392 s and was stopped there unfinished after 22 minutes in all (``doc/design_notes.md``, Open points), so the flow and its fault will not fit beside the lanes without the cuts above.

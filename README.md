@@ -12,9 +12,9 @@ This is one lane of a die-to-die link for a network switch, designed at transist
 
 ## Results
 
-Unless a row says otherwise, every figure below comes from one clean-clone run of `.ci/run` (which runs `signoff run signoff/lane.toml`) at commit 3c7e537, on 8 cores, which ended SIGNOFF OPEN. Figures marked "schematic" are transistor-level ngspice on the ASAP7 BSIM-CMG models with the wire-load estimates as drawn, or doubled where a column says so. Figures marked "model" come from the real-number SystemVerilog model running the real logic in Verilator. Nothing comes from an extracted layout, because nothing analog is drawn. `doc/bench_figures.md` holds every figure that each bench printed in that run.
+Unless a row says otherwise, every figure below comes from one clean-clone run of `.ci/run` (which runs `signoff run signoff/lane.toml`) at commit 4317440, on 8 cores, which ended SIGNOFF OPEN. Figures marked "schematic" are transistor-level ngspice on the ASAP7 BSIM-CMG models with the wire-load estimates as drawn, or doubled where a column says so. Figures marked "model" come from the real-number SystemVerilog model running the real logic in Verilator. Nothing comes from an extracted layout, because nothing analog is drawn. `doc/bench_figures.md` holds every figure that each bench printed in that run.
 
-The datasheet, [`doc/datasheet.md`](doc/datasheet.md), sets both modes side by side at the drawn and at doubled wire loads. Its tables still come from the CI run of 7da40ea and `make wires2` at d85cc57, before the receive reset, the divider buffers and the sampler's output resize, and each figure names its run.
+The datasheet, [`doc/datasheet.md`](doc/datasheet.md), sets both modes side by side at the drawn and at doubled wire loads. Its tables come from the same run and from `make wires2` on the same circuits (every block bench, the model bench, deser16 and the lane at tt and ff with doubled loads, `doc/wire_loads.md`), and each figure names its run. The short-mode lane at ss and ff has not been run on these circuits, and its columns say so.
 
 ### The lane on transistors
 
@@ -23,22 +23,23 @@ The lane bench first repeats the model run at its corner and takes the codes, tr
 | figure | long tt | long ss | long ff | short tt | long ss, 2x wires | limit |
 |---|---|---|---|---|---|---|
 | PRBS7 errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| bits compared in one run | 256 | 256 | 256 | 256 | 256 | at least 254 |
-| eye height at the sampler input (mVppd) | 202.7 | 174.2 | 218.0 | 846.4 | 95.0 | at least 120 at ss, long |
-| eye width at the sampler input (UI) | 0.697 | 0.613 | 0.733 | 0.758 | 0.417 | at least 0.55 at ss, long |
-| energy, data lane plus 1/8 of the clock lane (pJ/bit) | 0.312 | 0.278 | 0.354 | 0.296 | 0.318 | at most 0.8 long, 0.4 short (stretch), at tt |
-| receive pads, highest above vdd (mV) | -196.8 | -172.3 | -227.2 | 51.9 | -169.8 | |
-| receive pads, lowest against ground (mV) | 199.2 | 173.6 | 226.9 | -58.6 | 172.9 | |
-| model eye height on the same bits (mVppd) | 214.8 | 184.8 | 225.8 | 937.4 | 133.2 | |
-| model eye width on the same bits (UI) | 0.702 | 0.635 | 0.740 | 0.869 | 0.486 | |
-| height agreement (%) | 5.94 | 6.11 | 3.58 | 10.76 | 40.14 | at most 20, long |
-| width agreement (%) | 0.63 | 3.57 | 0.95 | 14.74 | 16.76 | at most 20, long |
+| bits compared in one run | 256 | 256 | 256 | 256 | 272 | at least 254 |
+| eye height at the sampler input (mVppd) | 202.9 | 174.1 | 216.3 | 847.2 | 95.0 | at least 120 at ss, long |
+| eye width at the sampler input (UI) | 0.698 | 0.612 | 0.733 | 0.758 | 0.417 | at least 0.55 at ss, long |
+| sampling margin to the 20 mV data window, worse sampler (ps) | 16.55 | 12.42 | 13.37 | 7.41 | 0.65 | at least 0 |
+| energy, data lane plus 1/8 of the clock lane (pJ/bit) | 0.321 | 0.284 | 0.366 | 0.302 | 0.325 | at most 0.8 long, 0.4 short (stretch), at tt |
+| receive pads, highest above vdd (mV) | -197.0 | -172.1 | -226.7 | 52.1 | -169.8 |  |
+| receive pads, lowest against ground (mV) | 198.7 | 173.7 | 227.2 | -58.5 | 173.0 |  |
+| model eye height on the same bits (mVppd) | 214.8 | 184.8 | 225.8 | 937.5 | 133.2 |  |
+| model eye width on the same bits (UI) | 0.702 | 0.635 | 0.740 | 0.869 | 0.486 |  |
+| height agreement (%) | 5.85 | 6.18 | 4.39 | 10.65 | 40.14 | at most 20, long |
+| width agreement (%) | 0.57 | 3.68 | 0.95 | 14.74 | 16.55 | at most 20, long |
 | pull-up / pull-down code found by the logic | 58 / 57 | 76 / 72 | 44 / 45 | 58 / 57 | 76 / 73 | |
 | trims of samplers 0 / 1 found by the logic | 2 / 7 | 2 / 7 | 2 / 7 | 2 / 7 | 2 / 7 | |
-| devices | 2789 | 2789 | 2789 | 2789 | 2789 | |
-| CPU seconds a bit | 3.79 | 3.70 | 3.98 | 3.45 | 2.49 | plan about 4.5 |
+| devices | 2789 | 2789 | 2789 | 2789 | 2789 |  |
+| CPU seconds a bit | 2.63 | 2.48 | 2.65 | 2.34 | 1.99 | plan about 4.5 |
 
-With every wire load doubled the eye at the sampler input closes to 95 mVppd by 0.417 UI at ss, and the model sees only part of that (the agreement rows are judged as drawn). The lane is still error-free there, and `make wires2-lanes` at commit 41440bb, with the same circuits, gives 0 errors in 256 bits at tt and ff with doubled loads as well, with eyes of 187.0 mVppd by 0.657 UI and 206.0 mVppd by 0.717 UI (`doc/wire_loads.md`). At ss with doubled loads the samplers decide close to the late edge of the data eye, which the timing budget measures on that run's waveforms (`doc/budget.md`, Clock path and sampling instant).
+Each sampler's decision instant is its clock's rising edge plus its own lag, which the lane bench measures at its corner with bench clk_rx's lag decks. The margin row is the distance from that instant to the nearer edge of the sampler's data window, the span over which an ideal slicer sees every compared bit at least 20 mV beyond zero on its side (`doc/budget.md`, Clock path and sampling instant). With every wire load doubled the eye at the sampler input closes to 95 mVppd by 0.417 UI at ss, and the model sees only part of that (the agreement rows are judged as drawn, `doc/design_notes.md`, Model eye at doubled wire loads). The lane is still error-free there, and sampler 0 decides 0.65 ps inside the late edge of its window, because clk_rx's strong sampler-clock stages keep the clock path at 0.588 UI there against 0.456 UI at tt. `make wires2-lanes` on the same circuits gives 0 errors in 256 bits at tt and ff with doubled loads, with eyes of 186.8 mVppd by 0.657 UI and 205.1 mVppd by 0.717 UI and sampling margins of 16.5 and 14.4 ps (`doc/wire_loads.md`).
 
 ![eye at the sampler input, long mode, ss](plots/eye_ss.png)
 
@@ -66,14 +67,14 @@ The BER figures are the opening of the budget's statistical eye at the model's s
 | trim range, positive (mV) | 44.19 | 49.67 | 44.10 | at least 40 | `sampler` |
 | trim range, negative (mV) | 44.27 | 49.74 | 43.98 | at least 40 | `sampler` |
 | largest trim step (mV) | 2.61 | 2.74 | 2.68 | at most 3 | `sampler` |
-| forwarded clock at the RX pads, shortest half-period (ps) | 62.30 | 62.43 | 62.12 | at least 59.5 | `fwd_clock` |
-| forwarded clock at the RX pads, longest half-period (ps) | 62.75 | 62.54 | 62.80 | at most 65.5 | `fwd_clock` |
+| forwarded clock at the RX pads, shortest half-period (ps) | 62.34 | 62.42 | 62.14 | at least 59.5 | `fwd_clock` |
+| forwarded clock at the RX pads, longest half-period (ps) | 62.70 | 62.53 | 62.79 | at most 65.5 | `fwd_clock` |
 | driver impedance at the nominal codes, pull-up (ohm) | 50.08 | 49.98 | 50.19 | 45 to 55 | `driver` |
 | termination (ohm) | 99.52 | 116.83 | 83.45 | 80 to 120 | `driver` |
-| clock path, pads to sampling instant, long mode (UI) | 0.455 | 0.561 | 0.374 | 0.45 to 0.55 at tt | `clk_rx` |
+| clock path, pads to sampling instant, long mode (UI) | 0.456 | 0.539 | 0.390 | 0.45 to 0.55 at tt | `clk_rx` |
 | parked receive die finds its operating point from zero | yes | yes | yes | yes | `rx_idle` |
-| rclk_word, shortest and longest period from 3 to 7 ns (ps) | 1000.0, 1000.3 | 1000.0, 1000.3 | 999.9, 1000.1 | 995 to 1005 | `r1` |
-| the same with doubled wire loads (ps) | 1000.0, 1000.2 | 1000.0, 1000.3 | 1000.0, 1000.0 | 995 to 1005 | `r1` |
+| rclk_word, shortest and longest period from 3 to 7 ns (ps) | 1000.0, 1000.3 | 999.6, 1000.7 | 1000.0, 1000.1 | 995 to 1005 | `r1` |
+| the same with doubled wire loads (ps) | 999.9, 1000.4 | 999.9, 1001.8 | 1000.0, 1000.0 | 995 to 1005 | `r1` |
 | deserialiser errors, as drawn and with doubled wire loads | 0, 0 | 0, 0 | 0, 0 | 0 | `deser16` |
 | ser16 errors | 0 | 0 | 0 | 0 | `ser16` |
 | impedance calibration on transistors: engine's fail bits, pull-up against Rref (%) | 0, 0.40 | | | 0, within 2.5 at tt | `zcal_loop` |
@@ -98,27 +99,26 @@ The sampler bench loads each output as lane_rx does (10 um of wire, and deser16'
 
 ### What is open
 
-The lane is error-free in long mode at every corner, in short mode at tt and in long mode at ss with every wire load doubled, with the codes and trims that its own logic found on the model. `signoff/pending` lists what is not met or not built, each row with its best figure:
+The lane is error-free in long mode at every corner, in short mode at tt and in long mode at ss with every wire load doubled, with the codes and trims that its own logic found on the model, and each sampler decides inside its 20 mV data window in every one of those runs. `signoff/pending` lists what is not met or not built, each row with its best figure:
 
 | item | state |
 |---|---|
-| `clk_rx_delay_drift` (own row) | the fixed clock path is 0.455, 0.561 and 0.374 UI at tt, ss and ff; the window of 0.45 to 0.67 UI fails at ff after three recorded sizing attempts. Nothing in the lane moves the sampling phase, and the per-bit deskew loop that would is later work |
-| `sampling_instant_wires2` | at ss with doubled wire loads sampler 0 decides 2.4 ps after the late edge of its 20 mV data window. An earlier instant there needs a clock path that drifts less with corner and wire load, because the clock path at tt sits 0.005 UI above its floor |
+| `clk_rx_delay_drift` (own row) | the fixed clock path is 0.456, 0.539 and 0.390 UI at tt, ss and ff, and the window of 0.45 to 0.67 UI fails at ff after three recorded sizing attempts and two resizes since. Raising the whole path by the 0.06 UI that ff lacks would move the instant at ss with doubled wire loads past its window. Nothing in the lane moves the sampling phase, and the per-bit deskew loop that would is later work |
 | `sampler_crossed_corners` | the trim misses its range at ss and 0 C and its step at two crossings after three recorded leg sizings (`doc/crossed_corners.md`), measured before the output-stage resize |
 | flow rows, `flow`, `fault_flow_die`, the I/O constraints of `lane_ctrl` | the logic's OpenROAD flow is not built yet |
 
-The driver at the crossed corners calibrates into 45 to 55 ohm (closed loop on transistors), and lane_rx's parked operating point converges from zero at every crossing with the receive reset. Short mode at ff as drawn found no operating point in `make short-corners` at an earlier commit and has not been rerun (`doc/design_notes.md`, Lane in short mode). The eye with doubled wire loads and the model's agreement there are not held to a limit yet.
+The driver at the crossed corners calibrates into 45 to 55 ohm (closed loop on transistors), and lane_rx's parked operating point converges from zero at every crossing. Short mode at ss and ff has not been run on these circuits. The eye with doubled wire loads and the model's agreement there are not held to a limit yet, and at ss with doubled loads sampler 0's instant sits only 0.65 ps inside its window.
 
 ### Time and CPU
 
-The clean-clone `.ci/run` of 3c7e537 took 58 minutes (3457 s) on 8 cores, with two `make wires2-lanes` runs sharing the machine for its first 8 minutes. The lane benches set it: five transistor lane runs (long mode at tt, ss and ff, long mode at ss with doubled wire loads and short mode at tt) each repeat the model run and then simulate 337 UI of the 2789-device lane, and the three planted faults (sampler tail, checker tap and reversed trim, each caught) run after the benches. The spec stage took 2960 s of it and the faults 482 s. The lane's CPU a bit depends strongly on the machine's load: 3.5 to 4.0 s a bit in this run against 5.8 to 7.5 in the earlier runs on a more loaded machine, and 2.8 s a bit on a lightly loaded machine (`signoff sim`, ss with doubled wire loads, commit df92cbc).
+The clean-clone `.ci/run` of 4317440 took 38 minutes (2252 s) on 8 cores, with a stock flow run of the logic on one core beside it for its first 6 minutes. The lane benches set it: five transistor lane runs (long mode at tt, ss and ff, long mode at ss with doubled wire loads and short mode at tt) each repeat the model run, run clk_rx's lag decks and then simulate 337 UI of the 2789-device lane, and the three planted faults (sampler tail, checker tap and reversed trim) run after the benches. The spec stage took 1846 s of it and the faults 386 s. The lane took 2.1 to 2.5 CPU s a bit in this run, against 3.5 to 4.0 in the CI run of 3c7e537 on a more loaded machine. The logic's flow is not in CI yet, and a stock ASAP7 flow run of it on one core beside CI had not finished after 22 minutes (`doc/design_notes.md`, Open points).
 
 ## Using it
 
 | command | what it does |
 |---|---|
-| `make lane` | netlists the leaf cells and runs the lane at tt (the model run first, then the transistor lane), printing its figures; about 35 CPU minutes on one core (1277 CPU s for the transistor lane in the run of 3c7e537) |
-| `make test` | netlists the cells, runs the unit tests and the whole sign-off, `signoff run signoff/lane.toml`; 58 minutes (3457 s) on 8 cores for commit 3c7e537 |
+| `make lane` | netlists the leaf cells and runs the lane at tt (the model run first, then the transistor lane), printing its figures; about 30 CPU minutes on one core (886 CPU s for the transistor lane in the run of 4317440) |
+| `make test` | netlists the cells, runs the unit tests and the whole sign-off, `signoff run signoff/lane.toml`; 38 minutes (2252 s) on 8 cores for commit 4317440 |
 
 `.ci/run` installs the Debian and Python packages that these use (`requirements.txt`) and then calls `make test`. `make channels` regenerates the package traces from `channel/generate.py`.
 

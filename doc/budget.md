@@ -108,14 +108,14 @@ Here RUN_FOLDER is the lane bench's run folder, which holds `lane.dat` and `head
 | clock path in long mode, sampler lag included (ps) | 28.51 | 33.71 | 24.40 | 36.76 |
 | clock path in long mode (UI) | 0.456 | 0.539 | 0.390 | 0.588 |
 | sampler lag, samplers 0 and 1 (ps) | 4.65, 4.72 | 5.80, 6.18 | 3.51, 3.84 | 7.52, 7.17 |
-| data window at 20 mV from the clock edge, sampler 0 (ps) | not measured | not measured | not measured | -9.4 to +8.2 |
-| data window at 20 mV from the clock edge, sampler 1 (ps) | not measured | not measured | not measured | -11.6 to +10.5 |
-| margin to the early edge at 20 mV, samplers 0 and 1 (ps) | not measured | not measured | not measured | 17.0, 18.8 |
-| margin to the late edge at 20 mV, samplers 0 and 1 (ps) | not measured | not measured | not measured | 0.65, 3.37 |
-| smallest input at the decision instant, samplers 0 and 1 (mV) | not measured | not measured | not measured | 22.3, 34.2 |
-| output resolve, worst change, samplers 0 and 1 (ps) | not measured | not measured | not measured | 48.3, 49.9 |
+| data window at 20 mV from the clock edge, sampler 0 (ps) | -11.9 to +25.9 | -12.2 to +18.2 | -9.9 to +30.6 | -9.4 to +8.2 |
+| data window at 20 mV from the clock edge, sampler 1 (ps) | -12.1 to +27.8 | -13.5 to +20.5 | -10.4 to +31.7 | -11.6 to +10.5 |
+| margin to the early edge at 20 mV, samplers 0 and 1 (ps) | 16.6, 16.9 | 18.0, 19.7 | 13.4, 14.2 | 17.0, 18.8 |
+| margin to the late edge at 20 mV, samplers 0 and 1 (ps) | 21.3, 23.0 | 12.4, 14.3 | 27.1, 27.8 | 0.65, 3.37 |
+| smallest input at the decision instant, samplers 0 and 1 (mV) | 96.9, 106.8 | 74.1, 86.8 | 98.4, 106.9 | 22.3, 34.2 |
+| output resolve, worst change, samplers 0 and 1 (ps) | 23.4, 24.0 | 33.3, 34.2 | 17.6, 18.2 | 48.3, 49.9 |
 
-The clock path and lags come from `signoff sim signoff/lane.toml clk_rx` at each corner on commit 16ab759, with `--at wire_scale=2` for the last column. The window, the margins and the resolve times of the last column come from the lane bench itself at ss with wire_scale 2 on commit 6aa77f2, which compared 272 bits without an error and measured 144 and 143 clock edges of samplers 0 and 1 from 3 ns on. The lane bench prints the worst margin as `sampling_margin_ps` at every corner, and rows `sampling_margin`, `sampling_margin_short` and `wires2_sampling_margin` hold it at zero or more. The as-drawn columns are left to the CI run that the README names.
+The clock path and lags come from `signoff sim signoff/lane.toml clk_rx` at each corner on commit 16ab759, with `--at wire_scale=2` for the last column. The window, the margins and the resolve times come from the lane bench itself in the clean-clone CI run of commit 4317440, which compared 256 bits at tt, ss and ff and 272 bits at ss with wire_scale 2 without an error, on about 143 clock edges of each sampler from 3 ns on. In short mode at tt the same run gives 7.4 and 7.6 ps to the early edge, because the clock path is 6.5 ps shorter there. The lane bench prints the worst margin as `sampling_margin_ps` at every corner, and rows `sampling_margin`, `sampling_margin_short` and `wires2_sampling_margin` hold it at zero or more.
 
 Before the sampler-clock stages of clk_rx were made strong, the path was 0.641 UI at ss with doubled loads, and sampler 0 decided 2.4 ps after the late edge of its 20 mV window there (lane at ss with wire_scale 2, commit df92cbc). The instant now comes 3.3 ps earlier against the pad crossing and sits 0.65 ps inside that edge, so the margin at ss with doubled loads stays thin. Every output still reaches its new level before the next clock edge, with the slowest change at 49.9 ps.
 

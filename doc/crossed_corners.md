@@ -20,7 +20,7 @@ The last case was added for lane_rx's operating point alone, because it was the 
 | sa_sampler (`sampler`) | trim range 37.0 and 37.1 mV, misses 40 | largest step 3.38 mV, misses 3 | largest step 3.16 mV, misses 3 | every row met |
 | sst_driver and rx_term (`driver`), nominal codes | every row met, break-before-make 3.9 and 3.4 ps | every row met, 3.5 and 2.4 ps | 41.7 and 41.3 ohm, misses 45 | 63.4 and 62.9 ohm, misses 55 |
 | sst_driver, calibrated codes (`zcal_loop`, then `driver`) | not run | not run | met, 51.1 and 51.0 ohm | met, 49.2 and 49.6 ohm |
-| lane_rx parked (`rx_idle`) | converges, 164.9 uA | converges, 406.9 uA | converges, 240.2 uA | converges, 472.0 uA |
+| lane_rx parked (`rx_idle`) | converges, 323.1 uA | converges, 803.3 uA | converges, 468.5 uA | converges, 942.5 uA |
 
 Decision times of the sampler stay under 40 ps in every case, and the driver's termination stays within 85 to 117 ohm. The sampler is the one block that still misses at a crossing.
 
@@ -41,20 +41,20 @@ The loop took 605 CPU s at ss with passives 0.85 and 630 s at ff with passives 1
 
 With ck_en low, every divider, demux latch and sampler output latch of the receive die is reset (Cell ports, Receive reset), so lane_rx has one operating point. Before the reset, about 35 latches were cut off from every input, and once div2's output stage grew the bench found no operating point at tt, ss or ff. With the reset in place, the search from zero still failed while every node carried a 1 Tohm shunt, and it converged with 100 Gohm. With 10 Gohm, nodes between two off devices sat between the rails at ff.
 
-The bench tries gmin stepping and then source stepping from zero, first at ngspice's default limits and then with longer limits and KLU, with no starting guess. The figures below come from `signoff sim` of bench `rx_idle`, one command per case. Each case converged by source stepping and left no logic net between 20 % and 80 % of the supply. At ss and 0 C only the second way converged (68 s for the command), and every other case converged the first way in 21 to 29 s.
+The bench tries gmin stepping and then source stepping from zero, first at ngspice's default limits and then with longer limits and KLU, with no starting guess. The figures below come from `signoff sim` of bench `rx_idle`, one command per case, with clk_rx's strong sampler-clock stages (commit 4317440; tt, ss and ff from the clean-clone CI run of 4a4b832). Each case converged and left no logic net between 20 % and 80 % of the supply. At ss and 0 C only the second way converged, and every other case converged the first way. The larger self-biased stages of clk_rx, which sit at mid-supply while parked, roughly double the current against the first receive reset.
 
 | case | vdd current | vddc current |
 |---|---|---|
-| tt | 310.1 uA | 8.80 uA |
-| ss | 237.6 uA | 7.76 uA |
-| ff | 474.8 uA | 10.83 uA |
-| ss, 0 C | 164.9 uA | 7.24 uA |
-| ff, 0.665 V, 100 C | 406.9 uA | 10.83 uA |
-| ss, passives 0.85 | 240.2 uA | 10.31 uA |
-| ff, passives 1.15 | 472.0 uA | 8.01 uA |
-| ff, 0.665 V, 0 C | 290.7 uA | 9.80 uA |
+| tt | 613.2 uA | 8.80 uA |
+| ss | 465.9 uA | 7.76 uA |
+| ff | 945.3 uA | 10.83 uA |
+| ss, 0 C | 323.1 uA | 7.24 uA |
+| ff, 0.665 V, 100 C | 803.3 uA | 10.83 uA |
+| ss, passives 0.85 | 468.5 uA | 10.31 uA |
+| ff, passives 1.15 | 942.5 uA | 8.01 uA |
+| ff, 0.665 V, 0 C | 576.1 uA | 9.80 uA |
 
-Note that deser16 draws only about 0.1 uA of this at tt. With deser16 left out of the deck, lane_rx drew 310.0 uA.
+Note that deser16 draws only about 0.1 uA of this at tt (the first receive reset, with deser16 left out of the deck).
 
 ## Sampler trim
 

@@ -29,6 +29,7 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - The resized clk_rx draws 227 uW more at tt than the first one (401.8 against 175 uW, bench `clk_rx`, commit 16ab759), and lane_rx's idle current with ck_en low rises from 180 to 613 uA at tt (bench `rx_idle`), because the larger self-biased stages and buffers sit at mid-supply while parked.
 - clk_rx shares `vdd` with the receive data path inside `lane_rx`, so the lane's energy split cannot tell them apart, and `energy_pj` counts clk_rx at full weight while the rest of the clock lane counts at an eighth.
 - The lane bench's two Newton entries in OP_METHODS start with `optran 0 0 0`, which skips Newton's method and goes straight to ngspice's transient fallback, which the bench then rejects. Short mode at tt therefore reaches its operating point only with the last of the four methods, after about 65 CPU s of failed attempts.
+- The logic's flow is not built yet. To size its share of CI, both logic blocks were put under one wrapper and taken through the stock ASAP7 OpenROAD flow on one core beside a clean-clone `.ci/run`, outside the repository (read through read_slang, slow and fast corners, placeholder port budgets, 30 % utilisation). Synthesis to global route took 392 s, 161 s of it in clock-tree synthesis and 167 s in global routing with their repairs, and the run was stopped after 15.8 minutes of detailed routing, in its third pass with 56 violations, so a whole run takes 25 minutes or more on one core. Several stock settings failed on this netlist before that: timing-driven placement and hold repair aborted on cells whose fast and slow Liberty arcs differ (XOR2, XNOR2 and the half adder), a generated clock on the divider's register or on the inverter behind it crashed clock-tree synthesis, and without a hold multicycle on the receive 16:32 crossing the hold repair ran out of buffers. The placeholder port budgets left a setup miss of 385 ps at the slow corner and about 1400 hold buffers, which the simulated rxd and txd budgets (R15) should remove.
 
 ## Failures and fixes
 
