@@ -39,7 +39,7 @@ The lane bench first repeats the model run at its corner and takes the codes, tr
 | devices | 2789 | 2789 | 2789 | 2789 | 2789 |  |
 | CPU seconds a bit | 2.63 | 2.48 | 2.65 | 2.34 | 1.99 | plan about 4.5 |
 
-Each sampler's decision instant is its clock's rising edge plus its own lag, which the lane bench measures at its corner with bench clk_rx's lag decks. The margin row is the distance from that instant to the nearer edge of the sampler's data window, the span over which an ideal slicer sees every compared bit at least 20 mV beyond zero on its side (`doc/budget.md`, Clock path and sampling instant). With every wire load doubled the eye at the sampler input closes to 95 mVppd by 0.417 UI at ss, and the model sees only part of that (the agreement rows are judged as drawn, `doc/design_notes.md`, Model eye at doubled wire loads). The lane is still error-free there, and sampler 0 decides 0.65 ps inside the late edge of its window, because clk_rx's strong sampler-clock stages keep the clock path at 0.588 UI there against 0.456 UI at tt. `make wires2-lanes` on the same circuits gives 0 errors in 256 bits at tt and ff with doubled loads, with eyes of 186.8 mVppd by 0.657 UI and 205.1 mVppd by 0.717 UI and sampling margins of 16.5 and 14.4 ps (`doc/wire_loads.md`).
+Each sampler's decision instant is its clock's rising edge plus its own lag, which the lane bench measures at its corner with bench clk_rx's lag decks. The margin row is the distance from that instant to the nearer edge of the sampler's data window, the span over which an ideal slicer sees every compared bit at least 20 mV beyond zero on its side (`doc/budget.md`, Clock path and sampling instant). With every wire load doubled the eye at the sampler input closes to 95 mVppd by 0.417 UI at ss, and the model sees only part of that (the agreement rows are judged as drawn, `doc/design_notes.md`, Model eye at doubled wire loads). The lane is still error-free there, and sampler 0 decides 0.65 ps inside the late edge of its window, because clk_rx's strong sampler-clock stages keep the clock path at 0.588 UI there against 0.456 UI at tt. `make wires2-lanes` at commit 92f2b6d, on the same circuits, gives 0 errors in 256 bits at tt and ff with doubled loads, with eyes of 186.8 mVppd by 0.657 UI and 205.1 mVppd by 0.717 UI and sampling margins of 16.5 and 14.4 ps (`doc/wire_loads.md`).
 
 ![eye at the sampler input, long mode, ss](plots/eye_ss.png)
 
