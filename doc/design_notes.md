@@ -371,7 +371,7 @@ The bench figures of the final sizing come from `signoff sim`, one corner a run,
 - The lane at ss with doubled loads on the committed sizing is error-free over 272 compared bits. Sampler 0 now decides 0.65 ps before the late edge of its 20 mV window (-9.43 to +8.17 ps from its clock edge, lag 7.52 ps) and sampler 1 3.37 ps before it, and the least input at an instant is 22.3 mV against 9.6 mV before (`signoff sim --at wire_scale=2`, ss, commit 6aa77f2, 2.14 CPU s a bit). The eye there is unchanged at 95.0 mVppd by 0.417 UI, because the data path has no part of clk_rx. The sizing with the 8-fin pair nmos gave 1.95 ps on the same bench, but it put the clock path at tt 0.001 UI above the 0.45 UI floor of `clk_rx_delay`, so the margin at ss with doubled loads is thin either way. A larger step needs the sampler's own lag to drift less (4.7 ps at tt, 7.5 ps at ss with doubled loads) or a trained sampling phase.
 - With the strong stages the lane's and R1's operating-point search failed by every method at tt, ss and ff as drawn and at tt and ff with doubled loads, and the runs started from zero (bench `r1`, `signoff sim`, commit a9cbdd7, where the data centre tap then sat near 40 mV in R1's window). The deck converged at once with the former clk_rx and the same guess, and with any three of the four resizes, but not with all four. The 1 ns settling run that gives the guess leaves clk_rx's cross-coupled pair latched (`ya` at 6 mV, `yb` at 0.49 V at tt), because its self-bias settles through 40 kohm and 50 fF, while at DC both sit near mid-supply. ngspice's own gmin and source stepping seemed to converge from that guess, but only through its transient fallback, which the bench rejects. clk_rx's inner nodes in the guess now come from a small deck of clk_rx alone at its operating point with ck_en low, and R1 then converges by the first method at tt and ss (`signoff sim`, working tree of commit 073ef0b). At ff every method of the list still failed with that guess, on singular nodes of the transmit die and the clock channel, while gmin stepping with 1 Gohm node shunts converges in 1.7 s at ff as drawn and with doubled loads. It is now the last method, and R1 at ff starts from its operating point again with the data centre tap at 365 mV and every row met (`signoff sim`, working tree of commit efdb677). The lanes at tt, ss and ff converge by the first method in the CI run of 4a4b832.
 - In the first clean-clone `.ci/run` with the strong stages (commit 4a4b832) bench `fwd_clock` stopped at ff on "timestep too small" at 0.909 ns on a node of the clock channel, as it did before it had a 2 ps step limit, because the stronger stages make clk_rx's edges faster there. With a 1.5 ps limit the same deck runs through, and the bench meets its rows at tt, ss and ff (`signoff sim` on the working tree of that commit). Every other row of that run that was met before was met again, and the new sampling-margin rows were met.
-- Bench `deser16` failed twice with doubled wire loads on the new clk_rx (`make wires2-blocks` and `signoff sim --at wire_scale=2`, commits 6579d6c and b712237's parent). At ff the sweep's reading stopped on "time must increase", because two time points a fraction of a femtosecond apart at a breakpoint printed equal at 7 digits, so both decks now print 12. At tt the word check stopped at its initial time point on `ckd`, because source stepping behind 1 Tohm node shunts found no operating point with clk_rx's new `ckd` edges, and 100 Gohm shunts converge. The bench then meets every row at tt, ss and ff, as drawn and with doubled loads (`signoff sim`, working tree of commit b712237 with the shunt change).
+- Bench `deser16` failed twice with doubled wire loads on the new clk_rx (the sweep at ff in `signoff sim --at wire_scale=2` on commit 454ac81, and the word check at tt in `make wires2-blocks` at commit 6579d6c). At ff the sweep's reading stopped on "time must increase", because two time points a fraction of a femtosecond apart at a breakpoint printed equal at 7 digits, so both decks now print 12. At tt the word check stopped at its initial time point on `ckd`, because source stepping behind 1 Tohm node shunts found no operating point with clk_rx's new `ckd` edges, and 100 Gohm shunts converge. The bench then meets every row at tt, ss and ff, as drawn and with doubled loads (`signoff sim` on the working tree that became commit f9a035b).
 
 ### Model eye at doubled wire loads
 
