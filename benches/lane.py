@@ -930,37 +930,44 @@ def assemble(env, standins, folder):
 
 
 MODE_KEYS = ["pu_code", "pd_code", "trim0", "trim1", "deemph", "eye_height_mv", "eye_width_ui"]
-MODEL_KEYS = MODE_KEYS[:4] + ["seeds"] + MODE_KEYS[4:] + [f"{name}_short" for name in MODE_KEYS]
+RUN_KEYS = ["mode"] + MODE_KEYS[:4] + ["seeds"] + MODE_KEYS[4:]
+# a stored run of both modes, before the lane characterised its own mode alone
+BOTH_MODES_KEYS = MODE_KEYS[:4] + ["seeds"] + MODE_KEYS[4:] + [f"{name}_short" for name in MODE_KEYS]
 
 
 def mode_inputs(found, mode):
     """What the model run found for MODE, under the long-mode key names, the seeds included."""
+    if "mode" in found:
+        if found["mode"] != mode:
+            raise BenchError(f"the model run trained {found['mode']} mode, not {mode}")
+        return {name: found[name] for name in MODE_KEYS + ["seeds"]}
     suffix = "_short" if mode == "short" else ""
     return dict({name: found[name + suffix] for name in MODE_KEYS}, seeds=found["seeds"])
 
 
-def run_model(folder, log):
-    """The model bench's run at this corner, repeated: what the logic found and the model's eye.
+def run_model(folder, log, mode="long"):
+    """The model bench's run at this corner for MODE alone: what the logic found and the model's eye.
 
-    benches/model.py provides lane_inputs(folder), which characterises the
-    blocks, runs the logic on the model in FOLDER and returns a dict with
-    pu_code and pd_code (7-bit), trim0 and trim1 (6-bit registers, sign in
-    bit 5), seeds (the two samplers' mismatch seeds), deemph (long mode) and
-    eye_height_mv and eye_width_ui (the model's PRBS7 eye at the sampler
-    input, long mode), and each of these but the seeds again with the suffix
-    _short for short mode.
+    benches/model.py provides lane_inputs(folder, log, mode), which characterises
+    the blocks for that channel mode, runs the logic on the model in FOLDER and
+    returns a dict with the mode, pu_code and pd_code (7-bit), trim0 and trim1
+    (6-bit registers, sign in bit 5), seeds (the two samplers' mismatch seeds),
+    deemph, and eye_height_mv and eye_width_ui (the model's PRBS7 eye at the
+    sampler input).
 
     The model's own log goes to lane_bench.log, so that none of its lines is
     read as a figure of this bench.
     """
     import model
 
-    found = model.lane_inputs(folder, log=log.append)
-    missing = [name for name in MODEL_KEYS if name not in found]
+    found = model.lane_inputs(folder, log=log.append, mode=mode)
+    missing = [name for name in RUN_KEYS if name not in found]
     if missing:
         raise BenchError(f"the model run gave no {', '.join(missing)}")
-    log.append("model: " + ", ".join(f"{name} {found[name]!r}" for name in MODEL_KEYS))
-    return found
+    if found["mode"] != mode:
+        raise BenchError(f"the model run trained {found['mode']} mode, not {mode}")
+    log.append("model: " + ", ".join(f"{name} {found[name]!r}" for name in RUN_KEYS))
+    return {name: found[name] for name in RUN_KEYS}
 
 
 def reused_model(folder):
@@ -977,7 +984,7 @@ def reused_model(folder):
         for part in re.split(r", (?=[a-z_0-9]+ )", line[len("model: "):]):
             name, value = part.split(" ", 1)
             found[name] = ast.literal_eval(value)
-    missing = [name for name in MODEL_KEYS if name not in found]
+    missing = [name for name in (RUN_KEYS if "mode" in found else BOTH_MODES_KEYS) if name not in found]
     if missing:
         raise BenchError(f"{folder}: the reused model run has no {', '.join(missing)}")
     return found
@@ -1190,9 +1197,8 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
     if args.reuse or args.reuse_model:
         found = reused_model(folder)
     else:
-        found = run_model(folder / "model", log)
-        kept = {name: found[name] for name in MODEL_KEYS}
-        (folder / "model_inputs.json").write_text(json.dumps(kept, default=list) + "\n")
+        found = run_model(folder / "model", log, mode)
+        (folder / "model_inputs.json").write_text(json.dumps(found, default=list) + "\n")
     found = mode_inputs(found, mode)
     codes = check_codes((found["pu_code"], found["pd_code"]))
     trims, seeds, deemph = (found["trim0"], found["trim1"]), tuple(found["seeds"]), found["deemph"]

@@ -225,63 +225,106 @@ def simulate(binary, folder, params_path, log, extra=()):
                f"+trace={folder / 'trace.txt'}"] + list(extra)
     result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / "model_run.log").write_text(result.stdout)
-    values = {}
-    for line in result.stdout.splitlines():
-        match = RESULT.match(line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
     if result.returncode != 0:
         tail = "\n".join(result.stdout.splitlines()[-15:])
         raise BenchError(f"the model run failed (exit {result.returncode}):\n{tail}")
     if "MODEL_RUN_COMPLETE" not in result.stdout:
         raise BenchError("the model run stopped before its end marker")
+    return parse_results(result.stdout)
+
+
+def parse_results(text):
+    """{name: value} of the MODEL_RESULT lines in TEXT. A name printed twice is an error."""
+    values = {}
+    for line in text.splitlines():
+        match = RESULT.match(line.strip())
+        if match:
+            if match.group(1) in values:
+                raise BenchError(f"the model run printed {match.group(1)} twice")
+            values[match.group(1)] = float(match.group(2))
     return values
 
 
-REQUIRED = ["cal_done_us", "cal_done_short_us", "errors_long", "errors_short", "errors_switch", "bits_long",
-            "bits_short", "bits_switch", "code_pu", "code_pd", "trim0", "trim1", "deemph_long", "assertions",
-            "zcal_fail_long", "ocal_fail_long", "zcal_fail_short", "ocal_fail_short"]
+# what the run prints for each mode it trains from reset
+REQUIRED = {
+    "long": ["cal_done_us", "errors_long", "bits_long", "code_pu", "code_pd", "trim0", "trim1", "deemph_long",
+             "zcal_fail_long", "ocal_fail_long"],
+    "short": ["cal_done_short_us", "errors_short", "bits_short", "code_pu_short", "code_pd_short", "trim0_short",
+              "trim1_short", "deemph_short", "zcal_fail_short", "ocal_fail_short"],
+}
+SWITCH = ["errors_switch", "bits_switch"]
 
 # printed in place of the calibration time when a calibration ended in its fail bit
 CAL_FAILED_US = 60.0
 
 
-def run_model(env=None, log=print):
+def settings(values, mode):
+    """Codes, trim words and de-emphasis that the logic found in MODE, from the run's VALUES."""
+    suffix = "_short" if mode == "short" else ""
+
+    def register(name):
+        if name not in values:
+            raise BenchError(f"the model run printed no {name}")
+        value = values[name]
+        if value != int(value) or value < 0:
+            raise BenchError(f"{name} {value:g} is not a register value")
+        return int(value)
+
+    return ((register("code_pu" + suffix), register("code_pd" + suffix)),
+            (register("trim0" + suffix), register("trim1" + suffix)),
+            register("deemph_short" if mode == "short" else "deemph_long"))
+
+
+def run_model(env=None, log=print, only=None):
     """Characterise at the corner, run the logic on the model and return what it found.
 
-    Returns a dict with 'params' (the parameter file), 'codes' (pu, pd), 'trims' (two 6-bit words),
-    'deemph_long', 'eye' (model eye figures in long mode at those codes) and 'figures'.
+    ONLY, "long" or "short", characterises that channel mode alone, takes the other mode's
+    values from the model's built-in typical set and trains that mode from reset and nothing
+    else. Returns a dict with 'params' (the parameter file), 'mode', 'codes' (pu, pd), 'trims'
+    (two 6-bit words) and 'deemph' of that mode (long mode in a whole run), 'eye' (the model's
+    eye in that mode at those settings) and 'figures'.
     """
+    if only not in (None, *mp.MODES):
+        raise BenchError(f"no channel mode {only}")
     env = env or characterisation.environment()
     folder = env["folder"]
+    modes = (only,) if only else mp.MODES
     begun = os.times()
     started = begun.user + begun.system + begun.children_user + begun.children_system
-    params, figures = characterisation.characterise(env, log)
+    params, figures = characterisation.characterise(env, log, modes)
     children = os.times()
     figures["char_cpu_s"] = children.children_user + children.children_system - begun.children_user - begun.children_system
+    if only:
+        params = mp.filled(params, mp.read_typical())
+        other = [mode for mode in mp.MODES if mode != only][0]
+        log(f"{other} mode's pulse, crosstalk and clock values are the model's typical ones, "
+            f"and the logic trains {only} mode alone")
     params_path = folder / "model.params"
     mp.write(params, params_path)
 
     binary = build(folder, log)
-    values = simulate(binary, folder, params_path, log)
-    missing = [name for name in REQUIRED if name not in values]
+    values = simulate(binary, folder, params_path, log, [f"+only={only}"] if only else [])
+    wanted = [name for mode in modes for name in REQUIRED[mode]] + ["assertions"] + ([] if only else SWITCH)
+    missing = [name for name in wanted if name not in values]
     if missing:
         raise BenchError(f"the model run printed no {', '.join(missing)}")
-    codes = (int(values["code_pu"]), int(values["code_pd"]))
-    trims = (int(values["trim0"]), int(values["trim1"]))
-    deemph = int(values["deemph_long"])
+    mode = only or "long"
+    codes, trims, deemph = settings(values, mode)
 
     # A calibration that fails loads default codes and still finishes, so it counts as never done.
-    failed = [name for name in ("zcal_fail_long", "ocal_fail_long", "zcal_fail_short", "ocal_fail_short")
-              if values[name]]
+    flags = [f"{kind}_fail_{one}" for one in modes for kind in ("zcal", "ocal")]
+    failed = [name for name in flags if values[name]]
     if failed:
         log(f"calibration failed ({', '.join(failed)}): cal_done_us is given as {CAL_FAILED_US}")
-    figures["cal_done_us"] = CAL_FAILED_US if failed else max(values["cal_done_us"], values["cal_done_short_us"])
-    for name in ("errors_long", "errors_short", "errors_switch"):
-        figures[name] = values[name]
-    figures["bits"] = min(values["bits_long"], values["bits_short"], values["bits_switch"])
+    times = [values["cal_done_short_us" if one == "short" else "cal_done_us"] for one in modes]
+    figures["cal_done_us"] = CAL_FAILED_US if failed else max(times)
+    for one in modes:
+        figures[f"errors_{one}"] = values[f"errors_{one}"]
+    if not only:
+        figures["errors_switch"] = values["errors_switch"]
+    figures["bits"] = min(values[name] for name in ["bits_long", "bits_short", "bits_switch"] if name in wanted)
     figures["model_assertions"] = values["assertions"]
-    for name in ("zcal_fail_long", "ocal_fail_long", "zcal_fail_short", "ocal_fail_short"):
+    for name in flags:
         figures[name] = values[name]
     figures["code_pu"], figures["code_pd"] = codes
     figures["trim0"] = mp.sign_magnitude(trims[0])
@@ -290,65 +333,80 @@ def run_model(env=None, log=print):
     impedances, _ = characterisation.driver_impedance(env, [codes], "driver_found", capacitance=False)
     figures["zdrv_pu_ohm"], figures["zdrv_pd_ohm"] = impedances[0]
 
-    eye = model_eye(params, "long", codes[0], codes[1], deemph, trims)
+    eye = model_eye(params, mode, codes[0], codes[1], deemph, trims)
     figures.update(eye)
     finished = os.times()
     figures["model_cpu_s"] = (finished.user + finished.system + finished.children_user + finished.children_system
                               - started)
-    return {"params": params_path, "codes": codes, "trims": trims, "deemph_long": deemph,
+    return {"params": params_path, "mode": mode, "codes": codes, "trims": trims, "deemph": deemph,
             "eye": eye, "figures": figures}
 
 
-def lane_inputs(folder, log=print):
-    """The model bench's run, repeated by the lane bench in its own FOLDER.
+def lane_inputs(folder, log=print, mode="long"):
+    """The model bench's run for one channel MODE, repeated by the lane bench in its own FOLDER.
 
-    Returns pu_code and pd_code (7-bit), trim0 and trim1 (6-bit words, sign in bit 5), seeds
-    (the mismatch seeds of samplers 0 and 1), deemph (long mode) and the model's PRBS7 eye at the
-    sampler input in long mode (eye_height_mv, eye_width_ui), with every figure under 'figures'.
-    The same keys with the suffix _short hold what the logic found after its reset and
-    calibration in short mode, and the model's eye at those settings.
+    Only MODE is characterised and trained. Returns the mode, pu_code and pd_code (7-bit),
+    trim0 and trim1 (6-bit words, sign in bit 5), seeds (the mismatch seeds of samplers 0 and
+    1), deemph and the model's PRBS7 eye at the sampler input in that mode (eye_height_mv,
+    eye_width_ui), with every figure under 'figures'.
     """
-    result = run_model(characterisation.environment(folder), log)
-    found = {
+    result = run_model(characterisation.environment(folder), log, only=mode)
+    return {
+        "mode": mode,
         "pu_code": result["codes"][0],
         "pd_code": result["codes"][1],
         "trim0": result["trims"][0],
         "trim1": result["trims"][1],
         "seeds": characterisation.SAMPLER_SEEDS,
-        "deemph": result["deemph_long"],
+        "deemph": result["deemph"],
         "eye_height_mv": result["eye"]["eye_prbs7_mvppd"],
         "eye_width_ui": result["eye"]["eye_prbs7_ui"],
         "figures": result["figures"],
     }
 
-    # run_model keeps only the long-mode settings, so the short-mode ones come from its log
-    names = {"code_pu_short": "pu_code", "code_pd_short": "pd_code", "trim0_short": "trim0",
-             "trim1_short": "trim1", "deemph_short": "deemph"}
-    printed = {}
-    for line in (Path(folder) / "model_run.log").read_text().splitlines():
-        match = RESULT.match(line.strip())
-        if match and match.group(1) in names:
-            if match.group(1) in printed:
-                raise BenchError(f"the model run printed {match.group(1)} twice")
-            printed[match.group(1)] = match.group(2)
-    missing = [name for name in names if name not in printed]
+
+def run_trim(env=None, log=print):
+    """Both samplers characterised at the corner, and the logic's long-mode training on the model.
+
+    Every other block takes the model's typical values, so this is the shortest run in which
+    the logic trims the samplers that the transistors give.
+    """
+    env = env or characterisation.environment()
+    folder = env["folder"]
+    begun = os.times()
+    params, figures = characterisation.characterise_samplers(env, log)
+    params = mp.filled(dict(params, vdd_v=env["vdd"]), mp.read_typical())
+    log("every value but the samplers' is the model's typical one")
+    params_path = folder / "model.params"
+    mp.write(params, params_path)
+
+    binary = build(folder, log)
+    values = simulate(binary, folder, params_path, log, ["+only=long"])
+    missing = [name for name in REQUIRED["long"] + ["assertions"] if name not in values]
     if missing:
         raise BenchError(f"the model run printed no {', '.join(missing)}")
-    short = {}
-    for name, key in names.items():
-        if not re.fullmatch(r"[0-9]+", printed[name]):
-            raise BenchError(f"{name} {printed[name]} is not a register value")
-        short[key] = int(printed[name])
-    eye = model_eye(mp.read(result["params"]), "short", short["pu_code"], short["pd_code"], short["deemph"])
-    short["eye_height_mv"] = eye["eye_prbs7_mvppd"]
-    short["eye_width_ui"] = eye["eye_prbs7_ui"]
-    found.update({f"{key}_short": value for key, value in short.items()})
-    return found
+    _, trims, _ = settings(values, "long")
+    failed = [name for name in ("zcal_fail_long", "ocal_fail_long") if values[name]]
+    if failed:
+        log(f"calibration failed ({', '.join(failed)}): cal_done_us is given as {CAL_FAILED_US}")
+    figures["cal_done_us"] = CAL_FAILED_US if failed else values["cal_done_us"]
+    figures["ocal_fail"] = values["ocal_fail_long"]
+    figures["trim0"] = mp.sign_magnitude(trims[0])
+    figures["trim1"] = mp.sign_magnitude(trims[1])
+    left = residual_offsets_mv(params, trims)
+    figures["offset_left0_mv"], figures["offset_left1_mv"] = left
+    figures["offset_left_mv"] = max(abs(value) for value in left)
+    finished = os.times()
+    figures["trim_cpu_s"] = (finished.user + finished.system + finished.children_user + finished.children_system
+                             - begun.user - begun.system - begun.children_user - begun.children_system)
+    return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--typical", metavar="PARAMS", help="write model/typical_params.svh from a parameter file")
+    parser.add_argument("--trim-only", action="store_true",
+                        help="characterise only the samplers and train long mode on the model")
     args = parser.parse_args(argv)
     if args.typical:
         params = mp.read(args.typical)
@@ -356,12 +414,12 @@ def main(argv=None):
         return 0
 
     try:
-        result = run_model()
+        figures = run_trim() if args.trim_only else run_model()["figures"]
     except (ngspice.SimulationError, mc.MeasureError, ValueError, characterisation.CharacterisationError,
             mismatch.MismatchError, BenchError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
-    for name, value in result["figures"].items():
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -664,8 +664,12 @@ def replica_conductance(env):
     return out
 
 
-def characterise(env, log=print):
-    """Every model parameter at this corner, with the figures the bench prints."""
+def characterise(env, log=print, modes=mp.MODES):
+    """Every model parameter at this corner, with the figures the bench prints.
+
+    Only the channel modes in MODES get their pulse and clock decks. The other mode's values
+    are left out, and the caller must fill them before the set is written.
+    """
     vdd = env["vdd"]
     params = dict(mp.STATED)
     params["vdd_v"] = vdd
@@ -706,7 +710,7 @@ def characterise(env, log=print):
     figures["edge_jitter_ps"] = 1e12 * spread
     figures["edge_fit_left_ps"] = 1e12 * left
 
-    for mode in mp.MODES:
+    for mode in modes:
         responses = pulse_responses(env, mode, z, c_out,
                                     (int(params["char_code_pu"]), int(params["char_code_pd"])))
         for kind, samples in responses.items():
@@ -722,6 +726,18 @@ def characterise(env, log=print):
         figures[f"pulse_peak_{mode}_mv"] = 1e3 * float(np.max(responses["pulse"]))
         log(f"{mode}: pulse peak {figures[f'pulse_peak_{mode}_mv']:.1f} mV, clock crossing "
             f"{params[f'clock_cross_{mode}_ps']:.1f} ps, clock path {params[f'clk_delay_{mode}_ps']:.1f} ps")
+
+    sampler_params, sampler_figures = characterise_samplers(env, log)
+    params.update(sampler_params)
+    figures.update(sampler_figures)
+    if tuple(modes) == tuple(mp.MODES):
+        mp.check(params)
+    return params, figures
+
+
+def characterise_samplers(env, log=print):
+    """Trim curve and seeded offsets of both samplers, as model parameters and printed figures."""
+    params, figures = {}, {}
 
     # the trim curve on a sampler without mismatch, then each seeded sampler's own offset at code 0
     holder = cell_file(env["netlist"], "sa_sampler")
@@ -739,7 +755,6 @@ def characterise(env, log=print):
     figures["trim_minus_mv"] = float(curve[32 + 31] - curve[0])
     log("samplers: " + ", ".join(f"{c:+d} adds {a:.1f} mV" for c, a in zip(TRIM_CODES, added))
         + f"; seeds {SAMPLER_SEEDS[0]} and {SAMPLER_SEEDS[1]} add {added[-2]:.1f} and {added[-1]:.1f} mV")
-    mp.check(params)
     return params, figures
 
 

@@ -1,6 +1,7 @@
 """Parameter set of the real-number model: names, the text file and the built-in typical values."""
 
 import math
+import re
 from pathlib import Path
 
 UI_PS = 62.5
@@ -119,6 +120,43 @@ def write_typical(params, path, run):
         lines.append(f"  for (int k = 0; k < {count}; k++) values[$sformatf(\"{prefix}_%0d\", k)] = typical_{prefix}[k];")
     lines += ["endfunction", ""]
     Path(path).write_text("\n".join(lines))
+
+
+TYPICAL = Path(__file__).resolve().parents[1] / "model" / "typical_params.svh"
+
+
+def read_typical(path=TYPICAL):
+    """The built-in typical values, read back from the include that write_typical made."""
+    path = Path(path)
+    if not path.exists():
+        raise ParameterError(f"{path}: missing")
+    text = path.read_text()
+    params = {}
+    for prefix, count, body in re.findall(r"real typical_(\w+)\[(\d+)\] = '\{(.*?)\};", text, re.S):
+        numbers = [field.strip() for field in body.split(",")]
+        if len(numbers) != int(count):
+            raise ParameterError(f"{path}: typical_{prefix} holds {len(numbers)} values, not {count}")
+        for k, number in enumerate(numbers):
+            params[f"{prefix}_{k}"] = _number(path, number)
+    for name, number in re.findall(r'^\s*values\["(\w+)"\] = ([^;]*);', text, re.M):
+        params[name] = _number(path, number)
+    check(params)
+    return params
+
+
+def _number(path, text):
+    try:
+        return float(text)
+    except ValueError:
+        raise ParameterError(f"{path}: {text!r} is no number") from None
+
+
+def filled(params, typical):
+    """PARAMS with every value that they lack taken from TYPICAL."""
+    out = dict(typical)
+    out.update(params)
+    check(out)
+    return out
 
 
 def sign_magnitude(code):

@@ -1,8 +1,9 @@
 // Model bench: the bundle engine and one lane controller from reset on the real-number model.
 //
 // The lane calibrates in long mode and runs PRBS7, switches to short mode and back without
-// retraining, and is then reset and calibrated once more in short mode. Figures are printed as
-// MODEL_RESULT lines for benches/model.py, and a training trace can be written with +trace=FILE.
+// retraining, and is then reset and calibrated once more in short mode. With +only=long or
+// +only=short it trains and checks that one mode from reset and nothing else. Figures are printed
+// as MODEL_RESULT lines for benches/model.py, and a training trace can be written with +trace=FILE.
 
 `timescale 1ps / 1fs
 
@@ -179,10 +180,35 @@ module model_bench;
     errors = value;
   endtask
 
+  task automatic train_short();
+    real done_short;
+    longint errors, bits;
+    channel_long = 1'b0;
+    reset_lane(1'b0);
+    calibrate("short", done_short);
+    close_trace();
+    bus_write(CTRL, PRBS7_ON);
+    wait_ns(200);
+    prbs_window(errors, bits);
+    $display("MODEL_RESULT cal_done_short_us %0.4f", done_short);
+    $display("MODEL_RESULT code_pu_short %0d", zpu_en);
+    $display("MODEL_RESULT code_pd_short %0d", zpd_en);
+    $display("MODEL_RESULT trim0_short %0d", trim0);
+    $display("MODEL_RESULT trim1_short %0d", trim1);
+    $display("MODEL_RESULT deemph_short %0d", deemph);
+    $display("MODEL_RESULT errors_short %0d", errors);
+    $display("MODEL_RESULT bits_short %0d", bits);
+  endtask
+
+  task automatic close_trace();
+    if (trace != 0) begin
+      $fclose(trace);
+      trace = 0;
+    end
+  endtask
+
   initial begin
-    real done_long, done_short;
-    longint errors, bits, errors_a, bits_a, errors_b, bits_b;
-    string trace_path;
+    string trace_path, only;
     int value;
 
     if ($value$plusargs("bits=%d", value)) bits_wanted = value;
@@ -194,14 +220,29 @@ module model_bench;
       trace = $fopen(trace_path, "w");
       if (trace == 0) $fatal(1, "cannot write %s", trace_path);
     end
+    only = "";
+    if ($value$plusargs("only=%s", only) && only != "long" && only != "short")
+      $fatal(1, "+only takes long or short, not %s", only);
 
-    // long mode from reset
+    if (only == "short") train_short();
+    else begin
+      train_long();
+      if (only != "long") begin
+        switch_modes();
+        train_short();
+      end
+    end
+    $display("MODEL_RESULT assertions %0d", lane_failures + replica_failures);
+    $display("MODEL_RUN_COMPLETE");
+    $finish;
+  end
+
+  task automatic train_long();
+    real done_long;
+    longint errors, bits;
     reset_lane(1'b1);
     calibrate("long", done_long);
-    if (trace != 0) begin
-      $fclose(trace);
-      trace = 0;
-    end
+    close_trace();
     $display("MODEL_RESULT cal_done_us %0.4f", done_long);
     $display("MODEL_RESULT code_pu %0d", zpu_en);
     $display("MODEL_RESULT code_pd %0d", zpd_en);
@@ -214,8 +255,11 @@ module model_bench;
     prbs_window(errors, bits);
     $display("MODEL_RESULT errors_long %0d", errors);
     $display("MODEL_RESULT bits_long %0d", bits);
+  endtask
 
-    // to short mode and back: the termination goes off before the short channel and on after the long one
+  // to short mode and back: the termination goes off before the short channel and on after the long one
+  task automatic switch_modes();
+    longint errors_a, bits_a, errors_b, bits_b;
     bus_write(MODE, 32'd0);
     wait_ns(10);
     channel_long = 1'b0;
@@ -228,27 +272,7 @@ module model_bench;
     $display("MODEL_RESULT errors_switch %0d", errors_a + errors_b);
     $display("MODEL_RESULT bits_switch %0d", bits_a < bits_b ? bits_a : bits_b);
     $display("model: %0d errors in short mode after the switch, %0d back in long mode", errors_a, errors_b);
-
-    // short mode from reset
-    channel_long = 1'b0;
-    reset_lane(1'b0);
-    calibrate("short", done_short);
-    bus_write(CTRL, PRBS7_ON);
-    wait_ns(200);
-    prbs_window(errors, bits);
-    $display("MODEL_RESULT cal_done_short_us %0.4f", done_short);
-    $display("MODEL_RESULT code_pu_short %0d", zpu_en);
-    $display("MODEL_RESULT code_pd_short %0d", zpd_en);
-    $display("MODEL_RESULT trim0_short %0d", trim0);
-    $display("MODEL_RESULT trim1_short %0d", trim1);
-    $display("MODEL_RESULT deemph_short %0d", deemph);
-    $display("MODEL_RESULT errors_short %0d", errors);
-    $display("MODEL_RESULT bits_short %0d", bits);
-
-    $display("MODEL_RESULT assertions %0d", lane_failures + replica_failures);
-    $display("MODEL_RUN_COMPLETE");
-    $finish;
-  end
+  endtask
 
   // a run that hangs ends here and lacks its end marker
   initial begin

@@ -342,16 +342,14 @@ class FakeModel:
         self.found = found
         self.folders = []
 
-    def lane_inputs(self, folder, log=print):
-        self.folders.append(folder)
+    def lane_inputs(self, folder, log=print, mode="long"):
+        self.folders.append((folder, mode))
         log("code_pu = 60")
         return self.found
 
 
-MODEL_FOUND = {"pu_code": 60, "pd_code": 58, "trim0": 35, "trim1": 3, "seeds": (1, 2), "deemph": 4,
-               "eye_height_mv": 180.0, "eye_width_ui": 0.7,
-               "pu_code_short": 61, "pd_code_short": 59, "trim0_short": 36, "trim1_short": 5,
-               "deemph_short": 0, "eye_height_mv_short": 420.0, "eye_width_ui_short": 0.85}
+MODEL_FOUND = {"mode": "long", "pu_code": 60, "pd_code": 58, "trim0": 35, "trim1": 3, "seeds": (1, 2),
+               "deemph": 4, "eye_height_mv": 180.0, "eye_width_ui": 0.7}
 
 
 def test_run_model_keeps_its_log_and_checks_the_keys(monkeypatch, tmp_path):
@@ -359,10 +357,12 @@ def test_run_model_keeps_its_log_and_checks_the_keys(monkeypatch, tmp_path):
     monkeypatch.setitem(sys.modules, "model", fake)
     log = []
     found = lane.run_model(tmp_path, log)
-    assert found["pu_code"] == 60 and fake.folders == [tmp_path]
-    assert "code_pu = 60" in log and log[-1].startswith("model: pu_code 60")
+    assert found["pu_code"] == 60 and fake.folders == [(tmp_path, "long")]
+    assert "code_pu = 60" in log and log[-1].startswith("model: mode 'long', pu_code 60")
+    with pytest.raises(lane.BenchError, match="long mode, not short"):
+        lane.run_model(tmp_path, [], "short")
 
-    for name in ("seeds", "deemph", "eye_width_ui", "trim1_short", "deemph_short"):
+    for name in ("mode", "seeds", "deemph", "eye_width_ui", "trim1"):
         broken = dict(MODEL_FOUND)
         del broken[name]
         monkeypatch.setitem(sys.modules, "model", FakeModel(broken))
@@ -377,6 +377,7 @@ def test_reused_model_from_json_or_log(monkeypatch, tmp_path):
     (tmp_path / "lane_bench.log").write_text("\n".join(log) + "\n")
     found = lane.reused_model(tmp_path)
     assert found["eye_height_mv"] == 180.0 and tuple(found["seeds"]) == (1, 2) and found["trim0"] == 35
+    assert found["mode"] == "long"
     (tmp_path / "model_inputs.json").write_text('{"pu_code": 61}')
     with pytest.raises(lane.BenchError, match="pd_code"):
         lane.reused_model(tmp_path)

@@ -95,45 +95,50 @@ def test_mode_inputs_fail_without_the_short_keys():
         lane.mode_inputs(found, "short")
 
 
-def fake_model_run(monkeypatch, tmp_path, log_name):
-    shutil.copy(CASES / log_name, tmp_path / "model_run.log")
-    eyes = []
-
-    def run_model(env, log):
-        return {"params": tmp_path / "model.params", "codes": (58, 57), "trims": (2, 7), "deemph_long": 4,
-                "eye": {"eye_prbs7_mvppd": 229.0, "eye_prbs7_ui": 0.74}, "figures": {}}
-
-    def model_eye(params, mode, code_pu, code_pd, deemph):
-        eyes.append((mode, code_pu, code_pd, deemph))
-        return {"eye_prbs7_mvppd": 600.0 + code_pu, "eye_prbs7_ui": 0.9}
-
-    monkeypatch.setattr(model, "run_model", run_model)
-    monkeypatch.setattr(model, "model_eye", model_eye)
-    monkeypatch.setattr(model.characterisation, "environment", lambda folder: {"folder": folder})
-    monkeypatch.setattr(model.mp, "read", lambda path: {})
-    return eyes
-
-
-def test_lane_inputs_read_the_short_mode_settings(monkeypatch, tmp_path):
-    eyes = fake_model_run(monkeypatch, tmp_path, "model_run.log")
-    found = model.lane_inputs(tmp_path, log=lambda line: None)
-    assert (found["pu_code"], found["pd_code"], found["trim1"], found["deemph"]) == (58, 57, 7, 4)
-    assert (found["pu_code_short"], found["pd_code_short"]) == (59, 56)
-    assert (found["trim0_short"], found["trim1_short"], found["deemph_short"]) == (3, 39, 0)
-    assert eyes == [("short", 59, 56, 0)]
-    assert found["eye_height_mv_short"] == 659.0 and found["eye_width_ui_short"] == 0.9
-    assert set(lane.MODEL_KEYS) <= set(found)
+def test_settings_pick_the_registers_of_each_mode():
+    values = model.parse_results((CASES / "model_run.log").read_text())
+    assert model.settings(values, "short") == ((59, 56), (3, 39), 0)
+    assert model.settings(values, "long") == ((58, 57), (2, 7), 4)
 
 
 @pytest.mark.parametrize("log_name, message", [
     ("model_run_missing.log", "trim1_short"),
     ("model_run_garbled.log", "trim0_short"),
-    ("model_run_twice.log", "twice"),
 ])
-def test_lane_inputs_fail_on_a_missing_or_garbled_short_result(monkeypatch, tmp_path, log_name, message):
-    fake_model_run(monkeypatch, tmp_path, log_name)
+def test_settings_fail_on_a_missing_or_garbled_short_result(log_name, message):
+    values = model.parse_results((CASES / log_name).read_text())
     with pytest.raises(model.BenchError, match=message):
-        model.lane_inputs(tmp_path, log=lambda line: None)
+        model.settings(values, "short")
+
+
+def test_a_result_printed_twice_fails():
+    with pytest.raises(model.BenchError, match="twice"):
+        model.parse_results((CASES / "model_run_twice.log").read_text())
+
+
+def test_lane_inputs_train_the_lanes_own_mode(monkeypatch, tmp_path):
+    calls = []
+
+    def run_model(env, log, only=None):
+        calls.append(only)
+        return {"params": tmp_path / "model.params", "mode": only, "codes": (59, 56), "trims": (3, 39),
+                "deemph": 0, "eye": {"eye_prbs7_mvppd": 659.0, "eye_prbs7_ui": 0.9}, "figures": {}}
+
+    monkeypatch.setattr(model, "run_model", run_model)
+    monkeypatch.setattr(model.characterisation, "environment", lambda folder: {"folder": folder})
+    found = model.lane_inputs(tmp_path, log=lambda line: None, mode="short")
+    assert calls == ["short"]
+    assert found["mode"] == "short" and (found["pu_code"], found["pd_code"]) == (59, 56)
+    assert (found["trim0"], found["trim1"], found["deemph"]) == (3, 39, 0)
+    assert found["eye_height_mv"] == 659.0 and found["eye_width_ui"] == 0.9
+    assert set(lane.RUN_KEYS) <= set(found)
+
+
+def test_mode_inputs_of_a_one_mode_run_refuse_the_other_mode():
+    found = dict(lane.mode_inputs(FOUND, "short"), mode="short")
+    assert lane.mode_inputs(found, "short")["pu_code"] == 59
+    with pytest.raises(lane.BenchError, match="short mode, not long"):
+        lane.mode_inputs(found, "long")
 
 
 # receive pad extremes

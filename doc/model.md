@@ -105,7 +105,9 @@ The eyes take 4 pre-cursors and 40 post-cursors (2.5 ns), where the long channel
 
 Each run leaves `trace.txt` in its folder, the calibration steps from reset. `benches/model_trace.py TRACE PNG` plots it.
 
-The lane bench repeats the model run through `lane_inputs(folder)` in `benches/model.py`, which returns `pu_code`, `pd_code`, `trim0`, `trim1` (6-bit words), `seeds` (the samplers' mismatch seeds), `deemph`, `eye_height_mv` and `eye_width_ui` (the PRBS7 eye) and every figure under `figures`.
+The lane bench repeats the model run for its own channel mode through `lane_inputs(folder, log, mode)` in `benches/model.py`. Only that mode's pulse and clock decks run, the other mode's values come from the model's typical set (`model/typical_params.svh`), and the model bench is started with `+only=long` or `+only=short`, so it trains that mode from reset and skips the mode switch and the other bring-up. This saves the two decks of the other mode (about 45 CPU s at tt) and most of the model run. It returns the mode, `pu_code`, `pd_code`, `trim0`, `trim1` (6-bit words), `seeds` (the samplers' mismatch seeds), `deemph`, `eye_height_mv` and `eye_width_ui` (the PRBS7 eye) and every figure under `figures`. At tt the short-mode run gives the same codes, trims and model eye as the whole model bench.
+
+The command bench `model_trim` (`benches/model.py --trim-only`) runs only the `samplers` deck at its corner, takes every other value from the typical set and trains long mode. Its row `trim_calibration_time` holds the calibration to 20 us as `calibration_time` does. A trim DAC wired backwards fails it in under a minute a corner, where the whole model bench takes several, so the planted fault `trim_reversed` is aimed at it.
 
 ## Agreement with the transistor lane
 
