@@ -40,6 +40,8 @@ DATA_WIRE_UM = 40
 # mismatch seeds of samplers 0 and 1, shared with the lane bench
 SAMPLER_SEEDS = (1, 2)
 CLOCK_WIRE_UM = 20
+# ser16's run of ones that gives the data pulse
+RUN_BITS = 16
 
 
 class CharacterisationError(RuntimeError):
@@ -265,6 +267,23 @@ def source_pair(name, p, n, z, c_out, launches, vdd, width=UI):
         f"R{name}n {name}_sn {n} {z:.6g}",
         f"C{name}op {p} 0 {c_out:.6g}",
         f"C{name}on {n} 0 {c_out:.6g}",
+    ]
+
+
+def aggressor_pair(name, p, n, launches, vdd):
+    """A neighbouring lane as the lane bench sends it: one-UI pulses from LAUNCHES behind its source resistance."""
+    import lane
+
+    high = [(0.0, 0.0)]
+    for t in launches:
+        high += [(t - lane.EDGE / 2, 0.0), (t + lane.EDGE / 2, vdd),
+                 (t + UI - lane.EDGE / 2, vdd), (t + UI + lane.EDGE / 2, 0.0)]
+    low = [(t, vdd - v) for t, v in high]
+    return [
+        f"V{name}p {name}_sp 0 {pwl(high)}",
+        f"V{name}n {name}_sn 0 {pwl(low)}",
+        f"R{name}p {name}_sp {p} {lane.R_SOURCE:g}",
+        f"R{name}n {name}_sn {n} {lane.R_SOURCE:g}",
         f"Cpad_{name}p {p} 0 {{150f*cscale}}",
         f"Cpad_{name}n {n} 0 {{150f*cscale}}",
     ]
@@ -274,7 +293,7 @@ def aggressor_far_end(mode, name, p, n):
     lines = [f"Cpad_{name}p {p} 0 {{150f*cscale}}", f"Cpad_{name}n {n} 0 {{150f*cscale}}"]
     if mode == "long":
         lines += [f"R{name}p {p} {name}_ct {{50*rscale}}", f"R{name}n {n} {name}_ct {{50*rscale}}",
-                  f"R{name}ct {name}_ct mid 10k"]
+                  f"C{name}ct {name}_ct 0 {{300f*cscale}}", f"R{name}ct {name}_ct mid 10k"]
     return lines
 
 
@@ -285,23 +304,185 @@ def parked_samplers(env, p, n):
             for k in range(2)] + [f"Cq{k} q{k} 0 1f\nCqb{k} qb{k} 0 1f" for k in range(2)]
 
 
-def data_driver(env, launch, codes):
-    """The transistor driver at CODES behind the bench pre-driver, sending one 1 from LAUNCH on txp."""
-    import driver
+def stream_sources(bits, first, vdd):
+    """PWL points of ser_mux4's four input streams that send BITS in the slots from FIRST on.
+
+    Stream k leaves in the slot that phase k + 1 opens, so FIRST must be such a slot of stream
+    0. A stream is inverted and captured two UI before its slot, so each level is held for the
+    four UI around that capture.
+    """
+    streams = [[(0.0, vdd)] for _ in range(4)]
+    for j, bit in enumerate(list(bits) + [0] * 4):
+        stream = streams[j % 4]
+        change = first + (j - 4) * UI
+        level = 0.0 if bit else vdd
+        if level != stream[-1][1]:
+            stream += [(change, stream[-1][1]), (change + SOURCE_EDGE, level)]
+    return streams
+
+
+def phase_points(k, stop, vdd):
+    """PWL points of the lane bench's phase K up to STOP, held at its level from there on."""
+    import lane
+
+    period = 4 * UI
+    rise = (lane.T_CK0 + k * UI) % period
+    high = (-rise) % period < period / 2
+    points = [(0.0, vdd if high else 0.0)]
+    edge = rise if not high else (rise + period / 2) % period
+    while edge + lane.EDGE / 2 < stop:
+        level = points[-1][1]
+        points += [(edge - lane.EDGE / 2, level), (edge + lane.EDGE / 2, vdd - level)]
+        edge += period / 2
+    return points
+
+
+def stream_sources(bits, first, vdd):
+    """PWL points of ser_mux4's four input streams that send BITS in the slots from FIRST on.
+
+    Stream k leaves in the slot that phase k + 1 opens, so FIRST must be such a slot of stream
+    0. A stream is inverted and captured two UI before its slot, so each level is held for the
+    four UI around that capture.
+    """
+    streams = [[(0.0, vdd)] for _ in range(4)]
+    for j, bit in enumerate(list(bits) + [0] * 4):
+        stream = streams[j % 4]
+        change = first + (j - 4) * UI
+        level = 0.0 if bit else vdd
+        if level != stream[-1][1]:
+            stream += [(change, stream[-1][1]), (change + SOURCE_EDGE, level)]
+    return streams
+
+
+# the transmit die as lane_tx and ser16 wire it, read from their netlists
+
+def subckt_body(path, name):
+    """Port list and element lines of subcircuit NAME in PATH, continuations joined, comments dropped."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1] == name:
+            body = []
+            for element in lines[index + 1:]:
+                if element.split()[0].lower() == ".ends":
+                    return [f for f in fields[2:] if "=" not in f], body
+                body.append(element)
+            break
+    raise CharacterisationError(f"{path} holds no complete subcircuit {name}")
+
+
+def instance_nets(line, ports):
+    """Port to net of an X line against the cell's PORTS."""
+    fields = [f for f in line.split()[1:] if "=" not in f]
+    nets, cell = fields[:-1], fields[-1]
+    if len(nets) != len(ports):
+        raise CharacterisationError(f"{line.split()[0]}: {len(nets)} nets for the {len(ports)} ports of {cell}")
+    return dict(zip(ports, nets))
+
+
+def find_instance(body, cell, nets=()):
+    """The one X line of CELL in BODY that reaches every net in NETS."""
+    found = [line for line in body if line[0] in "xX" and [f for f in line.split() if "=" not in f][-1] == cell
+             and set(nets) <= set(line.split()[1:])]
+    if len(found) != 1:
+        raise CharacterisationError(f"{len(found)} instances of {cell} on {', '.join(nets) or 'any net'}, one expected")
+    return found[0]
+
+
+def capacitor_loads(body, nets, ground, prefix):
+    """The capacitors of BODY from a net in NETS (a dict of net to deck net) to GROUND, on the deck's nets."""
+    out = []
+    for line in body:
+        fields = line.split()
+        if fields[0][0] not in "cC" or len(fields) < 4:
+            continue
+        a, b = fields[1], fields[2]
+        if b in nets and a == ground:
+            a, b = b, a
+        if a in nets and b == ground:
+            out.append(f"C{prefix}_{fields[0][1:]} {nets[a]} 0 {' '.join(fields[3:])}")
+    return out
+
+
+def lane_tx_loads(nets):
+    """The capacitors that lane_tx puts on NETS (its own net names), each from the net to ground."""
+    _, body = subckt_body(ROOT / "spice" / "lane_tx.sp", "lane_tx")
+    return capacitor_loads(body, {net: net for net in nets}, "vss", "tx")
+
+
+def transmit_die(env):
+    """ser16's last stage with every load that lane_tx and ser16 put on the phases, d, db and the pads.
+
+    Returns the deck lines of the stage and its loads, on the nets s0..s3 (the streams it
+    takes), ck0..ck3, d, db, txp and txn. The stage is the ser_mux4 of ser16 that drives the
+    nets lane_tx takes to the data driver's d and db, so a changed netlist moves the deck.
+    """
+    driver_ports = subckt_ports(ROOT / "spice" / "sst_driver.sp", "sst_driver")
+    ser_ports, ser_body = subckt_body(ROOT / "spice" / "ser16.sp", "ser16")
+    _, tx_body = subckt_body(ROOT / "spice" / "lane_tx.sp", "lane_tx")
+    driver = instance_nets(find_instance(tx_body, "sst_driver", ["txp", "txn"]), driver_ports)
+    serialiser = instance_nets(find_instance(tx_body, "ser16", [driver["d"], driver["db"]]), ser_ports)
+    inside = {net: port for port, net in serialiser.items()}
+    phases = [f"ck{k}" for k in range(4)]
+    if any(serialiser.get(net) != net for net in phases):
+        raise CharacterisationError("lane_tx does not take its phases to ser16's ck0 to ck3")
+
+    # on the deck: lane_tx's d, db, pads and phases keep their names
+    deck = {driver["d"]: "d", driver["db"]: "db", "txp": "txp", "txn": "txn"}
+    deck.update({net: net for net in phases})
+    inner = {inside[driver["d"]]: "d", inside[driver["db"]]: "db"}
+    inner.update({net: net for net in phases})
+    mux_ports = subckt_ports(env["netlist"], "ser_mux4")
+    stage = instance_nets(find_instance(ser_body, "ser_mux4", list(inner)[:2]), mux_ports)
+    streams = [stage[f"d{k}"] for k in range(4)]
+    for port, net in stage.items():
+        if port not in [f"d{k}" for k in range(4)] and net not in inner and net not in ("vdd", "vss"):
+            raise CharacterisationError(f"ser16's last stage has {port} on {net}, which the deck does not drive")
+    mapped = {**inner, **{net: f"s{k}" for k, net in enumerate(streams)}, "vdd": "vdd", "vss": "0"}
+    lines = ["Xlast " + " ".join(mapped[stage[port]] for port in mux_ports) + " ser_mux4"]
+    outputs = {inside[driver["d"]], inside[driver["db"]]}
+    others = [line for line in ser_body if line[0] not in "cC" and set(line.split()[1:]) & outputs]
+    others = [line for line in others if line != find_instance(ser_body, "ser_mux4", list(outputs))]
+    if others:
+        raise CharacterisationError(f"ser16 has more than its last stage on d and db: {others[0].split()[0]}")
+    lines += capacitor_loads(ser_body, inner, "vss", "ser")
+    lines += capacitor_loads(tx_body, deck, "vss", "tx")
+    return lines
+
+
+def data_driver(env, launch, codes, bits):
+    """The transistor driver at CODES behind ser16's last stage, sending BITS on txp from the first slot after LAUNCH.
+
+    Returns the deck lines and the start of that slot, the rising edge of the phase that opens it.
+    The lane bench's phases run until the last bit has left and then stop, which keeps the
+    mux quiet, and cheap, for the rest of the deck.
+    """
+    import lane
 
     vdd = env["vdd"]
-    high = [(0.0, 0.0), (launch - SOURCE_EDGE / 2, 0.0), (launch + SOURCE_EDGE / 2, vdd),
-            (launch + UI - SOURCE_EDGE / 2, vdd), (launch + UI + SOURCE_EDGE / 2, 0.0)]
-    low = [(t, vdd - v) for t, v in high]
+    opens = lane.T_CK0 + UI
+    first = opens + 4 * UI * math.ceil((launch - opens) / (4 * UI))
+    park = first + (len(bits) + 2) * UI
+    lines = ["Ven en 0 {vdd}", "Vdm dm 0 0", "Vdmb dmb 0 {vdd}"]
+    for k in range(4):
+        lines += [f"Vck{k} cks{k} 0 {pwl(phase_points(k, park, vdd))}", f"Rck{k} cks{k} ck{k} {lane.R_SOURCE:g}"]
+    for k, points in enumerate(stream_sources(bits, first, vdd)):
+        lines.append(f"Vs{k} s{k} 0 {pwl(points)}")
+    lines += transmit_die(env)
     pu = ["vdd" if codes[0] >> k & 1 else "0" for k in range(7)]
     pd = ["vdd" if codes[1] >> k & 1 else "0" for k in range(7)]
     ports = subckt_ports(ROOT / "spice" / "sst_driver.sp", "sst_driver")
-    lines = ["Vpre vpre 0 {vdd}", "Ven en 0 {vdd}"]
-    lines += driver.pre_driver("d", "d", pwl(high)[4:-1]) + driver.pre_driver("db", "db", pwl(low)[4:-1])
-    lines += ["Cw_d d 0 {0.2f*30*cscale*wire_scale}", "Cw_db db 0 {0.2f*30*cscale*wire_scale}",
-              instance("drv", "sst_driver", ports, driver_nets("d", "db", pu, pd, "en", "txp", "txn")),
-              "Cpad_vp txp 0 {150f*cscale}", "Cpad_vn txn 0 {150f*cscale}"]
-    return lines
+    nets = driver_nets("d", "db", pu, pd, "en", "txp", "txn")
+    lines.append(instance("drv", "sst_driver", ports, lambda port: {"dm": "dm", "dmb": "dmb"}.get(port) or nets(port)))
+    return lines, first
 
 
 def pad_crossing(time, diff, launch, mode, name="driver"):
@@ -328,20 +509,32 @@ def pad_crossing(time, diff, launch, mode, name="driver"):
     return float(crossings[0])
 
 
+def departure(time, diff, after, mode):
+    """Last sample before the pads leave the level they hold at AFTER by a tenth of it, 5 ps early."""
+    time = np.asarray(time, dtype=float)
+    diff = np.asarray(diff, dtype=float)
+    before = np.interp(after, time, diff)
+    moved = time[(time > after) & (np.abs(diff - before) > 0.1 * abs(before))]
+    if moved.size == 0:
+        raise CharacterisationError(f"{mode}: the data pads never leave {before:.3f} V")
+    return float(moved[0]) - 5e-12
+
+
 def pulse_responses(env, mode, z, c_out, codes):
     vdd = env["vdd"]
-    launches = [PULSE_START + k * PULSE_GAP for k in range(3)]
     lines = preamble(f"* model bench: pulse responses, {mode} mode", env,
                      [ROOT / "channel" / f"channel_{mode}.sp", ROOT / "spice" / "sst_driver.sp"])
     lines += ["Vmid mid 0 {vdd/2}"]
 
-    # The data pulse comes from the transistor driver, whose settling after an edge the
-    # Thevenin stand-in misses. Its launch is put where a Thevenin source with the same pad
-    # crossing would have switched, taken from the first aggressor, so the clock path's
-    # instants, which are measured from a Thevenin source, still apply.
-    lines += data_driver(env, launches[0], codes)
-    lines += source_pair("a", "a1p_tx", "a1n_tx", z, c_out, launches[1:2], vdd)
-    lines += source_pair("b", "a2p_tx", "a2n_tx", z, c_out, launches[2:3], vdd)
+    # The data pulse comes from ser16's last stage and the transistor driver, taken from a
+    # run of ones so that it carries no edge's history (the edge timing deck gives that). Its
+    # time zero is its crossing at the transmit pads, as for the forwarded clock in clock_path,
+    # while each aggressor's is its source edge, as in the lane bench.
+    driver_lines, first = data_driver(env, PULSE_START, codes, [1] * RUN_BITS)
+    launches = [first] + [first + RUN_BITS * UI + k * PULSE_GAP for k in (1, 2)]
+    lines += driver_lines
+    lines += aggressor_pair("a", "a1p_tx", "a1n_tx", launches[1:2], vdd)
+    lines += aggressor_pair("b", "a2p_tx", "a2n_tx", launches[2:3], vdd)
     lines.append(f"Xch txp txn rxp rxn a1p_tx a1n_tx a1p_rx a1n_rx a2p_tx a2n_tx a2p_rx a2n_rx channel_{mode}")
     lines += lane_end(mode, "rx", "rxp", "rxn", mode == "long")
     lines += parked_samplers(env, "rxp", "rxn")
@@ -353,16 +546,14 @@ def pulse_responses(env, mode, z, c_out, codes):
     # the open short channel with the samplers behind it does not converge at ff.
     wave = run(env, f"pulse_{mode}", lines + control(env, f"pulse_{mode}", stop, 1e-12, vectors, uic=True,
                                                      max_step=2e-12), vectors)
-    pads = []
-    for name, pair, launch in (("driver", ("v(txp)", "v(txn)"), launches[0]),
-                               ("aggressor", ("v(a1p_tx)", "v(a1n_tx)"), launches[1])):
-        pads.append(pad_crossing(wave["time"], wave[pair[0]] - wave[pair[1]], launch, mode, name))
-    launches[0] = pads[0] - (pads[1] - launches[1])
+    launches[0] = pad_crossing(wave["time"], wave["v(txp)"] - wave["v(txn)"],
+                               departure(wave["time"], wave["v(txp)"] - wave["v(txn)"], first, mode), mode)
     diff = wave["v(rxp)"] - wave["v(rxn)"]
+    step = mp.PULSE_STEP_PS * 1e-12
     out = {}
     for kind, launch in zip(mp.KINDS, launches):
-        samples, _ = mc.pulse_samples(wave["time"], diff, launch, mp.PULSE_STEP_PS * 1e-12, mp.PULSE_COUNT, 0.2e-9)
-        out[kind] = samples
+        out[kind], _ = mc.pulse_samples(wave["time"], diff, launch, step, mp.PULSE_COUNT, 0.2e-9)
+    out["pulse"] = mc.pulse_from_run(out["pulse"], round(UI / step), RUN_BITS)
     return out
 
 
@@ -433,16 +624,14 @@ def edge_timing(env, codes, log=print):
     # as in lane_tx: ym carries the previous bit true, so it drives dmb
     lines.append(f"X1 {txd} ck0 ck1 ck2 ck3 clk_word d db dmb dm vdd 0 ser16")
     lines.append("Cclk_word clk_word 0 {5f*cscale + 0.2f*50*cscale*wire_scale}")
-    lines += [f"Cw_{net} {net} 0 {{0.2f*30*cscale*wire_scale}}" for net in ("d", "db", "dm", "dmb")]
+    lines += lane_tx_loads(["d", "db", "dm", "dmb", "txp", "txn"] + [f"ck{k}" for k in range(4)])
     pu = ["vdd" if codes[0] >> k & 1 else "0" for k in range(7)]
     pd = ["vdd" if codes[1] >> k & 1 else "0" for k in range(7)]
     ports = subckt_ports(ROOT / "spice" / "sst_driver.sp", "sst_driver")
     nets = driver_nets("d", "db", pu, pd, "en", "txp", "txn")
     lines.append(instance("drv", "sst_driver", ports,
                           lambda port: {"dm": "dm", "dmb": "dmb"}.get(port) or nets(port)))
-    lines += ["Cpad_p txp 0 {150f*cscale}", "Cpad_n txn 0 {150f*cscale}",
-              "Cw_txp txp 0 {0.2f*20*cscale*wire_scale}", "Cw_txn txn 0 {0.2f*20*cscale*wire_scale}",
-              f"Rload_p txp mid {EDGE_LOAD_OHM}", f"Rload_n txn mid {EDGE_LOAD_OHM}"]
+    lines += [f"Rload_p txp mid {EDGE_LOAD_OHM}", f"Rload_n txn mid {EDGE_LOAD_OHM}"]
     lines.append(".ic " + " ".join(f"v({inst}.{net})={level * vdd:.4f}"
                                    for inst, nets_ in ser16.START.items() for net, level in nets_.items()))
     vectors = ["v(txp)", "v(txn)", "v(clk_word)"]
@@ -462,7 +651,8 @@ def clock_path(env, mode, z, c_out):
 
     Each sampler sees a data step placed a little later against every successive clock edge.
     A step that comes before the sampling instant is caught, so the offset where catches end
-    is the instant, measured from the source edge.
+    is the instant. The instants and the receive pads' crossing are returned from the clock's
+    crossing at its transmit pads.
     """
     vdd = env["vdd"]
     edges = int(math.ceil((CLOCK_SETTLE + FLIGHT[mode]) / PERIOD)) + SWEEP_COUNT + 4
@@ -471,6 +661,7 @@ def clock_path(env, mode, z, c_out):
     lines = preamble(f"* model bench: clock path, {mode} mode", env, [ROOT / "channel" / f"channel_{mode}.sp"])
     lines += ["Vmid mid 0 {vdd/2}", "Vvddc vddc 0 {vdd}"]
     lines += source_pair("c", "tckp", "tckn", z, c_out, rises, vdd)
+    lines += lane_tx_loads(["tckp", "tckn"])
     lines.append(f"Xch tckp tckn rckp rckn a1p_tx a1n_tx a1p_rx a1n_rx a2p_tx a2n_tx a2p_rx a2n_rx channel_{mode}")
     for k, node in enumerate(("a1p_tx", "a1n_tx", "a2p_tx", "a2n_tx")):
         lines.append(f"Ragg{k} {node} mid 50")
@@ -515,7 +706,7 @@ def clock_path(env, mode, z, c_out):
         lines += [f"Cq{sampler} q{sampler} 0 1f", f"Cqb{sampler} qb{sampler} 0 1f"]
         sweeps.append((times, levels))
     stop = rises[first + SWEEP_COUNT] + PERIOD + FLIGHT[mode] + SWEEP_FROM + SWEEP_STEP * SWEEP_COUNT + 60e-12
-    vectors = ["v(rckp)", "v(rckn)", "v(q0)", "v(qb0)", "v(q1)", "v(qb1)", "v(ck)", "v(ckb)"]
+    vectors = ["v(rckp)", "v(rckn)", "v(q0)", "v(qb0)", "v(q1)", "v(qb1)", "v(ck)", "v(ckb)", "v(tckp)", "v(tckn)"]
     wave = run(env, f"clock_{mode}", lines + control(env, f"clock_{mode}", stop, 1e-12, vectors,
                                                        uic=True, max_step=1e-12), vectors)
     time = wave["time"]
@@ -525,6 +716,11 @@ def clock_path(env, mode, z, c_out):
     cross = mc.delay_after(rises[first:first + SWEEP_COUNT], crossings,
                            FLIGHT[mode] - PERIOD / 4, FLIGHT[mode] + 3 * PERIOD / 4)
     swing = float(np.ptp(pad[settled]))
+
+    # Every time is taken from the clock's own crossing at its transmit pads, as the data
+    # pulse's is from the data's.
+    launched = mc.rising_crossings(time[settled], (wave["v(tckp)"] - wave["v(tckn)"])[settled])
+    departure = mc.delay_after(rises[first:first + SWEEP_COUNT], launched, 0.0, PERIOD / 2)
     instants = []
     for sampler, (times, levels) in enumerate(sweeps):
         decision = wave[f"v(q{sampler})"] - wave[f"v(qb{sampler})"]
@@ -532,8 +728,8 @@ def clock_path(env, mode, z, c_out):
         # read after the latest instant has resolved and before the next clock period's instant
         reads = start + offsets[-1] + READ_AFTER
         caught = [(np.interp(read, time, decision) > 0) == (level > 0) for read, level in zip(reads, levels)]
-        instants.append(mc.flip_offset(times - start, caught))
-    return {"cross": cross, "swing": swing, "instants": instants}
+        instants.append(mc.flip_offset(times - start, caught) - departure)
+    return {"cross": cross - departure, "swing": swing, "instants": instants}
 
 
 # samplers: offset and trim curve by a tracking loop around each one

@@ -62,6 +62,27 @@ def pulse_samples(time, value, launch, step, count, baseline_span):
     return np.interp(grid, time, value) - baseline, baseline
 
 
+def pulse_from_run(run, shift, length):
+    """One-bit pulse from the response RUN to LENGTH equal bits, the bits SHIFT samples apart.
+
+    The run is the sum of LENGTH pulses, so the pulse is the run's change over one bit, plus
+    the pulse LENGTH bits earlier once the run has ended.
+    """
+    run = np.asarray(run, dtype=float)
+    if run.ndim != 1 or run.size == 0 or not np.all(np.isfinite(run)):
+        raise MeasureError("run response: finite samples are needed")
+    if int(shift) != shift or shift < 1 or int(length) != length or length < 1:
+        raise MeasureError(f"run response: shift {shift} and length {length} must be whole and positive")
+    shift, length = int(shift), int(length)
+    if run.size <= shift * length:
+        raise MeasureError(f"run response: {run.size} samples end before the run of {length} bits does")
+    pulse = run.copy()
+    pulse[shift:] -= run[:-shift]
+    for k in range(shift * length, run.size):
+        pulse[k] += pulse[k - shift * length]
+    return pulse
+
+
 def rising_crossings(time, value, level=0.0):
     """Times at which VALUE rises through LEVEL, interpolated."""
     time, value = waveform("crossings", time, value)
