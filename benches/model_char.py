@@ -304,23 +304,6 @@ def parked_samplers(env, p, n):
             for k in range(2)] + [f"Cq{k} q{k} 0 1f\nCqb{k} qb{k} 0 1f" for k in range(2)]
 
 
-def stream_sources(bits, first, vdd):
-    """PWL points of ser_mux4's four input streams that send BITS in the slots from FIRST on.
-
-    Stream k leaves in the slot that phase k + 1 opens, so FIRST must be such a slot of stream
-    0. A stream is inverted and captured two UI before its slot, so each level is held for the
-    four UI around that capture.
-    """
-    streams = [[(0.0, vdd)] for _ in range(4)]
-    for j, bit in enumerate(list(bits) + [0] * 4):
-        stream = streams[j % 4]
-        change = first + (j - 4) * UI
-        level = 0.0 if bit else vdd
-        if level != stream[-1][1]:
-            stream += [(change, stream[-1][1]), (change + SOURCE_EDGE, level)]
-    return streams
-
-
 def phase_points(k, stop, vdd):
     """PWL points of the lane bench's phase K up to STOP, held at its level from there on."""
     import lane
@@ -418,7 +401,7 @@ def lane_tx_loads(nets):
     return capacitor_loads(body, {net: net for net in nets}, "vss", "tx")
 
 
-def transmit_die(env):
+def transmit_die(env, transmit=ROOT / "spice" / "lane_tx.sp", serialiser=ROOT / "spice" / "ser16.sp"):
     """ser16's last stage with every load that lane_tx and ser16 put on the phases, d, db and the pads.
 
     Returns the deck lines of the stage and its loads, on the nets s0..s3 (the streams it
@@ -426,13 +409,13 @@ def transmit_die(env):
     nets lane_tx takes to the data driver's d and db, so a changed netlist moves the deck.
     """
     driver_ports = subckt_ports(ROOT / "spice" / "sst_driver.sp", "sst_driver")
-    ser_ports, ser_body = subckt_body(ROOT / "spice" / "ser16.sp", "ser16")
-    _, tx_body = subckt_body(ROOT / "spice" / "lane_tx.sp", "lane_tx")
+    ser_ports, ser_body = subckt_body(serialiser, "ser16")
+    _, tx_body = subckt_body(transmit, "lane_tx")
     driver = instance_nets(find_instance(tx_body, "sst_driver", ["txp", "txn"]), driver_ports)
-    serialiser = instance_nets(find_instance(tx_body, "ser16", [driver["d"], driver["db"]]), ser_ports)
-    inside = {net: port for port, net in serialiser.items()}
+    ser_nets = instance_nets(find_instance(tx_body, "ser16", [driver["d"], driver["db"]]), ser_ports)
+    inside = {net: port for port, net in ser_nets.items()}
     phases = [f"ck{k}" for k in range(4)]
-    if any(serialiser.get(net) != net for net in phases):
+    if any(ser_nets.get(net) != net for net in phases):
         raise CharacterisationError("lane_tx does not take its phases to ser16's ck0 to ck3")
 
     # on the deck: lane_tx's d, db, pads and phases keep their names
@@ -440,17 +423,18 @@ def transmit_die(env):
     deck.update({net: net for net in phases})
     inner = {inside[driver["d"]]: "d", inside[driver["db"]]: "db"}
     inner.update({net: net for net in phases})
+    outputs = {inside[driver["d"]], inside[driver["db"]]}
     mux_ports = subckt_ports(env["netlist"], "ser_mux4")
-    stage = instance_nets(find_instance(ser_body, "ser_mux4", list(inner)[:2]), mux_ports)
+    stage_line = find_instance(ser_body, "ser_mux4", list(outputs))
+    stage = instance_nets(stage_line, mux_ports)
     streams = [stage[f"d{k}"] for k in range(4)]
     for port, net in stage.items():
         if port not in [f"d{k}" for k in range(4)] and net not in inner and net not in ("vdd", "vss"):
             raise CharacterisationError(f"ser16's last stage has {port} on {net}, which the deck does not drive")
     mapped = {**inner, **{net: f"s{k}" for k, net in enumerate(streams)}, "vdd": "vdd", "vss": "0"}
     lines = ["Xlast " + " ".join(mapped[stage[port]] for port in mux_ports) + " ser_mux4"]
-    outputs = {inside[driver["d"]], inside[driver["db"]]}
-    others = [line for line in ser_body if line[0] not in "cC" and set(line.split()[1:]) & outputs]
-    others = [line for line in others if line != find_instance(ser_body, "ser_mux4", list(outputs))]
+    others = [line for line in ser_body
+              if line != stage_line and line[0] not in "cC" and set(line.split()[1:]) & outputs]
     if others:
         raise CharacterisationError(f"ser16 has more than its last stage on d and db: {others[0].split()[0]}")
     lines += capacitor_loads(ser_body, inner, "vss", "ser")

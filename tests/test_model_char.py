@@ -212,3 +212,35 @@ def test_pattern_eye_height_takes_late_edges_off():
     assert early == pytest.approx(0.39)
     with pytest.raises(mc.MeasureError):
         mc.pattern_eye_height(taps, 1, bits, slopes, change[:-1] * 2e-12)
+
+
+def test_pulse_from_run_recovers_a_known_pulse():
+    shift, length = 4, 3
+    pulse = np.zeros(40)
+    pulse[2:9] = [0.1, 0.6, 1.0, 0.7, -0.2, 0.15, 0.05]
+    run = sum(np.concatenate([np.zeros(k * shift), pulse[:pulse.size - k * shift]]) for k in range(length))
+    assert np.allclose(mc.pulse_from_run(run, shift, length), pulse)
+    assert np.allclose(mc.pulse_from_run(-run, shift, length), -pulse)
+    # a run read as one bit shorter or longer leaves a pulse of the wrong length
+    assert not np.allclose(mc.pulse_from_run(run, shift, length - 1), pulse)
+    assert not np.allclose(mc.pulse_from_run(run, shift, length + 1), pulse)
+
+
+def test_pulse_from_run_of_a_square_run_is_one_bit_wide():
+    run = np.concatenate([np.zeros(5), np.full(24, 0.4), np.zeros(11)])
+    pulse = mc.pulse_from_run(run, 8, 3)
+    assert np.allclose(pulse[5:13], 0.4)
+    assert np.allclose(np.delete(pulse, range(5, 13)), 0.0)
+
+
+def test_pulse_from_run_rejects_bad_input():
+    with pytest.raises(mc.MeasureError):
+        mc.pulse_from_run(np.zeros(12), 4, 3)
+    with pytest.raises(mc.MeasureError):
+        mc.pulse_from_run([], 4, 3)
+    with pytest.raises(mc.MeasureError):
+        mc.pulse_from_run(np.full(40, np.nan), 4, 3)
+    with pytest.raises(mc.MeasureError):
+        mc.pulse_from_run(np.zeros(40), 2.5, 3)
+    with pytest.raises(mc.MeasureError):
+        mc.pulse_from_run(np.zeros((4, 10)), 2, 3)
