@@ -469,8 +469,8 @@ def data_driver(env, launch, codes, bits):
     return lines, first
 
 
-def pad_crossing(time, diff, launch, mode, name="driver"):
-    """Rising crossing of a one-UI pulse at the TX pads, within two UI after LAUNCH."""
+def pad_crossing(time, diff, launch, mode, name="driver", with_level=False):
+    """Rising crossing of a one-UI pulse at the TX pads, within two UI after LAUNCH, and its level WITH_LEVEL."""
     time = np.asarray(time, dtype=float)
     diff = np.asarray(diff, dtype=float)
     window = (time > launch) & (time < launch + 2 * UI)
@@ -490,7 +490,18 @@ def pad_crossing(time, diff, launch, mode, name="driver"):
     crossings = crossings[(crossings > launch) & (crossings < launch + 2 * UI)]
     if crossings.size != 1:
         raise CharacterisationError(f"{mode}: the {name} pads cross {crossings.size} times after the launch")
+    if with_level:
+        return float(crossings[0]), float(level)
     return float(crossings[0])
+
+
+def run_fall(time, diff, rise, level, bits, mode):
+    """Falling crossing of a run of BITS ones at the TX pads, at the rise's LEVEL mirrored."""
+    falls = mc.rising_crossings(time, -np.asarray(diff, dtype=float), level)
+    falls = falls[(falls > rise + (bits - 0.5) * UI) & (falls < rise + (bits + 0.5) * UI)]
+    if falls.size != 1:
+        raise CharacterisationError(f"{mode}: the data pads fall {falls.size} times where the run of {bits} ends")
+    return float(falls[0])
 
 
 def departure(time, diff, after, mode):
@@ -530,14 +541,16 @@ def pulse_responses(env, mode, z, c_out, codes):
     # the open short channel with the samplers behind it does not converge at ff.
     wave = run(env, f"pulse_{mode}", lines + control(env, f"pulse_{mode}", stop, 1e-12, vectors, uic=True,
                                                      max_step=2e-12), vectors)
-    launches[0] = pad_crossing(wave["time"], wave["v(txp)"] - wave["v(txn)"],
-                               departure(wave["time"], wave["v(txp)"] - wave["v(txn)"], first, mode), mode)
+    pads = wave["v(txp)"] - wave["v(txn)"]
+    launches[0], level = pad_crossing(wave["time"], pads, departure(wave["time"], pads, first, mode), mode,
+                                      with_level=True)
+    late = run_fall(wave["time"], pads, launches[0], level, RUN_BITS, mode) - launches[0] - RUN_BITS * UI
     diff = wave["v(rxp)"] - wave["v(rxn)"]
     step = mp.PULSE_STEP_PS * 1e-12
     out = {}
     for kind, launch in zip(mp.KINDS, launches):
         out[kind], _ = mc.pulse_samples(wave["time"], diff, launch, step, mp.PULSE_COUNT, 0.2e-9)
-    out["pulse"] = mc.pulse_from_run(out["pulse"], round(UI / step), RUN_BITS)
+    out["pulse"] = mc.pulse_from_run(out["pulse"], round(UI / step), RUN_BITS, late / step)
     return out
 
 

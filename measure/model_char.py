@@ -1,5 +1,7 @@
 """Measurements that turn the model bench's ngspice runs into model parameters."""
 
+import math
+
 import numpy as np
 
 from measure.signal import checked_arrays
@@ -62,11 +64,12 @@ def pulse_samples(time, value, launch, step, count, baseline_span):
     return np.interp(grid, time, value) - baseline, baseline
 
 
-def pulse_from_run(run, shift, length):
+def pulse_from_run(run, shift, length, late=0.0):
     """One-bit pulse from the response RUN to LENGTH equal bits, the bits SHIFT samples apart.
 
-    The run is the sum of LENGTH pulses, so the pulse is the run's change over one bit, plus
-    the pulse LENGTH bits earlier once the run has ended.
+    The run's fall is taken as its rise mirrored, LATE samples (a fraction too) after the end of
+    the LENGTH bits, so the step response is the run plus the step that far earlier, and the
+    pulse is the step's change over one bit. A run that outlasts the record is the step itself.
     """
     run = np.asarray(run, dtype=float)
     if run.ndim != 1 or run.size == 0 or not np.all(np.isfinite(run)):
@@ -74,12 +77,15 @@ def pulse_from_run(run, shift, length):
     if int(shift) != shift or shift < 1 or int(length) != length or length < 1:
         raise MeasureError(f"run response: shift {shift} and length {length} must be whole and positive")
     shift, length = int(shift), int(length)
-    if run.size <= shift * length:
-        raise MeasureError(f"run response: {run.size} samples end before the run of {length} bits does")
-    pulse = run.copy()
-    pulse[shift:] -= run[:-shift]
-    for k in range(shift * length, run.size):
-        pulse[k] += pulse[k - shift * length]
+    delay = shift * length + float(late)
+    if not (math.isfinite(delay) and delay >= shift):
+        raise MeasureError(f"run response: a fall {late} samples late ends the run before its first bit")
+    step = run.copy()
+    index = np.arange(run.size, dtype=float)
+    for k in range(int(math.ceil(delay)), run.size):
+        step[k] += np.interp(k - delay, index[:k], step[:k])
+    pulse = step.copy()
+    pulse[shift:] -= step[:-shift]
     return pulse
 
 

@@ -233,9 +233,31 @@ def test_pulse_from_run_of_a_square_run_is_one_bit_wide():
     assert np.allclose(np.delete(pulse, range(5, 13)), 0.0)
 
 
+def test_pulse_from_run_places_the_fall_where_it_came():
+    # a unit step response with a 3-sample rise, the run's fall 1.5 samples late
+    time = np.arange(60, dtype=float)
+
+    def step(t):
+        return np.clip((t - 5) / 3, 0, 1)
+
+    shift, length, late = 4, 3, 1.5
+    run = step(time) - step(time - shift * length - late)
+    pulse = mc.pulse_from_run(run, shift, length, late)
+    assert np.allclose(pulse, step(time) - step(time - shift), atol=1e-9)
+    # read as on time, the late fall leaves an echo one run later
+    assert np.abs(mc.pulse_from_run(run, shift, length) - (step(time) - step(time - shift))).max() > 0.1
+
+
+def test_pulse_from_run_longer_than_the_record_is_the_step():
+    run = np.concatenate([np.zeros(3), np.full(9, 0.5)])
+    assert np.allclose(mc.pulse_from_run(run, 4, 3), [0, 0, 0, 0.5, 0.5, 0.5, 0.5, 0, 0, 0, 0, 0])
+
+
 def test_pulse_from_run_rejects_bad_input():
     with pytest.raises(mc.MeasureError):
-        mc.pulse_from_run(np.zeros(12), 4, 3)
+        mc.pulse_from_run(np.zeros(40), 4, 3, -9.0)
+    with pytest.raises(mc.MeasureError):
+        mc.pulse_from_run(np.zeros(40), 4, 3, float("nan"))
     with pytest.raises(mc.MeasureError):
         mc.pulse_from_run([], 4, 3)
     with pytest.raises(mc.MeasureError):

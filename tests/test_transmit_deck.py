@@ -115,3 +115,19 @@ def test_departure_finds_the_first_move():
     assert ch.departure(time, ripple, 0.2e-9, "long") == pytest.approx(0.4e-9 - 5e-12, abs=1.5e-12)
     with pytest.raises(ch.CharacterisationError):
         ch.departure(time, np.full(time.size, -0.35), 0.2e-9, "long")
+
+
+# the end of the data run at the pads
+
+def test_run_fall_at_the_mirrored_level():
+    time = np.arange(0, 3e-9, 0.5e-12)
+    rise, bits = 1.0e-9, 4
+    up = np.clip((time - rise) / 20e-12 + 0.5, 0, 1)
+    down = np.clip((time - rise - bits * UI - 3e-12) / 20e-12 + 0.5, 0, 1)
+    diff = -0.35 + 0.7 * (up - down)
+    # a crossing at -0.175 V on the way up is one at +0.175 V on the way down
+    fall = ch.run_fall(time, diff, rise - 5e-12, -0.175, bits, "short")
+    assert fall == pytest.approx(rise + bits * UI + 3e-12 - 5e-12, abs=0.3e-12)
+    assert ch.run_fall(time, diff, rise, 0.0, bits, "long") == pytest.approx(rise + bits * UI + 3e-12, abs=0.3e-12)
+    with pytest.raises(ch.CharacterisationError):
+        ch.run_fall(time, diff, rise, 0.0, bits + 2, "long")
