@@ -12,7 +12,7 @@ The model is SystemVerilog with `real` arithmetic and delays, and runs in Verila
 | sst_driver (data) | Thevenin weights of the enabled units: with N units on (15 always-on units plus the 7-bit code) and m of them on the inverted previous bit, a bit adds (N - m)/N of the pulse and the previous bit takes off m/N. The amplitude scales with the impedance at the present codes against the characterised one | `drv_g0_*_ms`, `drv_gunit_*_ms`, `char_code_*` | `driver_codes` deck |
 | channels, pads, rx_term, sampler load | superposition of the victim's pulse response and of each aggressor pair's crosstalk response, sampled at the sampling instant plus whole UIs, 4 pre-cursors and 48 post-cursors | `pulse_MODE_k`, `xtalk1_MODE_k`, `xtalk2_MODE_k`, `term_ohm` | `pulse_short`, `pulse_long` decks |
 | aggressors | two PRBS31 streams of their own, sending only while the lane's data driver is on (the neighbouring lanes follow the same bring-up) | | |
-| clock lane and clk_rx | sampling instant after the launch of a bit, per mode: the clock's crossing at the receive pads plus the path from there to the samplers' instant | `clock_cross_MODE_ps`, `clk_delay_MODE_ps`, `clock_swing_MODE_mv` | `clock_short`, `clock_long` decks |
+| clock lane and clk_rx | sampling instant after a bit crosses the transmit pads, per mode: the clock's delay from its own transmit pads to its receive pads plus the path from there to the samplers' instant | `clock_cross_MODE_ps`, `clk_delay_MODE_ps`, `clock_swing_MODE_mv` | `clock_short`, `clock_long` decks |
 | sa_sampler x2 | sign of the input plus the sampler's own offset, its trim voltage at the present code, the bench's added offset and Gaussian decision noise | `sampler0_added_mv_w`, `sampler1_added_mv_w` (w is the 6-bit trim word), `sampler_noise_mv` | `samplers` deck |
 | deser16 | ck edge m samples bit 2(m - 24) on sampler 0 and the next bit on sampler 1. The divider counts ck edges from `rx_div_start` and `rxd` leaves on the falling edge of `rclk_word`, oldest bit in `rxd[0]`. While ck_en is low `rclk_word` is held high and `rxd` low, and the count starts again from `rx_div_start` | | |
 | zcal replica, comparator, Rref | each bank's conductance is a line in its code plus the half unit, as measured on the transistor replica (zcal_replica). zcal_sel=0 compares the pull-up bank against Rref, zcal_sel=1 the pull-down bank against the pull-up bank. `zcal_out` is high when the replica node is above the reference in both swap states, and `zcal_swap` flips only the sign of the comparator's offset, as in zcal_comp | `rep_g0_*_ms`, `rep_gunit_*_ms`, `rep_half_*_ms`, `zcomp_offset_mv`, `zcomp_noise_mv` | `replica` deck |
@@ -21,9 +21,11 @@ The `samplers` deck closes a loop around each sampler: a behavioural integrator 
 
 The `replica` deck is the calibration bench's own deck (`benches/zcal.py`) with eight windows: the pull-up bank against Rref at codes 40, 80 and 60, and 60 with its half unit, then the pull-down bank at the same codes against the inner pull-up bank held at 60 and a half. A line through codes 40 and 80 gives each bank's conductance, and the half unit is the step that it adds at 60. The comparator itself is not characterised here: its offset is taken as zero in the model.
 
-The data pulse comes from the transistor sst_driver at the characterisation codes (the codes nearest 50 ohm in the `driver_codes` deck, with de-emphasis off), fed by the driver bench's two-inverter pre-driver from a 0 to vdd pulse with 20 ps edges. The aggressor pulses come from a Thevenin stand-in: the same pulse behind the impedance that `driver_codes` measured, with the driver's measured output capacitance beside it. The transistor driver adds about 43 ps between d and its pads, which the clock path's Thevenin source does not have, so the data pulse's time zero is placed where a Thevenin source with the same pad crossing would have switched. That offset is taken from the first aggressor's own pads in the same deck. Both modes and both aggressor pairs cost about 1.5 CPU minutes at ss.
+The data pulse comes from ser16's last stage and the transistor sst_driver at the characterisation codes (the codes nearest 50 ohm in the `driver_codes` deck, with de-emphasis off), with every load that the lane puts on that path. The deck reads them from the netlists: the ser_mux4 instance of ser16 that drives the nets lane_tx takes to the driver's d and db, and each capacitor that ser16 and lane_tx hang on the phases (120 um in all), on d and db (30 um), and on the pads (the pads and the 20 um driver-to-pad wires). A changed ser_mux4 or wire length therefore moves the pulse without an edit here, and an added stage between ser_mux4 and the driver stops the bench with an error. The lane bench's own phase sources clock the ser_mux4, and its four input streams come from sources. ser16 sends a run of 16 ones, and the one-bit pulse is recovered from the run's response, with the run's fall taken as the mirrored rise at its own pad crossing. A single one would carry the history of its two edges (at ss with doubled wire loads an isolated bit leaves the pads about 11 ps narrower than a run), which the `edge_timing` deck already gives the model. The phases stop once the run has left, so the ser_mux4 costs little in the rest of the deck.
 
-ser16 does not place its edges on an even grid. An edge that follows several equal bits leaves later than one that follows a single bit, by about 2 ps at ss. The `edge_timing` deck measures this on the transistors: ser16 starts from its set divider state as in its own bench, a first 0.8 ns run finds `clk_word`, and then four PRBS7 words go through ser16 and the sst_driver (at the characterisation codes, de-emphasis off, wired as in lane_tx) into 50 ohm loads, so the pads carry no channel ISI. The shift of every pad crossing against the mean bit grid is fitted by least squares to six terms:
+The data pulse's time zero is its crossing at the transmit pads, and the clock path is counted from the forwarded clock's own crossing at its transmit pads, so both share one reference whatever drives them. The aggressors are sent as the lane bench sends its neighbouring lanes: one-UI pulses with 12 ps edges behind 50 ohm, with pads at both ends and, in long mode, the 100 ohm far-end termination with its 300 fF centre tap. At ss with doubled wire loads the two pulse decks cost 39 and 42 CPU s (long and short mode), 31 s more than with the driver bench's pre-driver, and the whole characterisation 190 CPU s.
+
+ser16 does not place its edges on an even grid. An edge that follows several equal bits leaves later than one that follows a single bit, by about 2 ps at ss. The `edge_timing` deck measures this on the transistors: ser16 starts from its set divider state as in its own bench, a first 0.8 ns run finds `clk_word`, and then four PRBS7 words go through ser16 and the sst_driver (at the characterisation codes, de-emphasis off, wired as in lane_tx and with its wire loads, the phases' 100 um included) into 50 ohm loads, so the pads carry no channel ISI. The shift of every pad crossing against the mean bit grid is fitted by least squares to six terms:
 
 | parameter | the edge into bit n moves by it |
 |---|---|
@@ -117,7 +119,7 @@ The rows `model_height_agreement` and `model_width_agreement` compare two eyes o
 | aggressor a1 (xtalk1) | the run's own LFSR x^9 + x^5 + 1 | the aggressor source's first edge |
 | aggressor a2 (xtalk2) | the run's own LFSR x^11 + x^9 + 1 | the aggressor source's first edge |
 
-Every bit adds its level (plus or minus a half) times its response, the data pulse with de-emphasis and the impedance scaling of `effective_pulse`, and every data edge moves by its characterised shift. Both eyes take the best phase and latency that the measurement finds, so neither depends on the model's own sampling instant. We take the data's start from the pads because the model has no serialiser timing, and the pulse responses start at the driver. The characterisation's pulse starts at the Thevenin source, a few ps ahead of the pad crossing, so the data sits a few ps late against the aggressors (5 ps moves the ss height by 4 mV).
+Every bit adds its level (plus or minus a half) times its response, the data pulse with de-emphasis and the impedance scaling of `effective_pulse`, and every data edge moves by its characterised shift. Both eyes take the best phase and latency that the measurement finds, so neither depends on the model's own sampling instant. We take the data's start from the pads because the model has no serialiser timing, and the data pulse starts at its own pad crossing, so the data and the aggressors line up as in the run.
 
 The model bench's own PRBS7 eye (`eye_prbs7_mvppd`) is still computed at the fixed instant from the clock path, without crosstalk, and the lane bench prints it as `model_prbs7_eye_height_mv` and `model_prbs7_eye_width_ui` beside the compared eye (`model_eye_height_mv`, `model_eye_width_ui`).
 
@@ -132,6 +134,19 @@ The table gives both rows for the stored waveforms of the clean-clone CI run of 
 The agreement figures are height first, then width, and the limit is 20 % on both. The model stays a little optimistic at every corner, by about 10 mV.
 
 Whole lane runs on commit 95bf003 (`signoff sim`, one a corner) reproduced every line exactly: the same transistor eyes, model eyes of 213.9, 183.8 and 225.7 mVppd, and agreements of 5.33 % and 0.07 % at tt, 5.70 % and 1.80 % at ss and 3.42 % and 0.52 % at ff. Their model runs found the same codes and trims as before.
+
+### Doubled wire loads
+
+With every wire load doubled the transmit edges slow down and move more with their history, and the characterisation now carries the same loads on the transmit path as the lane (see the data pulse above). The table compares both eyes on the stored waveforms of the CI run of commit 9e947e3, recomputed by `benches/lane.py --reuse` on a copy of each run's folder, first with that run's own `model.params` and then with the `model.params` that the model bench wrote at the same corner with the present characterisation (`signoff sim` on commit 284ec69). Every model run found the codes and trims of the stored run.
+
+| corner | transistor eye (mVppd, UI) | model eye, CI | agreement, CI | model eye, present | agreement, present |
+|---|---|---|---|---|---|
+| tt | 202.9, 0.698 | 214.8, 0.702 | 5.85 %, 0.57 % | 205.7, 0.683 | 1.38 %, 2.19 % |
+| ss | 174.1, 0.612 | 184.8, 0.635 | 6.18 %, 3.68 % | 171.3, 0.615 | 1.58 %, 0.49 % |
+| ff | 216.3, 0.733 | 225.8, 0.740 | 4.39 %, 0.95 % | 217.3, 0.722 | 0.44 %, 1.55 % |
+| ss, wire_scale 2 | 95.0, 0.417 | 133.2, 0.486 | 40.1 %, 16.5 % | 115.7, 0.453 | 21.8 %, 8.7 % |
+
+At ss with doubled wire loads the height still misses the 20 % limit. A least-squares fit of both sampler inputs against the data and aggressor bits, at the lane's eye centre, gives tap weights within 3 mV of each other, and crosstalk taps within about 1 mV, except the first post-cursor, which is 8.6 mV larger in the lane. That one comes from the de-emphasis units, which the lane drives through the de-emphasis ser_mux4 and their own column buffers: a pulse deck with that path and the group of 4 on gives 83.6 mV against the lane's 86.7 mV, but the same eye. The eye is set by isolated bits after long runs, which the lane closes by about 10 mV more than the model. At the transmit pads the fall after such a bit comes 1.7 to 2.1 ps earlier in the lane than in the model. The `edge_timing` deck shows the same early fall (7.1 ps against the 5.7 ps that its six-term fit gives), so the shortfall lies in the linear edge model, not in a missing load. The one-bit pulse taken from a step that outlasts the record, with no fall to mirror, gives the same 23 % and costs 10 CPU s more a deck.
 
 ## Results
 
