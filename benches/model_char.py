@@ -515,7 +515,8 @@ def departure(time, diff, after, mode):
     return float(moved[0]) - 5e-12
 
 
-def pulse_responses(env, mode, z, c_out, codes):
+def pulse_responses(env, mode, codes):
+    """Data pulse and both aggressors' crosstalk at the sampler input, on the model's grid."""
     vdd = env["vdd"]
     lines = preamble(f"* model bench: pulse responses, {mode} mode", env,
                      [ROOT / "channel" / f"channel_{mode}.sp", ROOT / "spice" / "sst_driver.sp"])
@@ -717,7 +718,7 @@ def clock_path(env, mode, z, c_out):
     # Every time is taken from the clock's own crossing at its transmit pads, as the data
     # pulse's is from the data's.
     launched = mc.rising_crossings(time[settled], (wave["v(tckp)"] - wave["v(tckn)"])[settled])
-    departure = mc.delay_after(rises[first:first + SWEEP_COUNT], launched, 0.0, PERIOD / 2)
+    launch_delay = mc.delay_after(rises[first:first + SWEEP_COUNT], launched, 0.0, PERIOD / 2)
     instants = []
     for sampler, (times, levels) in enumerate(sweeps):
         decision = wave[f"v(q{sampler})"] - wave[f"v(qb{sampler})"]
@@ -725,8 +726,8 @@ def clock_path(env, mode, z, c_out):
         # read after the latest instant has resolved and before the next clock period's instant
         reads = start + offsets[-1] + READ_AFTER
         caught = [(np.interp(read, time, decision) > 0) == (level > 0) for read, level in zip(reads, levels)]
-        instants.append(mc.flip_offset(times - start, caught) - departure)
-    return {"cross": cross - departure, "swing": swing, "instants": instants}
+        instants.append(mc.flip_offset(times - start, caught) - launch_delay)
+    return {"cross": cross - launch_delay, "swing": swing, "instants": instants}
 
 
 # samplers: offset and trim curve by a tracking loop around each one
@@ -900,8 +901,7 @@ def characterise(env, log=print):
     figures["edge_fit_left_ps"] = 1e12 * left
 
     for mode in mp.MODES:
-        responses = pulse_responses(env, mode, z, c_out,
-                                    (int(params["char_code_pu"]), int(params["char_code_pd"])))
+        responses = pulse_responses(env, mode, (int(params["char_code_pu"]), int(params["char_code_pd"])))
         for kind, samples in responses.items():
             for k, value in enumerate(samples):
                 params[f"{kind}_{mode}_{k}"] = float(value)
