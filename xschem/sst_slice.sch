@@ -23,13 +23,15 @@ C {lab_pin.sym} -20 -800 0 0 {name=l10 lab=d}
 C {lab_pin.sym} 20 -770 0 1 {name=l11 lab=nand_s}
 C {lab_pin.sym} 20 -800 0 1 {name=l12 lab=vss}
 T {stacked, so the pull-up turns on late} 60 -820 0 0 0.2 0.2 {}
-C {nfet.sym} 300 -800 0 0 {name=N4 model=nmos_lvt l=20n nfin="\{1*n\}"}
+C {nfet.sym} 300 -800 0 0 {name=N4 model=nmos_lvt l=20n nfin="\{2*n\}"}
+T {enable 2 fins, an earlier turn-on at no cost on d} 360 -820 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -830 0 1 {name=l13 lab=nand_s}
 C {lab_pin.sym} 280 -800 0 0 {name=l14 lab=pu_en}
 C {lab_pin.sym} 320 -770 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 320 -800 0 1 {name=l16 lab=vss}
 T {pull-down gate, NOR2} 600 -1000 0 0 0.2 0.2 {}
-C {pfet.sym} 600 -900 0 0 {name=N5 model=pmos_lvt l=20n nfin="\{1*n\}"}
+C {pfet.sym} 600 -900 0 0 {name=N5 model=pmos_lvt l=20n nfin="\{2*n\}"}
+T {enable 2 fins, an earlier turn-on at no cost on d} 660 -920 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -930 0 1 {name=l17 lab=nor_s}
 C {lab_pin.sym} 580 -900 0 0 {name=l18 lab=pd_enb}
 C {lab_pin.sym} 620 -870 0 1 {name=l19 lab=vdd}
