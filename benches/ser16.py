@@ -33,7 +33,9 @@ SETTLE = 0.3e-9
 LATENCY = 2.3e-9 - 6 * UI
 # clk_word first rises between 0.47 and 0.54 ns from the start states below
 PHASE_STOP = 0.65e-9
-STEP_MAX = 2.5e-12
+# With the 12 and 14-fin ser_mux4 windows a 2.5 ps limit stopped the first
+# pass at ff on ck0 (time step too small at 0.51 ns), and 2 ps runs.
+STEP_MAX = 2e-12
 
 # column buffer fins (pmos, nmos) of the main and de-emphasis inputs
 BUFFERS = {"y": ((28, 24), (136, 112)), "yb": ((28, 24), (136, 112)),
