@@ -295,6 +295,12 @@ def render(runs, config, ci=None, ci_commit=None):
         "gives the commit that it ran on. The document holds only the runs whose folders were "
         "there when it was written, and the runs of earlier designs are in its git history.",
         "",
+        "Which doubled loads cost the long-mode eye at ss, one group of wires at a time, was measured "
+        "on a deck of the transmit die driven with a stored lane run's words and phases. Those runs "
+        "and the resizes that followed are in the design notes (Transmit eye at doubled wire loads). "
+        "ser_mux4's internal nets and the 30 um pre-driver wires that it drives cost the most, then "
+        "sst_slice's internal nets.",
+        "",
     ]
     if baseline is not None:
         source = f"the CI run of commit {ci_commit}" if ci_commit else "the CI run"

@@ -378,3 +378,46 @@ The bench figures of the final sizing come from `signoff sim`, one corner a run,
 - With every wire load doubled the transistor lane's eye at ss is 95.0 mVppd by 0.417 UI, while the model gives 133.2 mVppd by 0.486 UI on the same bits (height agreement 40 %, lane at ss with wire_scale 2, commit 6aa77f2). Driving the receive end alone (channel, pads, rx_term, the 40 um wires and both samplers) with that run's own recorded transmit pad voltages gives 93.3 mVppd with the samplers parked and 93.0 mVppd with them clocked, so the receive side of the characterisation matches the lane and the whole gap lies in the transmit waveform.
 - On a copy of the characterisation's long-mode pulse deck at ss, with wire_scale split by group and one group doubled at a time, the sst_slice internal nets cost the most, 16.8 mV on the lane's bits and 21.5 mV on the model's PRBS7 eye. The driver's own wires cost 1.6 mV, the 40 um receive wires 1.5 mV, the 20 um driver-to-pad wire, which the deck left out, 0.8 mV, and rx_term and the sampler's internal nets nothing measurable.
 - The characterisation fed the driver from the driver bench's two-inverter pre-driver, whose edges on `d` take 24 to 25 ps from 20 to 80 %, while ser16 drives `d` in the lane with 27.7 ps edges at ss with doubled loads. A characterisation that takes the data pulse from ser16 and the driver with lane_tx's wires (a run of 16 ones after a word of zeros, the one-bit pulse recovered from the run's response, the crosstalk pulses in a deck of their own) brings the model to 115.9 mVppd on the stored run, a height agreement of 22.0 % and a width agreement of 10.5 %. It costs about 170 CPU s more in every model run, and so in every lane bench. It still misses the 20 % and has not been run through the lanes at the other corners, so it is not in the design yet. The rest of the gap is about 19 mV more summed intersymbol interference and 22 mV more crosstalk in the lane than in the model (least-squares fit of both receive waveforms against the data and aggressor bits).
+
+- The model's characterisation now drives sst_driver from ser16's own last stage, the ser_mux4 that lane_tx connects to `d` and `db`, clocked by the lane bench's phase sources. It carries every load that ser16 and lane_tx put on the phases (120 um), on `d` and `db` (30 um) and on the pads (the pads and 20 um of wire), all read from the netlists, so a resized transmit path needs no edit there. The data pulse is recovered from a run of 16 ones, with the fall placed at its own pad crossing. An isolated one would carry its two edges' history, which the edge-timing deck already gives, and took the model's eye at ss with doubled loads to 157 mVppd. The aggressors are sent as the lane bench sends its neighbouring lanes (50 ohm, 12 ps edges, pads at both ends, the far-end centre tap in long mode), and the data pulse and the forwarded clock both count their time from their transmit pads. It costs about 29 CPU s more a model run at ss with doubled loads.
+- On the stored waveforms of the CI run of 9e947e3 (`benches/lane.py --reuse` with model runs of the new characterisation at each corner, `signoff sim`, commit 284ec69), the height agreement at ss with doubled loads went from 40.1 to 21.8 % and the width agreement from 16.5 to 8.7 %. As drawn the height agreement fell to 1.4, 1.6 and 0.4 % at tt, ss and ff, and the width agreement moved to 2.2, 0.5 and 1.5 % (0.6, 3.7 and 1.0 % before). The rest of the gap at ss with doubled loads came from isolated bits after long runs, whose fall came 1.4 to 2 ps earlier on the transistors than the six-term linear edge fit gave. A run of 8 ones in place of 16 seemed to help only through echoes of about 2 mV that the recursion leaves at each multiple of the run length, so the run length was not tuned to the stored run.
+
+### Transmit eye at doubled wire loads
+
+- The transmit waveform lost most of the eye at ss with doubled wire loads. We took it apart on a deck of the transmit die alone: lane_tx without the clock lane's driver, the long data channel with its two aggressors, and at the far end rx_term, the pads, the 40 um wires and the gate load of both samplers' input devices. It takes the stored lane's txd words, phases and codes, starts from the stored run's node voltages and runs 10 ns, and the eye from 3 ns is measured with `measure/eye.py` against the sent bits. Over the same window the deck gives 96.5 mVppd by 0.418 UI at ss with doubled loads, 174.2 by 0.612 at ss, 204.4 by 0.697 at tt and 220.1 by 0.733 at ff. The stored lanes of the CI run of 9e947e3 give 96.5 by 0.417, 174.1 by 0.612, 202.9 by 0.698 and 218.8 by 0.733 over that window. A run takes 130 to 140 CPU s.
+- With wire_scale split by group, the deck at ss doubled one group at a time (eye at ss as drawn 174.2 mVppd by 0.612 UI):
+
+| doubled group | eye | change |
+|---|---|---|
+| sst_slice internal nets | 153.9 mVppd, 0.582 UI | -20.3 mV, -0.030 UI |
+| ser_mux4 internal nets | 158.9 mVppd, 0.557 UI | -15.3 mV, -0.055 UI |
+| of these, the 32 inner nodes of the window stacks | 159.5 mVppd, 0.561 UI | -14.7 mV, -0.051 UI |
+| of these, the latches | 174.3 mVppd, 0.613 UI | 0 |
+| 30 um pre-driver wires (`Cw_d`, `Cw_db`, `Cw_dm`, `Cw_dmb`) | 163.1 mVppd, 0.571 UI | -11.1 mV, -0.041 UI |
+| sst_driver's own wires | 172.5 mVppd, 0.608 UI | -1.7 mV, -0.004 UI |
+| 40 um receive wires, rx_term and the samplers | 172.8 mVppd, 0.611 UI | -1.4 mV, -0.001 UI |
+| 20 um driver-to-pad wires | 173.4 mVppd, 0.611 UI | -0.8 mV, -0.001 UI |
+| 100 um phase wires | 174.5 mVppd, 0.610 UI | +0.3 mV, -0.002 UI |
+| ser_mux2, div2 and ser16's own wires | 174.3 mVppd, 0.612 UI | +0.1 mV, 0 |
+| codes, enables and word bus | 174.2 mVppd, 0.612 UI | 0 |
+| ser_mux4 nets and the pre-driver wires together | 139.1 mVppd, 0.501 UI | -35.1 mV, -0.111 UI |
+| every group | 96.5 mVppd, 0.418 UI | -77.7 mV, -0.194 UI |
+
+  The groups do not add. With every other group doubled, putting back one group gives 27.4 mV and 0.050 UI for the slice nets, 30.0 mV and 0.095 UI for ser_mux4's nets, 31.8 mV and 0.094 UI for the pre-driver wires, 52.3 mV and 0.156 UI for ser_mux4's nets and the pre-driver wires together, and 74.4 mV and 0.186 UI for these and the slice nets.
+- Two things in ser_mux4 cause it. Its output stage (a 4-fin inverter into 12 and 16 fins) drives 30 um of wire and the column buffer, so with doubled loads `d` took 27.8 ps from 20 to 80 % against 16.5 ps as drawn at ss and did not reach the rails within a bit (the lowest high level 613 mV, the highest low level 56 mV at 665 mV). And the inner nodes of the window stacks keep charge from earlier bits, so the crossings of `d` spread with the history by 2.84 ps rms at ss with doubled loads against 1.60 ps as drawn (2.14 ps with only those nodes doubled). The 1-fin NAND2 and NOR2 stacks of sst_slice then turn its output pair on later with the doubled internal nets.
+- We resized without adding devices. ser_mux4's output stage went to an 8-fin inverter and a 24 and 32-fin last stage, its windows from 8 and 10 fins to 12 and 14, and the enable devices of sst_slice's NAND2 and NOR2 stacks from 1 to 2 fins per unit. The data devices of the stacks stay at 1 fin, so `d` sees no more load and the output pair still breaks before it makes. At ss with doubled loads `d` now takes 15.0 ps from 20 to 80 %, reaches the rails, and its crossings spread by 1.55 ps rms. The sizings tried on the deck at ss with doubled loads were:
+
+| sizing | eye at ss, doubled loads |
+|---|---|
+| committed before | 96.5 mVppd, 0.418 UI |
+| output stage 6 and 18/24 fins | 126.6 mVppd, 0.508 UI |
+| output stage 8 and 24/32 fins | 131.1 mVppd, 0.516 UI |
+| as above, 12 and 14-fin windows | 145.9 mVppd, 0.559 UI |
+| as above with 8 and 10-fin windows, slice enables at 2 fins | 153.4 mVppd, 0.549 UI |
+| as above, every stack device of the slice at 2 fins | 171.9 mVppd, 0.569 UI |
+| output stage 8 and 24/32, 12 and 14-fin windows, slice enables at 2 fins (committed) | 166.4 mVppd, 0.589 UI |
+
+  With every stack device at 2 fins the output pair made before it broke at ff (`driver_bbm_rise` -0.59 ps and `driver_bbm_fall` -0.97 ps, bench `driver`, `signoff sim`), so the data devices stay at 1 fin.
+- On the deck the eye is now 214.3 mVppd by 0.706 UI at tt, 188.0 by 0.654 at ss, 224.6 by 0.742 at ff and 166.4 by 0.589 at ss with doubled loads. The forwarded clock comes through the same ser_mux4 and slices, so it moves with the data. On the deck with the clock lane and its channel added, the clock crossing at the receive pads comes 14.4 ps earlier at ss with doubled loads and the late edge of the 20 mV data window 7.6 ps earlier, so the sampling instant moves about 6.8 ps away from the late edge, where the lane had 0.65 ps. As drawn at ss the clock comes 9.5 ps and the late edge 8.3 ps earlier.
+- The cost is power. vdd_tx on the deck rises from 3.731 to 3.832 mW at tt (0.006 pJ a bit more), 3.281 to 3.396 mW at ss and 4.231 to 4.334 mW at ff. Bench `driver` gives 4.053 against 3.939 mW at tt and bench `ser16` 352.0 against 323.6 uW. The break-before-make margins fall from 3.13 and 2.49 ps to 1.99 and 1.26 ps at tt, from 5.30 and 3.99 to 3.60 and 2.31 ps at ss and from 2.23 and 1.66 to 1.31 and 0.66 ps at ff (rise and fall, bench `driver`). ser16's window margin at ss with doubled loads falls from 1.226 to 1.142 UI, because the 4-fin latch outputs now drive 26 fins of window devices.
+- With the wider windows, bench `ser16` stopped at ff in its first pass on `ck0` (time step too small at 0.51 ns) with its 2.5 ps step limit. 2 ps runs at every corner.
