@@ -25,7 +25,7 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - The replica's comparator input carries 200 fF like the reference input (Impedance calibration), and it charges through the 2-fin `zcal_sel` gates with a time constant of about 1 ns. Bench `zcal` now holds each code for 300 ps, which moved `zcal_pu_match` to +0.50, -0.53 and -0.08 % at tt, ss and ff (Wire loads). The model's `replica` deck still steps its codes in 200 ps windows and reads the pull-up about 0.6 % high at tt, so the model's pull-up code at tt is 58 where the closed loop on transistors (bench `zcal_loop`) gives 57.
 - The block benches (every bench but lane, model, mismatch and logic) took about 90 CPU minutes over the three corners in the CI run of 063da8d and about 81 in the CI run of 7a0a772, against 60 aimed for. In that run R1 took 454, 424 and 595 CPU s at tt, ss and ff (its operating-point search and the 3 to 5 ns window), the new bench zcal_loop 568 s at tt, deser16 474 s and clk_rx 246 s over the three corners, the sampler 485 s, zcal about 450 s, the driver 268 s and fwd_clock 140 s, and ser16 about 780 s (`signoff sim`, commit ad29073, because its log prints no CPU figure). Without R1's growth and zcal_loop the same benches would take about 61 minutes.
 - In the CI run of 7da40ea, bench `rx_idle` found no operating point at tt, ss or ff, and bench `fwd_clock` stopped at ff in its transient. The first is mended by the receive reset and the second by the bench's step limit and loads (Receive reset, Forwarded clock at ff).
-- With every wire load doubled, every block bench meets its rows at tt, ss and ff after the fixes under Wire loads, except the forwarded clock's replica half-periods at tt (59.29 and 65.71 ps against 59.5 to 65.5, bench `fwd_clock`, `signoff sim --at wire_scale=2`, commit c04491d). The 16-fin output pmos that fixed ss moved tt past the limit, and a 15-fin device was not run. These rows are judged in CI only as drawn.
+- With every wire load doubled, every block bench met its rows at tt, ss and ff after the fixes under Wire loads, except the forwarded clock's replica half-periods at tt (59.29 and 65.71 ps against 59.5 to 65.5, bench `fwd_clock`, `signoff sim --at wire_scale=2`, commit c04491d). With ser_mux4's wider windows they are 61.21 and 63.79 ps at tt and 61.09 and 63.91 ps at ff with doubled loads (commit 21faf8b, Transmit eye at doubled wire loads). These rows are judged in CI only as drawn.
 - The resized clk_rx draws 227 uW more at tt than the first one (401.8 against 175 uW, bench `clk_rx`, commit 16ab759), and lane_rx's idle current with ck_en low rises from 180 to 613 uA at tt (bench `rx_idle`), because the larger self-biased stages and buffers sit at mid-supply while parked.
 - clk_rx shares `vdd` with the receive data path inside `lane_rx`, so the lane's energy split cannot tell them apart, and `energy_pj` counts clk_rx at full weight while the rest of the clock lane counts at an eighth.
 - The lane bench's two Newton entries in OP_METHODS start with `optran 0 0 0`, which skips Newton's method and goes straight to ngspice's transient fallback, which the bench then rejects. Short mode at tt therefore reaches its operating point only with the last of the four methods, after about 65 CPU s of failed attempts.
@@ -421,3 +421,4 @@ The bench figures of the final sizing come from `signoff sim`, one corner a run,
 - On the deck the eye is now 214.3 mVppd by 0.706 UI at tt, 188.0 by 0.654 at ss, 224.6 by 0.742 at ff and 166.4 by 0.589 at ss with doubled loads. The forwarded clock comes through the same ser_mux4 and slices, so it moves with the data. On the deck with the clock lane and its channel added, the clock crossing at the receive pads comes 14.4 ps earlier at ss with doubled loads and the late edge of the 20 mV data window 7.6 ps earlier, so the sampling instant moves about 6.8 ps away from the late edge, where the lane had 0.65 ps. As drawn at ss the clock comes 9.5 ps and the late edge 8.3 ps earlier.
 - The cost is power. vdd_tx on the deck rises from 3.731 to 3.832 mW at tt (0.006 pJ a bit more), 3.281 to 3.396 mW at ss and 4.231 to 4.334 mW at ff. Bench `driver` gives 4.053 against 3.939 mW at tt and bench `ser16` 352.0 against 323.6 uW. The break-before-make margins fall from 3.13 and 2.49 ps to 1.99 and 1.26 ps at tt, from 5.30 and 3.99 to 3.60 and 2.31 ps at ss and from 2.23 and 1.66 to 1.31 and 0.66 ps at ff (rise and fall, bench `driver`). ser16's window margin at ss with doubled loads falls from 1.226 to 1.142 UI, because the 4-fin latch outputs now drive 26 fins of window devices.
 - With the wider windows, bench `ser16` stopped at ff in its first pass on `ck0` (time step too small at 0.51 ns) with its 2.5 ps step limit. 2 ps runs at every corner.
+- With the resized transmit path and the characterisation that carries lane_tx's loads, the lane at ss with doubled loads is error-free over 256 compared bits with an eye of 166.3 mVppd by 0.588 UI at the sampler input, against 95.0 mVppd by 0.417 UI before. The model gives 166.0 mVppd by 0.589 UI on the same bits (height agreement 0.20 %, width 0.12 %), sampler 0 decides 8.17 ps inside the late edge of its 20 mV window (0.65 ps before), and the transmit edges move with their history by 1.97 ps rms against 3.55 ps. The lane took 1.74 CPU s a bit and its model run characterised long mode alone (lane at ss with `--at wire_scale=2`, `signoff sim`, commit 87dff34). The rows `wires2_eye_height`, `wires2_eye_width`, `wires2_height_agreement` and `wires2_width_agreement` now hold the eye and the agreement there.
