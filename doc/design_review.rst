@@ -191,12 +191,12 @@ The plan was read against the specification before any circuit was drawn, and la
      - Doubled wire loads halve the eye at ss, and the model sees only part of it (height agreement 40 %).
      - serious
      - Find which doubled load costs the eye and make the model's characterisation carry the same loads.
-     - Not built yet. The lane at ss with doubled loads prints both eyes and their agreement (40 % in height), which is not held to a limit there. Doubling one group of wires at a time on the characterisation's pulse deck puts most of the loss in sst_slice's own nets, and a characterisation that takes the data pulse from ser16 reached 22 % on the stored lane run but is not in the design (``doc/design_notes.md``, Model eye at doubled wire loads).
+     - Rows ``wires2_eye_height``, ``wires2_eye_width``, ``wires2_height_agreement`` and ``wires2_width_agreement`` on the lane at ss with doubled loads: 166.3 mVppd, 0.588 UI, 0.20 % and 0.12 % in the CI run of 51fbb05. The group-by-group study on a deck of the transmit die put the loss in ser_mux4's output stage and windows, the pre-driver wires and sst_slice's stacks, which were resized, and the characterisation now drives the driver from ser16's last stage with lane_tx's loads (``doc/design_notes.md``, Transmit eye at doubled wire loads).
    * - R37
      - CI took 89 of its 120 minutes before the logic's flow was added.
      - serious
      - Characterise in the lane bench only what its own mode needs, aim each fault at the shortest bench that shows it, and cut the lane's CPU a bit.
-     - Not built yet.
+     - The measured CI time in README: 1634 s for the clean-clone run of 51fbb05, with the lane bench characterising its own mode alone and the reversed trim caught by ``trim_calibration_time`` on bench ``model_trim``.
    * - R38
      - Under mismatch the sampler trim steps up to 8 mV and backwards, and the crossed corners miss its range and step.
      - moderate
@@ -216,4 +216,4 @@ The plan was read against the specification before any circuit was drawn, and la
      - The CPU budget did not add up, and the wall time is the slowest lane plus the longest fault.
      - serious
      - Budget the lanes at their measured rate, start them first, make each fault fail early and run the flow on one or two cores.
-     - Not built yet. A stock ASAP7 flow run of the logic on one core beside CI reached detailed routing after 392 s and was stopped there unfinished after 22 minutes in all (``doc/design_notes.md``, Open points), so the flow and its fault will not fit beside the lanes without the cuts above.
+     - The lanes and r1 lead the configuration and start first, and the faults took 154 s in the CI run of 51fbb05 (README, Time and CPU). A stock ASAP7 flow run of the logic on two cores beside that run took 781 s to a routed block, so the flow bench and its fault are budgeted at two cores. The flow bench itself is not built yet.

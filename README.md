@@ -107,11 +107,11 @@ The lane is error-free in long mode at every corner, in short mode at tt and in 
 | `sampler_crossed_corners` | the trim misses its range at ss and 0 C and its step at two crossings after three recorded leg sizings (`doc/crossed_corners.md`), measured before the output-stage resize |
 | flow rows, `flow`, `fault_flow_die`, the I/O constraints of `lane_ctrl` | the logic's OpenROAD flow is not built yet |
 
-The driver at the crossed corners calibrates into 45 to 55 ohm (closed loop on transistors), and lane_rx's parked operating point converges from zero at every crossing. Short mode at ss and ff has not been run on these circuits. The eye with doubled wire loads and the model's agreement there are not held to a limit yet, and at ss with doubled loads sampler 0's instant sits only 0.65 ps inside its window.
+The driver at the crossed corners calibrates into 45 to 55 ohm (closed loop on transistors), and lane_rx's parked operating point converges from zero at every crossing. Short mode at ss and ff has not been run on these circuits. At ss with doubled wire loads the lane's eye is 166.3 mVppd by 0.588 UI, the model agrees within 0.20 % in height and 0.12 % in width, and sampler 0 decides 8.17 ps inside its window (rows `wires2_eye_height`, `wires2_eye_width`, `wires2_height_agreement`, `wires2_width_agreement`, CI run of 51fbb05). The tables above still come from the CI run of 4317440, before the resized transmit path; `doc/bench_figures.md` holds every figure of the run of 51fbb05.
 
 ### Time and CPU
 
-The clean-clone `.ci/run` of 4317440 took 38 minutes (2252 s) on 8 cores, with a stock flow run of the logic on one core beside it for its first 6 minutes. The lane benches set it: five transistor lane runs (long mode at tt, ss and ff, long mode at ss with doubled wire loads and short mode at tt) each repeat the model run, run clk_rx's lag decks and then simulate 337 UI of the 2789-device lane, and the three planted faults (sampler tail, checker tap and reversed trim) run after the benches. The spec stage took 1846 s of it and the faults 386 s. The lane took 2.1 to 2.5 CPU s a bit in this run, against 3.5 to 4.0 in the CI run of 3c7e537 on a more loaded machine. The logic's flow is not in CI yet, and a stock ASAP7 flow run of it on one core beside CI had not finished after 22 minutes (`doc/design_notes.md`, Open points).
+The clean-clone `.ci/run` of 51fbb05 took 27 minutes (1634 s) on 8 cores and ended SIGNOFF OPEN, with spec 89 of 95 items (the six pending misses) and all three planted faults caught. The spec stage took 1466 s and the faults 154 s. The five transistor lanes start first, because their parts lead the configuration, and set the time: each took 1053 to 1117 s on one core, 1.9 to 2.4 CPU s a bit in its transient, behind a model run that characterises only its own channel mode. The reversed-trim fault now fails on bench `model_trim` (about 32 s a corner) instead of the whole model bench. A profile of the lane at tt shows 71 % of its time in the lane transient (about 43 time points a UI and 3.8 Newton iterations a point, set by the switching edges), 19 % in its model run and the rest in the clock-timing, settling and lag decks. The logic's flow is not in CI yet: a stock ASAP7 flow run of it on two cores beside this CI run took 781 s (1007 CPU s) to a routed block with no violations, and the same flow with the die halved took 661 s on its own, so the flow bench and its fault fit beside the lanes within 60 minutes.
 
 ## Using it
 

@@ -422,3 +422,4 @@ The bench figures of the final sizing come from `signoff sim`, one corner a run,
 - The cost is power. vdd_tx on the deck rises from 3.731 to 3.832 mW at tt (0.006 pJ a bit more), 3.281 to 3.396 mW at ss and 4.231 to 4.334 mW at ff. Bench `driver` gives 4.053 against 3.939 mW at tt and bench `ser16` 352.0 against 323.6 uW. The break-before-make margins fall from 3.13 and 2.49 ps to 1.99 and 1.26 ps at tt, from 5.30 and 3.99 to 3.60 and 2.31 ps at ss and from 2.23 and 1.66 to 1.31 and 0.66 ps at ff (rise and fall, bench `driver`). ser16's window margin at ss with doubled loads falls from 1.226 to 1.142 UI, because the 4-fin latch outputs now drive 26 fins of window devices.
 - With the wider windows, bench `ser16` stopped at ff in its first pass on `ck0` (time step too small at 0.51 ns) with its 2.5 ps step limit. 2 ps runs at every corner.
 - With the resized transmit path and the characterisation that carries lane_tx's loads, the lane at ss with doubled loads is error-free over 256 compared bits with an eye of 166.3 mVppd by 0.588 UI at the sampler input, against 95.0 mVppd by 0.417 UI before. The model gives 166.0 mVppd by 0.589 UI on the same bits (height agreement 0.20 %, width 0.12 %), sampler 0 decides 8.17 ps inside the late edge of its 20 mV window (0.65 ps before), and the transmit edges move with their history by 1.97 ps rms against 3.55 ps. The lane took 1.74 CPU s a bit and its model run characterised long mode alone (lane at ss with `--at wire_scale=2`, `signoff sim`, commit 87dff34). The rows `wires2_eye_height`, `wires2_eye_width`, `wires2_height_agreement` and `wires2_width_agreement` now hold the eye and the agreement there.
+- An edge-timing model with three more terms (a one-bit run after at least 2, 4 and 6 equal bits, fitted on a richer `edge_timing` pattern) was built on a branch and brought the stored run of 9e947e3 at ss with doubled loads from 21.8 to 18.3 % in height. With the resized transmit path the lane agrees within 0.20 % there without it, so it is not merged.
