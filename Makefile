@@ -28,6 +28,13 @@ zcal-loop: netlists
 
 .PHONY: zcal-loop
 
+# the logic through the stock ASAP7 flow, and a picture of its routed layout
+flow:
+	flow/run.sh build/flow
+	cp build/flow/layout.png plots/layout.png
+
+.PHONY: flow
+
 test: netlists
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/lane.toml
