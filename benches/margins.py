@@ -16,7 +16,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 from measure import margins  # noqa: E402
 import model_params as mp  # noqa: E402
 
-LOGIC_SOURCES = ["rtl/bit_sync.sv", "rtl/ocal_search.sv", "rtl/zcal_engine.sv", "rtl/lane_ctrl.sv"]
+LOGIC_SOURCES = ["rtl/bit_sync.sv", "rtl/word_adder.sv", "rtl/ocal_search.sv", "rtl/zcal_engine.sv",
+                 "rtl/lane_ctrl.sv"]
 MODEL_SOURCES = ["model/model_params.sv", "model/lane_model.sv", "model/zcal_replica_model.sv",
                  "model/margin_bench.sv", "model/typical_params.svh"]
 MODES = ("long", "short")

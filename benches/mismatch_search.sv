@@ -7,6 +7,8 @@ module mismatch_search;
     localparam int TIMEOUT = 4000;
 
     logic             clk = 1'b0;
+    logic             search_clk = 1'b0;
+    logic             enable = 1'b1;
     logic             rst_n = 1'b0;
     logic             start = 1'b0;
     logic [WIDTH-1:0] decision = '0;
@@ -15,10 +17,17 @@ module mismatch_search;
 
     // settle and limit as lane_ctrl sets them
     ocal_search #(.WIDTH(WIDTH), .VOTES(64), .SETTLE(12), .LIMIT(28)) search (
-        .clk(clk), .rst_n(rst_n), .start(start), .decision(decision), .decision_valid(1'b1),
+        .clk(search_clk), .rst_n(rst_n), .enable(enable), .start(start),
+        .decision_ones(5'($countones(decision))), .decision_valid(1'b1),
         .trim(trim), .busy(busy), .done(done), .fail(fail));
 
     always #1 clk = ~clk;
+
+    // The search runs at twice the rate of clk with every second edge enabled, as in lane_ctrl.
+    // Its enabled edges fall 0.5 ns before the rising edges of clk, so it sees the same decisions
+    // and start as it did on clk itself, with no race between the two clocks.
+    always #0.5 search_clk = ~search_clk;
+    always @(posedge search_clk) enable <= !enable;
 
     // thresholds in uV for the 64 trim codes, indexed by the code itself (sign in bit 5)
     integer threshold [0:63];

@@ -23,7 +23,8 @@ import model_params as mp  # noqa: E402
 
 MODEL_SOURCES = ["model/model_params.sv", "model/lane_model.sv", "model/zcal_replica_model.sv",
                  "model/model_bench.sv"]
-LOGIC_SOURCES = ["rtl/bit_sync.sv", "rtl/ocal_search.sv", "rtl/zcal_engine.sv", "rtl/lane_ctrl.sv"]
+LOGIC_SOURCES = ["rtl/bit_sync.sv", "rtl/word_adder.sv", "rtl/ocal_search.sv", "rtl/zcal_engine.sv",
+                 "rtl/lane_ctrl.sv"]
 BITS = 100_000
 RREF_OHM = 200.0
 PRE, POST = 4, 40

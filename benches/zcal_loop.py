@@ -18,14 +18,14 @@ sys.path.insert(0, str(ROOT / "benches"))
 from measure import ngspice  # noqa: E402
 import zcal_measure as zm  # noqa: E402
 
-HARNESS = ["tb/zcal_loop/tb_zcal_loop.sv", "rtl/zcal_engine.sv"]
+HARNESS = ["tb/zcal_loop/tb_zcal_loop.sv", "rtl/bit_sync.sv", "rtl/zcal_engine.sv"]
 LIMITS = ROOT / "signoff" / "lane.limits.toml"
 CELLS = ("sst_slice", "zcal_comp")
 REPLICA_PORTS = (" ".join(f"pu_en{k}" for k in range(7)) + " pu_half "
                  + " ".join(f"pd_en{k}" for k in range(7)) + " pd_half")
 STATE_FIELDS = ("pu_code", "pu_half", "pd_code", "pd_half", "sel", "swap")
 
-# engine timing at tx_clk500: zcal_clk is high for two cycles and low for two, eight strobes a step
+# engine timing in its own 2 ns steps: zcal_clk is high for two steps and low for two, eight strobes a step
 CYCLE_PS = 2000
 STROBES = 8
 HIGH_PS = 2 * CYCLE_PS

@@ -48,7 +48,7 @@ module margin_bench;
 
   // lane
 
-  logic clk_word, tx_clk500, rx_clk500, rclk_word;
+  logic clk_word, tx_word_en, rx_word_en, rclk_word;
   logic [2:0] reg_addr = '0;
   logic reg_write = 1'b0, reg_read = 1'b0;
   logic [31:0] reg_wdata = '0, reg_rdata, rx_data;
@@ -60,7 +60,7 @@ module margin_bench;
   logic [5:0] trim0, trim1;
 
   zcal_engine engine (
-    .clk(tx_clk500), .rst_n(rst_n), .start(1'b0),
+    .clk(clk_word), .rst_n(rst_n), .start(1'b0),
     .pu_code(pu_code), .pu_half(pu_half), .pd_code(pd_code), .pd_half(pd_half),
     .zcal_sel(zcal_sel), .zcal_swap(zcal_swap), .zcal_clk(zcal_clk), .zcal_out(zcal_out),
     .zpu_code(zcal_pu), .zpd_code(zcal_pd), .done(zcal_done),
@@ -72,12 +72,12 @@ module margin_bench;
     .rref_ohm(rref_ohm), .assertion_failures(replica_failures));
 
   lane_ctrl ctrl (
-    .rst_n(rst_n), .clk_word(clk_word), .tx_clk500(tx_clk500),
+    .rst_n(rst_n), .clk_word(clk_word), .tx_word_en(tx_word_en),
     .reg_addr(reg_addr), .reg_write(reg_write), .reg_wdata(reg_wdata),
     .reg_read(reg_read), .reg_rdata(reg_rdata),
     .zcal_done(zcal_done), .zcal_fail_pu(zcal_fail_pu), .zcal_fail_pd(zcal_fail_pd),
     .zcal_pu(zcal_pu), .zcal_pd(zcal_pd),
-    .tx_data(32'h0F0F_5A5A), .rx_clk500(rx_clk500), .rx_data(rx_data),
+    .tx_data(32'h0F0F_5A5A), .rx_word_en(rx_word_en), .rx_data(rx_data),
     .rx_valid(rx_valid), .cal_done(cal_done), .link_up(link_up),
     .txd(txd), .zpu_en(zpu_en), .zpd_en(zpd_en), .dm_en(dm_en),
     .czpu_en(czpu_en), .czpd_en(czpd_en), .cdm_en(cdm_en),
@@ -98,12 +98,18 @@ module margin_bench;
 
   bit counting = 1'b0;
   longint words = 0;
-  always @(posedge rx_clk500) if (counting && rx_valid) words++;
+  // rx_data and rx_valid move at the rclk_word edges that end an rx_word_en cycle, and the
+  // register bus is taken at the clk_word edges that end a tx_word_en cycle
 
-  // register bus on tx_clk500
+  logic rx_word_edge_next = 1'b0;
+  logic tx_word_edge_next = 1'b0;
+  always @(negedge rclk_word) rx_word_edge_next = rx_word_en;
+  always @(negedge clk_word) tx_word_edge_next = tx_word_en;
+
+  always @(posedge rclk_word) if (rx_word_edge_next && counting && rx_valid) words++;
 
   task automatic tx_edge();
-    @(posedge tx_clk500);
+    do @(posedge clk_word); while (!tx_word_edge_next);
     #1;
   endtask
 

@@ -2,9 +2,11 @@
 //
 // The TX half takes the bundle engine's impedance codes, turns the clock driver on, raises
 // ck_en and runs the sampler offset calibration on the RX half, then trains the word boundary
-// with a marker and sends PRBS or user data. The RX half runs only while the forwarded clock
-// does, so it is reset by ck_en and leaves reset through its own synchronisers. Everything
-// between the halves crosses as a level or through a four-phase handshake.
+// with a marker and sends PRBS or user data. Each half runs on its own die's 1 GHz clock, and
+// its 32-bit word logic updates at every second edge through an enable from its own divide-by-2.
+// The RX half runs only while the forwarded clock does, so it is reset by ck_en and leaves reset
+// through its own synchroniser. Everything between the halves crosses as a level or through a
+// four-phase handshake.
 module lane_ctrl #(
     parameter int          ZCAL_TIMEOUT  = 6144,
     parameter int          CLOCK_WAIT    = 16,
@@ -19,9 +21,9 @@ module lane_ctrl #(
 ) (
     input  logic        rst_n,
     input  logic        clk_word,
-    output logic        tx_clk500,
+    output logic        tx_word_en,
 
-    // register bus on tx_clk500
+    // register bus, taken at the clk_word edges that end a tx_word_en cycle
     input  logic [2:0]  reg_addr,
     input  logic        reg_write,
     input  logic [31:0] reg_wdata,
@@ -37,7 +39,7 @@ module lane_ctrl #(
 
     // user data
     input  logic [31:0] tx_data,
-    output logic        rx_clk500,
+    output logic        rx_word_en,
     output logic [31:0] rx_data,
     output logic        rx_valid,
     output logic        cal_done,
@@ -90,30 +92,24 @@ module lane_ctrl #(
         return expected;
     endfunction
 
-    function automatic logic [5:0] popcount32(input logic [31:0] bits);
-        logic [5:0] sum;
-        sum = '0;
-        for (int i = 0; i < 32; i++) sum = sum + 6'(bits[i]);
-        return sum;
+    function automatic logic [2:0] popcount4(input logic [3:0] bits);
+        return 3'(bits[0]) + 3'(bits[1]) + 3'(bits[2]) + 3'(bits[3]);
     endfunction
 
     // ------------------------------------------------------------------
-    // TX clocks and resets
+    // TX reset and word enable: the word logic updates at the edges where tx_phase rises
 
-    logic tx_word_rst_n;
     logic tx_rst_n;
     logic tx_phase;
 
-    bit_sync tx_word_reset (.clk(clk_word), .rst_n(rst_n), .d(1'b1), .q(tx_word_rst_n));
+    bit_sync tx_reset (.clk(clk_word), .rst_n(rst_n), .d(1'b1), .q(tx_rst_n));
 
-    always_ff @(posedge clk_word or negedge tx_word_rst_n) begin
-        if (!tx_word_rst_n) tx_phase <= 1'b0;
-        else                tx_phase <= ~tx_phase;
+    always_ff @(posedge clk_word or negedge tx_rst_n) begin
+        if (!tx_rst_n) tx_phase <= 1'b0;
+        else           tx_phase <= ~tx_phase;
     end
 
-    assign tx_clk500 = tx_phase;
-
-    bit_sync tx_reset (.clk(tx_clk500), .rst_n(tx_word_rst_n), .d(1'b1), .q(tx_rst_n));
+    assign tx_word_en = !tx_phase;
 
     // ------------------------------------------------------------------
     // crossings from the RX half and the engine
@@ -135,16 +131,16 @@ module lane_ctrl #(
     logic        zcal_done_sync;
 
     bit_sync #(.WIDTH(4)) from_rx (
-        .clk(tx_clk500), .rst_n(tx_rst_n),
+        .clk(clk_word), .rst_n(tx_rst_n),
         .d({rx_ocal_done, rx_ocal_fail, rx_aligned, rx_err_ack}),
         .q({ocal_done_sync, ocal_fail_sync, aligned_sync, err_ack_sync}));
 
     // quasi-static: only read once training has finished
     bit_sync #(.WIDTH(5)) slip_status (
-        .clk(tx_clk500), .rst_n(tx_rst_n), .d(rx_slip), .q(slip_sync));
+        .clk(clk_word), .rst_n(tx_rst_n), .d(rx_slip), .q(slip_sync));
 
     bit_sync from_engine (
-        .clk(tx_clk500), .rst_n(tx_rst_n), .d(zcal_done), .q(zcal_done_sync));
+        .clk(clk_word), .rst_n(tx_rst_n), .d(zcal_done), .q(zcal_done_sync));
 
     // ------------------------------------------------------------------
     // registers
@@ -183,6 +179,27 @@ module lane_ctrl #(
     logic        check_req;
     logic        err_req;
 
+    // Registered between word edges, when the timer already holds, so that its compares do not
+    // share the sequencer's cycle.
+    logic zcal_expired;
+    logic ocal_expired;
+    logic train_expired;
+    logic clock_waited;
+
+    always_ff @(posedge clk_word or negedge tx_rst_n) begin
+        if (!tx_rst_n) begin
+            zcal_expired  <= 1'b0;
+            ocal_expired  <= 1'b0;
+            train_expired <= 1'b0;
+            clock_waited  <= 1'b0;
+        end else begin
+            zcal_expired  <= timer == 13'(ZCAL_TIMEOUT - 1);
+            ocal_expired  <= timer == 13'(OCAL_TIMEOUT - 1);
+            train_expired <= timer == 13'(TRAIN_TIMEOUT - 1);
+            clock_waited  <= timer == 13'(CLOCK_WAIT - 1);
+        end
+    end
+
     wire write_ctrl  = reg_write && reg_addr == ADDR_CTRL;
     wire read_errors = reg_read && reg_addr == ADDR_PRBS_ERR;
 
@@ -190,30 +207,37 @@ module lane_ctrl #(
                           ocal_failed, zcal_failed, ocal_finished, zcal_finished};
 
     // error count: each handshake moves the RX count into the saturating register
-    logic [32:0] errors_added;
-    assign errors_added = {1'b0, read_errors ? 32'd0 : prbs_errors} + 33'({rx_err_snapshot});
+    logic [31:0] errors_added;
+    logic        err_ack_seen;
 
-    always_ff @(posedge tx_clk500 or negedge tx_rst_n) begin
+    word_adder #(.WIDTH(32), .ADDEND(16)) error_adder (
+        .clk(clk_word), .rst_n(tx_rst_n), .a(prbs_errors), .b(rx_err_snapshot), .sum(errors_added));
+
+    // The adder takes the snapshot in the cycle before the word edge that uses its sum, so the
+    // acknowledge is held one word longer to give the snapshot two cycles to settle.
+    always_ff @(posedge clk_word or negedge tx_rst_n) begin
         if (!tx_rst_n) begin
-            err_req     <= 1'b0;
-            prbs_errors <= '0;
-        end else begin
-            if (!err_req && !err_ack_sync) begin
+            err_ack_seen <= 1'b0;
+            err_req      <= 1'b0;
+            prbs_errors  <= '0;
+        end else if (tx_word_en) begin
+            err_ack_seen <= err_ack_sync;
+            if (!err_req && !err_ack_seen) begin
                 err_req <= 1'b1;
                 if (read_errors) prbs_errors <= '0;
-            end else if (err_req && err_ack_sync) begin
+            end else if (err_req && err_ack_seen) begin
                 err_req     <= 1'b0;
-                prbs_errors <= errors_added[32] ? 32'hFFFF_FFFF : errors_added[31:0];
+                prbs_errors <= read_errors ? 32'(rx_err_snapshot) : errors_added;
             end else if (read_errors) begin
                 prbs_errors <= '0;
             end
         end
     end
 
-    always_ff @(posedge tx_clk500 or negedge tx_rst_n) begin
+    always_ff @(posedge clk_word or negedge tx_rst_n) begin
         if (!tx_rst_n) begin
             reg_rdata <= '0;
-        end else if (reg_read) begin
+        end else if (tx_word_en && reg_read) begin
             case (reg_addr)
                 ADDR_MODE:     reg_rdata <= {31'b0, mode_long};
                 ADDR_CTRL:     reg_rdata <= {19'b0, slip_value, 3'b0, slip_override, cal_bypass,
@@ -231,7 +255,7 @@ module lane_ctrl #(
     // ------------------------------------------------------------------
     // bring-up sequencer
 
-    always_ff @(posedge tx_clk500 or negedge tx_rst_n) begin
+    always_ff @(posedge clk_word or negedge tx_rst_n) begin
         if (!tx_rst_n) begin
             state         <= IDLE;
             timer         <= '0;
@@ -260,7 +284,7 @@ module lane_ctrl #(
             ocal_req      <= 1'b0;
             train_req     <= 1'b0;
             link_up       <= 1'b0;
-        end else begin
+        end else if (tx_word_en) begin
             timer <= timer + 1'b1;
 
             // register writes
@@ -326,7 +350,7 @@ module lane_ctrl #(
                             zcal_failed <= zcal_fail_pu | zcal_fail_pd;
                             timer       <= '0;
                             state       <= CLOCK;
-                        end else if (timer == 13'(ZCAL_TIMEOUT - 1)) begin
+                        end else if (zcal_expired) begin
                             zcode_pu      <= DEFAULT_PU;
                             zcode_pd      <= DEFAULT_PD;
                             zcal_finished <= 1'b1;
@@ -340,7 +364,7 @@ module lane_ctrl #(
                     CLOCK: begin
                         drv_en_clk <= 1'b1;
                         if (!cdm_en) timer <= '0;
-                        if (cdm_en && timer == 13'(CLOCK_WAIT - 1)) begin
+                        if (cdm_en && clock_waited) begin
                             ck_en <= 1'b1;
                             timer <= '0;
                             if (cal_bypass) begin
@@ -363,7 +387,7 @@ module lane_ctrl #(
                             ocal_req     <= 1'b0;
                             timer        <= '0;
                             state        <= TRAIN;
-                        end else if (timer == 13'(OCAL_TIMEOUT - 1)) begin
+                        end else if (ocal_expired) begin
                             trim0_reg     <= '0;
                             trim1_reg     <= '0;
                             trim_from_rx  <= 1'b0;
@@ -387,7 +411,7 @@ module lane_ctrl #(
                                 train_req <= 1'b0;
                                 link_up   <= 1'b1;
                                 state     <= LINK;
-                            end else if (timer == 13'(TRAIN_TIMEOUT - 1)) begin
+                            end else if (train_expired) begin
                                 train_req     <= 1'b0;
                                 timeout_phase <= PHASE_TRAIN;
                                 state         <= HALT;
@@ -414,14 +438,14 @@ module lane_ctrl #(
 
     wire send_prbs = state == LINK && prbs_en;
 
-    always_ff @(posedge tx_clk500 or negedge tx_rst_n) begin
+    always_ff @(posedge clk_word or negedge tx_rst_n) begin
         if (!tx_rst_n) begin
             tx_word          <= '0;
             prbs_history     <= '1;
             prbs_running     <= 1'b0;
             prbs_running_sel <= 1'b0;
             check_req        <= 1'b0;
-        end else begin
+        end else if (tx_word_en) begin
             prbs_running     <= send_prbs;
             prbs_running_sel <= prbs_sel;
             check_req        <= send_prbs && prbs_running && prbs_running_sel == prbs_sel;
@@ -438,10 +462,9 @@ module lane_ctrl #(
         end
     end
 
-    // Both halves are taken from tx_word one word-clock cycle after it changes, to avoid
-    // sampling it on the edge that also moves tx_clk500.
-    always_ff @(posedge clk_word or negedge tx_word_rst_n) begin
-        if (!tx_word_rst_n) begin
+    // the low half leaves at the edge after tx_word changes, the high half at the word edge
+    always_ff @(posedge clk_word or negedge tx_rst_n) begin
+        if (!tx_rst_n) begin
             txd      <= '0;
             tx_upper <= '0;
         end else if (tx_phase) begin
@@ -455,7 +478,7 @@ module lane_ctrl #(
     // ------------------------------------------------------------------
     // static outputs
 
-    always_ff @(posedge tx_clk500 or negedge tx_rst_n) begin
+    always_ff @(posedge clk_word or negedge tx_rst_n) begin
         if (!tx_rst_n) begin
             zpu_en  <= '0;
             zpd_en  <= '0;
@@ -467,7 +490,7 @@ module lane_ctrl #(
             term_en <= 1'b0;
             trim0   <= '0;
             trim1   <= '0;
-        end else begin
+        end else if (tx_word_en) begin
             zpu_en  <= drv_en ? zcode_pu : 7'd0;
             zpd_en  <= drv_en ? zcode_pd : 7'd0;
             dm_en   <= drv_en;
@@ -482,39 +505,59 @@ module lane_ctrl #(
     end
 
     // ------------------------------------------------------------------
-    // RX clocks and resets: ck_en arrives as a level and is the RX half's only reset
+    // RX reset and word enable: ck_en arrives as a level and is the RX half's only reset
 
-    logic rx_word_rst_n;
     logic rx_rst_n;
     logic rx_phase;
 
-    bit_sync rx_word_reset (.clk(rclk_word), .rst_n(ck_en), .d(1'b1), .q(rx_word_rst_n));
+    bit_sync rx_reset (.clk(rclk_word), .rst_n(ck_en), .d(1'b1), .q(rx_rst_n));
 
-    always_ff @(posedge rclk_word or negedge rx_word_rst_n) begin
-        if (!rx_word_rst_n) rx_phase <= 1'b0;
-        else                rx_phase <= ~rx_phase;
+    always_ff @(posedge rclk_word or negedge rx_rst_n) begin
+        if (!rx_rst_n) rx_phase <= 1'b0;
+        else           rx_phase <= ~rx_phase;
     end
 
-    assign rx_clk500 = rx_phase;
-
-    bit_sync rx_reset (.clk(rx_clk500), .rst_n(rx_word_rst_n), .d(1'b1), .q(rx_rst_n));
+    assign rx_word_en = !rx_phase;
 
     // ------------------------------------------------------------------
-    // 16:32 stage: rxd is launched on the falling edge of rclk_word and taken on the rising one
+    // 16:32 stage: rxd is launched on the falling edge of rclk_word and taken on the rising one.
+    // Sampler 0 makes the even bits and sampler 1 the odd ones. Their counts of ones for the
+    // offset search are taken with the word, each half counted in the cycle after it arrives.
 
     logic [15:0] rxd_q;
     logic [15:0] rxd_older;
     logic [31:0] rx_word;
+    logic [3:0]  older_even_ones;
+    logic [3:0]  older_odd_ones;
+    logic [4:0]  even_ones;
+    logic [4:0]  odd_ones;
 
-    always_ff @(posedge rclk_word or negedge rx_word_rst_n) begin
-        if (!rx_word_rst_n) begin
-            rxd_q     <= '0;
-            rxd_older <= '0;
-            rx_word   <= '0;
+    function automatic logic [3:0] sampler_ones(input logic [15:0] bits, input logic odd);
+        logic [3:0] sum;
+        sum = '0;
+        for (int i = 0; i < 8; i++) sum = sum + 4'(bits[2*i + int'(odd)]);
+        return sum;
+    endfunction
+
+    always_ff @(posedge rclk_word or negedge rx_rst_n) begin
+        if (!rx_rst_n) begin
+            rxd_q           <= '0;
+            rxd_older       <= '0;
+            rx_word         <= '0;
+            older_even_ones <= '0;
+            older_odd_ones  <= '0;
+            even_ones       <= '0;
+            odd_ones        <= '0;
         end else begin
-            rxd_q     <= rxd;
-            rxd_older <= rxd_q;
-            if (rx_phase) rx_word <= {rxd_q, rxd_older};
+            rxd_q           <= rxd;
+            rxd_older       <= rxd_q;
+            older_even_ones <= sampler_ones(rxd_q, 1'b0);
+            older_odd_ones  <= sampler_ones(rxd_q, 1'b1);
+            if (rx_phase) begin
+                rx_word   <= {rxd_q, rxd_older};
+                even_ones <= 5'(older_even_ones) + 5'(sampler_ones(rxd_q, 1'b0));
+                odd_ones  <= 5'(older_odd_ones) + 5'(sampler_ones(rxd_q, 1'b1));
+            end
         end
     end
 
@@ -530,51 +573,42 @@ module lane_ctrl #(
     logic [4:0] slip_value_rx;
 
     bit_sync #(.WIDTH(11)) from_tx (
-        .clk(rx_clk500), .rst_n(rx_rst_n),
+        .clk(rclk_word), .rst_n(rx_rst_n),
         .d({ocal_req, train_req, check_req, prbs_sel, err_req, slip_override, slip_value}),
         .q({ocal_req_rx, train_req_rx, check_req_rx, check_sel_rx, err_req_rx,
             slip_override_rx, slip_value_rx}));
 
     // ------------------------------------------------------------------
-    // offset calibration: sampler 0 makes the even bits, sampler 1 the odd ones
+    // offset calibration
 
-    logic        ocal_req_seen;
-    logic [15:0] even_bits;
-    logic [15:0] odd_bits;
-    logic        search0_done;
-    logic        search1_done;
-    logic        search0_fail;
-    logic        search1_fail;
+    logic ocal_req_seen;
+    logic search0_done;
+    logic search1_done;
+    logic search0_fail;
+    logic search1_fail;
 
-    always_comb begin
-        for (int i = 0; i < 16; i++) begin
-            even_bits[i] = rx_word[2*i];
-            odd_bits[i]  = rx_word[2*i+1];
-        end
-    end
-
-    always_ff @(posedge rx_clk500 or negedge rx_rst_n) begin
-        if (!rx_rst_n) ocal_req_seen <= 1'b0;
-        else           ocal_req_seen <= ocal_req_rx;
+    always_ff @(posedge rclk_word or negedge rx_rst_n) begin
+        if (!rx_rst_n)       ocal_req_seen <= 1'b0;
+        else if (rx_word_en) ocal_req_seen <= ocal_req_rx;
     end
 
     wire ocal_start = ocal_req_rx && !ocal_req_seen;
 
     ocal_search #(.WIDTH(16), .VOTES(64), .SETTLE(OCAL_SETTLE), .LIMIT(OCAL_LIMIT)) search0 (
-        .clk(rx_clk500), .rst_n(rx_rst_n), .start(ocal_start),
-        .decision(even_bits), .decision_valid(1'b1),
+        .clk(rclk_word), .rst_n(rx_rst_n), .enable(rx_word_en), .start(ocal_start),
+        .decision_ones(even_ones), .decision_valid(1'b1),
         .trim(rx_trim0), .busy(), .done(search0_done), .fail(search0_fail));
 
     ocal_search #(.WIDTH(16), .VOTES(64), .SETTLE(OCAL_SETTLE), .LIMIT(OCAL_LIMIT)) search1 (
-        .clk(rx_clk500), .rst_n(rx_rst_n), .start(ocal_start),
-        .decision(odd_bits), .decision_valid(1'b1),
+        .clk(rclk_word), .rst_n(rx_rst_n), .enable(rx_word_en), .start(ocal_start),
+        .decision_ones(odd_ones), .decision_valid(1'b1),
         .trim(rx_trim1), .busy(), .done(search1_done), .fail(search1_fail));
 
-    always_ff @(posedge rx_clk500 or negedge rx_rst_n) begin
+    always_ff @(posedge rclk_word or negedge rx_rst_n) begin
         if (!rx_rst_n) begin
             rx_ocal_done <= 1'b0;
             rx_ocal_fail <= 1'b0;
-        end else begin
+        end else if (rx_word_en) begin
             rx_ocal_done <= ocal_req_rx && ocal_req_seen && search0_done && search1_done;
             rx_ocal_fail <= search0_fail || search1_fail;
         end
@@ -594,7 +628,7 @@ module lane_ctrl #(
     wire [63:0] rx_window = {rx_word, rx_word_prev};
     assign rx_slip = slip_override_rx ? slip_value_rx : slip_search;
 
-    always_ff @(posedge rx_clk500 or negedge rx_rst_n) begin
+    always_ff @(posedge rclk_word or negedge rx_rst_n) begin
         if (!rx_rst_n) begin
             rx_word_prev   <= '0;
             aligned        <= '0;
@@ -604,7 +638,7 @@ module lane_ctrl #(
             marker_count   <= '0;
             rx_aligned     <= 1'b0;
             train_req_seen <= 1'b0;
-        end else begin
+        end else if (rx_word_en) begin
             rx_word_prev   <= rx_word;
             aligned        <= 32'(rx_window >> rx_slip);
             aligned_prev   <= aligned;
@@ -632,42 +666,73 @@ module lane_ctrl #(
 
     assign rx_data = aligned;
 
-    always_ff @(posedge rx_clk500 or negedge rx_rst_n) begin
-        if (!rx_rst_n) rx_valid <= 1'b0;
-        else           rx_valid <= rx_aligned || slip_override_rx;
+    always_ff @(posedge rclk_word or negedge rx_rst_n) begin
+        if (!rx_rst_n)       rx_valid <= 1'b0;
+        else if (rx_word_en) rx_valid <= rx_aligned || slip_override_rx;
     end
 
     // ------------------------------------------------------------------
     // self-synchronising checker
+    //
+    // The count runs two words behind the checked word. The bits that differ from their
+    // prediction are counted four at a time in the cycle after a word edge, those counts are
+    // summed at the next word edge, and word_adder adds the sum to the count by the word edge
+    // after that.
 
     logic [4:0]  check_skip;
     logic [15:0] rx_err_count;
+    logic [15:0] err_next;
     logic        check_sel_prev;
+    logic [2:0]  nibble_errors [8];
+    logic [7:0]  nibble_zero;
+    logic [5:0]  errors_in_word;
+    logic [5:0]  word_errors;
 
-    wire [31:0] check_errors = aligned ^ prbs_expected({aligned, aligned_prev}, check_sel_rx);
-    // An all-zero word is never PRBS, so it counts as an error and a dead receiver shows up.
-    wire [6:0]  word_errors  = 7'(popcount32(check_errors)) + 7'(aligned == 32'd0);
+    // the polynomial of the word before, which the skip below covers when it changes
+    wire [31:0] check_errors = aligned ^ prbs_expected({aligned, aligned_prev}, check_sel_prev);
     wire        checking     = check_req_rx && check_skip == 5'(CHECK_SKIP);
-    wire [16:0] err_sum      = {1'b0, rx_err_count} + 17'(checking ? word_errors : 7'd0);
-    wire [15:0] err_next     = err_sum[16] ? 16'hFFFF : err_sum[15:0];
 
-    always_ff @(posedge rx_clk500 or negedge rx_rst_n) begin
+    always_ff @(posedge rclk_word or negedge rx_rst_n) begin
+        if (!rx_rst_n) begin
+            for (int i = 0; i < 8; i++) nibble_errors[i] <= '0;
+            nibble_zero <= '0;
+        end else begin
+            for (int i = 0; i < 8; i++) begin
+                nibble_errors[i] <= popcount4(check_errors[4*i +: 4]);
+                nibble_zero[i]   <= aligned[4*i +: 4] == 4'd0;
+            end
+        end
+    end
+
+    // An all-zero word is never PRBS, so it counts as an error and a dead receiver shows up.
+    always_comb begin
+        errors_in_word = 6'(&nibble_zero);
+        for (int i = 0; i < 8; i++) errors_in_word = errors_in_word + 6'(nibble_errors[i]);
+    end
+
+    word_adder #(.WIDTH(16), .ADDEND(6)) count_adder (
+        .clk(rclk_word), .rst_n(rx_rst_n), .a(rx_err_count), .b(word_errors), .sum(err_next));
+
+    always_ff @(posedge rclk_word or negedge rx_rst_n) begin
         if (!rx_rst_n) begin
             check_skip      <= '0;
             check_sel_prev  <= 1'b0;
+            word_errors     <= '0;
             rx_err_count    <= '0;
             rx_err_snapshot <= '0;
             rx_err_ack      <= 1'b0;
-        end else begin
+        end else if (rx_word_en) begin
             check_sel_prev <= check_sel_rx;
             if (!check_req_rx || check_sel_rx != check_sel_prev)
                 check_skip <= '0;
             else if (check_skip != 5'(CHECK_SKIP))
                 check_skip <= check_skip + 1'b1;
 
+            word_errors <= checking ? errors_in_word : 6'd0;
+
             if (err_req_rx && !rx_err_ack) begin
                 rx_err_snapshot <= rx_err_count;
-                rx_err_count    <= 16'(checking ? word_errors : 7'd0);
+                rx_err_count    <= 16'(word_errors);
                 rx_err_ack      <= 1'b1;
             end else begin
                 rx_err_count <= err_next;

@@ -5,22 +5,25 @@
 // found are then measured again, nearest first, and the one whose count of ones is nearest to
 // half of the votes is kept. The decision must rise by at least half of the votes from the
 // lower three codes to the upper three; a result without that rise, at an end of the range or
-// beyond LIMIT raises fail and leaves the trim at zero.
+// beyond LIMIT raises fail and leaves the trim at zero. The search advances only at clock edges
+// that end an enable cycle, and enable must stay low for at least one cycle between them: the
+// trial code and its distance from half of the votes are registered in that cycle.
 module ocal_search #(
     parameter int WIDTH  = 1,
     parameter int VOTES  = 64,
     parameter int SETTLE = 0,
     parameter int LIMIT  = 28
 ) (
-    input  logic             clk,
-    input  logic             rst_n,
-    input  logic             start,
-    input  logic [WIDTH-1:0] decision,
-    input  logic             decision_valid,
-    output logic [5:0]       trim,
-    output logic             busy,
-    output logic             done,
-    output logic             fail
+    input  logic                        clk,
+    input  logic                        rst_n,
+    input  logic                        enable,
+    input  logic                        start,
+    input  logic [$clog2(WIDTH+1)-1:0]  decision_ones,
+    input  logic                        decision_valid,
+    output logic [5:0]                  trim,
+    output logic                        busy,
+    output logic                        done,
+    output logic                        fail
 );
 
     localparam int COUNT_BITS  = $clog2(VOTES + WIDTH + 1);
@@ -35,7 +38,6 @@ module ocal_search #(
     state_t                 state;
     logic [3:0]             step;
     logic [5:0]             approx;
-    logic signed [6:0]      trial;
     logic signed [6:0]      low_code;
     logic [COUNT_BITS-1:0]  total;
     logic [COUNT_BITS-1:0]  ones;
@@ -57,13 +59,6 @@ module ocal_search #(
         return value;
     endfunction
 
-    function automatic logic [COUNT_BITS-1:0] popcount(input logic [WIDTH-1:0] bits);
-        logic [COUNT_BITS-1:0] sum;
-        sum = '0;
-        for (int i = 0; i < WIDTH; i++) sum = sum + COUNT_BITS'(bits[i]);
-        return sum;
-    endfunction
-
     function automatic logic [COUNT_BITS:0] distance_from_half(input logic [COUNT_BITS-1:0] count,
                                                               input logic [COUNT_BITS-1:0] all);
         logic signed [COUNT_BITS+1:0] twice;
@@ -76,26 +71,40 @@ module ocal_search #(
     // smaller magnitude, which has fewer trim legs on and drifts least with temperature.
     logic [2:0]        local_index;
     logic signed [6:0] outward;
+    logic signed [6:0] next_trial;
 
     always_comb begin
         local_index = 3'(step - FIRST_LOCAL);
         outward     = local_index[0] ? 7'(local_index / 2 + 1) : -7'(local_index / 2);
         if (step >= FIRST_LOCAL)
-            trial = clamp(low_code[6] ? low_code + 7'sd1 - outward : low_code + outward);
+            next_trial = clamp(low_code[6] ? low_code + 7'sd1 - outward : low_code + outward);
         else
-            trial = $signed({1'b0, approx | (6'd32 >> step)}) - 7'sd32;
+            next_trial = $signed({1'b0, approx | (6'd32 >> step)}) - 7'sd32;
+    end
+
+    // Registered in the cycle between enabled edges, when step, approx, low_code, ones and total
+    // already hold, so that the clamp and the distance need no cycle of their own.
+    logic signed [6:0]   trial;
+    logic [COUNT_BITS:0] distance;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            trial    <= '0;
+            distance <= '0;
+        end else begin
+            trial    <= next_trial;
+            distance <= distance_from_half(ones, total);
+        end
     end
 
     wire majority_high = {ones, 1'b0} > {1'b0, total};
 
-    logic [5:0]          last;
-    logic [COUNT_BITS:0] distance;
-    logic                rises;
+    logic [5:0] last;
+    logic       rises;
 
     always_comb begin
-        last     = majority_high ? approx : (approx | 6'd1);
-        distance = distance_from_half(ones, total);
-        rises    = {1'b0, upper_max} >= {1'b0, lower_min} + (COUNT_BITS+1)'(VOTES / 2);
+        last  = majority_high ? approx : (approx | 6'd1);
+        rises = {1'b0, upper_max} >= {1'b0, lower_min} + (COUNT_BITS+1)'(VOTES / 2);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -115,7 +124,7 @@ module ocal_search #(
             busy          <= 1'b0;
             done          <= 1'b0;
             fail          <= 1'b0;
-        end else if (start) begin
+        end else if (enable && start) begin
             state         <= APPLY;
             step          <= '0;
             approx        <= '0;
@@ -129,7 +138,7 @@ module ocal_search #(
             busy          <= 1'b1;
             done          <= 1'b0;
             fail          <= 1'b0;
-        end else begin
+        end else if (enable) begin
             case (state)
                 APPLY: begin
                     trim  <= sign_magnitude(trial);
@@ -141,7 +150,7 @@ module ocal_search #(
                         if (settle_count >= SETTLE_BITS'(SETTLE)) begin
                             state <= COUNTING;
                             total <= COUNT_BITS'(WIDTH);
-                            ones  <= popcount(decision);
+                            ones  <= COUNT_BITS'(decision_ones);
                         end else begin
                             settle_count <= settle_count + 1'b1;
                         end
@@ -176,7 +185,7 @@ module ocal_search #(
                         end
                     end else if (decision_valid) begin
                         total <= total + COUNT_BITS'(WIDTH);
-                        ones  <= ones + popcount(decision);
+                        ones  <= ones + COUNT_BITS'(decision_ones);
                     end
                 end
 

@@ -5,7 +5,9 @@
 // in half units on the majority of STROBES comparisons a step, run once with the comparator
 // straight and once swapped. The two results are summed and rounded to a whole code only when
 // the code is sent, and the pull-up replica keeps their half-unit mean during the pull-down
-// search. A phase that fails loads its default code and raises its fail bit.
+// search. A phase that fails loads its default code and raises its fail bit. The engine runs on
+// the 1 GHz clk_word and steps at every second edge through an enable from its own divide-by-2,
+// so its timing does not depend on any one lane.
 module zcal_engine #(
     parameter int SETTLE     = 16,
     parameter int STROBE     = 2,
@@ -92,9 +94,29 @@ module zcal_engine #(
     always_comb begin
         majority_strong = {strong_count, 1'b0} > (COUNT_BITS+1)'(STROBES);
         last   = majority_strong ? approx : trial;
-        total  = sum + {1'b0, approx};
         failed = phase_fail | run_fail;
         strong_next = strong_count + COUNT_BITS'(too_strong);
+    end
+
+    // reset release and step enable
+
+    logic engine_rst_n;
+    logic phase;
+
+    bit_sync engine_reset (.clk(clk), .rst_n(rst_n), .d(1'b1), .q(engine_rst_n));
+
+    always_ff @(posedge clk or negedge engine_rst_n) begin
+        if (!engine_rst_n) phase <= 1'b0;
+        else               phase <= ~phase;
+    end
+
+    wire enable = !phase;
+
+    // Registered in the cycle between steps, when sum and approx already hold, so that the sum
+    // and the rounding that follows it do not share one cycle.
+    always_ff @(posedge clk or negedge engine_rst_n) begin
+        if (!engine_rst_n) total <= '0;
+        else               total <= sum + {1'b0, approx};
     end
 
     // replica drive
@@ -108,8 +130,8 @@ module zcal_engine #(
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge engine_rst_n) begin
+        if (!engine_rst_n) begin
             state        <= SETTLING;
             timer        <= '0;
             strobes      <= '0;
@@ -129,7 +151,7 @@ module zcal_engine #(
             done         <= 1'b0;
             fail_pu      <= 1'b0;
             fail_pd      <= 1'b0;
-        end else if (start) begin
+        end else if (enable && start) begin
             state        <= SETTLING;
             timer        <= '0;
             strobes      <= '0;
@@ -145,7 +167,7 @@ module zcal_engine #(
             done         <= 1'b0;
             fail_pu      <= 1'b0;
             fail_pd      <= 1'b0;
-        end else begin
+        end else if (enable) begin
             case (state)
                 SETTLING: begin
                     timer <= timer + 1'b1;

@@ -39,8 +39,8 @@ module tb_logic;
 
     // lanes
     logic        clk_word [LANES];
-    logic        tx_clk500 [LANES];
-    logic        rx_clk500 [LANES];
+    logic        tx_word_en [LANES];
+    logic        rx_word_en [LANES];
     logic [2:0]  reg_addr [LANES];
     logic        reg_write [LANES];
     logic [31:0] reg_wdata [LANES];
@@ -68,7 +68,7 @@ module tb_logic;
     logic [31:0] model_failures [LANES];
 
     zcal_engine engine (
-        .clk(tx_clk500[0]), .rst_n(rst_n), .start(1'b0),
+        .clk(clk_word[0]), .rst_n(rst_n), .start(1'b0),
         .pu_code(pu_code), .pu_half(pu_half), .pd_code(pd_code), .pd_half(pd_half),
         .zcal_sel(zcal_sel), .zcal_swap(zcal_swap), .zcal_clk(zcal_clk), .zcal_out(zcal_out),
         .zpu_code(zcal_pu), .zpd_code(zcal_pd), .done(zcal_done),
@@ -82,12 +82,12 @@ module tb_logic;
 
     for (genvar lane = 0; lane < LANES; lane++) begin : lanes
         lane_ctrl ctrl (
-            .rst_n(rst_n), .clk_word(clk_word[lane]), .tx_clk500(tx_clk500[lane]),
+            .rst_n(rst_n), .clk_word(clk_word[lane]), .tx_word_en(tx_word_en[lane]),
             .reg_addr(reg_addr[lane]), .reg_write(reg_write[lane]), .reg_wdata(reg_wdata[lane]),
             .reg_read(reg_read[lane]), .reg_rdata(reg_rdata[lane]),
             .zcal_done(zcal_done), .zcal_fail_pu(zcal_fail_pu), .zcal_fail_pd(zcal_fail_pd),
             .zcal_pu(zcal_pu), .zcal_pd(zcal_pd),
-            .tx_data(32'h0F0F_5A5A), .rx_clk500(rx_clk500[lane]), .rx_data(rx_data[lane]),
+            .tx_data(32'h0F0F_5A5A), .rx_word_en(rx_word_en[lane]), .rx_data(rx_data[lane]),
             .rx_valid(rx_valid[lane]), .cal_done(cal_done[lane]), .link_up(link_up[lane]),
             .txd(txd[lane]), .zpu_en(zpu_en[lane]), .zpd_en(zpd_en[lane]), .dm_en(dm_en[lane]),
             .czpu_en(czpu_en[lane]), .czpd_en(czpd_en[lane]), .cdm_en(cdm_en[lane]),
@@ -150,11 +150,19 @@ module tb_logic;
     end
 
     // ------------------------------------------------------------------
-    // register bus
+    // register bus, taken at the clk_word edges that end a tx_word_en cycle
+
+    logic word_edge_next [LANES];
+
+    for (genvar lane = 0; lane < LANES; lane++) begin : bus_timing
+        always @(negedge clk_word[lane]) word_edge_next[lane] = tx_word_en[lane];
+    end
 
     task automatic tx_edge(input int lane);
-        if (lane == 0) @(posedge tx_clk500[0]);
-        else           @(posedge tx_clk500[1]);
+        do begin
+            if (lane == 0) @(posedge clk_word[0]);
+            else           @(posedge clk_word[1]);
+        end while (!word_edge_next[lane]);
         #1;
     endtask
 

@@ -16,10 +16,9 @@ module tb_reset;
     logic [6:0] pu_code, pd_code, zcal_pu, zcal_pd;
     logic       pu_half, pd_half, zcal_sel, zcal_swap, zcal_clk;
     logic       zcal_done, zcal_fail_pu, zcal_fail_pd;
-    logic       tx_clk500;
 
     zcal_engine engine (
-        .clk(tx_clk500), .rst_n(rst_n), .start(1'b0),
+        .clk(clk_word), .rst_n(rst_n), .start(1'b0),
         .pu_code(pu_code), .pu_half(pu_half), .pd_code(pd_code), .pd_half(pd_half),
         .zcal_sel(zcal_sel), .zcal_swap(zcal_swap), .zcal_clk(zcal_clk), .zcal_out(1'b0),
         .zpu_code(zcal_pu), .zpd_code(zcal_pd), .done(zcal_done),
@@ -27,7 +26,7 @@ module tb_reset;
 
     // lane
     logic [31:0] reg_rdata, rx_data;
-    logic        rx_clk500, rx_valid, cal_done, link_up;
+    logic        tx_word_en, rx_word_en, rx_valid, cal_done, link_up;
     logic [15:0] txd;
     logic [6:0]  zpu_en, zpd_en, czpu_en, czpd_en;
     logic        dm_en, cdm_en, term_en, ck_en;
@@ -35,11 +34,11 @@ module tb_reset;
     logic [5:0]  trim0, trim1;
 
     lane_ctrl ctrl (
-        .rst_n(rst_n), .clk_word(clk_word), .tx_clk500(tx_clk500),
+        .rst_n(rst_n), .clk_word(clk_word), .tx_word_en(tx_word_en),
         .reg_addr(3'd0), .reg_write(1'b0), .reg_wdata(32'd0), .reg_read(1'b0), .reg_rdata(reg_rdata),
         .zcal_done(zcal_done), .zcal_fail_pu(zcal_fail_pu), .zcal_fail_pd(zcal_fail_pd),
         .zcal_pu(zcal_pu), .zcal_pd(zcal_pd),
-        .tx_data(32'h1234_5678), .rx_clk500(rx_clk500), .rx_data(rx_data), .rx_valid(rx_valid),
+        .tx_data(32'h1234_5678), .rx_word_en(rx_word_en), .rx_data(rx_data), .rx_valid(rx_valid),
         .cal_done(cal_done), .link_up(link_up),
         .txd(txd), .zpu_en(zpu_en), .zpd_en(zpd_en), .dm_en(dm_en),
         .czpu_en(czpu_en), .czpd_en(czpd_en), .cdm_en(cdm_en), .deemph(deemph),
@@ -59,9 +58,9 @@ module tb_reset;
     endtask
 
     task automatic look_all();
-        look(0,  "tx_clk500", $isunknown(tx_clk500));
+        look(0,  "tx_word_en", $isunknown(tx_word_en));
         look(1,  "reg_rdata", $isunknown(reg_rdata));
-        look(2,  "rx_clk500", $isunknown(rx_clk500));
+        look(2,  "rx_word_en", $isunknown(rx_word_en));
         look(3,  "rx_data", $isunknown(rx_data));
         look(4,  "rx_valid", $isunknown(rx_valid));
         look(5,  "cal_done", $isunknown(cal_done));

@@ -9,8 +9,8 @@ module tb_zcal_loop;
     logic clk = 1'b0;
     logic rst_n = 1'b0;
 
-    // tx_clk500, as the lane controller runs the engine
-    always #1000 clk = ~clk;
+    // clk_word; the engine steps at every second edge
+    always #500 clk = ~clk;
 
     logic [6:0] pu_code, pd_code, zpu_code, zpd_code;
     logic       pu_half, pd_half, zcal_sel, zcal_swap, zcal_clk, zcal_out;
