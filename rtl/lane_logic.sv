@@ -2,7 +2,7 @@
 module lane_logic (
     input  logic        rst_n,
     input  logic        clk_word,
-    output logic        tx_clk500,
+    output logic        tx_word_en,
 
     // register bus
     input  logic [2:0]  reg_addr,
@@ -13,7 +13,7 @@ module lane_logic (
 
     // user data
     input  logic [31:0] tx_data,
-    output logic        rx_clk500,
+    output logic        rx_word_en,
     output logic [31:0] rx_data,
     output logic        rx_valid,
     output logic        cal_done,
@@ -54,19 +54,19 @@ module lane_logic (
     logic       zcal_fail_pd;
 
     zcal_engine engine (
-        .clk(tx_clk500), .rst_n(rst_n), .start(zcal_start),
+        .clk(clk_word), .rst_n(rst_n), .start(zcal_start),
         .pu_code(pu_code), .pu_half(pu_half), .pd_code(pd_code), .pd_half(pd_half),
         .zcal_sel(zcal_sel), .zcal_swap(zcal_swap), .zcal_clk(zcal_clk), .zcal_out(zcal_out),
         .zpu_code(zcal_pu), .zpd_code(zcal_pd), .done(zcal_done),
         .fail_pu(zcal_fail_pu), .fail_pd(zcal_fail_pd));
 
     lane_ctrl ctrl (
-        .rst_n(rst_n), .clk_word(clk_word), .tx_clk500(tx_clk500),
+        .rst_n(rst_n), .clk_word(clk_word), .tx_word_en(tx_word_en),
         .reg_addr(reg_addr), .reg_write(reg_write), .reg_wdata(reg_wdata),
         .reg_read(reg_read), .reg_rdata(reg_rdata),
         .zcal_done(zcal_done), .zcal_fail_pu(zcal_fail_pu), .zcal_fail_pd(zcal_fail_pd),
         .zcal_pu(zcal_pu), .zcal_pd(zcal_pd),
-        .tx_data(tx_data), .rx_clk500(rx_clk500), .rx_data(rx_data),
+        .tx_data(tx_data), .rx_word_en(rx_word_en), .rx_data(rx_data),
         .rx_valid(rx_valid), .cal_done(cal_done), .link_up(link_up),
         .txd(txd), .zpu_en(zpu_en), .zpd_en(zpd_en), .dm_en(dm_en),
         .czpu_en(czpu_en), .czpd_en(czpd_en), .cdm_en(cdm_en),
