@@ -7,9 +7,15 @@ create_clock -name rclk_word -period $period [get_ports rclk_word]
 set_clock_uncertainty -setup 20 [all_clocks]
 set_clock_uncertainty -hold 10 [all_clocks]
 
-# Every path between the halves is a two-flop synchroniser, a four-phase handshake or a value
-# that is read only after a synchronised flag says it is stable, so the two clocks are false
-# paths both ways.
+# Sign-off times the logic with 5 % derates, so the flow repairs against the same.
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Between the halves the flags cross through two-flop synchronisers, the error count through a
+# four-phase handshake, and ck_en as a level that resets the RX half. The slip and the trims are
+# read once a synchronised flag says they hold still, and during offset calibration the trims
+# also pass straight to the samplers, where a code caught mid-change lasts one cycle inside the
+# search's settling time. No path between the two clocks is timed, either way.
 set_false_path -from [get_clocks clk_word] -to [get_clocks rclk_word]
 set_false_path -from [get_clocks rclk_word] -to [get_clocks clk_word]
 
@@ -25,38 +31,34 @@ set_input_delay -clock rclk_word -clock_fall -min 22.12 [get_ports {rxd[*]}]
 set_output_delay -clock clk_word -max 13.44 [get_ports {txd[*]}]
 set_output_delay -clock clk_word -min 8.75 [get_ports {txd[*]}]
 
-# register bus and user data
-# The user's logic sits on the same die and clock, so it keeps 40 % of the cycle.
+# register bus, user data, status and word enables
+# The user's logic and the bundle's control sit on the same die and clock tree, so their budgets
+# count from the mean clock arrival at our registers, and they keep 40 % of the cycle.
+source /opt/signoff/sdc.tcl
+set tx_side [at_mean_arrival clk_word]
+set rx_side [at_mean_arrival rclk_word]
 set io_delay [expr {0.4 * $period}]
-set tx_inputs [get_ports {reg_addr[*] reg_write reg_wdata[*] reg_read tx_data[*]}]
-set tx_outputs [get_ports {reg_rdata[*] cal_done link_up}]
-set rx_outputs [get_ports {rx_data[*] rx_valid}]
-set_input_delay -clock clk_word -max $io_delay $tx_inputs
-set_input_delay -clock clk_word -min 0 $tx_inputs
-set_output_delay -clock clk_word -max $io_delay $tx_outputs
-set_output_delay -clock clk_word -min 0 $tx_outputs
-set_output_delay -clock rclk_word -max $io_delay $rx_outputs
-set_output_delay -clock rclk_word -min 0 $rx_outputs
-
-# 500 MHz clocks for the user's logic
-set_output_delay -clock clk_word -max $io_delay [get_ports tx_clk500]
-set_output_delay -clock clk_word -min 0 [get_ports tx_clk500]
-set_output_delay -clock rclk_word -max $io_delay [get_ports rx_clk500]
-set_output_delay -clock rclk_word -min 0 [get_ports rx_clk500]
+set tx_inputs [get_ports {reg_addr[*] reg_write reg_wdata[*] reg_read tx_data[*] zcal_start}]
+set tx_outputs [get_ports {reg_rdata[*] cal_done link_up tx_word_en}]
+set rx_outputs [get_ports {rx_data[*] rx_valid rx_word_en}]
+set_input_delay {*}$tx_side -max $io_delay $tx_inputs
+set_input_delay {*}$tx_side -min 0 $tx_inputs
+set_output_delay {*}$tx_side -max $io_delay $tx_outputs
+set_output_delay {*}$tx_side -min 0 $tx_outputs
+set_output_delay {*}$rx_side -max $io_delay $rx_outputs
+set_output_delay {*}$rx_side -min 0 $rx_outputs
 
 # asynchronous and quasi-static ports
-# rst_n is asynchronous, and lane_ctrl releases its flip-flops through reset synchronisers.
+# rst_n is asynchronous, and the TX half and the engine each release it through a synchroniser.
 set_false_path -from [get_ports rst_n]
-# A calibration restart from the bundle, a pulse that the engine takes whenever it comes.
-set_false_path -from [get_ports zcal_start]
-# zcal_comp's decision settles while zcal_clk is high, and the engine reads it a cycle later.
+# The engine reads zcal_comp's decision 4 ns after it raises zcal_clk, as it lowers it again.
 set_false_path -from [get_ports zcal_out]
-# Driver, termination, de-emphasis and trim controls set static analog states, and each one
-# changes only while its block is off or while a calibration waits for it to settle.
+# Driver, termination, de-emphasis and trim controls go to analog blocks that sample them with
+# no clock, and each changes at most once in a bring-up phase or a register write.
 set_false_path -to [get_ports {zpu_en[*] zpd_en[*] dm_en czpu_en[*] czpd_en[*] cdm_en}]
 set_false_path -to [get_ports {deemph[*] term_en trim0[*] trim1[*]}]
 # ck_en starts the receive clock path, and the RX half leaves reset through its own synchroniser.
 set_false_path -to [get_ports ck_en]
-# The replica's codes settle for 16 engine cycles before each strobe, and zcal_clk is the
-# comparator's strobe, which the engine holds for two cycles on each level.
+# The replica's codes settle for 16 engine steps (32 ns) before each strobe, and zcal_clk
+# strobes the comparator, whose decision the engine reads 4 ns later.
 set_false_path -to [get_ports {pu_code[*] pu_half pd_code[*] pd_half zcal_sel zcal_swap zcal_clk}]
