@@ -16,6 +16,9 @@ mkdir -p "$1"
 out=$(cd "$1" && pwd)
 times="$out/stage_times.txt"
 
+# every run starts from the sources, so that no stage is reused from older RTL or settings
+rm -rf "$out"/{results,logs,reports,objects}/asap7/lane_logic "$out/layout.png"
+
 # each stage on its own, so that its time is recorded
 printf 'stage wall_s cpu_s\n' > "$times"
 for stage in "${stages[@]}"; do
