@@ -33,6 +33,6 @@ export NUM_CORES = 2
 export CORE_UTILIZATION  = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-# Spread wider than the stock 0.6, the cells leave the detailed router fewer pin-access fixes.
+# Spread wider than the stock 0.6, the cells leave the detailed router fewer violations to repair.
 export PLACE_DENSITY     = 0.40
 
