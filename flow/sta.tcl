@@ -43,10 +43,19 @@ foreach library $loaded {
     puts "liberty: $library"
 }
 
+# OpenSTA reports in the Liberty's time unit (ps on asap7), so scale to ns ourselves.
+set scale [expr {[sta::unit_scale time] / 1e-9}]
+puts "time unit: [sta::unit_scale_abbreviation time]s"
+
 # routed design and constraints
 read_db [require_file [file join $results 6_final.odb]]
 read_sdc [require_file [file join $results 6_final.sdc]]
 set_propagated_clock [all_clocks]
+set clocks {}
+foreach clock [all_clocks] {
+    lappend clocks [format "%s %.3f ns" [get_name $clock] [expr {[get_property $clock period] * $scale}]]
+}
+puts "clocks: [join $clocks {, }]"
 
 # parasitics
 set spef [file join $results 6_final.spef]
@@ -77,10 +86,6 @@ foreach instance [get_cells *] {
 if {$missing > 0} {
     error "sta.tcl: $missing instances have no $corner-corner Liberty cell"
 }
-
-# OpenSTA reports in the Liberty's time unit (ps on asap7), so scale to ns ourselves.
-set scale [expr {[sta::unit_scale time] / 1e-9}]
-puts "time unit: [sta::unit_scale_abbreviation time]s"
 
 check_setup -verbose
 
