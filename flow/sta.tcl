@@ -89,6 +89,19 @@ if {$missing > 0} {
 
 check_setup -verbose
 
+# A register with no clock drops out of every path, so the worst slack would leave it out unseen.
+set unclocked 0
+set registers [all_registers -clock_pins]
+foreach pin $registers {
+    if {[llength [get_property $pin clocks]] == 0} {
+        incr unclocked
+    }
+}
+puts "unclocked register pins: $unclocked of [llength $registers]"
+if {$unclocked > 0} {
+    error "sta.tcl: $unclocked register clock pins have no clock, so their paths are untimed"
+}
+
 foreach {check limit} {setup max hold min} {
     set slack [worst_slack -$limit]
     if {abs($slack) > 1e12} {
