@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit was drawn, and later read again. Each finding below was worked as a concrete case, and the plan carries its fix. The last column names the test or run that covers the finding, or says plainly that it is not built yet. Rows R13 to R16 come from the second reading, R17 to R27 from the review of the first lane on transistors R28 to R32 from the review of the revised plan, R33 to R38 from the review of the lane at doubled wire loads on transistors and R39 to R41 from the review of the plan revised for them.
+The plan was read against the specification before any circuit was drawn, and later read again. Each finding below was worked as a concrete case, and the plan carries its fix. The last column names the test or run that covers the finding, or says plainly that it is not built yet. Rows R13 to R16 come from the second reading, R17 to R27 from the review of the first lane on transistors R28 to R32 from the review of the revised plan, R33 to R38 from the review of the lane at doubled wire loads on transistors, R39 to R41 from the review of the plan revised for them, R42 to R48 from the review of the lane as resized for doubled wire loads and R49 to R53 from the review of the plan revised for R42 to R48.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,7 @@ The plan was read against the specification before any circuit was drawn, and la
      - No launch edge was agreed for ``rxd``, so the logic's flops behind their clock tree can capture during the change.
      - serious
      - deser16 launches ``rxd`` on the falling edge of ``rclk_word``. The flow's I/O constraints take the simulated delays.
-     - deser16 is built so, and lane_ctrl captures ``rxd`` on the rising edge. The flow's I/O constraints are not built yet.
+     - deser16 is built so, and lane_ctrl captures ``rxd`` on the rising edge. ``flow/constraint.sdc`` takes ``rxd``'s input delays from bench ``deser16`` (``launch_ps`` at ss and ff, CI run of 51fbb05) and ``txd``'s output delays from bench ``ser16_setup`` (setup at ss, hold at ff, ``signoff sim`` on f1246d3). Rows ``flow_setup_slow`` to ``flow_hold_fast`` are met with them (bench ``flow``, ``signoff sim`` on 05eef38).
    * - R16
      - Averaging two rounded codes doubles the quantisation error, so the pull-down can miss by 5.5 ohm.
      - serious
@@ -196,7 +196,7 @@ The plan was read against the specification before any circuit was drawn, and la
      - CI took 89 of its 120 minutes before the logic's flow was added.
      - serious
      - Characterise in the lane bench only what its own mode needs, aim each fault at the shortest bench that shows it, and cut the lane's CPU a bit.
-     - The measured CI time in README: 1634 s for the clean-clone run of 51fbb05, with the lane bench characterising its own mode alone and the reversed trim caught by ``trim_calibration_time`` on bench ``model_trim``.
+     - The measured CI time in README: 1634 s for the clean-clone run of 51fbb05, with the lane bench characterising its own mode alone and the reversed trim caught by ``trim_calibration_time`` on bench ``model_trim``. The flow and its fault are now in CI, and README gives the measured time of the clean-clone run with them (Time and CPU).
    * - R38
      - Under mismatch the sampler trim steps up to 8 mV and backwards, and the crossed corners miss its range and step.
      - moderate
@@ -216,4 +216,64 @@ The plan was read against the specification before any circuit was drawn, and la
      - The CPU budget did not add up, and the wall time is the slowest lane plus the longest fault.
      - serious
      - Budget the lanes at their measured rate, start them first, make each fault fail early and run the flow on one or two cores.
-     - The lanes and r1 lead the configuration and start first, and the faults took 154 s in the CI run of 51fbb05 (README, Time and CPU). A stock ASAP7 flow run of the logic on two cores beside that run took 781 s to a routed block, so the flow bench and its fault are budgeted at two cores. The flow bench itself is not built yet.
+     - The lanes and r1 lead the configuration and start first, and the faults took 154 s in the CI run of 51fbb05 (README, Time and CPU). A stock ASAP7 flow run of the logic on two cores beside that run took 781 s to a routed block, so the flow bench and its fault are budgeted at two cores. Bench ``flow`` runs the flow with NUM_CORES = 2 in 638 s (1113 CPU s, ``signoff sim`` on 05eef38), and the layout fault stops in global placement in under a minute. README gives the measured CI time with both.
+   * - R42
+     - The lane's "CPU seconds a bit" is ngspice's analysis time, which is wall time.
+     - moderate
+     - CPU from the operating system's child-process times, wall time under its own name, time points and Newton iterations a UI.
+     - Not built yet (``lane_cpu_figure`` in ``signoff/pending``).
+   * - R43
+     - The agreement rows take each eye at its own best phase and cannot see the model's sampling instant.
+     - moderate
+     - An own row on the model's decision instant against each transistor sampler's, within 5 ps.
+     - Not built yet (``model_instant`` in ``signoff/pending``).
+   * - R44
+     - Raising ck_en while the forwarded clock runs gives runt pulses on ck and ckd, and one moved rclk_word by a ckd period.
+     - moderate
+     - A tapered enable driver, a wire estimate on the enable net and a release sweep with its rows.
+     - Not built yet (``release_sweep`` in ``signoff/pending``).
+   * - R45
+     - The parked receive die draws 613 uA at tt.
+     - moderate
+     - The datasheet states the parked current from bench ``rx_idle``, and the self-biased stages are cut off while parked.
+     - Not built yet (``parked_current`` in ``signoff/pending``).
+   * - R46
+     - Nets of clk_rx that reach 161 to 445 fins carry the local 0.15 fF.
+     - low
+     - A stated length estimate on every net whose gates span more than a few microns.
+     - Not built yet (``release_sweep`` in ``signoff/pending``).
+   * - R47
+     - Break-before-make at doubled loads was last run before sst_slice's enables changed.
+     - low
+     - Bench ``driver`` at wire_scale 2 at every corner in CI with its bbm rows.
+     - Not built yet (``driver_bbm_wires2`` in ``signoff/pending``).
+   * - R48
+     - Documents and files out of step with the runs.
+     - low
+     - README and the datasheet from one finished run, the typical values regenerated, the stray file removed.
+     - Not built yet (``release_documents`` and ``short_mode_corners`` in ``signoff/pending``).
+   * - R49
+     - The planned 500 MHz clocks are the divider registers' outputs behind an inverter that synthesis names, where clock-tree synthesis crashed.
+     - serious
+     - Each half of lane_ctrl runs on its 1 GHz clock and its word logic updates through an enable from its own divide-by-2. zcal_engine runs on clk_word with its own divide-by-2. Word-logic paths that did not fit one cycle got a register on the 1 GHz edge between word edges, so no multicycle is needed (``doc/logic.md``).
+     - The logic bench and the reset test (0 failed checks, 0 unknown outputs), the model rows at every corner, and bench ``flow``: the sign-off timing finds a clock on every register, and rows ``flow_setup_slow`` to ``flow_route`` are met (``signoff sim`` on 05eef38, slow setup +80.9 ps).
+   * - R50
+     - A die too small to place makes the flow crash, and a crash is no catch.
+     - serious
+     - The layout fault is a fault entry with its own command: ``flow/run.sh`` to placement on a copy whose core is sized for 120 % utilisation, which must print ``ERROR GPL-0301``.
+     - Fault ``flow_die`` (``tests/faults/flow_die.patch``). Run by hand on a clean clone it stopped with ``[ERROR GPL-0301] Utilization 141.865 % exceeds 100%.`` after 46 s, and the clean copy places in about 100 s.
+   * - R51
+     - The CI budget counted the slowest bench, not the bench-minutes.
+     - serious
+     - The flow's rows lead the locked file, so the flow starts with the lanes. The short-mode lanes at ss and ff and the doubled-load lanes at tt and ff stay make targets.
+     - The measured CI time in README (Time and CPU).
+   * - R52
+     - No count of ckd edges can be fixed against an asynchronous ck_en.
+     - serious
+     - deser16's dividers held in reset by ck_en and released through a two-flop synchroniser on ckd, and the release sweep.
+     - Not built yet (``release_sweep`` in ``signoff/pending``).
+   * - R53
+     - The model drifts from the transistors in short mode as the corner slows.
+     - moderate
+     - Find the cause at the receive pads in short mode, mend the characterisation and add short-mode agreement rows.
+     - Not built yet (``short_agreement`` in ``signoff/pending``).

@@ -59,6 +59,25 @@ Each sampler's decision instant is its clock's rising edge plus its own lag, whi
 
 The BER figures are the opening of the budget's statistical eye at the model's sampling instant, an estimate with 0.5 ps rms of random jitter on the data and on the clock edge and the data edge's characterised pattern-dependent timing (`doc/budget.md`). A transistor run of a few hundred bits proves no error rate. The logic bench (two lanes on one engine around the model, cases for R1, R6 to R9, R14 and R30) gives 0 failed checks, and the Icarus reset test 0 unknown outputs. The training trace of the model at tt is in `plots/model_training_tt.png`, the bathtubs in `plots/bathtub_long.png` and `plots/bathtub_short.png`, and the model's sampling-phase and offset scans in `doc/margins.md`.
 
+### The logic's layout
+
+The logic (lane_ctrl with the bundle's zcal_engine, wrapper `lane_logic`) goes through Yosys and the kit's stock ASAP7 OpenROAD flow by `flow/run.sh`, on two cores, with synthesis at the slow corner and repair at the slow and fast corners. Each half of lane_ctrl runs on its own 1 GHz clock (clk_word, rclk_word), and its 500 MHz word logic updates through an enable (`doc/logic.md`). Bench `flow` then times the routed design at each library corner with only that corner's Liberty loaded, the flow's SPEF, propagated clocks and a 5 % derate.
+
+| figure | value | limit |
+|---|---|---|
+| worst setup slack, slow corner (ns) | 0.0809 | at least 0 |
+| worst hold slack, slow corner (ns) | 0.0529 | at least 0 |
+| worst setup slack, fast corner (ns) | 0.3351 | at least 0 |
+| worst hold slack, fast corner (ns) | 0.0185 | at least 0 |
+| detailed-route violations | 0 | 0 |
+| cell area (um2) | 887.7 | |
+| utilisation (%) | 33.9 | |
+| flow wall time on two cores (s) | 638 | |
+
+These figures come from `signoff sim signoff/lane.toml flow` on commit 05eef38 (1113 CPU s). The rxd and txd budgets in `flow/constraint.sdc` are the simulated launch of deser16 and the setup and hold of ser16's capture flops (R15). A planted layout slip, a core sized for 120 % utilisation, must stop the flow script in global placement with `ERROR GPL-0301` (fault `flow_die`).
+
+![routed logic](plots/layout.png)
+
 ### Blocks (schematic)
 
 | figure | tt | ss | ff | limit | bench |
@@ -105,7 +124,7 @@ The lane is error-free in long mode at every corner, in short mode at tt and in 
 |---|---|
 | `clk_rx_delay_drift` (own row) | the fixed clock path is 0.456, 0.539 and 0.390 UI at tt, ss and ff, and the window of 0.45 to 0.67 UI fails at ff after three recorded sizing attempts and two resizes since. Raising the whole path by the 0.06 UI that ff lacks would move the instant at ss with doubled wire loads past its window. Nothing in the lane moves the sampling phase, and the per-bit deskew loop that would is later work |
 | `sampler_crossed_corners` | the trim misses its range at ss and 0 C and its step at two crossings after three recorded leg sizings (`doc/crossed_corners.md`), measured before the output-stage resize |
-| flow rows, `flow`, `fault_flow_die`, the I/O constraints of `lane_ctrl` | the logic's OpenROAD flow is not built yet |
+| `release_sweep`, `short_mode_corners`, `model_instant`, `short_agreement`, `parked_current`, `driver_bbm_wires2`, `lane_cpu_figure`, `release_documents` | fixes from the last design review (R42 to R48, R52, R53) that are not built yet |
 
 The driver at the crossed corners calibrates into 45 to 55 ohm (closed loop on transistors), and lane_rx's parked operating point converges from zero at every crossing. Short mode at ss and ff has not been run on these circuits. At ss with doubled wire loads the lane's eye is 166.3 mVppd by 0.588 UI, the model agrees within 0.20 % in height and 0.12 % in width, and sampler 0 decides 8.17 ps inside its window (rows `wires2_eye_height`, `wires2_eye_width`, `wires2_height_agreement`, `wires2_width_agreement`, CI run of 51fbb05). The tables above still come from the CI run of 4317440, before the resized transmit path; `doc/bench_figures.md` holds every figure of the run of 51fbb05.
 
@@ -129,7 +148,10 @@ The longer sweeps are make targets, and each records what it ran:
 | `make wires2 JOBS=N` | every block bench, the model bench and both lanes at tt, ss and ff with every wire load doubled, and the short-mode lane at ss and ff as drawn; writes `doc/wire_loads.md` with the commit, command and exit status of each run, failures included. About 10 CPU hours (the run at d85cc57 on a loaded machine, its lanes about 8) |
 | `make margins CORNER=C PARAMS=FILE` | the sampling-phase and offset scans on the model from a model bench's parameters, then `doc/margins.md` and the margin plots; about 7 CPU minutes a corner |
 | `make budget` | the link budget and the bathtub plots from the model bench's tt run (`doc/budget.md`) |
-| `make zcal-loop CORNER=C` | the impedance calibration in closed loop on transistors at one corner | The machine must have ngspice, xschem, Verilator, Icarus Verilog, the ASAP7 kit under `PDK_ROOT` and `signoff`.
+| `make zcal-loop CORNER=C` | the impedance calibration in closed loop on transistors at one corner |
+| `make flow` | the logic's flow into `build/flow` and its layout picture into `plots/layout.png`; about 11 minutes on two cores |
+
+The machine must have ngspice, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD with the stock flow under `FLOW_HOME`, the klayout module in `PYTHON_EXE`, the ASAP7 kit under `PDK_ROOT` and `signoff`.
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It runs every bench at the tt, ss and ff corners of process, supply and temperature and holds each figure to the specification's limits, which the project keeps in `signoff/lane.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, the project's one list of what is not met or not built yet, each row with its reason and best figure.
 
@@ -139,7 +161,8 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 |---|---|
 | `xschem/` | leaf cells as xschem schematics and symbols, the ASAP7 device symbols and `netlist.sh` |
 | `spice/` | hand-written parents: ser16, sst_driver, deser16, lane_tx, lane_rx, lane and the calibration replica. `spice/behavioural/` holds the stand-ins that brought the first lane bench up; the signed-off lane never uses them |
-| `rtl/` | lane_ctrl, zcal_engine, the offset search and the synchroniser in SystemVerilog |
+| `rtl/` | lane_ctrl, zcal_engine, the offset search, the word adder, the synchroniser and the flow's wrapper in SystemVerilog |
+| `flow/` | the flow script, its configuration and constraints, the sign-off timing script and the layout picture's script |
 | `model/` | real-number SystemVerilog models of every block and both channels, and the model bench's top |
 | `tb/` | the logic bench around the model and the Icarus reset test |
 | `channel/` | the channel generator and the two generated package traces |

@@ -29,7 +29,7 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 - The resized clk_rx draws 227 uW more at tt than the first one (401.8 against 175 uW, bench `clk_rx`, commit 16ab759), and lane_rx's idle current with ck_en low rises from 180 to 613 uA at tt (bench `rx_idle`), because the larger self-biased stages and buffers sit at mid-supply while parked.
 - clk_rx shares `vdd` with the receive data path inside `lane_rx`, so the lane's energy split cannot tell them apart, and `energy_pj` counts clk_rx at full weight while the rest of the clock lane counts at an eighth.
 - The lane bench's two Newton entries in OP_METHODS start with `optran 0 0 0`, which skips Newton's method and goes straight to ngspice's transient fallback, which the bench then rejects. Short mode at tt therefore reaches its operating point only with the last of the four methods, after about 65 CPU s of failed attempts.
-- The logic's flow is not built yet. To size its share of CI, both logic blocks were put under one wrapper and taken through the stock ASAP7 OpenROAD flow on one core beside a clean-clone `.ci/run`, outside the repository (read through read_slang, slow and fast corners, placeholder port budgets, 30 % utilisation). Synthesis to global route took 392 s, 161 s of it in clock-tree synthesis and 167 s in global routing with their repairs, and the run was stopped after 15.8 minutes of detailed routing, in its third pass with 56 violations, so a whole run takes 25 minutes or more on one core. Several stock settings failed on this netlist before that: timing-driven placement and hold repair aborted on cells whose fast and slow Liberty arcs differ (XOR2, XNOR2 and the half adder), a generated clock on the divider's register or on the inverter behind it crashed clock-tree synthesis, and without a hold multicycle on the receive 16:32 crossing the hold repair ran out of buffers. The placeholder port budgets left a setup miss of 385 ps at the slow corner and about 1400 hold buffers, which the simulated rxd and txd budgets (R15) should remove.
+- The logic's flow routes lane_ctrl with the bundle's zcal_engine (wrapper `lane_logic`) on two cores in 638 s wall and 1113 CPU s, 477 s of it in routing (bench `flow`, `signoff sim` on 05eef38). Its slack is +80.9 and +52.9 ps (setup, hold) at the slow library corner and +335.1 and +18.5 ps at the fast one, with 5 % derates and 0 route violations. The one-clock logic costs 888 um2 of cells against about 630 for the logic with 500 MHz clocks, because every word register now has an enable mux and the long sums got a register between word edges.
 
 ## Failures and fixes
 
@@ -194,6 +194,19 @@ The figures before come from the CI run of 063da8d and those after from `signoff
 - A MODE write right after reset was lost, because the TX reset synchronisers hold the registers for about 10 ns after `rst_n` rises. The short-mode case now writes 50 ns after reset.
 - Under mismatch the offset search failed on seeds 102 and 145 and left their trims at 0, so the worst offset after trim was 15.37 mV against 12 (bench `mismatch`, tt). Their thresholds step backwards near the crossing, so the code above the final pair did not read 32 more ones than the code below it and the rise rule failed them. The search now counts six codes around the pair, keeps the one nearest an even split, and asks for the rise between the lowest count of the three lower codes and the highest of the three upper ones. Seeds 102 and 145 now end at -0.24 and +0.29 mV, and the worst offset after trim is 6.54 mV with no failed search (bench `mismatch`, tt, `signoff sim`, commit 4895701, 552 CPU s). The two worst samplers (seeds 140 and 119, -6.5 and -6.0 mV) sit on unanimous pairs across steps of about 8 and 7 mV, where no count can tell which code is nearer, and the tie now goes to the code of smaller magnitude. Keeping the lower code instead would give them 1.5 and 1.2 mV but leave seed 137 at 6.4 mV (trims -1 and 0 across an 8 mV step), so the worst would hardly change.
 - The impedance engine inverted zcal_out when zcal_swap was high and read a high zcal_out as "too strong" in the pull-down search too. zcal_comp's out is high for a replica node above the reference in both swap states, and in the pull-down search that node is high for a weak pull-down. On transistors the swapped pull-up run climbed to the top code and failed, so both codes fell back to 57 at every corner (bench `zcal_loop`). The engine now uses too_strong = zcal_out ^ zcal_sel.
+
+### Logic flow
+
+- The word logic ran on the divide-by-2 outputs `tx_clk500` and `rx_clk500`, and the kit's only flop with asynchronous reset has just a QN output, so synthesis put an inverter behind each divider and clock-tree synthesis crashed there (R49). A first sign-off timing of the routed logic with only clk_word and rclk_word defined found 667 of 769 register clock pins without a clock. Each half now runs on its 1 GHz clock and the word logic updates through an enable from its own divide-by-2 (`doc/logic.md`).
+- On one ideal 1 GHz clock the word logic's worst path was 1.91 ns at the slow corner (pre-layout synthesis with the SS libraries), because the flow's adder extraction makes every `+` a ripple chain (a 32-bit count of ones about 0.93 ns). The error sums now use `word_adder`, the checker counts errors a nibble at a time, and each sampler's count of ones is built from two 8-bit halves, with a register on the 1 GHz edge between word edges. The worst path is then 0.75 ns, with no latency added at the word rate.
+- An adder that sampled the receive error snapshot in the cycle before the word edge could catch it a cycle after it changed. The TX half now reads the acknowledge one word later (`err_ack_seen`), so the snapshot holds still for two cycles first.
+- With clk_word running during reset, a raw asynchronous release of zcal_engine risked a recovery violation. The engine has its own reset synchroniser.
+- Icarus rejected `always_ff` and `assign` driving elements of one unpacked array. The split sums use a signal per chunk in generate blocks.
+- The user-side port budgets first counted from the ideal port edge, so after clock-tree synthesis about 100 ps of our own tree left 240 hold endpoints failing (worst -92.9 ps, tx_data into the word registers) and repair added 404 buffers. The budgets now count from the mean clock arrival at our registers (`at_mean_arrival` of signoff's SDC helper), and the flow reads the SDC again after the tree before it repairs timing, which leaves 95 hold buffers.
+- The path from the checker's nibble flags to `word_errors` missed setup by 72 ps at the slow corner, and repair could not mend it, because the stock adder map built it from FAx1 and HAxp5 cells in a ripple. With `ADDER_MAP_FILE` empty ABC maps the adders, and that path has +151 ps with derates at an equal area.
+- Detailed routing at the stock placement density took 645 s and left +28.6 ps of slow setup slack. At a density of 0.40 it takes 477 s and the slack is +80.9 ps.
+- The stock runs recorded that timing-driven placement and hold repair aborted on XOR2, XNOR2 and HAxp5, whose slow and fast arcs differ. On this OpenROAD they give only STA-1111 warnings, so the flow keeps timing-driven placement.
+- A die of half the side stops global placement with `[ERROR GPL-0301] Utilization 141.865 % exceeds 100%.`, so a fault on the flow's rows would crash the flow bench and count as no catch (R50). The layout fault `flow_die` therefore runs the flow script to placement as its own command and expects that message. A die of half the area places at 70 % utilisation.
 
 ### Model
 - The first build of the model bench took 213 CPU s in Verilator, most of it compiling about 4800 single assignments of the built-in typical values. The pulse responses and trim curves now sit in constant arrays that one loop copies, and the build with `-O1` and C++ at `-O0` takes about 45 CPU s (bench `model`, tt).
