@@ -126,18 +126,18 @@ The lane is error-free in long mode at every corner, in short mode at tt and in 
 | `sampler_crossed_corners` | the trim misses its range at ss and 0 C and its step at two crossings after three recorded leg sizings (`doc/crossed_corners.md`), measured before the output-stage resize |
 | `release_sweep`, `short_mode_corners`, `model_instant`, `short_agreement`, `parked_current`, `driver_bbm_wires2`, `lane_cpu_figure`, `release_documents` | fixes from the last design review (R42 to R48, R52, R53) that are not built yet |
 
-The driver at the crossed corners calibrates into 45 to 55 ohm (closed loop on transistors), and lane_rx's parked operating point converges from zero at every crossing. Short mode at ss and ff has not been run on these circuits. At ss with doubled wire loads the lane's eye is 166.3 mVppd by 0.588 UI, the model agrees within 0.20 % in height and 0.12 % in width, and sampler 0 decides 8.17 ps inside its window (rows `wires2_eye_height`, `wires2_eye_width`, `wires2_height_agreement`, `wires2_width_agreement`, CI run of 51fbb05). The tables above still come from the CI run of 4317440, before the resized transmit path; `doc/bench_figures.md` holds every figure of the run of 51fbb05.
+The driver at the crossed corners calibrates into 45 to 55 ohm (closed loop on transistors), and lane_rx's parked operating point converges from zero at every crossing. Short mode at ss and ff has not been run on these circuits. At ss with doubled wire loads the lane's eye is 166.3 mVppd by 0.588 UI, the model agrees within 0.20 % in height and 0.12 % in width, and sampler 0 decides 8.17 ps inside its window (rows `wires2_eye_height`, `wires2_eye_width`, `wires2_height_agreement`, `wires2_width_agreement`, CI run of 51fbb05). The tables above still come from the CI run of 4317440, before the resized transmit path; `doc/bench_figures.md` holds every figure of the CI run of f63230c.
 
 ### Time and CPU
 
-The clean-clone `.ci/run` of 51fbb05 took 27 minutes (1634 s) on 8 cores and ended SIGNOFF OPEN, with spec 89 of 95 items (the six pending misses) and all three planted faults caught. The spec stage took 1466 s and the faults 154 s. The five transistor lanes start first, because their parts lead the configuration, and set the time: each took 1053 to 1117 s on one core, 1.9 to 2.4 CPU s a bit in its transient, behind a model run that characterises only its own channel mode. The reversed-trim fault now fails on bench `model_trim` (about 32 s a corner) instead of the whole model bench. A profile of the lane at tt shows 71 % of its time in the lane transient (about 43 time points a UI and 3.8 Newton iterations a point, set by the switching edges), 19 % in its model run and the rest in the clock-timing, settling and lag decks. The logic's flow is not in CI yet: a stock ASAP7 flow run of it on two cores beside this CI run took 781 s (1007 CPU s) to a routed block with no violations, and the same flow with the die halved took 661 s on its own, so the flow bench and its fault fit beside the lanes within 60 minutes.
+The clean-clone `.ci/run` of f63230c, with an empty HOME, took 40 minutes (2394 s) on 8 cores and ended SIGNOFF OPEN, with spec 94 of 95 items (the one miss is `clk_rx_delay_drift`, pending with its attempts), all four planted faults caught and 724 unit tests passed. The spec stage took 2152 s and the faults 224 s, the layout fault `flow_die` among them. The flow starts with the five transistor lanes, because its rows lead the locked limits, and took 804 s on two cores (1230 CPU s) beside them. signoff books one core a bench, so with the flow, the lanes, r1 and the model benches the 8 cores are full at the start and the short-mode lane starts 8 minutes late; the last bench to end is the lane at ss with doubled wire loads, about 36 minutes in. The lane's transient costs 2.9 to 3.0 s a bit at tt, ss and ff and in short mode by ngspice's analysis time, which is wall time on this build and moves with the load (R42), and a profile of the lane at tt shows 71 % of its time in the lane transient (about 43 time points a UI and 3.8 Newton iterations a point, set by the switching edges), 19 % in its model run and the rest in the clock-timing, settling and lag decks.
 
 ## Using it
 
 | command | what it does |
 |---|---|
 | `make lane` | netlists the leaf cells and runs the lane at tt (the model run first, then the transistor lane), printing its figures; about 30 CPU minutes on one core (886 CPU s for the transistor lane in the run of 4317440) |
-| `make test` | netlists the cells, runs the unit tests and the whole sign-off, `signoff run signoff/lane.toml`; 38 minutes (2252 s) on 8 cores for commit 4317440 |
+| `make test` | netlists the cells, runs the unit tests and the whole sign-off, `signoff run signoff/lane.toml`; 40 minutes (2394 s for all of `.ci/run`) on 8 cores for commit f63230c |
 
 `.ci/run` installs the Debian and Python packages that these use (`requirements.txt`) and then calls `make test`. `make channels` regenerates the package traces from `channel/generate.py`.
 
