@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.clock import MeasureError  # noqa: E402
-from measure.idle import mid_nodes, read_print  # noqa: E402
+from measure.idle import mid_nodes, read_print, supply_draw  # noqa: E402
 from measure.ngspice import DONE, SimulationError, run  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
@@ -17,6 +17,9 @@ from lane import implausible, op_failed  # noqa: E402
 
 # every net that must sit at a rail while the clock is parked
 LOGIC = ["xrx.xdes.", "xrx.ck", "xrx.s0", "xrx.s1", "rxd", "rclk_word"]
+
+# lane_rx's supplies, named as the deck names its sources
+SUPPLIES = ("vdd", "vddc")
 
 # Gmin stepping, then source stepping, from zero, tried first with ngspice's
 # default iteration limits and sparse solver, then with 1000 iterations for
@@ -74,7 +77,7 @@ def operating_point(header, netlist, folder, vdd):
             if op_failed(log):
                 raise MeasureError("no operating point")
             values = read_print(folder / "op.txt")
-            wrong = implausible(values, vdd, supplies=("vdd", "vddc"))
+            wrong = implausible(values, vdd, supplies=SUPPLIES)
             if wrong:
                 raise MeasureError(f"an impossible operating point, {wrong}")
             return values, number
@@ -92,9 +95,7 @@ def main():
 
     try:
         values, method = operating_point(header, netlist, folder, vdd)
-        supply = [values.get("vdd#branch"), values.get("vddc#branch")]
-        if None in supply:
-            raise MeasureError("the supply currents were not printed")
+        draw = supply_draw(values, SUPPLIES)
         middle = mid_nodes(values, vdd, LOGIC)
     except (SimulationError, MeasureError) as error:
         print("converged = 0")
@@ -103,9 +104,10 @@ def main():
 
     print("converged = 1")
     print(f"op_method = {method}")
-    print(f"idle_vdd_ua = {-supply[0] * 1e6:.4g}")
-    print(f"idle_vddc_ua = {-supply[1] * 1e6:.4g}")
-    print(f"idle_uw = {-(supply[0] + supply[1]) * vdd * 1e6:.4g}")
+    print(f"idle_ua = {sum(draw.values()):.4g}")
+    for name, current in draw.items():
+        print(f"idle_{name}_ua = {current:.4g}")
+    print(f"idle_uw = {sum(draw.values()) * vdd:.4g}")
     print(f"logic_mid_nodes = {len(middle)}")
     for name in middle:
         print(f"rx_idle: {name} sits at {values[name]:.4g} V", file=sys.stderr)

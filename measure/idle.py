@@ -53,3 +53,21 @@ def mid_nodes(values, vdd, prefixes, low=0.2, high=0.8):
     if not chosen:
         raise MeasureError(f"no node matches {', '.join(prefixes)}")
     return sorted(name for name, value in chosen.items() if low * vdd < value < high * vdd)
+
+
+def supply_draw(values, supplies):
+    """Current in uA that each named supply delivers, from its printed branch current.
+
+    ngspice counts a source's branch current into its positive terminal, so a
+    supply that feeds the circuit prints a negative value. Every supply must
+    have been printed.
+    """
+    draw = {}
+    for name in supplies:
+        key = f"{name}#branch"
+        if key not in values:
+            raise MeasureError(f"no current printed for supply {name}")
+        draw[name] = -1e6 * values[key]
+    if not draw:
+        raise MeasureError("no supplies named")
+    return draw

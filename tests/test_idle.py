@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from measure.clock import MeasureError
-from measure.idle import mid_nodes, read_print
+from measure.idle import mid_nodes, read_print, supply_draw
 
 CASES = Path(__file__).parent / "cases"
 
@@ -45,3 +45,21 @@ def test_read_print_rejects_garbled_output(tmp_path, text):
 def test_read_print_of_a_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         read_print(tmp_path / "none.txt")
+
+
+def test_supply_draw_of_a_known_operating_point():
+    draw = supply_draw(read_print(CASES / "rx_idle_op.txt"), ["vdd", "vddc"])
+    assert draw["vdd"] == pytest.approx(179.555)
+    assert draw["vddc"] == pytest.approx(8.8)
+
+
+def test_supply_draw_keeps_the_sign_of_a_supply_that_takes_current_back():
+    draw = supply_draw({"vdd#branch": -2e-4, "vddc#branch": 5e-6}, ["vdd", "vddc"])
+    assert draw == {"vdd": pytest.approx(200.0), "vddc": pytest.approx(-5.0)}
+
+
+def test_supply_draw_without_a_supply_fails():
+    with pytest.raises(MeasureError):
+        supply_draw({"vdd#branch": -2e-4}, ["vdd", "vddc"])
+    with pytest.raises(MeasureError):
+        supply_draw({"vdd#branch": -2e-4}, [])

@@ -36,8 +36,10 @@ def test_the_default_limits_come_first(tmp_path, monkeypatch, capsys):
     out = capsys.readouterr().out
     assert "converged = 1" in out
     assert "op_method = 1" in out
+    assert "idle_ua = 188.4" in out
     assert "idle_vdd_ua = 179.6" in out
     assert "idle_vddc_ua = 8.8" in out
+    assert "idle_uw = 131.8" in out
     assert "logic_mid_nodes = 0" in out
     assert len(decks) == 1
     assert "optran 0 1 1 1e-13 1e-12 0" in decks[0]
@@ -58,8 +60,10 @@ def test_no_method_converges(tmp_path, monkeypatch, capsys):
     assert "converged = 0" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("op_file", ["rx_idle_op_impossible.txt", "search_garbled.log"])
-def test_an_impossible_or_garbled_operating_point_fails(tmp_path, monkeypatch, capsys, op_file):
+@pytest.mark.parametrize("op_file", ["rx_idle_op_impossible.txt", "search_garbled.log", "rx_idle_op_no_vddc.txt"])
+def test_an_impossible_garbled_or_partial_operating_point_fails(tmp_path, monkeypatch, capsys, op_file):
     status, _ = bench(tmp_path, monkeypatch, [rx_idle.DONE, rx_idle.DONE], op_file)
     assert status == 1
-    assert "converged = 0" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "converged = 0" in out
+    assert "idle_ua" not in out
