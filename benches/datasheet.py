@@ -211,6 +211,26 @@ def wires_table(runs):
     return lines
 
 
+# The plan's budget holds once the self-biased stages of clk_rx are cut off
+# while parked, which waits until every row of the specification stands.
+PARKED_BUDGET = "100 at tt, with the self-biased stages cut off while parked"
+
+
+def parked_table(runs):
+    rows = [
+        ("receive die parked, every supply (uA, schematic)", "idle_ua", 1, PARKED_BUDGET),
+        ("  vdd_rx (uA)", "idle_vdd_ua", 1, ""),
+        ("  vddc_rx (uA)", "idle_vddc_ua", 2, ""),
+        ("receive die parked, power (uW, schematic)", "idle_uw", 1, ""),
+    ]
+    lines = ["| figure | " + " | ".join(CORNERS) + " | plan's budget (uA) |",
+             "|---|" + "---|" * (len(CORNERS) + 1)]
+    for label, name, digits, budget in rows:
+        cells = [cell(runs.figure("rx_idle", name, corner), digits) for corner in CORNERS]
+        lines.append(f"| {label} | " + " | ".join(cells) + f" | {budget} |")
+    return lines
+
+
 def sources_lines(runs):
     lines = ["| run | benches taken from it |", "|---|---|"]
     for label, places in runs.used.items():
@@ -224,6 +244,7 @@ TABLES = {
     "calibration": calibration_table,
     "ber": ber_table,
     "wires": wires_table,
+    "parked": parked_table,
 }
 
 

@@ -122,3 +122,19 @@ def test_an_extra_run_comes_last_and_a_missing_one_fails(tmp_path):
     assert runs.figure("lane_short", "eye_height_mv", "tt") == 848
     with pytest.raises(datasheet.DatasheetError):
         datasheet.Runs(ci, "CI", extra=[("x", tmp_path / "none")])
+
+
+def test_parked_current_at_each_corner_beside_the_budget(tmp_path):
+    ci = tmp_path / "ci"
+    log(ci, "rx_idle", "tt", "converged = 1\nidle_ua = 622.04\nidle_vdd_ua = 613.2\nidle_vddc_ua = 8.796\n")
+    log(ci, "rx_idle", "ff", "converged = 1\nidle_ua = 956.1\n")
+    text = datasheet.fill(template("parked", "sources"), datasheet.Runs(ci, "CI of abc1234"))
+    lines = text.splitlines()
+    assert lines[3] == "| figure | tt | ss | ff | plan's budget (uA) |"
+    total = next(line for line in lines if line.startswith("| receive die parked, every supply"))
+    cells = [c.strip() for c in total.split("|")[2:-1]]
+    assert cells[:3] == ["622.0", "not run", "956.1"]
+    assert cells[3].startswith("100 at tt") and "self-biased stages cut off while parked" in cells[3]
+    vddc = next(line for line in lines if line.startswith("|   vddc_rx"))
+    assert [c.strip() for c in vddc.split("|")[2:5]] == ["8.80", "not run", "no figure"]
+    assert "| CI of abc1234 | rx_idle ff, rx_idle tt |" in text
