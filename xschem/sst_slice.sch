@@ -93,3 +93,10 @@ C {lab_pin.sym} 160 230 0 1 {name=l50 lab=vss}
 C {capa.sym} 280 200 0 0 {name=C5 m=1 value="\{0.15f*n*cscale*wire_scale\}"}
 C {lab_pin.sym} 280 170 0 1 {name=l51 lab=nor_s}
 C {lab_pin.sym} 280 230 0 1 {name=l52 lab=vss}
+T {the enables run along the group's n units, 30 um of column for 142 units} -400 300 0 0 0.2 0.2 {}
+C {capa.sym} -200 400 0 0 {name=C6 m=1 value="\{0.2f*0.21*n*cscale*wire_scale\}"}
+C {lab_pin.sym} -200 370 0 1 {name=l53 lab=pu_en}
+C {lab_pin.sym} -200 430 0 1 {name=l54 lab=vss}
+C {capa.sym} -80 400 0 0 {name=C7 m=1 value="\{0.2f*0.21*n*cscale*wire_scale\}"}
+C {lab_pin.sym} -80 370 0 1 {name=l55 lab=pd_enb}
+C {lab_pin.sym} -80 430 0 1 {name=l56 lab=vss}
