@@ -91,14 +91,14 @@ C {lab_pin.sym} 20 1770 0 0 {name=l53 lab=cki}
 C {lab_pin.sym} -20 1800 0 0 {name=l54 lab=yb}
 C {lab_pin.sym} 20 1830 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 20 1800 0 0 {name=l56 lab=vdd}
-C {pfet.sym} 260 0 0 0 {name=N21 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 280 -30 0 0 {name=m1 lab=enb}
+C {pfet.sym} 260 0 0 0 {name=N21 model=pmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 280 -30 0 0 {name=m1 lab=enb1}
 C {lab_pin.sym} 240 0 0 0 {name=m2 lab=ck_en}
 C {lab_pin.sym} 280 30 0 0 {name=m3 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=m4 lab=vdd}
-T {ck_en inverted, static} 320 -10 0 0 0.2 0.2 {}
-C {nfet.sym} 260 120 0 0 {name=N22 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 280 90 0 0 {name=m5 lab=enb}
+T {ck_en inverted, then tapered by four a stage to the 445 fins and 15 um of enb, so enb switches within 20 ps at ss and the first clock pulses after ck_en rises are not runts} 320 -10 0 0 0.2 0.2 {}
+C {nfet.sym} 260 120 0 0 {name=N22 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 280 90 0 0 {name=m5 lab=enb1}
 C {lab_pin.sym} 240 120 0 0 {name=m6 lab=ck_en}
 C {lab_pin.sym} 280 150 0 0 {name=m7 lab=vss}
 C {lab_pin.sym} 280 120 0 0 {name=m8 lab=vss}
@@ -201,19 +201,19 @@ C {lab_pin.sym} 260 2430 0 0 {name=m78 lab=vss}
 C {capa.sym} 520 0 0 0 {name=C103 m=1 value="\{0.15f*cscale*wire_scale\}"}
 C {lab_pin.sym} 520 -30 0 0 {name=m79 lab=yb}
 C {lab_pin.sym} 520 30 0 0 {name=m80 lab=vss}
-C {capa.sym} 520 120 0 0 {name=C104 m=1 value="\{0.15f*cscale*wire_scale\}"}
+C {capa.sym} 520 120 0 0 {name=C104 m=1 value="\{0.2f*5*cscale*wire_scale\}"}
 C {lab_pin.sym} 520 90 0 0 {name=m81 lab=cki}
 C {lab_pin.sym} 520 150 0 0 {name=m82 lab=vss}
-C {capa.sym} 520 240 0 0 {name=C105 m=1 value="\{0.15f*cscale*wire_scale\}"}
+C {capa.sym} 520 240 0 0 {name=C105 m=1 value="\{0.2f*5*cscale*wire_scale\}"}
 C {lab_pin.sym} 520 210 0 0 {name=m83 lab=ckbi}
 C {lab_pin.sym} 520 270 0 0 {name=m84 lab=vss}
-C {capa.sym} 520 360 0 0 {name=C106 m=1 value="\{0.15f*cscale*wire_scale\}"}
+C {capa.sym} 520 360 0 0 {name=C106 m=1 value="\{0.2f*15*cscale*wire_scale\}"}
 C {lab_pin.sym} 520 330 0 0 {name=m85 lab=enb}
 C {lab_pin.sym} 520 390 0 0 {name=m86 lab=vss}
-C {capa.sym} 520 480 0 0 {name=C107 m=1 value="\{0.15f*cscale*wire_scale\}"}
+C {capa.sym} 520 480 0 0 {name=C107 m=1 value="\{0.2f*6*cscale*wire_scale\}"}
 C {lab_pin.sym} 520 450 0 0 {name=m87 lab=ckp}
 C {lab_pin.sym} 520 510 0 0 {name=m88 lab=vss}
-C {capa.sym} 520 600 0 0 {name=C108 m=1 value="\{0.15f*cscale*wire_scale\}"}
+C {capa.sym} 520 600 0 0 {name=C108 m=1 value="\{0.2f*6*cscale*wire_scale\}"}
 C {lab_pin.sym} 520 570 0 0 {name=m89 lab=ckbp}
 C {lab_pin.sym} 520 630 0 0 {name=m90 lab=vss}
 C {capa.sym} 520 720 0 0 {name=C109 m=1 value="\{0.15f*cscale*wire_scale\}"}
@@ -249,3 +249,32 @@ C {lab_pin.sym} 780 510 0 0 {name=k18 lab=vss}
 C {capa.sym} 780 600 0 0 {name=C112 m=1 value="\{0.15f*cscale*wire_scale\}"}
 C {lab_pin.sym} 780 570 0 0 {name=k19 lab=ckdbi}
 C {lab_pin.sym} 780 630 0 0 {name=k20 lab=vss}
+T {enb runs along the ck, ckb and ckd output stages, about 15 um of 445 fins} 580 350 0 0 0.2 0.2 {}
+T {cki and ckbi each span one output stage of 161 fins, about 5 um} 580 110 0 0 0.2 0.2 {}
+T {ckp and ckbp join the 200- and 134-fin pmos of a stage, about 6 um} 580 470 0 0 0.2 0.2 {}
+C {pfet.sym} 1040 0 0 0 {name=N35 model=pmos_lvt l=20n nfin=12}
+C {lab_pin.sym} 1060 -30 0 0 {name=k21 lab=en2}
+C {lab_pin.sym} 1020 0 0 0 {name=k22 lab=enb1}
+C {lab_pin.sym} 1060 30 0 0 {name=k23 lab=vdd}
+C {lab_pin.sym} 1060 0 0 0 {name=k24 lab=vdd}
+C {nfet.sym} 1040 120 0 0 {name=N36 model=nmos_lvt l=20n nfin=12}
+C {lab_pin.sym} 1060 90 0 0 {name=k25 lab=en2}
+C {lab_pin.sym} 1020 120 0 0 {name=k26 lab=enb1}
+C {lab_pin.sym} 1060 150 0 0 {name=k27 lab=vss}
+C {lab_pin.sym} 1060 120 0 0 {name=k28 lab=vss}
+C {pfet.sym} 1040 240 0 0 {name=N37 model=pmos_lvt l=20n nfin=48}
+C {lab_pin.sym} 1060 210 0 0 {name=k29 lab=enb}
+C {lab_pin.sym} 1020 240 0 0 {name=k30 lab=en2}
+C {lab_pin.sym} 1060 270 0 0 {name=k31 lab=vdd}
+C {lab_pin.sym} 1060 240 0 0 {name=k32 lab=vdd}
+C {nfet.sym} 1040 360 0 0 {name=N38 model=nmos_lvt l=20n nfin=48}
+C {lab_pin.sym} 1060 330 0 0 {name=k33 lab=enb}
+C {lab_pin.sym} 1020 360 0 0 {name=k34 lab=en2}
+C {lab_pin.sym} 1060 390 0 0 {name=k35 lab=vss}
+C {lab_pin.sym} 1060 360 0 0 {name=k36 lab=vss}
+C {capa.sym} 1040 480 0 0 {name=C113 m=1 value="\{0.15f*cscale*wire_scale\}"}
+C {lab_pin.sym} 1040 450 0 0 {name=k37 lab=enb1}
+C {lab_pin.sym} 1040 510 0 0 {name=k38 lab=vss}
+C {capa.sym} 1040 600 0 0 {name=C114 m=1 value="\{0.15f*cscale*wire_scale\}"}
+C {lab_pin.sym} 1040 570 0 0 {name=k39 lab=en2}
+C {lab_pin.sym} 1040 630 0 0 {name=k40 lab=vss}
