@@ -205,8 +205,28 @@ echo {DONE}
 """
 
 
+# deser16's clock gate in front of its first divider, read from its netlist
+# and held open as the synchroniser leaves it after the start
+GATE_NETS = {"sync2": "vdd", "sl2": "0", "vss": "0"}
+GATE_WIRES = ("gb_n", "g_p", "div_ck", "div_ckb")
+
+
+def clock_gate():
+    """Lines of deser16's divider clock gate (devices Ng*), open, with the local loads on its nets."""
+    lines = []
+    for line in (ROOT / "spice" / "deser16.sp").read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].startswith("Ng") or (words[0].startswith("C") and words[1] in GATE_WIRES):
+            lines.append(" ".join(GATE_NETS.get(word, word) for word in words))
+    if sum(line.startswith("Ng") for line in lines) < 8 or sum(line.startswith("C") for line in lines) < 4:
+        raise MeasureError("deser16's divider clock gate was not found in its netlist")
+    return "\n".join(lines)
+
+
 def sweep_deck(header, netlist, vdd, clocks, streams, stop):
-    """Divider and first stage of deser16 with the second stage as its load."""
+    """Clock gate, divider and first stage of deser16 with the second stage as its load."""
     sources = []
     for name, (bits, times) in zip(("s0", "s1"), streams):
         sources.append(f"V{name} {name}_s 0 pwl({pwl(times, bits, vdd)})\nR{name} {name}_s {name} {SOURCE_OHMS}\n"
@@ -229,7 +249,8 @@ Cwckd ckd 0 {{0.2f*30*cscale*wire_scale}}
 Cwckdb ckdb 0 {{0.2f*30*cscale*wire_scale}}
 {sources}
 * reset held off
-Xdiv4 ckd ckdb vdd c4i c4ib c4q c4qb vdd 0 div2
+{clock_gate()}
+Xdiv4 div_ck div_ckb vdd c4i c4ib c4q c4qb vdd 0 div2
 Xdiv2 c4q c4qb vdd c2i c2ib c2q c2qb vdd 0 div2
 Xe1 s0 c4q c4qb 0 vdd e0 e1 vdd 0 des_demux2
 Xo1 s1 c4ib c4i 0 vdd o0 o1 vdd 0 des_demux2

@@ -26,7 +26,8 @@ DESER = ROOT / "spice" / "deser16.sp"
 
 # clk_rx's loads, read from the receive die: its termination and pads, the
 # reset inverter, both samplers, the first two dividers and the first
-# demultiplexers
+# demultiplexers, and every device of deser16 (the dividers' synchroniser
+# and clock gate)
 RX_INSTANCES = {"lane_rx": ("xterm", "xtermc", "xclk", "nrst_n", "nrst_p", "xs0", "xs1"),
                 "deser16": ("xdiv4", "xdiv2", "xe1", "xo1")}
 RX_NETS = {"term_en": "hi", "vss": "0"}
@@ -126,6 +127,8 @@ def receive_lines():
         rename = dict(deser_nets) if cell == "deser16" else {}
         rename.update(RX_NETS)
         elements = {words[0].lower(): words for words in subckts[cell]["elements"]}
+        if cell == "deser16":
+            names = tuple(names) + tuple(name for name in elements if name.startswith("n"))
         nets = set()
         for name in names:
             if name not in elements:
