@@ -211,9 +211,17 @@ GATE_NETS = {"sync2": "vdd", "sl2": "0", "vss": "0"}
 GATE_WIRES = ("gb_n", "g_p", "div_ck", "div_ckb")
 
 
-def clock_gate():
-    """Lines of deser16's divider clock gate (devices Ng*), open, with the local loads on its nets."""
-    lines = []
+def clock_gate(clocks, vdd):
+    """Lines of deser16's divider clock gate (devices Ng*), open, with the local loads on its nets.
+
+    With the gate in, the sweep's operating point failed at ss with doubled
+    wire loads by gmin and source stepping alike, and source stepping
+    converges from a nodeset of the gate's outputs at the levels that the
+    clocks start at.
+    """
+    rises, falls = clock_edges(clocks["ckd"], FIRST_EDGE + 2 * PERIOD)
+    high = falls[0] < rises[0]
+    lines = [f".nodeset v(div_ck)={vdd if high else 0:.4g} v(div_ckb)={0 if high else vdd:.4g}"]
     for line in (ROOT / "spice" / "deser16.sp").read_text().splitlines():
         words = line.split()
         if not words:
@@ -249,7 +257,7 @@ Cwckd ckd 0 {{0.2f*30*cscale*wire_scale}}
 Cwckdb ckdb 0 {{0.2f*30*cscale*wire_scale}}
 {sources}
 * reset held off
-{clock_gate()}
+{clock_gate(clocks, vdd)}
 Xdiv4 div_ck div_ckb vdd c4i c4ib c4q c4qb vdd 0 div2
 Xdiv2 c4q c4qb vdd c2i c2ib c2q c2qb vdd 0 div2
 Xe1 s0 c4q c4qb 0 vdd e0 e1 vdd 0 des_demux2

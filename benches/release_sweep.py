@@ -200,7 +200,7 @@ def pad_source(swing, edge, periods, vdd):
         level = target
     legs = [" ".join(f"{t:.6g} {vdd / 2 + sign * swing / 2 * v:.5g}" for t, v in points) for sign in (1, -1)]
     return (f"Vpadp pad_sp 0 pwl({legs[0]})\nVpadn pad_sn 0 pwl({legs[1]})\n"
-            "Rpadp pad_sp rckp 50\nRpadn pad_sn rckn 50\n")
+            "Rpadp pad_sp rckp {50*rscale}\nRpadn pad_sn rckn {50*rscale}\n")
 
 
 def deck(header, netlist, vdd, stop, swing, edge):

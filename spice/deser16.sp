@@ -5,22 +5,23 @@
 
 * Word clock start. ck_en low parks ckd at once, but raised at a random
 * phase of the running clock its first pulse can be cut to any width. The
-* dividers therefore count a gated copy of ckd (div_ck, div_ckb) and are held
-* in reset by sync2, the output of a two-stage synchroniser on ckd. rst
-* clears both stages at once; after ck_en rises each stage takes a 1 on a
-* falling edge of ckd, so sync2 rises while ckd is low and the gate opens on
-* a whole ckd pulse. A cut first pulse can only reach the first stage, which
-* has a whole ckd period to settle.
+* dividers therefore count a gated copy of ckd (div_ck, div_ckb), and a
+* two-stage synchroniser on ckd opens the gate. rst clears both stages at
+* once. After ck_en rises each stage takes a 1 on a falling edge of ckd, and
+* stage 2 opens the gate while ckd is low, so the first pulse that reaches
+* the dividers is a whole one. A cut first pulse can only reach stage 1,
+* which has a whole ckd period to settle.
 
 * local clock for the synchroniser, so ckd carries only one small inverter
-Nsckb_p sckb ckd vdd vdd pmos_lvt l=20n nfin=2
-Nsckb_n sckb ckd vss vss nmos_lvt l=20n nfin=2
+Nsckb_p sckb ckd vdd vdd pmos_lvt l=20n nfin=3
+Nsckb_n sckb ckd vss vss nmos_lvt l=20n nfin=3
 Nsck_p sck sckb vdd vdd pmos_lvt l=20n nfin=2
 Nsck_n sck sckb vss vss nmos_lvt l=20n nfin=2
 
 * Each stage is a falling-edge flip-flop of clocked inverters. rst clears it
 * through the NOR after each latch, so a running ckd never fights the reset.
-* 1-fin latches, as the synchroniser has a whole period to settle.
+* Stage 1 has a whole period to settle, so its latches are 1 fin, and its
+* output drives the dividers' resets along the chain.
 * stage 1
 Nm1p1 m1_p rst_n vdd vdd pmos_lvt l=20n nfin=1
 Nm1p2 m1 sckb m1_p vdd pmos_lvt l=20n nfin=1
@@ -38,35 +39,40 @@ Nsl1p1 sl1_p mx1 vdd vdd pmos_lvt l=20n nfin=1
 Nsl1p2 sl1 sck sl1_p vdd pmos_lvt l=20n nfin=1
 Nsl1n2 sl1 sckb sl1_n vss nmos_lvt l=20n nfin=1
 Nsl1n1 sl1_n mx1 vss vss nmos_lvt l=20n nfin=1
-Nq1p1 q1_p rst vdd vdd pmos_lvt l=20n nfin=2
-Nq1p2 sync1 sl1 q1_p vdd pmos_lvt l=20n nfin=2
-Nq1n1 sync1 sl1 vss vss nmos_lvt l=20n nfin=1
-Nq1n2 sync1 rst vss vss nmos_lvt l=20n nfin=1
+Nq1p1 q1_p rst vdd vdd pmos_lvt l=20n nfin=4
+Nq1p2 sync1 sl1 q1_p vdd pmos_lvt l=20n nfin=4
+Nq1n1 sync1 sl1 vss vss nmos_lvt l=20n nfin=2
+Nq1n2 sync1 rst vss vss nmos_lvt l=20n nfin=2
 Nsk1p1 sk1_p sync1 vdd vdd pmos_lvt l=20n nfin=1
 Nsk1p2 sl1 sckb sk1_p vdd pmos_lvt l=20n nfin=1
 Nsk1n2 sl1 sck sk1_n vss nmos_lvt l=20n nfin=1
 Nsk1n1 sk1_n sync1 vss vss nmos_lvt l=20n nfin=1
+
+* Stage 2 must open the gate within the low half of ckd after the edge that
+* sets it: at ss the gate opened 9 ps after ckd rose with 1-fin latches and
+* the divider resets on its output, which cut the first div_ckb pulse to
+* 54 ps. Its slave is 4 fins and drives the gate alone.
 * stage 2
 Nm2p1 m2_p sync1 vdd vdd pmos_lvt l=20n nfin=1
 Nm2p2 m2 sckb m2_p vdd pmos_lvt l=20n nfin=1
 Nm2n2 m2 sck m2_n vss nmos_lvt l=20n nfin=1
 Nm2n1 m2_n sync1 vss vss nmos_lvt l=20n nfin=1
-Nmx2p1 mx2_p rst vdd vdd pmos_lvt l=20n nfin=2
-Nmx2p2 mx2 m2 mx2_p vdd pmos_lvt l=20n nfin=2
-Nmx2n1 mx2 m2 vss vss nmos_lvt l=20n nfin=1
-Nmx2n2 mx2 rst vss vss nmos_lvt l=20n nfin=1
+Nmx2p1 mx2_p rst vdd vdd pmos_lvt l=20n nfin=8
+Nmx2p2 mx2 m2 mx2_p vdd pmos_lvt l=20n nfin=8
+Nmx2n1 mx2 m2 vss vss nmos_lvt l=20n nfin=4
+Nmx2n2 mx2 rst vss vss nmos_lvt l=20n nfin=4
 Nmk2p1 mk2_p mx2 vdd vdd pmos_lvt l=20n nfin=1
 Nmk2p2 m2 sck mk2_p vdd pmos_lvt l=20n nfin=1
 Nmk2n2 m2 sckb mk2_n vss nmos_lvt l=20n nfin=1
 Nmk2n1 mk2_n mx2 vss vss nmos_lvt l=20n nfin=1
-Nsl2p1 sl2_p mx2 vdd vdd pmos_lvt l=20n nfin=1
-Nsl2p2 sl2 sck sl2_p vdd pmos_lvt l=20n nfin=1
-Nsl2n2 sl2 sckb sl2_n vss nmos_lvt l=20n nfin=1
-Nsl2n1 sl2_n mx2 vss vss nmos_lvt l=20n nfin=1
-Nq2p1 q2_p rst vdd vdd pmos_lvt l=20n nfin=4
-Nq2p2 sync2 sl2 q2_p vdd pmos_lvt l=20n nfin=4
-Nq2n1 sync2 sl2 vss vss nmos_lvt l=20n nfin=2
-Nq2n2 sync2 rst vss vss nmos_lvt l=20n nfin=2
+Nsl2p1 sl2_p mx2 vdd vdd pmos_lvt l=20n nfin=4
+Nsl2p2 sl2 sck sl2_p vdd pmos_lvt l=20n nfin=4
+Nsl2n2 sl2 sckb sl2_n vss nmos_lvt l=20n nfin=4
+Nsl2n1 sl2_n mx2 vss vss nmos_lvt l=20n nfin=4
+Nq2p1 q2_p rst vdd vdd pmos_lvt l=20n nfin=2
+Nq2p2 sync2 sl2 q2_p vdd pmos_lvt l=20n nfin=2
+Nq2n1 sync2 sl2 vss vss nmos_lvt l=20n nfin=1
+Nq2n2 sync2 rst vss vss nmos_lvt l=20n nfin=1
 Nsk2p1 sk2_p sync2 vdd vdd pmos_lvt l=20n nfin=1
 Nsk2p2 sl2 sckb sk2_p vdd pmos_lvt l=20n nfin=1
 Nsk2n2 sl2 sck sk2_n vss nmos_lvt l=20n nfin=1
@@ -74,7 +80,7 @@ Nsk2n1 sk2_n sync2 vss vss nmos_lvt l=20n nfin=1
 
 * Clock gate, a NAND and a NOR that load ckd and ckdb about as the divider
 * did. The NOR takes stage 2's slave node, which falls a gate before sync2
-* rises, so both settle well inside the low half of ckd.
+* rises.
 Ngb_p1 div_ckb ckd vdd vdd pmos_lvt l=20n nfin=3
 Ngb_p2 div_ckb sync2 vdd vdd pmos_lvt l=20n nfin=1
 Ngb_n2 div_ckb ckd gb_n vss nmos_lvt l=20n nfin=4
@@ -85,13 +91,14 @@ Ng_n1 div_ck ckdb vss vss nmos_lvt l=20n nfin=3
 Ng_n2 div_ck sl2 vss vss nmos_lvt l=20n nfin=1
 
 * divider chain, 4, 2 and 1 GHz
-* sync2 low holds every slave at sx = 1 while div_ck is parked low. Each
+* sync1 low holds every slave at sx = 1 while div_ck is parked low. Each
 * master then follows with q low, so the next divider is parked with its
-* clock low too, and rclk_word sits high. The first rising edge of div_ck
-* starts the count.
-Xdiv4 div_ck div_ckb sync2 c4i c4ib c4q c4qb vdd vss div2
-Xdiv2 c4q c4qb sync2 c2i c2ib c2q c2qb vdd vss div2
-Xdiv1 c2q c2qb sync2 c1i c1ib c1q rclk_word vdd vss div2
+* clock low too, and rclk_word sits high. sync1 lets go a ckd period before
+* the gate opens, so the reset never fights the first edge, and the first
+* rising edge of div_ck starts the count.
+Xdiv4 div_ck div_ckb sync1 c4i c4ib c4q c4qb vdd vss div2
+Xdiv2 c4q c4qb sync1 c2i c2ib c2q c2qb vdd vss div2
+Xdiv1 c2q c2qb sync1 c1i c1ib c1q rclk_word vdd vss div2
 
 * Sampler 0's decisions change just after ck rises, so its first stage runs on
 * the master outputs, which move on the falling edge of ckd. Sampler 1 is half
@@ -144,14 +151,14 @@ Cl_sl2 sl2 vss {0.15f*cscale*wire_scale}
 Cl_q2_p q2_p vss {0.15f*cscale*wire_scale}
 Cl_sk2_p sk2_p vss {0.15f*cscale*wire_scale}
 Cl_sk2_n sk2_n vss {0.15f*cscale*wire_scale}
-Cl_sync1 sync1 vss {0.15f*cscale*wire_scale}
+Cl_sync2 sync2 vss {0.15f*cscale*wire_scale}
 Cl_gb_n gb_n vss {0.15f*cscale*wire_scale}
 Cl_g_p g_p vss {0.15f*cscale*wire_scale}
 Cl_div_ck div_ck vss {0.15f*cscale*wire_scale}
 Cl_div_ckb div_ckb vss {0.15f*cscale*wire_scale}
 
-* sync2 along the divider chain, 15 um
-Cw_sync2 sync2 vss {0.2f*15*cscale*wire_scale}
+* sync1 along the divider chain, 15 um
+Cw_sync1 sync1 vss {0.2f*15*cscale*wire_scale}
 
 * divider outputs: 4 GHz 15 um, 2 GHz 25 um, 1 GHz 40 um
 Cw_c4i c4i vss {0.2f*15*cscale*wire_scale}

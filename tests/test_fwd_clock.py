@@ -17,7 +17,8 @@ def test_receive_end_as_on_the_die():
     by_name = {line.split()[0]: line.split() for line in lines}
     assert by_name["Xclk"][1:-1] == ["rckp", "rckn", "ck_en", "ck", "ckb", "ckd", "ckdb", "vdd", "0"]
     assert by_name["Xs0"][3] == "ck" and by_name["Xs1"][3] == "ckb"
-    assert by_name["Xdiv4"][1:3] == ["ckd", "ckdb"]
+    assert by_name["Xdiv4"][1:3] == ["div_ck", "div_ckb"]
+    assert by_name["Ngb_n2"][2] == "ckd" and by_name["Ng_n1"][2] == "ckdb" and by_name["Nsckb_n"][2] == "ckd"
     assert by_name["Nrst_n"][1:3] == ["rst", "ck_en"] and by_name["Xs0"][10] == "rst"
     assert by_name["Xterm"][3] == "hi"
     assert by_name["Cw_ckd"] == ["Cw_ckd", "ckd", "0", "{0.2f*30*cscale*wire_scale}"]
