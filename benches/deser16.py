@@ -46,9 +46,18 @@ CHECK_STEP = 2e-12
 # collapsed on ckd at ff, so it runs with a 2 ps step limit and a shunt on
 # every node. With clk_rx's strong sampler-clock stages ckd's edges changed,
 # and source stepping failed at tt with doubled wire loads behind 1 Tohm
-# shunts, while 100 Gohm converges.
+# shunts, while 100 Gohm converges. With the synchroniser in deser16 it
+# failed at ss with doubled wire loads behind 100 Gohm, in reset or not, and
+# converges behind 10 Gohm; the check reads nothing before 2.25 ns.
 SWEEP_OPTIONS = ".options method=trap"
-CHECK_OPTIONS = ".options method=trap gminsteps=0 rshunt=1e11"
+CHECK_OPTIONS = ".options method=trap gminsteps=0 rshunt=1e10"
+
+# With the synchroniser in deser16, the check's operating point failed at ss
+# with doubled wire loads while the reset was held off, so the check starts
+# in reset and releases it at RELEASE, and the synchroniser then starts the
+# dividers on a whole ckd pulse. The words are read from FIRST_WORD_TIME on.
+RELEASE = 0.2e-9
+RELEASE_EDGE = 20e-12
 
 # First-stage sweep. Each test launch follows a bit launched at SAFE_LAUNCH
 # and carries the opposite value, so a late test bit and an early one that
@@ -188,8 +197,10 @@ Cws0 s0 0 {{0.2f*10*cscale*wire_scale}}
 Cws0b s0b 0 {{0.2f*10*cscale*wire_scale}}
 Cws1 s1 0 {{0.2f*10*cscale*wire_scale}}
 Cws1b s1b 0 {{0.2f*10*cscale*wire_scale}}
-* reset held off
-Xdes s0 s0b s1 s1b ckd ckdb 0 vdes {rxd} rclk_word vdes 0 deser16
+* reset released after the operating point, as ck_en does in the lane
+Vrst rst 0 pwl(0 {{vdd}} {RELEASE:.4g} {{vdd}} {RELEASE + RELEASE_EDGE:.4g} 0)
+Vrst_n rst_n 0 pwl(0 0 {RELEASE:.4g} 0 {RELEASE + RELEASE_EDGE:.4g} {{vdd}})
+Xdes s0 s0b s1 s1b ckd ckdb rst rst_n {rxd} rclk_word vdes 0 deser16
 {loads}
 Clrclk rclk_word 0 {{0.2f*50*cscale*wire_scale + 2f}}
 {CHECK_OPTIONS}

@@ -13,9 +13,9 @@ Xtermc rckp rckn vddc ctc vddc vss rx_term
 * clock receiver, parked while ck_en is low
 Xclk rckp rckn ck_en ck ckb ckd ckdb vdd vss clk_rx
 
-* reset: ck_en low sets the dividers and the demux latches through pmos
-* devices on ck_en itself, and rst, its complement, clears the sampler outputs
-* and the other demux latches through nmos devices
+* reset: ck_en low sets the demux latches through pmos devices on ck_en
+* itself, and rst, its complement, clears the sampler outputs, the other demux
+* latches and deser16's synchroniser, which holds the dividers
 Nrst_n rst ck_en vss vss nmos_lvt l=20n nfin=4
 Nrst_p rst ck_en vdd vdd pmos_lvt l=20n nfin=4
 
