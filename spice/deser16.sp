@@ -78,16 +78,17 @@ Nsk2p2 sl2 sckb sk2_p vdd pmos_lvt l=20n nfin=1
 Nsk2n2 sl2 sck sk2_n vss nmos_lvt l=20n nfin=1
 Nsk2n1 sk2_n sync2 vss vss nmos_lvt l=20n nfin=1
 
-* Clock gate, a NAND and a NOR that load ckd and ckdb about as the divider
-* did. The NOR takes stage 2's slave node, which falls a gate before sync2
-* rises.
-Ngb_p1 div_ckb ckd vdd vdd pmos_lvt l=20n nfin=3
+* Clock gate, a NAND and a NOR. The NOR takes stage 2's slave node, which
+* falls a gate before sync2 rises. The NAND's pmos and the NOR's nmos move the
+* first divider's master as ckd falls; with 3 fins they cut the first stage's
+* hold at ss with doubled wire loads from 30 to 15 ps, and 6 fins give 25 ps.
+Ngb_p1 div_ckb ckd vdd vdd pmos_lvt l=20n nfin=6
 Ngb_p2 div_ckb sync2 vdd vdd pmos_lvt l=20n nfin=1
 Ngb_n2 div_ckb ckd gb_n vss nmos_lvt l=20n nfin=4
 Ngb_n1 gb_n sync2 vss vss nmos_lvt l=20n nfin=4
 Ng_p1 g_p sl2 vdd vdd pmos_lvt l=20n nfin=4
 Ng_p2 div_ck ckdb g_p vdd pmos_lvt l=20n nfin=4
-Ng_n1 div_ck ckdb vss vss nmos_lvt l=20n nfin=3
+Ng_n1 div_ck ckdb vss vss nmos_lvt l=20n nfin=6
 Ng_n2 div_ck sl2 vss vss nmos_lvt l=20n nfin=1
 
 * divider chain, 4, 2 and 1 GHz

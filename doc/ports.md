@@ -57,15 +57,16 @@ Every device is an ASAP7 LVT FinFET named `N...` with `l=20n` and an integer `nf
 
 ## Receive reset
 
-While `ck_en` is low the receive die has one state, so its operating point is unique and every start of the clock begins from the same divider phase. The reset devices are off in normal operation, and each is sized to overcome the keeper that holds its node.
+While `ck_en` is low the receive die has one state, so its operating point is unique and every start of the clock begins from the same divider state. The reset devices are off in normal operation, and each is sized to overcome the keeper that holds its node.
 
 | state element | state while `ck_en` is low | reset device |
 |---|---|---|
-| div2 slave, each of the three in deser16 | `sx` high, so `i` and `q` low and the next divider's clock low; `rclk_word` high | 1-fin pmos from `rst_n` |
+| div2 slave, each of the three in deser16 | `sx` high, so `i` and `q` low and the next divider's clock low; `rclk_word` high | 1-fin pmos from `sync1` |
+| deser16's synchroniser, both stages | `sync1` and `sync2` low, so the dividers' clock gate is shut (`div_ck` low, `div_ckb` high) | a NOR on `rst` behind each latch |
 | des_demux2 latches, all five in each of the 14 cells | `x1`, `x3`, `x4` low, `x2`, `x5` high; `q0`, `q1` and so every `rxd` low | 2-, 1- and 2-fin nmos from `rst`, 2- and 1-fin pmos from `rst_n` |
 | sa_sampler output latch, both samplers | `q` low, `qb` high | 2-fin nmos from `rst`, matched by an off dummy on `qb` |
 
-The first rising edge of `ckd` after `ck_en` rises starts the count. Block benches hold the reset off (`rst` low, `rst_n` high), and so does the transmit die.
+Block benches hold the reset off (`rst` low, `rst_n` high), except the deser16 bench, which releases it at 0.2 ns. The transmit die ties it off.
 
 The lane joins both dies with the pads exposed, so that a bench places a channel between them. Each die keeps its own supplies (`vdd_tx` and `vddc_tx` go to lane_tx's `vdd` and `vddc`, `vdd_rx` and `vddc_rx` to lane_rx's), because the two dies are powered separately. The lane bench ties them to four sources of one voltage, so that the energy of each die and of the clock lane can be read from its own source.
 
@@ -74,6 +75,21 @@ lane txd0..txd15 ck0 ck1 ck2 ck3 clk_word zpu_en0..zpu_en6 zpd_en0..zpd_en6 dm_e
 +    czpu_en0..czpu_en6 czpd_en0..czpd_en6 cdm_en deemph0..deemph3 ck_en
 +    txp txn tckp tckn rxp rxn rckp rckn term_en trim0_0..trim0_5 trim1_0..trim1_5 rxd0..rxd15 rclk_word vdd_tx vddc_tx vdd_rx vddc_rx vss
 ```
+
+## Start of the word clock
+
+clk_rx gates `ck`, `ckb` and `ckd` with `ck_en` directly, so the first pulse of each after `ck_en` rises can be cut to any width. The samplers may see such a pulse, but the dividers never do. deser16 counts a gated copy of `ckd` (`div_ck`, `div_ckb`), and a two-stage synchroniser on `ckd` opens the gate. Each stage takes a 1 on a falling edge of `ckd`, so the gate opens while `ckd` is low, and the first pulse through it is a whole one, two or three `ckd` periods after `ck_en` rises. The dividers' own reset (`sync1`) lets go one period before the gate opens, so it never fights that first edge.
+
+| figure, over 25 releases 5 ps apart | tt | ss | ff |
+|---|---|---|---|
+| every `rclk_word` period, the first included | 999.92 to 1000.01 ps | 999.68 to 1000.00 ps | 999.93 to 1000.00 ps |
+| `ck_en` rising to the first fall of `rclk_word` | 784 to 903 ps | 843 to 963 ps | 754 to 874 ps |
+| runts on `ck`, `ckb` and `ckd` | 11, 10, 9 | 9, 9, 8 | 11, 9, 9 |
+| runts on the dividers' clock | 0 | 0 | 0 |
+
+The figures come from bench `release_sweep` (`signoff sim signoff/lane.toml release_sweep --corner CORNER`, commit 76abecd). `rclk_word` always falls first and its phase against `ck_en` moves in whole `ckd` periods. A runt here is a pulse that peaks below 0.9 of the supply or is narrower at half the supply than 0.8 of the steady pulse.
+
+Dropping `ck_en` clears the synchroniser through `rst`, and the reset then ripples through the three dividers, each waiting for its clock to fall. The sweep holds `ck_en` low for 0.4 ns between releases, and at every corner `rclk_word` was back high by the next release, so `ck_en` must stay low at least that long before it rises again.
 
 ## Driver and calibration figures
 
