@@ -48,9 +48,10 @@ CHECK_STEP = 2e-12
 # and source stepping failed at tt with doubled wire loads behind 1 Tohm
 # shunts, while 100 Gohm converges. With the synchroniser in deser16 it
 # failed at ss with doubled wire loads behind 100 Gohm, in reset or not, and
-# converges behind 10 Gohm; the check reads nothing before 2.25 ns.
+# once the clock gate grew, behind 10 Gohm too. 1 Gohm converges in 2 s
+# there, and its 0.7 nA a node moves no node that a gate drives.
 SWEEP_OPTIONS = ".options method=trap"
-CHECK_OPTIONS = ".options method=trap gminsteps=0 rshunt=1e10"
+CHECK_OPTIONS = ".options method=trap gminsteps=0 rshunt=1e9"
 
 # With the synchroniser in deser16, the check's operating point failed at ss
 # with doubled wire loads while the reset was held off, so the check starts
