@@ -82,12 +82,12 @@ clk_rx gates `ck`, `ckb` and `ckd` with `ck_en` directly, so the first pulse of 
 
 | figure, over 25 releases 5 ps apart | tt | ss | ff |
 |---|---|---|---|
-| every `rclk_word` period, the first included | 999.92 to 1000.01 ps | 999.68 to 1000.00 ps | 999.93 to 1000.00 ps |
-| `ck_en` rising to the first fall of `rclk_word` | 784 to 903 ps | 843 to 963 ps | 754 to 874 ps |
+| every `rclk_word` period, the first included | 999.92 to 1000.01 ps | 999.70 to 1000.00 ps | 999.91 to 1000.00 ps |
+| `ck_en` rising to the first fall of `rclk_word` | 782 to 902 ps | 846 to 966 ps | 753 to 873 ps |
 | runts on `ck`, `ckb` and `ckd` | 11, 10, 9 | 9, 9, 8 | 11, 9, 9 |
 | runts on the dividers' clock | 0 | 0 | 0 |
 
-The figures come from bench `release_sweep` (`signoff sim signoff/lane.toml release_sweep --corner CORNER`, commit 76abecd). `rclk_word` always falls first and its phase against `ck_en` moves in whole `ckd` periods. A runt here is a pulse that peaks below 0.9 of the supply or is narrower at half the supply than 0.8 of the steady pulse.
+The figures come from bench `release_sweep` (`signoff sim signoff/lane.toml release_sweep --corner CORNER`, commit 9b11fb8). `rclk_word` always falls first and its phase against `ck_en` moves in whole `ckd` periods. A runt here is a pulse that peaks below 0.9 of the supply or is narrower at half the supply than 0.8 of the steady pulse.
 
 Dropping `ck_en` clears the synchroniser through `rst`, and the reset then ripples through the three dividers, each waiting for its clock to fall. The sweep holds `ck_en` low for 0.4 ns between releases, and at every corner `rclk_word` was back high by the next release, so `ck_en` must stay low at least that long before it rises again.
 
