@@ -170,3 +170,38 @@ def test_word_clock_keeps_the_dividers_and_drops_the_demultiplexers():
     assert " des_demux2\n" not in text and "Xe1 " not in text
     for name in ("Xdiv4", "Xdiv2", "Xdiv1", "Ngb_n1", "Nq2n2"):
         assert f"\n{name} " in text
+
+
+def test_word_clock_without_its_last_divider_fails(tmp_path, monkeypatch):
+    import release_sweep
+
+    (tmp_path / "spice").mkdir()
+    text = (ROOT / "spice" / "deser16.sp").read_text()
+    (tmp_path / "spice" / "deser16.sp").write_text(text.replace("Xdiv1 ", "Xdivone "))
+    monkeypatch.setattr(release_sweep, "ROOT", tmp_path)
+    with pytest.raises(MeasureError):
+        release_sweep.word_clock()
+
+
+@pytest.mark.parametrize("falls_first", [True, False])
+def test_deser16_clock_gate_is_held_open(falls_first):
+    from benches import deser16
+
+    shape = {"rise_at": 100e-12 if falls_first else 40e-12, "fall_at": 40e-12 if falls_first else 100e-12}
+    text = deser16.clock_gate({"ckd": shape}, VDD)
+    lines = text.splitlines()
+    assert lines[0] == (".nodeset v(div_ck)=0.7 v(div_ckb)=0" if falls_first else ".nodeset v(div_ck)=0 v(div_ckb)=0.7")
+    devices = [line.split() for line in lines if line.startswith("Ng")]
+    assert len(devices) == 8
+    assert not any(net in words for words in devices for net in ("sync2", "sl2", "vss"))
+    assert ["Ngb_n1", "gb_n", "vdd", "0", "0"] == devices[3][:5]
+
+
+def test_deser16_clock_gate_missing_fails(tmp_path, monkeypatch):
+    from benches import deser16
+
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "deser16.sp").write_text("* no gate\n")
+    monkeypatch.setattr(deser16, "ROOT", tmp_path)
+    with pytest.raises(MeasureError):
+        deser16.clock_gate({"ckd": {"rise_at": 10e-12, "fall_at": 70e-12}}, VDD)
