@@ -46,9 +46,19 @@ CHECK_STEP = 2e-12
 # collapsed on ckd at ff, so it runs with a 2 ps step limit and a shunt on
 # every node. With clk_rx's strong sampler-clock stages ckd's edges changed,
 # and source stepping failed at tt with doubled wire loads behind 1 Tohm
-# shunts, while 100 Gohm converges.
+# shunts, while 100 Gohm converges. With the synchroniser in deser16 it
+# failed at ss with doubled wire loads behind 100 Gohm, in reset or not, and
+# once the clock gate grew, behind 10 Gohm too. 1 Gohm converges in 2 s
+# there, and its 0.7 nA a node moves no node that a gate drives.
 SWEEP_OPTIONS = ".options method=trap"
-CHECK_OPTIONS = ".options method=trap gminsteps=0 rshunt=1e11"
+CHECK_OPTIONS = ".options method=trap gminsteps=0 rshunt=1e9"
+
+# With the synchroniser in deser16, the check's operating point failed at ss
+# with doubled wire loads while the reset was held off, so the check starts
+# in reset and releases it at RELEASE, and the synchroniser then starts the
+# dividers on a whole ckd pulse. The words are read from FIRST_WORD_TIME on.
+RELEASE = 0.2e-9
+RELEASE_EDGE = 20e-12
 
 # First-stage sweep. Each test launch follows a bit launched at SAFE_LAUNCH
 # and carries the opposite value, so a late test bit and an early one that
@@ -188,8 +198,10 @@ Cws0 s0 0 {{0.2f*10*cscale*wire_scale}}
 Cws0b s0b 0 {{0.2f*10*cscale*wire_scale}}
 Cws1 s1 0 {{0.2f*10*cscale*wire_scale}}
 Cws1b s1b 0 {{0.2f*10*cscale*wire_scale}}
-* reset held off
-Xdes s0 s0b s1 s1b ckd ckdb 0 vdes {rxd} rclk_word vdes 0 deser16
+* reset released after the operating point, as ck_en does in the lane
+Vrst rst 0 pwl(0 {{vdd}} {RELEASE:.4g} {{vdd}} {RELEASE + RELEASE_EDGE:.4g} 0)
+Vrst_n rst_n 0 pwl(0 0 {RELEASE:.4g} 0 {RELEASE + RELEASE_EDGE:.4g} {{vdd}})
+Xdes s0 s0b s1 s1b ckd ckdb rst rst_n {rxd} rclk_word vdes 0 deser16
 {loads}
 Clrclk rclk_word 0 {{0.2f*50*cscale*wire_scale + 2f}}
 {CHECK_OPTIONS}
@@ -205,8 +217,36 @@ echo {DONE}
 """
 
 
+# deser16's clock gate in front of its first divider, read from its netlist
+# and held open as the synchroniser leaves it after the start
+GATE_NETS = {"sync2": "vdd", "sl2": "0", "vss": "0"}
+GATE_WIRES = ("gb_n", "g_p", "div_ck", "div_ckb")
+
+
+def clock_gate(clocks, vdd):
+    """Lines of deser16's divider clock gate (devices Ng*), open, with the local loads on its nets.
+
+    With the gate in, the sweep's operating point failed at ss with doubled
+    wire loads by gmin and source stepping alike, and source stepping
+    converges from a nodeset of the gate's outputs at the levels that the
+    clocks start at.
+    """
+    rises, falls = clock_edges(clocks["ckd"], FIRST_EDGE + 2 * PERIOD)
+    high = falls[0] < rises[0]
+    lines = [f".nodeset v(div_ck)={vdd if high else 0:.4g} v(div_ckb)={0 if high else vdd:.4g}"]
+    for line in (ROOT / "spice" / "deser16.sp").read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].startswith("Ng") or (words[0].startswith("C") and words[1] in GATE_WIRES):
+            lines.append(" ".join(GATE_NETS.get(word, word) for word in words))
+    if sum(line.startswith("Ng") for line in lines) < 8 or sum(line.startswith("C") for line in lines) < 4:
+        raise MeasureError("deser16's divider clock gate was not found in its netlist")
+    return "\n".join(lines)
+
+
 def sweep_deck(header, netlist, vdd, clocks, streams, stop):
-    """Divider and first stage of deser16 with the second stage as its load."""
+    """Clock gate, divider and first stage of deser16 with the second stage as its load."""
     sources = []
     for name, (bits, times) in zip(("s0", "s1"), streams):
         sources.append(f"V{name} {name}_s 0 pwl({pwl(times, bits, vdd)})\nR{name} {name}_s {name} {SOURCE_OHMS}\n"
@@ -229,7 +269,8 @@ Cwckd ckd 0 {{0.2f*30*cscale*wire_scale}}
 Cwckdb ckdb 0 {{0.2f*30*cscale*wire_scale}}
 {sources}
 * reset held off
-Xdiv4 ckd ckdb vdd c4i c4ib c4q c4qb vdd 0 div2
+{clock_gate(clocks, vdd)}
+Xdiv4 div_ck div_ckb vdd c4i c4ib c4q c4qb vdd 0 div2
 Xdiv2 c4q c4qb vdd c2i c2ib c2q c2qb vdd 0 div2
 Xe1 s0 c4q c4qb 0 vdd e0 e1 vdd 0 des_demux2
 Xo1 s1 c4ib c4i 0 vdd o0 o1 vdd 0 des_demux2
