@@ -1023,12 +1023,15 @@ def sampler_lags(env, cells, folder, vdd, reuse, log):
     return lags
 
 
-def sampling_window(t, data, sent, delay_ui, lags, vdd, log):
-    """Each sampler's decision instant against the data window at WINDOW_THRESHOLD (measure/decision.py)."""
+def sampling_window(t, data, sent, delay_ui, lags, vdd, log, model_instant=None):
+    """Each sampler's decision instant against the data window at WINDOW_THRESHOLD (measure/decision.py).
+
+    MODEL_INSTANT, the time at which the model decides sent bit 0, is set against the same windows.
+    """
     samplers = [(data[clock], data[output], lag) for (clock, output), lag in zip(SAMPLER_NODES, lags)]
     try:
         found = decision.decision_figures(t, data["v(rxp)"] - data["v(rxn)"], samplers, sent, UI, delay_ui,
-                                          vdd, WINDOW_THRESHOLD, T_SETTLE)
+                                          vdd, WINDOW_THRESHOLD, T_SETTLE, model_instant=model_instant)
     except (MeasureError, ValueError) as error:
         raise BenchError(f"decision window: {error}") from None
     log.append("decision window at {:.0f} mV: ".format(WINDOW_THRESHOLD * 1e3)
@@ -1051,7 +1054,9 @@ def model_stimulus_eye(params, codes, deemph, t, vtx, sent, tstop, skip_ui, max_
     The data bits start on the bit boundaries that the run shows at the
     transmit pads, and the aggressor bits on their own sources' edges, so
     both line up against each other as in the run. The eye is measured by
-    the same code and over the same window as the transistor eye.
+    the same code and over the same window as the transistor eye. The
+    result also holds launch_s, where sent bit 0 starts at the transmit
+    pads, the model's time zero for that bit.
     """
     import model
 
@@ -1073,7 +1078,15 @@ def model_stimulus_eye(params, codes, deemph, t, vtx, sent, tstop, skip_ui, max_
     grid = np.arange(0.0, t[-1], 1e-12)
     wave = model.stimulus_waveform(params, mode, codes[0], codes[1], deemph, grid,
                                    (data, first_data - before * UI), aggressors)
-    return eye.eye(grid, wave, sent, UI, skip_ui=skip_ui, max_latency_ui=max_latency_ui)
+    return dict(eye.eye(grid, wave, sent, UI, skip_ui=skip_ui, max_latency_ui=max_latency_ui), launch_s=first_data)
+
+
+def model_instant(params, mode, launch_s):
+    """Time at which the model decides the bit launched at LAUNCH_S, from its clock parameters."""
+    instant = params[f"clock_cross_{mode}_ps"] + params[f"clk_delay_{mode}_ps"]
+    if not (math.isfinite(instant) and math.isfinite(launch_s)):
+        raise ValueError("model instant: values that are not finite")
+    return launch_s + instant * 1e-12
 
 
 def cpu_seconds(run_log):
@@ -1249,15 +1262,16 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
     eye.plot_eye(t, vdiff, UI, folder / "eye.png", t0=centre, skip_ui=skip_ui,
                  title=f"lane sampler input, {mode} channel, {corner}")
 
-    # each sampler's decision instant against the data window, with its lag at this corner
-    lags = sampler_lags(env, cells, folder, vdd, args.reuse, log)
-    window = sampling_window(t, data, sent, eye_result["latency_ui"] + eye_result["phase_ui"], lags, vdd, log)
-
     # the model on the same data and aggressor bits
     import model_params
     params = model_params.read(folder / "model" / "model.params")
     modelled = model_stimulus_eye(params, codes, deemph, t, data["v(txp)"] - data["v(txn)"], sent, tstop,
                                   skip_ui, int(MAX_PIPELINE / UI), mode)
+
+    # each sampler's decision instant, and the model's, against the data window, with its lag at this corner
+    lags = sampler_lags(env, cells, folder, vdd, args.reuse, log)
+    window = sampling_window(t, data, sent, eye_result["latency_ui"] + eye_result["phase_ui"], lags, vdd, log,
+                             model_instant(params, mode, modelled["launch_s"]))
 
     # receive pads against the rails, from the end of settling
     pads = pad_extremes(t, {"rxp": data["v(rxp)"], "rxn": data["v(rxn)"]}, vdd, T_SETTLE)
@@ -1328,6 +1342,16 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
         log.append("sampling_margin_ps: a sampler has no data window at the threshold")
     if "resolve_ps" in window:
         figures["sampler_resolve_ps"] = window["resolve_ps"]
+    # Each instant is given from its sampler's window centre, and a sampler without a window has none.
+    for n in range(len(SAMPLERS)):
+        for name, key in (("sampler_from_centre", "instant_from_centre_ps"),
+                          ("model_from_centre", "model_from_centre_ps"), ("instant_error", "instant_error_ps")):
+            if f"s{n}_{key}" in window:
+                figures[f"{name}{n}_ps"] = window[f"s{n}_{key}"]
+    if "instant_error_ps" in window:
+        figures["instant_error_ps"] = window["instant_error_ps"]
+    else:
+        log.append("instant_error_ps: a sampler has no data window at the threshold")
     # A closed transistor eye has no agreement figure, so the rows fail on the missing figure.
     for name, key, scale in (("height_agreement_pct", "height_v", 1e3), ("width_agreement_pct", "width_ui", 1.0)):
         transistor = eye_result[key] * scale

@@ -147,18 +147,26 @@ def sampler_figures(t, vdiff, clock, output, lag, bits, ui, delay_ui, vdd, thres
 
     window = data_window(t, vdiff, edges, expected, threshold, ui, step)
     least = np.min((2.0 * expected - 1.0) * np.interp(edges + lag, t, vdiff))
-    found = {"edges": edges.size, "first_bit": int(index[0]), "lag": lag,
+    # where this clock's edge for bit 0 would fall, so any bit-locked instant can be set against it
+    bit_zero = float(np.mean(edges - index * ui))
+    found = {"edges": edges.size, "first_bit": int(index[0]), "lag": lag, "bit_zero": bit_zero,
              "window": window, "least_input": float(least)}
     found.update(output_resolve(t, output, edges, expected, vdd))
     return found
 
 
-def decision_figures(t, vdiff, samplers, bits, ui, delay_ui, vdd, threshold, t_from=0.0, step=SWEEP_STEP):
+def decision_figures(t, vdiff, samplers, bits, ui, delay_ui, vdd, threshold, t_from=0.0, step=SWEEP_STEP,
+                     model_instant=None):
     """Figures of every sampler, in ps and mV, and the worst of them.
 
     SAMPLERS holds (clock, output, lag) of each sampler in order, the lag
     from the clock's mid-supply crossing to its decision instant. Bit i of
     BITS is best sampled at (DELAY_UI + i) * UI on VDIFF.
+
+    MODEL_INSTANT, where given, is the time at which the model decides bit 0
+    (bit i at MODEL_INSTANT + i * UI). It is set against each sampler's own
+    data window centre, beside the sampler's instant, and the difference
+    (model later is positive) is that sampler's instant error.
     """
     t, vdiff = _arrays("decision window", (("time", t), ("vdiff", vdiff)))
     if t.size != vdiff.size:
@@ -175,11 +183,13 @@ def decision_figures(t, vdiff, samplers, bits, ui, delay_ui, vdd, threshold, t_f
     threshold = _number(threshold, "threshold", minimum=0.0)
     t_from = _number(t_from, "t_from")
     step = _number(step, "step", minimum=1e-15)
+    if model_instant is not None:
+        model_instant = _number(model_instant, "model instant")
     if not samplers:
         raise MeasureError("no samplers")
 
     figures = {"threshold_mv": threshold * 1e3}
-    margins, resolves = [], []
+    margins, resolves, instant_errors = [], [], []
     for n, sampler in enumerate(samplers):
         if sampler is None or len(sampler) != 3:
             raise MeasureError(f"sampler {n}: expected its clock, output and lag")
@@ -208,6 +218,11 @@ def decision_figures(t, vdiff, samplers, bits, ui, delay_ui, vdd, threshold, t_f
             figures[name + "margin_early_ps"] = (lag - early) * 1e12
             figures[name + "margin_late_ps"] = (late - lag) * 1e12
             margins += [lag - early, late - lag]
+            if model_instant is not None:
+                model = model_instant - found["bit_zero"]
+                figures[name + "model_from_centre_ps"] = (model - (early + late) / 2) * 1e12
+                figures[name + "instant_error_ps"] = (model - lag) * 1e12
+                instant_errors.append(model - lag)
         figures[name + "changes"] = found["changes"]
         if found["resolve"] is not None:
             figures[name + "resolve_ps"] = found["resolve"] * 1e12
@@ -224,6 +239,8 @@ def decision_figures(t, vdiff, samplers, bits, ui, delay_ui, vdd, threshold, t_f
         figures["margin_ps"] = min(margins) * 1e12
     if len(resolves) == len(samplers):
         figures["resolve_ps"] = max(resolves) * 1e12
+    if model_instant is not None and len(instant_errors) == len(samplers):
+        figures["instant_error_ps"] = max(abs(error) for error in instant_errors) * 1e12
     figures["in_time"] = int(all(figures[f"s{n}_late"] == 0 and figures[f"s{n}_unresolved"] == 0
                                  for n in range(len(samplers))))
     figures["errors"] = sum(figures[f"s{n}_errors"] for n in range(len(samplers)))

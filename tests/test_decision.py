@@ -209,6 +209,79 @@ def test_first_bits_are_even_and_odd():
     assert abs(found["s1_first_bit"] - found["s0_first_bit"]) == 1
 
 
+# the model's decision instant against the same windows
+
+def model_figures(instant_ps, skews=(4 * PS, -3 * PS), lags=(10 * PS, 5 * PS), threshold=0.020):
+    """Figures with the model deciding bit i at DELAY_UI + i UI plus INSTANT_PS."""
+    t, (vdiff, ck, s0, ckb, s1) = lane_waves(skews=skews)
+    samplers = [(ck, s0, lags[0]), (ckb, s1, lags[1])]
+    return decision.decision_figures(t, vdiff, samplers, BITS, UI, DELAY_UI, VDD, threshold, T_FROM,
+                                     model_instant=DELAY_UI * UI + instant_ps * PS)
+
+
+def test_model_instant_from_each_window_centre():
+    # each window is centred on its bits, so the model sits 7 ps after both centres, while
+    # sampler 0 decides 14 ps and sampler 1 2 ps after theirs
+    found = model_figures(7)
+    assert found["s0_model_from_centre_ps"] == pytest.approx(7, abs=0.02)
+    assert found["s1_model_from_centre_ps"] == pytest.approx(7, abs=0.02)
+    assert found["s0_instant_error_ps"] == pytest.approx(7 - 14, abs=0.02)
+    assert found["s1_instant_error_ps"] == pytest.approx(7 - 2, abs=0.02)
+    assert found["instant_error_ps"] == pytest.approx(7, abs=0.02)
+
+
+def test_model_later_than_both_samplers_is_positive():
+    found = model_figures(20)
+    assert found["s0_instant_error_ps"] == pytest.approx(6, abs=0.02)
+    assert found["s1_instant_error_ps"] == pytest.approx(18, abs=0.02)
+    assert found["instant_error_ps"] == pytest.approx(18, abs=0.02)
+    assert model_figures(-4)["instant_error_ps"] == pytest.approx(18, abs=0.02)
+
+
+def test_worst_instant_error_in_both_orders():
+    first = model_figures(7)
+    swapped = model_figures(7, skews=(-3 * PS, 4 * PS), lags=(5 * PS, 10 * PS))
+    assert swapped["s0_instant_error_ps"] == pytest.approx(5, abs=0.02)
+    assert swapped["s1_instant_error_ps"] == pytest.approx(-7, abs=0.02)
+    assert swapped["instant_error_ps"] == pytest.approx(first["instant_error_ps"], abs=0.02)
+
+
+def test_instant_error_needs_every_window():
+    found = model_figures(7, threshold=0.120)
+    assert "instant_error_ps" not in found
+    assert "s0_instant_error_ps" not in found
+    assert "instant_error_ps" not in figures()
+
+
+def test_garbled_model_instant_fails():
+    t, (vdiff, ck, s0, ckb, s1) = lane_waves()
+    samplers = [(ck, s0, 10 * PS), (ckb, s1, 5 * PS)]
+    for instant in (np.nan, np.inf, "late", True, [1e-9]):
+        with pytest.raises(MeasureError):
+            decision.decision_figures(t, vdiff, samplers, BITS, UI, DELAY_UI, VDD, 0.02, T_FROM,
+                                      model_instant=instant)
+
+
+def test_lane_model_instant_from_its_clock_parameters():
+    params = {"clock_cross_short_ps": 80.0, "clk_delay_short_ps": 25.5,
+              "clock_cross_long_ps": 280.0, "clk_delay_long_ps": 30.0}
+    assert lane.model_instant(params, "short", 2e-9) == pytest.approx(2e-9 + 105.5 * PS, abs=1e-16)
+    assert lane.model_instant(params, "long", 2e-9) == pytest.approx(2e-9 + 310 * PS, abs=1e-16)
+    with pytest.raises(KeyError):
+        lane.model_instant({"clock_cross_long_ps": 280.0}, "long", 2e-9)
+    with pytest.raises(ValueError):
+        lane.model_instant(dict(params, clk_delay_long_ps=np.nan), "long", 2e-9)
+
+
+def test_lane_window_sets_the_model_against_the_samplers():
+    t, data = lane_data()
+    found = lane.sampling_window(t, data, BITS, DELAY_UI, (10 * PS, 5 * PS), VDD, [],
+                                 model_instant=DELAY_UI * UI + 7 * PS)
+    assert found["instant_error_ps"] == pytest.approx(7, abs=0.05)
+    with pytest.raises(lane.BenchError):
+        lane.sampling_window(t, data, BITS, DELAY_UI, (10 * PS, 5 * PS), VDD, [], model_instant=np.nan)
+
+
 # output resolve
 
 def test_resolve_time_of_every_change():

@@ -53,6 +53,8 @@ def test_model_eye_matches_a_run_that_the_model_describes(first_data):
     assert modelled["height_v"] == pytest.approx(measured["height_v"], rel=0.01)
     assert modelled["width_ui"] == pytest.approx(measured["width_ui"], abs=0.02)
     assert lane.agreement_pct(modelled["height_v"], measured["height_v"]) < 1.0
+    # the model's time zero for sent bit 0 is its start at the transmit pads
+    assert modelled["launch_s"] == pytest.approx(first_data, abs=0.5e-12)
 
 
 def test_model_eye_carries_the_aggressors():
