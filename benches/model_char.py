@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import mismatch, ngspice, prbs
+from measure.launch import bit_boundary
 from measure import model_char as mc
 
 import model_params as mp
@@ -40,8 +41,9 @@ DATA_WIRE_UM = 40
 # mismatch seeds of samplers 0 and 1, shared with the lane bench
 SAMPLER_SEEDS = (1, 2)
 CLOCK_WIRE_UM = 20
-# ser16's run of ones that gives the data pulse
+# ser16's run of ones that gives the data pulse, and in short mode the PRBS7 periods after it
 RUN_BITS = 16
+STREAM_PERIODS = 3
 
 
 class CharacterisationError(RuntimeError):
@@ -515,8 +517,11 @@ def departure(time, diff, after, mode):
     return float(moved[0]) - 5e-12
 
 
-def pulse_responses(env, mode, codes):
-    """Data pulse and both aggressors' crosstalk at the sampler input, on the model's grid."""
+def pulse_responses(env, mode, codes, edges, log=print):
+    """Data pulse and both aggressors' crosstalk at the sampler input, on the model's grid.
+
+    EDGES holds the transmit edge timing coefficients in s, keyed by the edge parameter names.
+    """
     vdd = env["vdd"]
     lines = preamble(f"* model bench: pulse responses, {mode} mode", env,
                      [ROOT / "channel" / f"channel_{mode}.sp", ROOT / "spice" / "sst_driver.sp"])
@@ -526,8 +531,12 @@ def pulse_responses(env, mode, codes):
     # run of ones so that it carries no edge's history (the edge timing deck gives that). Its
     # time zero is its crossing at the transmit pads, as for the forwarded clock in clock_path,
     # while each aggressor's is its source edge, as in the lane bench.
-    driver_lines, first = data_driver(env, PULSE_START, codes, [1] * RUN_BITS)
-    launches = [first] + [first + RUN_BITS * UI + k * PULSE_GAP for k in (1, 2)]
+    # In short mode the wave reflected at the open receiver reaches the driver again while it
+    # switches later bits, which a run of ones never shows, so PRBS7 follows the run there and
+    # the pulse is solved from it by least squares.
+    bits = [1] * RUN_BITS + (list(prbs.prbs7(127 * STREAM_PERIODS)) if mode == "short" else [])
+    driver_lines, first = data_driver(env, PULSE_START, codes, bits)
+    launches = [first] + [first + len(bits) * UI + k * PULSE_GAP for k in (1, 2)]
     lines += driver_lines
     lines += aggressor_pair("a", "a1p_tx", "a1n_tx", launches[1:2], vdd)
     lines += aggressor_pair("b", "a2p_tx", "a2n_tx", launches[2:3], vdd)
@@ -545,13 +554,27 @@ def pulse_responses(env, mode, codes):
     pads = wave["v(txp)"] - wave["v(txn)"]
     launches[0], level = pad_crossing(wave["time"], pads, departure(wave["time"], pads, first, mode), mode,
                                       with_level=True)
-    late = run_fall(wave["time"], pads, launches[0], level, RUN_BITS, mode) - launches[0] - RUN_BITS * UI
     diff = wave["v(rxp)"] - wave["v(rxn)"]
     step = mp.PULSE_STEP_PS * 1e-12
     out = {}
     for kind, launch in zip(mp.KINDS, launches):
         out[kind], _ = mc.pulse_samples(wave["time"], diff, launch, step, mp.PULSE_COUNT, 0.2e-9)
-    out["pulse"] = mc.pulse_from_run(out["pulse"], round(UI / step), RUN_BITS, late / step)
+    if mode == "short":
+        # The stream's own bit grid at the pads sets the time zero, found from its zero crossings
+        # as the lane bench finds the grid that it places the model's bits on. Edges after a long
+        # run leave late in short mode, so the run's crossing would put the pulse about 10 ps late.
+        after_run = launches[0] + RUN_BITS * UI
+        grid = bit_boundary(wave["time"], pads, UI, launches[0], start=after_run)
+        # The stream's edges also move with their history, and the model adds that from the edge
+        # timing deck, so the fit takes it out as the model puts it in rather than count it twice.
+        jumps = np.diff(bits, prepend=bits[0]) * mc.edge_shifts(bits, edges)
+        out["pulse"], left = mc.pulse_from_stream(wave["time"], diff, bits, grid, UI, step, mp.PULSE_COUNT,
+                                                  grid + mp.PULSE_COUNT * step, grid + (len(bits) - 1) * UI, jumps)
+        log(f"{mode}: data pulse from {len(bits) - RUN_BITS} PRBS7 bits, {1e3 * left:.1f} mV rms left by the fit, "
+            f"bit grid {1e12 * (grid - launches[0]):+.1f} ps from the run's crossing")
+    else:
+        late = run_fall(wave["time"], pads, launches[0], level, RUN_BITS, mode) - launches[0] - RUN_BITS * UI
+        out["pulse"] = mc.pulse_from_run(out["pulse"], round(UI / step), RUN_BITS, late / step)
     return out
 
 
@@ -905,7 +928,7 @@ def characterise(env, log=print, modes=mp.MODES):
     figures["edge_fit_left_ps"] = 1e12 * left
 
     for mode in modes:
-        responses = pulse_responses(env, mode, (int(params["char_code_pu"]), int(params["char_code_pd"])))
+        responses = pulse_responses(env, mode, (int(params["char_code_pu"]), int(params["char_code_pd"])), edges, log)
         for kind, samples in responses.items():
             for k, value in enumerate(samples):
                 params[f"{kind}_{mode}_{k}"] = float(value)

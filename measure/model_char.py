@@ -89,6 +89,91 @@ def pulse_from_run(run, shift, length, late=0.0):
     return pulse
 
 
+def pulse_from_stream(time, value, bits, first, ui, step, count, start, stop, jumps=None):
+    """One-bit pulse on a grid of STEP from the response VALUE to BITS, bit k launched at FIRST + k UI.
+
+    Every sample at FIRST + (n + s STEP / UI) UI between START and STOP is taken as a constant plus
+    the sum over the bits of (bit - 1/2) times the pulse at that bit's delay, and the COUNT pulse
+    samples are found by least squares. JUMPS, where given, are the shifts (s) of the edges into
+    the bits times their change of level, and each takes that much of the slope of the step
+    response that the pulse builds (step_slope) off the samples from its bit on, as the model
+    does. Every bit that reaches a sample must be known, so START lies at least COUNT steps after
+    FIRST and STOP no later than the last bit's launch. Returns the pulse and the rms of what the
+    fit leaves.
+    """
+    time, value = waveform("stream", time, value)
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size == 0 or not np.isin(bits, (0, 1)).all():
+        raise MeasureError("stream: the bits must be a non-empty run of 0 and 1")
+    if bits.all() or not bits.any():
+        raise MeasureError("stream: bits of one value give no pulse")
+    for name, number in (("first", first), ("ui", ui), ("step", step), ("start", start), ("stop", stop)):
+        if isinstance(number, (bool, np.bool_)) or not math.isfinite(float(number)):
+            raise MeasureError(f"stream: {name} {number!r} is not a finite number")
+    if not (ui > 0 and step > 0):
+        raise MeasureError("stream: the UI and the step must be positive")
+    phases = ui / step
+    if abs(phases - round(phases)) > 1e-6 or round(phases) < 2:
+        raise MeasureError(f"stream: the UI is not a whole number of steps ({phases:g})")
+    phases = int(round(phases))
+    if int(count) != count or count < phases or count % phases:
+        raise MeasureError(f"stream: {count} samples are not whole UIs of {phases} steps")
+    count = int(count)
+    taps = count // phases
+    if start < first + count * step or stop > first + (bits.size - 1) * ui or start < time[0] or stop > time[-1]:
+        raise MeasureError("stream: the fitted span reaches bits that are not known or leaves the run")
+    if jumps is not None:
+        jumps = np.asarray(jumps, dtype=float)
+        if jumps.shape != bits.shape or not np.all(np.isfinite(jumps)):
+            raise MeasureError("stream: one finite jump a bit is needed")
+
+    # sample m sits (m - 16 n) steps after the launch of bit n
+    index = np.arange(int(math.ceil((start - first) / step)), int(math.floor((stop - first) / step)) + 1)
+    if index.size < 2 * (count + 1):
+        raise MeasureError(f"stream: {index.size} samples for {count + 1} unknowns")
+    samples = np.interp(first + index * step, time, value)
+    matrix = np.zeros((index.size, count + 1))
+    matrix[:, -1] = 1.0
+    rows = np.arange(index.size)
+    levels = bits.astype(float) - 0.5
+    for j in range(taps):
+        bit = index // phases - j
+        matrix[rows, j * phases + index % phases] += levels[bit]
+    if jumps is not None:
+        # slope of the step response, as step_slope forms it, as a matrix on the pulse samples
+        build = np.zeros((count, count))
+        for shift in range(0, count, phases):
+            build[np.arange(shift, count), np.arange(count - shift)] = 1.0
+        slope = np.gradient(build, step, axis=0)
+        for n in np.nonzero(jumps)[0]:
+            delay = index - n * phases
+            reached = (delay >= 0) & (delay < count)
+            matrix[rows[reached], :count] -= jumps[n] * slope[delay[reached]]
+    solution, _, rank, _ = np.linalg.lstsq(matrix, samples, rcond=None)
+    if rank < count + 1:
+        raise MeasureError("stream: the bits do not pin down every pulse sample")
+    left = matrix @ solution - samples
+    return solution[:count], float(np.sqrt(np.mean(left ** 2)))
+
+
+def edge_response(time, jumps, first, ui, slope, step):
+    """Sum over the bits of each edge's JUMPS (s) times SLOPE (per s, every STEP) from its launch at FIRST + k UI."""
+    time = np.asarray(time, dtype=float)
+    jumps = np.asarray(jumps, dtype=float)
+    slope = np.asarray(slope, dtype=float)
+    if jumps.ndim != 1 or slope.ndim != 1 or slope.size < 2:
+        raise MeasureError("edge response: the jumps and the slope must be 1-D")
+    if not (np.all(np.isfinite(jumps)) and np.all(np.isfinite(slope)) and np.all(np.isfinite(time))):
+        raise MeasureError("edge response: values that are not finite")
+    grid = np.arange(slope.size) * step
+    out = np.zeros_like(time)
+    for k in np.nonzero(jumps)[0]:
+        start = first + k * ui
+        near = (time >= start) & (time <= start + grid[-1])
+        out[near] += jumps[k] * np.interp(time[near] - start, grid, slope)
+    return out
+
+
 def rising_crossings(time, value, level=0.0):
     """Times at which VALUE rises through LEVEL, interpolated."""
     time, value = waveform("crossings", time, value)

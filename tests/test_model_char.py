@@ -266,3 +266,127 @@ def test_pulse_from_run_rejects_bad_input():
         mc.pulse_from_run(np.zeros(40), 2.5, 3)
     with pytest.raises(mc.MeasureError):
         mc.pulse_from_run(np.zeros((4, 10)), 2, 3)
+
+
+# pulse from a bit stream by least squares
+
+def stream_response(pulse, bits, first, step, time, offset=0.0):
+    """Sum of (bit - 1/2) times PULSE (on a grid of STEP) from FIRST + k UI, plus OFFSET."""
+    ui = 16 * step
+    grid = np.arange(pulse.size) * step
+    value = np.full_like(time, offset)
+    for k, bit in enumerate(bits):
+        value += (bit - 0.5) * np.interp(time - first - k * ui, grid, pulse, left=0.0, right=0.0)
+    return value
+
+
+def known_pulse(step, count):
+    tau = np.arange(count) * step
+    # a main cursor at 120 ps, a negative reflection at 280 ps and a positive one at 340 ps
+    return (1.2 * np.exp(-((tau - 120e-12) / 30e-12) ** 2) - 0.06 * np.exp(-((tau - 280e-12) / 12e-12) ** 2)
+            + 0.08 * np.exp(-((tau - 340e-12) / 12e-12) ** 2))
+
+
+STREAM_STEP = 62.5e-12 / 16
+STREAM_BITS = np.concatenate([np.ones(16, int), np.tile(np.array(
+    [int(b) for b in "1111111000000100000110000101000111100100010110011101010011111010000111000100100110110"
+     "1011011110110001101001011101110011001010101111111"]), 3)])
+
+
+def test_pulse_from_stream_recovers_a_known_pulse():
+    count = 16 * 12
+    pulse = known_pulse(STREAM_STEP, count)
+    first = 1e-9
+    time = np.arange(0.0, first + STREAM_BITS.size * 62.5e-12 + 1e-9, 0.5e-12)
+    value = stream_response(pulse, STREAM_BITS, first, STREAM_STEP, time, offset=0.02)
+    found, left = mc.pulse_from_stream(time, value, STREAM_BITS, first, 62.5e-12, STREAM_STEP, count,
+                                       first + count * STREAM_STEP, first + 300 * 62.5e-12)
+    assert np.max(np.abs(found - pulse)) < 2e-3
+    assert left < 1e-3
+    # both reflections keep their sign and size
+    at = np.arange(count) * STREAM_STEP
+    assert found[np.argmin(np.abs(at - 280e-12))] == pytest.approx(-0.06 + 1.2 * np.exp(-(160 / 30) ** 2), abs=2e-3)
+    assert found[np.argmin(np.abs(at - 340e-12))] == pytest.approx(0.08, abs=2e-3)
+
+
+def test_pulse_from_stream_reads_the_launch_time():
+    # a stream launched 20 ps later than stated puts the main cursor 20 ps later
+    count = 16 * 12
+    pulse = known_pulse(STREAM_STEP, count)
+    first = 1e-9
+    time = np.arange(0.0, first + STREAM_BITS.size * 62.5e-12 + 1e-9, 0.5e-12)
+    value = stream_response(pulse, STREAM_BITS, first + 20e-12, STREAM_STEP, time)
+    found, _ = mc.pulse_from_stream(time, value, STREAM_BITS, first, 62.5e-12, STREAM_STEP, count,
+                                    first + count * STREAM_STEP, first + 300 * 62.5e-12)
+    at = np.arange(count) * STREAM_STEP
+    assert at[np.argmax(found)] == pytest.approx(140e-12, abs=STREAM_STEP)
+
+
+def test_pulse_from_stream_rejects_bad_input():
+    count = 16 * 12
+    first = 1e-9
+    time = np.arange(0.0, first + STREAM_BITS.size * 62.5e-12 + 1e-9, 0.5e-12)
+    value = stream_response(known_pulse(STREAM_STEP, count), STREAM_BITS, first, STREAM_STEP, time)
+    start, stop = first + count * STREAM_STEP, first + 300 * 62.5e-12
+
+    def fit(**changes):
+        args = dict(time=time, value=value, bits=STREAM_BITS, first=first, ui=62.5e-12, step=STREAM_STEP,
+                    count=count, start=start, stop=stop)
+        args.update(changes)
+        return mc.pulse_from_stream(**args)
+
+    fit()
+    garbled = value.copy()
+    garbled[500] = np.nan
+    for changes in (dict(value=garbled), dict(value=value[:-1]), dict(bits=np.ones(300, int)),
+                    dict(bits=np.full(300, 2)), dict(bits=[]), dict(step=5e-12), dict(count=count + 3),
+                    dict(start=start - 62.5e-12), dict(stop=first + STREAM_BITS.size * 62.5e-12),
+                    dict(stop=start + 20 * 62.5e-12), dict(first=np.nan), dict(time=time[::-1])):
+        with pytest.raises(ValueError):
+            fit(**changes)
+
+
+def test_edge_response_places_each_jump_at_its_bit():
+    step = 1e-12
+    slope = np.concatenate([np.linspace(0.0, 4e9, 11), np.linspace(4e9, 0.0, 11)[1:]])
+    time = np.arange(0.0, 400e-12, 0.5e-12)
+    jumps = np.zeros(6)
+    jumps[2], jumps[4] = 2e-12, -1e-12
+    out = mc.edge_response(time, jumps, 50e-12, 62.5e-12, slope, step)
+    # bit 2 starts at 175 ps and its slope peaks 10 ps later, bit 4 at 300 ps
+    assert out[np.argmin(np.abs(time - 185e-12))] == pytest.approx(2e-12 * 4e9)
+    assert out[np.argmin(np.abs(time - 310e-12))] == pytest.approx(-1e-12 * 4e9)
+    assert out[np.argmin(np.abs(time - 180e-12))] == pytest.approx(2e-12 * 2e9)
+    assert np.all(out[time < 175e-12] == 0.0)
+    with pytest.raises(mc.MeasureError):
+        mc.edge_response(time, np.array([0.0, np.nan]), 50e-12, 62.5e-12, slope, step)
+    with pytest.raises(mc.MeasureError):
+        mc.edge_response(time, jumps, 50e-12, 62.5e-12, slope[:1], step)
+
+
+def test_pulse_from_stream_takes_the_edge_shifts_out():
+    # the stream as the model builds it: the pulse, and each edge late by its shift times the step's slope
+    count = 16 * 12
+    pulse = known_pulse(STREAM_STEP, count)
+    first = 1e-9
+    ui = 62.5e-12
+    time = np.arange(0.0, first + STREAM_BITS.size * ui + 1e-9, 0.5e-12)
+    shifts = mc.edge_shifts(STREAM_BITS, {"edge_rise_ps": 1e-12, "edge_fall_ps": -0.5e-12, "edge_same2_ps": 0.0,
+                                          "edge_same3_ps": 1.5e-12, "edge_same4_ps": 1.2e-12, "edge_same5_ps": 0.0})
+    jumps = np.diff(STREAM_BITS, prepend=STREAM_BITS[0]) * shifts
+    slope = mc.step_slope(pulse, STREAM_STEP, ui)
+    value = (stream_response(pulse, STREAM_BITS, first, STREAM_STEP, time)
+             - mc.edge_response(time, jumps, first, ui, slope, STREAM_STEP))
+    span = (first + count * STREAM_STEP, first + 300 * ui)
+    found, left = mc.pulse_from_stream(time, value, STREAM_BITS, first, ui, STREAM_STEP, count, *span, jumps=jumps)
+    assert np.max(np.abs(found - pulse)) < 3e-3
+    assert left < 2e-3
+    # fitted without them, the pulse takes up the shifts' linear share
+    alone, _ = mc.pulse_from_stream(time, value, STREAM_BITS, first, ui, STREAM_STEP, count, *span)
+    assert np.max(np.abs(alone - pulse)) > 10e-3
+    with pytest.raises(mc.MeasureError):
+        mc.pulse_from_stream(time, value, STREAM_BITS, first, ui, STREAM_STEP, count, *span, jumps=jumps[:-1])
+    garbled = jumps.copy()
+    garbled[40] = np.nan
+    with pytest.raises(mc.MeasureError):
+        mc.pulse_from_stream(time, value, STREAM_BITS, first, ui, STREAM_STEP, count, *span, jumps=garbled)
