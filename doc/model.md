@@ -21,7 +21,7 @@ The `samplers` deck closes a loop around each sampler: a behavioural integrator 
 
 The `replica` deck is the calibration bench's own deck (`benches/zcal.py`) with eight windows: the pull-up bank against Rref at codes 40, 80 and 60, and 60 with its half unit, then the pull-down bank at the same codes against the inner pull-up bank held at 60 and a half. A line through codes 40 and 80 gives each bank's conductance, and the half unit is the step that it adds at 60. The comparator itself is not characterised here: its offset is taken as zero in the model.
 
-The data pulse comes from ser16's last stage and the transistor sst_driver at the characterisation codes (the codes nearest 50 ohm in the `driver_codes` deck, with de-emphasis off), with every load that the lane puts on that path. The deck reads them from the netlists: the ser_mux4 instance of ser16 that drives the nets lane_tx takes to the driver's d and db, and each capacitor that ser16 and lane_tx hang on the phases (120 um in all), on d and db (30 um), and on the pads (the pads and the 20 um driver-to-pad wires). A changed ser_mux4 or wire length therefore moves the pulse without an edit here, and an added stage between ser_mux4 and the driver stops the bench with an error. The lane bench's own phase sources clock the ser_mux4, and its four input streams come from sources. ser16 sends a run of 16 ones, and the one-bit pulse is recovered from the run's response, with the run's fall taken as the mirrored rise at its own pad crossing. A single one would carry the history of its two edges (at ss with doubled wire loads an isolated bit leaves the pads about 11 ps narrower than a run), which the `edge_timing` deck already gives the model. The phases stop once the run has left, so the ser_mux4 costs little in the rest of the deck.
+The data pulse comes from ser16's last stage and the transistor sst_driver at the characterisation codes (the codes nearest 50 ohm in the `driver_codes` deck, with de-emphasis off), with every load that the lane puts on that path. The deck reads them from the netlists: the ser_mux4 instance of ser16 that drives the nets lane_tx takes to the driver's d and db, and each capacitor that ser16 and lane_tx hang on the phases (120 um in all), on d and db (30 um), and on the pads (the pads and the 20 um driver-to-pad wires). A changed ser_mux4 or wire length therefore moves the pulse without an edit here, and an added stage between ser_mux4 and the driver stops the bench with an error. The lane bench's own phase sources clock the ser_mux4, and its four input streams come from sources. In long mode ser16 sends a run of 16 ones, and the one-bit pulse is recovered from the run's response, with the run's fall taken as the mirrored rise at its own pad crossing. Short mode follows the run with PRBS7 and solves the pulse from it (see Short mode below). A single one would carry the history of its two edges (at ss with doubled wire loads an isolated bit leaves the pads about 11 ps narrower than a run), which the `edge_timing` deck already gives the model. The phases stop once the run has left, so the ser_mux4 costs little in the rest of the deck.
 
 The data pulse's time zero is its crossing at the transmit pads, and the clock path is counted from the forwarded clock's own crossing at its transmit pads, so both share one reference whatever drives them. The aggressors are sent as the lane bench sends its neighbouring lanes: one-UI pulses with 12 ps edges behind 50 ohm, with pads at both ends and, in long mode, the 100 ohm far-end termination with its 300 fF centre tap. At ss with doubled wire loads the two pulse decks cost 39 and 42 CPU s (long and short mode), 31 s more than with the driver bench's pre-driver, and the whole characterisation 190 CPU s.
 
@@ -150,6 +150,50 @@ With every wire load doubled the transmit edges slow down and move more with the
 
 At ss with doubled wire loads the height still misses the 20 % limit. A least-squares fit of both sampler inputs against the data and aggressor bits, at the lane's eye centre, gives tap weights within 3 mV of each other, and crosstalk taps within about 1 mV, except the first post-cursor, which is 8.6 mV larger in the lane. That one comes from the de-emphasis units, which the lane drives through the de-emphasis ser_mux4 and their own column buffers: a pulse deck with that path and the group of 4 on gives 83.6 mV against the lane's 86.7 mV, but the same eye. The eye is set by isolated bits after long runs, which the lane closes by about 10 mV more than the model. At the transmit pads the fall after such a bit comes 1.7 to 2.1 ps earlier in the lane than in the model. The `edge_timing` deck shows the same early fall (7.1 ps against the 5.7 ps that its six-term fit gives), so the shortfall lies in the linear edge model, not in a missing load. The one-bit pulse taken from a step that outlasts the record, with no fall to mirror, gives the same 23 % and costs 10 CPU s more a deck.
 
+### Decision instant
+
+Both eyes are taken at their own best phase, so the agreement rows cannot see where the model decides. The lane bench therefore also sets the model's decision instant against each transistor sampler's, on the same run and from the same data window centre. The model decides a bit `clock_cross_MODE_ps + clk_delay_MODE_ps` after that bit starts at the transmit pads, and the bench takes that start from the run's pads exactly as it does for the rebuilt waveform. A transistor sampler decides at its clock's rising mid-supply crossing plus its lag from bench clk_rx's lag decks. Each sampler's 20 mV data window (the one that `sampling_margin` uses) gives the centre, and both instants are given from it:
+
+| figure | meaning |
+|---|---|
+| sampler_from_centre0_ps, sampler_from_centre1_ps | transistor sampler's instant after its window centre |
+| model_from_centre0_ps, model_from_centre1_ps | model's instant after the same centre, on the bits that sampler takes |
+| instant_error0_ps, instant_error1_ps | model less sampler, positive where the model decides later |
+| instant_error_ps | the larger magnitude of the two, against 5 ps (a twelfth of a UI) in the rows `model_instant`, `wires2_model_instant` and `model_instant_short` |
+
+The centre cancels in the difference, but giving both instants from it shows where each sits in the eye. A sampler without a window at 20 mV gives no instant figures, so the rows fail on the missing figure. The table holds the figures of stored runs re-measured by `benches/lane.py --reuse` on commit 6fcd2ed: the long-mode runs and short mode at tt from the clean-clone CI run of f63230c, and short mode at ss, as drawn and with wire_scale 2, from `signoff sim` runs of bench lane_short on commit af30235.
+
+| run | samplers from centre (ps) | model from centre (ps) | error (ps) |
+|---|---|---|---|
+| long, tt | -2.48, -3.19 | -1.49, -2.23 | +0.99, +0.96 |
+| long, ss | 2.52, 2.14 | 3.47, 2.83 | +0.96, +0.69 |
+| long, ff | -6.73, -6.87 | -7.66, -8.12 | -0.93, -1.25 |
+| long, ss, wire_scale 2 | 6.54, 5.40 | 6.57, 5.91 | +0.04, +0.51 |
+| short, tt | -16.35, -15.87 | -15.43, -14.94 | +0.92, +0.94 |
+| short, ss | -11.79, -11.07 | -14.19, -13.57 | -2.40, -2.50 |
+| short, ss, wire_scale 2 | -7.75, -7.97 | -18.97, -18.57 | -11.22, -10.60 |
+
+In short mode at ss with doubled wire loads the model decides 11 ps early. Against the phases, the forwarded clock's receive-pad crossing moves between modes by the channels' flight time alone, but the data driver into the open short line crosses its pads earlier than into a terminated line: against the phases, the data's bit grid at the pads sits 4 ps earlier in short mode than in long mode at ss and 11 ps earlier with doubled wire loads (2 and 8 ps by the half-height crossings of each edge), and none at tt. The model counts its clock path from the forwarded clock's own pad crossing into its terminated line and takes the data to cross with it, which holds in long mode only. The short-mode row is therefore at tt, and this is not mended.
+
+### Short mode
+
+In short mode the model's eye drifted from the transistors' as the corner slowed (height and width agreement of 7.2 and 10.3 % at tt, 16.8 and 23.7 % at ss and 32.9 and 38.2 % at ss with doubled wire loads, the model always wider and taller). A least-squares fit of the lane's sampler input against the sent bits gives the lane's own pulse on the model's grid, and at tt it matches the model's main cursor to within 20 mV. The second arrival differs. That is the wave reflected at the open receiver, reflected again at the driver after a round trip of 156 ps (2.5 UI), and it reaches the receiver as a dip of -12 mV at 281 ps and a peak of 162 mV at 344 ps on the lane, against -60 and 77 mV on the model. A run of ones meets the returning wave with the driver holding its level, while in PRBS traffic the wave's trailing edge reaches the driver close to the driver's own next edges, where its impedance moves. We take that as the cause because a pulse deck that sends PRBS7 through the same driver reproduces the lane (below). The same fit of the lane's own pulse into the model's rebuilt waveform gives 0.8 and 4.9 % at tt, so a linear pulse can carry the lane. Clocking the samplers in that deck (ideal clocks at the lane's phase) made the agreement at ss about one point worse, so kickback is not the cause.
+
+The short-mode pulse deck now sends 381 bits of PRBS7 after its run of 16 ones, through the same ser16 stage, driver, loads, channel and parked samplers, and the pulse is solved from them by least squares (`pulse_from_stream` in `measure/model_char.py`). Two details matter:
+
+- The time zero is the stream's bit grid at the transmit pads, from the mean phase of its zero crossings, as the lane bench finds the grid that it places the model's bits on. The run's own half-height crossing after a long run of zeros comes 5.3, 11.8 and 21.0 ps after that grid at tt, ss and ss with doubled wire loads, so an edge that leaves the rail of the open line is slow.
+- The fit carries the model's edge-shift term (each edge's shift from the `edge_timing` deck times the slope of the step response) with the pulse's own slope. About half of that term is linear in the earlier bits, and a fit without it folded that share into the pulse, so the model counted it twice and its eye came out 10 % narrower at ss.
+
+Long mode keeps its run of ones, because its termination absorbs the wave before it can return to the driver. The table compares both eyes on the stored waveforms named above, re-measured by `benches/lane.py --reuse` with the run's own `model.params` (as run) and with a copy whose short-mode pulses come from the present pulse deck at that corner (the pulse deck of commit 6be1a96 run on its own at each corner in a build folder, and its pulses written by that commit's code).
+
+| run | transistor eye (mVppd, UI) | model eye, as run | agreement, as run | model eye, present | agreement, present |
+|---|---|---|---|---|---|
+| short, tt | 873.6, 0.802 | 936.5, 0.885 | 7.2 %, 10.3 % | 883.5, 0.806 | 1.1 %, 0.5 % |
+| short, ss | 722.3, 0.698 | 843.7, 0.863 | 16.8 %, 23.7 % | 716.5, 0.712 | 0.8 %, 2.1 % |
+| short, ss, wire_scale 2 | 582.5, 0.589 | 774.2, 0.814 | 32.9 %, 38.2 % | 567.3, 0.618 | 2.6 %, 5.1 % |
+
+The long-mode pulse code is unchanged, so the long-mode rows keep the figures of their stored runs (1.18 and 1.95 % at tt, 0.05 and 0.63 % at ss, 0.67 and 0.91 % at ff and 0.20 and 0.12 % at ss with doubled wire loads, re-measured as above). The whole bench lane_short at tt (`signoff sim` on commit 6be1a96) then gave the transistor eye of the CI run again, a model eye of 883.5 mVppd by 0.806 UI (agreement 1.13 and 0.53 %), an instant error of 0.94 ps and the codes (58 / 57) and trims (2 / 7) of before. The model bench at tt (`signoff sim` on the same commit) met every model row with the same codes and trims in 537 CPU s. ff in short mode has not been checked, because no short-mode lane run at ff exists on these circuits. The short-mode pulse deck now costs 213 to 228 CPU s against about 60 s before, and the fit about 8 s.
+
 ## Results
 
 Every figure below is from the model bench, `signoff sim signoff/lane.toml model --corner C` on commit 5171ab5, with the cells of branches samp, drv and rxclk merged. The codes, trims, PRBS counts and eyes are model figures. The impedances, offsets, trim ranges and clock paths come from the transistor cells in ngspice within the same run.
@@ -202,7 +246,7 @@ The trace (`plots/model_training_tt.png`, from the tt run above by `benches/mode
 
 ## What the model leaves out
 
-The serialiser's edges move only with the five bits before them, as fitted in the `edge_timing` deck, and the forwarded clock has no duty-cycle error. In the ss lane run the four serialiser phases leave the pads within 0.4 ps of each other, so this costs little. The model decides every bit at one fixed instant, with no random jitter, and the supply is ideal. The data pulse is characterised at one code and scaled for the others, so a calibration error shows up as a change of swing but not as a change of the reflections. The edge shifts are characterised with de-emphasis off, and the de-emphasis edges are given the shift of the data edge one bit earlier. The short-mode eye takes the same shifts as the long one, although only the long mode is compared with the transistor lane. Sampler kickback and supply noise are not modelled. The model bench does not characterise zcal_comp, so the comparator's offset is taken as zero, and the search's chopping is exercised only by the comparator noise.
+The serialiser's edges move only with the five bits before them, as fitted in the `edge_timing` deck, and the forwarded clock has no duty-cycle error. In the ss lane run the four serialiser phases leave the pads within 0.4 ps of each other, so this costs little. The model decides every bit at one fixed instant, with no random jitter, and the supply is ideal. The data pulse is characterised at one code and scaled for the others, so a calibration error shows up as a change of swing but not as a change of the reflections. The edge shifts are characterised with de-emphasis off, and the de-emphasis edges are given the shift of the data edge one bit earlier. The short-mode eye takes the shifts that the `edge_timing` deck measures into 50 ohm loads, although edges after a long run leave the open line's pads later than that. Sampler kickback and supply noise are not modelled. The model bench does not characterise zcal_comp, so the comparator's offset is taken as zero, and the search's chopping is exercised only by the comparator noise.
 
 ## Fault
 
