@@ -173,7 +173,7 @@ The centre cancels in the difference, but giving both instants from it shows whe
 | short, ss | -11.79, -11.07 | -14.19, -13.57 | -2.40, -2.50 |
 | short, ss, wire_scale 2 | -7.75, -7.97 | -18.97, -18.57 | -11.22, -10.60 |
 
-In short mode at ss with doubled wire loads the model decides 11 ps early. Against the phases, the forwarded clock's receive-pad crossing moves between modes by the channels' flight time alone, but the data driver into the open short line crosses its pads earlier than into a terminated line: against the phases, the data's bit grid at the pads sits 4 ps earlier in short mode than in long mode at ss and 11 ps earlier with doubled wire loads (2 and 8 ps by the half-height crossings of each edge), and none at tt. The model counts its clock path from the forwarded clock's own pad crossing into its terminated line and takes the data to cross with it, which holds in long mode only. The short-mode row is therefore at tt, and this is not mended.
+In short mode at ss with doubled wire loads the model decides 11 ps early. Measured against the bench's phases, the forwarded clock's receive-pad crossing moves between the modes by the channels' flight time alone, while the data driver crosses its pads earlier into the open short line than into a terminated one. Its bit grid at the pads sits 4 ps earlier in short mode than in long mode at ss and 11 ps earlier with doubled wire loads (2 and 8 ps by the half-height crossings of each edge), and no earlier at tt. The model counts its clock path from the forwarded clock's own pad crossing into its terminated line and takes the data to cross with it, which holds in long mode only. The short-mode row is therefore at tt, and this is not mended.
 
 ### Short mode
 
