@@ -178,15 +178,17 @@ def driver_impedance(env, windows, name, capacitance=True):
 
     WINDOWS holds (code_pu, code_pd). Each pair of windows forces txp around 3/4 of the supply
     and txn around 1/4, a step apart, so the pull-up and pull-down are measured at once near
-    their levels into the termination. A last pair ramps both outputs up and down, and the
+    their levels into the termination. After a window that holds the first codes, a last pair ramps both outputs up and down, and the
     current difference at the same level gives the output capacitance.
     """
     vdd = env["vdd"]
     plan = [("settle", windows[0], 0.0)]
     for codes in windows:
         plan += [("a", codes, -FORCE_STEP), ("b", codes, FORCE_STEP)]
+    # The enables take about 200 ps to settle after a code change at ss with doubled loads, so
+    # the ramps follow a window that holds their codes.
     if capacitance:
-        plan += [("up", windows[0], 0.0), ("down", windows[0], 0.0)]
+        plan += [("settle", windows[0], 0.0), ("up", windows[0], 0.0), ("down", windows[0], 0.0)]
     stop = len(plan) * WINDOW
 
     def forced(level):
