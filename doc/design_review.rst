@@ -226,27 +226,27 @@ The plan was read against the specification before any circuit was drawn, and la
      - The agreement rows take each eye at its own best phase and cannot see the model's sampling instant.
      - moderate
      - An own row on the model's decision instant against each transistor sampler's, within 5 ps.
-     - Not built yet (``model_instant`` in ``signoff/pending``).
+     - Rows ``model_instant`` (bench ``lane`` at tt, ss and ff), ``wires2_model_instant`` (ss with doubled loads) and ``model_instant_short`` (short mode at tt). Re-measured on the stored lanes of the CI run of f63230c, the model decides +0.99, +0.96, -1.25 and +0.51 ps from the worse sampler at tt, ss, ff and ss with doubled loads. In short mode it is 2.5 ps early at ss and 11.2 ps early at ss with doubled loads (``signoff sim`` on 6be1a96), because the data driver crosses earlier into the open line than the model's clock timing assumes; that gap is ``short_instant_corners`` in ``signoff/pending``.
    * - R44
      - Raising ck_en while the forwarded clock runs gives runt pulses on ck and ckd, and one moved rclk_word by a ckd period.
      - moderate
      - A tapered enable driver, a wire estimate on the enable net and a release sweep with its rows.
-     - Not built yet (``release_sweep`` in ``signoff/pending``).
+     - The enable's driver is a three-stage taper (3, 12 and 48 fins), and enb switches in 15.0, 19.3 and 13.3 ps at tt, ss and ff. Rows ``release_word_period_min``, ``release_word_period_max``, ``release_phases`` and ``release_divider_runts`` of bench ``release_sweep`` at tt, ss and ff (R52).
    * - R45
      - The parked receive die draws 613 uA at tt.
      - moderate
      - The datasheet states the parked current from bench ``rx_idle``, and the self-biased stages are cut off while parked.
-     - Not built yet (``parked_current`` in ``signoff/pending``).
+     - Bench ``rx_idle`` prints the parked current at every corner (622, 474 and 956 uA at tt, ss and ff, ``signoff sim`` on aca5125), and the datasheet gives it beside the budget. Cutting the self-biased stages off while parked is deferred by the plan and stays as ``parked_current`` in ``signoff/pending``.
    * - R46
      - Nets of clk_rx that reach 161 to 445 fins carry the local 0.15 fF.
      - low
      - A stated length estimate on every net whose gates span more than a few microns.
-     - Not built yet (``release_sweep`` in ``signoff/pending``).
+     - clk_rx's enb (15 um), cki and ckbi (5 um) and ckp and ckbp (6 um), sst_slice's group enables (0.21 um a unit) and ser_mux4's window nodes (5 um) and last-stage inputs (2 um) carry stated lengths. Covered by the block benches and the lane at doubled loads.
    * - R47
      - Break-before-make at doubled loads was last run before sst_slice's enables changed.
      - low
      - Bench ``driver`` at wire_scale 2 at every corner in CI with its bbm rows.
-     - Not built yet (``driver_bbm_wires2`` in ``signoff/pending``).
+     - Rows ``driver_bbm_rise_wires2`` and ``driver_bbm_fall_wires2`` at tt, ss and ff. On the current slice doubled loads widen the margin (bbm_fall 1.16 ps at ff against 0.66 as drawn, ``signoff sim`` on ae0315b).
    * - R48
      - Documents and files out of step with the runs.
      - low
@@ -271,9 +271,9 @@ The plan was read against the specification before any circuit was drawn, and la
      - No count of ckd edges can be fixed against an asynchronous ck_en.
      - serious
      - deser16's dividers held in reset by ck_en and released through a two-flop synchroniser on ckd, and the release sweep.
-     - Not built yet (``release_sweep`` in ``signoff/pending``).
+     - Bench ``release_sweep`` raises ck_en at 25 phases 5 ps apart over one period at tt, ss and ff. Every rclk_word period, the first included, lay between 999.70 and 1000.01 ps, no runt reached the dividers, and ck, ckb and ckd still showed 8 to 11 runts in 25 releases upstream of the synchroniser (``signoff sim`` on 9b11fb8).
    * - R53
      - The model drifts from the transistors in short mode as the corner slows.
      - moderate
      - Find the cause at the receive pads in short mode, mend the characterisation and add short-mode agreement rows.
-     - Not built yet (``short_agreement`` in ``signoff/pending``).
+     - The short-mode pulse is fitted by least squares from PRBS7 through the same driver and loads, because a pulse from a run of ones meets a driver that holds its level where real traffic meets its next edges (``doc/model.md``). Rows ``short_height_agreement`` and ``short_width_agreement`` at tt, and the recorded ``make short-corners`` at ss and ff as drawn and doubled. On the stored runs agreement went from 16.8 and 23.7 % to 0.8 and 2.1 % at ss, and from 32.9 and 38.2 % to 2.6 and 5.1 % at ss with doubled loads.
