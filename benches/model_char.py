@@ -22,6 +22,7 @@ CODES = (40, 80)
 FORCE_STEP = 0.010
 RAMP = 0.040
 WINDOW = 400e-12
+REPLICA_WINDOW_PS = 600
 SOURCE_EDGE = 20e-12
 PULSE_GAP = 3.1e-9
 PULSE_START = 1.5e-9
@@ -858,9 +859,11 @@ def replica_conductance(env):
     plan.append({"tag": "pu_half", "pu": REPLICA_MID, "pu_half": 1, "pd": 0, "pd_half": 0})
     plan += [{"tag": f"pd{c}", "pu": REPLICA_MID, "pu_half": 1, "pd": c, "pd_half": 0} for c in codes]
     plan.append({"tag": "pd_half", "pu": REPLICA_MID, "pu_half": 1, "pd": REPLICA_MID, "pd_half": 1})
-    ngspice.run(zcal.replica_deck(env, plan), env["folder"], "replica")
+    # The replica's middle node settles for about 200 ps after a pull-down code step at ss with
+    # doubled loads, longer than the calibration bench's windows, so these windows are longer.
+    ngspice.run(zcal.replica_deck(env, plan, window_ps=REPLICA_WINDOW_PS), env["folder"], "replica")
     wave = ngspice.read_wrdata(env["folder"] / "replica.txt", ["time", "v(zcal_pad)", "v(xrep.zcal_mid)", "i(vrref)"])
-    window = zcal.WINDOW_PS * 1e-12
+    window = REPLICA_WINDOW_PS * 1e-12
 
     def at(k, vector):
         return mc.settled_mean(wave["time"], wave[vector], k * window, (k + 1) * window)
