@@ -76,11 +76,11 @@ WIRES2_BLOCKS ?= sampler mismatch ser16 ser16_setup fwd_clock driver zcal zcal_l
 WIRES2_LANES ?= lane lane_short
 WIRES2_CI ?=
 WIRES2_CI_COMMIT ?=
-JOBS ?= 2
+JOBS ?= 4
 WIRE_LOADS = $(PYTHON) benches/wire_loads.py
 WIRES2_BLOCKS_SIM = signoff sim signoff/lane.toml $(WIRES2_BLOCKS) --corner tt,ss,ff --at wire_scale=2 -j $(JOBS) --out build/wires2/blocks
 WIRES2_LANES_SIM = signoff sim signoff/lane.toml $(WIRES2_LANES) --corner tt,ss,ff --at wire_scale=2 -j $(JOBS) --out build/wires2/lanes
-SHORT_CORNERS_SIM = signoff sim signoff/lane.toml lane_short --corner ss,ff -j $(JOBS) --out build/wires2/short
+SHORT_CORNERS_SIM = signoff sim signoff/lane.toml lane_short --corner ss,ff --at wire_scale=1,2 -j $(JOBS) --out build/wires2/short
 
 # Each run is recorded before it starts, and the document is written whatever the run's exit status.
 define wires2_run

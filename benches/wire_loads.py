@@ -22,6 +22,19 @@ RECORD_KEYS = {"commit", "dirty", "date", "command"}
 ORDER = ["blocks", "lanes", "short"]
 CORNERS = ["tt", "ss", "ff"]
 
+# Lane figures shown for every run of a lane bench, whether or not a row
+# judges them there (the short-mode rows are judged at tt alone)
+LANE_FIGURES = [
+    ("errors", "errors", "bits"),
+    ("bits", "compared", "bits"),
+    ("eye_height_mv", "eye height", "mVppd"),
+    ("eye_width_ui", "eye width", "UI"),
+    ("sampling_margin_ps", "sampling margin", "ps"),
+    ("height_agreement_pct", "height agreement", "%"),
+    ("width_agreement_pct", "width agreement", "%"),
+]
+LANE_BENCHES = ["lane", "lane_short"]
+
 
 class RunError(Exception):
     pass
@@ -247,6 +260,24 @@ def stopped_run(folder, specs):
     return out + [""]
 
 
+def lane_figures(folder):
+    """Lines of the lane benches' own figures in a run folder, one table for each lane bench that ran."""
+    out = []
+    for bench in LANE_BENCHES:
+        if not (folder / "spec" / bench).is_dir():
+            continue
+        columns = [printed_figures(folder, f"{bench}.{name}") for name, _, _ in LANE_FIGURES]
+        out += [f"Figures that bench {bench} printed, judged by a row or not:", "",
+                "| Where | " + " | ".join(f"{label} ({unit})" for _, label, unit in LANE_FIGURES) + " |",
+                "|---|" + "---|" * len(LANE_FIGURES)]
+        for index, first in enumerate(columns[0]):
+            cells = [entries[index]["value"] for entries in columns]
+            out.append(f"| {first['where']} | "
+                       + " | ".join("none" if value is None else number(value) for value in cells) + " |")
+        out.append("")
+    return out
+
+
 def read_ci(folder):
     """Figure by row name and corner from a CI run at wire_scale 1."""
     figures = {}
@@ -286,11 +317,15 @@ def render(runs, config, ci=None, ci_commit=None):
         "Nothing analog is drawn on this kit, so the step that stands for layout doubles every "
         "wire-load estimate (wire_scale = 2). Every block bench, the model bench and the lanes "
         "are run with `--at wire_scale=2` at tt, ss and ff, and lane_short also runs at ss and ff "
-        "with the loads as drawn. The figure is what signoff wrote in the run's spec/values.csv, "
+        "both as drawn and doubled (make short-corners), because CI runs short mode at tt alone. "
+        "The figure is what signoff wrote in the run's spec/values.csv, "
         "and the status is signoff's for the whole row over the run's places (spec/table.md). "
         "A figure marked (printed) is the bench's own line in the run's command.log, because "
         "signoff leaves every value of a row out of values.csv when one of its runs gave none, "
         "and none means that the run printed no figure. "
+        "Below the rows of a lane run, its errors, compared bits, eye, sampling margin and model "
+        "agreement are given as the bench printed them at every place, since some rows judge "
+        "them at tt alone. "
         "A folder other than blocks, lanes and short holds a rerun of one bench, and its record "
         "gives the commit that it ran on. The document holds only the runs whose folders were "
         "there when it was written, and the runs of earlier designs are in its git history.",
@@ -325,6 +360,10 @@ def render(runs, config, ci=None, ci_commit=None):
         # a run ended by a signal (exit status 128 and up) has no table; any other run must have one
         if record["exit_status"] >= 128 and not (folder / "spec" / "table.md").exists():
             out += stopped_run(folder, specs)
+            try:
+                out += lane_figures(folder)
+            except RunError as error:
+                out += [f"The lane figures could not be read ({error}).", ""]
             continue
         rows = read_run(folder, names, specs)
         header = "| Row | Where | Figure | Unit |"
@@ -350,6 +389,7 @@ def render(runs, config, ci=None, ci_commit=None):
                 out.append("| " + " | ".join(cells) + " |")
         missed = [row for row, found in rows.items() if not found["table"]["Status"].startswith("met")]
         out += ["", f"Rows not met: {', '.join(missed)}." if missed else "Every row is met.", ""]
+        out += lane_figures(folder)
     return "\n".join(out)
 
 

@@ -1,4 +1,5 @@
 import json
+import shutil
 import sys
 from pathlib import Path
 
@@ -16,6 +17,11 @@ def log(folder, bench, corner, text):
     path = folder / "spec" / bench / corner
     path.mkdir(parents=True)
     (path / "command.log").write_text(text)
+
+
+def record(path, commit, command="signoff sim signoff/lane.toml lane --out build/wires2/lanes"):
+    path.write_text(json.dumps({"commit": commit, "dirty": False, "date": "2026-01-01 09:00 UTC",
+                                "command": command, "exit_status": 0}))
 
 
 def template(*names):
@@ -52,12 +58,12 @@ def test_doubled_loads_come_from_the_wires2_record(tmp_path):
     log(ci, "lane", "ss_wire_scale_2.0", "eye_height_mv = 150\n")
     wires2 = tmp_path / "wires2"
     log(wires2 / "lanes", "lane", "tt_wire_scale_2.0", "eye_height_mv = 190\n")
-    (wires2 / "lanes.run.json").write_text(json.dumps({"commit": "0123456789abcdef"}))
+    record(wires2 / "lanes.run.json", "0123456789abcdef")
     runs = datasheet.Runs(ci, "CI", wires2)
     text = datasheet.fill(template("modes_2x", "sources"), runs)
     row = next(line for line in text.splitlines() if line.startswith("| eye height"))
     assert [c.strip() for c in row.split("|")[2:5]] == ["190.0", "150.0", "not run"]
-    assert "make wires2 (lanes) at 0123456" in text
+    assert "make wires2 (lanes) at 0123456, `signoff sim signoff/lane.toml lane --out build/wires2/lanes`" in text
 
 
 def test_the_ci_run_wins_over_a_wires2_run_of_the_same_place(tmp_path):
@@ -65,7 +71,7 @@ def test_the_ci_run_wins_over_a_wires2_run_of_the_same_place(tmp_path):
     log(ci, "lane", "ss_wire_scale_2.0", "eye_height_mv = 150\n")
     wires2 = tmp_path / "wires2"
     log(wires2 / "lanes", "lane", "ss_wire_scale_2.0", "eye_height_mv = 99\n")
-    (wires2 / "lanes.run.json").write_text(json.dumps({"commit": "fedcba9876543210"}))
+    record(wires2 / "lanes.run.json", "fedcba9876543210")
     assert datasheet.Runs(ci, "CI", wires2).figure("lane", "eye_height_mv", "ss", 2) == 150
 
 
@@ -105,7 +111,7 @@ def test_a_run_without_figures_gives_way_to_one_with_them(tmp_path):
     log(ci, "lane", "ss_wire_scale_2", "lane: the model run is still going\n")
     wires2 = tmp_path / "wires2"
     log(wires2 / "lanes", "lane", "ss_wire_scale_2.0", "eye_height_mv = 95\n")
-    (wires2 / "lanes.run.json").write_text(json.dumps({"commit": "0123456789abcdef"}))
+    record(wires2 / "lanes.run.json", "0123456789abcdef")
     runs = datasheet.Runs(ci, "CI", wires2)
     assert runs.figure("lane", "eye_height_mv", "ss", 2) == 95
     assert runs.figure("lane", "eye_height_mv", "tt", 2) is None
@@ -122,3 +128,48 @@ def test_an_extra_run_comes_last_and_a_missing_one_fails(tmp_path):
     assert runs.figure("lane_short", "eye_height_mv", "tt") == 848
     with pytest.raises(datasheet.DatasheetError):
         datasheet.Runs(ci, "CI", extra=[("x", tmp_path / "none")])
+
+
+# short mode at ss and ff from make short-corners
+
+SHORT = Path(__file__).resolve().parent / "cases" / "datasheet_short"
+
+
+def row_cells(text, start):
+    row = next(line for line in text.splitlines() if line.startswith(start))
+    return [cell.strip() for cell in row.split("|")[2:-1]]
+
+
+def test_short_mode_at_ss_and_ff_comes_from_the_recorded_run():
+    runs = datasheet.Runs(SHORT / "ci", "CI", SHORT / "wires2")
+    text = datasheet.fill(template("modes_1x", "modes_2x", "sources"), runs)
+    drawn, doubled = text.split(HEAD.format("modes_2x"))
+    assert row_cells(drawn, "| eye height")[3:] == ["847.2", "801.5", "905.3"]
+    assert row_cells(drawn, "| bits compared")[3:] == ["256", "256", "254"]
+    assert row_cells(doubled, "| PRBS7 errors") == ["not run", "40", "not run", "not run", "99", "0"]
+    assert row_cells(doubled, "| eye width")[4:] == ["0.360", "0.779"]
+    short = ("| make wires2 (short) at 89abcde, `signoff sim signoff/lane.toml lane_short --corner ss,ff "
+             "--at wire_scale=1,2 -j 4 --out build/wires2/short` | lane_short ff, lane_short ff 2x, "
+             "lane_short ss, lane_short ss 2x |")
+    assert short in text
+    assert "| make wires2 (lanes) at 0123456 (tree dirty), `signoff sim" in text
+    assert "| CI | lane ss, lane_short tt |" in text
+
+
+def test_short_mode_without_its_record_falls_back_to_the_other_runs(tmp_path):
+    wires2 = tmp_path / "wires2"
+    shutil.copytree(SHORT / "wires2", wires2)
+    (wires2 / "short.run.json").unlink()
+    runs = datasheet.Runs(SHORT / "ci", "CI", wires2)
+    assert runs.figure("lane_short", "eye_height_mv", "ss", 2) == 300.0
+    assert runs.figure("lane_short", "eye_height_mv", "ss", 1) is None
+
+
+def test_record_without_its_command_fails(tmp_path):
+    wires2 = tmp_path / "wires2"
+    shutil.copytree(SHORT / "wires2", wires2)
+    found = json.loads((wires2 / "short.run.json").read_text())
+    del found["command"]
+    (wires2 / "short.run.json").write_text(json.dumps(found))
+    with pytest.raises(datasheet.DatasheetError, match="command"):
+        datasheet.Runs(SHORT / "ci", "CI", wires2)

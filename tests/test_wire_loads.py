@@ -176,3 +176,58 @@ def test_place_of_run_folder():
     assert wl.place("ff_cscale_0.85_rscale_1.15") == "ff cscale=0.85 rscale=1.15"
     with pytest.raises(wl.RunError):
         wl.place("ss_wire_scale")
+
+
+# lane figures that no row judges at the run's corners
+
+@pytest.fixture
+def short_runs(tmp_path):
+    folder = tmp_path / "wires2"
+    shutil.copytree(CASES / "short", folder)
+    return folder
+
+
+def test_lane_figures_of_every_place(short_runs):
+    lines = table_lines(wl.render(short_runs, CONFIG).split("judged by a row or not")[1])
+    assert lines[1:] == [
+        "| ss wire_scale=1.0 | 0 | 256 | 801.5 | 0.712 | 9.25 | 16.8 | 23.7 |",
+        "| ss wire_scale=2.0 | 7 | 240 | 268 | 0.36 | -3.5 | 33.1 | 38.2 |",
+        "| ff wire_scale=1.0 | 0 | 256 | 905.25 | 0.801 | 14.5 | 6.5 | 4.25 |",
+        "| ff wire_scale=2.0 | none | none | none | none | none | none | none |",
+    ]
+    assert "| Where | errors (bits) | compared (bits) | eye height (mVppd) | eye width (UI) | " \
+           "sampling margin (ps) | height agreement (%) | width agreement (%) |" in lines
+
+
+def test_lane_figures_of_a_stopped_run(short_runs):
+    record = json.loads((short_runs / "short.run.json").read_text())
+    record["exit_status"] = 143
+    (short_runs / "short.run.json").write_text(json.dumps(record))
+    (short_runs / "short" / "spec" / "table.md").unlink()
+    text = wl.render(short_runs, CONFIG)
+    assert "stopped before signoff wrote its table" in text
+    assert "| ss wire_scale=2.0 | 7 | 240 | 268 | 0.36 | -3.5 | 33.1 | 38.2 |" in text
+
+
+def test_run_without_a_lane_bench_has_no_lane_figures(runs):
+    assert "judged by a row or not" not in wl.render(runs, CONFIG)
+
+
+def test_garbled_lane_figure_fails(short_runs):
+    path = short_runs / "short" / "spec" / "lane_short" / "ss_wire_scale_2.0" / "command.log"
+    path.write_text(path.read_text().replace("eye_width_ui = 0.36", "eye_width_ui = 0.3.6"))
+    with pytest.raises(wl.RunError, match="eye_width_ui"):
+        wl.render(short_runs, CONFIG)
+
+
+def test_lane_figure_printed_twice_fails(short_runs):
+    path = short_runs / "short" / "spec" / "lane_short" / "ff_wire_scale_1.0" / "command.log"
+    path.write_text(path.read_text() + "sampling_margin_ps = 2\n")
+    with pytest.raises(wl.RunError, match="2 times"):
+        wl.render(short_runs, CONFIG)
+
+
+def test_missing_lane_log_fails(short_runs):
+    (short_runs / "short" / "spec" / "lane_short" / "ff_wire_scale_1.0" / "command.log").unlink()
+    with pytest.raises(wl.RunError, match="command.log"):
+        wl.render(short_runs, CONFIG)

@@ -18,3 +18,11 @@ figure = "cell.slack_ns"
 min = 0
 unit = "ns"
 about = "setup slack after routing"
+
+[[spec]]
+name = "prbs_short"
+figure = "lane_short.errors"
+max = 0
+unit = "bits"
+about = "PRBS7 errors in short mode"
+corners = ["tt"]

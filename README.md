@@ -145,7 +145,7 @@ The longer sweeps are make targets, and each records what it ran:
 
 | command | what it does |
 |---|---|
-| `make wires2 JOBS=N` | every block bench, the model bench and both lanes at tt, ss and ff with every wire load doubled, and the short-mode lane at ss and ff as drawn; writes `doc/wire_loads.md` with the commit, command and exit status of each run, failures included. About 10 CPU hours (the run at d85cc57 on a loaded machine, its lanes about 8) |
+| `make wires2 JOBS=N` | every block bench, the model bench and both lanes at tt, ss and ff with every wire load doubled, and the short-mode lane at ss and ff as drawn and doubled (`make short-corners`); writes `doc/wire_loads.md` with the commit, command and exit status of each run, failures included. About 10 CPU hours (the run at d85cc57 on a loaded machine, its lanes about 8) |
 | `make margins CORNER=C PARAMS=FILE` | the sampling-phase and offset scans on the model from a model bench's parameters, then `doc/margins.md` and the margin plots; about 7 CPU minutes a corner |
 | `make budget` | the link budget and the bathtub plots from the model bench's tt run (`doc/budget.md`) |
 | `make zcal-loop CORNER=C` | the impedance calibration in closed loop on transistors at one corner |
