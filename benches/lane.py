@@ -78,6 +78,15 @@ OP_METHODS = {
 # A 3 ps limit moved the eye by 1.2 mV and 0.008 UI at tt.
 STEP_LIMIT = 2e-12
 
+# In short mode the open receiver holds one sampler input near a rail, which
+# lifts the sampler's tail to about 0.68 V during reset, and at ff each 3 ps
+# edge of ck or ckb then drops it at 0.2 V/ps. Under the 2 ps limit a step
+# across such an edge left a point from which every shorter step failed too
+# ("timestep too small" at 1.127 ns in the clk_word run at ff). A 1.5 ps limit
+# stopped the same way at the next sampler edge, and gear at 2 ps got past
+# both but stopped at 2.069 ns in the lane run.
+SHORT_STEP_LIMIT = 1e-12
+
 # ck0 first rises through half swing here, and the others follow at one UI steps.
 T_CK0 = 106e-12
 
@@ -141,9 +150,9 @@ BLOCKS = {
 # the off legs, so short mode judges the pads' own common mode in its place.
 MODES = {
     "long": {"channel": "channel_long", "term_en": 1, "aggressor_termination": True,
-             "settled": ["ctd", "ctc", "pads"]},
+             "settled": ["ctd", "ctc", "pads"], "step_limit": STEP_LIMIT},
     "short": {"channel": "channel_short", "term_en": 0, "aggressor_termination": False,
-              "settled": ["ctc", "pads"]},
+              "settled": ["ctc", "pads"], "step_limit": SHORT_STEP_LIMIT},
 }
 
 TAPS = ["v(xlane.xrx.ctd)", "v(xlane.xrx.ctc)"]
@@ -722,7 +731,7 @@ def write_deck(header, cells, parents, tstop, sent, launches, inputs, ck_en_rise
     saves = list(dict.fromkeys(list(SAVES) + list(extra_saves)))
     control = [OP_METHODS[method][1]] if start == "op" else []
     out += [".save " + " ".join(saves), "",
-            options, f".tran 1p {tstop:.6e} 0 {STEP_LIMIT:.3g}" + (" uic" if start == "uic" else ""), "",
+            options, f".tran 1p {tstop:.6e} 0 {MODES[mode]['step_limit']:.3g}" + (" uic" if start == "uic" else ""), "",
             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", *offsets, *control,
             "run", "rusage time", "rusage totiter", f"wrdata {data_file} " + " ".join(saves),
             f"echo {ngspice.DONE}", ".endc", ".end", ""]

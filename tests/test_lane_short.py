@@ -53,6 +53,13 @@ def test_long_deck_keeps_the_terminated_aggressors():
     assert text.count("Rterm_a") == 8 and "Vagg_cm agg_cm 0 {vdd/2}" in text
 
 
+def test_short_mode_steps_at_most_1_ps_and_long_mode_2_ps():
+    tran = {mode: next(line for line in deck(mode).splitlines() if line.startswith(".tran"))
+            for mode in ("short", "long")}
+    assert tran["short"] == ".tran 1p 1.000000e-09 0 1e-12 uic"
+    assert tran["long"] == ".tran 1p 1.000000e-09 0 2e-12 uic"
+
+
 def test_deck_refuses_a_term_en_of_the_other_mode():
     with pytest.raises(ValueError, match="term_en"):
         deck("short", term_mode="long")
