@@ -84,8 +84,14 @@ STEP_LIMIT = 2e-12
 # across such an edge left a point from which every shorter step failed too
 # ("timestep too small" at 1.127 ns in the clk_word run at ff). A 1.5 ps limit
 # stopped the same way at the next sampler edge, and gear at 2 ps got past
-# both but stopped at 2.069 ns in the lane run.
+# both but stopped at 2.069 ns in the lane run. The 1 ps limit doubles the
+# lane's time points, so it is kept to the fast corner, where the edges are.
 SHORT_STEP_LIMIT = 1e-12
+SHORT_STEP_CORNERS = ("ff",)
+
+
+def step_limit(mode, corner):
+    return SHORT_STEP_LIMIT if mode == "short" and corner in SHORT_STEP_CORNERS else STEP_LIMIT
 
 # ck0 first rises through half swing here, and the others follow at one UI steps.
 T_CK0 = 106e-12
@@ -150,9 +156,9 @@ BLOCKS = {
 # the off legs, so short mode judges the pads' own common mode in its place.
 MODES = {
     "long": {"channel": "channel_long", "term_en": 1, "aggressor_termination": True,
-             "settled": ["ctd", "ctc", "pads"], "step_limit": STEP_LIMIT},
+             "settled": ["ctd", "ctc", "pads"]},
     "short": {"channel": "channel_short", "term_en": 0, "aggressor_termination": False,
-              "settled": ["ctc", "pads"], "step_limit": SHORT_STEP_LIMIT},
+              "settled": ["ctc", "pads"]},
 }
 
 TAPS = ["v(xlane.xrx.ctd)", "v(xlane.xrx.ctc)"]
@@ -622,7 +628,8 @@ def sampler_offsets(netlist, seeds):
 
 def write_deck(header, cells, parents, tstop, sent, launches, inputs, ck_en_rise, offsets=(),
                extra_saves=(), aggressors=True, title=None,
-               data_file="lane.dat", start="op", nodeset=None, method="newton", mode="long"):
+               data_file="lane.dat", start="op", nodeset=None, method="newton", mode="long",
+               step=STEP_LIMIT):
     """Deck text of the lane run in MODE, long or short.
 
     START is "op" (from the operating point, NODESET a dict of node voltages
@@ -731,7 +738,7 @@ def write_deck(header, cells, parents, tstop, sent, launches, inputs, ck_en_rise
     saves = list(dict.fromkeys(list(SAVES) + list(extra_saves)))
     control = [OP_METHODS[method][1]] if start == "op" else []
     out += [".save " + " ".join(saves), "",
-            options, f".tran 1p {tstop:.6e} 0 {MODES[mode]['step_limit']:.3g}" + (" uic" if start == "uic" else ""), "",
+            options, f".tran 1p {tstop:.6e} 0 {step:.3g}" + (" uic" if start == "uic" else ""), "",
             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", *offsets, *control,
             "run", "rusage time", "rusage totiter", f"wrdata {data_file} " + " ".join(saves),
             f"echo {ngspice.DONE}", ".endc", ".end", ""]
@@ -1142,7 +1149,7 @@ def word_launches(env, cells, parents, folder, vdd, tstop, inputs, offsets, log,
             return write_deck(env["SIGNOFF_HEADER"], cells, parents, 1.3e-9, first, np.zeros(1), inputs,
                               LEAD_IN, offsets, aggressors=True, title="clk_word timing",
                               data_file=data_file or "word_clock.dat", start=start, nodeset=nodeset,
-                              method=method, mode=mode)
+                              method=method, mode=mode, step=step_limit(mode, env["SIGNOFF_CORNER"]))
 
         text, from_op = run_from_op(write, folder, "word_clock", log, vdd,
                                     receiver_overlay(env["SIGNOFF_HEADER"], cells, folder, vdd, log))
@@ -1240,7 +1247,8 @@ def measure_lane(args, env, folder, corner, vdd, standins, log):
     deck = write_deck(env["SIGNOFF_HEADER"], cells, parents, tstop, sent, launches, inputs, LEAD_IN,
                       offsets, start="op" if from_op else "uic",
                       nodeset=found_op["nodeset"] if from_op else None,
-                      method=found_op["method"] if from_op else "newton", mode=mode)
+                      method=found_op["method"] if from_op else "newton", mode=mode,
+                      step=step_limit(mode, env["SIGNOFF_CORNER"]))
 
     # simulation
     if args.reuse:

@@ -53,11 +53,23 @@ def test_long_deck_keeps_the_terminated_aggressors():
     assert text.count("Rterm_a") == 8 and "Vagg_cm agg_cm 0 {vdd/2}" in text
 
 
-def test_short_mode_steps_at_most_1_ps_and_long_mode_2_ps():
-    tran = {mode: next(line for line in deck(mode).splitlines() if line.startswith(".tran"))
-            for mode in ("short", "long")}
-    assert tran["short"] == ".tran 1p 1.000000e-09 0 1e-12 uic"
-    assert tran["long"] == ".tran 1p 1.000000e-09 0 2e-12 uic"
+def test_short_mode_steps_at_most_1_ps_at_ff_and_2_ps_elsewhere():
+    assert lane.step_limit("short", "ff") == 1e-12
+    assert lane.step_limit("short", "tt") == 2e-12
+    assert lane.step_limit("short", "ss") == 2e-12
+    assert lane.step_limit("long", "ff") == 2e-12
+
+
+def test_deck_takes_its_step_limit():
+    sent = lane.prbs.prbs7(32)
+    inputs = lane.static_inputs((57, 57), (2, 7), mode="short")
+    tran = {}
+    for step in (1e-12, 2e-12):
+        text = lane.write_deck("header.spice", "cells.spice", [], 1e-9, sent, np.array([0.5e-9, 1.5e-9]), inputs,
+                               0.5e-9, start="uic", mode="short", step=step)
+        tran[step] = next(line for line in text.splitlines() if line.startswith(".tran"))
+    assert tran[1e-12] == ".tran 1p 1.000000e-09 0 1e-12 uic"
+    assert tran[2e-12] == ".tran 1p 1.000000e-09 0 2e-12 uic"
 
 
 def test_deck_refuses_a_term_en_of_the_other_mode():
