@@ -17,7 +17,7 @@ Each design failure met on the way is kept here with its cause and its fix, toge
 
 - The crossed corners are summarised in `doc/crossed_corners.md`. With the passives against the devices the driver's nominal codes miss 45 to 55 ohm, and the closed calibration loop on transistors there ends at 51.1 / 51.0 ohm (ss, R and C at 0.85) and 49.2 / 49.6 ohm (ff, R and C at 1.15), so the calibrated driver meets the range. lane_rx's idle operating point converges from zero at every crossing with the receive reset (Receive reset). The sampler's trim still misses its range at ss and 0 C and its step at two crossings after three recorded leg sizings (Crossed corners), and stays pending.
 - The clock path shifts by 6.50 ps at tt, 6.91 ps at ss and 5.95 ps at ff between long and short mode (bench `clk_rx`, `signoff sim`, commit 16ab759), against the budget's 2.5 ps line. It grew from 3.5, 3.8 and 2.9 ps with the larger input stage that the doubled wire loads asked for, and again with the wider cross-coupled pair that holds the sampling instant at doubled loads, because the short channel's larger swing overcomes the pair's hysteresis sooner (Sampling instant at doubled wire loads).
-- The clock path is 0.456 UI at tt, 0.539 UI at ss and 0.390 UI at ff as drawn, and 0.588 UI at ss with doubled wire loads (bench `clk_rx`, `signoff sim`, commit 16ab759). The own row `clk_rx_delay_drift` (0.45 to 0.67 UI) allows the ss delay to be at most 1.49 times the ff delay. The path now gives 1.38, but with tt held near its 0.45 UI floor it sits 0.060 UI short at ff, so the row fails there after the three recorded attempts and the two resizes since (Receive clock path and deserialiser, Wire loads, Sampling instant at doubled wire loads). Raising the whole path by 0.06 UI would move the instant at ss with doubled loads 3.7 ps later, past the edge of its window. Nothing in the lane moves the sampling phase, and the per-bit deskew loop that would is later work.
+- The clock path is 0.464 UI at tt, 0.549 UI at ss and 0.398 UI at ff as drawn (bench `clk_rx`, `signoff sim`, commit 650ade3, with the wire estimates of Receive clock start), and was 0.588 UI at ss with doubled wire loads before them (commit 16ab759). The own row `clk_rx_delay_drift` (0.45 to 0.67 UI) allows the ss delay to be at most 1.49 times the ff delay. The path now gives 1.38, but with tt held near its 0.45 UI floor it sits 0.052 UI short at ff, so the row fails there after the three recorded attempts and the two resizes since (Receive clock path and deserialiser, Wire loads, Sampling instant at doubled wire loads). Raising the whole path by 0.06 UI would move the instant at ss with doubled loads 3.7 ps later, past the edge of its window. Nothing in the lane moves the sampling phase, and the per-bit deskew loop that would is later work.
 - The data driver takes 3.94 mW at tt toggling 1010 into the termination, its column buffers included (bench `driver`, `signoff sim`), against the plan's 2.45 mW line. About 2.47 mW is the DC current into the termination and the rest the switching of the buffers and the enabled units. Random data toggles half as often.
 - The lane and R1 benches start from a true operating point at tt, ss and ff, found from the state that a 1 ns settling run from zero leaves (Lane). The search and the settling run add 40 to 150 CPU s a corner, and the R1 window moved to 3 to 5 ns, so bench `r1` takes 388, 325 and 509 CPU s at tt, ss and ff (`signoff sim`, commit b155af8) against 263, 286 and 271 s before. The data centre tap in that window is 352, 404 and 367 mV.
 - The lane costs 5.22, 4.60 and 5.41 CPU s a bit at tt, ss and ff in the CI run of 7a0a772, and 5.37, 5.02 and 5.49 in `signoff sim` runs on a loaded machine (2696 devices, about 14500 time points and 50000 to 56000 Newton iterations for 337 UI; bench `lane`, `signoff sim`, commit 5e876fc, loaded machine), against 4.5 aimed for. Starting from the operating point saved no time points, the time before the compared window is the stream's latency, and a 3 ps step limit cut the time points by a quarter but not the CPU time and moved the eye by 1.2 mV and 0.008 UI (Lane). The model run inside the lane bench now also characterises ser16's edge timing, about 230 CPU s more a corner, so the whole bench takes about 2650 CPU s a corner.
@@ -436,3 +436,32 @@ The bench figures of the final sizing come from `signoff sim`, one corner a run,
 - With the wider windows, bench `ser16` stopped at ff in its first pass on `ck0` (time step too small at 0.51 ns) with its 2.5 ps step limit. 2 ps runs at every corner.
 - With the resized transmit path and the characterisation that carries lane_tx's loads, the lane at ss with doubled loads is error-free over 256 compared bits with an eye of 166.3 mVppd by 0.588 UI at the sampler input, against 95.0 mVppd by 0.417 UI before. The model gives 166.0 mVppd by 0.589 UI on the same bits (height agreement 0.20 %, width 0.12 %), sampler 0 decides 8.17 ps inside the late edge of its 20 mV window (0.65 ps before), and the transmit edges move with their history by 1.97 ps rms against 3.55 ps. The lane took 1.74 CPU s a bit and its model run characterised long mode alone (lane at ss with `--at wire_scale=2`, `signoff sim`, commit 87dff34). The rows `wires2_eye_height`, `wires2_eye_width`, `wires2_height_agreement` and `wires2_width_agreement` now hold the eye and the agreement there.
 - An edge-timing model with three more terms (a one-bit run after at least 2, 4 and 6 equal bits, fitted on a richer `edge_timing` pattern) was built on a branch and brought the stored run of 9e947e3 at ss with doubled loads from 21.8 to 18.3 % in height. With the resized transmit path the lane agrees within 0.20 % there without it, so it is not merged.
+
+### Receive clock start
+
+- Raising ck_en on a running forwarded clock gave runts of up to 592 mV on ckd, and one was counted by the first div2 and moved rclk_word by a ckd period. The 2-fin ck_en inverter drove 445 fins of enable gates and took 216 to 300 ps to switch. The enable driver is now a taper of 3, 12 and 48 fins, and enb switches in 15.0, 19.3 and 13.3 ps at tt, ss and ff (bench `release_sweep`, `signoff sim` on 9b11fb8).
+- A fast enable still truncates the first pulse, because ck, ckb and ckd are gated by ck_en asynchronously (8 to 11 runts on each of them in 25 releases). deser16's dividers are now cleared by ck_en low at once and leave reset through two falling-edge flip-flops on ckd. The first stage releases the dividers, and the second opens a NAND/NOR gate in front of the first divider while ckd is low, so the dividers see only whole pulses. Every rclk_word period after release, the first included, lies between 999.70 and 1000.01 ps at tt, ss and ff, and no runt reaches a divider. It costs 64 devices in the lane (2853 against 2789), about 2.3 % of its CPU.
+- At ss the second flip-flop first opened the gate 9 ps after ckd rose and cut the first pulse to 54 ps, because its 1-fin latch also drove the divider resets and 15 um of wire. The resets now come from the first stage a period earlier, and the second stage has a 4-fin slave that drives only the gate.
+- With ck_en low for only 205 ps, 3 of 25 releases at tt found rclk_word still low, because the reset ripples through the three dividers. ck_en must stay low for at least 0.4 ns (`doc/ports.md`).
+- The 3-fin gate cut deser16's first-stage hold at ss with doubled loads from 30 to 15 ps, right at its limit. The gate's devices on the falling-ckd edge went to 6 fins, and the hold is 25 ps.
+- Bench `deser16` then found no operating point at ss with doubled loads. Its first-stage sweep now starts from a nodeset of the gate outputs, and its word check starts in reset behind 1 Gohm node shunts.
+- The wire estimates on clk_rx's input nets (cki and ckbi 5 um, ckp and ckbp 6 um) and on enb (15 um) make the clock path 1.4 ps slower at ss with doubled loads (36.76 to 38.14 ps, bench `clk_rx`). The path is now 0.464, 0.549 and 0.398 UI at tt, ss and ff (`signoff sim` on 650ade3).
+
+### Short mode at ff
+
+- The short-mode lane at ff stopped with "timestep too small" at 1.127 ns in its clk_word deck, on a node that was quiet at the time. The open receiver holds one sampler input near the supply, which lifts the sampler's tail to about 0.68 V in reset, and at ff each 3 ps edge of ck or ckb pulls it down at 0.2 V/ps. A 0.92 ps step across the first ckb edge left a point from which every shorter step failed. The operating point had converged and the circuit is sound. A 1.5 ps limit failed at the next sampler edge, and gear integration got past both but stopped at 2.069 ns in the lane run. The short-mode lane now steps at most 1 ps at ff and 2 ps elsewhere, since the limit doubles its time points (1557 CPU s for the lane deck at ff, 24,912 time points).
+- At ff in short mode the operating-point search spends about 200 CPU s in failed methods before gmin stepping with 10 Gohm shunts converges in 3 s.
+
+### Short-mode model
+
+- The model's short-mode eye was optimistic, by 33 % in height at ss with doubled loads. The short pulse came from a run of ones, so the wave reflected at the open receiver met a driver that held its level, while in PRBS traffic it meets the driver's next edges. At tt the lane's second arrival was -12 and +162 mV against the model's -60 and +77 mV. Clocking the samplers in the deck made the agreement about a point worse, so the kickback is not the cause. The pulse is now fitted by least squares from PRBS7 through the same driver and loads, on the stream's own bit grid, and it costs about 2.5 CPU minutes more in each short-mode characterisation.
+- The first fit placed the pulse 5, 12 and 21 ps late at tt, ss and ss with doubled loads, because the crossing after a long run of zeros comes late. Its time zero is now the stream's own crossing grid.
+- About half of the edge-shift term is linear in earlier bits, so a plain fit took it up and the model added it again, and the eye came out about 10 % narrow at ss. Subtracting the term over repeated passes diverged. One joint fit with the term in it gives 0.8 and 2.1 % at ss and 2.6 and 5.1 % at ss with doubled loads (height and width, re-measured on stored runs).
+- In short mode the model decides 2.5 ps early at ss and 11.2 ps early at ss with doubled loads, because into the open line the data driver crosses its pads 4 and 11 ps earlier against the phases than into a terminated line, and the model times its clock from the terminated clock lane. The launch offset in short mode is not characterised yet (`short_instant_corners` in `signoff/pending`).
+
+### Driver and receive die at doubled loads
+
+- The break-before-make figures at doubled loads predated sst_slice's 2-fin enables. On the current slice doubled loads widen the margin at every corner (bbm_fall 1.16 ps at ff against 0.66 ps as drawn, bench `driver`, `signoff sim` on 5fa55e8), and CI now runs those rows.
+- The stated lengths on ser_mux4's window nodes (5 um) and last-stage inputs (2 um) slow its clock-to-output by 4.6 ps at ss and 8.9 ps at ss with doubled loads, because the stacked windows drive those nodes weakly. The forwarded clock passes the same cell.
+- With the enables' wire load, the model's characterisation misread the driver at ss with doubled loads. Its output capacitance came out 3918 fF, because the ramps that measure it followed a code change while the enables still settled, and the clock path's source then barely swung, so the sampler sweep fitted no single boundary. The ramps now follow a window that holds their codes. The replica's middle node also settles for about 200 ps after a pull-down code step, longer than the 200 ps windows of the replica deck, so the pull-down's half unit read -0.18 mS and the model calibrated pd to code 57 where the driver needs about 72. The transistor lane was still error-free with that code, at 145.8 mVppd by 0.564 UI (lane at ss with doubled loads, `signoff sim` on the merged circuits before the fix). The model's replica windows are now 600 ps.
+- The parked receive die draws 622, 474 and 956 uA at tt, ss and ff (bench `rx_idle`, `signoff sim` on aca5125), mostly on vdd. Cutting the self-biased stages off while parked is left for later, as the plan says.
