@@ -463,5 +463,5 @@ The bench figures of the final sizing come from `signoff sim`, one corner a run,
 
 - The break-before-make figures at doubled loads predated sst_slice's 2-fin enables. On the current slice doubled loads widen the margin at every corner (bbm_fall 1.16 ps at ff against 0.66 ps as drawn, bench `driver`, `signoff sim` on 5fa55e8), and CI now runs those rows.
 - The stated lengths on ser_mux4's window nodes (5 um) and last-stage inputs (2 um) slow its clock-to-output by 4.6 ps at ss and 8.9 ps at ss with doubled loads, because the stacked windows drive those nodes weakly. The forwarded clock passes the same cell.
-- With the enables' wire load, the model's characterisation misread the driver at ss with doubled loads. Its output capacitance came out 3918 fF, because the ramps that measure it followed a code change while the enables still settled, and the clock path's source then barely swung, so the sampler sweep fitted no single boundary. The ramps now follow a window that holds their codes. The replica's middle node also settles for about 200 ps after a pull-down code step, longer than the 200 ps windows of the replica deck, so the pull-down's half unit read -0.18 mS and the model calibrated pd to code 57 where the driver needs about 72. The transistor lane was still error-free with that code, at 145.8 mVppd by 0.564 UI (lane at ss with doubled loads, `signoff sim` on the merged circuits before the fix). The model's replica windows are now 600 ps.
+- With the enables' wire load, the model's characterisation misread the driver at ss with doubled loads. Its output capacitance came out 3918 fF, because the ramps that measure it followed a code change while the enables still settled, and the clock path's source then barely swung, so the sampler sweep fitted no single boundary. The ramps now follow a window that holds their codes. The replica's middle node also settles for about 200 ps after a pull-down code step, longer than the 200 ps windows of the replica deck, so the pull-down's half unit read -0.18 mS and the model calibrated pd to code 57 where the driver needs about 72. The transistor lane was still error-free with that code, at 145.8 mVppd by 0.564 UI (lane at ss with doubled loads, `signoff sim` on the tree of 77fb7a3). The model's replica windows are now 600 ps, and the same lane calibrates pd to 72 and gives 155.7 mVppd by 0.564 UI, with the model within 4.7 and 0.2 % and deciding 1.0 ps from sampler 1 (`signoff sim` on the tree of edb2b07). Against the CI run of f63230c (166.3 mVppd by 0.588 UI) the eye lost 10.6 mV and 0.024 UI to the stated lengths on ser_mux4 and clk_rx, and the width stands 0.014 UI above its 0.55 UI limit.
 - The parked receive die draws 622, 474 and 956 uA at tt, ss and ff (bench `rx_idle`, `signoff sim` on aca5125), mostly on vdd. Cutting the self-biased stages off while parked is left for later, as the plan says.
