@@ -53,6 +53,13 @@ CHECK_STEP = 2e-12
 SWEEP_OPTIONS = ".options method=trap"
 CHECK_OPTIONS = ".options method=trap gminsteps=0 rshunt=1e9"
 
+# Each of those failed at some corner once the gate was in: the sweep's
+# operating point at ff, as drawn and doubled, and the check's first time
+# point at ss. A deck that fails is run again with the next options, and the
+# log names the options that ran.
+SWEEP_RETRIES = (".options method=trap rshunt=1e10", ".options method=trap rshunt=1e9")
+CHECK_RETRIES = (".options method=trap gminsteps=0 rshunt=1e10", ".options method=trap rshunt=1e9")
+
 # With the synchroniser in deser16, the check's operating point failed at ss
 # with doubled wire loads while the reset was held off, so the check starts
 # in reset and releases it at RELEASE, and the synchroniser then starts the
@@ -292,6 +299,20 @@ echo {DONE}
 """
 
 
+def run_tried(deck_text, options, retries, folder, name):
+    """Run DECK_TEXT, and on a failed run again with each line of RETRIES in place of OPTIONS."""
+    if deck_text.count(options + "\n") != 1:
+        raise MeasureError(f"{name}: the deck does not hold its options line once")
+    failures = []
+    for line in (options, *retries):
+        try:
+            run(deck_text.replace(options + "\n", line + "\n"), folder, name)
+            return line
+        except SimulationError as failure:
+            failures.append(f"{line}: {failure}")
+    raise SimulationError("; ".join(failures))
+
+
 def sweep(header, netlist, vdd, clocks, folder):
     """Launch window of the first stage for each sampler's stream, from its clock edge."""
     rng = np.random.default_rng(SWEEP_SEED)
@@ -310,7 +331,9 @@ def sweep(header, netlist, vdd, clocks, folder):
         streams.append((bits, times))
         plans.append((bits, test_slots, launches))
     stop = (slots + 2) * PERIOD
-    run(sweep_deck(header, netlist, vdd, clocks, streams, stop), folder, "sweep")
+    used = run_tried(sweep_deck(header, netlist, vdd, clocks, streams, stop), SWEEP_OPTIONS, SWEEP_RETRIES,
+                     folder, "sweep")
+    print(f"sweep ran with '{used}'", file=sys.stderr)
     names = ["v(c4q)", "v(c4ib)", "v(e0)", "v(e1)", "v(o0)", "v(o1)"]
     data = read_wrdata(folder / "sweep.txt", names)
     time = data["time"]
@@ -340,7 +363,9 @@ def check(header, netlist, vdd, clocks, folder):
     count = int(np.ceil(stop / PERIOD)) * 2 + 4
     bits = rng.integers(0, 2, count)
     launches = rng.choice(LAUNCHES, count)
-    run(deck(header, netlist, vdd, clocks, bits, launches, stop), folder, "deser16")
+    used = run_tried(deck(header, netlist, vdd, clocks, bits, launches, stop), CHECK_OPTIONS, CHECK_RETRIES,
+                     folder, "deser16")
+    print(f"check ran with '{used}'", file=sys.stderr)
     names = ["v(rclk_word)"] + [f"v(rxd{k})" for k in range(WIDTH)]
     data = read_wrdata(folder / "deser.txt", names)
     time = data["time"]
