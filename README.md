@@ -14,7 +14,7 @@ This is one lane of a die-to-die link for a network switch, designed at transist
 
 Unless a row says otherwise, every figure below comes from one clean-clone run of `.ci/run` (which runs `signoff run signoff/lane.toml`) at commit 4317440, on 8 cores, which ended SIGNOFF OPEN. Figures marked "schematic" are transistor-level ngspice on the ASAP7 BSIM-CMG models with the wire-load estimates as drawn, or doubled where a column says so. Figures marked "model" come from the real-number SystemVerilog model running the real logic in Verilator. Nothing comes from an extracted layout, because nothing analog is drawn. `doc/bench_figures.md` holds every figure that each bench printed in that run.
 
-The datasheet, [`doc/datasheet.md`](doc/datasheet.md), sets both modes side by side at the drawn and at doubled wire loads. Its tables come from the same run and from `make wires2` on the same circuits (every block bench, the model bench, deser16 and the lane at tt and ff with doubled loads, `doc/wire_loads.md`), and each figure names its run. The short-mode lane at ss and ff has not been run on these circuits, and its columns say so.
+The datasheet, [`doc/datasheet.md`](doc/datasheet.md), sets both modes side by side at the drawn and at doubled wire loads. Its tables come from the clean-clone CI run of 50ffe9a, from `make short-corners` at 58b0583 (the short-mode lane at ss and ff, as drawn and with doubled loads, `doc/wire_loads.md`) and from a `signoff sim` of bench deser16 on 8aeaecf, and each figure names its run.
 
 ### The lane on transistors
 
@@ -124,11 +124,16 @@ The lane is error-free in long mode at every corner, in short mode at tt and in 
 |---|---|
 | `clk_rx_delay_drift` (own row) | the fixed clock path is 0.456, 0.539 and 0.390 UI at tt, ss and ff, and the window of 0.45 to 0.67 UI fails at ff after three recorded sizing attempts and two resizes since. Raising the whole path by the 0.06 UI that ff lacks would move the instant at ss with doubled wire loads past its window. Nothing in the lane moves the sampling phase, and the per-bit deskew loop that would is later work |
 | `sampler_crossed_corners` | the trim misses its range at ss and 0 C and its step at two crossings after three recorded leg sizings (`doc/crossed_corners.md`), measured before the output-stage resize |
-| `release_sweep`, `short_mode_corners`, `model_instant`, `short_agreement`, `parked_current`, `driver_bbm_wires2`, `lane_cpu_figure`, `release_documents` | fixes from the last design review (R42 to R48, R52, R53) that are not built yet |
+| `short_mode_corners` | the short-mode lane is error-free at ss and ff as drawn and at ss with doubled loads (`make short-corners` at 58b0583), but at ff with doubled loads its bench stopped in the sampler-lag decks after the lane ran, so that run has no figures |
+| `short_instant_corners` | the model's short-mode decision instant is 3.1 ps early at ss and 9.7 ps early at ss with doubled loads, against 5 ps, because its launch offset into the open line is not characterised |
+| `parked_current` | the parked receive die draws 622, 474 and 956 uA at tt, ss and ff (bench `rx_idle`); the cut-off of its self-biased stages for the plan's 100 uA is deferred |
+| `lane_cpu_figure`, `release_documents` | fixes from the design review (R42, R48) that are not built yet |
 
-The driver at the crossed corners calibrates into 45 to 55 ohm (closed loop on transistors), and lane_rx's parked operating point converges from zero at every crossing. Short mode at ss and ff has not been run on these circuits. At ss with doubled wire loads the lane's eye is 166.3 mVppd by 0.588 UI, the model agrees within 0.20 % in height and 0.12 % in width, and sampler 0 decides 8.17 ps inside its window (rows `wires2_eye_height`, `wires2_eye_width`, `wires2_height_agreement`, `wires2_width_agreement`, CI run of 51fbb05). The tables above still come from the CI run of 4317440, before the resized transmit path; `doc/bench_figures.md` holds every figure of the CI run of f63230c.
+The driver at the crossed corners calibrates into 45 to 55 ohm (closed loop on transistors), and lane_rx's parked operating point converges from zero at every crossing. At ss with doubled wire loads the lane's eye is 155.7 mVppd by 0.564 UI, the model agrees within 4.7 % in height and 0.2 % in width and decides within 1.0 ps of the worse sampler, and sampler 0 decides 6.4 ps inside its window (CI run of 50ffe9a). Every rclk_word period after ck_en rises, the first included, is 999.70 to 1000.01 ps at tt, ss and ff, with no runt at the dividers (bench `release_sweep`). The tables above still come from the CI run of 4317440, before the resized transmit path; `doc/bench_figures.md` holds every figure of the CI run of f63230c.
 
 ### Time and CPU
+
+The clean-clone `.ci/run` of 50ffe9a, with an empty HOME, took 2975 s (50 minutes) on 8 cores and ended SIGNOFF FAIL: bench deser16 stopped at ss and ff on its operating point and first time point, while every other row was met except the pending `clk_rx_delay_drift`, the four faults were caught (233 s) and 770 unit tests passed. Commit 8aeaecf retries such a deck with node shunts, and `signoff sim` of deser16 there meets its rows at tt, ss and ff, as drawn and doubled. That run is over the 45-minute budget, because the lane at ss with doubled loads starts only when the flow frees its slot, 15 minutes in, and takes 31 minutes against 22 in the run of f63230c, most of the difference in its operating-point search, which tried five methods. The figures below are from the earlier run of f63230c.
 
 The clean-clone `.ci/run` of f63230c, with an empty HOME, took 40 minutes (2394 s) on 8 cores and ended SIGNOFF OPEN, with spec 94 of 95 items (the one miss is `clk_rx_delay_drift`, pending with its attempts), all four planted faults caught and 724 unit tests passed. The spec stage took 2152 s and the faults 224 s, the layout fault `flow_die` among them. The flow starts with the five transistor lanes, because its rows lead the locked limits, and took 804 s on two cores (1230 CPU s) beside them. signoff books one core a bench, so with the flow, the lanes, r1 and the model benches the 8 cores are full at the start and the short-mode lane starts 8 minutes late; the last bench to end is the lane at ss with doubled wire loads, about 36 minutes in. The lane's transient costs 2.9 to 3.0 s a bit at tt, ss and ff and in short mode by ngspice's analysis time, which is wall time on this build and moves with the load (R42), and a profile of the lane at tt shows 71 % of its time in the lane transient (about 43 time points a UI and 3.8 Newton iterations a point, set by the switching edges), 19 % in its model run and the rest in the clock-timing, settling and lag decks.
 

@@ -447,9 +447,12 @@ The bench figures of the final sizing come from `signoff sim`, one corner a run,
 - Bench `deser16` then found no operating point at ss with doubled loads. Its first-stage sweep now starts from a nodeset of the gate outputs, and its word check starts in reset behind 1 Gohm node shunts.
 - The wire estimates on clk_rx's input nets (cki and ckbi 5 um, ckp and ckbp 6 um) and on enb (15 um) make the clock path 1.4 ps slower at ss with doubled loads (36.76 to 38.14 ps, bench `clk_rx`). The path is now 0.464, 0.549 and 0.398 UI at tt, ss and ff (`signoff sim` on 650ade3).
 
+- In the clean-clone CI run of 50ffe9a bench deser16 stopped at ss (the word check's first time point, "trouble with node ckd") and at ff, as drawn and doubled (the first-stage sweep's operating point, gmin and source stepping both failed), although the same options had converged at tt, at tt and ss with doubled loads. Standalone operating points showed that 10 Gohm node shunts converge where the deck's own options fail, and the reverse at other corners. A deck that fails now runs again with 10 Gohm and then 1 Gohm shunts, and the log names the options that ran. On 8aeaecf the sweep needed 10 Gohm at ff, as drawn and doubled, and the check at ss, and every deser16 row is met at tt, ss and ff, as drawn and doubled.
+
 ### Short mode at ff
 
 - The short-mode lane at ff stopped with "timestep too small" at 1.127 ns in its clk_word deck, on a node that was quiet at the time. The open receiver holds one sampler input near the supply, which lifts the sampler's tail to about 0.68 V in reset, and at ff each 3 ps edge of ck or ckb pulls it down at 0.2 V/ps. A 0.92 ps step across the first ckb edge left a point from which every shorter step failed. The operating point had converged and the circuit is sound. A 1.5 ps limit failed at the next sampler edge, and gear integration got past both but stopped at 2.069 ns in the lane run. The short-mode lane now steps at most 1 ps at ff and 2 ps elsewhere, since the limit doubles its time points (1557 CPU s for the lane deck at ff, 24,912 time points).
+- In `make short-corners` on 58b0583 the short-mode lane at ff with doubled loads ran to its end but stopped in bench clk_rx's sampler-lag decks ("the decision changes 0 times over the sweep"), so it gave no figures. The coarse sweep, which presets the latch low only, put sampler 1's flip 18 ps after the source edge (caught at 16 ps, missed at 20 ps), while the fine sweep 2.5 ps either side of it, with both presets, caught every step. The two decks disagree by more than the fine span there. Not mended yet (`short_mode_corners` in `signoff/pending`).
 - At ff in short mode the operating-point search spends about 200 CPU s in failed methods before gmin stepping with 10 Gohm shunts converges in 3 s.
 
 ### Short-mode model
