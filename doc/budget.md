@@ -87,7 +87,7 @@ The specification asks for at least 0.2 UI at 1e-12, and every corner and both m
 
 ![bathtub, long mode, tt](../plots/bathtub_long.png)
 
-The plots (`plots/bathtub_long.png`, `plots/bathtub_short.png`) show the worse sampler at tt. They were drawn by `make budget` from the model bench's tt run (`signoff sim` on commit a9cbdd7, with clk_rx's strong sampler-clock stages), so their sampling instant is that of the present clock path, while the tables above keep the run of 7a0a772. In short mode the instant now sits about 0.2 UI from the early edge of the bathtub at 1e-12, because the clock path is 6.5 ps shorter in short mode than in long mode at tt.
+The plots (`plots/bathtub_long.png`, `plots/bathtub_short.png`) show the worse sampler at tt. They were drawn by `make budget` from the model bench's tt run (`signoff sim` on commit a9cbdd7, with clk_rx's strong sampler-clock stages), so their sampling instant is that of the present clock path, while the tables above keep the run of 7a0a772. In short mode the instant sits near the early edge. The transistor lane at tt puts it 8.5 ps inside the early edge of its noiseless 20 mV window (row sampling_margin_short, 8.51 ps in the clean-clone CI run of f63230c), because the clock path is 6.5 ps shorter in short mode than in long mode, so the early side at 1e-12 is well under 0.1 UI. The model's short-mode bathtub leaves more than that on the early side, so budget added clock-path jitter in short mode against the transistor figure.
 
 ## Clock path and sampling instant
 
