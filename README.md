@@ -133,6 +133,8 @@ The driver at the crossed corners calibrates into 45 to 55 ohm (closed loop on t
 
 ### Time and CPU
 
+The clean-clone `.ci/run` of db8c600, with an empty HOME, took 4734 s (79 minutes) on 8 cores, far over the 45-minute budget, and ended SIGNOFF OPEN with spec 105 of 106 items (the one miss is the pending `clk_rx_delay_drift`), the four faults caught (377 s) and 770 unit tests passed. Its circuits are those of 8aeaecf. Every long bench took about twice as long as in the run of f63230c: the flow 1580 s against 804 s, and the transistor lanes 2215 to 2370 s at tt, ss and ff, 2666 s in short mode and 2922 s at ss with doubled loads. ngspice's analysis time for the lane went from 2.0 to 2.7 s a bit in the run of 4317440 (the table above) to 4.2 to 5.0 s a bit, but that figure is wall time (R42), so the run gives no CPU seconds a bit. That is still pending as `lane_cpu_figure`.
+
 The clean-clone `.ci/run` of 50ffe9a, with an empty HOME, took 2975 s (50 minutes) on 8 cores and ended SIGNOFF FAIL: bench deser16 stopped at ss and ff on its operating point and first time point, while every other row was met except the pending `clk_rx_delay_drift`, the four faults were caught (233 s) and 770 unit tests passed. Commit 8aeaecf retries such a deck with node shunts, and `signoff sim` of deser16 there meets its rows at tt, ss and ff, as drawn and doubled. That run is over the 45-minute budget, because the lane at ss with doubled loads starts only when the flow frees its slot, 15 minutes in, and takes 31 minutes against 22 in the run of f63230c, most of the difference in its operating-point search, which tried five methods. The figures below are from the earlier run of f63230c.
 
 The clean-clone `.ci/run` of f63230c, with an empty HOME, took 40 minutes (2394 s) on 8 cores and ended SIGNOFF OPEN, with spec 94 of 95 items (the one miss is `clk_rx_delay_drift`, pending with its attempts), all four planted faults caught and 724 unit tests passed. The spec stage took 2152 s and the faults 224 s, the layout fault `flow_die` among them. The flow starts with the five transistor lanes, because its rows lead the locked limits, and took 804 s on two cores (1230 CPU s) beside them. signoff books one core a bench, so with the flow, the lanes, r1 and the model benches the 8 cores are full at the start and the short-mode lane starts 8 minutes late; the last bench to end is the lane at ss with doubled wire loads, about 36 minutes in. The lane's transient costs 2.9 to 3.0 s a bit at tt, ss and ff and in short mode by ngspice's analysis time, which is wall time on this build and moves with the load (R42), and a profile of the lane at tt shows 71 % of its time in the lane transient (about 43 time points a UI and 3.8 Newton iterations a point, set by the switching edges), 19 % in its model run and the rest in the clock-timing, settling and lag decks.
@@ -142,7 +144,7 @@ The clean-clone `.ci/run` of f63230c, with an empty HOME, took 40 minutes (2394 
 | command | what it does |
 |---|---|
 | `make lane` | netlists the leaf cells and runs the lane at tt (the model run first, then the transistor lane), printing its figures; about 30 CPU minutes on one core (886 CPU s for the transistor lane in the run of 4317440) |
-| `make test` | netlists the cells, runs the unit tests and the whole sign-off, `signoff run signoff/lane.toml`; 40 minutes (2394 s for all of `.ci/run`) on 8 cores for commit f63230c |
+| `make test` | netlists the cells, runs the unit tests and the whole sign-off, `signoff run signoff/lane.toml`; 79 minutes (4734 s for all of `.ci/run`) on 8 cores for commit db8c600, 40 minutes (2394 s) for f63230c |
 
 `.ci/run` installs the Debian and Python packages that these use (`requirements.txt`) and then calls `make test`. `make channels` regenerates the package traces from `channel/generate.py`.
 
